@@ -44,16 +44,16 @@ loop-whole: venv kit
 	$(PYTHON) benches/loop.py --corner $(CORNER) --form whole --cycles 100 --minutes 600 --dir build/loop-whole/$(CORNER)
 
 ring: venv kit
-	$(PYTHON) benches/spicerun.py benches/ring.sp --corner $(CORNER) --dir build/ring/$(CORNER)
+	$(PYTHON) -m nukmeasure.spicerun benches/ring.sp --corner $(CORNER) --dir build/ring/$(CORNER)
 
 bench: venv kit
-	$(PYTHON) benches/spicerun.py benches/$(BENCH).sp --corner $(CORNER) --dir build/$(BENCH)/$(CORNER)
+	$(PYTHON) -m nukmeasure.spicerun benches/$(BENCH).sp --corner $(CORNER) --dir build/$(BENCH)/$(CORNER)
 
 # The PNGs in doc/ are generated here and committed with these scripts
 plots: venv
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
 	mkdir -p build/ring
-	$(PYTHON) benches/spicerun.py benches/ring.sp --corner tt --dir build/ring/tt > build/ring/tt.txt
+	$(PYTHON) -m nukmeasure.spicerun benches/ring.sp --corner tt --dir build/ring/tt > build/ring/tt.txt
 	$(PYTHON) benches/ring_curves.py build/ring/tt.txt doc/ring_tuning_tt.png
 	$(PYTHON) benches/loop_plot.py build/loop/tt/settling/main/wave.dat doc/lock_transient_tt.png \
 	    --title "Loop bench settling run at tt (schematic; behavioural ring and dividers)"

@@ -18,8 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicerun import ERRORS, spiceinit  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from nukmeasure.spicerun import ERRORS, spiceinit  # noqa: E402
 
 SUBCKT = "bbpd"
 WINDOW_PS = 20.0

@@ -30,9 +30,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import edges  # noqa: E402
-import spicerun  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from nukmeasure import edges, spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "pfd", "cp", "bbpd", "idac", "ring", "div2", "divcnt", "outbuf"]
@@ -344,7 +343,7 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     folder.mkdir(parents=True, exist_ok=True)
     stand_ins = None
     if behavioural:
-        import behavioural_fit
+        from nukmeasure import behavioural_fit
         stand_ins = folder / "stand_ins.spice"
         stand_ins.write_text(behavioural_fit.stand_ins(behavioural, corner))
     setup = (header, netlist, kit, vdd, stand_ins)

@@ -17,8 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import edges  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from nukmeasure import edges  # noqa: E402
 
 
 def series(wave, vdd):

@@ -9,7 +9,7 @@ of one run of benches/ring.sp, read from its log or from spicerun's output.
 Every one of the 32 points must be present and numeric, and each band must
 rise with the DAC code, or the script stops with an error.
 
-    python3 benches/spicerun.py benches/ring.sp --corner tt --dir RUN > ring_tt.txt
+    python3 -m nukmeasure.spicerun benches/ring.sp --corner tt --dir RUN > ring_tt.txt
     python3 benches/ring_curves.py ring_tt.txt doc/ring_tuning_tt.png
     python3 benches/ring_curves.py --test
 """

@@ -3,14 +3,12 @@
 # ----------------------------------------------------------------------------
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import bbpd_offset as offset  # noqa: E402
+import bbpd_offset as offset
 
 NETLIST = """* cells
 .subckt bbpd_like a b

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_edges.py   known-answer tests of the loop-run measurement
 # ----------------------------------------------------------------------------
-import importlib.util
 import math
 import subprocess
 import sys
@@ -10,13 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches/edges.py"
-SAMPLE = ROOT / "tests/cases/wrdata_sample.txt"
+from nukmeasure import edges
 
-_spec = importlib.util.spec_from_file_location("edges", SCRIPT)
-edges = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(edges)
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLE = ROOT / "tests/cases/wrdata_sample.txt"
 
 VDD   = 0.7
 FREF  = 250e6
@@ -87,7 +83,7 @@ def loop_run(path, cycles=24, offset=7e-12, offsets=None, missing=(), extra=(), 
 
 
 def run_cli(*args):
-    done = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "nukmeasure.edges", *map(str, args)], cwd=ROOT, capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")

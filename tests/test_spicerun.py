@@ -1,15 +1,11 @@
 # ----------------------------------------------------------------------------
 # test_spicerun.py   run checks and corner decks of the bench runner
 # ----------------------------------------------------------------------------
-import importlib.util
-import sys
 from pathlib import Path
 
+from nukmeasure import spicerun
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-_spec = importlib.util.spec_from_file_location("spicerun", ROOT / "benches/spicerun.py")
-spicerun = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(spicerun)
 
 CLEAN = "Circuit: * deck\nDoing analysis at TEMP = 25.000000\nfreq = 4.0e9\n"
 

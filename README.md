@@ -27,7 +27,7 @@ The blocks are connected as shown below. Every analog block is one subcircuit in
 
 The table below lists the figures of the runs made so far. Every figure comes from the schematic (transistors with estimated wire loads); nothing is extracted, and no model is built yet. The limits are the specification's.
 
-The figures of the loop and ring come from `signoff run signoff/nukcoreclock.toml` in CI on this machine (20 December 2026), the others from the block benches run by hand with `benches/spicerun.py` at each corner. The loop bench runs the specification's two-run form (Section 2.1). Misses are shown as misses.
+The figures of the loop and ring come from `signoff run signoff/nukcoreclock.toml` in CI on this machine (20 December 2026), the others from the block benches run by hand with `python -m nukmeasure.spicerun` at each corner. The loop bench runs the specification's two-run form (Section 2.1). Misses are shown as misses.
 
 | Row (limit) | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|
@@ -89,7 +89,8 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and the top level `nukcore.spice` |
-| `benches/` | ngspice decks of the blocks, the loop bench and the measurement code |
+| `benches/` | ngspice decks of the blocks and the bench scripts (loop, detector offset, plots) |
+| `nukmeasure/` | Python measurement, runner and fitting code, tested in `tests/` |
 | `rtl/` | integral-path logic, its testbench and the `d_cosim` wrapper |
 | `signoff/` | configuration, the locked limits (copied unchanged) and the pending list |
 | `doc/` | design review record, sequencer rules, block notes and plots |
