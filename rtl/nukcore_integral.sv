@@ -10,11 +10,16 @@ module nukcore_integral #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        load,
-    input  logic [10:0] load_code,
+    input  logic [20:0] load_level,
     input  logic [4:0]  load_gear,
+    input  logic        hold,
+    input  logic        set,
+    input  logic [20:0] set_level,
     input  logic        early,
     input  logic        pfd_early,
     output logic [10:0] code,
+    output logic [20:0] level,
+    output logic [4:0]  gear,
     output logic        finest
 );
 
@@ -23,7 +28,6 @@ module nukcore_integral #(
     localparam int          RUN_WIDTH   = $clog2(RUN_FINEST + 1);
 
     logic [20:0]          accumulator;
-    logic [4:0]           gear;
     logic                 last_sign;
     logic                 primed;
     logic                 acquired;
@@ -65,13 +69,15 @@ module nukcore_integral #(
             primed      <= 1'b0;
             acquired    <= 1'b0;
         end else if (load) begin
-            accumulator <= {load_code, 10'd0};
+            accumulator <= load_level > CEILING ? CEILING : load_level;
             gear        <= load_gear > FINEST_GEAR ? FINEST_GEAR : load_gear;
             run         <= '0;
             last_sign   <= 1'b0;
             primed      <= 1'b0;
             acquired    <= load_gear != 5'd0;
-        end else begin
+        end else if (set) begin
+            accumulator <= set_level > CEILING ? CEILING : set_level;
+        end else if (!hold) begin
             accumulator <= moved;
             last_sign   <= sign;
             primed      <= 1'b1;
@@ -91,11 +97,17 @@ module nukcore_integral #(
     end
 
     // DAC code
-    // A load is passed straight to the modulator, so the code reads load_code on the next cycle.
+    // A load or set is passed straight to the modulator, so the code reads the new level on
+    // the next cycle, the same edge on which the sequencer moves the band.
+    logic [20:0] next_level;
+
+    assign next_level = load ? load_level : set ? set_level : accumulator;
+    assign level      = accumulator;
+
     nukcore_deltasigma modulator (
         .clk   (clk),
         .rst_n (rst_n),
-        .level (load ? {load_code, 10'd0} : accumulator),
+        .level (next_level > CEILING ? CEILING : next_level),
         .code  (code)
     );
 

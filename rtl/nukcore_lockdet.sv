@@ -3,24 +3,21 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module nukcore_lockdet #(
-    parameter int WINDOW    = 64,
-    parameter int TOLERANCE = 4
-) (
+module nukcore_lockdet (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic [10:0] window,
+    input  logic [3:0]  tolerance,
     input  logic        finest,
     input  logic        early,
     input  logic [10:0] code,
     output logic        lock
 );
 
-    localparam int COUNT_WIDTH = $clog2(WINDOW);
-
-    logic [COUNT_WIDTH-1:0] count;
-    logic [10:0]            reference;
-    logic                   seen_early;
-    logic                   seen_late;
+    logic [10:0] count;
+    logic [10:0] reference;
+    logic        seen_early;
+    logic        seen_late;
 
     // Distance from the code at the window start
     logic [10:0] distance;
@@ -28,7 +25,7 @@ module nukcore_lockdet #(
     logic        both_signs;
 
     assign distance   = code > reference ? code - reference : reference - code;
-    assign in_range   = distance <= 11'(TOLERANCE);
+    assign in_range   = distance <= {7'd0, tolerance};
     assign both_signs = (seen_early || early) && (seen_late || !early);
 
     // Windows restart on any excursion and run only in the finest gear.
@@ -45,7 +42,7 @@ module nukcore_lockdet #(
             seen_late  <= 1'b0;
             lock       <= 1'b0;
         end else if (count == '0) begin
-            count      <= COUNT_WIDTH'(1);
+            count      <= 11'd1;
             reference  <= code;
             seen_early <= early;
             seen_late  <= !early;
@@ -54,7 +51,7 @@ module nukcore_lockdet #(
         end else begin
             seen_early <= seen_early || early;
             seen_late  <= seen_late || !early;
-            if (count == COUNT_WIDTH'(WINDOW - 1)) begin
+            if (count >= window - 11'd1) begin
                 count <= '0;
                 if (both_signs)
                     lock <= 1'b1;

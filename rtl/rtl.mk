@@ -4,7 +4,8 @@
 RTL_DIR       := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 RTL_ROOT      := $(abspath $(RTL_DIR))
 RTL_BUILD     ?= build/rtl
-RTL_SOURCES   := $(addprefix $(RTL_ROOT)/,nukcore_deltasigma.sv nukcore_integral.sv nukcore_lockdet.sv nukcore_logic.sv)
+RTL_SOURCES   := $(addprefix $(RTL_ROOT)/,nukcore_map.sv nukcore_deltasigma.sv nukcore_integral.sv nukcore_lockdet.sv \
+                   nukcore_fbcount.sv nukcore_divider.sv nukcore_sequencer.sv nukcore_logic.sv)
 RTL_TESTBENCH := $(RTL_ROOT)/tb/nukcore_logic_tb.sv
 RTL_COSIM     := $(RTL_ROOT)/nukcore_cosim.sv
 
@@ -26,7 +27,7 @@ rtl-test-icarus: $(RTL_SOURCES) $(RTL_TESTBENCH)
 
 rtl-test-verilator: $(RTL_SOURCES) $(RTL_TESTBENCH)
 	mkdir -p $(RTL_BUILD)/verilator
-	$(VERILATOR) --binary --timing --Mdir $(RTL_BUILD)/verilator -o nukcore_logic_tb \
+	$(VERILATOR) --binary --timing --no-sched-zero-delay --Mdir $(RTL_BUILD)/verilator -o nukcore_logic_tb \
 	    --top-module nukcore_logic_tb $(RTL_SOURCES) $(RTL_TESTBENCH) >$(RTL_BUILD)/verilator/build.log
 	$(RTL_BUILD)/verilator/nukcore_logic_tb +verilator+quiet
 
@@ -45,15 +46,17 @@ rtl-lint: $(RTL_SOURCES) $(RTL_COSIM)
 # ----------------------------------------------------------------------------
 # make -f rtl/rtl.mk cosim COSIM_DIR=/run/folder leaves /run/folder/nukcore_cosim.so.
 # The presets are build-time parameters, so each set needs its own folder or rebuild.
-COSIM_BAND ?= 8
-COSIM_CODE ?= 1024
-COSIM_ICP  ?= 10
-COSIM_M    ?= 7
-COSIM_GEAR ?= 16
-COSIM_EN   ?= 1
+COSIM_BAND     ?= 8
+COSIM_CODE     ?= 1024
+COSIM_FRACTION ?= 0
+COSIM_ICP      ?= 10
+COSIM_M        ?= 7
+COSIM_GEAR     ?= 16
+COSIM_EN       ?= 1
 
 COSIM_FLAGS = --top-module nukcore_cosim -GPRESET_BAND=$(COSIM_BAND) -GPRESET_CODE=$(COSIM_CODE) \
-              -GPRESET_ICP=$(COSIM_ICP) -GPRESET_M=$(COSIM_M) -GPRESET_GEAR=$(COSIM_GEAR) -GPRESET_EN=$(COSIM_EN)
+              -GPRESET_FRACTION=$(COSIM_FRACTION) -GPRESET_ICP=$(COSIM_ICP) -GPRESET_M=$(COSIM_M) \
+              -GPRESET_GEAR=$(COSIM_GEAR) -GPRESET_EN=$(COSIM_EN)
 
 ifdef COSIM_DIR
 COSIM_PATH := $(abspath $(COSIM_DIR))

@@ -11,17 +11,24 @@ module nukcore_logic_tb;
     // ------------------------------------------------------------------------
     // Stimulus and device
     // ------------------------------------------------------------------------
+    localparam logic [3:0]  RESET_BAND    = 4'd9;
+    localparam logic [10:0] RESET_CODE    = 11'd1024;
+    localparam logic [4:0]  RESET_ICP     = 5'd10;
+    localparam logic [2:0]  RESET_M       = 3'd7;
+
+    import nukcore_map::*;
+
     logic        ref_clk     = 1'b0;
     logic        rst_n       = 1'b0;
+    logic        pd          = 1'b0;
+    logic        fb          = 1'b0;
     logic        early       = 1'b0;
     logic        pfd_early   = 1'b0;
-    logic [3:0]  preset_band = 4'd9;
-    logic [10:0] preset_code = 11'd1024;
-    logic [4:0]  preset_icp  = 5'd10;
-    logic [2:0]  preset_m    = 3'd7;
-    logic [4:0]  preset_gear = 5'd16;
-    logic        preset_en   = 1'b0;
+    logic [3:0]  reg_addr    = '0;
+    logic [7:0]  reg_wdata   = '0;
+    logic        reg_we      = 1'b0;
 
+    logic [7:0]  reg_rdata;
     logic [10:0] code;
     logic [3:0]  band;
     logic [4:0]  icp;
@@ -31,33 +38,46 @@ module nukcore_logic_tb;
     logic        force_dn;
     logic        en;
     logic        lock;
+    logic        bias_pd;
+    logic        fast_start;
 
     always #2 ref_clk = !ref_clk;
 
-    nukcore_logic dut (
-        .ref_clk     (ref_clk),
-        .rst_n       (rst_n),
-        .early       (early),
-        .pfd_early   (pfd_early),
-        .preset_band (preset_band),
-        .preset_code (preset_code),
-        .preset_icp  (preset_icp),
-        .preset_m    (preset_m),
-        .preset_gear (preset_gear),
-        .preset_en   (preset_en),
-        .code        (code),
-        .band        (band),
-        .icp         (icp),
-        .m           (m),
-        .cp_en       (cp_en),
-        .force_up    (force_up),
-        .force_dn    (force_dn),
-        .en          (en),
-        .lock        (lock)
+    nukcore_logic #(
+        .RESET_CONTROL (ENABLE | OVERRIDE | OVERRIDE_EN),
+        .RESET_M       (RESET_M),
+        .RESET_BAND    (RESET_BAND),
+        .RESET_ICP     (RESET_ICP),
+        .RESET_CODE    (RESET_CODE),
+        .RESET_GEAR    (5'd16)
+    ) dut (
+        .ref_clk    (ref_clk),
+        .rst_n      (rst_n),
+        .pd         (pd),
+        .fb         (fb),
+        .early      (early),
+        .pfd_early  (pfd_early),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_we     (reg_we),
+        .reg_rdata  (reg_rdata),
+        .code       (code),
+        .band       (band),
+        .icp        (icp),
+        .m          (m),
+        .cp_en      (cp_en),
+        .force_up   (force_up),
+        .force_dn   (force_dn),
+        .en         (en),
+        .lock       (lock),
+        .bias_pd    (bias_pd),
+        .fast_start (fast_start)
     );
 
     wire [20:0] accumulator = dut.integral.accumulator;
     wire [4:0]  gear        = dut.integral.gear;
+    wire [3:0]  state       = dut.sequencer.state;
+    wire [3:0]  fb_delta    = dut.fb_delta;
 
     // Units under test on their own
     logic        unit_rst_n   = 1'b0;
@@ -76,12 +96,14 @@ module nukcore_logic_tb;
     );
 
     nukcore_lockdet lockdet_unit (
-        .clk    (ref_clk),
-        .rst_n  (unit_rst_n),
-        .finest (unit_finest),
-        .early  (unit_early),
-        .code   (unit_code),
-        .lock   (unit_lock)
+        .clk       (ref_clk),
+        .rst_n     (unit_rst_n),
+        .window    (11'd64),
+        .tolerance (4'd4),
+        .finest    (unit_finest),
+        .early     (unit_early),
+        .code      (unit_code),
+        .lock      (unit_lock)
     );
 
     // ------------------------------------------------------------------------
@@ -107,23 +129,44 @@ module nukcore_logic_tb;
     endtask
 
     // Icarus misreads $isunknown of a concatenation, so a net is used.
-    wire [27:0] outputs_all = {code, band, icp, m, cp_en, force_up, force_dn, en, lock};
+    wire [29:0] outputs_all = {code, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start};
 
     function automatic bit outputs_known();
         return !$isunknown(outputs_all);
     endfunction
 
-    // Reset with presets, then wait for the synchroniser and the load.
+    // Register port
+    task automatic write(input logic [3:0] address, input logic [7:0] data);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        cycle(1);
+        reg_we    = 1'b0;
+    endtask
+
+    // Read data is registered, so it is valid one edge after the address.
+    task automatic read(input logic [3:0] address, output logic [7:0] data);
+        reg_addr = address;
+        cycle(1);
+        data = reg_rdata;
+    endtask
+
+    // Reset, write the override registers and restart from them. The
+    // restart loads on the edge before the task returns, as a reset would.
     task automatic start(input int code_value, input int gear_value, input bit force_enable);
-        rst_n       = 1'b0;
-        preset_code = 11'(code_value);
-        preset_gear = 5'(gear_value);
-        preset_en   = force_enable;
-        early       = 1'b0;
-        pfd_early   = 1'b0;
+        rst_n     = 1'b0;
+        early     = 1'b0;
+        pfd_early = 1'b0;
         cycle(2);
         rst_n = 1'b1;
-        cycle(3);
+        cycle(2);
+        write(CODE_HIGH, 8'(code_value >> 8));
+        write(CODE_LOW, 8'(code_value));
+        write(FRACTION_HIGH, 8'd0);
+        write(FRACTION_LOW, 8'd0);
+        write(GEAR, 8'(gear_value));
+        write(CONTROL, ENABLE | OVERRIDE | (force_enable ? OVERRIDE_EN : 8'd0) | RESTART);
+        cycle(1);
     endtask
 
     // Reference model of the accumulator and gears
@@ -182,6 +225,133 @@ module nukcore_logic_tb;
     endfunction
 
     // ------------------------------------------------------------------------
+    // Feedback source
+    // ------------------------------------------------------------------------
+    // FB_REFERENCE follows ref_clk 1 ns late, as a locked loop would. FB_FIXED
+    // runs at fb_period. FB_RING runs a ring whose frequency follows band, code,
+    // the forced pump and the modulus, and stops in power-down.
+    localparam int FB_REFERENCE = 0;
+    localparam int FB_FIXED     = 1;
+    localparam int FB_RING      = 2;
+
+    int  fb_mode       = FB_REFERENCE;
+    real fb_period     = 4.0;
+    real ring_scale    = 1.0;
+    real gain_scale    = 1.0;
+
+    localparam real BAND_MHZ    = 250.0;
+    localparam real LSB_MHZ     = 0.33;
+    localparam real ORIGIN      = 4.5;
+    localparam real PUMP_MHZ    = 40.0;
+
+    function automatic real ring_mhz(input real level_lsb);
+        real f;
+        f = ring_scale * ((real'(band) + ORIGIN) * BAND_MHZ + level_lsb * LSB_MHZ);
+        if (cp_en && force_up)
+            f += gain_scale * real'(icp) * PUMP_MHZ;
+        if (cp_en && force_dn)
+            f -= gain_scale * real'(icp) * PUMP_MHZ;
+        return f;
+    endfunction
+
+    function automatic int divide_ratio();
+        return 2 * (int'(m) + 1);
+    endfunction
+
+    always begin
+        if (fb_mode == FB_REFERENCE) begin
+            @(posedge ref_clk);
+            #1 fb = 1'b1;
+            #2 fb = 1'b0;
+        end else if (fb_mode == FB_FIXED) begin
+            #(fb_period / 2.0) fb = !fb;
+        end else if (bias_pd) begin
+            fb = 1'b0;
+            #1;
+        end else begin
+            #(500.0 * real'(divide_ratio()) / ring_mhz(real'(code))) fb = !fb;
+        end
+    end
+
+    // Signs from a settled proportional path: the accumulator against the level
+    // that puts the ring on N times the reference, with fixed-seed noise.
+    bit  sign_model = 1'b0;
+    int  sign_noise = 256;
+
+    function automatic real target_level();
+        real lsb;
+        lsb = ((real'(divide_ratio()) * 250.0 / ring_scale) - (real'(band) + ORIGIN) * BAND_MHZ) / LSB_MHZ;
+        return lsb * 1024.0;
+    endfunction
+
+    always @(posedge ref_clk)
+        if (sign_model && dut.sequencer.closed) begin
+            #1;
+            pfd_early = real'(accumulator) > target_level();
+            early     = real'(int'(accumulator) + noise(sign_noise)) > target_level();
+        end
+
+    // ------------------------------------------------------------------------
+    // Sequence monitors and helpers
+    // ------------------------------------------------------------------------
+    int en_in_search = 0;
+    int open_loop    = 0;
+    int losses       = 0;
+    int fast_cycles  = 0;
+
+    always @(negedge ref_clk) begin
+        if (state >= SEARCH && state <= SOLVE && en)
+            en_in_search++;
+        if ((state == SEARCH || state == NEXT) &&
+            (cp_en || force_up || force_dn || code != 11'd1024))
+            open_loop++;
+        if (dut.lock_lost)
+            losses++;
+        if (fast_start)
+            fast_cycles++;
+    end
+
+    // Reset, then a full start from power-down at modulus M
+    task automatic power_up(input int modulus, input real scale, input real gain);
+        sign_model = 1'b0;
+        fb_mode    = FB_RING;
+        ring_scale = scale;
+        gain_scale = gain;
+        rst_n      = 1'b0;
+        cycle(2);
+        rst_n = 1'b1;
+        cycle(2);
+        write(CONTROL, ENABLE | RELOCK | POWER_DOWN);
+        write(DIVIDE, 8'(modulus - 1));
+        sign_model  = 1'b1;
+        fast_cycles = 0;
+        losses      = 0;
+        write(CONTROL, ENABLE | RELOCK);
+    endtask
+
+    task automatic wait_lock(input int limit, output int cycles);
+        cycles = -1;
+        for (int i = 1; i <= limit && cycles < 0; i++) begin
+            cycle(1);
+            if (lock)
+                cycles = i;
+        end
+    endtask
+
+    task automatic wait_state(input logic [3:0] wanted, input int limit, output int cycles);
+        cycles = -1;
+        for (int i = 1; i <= limit && cycles < 0; i++) begin
+            cycle(1);
+            if (state == wanted)
+                cycles = i;
+        end
+    endtask
+
+    function automatic int rounded_code(input int trim_code, input int difference);
+        return (2 * trim_code * 1647 + 64 * difference) / (128 * difference);
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
     int  start_code;
@@ -195,25 +365,49 @@ module nukcore_logic_tb;
     int  target;
     int  level_before;
     int  fractions [6] = '{0, 1, 341, 512, 700, 1023};
+    real fb_ratios [3] = '{7.9, 1.0, 0.37};
+    real expected_real;
+    int  cycles;
+    int  lock_cycles;
+    int  found_band;
+    int  icp_trim;
+    int  difference;
+    int  gear_before;
+    int  code_before;
+    int  band_before;
+    logic [7:0] data [6];
 
     initial begin
         $display("nukcore_logic testbench");
 
         // Reset
-        preset_en = 1'b1;
         cycle(1);
-        check("outputs show the presets during reset",
-              code == preset_code && band == preset_band && icp == preset_icp && m == preset_m &&
-              !cp_en && !force_up && !force_dn && en && !lock);
+        check("outputs show the reset values during reset",
+              code == RESET_CODE && band == RESET_BAND && icp == RESET_ICP && m == RESET_M &&
+              !cp_en && !force_up && !force_dn && en && !lock && !bias_pd && !fast_start);
+        early = 1'b1;
+        rst_n = 1'b1;
+        ok    = 1'b1;
+        for (int i = 1; i <= 3; i++) begin
+            cycle(1);
+            if (cp_en != (i == 3) || code != RESET_CODE)
+                ok = 1'b0;
+        end
+        check($sformatf("pump enabled and override loaded on the 3rd edge after release (accumulator %0d)",
+                        accumulator),
+              ok && accumulator == 21'(1024 * 1024) && gear == 5'd16 && state == ACQUIRE);
+        cycle(1);
+        check("first integral step on the 4th edge", accumulator == 21'(1024 * 1024 - 1));
+
         start(1024, 16, 1'b0);
         check("no unknown output after reset", outputs_known());
-        check("presets loaded after reset",
+        check("override values loaded by a restart",
               code == 11'd1024 && band == 4'd9 && icp == 5'd10 && m == 3'd7 && gear == 5'd16 &&
               accumulator == 21'(1024 * 1024) && cp_en && !en && !lock && !force_up && !force_dn);
-        preset_band = 4'd3;
-        preset_code = 11'd17;
-        cycle(2);
-        check("presets ignored after the load", band == 4'd9 && code == 11'd1024);
+        write(BAND, 8'd3);
+        write(CODE_LOW, 8'd17);
+        cycle(1);
+        check("override writes wait for the next start", band == 4'd9 && code == 11'd1024);
 
         // Sign
         start(1000, 4, 1'b0);
@@ -433,9 +627,9 @@ module nukcore_logic_tb;
         end
         check("lock only in the finest gear", ok);
 
-        // Enable forced by preset
+        // Enable forced by override
         start(1024, 16, 1'b1);
-        check("preset_en forces the enable before lock", en && !lock);
+        check("the override enable bit forces the enable before lock", en && !lock);
 
         // Lock detector code window
         unit_rst_n  = 1'b0;
@@ -509,12 +703,100 @@ module nukcore_logic_tb;
               lock_cycle > 0 && lock_cycle < 400 && lock && en && gear == 5'd16 &&
               (code == 11'd1300 || code == 11'd1301));
 
+        // Feedback counter
+        start(1024, 16, 1'b0);
+        fb_mode = FB_FIXED;
+        foreach (fb_ratios[k]) begin
+            fb_period = 4.0 / fb_ratios[k];
+            cycle(8);
+            total = 0;
+            ok    = 1'b1;
+            for (int i = 0; i < 256; i++) begin
+                cycle(1);
+                total += int'(fb_delta);
+                if (fb_delta > 4'd8)
+                    ok = 1'b0;
+            end
+            expected_real = 256.0 * fb_ratios[k];
+            check($sformatf("fb counter at %.2f times ref_clk: %0d edges in 256 cycles (expected %.1f)",
+                            fb_ratios[k], total, expected_real),
+                  ok && real'(total) - expected_real <= 1.0 && expected_real - real'(total) <= 1.0);
+        end
+        fb_mode = FB_REFERENCE;
+
+        // Registers
+        start(1000, 4, 1'b0);
+        early = 1'b1;
+        write(BAND_STEP, 8'ha5);
+        write(LOCK_WINDOWS, 8'd12);
+        write(LOCK_RANGE, 8'h37);
+        read(BAND_STEP, data[0]);
+        read(LOCK_WINDOWS, data[1]);
+        read(LOCK_RANGE, data[2]);
+        read(CONTROL, data[3]);
+        read(STATUS, data[4]);
+        read(DIVIDE, data[5]);
+        check($sformatf("register write and read-back (%h %h %h %h %h %h)",
+                        data[0], data[1], data[2], data[3], data[4], data[5]),
+              data[0] == 8'ha5 && data[1] == 8'd12 && data[2] == 8'h07 && data[3] == (ENABLE | OVERRIDE) &&
+              data[4] == {ACQUIRE, 4'd0} && data[5] == 8'd7);
+        write(BAND_STEP, 8'd190);
+        write(LOCK_WINDOWS, 8'd8);
+        write(LOCK_RANGE, 8'd4);
+        previous_acc = int'(accumulator);
+        gear_before  = int'(gear);
+        cycle(1);
+        read(CODE_HIGH, data[0]);
+        read(CODE_LOW, data[1]);
+        read(FRACTION_HIGH, data[2]);
+        read(FRACTION_LOW, data[3]);
+        read(GEAR, data[4]);
+        check($sformatf("level and gear read in a row give one snapshot (%0d, %0d /1024, gear %0d)",
+                        {data[0][2:0], data[1]}, {data[2][1:0], data[3]}, data[4]),
+              int'({data[0][2:0], data[1], data[2][1:0], data[3]}) == previous_acc &&
+              int'(data[4]) == gear_before && int'(accumulator) != previous_acc);
+
+        // Start-up at N = 16
+        power_up(8, 1.0, 1.0);
+        wait_state(BIAS, 4, cycles);
+        check($sformatf("leaving power-down starts the bias (cycle %0d)", cycles),
+              cycles > 0 && fast_start && !bias_pd && !cp_en && !en);
+        lock_cycles = cycles;
+        wait_state(SEARCH, 40, cycles);
+        check($sformatf("fast_start held 32 cycles (%0d), then the search (after %0d)", fast_cycles, cycles),
+              fast_cycles == 32 && cycles == 32 && !fast_start);
+        lock_cycles += cycles;
+        wait_state(TRIM_UP, 400, cycles);
+        lock_cycles += cycles;
+        found_band = int'(band);
+        icp_trim   = int'(icp);
+        check($sformatf("band search at 4.0 GHz keeps band 10 (band %0d after %0d cycles)", found_band, cycles),
+              found_band == 10 && cycles == 200);
+        check($sformatf("trim runs at half the predicted code (icp %0d)", icp_trim),
+              icp_trim == 5 && force_up && cp_en);
+        wait_lock(1000, cycles);
+        lock_cycles = cycles < 0 ? -1 : lock_cycles + cycles;
+        read(TRIM_COUNT, data[0]);
+        read(SEARCH_COUNT, data[1]);
+        difference = int'(data[0]);
+        check($sformatf("trim count difference about 13 and code from it (difference %0d, icp %0d)",
+                        difference, icp),
+              difference >= 12 && difference <= 14 && int'(icp) == rounded_code(icp_trim, difference));
+        check($sformatf("lock from the end of power-down within 750 cycles (%0d, search count %0d)",
+                        lock_cycles, data[1]),
+              lock_cycles > 0 && lock_cycles < 750 && (data[1] == 8'd31 || data[1] == 8'd32));
+        cycle(2);
+        check("enable set after the first lock", en && lock);
+        check($sformatf("loop open and enable low in every search and trim cycle (%0d, %0d)",
+                        open_loop, en_in_search),
+              open_loop == 0 && en_in_search == 0);
+
         // Reset during a run
         #1.3;
         rst_n = 1'b0;
         #0.2;
-        check("asynchronous reset restores the presets at once",
-              code == preset_code && !cp_en && !lock && !en && outputs_known());
+        check("asynchronous reset restores the reset values at once",
+              code == RESET_CODE && band == RESET_BAND && !cp_en && !lock && en && outputs_known());
 
         // Icarus sets a failing exit status only through $fatal, Verilator in the final block.
 `ifndef VERILATOR
