@@ -245,12 +245,13 @@ module nukcore_logic #(
         .finest     (finest)
     );
 
+    // A load clears the detector on the same edge, so a relock never sees the old lock.
     nukcore_lockdet lockdet (
         .clk       (ref_clk),
         .rst_n     (reset_n),
         .window    ({lock_windows == '0 ? 8'd1 : lock_windows, 3'd0}),
         .tolerance (lock_range),
-        .finest    (finest && closed),
+        .finest    (finest && closed && !integral_load),
         .early     (early),
         .code      (integral_code),
         .lock      (detector_lock)

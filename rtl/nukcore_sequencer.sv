@@ -322,10 +322,8 @@ module nukcore_sequencer #(
             output_allowed      <= 1'b0;
             override_active     <= RESET_OVERRIDE;
             error               <= 1'b0;
-            lock_lost           <= 1'b0;
         end else begin
-            state     <= state_next;
-            lock_lost <= lost || (state == RELOCK_DIVIDE && state_next == SEARCH);
+            state <= state_next;
 
             if (divide_write && (state != LOCKED || power_down || restart))
                 m <= divide_m;
@@ -477,7 +475,7 @@ module nukcore_sequencer #(
                     end
 
                     LOCKED: begin
-                        timer          <= 13'(STEP_HOLDOFF);
+                        timer          <= '0;
                         slip           <= '0;
                         output_allowed <= 1'b1;
                     end
@@ -540,6 +538,7 @@ module nukcore_sequencer #(
     assign integral_set       = step_up || step_down;
     assign integral_set_level = step_down ? (raised_level > {1'b0, CEILING} ? CEILING : raised_level[20:0]) :
                                             level - step_level;
+    assign lock_lost          = lost || (state == RELOCK_DIVIDE && state_next == SEARCH);
     assign closed             = state == ACQUIRE || state == LOCKED || state == PREDICT || state == RELOCK_DIVIDE;
     assign integral_hold      = !closed;
 

@@ -229,10 +229,13 @@ module nukcore_logic_tb;
     // ------------------------------------------------------------------------
     // FB_REFERENCE follows ref_clk 1 ns late, as a locked loop would. FB_FIXED
     // runs at fb_period. FB_RING runs a ring whose frequency follows band, code,
-    // the forced pump and the modulus, and stops in power-down.
+    // the forced pump and the modulus, and stops in power-down. FB_LOOP is the
+    // ring while the loop is open and the reference while it is closed, because
+    // the ring model has no proportional path to hold the phase.
     localparam int FB_REFERENCE = 0;
     localparam int FB_FIXED     = 1;
     localparam int FB_RING      = 2;
+    localparam int FB_LOOP      = 3;
 
     int  fb_mode       = FB_REFERENCE;
     real fb_period     = 4.0;
@@ -259,7 +262,7 @@ module nukcore_logic_tb;
     endfunction
 
     always begin
-        if (fb_mode == FB_REFERENCE) begin
+        if (fb_mode == FB_REFERENCE || (fb_mode == FB_LOOP && dut.sequencer.closed)) begin
             @(posedge ref_clk);
             #1 fb = 1'b1;
             #2 fb = 1'b0;
@@ -314,7 +317,7 @@ module nukcore_logic_tb;
     // Reset, then a full start from power-down at modulus M
     task automatic power_up(input int modulus, input real scale, input real gain);
         sign_model = 1'b0;
-        fb_mode    = FB_RING;
+        fb_mode    = FB_LOOP;
         ring_scale = scale;
         gain_scale = gain;
         rst_n      = 1'b0;
@@ -351,6 +354,32 @@ module nukcore_logic_tb;
         return (2 * trim_code * 1647 + 64 * difference) / (128 * difference);
     endfunction
 
+    // Full start to lock: band at the trim, trim code, final code and cycles to lock
+    task automatic calibrate(input int modulus, input real scale, input real gain,
+                             output int band_found, output int trim_code, output int cycles_to_lock);
+        int cycles_step;
+        power_up(modulus, scale, gain);
+        cycles_to_lock = 0;
+        band_found     = -1;
+        trim_code      = -1;
+        wait_state(TRIM_UP, 300, cycles_step);
+        if (cycles_step > 0) begin
+            band_found = int'(band);
+            trim_code  = int'(icp);
+            cycles_to_lock += cycles_step;
+            wait_lock(1200, cycles_step);
+        end
+        cycles_to_lock = cycles_step < 0 ? -1 : cycles_to_lock + cycles_step;
+        cycle(2);
+    endtask
+
+    // The band nearest the target at mid code in the ring model
+    function automatic int nearest_band(input int modulus, input real scale);
+        real wanted;
+        wanted = (2.0 * modulus * 250.0 / scale - 1024.0 * LSB_MHZ) / BAND_MHZ - ORIGIN;
+        return wanted < 0.0 ? 0 : wanted > 15.0 ? 15 : int'(wanted);
+    endfunction
+
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
@@ -376,6 +405,9 @@ module nukcore_logic_tb;
     int  code_before;
     int  band_before;
     logic [7:0] data [6];
+    real gains [3]  = '{1.35, 0.7, 1.0};
+    int  moduli [3] = '{8, 8, 4};
+    real ideal;
 
     initial begin
         $display("nukcore_logic testbench");
@@ -789,6 +821,180 @@ module nukcore_logic_tb;
         check("enable set after the first lock", en && lock);
         check($sformatf("loop open and enable low in every search and trim cycle (%0d, %0d)",
                         open_loop, en_in_search),
+              open_loop == 0 && en_in_search == 0);
+
+        // Gain trim over the spread of Kp and at N = 8
+        foreach (gains[k]) begin
+            calibrate(moduli[k], 1.0, gains[k], found_band, icp_trim, lock_cycles);
+            ideal = 10.0 * real'(moduli[k]) / 8.0 / gains[k];
+            check($sformatf("trim at N = %0d, Kp x %.2f: icp %0d against %.1f within 25 %% (band %0d, lock %0d)",
+                            2 * moduli[k], gains[k], icp, ideal, found_band, lock_cycles),
+                  real'(icp) <= 1.25 * ideal && real'(icp) >= 0.75 * ideal &&
+                  found_band == nearest_band(moduli[k], 1.0) && lock_cycles > 0 && lock_cycles < 750);
+        end
+
+        // Target in the top quarter of a band gap
+        calibrate(8, 4000.0 / (3963.0 + 0.8 * 250.0), 1.0, found_band, icp_trim, lock_cycles);
+        check($sformatf("target 0.8 band steps above band 10 takes band 11 and locks (band %0d, lock %0d)",
+                        found_band, lock_cycles),
+              found_band == 11 && lock_cycles > 0 && lock);
+
+        // Ring at twice the target at N = 8
+        calibrate(4, 4000.0 / 3463.0, 1.0, found_band, icp_trim, lock_cycles);
+        read(SEARCH_COUNT, data[0]);
+        check($sformatf("ring at twice the target at N = 8 searches down to band %0d (count %0d, lock %0d)",
+                        found_band, data[0], lock_cycles),
+              found_band == nearest_band(4, 4000.0 / 3463.0) && lock_cycles > 0 &&
+              data[0] >= 8'd31 && data[0] <= 8'd33);
+
+        // Error states
+        calibrate(8, 0.6, 1.0, found_band, icp_trim, lock_cycles);
+        read(STATUS, data[0]);
+        check($sformatf("no band reaches the target: error state (status %h)", data[0]),
+              data[0] == {FAILED, 4'b0100} && found_band < 0 && !lock && !en && !cp_en && !force_up);
+        gain_scale = 0.1;
+        ring_scale = 1.0;
+        write(CONTROL, ENABLE | RELOCK | RESTART);
+        wait_state(FAILED, 800, cycles);
+        read(STATUS, data[0]);
+        read(TRIM_COUNT, data[1]);
+        check($sformatf("trim code above 31: error state (status %h, difference %0d, cycle %0d)",
+                        data[0], data[1], cycles),
+              data[0] == {FAILED, 4'b0100} && data[1] <= 8'd2 && !lock && !en && !cp_en);
+        gain_scale = 1.0;
+        write(CONTROL, ENABLE | RELOCK | RESTART);
+        wait_lock(1000, cycles);
+        check($sformatf("a restart leaves the error state and locks (%0d cycles)", cycles), cycles > 0 && cycles < 750);
+
+        // Power-down
+        write(BAND_STEP, 8'd191);
+        pd = 1'b1;
+        cycle(3);
+        ok = bias_pd && !cp_en && !en && !lock && !fast_start && state == OFF;
+        cycle(20);
+        read(BAND_STEP, data[0]);
+        read(STATUS, data[1]);
+        check($sformatf("pd pin: bias off, pump off, enable low, registers kept (status %h)", data[1]),
+              ok && bias_pd && !cp_en && !en && data[0] == 8'd191 && data[1] == {OFF, 4'b0000});
+        pd = 1'b0;
+        wait_state(BIAS, 5, cycles);
+        check("leaving the pd pin runs the full start-up", cycles > 0 && fast_start && !bias_pd);
+        wait_lock(1000, cycles);
+        cycle(2);
+        check($sformatf("lock after the pd pin (%0d cycles)", cycles), cycles > 0 && en);
+        write(BAND_STEP, 8'd190);
+        write(CONTROL, ENABLE | RELOCK | POWER_DOWN);
+        cycle(1);
+        read(STATUS, data[0]);
+        check("power-down bit acts as the pin", bias_pd && !cp_en && !en && data[0] == {OFF, 4'b0000});
+        write(CONTROL, ENABLE | RELOCK);
+        wait_state(BIAS, 5, cycles);
+        check("clearing the power-down bit runs the full start-up", cycles > 0 && fast_start);
+
+        // Lock supervision
+        calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
+        ok = 1'b1;
+        for (int i = 0; i < 20000; i++) begin
+            cycle(1);
+            if (state != LOCKED)
+                ok = 1'b0;
+        end
+        read(STATUS, data[0]);
+        check($sformatf("20000 locked cycles with noisy signs: no loss of lock (status %h, losses %0d)",
+                        data[0], losses),
+              ok && losses == 0 && data[0][1] == 1'b0 && en);
+        // Two extra fb edges take 200 cycles. The switch of source and the
+        // synchroniser can each bring the flag one edge earlier.
+        fb_mode   = FB_FIXED;
+        fb_period = 4.0 / 1.01;
+        wait_state(SEARCH, 400, cycles);
+        ok = !en && !cp_en;
+        read(STATUS, data[0]);
+        check($sformatf("an fb 1 %% fast slips and restarts the search (cycle %0d, status %h, losses %0d)", cycles, data[0], losses),
+              cycles > 90 && cycles < 300 && ok && data[0][1] && losses == 1);
+        fb_mode = FB_LOOP;
+        wait_lock(1000, cycles);
+        cycle(2);
+        write(STATUS, 8'h02);
+        read(STATUS, data[0]);
+        check($sformatf("relock after the slip, sticky flag cleared by writing 1 (status %h)", data[0]),
+              cycles > 0 && data[0] == {LOCKED, 4'b1001});
+
+        // Band step near the top rail
+        losses      = 0;
+        band_before = int'(band);
+        ring_scale  = 4000.0 / ((real'(band_before) + ORIGIN) * BAND_MHZ + 2100.0 * LSB_MHZ);
+        ok = 1'b0;
+        for (int i = 0; i < 6000 && !ok; i++) begin
+            previous_acc = int'(accumulator);
+            cycle(1);
+            if (int'(band) != band_before)
+                ok = 1'b1;
+        end
+        code_before = previous_acc / 1024;
+        check($sformatf("code near the top rail steps the band up with the code on the same edge (%0d to %0d, band %0d)",
+                        code_before, code, band),
+              ok && int'(band) == band_before + 1 && code_before >= 1984 &&
+              int'(accumulator) == previous_acc - 760 * 1024 &&
+              int'(code) - (code_before - 760) >= 0 && int'(code) - (code_before - 760) <= 1 && state == LOCKED);
+        wait_lock(2000, cycles);
+        check($sformatf("no loss of lock over the band step (losses %0d, code %0d)", losses, code),
+              losses == 0 && cycles > 0 && state == LOCKED);
+
+        // Rail with no band left
+        write(CONTROL, ENABLE | OVERRIDE);
+        write(BAND, 8'd15);
+        write(CODE_HIGH, 8'd7);
+        write(CODE_LOW, 8'd180);
+        write(GEAR, 8'd16);
+        ring_scale = 4000.0 / ((15.0 + ORIGIN) * BAND_MHZ + 1974.5 * LSB_MHZ);
+        write(CONTROL, ENABLE | OVERRIDE | RESTART);
+        wait_lock(1000, cycles);
+        cycle(2);
+        ring_scale = 0.9 * ring_scale;
+        losses = 0;
+        wait_state(ACQUIRE, 8000, cycles);
+        read(STATUS, data[0]);
+        check($sformatf("code at the rail in band 15 flags loss of lock (cycle %0d, status %h, code %0d)",
+                        cycles, data[0], code),
+              cycles > 0 && losses == 1 && data[0][1] && code >= 11'd2046 && band == 4'd15);
+
+        // Divide change down and up
+        calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
+        losses = 0;
+        write(DIVIDE, 8'd3);
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        check($sformatf("divide 16 to 8: pump code halved, band %0d and code %0d predicted (cycle %0d)",
+                        band, code, cycles),
+              m == 3'd3 && int'(icp) == (int'(dut.sequencer.icp_next)) && icp == 5'd5 && en &&
+              band == 4'(nearest_band(4, 1.0)) && real'(code) > target_level() / 1024.0 - 40.0 &&
+              real'(code) < target_level() / 1024.0 + 40.0);
+        wait_lock(256, cycles);
+        cycle(2);
+        check($sformatf("relock at N = 8 within 256 cycles, enable held (%0d)", cycles),
+              cycles > 0 && en && losses == 0 && state == LOCKED);
+        write(DIVIDE, 8'd7);
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        check($sformatf("divide 8 to 16: approach from below (code %0d, target %.0f, icp %0d)",
+                        code, target_level() / 1024.0, icp),
+              m == 3'd7 && icp == 5'd10 && real'(code) < target_level() / 1024.0 - 100.0 && en);
+        wait_lock(256, cycles);
+        cycle(2);
+        check($sformatf("relock at N = 16 within 256 cycles (%0d)", cycles), cycles > 0 && losses == 0);
+
+        // Divide change with a prediction 20 % wrong
+        write(DIVIDE, 8'd3);
+        ring_scale = 0.8;
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        wait_state(SEARCH, 300, cycles);
+        check($sformatf("prediction 20 %% wrong: mask ends after 256 cycles, full search with enable low (%0d)",
+                        cycles),
+              cycles == 256 && !en && losses == 1);
+        wait_lock(1000, cycles);
+        cycle(2);
+        check($sformatf("lock after the search (%0d cycles, band %0d)", cycles, band),
+              cycles > 0 && band == 4'(nearest_band(4, 0.8)) && en);
+        check($sformatf("enable low in every search and trim cycle of all runs (%0d, %0d)", open_loop, en_in_search),
               open_loop == 0 && en_in_search == 0);
 
         // Reset during a run
