@@ -261,11 +261,25 @@ module nukcore_logic_tb;
         return 2 * (int'(m) + 1);
     endfunction
 
+    // extra_edges adds a short pulse after the next fb pulse, and skip_edges
+    // leaves the next pulse out, each once a cycle until used up.
+    int extra_edges = 0;
+    int skip_edges  = 0;
+
     always begin
         if (fb_mode == FB_REFERENCE || (fb_mode == FB_LOOP && dut.sequencer.closed)) begin
             @(posedge ref_clk);
-            #1 fb = 1'b1;
-            #2 fb = 1'b0;
+            if (skip_edges > 0) begin
+                skip_edges--;
+            end else begin
+                #1 fb = 1'b1;
+                #2 fb = 1'b0;
+                if (extra_edges > 0) begin
+                    extra_edges--;
+                    #0.3 fb = 1'b1;
+                    #0.3 fb = 1'b0;
+                end
+            end
         end else if (fb_mode == FB_FIXED) begin
             #(fb_period / 2.0) fb = !fb;
         end else if (bias_pd) begin
@@ -407,6 +421,7 @@ module nukcore_logic_tb;
     logic [7:0] data [6];
     real gains [3]  = '{1.35, 0.7, 1.0};
     int  moduli [3] = '{8, 8, 4};
+    int  trims [3]  = '{5, 5, 3};
     real ideal;
 
     initial begin
@@ -827,9 +842,9 @@ module nukcore_logic_tb;
         foreach (gains[k]) begin
             calibrate(moduli[k], 1.0, gains[k], found_band, icp_trim, lock_cycles);
             ideal = 10.0 * real'(moduli[k]) / 8.0 / gains[k];
-            check($sformatf("trim at N = %0d, Kp x %.2f: icp %0d against %.1f within 25 %% (band %0d, lock %0d)",
-                            2 * moduli[k], gains[k], icp, ideal, found_band, lock_cycles),
-                  real'(icp) <= 1.25 * ideal && real'(icp) >= 0.75 * ideal &&
+            check($sformatf("trim at N = %0d, Kp x %.2f from code %0d: icp %0d against %.1f within 25 %% (band %0d, lock %0d)",
+                            2 * moduli[k], gains[k], icp_trim, icp, ideal, found_band, lock_cycles),
+                  icp_trim == trims[k] && real'(icp) <= 1.25 * ideal && real'(icp) >= 0.75 * ideal &&
                   found_band == nearest_band(moduli[k], 1.0) && lock_cycles > 0 && lock_cycles < 750);
         end
 
@@ -838,6 +853,13 @@ module nukcore_logic_tb;
         check($sformatf("target 0.8 band steps above band 10 takes band 11 and locks (band %0d, lock %0d)",
                         found_band, lock_cycles),
               found_band == 11 && lock_cycles > 0 && lock);
+
+        // At N = 8 a band step is 4 counts, so the binary search keeps the band
+        // below and the count of the band above decides.
+        calibrate(4, 2000.0 / (1962.9 + 0.65 * 250.0), 1.0, found_band, icp_trim, lock_cycles);
+        check($sformatf("target 0.65 band steps above band 2 at N = 8 takes band 3 and locks (band %0d, lock %0d)",
+                        found_band, lock_cycles),
+              found_band == 3 && lock_cycles > 0 && lock);
 
         // Ring at twice the target at N = 8
         calibrate(4, 4000.0 / 3463.0, 1.0, found_band, icp_trim, lock_cycles);
@@ -919,6 +941,28 @@ module nukcore_logic_tb;
         read(STATUS, data[0]);
         check($sformatf("relock after the slip, sticky flag cleared by writing 1 (status %h)", data[0]),
               cycles > 0 && data[0] == {LOCKED, 4'b1001});
+
+        // Slips of exactly 1 and 2 edges
+        losses      = 0;
+        extra_edges = 1;
+        cycle(50);
+        read(SLIP, data[0]);
+        check($sformatf("one extra fb edge in lock: no loss of lock (slip %0d)", $signed(data[0])),
+              losses == 0 && state == LOCKED && data[0] == 8'd1);
+        extra_edges = 1;
+        cycle(10);
+        check($sformatf("a second extra fb edge flags loss of lock (losses %0d)", losses), losses == 1 && !en);
+        wait_lock(1000, cycles);
+        cycle(2);
+        losses     = 0;
+        skip_edges = 1;
+        cycle(50);
+        check("one missing fb edge in lock: no loss of lock", losses == 0 && state == LOCKED);
+        skip_edges = 1;
+        cycle(10);
+        check($sformatf("a second missing fb edge flags loss of lock (losses %0d)", losses), losses == 1);
+        wait_lock(1000, cycles);
+        cycle(2);
 
         // Band step near the top rail
         losses      = 0;

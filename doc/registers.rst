@@ -1,0 +1,266 @@
+============================
+nukcoreclock register map
+============================
+
+1. Register port
+================
+
+The registers sit on a synchronous port clocked by ref_clk. A write takes effect
+on the rising edge at which reg_we is high. Read data is registered, so reg_rdata
+shows the register addressed by reg_addr one edge after the address is applied.
+Every register is cleared to its reset value while rst_n is low, and power-down
+keeps them. The port signals are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Signal
+     - Direction
+     - Description
+   * - reg_addr[3:0]
+     - in
+     - register address
+   * - reg_wdata[7:0]
+     - in
+     - write data
+   * - reg_we
+     - in
+     - write strobe, one write a cycle
+   * - reg_rdata[7:0]
+     - out
+     - read data, registered
+
+2. Map
+======
+
+The registers are listed below. The reset column names the parameter of
+nukcore_logic that sets it, with the product default in parentheses. For the
+read-write pairs at 0x3 to 0x9 it is the reset value of the override register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 18 50
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x0
+     - CONTROL
+     - rw
+     - RESET_CONTROL (0x05)
+     - control bits, section 3
+   * - 0x1
+     - DIVIDE
+     - rw
+     - RESET_M (7)
+     - [2:0] m = M - 1. A write starts a divide change. Values below 3 are
+       taken as 3. A read returns the modulus at the output, which changes
+       when the divide change applies it.
+   * - 0x2
+     - STATUS
+     - r, w1c
+     - 0x00
+     - status bits, section 4
+   * - 0x3
+     - BAND
+     - rw
+     - RESET_BAND (8)
+     - [3:0] read: band at the output. Write: override band.
+   * - 0x4
+     - ICP
+     - rw
+     - RESET_ICP (10)
+     - [4:0] read: pump code at the output. Write: override pump code.
+   * - 0x5
+     - CODE_HIGH
+     - rw
+     - RESET_CODE[10:8] (4)
+     - [2:0] read: accumulator bits 20 to 18 (code bits 10 to 8). Write:
+       override code bits 10 to 8.
+   * - 0x6
+     - CODE_LOW
+     - rw
+     - RESET_CODE[7:0] (0)
+     - read: accumulator bits 17 to 10 (code bits 7 to 0). Write: override
+       code bits 7 to 0.
+   * - 0x7
+     - FRACTION_HIGH
+     - rw
+     - RESET_FRACTION[9:8] (0)
+     - [1:0] read: accumulator fraction bits 9 and 8. Write: override fraction
+       bits 9 and 8.
+   * - 0x8
+     - FRACTION_LOW
+     - rw
+     - RESET_FRACTION[7:0] (0)
+     - read: accumulator fraction bits 7 to 0. Write: override fraction bits
+       7 to 0.
+   * - 0x9
+     - GEAR
+     - rw
+     - RESET_GEAR (16)
+     - [4:0] read: integral gear. Write: override gear (above 16 loads as 16).
+   * - 0xA
+     - LOCK_WINDOWS
+     - rw
+     - LOCK_WINDOW / 8 (8)
+     - lock-detector window in units of 8 reference cycles (0 is taken as 1)
+   * - 0xB
+     - LOCK_RANGE
+     - rw
+     - LOCK_TOLERANCE (4)
+     - [3:0] lock-detector code tolerance in LSB
+   * - 0xC
+     - BAND_STEP
+     - rw
+     - RESET_BAND_STEP (190)
+     - one band step in units of 4 DAC LSB (760 LSB by default), used by band
+       steps in lock and by the divide prediction. Must not be 0.
+   * - 0xD
+     - TRIM_COUNT
+     - r
+     - 0
+     - last trim count difference (up minus down over 128 cycles), 0 when not
+       positive, 255 when above 255
+   * - 0xE
+     - SEARCH_COUNT
+     - r
+     - 0
+     - fb count over 32 cycles of the band kept by the last search, 255 when
+       above 255
+   * - 0xF
+     - SLIP
+     - r
+     - 0
+     - fb count minus reference count since the last lock, signed
+
+Reads of unused bits return 0. The override registers (0x3 to 0x9) are written
+separately from the values that they read back. A written override value is used
+at the next start with CONTROL.override set, so a write does not disturb a running
+loop.
+
+The accumulator and gear read-back is held while reg_addr points at any address
+from 0x5 to 0x9. Reading 0x5 to 0x9 in consecutive cycles therefore returns one
+consistent set, taken one cycle before the first of those addresses was applied.
+
+3. CONTROL
+==========
+
+The bits of CONTROL are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 64
+
+   * - Bit
+     - Name
+     - Reset
+     - Function
+   * - 0
+     - enable
+     - 1
+     - clock output enable. en is low while it is 0.
+   * - 1
+     - power_down
+     - 0
+     - power-down, the same as the pd pin. Clearing it runs a full start.
+   * - 2
+     - relock
+     - 1
+     - automatic relock: a loss of lock, or no lock 4096 cycles into
+       acquisition, restarts the band search
+   * - 3
+     - override
+     - 0
+     - a start skips the search and trim and closes the loop from the override
+       registers
+   * - 4
+     - override_en
+     - 0
+     - with override, en is high from the start instead of from the first lock
+   * - 7
+     - restart
+     - write only
+     - writing 1 starts again as after reset, reads 0
+
+4. STATUS
+=========
+
+The bits of STATUS are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 74
+
+   * - Bit
+     - Name
+     - Function
+   * - 0
+     - lock
+     - the lock output
+   * - 1
+     - lost
+     - sticky loss of lock, set by a slip of 2 or more, the DAC code at a rail
+       in lock, or a divide change that did not relock within its mask.
+       Writing 1 clears it.
+   * - 2
+     - error
+     - calibration failed, section 5 of the sequencer description
+   * - 3
+     - en
+     - the output enable
+   * - 7:4
+     - state
+     - sequencer state, listed below
+
+The sequencer states are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 74
+
+   * - Value
+     - State
+     - Meaning
+   * - 0
+     - START
+     - one cycle at every start, and held in reset
+   * - 1
+     - OFF
+     - power-down
+   * - 2
+     - BIAS
+     - bias start with fast_start high
+   * - 3
+     - SEARCH
+     - binary band search
+   * - 4
+     - NEXT
+     - count of the band next to the search result
+   * - 5
+     - TRIM_UP
+     - pump forced up
+   * - 6
+     - TRIM_DN
+     - pump forced down
+   * - 7
+     - SOLVE
+     - pump code computed from the trim counts
+   * - 8
+     - ACQUIRE
+     - loop closed, waiting for the lock detector
+   * - 9
+     - LOCKED
+     - lock supervision
+   * - 10
+     - PREDICT
+     - divide change, band, code and pump code computed
+   * - 11
+     - RELOCK_DIVIDE
+     - divide change applied, loss of lock masked
+   * - 15
+     - FAILED
+     - error state
