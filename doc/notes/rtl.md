@@ -1,20 +1,24 @@
 # Loop logic
 
-The loop logic in `rtl/` is synthesisable SystemVerilog clocked by ref_clk at 250 MHz. This version holds the integral path, its delta-sigma modulator, the lock detector and the preset load that starts a loop run near lock. The sequencer, band search, gain trim and register block will be added around these modules without changing them. The modules are listed below.
+The loop logic in `rtl/` is synthesisable SystemVerilog clocked by ref_clk at 250 MHz. It holds the integral path with its delta-sigma modulator and lock detector, the fb counter, the sequencer (start-up, band search, gain trim, lock supervision, relock, divide change, power-down) and the register block. The sequences are described in the sequencer description (nukcoreclock sequencer and supervision) and the registers in the register map (nukcoreclock register map). The modules are listed below.
 
 | Module | Contents |
 |---|---|
-| nukcore_logic | top: reset synchroniser, preset load, output enable, output muxes |
-| nukcore_integral | 11.10-bit accumulator with clamp, gears and sign selection |
+| nukcore_logic | top: reset and pd synchronisers, registers and read-back, output enable, code mux |
+| nukcore_sequencer | state machine, search and trim counts, trim and divide arithmetic, lock supervision |
+| nukcore_integral | 11.10-bit accumulator with clamp, gears and sign selection, load, hold and set |
 | nukcore_deltasigma | first-order error-feedback modulator from the accumulator to the DAC code |
-| nukcore_lockdet | lock detector on the DAC code and the BBPD signs |
+| nukcore_lockdet | lock detector on the DAC code and the BBPD signs, window and tolerance from registers |
+| nukcore_fbcount | 4-bit Gray counter on fb, two-flop synchroniser and difference per ref_clk cycle |
+| nukcore_divider | 20-bit restoring divider shared by the trim and the divide change |
+| nukcore_map | package of register addresses, control bits and sequencer states |
 | nukcore_cosim | wrapper with one input and one output vector for ngspice d_cosim |
 
 ## 1. Integral path
 
 The accumulator holds 11 integer and 10 fraction bits in units of one DAC LSB. It is clamped to the range 0 to 2047.0, one LSB below full scale, so the modulator's carry can never produce code 2048. Every reference cycle the modulator adds the fraction to its 10-bit residue, and the DAC code is the integer part plus the carry. The code is registered, so it follows the accumulator by one cycle, and its mean over any 1024 cycles equals the mean of the accumulator within 1/1024 LSB.
 
-Each cycle the accumulator takes one step. A sign of 1 (fb leads, ring too fast) moves it down and a sign of 0 moves it up. The step is set by the gear as given below.
+Each cycle in which the loop is closed the accumulator takes one step. A sign of 1 (fb leads, ring too fast) moves it down and a sign of 0 moves it up. The step is set by the gear as given below.
 
 | Gear | Step (LSB) | Sign taken from | Equal signs that move one gear coarser |
 |---|---|---|---|
@@ -24,79 +28,115 @@ Each cycle the accumulator takes one step. A sign of 1 (fb leads, ring too fast)
 
 A reversal of the sign against the previous cycle moves the gear one step finer. The sign history runs through the change of sign source, so the first reversal of pfd_early in gear 0 hands acquisition over to the BBPD in gear 1. A run of equal signs counts from the last reversal or gear change. The run thresholds are the parameters RUN_COARSER (16) and RUN_FINEST (256), because a locked loop with ring noise produces runs of 16 routinely. Note that the gear alone selects the sign source. If pfd_early and early disagree for long (the case of design review finding R8), the path cycles between gears 0 and 1 and the PFD's steps win.
 
+The sequencer controls the path through three inputs. A load sets the accumulator and gear and restarts the sign history, a hold freezes the accumulator (search and trim), and a set replaces the accumulator without touching the gear (band steps in lock). A load or set is passed straight to the modulator, so the DAC code shows the new level on the same edge on which the sequencer changes the band.
+
 ## 2. Lock detector
 
-The detector runs only in the finest gear. A 64-cycle window takes the DAC code of its first cycle as reference, and any code more than 4 LSB from it restarts the window. A window that completes with both values of early seen sets lock. Lock clears when the gear leaves 16. With alternating signs in the finest gear, lock is asserted 64 cycles after the finest gear is entered. The window and tolerance are the parameters LOCK_WINDOW and LOCK_TOLERANCE.
+The detector runs only in the finest gear and only while the loop is closed. A window of LOCK_WINDOWS × 8 cycles (64 by default) takes the DAC code of its first cycle as reference, and any code more than LOCK_RANGE LSB (4 by default) from it restarts the window. A window that completes with both values of early seen sets lock. Lock clears when the gear leaves 16 and on every load of the integral path. With alternating signs in the finest gear, lock is asserted 64 cycles after the finest gear is entered.
 
-## 3. Reset and presets
+## 3. Reset, override and ports
 
-rst_n asserts asynchronously and is released through two flip-flops. The presets are loaded on the first rising edge after the synchroniser releases (the third edge after rst_n rises), and the first accumulator step is taken on the next edge. While the presets are not yet driven, the outputs show the preset inputs directly, so the ring sits at its preset code and band through reset. The output muxes switch one cycle after the load, when both of their inputs carry the same value, so the handover cannot glitch the DAC code. A preset gear above 16 loads as 16. The ports are listed below.
+rst_n asserts asynchronously and is released through two flip-flops. pd passes through two flip-flops without reset, so a pin held high through reset is seen at the first start. Every register and output flip-flop resets to the value of its RESET_* parameter, so the outputs show those values while rst_n is low, with cp_en, force_up, force_dn, bias_pd and fast_start low. The first start falls on the third rising edge after rst_n rises. With the override bit in RESET_CONTROL, the pump is enabled and the integral path loaded from RESET_CODE, RESET_FRACTION and RESET_GEAR on that edge, and the first integral step is taken on the next. The code output shows RESET_CODE until one cycle after the first load, when both inputs of its mux carry the same value, so the hand-over cannot glitch the DAC code. The ports are listed below.
 
 | Port | Direction | Description |
 |---|---|---|
 | ref_clk | in | 250 MHz reference |
 | rst_n | in | asynchronous reset, active low |
+| pd | in | power-down pin |
+| fb | in | feedback clock, clocks only the Gray counter |
 | early, pfd_early | in | BBPD and sampled-PFD signs, 1 when fb leads |
-| preset_band[3:0], preset_code[10:0], preset_icp[4:0], preset_m[2:0] | in | values loaded after reset |
-| preset_gear[4:0] | in | starting gear, 0 starts on pfd_early |
-| preset_en | in | forces en |
-| code[10:0] | out | integral DAC code |
-| band[3:0], icp[4:0], m[2:0] | out | loaded presets (m = M - 1) |
-| cp_en | out | high from the preset load |
-| force_up, force_dn | out | low (gain trim not yet present) |
-| en | out | output buffer enable, set one cycle after the first lock until reset, or forced by preset_en |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register port |
+| reg_rdata[7:0] | out | register read data, registered |
+| code[10:0] | out | DAC code after the delta-sigma |
+| band[3:0], icp[4:0], m[2:0] | out | band, pump code and modulus (m = M - 1) |
+| cp_en, force_up, force_dn | out | pump enable and trim forces |
+| en | out | output-buffer enable |
 | lock | out | lock flag |
+| bias_pd, fast_start | out | analog power-down and bias filter bypass |
 
-Generic Yosys synthesis (`read_slang`, `synth`) gives 95 flip-flops with asynchronous reset, 847 cells in all, and no latch.
+The parameters are listed below.
 
-## 4. Verification
+| Parameter | Default | Meaning |
+|---|---|---|
+| RESET_CONTROL | 0x05 | CONTROL at reset (enable, automatic relock) |
+| RESET_M | 7 | modulus at reset |
+| RESET_BAND, RESET_ICP | 8, 10 | band and pump code at reset, and their override registers |
+| RESET_CODE, RESET_FRACTION, RESET_GEAR | 1024, 0, 16 | override code, fraction and gear |
+| RESET_BAND_STEP | 190 | BAND_STEP at reset (760 LSB) |
+| RUN_COARSER, RUN_FINEST | 16, 256 | equal signs that move the gear one step coarser |
+| LOCK_WINDOW, LOCK_TOLERANCE | 64, 4 | lock-detector registers at reset |
+| SEARCH_TOLERANCE | 4 | largest count error of the kept band |
+| ACQUIRE_LIMIT | 4096 | cycles in ACQUIRE before automatic relock searches again |
+| DIVIDE_MASK | 256 | cycles of masked relock after a divide change |
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 48 passed, 0 failed. The checks are grouped below.
+## 4. Feedback counter
+
+The counter on fb is a 4-bit binary count with a registered Gray copy, reset through its own two-flop synchroniser clocked by fb, so a reset released near an fb edge cannot upset it. ref_clk samples the Gray value through two flip-flops, decodes it and subtracts the previous read. Only one Gray bit moves at a time, so a read returns the count either before or after an edge that falls near the ref edge. fb stays below 8 times ref_clk, so the 4-bit difference never wraps. The sequencer sums the differences over its windows and, in lock, subtracts one a cycle to track the slip against the reference.
+
+Generic Yosys synthesis (`read_slang`, `synth`) gives 429 flip-flops, 4750 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim and divide arithmetic and the 20-bit divider.
+
+## 5. Verification
+
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 95 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+
+The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
 | Group | Checks |
 |---|---|
-| Reset | presets shown during reset, no unknown output after release (`$isunknown`), presets loaded, later preset changes ignored, asynchronous reset restores the presets at once |
+| Reset | reset values shown during reset, pump enabled and override loaded on the 3rd edge after release and first step on the 4th, no unknown output, override values loaded by a restart, override writes wait for the next start, asynchronous reset restores the reset values at once |
 | Sign | early high lowers and low raises the accumulator by the gear's exact step, pfd_early likewise in gear 0 and ignored from gear 1 |
-| Gears | one reversal one gear finer down to 16, 255 equal signs keep 16 and 256 leave it, 15 keep gear 15 and 16 move it, gear 0 holds, preset gear 31 loads as 16 |
+| Gears | one reversal one gear finer down to 16, 255 equal signs keep 16 and 256 leave it, 15 keep gear 15 and 16 move it, gear 0 holds, override gear 31 loads as 16 |
 | Clamp | accumulator never above 2047.0 or below 0 and the code never wraps, from gear 0 and from gear 16 at both ends |
 | Delta-sigma | code sum over 1024 cycles exact for fractions 0, 1, 341, 512, 700 and 1023/1024, no wrap at 2046 + 1023/1024 and 2047.0, average code within 1/1024 LSB of the moving accumulator's average in the loop |
-| Lock | asserted 64 cycles into the finest gear with alternating signs, en low before it and held after lock drops, lock held through 255 equal signs and dropped at 256, no lock with a constant sign, with the code moving 5 LSB or with one sign per window, lock with the code moving 4 LSB |
-| Acquisition | from code 900 in gear 0 toward 1300.37 with signs from the distance plus fixed-seed noise, accumulator and gear equal a reference model every cycle for 3000 cycles, lock within 400 cycles at code 1300 or 1301 |
+| Lock | asserted 64 cycles into the finest gear with alternating signs, en low before it and held after lock drops, lock held through 255 equal signs and dropped at 256, no lock with a constant sign, with the code moving 5 LSB or with one sign per window, lock with the code moving 4 LSB, override enable bit |
+| Acquisition | from code 900 in gear 0 toward 1300.37, accumulator and gear equal a reference model every cycle for 3000 cycles, lock within 400 cycles |
+| fb counter | edges counted over 256 cycles within one of the true count at 7.9, 1.0 and 0.37 times ref_clk, no difference above 8 |
+| Registers | write and read-back of BAND_STEP, LOCK_WINDOWS, LOCK_RANGE, CONTROL (restart reads 0), STATUS and DIVIDE, level and gear read in a row give one snapshot while the accumulator moves |
+| Start-up | bias start on leaving power-down, fast_start exactly 32 cycles, search of exactly 200 cycles keeps band 10 at 4.0 GHz, trim at code 5 with a difference of 13 giving code 10, lock 621 cycles after power-down ends, pump off and code 1024 in every search cycle, en low in every search and trim cycle |
+| Trim | Kp × 1.35 and × 0.7 at N = 16 and Kp × 1 at N = 8 (trim codes 5, 5, 3) give a pump code within 25 % of the ideal 7.4, 14.3 and 5.0 (8, 14, 5) |
+| Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
+| Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks |
+| Power-down | pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same |
+| Supervision | 20000 locked cycles with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
+| Divide change | 16 to 8 halves the pump code and predicts band 2 and code 1138 (target 1136), relock in 94 cycles with en held, 8 to 16 approaches from 942 against 1136 and relocks in 99, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
 
-Eleven small changes to the design each failed at least one check: ceiling raised by 1/1024, pfd_early not used, carry dropped, tolerance 5, sign check removed, RUN_COARSER 15, RUN_FINEST 255, run restarted at 0 on a reversal, enable not set by lock, enable not sticky, and code output mux removed. `make rtl-lint` runs Verilator `--lint-only -Wall` on the logic and on the wrapper, and Yosys `read_slang`, `synth -top nukcore_logic`, `check -assert` and a selection that fails on any latch cell. Verilator reports no warning and Yosys no problem.
+The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, and trim code not scaled with M. Eleven changes to the integral path were tried on the first version and are not repeated here.
 
-## 5. Co-simulation
+`make rtl-lint` runs Verilator `--lint-only -Wall` on the logic and on the wrapper, and Yosys `read_slang`, `synth -top nukcore_logic`, `check -assert` and a selection that fails on any latch cell. Verilator reports no warning and Yosys no problem.
 
-ngspice runs the logic in d_cosim through a library that `ngspice vlnggen` builds with Verilator. `make -f rtl/rtl.mk cosim COSIM_DIR=<folder>` writes `<folder>/nukcore_cosim.so` and leaves Verilator's `_obj_dir` and `vlnggen.log` beside it. The presets are parameters of the wrapper fixed when the library is built, set by the make variables below. The input vector cannot carry them, because it would need 33 bits and the shim of vlnggen sets input bits with an `int` shift, which limits a vector to 32 bits. The library is rebuilt only when a source or a preset changes.
+## 6. Co-simulation
+
+ngspice runs the logic in d_cosim through a library that `ngspice vlnggen` builds with Verilator. `make -f rtl/rtl.mk cosim COSIM_DIR=<folder>` writes `<folder>/nukcore_cosim.so` and leaves Verilator's `_obj_dir` and `vlnggen.log` beside it. The wrapper starts the logic with the override bit set, automatic relock off (so a bench run never leaves the closed loop), the register port tied off and pd low. The presets are parameters of the wrapper fixed when the library is built, set by the make variables below, because the vlnggen shim sets input bits with an `int` shift, which limits a vector to 32 bits. The library is rebuilt only when a source or a preset changes.
 
 | Make variable | Wrapper parameter | Default |
 |---|---|---|
 | COSIM_BAND | PRESET_BAND | 8 |
 | COSIM_CODE | PRESET_CODE | 1024 |
+| COSIM_FRACTION | PRESET_FRACTION | 0 |
 | COSIM_ICP | PRESET_ICP | 10 |
 | COSIM_M | PRESET_M | 7 |
 | COSIM_GEAR | PRESET_GEAR | 16 |
 | COSIM_EN | PRESET_EN | 1 |
 
-The wrapper's ports are `digital_in[3:0]` = {ref_clk, rst_n, early, pfd_early} and `digital_out[27:0]` = {code[10:0], band[3:0], icp[4:0], m[2:0], cp_en, force_up, force_dn, en, lock}. The first node of each d_cosim vector is the MSB, so a deck lists them in that order. A deck uses the lines below (node names are free).
+The wrapper's ports are `digital_in[4:0]` = {ref_clk, rst_n, fb, early, pfd_early} and `digital_out[29:0]` = {code[10:0], band[3:0], icp[4:0], m[2:0], cp_en, force_up, force_dn, en, lock, bias_pd, fast_start}. The first node of each d_cosim vector is the MSB, so a deck lists them in that order. A deck uses the lines below (node names are free).
 
 ```
 .model nukcore_cosim d_cosim simulation="./nukcore_cosim.so" delay=1p
-Alogic [dref drstn dearly dpfd_early]
+Alogic [dref drstn dfb dearly dpfd_early]
 +      [dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 +       dband3 dband2 dband1 dband0 dicp4 dicp3 dicp2 dicp1 dicp0 dm2 dm1 dm0
-+       dcp_en dforce_up dforce_dn den dlock] nukcore_cosim
++       dcp_en dforce_up dforce_dn den dlock dbias_pd dfast_start] nukcore_cosim
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 ```
 
-The library path is relative to the folder in which ngspice runs, which is the run folder under `benches/spicerun.py`. The bridges and d_cosim default to 1 ns delays, so the delays above must be given. A dac_bridge output is an ideal source, so in the transistor loop each code input of an analog block is driven from it through a kit inverter (an output listed as `~dcode10` in the instance gives the complement for that inverter).
+The library path is relative to the folder in which ngspice runs, which is the run folder under `benches/spicerun.py`. The bridges and d_cosim default to 1 ns delays, so the delays above must be given. A dac_bridge output is an ideal source, so in the transistor loop each code input of an analog block is driven from it through a kit inverter (an output listed as `~dcode10` in the instance gives the complement for that inverter). fb must be connected, because in lock the logic counts it against the reference and flags a slip of 2 edges. With fb held still, loss of lock is flagged two cycles after each lock. No output changes in the wrapper, because relock is off, but the sequencer then waits in ACQUIRE, where no band step is made.
 
-`benches/cosim_demo.sp` drives the library built with the default presets. It releases rst_n at 16 ns, alternates early every cycle until 500 ns and holds it high after that, for 200 cycles. It prints the figures below, which equal an Icarus run of the same stimulus. A sample of code and lock after every edge of the 202 cycles also matched that run exactly. The figures are the same at the tt, ss and ff corners, because the deck holds no transistor.
+The deck `benches/cosim_demo.sp` still lists the earlier vectors of 4 and 28 bits and needs the fb node and the two outputs added. A copy with those three changes and fb driven 1 ns after each ref_clk edge was run at tt against the library built with the default presets. It printed the figures below, the same as the earlier wrapper gave. The figures do not depend on the corner, because the deck holds no transistor.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| code_reset | 1024 | preset code during reset |
+| code_reset | 1024 | reset code during reset |
 | code_final | 1024 | code at 807 ns |
 | code_average | 1023.973 | mean code from 504 to 804 ns (75 cycles) |
 | lock_time | 282 ns | lock rising edge |
@@ -105,9 +145,9 @@ The library path is relative to the folder in which ngspice runs, which is the r
 | code_low_cycles | 2.0 | cycles at code 1023 in the average, while the accumulator falls from 1024 in 1/1024 steps |
 | cosim_agrees | 1 | all of the above as expected |
 
-The demo takes 0.6 to 0.9 s of CPU at a 10 ps step. Under callgrind it took 4.30e9 instructions, against 4.04e9 with the d_cosim instance replaced by constant outputs, so the co-simulation adds about 1.3e6 instructions (about 0.3 ms) a reference cycle there. d_cosim calls the library at every accepted time step (83414 calls in the demo), about 800 instructions a call, so the cost scales with the step count. At a 1 ps step it would be about 3e6 instructions a cycle, far below the transistor solve.
+The earlier wrapper's demo took 0.6 to 0.9 s of CPU at a 10 ps step, and under callgrind the co-simulation added about 1.3e6 instructions a reference cycle. The cost was not measured again with the larger logic.
 
-## 6. Design failures and hazards
+## 7. Design failures and hazards
 
 The items below were met while building and checking the logic.
 
@@ -122,3 +162,13 @@ The items below were met while building and checking the logic.
 | Latch check missed latches | Yosys names its latch cells `$_DLATCH_*` and selections are case sensitive, so `t:$*latch*` matched none | the lint selection also lists `t:$_DLATCH*` and `t:$_SR_*` |
 | `$isunknown` on a concatenation | Icarus 13 returns 1 for a concatenation of known signals | the testbench tests a net that holds the concatenation |
 | No final block after `$fatal` | Verilator stops at `$fatal` without running final blocks | under Verilator the final block prints the summary and sets the exit status, under Icarus `$fatal` does and the final block prints the summary |
+| Output vector of 32 bits | the agreed wrapper lists 30 bits of fields in a 32-bit vector | the vector is `digital_out[29:0]`, exactly the listed fields |
+| Load a cycle late | a registered load from the sequencer put the override load on the 4th edge after release | loads and band steps are decoded from the next state and act on the edge that changes the state |
+| Stale lock after a divide change | the lock detector still held its flag for one cycle after the load, so RELOCK_DIVIDE returned to LOCKED at once | a load clears the lock detector on the same edge |
+| Rail reached after lock | a band-step hold-off of 256 cycles from lock entry let a drifting code reach 2047 before any step | no hold-off at lock entry, only after a band step |
+| Sticky bit a cycle late | the loss event was registered in the sequencer and again in the register | the sequencer's loss event is decoded from the next state, and the sticky bit sets on the state change |
+| Divide write outside LOCKED | a write one cycle after the lock flag rises falls in ACQUIRE and starts a full search | by design, because counts taken at the old modulus no longer hold. A bench waits for state 9 in STATUS before it writes DIVIDE |
+| Modulus bits change together | m changes on a ref_clk edge that is not aligned to divcnt's terminal count, so a load during the change can take a mix of old and new bits for one period | at most one wrong fb period, inside the divide mask |
+| Slip in the testbench's own source | switching the testbench's fb from the ring model to the reference in lock added or lost an edge | the testbench switches its source only while the loop is open |
+| Zero-delay warning | Verilator cannot prove that the testbench's computed delays are non-zero | `--no-sched-zero-delay` in the testbench build |
+| Package warnings | Verilator flags unused package parameters in every importer and a package without a timescale | the package carries a timescale and a lint exception for unused parameters |
