@@ -20,15 +20,15 @@ NGSPICE   ?= ngspice
 # ----------------------------------------------------------------------------
 rtl-test: rtl-test-icarus rtl-test-verilator
 
-rtl-test-icarus: $(RTL_SOURCES) $(RTL_TESTBENCH)
+rtl-test-icarus: $(RTL_SOURCES) $(RTL_COSIM) $(RTL_TESTBENCH)
 	mkdir -p $(RTL_BUILD)/icarus
-	$(IVERILOG) -g2012 -o $(RTL_BUILD)/icarus/nukcore_logic_tb.vvp $(RTL_SOURCES) $(RTL_TESTBENCH)
+	$(IVERILOG) -g2012 -o $(RTL_BUILD)/icarus/nukcore_logic_tb.vvp $(RTL_SOURCES) $(RTL_COSIM) $(RTL_TESTBENCH)
 	$(VVP) -n $(RTL_BUILD)/icarus/nukcore_logic_tb.vvp
 
-rtl-test-verilator: $(RTL_SOURCES) $(RTL_TESTBENCH)
+rtl-test-verilator: $(RTL_SOURCES) $(RTL_COSIM) $(RTL_TESTBENCH)
 	mkdir -p $(RTL_BUILD)/verilator
 	$(VERILATOR) --binary --timing --no-sched-zero-delay --Mdir $(RTL_BUILD)/verilator -o nukcore_logic_tb \
-	    --top-module nukcore_logic_tb $(RTL_SOURCES) $(RTL_TESTBENCH) >$(RTL_BUILD)/verilator/build.log
+	    --top-module nukcore_logic_tb $(RTL_SOURCES) $(RTL_COSIM) $(RTL_TESTBENCH) >$(RTL_BUILD)/verilator/build.log
 	$(RTL_BUILD)/verilator/nukcore_logic_tb +verilator+quiet
 
 # ----------------------------------------------------------------------------

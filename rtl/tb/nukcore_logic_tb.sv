@@ -79,6 +79,34 @@ module nukcore_logic_tb;
     wire [3:0]  state       = dut.sequencer.state;
     wire [3:0]  fb_delta    = dut.fb_delta;
 
+    // Co-simulation wrapper with its own presets
+    logic        cosim_rst_n = 1'b0;
+    logic [29:0] cosim_out;
+
+    nukcore_cosim #(
+        .PRESET_BAND     (5),
+        .PRESET_CODE     (1500),
+        .PRESET_FRACTION (512),
+        .PRESET_ICP      (7),
+        .PRESET_M        (5),
+        .PRESET_GEAR     (16),
+        .PRESET_EN       (1)
+    ) cosim (
+        .digital_in  ({ref_clk, cosim_rst_n, fb, early, pfd_early}),
+        .digital_out (cosim_out)
+    );
+
+    wire [10:0] cosim_code       = cosim_out[29:19];
+    wire [3:0]  cosim_band       = cosim_out[18:15];
+    wire [4:0]  cosim_icp        = cosim_out[14:10];
+    wire [2:0]  cosim_m          = cosim_out[9:7];
+    wire        cosim_cp_en      = cosim_out[6];
+    wire        cosim_forces     = cosim_out[5] || cosim_out[4];
+    wire        cosim_en         = cosim_out[3];
+    wire        cosim_lock       = cosim_out[2];
+    wire        cosim_bias_pd    = cosim_out[1];
+    wire        cosim_fast_start = cosim_out[0];
+
     // Units under test on their own
     logic        unit_rst_n   = 1'b0;
     logic [20:0] unit_level   = '0;
@@ -750,6 +778,25 @@ module nukcore_logic_tb;
               lock_cycle > 0 && lock_cycle < 400 && lock && en && gear == 5'd16 &&
               (code == 11'd1300 || code == 11'd1301));
 
+        // Co-simulation wrapper
+        check($sformatf("wrapper shows its presets during reset (code %0d band %0d icp %0d m %0d)",
+                        cosim_code, cosim_band, cosim_icp, cosim_m),
+              cosim_code == 11'd1500 && cosim_band == 4'd5 && cosim_icp == 5'd7 && cosim_m == 3'd5 &&
+              !cosim_cp_en && !cosim_forces && cosim_en && !cosim_lock && !cosim_bias_pd && !cosim_fast_start);
+        cosim_rst_n = 1'b1;
+        cycle(3);
+        total = 0;
+        for (int i = 0; i < 1024; i++) begin
+            early = !early;
+            total += int'(cosim_code);
+            cycle(1);
+        end
+        check($sformatf("wrapper loads code 1500 + 512/1024 and runs closed (mean %.4f)", real'(total) / 1024.0),
+              cosim_cp_en && cosim_en && cosim_lock && total >= 1500 * 1024 + 500 && total <= 1500 * 1024 + 524 &&
+              cosim.logic_core.state == LOCKED);
+        cosim_rst_n = 1'b0;
+        early       = 1'b0;
+
         // Feedback counter
         start(1024, 16, 1'b0);
         fb_mode = FB_FIXED;
@@ -802,6 +849,16 @@ module nukcore_logic_tb;
                         {data[0][2:0], data[1]}, {data[2][1:0], data[3]}, data[4]),
               int'({data[0][2:0], data[1], data[2][1:0], data[3]}) == previous_acc &&
               int'(data[4]) == gear_before && int'(accumulator) != previous_acc);
+
+        write(CODE_HIGH, 8'd3);
+        write(CODE_LOW, 8'd232);
+        write(FRACTION_HIGH, 8'd2);
+        write(FRACTION_LOW, 8'd188);
+        write(GEAR, 8'd16);
+        write(CONTROL, ENABLE | OVERRIDE | RESTART);
+        cycle(1);
+        check($sformatf("override code and fraction load together (accumulator %0d/1024)", accumulator),
+              accumulator == 21'(1000 * 1024 + 700) && code == 11'd1000 && gear == 5'd16);
 
         // Start-up at N = 16
         power_up(8, 1.0, 1.0);
