@@ -262,33 +262,34 @@ module nukcore_sequencer #(
                 state_next = SEARCH;
         end else begin
             case (state)
-                START:   state_next = override ? ACQUIRE : BIAS;
-                BIAS:    if (timer == 13'(BIAS_CYCLES - 1)) state_next = SEARCH;
-                SEARCH:  if (window_done && search_bit == 2'd0) begin
-                             if (!too_fast && band == 4'd15)
-                                 state_next = TARGET - count_total > 12'(SEARCH_TOLERANCE) ? FAILED : TRIM_UP;
-                             else
-                                 state_next = NEXT;
-                         end
-                NEXT:    if (window_done) state_next = distance_best > 12'(SEARCH_TOLERANCE) ? FAILED : TRIM_UP;
-                TRIM_UP: if (window_done) state_next = TRIM_DN;
-                TRIM_DN: if (window_done) state_next = SOLVE;
-                SOLVE:   if (phase == 3'd0 && !trim_positive) state_next = FAILED;
-                         else if (phase == 3'd1 && !divider_busy) state_next = trim_saturated ? FAILED : ACQUIRE;
-                ACQUIRE: if (detector_lock) state_next = LOCKED;
-                         else if (timer == 13'(ACQUIRE_LIMIT - 1) && relock) state_next = SEARCH;
-                LOCKED:  if (divide_write) state_next = PREDICT;
-                         else if (lost) state_next = relock ? SEARCH : ACQUIRE;
-                PREDICT: if (phase == 3'd6) state_next = RELOCK_DIVIDE;
-                RELOCK_DIVIDE:  if (detector_lock) state_next = LOCKED;
-                         else if (timer == 13'(DIVIDE_MASK - 1)) state_next = SEARCH;
-                FAILED:  ;
-                default: state_next = FAILED;
+                START:         state_next = override ? ACQUIRE : BIAS;
+                BIAS:          if (timer == 13'(BIAS_CYCLES - 1)) state_next = SEARCH;
+                SEARCH:        if (window_done && search_bit == 2'd0) begin
+                                   if (!too_fast && band == 4'd15)
+                                       state_next = TARGET - count_total > 12'(SEARCH_TOLERANCE) ? FAILED : TRIM_UP;
+                                   else
+                                       state_next = NEXT;
+                               end
+                NEXT:          if (window_done) state_next = distance_best > 12'(SEARCH_TOLERANCE) ? FAILED : TRIM_UP;
+                TRIM_UP:       if (window_done) state_next = TRIM_DN;
+                TRIM_DN:       if (window_done) state_next = SOLVE;
+                SOLVE:         if (phase == 3'd0 && !trim_positive) state_next = FAILED;
+                               else if (phase == 3'd1 && !divider_busy) state_next = trim_saturated ? FAILED : ACQUIRE;
+                ACQUIRE:       if (detector_lock) state_next = LOCKED;
+                               else if (timer == 13'(ACQUIRE_LIMIT - 1) && relock) state_next = SEARCH;
+                LOCKED:        if (divide_write) state_next = PREDICT;
+                               else if (lost) state_next = relock ? SEARCH : ACQUIRE;
+                PREDICT:       if (phase == 3'd6) state_next = RELOCK_DIVIDE;
+                RELOCK_DIVIDE: if (detector_lock) state_next = LOCKED;
+                               else if (timer == 13'(DIVIDE_MASK - 1)) state_next = SEARCH;
+                FAILED:        ;
+                default:       state_next = FAILED;
             endcase
         end
     end
 
-    assign entering = state_next != state;
+    // A divide write during a search starts it again.
+    assign entering = state_next != state || (state_next == SEARCH && divide_write);
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -427,17 +428,17 @@ module nukcore_sequencer #(
                     end
 
                     SEARCH: begin
-                        fast_start          <= 1'b0;
-                        timer               <= '0;
-                        count               <= '0;
-                        search_bit          <= 2'd3;
-                        kept_any            <= 1'b0;
-                        band                <= 4'd8;
-                        cp_en               <= 1'b0;
-                        force_up            <= 1'b0;
-                        force_dn            <= 1'b0;
-                        output_allowed      <= 1'b0;
-                        override_active     <= 1'b0;
+                        fast_start      <= 1'b0;
+                        timer           <= '0;
+                        count           <= '0;
+                        search_bit      <= 2'd3;
+                        kept_any        <= 1'b0;
+                        band            <= 4'd8;
+                        cp_en           <= 1'b0;
+                        force_up        <= 1'b0;
+                        force_dn        <= 1'b0;
+                        output_allowed  <= 1'b0;
+                        override_active <= 1'b0;
                     end
 
                     TRIM_UP: begin

@@ -1060,6 +1060,18 @@ module nukcore_logic_tb;
                         cycles, data[0], code),
               cycles > 0 && losses == 1 && data[0][1] && code >= 11'd2046 && band == 4'd15);
 
+        // Divide write during the search
+        power_up(8, 1.0, 1.0);
+        wait_state(SEARCH, 40, cycles);
+        cycle(60);
+        write(DIVIDE, 8'd3);
+        check($sformatf("divide write during the search starts it again at band 8 (band %0d, m %0d)", band, m),
+              state == SEARCH && band == 4'd8 && m == 3'd3 && dut.sequencer.timer == 13'd0);
+        wait_lock(1000, cycles);
+        cycle(2);
+        check($sformatf("then locks at N = 8 (band %0d, %0d cycles)", band, cycles),
+              cycles > 0 && band == 4'(nearest_band(4, 1.0)) && en);
+
         // Divide change down and up
         calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
         losses = 0;
