@@ -75,9 +75,11 @@ The counter on fb is a 4-bit binary count with a registered Gray copy, reset thr
 
 Generic Yosys synthesis (`read_slang`, `synth`) gives 429 flip-flops, 4750 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim and divide arithmetic and the 20-bit divider.
 
+A one-off timing check was run before any flow exists. Yosys mapped the logic to the ASAP7 RVT SS libraries of the installed flow platform (`dfflibmap`, `abc -D 4000`), giving 3992 cells and 465 µm², and OpenSTA checked it with ref_clk at 4 ns, fb at 1.3 ns in an asynchronous group, and 0.8 ns of input and output delay, with no wire load. The worst ref_clk path (from reg_addr through the write decode and the next-state logic) arrives at 2.80 ns, a slack of 1.16 ns, and the worst fb path has a slack of 1.03 ns. The flow will need fb declared as its own clock of at most 1.35 ns (the fastest ring at ff over N = 8), asynchronous to ref_clk.
+
 ## 5. Verification
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 95 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 100 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
 
 The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
@@ -91,16 +93,17 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Lock | asserted 64 cycles into the finest gear with alternating signs, en low before it and held after lock drops, lock held through 255 equal signs and dropped at 256, no lock with a constant sign, with the code moving 5 LSB or with one sign per window, lock with the code moving 4 LSB, override enable bit |
 | Acquisition | from code 900 in gear 0 toward 1300.37, accumulator and gear equal a reference model every cycle for 3000 cycles, lock within 400 cycles |
 | fb counter | edges counted over 256 cycles within one of the true count at 7.9, 1.0 and 0.37 times ref_clk, no difference above 8 |
-| Registers | write and read-back of BAND_STEP, LOCK_WINDOWS, LOCK_RANGE, CONTROL (restart reads 0), STATUS and DIVIDE, level and gear read in a row give one snapshot while the accumulator moves |
+| Registers | write and read-back of BAND_STEP, LOCK_WINDOWS, LOCK_RANGE, CONTROL (restart reads 0), STATUS and DIVIDE, level and gear read in a row give one snapshot while the accumulator moves, override code and fraction load together |
+| Wrapper | nukcore_cosim with its own presets (band 5, code 1500 + 512/1024, icp 7, m 5) shows them in its output vector during reset, then loads and locks with the mean code 1500.5 |
 | Start-up | bias start on leaving power-down, fast_start exactly 32 cycles, search of exactly 200 cycles keeps band 10 at 4.0 GHz, trim at code 5 with a difference of 13 giving code 10, lock 621 cycles after power-down ends, pump off and code 1024 in every search cycle, en low in every search and trim cycle |
 | Trim | Kp × 1.35 and × 0.7 at N = 16 and Kp × 1 at N = 8 (trim codes 5, 5, 3) give a pump code within 25 % of the ideal 7.4, 14.3 and 5.0 (8, 14, 5) |
 | Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks |
 | Power-down | pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same |
 | Supervision | 20000 locked cycles with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
-| Divide change | 16 to 8 halves the pump code and predicts band 2 and code 1138 (target 1136), relock in 94 cycles with en held, 8 to 16 approaches from 942 against 1136 and relocks in 99, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
+| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 halves the pump code and predicts band 2 and code 1138 (target 1136), relock in 94 cycles with en held, 8 to 16 approaches from 942 against 1136 and relocks in 99, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
 
-The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, and trim code not scaled with M. Eleven changes to the integral path were tried on the first version and are not repeated here.
+The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. Eleven changes to the integral path were tried on the first version and are not repeated here.
 
 `make rtl-lint` runs Verilator `--lint-only -Wall` on the logic and on the wrapper, and Yosys `read_slang`, `synth -top nukcore_logic`, `check -assert` and a selection that fails on any latch cell. Verilator reports no warning and Yosys no problem.
 
