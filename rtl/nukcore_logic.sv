@@ -70,10 +70,16 @@ module nukcore_logic #(
         end
     end
 
-    // pd has no reset, so a pin held high through reset is seen on the first start.
-    always_ff @(posedge ref_clk) begin
-        pd_meta <= pd;
-        pd_sync <= pd_meta;
+    // The pd synchroniser leaves reset with rst_n itself, two edges ahead of the
+    // sequencer, so a pin held high through reset is seen at the first start.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_meta <= 1'b0;
+            pd_sync <= 1'b0;
+        end else begin
+            pd_meta <= pd;
+            pd_sync <= pd_meta;
+        end
     end
 
     // ------------------------------------------------------------------------

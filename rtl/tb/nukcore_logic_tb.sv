@@ -955,6 +955,14 @@ module nukcore_logic_tb;
         read(STATUS, data[1]);
         check($sformatf("pd pin: bias off, pump off, enable low, registers kept (status %h)", data[1]),
               ok && bias_pd && !cp_en && !en && data[0] == 8'd191 && data[1] == {OFF, 4'b0000});
+        rst_n = 1'b0;
+        cycle(2);
+        rst_n = 1'b1;
+        cycle(8);
+        check("pd held through reset keeps the logic powered down from the first start",
+              state == OFF && bias_pd && !cp_en && !en && !fast_start);
+        write(CONTROL, ENABLE | RELOCK);
+        write(BAND_STEP, 8'd191);
         pd = 1'b0;
         wait_state(BIAS, 5, cycles);
         check("leaving the pd pin runs the full start-up", cycles > 0 && fast_start && !bias_pd);

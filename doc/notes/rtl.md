@@ -36,7 +36,7 @@ The detector runs only in the finest gear and only while the loop is closed. A w
 
 ## 3. Reset, override and ports
 
-rst_n asserts asynchronously and is released through two flip-flops. pd passes through two flip-flops without reset, so a pin held high through reset is seen at the first start. Every register and output flip-flop resets to the value of its RESET_* parameter, so the outputs show those values while rst_n is low, with cp_en, force_up, force_dn, bias_pd and fast_start low. The first start falls on the third rising edge after rst_n rises. With the override bit in RESET_CONTROL, the pump is enabled and the integral path loaded from RESET_CODE, RESET_FRACTION and RESET_GEAR on that edge, and the first integral step is taken on the next. The code output shows RESET_CODE until one cycle after the first load, when both inputs of its mux carry the same value, so the hand-over cannot glitch the DAC code. The ports are listed below.
+rst_n asserts asynchronously and is released through two flip-flops. pd passes through two flip-flops that leave reset with rst_n itself, two edges ahead of the sequencer, so a pin held high through reset is seen at the first start. Every register and output flip-flop resets to the value of its RESET_* parameter, so the outputs show those values while rst_n is low, with cp_en, force_up, force_dn, bias_pd and fast_start low. The first start falls on the third rising edge after rst_n rises. With the override bit in RESET_CONTROL, the pump is enabled and the integral path loaded from RESET_CODE, RESET_FRACTION and RESET_GEAR on that edge, and the first integral step is taken on the next. The code output shows RESET_CODE until one cycle after the first load, when both inputs of its mux carry the same value, so the hand-over cannot glitch the DAC code. The ports are listed below.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -79,7 +79,7 @@ A one-off timing check was run before any flow exists. Yosys mapped the logic to
 
 ## 5. Verification
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 100 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 101 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
 
 The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
@@ -99,7 +99,7 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Trim | Kp × 1.35 and × 0.7 at N = 16 and Kp × 1 at N = 8 (trim codes 5, 5, 3) give a pump code within 25 % of the ideal 7.4, 14.3 and 5.0 (8, 14, 5) |
 | Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks |
-| Power-down | pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same |
+| Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same |
 | Supervision | 20000 locked cycles with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
 | Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 halves the pump code and predicts band 2 and code 1138 (target 1136), relock in 94 cycles with en held, 8 to 16 approaches from 942 against 1136 and relocks in 99, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
 
