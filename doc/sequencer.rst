@@ -145,7 +145,7 @@ the loop stays closed in ACQUIRE with en unchanged.
 
 A write to DIVIDE in LOCKED starts a divide change. In PREDICT the new pump code,
 band and DAC code are computed with the divider while the loop stays locked at the
-old modulus (66 cycles). The ring frequency is taken as proportional to its
+old modulus (67 cycles). The ring frequency is taken as proportional to its
 current, counted in DAC LSB as P = (band + 4.5) S + code, where S is the band step
 and 4.5 band steps stand for the base and transconductor currents at band 0. The
 predicted values are listed below.

@@ -981,13 +981,13 @@ module nukcore_logic_tb;
         // Lock supervision
         calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
         ok = 1'b1;
-        for (int i = 0; i < 20000; i++) begin
+        for (int i = 0; i < 25000; i++) begin
             cycle(1);
             if (state != LOCKED)
                 ok = 1'b0;
         end
         read(STATUS, data[0]);
-        check($sformatf("20000 locked cycles with noisy signs: no loss of lock (status %h, losses %0d)",
+        check($sformatf("25000 locked cycles (100 us) with noisy signs: no loss of lock (status %h, losses %0d)",
                         data[0], losses),
               ok && losses == 0 && data[0][1] == 1'b0 && en);
         // Two extra fb edges take 200 cycles. The switch of source and the

@@ -100,7 +100,7 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks |
 | Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same |
-| Supervision | 20000 locked cycles with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
+| Supervision | 25000 locked cycles (100 µs) with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
 | Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 halves the pump code and predicts band 2 and code 1138 (target 1136), relock in 94 cycles with en held, 8 to 16 approaches from 942 against 1136 and relocks in 99, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
 
 The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. Eleven changes to the integral path were tried on the first version and are not repeated here.
