@@ -255,25 +255,24 @@ module nukcore_logic_tb;
     // ------------------------------------------------------------------------
     // Feedback source
     // ------------------------------------------------------------------------
-    // FB_REFERENCE follows ref_clk 1 ns late, as a locked loop would. FB_FIXED
-    // runs at fb_period. FB_RING runs a ring whose frequency follows band, code,
-    // the forced pump and the modulus, and stops in power-down. FB_LOOP is the
-    // ring while the loop is open and the reference while it is closed, because
-    // the ring model has no proportional path to hold the phase.
+    // FB_REFERENCE follows ref_clk 1 ns late, as a locked loop would, and
+    // FB_FIXED runs at fb_period. While the loop is open, FB_LOOP runs a ring
+    // whose frequency follows band, code, the forced pump and the modulus, and
+    // which stops in power-down. While the loop is closed it follows the
+    // reference, because the ring model has no proportional path to hold the phase.
     localparam int FB_REFERENCE = 0;
     localparam int FB_FIXED     = 1;
-    localparam int FB_RING      = 2;
-    localparam int FB_LOOP      = 3;
+    localparam int FB_LOOP      = 2;
 
-    int  fb_mode       = FB_REFERENCE;
-    real fb_period     = 4.0;
-    real ring_scale    = 1.0;
-    real gain_scale    = 1.0;
+    int  fb_mode    = FB_REFERENCE;
+    real fb_period  = 4.0;
+    real ring_scale = 1.0;
+    real gain_scale = 1.0;
 
-    localparam real BAND_MHZ    = 250.0;
-    localparam real LSB_MHZ     = 0.33;
-    localparam real ORIGIN      = 4.5;
-    localparam real PUMP_MHZ    = 40.0;
+    localparam real BAND_MHZ = 250.0;
+    localparam real LSB_MHZ  = 0.33;
+    localparam real ORIGIN   = 4.5;
+    localparam real PUMP_MHZ = 40.0;
 
     function automatic real ring_mhz(input real level_lsb);
         real f;
@@ -320,8 +319,7 @@ module nukcore_logic_tb;
 
     // Signs from a settled proportional path: the accumulator against the level
     // that puts the ring on N times the reference, with fixed-seed noise.
-    bit  sign_model = 1'b0;
-    int  sign_noise = 256;
+    bit sign_model = 1'b0;
 
     function automatic real target_level();
         real lsb;
@@ -333,7 +331,7 @@ module nukcore_logic_tb;
         if (sign_model && dut.sequencer.closed) begin
             #1;
             pfd_early = real'(accumulator) > target_level();
-            early     = real'(int'(accumulator) + noise(sign_noise)) > target_level();
+            early     = real'(int'(accumulator) + noise(256)) > target_level();
         end
 
     // ------------------------------------------------------------------------
@@ -396,7 +394,7 @@ module nukcore_logic_tb;
         return (2 * trim_code * 1647 + 64 * difference) / (128 * difference);
     endfunction
 
-    // Full start to lock: band at the trim, trim code, final code and cycles to lock
+    // Full start up to lock, giving the band and pump code at the trim
     task automatic calibrate(input int modulus, input real scale, input real gain,
                              output int band_found, output int trim_code, output int cycles_to_lock);
         int cycles_step;
