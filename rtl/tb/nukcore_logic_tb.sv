@@ -423,8 +423,6 @@ module nukcore_logic_tb;
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
-    int  start_code;
-    int  count;
     int  lock_cycle;
     int  total;
     int  expected;
