@@ -50,7 +50,7 @@ The start-up steps and their lengths in reference cycles are listed below.
      - pump on at the trimmed code, integral path loaded at 1024.0 in gear 0
 
 The integral path holds its accumulator from START to SOLVE, so the DAC stays at
-mid code through the search and the trim. en is low in every cycle from START to
+mid code through the search and the trim. en is low in every cycle from BIAS to
 SOLVE and in FAILED and OFF, and it is set on the edge after the lock detector
 first asserts.
 
