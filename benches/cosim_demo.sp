@@ -13,28 +13,29 @@ cosim_demo: loop logic in d_cosim over 200 reference cycles
 Vdd       vdd    0  {vdd}
 
 * ---- stimulus ----------------------------------------------------------------
-* ref_clk rises at 2 ns + k*4 ns. rst_n and early change on the falling edges.
-* early alternates every cycle until 500 ns and is held high after it.
+* ref_clk rises at 2 ns + k*4 ns and fb 1 ns after it. rst_n and early change on
+* the falling edges. early alternates every cycle until 500 ns and is held high after it.
 Vref      ref    0  pulse(0 {vdd} 2n 20p 20p 1.98n 4n)
+Vfb       fb     0  pulse(0 {vdd} 3n 20p 20p 1.98n 4n)
 Vrst      rstn   0  pulse(0 {vdd} 16n 20p 20p 1 2)
 Vtoggle   toggle 0  pulse(0 {vdd} 4n 20p 20p 3.98n 8n)
 Vhold     hold   0  pulse(0 {vdd} 500n 20p 20p 1 2)
 Vpfd      pfd    0  0
 
-Ain       [ref rstn toggle hold pfd] [dref drstn dtoggle dhold dpfd] to_digital
+Ain       [ref rstn fb toggle hold pfd] [dref drstn dfb dtoggle dhold dpfd] to_digital
 Aearly    [dtoggle dhold] dearly early_or
 
 .model to_digital adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model early_or   d_or        rise_delay=1p fall_delay=1p
 
 * ---- logic -------------------------------------------------------------------
-* Input vector MSB first: ref_clk rst_n early pfd_early.
+* Input vector MSB first: ref_clk rst_n fb early pfd_early.
 * Output vector MSB first: code[10:0] band[3:0] icp[4:0] m[2:0] cp_en force_up
-* force_dn en lock.
-Alogic    [dref drstn dearly dpfd]
+* force_dn en lock bias_pd fast_start.
+Alogic    [dref drstn dfb dearly dpfd]
 +         [dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 +          dband3 dband2 dband1 dband0 dicp4 dicp3 dicp2 dicp1 dicp0 dm2 dm1 dm0
-+          dcp_en dforce_up dforce_dn den dlock] nukcore_cosim
++          dcp_en dforce_up dforce_dn den dlock dbias_pd dfast_start] nukcore_cosim
 .model nukcore_cosim d_cosim simulation="./nukcore_cosim.so" delay=1p
 
 * ---- outputs -----------------------------------------------------------------
