@@ -10,6 +10,7 @@ PYTHON := $(VENV)/bin/python
 all: kit venv
 
 include rtl/rtl.mk
+include model/model.mk
 
 # ----------------------------------------------------------------------------
 # Kit cells and Python
