@@ -4,22 +4,28 @@
 `timescale 1ns / 1fs
 
 module nukcore_model (
-    input  logic       ref_clk,
-    input  logic       rst_n,
-    input  logic       pd,
-    input  logic [3:0] reg_addr,
-    input  logic [7:0] reg_wdata,
-    input  logic       reg_we,
-    output logic [7:0] reg_rdata,
-    output logic       clk_out,
-    output logic       lock,
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    input  logic        reg_we,
+    output logic [7:0]  reg_rdata,
+    output logic        clk_out,
+    output logic        lock,
 
-    // Model environment
-    input  logic       cold_start,
-    input  real        temperature_k,
-    input  real        supply_v,
-    input  logic       noise,
-    input  int         seed
+    // Model environment. preset_hold runs the ring and divider at the preset
+    // band, code and modulus until the override start, as a logic built with
+    // those reset values would.
+    input  logic        cold_start,
+    input  logic        preset_hold,
+    input  logic [3:0]  preset_band,
+    input  logic [10:0] preset_code,
+    input  logic [2:0]  preset_m,
+    input  real         temperature_k,
+    input  real         supply_v,
+    input  logic        noise,
+    input  int          seed
 );
 
     // Logic outputs
@@ -109,8 +115,8 @@ module nukcore_model (
 
     nukcore_model_ring ring (
         .running       (settled && bias_pd === 1'b0),
-        .band          (band),
-        .code          (code),
+        .band          (preset_hold ? preset_band : band),
+        .code          (preset_hold ? preset_code : code),
         .vprop         (vprop),
         .vprop_target  (vprop_target),
         .segment_s     (segment_s),
@@ -124,7 +130,7 @@ module nukcore_model (
 
     nukcore_model_div div (
         .osc (osc),
-        .m   (m),
+        .m   (preset_hold ? preset_m : m),
         .fb  (fb)
     );
 

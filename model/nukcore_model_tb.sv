@@ -148,13 +148,14 @@ module nukcore_model_tb;
     logic       ref_clk;
     logic       rst_n         = 1'b1;
     logic       pd            = 1'b0;
-    logic [3:0] reg_addr      = '0;
+    logic [3:0] reg_addr      = nukcore_map::STATUS;
     logic [7:0] reg_wdata     = '0;
     logic       reg_we        = 1'b0;
     logic [7:0] reg_rdata;
     logic       clk_out;
     logic       lock;
     logic       cold_start    = 1'b1;
+    logic       preset_hold   = 1'b0;
     real        temperature_k = 0.0;
     real        supply_v      = 0.0;
     logic       noise_on      = 1'b0;
@@ -183,6 +184,10 @@ module nukcore_model_tb;
         .clk_out       (clk_out),
         .lock          (lock),
         .cold_start    (cold_start),
+        .preset_hold   (preset_hold),
+        .preset_band   (4'(preset_band)),
+        .preset_code   (11'(preset_code)),
+        .preset_m      (3'(divide - 1)),
         .temperature_k (temperature_k),
         .supply_v      (supply_v),
         .noise         (noise_on),
@@ -199,32 +204,42 @@ module nukcore_model_tb;
         $display("assert %s failed at %0.3f ns: %s", name, $realtime, detail);
     endtask
 
-    real release_time    = -1.0;
-    real first_lock_time = -1.0;
-    bit  locked_once     = 1'b0;
-    real divide_time     = -1.0;
-    real relock_time     = -1.0;
-    int  lock_drops      = 0;
-    int  lock_losses     = 0;
-    int  gear_raises     = 0;
-    int  edges_after_release = 0;
-    bit  relocking       = 1'b0;
+    real  release_time    = -1.0;
+    real  first_lock_time = -1.0;
+    bit   locked_once     = 1'b0;
+    real  divide_time     = -1.0;
+    real  relock_time     = -1.0;
+    int   lock_drops      = 0;
+    int   lock_losses     = 0;
+    int   gear_raises     = 0;
+    int   edges_after_release = 0;
+    bit   relocking       = 1'b0;
+    logic [4:0] last_gear = '0;
 
-    wire [30:0] outputs_all = {model.code, model.band, model.icp, model.m, model.cp_en, model.force_up,
+    wire [38:0] outputs_all = {model.code, model.band, model.icp, model.m, model.cp_en, model.force_up,
                                model.force_dn, model.en, model.lock, model.bias_pd, model.fast_start,
-                               clk_out};
+                               reg_rdata, clk_out};
 
     always @(posedge ref_clk)
         if (release_time >= 0.0)
             edges_after_release++;
 
-    // Checked half a reference cycle after each edge, away from the logic's updates
+    // Sampled half a reference cycle after each edge, away from the logic's updates
     always @(negedge ref_clk) begin
         if (edges_after_release >= 1 && $isunknown(outputs_all))
             fail("unknown_output", $sformatf("outputs %b", outputs_all));
         if (edges_after_release >= 4 && model.en === 1'b1
                 && (model.cp_en !== 1'b1 || model.force_up === 1'b1 || model.force_dn === 1'b1))
             fail("enable_in_search", "clk_out enabled while the pump is off or forced");
+
+        // Loss events and gear raises of the logic, after the first lock
+        if (locked_once && model.logic_core.lock_lost === 1'b1) begin
+            lock_losses++;
+            fail("lock_lost", "loss of lock flagged");
+        end
+        if (locked_once && model.logic_core.gear == last_gear - 5'd1)
+            gear_raises++;
+        last_gear = model.logic_core.gear;
     end
 
     always @(posedge lock) begin
@@ -238,12 +253,58 @@ module nukcore_model_tb;
         end
     end
 
+    // A divide change reloads the integral path, so the flag may fall until it relocks
     always @(negedge lock)
-        if (first_lock_time >= 0.0) begin
+        if (locked_once) begin
             lock_drops++;
             if (!relocking)
                 fail("lock_held", "lock flag fell after the first lock");
         end
+
+    // ------------------------------------------------------------------------
+    // Register port
+    // ------------------------------------------------------------------------
+    // Each write is set up at a falling edge and taken at the next rising edge.
+    // The port then rests on STATUS, so reg_rdata shows the state.
+    task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge ref_clk);
+        reg_addr  = nukcore_map::STATUS;
+        reg_wdata = '0;
+        reg_we    = 1'b0;
+    endtask
+
+    // Override registers, then a restart into the override start
+    task automatic start_from_preset();
+        logic [20:0] level;
+
+        level = {11'(preset_code), 10'(preset_fraction)};
+        write_register(nukcore_map::BAND,          8'(preset_band));
+        write_register(nukcore_map::ICP,           8'(preset_icp));
+        write_register(nukcore_map::CODE_HIGH,     {5'd0, level[20:18]});
+        write_register(nukcore_map::CODE_LOW,      level[17:10]);
+        write_register(nukcore_map::FRACTION_HIGH, {6'd0, level[9:8]});
+        write_register(nukcore_map::FRACTION_LOW,  level[7:0]);
+        write_register(nukcore_map::GEAR,          8'(preset_gear));
+        write_register(nukcore_map::CONTROL,       nukcore_map::ENABLE | nukcore_map::OVERRIDE |
+                                                   nukcore_map::OVERRIDE_EN | nukcore_map::RESTART);
+    endtask
+
+    // A divide change is written in lock only, as the logic requires
+    initial begin : divide_change
+        wait (params_ready);
+        if (divide_new != 0) begin
+            #(divide_us * 1.0e3);
+            while (reg_rdata[7:4] !== nukcore_map::LOCKED || reg_we)
+                @(negedge ref_clk);
+            write_register(nukcore_map::DIVIDE, 8'(divide_new - 1));
+            divide_time = $realtime - 0.5 * REF_PERIOD_S * 1.0e9;
+            relocking   = 1'b1;
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Edge record and final figures
@@ -277,8 +338,8 @@ module nukcore_model_tb;
 
     always @(posedge ref_clk)
         if (trace_handle != 0)
-            $fwrite(trace_handle, "%.6f %0d %0d %0d %b %b %b %b %b %.6f %.3f\n", $realtime, model.band, model.code,
-                    model.icp, model.cp_en, model.early, model.pfd_early, model.lock, model.en,
+            $fwrite(trace_handle, "%.6f %0d %0d %0d %0d %b %b %b %b %b %.6f %.3f\n", $realtime, model.band, model.code,
+                    model.icp, model.logic_core.gear, model.cp_en, model.early, model.pfd_early, model.lock, model.en,
                     model.ring.pump_voltage(seconds($realtime)), skew * 1.0e3);
 
     // fb minus ref at the detector pins, the nearer reference edge
@@ -380,8 +441,9 @@ module nukcore_model_tb;
         read_plusargs();
         if (plusarg_errors != 0)
             $fatal(1, "bad plusargs");
-        cold_start = preset == 0;
-        noise_on   = noise != 0;
+        cold_start  = preset == 0;
+        preset_hold = preset != 0;
+        noise_on    = noise != 0;
         read_file(params_file, errors);
         if (errors != 0)
             $fatal(1, "bad parameter file %s", params_file);
@@ -397,7 +459,7 @@ module nukcore_model_tb;
             trace_handle = $fopen(trace_file, "w");
             if (trace_handle == 0)
                 $fatal(1, "cannot write %s", trace_file);
-            $fwrite(trace_handle, "# time_ns band code icp cp_en early pfd_early lock en vprop_v skew_ps\n");
+            $fwrite(trace_handle, "# time_ns band code icp gear cp_en early pfd_early lock en vprop_v skew_ps\n");
         end
 
         step_s          = step_ps * 1.0e-12;
@@ -407,8 +469,10 @@ module nukcore_model_tb;
         modulation_s    = mod_ps * 1.0e-12;
         modulation_at_s = mod_start_us * 1.0e-6;
 
-        // A preset ring runs from reset, and the reference is placed against its
-        // first fb edge. A cold start runs the ring only after the bias start.
+        // A preset ring runs from reset at the preset band and code, as the
+        // override values would show during reset, and the reference is placed
+        // against its first fb edge. A cold start runs the ring only after the
+        // bias start.
         if (preset != 0) begin
             wait (fb_started);
             first_edge_s = first_fb_edge * 1.0e-9 + REF_PERIOD_S + phase_ps * 1.0e-12;
@@ -421,6 +485,15 @@ module nukcore_model_tb;
         #((first_edge_s + 1.5 * REF_PERIOD_S) * 1.0e9 - $realtime);
         rst_n        = 1'b1;
         release_time = $realtime;
+
+        // The first writes are taken on the third edge after the release
+        repeat (2) @(posedge ref_clk);
+        write_register(nukcore_map::DIVIDE, 8'(divide - 1));
+        if (preset != 0) begin
+            start_from_preset();
+            @(posedge model.cp_en);
+            preset_hold = 1'b0;
+        end
 
         window_start = stop_us * 1.0e3 - WINDOW * REF_PERIOD_S * 1.0e9;
         #(stop_us * 1.0e3 - $realtime);
