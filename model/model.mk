@@ -61,4 +61,31 @@ $(MODEL_EXE): $(MODEL_LOGIC) $(MODEL_SOURCES)
 model-params: venv kit
 	$(PYTHON) benches/model.py --corner tt --write-params $(MODEL_DIR)/params/tt.params
 
-.PHONY: model model-cfg model-icarus model-verilator model-params
+# ----------------------------------------------------------------------------
+# Refusal of broken inputs
+# ----------------------------------------------------------------------------
+# Each broken parameter file or plusarg must stop the run before it simulates,
+# and the intact file must get as far as the figures.
+MODEL_CHECKS := $(MODEL_BUILD)/checks
+
+model-check: model-cfg $(MODEL_EXE)
+	mkdir -p $(MODEL_CHECKS)
+	grep -v '^kp_pole_hz' $(PARAMS) >$(MODEL_CHECKS)/missing.params
+	sed 's/^vbp_v[[:space:]].*/vbp_v 0.35x/' $(PARAMS) >$(MODEL_CHECKS)/garbled.params
+	{ cat $(PARAMS); echo "ring_hz_b16_c0000 1e9"; } >$(MODEL_CHECKS)/unknown.params
+	{ cat $(PARAMS); grep '^vdd_v' $(PARAMS); } >$(MODEL_CHECKS)/twice.params
+	@for args in "+params=$(MODEL_CHECKS)/missing.params" "+params=$(MODEL_CHECKS)/garbled.params" \
+	             "+params=$(MODEL_CHECKS)/unknown.params" "+params=$(MODEL_CHECKS)/twice.params" \
+	             "+params=$(MODEL_CHECKS)/none.params" "+params=$(PARAMS) +m=9" \
+	             "+params=$(PARAMS) +phase_ps=1p" "+m=8"; do \
+	    if $(MODEL_EXE) +verilator+quiet $$args +stop_us=0.1 >$(MODEL_CHECKS)/run.log 2>&1 \
+	            || grep -q '^lock_time_us' $(MODEL_CHECKS)/run.log; then \
+	        echo "model-check: $$args was accepted"; exit 1; \
+	    fi; \
+	    echo "model-check: $$args refused"; \
+	done
+	@$(MODEL_EXE) +verilator+quiet +params=$(PARAMS) +stop_us=0.1 >$(MODEL_CHECKS)/run.log 2>&1; \
+	    grep -q '^lock_time_us' $(MODEL_CHECKS)/run.log || { echo "model-check: $(PARAMS) was refused"; exit 1; }
+	@echo "model-check: $(PARAMS) accepted"
+
+.PHONY: model model-cfg model-icarus model-verilator model-params model-check

@@ -45,7 +45,8 @@ module nukcore_model_cp (
         return current;
     endfunction
 
-    // Closes the segment at the present time and opens the next one
+    // Closes the segment at the present time and opens the next one. The pump
+    // cannot drive vprop past the rails, so the target is held within them.
     task automatic update(input real kick_v);
         real now;
 
@@ -53,6 +54,8 @@ module nukcore_model_cp (
         vprop        = vprop_target + (vprop - vprop_target) * $exp(-(now - segment_s) / (r_prop_ohm * c_ripple_f))
                      + kick_v;
         vprop_target = vbp_v + pump_current() * r_prop_ohm;
+        if (vprop_target > vdd_v) vprop_target = vdd_v;
+        if (vprop_target < 0.0)   vprop_target = 0.0;
         segment_s    = now;
         segments     = segments + 1;
     endtask
