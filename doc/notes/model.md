@@ -1,0 +1,161 @@
+# Real-number model
+
+## 1. Design
+
+The model replaces every analog block of the loop by its equations in real numbers and closes the loop around the real logic, `nukcore_logic` from `rtl/`, which it instantiates unchanged. It is event driven and has no fixed time step. Each block computes the exact time of its next output edge from its state and waits for it. Times are held in real seconds and the simulation precision is 1 fs, so rounding never accumulates. The block figures come from a parameter file that the model bench writes from the block benches at one corner (Section 2). The same sources build under Icarus (`-g2012`) and Verilator (`--binary --timing`), and both give the same figures to the printed digits.
+
+The blocks and the equations that stand for them are listed below.
+
+| Module | Block | Model |
+|---|---|---|
+| nukcore_model_ring | ring and idac | f = (F(band, code) + Kp·x)·(1 + a_T·ΔT + a_V·ΔV). F is linear in code between the measured codes 0, 1024 and 2047 of each band. x follows vprop − vbp through the first-order pole kp_pole_hz and is solved exactly over each exponential segment of vprop. |
+| nukcore_model_cp | pump, R to vbp, ripple C | i = icp·I_up while only up is high, −icp·I_dn while only dn is high, 0 while both are. force_up and force_dn override the PFD. cp_en low gives cp_leak_a. vprop moves exactly as vbp + i·R + (v0 − vbp − i·R)·exp(−t/RC) between events, and cp_charge_c/C is added at the start of every PFD reset. |
+| nukcore_model_pfd | PFD | Tri-state. up and dn rise pfd_delay_s after the ref and fb edges and both fall pfd_reset_s after the second one rose. Edges during the reset pulse are lost. |
+| nukcore_model_bbpd | BBPD and PFD sign sampler | early is the level of fb at ref + bbpd_offset_s, drawn at random when an fb edge lies within half of bbpd_window_s of that point. pfd_early is the level of dn at ref + pfd_early_offset_s + pfd_delay_s, so it flips at an fb-minus-ref skew of pfd_early_offset_s. |
+| nukcore_model_div | div2 and divcnt | Counted in ring cycles: fb rises at count 0 and falls at count M, and M is sampled two ring cycles before the load. fb follows the ring edge by div_delay_s. |
+| nukcore_model_bias | bias start-up | The ring runs once fast_start has been high for bias_start_s after leaving power-down. A start without fast_start never completes, because the nring filter takes milliseconds. |
+| nukcore_model_outbuf | output buffer | en passes two flip-flops on the falling ring edge, and clk_out is the ring node gated by the second. |
+| nukcore_model_ref | reference | 250 MHz with a start phase, a phase step, a frequency ramp and sinusoidal phase modulation. Testbench only. |
+
+The ring takes each half period as 0.5/f, with f evaluated at the middle of the half period. Power-down, an unsettled bias or an unknown band or code stops it with osc low. With noise enabled, every half period receives a Gaussian draw of ring_jitter_s/√2, so a whole ring cycle has ring_jitter_s rms. The random draws come from a splitmix64 generator seeded from `+seed`, with its own stream for the ring and for the BBPD, so both simulators draw the same numbers.
+
+The pump target is held between 0 and vdd_v, because the pump cannot drive vprop past its rails.
+
+## 2. Parameter file
+
+The parameter file holds one `key value` pair a line in SI units. Lines that start with `#` are comments. The reader (`nukcore_model_params.sv`) stops the run on an unknown key, a missing key, a key given twice, a value that is not a plain decimal number, and a value outside the ranges below. The keys are listed below.
+
+| Key | Unit | Meaning |
+|---|---|---|
+| vdd_v, temp_c | V, °C | corner supply and temperature |
+| ring_hz_bBB_cCCCC | Hz | ring frequency at vprop = vbp for band BB (00 to 15) and code CCCC (0000, 1024, 2047), 48 keys |
+| kp_hz_per_v | Hz/V | DC gain from vprop to frequency at the 4.0 GHz lock code |
+| kp_pole_hz | Hz | pole from vprop through the summing node to frequency |
+| vbp_v | V | voltage that the pump resistor returns to |
+| r_prop_ohm, c_ripple_f | Ω, F | pump resistor and ripple capacitor |
+| icp_unit_up_a, icp_unit_dn_a | A | up and down current per pump code step |
+| cp_charge_c | C | net charge into vprop per reference cycle at zero phase error, positive raises vprop |
+| cp_leak_a | A | current into vprop with cp_en low |
+| pfd_reset_s, pfd_delay_s | s | reset pulse, edge to up or dn |
+| bbpd_offset_s, bbpd_window_s | s | skew at which early flips, and its metastable window |
+| pfd_early_offset_s | s | skew at which pfd_early flips |
+| div_delay_s | s | ring edge to fb edge |
+| bias_start_s | s | fast start until the ring current is settled |
+| drift_temp_per_k, drift_vdd_per_v | 1/K, 1/V | relative ring frequency change at the lock code |
+| ring_jitter_s | s | rms period jitter of one ring cycle |
+
+Every ring frequency, vdd_v, kp_hz_per_v, kp_pole_hz, r_prop_ohm, c_ripple_f, both pump units and pfd_reset_s must be positive. pfd_delay_s, bbpd_window_s, div_delay_s, bias_start_s and ring_jitter_s must not be negative.
+
+`make model-params` writes `model/params/tt.params` through the model bench (`benches/model.py --corner tt --write-params`).
+
+## 3. Testbench
+
+The testbench `nukcore_model_tb` asserts rst_n 1 ps after time 0, reads the parameter file and then starts the blocks. Two starts are offered.
+
+1. Full start (default). The ring stays stopped until the logic has started the bias. The first reference edge comes at 4 ns plus `+phase_ps`. rst_n is released half a cycle after the second reference edge, DIVIDE is written with M − 1 on the third edge, where the logic takes the modulus at its first start without a new search, and the logic runs its own start-up.
+2. Preset start (`+preset=1`). The ring and divider run at the preset band, code and modulus from time 0, as a logic built with those reset values would show them during reset. The first reference edge is placed `+phase_ps` after the first fb edge plus one period, so `+phase_ps` is the reference lag behind fb. After the release the override registers are written, and CONTROL is written with ENABLE, OVERRIDE, OVERRIDE_EN and RESTART. The logic loads the override state on the next edge, where the ring changes over to the logic's own outputs.
+
+A divide change (`+divide_m`) waits until `+divide_us` and then for the LOCKED state in STATUS, because the logic takes a divide write outside lock as a new search. The register port rests on STATUS between writes.
+
+The plusargs are listed below. Times in µs count from time 0.
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| +params=FILE | required | parameter file |
+| +m=M | 8 | divide modulus, 4 to 8 (N = 2M) |
+| +phase_ps=P | 0 | reference start phase, see above |
+| +stop_us=T | 5 | end of the run |
+| +seed=S | 1 | seed of the ring jitter and the BBPD's metastable draws |
+| +noise=1 | 0 | ring jitter on |
+| +edges=FILE | none | clk_out rising edges in FILE and reference rising edges in FILE.ref, one time in seconds a line |
+| +trace=FILE | none | one line a reference cycle: band, code, icp, gear, cp_en, early, pfd_early, lock, en, vprop and the last fb-minus-ref skew |
+| +mod_hz=F +mod_ps=A +mod_start_us=T | off | sinusoidal phase modulation of the reference from T, amplitude A |
+| +step_ps=P +step_us=T | off | reference delayed by P from T |
+| +sweep_hz_per_us=S | 0 | reference frequency ramp from time 0 |
+| +divide_m=M +divide_us=T | off | divide change by a DIVIDE write in lock after T |
+| +vdd_step=F +vdd_ramp_us=T +vdd_at_us=T0 | off | supply moved by F·vdd_v over T from T0, through drift_vdd_per_v |
+| +temp_ramp_k=K +temp_ramp_us=T +temp_at_us=T0 | off | temperature moved by K over T, from T0 or else from the first lock |
+| +preset=1 +band=B +code=C +fraction=F +icp=I +gear=G | 0, 10, 1024, 0, 10, 16 | preset start from these override values |
+
+The assertions are listed below. Each failure is printed with its name and time, and the run exits non-zero at its end when any failed, as it does at once on a bad plusarg or parameter file.
+
+| Assertion | Condition |
+|---|---|
+| unknown_output | every logic output, reg_rdata and clk_out known from the first reference edge after the release |
+| enable_in_search | en low whenever the pump is off or forced (search, trim and solve), from the fourth edge after the release |
+| lock_time | lock flag within 3 µs of the release |
+| lock_lost | no loss-of-lock event of the logic after the first lock |
+
+The figures are printed as `name = value` lines at the end of the run. They are listed below.
+
+| Figure | Meaning |
+|---|---|
+| lock_time_us | release to the first rise of the lock flag, −1 if none |
+| relock_ns | DIVIDE write edge to the next rise of the lock flag, −1 if none |
+| lock_losses | loss-of-lock events after the first lock |
+| gear_raises | integral gear moved one step coarser after the first lock |
+| lock_drops | falls of the lock flag after the first lock, except the one that a divide change causes |
+| band, code, icp, state | logic outputs and sequencer state at the end |
+| fout_mhz | clk_out frequency over the last 64 reference cycles |
+| phase_offset_ps | mean fb-minus-ref skew at the detector pins over the last 64 reference cycles |
+| assert_failures | failed assertions |
+
+## 4. Commands
+
+The targets are listed below. Build products go to `build/model/`.
+
+| Target | Action |
+|---|---|
+| `make model CFG=4g0` | builds and runs under Icarus, then under Verilator, from reset release at M = 4 to 8 for CFG 2g0, 2g5, 3g0, 3g5, 4g0. `PARAMS=FILE` replaces `model/params/tt.params`, and `MODEL_ARGS` adds plusargs |
+| `make model-check` | runs the Verilator build with a missing, a garbled, an unknown and a repeated key, a missing file and two bad plusargs, each of which must be refused, and with the intact file, which must reach its figures |
+| `make model-params` | regenerates `model/params/tt.params` from the block benches at tt |
+
+## 5. Results
+
+No `model/params/tt.params` existed on this branch when these runs were made. They used a development file typed from the block notes at tt (ring bench curves at codes 0 and 2047, a code-1024 point set from the band-10 measurements near 4.0 GHz, Kp 1.95 GHz/V, pump 4.000 and 4.027 µA, +0.26 fC, PFD 83 ps and 110 ps, pfd_early at −81 ps, BBPD −0.04 ps, a 500 MHz pole, 100 ps of divider delay, 0.3 ps of period jitter, 0.17 %/K and −0.4/V of drift). The pole, divider delay and jitter in that file are estimates. Every figure below is from the model with that file and the real logic merged from the logic branch, and it must be run again with the bench's file.
+
+The full start from reset release at each CFG gave the figures below, run to 6 µs. Icarus and Verilator gave the same band, code and lock time in every run.
+
+| CFG | Noise | Lock time | Band, code at 6 µs | State at 6 µs |
+|---|---|---|---|---|
+| 2g0 | off, on | none | 2, 1152 | ACQUIRE |
+| 2g5 | off, on | none | 5, 800 | ACQUIRE |
+| 3g0 | off, on | none | 6, 1343 and 1371 | ACQUIRE |
+| 3g5 | off, on | none | 8, 1247 and 1519 | ACQUIRE |
+| 4g0 | off, on | none | 10, 1472 and 1408 | ACQUIRE |
+
+At 4g0 the bias start, search and trim end at 2.13 µs with band 10 and pump code 10, as planned. The acquisition then does not converge. In gears 0 to 2 the code swings by several hundred LSB, and the BBPD gives runs of about 20 equal signs. A code step changes the ring frequency at once, but the proportional path turns that into a phase error over its own time constant of about 10 reference cycles (a crossover of 4 MHz, the decay of 0.905 a cycle that the model shows after a phase step, against 0.90 in the transistor run at tt). Every swing of the integral path therefore lasts two to three of those time constants, longer than the 16 equal signs that move the gear one step coarser, and the gear keeps returning to 0. The same happens after a divide change from M = 8 to 6 at 1.5 µs. The relock mask of 256 cycles ended, loss of lock was flagged and the full search ran.
+
+Runs with a patched copy of the logic (not committed), three seeds each with noise, showed how far the logic is from the limit. With RUN_COARSER at 32 or 64 the full start at 4g0 locked in 3.5 to 4.0 µs. Loading the acquisition at gear 2, 4 or 6 instead of 0 gave 3.2 to 4.0 µs at M = 4 and 8 with RUN_COARSER at 32. With RUN_COARSER at 16 it gave 3.07 to 3.28 µs at M = 4 from gears 4 and 6, and no lock otherwise. None met 3 µs, because the acquisition starts 2.13 µs after the release and each gear needs one reversal.
+
+The preset start locks. From band 10, code 1375 and gear 8 at M = 8 with noise, the lock flag rose 0.73 µs after the release under both simulators, clk_out ran at 4000 MHz and the mean offset was −2.2 ps. With code 1385 and gear 8 and the integral logic as it was before the merge, the lock flag rose after 2.34, 0.80 and 1.42 µs for seeds 1 to 3. Without noise that logic did not lock within 3 µs from gears 4 to 12, since the runs of equal signs described above kept the gear from reaching 16. The proportional path alone settled from −645 ps at 0.905 a cycle.
+
+A temperature ramp of 20 K over 1 ms from 2 µs after a preset start at 4g0 with noise moved the code from 1375 to 997 with no loss of lock, but the finest step (0.3 kHz a cycle, 75 MHz a millisecond) cannot follow 136 MHz a millisecond. The gear was raised 1061 times and the lock flag fell 144 times.
+
+The CPU times on this machine are listed below.
+
+| Run | CPU time |
+|---|---|
+| Verilator build | about 30 s |
+| Icarus build | about 1 s |
+| Full start to 3 µs, Verilator | 0.04 s |
+| Full start to 3 µs, Icarus | 0.86 s |
+| Preset start to 3 µs with noise, Icarus | 1.5 s |
+| 1 ms temperature ramp with noise, Verilator | 14.5 s |
+
+## 6. Design failures and hazards
+
+The items below were met while building the model.
+
+| Item | Cause | Fix |
+|---|---|---|
+| Times rounded to whole nanoseconds | Verilator 5 rounds `$realtime` to whole time units when it is scaled in place (`$realtime * 1e-9`) | `$realtime` is passed to `seconds()` in the parameter package, which scales its argument |
+| NaN in the ring after time 0 | Verilator runs `always @(segments)` once at time 0, before the parameters are read, and 0/0 in the pump time constant poisoned the pole state | the block acts only once the parameters are loaded |
+| Modulus 1 at the start | in two-state Verilator the logic's internal reset never falls at time 0, so the modulus shows 0 until the first reference edge | the preset start holds the divider at the preset modulus along with the band and code |
+| Force ignored | a `force` on the code net between the logic and the ring had no effect under Verilator | the model top takes preset_hold, preset_band, preset_code and preset_m |
+| A wait on a real variable | a `wait` on a real comparison was not woken under Verilator, so the reference started a microsecond late | the testbench waits on bit flags |
+| Bias settings after the parameters | the bias block read cold_start as soon as the parameters were loaded, before the testbench had set it | every setting is made before the file is read |
+| Icarus string and function limits | no `getc`, no chained methods, `"\r"` read as `r`, only inputs on a function, `$abs` unknown to Verilator | byte indexing, character codes, tasks for the generator and line splitter, explicit comparisons |
+| A comment read as a directive | Verilator takes a comment that begins with its own name as a directive | no comment begins with it |
+
+A start from power-down in override does not raise fast_start, so the model keeps the ring stopped after such a start. The transistor bias would then settle through its nring filter in milliseconds.
