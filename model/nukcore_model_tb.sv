@@ -136,29 +136,29 @@ module nukcore_model_tb;
     // ------------------------------------------------------------------------
     // Device and stimulus
     // ------------------------------------------------------------------------
-    logic       ref_run       = 1'b0;
-    real        first_edge_s  = 0.0;
-    real        step_s        = 0.0;
-    real        step_at_s     = 0.0;
-    real        sweep_hz_per_s = 0.0;
-    real        modulation_hz = 0.0;
-    real        modulation_s  = 0.0;
+    logic       ref_run         = 1'b0;
+    real        first_edge_s    = 0.0;
+    real        step_s          = 0.0;
+    real        step_at_s       = 0.0;
+    real        sweep_hz_per_s  = 0.0;
+    real        modulation_hz   = 0.0;
+    real        modulation_s    = 0.0;
     real        modulation_at_s = 0.0;
 
     logic       ref_clk;
-    logic       rst_n         = 1'b1;
-    logic       pd            = 1'b0;
-    logic [3:0] reg_addr      = nukcore_map::STATUS;
-    logic [7:0] reg_wdata     = '0;
-    logic       reg_we        = 1'b0;
+    logic       rst_n           = 1'b1;
+    logic       pd              = 1'b0;
+    logic [3:0] reg_addr        = nukcore_map::STATUS;
+    logic [7:0] reg_wdata       = '0;
+    logic       reg_we          = 1'b0;
     logic [7:0] reg_rdata;
     logic       clk_out;
     logic       lock;
-    logic       cold_start    = 1'b1;
-    logic       preset_hold   = 1'b0;
-    real        temperature_k = 0.0;
-    real        supply_v      = 0.0;
-    logic       noise_on      = 1'b0;
+    logic       cold_start      = 1'b1;
+    logic       preset_hold     = 1'b0;
+    real        temperature_k   = 0.0;
+    real        supply_v        = 0.0;
+    logic       noise_on        = 1'b0;
 
     nukcore_model_ref reference (
         .run             (ref_run),
@@ -204,17 +204,17 @@ module nukcore_model_tb;
         $display("assert %s failed at %0.3f ns: %s", name, $realtime, detail);
     endtask
 
-    real  release_time    = -1.0;
-    real  first_lock_time = -1.0;
-    bit   locked_once     = 1'b0;
-    real  divide_time     = -1.0;
-    real  relock_time     = -1.0;
-    int   lock_drops      = 0;
-    int   lock_losses     = 0;
-    int   gear_raises     = 0;
-    int   edges_after_release = 0;
-    bit   relocking       = 1'b0;
-    logic [4:0] last_gear = '0;
+    real        release_time        = -1.0;
+    real        first_lock_time     = -1.0;
+    bit         locked_once         = 1'b0;
+    real        divide_time         = -1.0;
+    real        relock_time         = -1.0;
+    int         lock_drops          = 0;
+    int         lock_losses         = 0;
+    int         gear_raises         = 0;
+    int         edges_after_release = 0;
+    bit         relocking           = 1'b0;
+    logic [4:0] last_gear           = '0;
 
     wire [38:0] outputs_all = {model.code, model.band, model.icp, model.m, model.cp_en, model.force_up,
                                model.force_dn, model.en, model.lock, model.bias_pd, model.fast_start,
@@ -340,8 +340,7 @@ module nukcore_model_tb;
                     model.icp, model.logic_core.gear, model.cp_en, model.early, model.pfd_early, model.lock, model.en,
                     model.ring.pump_voltage(seconds($realtime)), skew * 1.0e3);
 
-    // fb minus ref at the detector pins, the nearer reference edge
-
+    // fb minus ref at the detector pins, from the nearer reference edge
     always @(posedge model.fb) begin
         if (!fb_started) begin
             first_fb_edge = $realtime;
@@ -391,9 +390,8 @@ module nukcore_model_tb;
     // ------------------------------------------------------------------------
     // Environment ramps
     // ------------------------------------------------------------------------
-    // Supply and temperature move once a reference period, far finer than the
-    // loop can follow. The temperature ramp starts at the first lock unless
-    // +temp_at_us is given.
+    // Supply and temperature move once a reference period. The temperature
+    // ramp starts at the first lock unless +temp_at_us is given.
     real supply_start;
     real temperature_start;
 
