@@ -132,6 +132,8 @@ The preset start locks. From band 10, code 1375 and gear 8 at M = 8 with noise, 
 
 A temperature ramp of 20 K over 1 ms from 2 µs after a preset start at 4g0 with noise moved the code from 1375 to 997 with no loss of lock, but the finest step (0.3 kHz a cycle, 75 MHz a millisecond) cannot follow 136 MHz a millisecond. The gear was raised 1061 times and the lock flag fell 144 times.
 
+A supply step of +5 % over 0.5 µs, 1.5 µs after a preset start at 4g0 with noise, moved the ring by −1.4 % (about 170 LSB). The proportional path held about 580 ps of phase error for 1 µs, until 256 equal signs moved the gear off the finest step. The code then swung about 1532 in gears 4 to 6 with ±40 ps of phase error, and the lock flag had not risen again by 10 µs. No loss of lock was flagged.
+
 The CPU times on this machine are listed below.
 
 | Run | CPU time |
