@@ -32,7 +32,13 @@ MODEL_EXE := $(MODEL_BUILD)/verilator/nukcore_model_tb
 # ----------------------------------------------------------------------------
 # Lock run from reset release
 # ----------------------------------------------------------------------------
-model: model-icarus model-verilator
+# Both simulators run even when the first one fails, so both sets of figures show
+model: model-cfg $(MODEL_VVP) $(MODEL_EXE)
+	@echo "model: Icarus, CFG=$(CFG), $(PARAMS)"; \
+	$(VVP) -n $(MODEL_VVP) $(MODEL_PLUSARGS); icarus=$$?; \
+	echo "model: Verilator, CFG=$(CFG), $(PARAMS)"; \
+	$(MODEL_EXE) +verilator+quiet $(MODEL_PLUSARGS); verilator=$$?; \
+	test $$icarus -eq 0 -a $$verilator -eq 0 || { echo "model: failed (Icarus $$icarus, Verilator $$verilator)"; exit 1; }
 
 model-cfg:
 	@test -n "$(MODEL_M)" || { echo "model.mk: CFG must be one of 2g0 2g5 3g0 3g5 4g0"; exit 1; }
