@@ -112,27 +112,35 @@ The targets are listed below. Build products go to `build/model/`.
 
 ## 5. Results
 
-No `model/params/tt.params` existed on this branch when these runs were made. They used a development file typed from the block notes at tt (ring bench curves at codes 0 and 2047, a code-1024 point set from the band-10 measurements near 4.0 GHz, Kp 1.95 GHz/V, pump 4.000 and 4.027 µA, +0.26 fC, PFD 83 ps and 110 ps, pfd_early at −81 ps, BBPD −0.04 ps, a 500 MHz pole, 100 ps of divider delay, 0.3 ps of period jitter, 0.17 %/K and −0.4/V of drift). The pole, divider delay and jitter in that file are estimates. Every figure below is from the model with that file and the real logic merged from the logic branch, and it must be run again with the bench's file.
+Two parameter files were used. The first is the file that the model bench wrote at tt (`benches/model.py --corner tt --write-params`), taken from its branch before it reached this one: lock point band 10 and code 1320, Kp 2.01 GHz/V with its pole at 2.41 GHz, pump units 4.14 and 4.16 µA, +0.30 fC a cycle, pfd_early at −82 ps, 135 ps of divider delay and 0.44 ps of period jitter. The second is a development file typed from the block notes at tt before the first existed (ring bench curves at codes 0 and 2047, Kp 1.95 GHz/V, an estimated pole of 500 MHz, 100 ps of divider delay, 0.3 ps of jitter, 0.17 %/K and −0.4/V of drift), which is not committed. Every figure below comes from the model with the real logic merged from the logic branch, and Icarus and Verilator gave the same figures in every run that was made on both.
 
-The full start from reset release at each CFG gave the figures below, run to 6 µs. Icarus and Verilator gave the same band, code and lock time in every run.
+The full start from reset release with the model bench's file gave the figures below, run to 6 µs with seed 1.
 
-| CFG | Noise | Lock time | Band, code at 6 µs | State at 6 µs |
-|---|---|---|---|---|
-| 2g0 | off, on | none | 2, 1152 | ACQUIRE |
-| 2g5 | off, on | none | 5, 800 | ACQUIRE |
-| 3g0 | off, on | none | 6, 1343 and 1371 | ACQUIRE |
-| 3g5 | off, on | none | 8, 1247 and 1519 | ACQUIRE |
-| 4g0 | off, on | none | 10, 1472 and 1408 | ACQUIRE |
+| CFG | Noise | Lock time | Band | Code at 6 µs | Pump code | State at 6 µs |
+|---|---|---|---|---|---|---|
+| 2g0 | off, on | none | 2 | 1504, 1216 | 5 | ACQUIRE |
+| 2g5 | off, on | none | 4 | 1504, 1392 | 6 | ACQUIRE |
+| 3g0 | off, on | none | 6 | 1088, 1088 | 7 | ACQUIRE |
+| 3g5 | off, on | none | 8 | 1331, 1314 | 9 | ACQUIRE |
+| 4g0 | off, on | none | 10 | 1248, 1248 | 9 | ACQUIRE |
 
-At 4g0 the bias start, search and trim end at 2.13 µs with band 10 and pump code 10, as planned. The acquisition then does not converge. In gears 0 to 2 the code swings by several hundred LSB, and the BBPD gives runs of about 20 equal signs. A code step changes the ring frequency at once, but the proportional path turns that into a phase error over its own time constant of about 10 reference cycles (a crossover of 4 MHz, the decay of 0.905 a cycle that the model shows after a phase step, against 0.90 in the transistor run at tt). Every swing of the integral path therefore lasts two to three of those time constants, longer than the 16 equal signs that move the gear one step coarser, and the gear keeps returning to 0. The same happens after a divide change from M = 8 to 6 at 1.5 µs. The relock mask of 256 cycles ended, loss of lock was flagged and the full search ran.
+The development file gave the same outcome at every CFG: the search and trim ended in the expected band, and no lock came within 6 µs.
 
-Runs with a patched copy of the logic (not committed), three seeds each with noise, showed how far the logic is from the limit. With RUN_COARSER at 32 or 64 the full start at 4g0 locked in 3.5 to 4.0 µs. Loading the acquisition at gear 2, 4 or 6 instead of 0 gave 3.2 to 4.0 µs at M = 4 and 8 with RUN_COARSER at 32. With RUN_COARSER at 16 it gave 3.07 to 3.28 µs at M = 4 from gears 4 and 6, and no lock otherwise. None met 3 µs, because the acquisition starts 2.13 µs after the release and each gear needs one reversal.
+At 4g0 the bias start, search and trim end at 2.13 µs with band 10, as planned. The acquisition then does not converge. In gears 0 to 2 the code swings by several hundred LSB, and the BBPD gives runs of about 20 equal signs. A code step changes the ring frequency at once, but the proportional path turns that into a phase error over its own time constant of about 10 reference cycles (a crossover of 4 MHz, the decay of 0.90 a cycle that the model shows after a phase step, as the transistor run at tt does). Every swing of the integral path therefore lasts two to three of those time constants, longer than the 16 equal signs that move the gear one step coarser, and the gear keeps returning to 0. With the development file, a divide change from M = 8 to 6 at 1.5 µs after a preset start behaved the same way. The relock mask of 256 cycles ended, loss of lock was flagged and the full search ran.
 
-The preset start locks. From band 10, code 1375 and gear 8 at M = 8 with noise, the lock flag rose 0.73 µs after the release under both simulators, clk_out ran at 4000 MHz and the mean offset was −2.2 ps. With code 1385 and gear 8 and the integral logic as it was before the merge, the lock flag rose after 2.34, 0.80 and 1.42 µs for seeds 1 to 3. Without noise that logic did not lock within 3 µs from gears 4 to 12, since the runs of equal signs described above kept the gear from reaching 16. The proportional path alone settled from −645 ps at 0.905 a cycle.
+Runs with a patched copy of the logic (not committed) and the model bench's file, three seeds each with noise, showed how far the logic is from the limit. With RUN_COARSER at 32 or 64 the full start locked in 3.5 to 4.2 µs at M = 4 and 8. Loading the acquisition at gear 4 instead of 0 gave 3.4 to 4.0 µs with RUN_COARSER at 32 or 64, and no lock with 16. None met 3 µs, because the acquisition starts 2.13 µs after the release and each gear needs one reversal.
 
-A temperature ramp of 20 K over 1 ms from 2 µs after a preset start at 4g0 with noise moved the code from 1375 to 997 with no loss of lock, but the finest step (0.3 kHz a cycle, 75 MHz a millisecond) cannot follow 136 MHz a millisecond. The gear was raised 1061 times and the lock flag fell 144 times.
+The preset start locks. The lock times at 4g0 from band 10, code 1320 and pump code 10 with the model bench's file are listed below (seed 1). clk_out ran at 4000 MHz in each.
 
-A supply step of +5 % over 0.5 µs, 1.5 µs after a preset start at 4g0 with noise, moved the ring by −1.4 % (about 170 LSB). The proportional path held about 580 ps of phase error for 1 µs, until 256 equal signs moved the gear off the finest step. The code then swung about 1532 in gears 4 to 6 with ±40 ps of phase error, and the lock flag had not risen again by 10 µs. No loss of lock was flagged.
+| Gear | Noise off | Noise on | Mean offset, noise on |
+|---|---|---|---|
+| 8 | none by 3 µs | 0.50 µs | −2.1 ps |
+| 12 | 1.70 µs | 1.05 µs | −3.3 ps |
+| 16 | 0.33 µs | 0.85 µs | −6.9 ps |
+
+A reference step of 100 ps, 2 µs after the preset start from gear 8 with noise, decayed by about 0.9 a cycle. With the development file the preset start from code 1375 and gear 8 with noise locked in 0.73 µs with a mean offset of −2.2 ps. With code 1385, gear 8 and the integral logic as it was before the merge, the lock flag rose after 2.34, 0.80 and 1.42 µs for seeds 1 to 3. Without noise that logic did not lock within 3 µs from gears 4 to 12, since the runs of equal signs described above kept the gear from reaching 16.
+
+A temperature ramp of 20 K over 1 ms, from 2 µs after a preset start at 4g0 from gear 8 with noise and the model bench's file (0.24 %/K), moved the code from 1320 to 750 with no loss of lock. The finest step (0.3 kHz a cycle, 75 MHz a millisecond) cannot follow the 195 MHz a millisecond of that ramp, so the gear was raised 1341 times and the lock flag fell 154 times. The development file (0.17 %/K) gave 1061 raises and 144 falls. A supply step of +5 % over 0.5 µs, 1.5 µs after the same preset start, moved the ring by −1.3 % (about 160 LSB). The lock flag fell once, no loss of lock was flagged, and the code stood at 1482 at 10 µs. With the development file the proportional path held about 580 ps of phase error for 1 µs after the same step, until 256 equal signs moved the gear off the finest step.
 
 The CPU times on this machine are listed below.
 
