@@ -14,7 +14,7 @@ module nukcore_model_bias (
 
     // The filter of nring settles in milliseconds unless it is bypassed, so
     // only time spent with fast_start high counts towards the start.
-    real started;
+    real bypassed_s;
 
     initial begin
         settled = 1'b0;
@@ -27,11 +27,11 @@ module nukcore_model_bias (
                 settled = 1'b0;
             end
             wait (bias_pd === 1'b0);
-            started = 0.0;
-            while (bias_pd === 1'b0 && started < bias_start_s) begin
+            bypassed_s = 0.0;
+            while (bias_pd === 1'b0 && bypassed_s < bias_start_s) begin
                 #1;
                 if (fast_start === 1'b1)
-                    started = started + 1.0e-9;
+                    bypassed_s = bypassed_s + 1.0e-9;
             end
             settled = bias_pd === 1'b0;
         end

@@ -11,22 +11,19 @@ module nukcore_model_div (
 
     import nukcore_model_params::*;
 
-    // Counted in ring cycles: fb rises at count 0 and falls at count M, and the
-    // modulus is sampled one div2 period ahead of the load, as divcnt does.
-    int   count   = 0;
-    int   modulus = 8;
-    int   loaded_modulus = 8;
-    logic level   = 1'b0;
+    // The count runs in ring cycles. fb rises at count 0 and falls at count M,
+    // and the modulus is sampled one div2 period ahead of the load, as in divcnt.
+    int count          = 0;
+    int modulus        = 8;
+    int loaded_modulus = 8;
 
     initial fb = 1'b0;
 
     always @(posedge osc) begin
         if (count == 0) begin
             modulus = loaded_modulus;
-            level   = 1'b1;
             fb <= #(div_delay_s * 1.0e9) 1'b1;
         end else if (count == modulus) begin
-            level   = 1'b0;
             fb <= #(div_delay_s * 1.0e9) 1'b0;
         end
 

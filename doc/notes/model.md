@@ -86,6 +86,8 @@ The assertions are listed below. Each failure is printed with its name and time,
 | lock_time | lock flag within 3 µs of the release |
 | lock_lost | no loss-of-lock event of the logic after the first lock |
 
+Each assertion was made to fail once on a copy of the testbench that forced the signal it watches for 4 to 20 ns (an unknown pump code, en high during the search, a loss-of-lock pulse after lock), and the run with the forced en exited non-zero.
+
 The figures are printed as `name = value` lines at the end of the run. They are listed below.
 
 | Figure | Meaning |
