@@ -8,11 +8,11 @@ The blocks and the equations that stand for them are listed below.
 
 | Module | Block | Model |
 |---|---|---|
-| nukcore_model_ring | ring and idac | f = (F(band, code) + Kp·x)·(1 + a_T·ΔT + a_V·ΔV). F is linear in code between the measured codes 0, 1024 and 2047 of each band. x follows vprop − vbp through the first-order pole kp_pole_hz and is solved exactly over each exponential segment of vprop. |
+| nukcore_model_ring | ring and idac | f = (F(band, code) + Kp·x)·(1 + a_T·ΔT + a_V·ΔV). a_T and a_V are the drift keys, and ΔT and ΔV the moves set by plusargs. F is linear in code between the measured codes 0, 1024 and 2047 of each band. x follows vprop − vbp through the first-order pole kp_pole_hz and is solved exactly over each exponential segment of vprop. |
 | nukcore_model_cp | pump, R to vbp, ripple C | i = icp·I_up while only up is high, −icp·I_dn while only dn is high, 0 while both are. force_up and force_dn override the PFD. cp_en low gives cp_leak_a. vprop moves exactly as vbp + i·R + (v0 − vbp − i·R)·exp(−t/RC) between events, and cp_charge_c/C is added at the start of every PFD reset. |
 | nukcore_model_pfd | PFD | Tri-state. up and dn rise pfd_delay_s after the ref and fb edges and both fall pfd_reset_s after the second one rose. Edges during the reset pulse are lost. |
 | nukcore_model_bbpd | BBPD and PFD sign sampler | early is the level of fb at ref + bbpd_offset_s, drawn at random when an fb edge lies within half of bbpd_window_s of that point. pfd_early is the level of dn at ref + pfd_early_offset_s + pfd_delay_s, so it flips at an fb-minus-ref skew of pfd_early_offset_s. |
-| nukcore_model_div | div2 and divcnt | Counted in ring cycles: fb rises at count 0 and falls at count M, and M is sampled two ring cycles before the load. fb follows the ring edge by div_delay_s. |
+| nukcore_model_div | div2 and divcnt | The count runs in ring cycles. fb rises at count 0 and falls at count M, and M is sampled two ring cycles before the load. fb follows the ring edge by div_delay_s. |
 | nukcore_model_bias | bias start-up | The ring runs once fast_start has been high for bias_start_s after leaving power-down. A start without fast_start never completes, because the nring filter takes milliseconds. |
 | nukcore_model_outbuf | output buffer | en passes two flip-flops on the falling ring edge, and clk_out is the ring node gated by the second. |
 | nukcore_model_ref | reference | 250 MHz with a start phase, a phase step, a frequency ramp and sinusoidal phase modulation. Testbench only. |
@@ -169,5 +169,7 @@ The items below were met while building the model.
 | Bias settings after the parameters | the bias block read cold_start as soon as the parameters were loaded, before the testbench had set it | every setting is made before the file is read |
 | Icarus string and function limits | no `getc`, no chained methods, `"\r"` read as `r`, only inputs on a function, `$abs` unknown to Verilator | byte indexing, character codes, tasks for the generator and line splitter, explicit comparisons |
 | A comment read as a directive | Verilator takes a comment that begins with its own name as a directive | no comment begins with it |
+
+The lock within 3 µs from reset release is missed at every CFG with the present logic, because the integral acquisition does not converge (Section 5). This is open, and the fix belongs to the logic.
 
 A start from power-down in override does not raise fast_start, so the model keeps the ring stopped after such a start. The transistor bias would then settle through its nring filter in milliseconds.
