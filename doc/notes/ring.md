@@ -97,13 +97,89 @@ In power-down at tt with the bias running, osc sits at 2 mV, n1 at vdd and n2 at
 
 The tuning curves at tt are shown in `doc/ring_tuning_tt.png`, which `benches/ring_curves.py` generates from the figures that the testbench prints (`python3 benches/ring_curves.py LOG doc/ring_tuning_tt.png`, self-test with `--test`).
 
-## 5. Testbench
+## 5. Proportional path
+
+The proportional path runs from vprop through the transconductor into the summing node, whose diode drives the PMOS starvers directly and the NMOS starvers through the mirror. The loop corrects its phase within one reference cycle (4 ns), while the gain trim counts the DC product Icp·R·Kp over 128 cycles. A pole of this path within a reference cycle would make the loop see less gain than the trim sets.
+
+### 5.1 Step testbench
+
+The step testbench (`benches/ring_step.sp`) runs the bias, DAC, ring, div2 and outbuf as the ring testbench does, at one band and DAC code (parameters `band` and `code`, by default the tt lock at 4.0 GHz, band 10 and code 1385). The bits reach the blocks through kit inverters. The bias filters are bypassed until 8 ns before the step and then close, so that nring and vbp hold during the step. vprop is driven from vbp through 100 Ω·rscale and steps by `step` (20 mV by default) with a 20 ps edge centred on `tstep` (48 ns), and the run ends 10 ns later. The testbench prints the frequency over 8 periods before and after the step (`f_pre_ghz`, `f_post_ghz`), the measured step of vprop (`vprop_step_mv`) and their ratio (`kp_settled_ghz_per_v`). It writes osc, vprop, idac, nring and vbp to `ring_step.txt` for the fit, for example:
+
+```
+python -m nukmeasure.spicerun benches/ring_step.sp --corner ss --param band=12 --param code=1025 --dir build/step/ss
+python -m nukmeasure.stepfit build/step/ss/ring_step.txt --step-v 0.02 --step-at 48e-9
+```
+
+The fit (`nukmeasure/stepfit.py`) takes the rising edges of osc at half swing from 4 ns before the step to the end of the run. It fits their phase, one cycle an edge, to f(t) = f0 + Δf·(1 − exp(−(t − t0)/τ)) after the step time t0. Fitting phase rather than the frequency of each cycle resolves a pole that settles within one ring period. The figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| kp_hz_per_v | DC gain Δf/ΔV |
+| kp_pole_hz | pole 1/(2πτ) |
+| kp_cycle_ratio | phase gained in the first 4 ns over Δf·4 ns, 1 − (τ/T)·(1 − exp(−T/τ)) with T = 4 ns |
+| kp_f0_hz, kp_step_hz, kp_tau_s | fitted f0, Δf and τ |
+| kp_drift_hz_per_s | frequency slope of the edges before the step |
+| kp_residual_s | rms residual of the fit, as time |
+
+The fit prints no figure and exits with status 1 when the ring drifts before the step by more than 2 % of Δf over the fit window, when the residual exceeds 0.5 % of the phase that Δf gains in 4 ns, when the fitted response leads the step time, when the step moves the ring by less than 0.01 %, or when the frequency moves against the sign of the step.
+
+### 5.2 Results
+
+One run was made at each corner at the 4.0 GHz lock band and code of the loop presets, and one at a band and code near 2.0 GHz, the output at N = 8. All figures come from schematic simulation with nominal devices and a 20 mV step. The results at 4.0 GHz are listed below.
+
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| band, code | 10, 1385 | 12, 1025 | 9, 1195 | |
+| f0 | 4.026 | 3.991 | 4.007 | GHz |
+| kp_hz_per_v | 2.007 | 1.366 | 2.728 | GHz/V |
+| kp_settled_ghz_per_v (testbench) | 2.007 | 1.366 | 2.728 | GHz/V |
+| kp_pole_hz | 2.41 | 2.11 | 2.67 | GHz |
+| τ | 66 | 75 | 60 | ps |
+| kp_cycle_ratio | 0.984 | 0.981 | 0.985 | |
+| rms residual | 2.1 | 2.6 | 3.3 | fs |
+| CPU time | 384 | 370 | 441 | s |
+
+The results near 2.0 GHz are listed below.
+
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| band, code | 2, 1375 | 3, 1024 | 2, 800 | |
+| f0 | 2.010 | 1.999 | 1.997 | GHz |
+| kp_hz_per_v | 2.027 | 1.519 | 2.660 | GHz/V |
+| kp_pole_hz | 1.82 | 1.60 | 2.05 | GHz |
+| τ | 88 | 100 | 78 | ps |
+| kp_cycle_ratio | 0.978 | 0.975 | 0.981 | |
+| rms residual | 5.0 | 9.1 | 9.6 | fs |
+| CPU time | 414 | 336 | 338 | s |
+
+At tt the preset code runs the ring at 4.026 GHz, 0.65 % above what the ring testbench read for it, and that testbench's frequencies still rose by 0.8 % between 31 and 41 ns (section 7, item 5). The loop bench corrects its code from the measured free-running frequency.
+
+The pole lies at 1.6 to 2.7 GHz and is slowest at the lower bands, where the summing node carries less current. The loop therefore sees 0.975 to 0.985 of the DC product at every corner, above the 0.8 that would call for a change of the path. The pole is also too fast to explain a correction that grows over the first four reference cycles of the transistor loop run. In the runs of this testbench, nring at ss was still 7 mV short of its final value 20 ns after a cold start with the filters bypassed, which supports the other explanation, a ring that is still settling.
+
+### 5.3 Gain trim
+
+The pump codes and forced swings that these gains imply are listed below, for Icp·R·Kp = 2π·N·4 MHz with a 4 µA pump unit and R = 5 kΩ·rscale. N = 16 uses Kp at 4.0 GHz and N = 8 uses Kp near 2.0 GHz. The swing πN·f_c/Kp is the excursion of vprop from vbp with the pump at half the predicted code forced fully up or down. The gain seen is the in-cycle ratio times the product that the rounded code gives, as a share of the target.
+
+| Corner | N | Exact code | Code | Swing | Gain seen |
+|---|---|---|---|---|---|
+| tt | 16 | 10.02 | 10 | 100 mV | 0.98 |
+| ss | 16 | 12.26 | 12 | 147 mV | 0.96 |
+| ff | 16 | 9.21 | 9 | 74 mV | 0.96 |
+| tt | 8 | 4.96 | 5 | 50 mV | 0.99 |
+| ss | 8 | 5.51 | 6 | 66 mV | 1.06 |
+| ff | 8 | 4.72 | 5 | 38 mV | 1.04 |
+
+The codes stay between 5 and 12, well inside the range 1 to 31. The swing at ss and N = 16 is 147 mV, within the ±0.15 V limit by 3 mV, so any change that lowers Kp at ss must be checked against that limit. The ring's proportional path was left unchanged.
+
+The trim reads the gain between the two forced states, which is not the small-signal Kp. Two runs at ss stepped vprop by +147 mV and −147 mV from vbp. They gave 1.373 and 1.227 GHz/V, so the trim reads (f_up − f_dn)/294 mV = 1.300 GHz/V, 0.95 of the small-signal figure. The gain is lower on the falling side, where the transconductor carries less current. The trim therefore sets a pump current about 5 % above the target at ss. The pole stays at 2.12 and 2.07 GHz in these runs.
+
+## 6. Ring testbench
 
 The supply ramps from 0 V with the bias' fast_start held high, and the ring starts with it. nring, vbp and vprop start from preset values (`.ic`), because the bias takes 25 to 50 ns to settle them even with its filter bypassed. From 38 ns on, every band is set at DAC codes 0 and 2047 in turn through kit inverters, and each window holds 3 periods after 0.3 ns of settling. The period over 3 cycles gives `f_b<band>_c<code>_ghz`, and the testbench also prints `fmin_ghz`, `fmax_ghz` and `overlap_pct`, the least overlap of adjacent bands as a share of the wider band's width. At the end, band 8 at code 1024 is measured before and 6 ns after a 50 mV step in series with vbp, and `kp_ghz_per_v` is the frequency change over the measured change of vprop. A failed measurement leaves the figures that use it undefined, so the run fails. The time step is at most 4 ps, 1/46 of the shortest period at tt.
 
 Note that a window which ends before its third period would not fail the run. The windows leave at least 0.1 ns at tt and ss, so a ring slower than about 0.9 of the tt frequencies needs longer windows.
 
-## 6. Design failures met
+## 7. Design failures met
 
 1. A first ring with only device capacitance on its nodes (about 2 fF) ran at 26 GHz with a partial swing. Explicit node capacitors of 44 fF·cscale now set the frequency and the charge per cycle.
 2. With a 96/64-fin core the frequency flattened above 3 GHz, and the band step fell from 258 to 223 MHz across the range. The core was widened to 224/160 fins of slvt, which keeps the starvers in saturation.
@@ -111,3 +187,6 @@ Note that a window which ends before its third period would not fail the run. Th
 4. Kp read 0.57 GHz/V when measured 1 ns after a vprop step, because the pump node (5 kΩ, 0.8 pF) has a 4 ns time constant. The measurement now waits 6 ns and divides by the measured change of vprop.
 5. Without preset voltages, nring was still 1 mV low at 30 ns at tt and 11 mV low at ss, which put band 0 up to 20 % low at ss. The testbench presets nring, vbp and vprop. At tt the frequency still rose by 0.8 % between 31 ns and 41 ns, so the lowest bands read slightly low.
 6. Releasing the ring from power-down at 34 ns ended in "timestep too small" at ff (-40 °C), and at tt with a 12 ps step limit. The testbench now starts the ring with the supply, and power-down was checked in a separate run at tt only.
+7. The first step testbench closed the bias filters 20 ns after a cold start, when the vbp reference had reached only about 81 % of vdd/2. vbp then sat at 0.285 V instead of 0.349 V at tt, and Kp read 1.88 instead of 2.01 GHz/V. The step testbench now presets the reference to vdd/2.
+8. With the filters closed at 20 ns, nring at ss was still 7 mV short of its final value, and the ring ran at 3.876 GHz instead of 3.991 GHz at the ss lock code. The filters now close 8 ns before a step at 48 ns.
+9. With `run` in its control block, `ngspice -b` ran the whole transient a second time after the block, which doubled the CPU time. The step testbench ends its control block with `quit`.
