@@ -158,7 +158,7 @@ The pole lies at 1.6 to 2.7 GHz and is slowest at the lower bands, where the sum
 
 ### 5.3 Gain trim
 
-The pump codes and forced swings that these gains imply are listed below, for Icp·R·Kp = 2π·N·4 MHz with a 4 µA pump unit and R = 5 kΩ·rscale. N = 16 uses Kp at 4.0 GHz and N = 8 uses Kp near 2.0 GHz. The swing πN·f_c/Kp is the excursion of vprop from vbp with the pump at half the predicted code forced fully up or down. The gain seen is the in-cycle ratio times the product that the rounded code gives, as a share of the target.
+The pump codes and forced swings that these gains imply are listed below, for Icp·R·Kp = 2π·N·4 MHz with a 4 µA pump unit and R = 5 kΩ·rscale. N = 16 uses Kp at 4.0 GHz and N = 8 uses Kp near 2.0 GHz. The swing πN·f_c/Kp is the excursion of vprop from vbp with the pump at half the predicted code forced fully up or down. The gain seen is the in-cycle ratio times the product that the rounded code gives, as a share of the target, for a code set from the small-signal Kp.
 
 | Corner | N | Exact code | Code | Swing | Gain seen |
 |---|---|---|---|---|---|
@@ -171,7 +171,15 @@ The pump codes and forced swings that these gains imply are listed below, for Ic
 
 The codes stay between 5 and 12, well inside the range 1 to 31. The swing at ss and N = 16 is 147 mV, within the ±0.15 V limit by 3 mV, so any change that lowers Kp at ss must be checked against that limit. The ring's proportional path was left unchanged.
 
-The trim reads the gain between the two forced states, which is not the small-signal Kp. Two runs at ss stepped vprop by +147 mV and −147 mV from vbp. They gave 1.373 and 1.227 GHz/V, so the trim reads (f_up − f_dn)/294 mV = 1.300 GHz/V, 0.95 of the small-signal figure. The gain is lower on the falling side, where the transconductor carries less current. The trim therefore sets a pump current about 5 % above the target at ss. The pole stays at 2.12 and 2.07 GHz in these runs.
+The trim reads the gain between the two forced states, which differs from the small-signal Kp. One run at each corner stepped vprop up and one stepped it down from vbp by the N = 16 swing, at the 4.0 GHz lock code. The gains are listed below, with the gain that the trim reads, (f_up − f_dn) over twice the swing.
+
+| Corner | Swing | Kp up | Kp down | Read by the trim | Share of small-signal Kp |
+|---|---|---|---|---|---|
+| tt | ±100 mV | 2.043 GHz/V | 1.881 GHz/V | 1.962 GHz/V | 0.98 |
+| ss | ±147 mV | 1.373 GHz/V | 1.227 GHz/V | 1.300 GHz/V | 0.95 |
+| ff | ±74 mV | 2.765 GHz/V | 2.619 GHz/V | 2.692 GHz/V | 0.99 |
+
+The gain is lower on the falling side, where the transconductor carries less current. The trim therefore sets a pump current 1 to 5 % above the small-signal target, of the same order as the 1.5 to 2 % that the pole takes within a reference cycle. The pole stays within 3 % of its small-signal value in these runs (2.07 to 2.68 GHz).
 
 ## 6. Ring testbench
 
