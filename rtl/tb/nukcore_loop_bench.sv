@@ -1,0 +1,872 @@
+// ----------------------------------------------------------------------------
+// nukcore_loop_bench.sv   logic bench closed around the real-number model
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1fs
+
+module nukcore_loop_bench;
+
+    import nukcore_map::*;
+    import nukcore_model_params::*;
+
+    localparam real REF_PERIOD_NS = 4.0;
+    localparam real LOCK_LIMIT_NS = 3000.0;
+    localparam real SETUP_LIMIT_NS = 20000.0;
+    localparam real CROSSOVER_HZ  = 4.0e6;
+    localparam real TWO_PI        = 6.283185307179586;
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+    logic       ref_run       = 1'b0;
+    real        first_edge_s  = 4.0e-9;
+    real        step_s        = 0.0;
+    real        step_at_s     = 1.0;
+
+    logic       ref_clk;
+    logic       rst_n         = 1'b1;
+    logic       pd            = 1'b0;
+    logic [3:0] reg_addr      = STATUS;
+    logic [7:0] reg_wdata     = '0;
+    logic       reg_we        = 1'b0;
+    logic [7:0] reg_rdata;
+
+    real        temperature_k = 0.0;
+    real        supply_v      = 0.0;
+    logic       noise         = 1'b0;
+    int         seed          = 1;
+
+    // ------------------------------------------------------------------------
+    // Logic and model blocks
+    // ------------------------------------------------------------------------
+    logic [10:0] code;
+    logic [3:0]  band;
+    logic [4:0]  icp;
+    logic [2:0]  m;
+    logic        cp_en;
+    logic        force_up;
+    logic        force_dn;
+    logic        en;
+    logic        lock;
+    logic        bias_pd;
+    logic        fast_start;
+
+    logic        fb;
+    logic        early;
+    logic        pfd_early;
+    logic        up;
+    logic        dn;
+    logic        osc;
+    logic        settled;
+    logic        clk_out;
+    real         vprop;
+    real         vprop_target;
+    real         segment_s;
+    int          segments;
+
+    nukcore_model_ref reference (
+        .run             (ref_run),
+        .first_edge_s    (first_edge_s),
+        .step_s          (step_s),
+        .step_at_s       (step_at_s),
+        .sweep_hz_per_s  (0.0),
+        .sweep_at_s      (0.0),
+        .modulation_hz   (0.0),
+        .modulation_s    (0.0),
+        .modulation_at_s (0.0),
+        .ref_clk         (ref_clk)
+    );
+
+    // Product defaults: autostart at M = 8 without override
+    nukcore_logic logic_core (
+        .ref_clk    (ref_clk),
+        .rst_n      (rst_n),
+        .pd         (pd),
+        .fb         (fb),
+        .early      (early),
+        .pfd_early  (pfd_early),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_we     (reg_we),
+        .reg_rdata  (reg_rdata),
+        .code       (code),
+        .band       (band),
+        .icp        (icp),
+        .m          (m),
+        .cp_en      (cp_en),
+        .force_up   (force_up),
+        .force_dn   (force_dn),
+        .en         (en),
+        .lock       (lock),
+        .bias_pd    (bias_pd),
+        .fast_start (fast_start)
+    );
+
+    nukcore_model_bias bias (
+        .cold_start (1'b1),
+        .bias_pd    (bias_pd),
+        .fast_start (fast_start),
+        .settled    (settled)
+    );
+
+    nukcore_model_pfd pfd (
+        .ref_clk (ref_clk),
+        .fb      (fb),
+        .up      (up),
+        .dn      (dn)
+    );
+
+    nukcore_model_cp cp (
+        .up           (up),
+        .dn           (dn),
+        .force_up     (force_up),
+        .force_dn     (force_dn),
+        .cp_en        (cp_en),
+        .icp          (icp),
+        .vprop        (vprop),
+        .vprop_target (vprop_target),
+        .segment_s    (segment_s),
+        .segments     (segments)
+    );
+
+    nukcore_model_bbpd bbpd (
+        .ref_clk   (ref_clk),
+        .fb        (fb),
+        .dn        (dn),
+        .seed      (seed),
+        .early     (early),
+        .pfd_early (pfd_early)
+    );
+
+    nukcore_model_ring ring (
+        .running       (settled && bias_pd === 1'b0),
+        .band          (band),
+        .code          (code),
+        .vprop         (vprop),
+        .vprop_target  (vprop_target),
+        .segment_s     (segment_s),
+        .segments      (segments),
+        .temperature_k (temperature_k),
+        .supply_v      (supply_v),
+        .noise         (noise),
+        .seed          (seed),
+        .osc           (osc)
+    );
+
+    nukcore_model_div div (
+        .osc (osc),
+        .m   (m),
+        .fb  (fb)
+    );
+
+    nukcore_model_outbuf outbuf (
+        .osc     (osc),
+        .en      (en),
+        .clk_out (clk_out)
+    );
+
+    wire [3:0]  state        = logic_core.state;
+    wire [4:0]  gear         = logic_core.integral.gear;
+    wire [20:0] accumulator  = logic_core.integral.accumulator;
+    wire        lost_sticky  = logic_core.lost_sticky;
+    wire [12:0] trim_count   = logic_core.trim_difference;
+    wire [11:0] search_count = logic_core.searched;
+
+    // Icarus misreads $isunknown of a concatenation, so a net is used.
+    wire [30:0] outputs_all = {code, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start, clk_out};
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+    int checks   = 0;
+    int failures = 0;
+
+    task automatic check(input string name, input bit ok, input string detail);
+        checks++;
+        if (ok) begin
+            $display("pass  %-32s %s", name, detail);
+        end else begin
+            failures++;
+            $display("FAIL  %-32s %s", name, detail);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Monitors
+    // ------------------------------------------------------------------------
+    // Every check samples half a reference cycle after the edge, away from
+    // the logic's updates.
+    bit  monitoring        = 1'b0;
+    int  unknown_cycles    = 0;
+    int  enable_violations = 0;
+    int  calibration_cycles = 0;
+    int  runt_edges        = 0;
+    int  clk_out_edges     = 0;
+    int  search_entries    = 0;
+    int  locked_exits      = 0;
+    int  divide_mask_cycles = 0;
+    int  first_window_count = -1;
+    int  searched_band     = -1;
+    int  trimmed_icp       = -1;
+    real en_low_since      = 0.0;
+    logic [3:0] last_state = START;
+
+    function automatic bit calibrating(input logic [3:0] value);
+        return value == BIAS || value == SEARCH || value == NEXT || value == TRIM_UP || value == TRIM_DN ||
+               value == SOLVE || value == FAILED || value == OFF;
+    endfunction
+
+    always @(negedge ref_clk) begin
+        if (monitoring) begin
+            if ($isunknown(outputs_all))
+                unknown_cycles++;
+            if (calibrating(state)) begin
+                calibration_cycles++;
+                if (en !== 1'b0)
+                    enable_violations++;
+            end
+        end
+
+        if (state == SEARCH && last_state != SEARCH)
+            search_entries++;
+        if (last_state == LOCKED && state != LOCKED && state != PREDICT)
+            locked_exits++;
+        if (state == TRIM_UP && last_state != TRIM_UP)
+            searched_band = int'(band);
+        if (state == ACQUIRE && last_state == SOLVE)
+            trimmed_icp = int'(icp);
+        if (state == RELOCK_DIVIDE) begin
+            if (last_state != RELOCK_DIVIDE)
+                divide_mask_cycles = 0;
+            divide_mask_cycles++;
+        end
+        last_state = state;
+    end
+
+    // First window of a search, at band 8
+    always @(posedge ref_clk)
+        if (logic_core.sequencer.state == SEARCH && logic_core.sequencer.window_done
+                && logic_core.sequencer.search_bit == 2'd3)
+            first_window_count = int'(logic_core.sequencer.count_total);
+
+    always @(negedge en)
+        en_low_since = $realtime;
+
+    // clk_out may finish the pulses already inside the outbuf retiming flops.
+    always @(posedge clk_out) begin
+        clk_out_edges++;
+        if (monitoring && en !== 1'b1 && $realtime - en_low_since > REF_PERIOD_NS)
+            runt_edges++;
+    end
+
+    // One line a reference cycle when +trace=FILE is given
+    int trace_handle = 0;
+
+    always @(negedge ref_clk)
+        if (trace_handle != 0)
+            $fwrite(trace_handle, "%0.1f %0d %0d %0d %0d %0d %b %b %b %b %0.4f\n", $realtime, state, band, code,
+                    gear, icp, early, pfd_early, lock, en, vprop);
+
+    // ------------------------------------------------------------------------
+    // Parameters of the model
+    // ------------------------------------------------------------------------
+    real base_ring [BANDS][3];
+    real base_kp;
+    real base_r;
+    real base_c;
+
+    task automatic save_parameters();
+        for (int b = 0; b < BANDS; b++)
+            for (int c = 0; c < 3; c++)
+                base_ring[b][c] = ring_hz[b][c];
+        base_kp = kp_hz_per_v;
+        base_r  = r_prop_ohm;
+        base_c  = c_ripple_f;
+    endtask
+
+    task automatic restore_parameters();
+        for (int b = 0; b < BANDS; b++)
+            for (int c = 0; c < 3; c++)
+                ring_hz[b][c] = base_ring[b][c];
+        kp_hz_per_v = base_kp;
+        r_prop_ohm  = base_r;
+        c_ripple_f  = base_c;
+    endtask
+
+    task automatic scale_ring(input real factor, input int first_band, input int last_band);
+        for (int b = first_band; b <= last_band; b++)
+            for (int c = 0; c < 3; c++)
+                ring_hz[b][c] = factor * base_ring[b][c];
+    endtask
+
+    // Pump gain scaled with the passives of a corner
+    task automatic scale_gain(input real kp_factor, input real passive_factor);
+        kp_hz_per_v = kp_factor * base_kp;
+        r_prop_ohm  = passive_factor * base_r;
+        c_ripple_f  = passive_factor * base_c;
+    endtask
+
+    function automatic real crossover_hz(input int pump_code, input int modulus);
+        return real'(pump_code) * 0.5 * (icp_unit_up_a + icp_unit_dn_a) * r_prop_ohm * kp_hz_per_v
+               / (TWO_PI * 2.0 * modulus);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Register port and timing
+    // ------------------------------------------------------------------------
+    real start_time = 0.0;
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge ref_clk);
+        #1;
+    endtask
+
+    task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        cycles(1);
+        reg_we    = 1'b0;
+        reg_addr  = STATUS;
+    endtask
+
+    // Read data is registered, so it is valid one edge after the address.
+    task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+        reg_addr = address;
+        cycles(1);
+        data     = reg_rdata;
+        reg_addr = STATUS;
+    endtask
+
+    // pd is held through reset, so the divide register is written before the
+    // first start and every start is a cold start of the bias.
+    task automatic power_up(input int modulus);
+        restore_step();
+        pd    = 1'b1;
+        rst_n = 1'b0;
+        cycles(2);
+        rst_n = 1'b1;
+        cycles(4);
+        write_register(DIVIDE, 8'(modulus - 1));
+        pd         = 1'b0;
+        start_time = $realtime;
+    endtask
+
+    task automatic wait_lock(input real limit_ns, output real lock_ns);
+        @(negedge ref_clk);
+        while (lock !== 1'b1 && $realtime - start_time < limit_ns)
+            @(negedge ref_clk);
+        lock_ns = lock === 1'b1 ? $realtime - start_time : -1.0;
+    endtask
+
+    // Lock that a later case starts from. The limit covers a failed acquisition
+    // and the search that automatic relock runs after it.
+    task automatic setup_lock(input string name, output bit locked);
+        real lock_ns;
+
+        wait_lock(SETUP_LIMIT_NS, lock_ns);
+        locked = lock_ns >= 0.0;
+        if (!locked)
+            check({name, "_setup"}, 1'b0, $sformatf("no lock %0.0f ns after the start, the case did not run",
+                                                      SETUP_LIMIT_NS));
+    endtask
+
+    task automatic wait_state(input logic [3:0] target, input real limit_ns, output bit reached);
+        real began;
+
+        began = $realtime;
+        @(negedge ref_clk);
+        while (state != target && $realtime - began < limit_ns)
+            @(negedge ref_clk);
+        reached = state == target;
+    endtask
+
+    // clk_out edges over whole reference cycles
+    task automatic count_output(input int ref_cycles, output int edges);
+        int first;
+
+        @(posedge ref_clk);
+        first = clk_out_edges;
+        repeat (ref_cycles) @(posedge ref_clk);
+        edges = clk_out_edges - first;
+    endtask
+
+    // Reference phase step from the next edge on
+    task automatic step_reference(input real periods);
+        step_at_s = 1.0e-9 * $realtime + 1.0e-9;
+        step_s    = step_s + periods * REF_PERIOD_NS * 1.0e-9;
+    endtask
+
+    task automatic restore_step();
+        step_at_s = 1.0;
+        step_s    = 0.0;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Case steps
+    // ------------------------------------------------------------------------
+    // Trimmed crossover, lock and output frequency after a start at N = 2 modulus
+    task automatic expect_lock(input string suffix, input int modulus, input bit trim_check, output bit locked);
+        real lock_ns;
+        int  edges;
+        real ratio;
+
+        trimmed_icp = -1;
+        wait_lock(LOCK_LIMIT_NS, lock_ns);
+        locked = lock_ns >= 0.0;
+
+        if (trim_check) begin
+            ratio = crossover_hz(trimmed_icp, modulus) / CROSSOVER_HZ;
+            check({"trim_", suffix}, trimmed_icp > 0 && ratio >= 0.75 && ratio <= 1.25,
+                  $sformatf("icp %0d from a count difference of %0d, crossover %0.2f MHz", trimmed_icp,
+                            $signed(trim_count), 1.0e-6 * crossover_hz(trimmed_icp, modulus)));
+        end
+
+        check({"lock_", suffix}, locked,
+              $sformatf("lock %0.0f ns after the start, band %0d code %0d icp %0d", lock_ns, band, code, icp));
+        if (!locked)
+            return;
+
+        count_output(64, edges);
+        check({"frequency_", suffix}, edges >= 128 * modulus - 1 && edges <= 128 * modulus + 1,
+              $sformatf("%0d clk_out edges in 64 reference cycles, %0d expected", edges, 128 * modulus));
+    endtask
+
+    function automatic real distance(input real factor);
+        return factor > 1.0 ? factor - 1.0 : 1.0 - factor;
+    endfunction
+
+    // Target in a band gap, as a fraction of the gap above band low_band at mid code
+    task automatic band_edge_case(input int low_band, input real fraction);
+        real gap_hz;
+        real best;
+        real factor;
+        int  modulus;
+        real lock_ns;
+        bit  ok;
+        string name;
+
+        restore_parameters();
+        gap_hz = base_ring[low_band][1] + fraction * (base_ring[low_band + 1][1] - base_ring[low_band][1]);
+        best   = 0.0;
+        for (int candidate = 4; candidate <= 8; candidate++)
+            if (best == 0.0 || distance(500.0e6 * candidate / gap_hz) < distance(best)) begin
+                best    = 500.0e6 * candidate / gap_hz;
+                modulus = candidate;
+            end
+        factor = best;
+        scale_ring(factor, 0, BANDS - 1);
+
+        power_up(modulus);
+        searched_band = -1;
+        wait_lock(LOCK_LIMIT_NS, lock_ns);
+        ok   = lock_ns >= 0.0 && (searched_band == low_band || searched_band == low_band + 1);
+        name = $sformatf("search_b%02d_%0d", low_band, int'(100.0 * fraction));
+        check(name, ok, $sformatf("N = %0d, ring x %0.3f, band %0d kept (count %0d), lock %0.0f ns", 2 * modulus,
+                                  factor, searched_band, search_count, lock_ns));
+    endtask
+
+    // A calibration that must end in the error state and stay there
+    task automatic failing_case(input string name);
+        bit   reached;
+        int   edges;
+        logic [7:0] status;
+
+        power_up(8);
+        wait_state(FAILED, LOCK_LIMIT_NS, reached);
+        read_register(STATUS, status);
+        check({name, "_state"}, reached && status[2] === 1'b1 && status[7:4] == FAILED,
+              $sformatf("state %0d, STATUS %02h, band %0d, icp %0d", state, status, band, icp));
+        count_output(500, edges);
+        check({name, "_outputs"}, state == FAILED && lock === 1'b0 && en === 1'b0 && cp_en === 1'b0 && edges == 0,
+              $sformatf("after 2 us: lock %b en %b cp_en %b, %0d clk_out edges", lock, en, cp_en, edges));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+    task automatic lock_cases(input bit every_divide);
+        bit   locked;
+        logic [7:0] data;
+
+        // Reset release with the product defaults, a cold start at N = 16
+        restore_parameters();
+        rst_n = 1'b0;
+        cycles(3);
+        #(REF_PERIOD_NS / 2.0);
+        rst_n      = 1'b1;
+        start_time = $realtime;
+        monitoring = 1'b1;
+        expect_lock("n16", 8, 1'b1, locked);
+        read_register(DIVIDE, data);
+        check("register_divide_n16", data == 8'd7, $sformatf("DIVIDE %02h", data));
+
+        for (int modulus = 4; modulus <= 7 && every_divide; modulus++) begin
+            restore_parameters();
+            power_up(modulus);
+            expect_lock($sformatf("n%0d", 2 * modulus), modulus, 1'b1, locked);
+            read_register(DIVIDE, data);
+            check($sformatf("register_divide_n%0d", 2 * modulus), data == 8'(modulus - 1),
+                  $sformatf("DIVIDE %02h", data));
+        end
+    endtask
+
+    // R1: target in the top quarter of the gap above every band
+    task automatic band_edge_cases();
+        for (int low_band = 0; low_band < BANDS - 1; low_band++) begin
+            band_edge_case(low_band, 0.80);
+            band_edge_case(low_band, 0.95);
+        end
+    endtask
+
+    // R2: band 8 runs at 4.0 GHz, twice the target at N = 8
+    task automatic counter_cases();
+        bit locked;
+
+        restore_parameters();
+        scale_ring(4.0e9 / base_ring[8][1], 0, BANDS - 1);
+        first_window_count = -1;
+        power_up(4);
+        expect_lock("twice_target_n8", 4, 1'b0, locked);
+        check("gray_counter_4g0_n8", first_window_count >= 63 && first_window_count <= 65,
+              $sformatf("first window at band 8 counted %0d fb edges, 64 expected", first_window_count));
+    endtask
+
+    // R5: trims at the gains of ss and ff
+    task automatic trim_cases();
+        bit locked;
+
+        for (int modulus = 4; modulus <= 8; modulus += 4) begin
+            restore_parameters();
+            scale_gain(0.7, 1.2);
+            power_up(modulus);
+            expect_lock($sformatf("ss_n%0d", 2 * modulus), modulus, 1'b1, locked);
+
+            restore_parameters();
+            scale_gain(1.35, 0.8);
+            power_up(modulus);
+            expect_lock($sformatf("ff_n%0d", 2 * modulus), modulus, 1'b1, locked);
+        end
+    endtask
+
+    task automatic error_cases();
+        restore_parameters();
+        scale_ring(0.6, 0, BANDS - 1);
+        failing_case("calibration_error");
+
+        restore_parameters();
+        scale_gain(0.1, 1.0);
+        failing_case("trim_error");
+    endtask
+
+    // S6: a divide change to N = 8 whose prediction is 20 % wrong, after a
+    // good one to N = 12
+    task automatic divide_cases();
+        bit   locked;
+        bit   reached;
+        int   searches;
+        int   violations;
+        real  began;
+        logic [7:0] status;
+
+        restore_parameters();
+        power_up(8);
+        setup_lock("divide", locked);
+        if (!locked)
+            return;
+        cycles(64);
+        searches   = search_entries;
+        violations = 0;
+        began      = $realtime;
+        write_register(DIVIDE, 8'd5);
+        while (lock !== 1'b1 || state != LOCKED) begin
+            @(negedge ref_clk);
+            if (en !== 1'b1)
+                violations++;
+            if ($realtime - began > LOCK_LIMIT_NS)
+                break;
+        end
+        check("divide_relock_n12", state == LOCKED && search_entries == searches && violations == 0,
+              $sformatf("relock %0.0f ns after the write, %0d searches, en low in %0d cycles",
+                        $realtime - began, search_entries - searches, violations));
+        start_time = $realtime;
+        expect_lock("divide_n12", 6, 1'b0, locked);
+
+        // Bands 0 to 7 run 20 % slower than the prediction takes them to be.
+        restore_parameters();
+        scale_ring(0.8, 0, 7);
+        power_up(8);
+        setup_lock("divide_miss", locked);
+        if (!locked)
+            return;
+        cycles(64);
+        searches = search_entries;
+        write_register(DIVIDE, 8'd3);
+        wait_state(SEARCH, 2000.0, reached);
+        read_register(STATUS, status);
+        check("divide_miss_mask", reached && divide_mask_cycles == 256,
+              $sformatf("full search after %0d cycles of masked relock", divide_mask_cycles));
+        check("divide_miss_lost", status[1] === 1'b1 && en === 1'b0, $sformatf("STATUS %02h", status));
+        start_time = $realtime;
+        expect_lock("divide_miss_n8", 4, 1'b0, locked);
+    endtask
+
+    // R6 and S4: slips with automatic relock on
+    task automatic slip_cases();
+        bit   locked;
+        int   searches;
+        int   cycles_before;
+        int   violations_before;
+        logic [7:0] status;
+
+        restore_parameters();
+        power_up(8);
+        setup_lock("slip", locked);
+        if (!locked)
+            return;
+        cycles(256);
+
+        searches = search_entries;
+        step_reference(1.0);
+        cycles(1000);
+        check("single_slip_no_loss", lost_sticky === 1'b0 && search_entries == searches && state == LOCKED,
+              $sformatf("one reference edge missed: lost %b, state %0d, slip %0d", lost_sticky, state,
+                        $signed(logic_core.slip)));
+
+        cycles_before     = calibration_cycles;
+        violations_before = enable_violations;
+        step_reference(2.0);
+        cycles(4);
+        check("slip_flags_loss", lost_sticky === 1'b1 && search_entries == searches + 1,
+              $sformatf("two reference edges missed: lost %b, state %0d", lost_sticky, state));
+
+        start_time = $realtime;
+        expect_lock("relock_after_slip", 8, 1'b0, locked);
+        check("relock_enable_low", calibration_cycles - cycles_before >= 400 && enable_violations == violations_before,
+              $sformatf("en high in %0d of %0d search and trim cycles", enable_violations - violations_before,
+                        calibration_cycles - cycles_before));
+
+        read_register(STATUS, status);
+        write_register(STATUS, 8'h02);
+        read_register(STATUS, status);
+        check("register_status_clear", status[1] === 1'b0 && status[0] === lock,
+              $sformatf("STATUS %02h after writing 1 to lost", status));
+    endtask
+
+    // R6: 100 us locked with the budgeted ring jitter
+    task automatic jitter_case();
+        bit   locked;
+        int   searches;
+        int   exits;
+        int   drops;
+        real  began;
+        logic last_lock;
+
+        restore_parameters();
+        noise = 1'b1;
+        power_up(8);
+        setup_lock("locked_100us", locked);
+        if (!locked) begin
+            noise = 1'b0;
+            return;
+        end
+
+        searches  = search_entries;
+        exits     = locked_exits;
+        drops     = 0;
+        last_lock = lock;
+        began     = $realtime;
+        while ($realtime - began < 100000.0) begin
+            @(negedge ref_clk);
+            if (last_lock === 1'b1 && lock !== 1'b1)
+                drops++;
+            last_lock = lock;
+        end
+        check("locked_100us_no_loss", lost_sticky === 1'b0 && search_entries == searches && locked_exits == exits
+              && en === 1'b1,
+              $sformatf("lost %b, %0d searches, %0d exits from LOCKED, %0d lock flag drops", lost_sticky,
+                        search_entries - searches, locked_exits - exits, drops));
+        noise = 1'b0;
+    endtask
+
+    task automatic power_down_cases();
+        bit   locked;
+        int   edges;
+        logic [7:0] data;
+        logic [7:0] status;
+
+        restore_parameters();
+        power_up(8);
+        setup_lock("power_down", locked);
+        if (!locked)
+            return;
+        write_register(LOCK_RANGE, 8'd5);
+
+        // Pin
+        pd = 1'b1;
+        cycles(3);
+        check("power_down_pin_outputs", bias_pd === 1'b1 && cp_en === 1'b0 && en === 1'b0 && lock === 1'b0
+              && force_up === 1'b0 && force_dn === 1'b0 && fast_start === 1'b0,
+              $sformatf("bias_pd %b cp_en %b en %b lock %b", bias_pd, cp_en, en, lock));
+        count_output(16, edges);
+        read_register(LOCK_RANGE, data);
+        read_register(STATUS, status);
+        check("power_down_pin_state", edges == 0 && osc === 1'b0 && data == 8'd5 && status[7:4] == OFF,
+              $sformatf("%0d clk_out edges, LOCK_RANGE %02h, STATUS %02h", edges, data, status));
+        pd         = 1'b0;
+        start_time = $realtime;
+        expect_lock("power_down_pin_back", 8, 1'b0, locked);
+
+        // CONTROL bit
+        write_register(CONTROL, ENABLE | RELOCK | POWER_DOWN);
+        cycles(2);
+        count_output(16, edges);
+        read_register(STATUS, status);
+        check("power_down_bit", bias_pd === 1'b1 && cp_en === 1'b0 && en === 1'b0 && lock === 1'b0
+              && edges == 0 && status[7:4] == OFF,
+              $sformatf("bias_pd %b cp_en %b en %b, %0d clk_out edges, STATUS %02h", bias_pd, cp_en, en, edges,
+                        status));
+        write_register(CONTROL, ENABLE | RELOCK);
+        start_time = $realtime;
+        expect_lock("power_down_bit_back", 8, 1'b0, locked);
+        write_register(LOCK_RANGE, 8'd4);
+    endtask
+
+    task automatic register_cases();
+        bit   locked;
+        bit   reached;
+        logic [7:0]  data [16];
+        logic [20:0] level;
+        logic [3:0]  locked_band;
+        logic [4:0]  locked_icp;
+        logic [10:0] locked_code;
+
+        restore_parameters();
+        power_up(8);
+        setup_lock("register", locked);
+        if (!locked)
+            return;
+        cycles(16);
+
+        // Read-back of the running loop
+        for (int address = 0; address < 16; address++)
+            read_register(4'(address), data[address]);
+        level = {data[CODE_HIGH][2:0], data[CODE_LOW], data[FRACTION_HIGH][1:0], data[FRACTION_LOW]};
+        check("register_control", data[CONTROL] == (ENABLE | RELOCK), $sformatf("%02h", data[CONTROL]));
+        check("register_divide", data[DIVIDE] == 8'd7, $sformatf("%02h", data[DIVIDE]));
+        check("register_status", data[STATUS][7:4] == LOCKED && data[STATUS][3:1] == 3'b100,
+              $sformatf("%02h", data[STATUS]));
+        check("register_band", data[BAND] == {4'd0, band}, $sformatf("%02h against band %0d", data[BAND], band));
+        check("register_icp", data[ICP] == {3'd0, icp}, $sformatf("%02h against icp %0d", data[ICP], icp));
+        check("register_code", level[20:10] + 11'd2 >= code && level[20:10] <= code + 11'd2,
+              $sformatf("%0d + %0d/1024 against code %0d", level[20:10], level[9:0], code));
+        check("register_gear", data[GEAR] == {3'd0, gear} || data[GEAR] == 8'd16,
+              $sformatf("%02h against gear %0d", data[GEAR], gear));
+        check("register_lock_windows", data[LOCK_WINDOWS] == 8'd8, $sformatf("%02h", data[LOCK_WINDOWS]));
+        check("register_lock_range", data[LOCK_RANGE] == 8'd4, $sformatf("%02h", data[LOCK_RANGE]));
+        check("register_band_step", data[BAND_STEP] == 8'd190, $sformatf("%02h", data[BAND_STEP]));
+        check("register_trim_count", data[TRIM_COUNT] == trim_count[7:0] && data[TRIM_COUNT] > 8'd0,
+              $sformatf("%0d against %0d", data[TRIM_COUNT], trim_count));
+        check("register_search_count", data[SEARCH_COUNT] == search_count[7:0]
+              && data[SEARCH_COUNT] >= 8'd28 && data[SEARCH_COUNT] <= 8'd36,
+              $sformatf("%0d against %0d", data[SEARCH_COUNT], search_count));
+        check("register_slip", $signed(data[SLIP]) >= -1 && $signed(data[SLIP]) <= 1,
+              $sformatf("%0d", $signed(data[SLIP])));
+
+        // Plain read-write registers
+        write_register(LOCK_WINDOWS, 8'h0c);
+        write_register(LOCK_RANGE, 8'h06);
+        write_register(BAND_STEP, 8'hc3);
+        read_register(LOCK_WINDOWS, data[0]);
+        read_register(LOCK_RANGE, data[1]);
+        read_register(BAND_STEP, data[2]);
+        check("register_write_lock_detector", data[0] == 8'h0c && data[1] == 8'h06 && data[2] == 8'hc3,
+              $sformatf("%02h %02h %02h", data[0], data[1], data[2]));
+        write_register(LOCK_WINDOWS, 8'd8);
+        write_register(LOCK_RANGE, 8'd4);
+        write_register(BAND_STEP, 8'd190);
+
+        // Override registers take effect only at the next start.
+        locked_band = band;
+        locked_icp  = icp;
+        locked_code = code;
+        write_register(BAND, 8'(locked_band));
+        write_register(ICP, 8'(locked_icp));
+        write_register(CODE_HIGH, 8'(locked_code >> 8));
+        write_register(CODE_LOW, 8'(locked_code));
+        write_register(FRACTION_HIGH, 8'h02);
+        write_register(FRACTION_LOW, 8'hab);
+        write_register(GEAR, 8'd12);
+        cycles(8);
+        check("register_override_no_disturb", state == LOCKED && band == locked_band && icp == locked_icp,
+              $sformatf("state %0d band %0d icp %0d", state, band, icp));
+
+        write_register(CONTROL, ENABLE | RELOCK | OVERRIDE | RESTART);
+        start_time = $realtime;
+        wait_state(ACQUIRE, 100.0, reached);
+        check("register_override_load", reached && band == locked_band && icp == locked_icp
+              && accumulator == {locked_code, 10'h2ab} && gear == 5'd12,
+              $sformatf("band %0d icp %0d level %0d + %0d/1024 gear %0d", band, icp, accumulator[20:10],
+                        accumulator[9:0], gear));
+        read_register(CONTROL, data[0]);
+        check("register_control_restart", data[0] == (ENABLE | RELOCK | OVERRIDE), $sformatf("%02h", data[0]));
+        expect_lock("override_restart", 8, 1'b0, locked);
+        write_register(CONTROL, ENABLE | RELOCK);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------
+    initial begin
+        string params_file;
+        string trace_file;
+        string only;
+        int    errors;
+
+        // Reset from 1 ps, so that the logic sees a falling edge on every simulator
+        #0.001;
+        rst_n = 1'b0;
+
+        if (!$value$plusargs("params=%s", params_file))
+            $fatal(1, "loop bench: +params=FILE is required");
+        if ($value$plusargs("seed=%d", seed) && seed < 0)
+            $fatal(1, "loop bench: +seed must not be negative");
+        read_file(params_file, errors);
+        if (errors != 0)
+            $fatal(1, "loop bench: bad parameter file %s", params_file);
+        if ($value$plusargs("trace=%s", trace_file)) begin
+            trace_handle = $fopen(trace_file, "w");
+            if (trace_handle == 0)
+                $fatal(1, "loop bench: cannot write %s", trace_file);
+            $fwrite(trace_handle, "# time_ns state band code gear icp early pfd_early lock en vprop_v\n");
+        end
+        if (!$value$plusargs("only=%s", only))
+            only = "";
+        save_parameters();
+        ref_run = 1'b1;
+
+        // +only=GROUP runs the first lock case and one group, for debugging
+        lock_cases(only == "");
+        if (only == "" || only == "search")   band_edge_cases();
+        if (only == "" || only == "counter")  counter_cases();
+        if (only == "" || only == "trim")     trim_cases();
+        if (only == "" || only == "error")    error_cases();
+        if (only == "" || only == "divide")   divide_cases();
+        if (only == "" || only == "slip")     slip_cases();
+        if (only == "" || only == "jitter")   jitter_case();
+        if (only == "" || only == "power")    power_down_cases();
+        if (only == "" || only == "register") register_cases();
+
+        check("no_unknown_outputs", unknown_cycles == 0,
+              $sformatf("outputs unknown in %0d cycles after the first release", unknown_cycles));
+        check("enable_low_in_calibration", enable_violations == 0,
+              $sformatf("en high in %0d of %0d cycles of calibration, error or power-down", enable_violations,
+                        calibration_cycles));
+        check("clock_held_without_enable", runt_edges == 0,
+              $sformatf("%0d clk_out edges more than a reference cycle after en fell", runt_edges));
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
