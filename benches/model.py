@@ -1,0 +1,1006 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py   block characterisation and real-number model runs
+# ----------------------------------------------------------------------------
+"""Characterise the analog blocks at a corner, write the model's parameter file and
+run the real-number model with the real logic.
+
+Under signoff the corner comes from $SIGNOFF_HEADER, the blocks from $SIGNOFF_NETLIST
+and the run folder is $SIGNOFF_DIR. By hand the same decks are built from circuits/
+and the locked corners. --write-params FILE stops after the parameter file.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import bbpd_offset  # noqa: E402
+import loop  # noqa: E402
+from nukmeasure import edgephase, edges, modelparams, spicerun  # noqa: E402
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+TARGET_HZ = 4.0e9
+BANDS = modelparams.BANDS
+CODES = modelparams.CODES
+CODE_BITS = 11
+BAND_BITS = 4
+EDGE = 20e-12
+PROCESSES = 2
+
+
+# ----------------------------------------------------------------------------
+# Corner and netlist
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    kit: Path
+    folder: Path
+
+
+def corner_setup(args, folder):
+    corner, vdd, header, netlist, kit = loop.corner_setup(args, folder)
+    temp = float(os.environ.get("SIGNOFF_TEMP") or spicerun.corners()[corner]["temp"])
+    return Setup(corner, vdd, temp, header, netlist, kit, folder)
+
+
+def variant_header(setup, folder, temp=None, vdd=None):
+    """The corner's header with the temperature or the supply moved; the last line wins."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [setup.header.read_text().rstrip()]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:g}")
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cpu_seconds(folder):
+    return sum(float(path.read_text()) for path in Path(folder).rglob("cpu_s.txt"))
+
+
+# ----------------------------------------------------------------------------
+# Oscillator decks: bias, DAC, ring, output buffer and dividers
+# ----------------------------------------------------------------------------
+
+def bits(prefix, count):
+    return " ".join(f"{prefix}{index}" for index in range(count - 1, -1, -1))
+
+
+def oscillator_subckt(counter, vprop_source):
+    """Blocks of the oscillator path, each loaded by its next stage.
+
+    vprop is held at vbp by a source (vprop_source gives its waveform), so the ring runs
+    as with the pump idle and the proportional path at rest.
+    """
+    counter_line = "Xdivcnt   vdd vss q m2 m1 m0 fb divcnt" if counter else "Cfb       fb vss {1f*wscale}"
+    wires = ["nbias", "pbias", "nring", "vbp", "idac", "vprop", "osc", "q", "qb", "fb", "clk_out"]
+    return f""".subckt model_osc vdd vss pd fast_start en {bits('band', BAND_BITS)} {bits('code', CODE_BITS)}
++ m2 m1 m0 osc clk_out fb
+Xbias     vdd vss pd fast_start nbias pbias nring vbp bias
+Xidac     vdd vss nring {bits('code', CODE_BITS)} idac idac
+Xring     vdd vss pd nring {bits('band', BAND_BITS)} idac vprop osc ring
+Xoutbuf   vdd vss en osc clk_out outbuf
+Cspine    clk_out vss 150f
+Xdiv2     vdd vss osc q qb div2
+{counter_line}
+Vprop     vprop vbp {vprop_source}
+{chr(10).join(f"Cw_{name:<8} {name:<8} vss {{1f*wscale}}" for name in wires)}
+.ends model_osc"""
+
+
+def bit_sources(windows, prefix, count, field):
+    """One PWL source and kit inverter a bit; the source is the bit's complement."""
+    lines = []
+    for index in range(count - 1, -1, -1):
+        level = lambda window: 0 if (window[field] >> index) & 1 else 1
+        points = [f"0 {{{level(windows[0])}*vdd}}"]
+        for previous, window in zip(windows, windows[1:]):
+            if level(window) != level(previous):
+                start = window[0]
+                points.append(f"{start:.6e} {{{level(previous)}*vdd}} {start + EDGE:.6e} {{{level(window)}*vdd}}")
+        lines.append(f"V{prefix}{index:<6} {prefix}in{index} 0 pwl({' '.join(points)})")
+        lines.append(f"X{prefix}{index:<6} 0 vstim {prefix}in{index} {prefix}{index} INVx1_ASAP7_75t_R")
+        lines.append(f"Cw_{prefix}{index:<4} {prefix}{index} 0 {{1f*wscale}}")
+    return "\n".join(lines)
+
+
+def oscillator_deck(header, setup, windows, stop, max_step, counter=False, vprop_source="0", m_value=8,
+                    saved=("v(osc)",)):
+    """windows: (start time, band, code) in time order."""
+    statics = []
+    for name, level in (("pd", 0), ("fast_start", 1), ("en", 1)) + tuple(
+            (f"m{index}", ((m_value - 1) >> index) & 1) for index in (2, 1, 0)):
+        statics.append(f"X{name:<10} 0 vstim {'0' if level else 'vstim'} {name} INVx1_ASAP7_75t_R")
+        statics.append(f"Cw_{name:<10} {name} 0 {{1f*wscale}}")
+    return f"""model bench: oscillator path at set bands and codes
+.include {header}
+.include {setup.netlist}
+.include {setup.kit}
+* The operating point needs the shunt and the longer iteration limit for the kit
+* flip-flops of outbuf and divcnt. It puts the bias, DAC and mirrors at their DC
+* values, and osc held low there starts the ring at once; a start from zero leaves
+* nring a few mV low for tens of nanoseconds while the bias refills its filter.
+.option klu method=trap abstol=1e-11 itl1=500 rshunt=1e10
+.ic v(osc)=0
+
+{oscillator_subckt(counter, vprop_source)}
+
+* ---- supplies ---------------------------------------------------------------
+Vdd       vdd     0  {{vdd}}
+Vstim     vstim   0  {{vdd}}
+
+* ---- static controls --------------------------------------------------------
+* The bias filters stay bypassed, which moves no DC level and settles nring within
+* a few nanoseconds of the start.
+{chr(10).join(statics)}
+
+* ---- band and code schedule -------------------------------------------------
+{bit_sources(windows, "band", BAND_BITS, 1)}
+{bit_sources(windows, "code", CODE_BITS, 2)}
+
+Xcore     vdd 0 pd fast_start en {bits('band', BAND_BITS)} {bits('code', CODE_BITS)} m2 m1 m0 osc clk_out fb
++         model_osc
+
+{transient(saved, stop, max_step)}"""
+
+
+def transient(saved, stop, max_step, first_step="1p"):
+    """The analysis and the waveform file that run_wave reads."""
+    return f""".save {' '.join(saved)}
+.tran {first_step} {stop:.6e} 0 {max_step:.3e}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat {' '.join(saved)}
+.endc
+.end
+"""
+
+
+def run_wave(text, folder, minutes=20):
+    spicerun.run(text, folder, minutes)
+    data = Path(folder) / "wave.dat"
+    try:
+        wave = edges.read_waveform(data)
+    except edges.MeasureError as error:
+        sys.exit(f"model: {error}")
+    stop = float(re.search(r"^\.tran \S+ (\S+)", text, re.M)[1])
+    if wave.time[-1] < 0.999 * stop:
+        sys.exit(f"model: the run in {folder} stopped at {wave.time[-1]:.4g} s of {stop:.4g} s")
+    return wave
+
+
+# ----------------------------------------------------------------------------
+# Ring frequency over bands and codes
+# ----------------------------------------------------------------------------
+
+SETTLE = 0.3e-9               # after a band or code step
+START_SETTLE = 0.8e-9         # after the start from the operating point
+PERIODS = 2                   # least number of whole periods in a window
+SWEEP_STEPS = {"low": 8e-12, "high": 4e-12}
+
+
+def low_estimate(band, code):
+    """A frequency that the ring exceeds at any corner, which sizes each window."""
+    return 0.8 * (1.0e9 + 0.27e9 * (band + 2.5 * code / CODES[-1]))
+
+
+def schedule(points):
+    windows, start = [], 0.0
+    for index, (band, code) in enumerate(points):
+        windows.append((start, band, code))
+        settle = START_SETTLE if index == 0 else SETTLE
+        start += settle + (PERIODS + 1) / low_estimate(band, code)
+    return windows, start
+
+
+def window_frequencies(rising, windows, stop):
+    """Mean frequency over the whole periods inside each window, after its settling time."""
+    found = {}
+    for index, (start, band, code) in enumerate(windows):
+        begin = start + (START_SETTLE if index == 0 else SETTLE)
+        end = windows[index + 1][0] if index + 1 < len(windows) else stop
+        inside = rising[(rising >= begin) & (rising < end)]
+        if inside.size < PERIODS + 1:
+            sys.exit(f"model: band {band} code {code} gave {inside.size} ring edges in its window; "
+                     f"the ring runs below {low_estimate(band, code) / 1e9:.2f} GHz or stopped")
+        found[(band, code)] = (inside.size - 1) / float(inside[-1] - inside[0])
+    return found
+
+
+def sweep(setup, half):
+    """Ring frequency at every band of one half and every table code, vprop at vbp."""
+    bands = range(0, BANDS // 2) if half == "low" else range(BANDS // 2, BANDS)
+    windows, stop = schedule([(band, code) for band in bands for code in CODES])
+    folder = setup.folder / f"sweep_{half}"
+    wave = run_wave(oscillator_deck(setup.header, setup, windows, stop, SWEEP_STEPS[half]), folder)
+    rising = edges.rising_edges(wave.time, wave["v(osc)"], setup.vdd / 2)
+    return window_frequencies(rising, windows, stop)
+
+
+def lock_point(table, target=TARGET_HZ):
+    """(band, code) nearest mid code that reaches the target, linear between table codes."""
+    best = None
+    for band in range(BANDS):
+        row = [table[(band, code)] for code in CODES]
+        if not row[0] <= target <= row[-1]:
+            continue
+        code = float(np.interp(target, row, CODES))
+        if best is None or abs(code - CODES[1]) < abs(best[1] - CODES[1]):
+            best = (band, code)
+    if best is None:
+        sys.exit(f"model: no band reaches {target / 1e9:.2f} GHz between codes 0 and {CODES[-1]}")
+    return best[0], int(round(best[1]))
+
+
+# ----------------------------------------------------------------------------
+# Proportional gain, its pole, the divider delay and the drift
+# ----------------------------------------------------------------------------
+
+STEP_AT = 2.0e-9
+STEP_RUN = 3.0e-9
+STEP_VOLTS = 0.02
+STEP_RISE = 10e-12
+DIVIDER_M = 4                 # the fb edge path is the same at every modulus
+DRIFT_RUN = START_SETTLE + 1.2e-9
+DRIFT_TEMPS = (-40.0, 125.0)
+DRIFT_SUPPLIES = (0.665, 0.735)
+
+
+def step_response(rising, step_time, volts):
+    """Kp (Hz/V) and pole (Hz) from ring edges around a vprop step.
+
+    The edges are fitted with a ring whose frequency follows the step through one pole:
+    cycles(t) = f0*t + c + A*(s - tau*(1 - exp(-s/tau))), s = max(0, t - step_time).
+    For each tau the fit is linear in f0, c and A, and tau is taken where the residual is least.
+    """
+    before = rising[(rising > START_SETTLE) & (rising < step_time)]
+    after = rising[rising >= step_time]
+    if before.size < 4 or after.size < 12:
+        raise ValueError(f"{before.size} edges before and {after.size} after the step")
+    times = np.concatenate([before, after])
+    cycles = np.arange(times.size, dtype=float)
+    elapsed = np.maximum(0.0, times - step_time)
+
+    def solve(tau):
+        shape = elapsed - tau * (1 - np.exp(-elapsed / tau))
+        matrix = np.column_stack([times - times[0], np.ones_like(times), shape])
+        solution, *_ = np.linalg.lstsq(matrix, cycles, rcond=None)
+        return float(np.sum((matrix @ solution - cycles) ** 2)), solution
+
+    taus = np.geomspace(1e-13, 2e-8, 161)
+    errors = [solve(tau)[0] for tau in taus]
+    best = int(np.argmin(errors))
+    low, high = taus[max(best - 1, 0)], taus[min(best + 1, taus.size - 1)]
+    for _ in range(40):
+        left, right = low + (high - low) / 3, high - (high - low) / 3
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    tau = (low + high) / 2
+    _, (f0, _, amplitude) = solve(tau)
+    return amplitude / volts, 1 / (2 * math.pi * tau), f0
+
+
+def divider_delay(rising_osc, rising_q, rising_fb):
+    """Ring edge to fb edge, through the q edge that clocked the fb edge.
+
+    Each stage's output edge is paired with the latest input edge before it, which holds
+    while each stage's delay is below its input period.
+    """
+    delays = []
+    for fb_time in rising_fb[rising_fb > START_SETTLE]:
+        q_time = rising_q[rising_q < fb_time]
+        if q_time.size == 0:
+            continue
+        osc_time = rising_osc[rising_osc < q_time[-1]]
+        if osc_time.size == 0:
+            continue
+        delays.append(fb_time - osc_time[-1])
+    if not delays:
+        sys.exit("model: no fb edge with its q and ring edges in the divider run")
+    return float(np.median(delays))
+
+
+def step_and_divider(setup, band, code):
+    ramp = f"pwl(0 0 {STEP_AT:.6e} 0 {STEP_AT + STEP_RISE:.6e} {STEP_VOLTS})"
+    stop = STEP_AT + STEP_RUN
+    text = oscillator_deck(setup.header, setup, [(0.0, band, code)], stop, 4e-12, counter=True,
+                           vprop_source=ramp, m_value=DIVIDER_M, saved=("v(osc)", "v(xcore.q)", "v(fb)"))
+    wave = run_wave(text, setup.folder / "step")
+    level = setup.vdd / 2
+    rising = edges.rising_edges(wave.time, wave["v(osc)"], level)
+    try:
+        kp, pole, f0 = step_response(rising, STEP_AT + STEP_RISE / 2, STEP_VOLTS)
+    except ValueError as error:
+        sys.exit(f"model: vprop step run: {error}")
+    delay = divider_delay(rising, edges.rising_edges(wave.time, wave["v(xcore.q)"], level),
+                          edges.rising_edges(wave.time, wave["v(fb)"], level))
+    return {"kp": kp, "pole": pole, "lock_hz": f0, "div_delay": delay}
+
+
+def drift_run(setup, band, code, name, temp=None, vdd=None):
+    folder = setup.folder / f"drift_{name}"
+    header = variant_header(setup, folder, temp, vdd)
+    text = oscillator_deck(header, setup, [(0.0, band, code)], DRIFT_RUN, 3e-12)
+    wave = run_wave(text, folder)
+    rising = edges.rising_edges(wave.time, wave["v(osc)"], (vdd or setup.vdd) / 2)
+    return window_frequencies(rising, [(0.0, band, code)], DRIFT_RUN)[(band, code)]
+
+
+# ----------------------------------------------------------------------------
+# Pump currents, leakage and vbp at DC
+# ----------------------------------------------------------------------------
+
+PUMP_CODES = (5, 10, 20)
+PUMP_PINS = ["up", "upb", "dn", "dnb", "fup", "fdn", "en"] + [f"icp{index}" for index in range(4, -1, -1)]
+
+
+def pump_deck(setup):
+    """Bias and pump at DC, vprop held at vbp; the pump's current into vprop at each state."""
+    drivers = []
+    for pin in PUMP_PINS:
+        drivers.append(f"V{pin}_in  {pin}_in 0 {{vdd}}")
+        drivers.append(f"X{pin:<6} 0 vstim {pin}_in {pin} INVx1_ASAP7_75t_R")
+        drivers.append(f"Cw_{pin:<6} {pin} 0 {{1f*wscale}}")
+    # up and dn idle: the inverters give 0 on up and dn, and 1 on upb and dnb
+    drivers = [line.replace("Vupb_in  upb_in 0 {vdd}", "Vupb_in  upb_in 0 0")
+               .replace("Vdnb_in  dnb_in 0 {vdd}", "Vdnb_in  dnb_in 0 0") for line in drivers]
+
+    def state(en, force, code):
+        lines = [f"alter Ven_in dc = {0 if en else '$&supply'}",
+                 f"alter Vfup_in dc = {0 if force == 'up' else '$&supply'}",
+                 f"alter Vfdn_in dc = {0 if force == 'dn' else '$&supply'}"]
+        lines += [f"alter Vicp{index}_in dc = {0 if (code >> index) & 1 else '$&supply'}" for index in range(5)]
+        return lines
+
+    control = []
+    for code in PUMP_CODES:
+        for force in ("up", "dn"):
+            control += state(True, force, code) + ["op", f"let i_{force}_{code} = i(Vhold)",
+                                                   f'echo "i_{force}_{code} = $&i_{force}_{code}"']
+    control += state(False, None, 10) + ["op", "let i_off = i(Vhold)", 'echo "i_off = $&i_off"',
+                                         "let vbp_level = v(vbp)", 'echo "vbp_level = $&vbp_level"']
+    return f"""model bench: pump current over codes, leakage and vbp
+.include {setup.header}
+.include {setup.netlist}
+.include {setup.kit}
+.option klu rshunt=1e10 itl1=500
+
+Vdd       vdd     0  {{vdd}}
+Vstim     vstim   0  {{vdd}}
+Vfast     fast    0  {{vdd}}
+Xbias     vdd 0 0 fast nbias pbias nring vbp bias
+Xcp       vdd 0 up upb dn dnb fup fdn en {' '.join(f'icp{index}' for index in range(4, -1, -1))}
++         nbias pbias vbp vprop cp
+Vhold     vprop   vbp  0
+{chr(10).join(f"Cw_{name:<6} {name} 0 {{1f*wscale}}" for name in ("nbias", "pbias", "nring", "vbp", "vprop"))}
+{chr(10).join(drivers)}
+
+.csparam supply={{vdd}}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def printed(log, name, source):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        sys.exit(f"model: {source} printed {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        sys.exit(f"model: {source} printed {name} = {found[0]!r}")
+    if not math.isfinite(value):
+        sys.exit(f"model: {source} printed {name} = {value}")
+    return value
+
+
+def pump(setup):
+    log = spicerun.run(pump_deck(setup), setup.folder / "pump", 10)
+    figures = {name: printed(log, name, "pump deck") for name in
+               [f"i_{force}_{code}" for code in PUMP_CODES for force in ("up", "dn")] + ["i_off", "vbp_level"]}
+    codes = np.array(PUMP_CODES, dtype=float)
+
+    # least squares through zero; Vhold carries the current out of vprop into vbp
+    up = np.array([figures[f"i_up_{code}"] for code in PUMP_CODES])
+    down = -np.array([figures[f"i_dn_{code}"] for code in PUMP_CODES])
+    if np.any(up <= 0) or np.any(down <= 0):
+        sys.exit(f"model: pump currents have the wrong sign: up {up}, dn {down}")
+    return {"unit_up": float(codes @ up / (codes @ codes)), "unit_dn": float(codes @ down / (codes @ codes)),
+            "leak": figures["i_off"], "vbp": figures["vbp_level"], "up": up, "dn": down}
+
+
+# ----------------------------------------------------------------------------
+# PFD into the pump and the BBPD at zero skew
+# ----------------------------------------------------------------------------
+
+FIRST_EDGE = 0.3e-9           # a short first cycle clears the detectors' start state
+MEASURED_EDGE = 1.3e-9
+PFD_STOP = MEASURED_EDGE + T_REF + 0.1e-9
+PUMP_CODE = 10
+
+
+def clock_source(name, delay):
+    """Falling source edges at the first and measured edges, so the kit inverter gives rising ones."""
+    points = [(0, 1), (FIRST_EDGE, 1), (FIRST_EDGE + EDGE, 0), (FIRST_EDGE + 0.5e-9, 0),
+              (FIRST_EDGE + 0.5e-9 + EDGE, 1), (MEASURED_EDGE, 1), (MEASURED_EDGE + EDGE, 0),
+              (MEASURED_EDGE + T_REF / 2, 0), (MEASURED_EDGE + T_REF / 2 + EDGE, 1)]
+    text = " ".join(f"{time + (delay if time else 0):.6e} {{{level}*vdd}}" for time, level in points)
+    return f"V{name}src {name}src 0 pwl({text})"
+
+
+def detector_deck(setup):
+    pins = {"en": 1, "fup": 0, "fdn": 0} | {f"icp{index}": (PUMP_CODE >> index) & 1 for index in range(5)}
+    drivers = []
+    for pin, level in pins.items():
+        drivers.append(f"X{pin:<6} 0 vstim {'0' if level else 'vstim'} {pin} INVx1_ASAP7_75t_R")
+        drivers.append(f"Cw_{pin:<6} {pin} 0 {{1f*wscale}}")
+    wires = ["ref", "fb", "up", "upb", "dn", "dnb", "early", "pfd_early", "nbias", "pbias", "nring", "vbp", "vprop"]
+    saved = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"]
+    return f"""model bench: PFD into the pump at zero skew
+.include {setup.header}
+.include {setup.netlist}
+.include {setup.kit}
+* The default solver, because KLU needs some 30 Newton steps a point with the pump
+* as load; the shunt and abstol keep the pump's off stacks solvable at every corner.
+.option method=trap rshunt=1e10 abstol=1e-10 itl1=500
+
+Vdd       vdd     0  {{vdd}}
+Vstim     vstim   0  {{vdd}}
+Vfast     fast    0  {{vdd}}
+Xbias     vdd 0 0 fast nbias pbias nring vbp bias
+
+* ---- ref and fb through kit inverters at zero skew ----------------------------
+{clock_source("ref", 0.0)}
+{clock_source("fb", 0.0)}
+Xrefdrv   0 vstim refsrc ref INVx1_ASAP7_75t_R
+Xfbdrv    0 vstim fbsrc fb INVx1_ASAP7_75t_R
+
+* ---- detectors and pump, vprop held at vbp -------------------------------------
+Xpfd      vdd 0 ref fb up upb dn dnb pfd
+Xbbpd     vdd 0 ref fb dn early pfd_early bbpd
+Xearly    0 vdd early early_b INVx1_ASAP7_75t_R
+Xpearly   0 vdd pfd_early pfd_early_b INVx1_ASAP7_75t_R
+Xcp       vdd 0 up upb dn dnb fup fdn en {' '.join(f'icp{index}' for index in range(4, -1, -1))}
++         nbias pbias vbp vprop cp
+Vhold     vprop   vbp  0
+{chr(10).join(drivers)}
+{chr(10).join(f"Cw_{name:<9} {name} 0 {{1f*wscale}}" for name in wires)}
+
+{transient(saved, PFD_STOP, 2e-12)}"""
+
+
+def pfd_figures(wave, vdd):
+    """Reset overlap, edge delays and net charge of the measured cycle."""
+    level = vdd / 2
+    begin = MEASURED_EDGE - 0.1e-9
+    first = lambda found, name: found[found > begin][0] if np.any(found > begin) else sys.exit(
+        f"model: no {name} edge in the measured cycle of the detector run")
+    ref = first(edges.rising_edges(wave.time, wave["v(ref)"], level), "ref")
+    fb = first(edges.rising_edges(wave.time, wave["v(fb)"], level), "fb")
+    up_rise = first(edges.rising_edges(wave.time, wave["v(up)"], level), "up")
+    dn_rise = first(edges.rising_edges(wave.time, wave["v(dn)"], level), "dn")
+    up_fall = first(edges.falling_edges(wave.time, wave["v(up)"], level), "up falling")
+    dn_fall = first(edges.falling_edges(wave.time, wave["v(dn)"], level), "dn falling")
+    overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if overlap <= 0:
+        sys.exit("model: up and dn did not overlap at zero skew")
+
+    # one whole reference cycle from just before the measured edge
+    window = (wave.time >= begin) & (wave.time <= begin + T_REF)
+    charge = float(np.trapezoid(wave["i(vhold)"][window], wave.time[window]))
+    if wave.time[-1] < begin + T_REF:
+        sys.exit("model: the detector run ended before its cycle")
+    return {"reset": overlap, "delay": 0.5 * ((up_rise - ref) + (dn_rise - fb)), "charge": charge,
+            "fb_to_dn": dn_rise - fb}
+
+
+def detector(setup):
+    return pfd_figures(run_wave(detector_deck(setup), setup.folder / "detector"), setup.vdd)
+
+
+# ----------------------------------------------------------------------------
+# BBPD flips: early against fb, pfd_early against dn
+# ----------------------------------------------------------------------------
+
+PFD_EARLY_EDITS = (
+    ("Vfbsrc   fbsrc  0 pulse({vdd} 0 {50p+skew} 15p 15p 1.985n 4n)", "Vfbsrc   fbsrc  0 {vdd}"),
+    ("Vdnsrc   dnsrc  0 {vdd}", "Vdnsrc   dnsrc  0 pulse({vdd} 0 {50p+skew} 15p 15p 1.985n 4n)"),
+    ("meas tran tfb when v(fb)=", "meas tran tfb when v(dn)="),
+    ("let level = v(early)[length(v(early)) - 1]", "let level = v(pfd_early)[length(v(pfd_early)) - 1]"),
+)
+
+
+def pfd_early_deck(header_text, netlist_path):
+    """The early offset bench's bisection, moved from fb's edge to dn's and read on pfd_early."""
+    text = bbpd_offset.deck(header_text, netlist_path).replace("bbpd offset probe", "model bench: pfd_early threshold", 1)
+    for old, new in PFD_EARLY_EDITS:
+        if text.count(old) != 1:
+            sys.exit(f"model: the offset bench's deck no longer holds {old!r} once")
+        text = text.replace(old, new)
+    return text
+
+
+def pfd_early_threshold(setup):
+    """dn-minus-ref skew at the BBPD pins at which pfd_early flips, in seconds."""
+    folder = setup.folder / "pfd_early"
+    folder.mkdir(parents=True, exist_ok=True)
+    log = spicerun.run(pfd_early_deck(setup.header.read_text(), setup.netlist), folder, 10)
+    if "failed!" in log:
+        sys.exit(f"model: a measure failed in {folder}")
+    try:
+        rows = bbpd_offset.parse_probes(log)
+        if len(rows) != bbpd_offset.STEPS + 2:
+            raise bbpd_offset.OffsetError(f"{len(rows)} probes, expected {bbpd_offset.STEPS + 2}")
+        pairs = [((dn_time - ref_time) * 1e12, level) for _, level, ref_time, dn_time, _, _ in rows]
+        return bbpd_offset.find_flip(pairs, rows[0][4]) * 1e-12
+    except bbpd_offset.OffsetError as error:
+        sys.exit(f"model: pfd_early threshold: {error}")
+
+
+def early_offset(setup):
+    """(offset, last bisection bracket) of early at the pins, in seconds, without mismatch."""
+    try:
+        offset = bbpd_offset.run_seed(setup.header.read_text(), setup.netlist.read_text(),
+                                      setup.folder / "early", 0, 0.0)
+    except bbpd_offset.OffsetError as error:
+        sys.exit(f"model: early offset: {error}")
+    return offset * 1e-12, 2 * bbpd_offset.WINDOW_PS / 2 ** bbpd_offset.STEPS * 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Bias start
+# ----------------------------------------------------------------------------
+
+BIAS_RELEASE = 1e-9
+BIAS_STOP = 150e-9
+BIAS_SETTLED = 0.01
+
+
+def bias_deck(setup):
+    return f"""model bench: bias start from power-down
+.include {setup.header}
+.include {setup.netlist}
+.include {setup.kit}
+.option method=trap
+
+Vdd       vdd     0  {{vdd}}
+Vstim     vstim   0  {{vdd}}
+Vhalf     half    0  {{vdd/2}}
+
+* ---- pd falls with fast_start high, as the sequencer starts the bias -------------
+Vpdsrc    pdsrc   0  pwl(0 0 {BIAS_RELEASE:.6e} 0 {BIAS_RELEASE + EDGE:.6e} {{vdd}})
+Xpd       0 vstim pdsrc pd INVx1_ASAP7_75t_R
+Xfast     0 vstim 0 fast_start INVx1_ASAP7_75t_R
+Xringpd   0 vstim 0 ringpd INVx1_ASAP7_75t_R
+Xcpen     0 vstim vstim cp_en INVx1_ASAP7_75t_R
+Xcode     0 vstim 0 code_high INVx1_ASAP7_75t_R
+
+* ---- bias and the blocks that it feeds -------------------------------------------
+* The ring stays in power-down, since a running ring would need a step 200 times finer.
+Xbias     vdd 0 pd fast_start nbias pbias nring vbp bias
+Xidac     vdd 0 nring code_high 0 0 0 0 0 0 0 0 0 0 idac idac
+Xring     vdd 0 ringpd nring 0 0 0 0 idac vbp osc ring
+Xcp       vdd 0 0 vdd 0 vdd 0 0 cp_en 0 0 0 0 0 nbias pbias vbp vbp cp
+Vsense    sense   half 0
+Nsense    sense   nring 0 0 nmos_lvt L=40n nfin=20
+{chr(10).join(f"Cw_{name:<9} {name} 0 {{1f*wscale}}" for name in
+              ("pd", "fast_start", "ringpd", "cp_en", "code_high", "nbias", "pbias", "nring", "vbp", "idac", "osc"))}
+
+{transient(["i(vsense)"], BIAS_STOP, 50e-12, "10p")}"""
+
+
+def bias_start(setup):
+    """pd release to the last time the 20-fin nring mirror leaves 1 % of its final current."""
+    wave = run_wave(bias_deck(setup), setup.folder / "bias")
+    current = np.abs(wave["i(vsense)"])
+    final = float(np.mean(current[wave.time > BIAS_STOP - 10e-9]))
+    if final < 1e-6:
+        sys.exit(f"model: the bias did not start ({final:.3g} A in the nring mirror)")
+    outside = np.nonzero(np.abs(current / final - 1) > BIAS_SETTLED)[0]
+    if outside.size == 0 or wave.time[outside[-1]] > BIAS_STOP - 20e-9:
+        sys.exit("model: the nring mirror current did not settle within the bias run")
+    return float(wave.time[outside[-1]] - BIAS_RELEASE - EDGE / 2), final
+
+
+# ----------------------------------------------------------------------------
+# Passives of the proportional path, read from the pump's netlist
+# ----------------------------------------------------------------------------
+
+SCALED = re.compile(r"\{\s*([0-9.]+(?:e[-+]?\d+)?)\s*([a-zA-Z]*)\s*\*\s*(rscale|cscale)\s*\}")
+SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def corner_scale(setup, name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    return float(value) if value else float(spicerun.corners()[setup.corner]["params"][name])
+
+
+def proportional_passives(setup):
+    """(R from vprop to vbp, C from vprop to vss) of .subckt cp at the corner's scales."""
+    text = setup.netlist.read_text()
+    body = re.search(r"(?ims)^\.subckt\s+cp\s.*?^\.ends\b", text)
+    if not body:
+        sys.exit(f"model: {setup.netlist} holds no .subckt cp")
+    found = {}
+    for line in body.group(0).split("\n"):
+        fields = line.split()
+        if len(fields) < 4 or fields[0][0].upper() not in "RC":
+            continue
+        kind, nodes = fields[0][0].upper(), set(fields[1:3])
+        wanted = {"R": {"vprop", "vbp"}, "C": {"vprop", "vss"}}[kind]
+        match = SCALED.match(fields[3])
+        if nodes != wanted:
+            continue
+        if not match or match[2].lower() not in SUFFIX:
+            sys.exit(f"model: cannot read the value of {fields[0]} in .subckt cp: {fields[3]}")
+        if kind in found:
+            sys.exit(f"model: .subckt cp has more than one {kind} on vprop")
+        found[kind] = float(match[1]) * SUFFIX[match[2].lower()] * corner_scale(setup, match[3])
+    if set(found) != {"R", "C"}:
+        sys.exit("model: .subckt cp lacks the resistor to vbp or the capacitor to vss on vprop")
+    return found["R"], found["C"]
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+JITTER_BUDGET = 3.9e-12       # rms in loop, sum of every source of the jitter budget
+CROSSOVER = 4e6
+
+
+def ring_jitter():
+    """Period jitter of one ring cycle that gives the whole budget through the trimmed loop.
+
+    A first-order loop that corrects a fraction 2*pi*f_c/f_out of the time error each ring
+    cycle holds a white period jitter s_c at s_c/sqrt(4*pi*f_c/f_out) rms.
+    """
+    return JITTER_BUDGET * math.sqrt(4 * math.pi * CROSSOVER / TARGET_HZ)
+
+
+def characterise(setup):
+    """Every block figure that the model takes, as parameter-file values, and the lock point."""
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        low = pool.submit(sweep, setup, "low")
+        pump_run = pool.submit(pump, setup)
+        bias_run = pool.submit(bias_start, setup)
+        detector_run = pool.submit(detector, setup)
+        threshold_run = pool.submit(pfd_early_threshold, setup)
+        early_run = pool.submit(early_offset, setup)
+        high = pool.submit(sweep, setup, "high")
+        table = low.result() | high.result()
+
+        band, code = lock_point(table)
+        step_run = pool.submit(step_and_divider, setup, band, code)
+        drift_runs = {"nominal": pool.submit(drift_run, setup, band, code, "nominal")}
+        for temp in DRIFT_TEMPS:
+            drift_runs[f"t{temp:g}"] = pool.submit(drift_run, setup, band, code, f"t{temp:g}", temp=temp)
+        for vdd in DRIFT_SUPPLIES:
+            drift_runs[f"v{vdd:g}"] = pool.submit(drift_run, setup, band, code, f"v{vdd:g}", vdd=vdd)
+        pumped, (start, iring), pfd = pump_run.result(), bias_run.result(), detector_run.result()
+        threshold, (offset, window) = threshold_run.result(), early_run.result()
+        step, drift = step_run.result(), {name: run.result() for name, run in drift_runs.items()}
+
+    nominal = drift["nominal"]
+    resistor, capacitor = proportional_passives(setup)
+    values = {"vdd_v": setup.vdd, "temp_c": setup.temp}
+    values |= {modelparams.ring_key(b, c): frequency for (b, c), frequency in table.items()}
+    values |= {
+        "kp_hz_per_v":        step["kp"],
+        "kp_pole_hz":         step["pole"],
+        "vbp_v":              pumped["vbp"],
+        "r_prop_ohm":         resistor,
+        "c_ripple_f":         capacitor,
+        "icp_unit_up_a":      pumped["unit_up"],
+        "icp_unit_dn_a":      pumped["unit_dn"],
+        "cp_charge_c":        pfd["charge"],
+        "cp_leak_a":          pumped["leak"],
+        "pfd_reset_s":        pfd["reset"],
+        "pfd_delay_s":        pfd["delay"],
+        "bbpd_offset_s":      offset,
+        "bbpd_window_s":      window,
+        "pfd_early_offset_s": threshold - pfd["fb_to_dn"],
+        "div_delay_s":        step["div_delay"],
+        "bias_start_s":       start,
+        "drift_temp_per_k":   (drift["t125"] - drift["t-40"]) / (165.0 * nominal),
+        "drift_vdd_per_v":    (drift["v0.735"] - drift["v0.665"]) / (0.07 * nominal),
+        "ring_jitter_s":      ring_jitter(),
+    }
+    extra = {"lock_band": band, "lock_code": code, "lock_hz": nominal, "step_lock_hz": step["lock_hz"],
+             "iring_a": iring, "pump_up": pumped["up"], "pump_dn": pumped["dn"],
+             "pfd_early_threshold_s": threshold, "drift": drift,
+             "dac_lsb_hz": (table[(band, CODES[-1])] - table[(band, 0)]) / CODES[-1]}
+    return values, extra
+
+
+def write_params(path, setup, values, extra):
+    comments = [f"corner {setup.corner}: {setup.vdd:g} V, {setup.temp:g} C, schematic with estimated wire loads",
+                f"lock point {TARGET_HZ / 1e9:g} GHz at band {extra['lock_band']}, code {extra['lock_code']}",
+                f"ring_jitter_s carries the {JITTER_BUDGET * 1e12:g} ps rms jitter budget as white period "
+                f"jitter through a {CROSSOVER / 1e6:g} MHz first-order loop"]
+    modelparams.write(path, values, f"benches/model.py at corner {setup.corner}", comments)
+
+
+def print_characterisation(values, extra):
+    print("note: the figures below up to the model runs come from the schematic at this corner")
+    figures = [
+        ("lock_band",              extra["lock_band"],                      "{:d}"),
+        ("lock_code",              extra["lock_code"],                      "{:d}"),
+        ("ring_fmin_ghz",          values[modelparams.ring_key(0, 0)] / 1e9, "{:.4f}"),
+        ("ring_fmax_ghz",          values[modelparams.ring_key(BANDS - 1, CODES[-1])] / 1e9, "{:.4f}"),
+        ("lock_frequency_ghz",     extra["lock_hz"] / 1e9,                  "{:.4f}"),
+        ("dac_lsb_mhz",            extra["dac_lsb_hz"] / 1e6,               "{:.4f}"),
+        ("kp_ghz_per_v",           values["kp_hz_per_v"] / 1e9,             "{:.4f}"),
+        ("kp_pole_mhz",            values["kp_pole_hz"] / 1e6,              "{:.1f}"),
+        ("vbp_v",                  values["vbp_v"],                         "{:.4f}"),
+        ("icp_unit_up_ua",         values["icp_unit_up_a"] * 1e6,           "{:.4f}"),
+        ("icp_unit_dn_ua",         values["icp_unit_dn_a"] * 1e6,           "{:.4f}"),
+        ("cp_charge_fc",           values["cp_charge_c"] * 1e15,            "{:.4f}"),
+        ("cp_leak_na",             values["cp_leak_a"] * 1e9,               "{:.4f}"),
+        ("pfd_reset_ps",           values["pfd_reset_s"] * 1e12,            "{:.2f}"),
+        ("pfd_delay_ps",           values["pfd_delay_s"] * 1e12,            "{:.2f}"),
+        ("bbpd_offset_ps",         values["bbpd_offset_s"] * 1e12,          "{:.3f}"),
+        ("pfd_early_offset_ps",    values["pfd_early_offset_s"] * 1e12,     "{:.2f}"),
+        ("div_delay_ps",           values["div_delay_s"] * 1e12,            "{:.2f}"),
+        ("bias_start_ns",          values["bias_start_s"] * 1e9,            "{:.2f}"),
+        ("drift_temp_ppm_per_k",   values["drift_temp_per_k"] * 1e6,        "{:.1f}"),
+        ("drift_vdd_pct_per_v",    values["drift_vdd_per_v"] * 100,         "{:.2f}"),
+        ("ring_cold_ghz",          extra["drift"]["t-40"] / 1e9,            "{:.4f}"),
+        ("ring_hot_ghz",           extra["drift"]["t125"] / 1e9,            "{:.4f}"),
+        ("ring_low_supply_ghz",    extra["drift"]["v0.665"] / 1e9,          "{:.4f}"),
+        ("ring_high_supply_ghz",   extra["drift"]["v0.735"] / 1e9,          "{:.4f}"),
+    ]
+    for code in PUMP_CODES:
+        index = PUMP_CODES.index(code)
+        figures.append((f"icp_up_c{code}_ua", extra["pump_up"][index] * 1e6, "{:.3f}"))
+        figures.append((f"icp_dn_c{code}_ua", extra["pump_dn"][index] * 1e6, "{:.3f}"))
+    width = max(len(name) for name, _, _ in figures)
+    for name, value, form in figures:
+        print(f"{name:<{width}} = {form.format(value)}")
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+DIVIDES = (4, 5, 6, 7, 8)
+PHASES_PS = tuple(500.0 * index for index in range(8))
+LOCK_STOP_US = 6.0
+LOCKED_AFTER_US = 5.0         # every run that measures in lock starts its event here
+MODULATIONS = tuple(float(value) for value in np.geomspace(0.3e6, 30e6, 12))
+MODULATION_PS = 20.0
+MODULATION_SETTLE_US = 2.0
+MODULATION_LEAST_US = 3.0
+RELOCK_M = 6
+SUPPLY_STEP = 0.05
+SUPPLY_RAMP_US = 1.0
+TEMP_RAMP_K = 165.0
+TEMP_RAMP_US = 1000.0
+NOISE_US = 100.0
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+
+
+@dataclass
+class ModelRun:
+    name: str
+    plusargs: dict
+    edges: bool = False
+
+
+def run_model(binary, params, folder, run):
+    """One model run in its own folder; its printed figures, or exit on any failure."""
+    folder = folder / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    plusargs = {"params": params} | run.plusargs
+    if run.edges:
+        plusargs["edges"] = folder / "edges.txt"
+    command = [str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    (folder / "command.txt").write_text(" ".join(command) + "\n")
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().split("\n")[-3:]
+        sys.exit(f"model: run {run.name} failed (exit {done.returncode}): {' | '.join(tail)}")
+    figures = {}
+    for name, value in FIGURE_LINE.findall(done.stdout):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            continue
+    if figures.get("assert_failures", 1) != 0:
+        sys.exit(f"model: run {run.name} reported assertion failures or no assertion count")
+    return folder, figures
+
+
+def figure_of(result, name, run):
+    folder, figures = result
+    if name not in figures:
+        sys.exit(f"model: run {run} printed no {name} (see {folder / 'run.log'})")
+    return figures[name]
+
+
+def transfer_point(result, modulation, divide, start_us, stop_us):
+    folder, _ = result
+    try:
+        out = edgephase.read_edges(folder / "edges.txt")
+        ref = edgephase.read_edges(folder / "edges.txt.ref")
+        return edgephase.transfer(ref, out, 2 * divide, F_REF, modulation, start_us * 1e-6, stop_us * 1e-6)
+    except edgephase.PhaseError as error:
+        sys.exit(f"model: transfer at {modulation / 1e6:.3g} MHz, N = {2 * divide}: {error}")
+
+
+def modulation_run(divide, modulation):
+    start = LOCKED_AFTER_US
+    stop = start + MODULATION_SETTLE_US + max(MODULATION_LEAST_US, 3e6 / modulation)
+    plusargs = {"m": divide, "stop_us": f"{stop:.4f}", "mod_hz": f"{modulation:.6g}", "mod_ps": MODULATION_PS,
+                "mod_start_us": start, "seed": 1}
+    return ModelRun(f"transfer_n{2 * divide}_{modulation / 1e6:.3f}mhz", plusargs, edges=True), start, stop
+
+
+def model_figures(binary, params, folder):
+    """Run every case of the model, side by side, and return the row figures."""
+    lock_runs = [ModelRun(f"lock_m{divide}_p{int(phase)}", {"m": divide, "phase_ps": phase, "stop_us": LOCK_STOP_US,
+                                                            "seed": index + 1})
+                 for index, (divide, phase) in enumerate((d, p) for d in DIVIDES for p in PHASES_PS)]
+    modulation_runs = [(divide, modulation) + modulation_run(divide, modulation)
+                       for divide in (8, 4) for modulation in MODULATIONS]
+    relock = ModelRun("relock", {"m": 8, "divide_m": RELOCK_M, "divide_us": LOCKED_AFTER_US,
+                                 "stop_us": LOCKED_AFTER_US + 2.0, "seed": 1})
+    supply = [ModelRun(f"supply_{sign}", {"m": 8, "vdd_step": f"{factor * SUPPLY_STEP:g}", "vdd_ramp_us": SUPPLY_RAMP_US,
+                                          "vdd_at_us": LOCKED_AFTER_US, "stop_us": LOCKED_AFTER_US + 5.0, "seed": 1})
+              for sign, factor in (("down", -1), ("up", 1))]
+    heat = [ModelRun(f"temperature_{sign}", {"m": 8, "temp_ramp_k": f"{factor * TEMP_RAMP_K:g}",
+                                             "temp_ramp_us": TEMP_RAMP_US, "temp_at_us": LOCKED_AFTER_US,
+                                             "stop_us": LOCKED_AFTER_US + TEMP_RAMP_US + 5.0, "seed": 1})
+            for sign, factor in (("up", 1), ("down", -1))]
+    noise = ModelRun("noise", {"m": 8, "noise": 1, "stop_us": LOCKED_AFTER_US + NOISE_US, "seed": 7})
+
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        long_runs = {run.name: pool.submit(run_model, binary, params, folder, run) for run in heat + [noise]}
+        locks = {run.name: pool.submit(run_model, binary, params, folder, run) for run in lock_runs}
+        modulated = [(divide, modulation, start, stop, pool.submit(run_model, binary, params, folder, run))
+                     for divide, modulation, run, start, stop in modulation_runs]
+        others = {run.name: pool.submit(run_model, binary, params, folder, run) for run in [relock] + supply}
+
+        lock_times = {name: figure_of(future.result(), "lock_time_us", name) for name, future in locks.items()}
+        transfers = {8: [], 4: []}
+        for divide, modulation, start, stop, future in modulated:
+            transfers[divide].append(transfer_point(future.result(), modulation,
+                                                    divide, start + MODULATION_SETTLE_US, stop))
+        results = {name: future.result() for name, future in (long_runs | others).items()}
+
+    figures = {"lock_times": lock_times, "lock_time_us": edgephase.worst_highest(lock_times.values())}
+    bands = {}
+    for divide, points in transfers.items():
+        try:
+            bands[divide] = edgephase.bandwidth_peaking(MODULATIONS, points)
+        except edgephase.PhaseError as error:
+            sys.exit(f"model: closed-loop transfer at N = {2 * divide}: {error}")
+    figures["bands"] = bands
+    figures["transfers"] = transfers
+    figures["bandwidth_mhz"] = edgephase.worst_in_band([value[0] / 1e6 for value in bands.values()], 3.0, 8.0)
+    figures["peaking_db"] = max(value[1] for value in bands.values())
+    figures["relock_ns"] = figure_of(results["relock"], "relock_ns", "relock")
+    case_one = [name for name in results if name.startswith(("supply", "temperature"))]
+    figures["case_one"] = {name: figure_of(results[name], "lock_losses", name) for name in case_one}
+    figures["lock_losses"] = sum(figures["case_one"].values())
+    figures["gear_raises"] = figure_of(results["noise"], "gear_raises", "noise")
+    figures["lock_drops"] = figure_of(results["noise"], "lock_drops", "noise")
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def own_cpu():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def build_model(folder):
+    """The model testbench under Verilator, built in the run folder."""
+    build = folder / "model_build"
+    binary = build / "verilator" / "nukcore_model_tb"
+    done = subprocess.run(["make", "-s", f"MODEL_BUILD={build}", str(binary)], cwd=ROOT, capture_output=True,
+                          text=True)
+    if done.returncode != 0 or not binary.is_file():
+        sys.exit(f"model: the model did not build:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return binary
+
+
+def print_model(figures):
+    print("note: the figures below come from the real-number model with the real logic, fed by the "
+          "characterisation above")
+    for name, value in sorted(figures["lock_times"].items()):
+        print(f"note: {name} locked at {value:.3f} us")
+    for divide, (bandwidth, peaking) in sorted(figures["bands"].items()):
+        gains = " ".join(f"{20 * math.log10(abs(point)):.2f}" for point in figures["transfers"][divide])
+        print(f"note: N = {2 * divide}: bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB, "
+              f"gain in dB at {' '.join(f'{value / 1e6:.3g}' for value in MODULATIONS)} MHz: {gains}")
+    for name, value in sorted(figures["case_one"].items()):
+        print(f"note: {name} gave {value:g} lock losses")
+    for divide, (bandwidth, peaking) in sorted(figures["bands"].items()):
+        print(f"bandwidth_n{2 * divide}_mhz = {bandwidth / 1e6:.4f} (model)")
+        print(f"peaking_n{2 * divide}_db = {peaking:.4f} (model)")
+    print(f"lock_time_us = {figures['lock_time_us']:.4f} (model)")
+    print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.4f} (model)")
+    print(f"peaking_db = {figures['peaking_db']:.4f} (model)")
+    print(f"relock_ns = {figures['relock_ns']:.2f} (model)")
+    print(f"lock_losses = {figures['lock_losses']:g} (model)")
+    print(f"gear_raises = {figures['gear_raises']:g} (model)")
+    print(f"lock_drops = {figures['lock_drops']:g} (model)")
+
+
+def own_cpu():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", help="run folder (default build/model/CORNER, or $SIGNOFF_DIR)")
+    parser.add_argument("--write-params", metavar="FILE", help="characterise, write FILE and stop")
+    parser.add_argument("--params", metavar="FILE", help="run the model from FILE without characterising")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build/model" / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    began = time.time()
+
+    # block characterisation
+    if args.params:
+        params = Path(args.params).resolve()
+        try:
+            modelparams.read(params)
+        except modelparams.ParamsError as error:
+            sys.exit(f"model: {error}")
+        print(f"note: no characterisation; the model runs from {args.params}")
+    else:
+        setup = corner_setup(args, folder)
+        values, extra = characterise(setup)
+        params = Path(args.write_params).resolve() if args.write_params else folder / "model.params"
+        write_params(params, setup, values, extra)
+        print_characterisation(values, extra)
+        print(f"characterisation_cpu_s = {own_cpu():.1f}")
+        print(f"characterisation_wall_s = {time.time() - began:.1f}")
+        if args.write_params:
+            return
+
+    # model runs
+    figures = model_figures(build_model(folder), params, folder / "runs")
+    print_model(figures)
+    print(f"wall_s = {time.time() - began:.1f}")
+    print(f"cpu_s = {own_cpu():.1f}")
+
+
+if __name__ == "__main__":
+    main()
