@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import bbpd_offset  # noqa: E402
 import loop  # noqa: E402
-from nukmeasure import edgephase, edges, modelparams, spicerun  # noqa: E402
+from nukmeasure import edgephase, edges, modelparams, spicerun, stepfit  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -259,50 +259,14 @@ def lock_point(table, target=TARGET_HZ):
 # Proportional gain, its pole, the divider delay and the drift
 # ----------------------------------------------------------------------------
 
-STEP_AT = 2.0e-9
-STEP_RUN = 3.0e-9
+STEP_AT = 3.2e-9              # eight ring cycles after the start settles, as the fit needs
+STEP_RUN = 4.2e-9             # one reference cycle and more after the step
 STEP_VOLTS = 0.02
 STEP_RISE = 10e-12
 DIVIDER_M = 4                 # the fb edge path is the same at every modulus
 DRIFT_RUN = START_SETTLE + 1.2e-9
 DRIFT_TEMPS = (-40.0, 125.0)
 DRIFT_SUPPLIES = (0.665, 0.735)
-
-
-def step_response(rising, step_time, volts):
-    """Kp (Hz/V) and pole (Hz) from ring edges around a vprop step.
-
-    The edges are fitted with a ring whose frequency follows the step through one pole:
-    cycles(t) = f0*t + c + A*(s - tau*(1 - exp(-s/tau))), s = max(0, t - step_time).
-    For each tau the fit is linear in f0, c and A, and tau is taken where the residual is least.
-    """
-    before = rising[(rising > START_SETTLE) & (rising < step_time)]
-    after = rising[rising >= step_time]
-    if before.size < 4 or after.size < 12:
-        raise ValueError(f"{before.size} edges before and {after.size} after the step")
-    times = np.concatenate([before, after])
-    cycles = np.arange(times.size, dtype=float)
-    elapsed = np.maximum(0.0, times - step_time)
-
-    def solve(tau):
-        shape = elapsed - tau * (1 - np.exp(-elapsed / tau))
-        matrix = np.column_stack([times - times[0], np.ones_like(times), shape])
-        solution, *_ = np.linalg.lstsq(matrix, cycles, rcond=None)
-        return float(np.sum((matrix @ solution - cycles) ** 2)), solution
-
-    taus = np.geomspace(1e-13, 2e-8, 161)
-    errors = [solve(tau)[0] for tau in taus]
-    best = int(np.argmin(errors))
-    low, high = taus[max(best - 1, 0)], taus[min(best + 1, taus.size - 1)]
-    for _ in range(40):
-        left, right = low + (high - low) / 3, high - (high - low) / 3
-        if solve(left)[0] < solve(right)[0]:
-            high = right
-        else:
-            low = left
-    tau = (low + high) / 2
-    _, (f0, _, amplitude) = solve(tau)
-    return amplitude / volts, 1 / (2 * math.pi * tau), f0
 
 
 def divider_delay(rising_osc, rising_q, rising_fb):
@@ -334,12 +298,12 @@ def step_and_divider(setup, band, code):
     level = setup.vdd / 2
     rising = edges.rising_edges(wave.time, wave["v(osc)"], level)
     try:
-        kp, pole, f0 = step_response(rising, STEP_AT + STEP_RISE / 2, STEP_VOLTS)
-    except ValueError as error:
+        fit = stepfit.fit_step(rising, STEP_AT + STEP_RISE / 2, STEP_VOLTS, before=STEP_AT - START_SETTLE)
+    except edges.MeasureError as error:
         sys.exit(f"model: vprop step run: {error}")
     delay = divider_delay(rising, edges.rising_edges(wave.time, wave["v(xcore.q)"], level),
                           edges.rising_edges(wave.time, wave["v(fb)"], level))
-    return {"kp": kp, "pole": pole, "lock_hz": f0, "div_delay": delay}
+    return {"kp": fit.kp, "pole": fit.pole, "cycle_ratio": fit.cycle_ratio, "lock_hz": fit.f0, "div_delay": delay}
 
 
 def drift_run(setup, band, code, name, temp=None, vdd=None):
@@ -734,6 +698,7 @@ def characterise(setup):
         "ring_jitter_s":      ring_jitter(),
     }
     extra = {"lock_band": band, "lock_code": code, "lock_hz": nominal, "step_lock_hz": step["lock_hz"],
+             "kp_cycle_ratio": step["cycle_ratio"],
              "iring_a": iring, "pump_up": pumped["up"], "pump_dn": pumped["dn"],
              "pfd_early_threshold_s": threshold, "drift": drift,
              "dac_lsb_hz": (table[(band, CODES[-1])] - table[(band, 0)]) / CODES[-1]}
@@ -759,6 +724,7 @@ def print_characterisation(values, extra):
         ("dac_lsb_mhz",            extra["dac_lsb_hz"] / 1e6,               "{:.4f}"),
         ("kp_ghz_per_v",           values["kp_hz_per_v"] / 1e9,             "{:.4f}"),
         ("kp_pole_mhz",            values["kp_pole_hz"] / 1e6,              "{:.1f}"),
+        ("kp_cycle_ratio",         extra["kp_cycle_ratio"],                 "{:.4f}"),
         ("vbp_v",                  values["vbp_v"],                         "{:.4f}"),
         ("icp_unit_up_ua",         values["icp_unit_up_a"] * 1e6,           "{:.4f}"),
         ("icp_unit_dn_ua",         values["icp_unit_dn_a"] * 1e6,           "{:.4f}"),
