@@ -11,17 +11,24 @@ module nukcore_logic_tb;
     // ------------------------------------------------------------------------
     // Stimulus and device
     // ------------------------------------------------------------------------
+    localparam logic [3:0]  RESET_BAND    = 4'd9;
+    localparam logic [10:0] RESET_CODE    = 11'd1024;
+    localparam logic [4:0]  RESET_ICP     = 5'd10;
+    localparam logic [2:0]  RESET_M       = 3'd7;
+
+    import nukcore_map::*;
+
     logic        ref_clk     = 1'b0;
     logic        rst_n       = 1'b0;
+    logic        pd          = 1'b0;
+    logic        fb          = 1'b0;
     logic        early       = 1'b0;
     logic        pfd_early   = 1'b0;
-    logic [3:0]  preset_band = 4'd9;
-    logic [10:0] preset_code = 11'd1024;
-    logic [4:0]  preset_icp  = 5'd10;
-    logic [2:0]  preset_m    = 3'd7;
-    logic [4:0]  preset_gear = 5'd16;
-    logic        preset_en   = 1'b0;
+    logic [3:0]  reg_addr    = '0;
+    logic [7:0]  reg_wdata   = '0;
+    logic        reg_we      = 1'b0;
 
+    logic [7:0]  reg_rdata;
     logic [10:0] code;
     logic [3:0]  band;
     logic [4:0]  icp;
@@ -31,33 +38,74 @@ module nukcore_logic_tb;
     logic        force_dn;
     logic        en;
     logic        lock;
+    logic        bias_pd;
+    logic        fast_start;
 
     always #2 ref_clk = !ref_clk;
 
-    nukcore_logic dut (
-        .ref_clk     (ref_clk),
-        .rst_n       (rst_n),
-        .early       (early),
-        .pfd_early   (pfd_early),
-        .preset_band (preset_band),
-        .preset_code (preset_code),
-        .preset_icp  (preset_icp),
-        .preset_m    (preset_m),
-        .preset_gear (preset_gear),
-        .preset_en   (preset_en),
-        .code        (code),
-        .band        (band),
-        .icp         (icp),
-        .m           (m),
-        .cp_en       (cp_en),
-        .force_up    (force_up),
-        .force_dn    (force_dn),
-        .en          (en),
-        .lock        (lock)
+    nukcore_logic #(
+        .RESET_CONTROL (ENABLE | OVERRIDE | OVERRIDE_EN),
+        .RESET_M       (RESET_M),
+        .RESET_BAND    (RESET_BAND),
+        .RESET_ICP     (RESET_ICP),
+        .RESET_CODE    (RESET_CODE),
+        .RESET_GEAR    (5'd16)
+    ) dut (
+        .ref_clk    (ref_clk),
+        .rst_n      (rst_n),
+        .pd         (pd),
+        .fb         (fb),
+        .early      (early),
+        .pfd_early  (pfd_early),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_we     (reg_we),
+        .reg_rdata  (reg_rdata),
+        .code       (code),
+        .band       (band),
+        .icp        (icp),
+        .m          (m),
+        .cp_en      (cp_en),
+        .force_up   (force_up),
+        .force_dn   (force_dn),
+        .en         (en),
+        .lock       (lock),
+        .bias_pd    (bias_pd),
+        .fast_start (fast_start)
     );
 
     wire [20:0] accumulator = dut.integral.accumulator;
     wire [4:0]  gear        = dut.integral.gear;
+    wire [3:0]  state       = dut.sequencer.state;
+    wire [3:0]  fb_delta    = dut.fb_delta;
+
+    // Co-simulation wrapper with its own presets
+    logic        cosim_rst_n = 1'b0;
+    logic [29:0] cosim_out;
+
+    nukcore_cosim #(
+        .PRESET_BAND     (5),
+        .PRESET_CODE     (1500),
+        .PRESET_FRACTION (512),
+        .PRESET_ICP      (7),
+        .PRESET_M        (5),
+        .PRESET_GEAR     (16),
+        .PRESET_EN       (1)
+    ) cosim (
+        .digital_in  ({ref_clk, cosim_rst_n, fb, early, pfd_early}),
+        .digital_out (cosim_out)
+    );
+
+    wire [10:0] cosim_code       = cosim_out[29:19];
+    wire [3:0]  cosim_band       = cosim_out[18:15];
+    wire [4:0]  cosim_icp        = cosim_out[14:10];
+    wire [2:0]  cosim_m          = cosim_out[9:7];
+    wire        cosim_cp_en      = cosim_out[6];
+    wire        cosim_forces     = cosim_out[5] || cosim_out[4];
+    wire        cosim_en         = cosim_out[3];
+    wire        cosim_lock       = cosim_out[2];
+    wire        cosim_bias_pd    = cosim_out[1];
+    wire        cosim_fast_start = cosim_out[0];
 
     // Units under test on their own
     logic        unit_rst_n   = 1'b0;
@@ -76,12 +124,14 @@ module nukcore_logic_tb;
     );
 
     nukcore_lockdet lockdet_unit (
-        .clk    (ref_clk),
-        .rst_n  (unit_rst_n),
-        .finest (unit_finest),
-        .early  (unit_early),
-        .code   (unit_code),
-        .lock   (unit_lock)
+        .clk       (ref_clk),
+        .rst_n     (unit_rst_n),
+        .window    (11'd64),
+        .tolerance (4'd4),
+        .finest    (unit_finest),
+        .early     (unit_early),
+        .code      (unit_code),
+        .lock      (unit_lock)
     );
 
     // ------------------------------------------------------------------------
@@ -107,23 +157,44 @@ module nukcore_logic_tb;
     endtask
 
     // Icarus misreads $isunknown of a concatenation, so a net is used.
-    wire [27:0] outputs_all = {code, band, icp, m, cp_en, force_up, force_dn, en, lock};
+    wire [29:0] outputs_all = {code, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start};
 
     function automatic bit outputs_known();
         return !$isunknown(outputs_all);
     endfunction
 
-    // Reset with presets, then wait for the synchroniser and the load.
+    // Register port
+    task automatic write(input logic [3:0] address, input logic [7:0] data);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        cycle(1);
+        reg_we    = 1'b0;
+    endtask
+
+    // Read data is registered, so it is valid one edge after the address.
+    task automatic read(input logic [3:0] address, output logic [7:0] data);
+        reg_addr = address;
+        cycle(1);
+        data = reg_rdata;
+    endtask
+
+    // Reset, write the override registers and restart from them. The
+    // restart loads on the edge before the task returns, as a reset would.
     task automatic start(input int code_value, input int gear_value, input bit force_enable);
-        rst_n       = 1'b0;
-        preset_code = 11'(code_value);
-        preset_gear = 5'(gear_value);
-        preset_en   = force_enable;
-        early       = 1'b0;
-        pfd_early   = 1'b0;
+        rst_n     = 1'b0;
+        early     = 1'b0;
+        pfd_early = 1'b0;
         cycle(2);
         rst_n = 1'b1;
-        cycle(3);
+        cycle(2);
+        write(CODE_HIGH, 8'(code_value >> 8));
+        write(CODE_LOW, 8'(code_value));
+        write(FRACTION_HIGH, 8'd0);
+        write(FRACTION_LOW, 8'd0);
+        write(GEAR, 8'(gear_value));
+        write(CONTROL, ENABLE | OVERRIDE | (force_enable ? OVERRIDE_EN : 8'd0) | RESTART);
+        cycle(1);
     endtask
 
     // Reference model of the accumulator and gears
@@ -182,6 +253,176 @@ module nukcore_logic_tb;
     endfunction
 
     // ------------------------------------------------------------------------
+    // Feedback source
+    // ------------------------------------------------------------------------
+    // FB_REFERENCE follows ref_clk 1 ns late, as a locked loop would. FB_FIXED
+    // runs at fb_period. FB_RING runs a ring whose frequency follows band, code,
+    // the forced pump and the modulus, and stops in power-down. FB_LOOP is the
+    // ring while the loop is open and the reference while it is closed, because
+    // the ring model has no proportional path to hold the phase.
+    localparam int FB_REFERENCE = 0;
+    localparam int FB_FIXED     = 1;
+    localparam int FB_RING      = 2;
+    localparam int FB_LOOP      = 3;
+
+    int  fb_mode       = FB_REFERENCE;
+    real fb_period     = 4.0;
+    real ring_scale    = 1.0;
+    real gain_scale    = 1.0;
+
+    localparam real BAND_MHZ    = 250.0;
+    localparam real LSB_MHZ     = 0.33;
+    localparam real ORIGIN      = 4.5;
+    localparam real PUMP_MHZ    = 40.0;
+
+    function automatic real ring_mhz(input real level_lsb);
+        real f;
+        f = ring_scale * ((real'(band) + ORIGIN) * BAND_MHZ + level_lsb * LSB_MHZ);
+        if (cp_en && force_up)
+            f += gain_scale * real'(icp) * PUMP_MHZ;
+        if (cp_en && force_dn)
+            f -= gain_scale * real'(icp) * PUMP_MHZ;
+        return f;
+    endfunction
+
+    function automatic int divide_ratio();
+        return 2 * (int'(m) + 1);
+    endfunction
+
+    // extra_edges adds a short pulse after the next fb pulse, and skip_edges
+    // leaves the next pulse out, each once a cycle until used up.
+    int extra_edges = 0;
+    int skip_edges  = 0;
+
+    always begin
+        if (fb_mode == FB_REFERENCE || (fb_mode == FB_LOOP && dut.sequencer.closed)) begin
+            @(posedge ref_clk);
+            if (skip_edges > 0) begin
+                skip_edges--;
+            end else begin
+                #1 fb = 1'b1;
+                #2 fb = 1'b0;
+                if (extra_edges > 0) begin
+                    extra_edges--;
+                    #0.3 fb = 1'b1;
+                    #0.3 fb = 1'b0;
+                end
+            end
+        end else if (fb_mode == FB_FIXED) begin
+            #(fb_period / 2.0) fb = !fb;
+        end else if (bias_pd) begin
+            fb = 1'b0;
+            #1;
+        end else begin
+            #(500.0 * real'(divide_ratio()) / ring_mhz(real'(code))) fb = !fb;
+        end
+    end
+
+    // Signs from a settled proportional path: the accumulator against the level
+    // that puts the ring on N times the reference, with fixed-seed noise.
+    bit  sign_model = 1'b0;
+    int  sign_noise = 256;
+
+    function automatic real target_level();
+        real lsb;
+        lsb = ((real'(divide_ratio()) * 250.0 / ring_scale) - (real'(band) + ORIGIN) * BAND_MHZ) / LSB_MHZ;
+        return lsb * 1024.0;
+    endfunction
+
+    always @(posedge ref_clk)
+        if (sign_model && dut.sequencer.closed) begin
+            #1;
+            pfd_early = real'(accumulator) > target_level();
+            early     = real'(int'(accumulator) + noise(sign_noise)) > target_level();
+        end
+
+    // ------------------------------------------------------------------------
+    // Sequence monitors and helpers
+    // ------------------------------------------------------------------------
+    int en_in_search = 0;
+    int open_loop    = 0;
+    int losses       = 0;
+    int fast_cycles  = 0;
+
+    always @(negedge ref_clk) begin
+        if (state >= SEARCH && state <= SOLVE && en)
+            en_in_search++;
+        if ((state == SEARCH || state == NEXT) &&
+            (cp_en || force_up || force_dn || code != 11'd1024))
+            open_loop++;
+        if (dut.lock_lost)
+            losses++;
+        if (fast_start)
+            fast_cycles++;
+    end
+
+    // Reset, then a full start from power-down at modulus M
+    task automatic power_up(input int modulus, input real scale, input real gain);
+        sign_model = 1'b0;
+        fb_mode    = FB_LOOP;
+        ring_scale = scale;
+        gain_scale = gain;
+        rst_n      = 1'b0;
+        cycle(2);
+        rst_n = 1'b1;
+        cycle(2);
+        write(CONTROL, ENABLE | RELOCK | POWER_DOWN);
+        write(DIVIDE, 8'(modulus - 1));
+        sign_model  = 1'b1;
+        fast_cycles = 0;
+        losses      = 0;
+        write(CONTROL, ENABLE | RELOCK);
+    endtask
+
+    task automatic wait_lock(input int limit, output int cycles);
+        cycles = -1;
+        for (int i = 1; i <= limit && cycles < 0; i++) begin
+            cycle(1);
+            if (lock)
+                cycles = i;
+        end
+    endtask
+
+    task automatic wait_state(input logic [3:0] wanted, input int limit, output int cycles);
+        cycles = -1;
+        for (int i = 1; i <= limit && cycles < 0; i++) begin
+            cycle(1);
+            if (state == wanted)
+                cycles = i;
+        end
+    endtask
+
+    function automatic int rounded_code(input int trim_code, input int difference);
+        return (2 * trim_code * 1647 + 64 * difference) / (128 * difference);
+    endfunction
+
+    // Full start to lock: band at the trim, trim code, final code and cycles to lock
+    task automatic calibrate(input int modulus, input real scale, input real gain,
+                             output int band_found, output int trim_code, output int cycles_to_lock);
+        int cycles_step;
+        power_up(modulus, scale, gain);
+        cycles_to_lock = 0;
+        band_found     = -1;
+        trim_code      = -1;
+        wait_state(TRIM_UP, 300, cycles_step);
+        if (cycles_step > 0) begin
+            band_found = int'(band);
+            trim_code  = int'(icp);
+            cycles_to_lock += cycles_step;
+            wait_lock(1200, cycles_step);
+        end
+        cycles_to_lock = cycles_step < 0 ? -1 : cycles_to_lock + cycles_step;
+        cycle(2);
+    endtask
+
+    // The band nearest the target at mid code in the ring model
+    function automatic int nearest_band(input int modulus, input real scale);
+        real wanted;
+        wanted = (2.0 * modulus * 250.0 / scale - 1024.0 * LSB_MHZ) / BAND_MHZ - ORIGIN;
+        return wanted < 0.0 ? 0 : wanted > 15.0 ? 15 : int'(wanted);
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
     int  start_code;
@@ -195,25 +436,53 @@ module nukcore_logic_tb;
     int  target;
     int  level_before;
     int  fractions [6] = '{0, 1, 341, 512, 700, 1023};
+    real fb_ratios [3] = '{7.9, 1.0, 0.37};
+    real expected_real;
+    int  cycles;
+    int  lock_cycles;
+    int  found_band;
+    int  icp_trim;
+    int  difference;
+    int  gear_before;
+    int  code_before;
+    int  band_before;
+    logic [7:0] data [6];
+    real gains [3]  = '{1.35, 0.7, 1.0};
+    int  moduli [3] = '{8, 8, 4};
+    int  trims [3]  = '{5, 5, 3};
+    real ideal;
 
     initial begin
         $display("nukcore_logic testbench");
 
         // Reset
-        preset_en = 1'b1;
         cycle(1);
-        check("outputs show the presets during reset",
-              code == preset_code && band == preset_band && icp == preset_icp && m == preset_m &&
-              !cp_en && !force_up && !force_dn && en && !lock);
+        check("outputs show the reset values during reset",
+              code == RESET_CODE && band == RESET_BAND && icp == RESET_ICP && m == RESET_M &&
+              !cp_en && !force_up && !force_dn && en && !lock && !bias_pd && !fast_start);
+        early = 1'b1;
+        rst_n = 1'b1;
+        ok    = 1'b1;
+        for (int i = 1; i <= 3; i++) begin
+            cycle(1);
+            if (cp_en != (i == 3) || code != RESET_CODE)
+                ok = 1'b0;
+        end
+        check($sformatf("pump enabled and override loaded on the 3rd edge after release (accumulator %0d)",
+                        accumulator),
+              ok && accumulator == 21'(1024 * 1024) && gear == 5'd16 && state == ACQUIRE);
+        cycle(1);
+        check("first integral step on the 4th edge", accumulator == 21'(1024 * 1024 - 1));
+
         start(1024, 16, 1'b0);
         check("no unknown output after reset", outputs_known());
-        check("presets loaded after reset",
+        check("override values loaded by a restart",
               code == 11'd1024 && band == 4'd9 && icp == 5'd10 && m == 3'd7 && gear == 5'd16 &&
               accumulator == 21'(1024 * 1024) && cp_en && !en && !lock && !force_up && !force_dn);
-        preset_band = 4'd3;
-        preset_code = 11'd17;
-        cycle(2);
-        check("presets ignored after the load", band == 4'd9 && code == 11'd1024);
+        write(BAND, 8'd3);
+        write(CODE_LOW, 8'd17);
+        cycle(1);
+        check("override writes wait for the next start", band == 4'd9 && code == 11'd1024);
 
         // Sign
         start(1000, 4, 1'b0);
@@ -433,9 +702,9 @@ module nukcore_logic_tb;
         end
         check("lock only in the finest gear", ok);
 
-        // Enable forced by preset
+        // Enable forced by override
         start(1024, 16, 1'b1);
-        check("preset_en forces the enable before lock", en && !lock);
+        check("the override enable bit forces the enable before lock", en && !lock);
 
         // Lock detector code window
         unit_rst_n  = 1'b0;
@@ -509,12 +778,352 @@ module nukcore_logic_tb;
               lock_cycle > 0 && lock_cycle < 400 && lock && en && gear == 5'd16 &&
               (code == 11'd1300 || code == 11'd1301));
 
+        // Co-simulation wrapper
+        check($sformatf("wrapper shows its presets during reset (code %0d band %0d icp %0d m %0d)",
+                        cosim_code, cosim_band, cosim_icp, cosim_m),
+              cosim_code == 11'd1500 && cosim_band == 4'd5 && cosim_icp == 5'd7 && cosim_m == 3'd5 &&
+              !cosim_cp_en && !cosim_forces && cosim_en && !cosim_lock && !cosim_bias_pd && !cosim_fast_start);
+        cosim_rst_n = 1'b1;
+        cycle(3);
+        total = 0;
+        for (int i = 0; i < 1024; i++) begin
+            early = !early;
+            total += int'(cosim_code);
+            cycle(1);
+        end
+        check($sformatf("wrapper loads code 1500 + 512/1024 and runs closed (mean %.4f)", real'(total) / 1024.0),
+              cosim_cp_en && cosim_en && cosim_lock && total >= 1500 * 1024 + 500 && total <= 1500 * 1024 + 524 &&
+              cosim.logic_core.state == LOCKED);
+        cosim_rst_n = 1'b0;
+        early       = 1'b0;
+
+        // Feedback counter
+        start(1024, 16, 1'b0);
+        fb_mode = FB_FIXED;
+        foreach (fb_ratios[k]) begin
+            fb_period = 4.0 / fb_ratios[k];
+            cycle(8);
+            total = 0;
+            ok    = 1'b1;
+            for (int i = 0; i < 256; i++) begin
+                cycle(1);
+                total += int'(fb_delta);
+                if (fb_delta > 4'd8)
+                    ok = 1'b0;
+            end
+            expected_real = 256.0 * fb_ratios[k];
+            check($sformatf("fb counter at %.2f times ref_clk: %0d edges in 256 cycles (expected %.1f)",
+                            fb_ratios[k], total, expected_real),
+                  ok && real'(total) - expected_real <= 1.0 && expected_real - real'(total) <= 1.0);
+        end
+        fb_mode = FB_REFERENCE;
+
+        // Registers
+        start(1000, 4, 1'b0);
+        early = 1'b1;
+        write(BAND_STEP, 8'ha5);
+        write(LOCK_WINDOWS, 8'd12);
+        write(LOCK_RANGE, 8'h37);
+        read(BAND_STEP, data[0]);
+        read(LOCK_WINDOWS, data[1]);
+        read(LOCK_RANGE, data[2]);
+        read(CONTROL, data[3]);
+        read(STATUS, data[4]);
+        read(DIVIDE, data[5]);
+        check($sformatf("register write and read-back (%h %h %h %h %h %h)",
+                        data[0], data[1], data[2], data[3], data[4], data[5]),
+              data[0] == 8'ha5 && data[1] == 8'd12 && data[2] == 8'h07 && data[3] == (ENABLE | OVERRIDE) &&
+              data[4] == {ACQUIRE, 4'd0} && data[5] == 8'd7);
+        write(BAND_STEP, 8'd190);
+        write(LOCK_WINDOWS, 8'd8);
+        write(LOCK_RANGE, 8'd4);
+        previous_acc = int'(accumulator);
+        gear_before  = int'(gear);
+        cycle(1);
+        read(CODE_HIGH, data[0]);
+        read(CODE_LOW, data[1]);
+        read(FRACTION_HIGH, data[2]);
+        read(FRACTION_LOW, data[3]);
+        read(GEAR, data[4]);
+        check($sformatf("level and gear read in a row give one snapshot (%0d, %0d /1024, gear %0d)",
+                        {data[0][2:0], data[1]}, {data[2][1:0], data[3]}, data[4]),
+              int'({data[0][2:0], data[1], data[2][1:0], data[3]}) == previous_acc &&
+              int'(data[4]) == gear_before && int'(accumulator) != previous_acc);
+
+        write(CODE_HIGH, 8'd3);
+        write(CODE_LOW, 8'd232);
+        write(FRACTION_HIGH, 8'd2);
+        write(FRACTION_LOW, 8'd188);
+        write(GEAR, 8'd16);
+        write(CONTROL, ENABLE | OVERRIDE | RESTART);
+        cycle(1);
+        check($sformatf("override code and fraction load together (accumulator %0d/1024)", accumulator),
+              accumulator == 21'(1000 * 1024 + 700) && code == 11'd1000 && gear == 5'd16);
+
+        // Start-up at N = 16
+        power_up(8, 1.0, 1.0);
+        wait_state(BIAS, 4, cycles);
+        check($sformatf("leaving power-down starts the bias (cycle %0d)", cycles),
+              cycles > 0 && fast_start && !bias_pd && !cp_en && !en);
+        lock_cycles = cycles;
+        wait_state(SEARCH, 40, cycles);
+        check($sformatf("fast_start held 32 cycles (%0d), then the search (after %0d)", fast_cycles, cycles),
+              fast_cycles == 32 && cycles == 32 && !fast_start);
+        lock_cycles += cycles;
+        wait_state(TRIM_UP, 400, cycles);
+        lock_cycles += cycles;
+        found_band = int'(band);
+        icp_trim   = int'(icp);
+        check($sformatf("band search at 4.0 GHz keeps band 10 (band %0d after %0d cycles)", found_band, cycles),
+              found_band == 10 && cycles == 200);
+        check($sformatf("trim runs at half the predicted code (icp %0d)", icp_trim),
+              icp_trim == 5 && force_up && cp_en);
+        wait_lock(1000, cycles);
+        lock_cycles = cycles < 0 ? -1 : lock_cycles + cycles;
+        read(TRIM_COUNT, data[0]);
+        read(SEARCH_COUNT, data[1]);
+        difference = int'(data[0]);
+        check($sformatf("trim count difference about 13 and code from it (difference %0d, icp %0d)",
+                        difference, icp),
+              difference >= 12 && difference <= 14 && int'(icp) == rounded_code(icp_trim, difference));
+        check($sformatf("lock from the end of power-down within 750 cycles (%0d, search count %0d)",
+                        lock_cycles, data[1]),
+              lock_cycles > 0 && lock_cycles < 750 && (data[1] == 8'd31 || data[1] == 8'd32));
+        cycle(2);
+        check("enable set after the first lock", en && lock);
+        check($sformatf("loop open and enable low in every search and trim cycle (%0d, %0d)",
+                        open_loop, en_in_search),
+              open_loop == 0 && en_in_search == 0);
+
+        // Gain trim over the spread of Kp and at N = 8
+        foreach (gains[k]) begin
+            calibrate(moduli[k], 1.0, gains[k], found_band, icp_trim, lock_cycles);
+            ideal = 10.0 * real'(moduli[k]) / 8.0 / gains[k];
+            check($sformatf("trim at N = %0d, Kp x %.2f from code %0d: icp %0d against %.1f within 25 %% (band %0d, lock %0d)",
+                            2 * moduli[k], gains[k], icp_trim, icp, ideal, found_band, lock_cycles),
+                  icp_trim == trims[k] && real'(icp) <= 1.25 * ideal && real'(icp) >= 0.75 * ideal &&
+                  found_band == nearest_band(moduli[k], 1.0) && lock_cycles > 0 && lock_cycles < 750);
+        end
+
+        // Target in the top quarter of a band gap
+        calibrate(8, 4000.0 / (3963.0 + 0.8 * 250.0), 1.0, found_band, icp_trim, lock_cycles);
+        check($sformatf("target 0.8 band steps above band 10 takes band 11 and locks (band %0d, lock %0d)",
+                        found_band, lock_cycles),
+              found_band == 11 && lock_cycles > 0 && lock);
+
+        // At N = 8 a band step is 4 counts, so the binary search keeps the band
+        // below and the count of the band above decides.
+        calibrate(4, 2000.0 / (1962.9 + 0.65 * 250.0), 1.0, found_band, icp_trim, lock_cycles);
+        check($sformatf("target 0.65 band steps above band 2 at N = 8 takes band 3 and locks (band %0d, lock %0d)",
+                        found_band, lock_cycles),
+              found_band == 3 && lock_cycles > 0 && lock);
+
+        // Ring at twice the target at N = 8
+        calibrate(4, 4000.0 / 3463.0, 1.0, found_band, icp_trim, lock_cycles);
+        read(SEARCH_COUNT, data[0]);
+        check($sformatf("ring at twice the target at N = 8 searches down to band %0d (count %0d, lock %0d)",
+                        found_band, data[0], lock_cycles),
+              found_band == nearest_band(4, 4000.0 / 3463.0) && lock_cycles > 0 &&
+              data[0] >= 8'd31 && data[0] <= 8'd33);
+
+        // Error states
+        calibrate(8, 0.6, 1.0, found_band, icp_trim, lock_cycles);
+        read(STATUS, data[0]);
+        check($sformatf("no band reaches the target: error state (status %h)", data[0]),
+              data[0] == {FAILED, 4'b0100} && found_band < 0 && !lock && !en && !cp_en && !force_up);
+        gain_scale = 0.1;
+        ring_scale = 1.0;
+        write(CONTROL, ENABLE | RELOCK | RESTART);
+        wait_state(FAILED, 800, cycles);
+        read(STATUS, data[0]);
+        read(TRIM_COUNT, data[1]);
+        check($sformatf("trim code above 31: error state (status %h, difference %0d, cycle %0d)",
+                        data[0], data[1], cycles),
+              data[0] == {FAILED, 4'b0100} && data[1] <= 8'd2 && !lock && !en && !cp_en);
+        gain_scale = 1.0;
+        write(CONTROL, ENABLE | RELOCK | RESTART);
+        wait_lock(1000, cycles);
+        check($sformatf("a restart leaves the error state and locks (%0d cycles)", cycles), cycles > 0 && cycles < 750);
+
+        // Power-down
+        write(BAND_STEP, 8'd191);
+        pd = 1'b1;
+        cycle(3);
+        ok = bias_pd && !cp_en && !en && !lock && !fast_start && state == OFF;
+        cycle(20);
+        read(BAND_STEP, data[0]);
+        read(STATUS, data[1]);
+        check($sformatf("pd pin: bias off, pump off, enable low, registers kept (status %h)", data[1]),
+              ok && bias_pd && !cp_en && !en && data[0] == 8'd191 && data[1] == {OFF, 4'b0000});
+        rst_n = 1'b0;
+        cycle(2);
+        rst_n = 1'b1;
+        cycle(8);
+        check("pd held through reset keeps the logic powered down from the first start",
+              state == OFF && bias_pd && !cp_en && !en && !fast_start);
+        write(CONTROL, ENABLE | RELOCK);
+        write(BAND_STEP, 8'd191);
+        pd = 1'b0;
+        wait_state(BIAS, 5, cycles);
+        check("leaving the pd pin runs the full start-up", cycles > 0 && fast_start && !bias_pd);
+        wait_lock(1000, cycles);
+        cycle(2);
+        check($sformatf("lock after the pd pin (%0d cycles)", cycles), cycles > 0 && en);
+        write(BAND_STEP, 8'd190);
+        write(CONTROL, ENABLE | RELOCK | POWER_DOWN);
+        cycle(1);
+        read(STATUS, data[0]);
+        check("power-down bit acts as the pin", bias_pd && !cp_en && !en && data[0] == {OFF, 4'b0000});
+        write(CONTROL, ENABLE | RELOCK);
+        wait_state(BIAS, 5, cycles);
+        check("clearing the power-down bit runs the full start-up", cycles > 0 && fast_start);
+
+        // Lock supervision
+        calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
+        ok = 1'b1;
+        for (int i = 0; i < 20000; i++) begin
+            cycle(1);
+            if (state != LOCKED)
+                ok = 1'b0;
+        end
+        read(STATUS, data[0]);
+        check($sformatf("20000 locked cycles with noisy signs: no loss of lock (status %h, losses %0d)",
+                        data[0], losses),
+              ok && losses == 0 && data[0][1] == 1'b0 && en);
+        // Two extra fb edges take 200 cycles. The switch of source and the
+        // synchroniser can each bring the flag one edge earlier.
+        fb_mode   = FB_FIXED;
+        fb_period = 4.0 / 1.01;
+        wait_state(SEARCH, 400, cycles);
+        ok = !en && !cp_en;
+        read(STATUS, data[0]);
+        check($sformatf("an fb 1 %% fast slips and restarts the search (cycle %0d, status %h, losses %0d)", cycles, data[0], losses),
+              cycles > 90 && cycles < 300 && ok && data[0][1] && losses == 1);
+        fb_mode = FB_LOOP;
+        wait_lock(1000, cycles);
+        cycle(2);
+        write(STATUS, 8'h02);
+        read(STATUS, data[0]);
+        check($sformatf("relock after the slip, sticky flag cleared by writing 1 (status %h)", data[0]),
+              cycles > 0 && data[0] == {LOCKED, 4'b1001});
+
+        // Slips of exactly 1 and 2 edges
+        losses      = 0;
+        extra_edges = 1;
+        cycle(50);
+        read(SLIP, data[0]);
+        check($sformatf("one extra fb edge in lock: no loss of lock (slip %0d)", $signed(data[0])),
+              losses == 0 && state == LOCKED && data[0] == 8'd1);
+        extra_edges = 1;
+        cycle(10);
+        check($sformatf("a second extra fb edge flags loss of lock (losses %0d)", losses), losses == 1 && !en);
+        wait_lock(1000, cycles);
+        cycle(2);
+        losses     = 0;
+        skip_edges = 1;
+        cycle(50);
+        check("one missing fb edge in lock: no loss of lock", losses == 0 && state == LOCKED);
+        skip_edges = 1;
+        cycle(10);
+        check($sformatf("a second missing fb edge flags loss of lock (losses %0d)", losses), losses == 1);
+        wait_lock(1000, cycles);
+        cycle(2);
+
+        // Band step near the top rail
+        losses      = 0;
+        band_before = int'(band);
+        ring_scale  = 4000.0 / ((real'(band_before) + ORIGIN) * BAND_MHZ + 2100.0 * LSB_MHZ);
+        ok = 1'b0;
+        for (int i = 0; i < 6000 && !ok; i++) begin
+            previous_acc = int'(accumulator);
+            cycle(1);
+            if (int'(band) != band_before)
+                ok = 1'b1;
+        end
+        code_before = previous_acc / 1024;
+        check($sformatf("code near the top rail steps the band up with the code on the same edge (%0d to %0d, band %0d)",
+                        code_before, code, band),
+              ok && int'(band) == band_before + 1 && code_before >= 1984 &&
+              int'(accumulator) == previous_acc - 760 * 1024 &&
+              int'(code) - (code_before - 760) >= 0 && int'(code) - (code_before - 760) <= 1 && state == LOCKED);
+        wait_lock(2000, cycles);
+        check($sformatf("no loss of lock over the band step (losses %0d, code %0d)", losses, code),
+              losses == 0 && cycles > 0 && state == LOCKED);
+
+        // Rail with no band left
+        write(CONTROL, ENABLE | OVERRIDE);
+        write(BAND, 8'd15);
+        write(CODE_HIGH, 8'd7);
+        write(CODE_LOW, 8'd180);
+        write(GEAR, 8'd16);
+        ring_scale = 4000.0 / ((15.0 + ORIGIN) * BAND_MHZ + 1974.5 * LSB_MHZ);
+        write(CONTROL, ENABLE | OVERRIDE | RESTART);
+        wait_lock(1000, cycles);
+        cycle(2);
+        ring_scale = 0.9 * ring_scale;
+        losses = 0;
+        wait_state(ACQUIRE, 8000, cycles);
+        read(STATUS, data[0]);
+        check($sformatf("code at the rail in band 15 flags loss of lock (cycle %0d, status %h, code %0d)",
+                        cycles, data[0], code),
+              cycles > 0 && losses == 1 && data[0][1] && code >= 11'd2046 && band == 4'd15);
+
+        // Divide write during the search
+        power_up(8, 1.0, 1.0);
+        wait_state(SEARCH, 40, cycles);
+        cycle(60);
+        write(DIVIDE, 8'd3);
+        check($sformatf("divide write during the search starts it again at band 8 (band %0d, m %0d)", band, m),
+              state == SEARCH && band == 4'd8 && m == 3'd3 && dut.sequencer.timer == 13'd0);
+        wait_lock(1000, cycles);
+        cycle(2);
+        check($sformatf("then locks at N = 8 (band %0d, %0d cycles)", band, cycles),
+              cycles > 0 && band == 4'(nearest_band(4, 1.0)) && en);
+
+        // Divide change down and up
+        calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
+        losses = 0;
+        write(DIVIDE, 8'd3);
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        check($sformatf("divide 16 to 8: pump code halved, band %0d and code %0d predicted (cycle %0d)",
+                        band, code, cycles),
+              m == 3'd3 && int'(icp) == (int'(dut.sequencer.icp_next)) && icp == 5'd5 && en &&
+              band == 4'(nearest_band(4, 1.0)) && real'(code) > target_level() / 1024.0 - 40.0 &&
+              real'(code) < target_level() / 1024.0 + 40.0);
+        wait_lock(256, cycles);
+        cycle(2);
+        check($sformatf("relock at N = 8 within 256 cycles, enable held (%0d)", cycles),
+              cycles > 0 && en && losses == 0 && state == LOCKED);
+        write(DIVIDE, 8'd7);
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        check($sformatf("divide 8 to 16: approach from below (code %0d, target %.0f, icp %0d)",
+                        code, target_level() / 1024.0, icp),
+              m == 3'd7 && icp == 5'd10 && real'(code) < target_level() / 1024.0 - 100.0 && en);
+        wait_lock(256, cycles);
+        cycle(2);
+        check($sformatf("relock at N = 16 within 256 cycles (%0d)", cycles), cycles > 0 && losses == 0);
+
+        // Divide change with a prediction 20 % wrong
+        write(DIVIDE, 8'd3);
+        ring_scale = 0.8;
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        wait_state(SEARCH, 300, cycles);
+        check($sformatf("prediction 20 %% wrong: mask ends after 256 cycles, full search with enable low (%0d)",
+                        cycles),
+              cycles == 256 && !en && losses == 1);
+        wait_lock(1000, cycles);
+        cycle(2);
+        check($sformatf("lock after the search (%0d cycles, band %0d)", cycles, band),
+              cycles > 0 && band == 4'(nearest_band(4, 0.8)) && en);
+        check($sformatf("enable low in every search and trim cycle of all runs (%0d, %0d)", open_loop, en_in_search),
+              open_loop == 0 && en_in_search == 0);
+
         // Reset during a run
         #1.3;
         rst_n = 1'b0;
         #0.2;
-        check("asynchronous reset restores the presets at once",
-              code == preset_code && !cp_en && !lock && !en && outputs_known());
+        check("asynchronous reset restores the reset values at once",
+              code == RESET_CODE && band == RESET_BAND && !cp_en && !lock && en && outputs_known());
 
         // Icarus sets a failing exit status only through $fatal, Verilator in the final block.
 `ifndef VERILATOR
