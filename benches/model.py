@@ -781,27 +781,30 @@ class ModelRun:
 
 
 def run_model(binary, params, folder, run):
-    """One model run in its own folder; its printed figures, or exit on any failure."""
+    """One model run in its own folder: (folder, printed figures).
+
+    A run that fails its own assertions still gives its figures, and the count is kept
+    in assert_failures. Any other non-zero exit, or a run that prints no count, fails.
+    """
     folder = folder / run.name
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = {"params": params} | run.plusargs
     if run.edges:
         plusargs["edges"] = folder / "edges.txt"
-    command = [str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    command = [str(binary), "+verilator+quiet"] + [f"+{key}={value}" for key, value in plusargs.items()]
     (folder / "command.txt").write_text(" ".join(command) + "\n")
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        tail = (done.stdout + done.stderr).strip().split("\n")[-3:]
-        sys.exit(f"model: run {run.name} failed (exit {done.returncode}): {' | '.join(tail)}")
     figures = {}
     for name, value in FIGURE_LINE.findall(done.stdout):
         try:
             figures[name] = float(value)
         except ValueError:
             continue
-    if figures.get("assert_failures", 1) != 0:
-        sys.exit(f"model: run {run.name} reported assertion failures or no assertion count")
+    failures = figures.get("assert_failures")
+    if failures is None or (done.returncode != 0) != (failures > 0):
+        tail = (done.stdout + done.stderr).strip().split("\n")[-3:]
+        sys.exit(f"model: run {run.name} failed (exit {done.returncode}): {' | '.join(tail)}")
     return folder, figures
 
 
@@ -814,12 +817,9 @@ def figure_of(result, name, run):
 
 def transfer_point(result, modulation, divide, start_us, stop_us):
     folder, _ = result
-    try:
-        out = edgephase.read_edges(folder / "edges.txt")
-        ref = edgephase.read_edges(folder / "edges.txt.ref")
-        return edgephase.transfer(ref, out, 2 * divide, F_REF, modulation, start_us * 1e-6, stop_us * 1e-6)
-    except edgephase.PhaseError as error:
-        sys.exit(f"model: transfer at {modulation / 1e6:.3g} MHz, N = {2 * divide}: {error}")
+    out = edgephase.read_edges(folder / "edges.txt")
+    ref = edgephase.read_edges(folder / "edges.txt.ref")
+    return edgephase.transfer(ref, out, 2 * divide, F_REF, modulation, start_us * 1e-6, stop_us * 1e-6)
 
 
 def modulation_run(divide, modulation):
@@ -854,32 +854,44 @@ def model_figures(binary, params, folder):
         modulated = [(divide, modulation, start, stop, pool.submit(run_model, binary, params, folder, run))
                      for divide, modulation, run, start, stop in modulation_runs]
         others = {run.name: pool.submit(run_model, binary, params, folder, run) for run in [relock] + supply}
+        results = {name: future.result() for name, future in (long_runs | others | locks).items()}
+        results |= {entry[4].result()[0].name: entry[4].result() for entry in modulated}
 
-        lock_times = {name: figure_of(future.result(), "lock_time_us", name) for name, future in locks.items()}
-        transfers = {8: [], 4: []}
-        for divide, modulation, start, stop, future in modulated:
-            transfers[divide].append(transfer_point(future.result(), modulation,
-                                                    divide, start + MODULATION_SETTLE_US, stop))
-        results = {name: future.result() for name, future in (long_runs | others).items()}
+    problems = [f"run {name} failed {int(result[1]['assert_failures'])} assertions"
+                for name, result in results.items() if result[1]["assert_failures"]]
+    lock_times = {run.name: figure_of(results[run.name], "lock_time_us", run.name) for run in lock_runs}
+    figures = {"lock_times": lock_times, "lock_time_us": edgephase.worst_highest(lock_times.values()),
+               "bands": {}, "transfers": {}}
 
-    figures = {"lock_times": lock_times, "lock_time_us": edgephase.worst_highest(lock_times.values())}
-    bands = {}
-    for divide, points in transfers.items():
-        try:
-            bands[divide] = edgephase.bandwidth_peaking(MODULATIONS, points)
-        except edgephase.PhaseError as error:
-            sys.exit(f"model: closed-loop transfer at N = {2 * divide}: {error}")
-    figures["bands"] = bands
-    figures["transfers"] = transfers
-    figures["bandwidth_mhz"] = edgephase.worst_in_band([value[0] / 1e6 for value in bands.values()], 3.0, 8.0)
-    figures["peaking_db"] = max(value[1] for value in bands.values())
+    # closed-loop transfer at N = 16 and N = 8
+    for divide in (8, 4):
+        points = []
+        for entry_divide, modulation, start, stop, future in modulated:
+            if entry_divide != divide:
+                continue
+            try:
+                points.append(transfer_point(future.result(), modulation, divide, start + MODULATION_SETTLE_US, stop))
+            except edgephase.PhaseError as error:
+                problems.append(f"transfer at {modulation / 1e6:.3g} MHz, N = {2 * divide}: {error}")
+                break
+        else:
+            figures["transfers"][divide] = points
+            try:
+                figures["bands"][divide] = edgephase.bandwidth_peaking(MODULATIONS, points)
+            except edgephase.PhaseError as error:
+                problems.append(f"closed-loop transfer at N = {2 * divide}: {error}")
+    if len(figures["bands"]) == 2:
+        figures["bandwidth_mhz"] = edgephase.worst_in_band(
+            [value[0] / 1e6 for value in figures["bands"].values()], 3.0, 8.0)
+        figures["peaking_db"] = max(value[1] for value in figures["bands"].values())
+
     figures["relock_ns"] = figure_of(results["relock"], "relock_ns", "relock")
-    case_one = [name for name in results if name.startswith(("supply", "temperature"))]
+    case_one = [run.name for run in supply + heat]
     figures["case_one"] = {name: figure_of(results[name], "lock_losses", name) for name in case_one}
     figures["lock_losses"] = sum(figures["case_one"].values())
     figures["gear_raises"] = figure_of(results["noise"], "gear_raises", "noise")
     figures["lock_drops"] = figure_of(results["noise"], "lock_drops", "noise")
-    return figures
+    return figures, problems
 
 
 # ----------------------------------------------------------------------------
@@ -906,28 +918,24 @@ def print_model(figures):
     print("note: the figures below come from the real-number model with the real logic, fed by the "
           "characterisation above")
     for name, value in sorted(figures["lock_times"].items()):
-        print(f"note: {name} locked at {value:.3f} us")
-    for divide, (bandwidth, peaking) in sorted(figures["bands"].items()):
-        gains = " ".join(f"{20 * math.log10(abs(point)):.2f}" for point in figures["transfers"][divide])
-        print(f"note: N = {2 * divide}: bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB, "
-              f"gain in dB at {' '.join(f'{value / 1e6:.3g}' for value in MODULATIONS)} MHz: {gains}")
+        print(f"note: {name} locked at {value:.3f} us" if value >= 0 else f"note: {name} never locked")
+    for divide, points in sorted(figures["transfers"].items()):
+        gains = " ".join(f"{20 * math.log10(abs(point)):.2f}" for point in points)
+        print(f"note: N = {2 * divide}, gain in dB at {' '.join(f'{value / 1e6:.3g}' for value in MODULATIONS)} "
+              f"MHz: {gains}")
     for name, value in sorted(figures["case_one"].items()):
         print(f"note: {name} gave {value:g} lock losses")
     for divide, (bandwidth, peaking) in sorted(figures["bands"].items()):
         print(f"bandwidth_n{2 * divide}_mhz = {bandwidth / 1e6:.4f} (model)")
         print(f"peaking_n{2 * divide}_db = {peaking:.4f} (model)")
     print(f"lock_time_us = {figures['lock_time_us']:.4f} (model)")
-    print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.4f} (model)")
-    print(f"peaking_db = {figures['peaking_db']:.4f} (model)")
+    if "bandwidth_mhz" in figures:
+        print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.4f} (model)")
+        print(f"peaking_db = {figures['peaking_db']:.4f} (model)")
     print(f"relock_ns = {figures['relock_ns']:.2f} (model)")
     print(f"lock_losses = {figures['lock_losses']:g} (model)")
     print(f"gear_raises = {figures['gear_raises']:g} (model)")
     print(f"lock_drops = {figures['lock_drops']:g} (model)")
-
-
-def own_cpu():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 def main():
@@ -962,10 +970,14 @@ def main():
             return
 
     # model runs
-    figures = model_figures(build_model(folder), params, folder / "runs")
+    figures, problems = model_figures(build_model(folder), params, folder / "runs")
     print_model(figures)
     print(f"wall_s = {time.time() - began:.1f}")
     print(f"cpu_s = {own_cpu():.1f}")
+    if problems:
+        for problem in problems:
+            print(f"note: {problem}")
+        sys.exit(f"model: {len(problems)} model runs or measurements failed")
 
 
 if __name__ == "__main__":
