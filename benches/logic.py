@@ -19,8 +19,8 @@ PARAMS = ROOT / "model/params/tt.params"
 BENCH = ROOT / "rtl/tb/nukcore_loop_bench.sv"
 RESET_TEST = ROOT / "rtl/tb/nukcore_reset_test.sv"
 
-# Model tops that the loop bench replaces
-MODEL_TOPS = {"nukcore_model.sv", "nukcore_model_tb.sv"}
+# The model's own testbench, which the loop bench replaces
+MODEL_TESTBENCH = "nukcore_model_tb.sv"
 
 BUILD_TIMEOUT = 300
 RUN_TIMEOUT = 600
@@ -91,7 +91,7 @@ def make_list(makefile, variable):
 def sources():
     rtl = [ROOT / "rtl" / name for name in make_list(ROOT / "rtl/rtl.mk", "RTL_SOURCES")]
     model = [ROOT / "model" / name for name in make_list(ROOT / "model/model.mk", "MODEL_SOURCES")
-             if name not in MODEL_TOPS]
+             if name != MODEL_TESTBENCH]
     missing = [str(path) for path in rtl + model if not path.is_file()]
     if missing:
         raise BenchError(f"missing sources: {' '.join(missing)}")

@@ -87,7 +87,8 @@ def test_source_lists_come_from_the_makefiles():
     rtl, model = logic.sources()
     assert any(path.endswith("rtl/nukcore_logic.sv") for path in rtl)
     assert any(path.endswith("model/nukcore_model_ring.sv") for path in model)
-    assert not any(path.endswith(("nukcore_model.sv", "nukcore_model_tb.sv")) for path in model)
+    assert any(path.endswith("model/nukcore_model.sv") for path in model)
+    assert not any(path.endswith("nukcore_model_tb.sv") for path in model)
 
 
 def test_missing_parameter_file_exits_non_zero(tmp_path):

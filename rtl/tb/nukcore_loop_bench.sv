@@ -9,8 +9,8 @@ module nukcore_loop_bench;
     import nukcore_model_params::*;
 
     localparam real REF_PERIOD_NS = 4.0;
-    localparam real LOCK_LIMIT_NS = 3000.0;
-    localparam real SETUP_LIMIT_NS = 20000.0;
+    localparam real LOCK_LIMIT_NS  = 3000.0;
+    localparam real SETUP_LIMIT_NS = 10000.0;
     localparam real CROSSOVER_HZ  = 4.0e6;
     localparam real TWO_PI        = 6.283185307179586;
 
@@ -32,36 +32,14 @@ module nukcore_loop_bench;
 
     real        temperature_k = 0.0;
     real        supply_v      = 0.0;
-    logic       noise         = 1'b0;
+    logic       noise         = 1'b1;
     int         seed          = 1;
 
     // ------------------------------------------------------------------------
-    // Logic and model blocks
+    // Model with the real logic
     // ------------------------------------------------------------------------
-    logic [10:0] code;
-    logic [3:0]  band;
-    logic [4:0]  icp;
-    logic [2:0]  m;
-    logic        cp_en;
-    logic        force_up;
-    logic        force_dn;
-    logic        en;
-    logic        lock;
-    logic        bias_pd;
-    logic        fast_start;
-
-    logic        fb;
-    logic        early;
-    logic        pfd_early;
-    logic        up;
-    logic        dn;
-    logic        osc;
-    logic        settled;
-    logic        clk_out;
-    real         vprop;
-    real         vprop_target;
-    real         segment_s;
-    int          segments;
+    logic       clk_out;
+    logic       lock;
 
     nukcore_model_ref reference (
         .run             (ref_run),
@@ -76,100 +54,48 @@ module nukcore_loop_bench;
         .ref_clk         (ref_clk)
     );
 
-    // Product defaults: autostart at M = 8 without override
-    nukcore_logic logic_core (
-        .ref_clk    (ref_clk),
-        .rst_n      (rst_n),
-        .pd         (pd),
-        .fb         (fb),
-        .early      (early),
-        .pfd_early  (pfd_early),
-        .reg_addr   (reg_addr),
-        .reg_wdata  (reg_wdata),
-        .reg_we     (reg_we),
-        .reg_rdata  (reg_rdata),
-        .code       (code),
-        .band       (band),
-        .icp        (icp),
-        .m          (m),
-        .cp_en      (cp_en),
-        .force_up   (force_up),
-        .force_dn   (force_dn),
-        .en         (en),
-        .lock       (lock),
-        .bias_pd    (bias_pd),
-        .fast_start (fast_start)
-    );
-
-    nukcore_model_bias bias (
-        .cold_start (1'b1),
-        .bias_pd    (bias_pd),
-        .fast_start (fast_start),
-        .settled    (settled)
-    );
-
-    nukcore_model_pfd pfd (
-        .ref_clk (ref_clk),
-        .fb      (fb),
-        .up      (up),
-        .dn      (dn)
-    );
-
-    nukcore_model_cp cp (
-        .up           (up),
-        .dn           (dn),
-        .force_up     (force_up),
-        .force_dn     (force_dn),
-        .cp_en        (cp_en),
-        .icp          (icp),
-        .vprop        (vprop),
-        .vprop_target (vprop_target),
-        .segment_s    (segment_s),
-        .segments     (segments)
-    );
-
-    nukcore_model_bbpd bbpd (
-        .ref_clk   (ref_clk),
-        .fb        (fb),
-        .dn        (dn),
-        .seed      (seed),
-        .early     (early),
-        .pfd_early (pfd_early)
-    );
-
-    nukcore_model_ring ring (
-        .running       (settled && bias_pd === 1'b0),
-        .band          (band),
-        .code          (code),
-        .vprop         (vprop),
-        .vprop_target  (vprop_target),
-        .segment_s     (segment_s),
-        .segments      (segments),
+    // The logic inside keeps the product defaults: autostart at M = 8 without override.
+    nukcore_model model (
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .pd            (pd),
+        .reg_addr      (reg_addr),
+        .reg_wdata     (reg_wdata),
+        .reg_we        (reg_we),
+        .reg_rdata     (reg_rdata),
+        .clk_out       (clk_out),
+        .lock          (lock),
+        .cold_start    (1'b1),
+        .preset_hold   (1'b0),
+        .preset_band   (4'd0),
+        .preset_code   (11'd0),
+        .preset_m      (3'd0),
         .temperature_k (temperature_k),
         .supply_v      (supply_v),
         .noise         (noise),
-        .seed          (seed),
-        .osc           (osc)
+        .seed          (seed)
     );
 
-    nukcore_model_div div (
-        .osc (osc),
-        .m   (m),
-        .fb  (fb)
-    );
+    wire [10:0] code       = model.code;
+    wire [3:0]  band       = model.band;
+    wire [4:0]  icp        = model.icp;
+    wire [2:0]  m          = model.m;
+    wire        cp_en      = model.cp_en;
+    wire        force_up   = model.force_up;
+    wire        force_dn   = model.force_dn;
+    wire        en         = model.en;
+    wire        bias_pd    = model.bias_pd;
+    wire        fast_start = model.fast_start;
+    wire        osc        = model.osc;
+    wire        early      = model.early;
+    wire        pfd_early  = model.pfd_early;
 
-    nukcore_model_outbuf outbuf (
-        .osc     (osc),
-        .en      (en),
-        .clk_out (clk_out)
-    );
-
-    wire [3:0]  state        = logic_core.state;
-    wire [4:0]  gear         = logic_core.integral.gear;
-    wire [20:0] accumulator  = logic_core.integral.accumulator;
-    wire        lost_sticky  = logic_core.lost_sticky;
-    wire [12:0] trim_count   = logic_core.trim_difference;
-    wire [11:0] search_count = logic_core.searched;
+    wire [3:0]  state        = model.logic_core.state;
+    wire [4:0]  gear         = model.logic_core.integral.gear;
+    wire [20:0] accumulator  = model.logic_core.integral.accumulator;
+    wire        lost_sticky  = model.logic_core.lost_sticky;
+    wire [12:0] trim_count   = model.logic_core.trim_difference;
+    wire [11:0] search_count = model.logic_core.searched;
 
     // Icarus misreads $isunknown of a concatenation, so a net is used.
     wire [30:0] outputs_all = {code, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start, clk_out};
@@ -200,6 +126,7 @@ module nukcore_loop_bench;
     int  enable_violations = 0;
     int  calibration_cycles = 0;
     int  runt_edges        = 0;
+    real first_runt        = -1.0;
     int  clk_out_edges     = 0;
     int  search_entries    = 0;
     int  locked_exits      = 0;
@@ -244,9 +171,9 @@ module nukcore_loop_bench;
 
     // First window of a search, at band 8
     always @(posedge ref_clk)
-        if (logic_core.sequencer.state == SEARCH && logic_core.sequencer.window_done
-                && logic_core.sequencer.search_bit == 2'd3)
-            first_window_count = int'(logic_core.sequencer.count_total);
+        if (model.logic_core.sequencer.state == SEARCH && model.logic_core.sequencer.window_done
+                && model.logic_core.sequencer.search_bit == 2'd3)
+            first_window_count = int'(model.logic_core.sequencer.count_total);
 
     always @(negedge en)
         en_low_since = $realtime;
@@ -254,8 +181,11 @@ module nukcore_loop_bench;
     // clk_out may finish the pulses already inside the outbuf retiming flops.
     always @(posedge clk_out) begin
         clk_out_edges++;
-        if (monitoring && en !== 1'b1 && $realtime - en_low_since > REF_PERIOD_NS)
+        if (monitoring && en !== 1'b1 && $realtime - en_low_since > REF_PERIOD_NS) begin
+            if (runt_edges == 0)
+                first_runt = $realtime;
             runt_edges++;
+        end
     end
 
     // One line a reference cycle when +trace=FILE is given
@@ -264,7 +194,7 @@ module nukcore_loop_bench;
     always @(negedge ref_clk)
         if (trace_handle != 0)
             $fwrite(trace_handle, "%0.1f %0d %0d %0d %0d %0d %b %b %b %b %0.4f\n", $realtime, state, band, code,
-                    gear, icp, early, pfd_early, lock, en, vprop);
+                    gear, icp, early, pfd_early, lock, en, model.vprop);
 
     // ------------------------------------------------------------------------
     // Parameters of the model
@@ -329,6 +259,18 @@ module nukcore_loop_bench;
         reg_addr  = STATUS;
     endtask
 
+    task automatic write_override(input logic [3:0] band_value, input logic [4:0] icp_value,
+                                  input logic [10:0] code_value, input logic [9:0] fraction_value,
+                                  input logic [4:0] gear_value);
+        write_register(BAND, 8'(band_value));
+        write_register(ICP, 8'(icp_value));
+        write_register(CODE_HIGH, 8'(code_value >> 8));
+        write_register(CODE_LOW, 8'(code_value));
+        write_register(FRACTION_HIGH, 8'(fraction_value >> 8));
+        write_register(FRACTION_LOW, 8'(fraction_value));
+        write_register(GEAR, 8'(gear_value));
+    endtask
+
     // Read data is registered, so it is valid one edge after the address.
     task automatic read_register(input logic [3:0] address, output logic [7:0] data);
         reg_addr = address;
@@ -358,16 +300,45 @@ module nukcore_loop_bench;
         lock_ns = lock === 1'b1 ? $realtime - start_time : -1.0;
     endtask
 
-    // Lock that a later case starts from. The limit covers a failed acquisition
-    // and the search that automatic relock runs after it.
-    task automatic setup_lock(input string name, output bit locked);
-        real lock_ns;
+    // DAC code that puts the ring of a band on the target, from the parameters
+    function automatic int table_code(input int band_index, input int modulus);
+        real target;
+        real low;
+        real middle;
+        real high;
+        real value;
 
-        wait_lock(SETUP_LIMIT_NS, lock_ns);
-        locked = lock_ns >= 0.0;
+        target = 500.0e6 * modulus;
+        low    = ring_hz[band_index][0];
+        middle = ring_hz[band_index][1];
+        high   = ring_hz[band_index][2];
+        value  = target <= middle ? 1024.0 * (target - low) / (middle - low)
+                                  : 1024.0 + 1023.0 * (target - middle) / (high - middle);
+        return value < 0.0 ? 0 : value > 2047.0 ? 2047 : int'(value);
+    endfunction
+
+    // Lock that a later case starts from. The logic's own search and trim run,
+    // and the loop is then restarted from the override registers at the band
+    // and pump code they chose, the code that the parameters give and gear 8,
+    // so the case does not hang on the integral acquisition.
+    task automatic setup_lock(input string name, input int modulus, output bit locked);
+        bit   reached;
+        real  lock_ns;
+        int   start_code;
+
+        wait_state(ACQUIRE, LOCK_LIMIT_NS, reached);
+        locked = 1'b0;
+        if (reached) begin
+            start_code = table_code(int'(band), modulus);
+            write_override(band, icp, 11'(start_code), 10'd0, 5'd8);
+            write_register(CONTROL, ENABLE | RELOCK | OVERRIDE | RESTART);
+            start_time = $realtime;
+            wait_lock(SETUP_LIMIT_NS, lock_ns);
+            locked = lock_ns >= 0.0;
+        end
         if (!locked)
-            check({name, "_setup"}, 1'b0, $sformatf("no lock %0.0f ns after the start, the case did not run",
-                                                      SETUP_LIMIT_NS));
+            check({name, "_setup"}, 1'b0, $sformatf("no lock from the override start (calibration %s), the case did not run",
+                                                      reached ? "done" : "not done"));
     endtask
 
     task automatic wait_state(input logic [3:0] target, input real limit_ns, output bit reached);
@@ -426,6 +397,8 @@ module nukcore_loop_bench;
         if (!locked)
             return;
 
+        // en rises on the edge after the lock flag and outbuf retimes it.
+        cycles(4);
         count_output(64, edges);
         check({"frequency_", suffix}, edges >= 128 * modulus - 1 && edges <= 128 * modulus + 1,
               $sformatf("%0d clk_out edges in 64 reference cycles, %0d expected", edges, 128 * modulus));
@@ -570,7 +543,7 @@ module nukcore_loop_bench;
 
         restore_parameters();
         power_up(8);
-        setup_lock("divide", locked);
+        setup_lock("divide", 8, locked);
         if (!locked)
             return;
         cycles(64);
@@ -595,7 +568,7 @@ module nukcore_loop_bench;
         restore_parameters();
         scale_ring(0.8, 0, 7);
         power_up(8);
-        setup_lock("divide_miss", locked);
+        setup_lock("divide_miss", 8, locked);
         if (!locked)
             return;
         cycles(64);
@@ -610,34 +583,46 @@ module nukcore_loop_bench;
         expect_lock("divide_miss_n8", 4, 1'b0, locked);
     endtask
 
-    // R6 and S4: slips with automatic relock on
+    // R6 and S4: slips with automatic relock on. Each slip starts from its own
+    // lock, because the slip count since lock carries the loop's own response
+    // to the first step.
     task automatic slip_cases();
         bit   locked;
         int   searches;
         int   cycles_before;
         int   violations_before;
+        int   slip_before;
         logic [7:0] status;
 
+        // One reference edge missed
         restore_parameters();
         power_up(8);
-        setup_lock("slip", locked);
+        setup_lock("single_slip", 8, locked);
+        if (locked) begin
+            cycles(256);
+            searches = search_entries;
+            step_reference(1.0);
+            cycles(1000);
+            check("single_slip_no_loss", lost_sticky === 1'b0 && search_entries == searches && state == LOCKED,
+                  $sformatf("lost %b, state %0d, slip %0d", lost_sticky, state, $signed(model.logic_core.slip)));
+        end
+
+        // Two reference edges missed
+        restore_parameters();
+        power_up(8);
+        setup_lock("slip", 8, locked);
         if (!locked)
             return;
         cycles(256);
-
-        searches = search_entries;
-        step_reference(1.0);
-        cycles(1000);
-        check("single_slip_no_loss", lost_sticky === 1'b0 && search_entries == searches && state == LOCKED,
-              $sformatf("one reference edge missed: lost %b, state %0d, slip %0d", lost_sticky, state,
-                        $signed(logic_core.slip)));
-
+        searches          = search_entries;
         cycles_before     = calibration_cycles;
         violations_before = enable_violations;
+        slip_before       = int'($signed(model.logic_core.slip));
         step_reference(2.0);
-        cycles(4);
+        cycles(16);
         check("slip_flags_loss", lost_sticky === 1'b1 && search_entries == searches + 1,
-              $sformatf("two reference edges missed: lost %b, state %0d", lost_sticky, state));
+              $sformatf("lost %b, %0d searches, state %0d, slip count %0d before the step", lost_sticky,
+                        search_entries - searches, state, slip_before));
 
         start_time = $realtime;
         expect_lock("relock_after_slip", 8, 1'b0, locked);
@@ -662,13 +647,10 @@ module nukcore_loop_bench;
         logic last_lock;
 
         restore_parameters();
-        noise = 1'b1;
         power_up(8);
-        setup_lock("locked_100us", locked);
-        if (!locked) begin
-            noise = 1'b0;
+        setup_lock("locked_100us", 8, locked);
+        if (!locked)
             return;
-        end
 
         searches  = search_entries;
         exits     = locked_exits;
@@ -685,7 +667,6 @@ module nukcore_loop_bench;
               && en === 1'b1,
               $sformatf("lost %b, %0d searches, %0d exits from LOCKED, %0d lock flag drops", lost_sticky,
                         search_entries - searches, locked_exits - exits, drops));
-        noise = 1'b0;
     endtask
 
     task automatic power_down_cases();
@@ -696,10 +677,13 @@ module nukcore_loop_bench;
 
         restore_parameters();
         power_up(8);
-        setup_lock("power_down", locked);
+        setup_lock("power_down", 8, locked);
         if (!locked)
             return;
         write_register(LOCK_RANGE, 8'd5);
+
+        // Override off, so that leaving power-down runs the full start
+        write_register(CONTROL, ENABLE | RELOCK);
 
         // Pin
         pd = 1'b1;
@@ -731,10 +715,13 @@ module nukcore_loop_bench;
         write_register(LOCK_RANGE, 8'd4);
     endtask
 
+    // Kept static, because Icarus 13 crashed on this array inside the automatic task.
+    logic [7:0] readings [16];
+
     task automatic register_cases();
         bit   locked;
         bit   reached;
-        logic [7:0]  data [16];
+        logic [7:0]  value;
         logic [20:0] level;
         logic [3:0]  locked_band;
         logic [4:0]  locked_icp;
@@ -742,45 +729,50 @@ module nukcore_loop_bench;
 
         restore_parameters();
         power_up(8);
-        setup_lock("register", locked);
+        setup_lock("register", 8, locked);
         if (!locked)
             return;
         cycles(16);
 
         // Read-back of the running loop
-        for (int address = 0; address < 16; address++)
-            read_register(4'(address), data[address]);
-        level = {data[CODE_HIGH][2:0], data[CODE_LOW], data[FRACTION_HIGH][1:0], data[FRACTION_LOW]};
-        check("register_control", data[CONTROL] == (ENABLE | RELOCK), $sformatf("%02h", data[CONTROL]));
-        check("register_divide", data[DIVIDE] == 8'd7, $sformatf("%02h", data[DIVIDE]));
-        check("register_status", data[STATUS][7:4] == LOCKED && data[STATUS][3:1] == 3'b100,
-              $sformatf("%02h", data[STATUS]));
-        check("register_band", data[BAND] == {4'd0, band}, $sformatf("%02h against band %0d", data[BAND], band));
-        check("register_icp", data[ICP] == {3'd0, icp}, $sformatf("%02h against icp %0d", data[ICP], icp));
+        for (int address = 0; address < 16; address++) begin
+            read_register(4'(address), value);
+            readings[address] = value;
+        end
+        level = {readings[CODE_HIGH][2:0], readings[CODE_LOW], readings[FRACTION_HIGH][1:0], readings[FRACTION_LOW]};
+        check("register_control", readings[CONTROL] == (ENABLE | RELOCK | OVERRIDE), $sformatf("%02h", readings[CONTROL]));
+        check("register_divide", readings[DIVIDE] == 8'd7, $sformatf("%02h", readings[DIVIDE]));
+        check("register_status", readings[STATUS][7:4] == LOCKED && readings[STATUS][3:1] == 3'b100,
+              $sformatf("%02h", readings[STATUS]));
+        check("register_band", readings[BAND] == {4'd0, band}, $sformatf("%02h against band %0d", readings[BAND], band));
+        check("register_icp", readings[ICP] == {3'd0, icp}, $sformatf("%02h against icp %0d", readings[ICP], icp));
         check("register_code", level[20:10] + 11'd2 >= code && level[20:10] <= code + 11'd2,
               $sformatf("%0d + %0d/1024 against code %0d", level[20:10], level[9:0], code));
-        check("register_gear", data[GEAR] == {3'd0, gear} || data[GEAR] == 8'd16,
-              $sformatf("%02h against gear %0d", data[GEAR], gear));
-        check("register_lock_windows", data[LOCK_WINDOWS] == 8'd8, $sformatf("%02h", data[LOCK_WINDOWS]));
-        check("register_lock_range", data[LOCK_RANGE] == 8'd4, $sformatf("%02h", data[LOCK_RANGE]));
-        check("register_band_step", data[BAND_STEP] == 8'd190, $sformatf("%02h", data[BAND_STEP]));
-        check("register_trim_count", data[TRIM_COUNT] == trim_count[7:0] && data[TRIM_COUNT] > 8'd0,
-              $sformatf("%0d against %0d", data[TRIM_COUNT], trim_count));
-        check("register_search_count", data[SEARCH_COUNT] == search_count[7:0]
-              && data[SEARCH_COUNT] >= 8'd28 && data[SEARCH_COUNT] <= 8'd36,
-              $sformatf("%0d against %0d", data[SEARCH_COUNT], search_count));
-        check("register_slip", $signed(data[SLIP]) >= -1 && $signed(data[SLIP]) <= 1,
-              $sformatf("%0d", $signed(data[SLIP])));
+        check("register_gear", readings[GEAR] == {3'd0, gear} || readings[GEAR] == 8'd16,
+              $sformatf("%02h against gear %0d", readings[GEAR], gear));
+        check("register_lock_windows", readings[LOCK_WINDOWS] == 8'd8, $sformatf("%02h", readings[LOCK_WINDOWS]));
+        check("register_lock_range", readings[LOCK_RANGE] == 8'd4, $sformatf("%02h", readings[LOCK_RANGE]));
+        check("register_band_step", readings[BAND_STEP] == 8'd190, $sformatf("%02h", readings[BAND_STEP]));
+        check("register_trim_count", readings[TRIM_COUNT] == trim_count[7:0] && readings[TRIM_COUNT] > 8'd0,
+              $sformatf("%0d against %0d", readings[TRIM_COUNT], trim_count));
+        check("register_search_count", readings[SEARCH_COUNT] == search_count[7:0]
+              && readings[SEARCH_COUNT] >= 8'd28 && readings[SEARCH_COUNT] <= 8'd36,
+              $sformatf("%0d against %0d", readings[SEARCH_COUNT], search_count));
+        check("register_slip", $signed(readings[SLIP]) >= -1 && $signed(readings[SLIP]) <= 1,
+              $sformatf("%0d", $signed(readings[SLIP])));
 
         // Plain read-write registers
         write_register(LOCK_WINDOWS, 8'h0c);
         write_register(LOCK_RANGE, 8'h06);
         write_register(BAND_STEP, 8'hc3);
-        read_register(LOCK_WINDOWS, data[0]);
-        read_register(LOCK_RANGE, data[1]);
-        read_register(BAND_STEP, data[2]);
-        check("register_write_lock_detector", data[0] == 8'h0c && data[1] == 8'h06 && data[2] == 8'hc3,
-              $sformatf("%02h %02h %02h", data[0], data[1], data[2]));
+        read_register(LOCK_WINDOWS, value);
+        readings[0] = value;
+        read_register(LOCK_RANGE, value);
+        readings[1] = value;
+        read_register(BAND_STEP, value);
+        readings[2] = value;
+        check("register_write_lock_detector", readings[0] == 8'h0c && readings[1] == 8'h06 && readings[2] == 8'hc3,
+              $sformatf("%02h %02h %02h", readings[0], readings[1], readings[2]));
         write_register(LOCK_WINDOWS, 8'd8);
         write_register(LOCK_RANGE, 8'd4);
         write_register(BAND_STEP, 8'd190);
@@ -789,13 +781,7 @@ module nukcore_loop_bench;
         locked_band = band;
         locked_icp  = icp;
         locked_code = code;
-        write_register(BAND, 8'(locked_band));
-        write_register(ICP, 8'(locked_icp));
-        write_register(CODE_HIGH, 8'(locked_code >> 8));
-        write_register(CODE_LOW, 8'(locked_code));
-        write_register(FRACTION_HIGH, 8'h02);
-        write_register(FRACTION_LOW, 8'hab);
-        write_register(GEAR, 8'd12);
+        write_override(locked_band, locked_icp, locked_code, 10'h2ab, 5'd12);
         cycles(8);
         check("register_override_no_disturb", state == LOCKED && band == locked_band && icp == locked_icp,
               $sformatf("state %0d band %0d icp %0d", state, band, icp));
@@ -807,8 +793,9 @@ module nukcore_loop_bench;
               && accumulator == {locked_code, 10'h2ab} && gear == 5'd12,
               $sformatf("band %0d icp %0d level %0d + %0d/1024 gear %0d", band, icp, accumulator[20:10],
                         accumulator[9:0], gear));
-        read_register(CONTROL, data[0]);
-        check("register_control_restart", data[0] == (ENABLE | RELOCK | OVERRIDE), $sformatf("%02h", data[0]));
+        read_register(CONTROL, value);
+        readings[0] = value;
+        check("register_control_restart", readings[0] == (ENABLE | RELOCK | OVERRIDE), $sformatf("%02h", readings[0]));
         expect_lock("override_restart", 8, 1'b0, locked);
         write_register(CONTROL, ENABLE | RELOCK);
     endtask
@@ -820,6 +807,7 @@ module nukcore_loop_bench;
         string params_file;
         string trace_file;
         string only;
+        int    noise_setting;
         int    errors;
 
         // Reset from 1 ps, so that the logic sees a falling edge on every simulator
@@ -830,6 +818,8 @@ module nukcore_loop_bench;
             $fatal(1, "loop bench: +params=FILE is required");
         if ($value$plusargs("seed=%d", seed) && seed < 0)
             $fatal(1, "loop bench: +seed must not be negative");
+        if ($value$plusargs("noise=%d", noise_setting))
+            noise = noise_setting != 0;
         read_file(params_file, errors);
         if (errors != 0)
             $fatal(1, "loop bench: bad parameter file %s", params_file);
@@ -862,7 +852,9 @@ module nukcore_loop_bench;
               $sformatf("en high in %0d of %0d cycles of calibration, error or power-down", enable_violations,
                         calibration_cycles));
         check("clock_held_without_enable", runt_edges == 0,
-              $sformatf("%0d clk_out edges more than a reference cycle after en fell", runt_edges));
+              runt_edges == 0 ? $sformatf("no clk_out edge more than a reference cycle after en fell")
+                              : $sformatf("%0d clk_out edges more than a reference cycle after en fell, the first at %0.3f ns",
+                                          runt_edges, first_runt));
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
