@@ -415,7 +415,7 @@ module nukcore_loop_bench;
         real factor;
         int  modulus;
         real lock_ns;
-        bit  ok;
+        int  edges;
         string name;
 
         restore_parameters();
@@ -432,10 +432,18 @@ module nukcore_loop_bench;
         power_up(modulus);
         searched_band = -1;
         wait_lock(LOCK_LIMIT_NS, lock_ns);
-        ok   = lock_ns >= 0.0 && (searched_band == low_band || searched_band == low_band + 1);
-        name = $sformatf("search_b%02d_%0d", low_band, int'(100.0 * fraction));
-        check(name, ok, $sformatf("N = %0d, ring x %0.3f, band %0d kept (count %0d), lock %0.0f ns", 2 * modulus,
-                                  factor, searched_band, search_count, lock_ns));
+        name = $sformatf("b%02d_%0d", low_band, int'(100.0 * fraction));
+        check({"search_", name}, searched_band == low_band || searched_band == low_band + 1,
+              $sformatf("N = %0d, ring x %0.3f, band %0d kept (count %0d)", 2 * modulus, factor, searched_band,
+                        search_count));
+        edges = 0;
+        if (lock_ns >= 0.0) begin
+            cycles(4);
+            count_output(64, edges);
+        end
+        check({"lock_search_", name}, lock_ns >= 0.0 && edges >= 128 * modulus - 1 && edges <= 128 * modulus + 1,
+              $sformatf("lock %0.0f ns after the start, band %0d code %0d, %0d clk_out edges in 64 cycles",
+                        lock_ns, band, code, edges));
     endtask
 
     // A calibration that must end in the error state and stay there
