@@ -75,10 +75,6 @@ def variant_header(setup, folder, temp=None, vdd=None):
     return path
 
 
-def cpu_seconds(folder):
-    return sum(float(path.read_text()) for path in Path(folder).rglob("cpu_s.txt"))
-
-
 # ----------------------------------------------------------------------------
 # Oscillator decks: bias, DAC, ring, output buffer and dividers
 # ----------------------------------------------------------------------------
@@ -325,14 +321,13 @@ PUMP_PINS = ["up", "upb", "dn", "dnb", "fup", "fdn", "en"] + [f"icp{index}" for 
 
 def pump_deck(setup):
     """Bias and pump at DC, vprop held at vbp; the pump's current into vprop at each state."""
+    # each source is the complement of its pin; up and dn stay idle at DC
+    idle = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
     drivers = []
     for pin in PUMP_PINS:
-        drivers.append(f"V{pin}_in  {pin}_in 0 {{vdd}}")
+        drivers.append(f"V{pin}_in  {pin}_in 0 {'0' if idle.get(pin, 0) else '{vdd}'}")
         drivers.append(f"X{pin:<6} 0 vstim {pin}_in {pin} INVx1_ASAP7_75t_R")
         drivers.append(f"Cw_{pin:<6} {pin} 0 {{1f*wscale}}")
-    # up and dn idle: the inverters give 0 on up and dn, and 1 on upb and dnb
-    drivers = [line.replace("Vupb_in  upb_in 0 {vdd}", "Vupb_in  upb_in 0 0")
-               .replace("Vdnb_in  dnb_in 0 {vdd}", "Vdnb_in  dnb_in 0 0") for line in drivers]
 
     def state(en, force, code):
         lines = [f"alter Ven_in dc = {0 if en else '$&supply'}",
@@ -385,19 +380,24 @@ def printed(log, name, source):
     return value
 
 
-def pump(setup):
-    log = spicerun.run(pump_deck(setup), setup.folder / "pump", 10)
-    figures = {name: printed(log, name, "pump deck") for name in
-               [f"i_{force}_{code}" for code in PUMP_CODES for force in ("up", "dn")] + ["i_off", "vbp_level"]}
-    codes = np.array(PUMP_CODES, dtype=float)
+def pump_units(figures):
+    """Unit currents as least-squares slopes through zero, with the leakage and vbp.
 
-    # least squares through zero; Vhold carries the current out of vprop into vbp
+    Vhold carries the current out of vprop into vbp, so up reads positive and dn negative.
+    """
+    codes = np.array(PUMP_CODES, dtype=float)
     up = np.array([figures[f"i_up_{code}"] for code in PUMP_CODES])
     down = -np.array([figures[f"i_dn_{code}"] for code in PUMP_CODES])
     if np.any(up <= 0) or np.any(down <= 0):
         sys.exit(f"model: pump currents have the wrong sign: up {up}, dn {down}")
     return {"unit_up": float(codes @ up / (codes @ codes)), "unit_dn": float(codes @ down / (codes @ codes)),
             "leak": figures["i_off"], "vbp": figures["vbp_level"], "up": up, "dn": down}
+
+
+def pump(setup):
+    log = spicerun.run(pump_deck(setup), setup.folder / "pump", 10)
+    names = [f"i_{force}_{code}" for code in PUMP_CODES for force in ("up", "dn")] + ["i_off", "vbp_level"]
+    return pump_units({name: printed(log, name, "pump deck") for name in names})
 
 
 # ----------------------------------------------------------------------------
@@ -410,12 +410,12 @@ PFD_STOP = MEASURED_EDGE + T_REF + 0.1e-9
 PUMP_CODE = 10
 
 
-def clock_source(name, delay):
+def clock_source(name):
     """Falling source edges at the first and measured edges, so the kit inverter gives rising ones."""
     points = [(0, 1), (FIRST_EDGE, 1), (FIRST_EDGE + EDGE, 0), (FIRST_EDGE + 0.5e-9, 0),
               (FIRST_EDGE + 0.5e-9 + EDGE, 1), (MEASURED_EDGE, 1), (MEASURED_EDGE + EDGE, 0),
               (MEASURED_EDGE + T_REF / 2, 0), (MEASURED_EDGE + T_REF / 2 + EDGE, 1)]
-    text = " ".join(f"{time + (delay if time else 0):.6e} {{{level}*vdd}}" for time, level in points)
+    text = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
     return f"V{name}src {name}src 0 pwl({text})"
 
 
@@ -441,8 +441,8 @@ Vfast     fast    0  {{vdd}}
 Xbias     vdd 0 0 fast nbias pbias nring vbp bias
 
 * ---- ref and fb through kit inverters at zero skew ----------------------------
-{clock_source("ref", 0.0)}
-{clock_source("fb", 0.0)}
+{clock_source("ref")}
+{clock_source("fb")}
 Xrefdrv   0 vstim refsrc ref INVx1_ASAP7_75t_R
 Xfbdrv    0 vstim fbsrc fb INVx1_ASAP7_75t_R
 
@@ -580,17 +580,22 @@ Nsense    sense   nring 0 0 nmos_lvt L=40n nfin=20
 {transient(["i(vsense)"], BIAS_STOP, 50e-12, "10p")}"""
 
 
-def bias_start(setup):
-    """pd release to the last time the 20-fin nring mirror leaves 1 % of its final current."""
-    wave = run_wave(bias_deck(setup), setup.folder / "bias")
-    current = np.abs(wave["i(vsense)"])
-    final = float(np.mean(current[wave.time > BIAS_STOP - 10e-9]))
+def settling_time(time, current, release, stop):
+    """Release to the last time the current leaves 1 % of its mean over the last 10 ns."""
+    current = np.abs(current)
+    final = float(np.mean(current[time > stop - 10e-9]))
     if final < 1e-6:
         sys.exit(f"model: the bias did not start ({final:.3g} A in the nring mirror)")
     outside = np.nonzero(np.abs(current / final - 1) > BIAS_SETTLED)[0]
-    if outside.size == 0 or wave.time[outside[-1]] > BIAS_STOP - 20e-9:
+    if outside.size == 0 or time[outside[-1]] > stop - 20e-9:
         sys.exit("model: the nring mirror current did not settle within the bias run")
-    return float(wave.time[outside[-1]] - BIAS_RELEASE - EDGE / 2), final
+    return float(time[outside[-1]] - release), final
+
+
+def bias_start(setup):
+    """pd release to the settled current of a 20-fin mirror on nring, and that current."""
+    wave = run_wave(bias_deck(setup), setup.folder / "bias")
+    return settling_time(wave.time, wave["i(vsense)"], BIAS_RELEASE + EDGE / 2, BIAS_STOP)
 
 
 # ----------------------------------------------------------------------------

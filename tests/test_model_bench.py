@@ -1,0 +1,201 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py   known answers of the model bench's measurements
+# ----------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model
+from nukmeasure import edges
+
+
+# ----------------------------------------------------------------------------
+# Ring table
+# ----------------------------------------------------------------------------
+
+def clock_edges(frequency, start, stop, offset=0.0):
+    return start + offset + np.arange(int((stop - start - offset) * frequency) + 1) / frequency
+
+
+def test_window_frequencies_known_answer():
+    windows, stop = model.schedule([(0, 0), (15, 2047)])
+    slow = clock_edges(1.07e9, 0.0, windows[1][0], offset=0.123e-9)
+    fast = clock_edges(5.44e9, windows[1][0] + 0.01e-9, stop)
+    found = model.window_frequencies(np.concatenate([slow, fast]), windows, stop)
+    assert found[(0, 0)] == pytest.approx(1.07e9, rel=1e-6)
+    assert found[(15, 2047)] == pytest.approx(5.44e9, rel=1e-6)
+
+
+def test_window_edges_after_the_step_only():
+    # edges of the old band inside the settling time must not count
+    windows, stop = model.schedule([(0, 0), (8, 1024)])
+    old = clock_edges(1.0e9, 0.0, windows[1][0] + 0.25e-9)
+    new = clock_edges(3.4e9, windows[1][0] + 0.26e-9, stop)
+    found = model.window_frequencies(np.concatenate([old, new]), windows, stop)
+    assert found[(8, 1024)] == pytest.approx(3.4e9, rel=1e-6)
+
+
+def test_window_without_enough_edges_fails():
+    windows, stop = model.schedule([(4, 0), (5, 0)])
+    edges_only_first = clock_edges(2.1e9, 0.0, windows[1][0])
+    with pytest.raises(SystemExit, match="band 5 code 0"):
+        model.window_frequencies(edges_only_first, windows, stop)
+
+
+def table(shift=0.0):
+    return {(band, code): 1.0e9 + 0.25e9 * band + 0.33e9 * code / 1024 + shift
+            for band in range(16) for code in model.CODES}
+
+
+def test_lock_point_nearest_mid_code():
+    # band 12 reaches 4.0 GHz at code 1024, band 11 at 1800 and band 13 at 248
+    assert model.lock_point(table(-0.33e9)) == (12, 1024)
+
+    # 100 MHz faster: band 12 at code 714 is nearer mid code than band 11 at 1489
+    assert model.lock_point(table(-0.23e9)) == (12, round(1024 - 0.1 / 0.33 * 1024))
+
+
+def test_lock_point_out_of_reach_fails():
+    with pytest.raises(SystemExit, match="no band reaches"):
+        model.lock_point(table(), target=20e9)
+
+
+# ----------------------------------------------------------------------------
+# Divider delay
+# ----------------------------------------------------------------------------
+
+def test_divider_delay_known_answer():
+    osc = np.arange(1, 200) * 250e-12
+    q = osc[::2] + 37e-12
+    fb = q[::4] + 98e-12
+    assert model.divider_delay(osc, q, fb) == pytest.approx(135e-12, abs=1e-15)
+
+
+def test_divider_delay_without_fb_fails():
+    osc = np.arange(1, 20) * 250e-12
+    with pytest.raises(SystemExit):
+        model.divider_delay(osc, osc[::2] + 37e-12, np.array([]))
+
+
+# ----------------------------------------------------------------------------
+# PFD, pump and bias figures
+# ----------------------------------------------------------------------------
+
+def ramp(times, rises, falls, vdd=0.7, slew=5e-12):
+    level = np.zeros_like(times)
+    for rise in rises:
+        level = np.where(times >= rise - slew / 2, np.clip((times - rise + slew / 2) / slew, 0, 1) * vdd, level)
+    for fall in falls:
+        level = np.where(times >= fall - slew / 2, np.clip(1 - (times - fall + slew / 2) / slew, 0, 1) * vdd, level)
+    return level
+
+
+def detector_wave(up_first=True, charge=0.3e-15):
+    times = np.arange(0, model.PFD_STOP, 0.5e-12)
+    edge = model.MEASURED_EDGE
+    up_rise, dn_rise = (edge + 84e-12, edge + 87e-12) if up_first else (edge + 87e-12, edge + 84e-12)
+    current = np.where((times > edge) & (times < edge + 100e-12), charge / 100e-12, 0.0)
+    columns = [times, ramp(times, [edge], [edge + 2e-9]), ramp(times, [edge], [edge + 2e-9]),
+               ramp(times, [up_rise], [edge + 200e-12]), ramp(times, [dn_rise], [edge + 198e-12]), current]
+    return edges.Waveform("synthetic", ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"],
+                          np.column_stack(columns))
+
+
+def test_pfd_figures_known_answer():
+    found = model.pfd_figures(detector_wave(), 0.7)
+    assert found["reset"] == pytest.approx(198e-12 - 87e-12, abs=0.2e-12)
+    assert found["delay"] == pytest.approx(85.5e-12, abs=0.2e-12)
+    assert found["fb_to_dn"] == pytest.approx(87e-12, abs=0.2e-12)
+    assert found["charge"] == pytest.approx(0.3e-15, rel=0.01)
+    swapped = model.pfd_figures(detector_wave(up_first=False), 0.7)
+    assert swapped["fb_to_dn"] == pytest.approx(84e-12, abs=0.2e-12)
+
+
+def test_pfd_charge_keeps_its_sign():
+    assert model.pfd_figures(detector_wave(charge=-0.2e-15), 0.7)["charge"] == pytest.approx(-0.2e-15, rel=0.01)
+
+
+def pump_log(up_unit, dn_unit):
+    lines = [f"i_up_{code} = {up_unit * code:.6e}" for code in model.PUMP_CODES]
+    lines += [f"i_dn_{code} = {-dn_unit * code:.6e}" for code in model.PUMP_CODES]
+    return "\n".join(lines + ["i_off = -1.9e-10", "vbp_level = 0.3495"]) + "\n"
+
+
+def read_pump(log):
+    names = [f"i_{force}_{code}" for code in model.PUMP_CODES for force in ("up", "dn")] + ["i_off", "vbp_level"]
+    return model.pump_units({name: model.printed(log, name, "test") for name in names})
+
+
+def test_pump_units_known_answer():
+    found = read_pump(pump_log(4.1e-6, 4.2e-6))
+    assert found["unit_up"] == pytest.approx(4.1e-6) and found["unit_dn"] == pytest.approx(4.2e-6)
+    assert found["leak"] == pytest.approx(-1.9e-10) and found["vbp"] == pytest.approx(0.3495)
+
+
+def test_pump_with_swapped_sides_fails():
+    with pytest.raises(SystemExit, match="wrong sign"):
+        read_pump(pump_log(-4.1e-6, -4.2e-6))
+
+
+def test_pump_figure_missing_or_garbled_fails():
+    with pytest.raises(SystemExit, match="0 times"):
+        read_pump(pump_log(4.1e-6, 4.2e-6).replace("i_off", "i_of"))
+    with pytest.raises(SystemExit):
+        read_pump(pump_log(4.1e-6, 4.2e-6).replace("vbp_level = 0.3495", "vbp_level = 0.34x"))
+
+
+def test_settling_time_known_answer():
+    times = np.arange(0, 150e-9, 50e-12)
+    current = 200e-6 * (1 - np.exp(-np.maximum(times - 1e-9, 0) / 8e-9))
+    found, final = model.settling_time(times, current, 1e-9, 150e-9)
+    assert found == pytest.approx(8e-9 * math.log(100), abs=0.1e-9)
+    assert final == pytest.approx(200e-6, rel=1e-6)
+
+
+def test_bias_that_never_starts_fails():
+    times = np.arange(0, 150e-9, 50e-12)
+    with pytest.raises(SystemExit, match="did not start"):
+        model.settling_time(times, np.full_like(times, 1e-9), 1e-9, 150e-9)
+
+
+# ----------------------------------------------------------------------------
+# Proportional passives and the jitter per cycle
+# ----------------------------------------------------------------------------
+
+CP = """.subckt cp vdd vss up upb dn dnb force_up force_dn en icp4 icp3 icp2 icp1 icp0 nbias pbias vbp vprop
+Rother    a       b         {7k*rscale}
+Rprop     vprop   vbp       {5k*rscale}                          $ Icp*R*Kp sets the crossover
+Cripple   vprop   vss       {0.8p*cscale}                        $ 40 MHz pole with 5 kOhm
+.ends cp
+"""
+
+
+def passives(tmp_path, text, monkeypatch, rscale="1.2", cscale="0.8"):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    monkeypatch.setenv("SIGNOFF_RSCALE", rscale)
+    monkeypatch.setenv("SIGNOFF_CSCALE", cscale)
+    setup = model.Setup("tt", 0.7, 25.0, Path("header"), netlist, Path("kit"), tmp_path)
+    return model.proportional_passives(setup)
+
+
+def test_passives_at_corner_scales(tmp_path, monkeypatch):
+    resistor, capacitor = passives(tmp_path, CP, monkeypatch)
+    assert resistor == pytest.approx(6000.0)
+    assert capacitor == pytest.approx(0.64e-12)
+
+
+def test_missing_capacitor_fails(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit, match="lacks"):
+        passives(tmp_path, CP.replace("Cripple   vprop   vss", "Cripple   vprop   vbp"), monkeypatch)
+
+
+def test_garbled_resistor_fails(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit, match="cannot read"):
+        passives(tmp_path, CP.replace("{5k*rscale}", "5k"), monkeypatch)
+
+
+def test_ring_jitter_from_the_budget():
+    assert model.ring_jitter() == pytest.approx(0.437e-12, abs=0.001e-12)
