@@ -50,7 +50,7 @@ The start-up steps and their lengths in reference cycles are listed below.
      - pump on at the trimmed code, integral path loaded at 1024.0 in gear 0
 
 The integral path holds its accumulator from START to SOLVE, so the DAC stays at
-mid code through the search and the trim. en is low in every cycle from START to
+mid code through the search and the trim. en is low in every cycle from BIAS to
 SOLVE and in FAILED and OFF, and it is set on the edge after the lock detector
 first asserts.
 
@@ -145,7 +145,7 @@ the loop stays closed in ACQUIRE with en unchanged.
 
 A write to DIVIDE in LOCKED starts a divide change. In PREDICT the new pump code,
 band and DAC code are computed with the divider while the loop stays locked at the
-old modulus (66 cycles). The ring frequency is taken as proportional to its
+old modulus (67 cycles). The ring frequency is taken as proportional to its
 current, counted in DAC LSB as P = (band + 4.5) S + code, where S is the band step
 and 4.5 band steps stand for the base and transconductor currents at band 0. The
 predicted values are listed below.
