@@ -769,6 +769,8 @@ MODULATIONS = tuple(float(value) for value in np.geomspace(0.3e6, 30e6, 12))
 MODULATION_PS = 20.0
 MODULATION_SETTLE_US = 2.0
 MODULATION_LEAST_US = 3.0
+DIVIDE_RELOCK_US = 2.0
+CROSSOVER_TARGET = 4e6
 RELOCK_M = 6
 SUPPLY_STEP = 0.05
 SUPPLY_RAMP_US = 1.0
@@ -827,21 +829,45 @@ def transfer_point(result, modulation, divide, start_us, stop_us):
     return edgephase.transfer(ref, out, 2 * divide, F_REF, modulation, start_us * 1e-6, stop_us * 1e-6)
 
 
-def modulation_run(divide, modulation):
-    start = LOCKED_AFTER_US
+@dataclass
+class TransferCase:
+    label: str
+    first_m: int
+    final_m: int
+
+    @property
+    def start_us(self):
+        """Modulation start; after a divide change the loop gets time to relock first."""
+        return LOCKED_AFTER_US + (DIVIDE_RELOCK_US if self.final_m != self.first_m else 0.0)
+
+
+TRANSFER_CASES = (TransferCase("n16", 8, 8), TransferCase("n8", 4, 4),
+                  TransferCase("n8_after_change", 8, 4), TransferCase("n16_after_change", 4, 8))
+
+
+def modulation_run(case, modulation):
+    start = case.start_us
     stop = start + MODULATION_SETTLE_US + max(MODULATION_LEAST_US, 3e6 / modulation)
-    plusargs = {"m": divide, "stop_us": f"{stop:.4f}", "mod_hz": f"{modulation:.6g}", "mod_ps": MODULATION_PS,
+    plusargs = {"m": case.first_m, "stop_us": f"{stop:.4f}", "mod_hz": f"{modulation:.6g}", "mod_ps": MODULATION_PS,
                 "mod_start_us": start, "seed": 1}
-    return ModelRun(f"transfer_n{2 * divide}_{modulation / 1e6:.3f}mhz", plusargs, edges=True), start, stop
+    if case.final_m != case.first_m:
+        plusargs |= {"divide_m": case.final_m, "divide_us": LOCKED_AFTER_US}
+    return ModelRun(f"transfer_{case.label}_{modulation / 1e6:.3f}mhz", plusargs, edges=True), start, stop
+
+
+def crossover(icp, values, divide):
+    """Proportional crossover Icp*R*Kp/(2*pi*N) of a pump code."""
+    unit = 0.5 * (values["icp_unit_up_a"] + values["icp_unit_dn_a"])
+    return icp * unit * values["r_prop_ohm"] * values["kp_hz_per_v"] / (2 * math.pi * 2 * divide)
 
 
 def model_figures(binary, params, folder):
-    """Run every case of the model, side by side, and return the row figures."""
+    """Run every case of the model, side by side, and return the row figures and the failures."""
     lock_runs = [ModelRun(f"lock_m{divide}_p{int(phase)}", {"m": divide, "phase_ps": phase, "stop_us": LOCK_STOP_US,
                                                             "seed": index + 1})
                  for index, (divide, phase) in enumerate((d, p) for d in DIVIDES for p in PHASES_PS)]
-    modulation_runs = [(divide, modulation) + modulation_run(divide, modulation)
-                       for divide in (8, 4) for modulation in MODULATIONS]
+    modulation_runs = [(case, modulation) + modulation_run(case, modulation)
+                       for case in TRANSFER_CASES for modulation in MODULATIONS]
     relock = ModelRun("relock", {"m": 8, "divide_m": RELOCK_M, "divide_us": LOCKED_AFTER_US,
                                  "stop_us": LOCKED_AFTER_US + 2.0, "seed": 1})
     supply = [ModelRun(f"supply_{sign}", {"m": 8, "vdd_step": f"{factor * SUPPLY_STEP:g}", "vdd_ramp_us": SUPPLY_RAMP_US,
@@ -853,13 +879,12 @@ def model_figures(binary, params, folder):
             for sign, factor in (("up", 1), ("down", -1))]
     noise = ModelRun("noise", {"m": 8, "noise": 1, "stop_us": LOCKED_AFTER_US + NOISE_US, "seed": 7})
 
+    # long runs first, so that the pool ends on short ones
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        long_runs = {run.name: pool.submit(run_model, binary, params, folder, run) for run in heat + [noise]}
-        locks = {run.name: pool.submit(run_model, binary, params, folder, run) for run in lock_runs}
-        modulated = [(divide, modulation, start, stop, pool.submit(run_model, binary, params, folder, run))
-                     for divide, modulation, run, start, stop in modulation_runs]
-        others = {run.name: pool.submit(run_model, binary, params, folder, run) for run in [relock] + supply}
-        results = {name: future.result() for name, future in (long_runs | others | locks).items()}
+        submit = lambda run: pool.submit(run_model, binary, params, folder, run)
+        futures = {run.name: submit(run) for run in heat + [noise] + lock_runs + [relock] + supply}
+        modulated = [(case, modulation, start, stop, submit(run)) for case, modulation, run, start, stop in modulation_runs]
+        results = {name: future.result() for name, future in futures.items()}
         results |= {entry[4].result()[0].name: entry[4].result() for entry in modulated}
 
     problems = [f"run {name} failed {int(result[1]['assert_failures'])} assertions"
@@ -868,27 +893,35 @@ def model_figures(binary, params, folder):
     figures = {"lock_times": lock_times, "lock_time_us": edgephase.worst_highest(lock_times.values()),
                "bands": {}, "transfers": {}}
 
-    # closed-loop transfer at N = 16 and N = 8
-    for divide in (8, 4):
+    # closed-loop transfer of each case
+    for case in TRANSFER_CASES:
         points = []
-        for entry_divide, modulation, start, stop, future in modulated:
-            if entry_divide != divide:
+        for entry_case, modulation, start, stop, future in modulated:
+            if entry_case is not case:
                 continue
             try:
-                points.append(transfer_point(future.result(), modulation, divide, start + MODULATION_SETTLE_US, stop))
+                points.append(transfer_point(future.result(), modulation, case.final_m,
+                                             start + MODULATION_SETTLE_US, stop))
             except edgephase.PhaseError as error:
-                problems.append(f"transfer at {modulation / 1e6:.3g} MHz, N = {2 * divide}: {error}")
+                problems.append(f"transfer {case.label} at {modulation / 1e6:.3g} MHz: {error}")
                 break
         else:
-            figures["transfers"][divide] = points
+            figures["transfers"][case.label] = points
             try:
-                figures["bands"][divide] = edgephase.bandwidth_peaking(MODULATIONS, points)
+                figures["bands"][case.label] = edgephase.bandwidth_peaking(MODULATIONS, points)
             except edgephase.PhaseError as error:
-                problems.append(f"closed-loop transfer at N = {2 * divide}: {error}")
-    if len(figures["bands"]) == 2:
+                problems.append(f"closed-loop transfer {case.label}: {error}")
+    if len(figures["bands"]) == len(TRANSFER_CASES):
         figures["bandwidth_mhz"] = edgephase.worst_in_band(
             [value[0] / 1e6 for value in figures["bands"].values()], 3.0, 8.0)
         figures["peaking_db"] = max(value[1] for value in figures["bands"].values())
+
+    # trimmed pump code against the crossover that it gives
+    values = modelparams.read(params)
+    figures["crossovers"] = {}
+    for divide in (8, 4):
+        icp = figure_of(results[f"lock_m{divide}_p0"], "icp", f"lock_m{divide}_p0")
+        figures["crossovers"][divide] = (icp, crossover(icp, values, divide))
 
     figures["relock_ns"] = figure_of(results["relock"], "relock_ns", "relock")
     case_one = [run.name for run in supply + heat]
@@ -924,15 +957,18 @@ def print_model(figures):
           "characterisation above")
     for name, value in sorted(figures["lock_times"].items()):
         print(f"note: {name} locked at {value:.3f} us" if value >= 0 else f"note: {name} never locked")
-    for divide, points in sorted(figures["transfers"].items()):
+    frequencies = " ".join(f"{value / 1e6:.3g}" for value in MODULATIONS)
+    for label, points in figures["transfers"].items():
         gains = " ".join(f"{20 * math.log10(abs(point)):.2f}" for point in points)
-        print(f"note: N = {2 * divide}, gain in dB at {' '.join(f'{value / 1e6:.3g}' for value in MODULATIONS)} "
-              f"MHz: {gains}")
+        print(f"note: transfer {label}, gain in dB at {frequencies} MHz: {gains}")
     for name, value in sorted(figures["case_one"].items()):
         print(f"note: {name} gave {value:g} lock losses")
-    for divide, (bandwidth, peaking) in sorted(figures["bands"].items()):
-        print(f"bandwidth_n{2 * divide}_mhz = {bandwidth / 1e6:.4f} (model)")
-        print(f"peaking_n{2 * divide}_db = {peaking:.4f} (model)")
+    for divide, (icp, frequency) in sorted(figures["crossovers"].items()):
+        print(f"trim_icp_n{2 * divide} = {icp:g} (model)")
+        print(f"trim_error_n{2 * divide}_pct = {100 * (frequency / CROSSOVER_TARGET - 1):.2f} (model)")
+    for label, (bandwidth, peaking) in figures["bands"].items():
+        print(f"bandwidth_{label}_mhz = {bandwidth / 1e6:.4f} (model)")
+        print(f"peaking_{label}_db = {peaking:.4f} (model)")
     print(f"lock_time_us = {figures['lock_time_us']:.4f} (model)")
     if "bandwidth_mhz" in figures:
         print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.4f} (model)")

@@ -40,12 +40,14 @@ The model is built with Verilator in the run folder, and its runs go two at a ti
 | Case | Runs | Settings | Figure |
 |---|---|---|---|
 | Lock | 40 | M = 4 to 8, reference phase 0 to 3500 ps in 500 ps steps, 6 µs | `lock_time_us`, the worst run, where a run that never locks (-1) is worse than any |
-| Transfer | 24 | M = 8 and M = 4, 12 frequencies from 0.3 to 30 MHz spaced evenly in log, 20 ps of reference phase from 5 µs | `bandwidth_mhz`, `peaking_db` |
+| Transfer | 48 | N = 16 and N = 8, and each after a divide change from the other at 5 µs, 12 frequencies from 0.3 to 30 MHz spaced evenly in log, 20 ps of reference phase from 5 µs (7 µs after a change) | `bandwidth_mhz`, `peaking_db` |
 | Relock | 1 | M = 8, divide register to M = 6 at 5 µs | `relock_ns` |
 | Supply and temperature (case 1) | 4 | ±5 % supply step with a 1 µs ramp at 5 µs, ±165 K over 1 ms from 5 µs | `lock_losses`, the sum |
 | Noise (case 2) | 1 | M = 8, `+noise=1`, 100 µs from 5 µs | `gear_raises`, `lock_drops` |
 
-The transfer is measured from 2 µs after the modulation starts, over whole modulation periods and at least 3 µs or three periods. The edge-phase code (`nukmeasure/edgephase.py`) takes the time error of every clk_out edge against the ideal clock at N times the reference and the reference's own, fits each at the modulation frequency with an offset and a slope, and divides the two. The bandwidth is the -3 dB point, interpolated in log frequency, and the peaking the largest gain above 0 dB at the measured frequencies. The lowest frequency must be tracked within 1 dB and 30 degrees, or the measurement fails. Of N = 16 and N = 8, `bandwidth_mhz` is the one with the least margin to the 3 to 8 MHz limits and `peaking_db` the larger.
+The transfer is measured from 2 µs after the modulation starts, over whole modulation periods and at least 3 µs or three periods. The edge-phase code (`nukmeasure/edgephase.py`) takes the time error of every clk_out edge against the ideal clock at N times the reference and the reference's own, fits each at the modulation frequency with an offset and a slope, and divides the two. The bandwidth is the -3 dB point, interpolated in log frequency, and the peaking the largest gain above 0 dB at the measured frequencies. The lowest frequency must be tracked within 1 dB and 30 degrees, or the measurement fails. Of the four transfer cases, `bandwidth_mhz` is the one with the least margin to the 3 to 8 MHz limits and `peaking_db` the largest. Each case is also printed on its own (`bandwidth_n16_mhz`, `bandwidth_n8_after_change_mhz` and so on).
+
+The trim is judged from the pump code that the logic holds at the end of the lock runs at N = 16 and N = 8 with zero start phase. `trim_error_n16_pct` and `trim_error_n8_pct` give the crossover Icp·R·Kp/(2π·N) of that code against the 4 MHz target, with the mean of the up and dn units and the DC gain Kp.
 
 A model run that fails its own assertions keeps its figures. The bench prints every figure and then exits non-zero, with each failed run listed. Any other failure of a run or of a measurement stops the bench with a non-zero exit.
 
