@@ -770,6 +770,8 @@ MODULATION_PS = 20.0
 MODULATION_SETTLE_US = 2.0
 MODULATION_LEAST_US = 3.0
 DIVIDE_RELOCK_US = 2.0
+PRESET_MODULATION_US = 2.0
+PRESET_GEAR = 16           # finest integral step
 CROSSOVER_TARGET = 4e6
 RELOCK_M = 6
 SUPPLY_STEP = 0.05
@@ -834,25 +836,19 @@ class TransferCase:
     label: str
     first_m: int
     final_m: int
+    preset: bool = False
 
     @property
     def start_us(self):
         """Modulation start; after a divide change the loop gets time to relock first."""
+        if self.preset:
+            return PRESET_MODULATION_US
         return LOCKED_AFTER_US + (DIVIDE_RELOCK_US if self.final_m != self.first_m else 0.0)
 
 
 TRANSFER_CASES = (TransferCase("n16", 8, 8), TransferCase("n8", 4, 4),
                   TransferCase("n8_after_change", 8, 4), TransferCase("n16_after_change", 4, 8))
-
-
-def modulation_run(case, modulation):
-    start = case.start_us
-    stop = start + MODULATION_SETTLE_US + max(MODULATION_LEAST_US, 3e6 / modulation)
-    plusargs = {"m": case.first_m, "stop_us": f"{stop:.4f}", "mod_hz": f"{modulation:.6g}", "mod_ps": MODULATION_PS,
-                "mod_start_us": start, "seed": 1}
-    if case.final_m != case.first_m:
-        plusargs |= {"divide_m": case.final_m, "divide_us": LOCKED_AFTER_US}
-    return ModelRun(f"transfer_{case.label}_{modulation / 1e6:.3f}mhz", plusargs, edges=True), start, stop
+PRESET_CASES = (TransferCase("preset_n16", 8, 8, True), TransferCase("preset_n8", 4, 4, True))
 
 
 def crossover(icp, values, divide):
@@ -861,13 +857,36 @@ def crossover(icp, values, divide):
     return icp * unit * values["r_prop_ohm"] * values["kp_hz_per_v"] / (2 * math.pi * 2 * divide)
 
 
+def preset_state(values, divide):
+    """Override state at the lock point of N = 2*divide, with the pump code that gives a 4 MHz crossover."""
+    table = {(band, code): values[modelparams.ring_key(band, code)] for band in range(BANDS) for code in CODES}
+    band, code = lock_point(table, 2 * divide * F_REF)
+    icp = min(31, max(1, round(CROSSOVER_TARGET / crossover(1, values, divide))))
+    return {"preset": 1, "band": band, "code": code, "fraction": 0, "icp": icp, "gear": PRESET_GEAR}
+
+
+def modulation_run(case, modulation, values):
+    start = case.start_us
+    stop = start + MODULATION_SETTLE_US + max(MODULATION_LEAST_US, 3e6 / modulation)
+    # The ring's budgeted jitter stays on: without it the BBPD gives long runs of one sign
+    # under any modulation, the gear rises, and the peaking is the gear's, not the loop's.
+    plusargs = {"m": case.first_m, "stop_us": f"{stop:.4f}", "mod_hz": f"{modulation:.6g}", "mod_ps": MODULATION_PS,
+                "mod_start_us": start, "noise": 1, "seed": 1}
+    if case.final_m != case.first_m:
+        plusargs |= {"divide_m": case.final_m, "divide_us": LOCKED_AFTER_US}
+    if case.preset:
+        plusargs |= preset_state(values, case.first_m)
+    return ModelRun(f"transfer_{case.label}_{modulation / 1e6:.3f}mhz", plusargs, edges=True), start, stop
+
+
 def model_figures(binary, params, folder):
     """Run every case of the model, side by side, and return the row figures and the failures."""
     lock_runs = [ModelRun(f"lock_m{divide}_p{int(phase)}", {"m": divide, "phase_ps": phase, "stop_us": LOCK_STOP_US,
                                                             "seed": index + 1})
                  for index, (divide, phase) in enumerate((d, p) for d in DIVIDES for p in PHASES_PS)]
-    modulation_runs = [(case, modulation) + modulation_run(case, modulation)
-                       for case in TRANSFER_CASES for modulation in MODULATIONS]
+    values = modelparams.read(params)
+    modulation_runs = [(case, modulation) + modulation_run(case, modulation, values)
+                       for case in TRANSFER_CASES + PRESET_CASES for modulation in MODULATIONS]
     relock = ModelRun("relock", {"m": 8, "divide_m": RELOCK_M, "divide_us": LOCKED_AFTER_US,
                                  "stop_us": LOCKED_AFTER_US + 2.0, "seed": 1})
     supply = [ModelRun(f"supply_{sign}", {"m": 8, "vdd_step": f"{factor * SUPPLY_STEP:g}", "vdd_ramp_us": SUPPLY_RAMP_US,
@@ -891,10 +910,10 @@ def model_figures(binary, params, folder):
                 for name, result in results.items() if result[1]["assert_failures"]]
     lock_times = {run.name: figure_of(results[run.name], "lock_time_us", run.name) for run in lock_runs}
     figures = {"lock_times": lock_times, "lock_time_us": edgephase.worst_highest(lock_times.values()),
-               "bands": {}, "transfers": {}}
+               "bands": {}, "transfers": {}, "transfer_gear_raises": {}}
 
     # closed-loop transfer of each case
-    for case in TRANSFER_CASES:
+    for case in TRANSFER_CASES + PRESET_CASES:
         points = []
         for entry_case, modulation, start, stop, future in modulated:
             if entry_case is not case:
@@ -907,17 +926,18 @@ def model_figures(binary, params, folder):
                 break
         else:
             figures["transfers"][case.label] = points
+            figures["transfer_gear_raises"][case.label] = sum(
+                figure_of(entry[4].result(), "gear_raises", case.label) for entry in modulated if entry[0] is case)
             try:
                 figures["bands"][case.label] = edgephase.bandwidth_peaking(MODULATIONS, points)
             except edgephase.PhaseError as error:
                 problems.append(f"closed-loop transfer {case.label}: {error}")
-    if len(figures["bands"]) == len(TRANSFER_CASES):
-        figures["bandwidth_mhz"] = edgephase.worst_in_band(
-            [value[0] / 1e6 for value in figures["bands"].values()], 3.0, 8.0)
-        figures["peaking_db"] = max(value[1] for value in figures["bands"].values())
+    trimmed = [figures["bands"][case.label] for case in TRANSFER_CASES if case.label in figures["bands"]]
+    if len(trimmed) == len(TRANSFER_CASES):
+        figures["bandwidth_mhz"] = edgephase.worst_in_band([value[0] / 1e6 for value in trimmed], 3.0, 8.0)
+        figures["peaking_db"] = max(value[1] for value in trimmed)
 
     # trimmed pump code against the crossover that it gives
-    values = modelparams.read(params)
     figures["crossovers"] = {}
     for divide in (8, 4):
         icp = figure_of(results[f"lock_m{divide}_p0"], "icp", f"lock_m{divide}_p0")
@@ -963,12 +983,15 @@ def print_model(figures):
         print(f"note: transfer {label}, gain in dB at {frequencies} MHz: {gains}")
     for name, value in sorted(figures["case_one"].items()):
         print(f"note: {name} gave {value:g} lock losses")
+    for label, raises in figures["transfer_gear_raises"].items():
+        print(f"note: transfer {label} raised the gear {raises:g} times over its runs")
     for divide, (icp, frequency) in sorted(figures["crossovers"].items()):
         print(f"trim_icp_n{2 * divide} = {icp:g} (model)")
         print(f"trim_error_n{2 * divide}_pct = {100 * (frequency / CROSSOVER_TARGET - 1):.2f} (model)")
     for label, (bandwidth, peaking) in figures["bands"].items():
-        print(f"bandwidth_{label}_mhz = {bandwidth / 1e6:.4f} (model)")
-        print(f"peaking_{label}_db = {peaking:.4f} (model)")
+        start = "preset start" if label.startswith("preset") else "start from reset"
+        print(f"bandwidth_{label}_mhz = {bandwidth / 1e6:.4f} (model, {start})")
+        print(f"peaking_{label}_db = {peaking:.4f} (model, {start})")
     print(f"lock_time_us = {figures['lock_time_us']:.4f} (model)")
     if "bandwidth_mhz" in figures:
         print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.4f} (model)")
