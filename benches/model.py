@@ -260,6 +260,7 @@ STEP_RUN = 4.2e-9             # one reference cycle and more after the step
 STEP_VOLTS = 0.02
 STEP_RISE = 10e-12
 DIVIDER_M = 4                 # the fb edge path is the same at every modulus
+DIVIDER_RUN = START_SETTLE + 2.2e-9   # one fb period at 4 GHz and more
 DRIFT_RUN = START_SETTLE + 1.2e-9
 DRIFT_TEMPS = (-40.0, 125.0)
 DRIFT_SUPPLIES = (0.665, 0.735)
@@ -285,30 +286,39 @@ def divider_delay(rising_osc, rising_q, rising_fb):
     return float(np.median(delays))
 
 
-def step_and_divider(setup, band, code):
+def step_run(setup, band, code):
+    """Kp, its pole and the share of it within one reference cycle, from a vprop step."""
     ramp = f"pwl(0 0 {STEP_AT:.6e} 0 {STEP_AT + STEP_RISE:.6e} {STEP_VOLTS})"
-    stop = STEP_AT + STEP_RUN
-    text = oscillator_deck(setup.header, setup, [(0.0, band, code)], stop, 4e-12, counter=True,
-                           vprop_source=ramp, m_value=DIVIDER_M, saved=("v(osc)", "v(xcore.q)", "v(fb)"))
+    text = oscillator_deck(setup.header, setup, [(0.0, band, code)], STEP_AT + STEP_RUN, 4e-12, vprop_source=ramp)
     wave = run_wave(text, setup.folder / "step")
-    level = setup.vdd / 2
-    rising = edges.rising_edges(wave.time, wave["v(osc)"], level)
+    rising = edges.rising_edges(wave.time, wave["v(osc)"], setup.vdd / 2)
     try:
         fit = stepfit.fit_step(rising, STEP_AT + STEP_RISE / 2, STEP_VOLTS, before=STEP_AT - START_SETTLE)
     except edges.MeasureError as error:
         sys.exit(f"model: vprop step run: {error}")
-    delay = divider_delay(rising, edges.rising_edges(wave.time, wave["v(xcore.q)"], level),
-                          edges.rising_edges(wave.time, wave["v(fb)"], level))
-    return {"kp": fit.kp, "pole": fit.pole, "cycle_ratio": fit.cycle_ratio, "lock_hz": fit.f0, "div_delay": delay}
+    return {"kp": fit.kp, "pole": fit.pole, "cycle_ratio": fit.cycle_ratio, "lock_hz": fit.f0}
 
 
 def drift_run(setup, band, code, name, temp=None, vdd=None):
+    """Ring frequency at the lock code with the temperature or supply moved."""
     folder = setup.folder / f"drift_{name}"
     header = variant_header(setup, folder, temp, vdd)
-    text = oscillator_deck(header, setup, [(0.0, band, code)], DRIFT_RUN, 3e-12)
-    wave = run_wave(text, folder)
+    wave = run_wave(oscillator_deck(header, setup, [(0.0, band, code)], DRIFT_RUN, 3e-12), folder)
     rising = edges.rising_edges(wave.time, wave["v(osc)"], (vdd or setup.vdd) / 2)
     return window_frequencies(rising, [(0.0, band, code)], DRIFT_RUN)[(band, code)]
+
+
+def nominal_run(setup, band, code):
+    """Ring frequency at the lock code and the divider delay, with divcnt as div2's load."""
+    text = oscillator_deck(setup.header, setup, [(0.0, band, code)], DIVIDER_RUN, 3e-12, counter=True,
+                           m_value=DIVIDER_M, saved=("v(osc)", "v(xcore.q)", "v(fb)"))
+    wave = run_wave(text, setup.folder / "nominal")
+    level = setup.vdd / 2
+    rising = edges.rising_edges(wave.time, wave["v(osc)"], level)
+    frequency = window_frequencies(rising, [(0.0, band, code)], DIVIDER_RUN)[(band, code)]
+    delay = divider_delay(rising, edges.rising_edges(wave.time, wave["v(xcore.q)"], level),
+                          edges.rising_edges(wave.time, wave["v(fb)"], level))
+    return frequency, delay
 
 
 # ----------------------------------------------------------------------------
@@ -667,15 +677,17 @@ def characterise(setup):
         table = low.result() | high.result()
 
         band, code = lock_point(table)
-        step_run = pool.submit(step_and_divider, setup, band, code)
-        drift_runs = {"nominal": pool.submit(drift_run, setup, band, code, "nominal")}
+        step_future = pool.submit(step_run, setup, band, code)
+        nominal_future = pool.submit(nominal_run, setup, band, code)
+        drift_runs = {}
         for temp in DRIFT_TEMPS:
             drift_runs[f"t{temp:g}"] = pool.submit(drift_run, setup, band, code, f"t{temp:g}", temp=temp)
         for vdd in DRIFT_SUPPLIES:
             drift_runs[f"v{vdd:g}"] = pool.submit(drift_run, setup, band, code, f"v{vdd:g}", vdd=vdd)
         pumped, (start, iring), pfd = pump_run.result(), bias_run.result(), detector_run.result()
         threshold, (offset, window) = threshold_run.result(), early_run.result()
-        step, drift = step_run.result(), {name: run.result() for name, run in drift_runs.items()}
+        step, (lock_hz, div_delay) = step_future.result(), nominal_future.result()
+        drift = {"nominal": lock_hz} | {name: run.result() for name, run in drift_runs.items()}
 
     nominal = drift["nominal"]
     resistor, capacitor = proportional_passives(setup)
@@ -696,7 +708,7 @@ def characterise(setup):
         "bbpd_offset_s":      offset,
         "bbpd_window_s":      window,
         "pfd_early_offset_s": threshold - pfd["fb_to_dn"],
-        "div_delay_s":        step["div_delay"],
+        "div_delay_s":        div_delay,
         "bias_start_s":       start,
         "drift_temp_per_k":   (drift["t125"] - drift["t-40"]) / (165.0 * nominal),
         "drift_vdd_per_v":    (drift["v0.735"] - drift["v0.665"]) / (0.07 * nominal),

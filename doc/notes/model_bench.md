@@ -17,8 +17,9 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 | Run | Blocks and loads | Stimulus | Parameters |
 |---|---|---|---|
 | sweep_low, sweep_high | bias, DAC, ring, div2, outbuf into 150 fF | bands 0 to 7 and 8 to 15, each at codes 0, 1024 and 2047, through kit inverters, vprop held at vbp | `ring_hz_bBB_cCCCC` |
-| step | as above with divcnt at M = 4 | 20 mV step of vprop in 10 ps at the 4.0 GHz lock code | `kp_hz_per_v`, `kp_pole_hz`, `div_delay_s` |
-| drift | as the sweep | lock code at the corner, at -40 and 125 °C, and at 0.665 and 0.735 V | `drift_temp_per_k`, `drift_vdd_per_v` |
+| step | as the sweep | 20 mV step of vprop in 10 ps at the 4.0 GHz lock code | `kp_hz_per_v`, `kp_pole_hz` |
+| nominal | as the sweep with divcnt at M = 4 on div2 | lock code at the corner | `div_delay_s`, the frequency that the drift is taken against |
+| drift | as the sweep | lock code at -40 and 125 °C, and at 0.665 and 0.735 V | `drift_temp_per_k`, `drift_vdd_per_v` |
 | pump | bias and pump at DC, vprop held at vbp | codes 5, 10 and 20 forced up and down, then cp_en low | `icp_unit_up_a`, `icp_unit_dn_a`, `cp_leak_a`, `vbp_v` |
 | detector | bias, PFD into the pump at code 10, BBPD on dn | ref and fb at zero skew through kit inverters | `pfd_reset_s`, `pfd_delay_s`, `cp_charge_c` |
 | early | BBPD (the BBPD offset bench without mismatch) | bisection of fb's edge, 11 runs | `bbpd_offset_s`, `bbpd_window_s` |
@@ -27,7 +28,7 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 
 The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
 
-The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The divider delay is the median, over the fb edges of the step run, of the time from the ring edge that clocked div2 to the fb edge that it caused. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
+The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The divider delay is the median, over the fb edges of the nominal run, of the time from the ring edge that clocked div2 to the fb edge that it caused. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
 
 The unit pump currents are least-squares slopes through zero over the three codes. The net charge is the integral of the current into vprop over one reference cycle at zero skew, and it is positive when it raises vprop. pfd_early flips at the fb-minus-ref skew equal to the dn threshold of the pfd_early bisection less the fb-to-dn delay of the detector run. The bias start ends when the current of a 20-fin mirror on nring stays within 1 % of its final value.
 
@@ -59,11 +60,11 @@ The characterisation at tt (schematic, 0.70 V, 25 °C) gave the figures below. T
 
 | Figure | Value |
 |---|---|
-| lock point | band 10, code 1320, 4.0018 GHz |
+| lock point | band 10, code 1320, 4.0017 GHz |
 | ring range (band 0 code 0, band 15 code 2047) | 1.0648 to 5.4433 GHz |
 | DAC LSB at band 10 | 0.3265 MHz |
 | Kp at the lock code | 2.006 GHz/V |
-| pole from vprop to frequency | 2.41 GHz (0.98 of the DC phase within the first reference cycle) |
+| pole from vprop to frequency | 2.39 GHz (0.98 of the DC phase within the first reference cycle) |
 | vbp | 0.3495 V |
 | pump unit, up and dn | 4.136 µA, 4.164 µA |
 | pump at codes 5, 10, 20, up | 20.71, 41.39, 82.70 µA |
@@ -73,7 +74,7 @@ The characterisation at tt (schematic, 0.70 V, 25 °C) gave the figures below. T
 | PFD reset overlap, edge to up or dn | 110.9 ps, 85.6 ps |
 | BBPD offset, last bracket | -0.039 ps, 0.078 ps |
 | pfd_early flip (fb leads) | -82.2 ps |
-| divider delay, ring edge to fb | 135.4 ps |
+| divider delay, ring edge to fb | 135.1 ps |
 | bias start to 1 % of the nring mirror current | 45.9 ns |
 | ring at the lock code at -40 °C and 125 °C | 3.300 GHz, 4.909 GHz |
 | ring at the lock code at 0.665 V and 0.735 V | 4.045 GHz, 3.939 GHz |
@@ -81,10 +82,10 @@ The characterisation at tt (schematic, 0.70 V, 25 °C) gave the figures below. T
 
 The ring runs about 0.5 % faster here than in the ring bench (3.983 GHz at band 10, code 1336 there), because the ring bench starts from zero and its bias is still settling when the lower bands are measured. The pump reads 3.5 % above the pump bench, which feeds the pump from ideal 10 µA diodes, where this bench uses the real bias. The ring slows as the supply rises, because its current is set by the bias while its swing follows the supply. Over the full temperature range the ring moves by 40 % at a fixed code (F7), which is far beyond the DAC's span of 2.5 band steps.
 
-The characterisation took 506 s of CPU and 322 s of wall time on a machine that was loaded by other simulations. The sweep takes about 220 s of that, the step run about 80 s.
+The characterisation took 349 s of CPU and 216 s of wall time, on a machine that other simulations kept at a load of about 7 on 8 cores. The two sweep runs take 171 s of that, the nominal run with divcnt 40 s, the detector run 28 s and the step run 24 s.
 
 ## 5. Failures met
 
 1. A ring started from zero node voltages with the bias preset by `.ic` ran 4 % slow at first and was still rising by 0.4 % a nanosecond after 8 ns (3.65 to 3.80 GHz against 3.903 GHz settled), because charge sharing left nring 5 mV low and the bias had to refill its 8 pF filter. The oscillator decks now start from the operating point with osc held low.
 2. That operating point failed in ngspice's transient op (time step too small) with the kit flip-flops of outbuf and divcnt. `.option rshunt=1e10 itl1=500` lets it converge. The shunt takes 0.04 nA from nring, which is bypassed to its diode while fast_start is high.
-3. The step fit needs eight ring edges before the step and one reference period after it, so the step is placed at 3.2 ns and the run lasts 7.4 ns.
+3. The step fit needs eight ring edges before the step and one reference period after it, so the step is placed at 3.2 ns and the run lasts 7.4 ns. divcnt nearly triples the cost of a nanosecond, so it was moved from the step run to the shorter nominal run.
