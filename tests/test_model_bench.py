@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import model
-from nukmeasure import edges
+from nukmeasure import edges, modelparams
 
 
 # ----------------------------------------------------------------------------
@@ -199,3 +199,25 @@ def test_garbled_resistor_fails(tmp_path, monkeypatch):
 
 def test_ring_jitter_from_the_budget():
     assert model.ring_jitter() == pytest.approx(0.437e-12, abs=0.001e-12)
+
+
+# ----------------------------------------------------------------------------
+# Crossover and preset state of the model runs
+# ----------------------------------------------------------------------------
+
+def params(kp=2e9):
+    values = {modelparams.ring_key(band, code): 1.0e9 + 0.25e9 * band + 0.33e9 * code / 1024 - 0.33e9
+              for band in range(16) for code in modelparams.CODES}
+    return values | {"icp_unit_up_a": 3.9e-6, "icp_unit_dn_a": 4.1e-6, "r_prop_ohm": 5e3, "kp_hz_per_v": kp}
+
+
+def test_crossover_known_answer():
+    assert model.crossover(10, params(), 8) == pytest.approx(10 * 4e-6 * 5e3 * 2e9 / (2 * math.pi * 16))
+    assert model.crossover(10, params(), 4) == pytest.approx(2 * model.crossover(10, params(), 8))
+
+
+def test_preset_state_at_the_lock_point():
+    state = model.preset_state(params(), 8)
+    assert (state["band"], state["code"], state["icp"]) == (12, 1024, 10)
+    assert model.preset_state(params(), 4)["icp"] == 5
+    assert model.preset_state(params(kp=4e9), 8)["icp"] == 5
