@@ -176,7 +176,19 @@ wrdata wave.dat {' '.join(saved)}
 
 
 def run_wave(text, folder, minutes=20):
-    spicerun.run(text, folder, minutes)
+    """Run a deck that writes wave.dat and read it back.
+
+    A run that aborts with a time step too small is run again with half the step limit,
+    twice at most, because the kit cells stall now and then on an edge at a coarse step.
+    """
+    transient_line = re.compile(r"^(\.tran \S+ \S+ 0 )(\S+)$", re.M)
+    for attempt in range(3):
+        log, bad = spicerun.run(text, folder, minutes, stop_on_failure=False)
+        if not bad:
+            break
+        if attempt == 2 or not any("Timestep too small" in line for line in bad):
+            sys.exit(f"model: ngspice failed in {folder}: {bad[:2]}")
+        text = transient_line.sub(lambda match: f"{match[1]}{float(match[2]) / 2:.3e}", text)
     data = Path(folder) / "wave.dat"
     try:
         wave = edges.read_waveform(data)
@@ -195,7 +207,7 @@ def run_wave(text, folder, minutes=20):
 SETTLE = 0.3e-9               # after a band or code step
 START_SETTLE = 0.8e-9         # after the start from the operating point
 PERIODS = 2                   # least number of whole periods in a window
-SWEEP_STEPS = {"low": 8e-12, "high": 4e-12}
+SWEEP_STEPS = {"low": 6e-12, "high": 4e-12}
 
 
 def low_estimate(band, code):
