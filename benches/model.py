@@ -75,10 +75,6 @@ def variant_header(setup, folder, temp=None, vdd=None):
     return path
 
 
-def cpu_seconds(folder):
-    return sum(float(path.read_text()) for path in Path(folder).rglob("cpu_s.txt"))
-
-
 # ----------------------------------------------------------------------------
 # Oscillator decks: bias, DAC, ring, output buffer and dividers
 # ----------------------------------------------------------------------------
@@ -180,7 +176,19 @@ wrdata wave.dat {' '.join(saved)}
 
 
 def run_wave(text, folder, minutes=20):
-    spicerun.run(text, folder, minutes)
+    """Run a deck that writes wave.dat and read it back.
+
+    A run that aborts with a time step too small is run again with half the step limit,
+    twice at most, because the kit cells stall now and then on an edge at a coarse step.
+    """
+    transient_line = re.compile(r"^(\.tran \S+ \S+ 0 )(\S+)$", re.M)
+    for attempt in range(3):
+        log, bad = spicerun.run(text, folder, minutes, stop_on_failure=False)
+        if not bad:
+            break
+        if attempt == 2 or not any("Timestep too small" in line for line in bad):
+            sys.exit(f"model: ngspice failed in {folder}: {bad[:2]}")
+        text = transient_line.sub(lambda match: f"{match[1]}{float(match[2]) / 2:.3e}", text)
     data = Path(folder) / "wave.dat"
     try:
         wave = edges.read_waveform(data)
@@ -199,7 +207,7 @@ def run_wave(text, folder, minutes=20):
 SETTLE = 0.3e-9               # after a band or code step
 START_SETTLE = 0.8e-9         # after the start from the operating point
 PERIODS = 2                   # least number of whole periods in a window
-SWEEP_STEPS = {"low": 8e-12, "high": 4e-12}
+SWEEP_STEPS = {"low": 6e-12, "high": 4e-12}
 
 
 def low_estimate(band, code):
@@ -264,6 +272,7 @@ STEP_RUN = 4.2e-9             # one reference cycle and more after the step
 STEP_VOLTS = 0.02
 STEP_RISE = 10e-12
 DIVIDER_M = 4                 # the fb edge path is the same at every modulus
+DIVIDER_RUN = START_SETTLE + 2.2e-9   # one fb period at 4 GHz and more
 DRIFT_RUN = START_SETTLE + 1.2e-9
 DRIFT_TEMPS = (-40.0, 125.0)
 DRIFT_SUPPLIES = (0.665, 0.735)
@@ -289,30 +298,39 @@ def divider_delay(rising_osc, rising_q, rising_fb):
     return float(np.median(delays))
 
 
-def step_and_divider(setup, band, code):
+def step_run(setup, band, code):
+    """Kp, its pole and the share of it within one reference cycle, from a vprop step."""
     ramp = f"pwl(0 0 {STEP_AT:.6e} 0 {STEP_AT + STEP_RISE:.6e} {STEP_VOLTS})"
-    stop = STEP_AT + STEP_RUN
-    text = oscillator_deck(setup.header, setup, [(0.0, band, code)], stop, 4e-12, counter=True,
-                           vprop_source=ramp, m_value=DIVIDER_M, saved=("v(osc)", "v(xcore.q)", "v(fb)"))
+    text = oscillator_deck(setup.header, setup, [(0.0, band, code)], STEP_AT + STEP_RUN, 4e-12, vprop_source=ramp)
     wave = run_wave(text, setup.folder / "step")
-    level = setup.vdd / 2
-    rising = edges.rising_edges(wave.time, wave["v(osc)"], level)
+    rising = edges.rising_edges(wave.time, wave["v(osc)"], setup.vdd / 2)
     try:
         fit = stepfit.fit_step(rising, STEP_AT + STEP_RISE / 2, STEP_VOLTS, before=STEP_AT - START_SETTLE)
     except edges.MeasureError as error:
         sys.exit(f"model: vprop step run: {error}")
-    delay = divider_delay(rising, edges.rising_edges(wave.time, wave["v(xcore.q)"], level),
-                          edges.rising_edges(wave.time, wave["v(fb)"], level))
-    return {"kp": fit.kp, "pole": fit.pole, "cycle_ratio": fit.cycle_ratio, "lock_hz": fit.f0, "div_delay": delay}
+    return {"kp": fit.kp, "pole": fit.pole, "cycle_ratio": fit.cycle_ratio, "lock_hz": fit.f0}
 
 
 def drift_run(setup, band, code, name, temp=None, vdd=None):
+    """Ring frequency at the lock code with the temperature or supply moved."""
     folder = setup.folder / f"drift_{name}"
     header = variant_header(setup, folder, temp, vdd)
-    text = oscillator_deck(header, setup, [(0.0, band, code)], DRIFT_RUN, 3e-12)
-    wave = run_wave(text, folder)
+    wave = run_wave(oscillator_deck(header, setup, [(0.0, band, code)], DRIFT_RUN, 3e-12), folder)
     rising = edges.rising_edges(wave.time, wave["v(osc)"], (vdd or setup.vdd) / 2)
     return window_frequencies(rising, [(0.0, band, code)], DRIFT_RUN)[(band, code)]
+
+
+def nominal_run(setup, band, code):
+    """Ring frequency at the lock code and the divider delay, with divcnt as div2's load."""
+    text = oscillator_deck(setup.header, setup, [(0.0, band, code)], DIVIDER_RUN, 3e-12, counter=True,
+                           m_value=DIVIDER_M, saved=("v(osc)", "v(xcore.q)", "v(fb)"))
+    wave = run_wave(text, setup.folder / "nominal")
+    level = setup.vdd / 2
+    rising = edges.rising_edges(wave.time, wave["v(osc)"], level)
+    frequency = window_frequencies(rising, [(0.0, band, code)], DIVIDER_RUN)[(band, code)]
+    delay = divider_delay(rising, edges.rising_edges(wave.time, wave["v(xcore.q)"], level),
+                          edges.rising_edges(wave.time, wave["v(fb)"], level))
+    return frequency, delay
 
 
 # ----------------------------------------------------------------------------
@@ -325,14 +343,13 @@ PUMP_PINS = ["up", "upb", "dn", "dnb", "fup", "fdn", "en"] + [f"icp{index}" for 
 
 def pump_deck(setup):
     """Bias and pump at DC, vprop held at vbp; the pump's current into vprop at each state."""
+    # each source is the complement of its pin; up and dn stay idle at DC
+    idle = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
     drivers = []
     for pin in PUMP_PINS:
-        drivers.append(f"V{pin}_in  {pin}_in 0 {{vdd}}")
+        drivers.append(f"V{pin}_in  {pin}_in 0 {'0' if idle.get(pin, 0) else '{vdd}'}")
         drivers.append(f"X{pin:<6} 0 vstim {pin}_in {pin} INVx1_ASAP7_75t_R")
         drivers.append(f"Cw_{pin:<6} {pin} 0 {{1f*wscale}}")
-    # up and dn idle: the inverters give 0 on up and dn, and 1 on upb and dnb
-    drivers = [line.replace("Vupb_in  upb_in 0 {vdd}", "Vupb_in  upb_in 0 0")
-               .replace("Vdnb_in  dnb_in 0 {vdd}", "Vdnb_in  dnb_in 0 0") for line in drivers]
 
     def state(en, force, code):
         lines = [f"alter Ven_in dc = {0 if en else '$&supply'}",
@@ -385,19 +402,24 @@ def printed(log, name, source):
     return value
 
 
-def pump(setup):
-    log = spicerun.run(pump_deck(setup), setup.folder / "pump", 10)
-    figures = {name: printed(log, name, "pump deck") for name in
-               [f"i_{force}_{code}" for code in PUMP_CODES for force in ("up", "dn")] + ["i_off", "vbp_level"]}
-    codes = np.array(PUMP_CODES, dtype=float)
+def pump_units(figures):
+    """Unit currents as least-squares slopes through zero, with the leakage and vbp.
 
-    # least squares through zero; Vhold carries the current out of vprop into vbp
+    Vhold carries the current out of vprop into vbp, so up reads positive and dn negative.
+    """
+    codes = np.array(PUMP_CODES, dtype=float)
     up = np.array([figures[f"i_up_{code}"] for code in PUMP_CODES])
     down = -np.array([figures[f"i_dn_{code}"] for code in PUMP_CODES])
     if np.any(up <= 0) or np.any(down <= 0):
         sys.exit(f"model: pump currents have the wrong sign: up {up}, dn {down}")
     return {"unit_up": float(codes @ up / (codes @ codes)), "unit_dn": float(codes @ down / (codes @ codes)),
             "leak": figures["i_off"], "vbp": figures["vbp_level"], "up": up, "dn": down}
+
+
+def pump(setup):
+    log = spicerun.run(pump_deck(setup), setup.folder / "pump", 10)
+    names = [f"i_{force}_{code}" for code in PUMP_CODES for force in ("up", "dn")] + ["i_off", "vbp_level"]
+    return pump_units({name: printed(log, name, "pump deck") for name in names})
 
 
 # ----------------------------------------------------------------------------
@@ -410,12 +432,12 @@ PFD_STOP = MEASURED_EDGE + T_REF + 0.1e-9
 PUMP_CODE = 10
 
 
-def clock_source(name, delay):
+def clock_source(name):
     """Falling source edges at the first and measured edges, so the kit inverter gives rising ones."""
     points = [(0, 1), (FIRST_EDGE, 1), (FIRST_EDGE + EDGE, 0), (FIRST_EDGE + 0.5e-9, 0),
               (FIRST_EDGE + 0.5e-9 + EDGE, 1), (MEASURED_EDGE, 1), (MEASURED_EDGE + EDGE, 0),
               (MEASURED_EDGE + T_REF / 2, 0), (MEASURED_EDGE + T_REF / 2 + EDGE, 1)]
-    text = " ".join(f"{time + (delay if time else 0):.6e} {{{level}*vdd}}" for time, level in points)
+    text = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
     return f"V{name}src {name}src 0 pwl({text})"
 
 
@@ -441,8 +463,8 @@ Vfast     fast    0  {{vdd}}
 Xbias     vdd 0 0 fast nbias pbias nring vbp bias
 
 * ---- ref and fb through kit inverters at zero skew ----------------------------
-{clock_source("ref", 0.0)}
-{clock_source("fb", 0.0)}
+{clock_source("ref")}
+{clock_source("fb")}
 Xrefdrv   0 vstim refsrc ref INVx1_ASAP7_75t_R
 Xfbdrv    0 vstim fbsrc fb INVx1_ASAP7_75t_R
 
@@ -580,17 +602,22 @@ Nsense    sense   nring 0 0 nmos_lvt L=40n nfin=20
 {transient(["i(vsense)"], BIAS_STOP, 50e-12, "10p")}"""
 
 
-def bias_start(setup):
-    """pd release to the last time the 20-fin nring mirror leaves 1 % of its final current."""
-    wave = run_wave(bias_deck(setup), setup.folder / "bias")
-    current = np.abs(wave["i(vsense)"])
-    final = float(np.mean(current[wave.time > BIAS_STOP - 10e-9]))
+def settling_time(time, current, release, stop):
+    """Release to the last time the current leaves 1 % of its mean over the last 10 ns."""
+    current = np.abs(current)
+    final = float(np.mean(current[time > stop - 10e-9]))
     if final < 1e-6:
         sys.exit(f"model: the bias did not start ({final:.3g} A in the nring mirror)")
     outside = np.nonzero(np.abs(current / final - 1) > BIAS_SETTLED)[0]
-    if outside.size == 0 or wave.time[outside[-1]] > BIAS_STOP - 20e-9:
+    if outside.size == 0 or time[outside[-1]] > stop - 20e-9:
         sys.exit("model: the nring mirror current did not settle within the bias run")
-    return float(wave.time[outside[-1]] - BIAS_RELEASE - EDGE / 2), final
+    return float(time[outside[-1]] - release), final
+
+
+def bias_start(setup):
+    """pd release to the settled current of a 20-fin mirror on nring, and that current."""
+    wave = run_wave(bias_deck(setup), setup.folder / "bias")
+    return settling_time(wave.time, wave["i(vsense)"], BIAS_RELEASE + EDGE / 2, BIAS_STOP)
 
 
 # ----------------------------------------------------------------------------
@@ -662,15 +689,17 @@ def characterise(setup):
         table = low.result() | high.result()
 
         band, code = lock_point(table)
-        step_run = pool.submit(step_and_divider, setup, band, code)
-        drift_runs = {"nominal": pool.submit(drift_run, setup, band, code, "nominal")}
+        step_future = pool.submit(step_run, setup, band, code)
+        nominal_future = pool.submit(nominal_run, setup, band, code)
+        drift_runs = {}
         for temp in DRIFT_TEMPS:
             drift_runs[f"t{temp:g}"] = pool.submit(drift_run, setup, band, code, f"t{temp:g}", temp=temp)
         for vdd in DRIFT_SUPPLIES:
             drift_runs[f"v{vdd:g}"] = pool.submit(drift_run, setup, band, code, f"v{vdd:g}", vdd=vdd)
         pumped, (start, iring), pfd = pump_run.result(), bias_run.result(), detector_run.result()
         threshold, (offset, window) = threshold_run.result(), early_run.result()
-        step, drift = step_run.result(), {name: run.result() for name, run in drift_runs.items()}
+        step, (lock_hz, div_delay) = step_future.result(), nominal_future.result()
+        drift = {"nominal": lock_hz} | {name: run.result() for name, run in drift_runs.items()}
 
     nominal = drift["nominal"]
     resistor, capacitor = proportional_passives(setup)
@@ -691,7 +720,7 @@ def characterise(setup):
         "bbpd_offset_s":      offset,
         "bbpd_window_s":      window,
         "pfd_early_offset_s": threshold - pfd["fb_to_dn"],
-        "div_delay_s":        step["div_delay"],
+        "div_delay_s":        div_delay,
         "bias_start_s":       start,
         "drift_temp_per_k":   (drift["t125"] - drift["t-40"]) / (165.0 * nominal),
         "drift_vdd_per_v":    (drift["v0.735"] - drift["v0.665"]) / (0.07 * nominal),
@@ -764,6 +793,10 @@ MODULATIONS = tuple(float(value) for value in np.geomspace(0.3e6, 30e6, 12))
 MODULATION_PS = 20.0
 MODULATION_SETTLE_US = 2.0
 MODULATION_LEAST_US = 3.0
+DIVIDE_RELOCK_US = 2.0
+PRESET_MODULATION_US = 2.0
+PRESET_GEAR = 16           # finest integral step
+CROSSOVER_TARGET = 4e6
 RELOCK_M = 6
 SUPPLY_STEP = 0.05
 SUPPLY_RAMP_US = 1.0
@@ -822,21 +855,62 @@ def transfer_point(result, modulation, divide, start_us, stop_us):
     return edgephase.transfer(ref, out, 2 * divide, F_REF, modulation, start_us * 1e-6, stop_us * 1e-6)
 
 
-def modulation_run(divide, modulation):
-    start = LOCKED_AFTER_US
+@dataclass
+class TransferCase:
+    label: str
+    first_m: int
+    final_m: int
+    preset: bool = False
+
+    @property
+    def start_us(self):
+        """Modulation start; after a divide change the loop gets time to relock first."""
+        if self.preset:
+            return PRESET_MODULATION_US
+        return LOCKED_AFTER_US + (DIVIDE_RELOCK_US if self.final_m != self.first_m else 0.0)
+
+
+TRANSFER_CASES = (TransferCase("n16", 8, 8), TransferCase("n8", 4, 4),
+                  TransferCase("n8_after_change", 8, 4), TransferCase("n16_after_change", 4, 8))
+PRESET_CASES = (TransferCase("preset_n16", 8, 8, True), TransferCase("preset_n8", 4, 4, True))
+
+
+def crossover(icp, values, divide):
+    """Proportional crossover Icp*R*Kp/(2*pi*N) of a pump code."""
+    unit = 0.5 * (values["icp_unit_up_a"] + values["icp_unit_dn_a"])
+    return icp * unit * values["r_prop_ohm"] * values["kp_hz_per_v"] / (2 * math.pi * 2 * divide)
+
+
+def preset_state(values, divide):
+    """Override state at the lock point of N = 2*divide, with the pump code that gives a 4 MHz crossover."""
+    table = {(band, code): values[modelparams.ring_key(band, code)] for band in range(BANDS) for code in CODES}
+    band, code = lock_point(table, 2 * divide * F_REF)
+    icp = min(31, max(1, round(CROSSOVER_TARGET / crossover(1, values, divide))))
+    return {"preset": 1, "band": band, "code": code, "fraction": 0, "icp": icp, "gear": PRESET_GEAR}
+
+
+def modulation_run(case, modulation, values):
+    start = case.start_us
     stop = start + MODULATION_SETTLE_US + max(MODULATION_LEAST_US, 3e6 / modulation)
-    plusargs = {"m": divide, "stop_us": f"{stop:.4f}", "mod_hz": f"{modulation:.6g}", "mod_ps": MODULATION_PS,
-                "mod_start_us": start, "seed": 1}
-    return ModelRun(f"transfer_n{2 * divide}_{modulation / 1e6:.3f}mhz", plusargs, edges=True), start, stop
+    # The ring's budgeted jitter stays on: without it the BBPD gives long runs of one sign
+    # under any modulation, the gear rises, and the peaking is the gear's, not the loop's.
+    plusargs = {"m": case.first_m, "stop_us": f"{stop:.4f}", "mod_hz": f"{modulation:.6g}", "mod_ps": MODULATION_PS,
+                "mod_start_us": start, "noise": 1, "seed": 1}
+    if case.final_m != case.first_m:
+        plusargs |= {"divide_m": case.final_m, "divide_us": LOCKED_AFTER_US}
+    if case.preset:
+        plusargs |= preset_state(values, case.first_m)
+    return ModelRun(f"transfer_{case.label}_{modulation / 1e6:.3f}mhz", plusargs, edges=True), start, stop
 
 
 def model_figures(binary, params, folder):
-    """Run every case of the model, side by side, and return the row figures."""
+    """Run every case of the model, side by side, and return the row figures and the failures."""
     lock_runs = [ModelRun(f"lock_m{divide}_p{int(phase)}", {"m": divide, "phase_ps": phase, "stop_us": LOCK_STOP_US,
                                                             "seed": index + 1})
                  for index, (divide, phase) in enumerate((d, p) for d in DIVIDES for p in PHASES_PS)]
-    modulation_runs = [(divide, modulation) + modulation_run(divide, modulation)
-                       for divide in (8, 4) for modulation in MODULATIONS]
+    values = modelparams.read(params)
+    modulation_runs = [(case, modulation) + modulation_run(case, modulation, values)
+                       for case in TRANSFER_CASES + PRESET_CASES for modulation in MODULATIONS]
     relock = ModelRun("relock", {"m": 8, "divide_m": RELOCK_M, "divide_us": LOCKED_AFTER_US,
                                  "stop_us": LOCKED_AFTER_US + 2.0, "seed": 1})
     supply = [ModelRun(f"supply_{sign}", {"m": 8, "vdd_step": f"{factor * SUPPLY_STEP:g}", "vdd_ramp_us": SUPPLY_RAMP_US,
@@ -848,42 +922,50 @@ def model_figures(binary, params, folder):
             for sign, factor in (("up", 1), ("down", -1))]
     noise = ModelRun("noise", {"m": 8, "noise": 1, "stop_us": LOCKED_AFTER_US + NOISE_US, "seed": 7})
 
+    # long runs first, so that the pool ends on short ones
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        long_runs = {run.name: pool.submit(run_model, binary, params, folder, run) for run in heat + [noise]}
-        locks = {run.name: pool.submit(run_model, binary, params, folder, run) for run in lock_runs}
-        modulated = [(divide, modulation, start, stop, pool.submit(run_model, binary, params, folder, run))
-                     for divide, modulation, run, start, stop in modulation_runs]
-        others = {run.name: pool.submit(run_model, binary, params, folder, run) for run in [relock] + supply}
-        results = {name: future.result() for name, future in (long_runs | others | locks).items()}
+        submit = lambda run: pool.submit(run_model, binary, params, folder, run)
+        futures = {run.name: submit(run) for run in heat + [noise] + lock_runs + [relock] + supply}
+        modulated = [(case, modulation, start, stop, submit(run)) for case, modulation, run, start, stop in modulation_runs]
+        results = {name: future.result() for name, future in futures.items()}
         results |= {entry[4].result()[0].name: entry[4].result() for entry in modulated}
 
     problems = [f"run {name} failed {int(result[1]['assert_failures'])} assertions"
                 for name, result in results.items() if result[1]["assert_failures"]]
     lock_times = {run.name: figure_of(results[run.name], "lock_time_us", run.name) for run in lock_runs}
     figures = {"lock_times": lock_times, "lock_time_us": edgephase.worst_highest(lock_times.values()),
-               "bands": {}, "transfers": {}}
+               "bands": {}, "transfers": {}, "transfer_gear_raises": {}}
 
-    # closed-loop transfer at N = 16 and N = 8
-    for divide in (8, 4):
+    # closed-loop transfer of each case
+    for case in TRANSFER_CASES + PRESET_CASES:
         points = []
-        for entry_divide, modulation, start, stop, future in modulated:
-            if entry_divide != divide:
+        for entry_case, modulation, start, stop, future in modulated:
+            if entry_case is not case:
                 continue
             try:
-                points.append(transfer_point(future.result(), modulation, divide, start + MODULATION_SETTLE_US, stop))
+                points.append(transfer_point(future.result(), modulation, case.final_m,
+                                             start + MODULATION_SETTLE_US, stop))
             except edgephase.PhaseError as error:
-                problems.append(f"transfer at {modulation / 1e6:.3g} MHz, N = {2 * divide}: {error}")
+                problems.append(f"transfer {case.label} at {modulation / 1e6:.3g} MHz: {error}")
                 break
         else:
-            figures["transfers"][divide] = points
+            figures["transfers"][case.label] = points
+            figures["transfer_gear_raises"][case.label] = sum(
+                figure_of(entry[4].result(), "gear_raises", case.label) for entry in modulated if entry[0] is case)
             try:
-                figures["bands"][divide] = edgephase.bandwidth_peaking(MODULATIONS, points)
+                figures["bands"][case.label] = edgephase.bandwidth_peaking(MODULATIONS, points)
             except edgephase.PhaseError as error:
-                problems.append(f"closed-loop transfer at N = {2 * divide}: {error}")
-    if len(figures["bands"]) == 2:
-        figures["bandwidth_mhz"] = edgephase.worst_in_band(
-            [value[0] / 1e6 for value in figures["bands"].values()], 3.0, 8.0)
-        figures["peaking_db"] = max(value[1] for value in figures["bands"].values())
+                problems.append(f"closed-loop transfer {case.label}: {error}")
+    trimmed = [figures["bands"][case.label] for case in TRANSFER_CASES if case.label in figures["bands"]]
+    if len(trimmed) == len(TRANSFER_CASES):
+        figures["bandwidth_mhz"] = edgephase.worst_in_band([value[0] / 1e6 for value in trimmed], 3.0, 8.0)
+        figures["peaking_db"] = max(value[1] for value in trimmed)
+
+    # trimmed pump code against the crossover that it gives
+    figures["crossovers"] = {}
+    for divide in (8, 4):
+        icp = figure_of(results[f"lock_m{divide}_p0"], "icp", f"lock_m{divide}_p0")
+        figures["crossovers"][divide] = (icp, crossover(icp, values, divide))
 
     figures["relock_ns"] = figure_of(results["relock"], "relock_ns", "relock")
     case_one = [run.name for run in supply + heat]
@@ -919,15 +1001,21 @@ def print_model(figures):
           "characterisation above")
     for name, value in sorted(figures["lock_times"].items()):
         print(f"note: {name} locked at {value:.3f} us" if value >= 0 else f"note: {name} never locked")
-    for divide, points in sorted(figures["transfers"].items()):
+    frequencies = " ".join(f"{value / 1e6:.3g}" for value in MODULATIONS)
+    for label, points in figures["transfers"].items():
         gains = " ".join(f"{20 * math.log10(abs(point)):.2f}" for point in points)
-        print(f"note: N = {2 * divide}, gain in dB at {' '.join(f'{value / 1e6:.3g}' for value in MODULATIONS)} "
-              f"MHz: {gains}")
+        print(f"note: transfer {label}, gain in dB at {frequencies} MHz: {gains}")
     for name, value in sorted(figures["case_one"].items()):
         print(f"note: {name} gave {value:g} lock losses")
-    for divide, (bandwidth, peaking) in sorted(figures["bands"].items()):
-        print(f"bandwidth_n{2 * divide}_mhz = {bandwidth / 1e6:.4f} (model)")
-        print(f"peaking_n{2 * divide}_db = {peaking:.4f} (model)")
+    for label, raises in figures["transfer_gear_raises"].items():
+        print(f"note: transfer {label} raised the gear {raises:g} times over its runs")
+    for divide, (icp, frequency) in sorted(figures["crossovers"].items()):
+        print(f"trim_icp_n{2 * divide} = {icp:g} (model)")
+        print(f"trim_error_n{2 * divide}_pct = {100 * (frequency / CROSSOVER_TARGET - 1):.2f} (model)")
+    for label, (bandwidth, peaking) in figures["bands"].items():
+        start = "preset start" if label.startswith("preset") else "start from reset"
+        print(f"bandwidth_{label}_mhz = {bandwidth / 1e6:.4f} (model, {start})")
+        print(f"peaking_{label}_db = {peaking:.4f} (model, {start})")
     print(f"lock_time_us = {figures['lock_time_us']:.4f} (model)")
     if "bandwidth_mhz" in figures:
         print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.4f} (model)")
