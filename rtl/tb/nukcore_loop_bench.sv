@@ -8,11 +8,11 @@ module nukcore_loop_bench;
     import nukcore_map::*;
     import nukcore_model_params::*;
 
-    localparam real REF_PERIOD_NS = 4.0;
+    localparam real REF_PERIOD_NS  = 4.0;
     localparam real LOCK_LIMIT_NS  = 3000.0;
     localparam real SETUP_LIMIT_NS = 10000.0;
-    localparam real CROSSOVER_HZ  = 4.0e6;
-    localparam real TWO_PI        = 6.283185307179586;
+    localparam real CROSSOVER_HZ   = 4.0e6;
+    localparam real TWO_PI         = 6.283185307179586;
 
     // ------------------------------------------------------------------------
     // Stimulus
@@ -121,21 +121,21 @@ module nukcore_loop_bench;
     // ------------------------------------------------------------------------
     // Every check samples half a reference cycle after the edge, away from
     // the logic's updates.
-    bit  monitoring        = 1'b0;
-    int  unknown_cycles    = 0;
-    int  enable_violations = 0;
-    int  calibration_cycles = 0;
-    int  runt_edges        = 0;
-    real first_runt        = -1.0;
-    int  clk_out_edges     = 0;
-    int  search_entries    = 0;
-    int  locked_exits      = 0;
-    int  divide_mask_cycles = 0;
-    int  first_window_count = -1;
-    int  searched_band     = -1;
-    int  trimmed_icp       = -1;
-    real en_low_since      = 0.0;
-    logic [3:0] last_state = START;
+    bit         monitoring         = 1'b0;
+    int         unknown_cycles     = 0;
+    int         enable_violations  = 0;
+    int         calibration_cycles = 0;
+    int         runt_edges         = 0;
+    real        first_runt         = -1.0;
+    int         clk_out_edges      = 0;
+    int         search_entries     = 0;
+    int         locked_exits       = 0;
+    int         divide_mask_cycles = 0;
+    int         first_window_count = -1;
+    int         searched_band      = -1;
+    int         trimmed_icp        = -1;
+    real        en_low_since       = 0.0;
+    logic [3:0] last_state         = START;
 
     function automatic bit calibrating(input logic [3:0] value);
         return value == BIAS || value == SEARCH || value == NEXT || value == TRIM_UP || value == TRIM_DN ||
