@@ -785,6 +785,20 @@ module nukcore_loop_bench;
         write_register(LOCK_RANGE, 8'd4);
         write_register(BAND_STEP, 8'd190);
 
+        // Read-only registers ignore writes.
+        write_register(TRIM_COUNT, 8'ha5);
+        write_register(SEARCH_COUNT, 8'ha5);
+        write_register(SLIP, 8'ha5);
+        read_register(TRIM_COUNT, value);
+        readings[0] = value;
+        read_register(SEARCH_COUNT, value);
+        readings[1] = value;
+        read_register(SLIP, value);
+        readings[2] = value;
+        check("register_read_only", readings[0] == readings[TRIM_COUNT] && readings[1] == readings[SEARCH_COUNT]
+              && $signed(readings[2]) >= -1 && $signed(readings[2]) <= 1 && state == LOCKED,
+              $sformatf("%02h %02h %02h after writing a5 to each", readings[0], readings[1], readings[2]));
+
         // Override registers take effect only at the next start.
         locked_band = band;
         locked_icp  = icp;
