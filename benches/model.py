@@ -574,7 +574,9 @@ def bias_deck(setup):
 .include {setup.header}
 .include {setup.netlist}
 .include {setup.kit}
-.option method=trap
+* The disabled pump's off stacks leave mid nodes set by leakage alone, and the
+* operating point fails at ff cold without the shunt.
+.option method=trap rshunt=1e10 itl1=500
 
 Vdd       vdd     0  {{vdd}}
 Vstim     vstim   0  {{vdd}}
