@@ -87,7 +87,7 @@ The trims gave crossovers of 3.73, 4.14, 3.98, 3.86 and 4.26 MHz at N = 16, 8, 1
 
 The failures above come from the items below. None of them is in the bench, and each is described so that it can be mended where it lies.
 
-1. Integral acquisition does not converge (logic). After the first reversal of pfd_early the gear moves to 1 and the BBPD steers. The proportional path turns a code step into a phase error over about 10 reference cycles, so the BBPD gives runs of about 20 equal signs, longer than RUN_COARSER (16), and the gear returns to 0. The code swings by several hundred LSB with a period of about 200 ns (at N = 16, tt: 736 to 1984). A copy of the bench with RUN_COARSER = 64 (not committed) geared down one step per reversal and reached gear 7 at 3 µs, so a larger run limit alone does not meet the 3 µs budget. The model notes report the same behaviour.
+1. Integral acquisition does not converge (logic). After the first reversal of pfd_early the gear moves to 1 and the BBPD steers. The proportional path turns a code step into a phase error over about 10 reference cycles, so the BBPD gives runs of about 20 equal signs, longer than RUN_COARSER (16), and the gear returns to 0. The code swings by several hundred LSB with a period of about 200 ns (at N = 16, tt: 736 to 1984). A run at N = 16 with RUN_COARSER set to 64 in a copy of the model top (not committed, Icarus, the same parameter file and jitter) geared down one step per reversal and reached only gear 7 by 3 µs after the start, so a larger run limit alone does not meet the 3 µs budget. The model notes report the same behaviour.
 2. False lock while slipping cycles (logic). Once the gear has left 0, the BBPD alone steers, and a loop that slips cycles gives alternating BBPD signs. The gear then reaches 16 and the lock detector sees both signs and a steady code, so lock and en rise with the ring off its target (frequency_twice_target_n8, divide_miss_mask, lock_search_b04_95). Supervision then flags the slip within a few cycles. The lock detector needs a frequency condition, for example no fb count error against the reference over its window.
 3. A slip of two reference edges can go unflagged (logic). In lock the fb edge falls on the reference edge, so the synchronised fb count reads the edge in one cycle or the next, and the slip count since lock sits at −1, 0 or 1. A true slip of +2 from −1 reads +1 and is not flagged, and a single missed edge from +1 reads +2 and would be. The final run met the +1 case and passed, and an earlier run of the same bench met −1 and failed slip_flags_loss. The count should be read away from the reference edge (for example sampled on the falling edge of ref_clk, where fb never lies in lock) or the locked reading taken as the origin.
 4. Stale output enable after power-down (model, and possibly outbuf). The enable of `nukcore_model_outbuf` is retimed by two flip-flops on the falling ring edge. The ring stops in the same cycle as en falls at power-down, so the flip-flops keep the enable and pass the first two ring cycles of the next bias start to clk_out with en low. The transistor outbuf should be checked for the same hazard. Clearing the retiming flip-flops asynchronously when en is low, or with bias_pd, would remove it.
