@@ -124,11 +124,10 @@ def bit_sources(windows, prefix, count, field):
 def oscillator_deck(header, setup, windows, stop, max_step, counter=False, vprop_source="0", m_value=8,
                     saved=("v(osc)",)):
     """windows: (start time, band, code) in time order."""
-    statics = []
-    for name, level in (("pd", 0), ("fast_start", 1), ("en", 1)) + tuple(
-            (f"m{index}", ((m_value - 1) >> index) & 1) for index in (2, 1, 0)):
-        statics.append(f"X{name:<10} 0 vstim {'0' if level else 'vstim'} {name} INVx1_ASAP7_75t_R")
-        statics.append(f"Cw_{name:<10} {name} 0 {{1f*wscale}}")
+    # static controls tied to the rails; a kit driver on a pin that never moves only
+    # adds a node on which ASAP7 can stall the time step
+    statics = {"pd": "0", "fast_start": "vdd", "en": "vdd"}
+    statics |= {f"m{index}": "vdd" if ((m_value - 1) >> index) & 1 else "0" for index in (2, 1, 0)}
     return f"""model bench: oscillator path at set bands and codes
 .include {header}
 .include {setup.netlist}
@@ -146,17 +145,13 @@ def oscillator_deck(header, setup, windows, stop, max_step, counter=False, vprop
 Vdd       vdd     0  {{vdd}}
 Vstim     vstim   0  {{vdd}}
 
-* ---- static controls --------------------------------------------------------
-* The bias filters stay bypassed, which moves no DC level and settles nring within
-* a few nanoseconds of the start.
-{chr(10).join(statics)}
-
 * ---- band and code schedule -------------------------------------------------
 {bit_sources(windows, "band", BAND_BITS, 1)}
 {bit_sources(windows, "code", CODE_BITS, 2)}
 
-Xcore     vdd 0 pd fast_start en {bits('band', BAND_BITS)} {bits('code', CODE_BITS)} m2 m1 m0 osc clk_out fb
-+         model_osc
+* The bias filters stay bypassed (fast_start high), which moves no DC level.
+Xcore     vdd 0 {statics['pd']} {statics['fast_start']} {statics['en']} {bits('band', BAND_BITS)} {bits('code', CODE_BITS)}
++         {statics['m2']} {statics['m1']} {statics['m0']} osc clk_out fb model_osc
 
 {transient(saved, stop, max_step)}"""
 
@@ -207,7 +202,7 @@ def run_wave(text, folder, minutes=20):
 SETTLE = 0.3e-9               # after a band or code step
 START_SETTLE = 0.8e-9         # after the start from the operating point
 PERIODS = 2                   # least number of whole periods in a window
-SWEEP_STEPS = {"low": 6e-12, "high": 4e-12}
+SWEEP_STEPS = {"low": 8e-12, "high": 4e-12}
 
 
 def low_estimate(band, code):
