@@ -54,38 +54,46 @@ The trim is judged from the pump code that the logic holds at the end of the loc
 
 A model run that fails its own assertions keeps its figures. The bench prints every figure and then exits non-zero, with each failed run listed. Any other failure of a run or of a measurement stops the bench with a non-zero exit.
 
-## 4. Results at tt
+## 4. Results
 
-The characterisation at tt (schematic, 0.70 V, 25 °C) gave the figures below. They come from the run that wrote `model/params/tt.params`.
+The characterisation gave the figures below (schematic, no mismatch). The tt column comes from the run that wrote `model/params/tt.params`. The ss and ff columns come from one run each, made before the static controls of the oscillator decks were tied to the rails (kit inverters on them, 6 ps step in the lower sweep). At tt that change moved the fitted pole by 0.26 % and every other figure by less than 0.02 %. The ss and ff parameter files are not committed.
 
-| Figure | Value |
-|---|---|
-| lock point | band 10, code 1320, 4.0017 GHz |
-| ring range (band 0 code 0, band 15 code 2047) | 1.0648 to 5.4433 GHz |
-| DAC LSB at band 10 | 0.3265 MHz |
-| Kp at the lock code | 2.006 GHz/V |
-| pole from vprop to frequency | 2.39 GHz (0.98 of the DC phase within the first reference cycle) |
-| vbp | 0.3495 V |
-| pump unit, up and dn | 4.136 µA, 4.164 µA |
-| pump at codes 5, 10, 20, up | 20.71, 41.39, 82.70 µA |
-| pump at codes 5, 10, 20, dn | 20.84, 41.66, 83.26 µA |
-| net charge a cycle at zero skew | +0.299 fC |
-| leakage into vprop with cp_en low | -0.19 nA |
-| PFD reset overlap, edge to up or dn | 110.9 ps, 85.6 ps |
-| BBPD offset, last bracket | -0.039 ps, 0.078 ps |
-| pfd_early flip (fb leads) | -82.2 ps |
-| divider delay, ring edge to fb | 135.1 ps |
-| bias start to 1 % of the nring mirror current | 45.9 ns |
-| ring at the lock code at -40 °C and 125 °C | 3.300 GHz, 4.909 GHz |
-| ring at the lock code at 0.665 V and 0.735 V | 4.045 GHz, 3.939 GHz |
-| drift | +2436 ppm/K, -37.9 %/V |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock point at 4.0 GHz (band, code) | 10, 1320 | 12, 1013 | 9, 1197 |
+| ring at the lock point (GHz) | 4.0017 | 4.0052 | 4.0030 |
+| ring range, band 0 code 0 to band 15 code 2047 (GHz) | 1.0648 to 5.4433 | 0.9842 to 4.8825 | 1.2036 to 5.9053 |
+| DAC LSB in the lock band (MHz) | 0.3265 | 0.2927 | 0.3502 |
+| Kp at the lock code (GHz/V) | 2.006 | 1.364 | 2.727 |
+| pole from vprop to frequency (GHz) | 2.40 | 2.06 | 2.49 |
+| share of the DC phase within one reference cycle | 0.983 | 0.981 | 0.984 |
+| vbp (V) | 0.3495 | 0.3322 | 0.3669 |
+| pump unit, up and dn (µA) | 4.136, 4.164 | 4.260, 4.326 | 4.224, 4.244 |
+| pump at code 10, up and dn (µA) | 41.39, 41.66 | 42.96, 43.42 | 42.25, 42.45 |
+| net charge into vprop a cycle at zero skew (fC) | +0.299 | +0.490 | +0.154 |
+| leakage into vprop with cp_en low (nA) | -0.19 | -0.17 | -0.21 |
+| PFD reset overlap (ps) | 110.9 | 155.5 | 79.9 |
+| ref or fb edge to up or dn (ps) | 85.6 | 121.9 | 60.6 |
+| early flips at fb minus ref (ps) | -0.039 | -0.038 | -0.041 |
+| pfd_early flips at fb minus ref (ps) | -82.2 | -118.2 | -57.5 |
+| divider delay, ring edge to fb (ps) | 135.1 | 186.9 | 99.1 |
+| bias start to 1 % of the nring mirror current (ns) | 45.9 | 62.0 | 30.2 |
+| ring at the lock code, -40 °C and 125 °C (GHz) | 3.300, 4.909 | 2.832, 4.005 | 4.002, 6.084 |
+| ring at the lock code, 0.665 V and 0.735 V (GHz) | 4.045, 3.939 | 4.005, 4.116 | 4.204, 4.002 |
+| drift_temp_per_k (ppm/K) | +2436 | +1775 | +3152 |
+| drift_vdd_per_v (%/V) | -37.9 | +39.5 | -72.0 |
+| CPU time, wall time (s) | 420, 251 | 623, 378 | 726, 396 |
 
-The ring runs about 0.5 % faster here than in the ring bench (3.983 GHz at band 10, code 1336 there), because the ring bench starts from zero and its bias is still settling when the lower bands are measured. The pump reads 3.5 % above the pump bench, which feeds the pump from ideal 10 µA diodes, where this bench uses the real bias. The ring slows as the supply rises, because its current is set by the bias while its swing follows the supply. Over the full temperature range the ring moves by 40 % at a fixed code (F7), which is far beyond the DAC's span of 2.5 band steps.
+The early bisection's last bracket is 0.078 ps at every corner, which is the value of `bbpd_window_s`, and `ring_jitter_s` is 0.437 ps at every corner.
 
-The characterisation took 349 s of CPU and 216 s of wall time, on a machine that other simulations kept at a load of about 7 on 8 cores. The two sweep runs take 171 s of that, the nominal run with divcnt 40 s, the detector run 28 s and the step run 24 s.
+The ring runs about 0.5 % faster here than in the ring bench at tt (3.983 GHz at band 10, code 1336 there), because the ring bench starts from zero and its bias is still settling when the lower bands are measured. The pump reads 3.5 % above the pump bench, which feeds the pump from ideal 10 µA diodes, where this bench uses the real bias. At tt and ff the ring slows as the supply rises, because its current is set by the bias while its swing follows the supply, and at ss it speeds up. Over the full temperature range the ring moves by 29 to 52 % at a fixed code (F7), which is far beyond the DAC's span of 2.5 band steps, so the model's temperature ramp needs band steps in lock. pfd_early and early flip 57 to 118 ps apart, which is the distance that the hand-over from the PFD's sign to the BBPD must cross.
+
+The machine was loaded by other simulations during every run (a load of 5 to 8 on 8 cores), which raises each CPU figure. At tt the two sweep runs took 190 s, the nominal run with divcnt 58 s, the step run 31 s and the detector run 29 s. The characterisation stays above the aim of about 5 CPU minutes a corner at every corner.
 
 ## 5. Failures met
 
 1. A ring started from zero node voltages with the bias preset by `.ic` ran 4 % slow at first and was still rising by 0.4 % a nanosecond after 8 ns (3.65 to 3.80 GHz against 3.903 GHz settled), because charge sharing left nring 5 mV low and the bias had to refill its 8 pF filter. The oscillator decks now start from the operating point with osc held low.
 2. That operating point failed in ngspice's transient op (time step too small) with the kit flip-flops of outbuf and divcnt. `.option rshunt=1e10 itl1=500` lets it converge. The shunt takes 0.04 nA from nring, which is bypassed to its diode while fast_start is high.
 3. The step fit needs eight ring edges before the step and one reference period after it, so the step is placed at 3.2 ns and the run lasts 7.4 ns. divcnt nearly triples the cost of a nanosecond, so it was moved from the step run to the shorter nominal run.
+4. The lower sweep at an 8 ps step limit aborted with a time step too small at ss (20.2 ns) and at ff (0.15 ns), both times on the inner node of the kit inverter that held pd low. The static controls of the oscillator decks are now tied to the rails, and the lower sweep ran at 8 ps at ff without a stall. A run that still stalls is run again at half the step limit, twice at most.
+5. The operating point of the bias start deck failed at ff (-40 °C), because the disabled pump's off stacks leave nodes set by leakage alone. The deck now uses `.option rshunt=1e10 itl1=500`, as the pump bench does.
