@@ -193,8 +193,9 @@ module nukcore_loop_bench;
 
     always @(negedge ref_clk)
         if (trace_handle != 0)
-            $fwrite(trace_handle, "%0.1f %0d %0d %0d %0d %0d %b %b %b %b %0.4f\n", $realtime, state, band, code,
-                    gear, icp, early, pfd_early, lock, en, model.vprop);
+            $fwrite(trace_handle, "%0.1f %0d %0d %0d %0d %0d %b %b %b %b %0.4f %0d %0d\n", $realtime, state, band,
+                    code, gear, icp, early, pfd_early, lock, en, model.vprop, model.logic_core.fb_delta,
+                    $signed(model.logic_core.slip));
 
     // ------------------------------------------------------------------------
     // Parameters of the model
@@ -615,7 +616,8 @@ module nukcore_loop_bench;
                   $sformatf("lost %b, state %0d, slip %0d", lost_sticky, state, $signed(model.logic_core.slip)));
         end
 
-        // Two reference edges missed
+        // Four reference edges missed. Over two the proportional path slows
+        // the ring within the gap, so the counts part by only one or two.
         restore_parameters();
         power_up(8);
         setup_lock("slip", 8, locked);
@@ -626,7 +628,7 @@ module nukcore_loop_bench;
         cycles_before     = calibration_cycles;
         violations_before = enable_violations;
         slip_before       = int'($signed(model.logic_core.slip));
-        step_reference(2.0);
+        step_reference(4.0);
         cycles(16);
         check("slip_flags_loss", lost_sticky === 1'b1 && search_entries == searches + 1,
               $sformatf("lost %b, %0d searches, state %0d, slip count %0d before the step", lost_sticky,
@@ -849,7 +851,7 @@ module nukcore_loop_bench;
             trace_handle = $fopen(trace_file, "w");
             if (trace_handle == 0)
                 $fatal(1, "loop bench: cannot write %s", trace_file);
-            $fwrite(trace_handle, "# time_ns state band code gear icp early pfd_early lock en vprop_v\n");
+            $fwrite(trace_handle, "# time_ns state band code gear icp early pfd_early lock en vprop_v fb_delta slip\n");
         end
         if (!$value$plusargs("only=%s", only))
             only = "";
