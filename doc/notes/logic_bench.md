@@ -51,7 +51,7 @@ The reset test `rtl/tb/nukcore_reset_test.sv` runs on Icarus only, because Veril
 | cpu_s | CPU time of every build and run |
 | wall_s | wall time of the bench |
 
-The two simulators gave the same result on every check in the final run. In earlier runs of the same cases they differed in up to three checks, because their draws of the ring jitter and the BBPD window come in a different order, so acquisitions near the 3 µs limit and the slip count at a given moment can end differently. Verilator is the faster of the two once built (about 3 s for the whole bench against about 40 s for Icarus, after a Verilator build of about 35 s).
+The two simulators gave the same result on every check in the final run. In earlier runs of the same cases they differed in up to three checks, all of them acquisitions that ended near the 3 µs limit or slips that depend on the slip count at the moment of the step. The cause of the difference was not traced. Verilator is the faster of the two once built (about 3 s for the whole bench against about 40 s for Icarus, after a Verilator build of about 35 s).
 
 ## 5. Results
 
