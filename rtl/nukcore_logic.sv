@@ -12,6 +12,7 @@ module nukcore_logic #(
     parameter logic [9:0]  RESET_FRACTION   = '0,
     parameter logic [4:0]  RESET_GEAR       = 5'd16,
     parameter logic [7:0]  RESET_BAND_STEP  = 8'd190,
+    parameter logic [3:0]  RESET_DAC_LSB    = 4'd11,
     parameter int          RUN_COARSER      = 16,
     parameter int          RUN_FINEST       = 256,
     parameter int          LOCK_WINDOW      = 64,
@@ -94,6 +95,7 @@ module nukcore_logic #(
     logic [4:0]  override_gear;
     logic [7:0]  lock_windows;
     logic [3:0]  lock_range;
+    logic [3:0]  dac_lsb;
     logic [7:0]  band_step;
 
     logic        write_control;
@@ -119,6 +121,7 @@ module nukcore_logic #(
             override_gear     <= RESET_GEAR;
             lock_windows      <= 8'(LOCK_WINDOW / 8);
             lock_range        <= 4'(LOCK_TOLERANCE);
+            dac_lsb           <= RESET_DAC_LSB;
             band_step         <= RESET_BAND_STEP;
         end else begin
             if (lock_lost)
@@ -135,7 +138,7 @@ module nukcore_logic #(
                     FRACTION_LOW:  override_fraction[7:0] <= reg_wdata;
                     GEAR:          override_gear <= reg_wdata[4:0];
                     LOCK_WINDOWS:  lock_windows <= reg_wdata;
-                    LOCK_RANGE:    lock_range <= reg_wdata[3:0];
+                    LOCK_RANGE:    {dac_lsb, lock_range} <= reg_wdata;
                     BAND_STEP:     band_step <= reg_wdata;
                     default: ;
                 endcase
@@ -160,6 +163,7 @@ module nukcore_logic #(
     logic        override_active;
     logic [3:0]  state;
     logic        closed;
+    logic        finest;
     logic        error;
     logic [11:0] searched;
     logic [12:0] trim_difference;
@@ -187,9 +191,12 @@ module nukcore_logic #(
         .override_level      ({override_code, override_fraction}),
         .override_gear       (override_gear),
         .band_step           ({band_step, 2'b00}),
+        .dac_lsb             (dac_lsb),
         .fb_delta            (fb_delta),
         .detector_lock       (detector_lock),
         .level               (level),
+        .finest              (finest),
+        .early               (early),
         .integral_load       (integral_load),
         .integral_load_level (integral_load_level),
         .integral_load_gear  (integral_load_gear),
@@ -229,7 +236,6 @@ module nukcore_logic #(
     // Integral path and lock detector
     // ------------------------------------------------------------------------
     logic [10:0] integral_code;
-    logic        finest;
 
     nukcore_integral #(
         .RUN_COARSER (RUN_COARSER),
@@ -319,7 +325,7 @@ module nukcore_logic #(
                 FRACTION_LOW:  reg_rdata <= level_held[7:0];
                 GEAR:          reg_rdata <= {3'd0, gear_held};
                 LOCK_WINDOWS:  reg_rdata <= lock_windows;
-                LOCK_RANGE:    reg_rdata <= {4'd0, lock_range};
+                LOCK_RANGE:    reg_rdata <= {dac_lsb, lock_range};
                 BAND_STEP:     reg_rdata <= band_step;
                 TRIM_COUNT:    reg_rdata <= trim_difference[12] ? 8'd0 :
                                             trim_difference > 13'd255 ? 8'd255 : trim_difference[7:0];

@@ -46,6 +46,7 @@ package nukcore_map;
     localparam logic [3:0] LOCKED  = 4'd9;
     localparam logic [3:0] PREDICT = 4'd10;
     localparam logic [3:0] RELOCK_DIVIDE = 4'd11;
+    localparam logic [3:0] APPROACH = 4'd12;
     localparam logic [3:0] FAILED  = 4'd15;
 
 endpackage

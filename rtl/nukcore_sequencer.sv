@@ -19,7 +19,13 @@ module nukcore_sequencer #(
     parameter int         RAIL_MARGIN      = 64,
     parameter int         STEP_HOLDOFF     = 256,
     parameter int         ACQUIRE_LIMIT    = 4096,
-    parameter int         DIVIDE_MASK      = 256
+    parameter int         DIVIDE_MASK      = 256,
+    parameter int         APPROACH_SETTLE  = 24,
+    parameter int         APPROACH_WAIT    = 5,
+    parameter int         APPROACH_START   = 64,
+    parameter int         DIVIDE_START     = 128,
+    parameter int         APPROACH_END     = 64,
+    parameter int         HANDOVER_GEAR    = 12
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -35,10 +41,13 @@ module nukcore_sequencer #(
     input  logic [20:0] override_level,
     input  logic [4:0]  override_gear,
     input  logic [9:0]  band_step,
+    input  logic [3:0]  dac_lsb,
 
     input  logic [3:0]  fb_delta,
     input  logic        detector_lock,
     input  logic [20:0] level,
+    input  logic        finest,
+    input  logic        early,
 
     output logic        integral_load,
     output logic [20:0] integral_load_level,
@@ -160,9 +169,85 @@ module nukcore_sequencer #(
     assign trim_scaled      = 5'((8'(TRIM_HALF_CODE) * {4'd0, modulus} + 8'd4) >> 3);
     assign trim_code        = trim_scaled == 5'd0 ? 5'd1 : trim_scaled;
     assign trim_positive    = !trim_difference[12] && trim_difference != '0;
-    assign trim_numerator   = 20'(2 * TRIM_DIFFERENCE) * {15'd0, icp} + {2'd0, trim_difference[11:0], 6'd0};
+    assign trim_numerator   = 20'(2 * TRIM_DIFFERENCE) * {15'd0, trim_code} + {2'd0, trim_difference[11:0], 6'd0};
     assign trim_denominator = {1'b0, trim_difference[11:0], 7'd0};
     assign trim_saturated   = quotient == '0 || quotient > 20'd31;
+
+    // ------------------------------------------------------------------------
+    // Code prediction from the trim counts
+    // ------------------------------------------------------------------------
+    // The up and down windows of the trim sum to 256 counts when the ring runs
+    // on target at mid code, and each count missing is M x 1.953 MHz. The table
+    // gives half LSB a count at M = 8 for a DAC LSB of 160 kHz + 16 kHz x dac_lsb.
+    logic [12:0]        trim_sum;
+    logic [7:0]         count_lsb;
+    logic signed [13:0] deficit;
+    logic signed [6:0]  deficit_held;
+    logic signed [19:0] offset;
+    logic signed [25:0] predicted;
+    logic [20:0]        predicted_level;
+
+    always_comb begin
+        case (dac_lsb)
+            4'd0:    count_lsb = 8'd195;
+            4'd1:    count_lsb = 8'd178;
+            4'd2:    count_lsb = 8'd163;
+            4'd3:    count_lsb = 8'd150;
+            4'd4:    count_lsb = 8'd140;
+            4'd5:    count_lsb = 8'd130;
+            4'd6:    count_lsb = 8'd122;
+            4'd7:    count_lsb = 8'd115;
+            4'd8:    count_lsb = 8'd109;
+            4'd9:    count_lsb = 8'd103;
+            4'd10:   count_lsb = 8'd98;
+            4'd11:   count_lsb = 8'd93;
+            4'd12:   count_lsb = 8'd89;
+            4'd13:   count_lsb = 8'd85;
+            4'd14:   count_lsb = 8'd81;
+            default: count_lsb = 8'd78;
+        endcase
+    end
+
+    assign deficit         = 14'sd256 - $signed({1'b0, trim_sum});
+    assign deficit_held    = deficit > 14'sd63 ? 7'sd63 : deficit < -14'sd63 ? -7'sd63 : deficit[6:0];
+    assign offset          = 20'(deficit_held * $signed({1'b0, count_lsb})) * $signed({16'd0, modulus});
+    assign predicted       = $signed({5'd0, MID_LEVEL}) + (26'(offset) <<< 6);
+    assign predicted_level = predicted < 26'sd0 ? '0 : predicted > $signed({5'd0, CEILING}) ? CEILING :
+                                                       predicted[20:0];
+
+    // ------------------------------------------------------------------------
+    // Successive approximation of the DAC code
+    // ------------------------------------------------------------------------
+    // The integral path is held and the pump boosted to three times its code,
+    // so the proportional path settles within a few cycles. The BBPD's sign at
+    // the end of each wait moves the code by one step, and the steps shrink by
+    // 1.49 rather than 2, so a decision taken on a phase that has not fully
+    // settled is made up by the steps that follow.
+    logic        approaching;
+    logic [17:0] approach_step;
+    logic [4:0]  approach_timer;
+    logic        boosted;
+    logic [4:0]  icp_target;
+    logic [17:0] step_next;
+    logic        approach_last;
+    logic        approach_decide;
+    logic        approach_handover;
+    logic [21:0] approach_raised;
+    logic [20:0] approach_level;
+
+    function automatic logic [4:0] boost(input logic [5:0] base);
+        logic [7:0] tripled;
+        tripled = {2'd0, base} + {1'b0, base, 1'b0};
+        return tripled > 8'd31 ? 5'd31 : tripled[4:0];
+    endfunction
+
+    assign step_next         = approach_step - (approach_step >> 2) - (approach_step >> 4) - (approach_step >> 6);
+    assign approach_last     = step_next < 18'(APPROACH_END);
+    assign approach_decide   = approaching && approach_timer == '0 && !(state == SOLVE && approach_last);
+    assign approach_handover = approach_decide && approach_last;
+    assign approach_raised   = {1'b0, level} + {4'd0, approach_step};
+    assign approach_level    = early ? (level > {3'd0, approach_step} ? level - {3'd0, approach_step} : '0) :
+                               approach_raised > {1'b0, CEILING} ? CEILING : approach_raised[20:0];
 
     // ------------------------------------------------------------------------
     // Divide-change prediction
@@ -241,11 +326,13 @@ module nukcore_sequencer #(
     // Band steps keep the code away from the rails.
     logic step_up;
     logic step_down;
+    logic band_set;
 
     assign step_up   = state == LOCKED && state_next == LOCKED && !divide_write && timer == '0 &&
                        near_top && band != 4'd15;
     assign step_down = state == LOCKED && state_next == LOCKED && !divide_write && timer == '0 &&
                        near_bottom && band != 4'd0 && !step_up;
+    assign band_set  = step_up || step_down;
 
     // ------------------------------------------------------------------------
     // Next state
@@ -262,8 +349,9 @@ module nukcore_sequencer #(
                 state_next = SEARCH;
         end else begin
             case (state)
-                START:         state_next = override ? ACQUIRE : BIAS;
-                BIAS:          if (timer == 13'(BIAS_CYCLES - 1)) state_next = SEARCH;
+                // An override start after power-down restarts the bias first.
+                START:         state_next = override && !bias_pd ? ACQUIRE : BIAS;
+                BIAS:          if (timer == 13'(BIAS_CYCLES - 1)) state_next = override ? ACQUIRE : SEARCH;
                 SEARCH:        if (window_done && search_bit == 2'd0) begin
                                    if (!too_fast && band == 4'd15)
                                        state_next = TARGET - count_total > 12'(SEARCH_TOLERANCE) ? FAILED : TRIM_UP;
@@ -274,7 +362,8 @@ module nukcore_sequencer #(
                 TRIM_UP:       if (window_done) state_next = TRIM_DN;
                 TRIM_DN:       if (window_done) state_next = SOLVE;
                 SOLVE:         if (phase == 3'd0 && !trim_positive) state_next = FAILED;
-                               else if (phase == 3'd1 && !divider_busy) state_next = trim_saturated ? FAILED : ACQUIRE;
+                               else if (phase == 3'd1 && !divider_busy) state_next = trim_saturated ? FAILED : APPROACH;
+                APPROACH:      if (approach_handover) state_next = ACQUIRE;
                 ACQUIRE:       if (detector_lock) state_next = LOCKED;
                                else if (timer == 13'(ACQUIRE_LIMIT - 1) && relock) state_next = SEARCH;
                 LOCKED:        if (divide_write) state_next = PREDICT;
@@ -323,6 +412,12 @@ module nukcore_sequencer #(
             output_allowed      <= 1'b0;
             override_active     <= RESET_OVERRIDE;
             error               <= 1'b0;
+            trim_sum            <= '0;
+            approaching         <= 1'b0;
+            approach_step       <= '0;
+            approach_timer      <= '0;
+            boosted             <= 1'b0;
+            icp_target          <= RESET_ICP;
         end else begin
             state <= state_next;
 
@@ -343,7 +438,7 @@ module nukcore_sequencer #(
                         timer <= timer - 13'd1;
                     if (!slipped)
                         slip <= slip_next;
-                    if (integral_set) begin
+                    if (band_set) begin
                         band  <= step_down ? band - 4'd1 : band + 4'd1;
                         timer <= 13'(STEP_HOLDOFF);
                     end
@@ -397,6 +492,28 @@ module nukcore_sequencer #(
                 search_count <= pick_high ? candidate_high : candidate_low;
             end
 
+            // Approximation steps, then the trimmed pump code once the
+            // integral path reaches its finest step
+            if (approaching) begin
+                if (approach_timer != '0) begin
+                    approach_timer <= approach_timer - 5'd1;
+                end else if (approach_decide) begin
+                    approach_timer <= 5'(APPROACH_WAIT - 1);
+                    approach_step  <= step_next;
+                    approaching    <= !approach_last;
+                end
+            end
+            if (boosted && !approaching && finest && (state == ACQUIRE || state == RELOCK_DIVIDE)) begin
+                icp     <= icp_target;
+                boosted <= 1'b0;
+            end
+            if (entering && (state_next == SOLVE || state_next == RELOCK_DIVIDE)) begin
+                boosted        <= 1'b1;
+                approaching    <= 1'b1;
+                approach_timer <= 5'(APPROACH_SETTLE - 1);
+                approach_step  <= state_next == SOLVE ? 18'(APPROACH_START * 1024) : 18'(DIVIDE_START * 1024);
+            end
+
             // Work on entering a state
             if (entering) begin
                 case (state_next)
@@ -409,6 +526,8 @@ module nukcore_sequencer #(
                         output_allowed  <= 1'b0;
                         override_active <= 1'b0;
                         error           <= 1'b0;
+                        approaching     <= 1'b0;
+                        boosted         <= 1'b0;
                     end
 
                     START: begin
@@ -418,6 +537,8 @@ module nukcore_sequencer #(
                         fast_start     <= 1'b0;
                         output_allowed <= 1'b0;
                         error          <= 1'b0;
+                        approaching    <= 1'b0;
+                        boosted        <= 1'b0;
                     end
 
                     BIAS: begin
@@ -439,6 +560,8 @@ module nukcore_sequencer #(
                         force_dn        <= 1'b0;
                         output_allowed  <= 1'b0;
                         override_active <= 1'b0;
+                        approaching     <= 1'b0;
+                        boosted         <= 1'b0;
                     end
 
                     TRIM_UP: begin
@@ -455,23 +578,32 @@ module nukcore_sequencer #(
                         force_dn        <= 1'b1;
                     end
 
+                    // The loop closes on the proportional path at the predicted
+                    // code while the pump code is worked out.
                     SOLVE: begin
                         trim_difference <= trim_difference - {1'b0, count_total};
+                        trim_sum        <= trim_difference + {1'b0, count_total};
                         phase           <= '0;
                         force_dn        <= 1'b0;
-                        cp_en           <= 1'b0;
+                        icp             <= boost({trim_code, 1'b0});
+                    end
+
+                    APPROACH: begin
+                        icp_target <= quotient[4:0];
+                        icp        <= boost({1'b0, quotient[4:0]});
                     end
 
                     ACQUIRE: begin
                         timer <= '0;
                         cp_en <= 1'b1;
-                        if (state == START) begin
+                        if (state == START || state == BIAS) begin
                             bias_pd         <= 1'b0;
+                            fast_start      <= 1'b0;
                             band            <= override_band;
                             icp             <= override_icp;
                             override_active <= 1'b1;
-                        end else if (state == SOLVE) begin
-                            icp <= quotient[4:0];
+                            approaching     <= 1'b0;
+                            boosted         <= 1'b0;
                         end
                     end
 
@@ -488,13 +620,16 @@ module nukcore_sequencer #(
                     end
 
                     RELOCK_DIVIDE: begin
-                        timer <= '0;
-                        m     <= divide_next;
-                        band  <= band_next;
-                        icp   <= icp_next;
+                        timer          <= '0;
+                        m              <= divide_next;
+                        band           <= band_next;
+                        icp            <= boost({1'b0, icp_next});
+                        icp_target     <= icp_next;
                     end
 
                     FAILED: begin
+                        approaching    <= 1'b0;
+                        boosted        <= 1'b0;
                         error          <= 1'b1;
                         cp_en          <= 1'b0;
                         force_up       <= 1'b0;
@@ -513,6 +648,9 @@ module nukcore_sequencer #(
     // ------------------------------------------------------------------------
     // Loads and band steps act on the edge that changes the state and band, so
     // the DAC code and the band move together.
+    logic predict_set;
+    logic approach_set;
+
     always_comb begin
         integral_load       = 1'b0;
         integral_load_level = MID_LEVEL;
@@ -521,8 +659,11 @@ module nukcore_sequencer #(
             case (state_next)
                 BIAS, SEARCH: integral_load = 1'b1;
                 ACQUIRE: begin
-                    integral_load = state == START || state == SOLVE;
-                    if (state == START) begin
+                    integral_load = state == APPROACH || state == START || state == BIAS;
+                    if (state == APPROACH) begin
+                        integral_load_level = approach_level;
+                        integral_load_gear  = 5'(HANDOVER_GEAR);
+                    end else begin
                         integral_load_level = override_level;
                         integral_load_gear  = override_gear;
                     end
@@ -533,14 +674,21 @@ module nukcore_sequencer #(
                 end
                 default: ;
             endcase
+        end else if (state == RELOCK_DIVIDE && approach_handover) begin
+            integral_load       = 1'b1;
+            integral_load_level = approach_level;
+            integral_load_gear  = 5'(HANDOVER_GEAR);
         end
     end
 
-    assign integral_set       = step_up || step_down;
-    assign integral_set_level = step_down ? (raised_level > {1'b0, CEILING} ? CEILING : raised_level[20:0]) :
+    assign predict_set        = state == SOLVE && state_next == SOLVE && phase == 3'd0;
+    assign approach_set       = approach_decide && !approach_handover;
+    assign integral_set       = band_set || predict_set || approach_set;
+    assign integral_set_level = predict_set ? predicted_level : approach_set ? approach_level :
+                                step_down ? (raised_level > {1'b0, CEILING} ? CEILING : raised_level[20:0]) :
                                             level - step_level;
     assign lock_lost          = lost || (state == RELOCK_DIVIDE && state_next == SEARCH);
     assign closed             = state == ACQUIRE || state == LOCKED || state == PREDICT || state == RELOCK_DIVIDE;
-    assign integral_hold      = !closed;
+    assign integral_hold      = !closed || approaching;
 
 endmodule

@@ -294,7 +294,7 @@ module nukcore_logic_tb;
     int skip_edges  = 0;
 
     always begin
-        if (fb_mode == FB_REFERENCE || (fb_mode == FB_LOOP && dut.sequencer.closed)) begin
+        if (fb_mode == FB_REFERENCE || (fb_mode == FB_LOOP && (dut.sequencer.closed || dut.sequencer.approaching))) begin
             @(posedge ref_clk);
             if (skip_edges > 0) begin
                 skip_edges--;
@@ -328,7 +328,7 @@ module nukcore_logic_tb;
     endfunction
 
     always @(posedge ref_clk)
-        if (sign_model && dut.sequencer.closed) begin
+        if (sign_model && (dut.sequencer.closed || dut.sequencer.approaching)) begin
             #1;
             pfd_early = real'(accumulator) > target_level();
             early     = real'(int'(accumulator) + noise(256)) > target_level();
@@ -828,11 +828,11 @@ module nukcore_logic_tb;
         read(DIVIDE, data[5]);
         check($sformatf("register write and read-back (%h %h %h %h %h %h)",
                         data[0], data[1], data[2], data[3], data[4], data[5]),
-              data[0] == 8'ha5 && data[1] == 8'd12 && data[2] == 8'h07 && data[3] == (ENABLE | OVERRIDE) &&
+              data[0] == 8'ha5 && data[1] == 8'd12 && data[2] == 8'h37 && data[3] == (ENABLE | OVERRIDE) &&
               data[4] == {ACQUIRE, 4'd0} && data[5] == 8'd7);
         write(BAND_STEP, 8'd190);
         write(LOCK_WINDOWS, 8'd8);
-        write(LOCK_RANGE, 8'd4);
+        write(LOCK_RANGE, 8'hb4);
         previous_acc = int'(accumulator);
         gear_before  = int'(gear);
         cycle(1);
@@ -1083,18 +1083,20 @@ module nukcore_logic_tb;
         wait_state(RELOCK_DIVIDE, 100, cycles);
         check($sformatf("divide 16 to 8: pump code halved, band %0d and code %0d predicted (cycle %0d)",
                         band, code, cycles),
-              m == 3'd3 && int'(icp) == (int'(dut.sequencer.icp_next)) && icp == 5'd5 && en &&
+              m == 3'd3 && dut.sequencer.icp_target == dut.sequencer.icp_next && dut.sequencer.icp_target == 5'd5 &&
+              icp == 5'd15 && en &&
               band == 4'(nearest_band(4, 1.0)) && real'(code) > target_level() / 1024.0 - 40.0 &&
               real'(code) < target_level() / 1024.0 + 40.0);
         wait_lock(256, cycles);
         cycle(2);
-        check($sformatf("relock at N = 8 within 256 cycles, enable held (%0d)", cycles),
-              cycles > 0 && en && losses == 0 && state == LOCKED);
+        check($sformatf("relock at N = 8 within 256 cycles, enable held, pump back at code 5 (%0d)", cycles),
+              cycles > 0 && en && losses == 0 && state == LOCKED && icp == 5'd5);
         write(DIVIDE, 8'd7);
         wait_state(RELOCK_DIVIDE, 100, cycles);
         check($sformatf("divide 8 to 16: approach from below (code %0d, target %.0f, icp %0d)",
                         code, target_level() / 1024.0, icp),
-              m == 3'd7 && icp == 5'd10 && real'(code) < target_level() / 1024.0 - 100.0 && en);
+              m == 3'd7 && dut.sequencer.icp_target == 5'd10 && icp == 5'd30 &&
+              real'(code) < target_level() / 1024.0 - 100.0 && en);
         wait_lock(256, cycles);
         cycle(2);
         check($sformatf("relock at N = 16 within 256 cycles (%0d)", cycles), cycles > 0 && losses == 0);
