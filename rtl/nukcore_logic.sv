@@ -195,7 +195,6 @@ module nukcore_logic #(
         .fb_delta            (fb_delta),
         .detector_lock       (detector_lock),
         .level               (level),
-        .finest              (finest),
         .early               (early),
         .integral_load       (integral_load),
         .integral_load_level (integral_load_level),

@@ -20,12 +20,12 @@ module nukcore_sequencer #(
     parameter int         STEP_HOLDOFF     = 256,
     parameter int         ACQUIRE_LIMIT    = 4096,
     parameter int         DIVIDE_MASK      = 256,
-    parameter int         APPROACH_SETTLE  = 24,
+    parameter int         APPROACH_SETTLE  = 28,
     parameter int         APPROACH_WAIT    = 5,
     parameter int         APPROACH_START   = 64,
     parameter int         DIVIDE_START     = 128,
-    parameter int         APPROACH_END     = 64,
-    parameter int         HANDOVER_GEAR    = 12
+    parameter int         APPROACH_END     = 32,
+    parameter int         HANDOVER_GEAR    = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -46,7 +46,6 @@ module nukcore_sequencer #(
     input  logic [3:0]  fb_delta,
     input  logic        detector_lock,
     input  logic [20:0] level,
-    input  logic        finest,
     input  logic        early,
 
     output logic        integral_load,
@@ -492,8 +491,7 @@ module nukcore_sequencer #(
                 search_count <= pick_high ? candidate_high : candidate_low;
             end
 
-            // Approximation steps, then the trimmed pump code once the
-            // integral path reaches its finest step
+            // Approximation steps, and the trimmed pump code from the first lock
             if (approaching) begin
                 if (approach_timer != '0) begin
                     approach_timer <= approach_timer - 5'd1;
@@ -503,7 +501,7 @@ module nukcore_sequencer #(
                     approaching    <= !approach_last;
                 end
             end
-            if (boosted && !approaching && finest && (state == ACQUIRE || state == RELOCK_DIVIDE)) begin
+            if (boosted && state_next == LOCKED) begin
                 icp     <= icp_target;
                 boosted <= 1'b0;
             end
@@ -511,7 +509,8 @@ module nukcore_sequencer #(
                 boosted        <= 1'b1;
                 approaching    <= 1'b1;
                 approach_timer <= 5'(APPROACH_SETTLE - 1);
-                approach_step  <= state_next == SOLVE ? 18'(APPROACH_START * 1024) : 18'(DIVIDE_START * 1024);
+                approach_step  <= state_next == SOLVE ? 18'(APPROACH_START * 128) * {14'd0, modulus} :
+                                                        18'(DIVIDE_START * 1024);
             end
 
             // Work on entering a state

@@ -447,6 +447,13 @@ module nukcore_logic_tb;
     int  moduli [3] = '{8, 8, 4};
     int  trims [3]  = '{5, 5, 3};
     real ideal;
+    int  deficit;
+    int  step;
+    int  steps;
+    int  spacing;
+    int  last_change;
+    int  solve_icp;
+    bit  steps_ok;
 
     initial begin
         $display("nukcore_logic testbench");
@@ -891,6 +898,66 @@ module nukcore_logic_tb;
                         open_loop, en_in_search),
               open_loop == 0 && en_in_search == 0);
 
+        // Prediction, boosted pump and approximation at N = 16
+        power_up(8, 1.0, 1.0);
+        wait_state(SOLVE, 800, cycles);
+        solve_icp = int'(icp);
+        cycle(1);
+        deficit  = 256 - int'(dut.sequencer.trim_sum);
+        deficit  = deficit > 63 ? 63 : deficit < -63 ? -63 : deficit;
+        expected = 1024 * 1024 + deficit * 93 * 8 * 64;
+        check($sformatf("code predicted from the trim sum %0d: %0d, target %.1f", dut.sequencer.trim_sum,
+                        code, target_level() / 1024.0),
+              int'(accumulator) == expected && (int'(code) == expected / 1024 || int'(code) == expected / 1024 + 1) &&
+              real'(expected) > target_level() - 100.0 * 1024.0 && real'(expected) < target_level() + 100.0 * 1024.0);
+        check($sformatf("pump on at six times the trim code while the code is worked out (icp %0d)", solve_icp),
+              solve_icp == 30 && cp_en && !force_up && !force_dn && gear == 5'd0);
+        step        = 64 * 1024;
+        steps       = 0;
+        spacing     = 0;
+        steps_ok    = 1'b1;
+        last_change = 1;
+        previous_acc = int'(accumulator);
+        for (int i = 2; i <= 200 && gear != 5'd16; i++) begin
+            cycle(1);
+            if (int'(accumulator) != previous_acc) begin
+                if (steps == 0)
+                    spacing = i;
+                else if (i - last_change != 5)
+                    steps_ok = 1'b0;
+                if (int'(accumulator) - previous_acc != step && previous_acc - int'(accumulator) != step)
+                    steps_ok = 1'b0;
+                if (state == APPROACH && int'(icp) != 3 * int'(dut.sequencer.icp_target))
+                    steps_ok = 1'b0;
+                step        = step - step / 4 - step / 16 - step / 64;
+                last_change = i;
+                steps++;
+            end
+            previous_acc = int'(accumulator);
+        end
+        check($sformatf("first step of 64 LSB 28 cycles into SOLVE, then %0d steps 5 cycles apart shrinking by 1.49",
+                        steps - 1),
+              steps_ok && spacing == 28 && steps == 20 && gear == 5'd16 && state == ACQUIRE);
+        check($sformatf("approximation ends within 1 LSB of the target in the finest gear (%.2f, target %.2f)",
+                        real'(accumulator) / 1024.0, target_level() / 1024.0),
+              real'(accumulator) > target_level() - 1024.0 && real'(accumulator) < target_level() + 1024.0);
+        wait_lock(100, cycles);
+        cycle(1);
+        check($sformatf("lock 64 cycles after the finest gear, trimmed pump code on entering LOCKED (%0d, icp %0d)",
+                        cycles, icp),
+              cycles == 64 && int'(icp) == rounded_code(5, int'(dut.sequencer.trim_difference)));
+
+        // DAC LSB field of LOCK_RANGE
+        power_up(8, 1.0, 1.0);
+        write(LOCK_RANGE, 8'h04);
+        wait_state(SOLVE, 800, cycles);
+        cycle(1);
+        deficit  = 256 - int'(dut.sequencer.trim_sum);
+        deficit  = deficit > 63 ? 63 : deficit < -63 ? -63 : deficit;
+        check($sformatf("DAC LSB of 160 kHz predicts with 195 half LSB a count (deficit %0d)", deficit),
+              int'(accumulator) == 1024 * 1024 + deficit * 195 * 8 * 64 && deficit != 0);
+        write(LOCK_RANGE, 8'hb4);
+
         // Gain trim over the spread of Kp and at N = 8
         foreach (gains[k]) begin
             calibrate(moduli[k], 1.0, gains[k], found_band, icp_trim, lock_cycles);
@@ -973,6 +1040,22 @@ module nukcore_logic_tb;
         write(CONTROL, ENABLE | RELOCK);
         wait_state(BIAS, 5, cycles);
         check("clearing the power-down bit runs the full start-up", cycles > 0 && fast_start);
+
+        // Override start from power-down
+        wait_lock(1000, cycles);
+        write(CONTROL, ENABLE | OVERRIDE | POWER_DOWN);
+        cycle(2);
+        fast_cycles = 0;
+        write(CONTROL, ENABLE | OVERRIDE);
+        wait_state(BIAS, 5, cycles);
+        ok = cycles > 0 && fast_start && !bias_pd && !cp_en;
+        wait_state(ACQUIRE, 40, cycles);
+        check($sformatf("override start from power-down: bias start with fast_start for %0d cycles, then the override",
+                        fast_cycles),
+              ok && cycles == 32 && fast_cycles == 32 && !fast_start && cp_en && band == RESET_BAND &&
+              icp == RESET_ICP);
+        write(CONTROL, ENABLE | RELOCK);
+        wait_lock(1000, cycles);
 
         // Lock supervision
         calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
