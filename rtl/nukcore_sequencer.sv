@@ -22,6 +22,7 @@ module nukcore_sequencer #(
     parameter int         DIVIDE_MASK      = 256,
     parameter int         APPROACH_SETTLE  = 28,
     parameter int         APPROACH_WAIT    = 5,
+    parameter int         DIVIDE_WAIT      = 6,
     parameter int         APPROACH_START   = 64,
     parameter int         DIVIDE_START     = 128,
     parameter int         APPROACH_END     = 32,
@@ -496,7 +497,7 @@ module nukcore_sequencer #(
                 if (approach_timer != '0) begin
                     approach_timer <= approach_timer - 5'd1;
                 end else if (approach_decide) begin
-                    approach_timer <= 5'(APPROACH_WAIT - 1);
+                    approach_timer <= state == RELOCK_DIVIDE ? 5'(DIVIDE_WAIT - 1) : 5'(APPROACH_WAIT - 1);
                     approach_step  <= step_next;
                     approaching    <= !approach_last;
                 end
