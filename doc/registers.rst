@@ -111,8 +111,9 @@ read-write pairs at 0x3 to 0x9 it is the reset value of the override register.
    * - 0xB
      - LOCK_RANGE
      - rw
-     - LOCK_TOLERANCE (4)
-     - [3:0] lock-detector code tolerance in LSB
+     - RESET_DAC_LSB, LOCK_TOLERANCE (0xB4)
+     - [3:0] lock-detector code tolerance in LSB. [7:4] DAC LSB used by the
+       code prediction, 160 kHz + 16 kHz x value (336 kHz by default), section 5
    * - 0xC
      - BAND_STEP
      - rw
@@ -248,10 +249,10 @@ The sequencer states are listed below.
      - pump forced down
    * - 7
      - SOLVE
-     - pump code computed from the trim counts
+     - pump code computed from the trim counts, DAC at the predicted code
    * - 8
      - ACQUIRE
-     - loop closed, waiting for the lock detector
+     - loop closed in the finest gear, waiting for the lock detector
    * - 9
      - LOCKED
      - lock supervision
@@ -260,7 +261,96 @@ The sequencer states are listed below.
      - divide change, band, code and pump code computed
    * - 11
      - RELOCK_DIVIDE
-     - divide change applied, loss of lock masked
+     - divide change applied, approximation and lock, loss of lock masked
+   * - 12
+     - APPROACH
+     - successive approximation of the DAC code after SOLVE
    * - 15
      - FAILED
      - error state
+
+5. DAC LSB
+==========
+
+LOCK_RANGE[7:4] sets the DAC LSB that turns the trim counts into a predicted DAC
+code (section 4 of the sequencer description). The field selects the number of
+half LSB a count at M = 8 from the table below. The ring's LSB is about 0.33 MHz
+at tt, 0.29 MHz at ss and 0.35 MHz at ff, and the field should be set to the
+nearest value before a start. An error of 5 % in the LSB moves the prediction by
+5 % of its offset from mid code, which the approximation absorbs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 30 34
+
+   * - Value
+     - DAC LSB
+     - Half LSB a count
+     - Note
+   * - 0
+     - 160 kHz
+     - 195
+     -
+   * - 1
+     - 176 kHz
+     - 178
+     -
+   * - 2
+     - 192 kHz
+     - 163
+     -
+   * - 3
+     - 208 kHz
+     - 150
+     -
+   * - 4
+     - 224 kHz
+     - 140
+     -
+   * - 5
+     - 240 kHz
+     - 130
+     -
+   * - 6
+     - 256 kHz
+     - 122
+     -
+   * - 7
+     - 272 kHz
+     - 115
+     -
+   * - 8
+     - 288 kHz
+     - 109
+     - ss
+   * - 9
+     - 304 kHz
+     - 103
+     -
+   * - 10
+     - 320 kHz
+     - 98
+     -
+   * - 11
+     - 336 kHz
+     - 93
+     - reset value, tt
+   * - 12
+     - 352 kHz
+     - 89
+     - ff
+   * - 13
+     - 368 kHz
+     - 85
+     -
+   * - 14
+     - 384 kHz
+     - 81
+     -
+   * - 15
+     - 400 kHz
+     - 78
+     -
+
+Note that a write of LOCK_RANGE sets both fields, so software that changes the
+tolerance must write the DAC LSB with it.

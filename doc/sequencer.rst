@@ -44,15 +44,55 @@ The start-up steps and their lengths in reference cycles are listed below.
      - pump at the trim code, force_dn
    * - SOLVE
      - 22
-     - pump off, divider running
+     - pump on at the boost code, DAC at the predicted code, divider running
+   * - APPROACH
+     - 91 to 101
+     - pump boosted, DAC code set by successive approximation
    * - ACQUIRE
-     - until lock
-     - pump on at the trimmed code, integral path loaded at 1024.0 in gear 0
+     - 64 to lock
+     - integral path in the finest gear, pump boosted until lock
 
-The integral path holds its accumulator from START to SOLVE, so the DAC stays at
-mid code through the search and the trim. en is low in every cycle from BIAS to
-SOLVE and in FAILED and OFF, and it is set on the edge after the lock detector
-first asserts.
+The integral path holds its accumulator from START to APPROACH, so the DAC stays
+at mid code through the search and the trim and moves only by the prediction and
+the approximation steps. en is low in every cycle from BIAS to APPROACH and in
+FAILED and OFF, and it is set on the edge after the lock detector first asserts.
+
+The time from reset release to the lock flag at M = 8 is listed below in
+reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 34
+
+   * - Step
+     - Cycles
+     - Time
+   * - release to the first start, START
+     - 3.5
+     - 14 ns
+   * - BIAS
+     - 32
+     - 128 ns
+   * - SEARCH and NEXT
+     - 200
+     - 800 ns
+   * - TRIM_UP and TRIM_DN
+     - 272
+     - 1088 ns
+   * - settling of the proportional path (SOLVE and APPROACH)
+     - 28
+     - 112 ns
+   * - approximation, 19 further steps of 5 cycles
+     - 95
+     - 380 ns
+   * - lock detection in the finest gear
+     - 64
+     - 256 ns
+   * - total (limit 3 µs)
+     - 694.5
+     - 2.778 µs
+
+At M = 4 the approximation takes two steps fewer and the total is 2.738 µs.
 
 2. Band search
 ==============
@@ -107,18 +147,53 @@ to 1 count in each window, so the trimmed gain can be off by about 8 % at D = 13
 less where Kp is high.
 
 The trim fails when D is not positive, or when c is 0 or above 31. The pump code
-used is c, and D is readable in TRIM_COUNT.
+used in lock is c, and D is readable in TRIM_COUNT.
 
-4. Hand-over and lock
-=====================
+4. Acquisition
+==============
 
-At the end of SOLVE the pump is enabled at code c and the integral path is loaded
-at 1024.0 in gear 0. The accumulator then takes coarse steps steered by
-pfd_early until that sign first reverses, and follows the BBPD's early from then
-on, gearing down to its finest step as described in the loop logic notes. The
-lock detector runs in the finest gear, and its window and tolerance are
-registers. When it asserts, the state moves to LOCKED and en is set. Without a
-lock 4096 cycles into ACQUIRE, the search restarts if automatic relock is on.
+The DAC code is found in three steps: a prediction from the trim counts, a
+successive approximation on the BBPD's sign with the integral path held, and the
+lock detector in the finest gear.
+
+The prediction uses the sum S of the up and down counts of the trim. The forced
+offsets cancel in the sum, so S measures the ring at mid code, and a ring on
+target gives S = 256 at every N. Each count missing corresponds to M x 1.953 MHz
+of ring frequency, so the code is predicted as
+
+.. math::
+
+   code = 1024 + (256 - S)\,\frac{k\,M}{16},
+
+where k is the number of half LSB a count at M = 8 for the DAC LSB set in
+LOCK_RANGE (93 for the default of 336 kHz). 256 - S is limited to ±63 and the
+code to 0 to 2047. The count error of up to 2 leaves the prediction within about
+95 LSB at M = 8 and 48 LSB at M = 4.
+
+On entering SOLVE the pump is enabled at min(31, 6 c_t), about three times the
+code that the trim will find, and on the first SOLVE cycle the accumulator is set
+to the predicted code. The loop is then closed on the proportional path alone.
+Its static phase error is proportional to the remaining frequency error, and the
+boost shortens its settling from about 10 cycles a time constant to 3 to 7. On
+entering APPROACH the pump moves to min(31, 3 c).
+
+The approximation takes its first decision 28 cycles after SOLVE is entered and
+one every 5 cycles after that. Each decision moves the accumulator by the present
+step, down when early is 1 and up when it is 0, and the next step is
+s - s/4 - s/16 - s/64, about s/1.49. The first step is 8 M LSB. Because the steps
+shrink by less than 2, the steps that follow can make up a decision taken while
+the phase still carries part of the response to the previous step. The decision
+whose next step would fall below 1/32 LSB loads the integral path at its result
+in gear 16 and enters ACQUIRE. This takes 20 decisions at M = 7 and 8, 19 at M = 5
+and 6 and 18 at M = 4.
+
+In ACQUIRE the accumulator follows the BBPD in its finest step, and the lock
+detector runs with its window and tolerance from the registers. The
+approximation ends where its own decisions become random, on noise or on the
+delta-sigma ripple, so both signs are seen within the first window. On the edge
+after the detector asserts, the state moves to LOCKED, the pump returns to code c
+and en is set. Without a lock 4096 cycles into ACQUIRE, the
+search restarts if automatic relock is on.
 
 5. Supervision in lock
 ======================
@@ -166,11 +241,16 @@ predicted values are listed below.
      - P' - (band + 4.5) S, limited to 0 to 2047
 
 The S/4 offset makes the loop approach a higher frequency from below. On one edge
-the modulus output, band and pump code change and the integral path is loaded at
-the predicted code in gear 0, which also clears the lock detector. divcnt takes
-the new modulus at its next terminal count. Loss of lock is masked in
-RELOCK_DIVIDE. When the lock detector asserts, the state returns to LOCKED with en
-held high throughout. When 256 cycles pass without lock, the sticky loss bit is
+the modulus output and band change, the pump is boosted to min(31, 3 x pump
+code) and the integral path is loaded at the predicted code in gear 0, which also
+clears the lock detector. divcnt takes the new modulus at its next terminal
+count. The approximation of section 4 then runs inside RELOCK_DIVIDE with a first
+step of 128 LSB and 6 cycles a step, and its last decision loads the integral
+path in gear 16. Loss of lock is masked in RELOCK_DIVIDE. When the lock detector
+asserts, the state returns to LOCKED with en held high throughout and the pump
+at its predicted code. Lock falls 218 cycles after RELOCK_DIVIDE is entered (28
+cycles of settling, 21 further steps of 6 cycles and the 64-cycle window), 285
+cycles after the write. When 256 cycles pass without lock, the sticky loss bit is
 set, en goes low and the full search runs, whatever the relock bit.
 
 A write to DIVIDE outside LOCKED sets the modulus at once. In OFF, START, BIAS and
@@ -196,7 +276,9 @@ the full start from START.
 With CONTROL.override set, a start goes from START straight to ACQUIRE. The band
 and pump code are taken from the override registers, the pump is enabled, and
 the integral path is loaded with the override code and fraction at the override
-gear. After reset this load falls on the third rising ref_clk edge after rst_n
+gear. A start that leaves power-down runs BIAS first, with fast_start high for
+its 32 cycles, because the bias would otherwise settle through its nring filter
+in milliseconds. The pump is not boosted in an override start. After reset this load falls on the third rising ref_clk edge after rst_n
 rises, and the first integral step on the fourth. While rst_n is low the outputs
 show the reset values of the override registers with cp_en, force_up, force_dn,
 bias_pd and fast_start low. en follows CONTROL.override_en until the first lock.

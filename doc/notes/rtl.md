@@ -28,7 +28,18 @@ Each cycle in which the loop is closed the accumulator takes one step. A sign of
 
 A reversal of the sign against the previous cycle moves the gear one step finer. The sign history runs through the change of sign source, so the first reversal of pfd_early in gear 0 hands acquisition over to the BBPD in gear 1. A run of equal signs counts from the last reversal or gear change. The run thresholds are the parameters RUN_COARSER (16) and RUN_FINEST (256), because a locked loop with ring noise produces runs of 16 routinely. Note that the gear alone selects the sign source. If pfd_early and early disagree for long (the case of design review finding R8), the path cycles between gears 0 and 1 and the PFD's steps win.
 
-The sequencer controls the path through three inputs. A load sets the accumulator and gear and restarts the sign history, a hold freezes the accumulator (search and trim), and a set replaces the accumulator without touching the gear (band steps in lock). A load or set is passed straight to the modulator, so the DAC code shows the new level on the same edge on which the sequencer changes the band.
+The sequencer controls the path through three inputs. A load sets the accumulator and gear and restarts the sign history, a hold freezes the accumulator (search, trim and the approximation), and a set replaces the accumulator without touching the gear (the predicted code, the approximation steps and band steps in lock). A load or set is passed straight to the modulator, so the DAC code shows the new level on the same edge on which the sequencer changes the band.
+
+A start-up or a divide change no longer uses gears 0 to 15. The sequencer finds the code by successive approximation on early with the accumulator held and the pump boosted, and its last decision loads the path in gear 16 (sequencer description, section 4). The coarser gears serve override starts and the recovery after 256 equal signs in lock. The sequencer's own parameters for the acquisition are listed below. They are not brought out to the top.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| APPROACH_SETTLE | 28 | cycles from entering SOLVE or RELOCK_DIVIDE to the first decision |
+| APPROACH_WAIT, DIVIDE_WAIT | 5, 6 | cycles a step at start-up and in a divide change |
+| APPROACH_START | 64 | first step in LSB at M = 8, scaled by M/8 |
+| DIVIDE_START | 128 | first step in LSB in a divide change |
+| APPROACH_END | 32 | a decision whose next step would fall below 32/1024 LSB is the last |
+| HANDOVER_GEAR | 16 | gear loaded by the last decision |
 
 ## 2. Lock detector
 
@@ -63,6 +74,7 @@ The parameters are listed below.
 | RESET_BAND, RESET_ICP | 8, 10 | band and pump code at reset, and their override registers |
 | RESET_CODE, RESET_FRACTION, RESET_GEAR | 1024, 0, 16 | override code, fraction and gear |
 | RESET_BAND_STEP | 190 | BAND_STEP at reset (760 LSB) |
+| RESET_DAC_LSB | 11 | DAC LSB field of LOCK_RANGE at reset (336 kHz) |
 | RUN_COARSER, RUN_FINEST | 16, 256 | equal signs that move the gear one step coarser |
 | LOCK_WINDOW, LOCK_TOLERANCE | 64, 4 | lock-detector registers at reset |
 | SEARCH_TOLERANCE | 4 | largest count error of the kept band |
@@ -79,9 +91,9 @@ A one-off timing check was run before any flow exists. Yosys mapped the logic to
 
 ## 5. Verification
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 101 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 108 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
 
-The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
+The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed, and during the approximation, fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
 | Group | Checks |
 |---|---|
@@ -95,15 +107,16 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | fb counter | edges counted over 256 cycles within one of the true count at 7.9, 1.0 and 0.37 times ref_clk, no difference above 8 |
 | Registers | write and read-back of BAND_STEP, LOCK_WINDOWS, LOCK_RANGE, CONTROL (restart reads 0), STATUS and DIVIDE, level and gear read in a row give one snapshot while the accumulator moves, override code and fraction load together |
 | Wrapper | nukcore_cosim with its own presets (band 5, code 1500 + 512/1024, icp 7, m 5) shows them in its output vector during reset, then loads and locks with the mean code 1500.5 |
-| Start-up | bias start on leaving power-down, fast_start exactly 32 cycles, search of exactly 200 cycles keeps band 10 at 4.0 GHz, trim at code 5 with a difference of 13 giving code 10, lock 621 cycles after power-down ends, pump off and code 1024 in every search cycle, en low in every search and trim cycle |
+| Start-up | bias start on leaving power-down, fast_start exactly 32 cycles, search of exactly 200 cycles keeps band 10 at 4.0 GHz, trim at code 5 with a difference of 13 giving code 10, lock 693 cycles after power-down ends, pump off and code 1024 in every search cycle, en low in every search and trim cycle |
+| Approximation | pump at 30 (six times the trim code) in SOLVE, code on the first SOLVE cycle equal to the prediction from the trim sum and within 100 LSB of the target, first step of 64 LSB 28 cycles into SOLVE, 19 more steps exactly 5 cycles apart each s − s/4 − s/16 − s/64, pump at three times the trimmed code in APPROACH, result within 1 LSB of the target in gear 16, lock 64 cycles later and the trimmed code on entering LOCKED, DAC LSB field 0 predicts with 195 half LSB a count |
 | Trim | Kp × 1.35 and × 0.7 at N = 16 and Kp × 1 at N = 8 (trim codes 5, 5, 3) give a pump code within 25 % of the ideal 7.4, 14.3 and 5.0 (8, 14, 5) |
 | Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks |
-| Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same |
+| Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same, an override start from power-down runs the bias start with fast_start for exactly 32 cycles and then loads the override band and pump code |
 | Supervision | 25000 locked cycles (100 µs) with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
-| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 halves the pump code and predicts band 2 and code 1138 (target 1136), relock in 94 cycles with en held, 8 to 16 approaches from 942 against 1136 and relocks in 99, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
+| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 halves the pump code to 5 (boosted to 15 until lock) and predicts band 2 and code 1138 (target 1136), relock in 218 cycles with en held and the pump back at 5, 8 to 16 approaches from 942 against 1136 with the pump at 30 and relocks in 218, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
 
-The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. Eleven changes to the integral path were tried on the first version and are not repeated here.
+The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. For the acquisition the same was done with approximation steps halved instead of divided by 1.49, the sign of the approximation swapped, the sign of the prediction swapped, no boost in SOLVE, the pump left boosted after lock, and an override start from power-down without the bias start. Eleven changes to the integral path were tried on the first version and are not repeated here.
 
 `make rtl-lint` runs Verilator `--lint-only -Wall` on the logic and on the wrapper, and Yosys `read_slang`, `synth -top nukcore_logic`, `check -assert` and a selection that fails on any latch cell. Verilator reports no warning and Yosys no problem.
 
@@ -175,3 +188,29 @@ The items below were met while building and checking the logic.
 | Slip in the testbench's own source | switching the testbench's fb from the ring model to the reference in lock added or lost an edge | the testbench switches its source only while the loop is open |
 | Zero-delay warning | Verilator cannot prove that the testbench's computed delays are non-zero | `--no-sched-zero-delay` in the testbench build |
 | Package warnings | Verilator flags unused package parameters in every importer and a package without a timescale | the package carries a timescale and a lint exception for unused parameters |
+| No lock from reset release at any M (model) | gears 0 to 2 stepped the code by up to 64 LSB a cycle, and the proportional path turns a code step into phase error over about 10 cycles, so the signs came in runs of about 20, longer than the 16 that move the gear coarser, and the gear kept returning to 0 | the code is predicted from the trim counts and found by successive approximation on early with the accumulator held and the pump boosted, and the last decision loads gear 16 |
+| Trim always saturated | the trim's division took the pump code at the output, which SOLVE now boosts | the numerator uses the trim code |
+| Wrong first decisions | 12 cycles after the loop closed the phase still carried up to 300 ps of its starting error, which decays by about 0.83 a cycle at M = 8 in the model, and two wrong steps used up the reach of the smaller ones | 28 cycles of settling before the first decision. 20 were enough at tt, and 28 also hold with Kp 25 % low |
+| Lock up to 3.4 µs with decisions 4 cycles apart | the phase still held half the response to the previous step, more than the 1.49 ratio of the steps can make up | 5 cycles a step (6 in a divide change) |
+| Slow hand-over to the BBPD | loaded at gear 12 after the approximation, the path geared down on reversals caused by the delta-sigma ripple with 0.1 LSB left, so noise-free runs needed a second lock window, and noisy runs left 1 to 2 LSB that gear 12 corrected slowly (lock at 2.9 to 3.4 µs) | the approximation runs down to 1/32 LSB and loads gear 16 directly |
+| Lock window without both signs | returning the pump to its trimmed code on entering gear 16 tripled the phase of the remaining error and of the delta-sigma ripple | the pump stays boosted until LOCKED is entered |
+| Ring stopped after an override start from power-down (model) | START went straight to ACQUIRE, so fast_start never rose and the bias would settle through its nring filter | a start with bias_pd set runs BIAS first and ends it in ACQUIRE with the override values |
+| Boost limited by the pump's headroom (model) | the model holds the pump's target voltage within the rails, so any code whose I·R exceeds vdd − vbp (about 17 codes at tt) charges vprop as if it were 17 codes from the first instant, and the boost of up to 31 acts as about 1.8 times at M = 8 | APPROACH_SETTLE and the waits are sized on that slower path |
+
+## 8. Lock time in the model
+
+The runs below used the real logic in the model with `model/params/tt.params` (the model bench's file at tt). Each M was run from reset release at eight reference phases (0, 530, 1060, 1590, 2120, 2650, 3180 and 3710 ps), with and without `+noise=1`, seed 1, to 6 µs. Icarus and Verilator gave the same figures in all 80 runs, and `make model` passed at every CFG on both with and without noise. The results are listed below.
+
+| CFG | M | Lock time, noise off | Lock time, noise on | Band | Code | Pump code | Gear raises after lock |
+|---|---|---|---|---|---|---|---|
+| 2g0 | 4 | 2.738 µs | 2.738 µs | 2 | 1350 | 5 | 0 |
+| 2g5 | 5 | 2.758 µs | 2.758 µs | 4 | 1342 | 6 | 0 |
+| 3g0 | 6 | 2.758 µs | 2.758 µs | 6 | 1333 | 7 | 14 in 2 runs with noise |
+| 3g5 | 7 | 2.778 µs | 2.778 µs | 8 | 1313 | 9 | 0 |
+| 4g0 | 8 | 2.778 µs | 2.778 µs | 10 | 1317 | 9 | 0 |
+
+No loss of lock was flagged. The lock time does not depend on the phase or the noise, because every run locks exactly 64 cycles after the last approximation step, so the figures follow the cycle count of the sequencer description. With noise and seeds 2 to 11 at two phases, all 100 runs at tt locked in the same 2.738 to 2.778 µs.
+
+Four copies of the tt file were also run, with Kp scaled by 0.75 and 1.25 and with the span of every band in code scaled by 0.88 and 1.06 (the DAC LSB at ss and ff). They were made for these runs and are not committed. All 80 runs of each locked in 2.738 to 2.778 µs with seed 1. With noise and seeds 2 to 11, the file with the DAC LSB at 1.06 locked in every run, while the one with Kp at 0.75 locked later than 3 µs in 6 of 100 runs (3.03 to 4.64 µs), because the approximation ended 1 to 2 LSB off on noise and the finest step could not correct that within the first windows. That case is open.
+
+A divide change at 3.5 µs relocked 1.14 µs after the DIVIDE write (67 cycles of PREDICT and 218 in RELOCK_DIVIDE) for 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4, with and without noise, in all 48 noisy runs (seeds 1 to 8) at tt and with no loss of lock. With Kp at 0.75 one of 48 noisy runs (6 to 8) ran out of the 256-cycle mask and restarted the search. The specification's stretch row of 500 ns for a 4.0 to 3.0 GHz change is not met.
