@@ -195,6 +195,7 @@ The items below were met while building and checking the logic.
 | Slow hand-over to the BBPD | loaded at gear 12 after the approximation, the path geared down on reversals caused by the delta-sigma ripple with 0.1 LSB left, so noise-free runs needed a second lock window, and noisy runs left 1 to 2 LSB that gear 12 corrected slowly (lock at 2.9 to 3.4 µs) | the approximation runs down to 1/32 LSB and loads gear 16 directly |
 | Lock window without both signs | returning the pump to its trimmed code on entering gear 16 tripled the phase of the remaining error and of the delta-sigma ripple | the pump stays boosted until LOCKED is entered |
 | Ring stopped after an override start from power-down (model) | START went straight to ACQUIRE, so fast_start never rose and the bias would settle through its nring filter | a start with bias_pd set runs BIAS first and ends it in ACQUIRE with the override values |
+| Prediction far off (hazard) | early is right only while the static phase error stays within about ±2 ns, which a DAC LSB field 50 % off could exceed at N = 8 | keep the DAC LSB field within about 10 % of the ring's LSB. With the tt file the static error after the prediction stays within ±0.3 ns |
 | Boost limited by the pump's headroom (model) | the model holds the pump's target voltage within the rails, so any code whose I·R exceeds vdd − vbp (about 17 codes at tt) charges vprop as if it were 17 codes from the first instant, and the boost of up to 31 acts as about 1.8 times at M = 8 | APPROACH_SETTLE and the waits are sized on that slower path |
 
 ## 8. Lock time in the model
@@ -209,8 +210,10 @@ The runs below used the real logic in the model with `model/params/tt.params` (t
 | 3g5 | 7 | 2.778 µs | 2.778 µs | 8 | 1313 | 9 | 0 |
 | 4g0 | 8 | 2.778 µs | 2.778 µs | 10 | 1317 | 9 | 0 |
 
-No loss of lock was flagged. The lock time does not depend on the phase or the noise, because every run locks exactly 64 cycles after the last approximation step, so the figures follow the cycle count of the sequencer description. With noise and seeds 2 to 11 at two phases, all 100 runs at tt locked in the same 2.738 to 2.778 µs.
+No loss of lock was flagged. The architecture's budget allows 100 cycles for the integral acquisition and 668 in all (2.67 µs). The settling and the approximation take 123 cycles at M = 8, and the total is 694.5 (sequencer description, section 1). The lock time does not depend on the phase or the noise, because every run locks exactly 64 cycles after the last approximation step, so the figures follow the cycle count of the sequencer description. With noise and seeds 2 to 11 at two phases, all 100 runs at tt locked in the same 2.738 to 2.778 µs.
 
 Four copies of the tt file were also run, with Kp scaled by 0.75 and 1.25 and with the span of every band in code scaled by 0.88 and 1.06 (the DAC LSB at ss and ff). They were made for these runs and are not committed. All 80 runs of each locked in 2.738 to 2.778 µs with seed 1. With noise and seeds 2 to 11, the file with the DAC LSB at 1.06 locked in every run, while the one with Kp at 0.75 locked later than 3 µs in 6 of 100 runs (3.03 to 4.64 µs), because the approximation ended 1 to 2 LSB off on noise and the finest step could not correct that within the first windows. That case is open.
 
 A divide change at 3.5 µs relocked 1.14 µs after the DIVIDE write (67 cycles of PREDICT and 218 in RELOCK_DIVIDE) for 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4, with and without noise, in all 48 noisy runs (seeds 1 to 8) at tt and with no loss of lock. With Kp at 0.75 one of 48 noisy runs (6 to 8) ran out of the 256-cycle mask and restarted the search. The specification's stretch row of 500 ns for a 4.0 to 3.0 GHz change is not met.
+
+The model bench was run on the same file without characterisation (`benches/model.py --params model/params/tt.params`). It gave lock_time_us 2.778, bandwidth 4.10 MHz, peaking 0.50 dB, relock 1140 ns, a trim error of −6.9 % at N = 16, and no gear raise or lock drop in its 100 µs noise run. Its temperature_down run failed with 10 loss-of-lock events. That run cools the ring by 165 K from 25 °C, which at 0.24 %/K slows it by 40 %, so the code reached the rail in band 15 and the search that followed ended in FAILED. The supervision was not changed for this work.
