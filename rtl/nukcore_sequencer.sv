@@ -21,8 +21,9 @@ module nukcore_sequencer #(
     parameter int         ACQUIRE_LIMIT    = 4096,
     parameter int         DIVIDE_MASK      = 256,
     parameter int         APPROACH_SETTLE  = 28,
-    parameter int         APPROACH_WAIT    = 5,
-    parameter int         DIVIDE_WAIT      = 6,
+    parameter int         APPROACH_WAIT    = 6,
+    parameter int         DIVIDE_WAIT      = 7,
+    parameter int         APPROACH_MIN     = 2,
     parameter int         APPROACH_START   = 64,
     parameter int         DIVIDE_START     = 128,
     parameter int         APPROACH_END     = 32,
@@ -222,7 +223,8 @@ module nukcore_sequencer #(
     // so the proportional path settles within a few cycles. The BBPD's sign at
     // the end of each wait moves the code by one step, and the steps shrink by
     // 1.49 rather than 2, so a decision taken on a phase that has not fully
-    // settled is made up by the steps that follow.
+    // settled is made up by the steps that follow. The phase lags a step, so a
+    // sign against the step's direction is already final and ends the wait.
     logic        approaching;
     logic [17:0] approach_step;
     logic [4:0]  approach_timer;
@@ -231,6 +233,10 @@ module nukcore_sequencer #(
     logic [17:0] step_next;
     logic        approach_last;
     logic        approach_decide;
+    logic        approach_up;
+    logic        approach_stepped;
+    logic        approach_crossed;
+    logic [4:0]  approach_wait;
     logic        approach_handover;
     logic [21:0] approach_raised;
     logic [20:0] approach_level;
@@ -243,7 +249,11 @@ module nukcore_sequencer #(
 
     assign step_next         = approach_step - (approach_step >> 2) - (approach_step >> 4) - (approach_step >> 6);
     assign approach_last     = step_next < 18'(APPROACH_END);
-    assign approach_decide   = approaching && approach_timer == '0 && !(state == SOLVE && approach_last);
+    assign approach_wait     = state == RELOCK_DIVIDE ? 5'(DIVIDE_WAIT - 1) : 5'(APPROACH_WAIT - 1);
+    assign approach_crossed  = approach_stepped && early == approach_up &&
+                               approach_timer <= approach_wait - 5'(APPROACH_MIN);
+    assign approach_decide   = approaching && (approach_timer == '0 || approach_crossed) &&
+                               !(state == SOLVE && approach_last);
     assign approach_handover = approach_decide && approach_last;
     assign approach_raised   = {1'b0, level} + {4'd0, approach_step};
     assign approach_level    = early ? (level > {3'd0, approach_step} ? level - {3'd0, approach_step} : '0) :
@@ -416,6 +426,8 @@ module nukcore_sequencer #(
             approaching         <= 1'b0;
             approach_step       <= '0;
             approach_timer      <= '0;
+            approach_up         <= 1'b0;
+            approach_stepped    <= 1'b0;
             boosted             <= 1'b0;
             icp_target          <= RESET_ICP;
         end else begin
@@ -494,12 +506,14 @@ module nukcore_sequencer #(
 
             // Approximation steps, and the trimmed pump code from the first lock
             if (approaching) begin
-                if (approach_timer != '0) begin
+                if (approach_decide) begin
+                    approach_timer   <= approach_wait;
+                    approach_step    <= step_next;
+                    approach_up      <= !early;
+                    approach_stepped <= 1'b1;
+                    approaching      <= !approach_last;
+                end else if (approach_timer != '0) begin
                     approach_timer <= approach_timer - 5'd1;
-                end else if (approach_decide) begin
-                    approach_timer <= state == RELOCK_DIVIDE ? 5'(DIVIDE_WAIT - 1) : 5'(APPROACH_WAIT - 1);
-                    approach_step  <= step_next;
-                    approaching    <= !approach_last;
                 end
             end
             if (boosted && state_next == LOCKED) begin
@@ -509,7 +523,8 @@ module nukcore_sequencer #(
             if (entering && (state_next == SOLVE || state_next == RELOCK_DIVIDE)) begin
                 boosted        <= 1'b1;
                 approaching    <= 1'b1;
-                approach_timer <= 5'(APPROACH_SETTLE - 1);
+                approach_timer   <= 5'(APPROACH_SETTLE - 1);
+                approach_stepped <= 1'b0;
                 approach_step  <= state_next == SOLVE ? 18'(APPROACH_START * 128) * {14'd0, modulus} :
                                                         18'(DIVIDE_START * 1024);
             end

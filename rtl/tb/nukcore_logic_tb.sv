@@ -454,6 +454,9 @@ module nukcore_logic_tb;
     int  last_change;
     int  solve_icp;
     bit  steps_ok;
+    bit  raising;
+    bit  raised_last;
+    int  reversals;
 
     initial begin
         $display("nukcore_logic testbench");
@@ -917,14 +920,24 @@ module nukcore_logic_tb;
         spacing     = 0;
         steps_ok    = 1'b1;
         last_change = 1;
+        reversals   = 0;
+        raised_last = 1'b0;
         previous_acc = int'(accumulator);
         for (int i = 2; i <= 200 && gear != 5'd16; i++) begin
             cycle(1);
             if (int'(accumulator) != previous_acc) begin
-                if (steps == 0)
+                raising = int'(accumulator) > previous_acc;
+                if (steps == 0) begin
                     spacing = i;
-                else if (i - last_change != 5)
-                    steps_ok = 1'b0;
+                end else if (raising == raised_last) begin
+                    if (i - last_change != 6)
+                        steps_ok = 1'b0;
+                end else begin
+                    reversals++;
+                    if (i - last_change < 3 || i - last_change > 6)
+                        steps_ok = 1'b0;
+                end
+                raised_last = raising;
                 if (int'(accumulator) - previous_acc != step && previous_acc - int'(accumulator) != step)
                     steps_ok = 1'b0;
                 if (state == APPROACH && int'(icp) != 3 * int'(dut.sequencer.icp_target))
@@ -935,9 +948,9 @@ module nukcore_logic_tb;
             end
             previous_acc = int'(accumulator);
         end
-        check($sformatf("first step of 64 LSB 28 cycles into SOLVE, then %0d steps 5 cycles apart shrinking by 1.49",
-                        steps - 1),
-              steps_ok && spacing == 28 && steps == 20 && gear == 5'd16 && state == ACQUIRE);
+        check($sformatf("first step of 64 LSB 28 cycles into SOLVE, then %0d steps shrinking by 1.49, 6 cycles apart or 3 to 6 on a reversal (%0d)",
+                        steps - 1, reversals),
+              steps_ok && spacing == 28 && steps == 20 && reversals > 0 && gear == 5'd16 && state == ACQUIRE);
         check($sformatf("approximation ends within 1 LSB of the target in the finest gear (%.2f, target %.2f)",
                         real'(accumulator) / 1024.0, target_level() / 1024.0),
               real'(accumulator) > target_level() - 1024.0 && real'(accumulator) < target_level() + 1024.0);
