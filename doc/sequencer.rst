@@ -46,7 +46,7 @@ The start-up steps and their lengths in reference cycles are listed below.
      - 22
      - pump on at the boost code, DAC at the predicted code, divider running
    * - APPROACH
-     - 91 to 101
+     - up to 120
      - pump boosted, DAC code set by successive approximation
    * - ACQUIRE
      - 64 to lock
@@ -57,7 +57,7 @@ at mid code through the search and the trim and moves only by the prediction and
 the approximation steps. en is low in every cycle from BIAS to APPROACH and in
 FAILED and OFF, and it is set on the edge after the lock detector first asserts.
 
-The time from reset release to the lock flag at M = 8 is listed below in
+The longest time from reset release to the lock flag at M = 8 is listed below in
 reference cycles.
 
 .. list-table::
@@ -82,17 +82,18 @@ reference cycles.
    * - settling of the proportional path (SOLVE and APPROACH)
      - 28
      - 112 ns
-   * - approximation, 19 further steps of 5 cycles
-     - 95
-     - 380 ns
+   * - approximation, 19 further steps of at most 6 cycles
+     - 114
+     - 456 ns
    * - lock detection in the finest gear
      - 64
      - 256 ns
    * - total (limit 3 µs)
-     - 694.5
-     - 2.778 µs
+     - 713.5
+     - 2.854 µs
 
-At M = 4 the approximation takes two steps fewer and the total is 2.738 µs.
+Every reversal of the approximation that ends its wait early shortens the total
+by up to 3 cycles. At M = 4 the approximation takes two steps fewer.
 
 2. Band search
 ==============
@@ -177,12 +178,16 @@ Its static phase error is proportional to the remaining frequency error, and the
 boost shortens its settling from about 10 cycles a time constant to 3 to 7. On
 entering APPROACH the pump moves to min(31, 3 c).
 
-The approximation takes its first decision 28 cycles after SOLVE is entered and
-one every 5 cycles after that. Each decision moves the accumulator by the present
-step, down when early is 1 and up when it is 0, and the next step is
-s - s/4 - s/16 - s/64, about s/1.49. The first step is 8 M LSB. Because the steps
-shrink by less than 2, the steps that follow can make up a decision taken while
-the phase still carries part of the response to the previous step. The decision
+The approximation takes its first decision 28 cycles after SOLVE is entered.
+Each decision moves the accumulator by the present step, down when early is 1 and
+up when it is 0, and the next step is s - s/4 - s/16 - s/64, about s/1.49. The
+first step is 8 M LSB. The next decision is taken 6 cycles after a step, or
+earlier, from the third cycle on, as soon as early shows the sign that calls for
+a step back (1 after a step up, 0 after a step down). The phase lags a step, so
+a sign against the step's direction cannot come from the lag and is final, while
+a sign in the step's direction needs the full wait. Because the steps shrink by
+less than 2, the steps that follow can also make up a decision taken while the
+phase still carries part of the response to earlier steps. The decision
 whose next step would fall below 1/32 LSB loads the integral path at its result
 in gear 16 and enters ACQUIRE. This takes 20 decisions at M = 7 and 8, 19 at M = 5
 and 6 and 18 at M = 4.
@@ -245,13 +250,14 @@ the modulus output and band change, the pump is boosted to min(31, 3 x pump
 code) and the integral path is loaded at the predicted code in gear 0, which also
 clears the lock detector. divcnt takes the new modulus at its next terminal
 count. The approximation of section 4 then runs inside RELOCK_DIVIDE with a first
-step of 128 LSB and 6 cycles a step, and its last decision loads the integral
-path in gear 16. Loss of lock is masked in RELOCK_DIVIDE. When the lock detector
-asserts, the state returns to LOCKED with en held high throughout and the pump
-at its predicted code. Lock falls 218 cycles after RELOCK_DIVIDE is entered (28
-cycles of settling, 21 further steps of 6 cycles and the 64-cycle window), 285
-cycles after the write. When 256 cycles pass without lock, the sticky loss bit is
-set, en goes low and the full search runs, whatever the relock bit.
+step of 128 LSB and a full wait of 7 cycles, and its last decision loads the
+integral path in gear 16. Loss of lock is masked in RELOCK_DIVIDE. When the lock
+detector asserts, the state returns to LOCKED with en held high throughout and
+the pump at its predicted code. Lock falls at most 239 cycles after RELOCK_DIVIDE
+is entered (28 cycles of settling, 21 further steps of at most 7 cycles and the
+64-cycle window), 306 cycles after the write. When 256 cycles pass without lock,
+the sticky loss bit is set, en goes low and the full search runs, whatever the
+relock bit.
 
 A write to DIVIDE outside LOCKED sets the modulus at once. In OFF, START, BIAS and
 FAILED nothing else happens. In every other state the search restarts, because

@@ -35,7 +35,8 @@ A start-up or a divide change no longer uses gears 0 to 15. The sequencer finds 
 | Parameter | Default | Meaning |
 |---|---|---|
 | APPROACH_SETTLE | 28 | cycles from entering SOLVE or RELOCK_DIVIDE to the first decision |
-| APPROACH_WAIT, DIVIDE_WAIT | 5, 6 | cycles a step at start-up and in a divide change |
+| APPROACH_WAIT, DIVIDE_WAIT | 6, 7 | full wait after a step at start-up and in a divide change |
+| APPROACH_MIN | 2 | a sign against the last step ends the wait from cycle APPROACH_MIN + 1 |
 | APPROACH_START | 64 | first step in LSB at M = 8, scaled by M/8 |
 | DIVIDE_START | 128 | first step in LSB in a divide change |
 | APPROACH_END | 32 | a decision whose next step would fall below 32/1024 LSB is the last |
@@ -107,16 +108,16 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | fb counter | edges counted over 256 cycles within one of the true count at 7.9, 1.0 and 0.37 times ref_clk, no difference above 8 |
 | Registers | write and read-back of BAND_STEP, LOCK_WINDOWS, LOCK_RANGE, CONTROL (restart reads 0), STATUS and DIVIDE, level and gear read in a row give one snapshot while the accumulator moves, override code and fraction load together |
 | Wrapper | nukcore_cosim with its own presets (band 5, code 1500 + 512/1024, icp 7, m 5) shows them in its output vector during reset, then loads and locks with the mean code 1500.5 |
-| Start-up | bias start on leaving power-down, fast_start exactly 32 cycles, search of exactly 200 cycles keeps band 10 at 4.0 GHz, trim at code 5 with a difference of 13 giving code 10, lock 693 cycles after power-down ends, pump off and code 1024 in every search cycle, en low in every search and trim cycle |
-| Approximation | pump at 30 (six times the trim code) in SOLVE, code on the first SOLVE cycle equal to the prediction from the trim sum and within 100 LSB of the target, first step of 64 LSB 28 cycles into SOLVE, 19 more steps exactly 5 cycles apart each s − s/4 − s/16 − s/64, pump at three times the trimmed code in APPROACH, result within 1 LSB of the target in gear 16, lock 64 cycles later and the trimmed code on entering LOCKED, DAC LSB field 0 predicts with 195 half LSB a count |
+| Start-up | bias start on leaving power-down, fast_start exactly 32 cycles, search of exactly 200 cycles keeps band 10 at 4.0 GHz, trim at code 5 with a difference of 13 giving code 10, lock 671 cycles after power-down ends, pump off and code 1024 in every search cycle, en low in every search and trim cycle |
+| Approximation | pump at 30 (six times the trim code) in SOLVE, code on the first SOLVE cycle equal to the prediction from the trim sum and within 100 LSB of the target, first step of 64 LSB 28 cycles into SOLVE, 19 more steps each s − s/4 − s/16 − s/64, exactly 6 cycles apart in the same direction and 3 to 6 cycles apart on a reversal, pump at three times the trimmed code in APPROACH, result within 1 LSB of the target in gear 16, lock 64 cycles later and the trimmed code on entering LOCKED, DAC LSB field 0 predicts with 195 half LSB a count |
 | Trim | Kp × 1.35 and × 0.7 at N = 16 and Kp × 1 at N = 8 (trim codes 5, 5, 3) give a pump code within 25 % of the ideal 7.4, 14.3 and 5.0 (8, 14, 5) |
 | Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks |
 | Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same, an override start from power-down runs the bias start with fast_start for exactly 32 cycles and then loads the override band and pump code |
 | Supervision | 25000 locked cycles (100 µs) with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
-| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 halves the pump code to 5 (boosted to 15 until lock) and predicts band 2 and code 1138 (target 1136), relock in 218 cycles with en held and the pump back at 5, 8 to 16 approaches from 942 against 1136 with the pump at 30 and relocks in 218, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
+| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 halves the pump code to 5 (boosted to 15 until lock) and predicts band 2 and code 1138 (target 1136), relock in 185 cycles with en held and the pump back at 5, 8 to 16 approaches from 942 against 1136 with the pump at 30 and relocks in 171, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
 
-The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. For the acquisition the same was done with approximation steps halved instead of divided by 1.49, the sign of the approximation swapped, the sign of the prediction swapped, no boost in SOLVE, the pump left boosted after lock, and an override start from power-down without the bias start. Eleven changes to the integral path were tried on the first version and are not repeated here.
+The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. For the acquisition the same was done with approximation steps halved instead of divided by 1.49, the sign of the approximation swapped, the sign of the prediction swapped, the early end of a wait taken on the wrong sign, no boost in SOLVE, the pump left boosted after lock, and an override start from power-down without the bias start. Eleven changes to the integral path were tried on the first version and are not repeated here.
 
 `make rtl-lint` runs Verilator `--lint-only -Wall` on the logic and on the wrapper, and Yosys `read_slang`, `synth -top nukcore_logic`, `check -assert` and a selection that fails on any latch cell. Verilator reports no warning and Yosys no problem.
 
@@ -191,7 +192,8 @@ The items below were met while building and checking the logic.
 | No lock from reset release at any M (model) | gears 0 to 2 stepped the code by up to 64 LSB a cycle, and the proportional path turns a code step into phase error over about 10 cycles, so the signs came in runs of about 20, longer than the 16 that move the gear coarser, and the gear kept returning to 0 | the code is predicted from the trim counts and found by successive approximation on early with the accumulator held and the pump boosted, and the last decision loads gear 16 |
 | Trim always saturated | the trim's division took the pump code at the output, which SOLVE now boosts | the numerator uses the trim code |
 | Wrong first decisions | 12 cycles after the loop closed the phase still carried up to 300 ps of its starting error, which decays by about 0.83 a cycle at M = 8 in the model, and two wrong steps used up the reach of the smaller ones | 28 cycles of settling before the first decision. 20 were enough at tt, and 28 also hold with Kp 25 % low |
-| Lock up to 3.4 µs with decisions 4 cycles apart | the phase still held half the response to the previous step, more than the 1.49 ratio of the steps can make up | 5 cycles a step (6 in a divide change) |
+| Lock up to 3.4 µs with decisions 4 cycles apart | the phase still held half the response to the previous step, more than the 1.49 ratio of the steps can make up | a longer wait |
+| Lock up to 4.8 µs with a slower proportional path | with a fixed wait of 5 or 6 cycles, the copies of the parameter file in section 8 with Kp 25 % low still took wrong decisions on the lag and ran out of reach (19 of 120 runs over 3 µs on the combined file) | a sign against the last step ends the wait at once, because the lag cannot produce it, and a sign in the step's direction waits 6 cycles. 360 runs on three files then all locked within 2.83 µs |
 | Slow hand-over to the BBPD | loaded at gear 12 after the approximation, the path geared down on reversals caused by the delta-sigma ripple with 0.1 LSB left, so noise-free runs needed a second lock window, and noisy runs left 1 to 2 LSB that gear 12 corrected slowly (lock at 2.9 to 3.4 µs) | the approximation runs down to 1/32 LSB and loads gear 16 directly |
 | Lock window without both signs | returning the pump to its trimmed code on entering gear 16 tripled the phase of the remaining error and of the delta-sigma ripple | the pump stays boosted until LOCKED is entered |
 | Ring stopped after an override start from power-down (model) | START went straight to ACQUIRE, so fast_start never rose and the bias would settle through its nring filter | a start with bias_pd set runs BIAS first and ends it in ACQUIRE with the override values |
@@ -200,20 +202,30 @@ The items below were met while building and checking the logic.
 
 ## 8. Lock time in the model
 
-The runs below used the real logic in the model with `model/params/tt.params` (the model bench's file at tt). Each M was run from reset release at eight reference phases (0, 530, 1060, 1590, 2120, 2650, 3180 and 3710 ps), with and without `+noise=1`, seed 1, to 6 µs. Icarus and Verilator gave the same figures in all 80 runs, and `make model` passed at every CFG on both with and without noise. The results are listed below.
+The runs below used the real logic in the model with `model/params/tt.params` (the model bench's file at tt). Each M was run from reset release at eight reference phases (0, 530, 1060, 1590, 2120, 2650, 3180 and 3710 ps), with and without `+noise=1`, seed 1, to 6 µs. Icarus and Verilator gave the same figures in all 80 runs, and `make model` passed at every CFG on both, without noise and with noise at 1590 ps. The results are listed below.
 
-| CFG | M | Lock time, noise off | Lock time, noise on | Band | Code | Pump code | Gear raises after lock |
-|---|---|---|---|---|---|---|---|
-| 2g0 | 4 | 2.738 µs | 2.738 µs | 2 | 1350 | 5 | 0 |
-| 2g5 | 5 | 2.758 µs | 2.758 µs | 4 | 1342 | 6 | 0 |
-| 3g0 | 6 | 2.758 µs | 2.758 µs | 6 | 1333 | 7 | 14 in 2 runs with noise |
-| 3g5 | 7 | 2.778 µs | 2.778 µs | 8 | 1313 | 9 | 0 |
-| 4g0 | 8 | 2.778 µs | 2.778 µs | 10 | 1317 | 9 | 0 |
+| CFG | M | Lock time, noise off | Lock time, noise on | Band | Code | Pump code |
+|---|---|---|---|---|---|---|
+| 2g0 | 4 | 2.702 µs | 2.698 µs | 2 | 1350 | 5 |
+| 2g5 | 5 | 2.686 to 2.722 µs | 2.678 to 2.734 µs | 4 | 1342 | 6 |
+| 3g0 | 6 | 2.706 to 2.730 µs | 2.710 to 2.754 µs | 6 | 1333 | 7 |
+| 3g5 | 7 | 2.738 to 2.754 µs | 2.706 to 2.730 µs | 8 | 1313 | 9 |
+| 4g0 | 8 | 2.750 to 2.770 µs | 2.746 to 2.770 µs | 10 | 1317 | 9 |
 
-No loss of lock was flagged. The architecture's budget allows 100 cycles for the integral acquisition and 668 in all (2.67 µs). The settling and the approximation take 123 cycles at M = 8, and the total is 694.5 (sequencer description, section 1). The lock time does not depend on the phase or the noise, because every run locks exactly 64 cycles after the last approximation step, so the figures follow the cycle count of the sequencer description. With noise and seeds 2 to 11 at two phases, all 100 runs at tt locked in the same 2.738 to 2.778 µs.
+No loss of lock, gear raise or lock drop followed the first lock in these runs. Every run locked exactly 64 cycles after the last approximation step, and the spread comes from the reversals that end a wait early. The architecture's budget allows 100 cycles for the integral acquisition and 668 in all (2.67 µs). The settling and the approximation take at most 142 cycles at M = 8, and the total at most 713.5 (sequencer description, section 1). With noise and seeds 2 to 11 at two phases, all 100 runs at tt locked in 2.670 to 2.786 µs.
 
-Four copies of the tt file were also run, with Kp scaled by 0.75 and 1.25 and with the span of every band in code scaled by 0.88 and 1.06 (the DAC LSB at ss and ff). They were made for these runs and are not committed. All 80 runs of each locked in 2.738 to 2.778 µs with seed 1. With noise and seeds 2 to 11, the file with the DAC LSB at 1.06 locked in every run, while the one with Kp at 0.75 locked later than 3 µs in 6 of 100 runs (3.03 to 4.64 µs), because the approximation ended 1 to 2 LSB off on noise and the finest step could not correct that within the first windows. That case is open.
+Five copies of the tt file were also run. They were made for these runs and are not committed. Four scale one quantity: Kp by 0.75 and 1.25, and the span of every band in code by 0.88 and 1.06 (the DAC LSB at ss and ff). The fifth combines Kp at 0.75, the LSB at 0.88 and a supply of 0.665 V with vbp at half of it, which leaves the boosted pump the least headroom. The results over the same 80 runs with seed 1 are listed below.
 
-A divide change at 3.5 µs relocked 1.14 µs after the DIVIDE write (67 cycles of PREDICT and 218 in RELOCK_DIVIDE) for 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4, with and without noise, in all 48 noisy runs (seeds 1 to 8) at tt and with no loss of lock. With Kp at 0.75 one of 48 noisy runs (6 to 8) ran out of the 256-cycle mask and restarted the search. The specification's stretch row of 500 ns for a 4.0 to 3.0 GHz change is not met.
+| File | Lock time | Over 3 µs |
+|---|---|---|
+| Kp × 0.75 | 2.682 to 3.318 µs | 3 (M = 6 with noise, 3.318 µs) |
+| Kp × 1.25 | 2.658 to 2.770 µs | 0 |
+| LSB × 0.88 | 2.658 to 2.786 µs | 0 |
+| LSB × 1.06 | 2.670 to 2.818 µs | 0 |
+| Kp × 0.75, LSB × 0.88, 0.665 V | 2.702 to 2.814 µs | 0 |
 
-The model bench was run on the same file without characterisation (`benches/model.py --params model/params/tt.params`). It gave lock_time_us 2.778, bandwidth 4.10 MHz, peaking 0.50 dB, relock 1140 ns, a trim error of −6.9 % at N = 16, and no gear raise or lock drop in its 100 µs noise run. Its temperature_down run failed with 10 loss-of-lock events. That run cools the ring by 165 K from 25 °C, which at 0.24 %/K slows it by 40 %, so the code reached the rail in band 15 and the search that followed ended in FAILED. The supervision was not changed for this work.
+With noise and seeds 2 to 11 at two phases, the Kp × 0.75 file locked within 2.99 µs and the combined file within 2.83 µs in all 100 runs each. The three late runs ended the approximation about 1 LSB off on noise, so the finest step needed a second lock window. That case is open.
+
+Divide changes at 3.5 µs from 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4, seeds 1 to 4, with and without noise, relocked 972 to 1144 ns after the DIVIDE write at tt (48 runs) and 992 to 1148 ns with Kp × 0.75 (48 runs), with no loss of lock. On the combined file one of 48 runs ran out of the 256-cycle mask and restarted the search. The specification's stretch row of 500 ns for a 4.0 to 3.0 GHz change is not met, because PREDICT alone takes 67 cycles (268 ns).
+
+The model bench was run on the tt file without characterisation (`benches/model.py --params model/params/tt.params`). It gave lock_time_us 2.778 over its own 40 runs, bandwidth 4.09 MHz, peaking 0.36 dB, relock 1028 ns, a trim error of −6.9 % at N = 16, and no gear raise or lock drop in its 100 µs noise run. Its temperature_down run failed with 9 loss-of-lock events. That run cools the ring by 165 K from 25 °C, which at 0.24 %/K slows it by 40 %, so the code reached the rail in band 15 and the search that followed ended in FAILED. The supervision was not changed for this work.
