@@ -187,15 +187,15 @@ a step back (1 after a step up, 0 after a step down). The phase lags a step, so
 a sign against the step's direction cannot come from the lag and is final, while
 a sign in the step's direction needs the full wait. Because the steps shrink by
 less than 2, the steps that follow can also make up a decision taken while the
-phase still carries part of the response to earlier steps. The decision
-whose next step would fall below 1/32 LSB loads the integral path at its result
-in gear 16 and enters ACQUIRE. This takes 20 decisions at M = 7 and 8, 19 at M = 5
+phase still carries part of the response to earlier steps. The decision whose
+next step would fall below 1/32 LSB loads the integral path at its result in
+gear 16 and enters ACQUIRE. This takes 20 decisions at M = 7 and 8, 19 at M = 5
 and 6 and 18 at M = 4.
 
 In ACQUIRE the accumulator follows the BBPD in its finest step, and the lock
 detector runs with its window and tolerance from the registers. The
 approximation ends where its own decisions become random, on noise or on the
-delta-sigma ripple, so both signs are seen within the first window. On the edge
+delta-sigma ripple, so both signs are normally seen within the first window. On the edge
 after the detector asserts, the state moves to LOCKED, the pump returns to code c
 and en is set. Without a lock 4096 cycles into ACQUIRE, the
 search restarts if automatic relock is on.
