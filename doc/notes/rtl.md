@@ -86,9 +86,9 @@ The parameters are listed below.
 
 The counter on fb is a 4-bit binary count with a registered Gray copy, reset through its own two-flop synchroniser clocked by fb, so a reset released near an fb edge cannot upset it. ref_clk samples the Gray value through two flip-flops, decodes it and subtracts the previous read. Only one Gray bit moves at a time, so a read returns the count either before or after an edge that falls near the ref edge. fb stays below 8 times ref_clk, so the 4-bit difference never wraps. The sequencer sums the differences over its windows and, in lock, subtracts one a cycle to track the slip against the reference.
 
-Generic Yosys synthesis (`read_slang`, `synth`) gives 429 flip-flops, 4750 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim and divide arithmetic and the 20-bit divider.
+Generic Yosys synthesis (`read_slang`, `synth`) gives 478 flip-flops, 6235 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells.
 
-A one-off timing check was run before any flow exists. Yosys mapped the logic to the ASAP7 RVT SS libraries of the installed flow platform (`dfflibmap`, `abc -D 4000`), giving 3992 cells and 465 µm², and OpenSTA checked it with ref_clk at 4 ns, fb at 1.3 ns in an asynchronous group, and 0.8 ns of input and output delay, with no wire load. The worst ref_clk path (from reg_addr through the write decode and the next-state logic) arrives at 2.80 ns, a slack of 1.16 ns, and the worst fb path has a slack of 1.03 ns. The flow will need fb declared as its own clock of at most 1.35 ns (the fastest ring at ff over N = 8), asynchronous to ref_clk.
+A one-off timing check was run before any flow exists, and before the acquisition was reworked. It has not been repeated. Yosys mapped the logic to the ASAP7 RVT SS libraries of the installed flow platform (`dfflibmap`, `abc -D 4000`), giving 3992 cells and 465 µm², and OpenSTA checked it with ref_clk at 4 ns, fb at 1.3 ns in an asynchronous group, and 0.8 ns of input and output delay, with no wire load. The worst ref_clk path (from reg_addr through the write decode and the next-state logic) arrives at 2.80 ns, a slack of 1.16 ns, and the worst fb path has a slack of 1.03 ns. The flow will need fb declared as its own clock of at most 1.35 ns (the fastest ring at ff over N = 8), asynchronous to ref_clk.
 
 ## 5. Verification
 
