@@ -258,8 +258,9 @@ module nukcore_logic_tb;
     // FB_REFERENCE follows ref_clk 1 ns late, as a locked loop would, and
     // FB_FIXED runs at fb_period. While the loop is open, FB_LOOP runs a ring
     // whose frequency follows band, code, the forced pump and the modulus, and
-    // which stops in power-down. While the loop is closed it follows the
-    // reference, because the ring model has no proportional path to hold the phase.
+    // which stops in power-down. While the loop is closed, and during the
+    // approximation, it follows the reference, because the ring model has no
+    // proportional path to hold the phase.
     localparam int FB_REFERENCE = 0;
     localparam int FB_FIXED     = 1;
     localparam int FB_LOOP      = 2;
