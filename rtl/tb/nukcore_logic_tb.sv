@@ -258,8 +258,9 @@ module nukcore_logic_tb;
     // FB_REFERENCE follows ref_clk 1 ns late, as a locked loop would, and
     // FB_FIXED runs at fb_period. While the loop is open, FB_LOOP runs a ring
     // whose frequency follows band, code, the forced pump and the modulus, and
-    // which stops in power-down. While the loop is closed it follows the
-    // reference, because the ring model has no proportional path to hold the phase.
+    // which stops in power-down. While the loop is closed, and during the
+    // approximation, it follows the reference, because the ring model has no
+    // proportional path to hold the phase.
     localparam int FB_REFERENCE = 0;
     localparam int FB_FIXED     = 1;
     localparam int FB_LOOP      = 2;
@@ -294,7 +295,7 @@ module nukcore_logic_tb;
     int skip_edges  = 0;
 
     always begin
-        if (fb_mode == FB_REFERENCE || (fb_mode == FB_LOOP && dut.sequencer.closed)) begin
+        if (fb_mode == FB_REFERENCE || (fb_mode == FB_LOOP && (dut.sequencer.closed || dut.sequencer.approaching))) begin
             @(posedge ref_clk);
             if (skip_edges > 0) begin
                 skip_edges--;
@@ -328,7 +329,7 @@ module nukcore_logic_tb;
     endfunction
 
     always @(posedge ref_clk)
-        if (sign_model && dut.sequencer.closed) begin
+        if (sign_model && (dut.sequencer.closed || dut.sequencer.approaching)) begin
             #1;
             pfd_early = real'(accumulator) > target_level();
             early     = real'(int'(accumulator) + noise(256)) > target_level();
@@ -447,6 +448,16 @@ module nukcore_logic_tb;
     int  moduli [3] = '{8, 8, 4};
     int  trims [3]  = '{5, 5, 3};
     real ideal;
+    int  deficit;
+    int  step;
+    int  steps;
+    int  spacing;
+    int  last_change;
+    int  solve_icp;
+    bit  steps_ok;
+    bit  raising;
+    bit  raised_last;
+    int  reversals;
 
     initial begin
         $display("nukcore_logic testbench");
@@ -828,11 +839,11 @@ module nukcore_logic_tb;
         read(DIVIDE, data[5]);
         check($sformatf("register write and read-back (%h %h %h %h %h %h)",
                         data[0], data[1], data[2], data[3], data[4], data[5]),
-              data[0] == 8'ha5 && data[1] == 8'd12 && data[2] == 8'h07 && data[3] == (ENABLE | OVERRIDE) &&
+              data[0] == 8'ha5 && data[1] == 8'd12 && data[2] == 8'h37 && data[3] == (ENABLE | OVERRIDE) &&
               data[4] == {ACQUIRE, 4'd0} && data[5] == 8'd7);
         write(BAND_STEP, 8'd190);
         write(LOCK_WINDOWS, 8'd8);
-        write(LOCK_RANGE, 8'd4);
+        write(LOCK_RANGE, 8'hb4);
         previous_acc = int'(accumulator);
         gear_before  = int'(gear);
         cycle(1);
@@ -890,6 +901,76 @@ module nukcore_logic_tb;
         check($sformatf("loop open and enable low in every search and trim cycle (%0d, %0d)",
                         open_loop, en_in_search),
               open_loop == 0 && en_in_search == 0);
+
+        // Prediction, boosted pump and approximation at N = 16
+        power_up(8, 1.0, 1.0);
+        wait_state(SOLVE, 800, cycles);
+        solve_icp = int'(icp);
+        cycle(1);
+        deficit  = 256 - int'(dut.sequencer.trim_sum);
+        deficit  = deficit > 63 ? 63 : deficit < -63 ? -63 : deficit;
+        expected = 1024 * 1024 + deficit * 93 * 8 * 64;
+        check($sformatf("code predicted from the trim sum %0d: %0d, target %.1f", dut.sequencer.trim_sum,
+                        code, target_level() / 1024.0),
+              int'(accumulator) == expected && (int'(code) == expected / 1024 || int'(code) == expected / 1024 + 1) &&
+              real'(expected) > target_level() - 100.0 * 1024.0 && real'(expected) < target_level() + 100.0 * 1024.0);
+        check($sformatf("pump on at six times the trim code while the code is worked out (icp %0d)", solve_icp),
+              solve_icp == 30 && cp_en && !force_up && !force_dn && gear == 5'd0);
+        step        = 64 * 1024;
+        steps       = 0;
+        spacing     = 0;
+        steps_ok    = 1'b1;
+        last_change = 1;
+        reversals   = 0;
+        raised_last = 1'b0;
+        previous_acc = int'(accumulator);
+        for (int i = 2; i <= 200 && gear != 5'd16; i++) begin
+            cycle(1);
+            if (int'(accumulator) != previous_acc) begin
+                raising = int'(accumulator) > previous_acc;
+                if (steps == 0) begin
+                    spacing = i;
+                end else if (raising == raised_last) begin
+                    if (i - last_change != 6)
+                        steps_ok = 1'b0;
+                end else begin
+                    reversals++;
+                    if (i - last_change < 3 || i - last_change > 6)
+                        steps_ok = 1'b0;
+                end
+                raised_last = raising;
+                if (int'(accumulator) - previous_acc != step && previous_acc - int'(accumulator) != step)
+                    steps_ok = 1'b0;
+                if (state == APPROACH && int'(icp) != 3 * int'(dut.sequencer.icp_target))
+                    steps_ok = 1'b0;
+                step        = step - step / 4 - step / 16 - step / 64;
+                last_change = i;
+                steps++;
+            end
+            previous_acc = int'(accumulator);
+        end
+        check($sformatf("first step of 64 LSB 28 cycles into SOLVE, then %0d steps shrinking by 1.49, 6 cycles apart or 3 to 6 on a reversal (%0d)",
+                        steps - 1, reversals),
+              steps_ok && spacing == 28 && steps == 20 && reversals > 0 && gear == 5'd16 && state == ACQUIRE);
+        check($sformatf("approximation ends within 1 LSB of the target in the finest gear (%.2f, target %.2f)",
+                        real'(accumulator) / 1024.0, target_level() / 1024.0),
+              real'(accumulator) > target_level() - 1024.0 && real'(accumulator) < target_level() + 1024.0);
+        wait_lock(100, cycles);
+        cycle(1);
+        check($sformatf("lock 64 cycles after the finest gear, trimmed pump code on entering LOCKED (%0d, icp %0d)",
+                        cycles, icp),
+              cycles == 64 && int'(icp) == rounded_code(5, int'(dut.sequencer.trim_difference)));
+
+        // DAC LSB field of LOCK_RANGE
+        power_up(8, 1.0, 1.0);
+        write(LOCK_RANGE, 8'h04);
+        wait_state(SOLVE, 800, cycles);
+        cycle(1);
+        deficit  = 256 - int'(dut.sequencer.trim_sum);
+        deficit  = deficit > 63 ? 63 : deficit < -63 ? -63 : deficit;
+        check($sformatf("DAC LSB of 160 kHz predicts with 195 half LSB a count (deficit %0d)", deficit),
+              int'(accumulator) == 1024 * 1024 + deficit * 195 * 8 * 64 && deficit != 0);
+        write(LOCK_RANGE, 8'hb4);
 
         // Gain trim over the spread of Kp and at N = 8
         foreach (gains[k]) begin
@@ -973,6 +1054,22 @@ module nukcore_logic_tb;
         write(CONTROL, ENABLE | RELOCK);
         wait_state(BIAS, 5, cycles);
         check("clearing the power-down bit runs the full start-up", cycles > 0 && fast_start);
+
+        // Override start from power-down
+        wait_lock(1000, cycles);
+        write(CONTROL, ENABLE | OVERRIDE | POWER_DOWN);
+        cycle(2);
+        fast_cycles = 0;
+        write(CONTROL, ENABLE | OVERRIDE);
+        wait_state(BIAS, 5, cycles);
+        ok = cycles > 0 && fast_start && !bias_pd && !cp_en;
+        wait_state(ACQUIRE, 40, cycles);
+        check($sformatf("override start from power-down: bias start with fast_start for %0d cycles, then the override",
+                        fast_cycles),
+              ok && cycles == 32 && fast_cycles == 32 && !fast_start && cp_en && band == RESET_BAND &&
+              icp == RESET_ICP);
+        write(CONTROL, ENABLE | RELOCK);
+        wait_lock(1000, cycles);
 
         // Lock supervision
         calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
@@ -1083,18 +1180,20 @@ module nukcore_logic_tb;
         wait_state(RELOCK_DIVIDE, 100, cycles);
         check($sformatf("divide 16 to 8: pump code halved, band %0d and code %0d predicted (cycle %0d)",
                         band, code, cycles),
-              m == 3'd3 && int'(icp) == (int'(dut.sequencer.icp_next)) && icp == 5'd5 && en &&
+              m == 3'd3 && dut.sequencer.icp_target == dut.sequencer.icp_next && dut.sequencer.icp_target == 5'd5 &&
+              icp == 5'd15 && en &&
               band == 4'(nearest_band(4, 1.0)) && real'(code) > target_level() / 1024.0 - 40.0 &&
               real'(code) < target_level() / 1024.0 + 40.0);
         wait_lock(256, cycles);
         cycle(2);
-        check($sformatf("relock at N = 8 within 256 cycles, enable held (%0d)", cycles),
-              cycles > 0 && en && losses == 0 && state == LOCKED);
+        check($sformatf("relock at N = 8 within 256 cycles, enable held, pump back at code 5 (%0d)", cycles),
+              cycles > 0 && en && losses == 0 && state == LOCKED && icp == 5'd5);
         write(DIVIDE, 8'd7);
         wait_state(RELOCK_DIVIDE, 100, cycles);
         check($sformatf("divide 8 to 16: approach from below (code %0d, target %.0f, icp %0d)",
                         code, target_level() / 1024.0, icp),
-              m == 3'd7 && icp == 5'd10 && real'(code) < target_level() / 1024.0 - 100.0 && en);
+              m == 3'd7 && dut.sequencer.icp_target == 5'd10 && icp == 5'd30 &&
+              real'(code) < target_level() / 1024.0 - 100.0 && en);
         wait_lock(256, cycles);
         cycle(2);
         check($sformatf("relock at N = 16 within 256 cycles (%0d)", cycles), cycles > 0 && losses == 0);
