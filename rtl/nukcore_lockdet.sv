@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// nukcore_lockdet.sv   lock detector on DAC code and BBPD signs
+// nukcore_lockdet.sv   lock detector on code, BBPD signs and fb count
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -11,6 +11,7 @@ module nukcore_lockdet (
     input  logic        finest,
     input  logic        early,
     input  logic [10:0] code,
+    input  logic [3:0]  fb_delta,
     output logic        lock
 );
 
@@ -23,12 +24,16 @@ module nukcore_lockdet (
     logic [10:0] distance;
     logic        in_range;
     logic        both_signs;
+    logic        fb_matched;
 
     assign distance   = code > reference ? code - reference : reference - code;
     assign in_range   = distance <= {7'd0, tolerance};
     assign both_signs = (seen_early || early) && (seen_late || !early);
+    assign fb_matched = fb_delta == 4'd1;
 
-    // Windows restart on any excursion and run only in the finest gear.
+    // Windows restart on any excursion and run only in the finest gear. A loop
+    // that slips cycles can give both signs at a steady code, so every cycle of
+    // a window must also count exactly one fb edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count      <= '0;
@@ -42,11 +47,13 @@ module nukcore_lockdet (
             seen_late  <= 1'b0;
             lock       <= 1'b0;
         end else if (count == '0) begin
-            count      <= 11'd1;
-            reference  <= code;
-            seen_early <= early;
-            seen_late  <= !early;
-        end else if (!in_range) begin
+            if (fb_matched) begin
+                count      <= 11'd1;
+                reference  <= code;
+                seen_early <= early;
+                seen_late  <= !early;
+            end
+        end else if (!in_range || !fb_matched) begin
             count      <= '0;
         end else begin
             seen_early <= seen_early || early;

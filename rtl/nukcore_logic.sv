@@ -219,10 +219,11 @@ module nukcore_logic #(
     // Feedback counter
     // ------------------------------------------------------------------------
     nukcore_fbcount fbcount (
-        .fb    (fb),
-        .clk   (ref_clk),
-        .rst_n (reset_n),
-        .delta (fb_delta)
+        .fb     (fb),
+        .clk    (ref_clk),
+        .rst_n  (reset_n),
+        .closed (closed),
+        .delta  (fb_delta)
     );
 
     // ------------------------------------------------------------------------
@@ -260,6 +261,7 @@ module nukcore_logic #(
         .finest    (finest && closed && !integral_load),
         .early     (early),
         .code      (integral_code),
+        .fb_delta  (fb_delta),
         .lock      (detector_lock)
     );
 

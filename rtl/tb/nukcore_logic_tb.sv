@@ -114,6 +114,7 @@ module nukcore_logic_tb;
     logic        unit_finest  = 1'b0;
     logic        unit_early   = 1'b0;
     logic [10:0] unit_code    = '0;
+    logic [3:0]  unit_fb_delta = 4'd1;
     logic        unit_lock;
 
     nukcore_deltasigma dsm_unit (
@@ -131,6 +132,7 @@ module nukcore_logic_tb;
         .finest    (unit_finest),
         .early     (unit_early),
         .code      (unit_code),
+        .fb_delta  (unit_fb_delta),
         .lock      (unit_lock)
     );
 
@@ -263,9 +265,12 @@ module nukcore_logic_tb;
     localparam int FB_REFERENCE = 0;
     localparam int FB_FIXED     = 1;
     localparam int FB_LOOP      = 2;
+    localparam int FB_JITTER    = 3;
 
     int  fb_mode    = FB_REFERENCE;
     real fb_period  = 4.0;
+    real fb_phase   = 0.0;
+    real fb_offset  = 0.0;
     real ring_scale = 1.0;
     real gain_scale = 1.0;
 
@@ -309,6 +314,30 @@ module nukcore_logic_tb;
             end
         end else if (fb_mode == FB_FIXED) begin
             #(fb_period / 2.0) fb = !fb;
+        end else if (fb_mode == FB_JITTER) begin
+            // Each edge is placed from the falling edge before it, so the
+            // offset may take either sign about the rising edge of ref_clk.
+            @(negedge ref_clk);
+            fb_offset = fb_phase + 0.01 * real'(noise(10));
+            if (skip_edges > 0) begin
+                skip_edges--;
+            end else begin
+                fork
+                    begin
+                        #(2.0 + fb_offset) fb = 1'b1;
+                        #0.4 fb = 1'b0;
+                    end
+                join_none
+                if (extra_edges > 0) begin
+                    extra_edges--;
+                    fork
+                        begin
+                            #(2.7 + fb_offset) fb = 1'b1;
+                            #0.3 fb = 1'b0;
+                        end
+                    join_none
+                end
+            end
         end else if (bias_pd) begin
             fb = 1'b0;
             #1;
@@ -420,6 +449,24 @@ module nukcore_logic_tb;
         return wanted < 0.0 ? 0 : wanted > 15.0 ? 15 : int'(wanted);
     endfunction
 
+    // Alternating signs, with the lowest and highest SLIP read on the way
+    int slip_low;
+    int slip_high;
+
+    task automatic alternate(input int count);
+        reg_addr  = SLIP;
+        slip_low  = 127;
+        slip_high = -128;
+        for (int i = 0; i < count; i++) begin
+            early = !early;
+            cycle(1);
+            if (int'($signed(reg_rdata)) < slip_low)
+                slip_low = int'($signed(reg_rdata));
+            if (int'($signed(reg_rdata)) > slip_high)
+                slip_high = int'($signed(reg_rdata));
+        end
+    endtask
+
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
@@ -447,6 +494,7 @@ module nukcore_logic_tb;
     int  moduli [3] = '{8, 8, 4};
     int  trims [3]  = '{5, 5, 3};
     real ideal;
+    real fb_phases [6] = '{-1.5, -0.5, -0.05, 0.05, 0.5, 1.5};
 
     initial begin
         $display("nukcore_logic testbench");
@@ -807,7 +855,8 @@ module nukcore_logic_tb;
                 if (fb_delta > 4'd8)
                     ok = 1'b0;
             end
-            expected_real = 256.0 * fb_ratios[k];
+            // Delays round to 1 ps, so the count expected is that of the period run.
+            expected_real = 256.0 * 4.0 / (2.0 * real'(int'(500.0 * fb_period)) / 1000.0);
             check($sformatf("fb counter at %.2f times ref_clk: %0d edges in 256 cycles (expected %.1f)",
                             fb_ratios[k], total, expected_real),
                   ok && real'(total) - expected_real <= 1.0 && expected_real - real'(total) <= 1.0);
@@ -1120,6 +1169,96 @@ module nukcore_logic_tb;
         #0.2;
         check("asynchronous reset restores the reset values at once",
               code == RESET_CODE && band == RESET_BAND && !cp_en && !lock && en && outputs_known());
+
+        // Lock detector against fb count errors
+        unit_code = 11'd1000;
+        for (int pattern = 0; pattern < 2; pattern++) begin
+            unit_rst_n = 1'b0;
+            cycle(1);
+            unit_rst_n  = 1'b1;
+            unit_finest = 1'b1;
+            ok = 1'b1;
+            for (int i = 0; i < 400; i++) begin
+                unit_early    = !unit_early;
+                unit_fb_delta = pattern == 0 ? 4'd2 : i % 48 == 20 ? 4'd0 : i % 48 == 21 ? 4'd2 : 4'd1;
+                cycle(1);
+                if (unit_lock)
+                    ok = 1'b0;
+            end
+            check(pattern == 0 ? "no lock with two fb edges in every cycle" :
+                                 "no lock with a missed and an extra fb edge in every window", ok);
+        end
+
+        unit_rst_n = 1'b0;
+        cycle(1);
+        unit_rst_n = 1'b1;
+        lock_cycle = -1;
+        for (int i = 0; i < 200; i++) begin
+            unit_early    = !unit_early;
+            unit_fb_delta = i == 30 ? 4'd2 : 4'd1;
+            cycle(1);
+            if (unit_lock && lock_cycle < 0)
+                lock_cycle = i;
+        end
+        check($sformatf("one fb count error restarts the window (lock at cycle %0d)", lock_cycle),
+              lock_cycle >= 94 && lock_cycle < 100);
+        unit_fb_delta = 4'd1;
+        unit_finest   = 1'b0;
+
+        // Loop at twice the target
+        sign_model = 1'b0;
+        fb_mode    = FB_REFERENCE;
+        start(1024, 16, 1'b0);
+        fb_mode   = FB_FIXED;
+        fb_period = 2.0;
+        ok = 1'b1;
+        for (int i = 0; i < 600; i++) begin
+            early = !early;
+            cycle(1);
+            if (lock || en || state == LOCKED)
+                ok = 1'b0;
+        end
+        check("no lock with fb at twice the reference and alternating signs", ok);
+        fb_mode = FB_REFERENCE;
+        alternate(200);
+        check("lock once fb follows the reference again", lock && en);
+
+        // Slip count in every phase of lock
+        fb_mode = FB_JITTER;
+        foreach (fb_phases[k]) begin
+            fb_phase = fb_phases[k];
+            start(1024, 16, 1'b0);
+            alternate(200);
+            ok     = state == LOCKED;
+            losses = 0;
+            alternate(400);
+            check($sformatf("fb %.2f ns +-0.1 ns from ref_clk: SLIP reads 0 in lock (%0d to %0d)",
+                            fb_phases[k], slip_low, slip_high),
+                  ok && slip_low == 0 && slip_high == 0 && losses == 0);
+            extra_edges = 1;
+            alternate(50);
+            check($sformatf("fb %.2f ns: one extra edge reads 1 with no loss (%0d to %0d, losses %0d)",
+                            fb_phases[k], slip_low, slip_high, losses),
+                  slip_high == 1 && int'($signed(reg_rdata)) == 1 && losses == 0 && state == LOCKED);
+            extra_edges = 1;
+            alternate(10);
+            check($sformatf("fb %.2f ns: a second extra edge flags loss of lock (losses %0d)", fb_phases[k], losses),
+                  losses == 1);
+
+            start(1024, 16, 1'b0);
+            alternate(200);
+            losses     = 0;
+            skip_edges = 1;
+            alternate(50);
+            check($sformatf("fb %.2f ns: one missed edge reads -1 with no loss (%0d to %0d, losses %0d)",
+                            fb_phases[k], slip_low, slip_high, losses),
+                  slip_low == -1 && int'($signed(reg_rdata)) == -1 && losses == 0 && state == LOCKED);
+            skip_edges = 1;
+            alternate(10);
+            check($sformatf("fb %.2f ns: a second missed edge flags loss of lock (losses %0d)", fb_phases[k], losses),
+                  losses == 1);
+        end
+        fb_mode = FB_REFERENCE;
 
         // Icarus sets a failing exit status only through $fatal, Verilator in the final block.
 `ifndef VERILATOR
