@@ -32,7 +32,7 @@ The sequencer controls the path through three inputs. A load sets the accumulato
 
 ## 2. Lock detector
 
-The detector runs only in the finest gear and only while the loop is closed. A window of LOCK_WINDOWS × 8 cycles (64 by default) takes the DAC code of its first cycle as reference, and any code more than LOCK_RANGE LSB (4 by default) from it restarts the window. A window that completes with both values of early seen sets lock. Lock clears when the gear leaves 16 and on every load of the integral path. With alternating signs in the finest gear, lock is asserted 64 cycles after the finest gear is entered.
+The detector runs only in the finest gear and only while the loop is closed. A window of LOCK_WINDOWS × 8 cycles (64 by default) takes the DAC code of its first cycle as reference, and any code more than LOCK_RANGE LSB (4 by default) from it restarts the window. A cycle whose fb count differs from one also restarts it, so a loop that slips cycles cannot lock on its BBPD signs alone. A window that completes with both values of early seen sets lock. Lock clears when the gear leaves 16 and on every load of the integral path. With alternating signs in the finest gear, lock is asserted 64 cycles after the finest gear is entered.
 
 ## 3. Reset, override and ports
 
@@ -71,15 +71,15 @@ The parameters are listed below.
 
 ## 4. Feedback counter
 
-The counter on fb is a 4-bit binary count with a registered Gray copy, reset through its own two-flop synchroniser clocked by fb, so a reset released near an fb edge cannot upset it. ref_clk samples the Gray value through two flip-flops, decodes it and subtracts the previous read. Only one Gray bit moves at a time, so a read returns the count either before or after an edge that falls near the ref edge. fb stays below 8 times ref_clk, so the 4-bit difference never wraps. The sequencer sums the differences over its windows and, in lock, subtracts one a cycle to track the slip against the reference.
+The counter on fb is a 4-bit binary count with a registered Gray copy, reset through its own two-flop synchroniser clocked by fb, so a reset released near an fb edge cannot upset it. The Gray value is read through two synchronisers of two flip-flops each, one on the rising and one on the falling edge of ref_clk. Each read is decoded and subtracted from the previous one on the rising edge. Only one Gray bit moves at a time, so a read returns the count either before or after an edge that falls near the sampling edge. Search and trim use the rising-edge read. While the loop is closed the falling-edge read is used, because in lock fb rises with ref_clk and a rising-edge read would take an fb edge in one cycle or the next. Half a period away from every locked fb edge the count is exact, so the slip since lock reads 0 and a slip of two real edges is flagged whatever the phase of lock. The rising-edge read is kept in the open loop so that the search and trim counts are unchanged. The path from the falling-edge synchroniser to the difference register has half a period. fb stays below 8 times ref_clk, so the 4-bit difference never wraps. The sequencer sums the differences over its windows and, in lock, subtracts one a cycle to track the slip against the reference.
 
-Generic Yosys synthesis (`read_slang`, `synth`) gives 429 flip-flops, 4750 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim and divide arithmetic and the 20-bit divider.
+Generic Yosys synthesis (`read_slang`, `synth`) gives 441 flip-flops, 4805 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim and divide arithmetic and the 20-bit divider.
 
 A one-off timing check was run before any flow exists. Yosys mapped the logic to the ASAP7 RVT SS libraries of the installed flow platform (`dfflibmap`, `abc -D 4000`), giving 3992 cells and 465 µm², and OpenSTA checked it with ref_clk at 4 ns, fb at 1.3 ns in an asynchronous group, and 0.8 ns of input and output delay, with no wire load. The worst ref_clk path (from reg_addr through the write decode and the next-state logic) arrives at 2.80 ns, a slack of 1.16 ns, and the worst fb path has a slack of 1.03 ns. The flow will need fb declared as its own clock of at most 1.35 ns (the fastest ring at ff over N = 8), asynchronous to ref_clk.
 
 ## 5. Verification
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 101 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 136 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
 
 The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
@@ -90,7 +90,7 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Gears | one reversal one gear finer down to 16, 255 equal signs keep 16 and 256 leave it, 15 keep gear 15 and 16 move it, gear 0 holds, override gear 31 loads as 16 |
 | Clamp | accumulator never above 2047.0 or below 0 and the code never wraps, from gear 0 and from gear 16 at both ends |
 | Delta-sigma | code sum over 1024 cycles exact for fractions 0, 1, 341, 512, 700 and 1023/1024, no wrap at 2046 + 1023/1024 and 2047.0, average code within 1/1024 LSB of the moving accumulator's average in the loop |
-| Lock | asserted 64 cycles into the finest gear with alternating signs, en low before it and held after lock drops, lock held through 255 equal signs and dropped at 256, no lock with a constant sign, with the code moving 5 LSB or with one sign per window, lock with the code moving 4 LSB, override enable bit |
+| Lock | asserted 64 cycles into the finest gear with alternating signs, en low before it and held after lock drops, lock held through 255 equal signs and dropped at 256, no lock with a constant sign, with the code moving 5 LSB or with one sign per window, lock with the code moving 4 LSB, override enable bit, no lock with two fb edges a cycle or with a missed and an extra edge in every window, one fb count error restarts the window, no lock with fb at twice the reference and lock once it follows the reference again |
 | Acquisition | from code 900 in gear 0 toward 1300.37, accumulator and gear equal a reference model every cycle for 3000 cycles, lock within 400 cycles |
 | fb counter | edges counted over 256 cycles within one of the true count at 7.9, 1.0 and 0.37 times ref_clk, no difference above 8 |
 | Registers | write and read-back of BAND_STEP, LOCK_WINDOWS, LOCK_RANGE, CONTROL (restart reads 0), STATUS and DIVIDE, level and gear read in a row give one snapshot while the accumulator moves, override code and fraction load together |
@@ -101,9 +101,10 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks |
 | Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same |
 | Supervision | 25000 locked cycles (100 µs) with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
+| Slip count | fb placed −1.5, −0.5, −0.05, 0.05, 0.5 and 1.5 ns from the rising ref_clk edge with ±0.1 ns of fixed-seed jitter: SLIP reads 0 over 400 locked cycles, one extra or missed edge reads +1 or −1 with no loss, a second one flags loss |
 | Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 halves the pump code and predicts band 2 and code 1138 (target 1136), relock in 94 cycles with en held, 8 to 16 approaches from 942 against 1136 and relocks in 99, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
 
-The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. Eleven changes to the integral path were tried on the first version and are not repeated here.
+The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, a divide write during the search ignored, the closed-loop count read on the rising edge (10 slip checks fail) and the lock detector without its fb count condition (4 checks fail). Eleven changes to the integral path were tried on the first version and are not repeated here.
 
 `make rtl-lint` runs Verilator `--lint-only -Wall` on the logic and on the wrapper, and Yosys `read_slang`, `synth -top nukcore_logic`, `check -assert` and a selection that fails on any latch cell. Verilator reports no warning and Yosys no problem.
 
@@ -175,3 +176,6 @@ The items below were met while building and checking the logic.
 | Slip in the testbench's own source | switching the testbench's fb from the ring model to the reference in lock added or lost an edge | the testbench switches its source only while the loop is open |
 | Zero-delay warning | Verilator cannot prove that the testbench's computed delays are non-zero | `--no-sched-zero-delay` in the testbench build |
 | Package warnings | Verilator flags unused package parameters in every importer and a package without a timescale | the package carries a timescale and a lint exception for unused parameters |
+| False lock while slipping | once the gear had left 0, a slipping loop gave alternating BBPD signs at a steady code, so the detector set lock with the ring off its target (logic bench, fb at twice the target) | the detector restarts its window on any cycle whose fb count is not one |
+| SLIP read -1, 0 or +1 in lock | the locked fb edge falls on the rising ref_clk edge where the count was read, so the loss threshold of 2 acted between 1 and 3 real edges | the closed-loop count is read on the falling edge of ref_clk |
+| fb counter check off by 1.3 edges | the testbench's half period of fb at 7.9 times ref_clk rounds to 1 ps, so fb ran at 7.905 times ref_clk | the expected count is taken from the rounded period |
