@@ -169,7 +169,10 @@ The items below were met while building the model.
 | Bias settings after the parameters | the bias block read cold_start as soon as the parameters were loaded, before the testbench had set it | every setting is made before the file is read |
 | Icarus string and function limits | no `getc`, no chained methods, `"\r"` read as `r`, only inputs on a function, `$abs` unknown to Verilator | byte indexing, character codes, tasks for the generator and line splitter, explicit comparisons |
 | A comment read as a directive | Verilator takes a comment that begins with its own name as a directive | no comment begins with it |
+| Output enable after power-down differed between simulators | en falls on the edge that stops the ring, and a ring stopped while osc is low leaves a pulse of zero width on osc, which clocked the outbuf flip-flops under Icarus and not under Verilator | outbuf ignores a pulse of zero width, as the transistor ring gives no edge there |
 
 The lock within 3 µs from reset release is missed at every CFG with the present logic, because the integral acquisition does not converge (Section 5). This is open, and the fix belongs to the logic.
 
 A start from power-down in override does not raise fast_start, so the model keeps the ring stopped after such a start. The transistor bias would then settle through its nring filter in milliseconds.
+
+The outbuf flip-flops are cleared neither by en nor by power-down, in the model as in the circuit. The ring stops on the same reference edge on which en falls, so the next bias start can pass ring pulses to clk_out with en low. A transient of bias, DAC, ring, div2 and outbuf was run at tt (schematic, exploratory deck outside the benches, band 10, code 1385, fast_start high, en and pd switched together and pd released 8 ns later). With pd arriving while osc was high, osc fell once more as the ring stopped and one pulse of about 1.06 ns passed at the restart. With pd arriving while osc was low, no edge followed and two pulses of 1.04 and 0.60 ns passed. In the logic bench the ring stops with osc low, and after the change above both simulators pass two pulses there (clock_held_without_enable fails). This is open, because the fix belongs to the circuit or to the logic.
