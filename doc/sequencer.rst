@@ -271,10 +271,16 @@ DAC code are held, lock and en are low, and STATUS shows the error bit and state
 15. The bias keeps running. A restart, power-down or reset leaves FAILED.
 
 Power-down (the pd pin through a two-flop synchroniser, or CONTROL.power_down)
-enters OFF from any state within two cycles. bias_pd goes high, which stops the
-bias, ring and pump, and cp_en, force_up, force_dn, fast_start and en go low. The
-registers, band, pump code, modulus and accumulator are kept. Leaving OFF runs
-the full start from START.
+enters OFF from any state on the next edge. On that edge cp_en, force_up,
+force_dn, fast_start and en go low. bias_pd, which stops the bias, ring and pump,
+rises two cycles later. The output buffer retimes en with two flip-flops on the
+falling ring edge, and these have no reset, so the ring must run on until they
+have taken the low en. Otherwise the next start would pass their stale pulses to
+clk_out. bias_pd therefore rises on the fifth rising edge after the pd pin rises,
+or on the third edge after the write of the power-down bit. The registers, band,
+pump code, modulus and accumulator are kept. Leaving OFF runs the full start from
+START. An override start that leaves OFF before bias_pd has risen skips BIAS,
+because the bias is still running.
 
 8. Override start
 =================

@@ -9,6 +9,7 @@ module nukcore_sequencer #(
     parameter logic [2:0] RESET_M          = 3'd7,
     parameter bit         RESET_OVERRIDE   = 1'b0,
     parameter int         BIAS_CYCLES      = 32,
+    parameter int         STOP_CYCLES      = 2,
     parameter int         SETTLE_CYCLES    = 8,
     parameter int         SEARCH_CYCLES    = 32,
     parameter int         TRIM_CYCLES      = 128,
@@ -440,6 +441,15 @@ module nukcore_sequencer #(
             case (state)
                 BIAS, ACQUIRE, RELOCK_DIVIDE: timer <= timer + 13'd1;
 
+                // outbuf retimes en on falling ring edges with flip-flops that
+                // have no reset, so the ring must run on for a few edges after
+                // en falls, or the next start passes their stale pulses.
+                OFF: if (timer != 13'(STOP_CYCLES)) begin
+                         timer <= timer + 13'd1;
+                         if (timer == 13'(STOP_CYCLES - 1))
+                             bias_pd <= 1'b1;
+                     end
+
                 SEARCH, NEXT, TRIM_UP, TRIM_DN: begin
                     timer <= window_done ? '0 : timer + 13'd1;
                     count <= counting && !window_done ? count_total : '0;
@@ -533,7 +543,7 @@ module nukcore_sequencer #(
             if (entering) begin
                 case (state_next)
                     OFF: begin
-                        bias_pd         <= 1'b1;
+                        timer           <= '0;
                         fast_start      <= 1'b0;
                         cp_en           <= 1'b0;
                         force_up        <= 1'b0;

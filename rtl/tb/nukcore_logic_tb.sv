@@ -372,6 +372,22 @@ module nukcore_logic_tb;
     int losses       = 0;
     int fast_cycles  = 0;
 
+    // en over the two cycles before each rise of bias_pd
+    int         bias_stops   = 0;
+    int         early_stops  = 0;
+    logic [1:0] en_history   = '0;
+    logic       bias_pd_last = 1'b0;
+
+    always @(negedge ref_clk) begin
+        if (bias_pd === 1'b1 && bias_pd_last === 1'b0) begin
+            bias_stops++;
+            if (en_history != 2'b00 || en !== 1'b0)
+                early_stops++;
+        end
+        en_history   = {en_history[0], en};
+        bias_pd_last = bias_pd;
+    end
+
     always @(negedge ref_clk) begin
         if (state >= SEARCH && state <= SOLVE && en)
             en_in_search++;
@@ -477,6 +493,7 @@ module nukcore_logic_tb;
     int  previous_acc;
     bit  ok;
     bit  ok_extra;
+    bit  stopped;
     int  target;
     int  level_before;
     int  fractions [6] = '{0, 1, 341, 512, 700, 1023};
@@ -1057,6 +1074,14 @@ module nukcore_logic_tb;
         read(STATUS, data[0]);
         check($sformatf("no band reaches the target: error state (status %h)", data[0]),
               data[0] == {FAILED, 4'b0100} && found_band < 0 && !lock && !en && !cp_en && !force_up);
+        write(CONTROL, ENABLE | RELOCK | POWER_DOWN);
+        cycle(1);
+        stopped = state == OFF && !en && !bias_pd;
+        cycle(1);
+        stopped = stopped && !bias_pd;
+        cycle(1);
+        check("power-down from the error state: OFF at once, bias_pd two cycles later",
+              stopped && bias_pd && state == OFF);
         gain_scale = 0.1;
         ring_scale = 1.0;
         write(CONTROL, ENABLE | RELOCK | RESTART);
@@ -1073,10 +1098,16 @@ module nukcore_logic_tb;
 
         // Power-down
         write(BAND_STEP, 8'd191);
+        stopped = en && !bias_pd;
         pd = 1'b1;
         cycle(3);
-        ok = bias_pd && !cp_en && !en && !lock && !fast_start && state == OFF;
-        cycle(20);
+        ok      = !cp_en && !en && !lock && !fast_start && state == OFF;
+        stopped = stopped && ok && !bias_pd;
+        cycle(1);
+        stopped = stopped && !en && !bias_pd;
+        cycle(1);
+        check("pd pin from lock: enable low on entering OFF, bias_pd two cycles later", stopped && !en && bias_pd);
+        cycle(18);
         read(BAND_STEP, data[0]);
         read(STATUS, data[1]);
         check($sformatf("pd pin: bias off, pump off, enable low, registers kept (status %h)", data[1]),
@@ -1096,8 +1127,15 @@ module nukcore_logic_tb;
         cycle(2);
         check($sformatf("lock after the pd pin (%0d cycles)", cycles), cycles > 0 && en);
         write(BAND_STEP, 8'd190);
+        stopped = en && !bias_pd;
         write(CONTROL, ENABLE | RELOCK | POWER_DOWN);
         cycle(1);
+        stopped = stopped && !en && !bias_pd && state == OFF;
+        cycle(1);
+        stopped = stopped && !en && !bias_pd;
+        cycle(1);
+        check("power-down bit from lock: enable low on entering OFF, bias_pd two cycles later",
+              stopped && !en && bias_pd);
         read(STATUS, data[0]);
         check("power-down bit acts as the pin", bias_pd && !cp_en && !en && data[0] == {OFF, 4'b0000});
         write(CONTROL, ENABLE | RELOCK);
@@ -1261,6 +1299,8 @@ module nukcore_logic_tb;
               cycles > 0 && band == 4'(nearest_band(4, 0.8)) && en);
         check($sformatf("enable low in every search and trim cycle of all runs (%0d, %0d)", open_loop, en_in_search),
               open_loop == 0 && en_in_search == 0);
+        check($sformatf("enable low for two cycles before every rise of bias_pd (%0d of %0d)", early_stops, bias_stops),
+              early_stops == 0 && bias_stops >= 5);
 
         // Reset during a run
         #1.3;

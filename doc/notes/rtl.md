@@ -86,13 +86,13 @@ The parameters are listed below.
 
 The counter on fb is a 4-bit binary count with a registered Gray copy, reset through its own two-flop synchroniser clocked by fb, so a reset released near an fb edge cannot upset it. The Gray value is read through two synchronisers of two flip-flops each, one on the rising and one on the falling edge of ref_clk. Each read is decoded and subtracted from the previous one on the rising edge. Only one Gray bit moves at a time, so a read returns the count either before or after an edge that falls near the sampling edge. Search and trim use the rising-edge read. While the loop is closed the falling-edge read is used, because in lock fb rises with ref_clk and a rising-edge read would take an fb edge in one cycle or the next. Half a period away from every locked fb edge the count is exact, so the slip since lock reads 0 and a slip of two real edges is flagged whatever the phase of lock. The rising-edge read is kept in the open loop so that the search and trim counts are unchanged. The path from the falling-edge synchroniser to the difference register has half a period. fb stays below 8 times ref_clk, so the 4-bit difference never wraps. The sequencer sums the differences over its windows and, in lock, subtracts one a cycle to track the slip against the reference.
 
-Generic Yosys synthesis (`read_slang`, `synth`) gives 490 flip-flops, 6270 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops.
+Generic Yosys synthesis (`read_slang`, `synth`) gives 490 flip-flops, 6305 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops.
 
 A one-off timing check was run before any flow exists, and before the acquisition was reworked. It has not been repeated. Yosys mapped the logic to the ASAP7 RVT SS libraries of the installed flow platform (`dfflibmap`, `abc -D 4000`), giving 3992 cells and 465 µm², and OpenSTA checked it with ref_clk at 4 ns, fb at 1.3 ns in an asynchronous group, and 0.8 ns of input and output delay, with no wire load. The worst ref_clk path (from reg_addr through the write decode and the next-state logic) arrives at 2.80 ns, a slack of 1.16 ns, and the worst fb path has a slack of 1.03 ns. The flow will need fb declared as its own clock of at most 1.35 ns (the fastest ring at ff over N = 8), asynchronous to ref_clk.
 
 ## 5. Verification
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 143 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 147 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
 
 The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed, and during the approximation, fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
@@ -113,12 +113,12 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Trim | Kp × 1.35 and × 0.7 at N = 16 and Kp × 1 at N = 8 (trim codes 5, 5, 3) give a pump code within 25 % of the ideal 7.4, 14.3 and 5.0 (8, 14, 5) |
 | Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks |
-| Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same, an override start from power-down runs the bias start with fast_start for exactly 32 cycles and then loads the override band and pump code |
+| Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same, an override start from power-down runs the bias start with fast_start for exactly 32 cycles and then loads the override band and pump code, en low on entering OFF and bias_pd high exactly two cycles later from lock by the pin and by the bit and from FAILED, en low in the two cycles before every rise of bias_pd over the whole testbench (18 rises) |
 | Supervision | 25000 locked cycles (100 µs) with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
 | Slip count | fb placed −1.5, −0.5, −0.05, 0.05, 0.5 and 1.5 ns from the rising ref_clk edge with ±0.1 ns of fixed-seed jitter: SLIP reads 0 over 400 locked cycles, one extra or missed edge reads +1 or −1 with no loss, a second one flags loss |
 | Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 halves the pump code to 5 (boosted to 15 until lock) and predicts band 2 and code 1138 (target 1136), relock in 185 cycles with en held and the pump back at 5, 8 to 16 approaches from 942 against 1136 with the pump at 30 and relocks in 171, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
 
-The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. For the acquisition the same was done with approximation steps halved instead of divided by 1.49, the sign of the approximation swapped, the sign of the prediction swapped, the early end of a wait taken on the wrong sign, no boost in SOLVE, the pump left boosted after lock, and an override start from power-down without the bias start. With the exact slip count and the lock detector's fb condition, the closed-loop count read on the rising edge failed 10 slip checks and the detector without its fb count condition failed 4. Eleven changes to the integral path were tried on the first version and are not repeated here.
+The changes below were each made to the design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. For the acquisition the same was done with approximation steps halved instead of divided by 1.49, the sign of the approximation swapped, the sign of the prediction swapped, the early end of a wait taken on the wrong sign, no boost in SOLVE, the pump left boosted after lock, and an override start from power-down without the bias start. With bias_pd raised on entering OFF, as in the earlier logic, the four power-down timing checks failed and the other 143 passed. With the exact slip count and the lock detector's fb condition, the closed-loop count read on the rising edge failed 10 slip checks and the detector without its fb count condition failed 4. Eleven changes to the integral path were tried on the first version and are not repeated here.
 
 `make rtl-lint` runs Verilator `--lint-only -Wall` on the logic and on the wrapper, and Yosys `read_slang`, `synth -top nukcore_logic`, `check -assert` and a selection that fails on any latch cell. Verilator reports no warning and Yosys no problem.
 
@@ -202,6 +202,8 @@ The items below were met while building and checking the logic.
 | Boost limited by the pump's headroom (model) | the model holds the pump's target voltage within the rails, so any code whose I·R exceeds vdd − vbp (about 17 codes at tt) charges vprop as if it were 17 codes from the first instant, and the boost of up to 31 acts as about 1.8 times at M = 8 | APPROACH_SETTLE and the waits are sized on that slower path |
 | False lock while slipping | once the gear had left 0, a slipping loop gave alternating BBPD signs at a steady code, so the detector set lock with the ring off its target (logic bench, fb at twice the target) | the detector restarts its window on any cycle whose fb count is not one |
 | SLIP read -1, 0 or +1 in lock | the locked fb edge falls on the rising ref_clk edge where the count was read, so the loss threshold of 2 acted between 1 and 3 real edges | the closed-loop count is read on the falling edge of ref_clk |
+| Stale clk_out pulses after power-down (logic bench) | bias_pd rose on the edge on which en fell, so the ring stopped before outbuf's retiming flip-flops, which have no reset, had taken the low en. The next bias start passed two ring pulses to clk_out with en low | OFF drops en at once and raises bias_pd two cycles later, whether power-down comes from the pin, the register bit or the error state |
+| Unknown outbuf state at power-on (hazard) | the same flip-flops power up in an unknown state, and the ring may pass a pulse before en has been clocked through them | left to the circuit. The logic cannot clear them before the ring first runs |
 | fb counter check off by 1.3 edges | the testbench's half period of fb at 7.9 times ref_clk rounds to 1 ps, so fb ran at 7.905 times ref_clk | the expected count is taken from the rounded period |
 
 ## 8. Lock time in the model
