@@ -133,7 +133,6 @@ module nukcore_loop_bench;
     int         divide_mask_cycles = 0;
     int         first_window_count = -1;
     int         searched_band      = -1;
-    int         trimmed_icp        = -1;
     real        en_low_since       = 0.0;
     logic [3:0] last_state         = START;
 
@@ -159,8 +158,6 @@ module nukcore_loop_bench;
             locked_exits++;
         if (state == TRIM_UP && last_state != TRIM_UP)
             searched_band = int'(band);
-        if (state == ACQUIRE && last_state == SOLVE)
-            trimmed_icp = int'(icp);
         if (state == RELOCK_DIVIDE) begin
             if (last_state != RELOCK_DIVIDE)
                 divide_mask_cycles = 0;
@@ -378,19 +375,31 @@ module nukcore_loop_bench;
     // ------------------------------------------------------------------------
     // Trimmed crossover, lock and output frequency after a start at N = 2 modulus
     task automatic expect_lock(input string suffix, input int modulus, input bit trim_check, output bit locked);
+        bit  reached;
         real lock_ns;
         int  edges;
         real ratio;
+        int  trimmed_icp;
 
-        trimmed_icp = -1;
         wait_lock(LOCK_LIMIT_NS, lock_ns);
         locked = lock_ns >= 0.0;
 
+        // The pump runs boosted from SOLVE until LOCKED, which follows the
+        // lock flag by one edge, and takes its trimmed code there.
         if (trim_check) begin
+            trimmed_icp = -1;
+            if (locked) begin
+                wait_state(LOCKED, 2.0 * REF_PERIOD_NS, reached);
+                if (reached)
+                    trimmed_icp = int'(icp);
+            end
             ratio = crossover_hz(trimmed_icp, modulus) / CROSSOVER_HZ;
             check({"trim_", suffix}, trimmed_icp > 0 && ratio >= 0.75 && ratio <= 1.25,
-                  $sformatf("icp %0d from a count difference of %0d, crossover %0.2f MHz", trimmed_icp,
-                            $signed(trim_count), 1.0e-6 * crossover_hz(trimmed_icp, modulus)));
+                  trimmed_icp > 0 ? $sformatf("icp %0d in lock from a count difference of %0d, crossover %0.2f MHz",
+                                              trimmed_icp, $signed(trim_count),
+                                              1.0e-6 * crossover_hz(trimmed_icp, modulus))
+                                  : $sformatf("no trimmed pump code, LOCKED not reached (count difference %0d)",
+                                              $signed(trim_count)));
         end
 
         check({"lock_", suffix}, locked,
@@ -690,21 +699,23 @@ module nukcore_loop_bench;
         setup_lock("power_down", 8, locked);
         if (!locked)
             return;
-        write_register(LOCK_RANGE, 8'd5);
+        // The DAC LSB field is kept at its reset value, because the starts
+        // after power-down predict the code from it.
+        write_register(LOCK_RANGE, 8'hb5);
 
         // Override off, so that leaving power-down runs the full start
         write_register(CONTROL, ENABLE | RELOCK);
 
-        // Pin
+        // Pin. bias_pd rises five edges after pd, two after en falls in OFF.
         pd = 1'b1;
-        cycles(3);
+        cycles(5);
         check("power_down_pin_outputs", bias_pd === 1'b1 && cp_en === 1'b0 && en === 1'b0 && lock === 1'b0
               && force_up === 1'b0 && force_dn === 1'b0 && fast_start === 1'b0,
               $sformatf("bias_pd %b cp_en %b en %b lock %b", bias_pd, cp_en, en, lock));
         count_output(16, edges);
         read_register(LOCK_RANGE, data);
         read_register(STATUS, status);
-        check("power_down_pin_state", edges == 0 && osc === 1'b0 && data == 8'd5 && status[7:4] == OFF,
+        check("power_down_pin_state", edges == 0 && osc === 1'b0 && data == 8'hb5 && status[7:4] == OFF,
               $sformatf("%0d clk_out edges, LOCK_RANGE %02h, STATUS %02h", edges, data, status));
         pd         = 1'b0;
         start_time = $realtime;
@@ -722,7 +733,7 @@ module nukcore_loop_bench;
         write_register(CONTROL, ENABLE | RELOCK);
         start_time = $realtime;
         expect_lock("power_down_bit_back", 8, 1'b0, locked);
-        write_register(LOCK_RANGE, 8'd4);
+        write_register(LOCK_RANGE, 8'hb4);
     endtask
 
     // Kept static, because Icarus 13 crashed on this array inside the automatic task.
@@ -761,7 +772,7 @@ module nukcore_loop_bench;
         check("register_gear", readings[GEAR] == {3'd0, gear} || readings[GEAR] == 8'd16,
               $sformatf("%02h against gear %0d", readings[GEAR], gear));
         check("register_lock_windows", readings[LOCK_WINDOWS] == 8'd8, $sformatf("%02h", readings[LOCK_WINDOWS]));
-        check("register_lock_range", readings[LOCK_RANGE] == 8'd4, $sformatf("%02h", readings[LOCK_RANGE]));
+        check("register_lock_range", readings[LOCK_RANGE] == 8'hb4, $sformatf("%02h", readings[LOCK_RANGE]));
         check("register_band_step", readings[BAND_STEP] == 8'd190, $sformatf("%02h", readings[BAND_STEP]));
         check("register_trim_count", readings[TRIM_COUNT] == trim_count[7:0] && readings[TRIM_COUNT] > 8'd0,
               $sformatf("%0d against %0d", readings[TRIM_COUNT], trim_count));
@@ -784,7 +795,7 @@ module nukcore_loop_bench;
         check("register_write_lock_detector", readings[0] == 8'h0c && readings[1] == 8'h06 && readings[2] == 8'hc3,
               $sformatf("%02h %02h %02h", readings[0], readings[1], readings[2]));
         write_register(LOCK_WINDOWS, 8'd8);
-        write_register(LOCK_RANGE, 8'd4);
+        write_register(LOCK_RANGE, 8'hb4);
         write_register(BAND_STEP, 8'd190);
 
         // Read-only registers ignore writes.
