@@ -375,11 +375,12 @@ module nukcore_loop_bench;
     // ------------------------------------------------------------------------
     // Trimmed crossover, lock and output frequency after a start at N = 2 modulus
     task automatic expect_lock(input string suffix, input int modulus, input bit trim_check, output bit locked);
-        bit  reached;
-        real lock_ns;
-        int  edges;
-        real ratio;
-        int  trimmed_icp;
+        bit    reached;
+        real   lock_ns;
+        int    edges;
+        real   ratio;
+        int    trimmed_icp;
+        string detail;
 
         wait_lock(LOCK_LIMIT_NS, lock_ns);
         locked = lock_ns >= 0.0;
@@ -394,12 +395,13 @@ module nukcore_loop_bench;
                     trimmed_icp = int'(icp);
             end
             ratio = crossover_hz(trimmed_icp, modulus) / CROSSOVER_HZ;
-            check({"trim_", suffix}, trimmed_icp > 0 && ratio >= 0.75 && ratio <= 1.25,
-                  trimmed_icp > 0 ? $sformatf("icp %0d in lock from a count difference of %0d, crossover %0.2f MHz",
-                                              trimmed_icp, $signed(trim_count),
-                                              1.0e-6 * crossover_hz(trimmed_icp, modulus))
-                                  : $sformatf("no trimmed pump code, LOCKED not reached (count difference %0d)",
-                                              $signed(trim_count)));
+            if (trimmed_icp > 0)
+                detail = $sformatf("icp %0d in lock from a count difference of %0d, crossover %0.2f MHz",
+                                   trimmed_icp, $signed(trim_count), 1.0e-6 * crossover_hz(trimmed_icp, modulus));
+            else
+                detail = $sformatf("no trimmed pump code, LOCKED not reached (count difference %0d)",
+                                   $signed(trim_count));
+            check({"trim_", suffix}, trimmed_icp > 0 && ratio >= 0.75 && ratio <= 1.25, detail);
         end
 
         check({"lock_", suffix}, locked,
@@ -842,6 +844,7 @@ module nukcore_loop_bench;
         string params_file;
         string trace_file;
         string only;
+        string detail;
         int    noise_setting;
         int    errors;
 
@@ -886,10 +889,13 @@ module nukcore_loop_bench;
         check("enable_low_in_calibration", enable_violations == 0,
               $sformatf("en high in %0d of %0d cycles of calibration, error or power-down", enable_violations,
                         calibration_cycles));
-        check("clock_held_without_enable", runt_edges == 0,
-              runt_edges == 0 ? $sformatf("no clk_out edge more than a reference cycle after en fell")
-                              : $sformatf("%0d clk_out edges more than a reference cycle after en fell, the first at %0.3f ns",
-                                          runt_edges, first_runt));
+        // Icarus passes an empty string when ?: chooses the argument.
+        if (runt_edges == 0)
+            detail = "no clk_out edge more than a reference cycle after en fell";
+        else
+            detail = $sformatf("%0d clk_out edges more than a reference cycle after en fell, the first at %0.3f ns",
+                               runt_edges, first_runt);
+        check("clock_held_without_enable", runt_edges == 0, detail);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
