@@ -16,7 +16,7 @@ The cases are listed below. N is the divide ratio (N = 2M), and the target is N 
 
 | Group | Checks | Case | Pass condition |
 |---|---|---|---|
-| Lock at every N | trim_nN, lock_nN, frequency_nN, register_divide_nN | full start at N = 16 from reset release, then N = 8 to 14 with DIVIDE written in power-down | crossover within ±25 % of 4 MHz, lock flag within 3 µs of the start, clk_out count over 64 reference cycles within 1 of 2N × 64, DIVIDE reads M − 1 |
+| Lock at every N | trim_nN, lock_nN, frequency_nN, register_divide_nN | full start at N = 16 from reset release, then N = 8 to 14 with DIVIDE written in power-down | crossover of the pump code on the first LOCKED cycle within ±25 % of 4 MHz, lock flag within 3 µs of the start, clk_out count over 64 reference cycles within 1 of 2N × 64, DIVIDE reads M − 1 |
 | Search at band gaps (R1) | search_bBB_FF, lock_search_bBB_FF | ring table scaled so that the target lies at 80 % and 95 % of the gap above band BB at code 1024, for BB = 0 to 14, at the N that scales the table least | band BB or BB + 1 kept, lock within 3 µs with the right output count |
 | Fast fb (R2) | gray_counter_4g0_n8, lock_twice_target_n8, frequency_twice_target_n8 | ring table scaled so that band 8 runs at 4.0 GHz with N = 8 | 63 to 65 fb edges in the first 32-cycle window, lock within 3 µs at the right output count |
 | Trim at corner gains (R5) | trim_ss_nN, trim_ff_nN, lock_ss_nN, lock_ff_nN | Kp × 0.7 with R and C × 1.2 (ss), Kp × 1.35 with R and C × 0.8 (ff), at N = 8 and 16 | crossover within ±25 % of 4 MHz, lock within 3 µs |
@@ -24,7 +24,7 @@ The cases are listed below. N is the divide ratio (N = 2M), and the target is N 
 | Divide change (S6) | divide_relock_n12, lock_divide_n12, divide_miss_mask, divide_miss_lost, lock_divide_miss_n8 | N = 16 to 12 from lock, and N = 16 to 8 with bands 0 to 7 running 20 % slower than the prediction takes them | relock without a search and with en high throughout, or a full search after exactly 256 masked cycles with the lost bit set and en low, then lock at the new N |
 | Slips (R6, S4) | single_slip_no_loss, slip_flags_loss, lock_relock_after_slip, relock_enable_low, register_status_clear | one missed reference edge, and from a new lock four missed reference edges, automatic relock on | no loss after one edge, loss and a new search after four, en low in every search and trim cycle of the relock, lock again, lost bit cleared by writing 1 |
 | Locked with jitter (R6) | locked_100us_no_loss | 100 µs in lock with the budgeted ring jitter | no loss, no search, no exit from LOCKED, en high |
-| Power-down | power_down_pin_outputs, power_down_pin_state, lock_power_down_pin_back, power_down_bit, lock_power_down_bit_back | pd pin and then CONTROL.power_down from lock | bias_pd high, pump, forces, fast_start, en and lock low, no clk_out edge, LOCK_RANGE kept, state OFF, full start and lock after each |
+| Power-down | power_down_pin_outputs, power_down_pin_state, lock_power_down_pin_back, power_down_bit, lock_power_down_bit_back | pd pin and then CONTROL.power_down from lock, with 0xB5 written to LOCK_RANGE before | five edges after the pin rises, bias_pd high and pump, forces, fast_start, en and lock low, no clk_out edge, LOCK_RANGE kept, state OFF, full start and lock after each |
 | Registers | register_*, lock_override_restart | every register read in lock, the lock-detector registers written, the read-only registers written, the override registers written and a restart from them | reads agree with the outputs and the logic's own counts, writes read back, read-only registers unchanged, override writes leave the running loop alone and load exactly on the restart, RESTART reads 0 |
 
 Three monitors run through every case and are checked once at the end. They are listed below.
@@ -51,46 +51,47 @@ The reset test `rtl/tb/nukcore_reset_test.sv` runs on Icarus only, because Veril
 | cpu_s | CPU time of every build and run |
 | wall_s | wall time of the bench |
 
-The two simulators gave the same result on every check in the final run. In earlier runs of the same cases they differed in up to three checks, all of them acquisitions that ended near the 3 µs limit or slips that depend on the slip count at the moment of the step. The cause of the difference was not traced. Verilator is the faster of the two once built (about 3 s for the whole bench against about 40 s for Icarus, after a Verilator build of about 35 s).
+The two simulators passed and failed the same checks in the final run, but their lock times differ by up to 60 ns in the full starts and by 496 ns in the override restart. In earlier runs of the same cases they differed in up to three checks, all of them acquisitions that ended near the 3 µs limit or slips that depend on the slip count at the moment of the step. The cause of the difference was not traced. Verilator is the faster of the two once built (about 3 s for the whole bench against about 40 s for Icarus, after a Verilator build of about 35 s).
 
 ## 5. Results
 
-The run below used `model/params/tt.params` as generated by the model bench at tt (schematic, estimated wire loads), with the logic, model and model bench branches merged on this branch. All figures are from the model. `benches/logic.py` gave the figures below, and `signoff sim signoff/nukcoreclock.toml logic --corner tt` on the same tree gave the same failure counts and unknown_outputs, with rows logic_bench missed (48) and logic_reset met (0), in 108 s of wall time.
+The run below used `model/params/tt.params` as generated by the model bench at tt (schematic, estimated wire loads), on the branch that holds the merged logic, model and benches with the power-down change of the logic (sequencer description, section 7). All figures are from the model. `benches/logic.py` gave the figures below.
 
 | Figure | Value |
 |---|---|
-| failures | 48 |
-| failures_verilator | 48 |
-| failures_icarus | 48 |
+| failures | 0 |
+| failures_verilator | 0 |
+| failures_icarus | 0 |
 | unknown_outputs | 0 |
-| checks | 129 on each simulator |
-| cpu_s | 165 |
-| wall_s | 117 |
+| checks | 143 on each simulator |
+| cpu_s | 136 |
+| wall_s | 91 |
 
-The checks that failed are listed below. Verilator and Icarus failed the same 48.
+`signoff sim signoff/nukcoreclock.toml logic --corner tt` on the same tree gave the same failure counts and unknown_outputs, with rows logic_bench met (0) and logic_reset met (0), in 107 s of wall time.
 
-| Checks | Failure |
-|---|---|
-| lock_n8, lock_n10, lock_n12, lock_n14, lock_n16 | no lock within 3 µs of the start. Search and trim end after about 2.1 µs with the expected band and pump code, and the integral acquisition then cycles (Section 6, item 1) |
-| lock_search_bBB_FF (all 30) | as above, or a false lock at the wrong frequency (b00_95, b04_95, item 2). Every search kept band BB or BB + 1, so all 30 search checks pass |
-| frequency_twice_target_n8 | the lock flag rose at 2.9 µs while the loop was slipping cycles, en went high, and clk_out gave 149 edges in 64 cycles against 512 (item 2) |
-| lock_ss_n8, lock_ff_n8, lock_ss_n16, lock_ff_n16 | no lock within 3 µs (item 1) |
-| divide_relock_n12, lock_divide_n12 | the relock after N = 16 to 12 did not lock within the 256-cycle mask, so the full search ran with en low, and the acquisition then did not lock (item 1) |
-| divide_miss_mask, lock_divide_miss_n8 | the lock flag rose after 203 masked cycles while the ring ran 20 % below the target, so the full search never started from the mask (item 2) |
-| lock_relock_after_slip | the slip was flagged and the search ran with en low, and the acquisition then did not lock (item 1) |
-| lock_power_down_pin_back, lock_power_down_bit_back | no lock within 3 µs after leaving power-down (item 1). The power-down states themselves pass |
-| clock_held_without_enable | two clk_out edges at the bias start after the power-down bit was cleared, with en low (item 4) |
+No check failed. On the same tree before these changes the bench gave 13 failures on both simulators, with unknown_outputs 0. They are listed below with the place where each was mended.
 
-The trims gave crossovers of 3.73, 4.14, 3.98, 3.86 and 4.26 MHz at N = 16, 8, 10, 12 and 14, and 4.17 (ss), 3.58 (ff), 4.17 (ss) and 4.02 MHz (ff) at N = 8 and 16, all within ±25 % of 4 MHz. The Gray counter read 64 fb edges with the ring at 4.0 GHz and N = 8. Both calibration errors ended in FAILED with lock, en and cp_en low. Four missed reference edges were flagged and the relock search ran with en low in all 494 of its search and trim cycles. One missed edge was not flagged, and the loop held lock for 100 µs with the budgeted jitter without a loss. All register checks passed, and the reset test found no unknown output bit.
+| Checks | Cause | Mended in |
+|---|---|---|
+| trim_n16, trim_n8, trim_n10, trim_n12, trim_n14, trim_ss_n8, trim_ff_n8, trim_ss_n16, trim_ff_n16 | the bench read the pump code on the step from SOLVE to ACQUIRE. SOLVE now leads to APPROACH, and the pump stays boosted until LOCKED, so no code was read (icp −1) | bench. The code is read on the first LOCKED cycle, where the pump takes its trimmed code |
+| register_lock_range | the register's reset value now holds the DAC LSB field and reads 0xB4, as the register map gives | bench. The expectation is 0xB4 |
+| lock_power_down_pin_back, lock_power_down_bit_back | the case wrote 0x05 to LOCK_RANGE to show that power-down keeps the registers, which also set the DAC LSB field to 0 (160 kHz against about 330 kHz at tt). The prediction after power-down then lay twice its offset from mid code, and the approximation ran its full 120 cycles and ended at code 1511 against about 1318, out of the reach of its steps. The power-down and the starts themselves were right | bench. The case writes 0xB5 and restores 0xB4 |
+| clock_held_without_enable | bias_pd rose on the edge on which en fell, so the ring stopped before outbuf's retiming flip-flops had taken the low en. The next bias start passed two ring pulses to clk_out with en low | logic. OFF drops en at once and raises bias_pd two cycles later, so power_down_pin_outputs now looks five edges after the pin instead of three |
+
+The trims gave crossovers of 3.73, 4.14, 3.97, 3.86 and 4.26 MHz at N = 16, 8, 10, 12 and 14, and 4.17 (ss), 4.47 (ff), 3.83 (ss) and 4.02 MHz (ff) at N = 8 and 16, all within ±25 % of 4 MHz. The 42 full starts locked 2565 to 2805 ns after the start on Verilator and 2573 to 2789 ns on Icarus, against the limit of 3 µs. The nearest to the limit was lock_search_b08_95 on Verilator. Every search kept band BB or BB + 1, and the Gray counter read 64 fb edges with the ring at 4.0 GHz and N = 8. The divide change from N = 16 to 12 relocked 1037 ns (Verilator) and 1029 ns (Icarus) after the write with en high throughout, and the change to N = 8 with bands 0 to 7 running 20 % slow ended its mask after exactly 256 cycles and locked after the search. One missed reference edge was not flagged, four were flagged, and the relock search ran with en low in all 494 of its search and trim cycles. The loop held lock for 100 µs with the budgeted jitter without a loss, both calibration errors ended in FAILED with lock, en and cp_en low, and all register checks passed. The reset test found no unknown output bit.
 
 ## 6. Faults found in the logic and the model
 
-The failures above come from the items below. None of them is in the bench, and each is described so that it can be mended where it lies.
+The faults below were found by this bench. Each is now mended, and the checks that failed on it pass in the run of section 5.
 
-1. Integral acquisition does not converge (logic). After the first reversal of pfd_early the gear moves to 1 and the BBPD steers. The proportional path turns a code step into a phase error over about 10 reference cycles, so the BBPD gives runs of about 20 equal signs, longer than RUN_COARSER (16), and the gear returns to 0. The code swings by several hundred LSB with a period of about 200 ns (at N = 16, tt: 736 to 1984). A run at N = 16 with RUN_COARSER set to 64 in a copy of the model top (not committed, Icarus, the same parameter file and jitter) geared down one step per reversal and reached only gear 7 by 3 µs after the start, so a larger run limit alone does not meet the 3 µs budget. The model notes report the same behaviour.
-2. False lock while slipping cycles (logic). Once the gear has left 0, the BBPD alone steers, and a loop that slips cycles gives alternating BBPD signs. The gear then reaches 16 and the lock detector sees both signs and a steady code, so lock and en rise with the ring off its target (frequency_twice_target_n8, divide_miss_mask, lock_search_b04_95). Supervision then flags the slip within a few cycles. The lock detector needs a frequency condition, for example no fb count error against the reference over its window.
-3. The slip count reads ±1 in lock (logic). In lock the fb edge falls on the reference edge, so the synchronised fb count takes it in one cycle or the next, and SLIP read −1, 0 and +1 in different runs of the same locked case. The flag at a difference of 2 therefore acts between 1 and 3 real edges. From +1 a single missed edge would be flagged as a loss, and from −1 a real slip of two edges would not. Reading the count away from the reference edge (for example on the falling edge of ref_clk, where fb never lies in lock) would make the locked reading exact. No check failed on this in the final run.
-4. Stale output enable after power-down (model, and possibly outbuf). The enable of `nukcore_model_outbuf` is retimed by two flip-flops on the falling ring edge. The ring stops in the same cycle as en falls at power-down, so the flip-flops keep the enable and pass the first two ring cycles of the next bias start to clk_out with en low. The transistor outbuf should be checked for the same hazard. Clearing the retiming flip-flops asynchronously when en is low, or with bias_pd, would remove it.
+| Fault | Checks that failed on it | Mended by |
+|---|---|---|
+| Integral acquisition did not converge. The proportional path turned a code step into a phase error over about 10 reference cycles, so the BBPD gave runs of about 20 equal signs and the gear kept returning to 0 | lock_nN, lock_search_bBB_FF, lock_ss_nN, lock_ff_nN, divide_relock_n12, lock_divide_n12, lock_relock_after_slip, lock_power_down_pin_back, lock_power_down_bit_back | the code is predicted from the trim counts and found by successive approximation with the pump boosted, and the last decision loads gear 16 |
+| False lock while slipping cycles. A slipping loop gave alternating BBPD signs at a steady code | frequency_twice_target_n8, divide_miss_mask, lock_divide_miss_n8, lock_search_b00_95, lock_search_b04_95 | the lock detector restarts its window on every cycle whose fb count is not one |
+| The slip count read ±1 in lock, because the locked fb edge fell on the ref_clk edge that read the count | none in the final run of that version | the closed-loop count is read on the falling edge of ref_clk |
+| Stale output enable after power-down | clock_held_without_enable | en falls two cycles before bias_pd rises, in the logic |
+
+The unknown state of outbuf's retiming flip-flops at power-on is not covered by the last fix, because the logic cannot clock them before the ring first runs. It is left to the circuit.
 
 ## 7. Bench failures met
 
@@ -104,3 +105,5 @@ The items below were met while building the bench, with their cause and fix.
 | Output counts two short just after lock | en rises on the edge after the lock flag and outbuf retimes it | the count starts four cycles after the lock flag |
 | Every downstream case failed on the acquisition | the cases waited for a lock from the full start | they start from an override lock after the logic's own search and trim |
 | Override start without a running ring | an override start gives no fast_start, so the model's bias never settles after power-down | the override start follows a full start, and the power-down case clears the override bit first |
+| Every trim check failed on Verilator and passed on Icarus | a monitor on the falling ref_clk edge took the pump code on entering LOCKED, and the check ran on the same edge, before the monitor on Verilator and after it on Icarus | the check task waits for LOCKED and reads the pump code itself |
+| Check details missing from the Icarus log | Icarus passes an empty string to a task when the argument is chosen by `?:` | the detail is chosen with if and else |
