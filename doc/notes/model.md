@@ -175,4 +175,4 @@ The lock within 3 µs from reset release is missed at every CFG with the present
 
 A start from power-down in override does not raise fast_start, so the model keeps the ring stopped after such a start. The transistor bias would then settle through its nring filter in milliseconds.
 
-The outbuf flip-flops are cleared neither by en nor by power-down, in the model as in the circuit. The ring stops on the same reference edge on which en falls, so the next bias start can pass ring pulses to clk_out with en low. A transient of bias, DAC, ring, div2 and outbuf was run at tt (schematic, exploratory deck outside the benches, band 10, code 1385, fast_start high, en and pd switched together and pd released 8 ns later). With pd arriving while osc was high, osc fell once more as the ring stopped and one pulse of about 1.06 ns passed at the restart. With pd arriving while osc was low, no edge followed and two pulses of 1.04 and 0.60 ns passed. In the logic bench the ring stops with osc low, and after the change above both simulators pass two pulses there (clock_held_without_enable fails). This is open, because the fix belongs to the circuit or to the logic.
+The outbuf flip-flops are cleared neither by en nor by power-down, in the model as in the circuit. The ring stops on the same reference edge on which en falls, so the next bias start can pass ring pulses to clk_out with en low. A transient of bias, DAC, ring, div2 and outbuf was run at tt (schematic, exploratory deck outside the benches, band 10, code 1385, fast_start high, en and pd switched together and pd released 8 ns later). With pd arriving while osc was high, osc fell once more as the ring stopped and one pulse of about 1.06 ns passed at the restart. With pd arriving while osc was low, no edge followed and two pulses of 1.04 and 0.60 ns passed. In the logic bench the ring stopped with osc low, and after the change above both simulators passed two pulses there (clock_held_without_enable failed). The logic now drops en two reference cycles before bias_pd rises, so the flip-flops clear while the ring still runs, and the logic bench passes that check. Their unknown state at power-on is left to the circuit.
