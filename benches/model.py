@@ -787,7 +787,7 @@ PHASES_PS = tuple(500.0 * index for index in range(8))
 LOCK_STOP_US = 6.0
 LOCKED_AFTER_US = 5.0         # every run that measures in lock starts its event here
 MODULATIONS = tuple(float(value) for value in np.geomspace(0.3e6, 30e6, 12))
-MODULATION_PS = 20.0
+MODULATION_PS = 5.0
 MODULATION_SETTLE_US = 2.0
 MODULATION_LEAST_US = 3.0
 DIVIDE_RELOCK_US = 2.0
@@ -845,11 +845,12 @@ def figure_of(result, name, run):
     return figures[name]
 
 
-def transfer_point(result, modulation, divide, start_us, stop_us):
-    folder, _ = result
-    out = edgephase.read_edges(folder / "edges.txt")
-    ref = edgephase.read_edges(folder / "edges.txt.ref")
-    return edgephase.transfer(ref, out, 2 * divide, F_REF, modulation, start_us * 1e-6, stop_us * 1e-6)
+def transfer_point(results, modulation, divide, begin_us, stop_us):
+    """Transfer from the runs of opposite modulation, which share their noise."""
+    runs = [(edgephase.read_edges(folder / "edges.txt.ref"), edgephase.read_edges(folder / "edges.txt"))
+            for folder, _ in results]
+    return edgephase.transfer_pair(*runs, 2 * divide, F_REF, modulation, begin_us * 1e-6,
+                                   (begin_us + MODULATION_SETTLE_US) * 1e-6, stop_us * 1e-6)
 
 
 @dataclass
@@ -886,18 +887,23 @@ def preset_state(values, divide):
     return {"preset": 1, "band": band, "code": code, "fraction": 0, "icp": icp, "gear": PRESET_GEAR}
 
 
-def modulation_run(case, modulation, values):
+def modulation_runs(case, modulation, values):
+    """Two runs with the same noise and opposite modulation, their start and stop in us."""
     start = case.start_us
     stop = start + MODULATION_SETTLE_US + max(MODULATION_LEAST_US, 3e6 / modulation)
     # The ring's budgeted jitter stays on: without it the BBPD gives long runs of one sign
     # under any modulation, the gear rises, and the peaking is the gear's, not the loop's.
-    plusargs = {"m": case.first_m, "stop_us": f"{stop:.4f}", "mod_hz": f"{modulation:.6g}", "mod_ps": MODULATION_PS,
+    # The modulation stays below that jitter, and the pair cancels the jitter's own share.
+    plusargs = {"m": case.first_m, "stop_us": f"{stop:.4f}", "mod_hz": f"{modulation:.6g}",
                 "mod_start_us": start, "noise": 1, "seed": 1}
     if case.final_m != case.first_m:
         plusargs |= {"divide_m": case.final_m, "divide_us": LOCKED_AFTER_US}
     if case.preset:
         plusargs |= preset_state(values, case.first_m)
-    return ModelRun(f"transfer_{case.label}_{modulation / 1e6:.3f}mhz", plusargs, edges=True), start, stop
+    name = f"transfer_{case.label}_{modulation / 1e6:.3f}mhz"
+    runs = [ModelRun(f"{name}_{sign}", plusargs | {"mod_ps": f"{factor * MODULATION_PS:g}"}, edges=True)
+            for sign, factor in (("plus", 1), ("minus", -1))]
+    return runs, start, stop
 
 
 def model_figures(binary, params, folder):
@@ -906,8 +912,8 @@ def model_figures(binary, params, folder):
                                                             "seed": index + 1})
                  for index, (divide, phase) in enumerate((d, p) for d in DIVIDES for p in PHASES_PS)]
     values = modelparams.read(params)
-    modulation_runs = [(case, modulation) + modulation_run(case, modulation, values)
-                       for case in TRANSFER_CASES + PRESET_CASES for modulation in MODULATIONS]
+    modulated_runs = [(case, modulation) + modulation_runs(case, modulation, values)
+                      for case in TRANSFER_CASES + PRESET_CASES for modulation in MODULATIONS]
     relock = ModelRun("relock", {"m": 8, "divide_m": RELOCK_M, "divide_us": LOCKED_AFTER_US,
                                  "stop_us": LOCKED_AFTER_US + 2.0, "seed": 1})
     supply = [ModelRun(f"supply_{sign}", {"m": 8, "vdd_step": f"{factor * SUPPLY_STEP:g}", "vdd_ramp_us": SUPPLY_RAMP_US,
@@ -923,9 +929,10 @@ def model_figures(binary, params, folder):
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         submit = lambda run: pool.submit(run_model, binary, params, folder, run)
         futures = {run.name: submit(run) for run in heat + [noise] + lock_runs + [relock] + supply}
-        modulated = [(case, modulation, start, stop, submit(run)) for case, modulation, run, start, stop in modulation_runs]
+        modulated = [(case, modulation, start, stop, [submit(run) for run in runs])
+                     for case, modulation, runs, start, stop in modulated_runs]
         results = {name: future.result() for name, future in futures.items()}
-        results |= {entry[4].result()[0].name: entry[4].result() for entry in modulated}
+        results |= {future.result()[0].name: future.result() for entry in modulated for future in entry[4]}
 
     problems = [f"run {name} failed {int(result[1]['assert_failures'])} assertions"
                 for name, result in results.items() if result[1]["assert_failures"]]
@@ -936,19 +943,20 @@ def model_figures(binary, params, folder):
     # closed-loop transfer of each case
     for case in TRANSFER_CASES + PRESET_CASES:
         points = []
-        for entry_case, modulation, start, stop, future in modulated:
+        for entry_case, modulation, start, stop, futures in modulated:
             if entry_case is not case:
                 continue
             try:
-                points.append(transfer_point(future.result(), modulation, case.final_m,
-                                             start + MODULATION_SETTLE_US, stop))
+                points.append(transfer_point([future.result() for future in futures], modulation, case.final_m,
+                                             start, stop))
             except edgephase.PhaseError as error:
                 problems.append(f"transfer {case.label} at {modulation / 1e6:.3g} MHz: {error}")
                 break
         else:
             figures["transfers"][case.label] = points
             figures["transfer_gear_raises"][case.label] = sum(
-                figure_of(entry[4].result(), "gear_raises", case.label) for entry in modulated if entry[0] is case)
+                figure_of(future.result(), "gear_raises", case.label)
+                for entry in modulated if entry[0] is case for future in entry[4])
             try:
                 figures["bands"][case.label] = edgephase.bandwidth_peaking(MODULATIONS, points)
             except edgephase.PhaseError as error:
@@ -964,12 +972,20 @@ def model_figures(binary, params, folder):
         icp = figure_of(results[f"lock_m{divide}_p0"], "icp", f"lock_m{divide}_p0")
         figures["crossovers"][divide] = (icp, crossover(icp, values, divide))
 
+    # runs whose event must find the loop in lock
+    figures["events"] = {}
+    for run in [relock] + supply + heat + [noise]:
+        locked = figure_of(results[run.name], "lock_time_us", run.name)
+        figures["events"][run.name] = {name: figure_of(results[run.name], name, run.name)
+                                       for name in ("lock_time_us", "lock_losses", "gear_raises", "lock_drops")}
+        if not 0 <= locked <= LOCKED_AFTER_US:
+            problems.append(f"run {run.name} was not in lock when its event began at {LOCKED_AFTER_US:g} us "
+                            f"(lock_time_us = {locked:g})")
+
     figures["relock_ns"] = figure_of(results["relock"], "relock_ns", "relock")
-    case_one = [run.name for run in supply + heat]
-    figures["case_one"] = {name: figure_of(results[name], "lock_losses", name) for name in case_one}
-    figures["lock_losses"] = sum(figures["case_one"].values())
-    figures["gear_raises"] = figure_of(results["noise"], "gear_raises", "noise")
-    figures["lock_drops"] = figure_of(results["noise"], "lock_drops", "noise")
+    figures["lock_losses"] = sum(figures["events"][run.name]["lock_losses"] for run in supply + heat)
+    figures["gear_raises"] = figures["events"]["noise"]["gear_raises"]
+    figures["lock_drops"] = figures["events"]["noise"]["lock_drops"]
     return figures, problems
 
 
@@ -1002,8 +1018,8 @@ def print_model(figures):
     for label, points in figures["transfers"].items():
         gains = " ".join(f"{20 * math.log10(abs(point)):.2f}" for point in points)
         print(f"note: transfer {label}, gain in dB at {frequencies} MHz: {gains}")
-    for name, value in sorted(figures["case_one"].items()):
-        print(f"note: {name} gave {value:g} lock losses")
+    for name, event in figures["events"].items():
+        print(f"note: {name}: " + ", ".join(f"{key} {value:g}" for key, value in event.items()))
     for label, raises in figures["transfer_gear_raises"].items():
         print(f"note: transfer {label} raised the gear {raises:g} times over its runs")
     for divide, (icp, frequency) in sorted(figures["crossovers"].items()):

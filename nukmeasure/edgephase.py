@@ -125,6 +125,40 @@ def transfer(ref_times, out_times, ratio, ref_frequency, modulation, start, stop
     return component(out, excess_time(out, ratio * ref_frequency), modulation) / reference
 
 
+def paired_difference(first, second, begin, start, stop, modulation, period, source):
+    """Half the difference of two edge lists that run apart only from the modulation's begin.
+
+    Two runs with the same noise and opposite modulation give edges that pair one for one;
+    half their difference is the response to the modulation with the common noise removed.
+    """
+    first, second = check_edges(first, source), check_edges(second, source)
+    count = min(first.size, second.size)
+    first, second = first[:count], second[:count]
+    before = first < begin
+    if not np.any(before) or np.max(np.abs(first[before] - second[before])) > 1e-14:
+        raise PhaseError(f"{source} of the paired runs differ before the modulation starts")
+    half = 0.5 * (first - second)
+    if np.max(np.abs(half)) > period / 4:
+        raise PhaseError(f"{source} of the paired runs do not pair one for one (a slip)")
+    inside = np.isin(first, whole_periods(first, start, stop, modulation))
+    return first[inside], half[inside]
+
+
+def transfer_pair(plus, minus, ratio, ref_frequency, modulation, begin, start, stop):
+    """Closed-loop transfer from two runs of opposite modulation, each (reference, output) edges.
+
+    The modulation begins at begin, and the transfer is taken from start to stop.
+    """
+    ref_times, ref_half = paired_difference(plus[0], minus[0], begin, start, stop, modulation, 1 / ref_frequency,
+                                            "reference edges")
+    out_times, out_half = paired_difference(plus[1], minus[1], begin, start, stop, modulation,
+                                            1 / (ratio * ref_frequency), "output edges")
+    reference = component(ref_times, ref_half, modulation)
+    if abs(reference) == 0:
+        raise PhaseError(f"the reference carries no modulation at {modulation:g} Hz")
+    return component(out_times, out_half, modulation) / reference
+
+
 # ----------------------------------------------------------------------------
 # Bandwidth and peaking
 # ----------------------------------------------------------------------------

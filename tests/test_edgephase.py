@@ -138,6 +138,46 @@ def test_output_that_lags_by_a_quarter_turn_fails():
         measured(lambda frequency: 1j * first_order(5e6)(frequency))
 
 
+def noisy_pair(response, modulation, depth=2e-12, seed=3):
+    """Two runs that share one random walk of the output and carry opposite modulation."""
+    walk = np.cumsum(np.random.default_rng(seed).normal(0.0, 0.4e-12, int(SPAN * F_REF * RATIO)))
+    walk -= np.linspace(0, walk[-1], walk.size)
+    start = 2e-6
+    runs = []
+    for sign in (1, -1):
+        ref, out = loop_edges(response, modulation, depth * sign)
+        ref = np.where(ref < start, np.arange(ref.size) / F_REF, ref)
+        out = np.where(out < start, np.arange(out.size) / (F_REF * RATIO), out) + walk
+        runs.append((ref, out))
+    return runs, start
+
+
+def test_paired_runs_remove_common_noise():
+    response = second_order(2.5e6, 0.7)
+    for modulation in (1e6, 5e6, 20e6):
+        (plus, minus), start = noisy_pair(response, modulation)
+        found = edgephase.transfer_pair(plus, minus, RATIO, F_REF, modulation, start, start + 1e-6, SPAN)
+        assert abs(found - response(modulation)) < 0.02 * abs(response(modulation)) + 0.002
+
+        # the same noise on a single run buries the small modulation
+        single = edgephase.transfer(plus[0], plus[1], RATIO, F_REF, modulation, start + 1e-6, SPAN)
+        assert abs(single - response(modulation)) > abs(found - response(modulation))
+
+
+def test_paired_runs_that_differ_before_the_start_fail():
+    (plus, minus), start = noisy_pair(first_order(5e6), 1e6)
+    with pytest.raises(edgephase.PhaseError, match="differ before"):
+        edgephase.transfer_pair(plus, (minus[0], minus[1] + 1e-12), RATIO, F_REF, 1e6, start, start, SPAN)
+
+
+def test_paired_runs_with_a_slip_fail():
+    (plus, minus), start = noisy_pair(first_order(5e6), 1e6)
+    slipped = minus[1].copy()
+    slipped[slipped > 10e-6] += 1 / (F_REF * RATIO)
+    with pytest.raises(edgephase.PhaseError, match="slip"):
+        edgephase.transfer_pair(plus, (minus[0], slipped), RATIO, F_REF, 1e6, start, start, SPAN)
+
+
 def test_bandwidth_beyond_the_grid_fails():
     with pytest.raises(edgephase.PhaseError, match="above -3 dB"):
         measured(first_order(100e6))

@@ -41,16 +41,20 @@ The model is built with Verilator in the run folder, and its runs go two at a ti
 | Case | Runs | Settings | Figure |
 |---|---|---|---|
 | Lock | 40 | M = 4 to 8, reference phase 0 to 3500 ps in 500 ps steps, 6 µs | `lock_time_us`, the worst run, where a run that never locks (-1) is worse than any |
-| Transfer | 48 | N = 16 and N = 8, and each after a divide change from the other at 5 µs, 12 frequencies from 0.3 to 30 MHz spaced evenly in log, 20 ps of reference phase from 5 µs (7 µs after a change) | `bandwidth_mhz`, `peaking_db` |
+| Transfer | 96 | N = 16 and N = 8, and each after a divide change from the other at 5 µs, 12 frequencies from 0.3 to 30 MHz spaced evenly in log, a pair of runs with +5 ps and -5 ps of reference phase from 5 µs (7 µs after a change) | `bandwidth_mhz`, `peaking_db` |
 | Relock | 1 | M = 8, divide register to M = 6 at 5 µs | `relock_ns` |
 | Supply and temperature (case 1) | 4 | ±5 % supply step with a 1 µs ramp at 5 µs, ±165 K over 1 ms from 5 µs | `lock_losses`, the sum |
 | Noise (case 2) | 1 | M = 8, `+noise=1`, 100 µs from 5 µs | `gear_raises`, `lock_drops` |
 
-The transfer runs keep the ring's budgeted jitter on (`+noise=1`). Without it the BBPD gives one sign for as long as the modulation holds the phase to one side, the gear rises (73 raises in one noiseless run at 1 MHz), and the measured peaking belongs to the raised gear instead of the trimmed loop. Two more cases start from the override state (`+preset=1`) at the lock point of their N, with the pump code that gives the 4 MHz crossover from the parameter file and the integral path in its finest gear. They show the loop's own response while the start-up cannot be relied on, and they are printed as `bandwidth_preset_n16_mhz` and so on, apart from the rows.
+The transfer runs keep the ring's budgeted jitter on (`+noise=1`). Without it the BBPD gives one sign for as long as the modulation holds the phase to one side, the gear rises (73 raises in one noiseless run at 1 MHz), and the measured peaking belongs to the raised gear instead of the trimmed loop. The modulation is 5 ps, about the size of that jitter, for the same reason. Each frequency is run twice with the same seed and opposite modulation. The two runs are identical up to the modulation's start, so their edges pair one for one, and half the difference of each pair is the response to the modulation with the jitter's own share removed. A single run at 20 ps gave gains that scattered by ±0.4 dB below 1 MHz, where the pair gives a smooth curve.
 
-The transfer is measured from 2 µs after the modulation starts, over whole modulation periods and at least 3 µs or three periods. The edge-phase code (`nukmeasure/edgephase.py`) takes the time error of every clk_out edge against the ideal clock at N times the reference and the reference's own, fits each at the modulation frequency with an offset and a slope, and divides the two. The bandwidth is the -3 dB point, interpolated in log frequency, and the peaking the largest gain above 0 dB at the measured frequencies. The lowest frequency must be tracked within 1 dB and 30 degrees, or the measurement fails. Of the four transfer cases, `bandwidth_mhz` is the one with the least margin to the 3 to 8 MHz limits and `peaking_db` the largest. Each case is also printed on its own (`bandwidth_n16_mhz`, `bandwidth_n8_after_change_mhz` and so on).
+The edge-phase code (`nukmeasure/edgephase.py`) takes half the difference of the paired clk_out edges and of the paired reference edges, fits each at the modulation frequency with an offset and a slope from 2 µs after the modulation starts, over whole modulation periods and at least 3 µs or three periods, and divides the two. A pair that differs before the modulation starts, or whose edges no longer pair (a slip), fails the measurement. The bandwidth is the -3 dB point, interpolated in log frequency, and the peaking the largest gain above 0 dB at the measured frequencies. The lowest frequency must be tracked within 1 dB and 30 degrees, or the measurement fails. Of the four transfer cases, `bandwidth_mhz` is the one with the least margin to the 3 to 8 MHz limits and `peaking_db` the largest. Each case is also printed on its own (`bandwidth_n16_mhz`, `bandwidth_n8_after_change_mhz` and so on).
+
+Two more cases start from the override state (`+preset=1`) at the lock point of their N, with the pump code that gives the 4 MHz crossover from the parameter file and the integral path in its finest gear. They show the loop's own response while the start-up cannot be relied on, and they are printed as `bandwidth_preset_n16_mhz` and so on, apart from the rows.
 
 The trim is judged from the pump code that the logic holds at the end of the lock runs at N = 16 and N = 8 with zero start phase. `trim_error_n16_pct` and `trim_error_n8_pct` give the crossover Icp·R·Kp/(2π·N) of that code against the 4 MHz target, with the mean of the up and dn units and the DC gain Kp.
+
+The relock, supply, temperature and noise runs must be in lock when their event begins at 5 µs. A run that is not counts as a failure, and its figures are printed with it.
 
 A model run that fails its own assertions keeps its figures. The bench prints every figure and then exits non-zero, with each failed run listed. Any other failure of a run or of a measurement stops the bench with a non-zero exit.
 
@@ -89,6 +93,25 @@ The early bisection's last bracket is 0.078 ps at every corner, which is the val
 The ring runs about 0.5 % faster here than in the ring bench at tt (3.983 GHz at band 10, code 1336 there), because the ring bench starts from zero and its bias is still settling when the lower bands are measured. The pump reads 3.5 % above the pump bench, which feeds the pump from ideal 10 µA diodes, where this bench uses the real bias. At tt and ff the ring slows as the supply rises, because its current is set by the bias while its swing follows the supply, and at ss it speeds up. Over the full temperature range the ring moves by 29 to 52 % at a fixed code (F7), which is far beyond the DAC's span of 2.5 band steps, so the model's temperature ramp needs band steps in lock. pfd_early and early flip 57 to 118 ps apart, which is the distance that the hand-over from the PFD's sign to the BBPD must cross.
 
 The machine was loaded by other simulations during every run (a load of 5 to 8 on 8 cores), which raises each CPU figure. At tt the two sweep runs took 190 s, the nominal run with divcnt 58 s, the step run 31 s and the detector run 29 s. The characterisation stays above the aim of about 5 CPU minutes a corner at every corner.
+
+### 4.1 Model figures at tt
+
+The model runs were made with `model/params/tt.params` and the logic and model as merged on this branch, under Verilator, with `benches/model.py --params`. No run from reset locked within its 6 µs, so `lock_time_us` is -1 and the rows lock time, bandwidth, peaking and relock have no passing figure. The transfer cases from reset have no clk_out edges, because the output stays disabled until the first lock. The figures are listed below.
+
+| Figure | Value | Run |
+|---|---|---|
+| lock_time_us | -1 (40 of 40 runs without lock in 6 µs) | lock, start from reset |
+| trim code at N = 16 and N = 8 (crossover error) | 9 (-6.8 %), 5 (+3.5 %) | lock runs at zero phase, last code |
+| bandwidth, peaking at N = 16 | 4.60 MHz, 0.02 dB | preset start, pump code 10 |
+| bandwidth, peaking at N = 8 | 4.63 MHz, 0.12 dB | preset start, pump code 5 |
+| relock_ns | -1 (never in lock before the change) | relock |
+| lock time in the 1 ms temperature runs (rising, falling) | 30.9 µs, 26.0 µs | case 1 |
+| gear raises, lock drops, lock losses over the rising ramp | 7957, 158, 0 | case 1 |
+| gear raises, lock drops, lock losses over the falling ramp | 6780, 5, 2 | case 1 |
+| supply steps | never in lock before the step | case 1 |
+| lock time, then gear raises and lock drops with noise | 46.1 µs, 0, 0 over the 59 µs left | case 2 |
+
+The preset cases show that the loop itself, trimmed to its 4 MHz crossover, meets the bandwidth and peaking limits at both N. The temperature runs show the F7 drift at work once the loop has locked: the ring moves by 2436 ppm/K, the integral path raises its gear thousands of times, and the lock flag falls again and again. Every lock time from reset that was seen is an order of magnitude above the 3 µs limit. The trace of one run at N = 16 shows the DAC code cycling between about 930 and 1860 during acquisition, so the integral acquisition of the present logic does not converge. The figures must be taken again when the logic is mended.
 
 ## 5. Failures met
 
