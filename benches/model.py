@@ -586,7 +586,7 @@ Xcpen     0 vstim vstim cp_en INVx1_ASAP7_75t_R
 Xcode     0 vstim 0 code_high INVx1_ASAP7_75t_R
 
 * ---- bias and the blocks that it feeds -------------------------------------------
-* The ring stays in power-down, since a running ring would need a step 200 times finer.
+* The ring stays in power-down, since a running ring would need a step ten times finer.
 Xbias     vdd 0 pd fast_start nbias pbias nring vbp bias
 Xidac     vdd 0 nring code_high 0 0 0 0 0 0 0 0 0 0 idac idac
 Xring     vdd 0 ringpd nring 0 0 0 0 idac vbp osc ring
