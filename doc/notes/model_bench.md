@@ -92,7 +92,7 @@ The early bisection's last bracket is 0.078 ps at every corner, which is the val
 
 The ring runs about 0.5 % faster here than in the ring bench at tt (3.983 GHz at band 10, code 1336 there), because the ring bench starts from zero and its bias is still settling when the lower bands are measured. The pump reads 3.5 % above the pump bench, which feeds the pump from ideal 10 µA diodes, where this bench uses the real bias. At tt and ff the ring slows as the supply rises, because its current is set by the bias while its swing follows the supply, and at ss it speeds up. Over the full temperature range the ring moves by 29 to 52 % at a fixed code (F7), which is far beyond the DAC's span of 2.5 band steps, so the model's temperature ramp needs band steps in lock. pfd_early and early flip 57 to 118 ps apart, which is the distance that the hand-over from the PFD's sign to the BBPD must cross.
 
-The machine was loaded by other simulations during every run (a load of 5 to 8 on 8 cores), which raises each CPU figure. At tt the two sweep runs took 190 s, the nominal run with divcnt 58 s, the step run 31 s and the detector run 29 s. The characterisation stays above the aim of about 5 CPU minutes a corner at every corner.
+The whole bench, run by `signoff sim signoff/nukcoreclock.toml model`, took 506 s of CPU and 330 s of wall time at tt and 704 s of CPU and 415 s of wall time at ff, against the 15 minutes of CPU allowed a corner. The model's build and its runs take about 35 s and 90 s of that. The bench's time-out in the configuration is 60 minutes. The machine was loaded by other simulations during every run (a load of 5 to 8 on 8 cores), which raises each CPU figure. At tt the two sweep runs took 190 s, the nominal run with divcnt 58 s, the step run 31 s and the detector run 29 s. The characterisation stays above the aim of about 5 CPU minutes a corner at every corner.
 
 ### 4.1 Model figures at tt
 
