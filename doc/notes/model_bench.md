@@ -28,7 +28,7 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 
 The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
 
-The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The ring's own step testbench (`benches/ring_step.sp`) gives the same figures from a cold start 48 ns before its step, at 370 to 440 s of CPU a run. This bench starts from the operating point and steps at 3.2 ns instead, and its Kp agrees with that testbench within 0.2 % and its pole within 7 % at every corner (Section 4). The divider delay is the median, over the fb edges of the nominal run, of the time from the ring edge that clocked div2 to the fb edge that it caused. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
+The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The ring's own step testbench (`benches/ring_step.sp`) gives the same figures from a cold start 48 ns before its step, at 370 to 440 s of CPU a run. This bench starts from the operating point and steps at 3.2 ns instead, and its Kp agrees with that testbench within 0.2 % and its pole within 7 % at every corner (Ring oscillator and integral DAC, Section 5.2). The divider delay is the median, over the fb edges of the nominal run, of the time from the ring edge that clocked div2 to the fb edge that it caused. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
 
 The unit pump currents are least-squares slopes through zero over the three codes. The net charge is the integral of the current into vprop over one reference cycle at zero skew, and it is positive when it raises vprop. pfd_early flips at the fb-minus-ref skew equal to the dn threshold of the pfd_early bisection less the fb-to-dn delay of the detector run. The bias start ends when the current of a 20-fin mirror on nring stays within 1 % of its final value.
 
