@@ -92,9 +92,9 @@ The early bisection's last bracket is 0.078 ps at every corner, which is the val
 
 The ring runs about 0.5 % faster here than in the ring bench at tt (3.983 GHz at band 10, code 1336 there), because the ring bench starts from zero and its bias is still settling when the lower bands are measured. The pump reads 3.5 % above the pump bench, which feeds the pump from ideal 10 µA diodes, where this bench uses the real bias. At tt and ff the ring slows as the supply rises, because its current is set by the bias while its swing follows the supply, and at ss it speeds up. Over the full temperature range the ring moves by 29 to 52 % at a fixed code (F7), which is far beyond the DAC's span of 2.5 band steps, so the model's temperature ramp needs band steps in lock. pfd_early and early flip 57 to 118 ps apart, which is the distance that the hand-over from the PFD's sign to the BBPD must cross.
 
-The whole bench, run by `signoff sim signoff/nukcoreclock.toml model`, took 506 s of CPU and 330 s of wall time at tt (with single transfer runs, before they were paired) and 704 s of CPU and 415 s of wall time at ff, against the 15 minutes of CPU allowed a corner. The model's build and its runs take about 35 s and 90 s of that. The bench's time-out in the configuration is 60 minutes. The machine was loaded by other simulations during every run (a load of 5 to 8 on 8 cores), which raises each CPU figure. At tt the two sweep runs took 190 s, the nominal run with divcnt 58 s, the step run 31 s and the detector run 29 s. The characterisation stays above the aim of about 5 CPU minutes a corner at every corner.
+The whole bench, run by `signoff sim signoff/nukcoreclock.toml model`, took 506 s of CPU and 330 s of wall time at tt (with single transfer runs, before they were paired), 597 s and 337 s at ss, and 704 s and 415 s at ff, against the 15 minutes of CPU allowed a corner. The model's build and its runs take about 35 s and 90 s of that. The bench's time-out in the configuration is 60 minutes. The machine was loaded by other simulations during every run (a load of 5 to 8 on 8 cores), which raises each CPU figure. At tt the two sweep runs took 190 s, the nominal run with divcnt 58 s, the step run 31 s and the detector run 29 s. The characterisation stays above the aim of about 5 CPU minutes a corner at every corner.
 
-### 4.1 Model figures at tt
+### 4.1 Model figures
 
 The model runs were made with `model/params/tt.params` and the logic and model as merged on this branch, under Verilator, with `benches/model.py --params`. No run from reset locked within its 6 µs, so `lock_time_us` is -1 and the rows lock time, bandwidth, peaking and relock have no passing figure. The transfer cases from reset have no clk_out edges, because the output stays disabled until the first lock. The figures are listed below.
 
@@ -110,6 +110,8 @@ The model runs were made with `model/params/tt.params` and the logic and model a
 | gear raises, lock drops, lock losses over the falling ramp | 6780, 5, 2 | case 1 |
 | supply steps | never in lock before the step | case 1 |
 | lock time, then gear raises and lock drops with noise | 46.1 µs, 0, 0 over the 59 µs left | case 2 |
+
+The same bench at ss (`signoff sim`, with the ss characterisation) gave these model figures: 4 of the 40 runs from reset locked, all at N = 8 and at 2.878 µs, the trim codes were 12 (+4.8 %) at N = 16 and 6 (+4.8 %) at N = 8, and the preset cases gave 4.40 MHz with 0.03 dB at N = 16 and 4.82 MHz with 0.10 dB at N = 8. The temperature runs at ss first locked at 49 and 89 µs, and the noise run at 12.3 µs.
 
 The same bench at ff (`signoff sim`, with the ff characterisation) gave these model figures: 4 of the 40 runs from reset locked, all at N = 8 and at 2.918 µs, the trim codes were 9 (+3.3 %) at N = 16 and 4 (-8.2 %) at N = 8, and the preset cases gave 4.35 MHz with 0.03 dB at N = 16 and 3.91 MHz with 0.16 dB at N = 8. The temperature runs at ff first locked at 583 and 735 µs.
 
