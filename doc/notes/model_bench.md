@@ -96,7 +96,7 @@ The whole bench, run by `signoff sim signoff/nukcoreclock.toml model`, took 506 
 
 ### 4.1 Model figures
 
-The model runs were made with `model/params/tt.params` and the logic and model as merged on this branch, under Verilator, with `benches/model.py --params`. No run from reset locked within its 6 µs, so `lock_time_us` is -1 and the rows lock time, bandwidth, peaking and relock have no passing figure. The transfer cases from reset have no clk_out edges, because the output stays disabled until the first lock. The figures are listed below.
+The model runs at tt were made with `model/params/tt.params` and the logic and model as merged on this branch, under Verilator, with `benches/model.py --params`. No run from reset locked within its 6 µs, so `lock_time_us` is -1 and the rows lock time, bandwidth, peaking and relock have no passing figure. The transfer cases from reset have no clk_out edges, because the output stays disabled until the first lock. The figures are listed below.
 
 | Figure | Value | Run |
 |---|---|---|
