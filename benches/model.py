@@ -801,6 +801,7 @@ TEMP_RAMP_K = 165.0
 TEMP_RAMP_US = 1000.0
 NOISE_US = 100.0
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+ASSERTION_LINE = re.compile(r"^assert (\w+) failed at ", re.M)
 
 
 @dataclass
@@ -836,6 +837,11 @@ def run_model(binary, params, folder, run):
         tail = (done.stdout + done.stderr).strip().split("\n")[-3:]
         sys.exit(f"model: run {run.name} failed (exit {done.returncode}): {' | '.join(tail)}")
     return folder, figures
+
+
+def failed_assertions(folder):
+    """Names of the assertions that a model run printed as failed, one entry a failure."""
+    return ASSERTION_LINE.findall((folder / "run.log").read_text())
 
 
 def figure_of(result, name, run):
@@ -934,8 +940,20 @@ def model_figures(binary, params, folder):
         results = {name: future.result() for name, future in futures.items()}
         results |= {future.result()[0].name: future.result() for entry in modulated for future in entry[4]}
 
-    problems = [f"run {name} failed {int(result[1]['assert_failures'])} assertions"
-                for name, result in results.items() if result[1]["assert_failures"]]
+    # A late lock is judged by lock_time_us and by the event runs' own check below, and a
+    # loss of lock in a supply or temperature run by lock_losses. Any other failed assertion
+    # stops the bench.
+    carried = {name: {"lock_time"} for name in results}
+    carried |= {run.name: {"lock_time", "lock_lost"} for run in supply + heat}
+    problems = [f"run {name} failed the assertion {failed}"
+                for name, result in results.items() for failed in failed_assertions(result[0])
+                if failed not in carried[name]]
+    problems += [f"run {name} counted {int(result[1]['assert_failures'])} failed assertions but named "
+                 f"{len(failed_assertions(result[0]))}" for name, result in results.items()
+                 if len(failed_assertions(result[0])) != result[1]["assert_failures"]]
+    notes = [f"run {name} failed the assertion {failed}, carried by its figures"
+             for name, result in results.items() for failed in failed_assertions(result[0])
+             if failed in carried[name]]
     lock_times = {run.name: figure_of(results[run.name], "lock_time_us", run.name) for run in lock_runs}
     figures = {"lock_times": lock_times, "lock_time_us": edgephase.worst_highest(lock_times.values()),
                "bands": {}, "transfers": {}, "transfer_gear_raises": {}}
@@ -986,6 +1004,7 @@ def model_figures(binary, params, folder):
     figures["lock_losses"] = sum(figures["events"][run.name]["lock_losses"] for run in supply + heat)
     figures["gear_raises"] = figures["events"]["noise"]["gear_raises"]
     figures["lock_drops"] = figures["events"]["noise"]["lock_drops"]
+    figures["notes"] = notes
     return figures, problems
 
 
@@ -1075,6 +1094,8 @@ def main():
     print_model(figures)
     print(f"wall_s = {time.time() - began:.1f}")
     print(f"cpu_s = {own_cpu():.1f}")
+    for note in figures["notes"]:
+        print(f"note: {note}")
     if problems:
         for problem in problems:
             print(f"note: {problem}")

@@ -221,3 +221,25 @@ def test_preset_state_at_the_lock_point():
     assert (state["band"], state["code"], state["icp"]) == (12, 1024, 10)
     assert model.preset_state(params(), 4)["icp"] == 5
     assert model.preset_state(params(kp=4e9), 8)["icp"] == 5
+
+
+# ----------------------------------------------------------------------------
+# Failed assertions of a model run
+# ----------------------------------------------------------------------------
+
+def test_failed_assertions_named_in_order(tmp_path):
+    (tmp_path / "run.log").write_text("assert lock_lost failed at 664474.000 ns: loss of lock flagged\n"
+                                      "lock_time_us = 2.75\n"
+                                      "assert enable_in_search failed at 900.000 ns: en high\n"
+                                      "assert_failures = 2\n")
+    assert model.failed_assertions(tmp_path) == ["lock_lost", "enable_in_search"]
+
+
+def test_no_failed_assertion_in_a_clean_run(tmp_path):
+    (tmp_path / "run.log").write_text("lock_time_us = 2.75\nassert_failures = 0\n")
+    assert model.failed_assertions(tmp_path) == []
+
+
+def test_missing_run_log_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.failed_assertions(tmp_path)
