@@ -219,3 +219,34 @@ def test_worst_is_largest_magnitude(tmp_path, monkeypatch, capsys, values, worst
     out = capsys.readouterr().out
     assert [float(value) for value in re.findall(r"^offset_ps = (\S+)$", out, re.M)] == values
     assert re.findall(r"^offset_worst_ps = (\S+)$", out, re.M) == [worst]
+
+
+# ---- chip's own drivers --------------------------------------------------------------
+
+def driver_of(text, net):
+    """Kit cell whose output pin (last node before the cell name) is net."""
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and len(fields) > 2 and fields[-2] == net:
+            return fields[-1]
+    return None
+
+
+def test_deck_drives_the_pins_as_the_core_does():
+    text = offset.deck(".temp 25\n", Path("/cells.spice"))
+    assert driver_of(text, "refb") == "BUFx4_ASAP7_75t_R"
+    assert driver_of(text, "fb") == "NAND2x1_ASAP7_75t_R"
+    assert "echo align" in text
+
+
+def test_netlists_are_read_together(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    blocks, cells = tmp_path / "blocks.spice", tmp_path / "bench.spice"
+    blocks.write_text(NETLIST)
+    cells.write_text(".subckt BUFx4_ASAP7_75t_R VSS VDD A Y\n.ends\n")
+    seen = []
+    monkeypatch.setattr(offset, "run_seed", lambda header_text, netlist_text, *args: seen.append(netlist_text) or 1.0)
+    offset.main(["--header", str(header), "--netlist", str(blocks), "--netlist", str(cells), "--dir", str(tmp_path),
+                 "--seeds", "1"])
+    assert ".subckt bbpd " in seen[0] and "BUFx4_ASAP7_75t_R" in seen[0]
