@@ -29,6 +29,7 @@ MAX_GAP_PS = 0.1
 DEVICE = re.compile(r"^\s*N\S*\s", re.I)
 COMMENT = re.compile(r"\s[$;]|\s//")
 DELVT = re.compile(r"\s+delvtrand\s*=\s*\S+", re.I)
+OPERATING_POINT_FAILED = "operating point could not be simulated"
 PROBE = re.compile(r"^probe((?:\s+\S+){6})\s*$", re.M)
 
 
@@ -247,11 +248,20 @@ def run_seed(header_text, netlist_text, folder, seed, sigma):
     netlist_path = folder / "cells.spice"
     netlist_path.write_text(mismatched)
     spiceinit(folder)
-    (folder / "deck.sp").write_text(deck(header_text, netlist_path.resolve()))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder),
-                               "OPENBLAS_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
+    # KLU finds the operating point at ff cold but misses it for some seeds at tt, where
+    # the default solver finds it at twice the CPU, so only such a seed is run again.
+    for solver in ("klu", "sparse"):
+        text = deck(header_text, netlist_path.resolve())
+        if solver == "sparse":
+            text = text.replace(".option klu ", ".option ", 1)
+        (folder / "deck.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env={**os.environ, "SPICE_USERINIT_DIR": str(folder),
+                                   "OPENBLAS_NUM_THREADS": "1"})
+        log = done.stdout + done.stderr
+        (folder / f"run_{solver}.log").write_text(log)
+        if OPERATING_POINT_FAILED not in log:
+            break
     (folder / "run.log").write_text(log)
     bad = [match.group(0).strip() for match in ERRORS.finditer(log)]
     if done.returncode != 0 or bad:

@@ -250,3 +250,22 @@ def test_netlists_are_read_together(tmp_path, monkeypatch, capsys):
     offset.main(["--header", str(header), "--netlist", str(blocks), "--netlist", str(cells), "--dir", str(tmp_path),
                  "--seeds", "1"])
     assert ".subckt bbpd " in seen[0] and "BUFx4_ASAP7_75t_R" in seen[0]
+
+
+def test_operating_point_failure_runs_the_default_solver(tmp_path, monkeypatch):
+    decks = []
+
+    def run(args, cwd, **kwargs):
+        decks.append((Path(cwd) / "deck.sp").read_text())
+        log = ("Error: The operating point could not be simulated successfully.\n" if len(decks) == 1
+               else fake_log(2.0, 0.5))
+        return subprocess.CompletedProcess(args, 1 if len(decks) == 1 else 0, stdout=log, stderr="")
+    monkeypatch.setattr(offset.subprocess, "run", run)
+    assert offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02) == pytest.approx(2.5, abs=0.05)
+    assert ".option klu " in decks[0] and ".option klu " not in decks[1]
+
+
+def test_operating_point_failure_of_both_solvers_fails(tmp_path, fake_ngspice):
+    fake_ngspice("Error: The operating point could not be simulated successfully.\n", 1)
+    with pytest.raises(offset.OffsetError):
+        offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02)
