@@ -330,7 +330,16 @@ def fit_path(corner):
 
 
 def read_fit(corner):
-    """name -> value of a generated file, checked for every parameter the stand-ins use."""
+    """Text of a generated file, checked for every parameter the stand-ins use."""
+    return checked_fit(corner)[0]
+
+
+def fit_values(corner):
+    """name -> value of a generated file, checked as read_fit checks it."""
+    return checked_fit(corner)[1]
+
+
+def checked_fit(corner):
     path = fit_path(corner)
     if not path.is_file():
         raise FitError(f"{path.name} does not exist; run python -m nukmeasure.behavioural_fit --corner {corner}")
@@ -345,7 +354,7 @@ def read_fit(corner):
     missing = [name for name in sorted(set(TARGETS) | set(UNITS)) if name not in found]
     if missing:
         raise FitError(f"{path.name} lacks {', '.join(missing)}")
-    return text
+    return text, found
 
 
 # ----------------------------------------------------------------------------

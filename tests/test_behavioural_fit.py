@@ -234,6 +234,12 @@ def test_divider_stand_in_keeps_the_kit_output_stage(fitted):
     assert re.search(r"(?m)^X\S+\s+vss vdd pn vdd fb NAND2x1_ASAP7_75t_R", text)
 
 
+def test_fit_values_are_numbers(fitted):
+    values = fit.fit_values("tt")
+    assert values["kp"] == pytest.approx(fit.TARGETS["kp"])
+    assert values["vnring"] == pytest.approx(0.43)
+
+
 def test_unknown_block_fails(fitted):
     with pytest.raises(fit.FitError, match="vco"):
         fit.stand_ins(["ring", "vco"], "tt")
