@@ -70,10 +70,16 @@ module nukcore_logic #(
         end
     end
 
-    // pd has no reset, so a pin held high through reset is seen on the first start.
-    always_ff @(posedge ref_clk) begin
-        pd_meta <= pd;
-        pd_sync <= pd_meta;
+    // The pd synchroniser leaves reset with rst_n itself, two edges ahead of the
+    // sequencer, so a pin held high through reset is seen at the first start.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_meta <= 1'b0;
+            pd_sync <= 1'b0;
+        end else begin
+            pd_meta <= pd;
+            pd_sync <= pd_meta;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -245,12 +251,13 @@ module nukcore_logic #(
         .finest     (finest)
     );
 
+    // A load clears the detector on the same edge, so a relock never sees the old lock.
     nukcore_lockdet lockdet (
         .clk       (ref_clk),
         .rst_n     (reset_n),
         .window    ({lock_windows == '0 ? 8'd1 : lock_windows, 3'd0}),
         .tolerance (lock_range),
-        .finest    (finest && closed),
+        .finest    (finest && closed && !integral_load),
         .early     (early),
         .code      (integral_code),
         .lock      (detector_lock)

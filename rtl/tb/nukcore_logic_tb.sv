@@ -79,6 +79,34 @@ module nukcore_logic_tb;
     wire [3:0]  state       = dut.sequencer.state;
     wire [3:0]  fb_delta    = dut.fb_delta;
 
+    // Co-simulation wrapper with its own presets
+    logic        cosim_rst_n = 1'b0;
+    logic [29:0] cosim_out;
+
+    nukcore_cosim #(
+        .PRESET_BAND     (5),
+        .PRESET_CODE     (1500),
+        .PRESET_FRACTION (512),
+        .PRESET_ICP      (7),
+        .PRESET_M        (5),
+        .PRESET_GEAR     (16),
+        .PRESET_EN       (1)
+    ) cosim (
+        .digital_in  ({ref_clk, cosim_rst_n, fb, early, pfd_early}),
+        .digital_out (cosim_out)
+    );
+
+    wire [10:0] cosim_code       = cosim_out[29:19];
+    wire [3:0]  cosim_band       = cosim_out[18:15];
+    wire [4:0]  cosim_icp        = cosim_out[14:10];
+    wire [2:0]  cosim_m          = cosim_out[9:7];
+    wire        cosim_cp_en      = cosim_out[6];
+    wire        cosim_forces     = cosim_out[5] || cosim_out[4];
+    wire        cosim_en         = cosim_out[3];
+    wire        cosim_lock       = cosim_out[2];
+    wire        cosim_bias_pd    = cosim_out[1];
+    wire        cosim_fast_start = cosim_out[0];
+
     // Units under test on their own
     logic        unit_rst_n   = 1'b0;
     logic [20:0] unit_level   = '0;
@@ -227,22 +255,24 @@ module nukcore_logic_tb;
     // ------------------------------------------------------------------------
     // Feedback source
     // ------------------------------------------------------------------------
-    // FB_REFERENCE follows ref_clk 1 ns late, as a locked loop would. FB_FIXED
-    // runs at fb_period. FB_RING runs a ring whose frequency follows band, code,
-    // the forced pump and the modulus, and stops in power-down.
+    // FB_REFERENCE follows ref_clk 1 ns late, as a locked loop would, and
+    // FB_FIXED runs at fb_period. While the loop is open, FB_LOOP runs a ring
+    // whose frequency follows band, code, the forced pump and the modulus, and
+    // which stops in power-down. While the loop is closed it follows the
+    // reference, because the ring model has no proportional path to hold the phase.
     localparam int FB_REFERENCE = 0;
     localparam int FB_FIXED     = 1;
-    localparam int FB_RING      = 2;
+    localparam int FB_LOOP      = 2;
 
-    int  fb_mode       = FB_REFERENCE;
-    real fb_period     = 4.0;
-    real ring_scale    = 1.0;
-    real gain_scale    = 1.0;
+    int  fb_mode    = FB_REFERENCE;
+    real fb_period  = 4.0;
+    real ring_scale = 1.0;
+    real gain_scale = 1.0;
 
-    localparam real BAND_MHZ    = 250.0;
-    localparam real LSB_MHZ     = 0.33;
-    localparam real ORIGIN      = 4.5;
-    localparam real PUMP_MHZ    = 40.0;
+    localparam real BAND_MHZ = 250.0;
+    localparam real LSB_MHZ  = 0.33;
+    localparam real ORIGIN   = 4.5;
+    localparam real PUMP_MHZ = 40.0;
 
     function automatic real ring_mhz(input real level_lsb);
         real f;
@@ -258,11 +288,25 @@ module nukcore_logic_tb;
         return 2 * (int'(m) + 1);
     endfunction
 
+    // extra_edges adds a short pulse after the next fb pulse, and skip_edges
+    // leaves the next pulse out, each once a cycle until used up.
+    int extra_edges = 0;
+    int skip_edges  = 0;
+
     always begin
-        if (fb_mode == FB_REFERENCE) begin
+        if (fb_mode == FB_REFERENCE || (fb_mode == FB_LOOP && dut.sequencer.closed)) begin
             @(posedge ref_clk);
-            #1 fb = 1'b1;
-            #2 fb = 1'b0;
+            if (skip_edges > 0) begin
+                skip_edges--;
+            end else begin
+                #1 fb = 1'b1;
+                #2 fb = 1'b0;
+                if (extra_edges > 0) begin
+                    extra_edges--;
+                    #0.3 fb = 1'b1;
+                    #0.3 fb = 1'b0;
+                end
+            end
         end else if (fb_mode == FB_FIXED) begin
             #(fb_period / 2.0) fb = !fb;
         end else if (bias_pd) begin
@@ -275,8 +319,7 @@ module nukcore_logic_tb;
 
     // Signs from a settled proportional path: the accumulator against the level
     // that puts the ring on N times the reference, with fixed-seed noise.
-    bit  sign_model = 1'b0;
-    int  sign_noise = 256;
+    bit sign_model = 1'b0;
 
     function automatic real target_level();
         real lsb;
@@ -288,7 +331,7 @@ module nukcore_logic_tb;
         if (sign_model && dut.sequencer.closed) begin
             #1;
             pfd_early = real'(accumulator) > target_level();
-            early     = real'(int'(accumulator) + noise(sign_noise)) > target_level();
+            early     = real'(int'(accumulator) + noise(256)) > target_level();
         end
 
     // ------------------------------------------------------------------------
@@ -314,7 +357,7 @@ module nukcore_logic_tb;
     // Reset, then a full start from power-down at modulus M
     task automatic power_up(input int modulus, input real scale, input real gain);
         sign_model = 1'b0;
-        fb_mode    = FB_RING;
+        fb_mode    = FB_LOOP;
         ring_scale = scale;
         gain_scale = gain;
         rst_n      = 1'b0;
@@ -351,11 +394,35 @@ module nukcore_logic_tb;
         return (2 * trim_code * 1647 + 64 * difference) / (128 * difference);
     endfunction
 
+    // Full start up to lock, giving the band and pump code at the trim
+    task automatic calibrate(input int modulus, input real scale, input real gain,
+                             output int band_found, output int trim_code, output int cycles_to_lock);
+        int cycles_step;
+        power_up(modulus, scale, gain);
+        cycles_to_lock = 0;
+        band_found     = -1;
+        trim_code      = -1;
+        wait_state(TRIM_UP, 300, cycles_step);
+        if (cycles_step > 0) begin
+            band_found = int'(band);
+            trim_code  = int'(icp);
+            cycles_to_lock += cycles_step;
+            wait_lock(1200, cycles_step);
+        end
+        cycles_to_lock = cycles_step < 0 ? -1 : cycles_to_lock + cycles_step;
+        cycle(2);
+    endtask
+
+    // The band nearest the target at mid code in the ring model
+    function automatic int nearest_band(input int modulus, input real scale);
+        real wanted;
+        wanted = (2.0 * modulus * 250.0 / scale - 1024.0 * LSB_MHZ) / BAND_MHZ - ORIGIN;
+        return wanted < 0.0 ? 0 : wanted > 15.0 ? 15 : int'(wanted);
+    endfunction
+
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
-    int  start_code;
-    int  count;
     int  lock_cycle;
     int  total;
     int  expected;
@@ -376,6 +443,10 @@ module nukcore_logic_tb;
     int  code_before;
     int  band_before;
     logic [7:0] data [6];
+    real gains [3]  = '{1.35, 0.7, 1.0};
+    int  moduli [3] = '{8, 8, 4};
+    int  trims [3]  = '{5, 5, 3};
+    real ideal;
 
     initial begin
         $display("nukcore_logic testbench");
@@ -703,6 +774,25 @@ module nukcore_logic_tb;
               lock_cycle > 0 && lock_cycle < 400 && lock && en && gear == 5'd16 &&
               (code == 11'd1300 || code == 11'd1301));
 
+        // Co-simulation wrapper
+        check($sformatf("wrapper shows its presets during reset (code %0d band %0d icp %0d m %0d)",
+                        cosim_code, cosim_band, cosim_icp, cosim_m),
+              cosim_code == 11'd1500 && cosim_band == 4'd5 && cosim_icp == 5'd7 && cosim_m == 3'd5 &&
+              !cosim_cp_en && !cosim_forces && cosim_en && !cosim_lock && !cosim_bias_pd && !cosim_fast_start);
+        cosim_rst_n = 1'b1;
+        cycle(3);
+        total = 0;
+        for (int i = 0; i < 1024; i++) begin
+            early = !early;
+            total += int'(cosim_code);
+            cycle(1);
+        end
+        check($sformatf("wrapper loads code 1500 + 512/1024 and runs closed (mean %.4f)", real'(total) / 1024.0),
+              cosim_cp_en && cosim_en && cosim_lock && total >= 1500 * 1024 + 500 && total <= 1500 * 1024 + 524 &&
+              cosim.logic_core.state == LOCKED);
+        cosim_rst_n = 1'b0;
+        early       = 1'b0;
+
         // Feedback counter
         start(1024, 16, 1'b0);
         fb_mode = FB_FIXED;
@@ -756,6 +846,16 @@ module nukcore_logic_tb;
               int'({data[0][2:0], data[1], data[2][1:0], data[3]}) == previous_acc &&
               int'(data[4]) == gear_before && int'(accumulator) != previous_acc);
 
+        write(CODE_HIGH, 8'd3);
+        write(CODE_LOW, 8'd232);
+        write(FRACTION_HIGH, 8'd2);
+        write(FRACTION_LOW, 8'd188);
+        write(GEAR, 8'd16);
+        write(CONTROL, ENABLE | OVERRIDE | RESTART);
+        cycle(1);
+        check($sformatf("override code and fraction load together (accumulator %0d/1024)", accumulator),
+              accumulator == 21'(1000 * 1024 + 700) && code == 11'd1000 && gear == 5'd16);
+
         // Start-up at N = 16
         power_up(8, 1.0, 1.0);
         wait_state(BIAS, 4, cycles);
@@ -789,6 +889,229 @@ module nukcore_logic_tb;
         check("enable set after the first lock", en && lock);
         check($sformatf("loop open and enable low in every search and trim cycle (%0d, %0d)",
                         open_loop, en_in_search),
+              open_loop == 0 && en_in_search == 0);
+
+        // Gain trim over the spread of Kp and at N = 8
+        foreach (gains[k]) begin
+            calibrate(moduli[k], 1.0, gains[k], found_band, icp_trim, lock_cycles);
+            ideal = 10.0 * real'(moduli[k]) / 8.0 / gains[k];
+            check($sformatf("trim at N = %0d, Kp x %.2f from code %0d: icp %0d against %.1f within 25 %% (band %0d, lock %0d)",
+                            2 * moduli[k], gains[k], icp_trim, icp, ideal, found_band, lock_cycles),
+                  icp_trim == trims[k] && real'(icp) <= 1.25 * ideal && real'(icp) >= 0.75 * ideal &&
+                  found_band == nearest_band(moduli[k], 1.0) && lock_cycles > 0 && lock_cycles < 750);
+        end
+
+        // Target in the top quarter of a band gap
+        calibrate(8, 4000.0 / (3963.0 + 0.8 * 250.0), 1.0, found_band, icp_trim, lock_cycles);
+        check($sformatf("target 0.8 band steps above band 10 takes band 11 and locks (band %0d, lock %0d)",
+                        found_band, lock_cycles),
+              found_band == 11 && lock_cycles > 0 && lock);
+
+        // At N = 8 a band step is 4 counts, so the binary search keeps the band
+        // below and the count of the band above decides.
+        calibrate(4, 2000.0 / (1962.9 + 0.65 * 250.0), 1.0, found_band, icp_trim, lock_cycles);
+        check($sformatf("target 0.65 band steps above band 2 at N = 8 takes band 3 and locks (band %0d, lock %0d)",
+                        found_band, lock_cycles),
+              found_band == 3 && lock_cycles > 0 && lock);
+
+        // Ring at twice the target at N = 8
+        calibrate(4, 4000.0 / 3463.0, 1.0, found_band, icp_trim, lock_cycles);
+        read(SEARCH_COUNT, data[0]);
+        check($sformatf("ring at twice the target at N = 8 searches down to band %0d (count %0d, lock %0d)",
+                        found_band, data[0], lock_cycles),
+              found_band == nearest_band(4, 4000.0 / 3463.0) && lock_cycles > 0 &&
+              data[0] >= 8'd31 && data[0] <= 8'd33);
+
+        // Error states
+        calibrate(8, 0.6, 1.0, found_band, icp_trim, lock_cycles);
+        read(STATUS, data[0]);
+        check($sformatf("no band reaches the target: error state (status %h)", data[0]),
+              data[0] == {FAILED, 4'b0100} && found_band < 0 && !lock && !en && !cp_en && !force_up);
+        gain_scale = 0.1;
+        ring_scale = 1.0;
+        write(CONTROL, ENABLE | RELOCK | RESTART);
+        wait_state(FAILED, 800, cycles);
+        read(STATUS, data[0]);
+        read(TRIM_COUNT, data[1]);
+        check($sformatf("trim code above 31: error state (status %h, difference %0d, cycle %0d)",
+                        data[0], data[1], cycles),
+              data[0] == {FAILED, 4'b0100} && data[1] <= 8'd2 && !lock && !en && !cp_en);
+        gain_scale = 1.0;
+        write(CONTROL, ENABLE | RELOCK | RESTART);
+        wait_lock(1000, cycles);
+        check($sformatf("a restart leaves the error state and locks (%0d cycles)", cycles), cycles > 0 && cycles < 750);
+
+        // Power-down
+        write(BAND_STEP, 8'd191);
+        pd = 1'b1;
+        cycle(3);
+        ok = bias_pd && !cp_en && !en && !lock && !fast_start && state == OFF;
+        cycle(20);
+        read(BAND_STEP, data[0]);
+        read(STATUS, data[1]);
+        check($sformatf("pd pin: bias off, pump off, enable low, registers kept (status %h)", data[1]),
+              ok && bias_pd && !cp_en && !en && data[0] == 8'd191 && data[1] == {OFF, 4'b0000});
+        rst_n = 1'b0;
+        cycle(2);
+        rst_n = 1'b1;
+        cycle(8);
+        check("pd held through reset keeps the logic powered down from the first start",
+              state == OFF && bias_pd && !cp_en && !en && !fast_start);
+        write(CONTROL, ENABLE | RELOCK);
+        write(BAND_STEP, 8'd191);
+        pd = 1'b0;
+        wait_state(BIAS, 5, cycles);
+        check("leaving the pd pin runs the full start-up", cycles > 0 && fast_start && !bias_pd);
+        wait_lock(1000, cycles);
+        cycle(2);
+        check($sformatf("lock after the pd pin (%0d cycles)", cycles), cycles > 0 && en);
+        write(BAND_STEP, 8'd190);
+        write(CONTROL, ENABLE | RELOCK | POWER_DOWN);
+        cycle(1);
+        read(STATUS, data[0]);
+        check("power-down bit acts as the pin", bias_pd && !cp_en && !en && data[0] == {OFF, 4'b0000});
+        write(CONTROL, ENABLE | RELOCK);
+        wait_state(BIAS, 5, cycles);
+        check("clearing the power-down bit runs the full start-up", cycles > 0 && fast_start);
+
+        // Lock supervision
+        calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
+        ok = 1'b1;
+        for (int i = 0; i < 25000; i++) begin
+            cycle(1);
+            if (state != LOCKED)
+                ok = 1'b0;
+        end
+        read(STATUS, data[0]);
+        check($sformatf("25000 locked cycles (100 us) with noisy signs: no loss of lock (status %h, losses %0d)",
+                        data[0], losses),
+              ok && losses == 0 && data[0][1] == 1'b0 && en);
+        // Two extra fb edges take 200 cycles. The switch of source and the
+        // synchroniser can each bring the flag one edge earlier.
+        fb_mode   = FB_FIXED;
+        fb_period = 4.0 / 1.01;
+        wait_state(SEARCH, 400, cycles);
+        ok = !en && !cp_en;
+        read(STATUS, data[0]);
+        check($sformatf("an fb 1 %% fast slips and restarts the search (cycle %0d, status %h, losses %0d)", cycles, data[0], losses),
+              cycles > 90 && cycles < 300 && ok && data[0][1] && losses == 1);
+        fb_mode = FB_LOOP;
+        wait_lock(1000, cycles);
+        cycle(2);
+        write(STATUS, 8'h02);
+        read(STATUS, data[0]);
+        check($sformatf("relock after the slip, sticky flag cleared by writing 1 (status %h)", data[0]),
+              cycles > 0 && data[0] == {LOCKED, 4'b1001});
+
+        // Slips of exactly 1 and 2 edges
+        losses      = 0;
+        extra_edges = 1;
+        cycle(50);
+        read(SLIP, data[0]);
+        check($sformatf("one extra fb edge in lock: no loss of lock (slip %0d)", $signed(data[0])),
+              losses == 0 && state == LOCKED && data[0] == 8'd1);
+        extra_edges = 1;
+        cycle(10);
+        check($sformatf("a second extra fb edge flags loss of lock (losses %0d)", losses), losses == 1 && !en);
+        wait_lock(1000, cycles);
+        cycle(2);
+        losses     = 0;
+        skip_edges = 1;
+        cycle(50);
+        check("one missing fb edge in lock: no loss of lock", losses == 0 && state == LOCKED);
+        skip_edges = 1;
+        cycle(10);
+        check($sformatf("a second missing fb edge flags loss of lock (losses %0d)", losses), losses == 1);
+        wait_lock(1000, cycles);
+        cycle(2);
+
+        // Band step near the top rail
+        losses      = 0;
+        band_before = int'(band);
+        ring_scale  = 4000.0 / ((real'(band_before) + ORIGIN) * BAND_MHZ + 2100.0 * LSB_MHZ);
+        ok = 1'b0;
+        for (int i = 0; i < 6000 && !ok; i++) begin
+            previous_acc = int'(accumulator);
+            cycle(1);
+            if (int'(band) != band_before)
+                ok = 1'b1;
+        end
+        code_before = previous_acc / 1024;
+        check($sformatf("code near the top rail steps the band up with the code on the same edge (%0d to %0d, band %0d)",
+                        code_before, code, band),
+              ok && int'(band) == band_before + 1 && code_before >= 1984 &&
+              int'(accumulator) == previous_acc - 760 * 1024 &&
+              int'(code) - (code_before - 760) >= 0 && int'(code) - (code_before - 760) <= 1 && state == LOCKED);
+        wait_lock(2000, cycles);
+        check($sformatf("no loss of lock over the band step (losses %0d, code %0d)", losses, code),
+              losses == 0 && cycles > 0 && state == LOCKED);
+
+        // Rail with no band left
+        write(CONTROL, ENABLE | OVERRIDE);
+        write(BAND, 8'd15);
+        write(CODE_HIGH, 8'd7);
+        write(CODE_LOW, 8'd180);
+        write(GEAR, 8'd16);
+        ring_scale = 4000.0 / ((15.0 + ORIGIN) * BAND_MHZ + 1974.5 * LSB_MHZ);
+        write(CONTROL, ENABLE | OVERRIDE | RESTART);
+        wait_lock(1000, cycles);
+        cycle(2);
+        ring_scale = 0.9 * ring_scale;
+        losses = 0;
+        wait_state(ACQUIRE, 8000, cycles);
+        read(STATUS, data[0]);
+        check($sformatf("code at the rail in band 15 flags loss of lock (cycle %0d, status %h, code %0d)",
+                        cycles, data[0], code),
+              cycles > 0 && losses == 1 && data[0][1] && code >= 11'd2046 && band == 4'd15);
+
+        // Divide write during the search
+        power_up(8, 1.0, 1.0);
+        wait_state(SEARCH, 40, cycles);
+        cycle(60);
+        write(DIVIDE, 8'd3);
+        check($sformatf("divide write during the search starts it again at band 8 (band %0d, m %0d)", band, m),
+              state == SEARCH && band == 4'd8 && m == 3'd3 && dut.sequencer.timer == 13'd0);
+        wait_lock(1000, cycles);
+        cycle(2);
+        check($sformatf("then locks at N = 8 (band %0d, %0d cycles)", band, cycles),
+              cycles > 0 && band == 4'(nearest_band(4, 1.0)) && en);
+
+        // Divide change down and up
+        calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
+        losses = 0;
+        write(DIVIDE, 8'd3);
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        check($sformatf("divide 16 to 8: pump code halved, band %0d and code %0d predicted (cycle %0d)",
+                        band, code, cycles),
+              m == 3'd3 && int'(icp) == (int'(dut.sequencer.icp_next)) && icp == 5'd5 && en &&
+              band == 4'(nearest_band(4, 1.0)) && real'(code) > target_level() / 1024.0 - 40.0 &&
+              real'(code) < target_level() / 1024.0 + 40.0);
+        wait_lock(256, cycles);
+        cycle(2);
+        check($sformatf("relock at N = 8 within 256 cycles, enable held (%0d)", cycles),
+              cycles > 0 && en && losses == 0 && state == LOCKED);
+        write(DIVIDE, 8'd7);
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        check($sformatf("divide 8 to 16: approach from below (code %0d, target %.0f, icp %0d)",
+                        code, target_level() / 1024.0, icp),
+              m == 3'd7 && icp == 5'd10 && real'(code) < target_level() / 1024.0 - 100.0 && en);
+        wait_lock(256, cycles);
+        cycle(2);
+        check($sformatf("relock at N = 16 within 256 cycles (%0d)", cycles), cycles > 0 && losses == 0);
+
+        // Divide change with a prediction 20 % wrong
+        write(DIVIDE, 8'd3);
+        ring_scale = 0.8;
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        wait_state(SEARCH, 300, cycles);
+        check($sformatf("prediction 20 %% wrong: mask ends after 256 cycles, full search with enable low (%0d)",
+                        cycles),
+              cycles == 256 && !en && losses == 1);
+        wait_lock(1000, cycles);
+        cycle(2);
+        check($sformatf("lock after the search (%0d cycles, band %0d)", cycles, band),
+              cycles > 0 && band == 4'(nearest_band(4, 0.8)) && en);
+        check($sformatf("enable low in every search and trim cycle of all runs (%0d, %0d)", open_loop, en_in_search),
               open_loop == 0 && en_in_search == 0);
 
         // Reset during a run
