@@ -30,6 +30,9 @@ DEVICE = re.compile(r"^\s*N\S*\s", re.I)
 COMMENT = re.compile(r"\s[$;]|\s//")
 DELVT = re.compile(r"\s+delvtrand\s*=\s*\S+", re.I)
 OPERATING_POINT_FAILED = "operating point could not be simulated"
+OPTIONS = ".option klu method=trap itl1=500 rshunt=1e10"
+FALLBACKS = [("klu", OPTIONS), ("sparse", ".option method=trap itl1=500 rshunt=1e10"),
+             ("shunt", ".option klu method=trap itl1=500 rshunt=1e9")]
 PROBE = re.compile(r"^probe((?:\s+\S+){6})\s*$", re.M)
 
 
@@ -248,12 +251,10 @@ def run_seed(header_text, netlist_text, folder, seed, sigma):
     netlist_path = folder / "cells.spice"
     netlist_path.write_text(mismatched)
     spiceinit(folder)
-    # KLU finds the operating point at ff cold but misses it for some seeds at tt, where
-    # the default solver finds it at twice the CPU, so only such a seed is run again.
-    for solver in ("klu", "sparse"):
-        text = deck(header_text, netlist_path.resolve())
-        if solver == "sparse":
-            text = text.replace(".option klu ", ".option ", 1)
+    # KLU finds the operating point at ff cold but misses it for some seeds at tt, so such
+    # a seed is run again with the default solver (twice the CPU), then with a 1 GOhm shunt.
+    for solver, options in FALLBACKS:
+        text = deck(header_text, netlist_path.resolve()).replace(OPTIONS, options, 1)
         (folder / "deck.sp").write_text(text)
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               env={**os.environ, "SPICE_USERINIT_DIR": str(folder),

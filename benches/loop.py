@@ -238,7 +238,9 @@ def operating_point(folder, setup):
     The operating point of the whole loop does not converge: the kit's flip-flops and
     the dividers' dynamic nodes leave it singular, and a shunt on every node that
     rescues it would load the 10 MOhm nring filter. The bias alone converges, so the
-    loop runs start from its state (uic) with every other node at 0 V.
+    loop runs start from its state (uic) with every other node at 0 V. It is solved
+    with fast_start low, as the logic holds it in the override start, because the
+    filtered nodes would take microseconds to leave a fast-start state.
     """
     header, netlist, kit, vdd, stand_ins = setup
     text = f"""* bias operating point
@@ -248,7 +250,7 @@ def operating_point(folder, setup):
 .include {kit}
 .option klu method=trap
 Vdd       vdd     0  {{vdd}}
-Vfast     fast    0  {{vdd}}
+Vfast     fast    0  0
 Xbias     vdd 0 0 fast nbias pbias nring vbp bias
 {"".join(f"Cw_{name} {name} 0 {{1f*wscale}}{chr(10)}" for name in ("nbias", "pbias", "nring", "vbp"))}
 .control
@@ -319,8 +321,8 @@ def free_run(folder, setup, initial, band, code, icp):
     """Free-running ring with the logic held in reset: (frequency, fb edges, reference path delay)."""
     vdd = setup[3]
     library = build_logic(folder, band, code, 0, icp)
-    text = deck(setup, library, FREE_REF_DELAY, None, FREQUENCY_RUN, ["v(refb)", "v(fb)", "v(xcore.osc)"],
-                output_levels(band, code, icp), initial)
+    text = deck(setup, library, FREE_REF_DELAY, None, FREQUENCY_RUN,
+                ["v(refb)", "v(fb)", "v(xcore.osc)"], output_levels(band, code, icp), initial)
     wave = simulate(folder, text, 20)
     fb = edges.rising_edges(wave.time, wave["v(fb)"], vdd / 2)
     osc = edges.rising_edges(wave.time, wave["v(xcore.osc)"], vdd / 2)
@@ -341,11 +343,13 @@ def free_run(folder, setup, initial, band, code, icp):
 
 
 def pump_charge(folder, header, netlist, kit, icp, skew):
-    """Net charge into vprop in one reference cycle with fb skew after refb at the pins, in C.
+    """Net charge into vprop in one reference cycle with fb skew after refb at the pins (C),
+    and the move of vbp's mean when the pump is enabled (V).
 
     ref and fb come through the core's own drivers (BUFx4, and divcnt's NAND2 behind a
     kit gate) and vprop is held at vbp, so the charge is what the loop must cancel when
-    it sits where the BBPD flips.
+    it sits where the BBPD flips. vbp is taken too, since the enabled pump's dump
+    currents move it off its value in the free runs.
     """
     icp_lines = "\n".join(f"Vicp{bit}     icp{bit}    0  {{vdd*{(icp >> bit) & 1}}}" for bit in range(4, -1, -1))
     text = f"""* pump charge at lock
@@ -353,7 +357,7 @@ def pump_charge(folder, header, netlist, kit, icp, skew):
 .include {netlist}
 .include {kit}
 .option klu abstol=1e-11 reltol=2e-3 method=trap rshunt=1e10
-.param skew=0
+.param skew=0 cpen=0
 Vdd       vdd     0  {{vdd}}
 Vstim     vstim   0  {{vdd}}
 Vfast     fast    0  0
@@ -375,7 +379,7 @@ Xfbout    0 vdd pn vstim fb NAND2x1_ASAP7_75t_R
 
 * ---- bias, detectors and pump at the trimmed code --------------------------------
 {icp_lines}
-Vcpen     cp_en   0  {{vdd}}
+Vcpen     cp_en   0  {{cpen}}
 Xbias     vdd 0 0 fast nbias pbias nring vbp bias
 Xpfd      vdd 0 refb fb up upb dn dnb pfd
 Xbbpd     vdd 0 refb fb dn early pfd_early bbpd
@@ -383,38 +387,49 @@ Xcp       vdd 0 up upb dn dnb 0 0 cp_en icp4 icp3 icp2 icp1 icp0 nbias pbias vbp
 Vhold     vprop   vbp  0
 {"".join(f"Cw_{name:<9} {name:<9} 0 {{1f*wscale}}{chr(10)}" for name in
          ("refb", "fb", "up", "upb", "dn", "dnb", "early", "pfd_early", "nbias", "pbias", "nring", "vbp", "vprop"))}
-* The first run finds the skew of the two paths; the second sets the wanted skew at
-* the pins and integrates the second cycle, the first one leaving the PFD's start state.
+* The first run, with the pump disabled, finds the skew of the two paths and vbp. The
+* second enables the pump, sets the wanted skew at the pins and integrates the second
+* cycle, the first one leaving the PFD's start state.
 .control
 let shift = 0
+let supply = 0
+let vbp_before = 0
 tran 1p 1.4n
-let half = v(vdd)[0] / 2
+let supply = v(vdd)[0]
+let half = supply / 2
 meas tran align_ref when v(refb)=$&half rise=1
 meas tran align_fb when v(fb)=$&half rise=1
+meas tran vbp_off avg v(vbp) from=0.2n to=1.4n
+let vbp_before = vbp_off
 let shift = align_ref - align_fb + {skew:.6e}
 alterparam skew = $&shift
+alterparam cpen = $&supply
 reset
 tran 1p {1e-9 + 2 * T_REF:.6e}
 let half = v(vdd)[0] / 2
 meas tran pin_ref when v(refb)=$&half rise=2
 meas tran pin_fb when v(fb)=$&half rise=2
 meas tran charge integ i(vhold) from={1e-9 + 0.75 * T_REF:.6e} to={1e-9 + 1.75 * T_REF:.6e}
+meas tran vbp_mean avg v(vbp) from={1e-9 + 0.75 * T_REF:.6e} to={1e-9 + 1.75 * T_REF:.6e}
 let pin_skew = pin_fb - pin_ref
+let vbp_shift = vbp_mean - vbp_before
 echo "pin_skew_s = $&pin_skew"
 echo "charge_c = $&charge"
+echo "vbp_shift_v = $&vbp_shift"
 .endc
 .end
 """
     log = spicerun.run(text, folder, 20)
     if "failed" in log:
         sys.exit(f"loop: a measure failed in the pump charge run in {folder}")
-    found = dict(re.findall(r"^(pin_skew_s|charge_c) = (\S+)$", log, re.M))
-    if len(found) != 2:
-        sys.exit(f"loop: the pump charge run in {folder} printed no charge")
-    pin_skew, charge = float(found["pin_skew_s"]), float(found["charge_c"])
-    if abs(pin_skew - skew) > 0.2e-12 or not abs(charge) < 1e-13:
-        sys.exit(f"loop: pump charge run in {folder}: skew {pin_skew:.4g} s for {skew:.4g} s, charge {charge:.4g} C")
-    return charge
+    found = dict(re.findall(r"^(pin_skew_s|charge_c|vbp_shift_v) = (\S+)$", log, re.M))
+    if len(found) != 3:
+        sys.exit(f"loop: the pump charge run in {folder} printed no charge or vbp")
+    pin_skew, charge, vbp = (float(found[name]) for name in ("pin_skew_s", "charge_c", "vbp_shift_v"))
+    if abs(pin_skew - skew) > 0.2e-12 or not abs(charge) < 1e-13 or not abs(vbp) < 0.05:
+        sys.exit(f"loop: pump charge run in {folder}: skew {pin_skew:.4g} s for {skew:.4g} s, "
+                 f"charge {charge:.4g} C, vbp {vbp:.4g} V")
+    return charge, vbp
 
 
 def converged_code(level):
@@ -430,7 +445,7 @@ def converged_code(level):
 # One closed-loop run
 # ----------------------------------------------------------------------------
 
-def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, minutes, charge):
+def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, minutes, lock_point):
     """Operating point, two free runs and the converged code, then the loop from the phase error.
 
     Returns (figures, wave, start time, CPU seconds)."""
@@ -462,10 +477,13 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     if fb[fb > ANCHOR_AFTER].size < 1:
         sys.exit(f"loop: no feedback edge after {ANCHOR_AFTER:.3g} s in {folder}")
 
-    # The pump's charge at lock moves vprop off vbp by R times its mean current, and the
-    # DAC must take that frequency back for the loop to balance where the BBPD flips.
+    # At lock vprop sits R times the pump's mean current above vbp, and vbp itself moves
+    # once the pump is enabled. The DAC must take back the frequency of vprop's move from
+    # the free runs for the loop to balance where the BBPD flips.
+    charge, vbp_shift = lock_point
     kp = behavioural_fit.fit_values(corner)["kp"] * 1e9
-    charge_shift = -kp * R_PROP * header_parameter(header, "rscale") * charge * F_REF / slope
+    vprop_shift = vbp_shift + R_PROP * header_parameter(header, "rscale") * charge * F_REF
+    charge_shift = -kp * vprop_shift / slope
     level = code + (F_TARGET - frequency) / slope + charge_shift
     if not 64 <= level <= 1983:
         sys.exit(f"loop: the converged code {level:.2f} at band {band} is outside the DAC's range")
@@ -490,7 +508,7 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     cpu = sum(float(path.read_text()) for path in folder.rglob("cpu_s.txt"))
     figures = {"preset_band": band, "preset_code": start_code, "preset_fraction": fraction,
                "free_error_mhz": (frequency - F_TARGET) / 1e6, "dac_step_mhz": slope / 1e6,
-               "charge_shift_lsb": charge_shift, "ref_path_ps": ref_path * 1e12,
+               "vprop_shift_mv": vprop_shift * 1e3, "charge_shift_lsb": charge_shift, "ref_path_ps": ref_path * 1e12,
                "step_ps": float((main_folder / "step.txt").read_text()) * 1e12}
     return figures, wave, start, cpu
 
@@ -504,7 +522,7 @@ def print_figures(figures, names, suffix=""):
 
 
 PRESET_FIGURES = ["preset_band", "preset_code", "preset_fraction", "free_error_mhz", "dac_step_mhz",
-                  "charge_shift_lsb", "ref_path_ps", "step_ps"]
+                  "vprop_shift_mv", "charge_shift_lsb", "ref_path_ps", "step_ps"]
 
 
 def print_settling(settling, suffix):
@@ -520,11 +538,11 @@ def print_settling(settling, suffix):
 # The two forms of the loop bench
 # ----------------------------------------------------------------------------
 
-def whole(folder, setup, corner, args, charge):
+def whole(folder, setup, corner, args, lock_point):
     """Every block on transistors for the whole settling run."""
     vdd = setup[3]
     figures, wave, start, cpu = closed_loop(folder / "whole", setup, corner, [], args.cycles, PHASE_ERROR,
-                                            args.minutes, charge)
+                                            args.minutes, lock_point)
     try:
         settling = rows.settling_figures(wave, vdd, F_REF, start, start - T_REF / 4)
         outputs = edges.measure(wave, ref="v(refb)", fb="v(fb)", out="v(clk_out)", supply="i(vdd)", vdd=vdd,
@@ -540,20 +558,20 @@ def whole(folder, setup, corner, args, charge):
     return settling["offset_ps"]
 
 
-def two_runs(folder, setup, corner, args, pool, charge):
+def two_runs(folder, setup, corner, args, pool, lock_point):
     """Settling run with behavioural oscillator and dividers, and a short run on transistors alone."""
     vdd = setup[3]
 
     # run 1: settling, with the ring, its output buffer and the dividers as fitted stand-ins
     settling_run = pool.submit(closed_loop, folder / "settling", setup, corner, STAND_INS, args.cycles,
-                               PHASE_ERROR, args.minutes, charge)
+                               PHASE_ERROR, args.minutes, lock_point)
 
     # run 2: every block on transistors, started near lock. It costs about 30 CPU minutes at tt
     # and twice that at ff, so CI makes it at tt alone; the rows that need it stay open at ss and ff.
     transistor_run = None
     if (corner in TRANSISTOR_CORNERS or args.all_corners) and not args.settling_only:
         transistor_run = pool.submit(closed_loop, folder / "transistors", setup, corner, [], TRANSISTOR_CYCLES,
-                                     TRANSISTOR_PHASE_ERROR, args.minutes, charge)
+                                     TRANSISTOR_PHASE_ERROR, args.minutes, lock_point)
 
     figures, wave, start, cpu_settling = settling_run.result()
     try:
@@ -678,10 +696,11 @@ def main():
     # The nominal detector gives the skew at which the loop balances, and the pump's
     # charge there sets the converged code of both loop runs.
     (nominal,), cpu_nominal = detector_offsets(folder / "bbpd" / "nominal", header, netlist, kit, 1, 0, 0.0)
-    charge = pump_charge(folder / "charge", header, netlist, kit, presets(corner)["icp"], nominal * 1e-12)
+    lock_point = pump_charge(folder / "charge", header, netlist, kit, presets(corner)["icp"], nominal * 1e-12)
     cpu_charge = float((folder / "charge" / "cpu_s.txt").read_text())
     print(f"detector_offset_nominal_ps = {nominal:.3f}")
-    print(f"pump_charge_fc = {charge * 1e15:.4f}")
+    print(f"pump_charge_fc = {lock_point[0] * 1e15:.4f}")
+    print(f"vbp_shift_mv = {lock_point[1] * 1e3:.4f}")
     print(f"cpu_setup_s = {cpu_nominal + cpu_charge:.1f}")
 
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
@@ -689,9 +708,9 @@ def main():
         if args.seeds:
             seeds = pool.submit(detector_offsets, folder / "bbpd" / "seeds", header, netlist, kit, args.seeds, 1, 0.02)
         if args.form == "whole":
-            offset = whole(folder, setup, corner, args, charge)
+            offset = whole(folder, setup, corner, args, lock_point)
         else:
-            offset = two_runs(folder, setup, corner, args, pool, charge)
+            offset = two_runs(folder, setup, corner, args, pool, lock_point)
 
         # the detector's offset at each seed, added to the loop's own offset
         if seeds is not None:

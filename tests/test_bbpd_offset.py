@@ -265,7 +265,20 @@ def test_operating_point_failure_runs_the_default_solver(tmp_path, monkeypatch):
     assert ".option klu " in decks[0] and ".option klu " not in decks[1]
 
 
-def test_operating_point_failure_of_both_solvers_fails(tmp_path, fake_ngspice):
+def test_operating_point_failure_tries_a_shunt_last(tmp_path, monkeypatch):
+    decks = []
+
+    def run(args, cwd, **kwargs):
+        decks.append((Path(cwd) / "deck.sp").read_text())
+        log = ("Error: The operating point could not be simulated successfully.\n" if len(decks) < 3
+               else fake_log(2.0, 0.5))
+        return subprocess.CompletedProcess(args, 1 if len(decks) < 3 else 0, stdout=log, stderr="")
+    monkeypatch.setattr(offset.subprocess, "run", run)
+    assert offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02) == pytest.approx(2.5, abs=0.05)
+    assert "rshunt=1e9" in decks[2] and "rshunt=1e9" not in decks[0] + decks[1]
+
+
+def test_operating_point_failure_of_every_solver_fails(tmp_path, fake_ngspice):
     fake_ngspice("Error: The operating point could not be simulated successfully.\n", 1)
     with pytest.raises(offset.OffsetError):
         offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02)
