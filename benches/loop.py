@@ -38,26 +38,26 @@ BENCH_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "I
 STAND_INS = ["ring", "outbuf", "div2", "divcnt", "BUFx2_ASAP7_75t_R"]
 PRESETS = ROOT / "benches/loop_presets.toml"
 
-F_REF            = 250e6
-M_VALUE          = 8
-F_TARGET         = 2 * M_VALUE * F_REF
-T_REF            = 1 / F_REF
-PHASE_ERROR      = 100e-12
-START_EDGE       = 3            # first reference edge compared with the pump on
-FREQUENCY_RUN    = 18.8e-9      # free run that measures the frequency
-FREQUENCY_WINDOW = 4.5e-9       # the transistor ring is still settling from its start for about 12 ns
-ANCHOR_AFTER     = 14.6e-9
-FREE_REF_DELAY   = 2e-9
-REF_EDGE         = 20e-12
-MAX_STEP         = 2.5e-12
-SETTLING_CYCLES  = 72
+F_REF                   = 250e6
+M_VALUE                 = 8
+F_TARGET                = 2 * M_VALUE * F_REF
+T_REF                   = 1 / F_REF
+PHASE_ERROR             = 100e-12
+START_EDGE              = 3         # first reference edge compared with the pump on
+FREQUENCY_RUN           = 18.8e-9   # free run that measures the frequency
+FREQUENCY_WINDOW        = 4.5e-9    # the transistor ring is still settling from its start for about 12 ns
+ANCHOR_AFTER            = 14.6e-9
+FREE_REF_DELAY          = 2e-9
+REF_EDGE                = 20e-12
+MAX_STEP                = 2.5e-12
+SETTLING_CYCLES         = 72
 TRANSISTOR_CYCLES       = 10
 TRANSISTOR_PHASE_ERROR  = 50e-12
 TRANSISTOR_CORNERS      = ("tt",)
-PRESET_GEAR      = 16           # finest gear, where the integral path sits after acquisition
-FRACTION_BITS    = 10
-R_PROP           = 5e3          # pump resistor to vbp, times rscale
-MODEL_STEP_AT    = 0.6e-6
+PRESET_GEAR             = 16        # finest gear, where the integral path sits after acquisition
+FRACTION_BITS           = 10
+R_PROP                  = 5e3       # pump resistor to vbp, times rscale
+MODEL_STEP_AT           = 0.6e-6
 
 
 # ----------------------------------------------------------------------------
@@ -525,11 +525,11 @@ PRESET_FIGURES = ["preset_band", "preset_code", "preset_fraction", "free_error_m
                   "vprop_shift_mv", "charge_shift_lsb", "ref_path_ps", "step_ps"]
 
 
-def print_settling(settling, suffix):
+def print_settling(settling, suffix, run):
     print_figures(settling, ["locked", "settled", "both_signs", "offset_ps", "offset_spread_ps", "slips",
                              "early_share", "lock_flag"], suffix)
     if settling["lock_flag_cycle"] is None:
-        print(f"note: the lock flag has not risen in the run{suffix.replace('_', ' ')}")
+        print(f"note: the logic's lock flag has not risen in the {run}")
     else:
         print(f"lock_flag_cycle{suffix} = {settling['lock_flag_cycle']}")
 
@@ -551,7 +551,7 @@ def whole(folder, setup, corner, args, lock_point):
         sys.exit(f"loop: {error}")
     print("loop_form = 1")
     print_figures(figures, PRESET_FIGURES)
-    print_settling(settling, "")
+    print_settling(settling, "", "whole run")
     print_figures(outputs, ["ref_spur_dbc", "harmonic_spur_dbc", "divide_ratio", "power_mw", "out_duty_pct"])
     print(f"phase_error_start_ps = {PHASE_ERROR * 1e12:.1f}")
     print(f"cpu_s = {cpu:.1f}")
@@ -580,7 +580,7 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
         sys.exit(f"loop: settling run: {error}")
     print("loop_form = 2")
     print_figures(figures, PRESET_FIGURES, "_settling")
-    print_settling(settling, "_settling")
+    print_settling(settling, "_settling", "settling run")
     print(f"cpu_settling_s = {cpu_settling:.1f}")
     if transistor_run is None:
         print(f"cpu_s = {cpu_settling:.1f}")
