@@ -7,9 +7,9 @@ The loop bench (`benches/loop.py`) runs the nine leaves through `circuits/nukcor
 The converged state is found at the corner by short runs before each loop run:
 
 1. The nominal detector, driven as in the core (Section 3), gives the fb-minus-refb skew at which early flips. The loop balances there.
-2. A pump run holds vprop at vbp and drives refb through the core's BUFx4 and fb through divcnt's NAND2 at that skew. The net charge of its second cycle is the charge that the loop must cancel at balance.
+2. A pump run holds vprop at vbp and drives refb through the core's BUFx4 and fb through divcnt's NAND2 at that skew. The net charge of its second cycle is the charge that the loop must cancel at balance, and the run also gives the move of vbp when the pump is enabled.
 3. Two free runs with the logic held in reset (pump off) give the ring's frequency at the preset code and at the code that the band's step predicts, and with it the DAC's step. The second run also gives the feedback edges and the delay from the reference source to refb.
-4. The code with its 10-bit fraction is the code for 4.0 GHz at vprop = vbp, less Kp·R·Q·f_ref over the DAC step, where Q is the charge of step 2 and Kp the ring bench's gain.
+4. The code with its 10-bit fraction is the code for 4.0 GHz at vprop = vbp, less Kp·(R·Q·f_ref + ΔV_bp) over the DAC step, where Q and ΔV_bp come from step 2 and Kp is the ring bench's gain.
 
 The pump code is the trimmed one from `benches/loop_presets.toml` and the integral path starts in its finest gear (16), where it sits after acquisition. The main run places a reference edge the chosen phase error after a free-running feedback edge at the detectors. The logic loads the override state and enables the pump on the third reference edge after reset, one cycle before that edge.
 
@@ -21,7 +21,7 @@ The transistor run starts every block on transistors from its own converged stat
 
 The model is then run from the transistor run's state with the corner's parameters. It settles for 0.6 µs, the reference steps by the same 50 ps, and its change of offset over the next ten cycles is compared with the transistors' own (`model_error_pct`). Without `--model-params FILE` the bench writes the parameters with `benches/model.py --write-params` first.
 
-The row figures and their arithmetic are described in the measurement note. The bench prints each figure with the run that it comes from, as listed below.
+The row figures and their arithmetic are described in Loop-run measurement, Section 7. The bench prints each figure with the run that it comes from, as listed below.
 
 | Figure | Run |
 |---|---|
