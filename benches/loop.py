@@ -596,6 +596,11 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     print_figures(transistors, ["count_ok", "offset_first_ps", "offset_last_ps", "correction_ok"], "_transistors")
     print(f"cpu_transistors_s = {cpu_transistors:.1f}")
 
+    # figures of the rows, each from the run that can give it
+    print(f"locked = {rows.loop_locked(settling, transistors)}")
+    print(f"ref_spur_dbc = {transistors['ref_spur_dbc']:.2f}")
+    print(f"power_mw = {transistors['power_mw']:.4f}")
+
     # the model's correction of the same step against the transistors' own
     if (ROOT / "model/model.mk").is_file():
         state = figures | {"preset_icp": presets(corner)["icp"]}
@@ -607,11 +612,6 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
         print(f"correction_transistors_ps = {rows.phase_correction(transistors['offsets_ps']):.3f}")
         print(f"correction_model_ps = {rows.phase_correction(found):.3f}")
         print(f"model_error_pct = {error:.2f}")
-
-    # figures of the rows, each from the run that can give it
-    print(f"locked = {rows.loop_locked(settling, transistors)}")
-    print(f"ref_spur_dbc = {transistors['ref_spur_dbc']:.2f}")
-    print(f"power_mw = {transistors['power_mw']:.4f}")
     print(f"cpu_s = {cpu_settling + cpu_transistors:.1f}")
     return settling["offset_ps"]
 
