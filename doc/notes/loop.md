@@ -63,7 +63,21 @@ The settling run at tt gave the figures below.
 | CPU of the settling run, free runs included (s) | 1631.7 | 1464.7 |
 | CPU of its main run of 72 cycles (s) | 1371.5 | 1347.1 |
 
-The settling run at tt does not lock by the criterion. The loop settles about 5.6 ps early of the detector's flip, so the BBPD gives early = 1 in every cycle, and the finest gear moves the code by less than 0.1 LSB over the run. From its 72 cycles the offset decays by about 0.9 a cycle, as the proportional path should, and it is within 2 ps of its final value about 40 cycles after the start edge. The 72 cycles leave about 30 cycles beyond that at tt; the margin at ss and ff is not known, because those runs were not finished. The static phase error at tt, taken from this offset and the 30 detector seeds of run tt4, is 5.8 to 8.6 ps against the 15 ps limit, but it comes from a run that has not met the lock criterion. The settling run at ss (run ss2) and the runs at ff were not finished, and the transistor run and model comparison of run tt4 had not finished when these notes were written.
+The settling run at tt does not lock by the criterion. The loop settles about 5.6 ps early of the detector's flip, so the BBPD gives early = 1 in every cycle, and the finest gear moves the code by less than 0.1 LSB over the run. From its 72 cycles the offset decays by about 0.9 a cycle, as the proportional path should, and it is within 2 ps of its final value about 40 cycles after the start edge. The 72 cycles leave about 30 cycles beyond that at tt; the margin at ss and ff is not known, because those runs were not finished. The static phase error at tt, taken from this offset and the 30 detector seeds of run tt4, is 5.8 to 8.6 ps against the 15 ps limit, but it comes from a run that has not met the lock criterion. The settling run at ss (run ss2) and the runs at ff were not finished when these notes were written.
+
+The ten-cycle transistor run of tt4 gave the figures below. Its own free runs put the transistor ring at code 1338 + 11/1024, 14 LSB above the stand-in's. `locked` is 0 because the settling run is not locked. The bench stopped at the model comparison, before it printed the row figures, so the row figures in the table were computed afterwards from the run's waveform with the same functions (`edges.correction`, `rows.loop_locked`).
+
+| Figure | tt4 |
+|---|---|
+| count_ok, correction_ok | 1, 1 |
+| first and last offset (ps) | -46.88, -23.79 |
+| change of offset over the ten cycles (ps) | -23.09 |
+| ref_spur_dbc, last five cycles | -58.15 |
+| power_mw, last five cycles | 1.511 |
+| locked | 0 |
+| CPU of the transistor run, free runs included (s) | 1864.0 |
+
+The model run from this state (committed parameters `model/params/tt.params`, Icarus) failed its own lock-time assertion and printed no offsets for the comparison, so `model_error_pct` has no figure. The model's parameters place 4.0 GHz at band 10, code 1320, 18 LSB (about 6 MHz) below the code that the transistor run's free runs found, so the model did not lock within the 0.65 µs run. A model run from code 1320 + 928/1024 with the same step corrected -30.65 ps over ten cycles, which is no comparison with the transistors either, since the states differ.
 
 ## 5. Design failures met
 
