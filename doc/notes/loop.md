@@ -63,7 +63,7 @@ The settling run at tt gave the figures below.
 | CPU of the settling run, free runs included (s) | 1631.7 | 1464.7 |
 | CPU of its main run of 72 cycles (s) | 1371.5 | 1347.1 |
 
-The settling run at tt does not lock by the criterion. The loop settles about 5.6 ps early of the detector's flip, so the BBPD gives early = 1 in every cycle, and the finest gear moves the code by less than 0.1 LSB over the run. From its 72 cycles the offset decays by about 0.9 a cycle, as the proportional path should, and it is within 2 ps of its final value about 40 cycles after the start edge. The 72 cycles leave about 30 cycles beyond that at tt; the margin at ss and ff is not known, because those runs were not finished. The static phase error at tt, taken from this offset and the 30 detector seeds of run tt4, is 5.8 to 8.6 ps against the 15 ps limit, but it comes from a run that has not met the lock criterion. The settling run at ss (run ss2, the bench as committed, without detector seeds) placed the code at band 12, 1031 + 311/1024 (vprop shift 1.112 mV, code shift -4.77 LSB). It settled at -22.89 ps with a spread of 1.64 ps and no slip, but early was 1 in every one of the last 16 cycles, so it is not locked, and the lock flag has not risen. Its CPU was 1350.0 s for the settling run with its free runs and 85.5 s for the detector and pump runs, on the 2.5 ps step limit. Taken with the 30 seeds of run ss1, the static phase error at ss is 19.85 to 24.15 ps, over the 15 ps limit, from a run that has not met the lock criterion; the loop sits 19.5 ps early of the detector's flip there (Section 5, item 12). No run was made at ff.
+The settling run at tt does not lock by the criterion. The loop settles about 5.6 ps early of the detector's flip, so the BBPD gives early = 1 in every cycle, and the finest gear moves the code by less than 0.1 LSB over the run. From its 72 cycles the offset decays by about 0.9 a cycle, as the proportional path should, and it is within 2 ps of its final value about 40 cycles after the start edge. The 72 cycles leave about 30 cycles beyond that at tt; the margin at ff is not known, because no run was made there. The static phase error at tt, taken from this offset and the 30 detector seeds of run tt4, is 5.8 to 8.6 ps against the 15 ps limit, but it comes from a run that has not met the lock criterion. The settling run at ss (run ss2, the bench as committed, without detector seeds) placed the code at band 12, 1031 + 311/1024 (vprop shift 1.112 mV, code shift -4.77 LSB). It settled at -22.89 ps with a spread of 1.64 ps and no slip, but early was 1 in every one of the last 16 cycles, so it is not locked, and the lock flag has not risen. Its CPU was 1350.0 s for the settling run with its free runs and 85.5 s for the detector and pump runs, on the 2.5 ps step limit. Taken with the 30 seeds of run ss1, the static phase error at ss is 19.85 to 24.15 ps, over the 15 ps limit, from a run that has not met the lock criterion. The loop sits 19.5 ps early of the detector's flip there (Section 5, item 12). No run was made at ff.
 
 The ten-cycle transistor run of tt4 gave the figures below. Its own free runs put the transistor ring at code 1338 + 11/1024, 14 LSB above the stand-in's. `locked` is 0 because the settling run is not locked. The bench stopped at the model comparison, before it printed the row figures, so the row figures in the table were computed afterwards from the run's waveform with the same functions (`edges.correction`, `rows.loop_locked`).
 
