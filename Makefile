@@ -5,7 +5,7 @@ CORNER ?= tt
 VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all kit venv test test-python loop loop-whole ring bench plots clean
+.PHONY: all kit venv test test-python loop loop-whole ring bench model-bench logic plots clean
 
 all: kit venv
 
@@ -50,6 +50,12 @@ ring: venv kit
 bench: venv kit
 	$(PYTHON) -m nukmeasure.spicerun benches/$(BENCH).sp --corner $(CORNER) --dir build/$(BENCH)/$(CORNER)
 
+model-bench: venv kit
+	$(PYTHON) benches/model.py --corner $(CORNER) --dir build/model-bench/$(CORNER)
+
+logic: venv
+	$(PYTHON) benches/logic.py --dir build/logic
+
 # The PNGs in doc/ are generated here and committed with these scripts
 plots: venv
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
@@ -57,7 +63,7 @@ plots: venv
 	$(PYTHON) -m nukmeasure.spicerun benches/ring.sp --corner tt --dir build/ring/tt > build/ring/tt.txt
 	$(PYTHON) benches/ring_curves.py build/ring/tt.txt doc/ring_tuning_tt.png
 	$(PYTHON) benches/loop_plot.py build/loop/tt/settling/main/wave.dat doc/lock_transient_tt.png \
-	    --title "Loop bench settling run at tt (schematic; behavioural ring and dividers)"
+	    --title "Loop bench settling run at tt (schematic; behavioural oscillator, dividers and control drivers)"
 
 clean:
 	rm -rf build

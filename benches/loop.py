@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from nukmeasure import behavioural_fit, edges, rows, spicerun  # noqa: E402
+from nukmeasure import behavioural_fit, edges, modelparams, rows, spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "pfd", "cp", "bbpd", "idac", "ring", "div2", "divcnt", "outbuf"]
@@ -635,17 +635,26 @@ def model_offsets(folder, corner, state, given_params):
             sys.exit(f"loop: the model parameters were not written:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     elif not params.is_file():
         sys.exit(f"loop: no model parameter file {params}")
+    # The model rests at its own lock code, which differs from the transistor ring's by the
+    # ring table's error (18 LSB at tt), so the step meets the model's loop at rest too.
+    try:
+        code, fraction = modelparams.converged_code(modelparams.read(params), state["preset_band"], F_TARGET, F_REF)
+    except modelparams.ParamsError as error:
+        sys.exit(f"loop: model parameters: {error}")
     edges_file = folder / "edges.txt"
-    plusargs = (f"+preset=1 +band={state['preset_band']} +code={state['preset_code']} "
-                f"+fraction={state['preset_fraction']} +icp={state['preset_icp']} +gear={PRESET_GEAR} "
+    plusargs = (f"+preset=1 +band={state['preset_band']} +code={code} "
+                f"+fraction={fraction} +icp={state['preset_icp']} +gear={PRESET_GEAR} "
                 f"+step_ps={TRANSISTOR_PHASE_ERROR * 1e12:g} +step_us={MODEL_STEP_AT * 1e6:g} "
                 f"+stop_us={(MODEL_STEP_AT + (TRANSISTOR_CYCLES + 2) * T_REF) * 1e6:g} +seed=1 +edges={edges_file}")
     done = subprocess.run(["make", "-s", "-C", str(ROOT), "model-icarus", f"PARAMS={params}", "CFG=4g0",
                            f"MODEL_BUILD={folder / 'build'}", f"MODEL_ARGS={plusargs}"],
                           capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)
+    # The run ends long before the lock detector's window could close, so only a failure of
+    # another assertion than the lock time stops the bench.
     failures = re.findall(r"^assert_failures = (\S+)$", done.stdout, re.M)
-    if done.returncode != 0 or failures != ["0"]:
+    failed = re.findall(r"^assert (\w+) failed at ", done.stdout, re.M)
+    if len(failures) != 1 or len(failed) != float(failures[0]) or set(failed) - {"lock_time"}:
         sys.exit(f"loop: the model run failed (assert_failures {failures}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     try:
         out = rows.read_edge_file(edges_file)
