@@ -82,15 +82,15 @@ reference cycles.
    * - settling of the proportional path (SOLVE and APPROACH)
      - 28
      - 112 ns
-   * - approximation, 19 further steps of at most 6 cycles
-     - 114
-     - 456 ns
+   * - approximation, 19 further steps of at most 7 cycles
+     - 133
+     - 532 ns
    * - lock detection in the finest gear
      - 64
      - 256 ns
    * - total (limit 3 µs)
-     - 713.5
-     - 2.854 µs
+     - 732.5
+     - 2.930 µs
 
 Every reversal of the approximation that ends its wait early shortens the total
 by up to 3 cycles. At M = 4 the approximation takes two steps fewer.
@@ -181,7 +181,7 @@ entering APPROACH the pump moves to min(31, 3 c).
 The approximation takes its first decision 28 cycles after SOLVE is entered.
 Each decision moves the accumulator by the present step, down when early is 1 and
 up when it is 0, and the next step is s - s/4 - s/16 - s/64, about s/1.49. The
-first step is 8 M LSB. The next decision is taken 6 cycles after a step, or
+first step is 8 M LSB. The next decision is taken 7 cycles after a step, or
 earlier, from the third cycle on, as soon as early shows the sign that calls for
 a step back (1 after a step up, 0 after a step down). The phase lags a step, so
 a sign against the step's direction cannot come from the lag and is final, while

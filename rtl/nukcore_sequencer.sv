@@ -22,7 +22,7 @@ module nukcore_sequencer #(
     parameter int         ACQUIRE_LIMIT    = 4096,
     parameter int         DIVIDE_MASK      = 256,
     parameter int         APPROACH_SETTLE  = 28,
-    parameter int         APPROACH_WAIT    = 6,
+    parameter int         APPROACH_WAIT    = 7,
     parameter int         DIVIDE_WAIT      = 7,
     parameter int         APPROACH_MIN     = 2,
     parameter int         APPROACH_START   = 64,

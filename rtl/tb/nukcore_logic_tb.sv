@@ -997,11 +997,11 @@ module nukcore_logic_tb;
                 if (steps == 0) begin
                     spacing = i;
                 end else if (raising == raised_last) begin
-                    if (i - last_change != 6)
+                    if (i - last_change != 7)
                         steps_ok = 1'b0;
                 end else begin
                     reversals++;
-                    if (i - last_change < 3 || i - last_change > 6)
+                    if (i - last_change < 3 || i - last_change > 7)
                         steps_ok = 1'b0;
                 end
                 raised_last = raising;
@@ -1015,7 +1015,7 @@ module nukcore_logic_tb;
             end
             previous_acc = int'(accumulator);
         end
-        check($sformatf("first step of 64 LSB 28 cycles into SOLVE, then %0d steps shrinking by 1.49, 6 cycles apart or 3 to 6 on a reversal (%0d)",
+        check($sformatf("first step of 64 LSB 28 cycles into SOLVE, then %0d steps shrinking by 1.49, 7 cycles apart or 3 to 7 on a reversal (%0d)",
                         steps - 1, reversals),
               steps_ok && spacing == 28 && steps == 20 && reversals > 0 && gear == 5'd16 && state == ACQUIRE);
         check($sformatf("approximation ends within 1 LSB of the target in the finest gear (%.2f, target %.2f)",

@@ -35,7 +35,7 @@ A start-up or a divide change no longer uses gears 0 to 15. The sequencer finds 
 | Parameter | Default | Meaning |
 |---|---|---|
 | APPROACH_SETTLE | 28 | cycles from entering SOLVE or RELOCK_DIVIDE to the first decision |
-| APPROACH_WAIT, DIVIDE_WAIT | 6, 7 | full wait after a step at start-up and in a divide change |
+| APPROACH_WAIT, DIVIDE_WAIT | 7, 7 | full wait after a step at start-up and in a divide change |
 | APPROACH_MIN | 2 | a sign against the last step ends the wait from cycle APPROACH_MIN + 1 |
 | APPROACH_START | 64 | first step in LSB at M = 8, scaled by M/8 |
 | DIVIDE_START | 128 | first step in LSB in a divide change |
@@ -218,7 +218,7 @@ The runs below used the real logic in the model with `model/params/tt.params` (t
 | 3g5 | 7 | 2.738 to 2.754 µs | 2.706 to 2.730 µs | 8 | 1313 | 9 |
 | 4g0 | 8 | 2.750 to 2.770 µs | 2.746 to 2.770 µs | 10 | 1317 | 9 |
 
-No loss of lock, gear raise or lock drop followed the first lock in these runs. Every run locked exactly 64 cycles after the last approximation step, and the spread comes from the reversals that end a wait early. The architecture's budget allows 100 cycles for the integral acquisition and 668 in all (2.67 µs). The settling and the approximation take at most 142 cycles at M = 8, and the total at most 713.5 (sequencer description, section 1). With noise and seeds 2 to 11 at two phases, all 100 runs at tt locked in 2.670 to 2.786 µs.
+No loss of lock, gear raise or lock drop followed the first lock in these runs. Every run locked exactly 64 cycles after the last approximation step, and the spread comes from the reversals that end a wait early. The architecture's budget allows 100 cycles for the integral acquisition and 668 in all (2.67 µs). These runs were made with a full wait of 6 cycles, with which the settling and the approximation took at most 142 cycles at M = 8 and the total at most 713.5. With noise and seeds 2 to 11 at two phases, all 100 runs at tt locked in 2.670 to 2.786 µs.
 
 Five copies of the tt file were also run. They were made for these runs and are not committed. Four scale one quantity: Kp by 0.75 and 1.25, and the span of every band in code by 0.88 and 1.06 (the DAC LSB at ss and ff). The fifth combines Kp at 0.75, the LSB at 0.88 and a supply of 0.665 V with vbp at half of it, which leaves the boosted pump the least headroom. The results over the same 80 runs with seed 1 are listed below.
 
@@ -235,3 +235,18 @@ With noise and seeds 2 to 11 at two phases, the Kp × 0.75 file locked within 2.
 Divide changes at 3.5 µs from 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4, seeds 1 to 4, with and without noise, relocked 972 to 1144 ns after the DIVIDE write at tt (48 runs) and 992 to 1148 ns with Kp × 0.75 (48 runs), with no loss of lock. On the combined file one of 48 runs ran out of the 256-cycle mask and restarted the search. The specification's stretch row of 500 ns for a 4.0 to 3.0 GHz change is not met, because PREDICT alone takes 67 cycles (268 ns).
 
 The model bench was run on the tt file without characterisation (`benches/model.py --params model/params/tt.params`). It gave lock_time_us 2.778 over its own 40 runs, bandwidth 4.09 MHz, peaking 0.36 dB, relock 1028 ns, a trim error of −6.9 % at N = 16, and no gear raise or lock drop in its 100 µs noise run. Its temperature_down run failed with 9 loss-of-lock events. That run cools the ring by 165 K from 25 °C, which at 0.24 %/K slows it by 40 %, so the code reached the rail in band 15 and the search that followed ended in FAILED. The supervision was not changed for this work.
+
+### 8.1 Late locks at the slow corner
+
+The model bench's file at ss gave two late locks among its 40 runs, both at M = 8 (phase 1000 ps with seed 35 at 4.866 µs and phase 2000 ps with seed 37 at 5.642 µs). The two runs follow the same path. The prediction sets code 977.5 against a lock code of about 1009, and the approximation overshoots to 1085.5 before it comes back down. With the pump boosted, the phase at ss recovers from that excursion by only about 0.86 a cycle, so 6 cycles after each later step down it still carries the lag of the earlier steps. The decision at 1008.5 was taken at −28 ps and the one at 1004.5 at about 0 ps, although the static error at 1004.5 is about +13 ps. Both stepped down. The later steps reach only about twice the present step, so the approximation ended at 1007.5, 1.5 LSB below the lock code. That residual holds the static phase error near +5 ps, far outside the BBPD's window, so early stayed 0 and no lock window saw both signs. After 256 equal signs the gear went coarser, hunted between gears 9 and 14, and lock came more than 2 µs late. The decision at 1004.5 is marginal, so the seed decides it (the same runs with the default seed lock at 2.83 µs).
+
+Every attempt was checked on the 40 runs of the model bench (M = 4 to 8, phases 0 to 3500 ps in steps of 500 ps, seed = run index 1 to 40, 6 µs) with the files at ss and ff and `model/params/tt.params`, and on three further seed sets (run index plus 100, 200 and 300). Noisy runs (`+noise=1`) used the same 40 cases with the run index plus 0, 500, 1000 and 1500 as seed, 160 runs per corner. All runs were made on the Verilator build of the model. The worst lock times are listed below.
+
+| Attempt | Change | Worst, noise off (ss / ff / tt) | Noise on, over 3 µs | Worst, noise on (ss / ff / tt) |
+|---|---|---|---|---|
+| 0 | none (full wait of 6 cycles) | 5.642 / 2.742 / 2.778 µs | 11 of 480, all at ss | 3.582 / 2.774 / 2.994 µs |
+| 1 | full wait of 7 cycles at start-up | 2.842 / 2.770 / 2.810 µs | 4 of 480 (3 at ss, 1 at tt) | 3.342 / 2.830 / 3.110 µs |
+| 2 | full wait of 8 cycles at start-up | 2.870 / 2.798 / 2.854 µs | 1 of 480 (at ss) | 3.130 / 2.870 / 2.890 µs |
+
+Attempt 1 is committed. It brings every noise-free run within 2.85 µs at all three corners, at the cost of up to 19 cycles in the worst case (sequencer description, section 1). Attempt 2 trades about 30 ns of the noise-free margin for fewer late noisy runs and was not kept. The late noisy runs end the approximation 1 to 2 LSB from the lock code after a decision taken on the lag or on noise, and the finest step then needs one to three more lock windows. That case is open.
+
