@@ -247,6 +247,10 @@ Every attempt was checked on the 40 runs of the model bench (M = 4 to 8, phases 
 | 0 | none (full wait of 6 cycles) | 5.642 / 2.742 / 2.778 µs | 11 of 480, all at ss | 3.582 / 2.774 / 2.994 µs |
 | 1 | full wait of 7 cycles at start-up | 2.842 / 2.770 / 2.810 µs | 4 of 480 (3 at ss, 1 at tt) | 3.342 / 2.830 / 3.110 µs |
 | 2 | full wait of 8 cycles at start-up | 2.870 / 2.798 / 2.854 µs | 1 of 480 (at ss) | 3.130 / 2.870 / 2.890 µs |
+| 3 | full wait of 6 cycles, 8 after a step in the direction of the step before it | 3.098 / 2.750 / 2.790 µs | 3 of 480 (2 at ss, 1 at tt) | 3.454 / 2.802 / 3.026 µs |
+| 4 | as 3 with 7 and 8 cycles | 2.854 / 2.766 / 2.818 µs | 2 of 480 (at ss) | 3.362 / 2.838 / 2.878 µs |
+| 5 | as 3 with 6 and 9 cycles | 2.862 / 2.758 / 2.798 µs | 3 of 480 (2 at ss, 1 at tt) | 3.378 / 2.810 / 3.042 µs |
 
-Attempt 1 is committed. It brings every noise-free run within 2.85 µs at all three corners, at the cost of up to 19 cycles in the worst case (sequencer description, section 1). Attempt 2 trades about 30 ns of the noise-free margin for fewer late noisy runs and was not kept. The late noisy runs end the approximation 1 to 2 LSB from the lock code after a decision taken on the lag or on noise, and the finest step then needs one to three more lock windows. That case is open.
+Attempt 1 is committed. It brings every noise-free run within 2.85 µs at all three corners, at the cost of up to 19 cycles in the worst case (sequencer description, section 1). Attempt 2 trades about 30 ns of the noise-free margin for fewer late noisy runs and was not kept. Attempts 3 to 5 lengthen the wait only where the lag adds up, after a run of steps in one direction. They were run on the bench's seeds and the set offset by 100 only, and none of them did better than attempt 1 or 2. Attempt 3 failed outright, with two noise-free runs at 3.098 µs at ss. The late noisy runs end the approximation 1 to 2 LSB from the lock code after a decision taken on the lag or on noise, and the finest step then needs one to three more lock windows. That case is open.
 
+Divide changes from 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4 at 3.5 µs with seed 1 relocked in 992 to 1164 ns with attempt 1 at all three corners, except 4 to 8 at ss. That change ran out of the divide mask, restarted the full search and relocked 3972 ns after the write with one loss of lock flagged. It fails the same way without attempt 1, because DIVIDE_WAIT was not changed, and it is open.
