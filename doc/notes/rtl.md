@@ -253,4 +253,4 @@ Every attempt was checked on the 40 runs of the model bench (M = 4 to 8, phases 
 
 Attempt 1 is committed. It brings every noise-free run within 2.85 µs at all three corners, at the cost of up to 19 cycles in the worst case (sequencer description, section 1). Attempt 2 trades about 30 ns of the noise-free margin for fewer late noisy runs and was not kept. Attempts 3 to 5 lengthen the wait only where the lag adds up, after a run of steps in one direction. They were run on the bench's seeds and the set offset by 100 only, and none of them did better than attempt 1 or 2. Attempt 3 failed outright, with two noise-free runs at 3.098 µs at ss. The late noisy runs end the approximation 1 to 2 LSB from the lock code after a decision taken on the lag or on noise, and the finest step then needs one to three more lock windows. That case is open.
 
-Divide changes from 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4 at 3.5 µs with seed 1 relocked in 980 to 1164 ns with attempt 1 at all three corners, except 4 to 8 at ss. That change ran out of the divide mask, restarted the full search and relocked 3972 ns after the write with one loss of lock flagged. It fails the same way without attempt 1, because DIVIDE_WAIT was not changed, and it is open.
+Divide changes from 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4 at 3.5 µs with seed 1 relocked in 980 to 1164 ns with attempt 1 at all three corners, except 4 to 8 at ss. That change ran out of the divide mask, restarted the full search and relocked 3972 ns after the write with one loss of lock flagged. The prediction moved the ring from band 3 to band 12 at code 668 against a lock code of about 1009, and the approximation from its first step of 128 LSB took until 960 ns after the write to come within 1 LSB, so the lock window could not complete inside the mask. It fails the same way without attempt 1, and the prediction across nine bands at ss is open.
