@@ -511,8 +511,9 @@ def detector(setup):
 # ----------------------------------------------------------------------------
 
 PFD_EARLY_EDITS = (
-    ("Vfbsrc   fbsrc  0 pulse({vdd} 0 {50p+skew} 15p 15p 1.985n 4n)", "Vfbsrc   fbsrc  0 {vdd}"),
+    ("Vfbsrc   fbpulse  0 pulse(0 {vdd} {50p+skew} 15p 15p 1.985n 4n)", "Vfbsrc   fbpulse  0 0"),
     ("Vdnsrc   dnsrc  0 {vdd}", "Vdnsrc   dnsrc  0 pulse({vdd} 0 {50p+skew} 15p 15p 1.985n 4n)"),
+    ("meas tran talign_fb when v(fb)=", "meas tran talign_fb when v(dn)="),
     ("meas tran tfb when v(fb)=", "meas tran tfb when v(dn)="),
     ("let level = v(early)[length(v(early)) - 1]", "let level = v(pfd_early)[length(v(pfd_early)) - 1]"),
 )
@@ -532,7 +533,10 @@ def pfd_early_threshold(setup):
     """dn-minus-ref skew at the BBPD pins at which pfd_early flips, in seconds."""
     folder = setup.folder / "pfd_early"
     folder.mkdir(parents=True, exist_ok=True)
-    log = spicerun.run(pfd_early_deck(setup.header.read_text(), setup.netlist), folder, 10)
+    # The offset bench's drivers are kit cells that the blocks' own netlist need not hold.
+    cells = folder / "cells_and_kit.spice"
+    cells.write_text(setup.netlist.read_text() + "\n" + setup.kit.read_text())
+    log = spicerun.run(pfd_early_deck(setup.header.read_text(), cells), folder, 10)
     if "failed!" in log:
         sys.exit(f"model: a measure failed in {folder}")
     try:
@@ -548,7 +552,8 @@ def pfd_early_threshold(setup):
 def early_offset(setup):
     """(offset, last bisection bracket) of early at the pins, in seconds, without mismatch."""
     try:
-        offset = bbpd_offset.run_seed(setup.header.read_text(), setup.netlist.read_text(),
+        offset = bbpd_offset.run_seed(setup.header.read_text(),
+                                      setup.netlist.read_text() + "\n" + setup.kit.read_text(),
                                       setup.folder / "early", 0, 0.0)
     except bbpd_offset.OffsetError as error:
         sys.exit(f"model: early offset: {error}")
