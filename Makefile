@@ -63,7 +63,7 @@ plots: venv
 	$(PYTHON) -m nukmeasure.spicerun benches/ring.sp --corner tt --dir build/ring/tt > build/ring/tt.txt
 	$(PYTHON) benches/ring_curves.py build/ring/tt.txt doc/ring_tuning_tt.png
 	$(PYTHON) benches/loop_plot.py build/loop/tt/settling/main/wave.dat doc/lock_transient_tt.png \
-	    --title "Loop bench settling run at tt (schematic; behavioural oscillator, dividers and control drivers)"
+	    --title "Loop bench settling run at tt (schematic; behavioural ring, dividers, output buffer and kit buffers)"
 
 clean:
 	rm -rf build
