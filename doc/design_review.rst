@@ -26,43 +26,49 @@ built yet says so, and the part stands on the pending list ``signoff/pending``.
      - high
      - 11-bit DAC spanning 2.5 band steps; after the binary search the next band
        up is counted and the nearer kept.
-     - Ring bench ``overlap_pct`` (DAC span against band step, every corner).
-       The search case is not covered yet: logic bench, pending.
+     - Ring bench ``overlap_pct`` (DAC span against band step, every corner);
+       logic testbench (target 0.8 and 0.65 band steps above a band at N = 16
+       and 8); logic bench (``search_bBB_FF``, targets at 80 and 95 % of every
+       band gap); model bench lock at every N over eight phases.
    * - R2
      - A 6-bit fb count over 32 cycles wraps at 4 GHz, N = 8; the search walks
        up to 5.95 GHz.
      - high
      - 4-bit Gray counter on fb differenced every reference cycle.
-     - Not covered yet: the counter is part of the sequencer (logic bench,
-       pending).
+     - Logic testbench (counter at 7.9 times ref_clk, ring at twice the
+       target at N = 8); logic bench (``gray_counter_4g0_n8``).
    * - R3
      - A 25 kHz finest integral step puts the integral zero at 1.9 MHz, 2 to
        4.5 dB of peaking.
      - high
      - 11.10-bit accumulator, finest step 1/1024 LSB, coarse steps only in
        acquisition.
-     - Logic testbench (gear and step checks). The peaking row needs the model
-       bench, pending.
+     - Logic testbench (gear and step checks); model bench ``peaking_db``
+       at every corner, N = 16 and 8 and after divide changes.
    * - R4
      - A 6.5 MHz crossover at ss gives an 8.2 MHz closed-loop bandwidth.
      - high
      - Crossover trimmed to 4 MHz within 25 %; bandwidth row is the closed-loop
        -3 dB figure.
-     - Not covered yet: model bench, pending.
+     - Model bench ``bandwidth_mhz`` at every corner, N = 16 and 8, with the
+       trim's crossover error printed (``trim_error_n16_pct``).
    * - R5
      - Forcing 50 uA into 6 kOhm at ss leaves the pump 32 to 81 mV of headroom;
        the trim reads 67 to 77 % of the gain.
      - medium
      - Trim at half the predicted code, vprop within 0.1 V of vbp, 128-cycle
        windows.
-     - Pump bench (current over vbp +-0.15 V at ss and ff), run outside CI.
-       The trim error needs the model bench, pending.
+     - Pump bench (current over vbp +-0.15 V at ss and ff), run outside CI;
+       logic bench trims at the gains of ss and ff; model bench trim error
+       within 9 % at every corner.
    * - R6
      - Loss of lock on 32 equal BBPD signs trips every 0.7 to 4 us in lock.
      - high
      - Loss of lock only on a slip of 2 or a DAC rail; long runs raise the gear.
-     - Not covered yet: supervision is part of the sequencer (logic bench,
-       pending).
+     - Logic testbench (25,000 locked cycles with noisy signs, slips of one
+       and two edges at six phases); logic bench (``locked_100us_no_loss``,
+       ``slip_flags_loss``); model bench ``gear_raises`` and ``lock_drops``
+       over 100 us with the budgeted jitter.
    * - R7
      - The spine sees 4.8 GHz during the search and 4.5 GHz during the trim.
      - high
@@ -73,14 +79,18 @@ built yet says so, and the part stands on the pending list ``signoff/pending``.
      - At N = 8 the BBPD steers acquisition the wrong way beyond its 2 ns window.
      - high
      - Coarse steps steered by the PFD's sign, handing over to the BBPD.
-     - Logic testbench (sign sources per gear). Lock over 8 starting phases
-       needs the model bench, pending.
+     - Acquisition now predicts the code from the trim counts and
+       approximates it on the BBPD's sign; pfd_early steers only override
+       starts in gear 0. Model bench lock over N = 8 to 16 and eight phases
+       at every corner; the two late runs at ss are open (pending).
    * - R9
      - A divide change keeps the old pump code, doubling or halving the
        bandwidth.
      - high in use
      - Pump code scaled by M_new/M_old, band and code predicted.
-     - Not covered yet: divide change, pending.
+     - Logic testbench (pump code scaled, band and code predicted); model
+       bench bandwidth after divide changes both ways and ``relock_ns``
+       (about 1 us, over the 500 ns stretch row).
    * - R10
      - Three starving devices at 20 mV each give a 10 % duty error at the worst
        of 30 seeds.
@@ -129,11 +139,10 @@ shortest run that shows it, where the part exists.
      - high
      - In lock, a code within 64 LSB of a rail steps the band by one and moves
        the accumulator back by one band step.
-     - Not built yet (lock supervision). The rule is in the sequencer
-       description; the model case that ramps supply and temperature is pending.
-       The ring bench at tt with vdd at 0.735 V moved band 10 down by 56 MHz
-       (1.4 %, about 170 LSB), inside the reach left above the 4.0 GHz lock
-       code (1385, 218 MHz). Temperature was not simulated.
+     - Band steps in lock are built and covered by the logic testbench. The
+       model bench's 5 % supply steps keep lock at every corner; its 165 K
+       temperature ramps end in a loss of lock at every corner, because the
+       ring moves 1800 to 3200 ppm/K (pending, ``temperature_drift``).
    * - S2
      - Ring noise in lock gives runs of 16 equal BBPD signs every 60 to 100
        cycles, which raise the gear again and again.
@@ -141,24 +150,27 @@ shortest run that shows it, where the part exists.
      - The finest gear is left only after 256 equal signs; the lock detector
        needs both signs in its 64-cycle window.
      - Logic testbench (255 and 256 equal signs in the finest gear; no lock
-       without both signs). Noise injection in the model's lock bench is
-       pending.
+       without both signs); model bench noise case (100 us with the budgeted
+       jitter: no gear raise, no lock drop, at every corner).
    * - S3
      - The PFD's sign and the BBPD balance about 30 ps apart, so gears cycle
        between PFD and BBPD steering and lock is never flagged.
      - high
      - The PFD's sign steers only until it first reverses; every later step,
        gear 0 included, follows the BBPD.
-     - Logic testbench (gear 0 follows early after acquisition). The model's
-       separate detector offsets are pending.
+     - Logic testbench (gear 0 follows early after acquisition). The model
+       gives the two detectors their measured offsets (early flips near 0 ps,
+       pfd_early 57 to 118 ps away), and acquisition now follows early
+       after the prediction.
    * - S4
      - Automatic relock restarts the band search at the middle band while the
        spine runs, overclocking cores set up for 2 GHz.
      - high
      - The output enable is low whenever a search or trim runs, and set again
        at the next lock.
-     - Not built yet (relock). The rule is in the sequencer description; the
-       logic-bench assertion is pending.
+     - Logic testbench and logic bench (``enable_low_in_calibration`` in
+       every search and trim cycle, ``relock_enable_low``); the model's
+       ``enable_in_search`` assertion in every model run.
    * - S5
      - DAC mismatch can leave a gap at the major carry near mid code, where the
        loop locks.
@@ -172,5 +184,204 @@ shortest run that shows it, where the part exists.
      - high
      - The mask ends after 256 cycles; then the output is held low and the
        full search runs.
-     - Not built yet (divide change). The rule is in the sequencer description;
-       the logic-bench case is pending.
+     - Logic testbench and logic bench (``divide_miss_mask``: the mask ends
+       after exactly 256 cycles, the full search runs with en low, and the
+       loop locks at the new N).
+
+3. Findings on the first loop
+=============================
+
+The first closed loop (nine leaves on transistors, the integral path in d_cosim,
+the two-run loop bench locking at tt) was reviewed by reading its netlists,
+benches, waveforms and notes, with two short runs (the ring bench at ss, -40 C,
+0.665 V, and a ``.noise`` deck of the ring's control path at ss). The table
+below lists each finding and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The settling run preset the integral path in its finest gear, so the
+       DAC moved at most 0.06 LSB in 60 cycles; the offsets were the
+       proportional path holding a leftover error, not the BBPD balance.
+     - high
+     - The settling run starts from the converged state (code with fraction
+       cancelling the pump's net charge, trimmed pump code, gear after
+       acquisition) with a 100 ps phase error, and runs until the offset has
+       settled and the BBPD gives both signs in the last 16 cycles.
+     - Not covered yet. A settling run from the computed converged state was
+       built and run by hand at tt and ss, in the finest gear and in gear 12;
+       none reached the BBPD's balance within 72 or 110 cycles (README,
+       Section 2.5), so the loop bench in CI keeps its earlier start.
+   * - F2
+     - The settling run replaced the reference buffer and the control
+       buffers too, and the BBPD bench drove both inputs through identical
+       inverters, so the skew between refb and fb was simulated nowhere.
+     - high
+     - Only the oscillator (ring with its output buffer) and the dividers are
+       stand-ins; the detector bench drives ref and fb through the chip's own
+       drivers and loads.
+     - Not covered yet in CI. The hand-run form above kept the reference path
+       and divcnt's output stage on transistors and drove the detector bench
+       through the core's BUFx4 and divcnt's NAND2; the 29 control drivers
+       stayed followers there, because as transistors beside the stand-ins
+       Newton took 33 iterations a point.
+   * - F3
+     - The lock flag could not rise within the settling run, and ``locked``
+       ignored it.
+     - medium
+     - ``locked`` needs a settled offset and both BBPD signs in the last 16
+       cycles; the lock flag is printed with the cycle at which it rose. Its
+       timing is the model's lock time.
+     - Not covered yet in CI: ``locked`` is still the edge criterion. The
+       lock flag's timing is signed off by the model bench's
+       ``lock_time_us`` at every corner.
+   * - F4
+     - Mutants of the row arithmetic (sign of the static phase error, locked
+       from one run, doubled power, spur at twice the period, first offset's
+       sign, windows moved to the first cycles) survived the tests.
+     - high
+     - Row arithmetic in functions with known-answer tests.
+     - Not covered yet in CI. Row functions with known-answer tests that
+       fail each mutant of the finding were written with the hand-run form
+       above and are not in this release.
+   * - F5
+     - The correction of the ten-cycle transistor run rose over its first four
+       cycles, either the ring settling or a pole from vprop through the
+       summing node.
+     - medium
+     - A bench of the ring's response to a vprop step within a reference
+       cycle; the model holds the pole; the transistor run starts after the
+       ring has settled.
+     - Ring step bench (``benches/ring_step.sp``, ``nukmeasure/stepfit.py``)
+       at every corner: pole 2.1 to 2.7 GHz, 0.975 to 0.985 of the DC gain
+       within one reference cycle, so the ring was not changed. The model
+       holds the pole (``kp_pole_hz``). The first cycles' rise is left to
+       the ring's settling after its start, not measured further. By hand,
+       the model's correction of the 50 ps step was 33 % above the
+       transistors' at tt (model agreement, pending).
+   * - F6
+     - The power-down pass gate after the nring filter gives 71 % of the
+       ring's current noise at ss.
+     - high (jitter)
+     - Mirror gates straight on the filtered nring, power-down in the drains.
+     - Not covered yet: second cut of the ring and the noise bench, pending.
+   * - F7
+     - At ss, -40 C, 0.665 V the ring reaches only 3.49 GHz, and 27 to 46 K of
+       die heating after lock rail the DAC.
+     - high
+     - A ring current flat in temperature, or bands reaching 4.0 GHz at ss
+       cold; band steps in lock.
+     - Model bench supply and temperature cases at every corner: the ring
+       moves 1800 to 3200 ppm/K at its lock code, and the 165 K ramp ends in
+       a loss of lock at every corner. The ring is not changed yet
+       (pending, ``temperature_drift``); band steps in lock are built and
+       covered by the logic testbench.
+   * - F8
+     - Single-fin upper DAC units give major-carry gaps of about 245 LSB sigma
+       under mismatch.
+     - high
+     - In lock the delta-sigma moves only a fine segment of equal units.
+     - Not covered yet: DAC segmentation and the 30-seed run, pending
+       (``dac_carry_mismatch``).
+   * - F9
+     - The ring's nmos-to-pmos starving ratio gives 3 to 5 % duty error at the
+       worst of 30 seeds before the buffer.
+     - medium
+     - More instances in the ratio-setting mirrors or duty correction; the
+       buffer bench on the real ring.
+     - Not covered yet: buffer bench, pending (``duty_cycle``).
+   * - F10
+     - 303 device lines use L = 40 nm, which ASAP7 cannot draw.
+     - medium
+     - Every longer device becomes a series stack of 20 nm gates.
+     - Not covered yet: second cut of every block, pending.
+   * - F11
+     - ``make loop-whole`` had never finished and area from device sizes was
+       neither built nor listed.
+     - medium
+     - Record or list both.
+     - ``make loop-whole`` run once at tt, result in the README; area
+       from device sizes listed as pending (``area``).
+   * - F12
+     - CI spent about two CPU hours, and the transistor run at ss and ff adds
+       1.5 hours; a 2-core machine would pass the 120-minute limit.
+     - high (CI)
+     - Bench-speed levers, the settling run started near convergence, a budget
+       of 300 CPU minutes and 60 minutes of wall time.
+     - CI's wall time and total CPU time in the README, with the CPU of
+       each bench. The transistor run at ss and ff is not in CI yet
+       (pending rows ``lock_transistors`` and ``ref_spur``).
+   * - F13
+     - Under load the ring bench timed out at 15 minutes and the settling run
+       took twice its quiet CPU time.
+     - high (CI)
+     - Every bench's time-out at least three times its wall time in a whole
+       CI run.
+     - Time-outs of 45 (ring), 180 (loop), 60 (model) and 15 (logic)
+       minutes, each at least three times the bench's wall time in the CI
+       run recorded in the README.
+
+4. Second reading of the changed plan
+=====================================
+
+One reviewer with no part in the plan read the changes above. Its findings and
+the answers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A settling run that converges from the hand-over, with more blocks on
+       transistors, costs about 70 minutes at ff; CI's total came to 430 to
+       555 CPU minutes.
+     - high (CI)
+     - Cold start, calibration and long runs go to the model; the settling run
+       starts from the converged state.
+     - The model covers cold start and calibration (model bench lock runs
+       over N and eight phases at every corner); the converged start of the
+       settling run is open (F1).
+   * - G2
+     - With the finest gear preset and a -10 ps offset, lock needs about 450
+       cycles, over the run's time limit.
+     - high
+     - F1's starting state and F3's criterion in the same step; the lock
+       flag's timing is the model's.
+     - Open with F1 and F3.
+   * - G3
+     - A trim that counts over 128 cycles reads the DC product and misses a
+       pole within the reference cycle; at ss the forced swing is 0.144 V.
+     - medium
+     - Measure the in-cycle gain and pole first and mend the proportional path
+       if the loop sees less than 0.8 of the DC product.
+     - Ring step bench: the loop sees 0.975 to 0.985 of the DC product at
+       every corner; the forced swing is 147 mV at ss, within 0.15 V. The
+       trim's crossover error in the model bench is within 9 % at every
+       corner.
+   * - G4
+     - Thermometer units of 16 instances still leave 15 to 22 LSB gaps.
+     - high (jitter)
+     - A fine segment of equal units in lock, no step used in lock more than
+       2 LSB from nominal over 30 seeds.
+     - Not covered yet: DAC segmentation, pending (``dac_carry_mismatch``).
+   * - G5
+     - An agreement figure on the largest offset difference passes a model of
+       twice or half the gain.
+     - high
+     - Compare the correction itself (decay rate or change of offset) as a
+       percentage of the transistors' own.
+     - Not covered yet: the comparison and its known-answer test (a model of
+       twice or half the gain fails) were written with the hand-run form; a
+       hand comparison at tt gave 33 % (pending).

@@ -22,3 +22,5 @@ The settling run replaces the ring, the dividers, the output buffer and the cont
 7. The ring starts from 0 V on its internal nodes and takes about 12 ns to settle after the start (3.905, 3.973, 4.0012 and 4.0016 GHz over successive 4 ns windows at tt). A frequency taken from 8 ns on read 1.9 MHz low, the corrected code left the ring 1.5 MHz fast, and the ten-cycle transistor run moved the offset from -20.6 ps to -29.8 ps. Fix: both free runs last 18.8 ns and the frequency is taken from their last 4.5 ns.
 8. The reference buffer gave a spurious edge as it started from 0 V, which put the measured reference delay one period off. Fix: each source crossing is paired with the first refb edge after it.
 9. At ss one code correction by the ring bench's LSB left the settling run 0.7 MHz fast, and the proportional path held a static offset of -22 ps, because the integral path starts in its finest gear and needs microseconds to take that up. A preset gear of 8 took it up, but then swung the offset over 16 ps for 40 cycles. Fix: a second correction by the slope that the first one measured, down to 0.1 MHz.
+10. A settling run started from the converged state computed by short runs (detector flip point, pump charge, free runs) did not reach the BBPD's balance: in the finest gear the code was 1.7 LSB (tt) and 6 LSB (ss) off, which the finest step cannot take up in 72 cycles, and in gear 12 the loop hunted about the flip point with a period of about 60 cycles over 110 cycles. The stand-in dividers also quantise fb to the simulator's time steps (up to 1.7 ps). Not fixed yet: the bench in CI keeps its earlier start, and the runs are listed in the README (Section 2.5).
+11. The new logic drives bias_pd and fast_start as well. The override start holds both low, and the bench keeps its own start sequence (pd low, the bias filter bypassed for 10 ns), so the two outputs are only loaded in the deck.
