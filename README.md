@@ -25,34 +25,45 @@ The blocks are connected as shown below. Every analog block is one subcircuit in
 
 ## 2. Results
 
-The table below lists the figures of the runs made so far. Every figure comes from the schematic (transistors with estimated wire loads); nothing is extracted, and no model is built yet. The limits are the specification's.
+The tables below list the figures of the runs made so far, against the specification's limits. Each figure names its run and says whether it comes from the schematic (transistors with estimated wire loads) or from the real-number model fed by block benches at the same corner. Nothing is extracted. Misses are shown as misses, and every unmet row stands in `signoff/pending`.
 
-The figures of the loop and ring come from `signoff run signoff/nukcoreclock.toml` in CI on this machine (20 December 2026), the others from the block benches run by hand with `python -m nukmeasure.spicerun` at each corner. The loop bench runs the specification's two-run form (Section 2.1). Misses are shown as misses.
+The loop, ring, model and logic figures come from one whole CI run of commit fbb372a on this machine (21 December 2026), made as CI runs it, unless a row names another run. That run ended SIGNOFF FAIL, because `lock_transistors_tt` gave 0 at tt (Section 2.1). The loop bench runs the specification's two-run form.
 
 | Row (limit) | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|
-| Lowest frequency (at most 2.0 GHz) | 1.030 GHz | 0.910 GHz | 1.196 GHz | ring bench, transistors | met |
-| Highest frequency (at least 4.0 GHz) | 5.443 GHz | 4.882 GHz | 5.905 GHz | ring bench, transistors | met |
-| Band overlap (at least 20 %) | 60.9 % | 61.8 % | 62.1 % | ring bench, transistors | met |
-| Lock, typical corner (locked = 1) | 1 | | | loop bench, both runs | met |
-| Lock, every corner (locked = 1) | 1 | no figure | no figure | loop bench, transistor run at tt only | open |
-| Reference spur (at most -30 dBc) | -55.0 dBc | no figure | no figure | loop bench, transistor run | open at ss and ff |
-| Static phase error (at most 15 ps) | 8.2 to 10.7 ps | 15.4 to 18.9 ps | 5.0 to 6.8 ps | settling run offset plus BBPD offset over 30 seeds | missed at ss |
-| Power at 4.0 GHz (at most 12 mW, stretch 8 mW) | 1.51 mW | | | loop bench, transistor run | met |
-| Lock time, bandwidth, peaking, jitter, relock | | | | model, not built | open |
-| Duty cycle with mismatch (47 to 53 %) | | | | buffer bench, not built | open |
+| Lowest frequency (at most 2.0 GHz) | 1.030 GHz | 0.910 GHz | 1.196 GHz | ring bench, schematic | met |
+| Highest frequency (at least 4.0 GHz) | 5.443 GHz | 4.882 GHz | 5.905 GHz | ring bench, schematic | met |
+| Band overlap (at least 20 %) | 60.9 % | 61.8 % | 62.1 % | ring bench, schematic | met |
+| Lock time (at most 3 µs) | 2.802 µs | 2.842 µs | 2.766 µs | model bench, model | met |
+| Bandwidth (3 to 8 MHz) | 4.11 MHz | 4.82 MHz | 3.88 MHz | model bench, model | met |
+| Peaking (at most 1.5 dB) | 0.16 dB | 0.14 dB | 0.16 dB | model bench, model | met |
+| Relock, stretch (at most 500 ns) | 988 ns | 1072 ns | 1036 ns | model bench, model | missed (stretch) |
+| Lock, typical corner (locked = 1) | 0 | | | loop bench, both runs, schematic | missed in this run |
+| Lock, every corner (locked = 1) | 0 | no figure | no figure | loop bench, transistor run at tt only | open |
+| Model agreement (at most 20 %) | no figure | no figure | no figure | loop bench | open |
+| Reference spur (at most -30 dBc) | -55.1 dBc | no figure | no figure | loop bench, transistor run, schematic | open at ss and ff |
+| Static phase error (at most 15 ps) | 12.7 to 15.2 ps | 5.8 to 9.4 ps | 1.8 to 3.6 ps | settling run offset plus detector offset over 30 seeds, schematic | missed at tt |
+| Power at 4.0 GHz (at most 12 mW, stretch 8 mW) | 1.51 mW | | | loop bench, transistor run, schematic | met |
+| Logic bench (no failure) | 0 | | | logic bench, model | met |
+| Reset test (no unknown output) | 0 | | | Icarus reset test | met |
+| Jitter, duty cycle, flow slack and violations | | | | benches not built | open |
 
-2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt (2.5 ps step limit), 1.5 to 2 hours for a 400 ns run, and twice that at ff, where the run needs a 1.25 ps limit. The bench therefore runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD and DAC on transistors with the logic co-simulated in Verilator, replaces ring, dividers, output buffer and control buffers by stand-ins fitted at the corner, and runs 60 reference cycles from a 100 ps phase error. The transistor run starts every block on transistors 50 ps from lock and runs ten reference cycles. It must show one feedback edge for every reference edge and a correction of the right sign. CI makes it at tt only. The figures of that CI run are listed below.
+2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD and DAC on transistors with the whole logic co-simulated in Verilator (started from its override registers), replaces ring, dividers, output buffer and the kit buffers by stand-ins fitted at the corner, and runs 60 reference cycles from a 100 ps phase error, with the integral path preset in its finest gear at a code corrected by free runs. The transistor run starts every block on transistors 50 ps from lock and runs ten reference cycles. CI makes it at tt only. `locked` is the edge criterion of the first landing (one fb edge a reference edge and the offset settled within ±1 ps over the last 16 cycles). The review of the first loop asks for a settling run from the converged state that reaches the BBPD's balance, with only the oscillator and dividers as stand-ins, the detector driven by the chip's own drivers, a `locked` that needs both BBPD signs, and the model's agreement. That form was built and run by hand at tt and ss, but it did not reach the balance (Section 2.5), so the bench in CI keeps its earlier form, and those findings stay open.
+
+The loop figures of that CI run are listed below. The settling run at tt stalled at the 2.5 ps step and ran at 1.25 ps, and its fb edges at the start were about 1.8 ns off the free run's anchor, so the loop began 1.8 ns from lock instead of 100 ps and was still settling after 60 cycles (offset -14.5 ps, spread 14.8 ps over the last 16 cycles). The transistor run at tt kept its count and corrected in the right sign. The cause of the misplaced start was not found in this session: the logic's outputs in an Icarus run of the same reset sequence are steady, and the stand-in dividers run every modulus side by side.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Settling run locked, offset | 1, -10.0 ps | 1, -17.8 ps | 1, -6.3 ps |
-| Settling run CPU time | 963 s | 965 s | 1732 s (1.25 ps step) |
-| Transistor run count, offset first to last | right, -50.1 to -33.2 ps | | |
-| Transistor run CPU time | 1810 s | | |
-| BBPD offset, worst of 30 seeds | 1.77 ps (block bench) | 2.58 ps (block bench) | 1.29 ps (block bench) |
+| Settling run locked, offset, spread | 0, -14.5 ps, 14.8 ps | (no transistor run) | (no transistor run) |
+| Settling run CPU time | 1929 s (1.25 ps step) | 1108 s | 1729 s |
+| Transistor run count, offset first to last | right, -50.2 to -33.2 ps | | |
+| Transistor run CPU time | 2203 s | | |
 
-2.2. The blocks. The block benches gave the figures below at tt (the notes in `doc/notes/` give every corner). They come from the schematic with estimated wire loads and no mismatch unless stated.
+`make loop-whole` (every block on transistors for 100 reference cycles) was run once at tt, outside CI. It was made on the first landing's bench and logic (commit 94cbcad: the integral path preset in its finest gear, the control and reference drivers on transistors, the old detector bench) and ran 100 reference cycles in 10494 s of CPU (175 minutes, wall 10595 s), its figures taken over the 75 cycles after the first 100 ns. By that bench's edge criterion the loop was locked (one fb edge a reference edge, offset -22.5 ps with a spread of 1.19 ps over the last 16 cycles), but the integral path had not reached the BBPD's balance and the lock flag had not risen, which is the finding that the converged start of the settling run answers. The same run gave a reference spur of -61.3 dBc, 1.51 mW and an output duty of 51.4 %, all from the schematic.
+
+2.2. The model. `make model CFG=4g0` runs the real-number model of the analog blocks with the real logic from reset release through lock, under Icarus and under Verilator, with its assertions. The model bench characterises every block at the corner through the signoff netlist, writes the model's parameters and runs the model cases (lock over N and starting phase, closed-loop transfer, relock, supply and temperature drift, and 100 µs with the budgeted jitter). The committed typical parameter file `model/params/tt.params` is written by `make model-params`. The model's figures are listed in `doc/notes/model_bench.md`, and the logic's lock times over the corners in `doc/notes/rtl.md`.
+
+2.3. The blocks. The block benches gave the figures below at tt (the notes in `doc/notes/` give every corner). They come from the schematic with estimated wire loads and no mismatch unless stated.
 
 | Block | Figure at tt |
 |---|---|
@@ -60,11 +71,32 @@ The figures of the loop and ring come from `signoff run signoff/nukcoreclock.tom
 | cp | 40.0 uA at code 10, 0.76 % over vbp +-0.15 V (2.57 % at ss, 0.665 V) |
 | pfd | reset pulse 110 ps, fb to dn 81 ps |
 | ring and idac | Kp 2.0 GHz/V, band step 237 to 265 MHz, DAC LSB 0.33 MHz |
+| ring proportional path | pole 2.41 GHz (2.11 at ss, 2.67 at ff), 0.984 of the DC gain within one reference cycle (0.975 to 0.985 over the corners), forced trim swing 100 mV (147 mV at ss), ring step bench |
 | div2, divcnt | divide right up to 8 GHz, fb duty 49.2 to 49.9 % |
 | outbuf | duty 50.3 % into 150 fF, 359 uW, shortest pulse at the enable edges 124 ps |
-| logic | testbench 49 passed, 0 failed (Icarus and Verilator) |
+| logic | unit testbench 147 passed, 0 failed (Icarus and Verilator); 490 flip-flops and 6305 cells in generic Yosys synthesis |
 
 The tuning curves are in `doc/ring_tuning_tt.png` (ring bench at tt) and the lock transient of the settling run at tt in `doc/lock_transient_tt.png`, both from the schematic.
+
+2.4. CI time. The CI run above took 2706 s of wall time on this 8-core machine (45 minutes). Its total CPU time was not measured, because the line of `.ci/run` that sums it ran `times` in a pipeline and printed 0 s (mended since). The benches' own figures add up to at least 149 CPU minutes (loop bench 6969 s, model bench 1785 s, logic bench 147 s, without the ring bench and the detector seeds). The wall time of each bench in that run, beside its time-out, is listed below.
+
+| Bench | Wall time in the CI run | Time-out |
+|---|---|---|
+| loop | 2511 s (tt), 1407 s (ss), 2082 s (ff) | 180 minutes |
+| model | 530 s (tt), 562 s (ss), 628 s (ff) | 60 minutes |
+| logic | 116 s | 15 minutes |
+| ring | not printed by the bench | 45 minutes |
+
+2.5. Settling from the converged state. A settling run that starts from the converged state was built and run by hand (schematic, on a loaded machine). Its start is found at the corner by short runs: the nominal detector's flip point with refb from the core's BUFx4 and fb from divcnt's NAND2, the pump's net charge at that skew, two free runs, and from them the DAC code with its fraction. Only the ring with its output buffer, div2, the counter of divcnt and the control drivers were stand-ins. The runs are listed below. None reached the BBPD's balance within the run, so none is in CI.
+
+| Run | Start | Cycles | Offset over the last 16 cycles | Spread | BBPD signs | CPU |
+|---|---|---|---|---|---|---|
+| tt, finest gear | code 1324 + 113/1024 | 72 | -7.84 ps (flip point -2.22 ps) | 2.32 ps | early only | 1372 s |
+| ss, finest gear | code 1031 + 311/1024 | 72 | -22.89 ps (flip point -3.39 ps) | 1.64 ps | early only | 1350 s |
+| tt, gear 12 | code 1324 + 113/1024 | 110 | -3.04 ps, still moving | 4.44 ps | both | 2433 s |
+| ss, gear 12 | code 1031 + 311/1024 | 110 | -2.91 ps, still moving | 7.99 ps | both | 2318 s |
+
+In the finest gear the code was about 1.7 LSB (tt) and 6 LSB (ss) from the balance, which the finest step (1/1024 LSB a cycle) cannot take up in a run of this length. In gear 12 the loop reached the flip point but hunted about it with a period of about 60 cycles. The stand-in dividers also move fb in steps of up to 1.7 ps, because they see the oscillator's edges only at simulator time steps, which is on the scale of the ±1 ps criterion. The nominal detector gave a static phase error of 5.8 to 8.6 ps at tt over the 30 seeds with the tt offset above, and 19.9 to 24.2 ps at ss.
 
 ## 3. Tools
 
@@ -76,11 +108,25 @@ The main job sets up the Python environment and the kit cells, and runs the loop
 
     make loop            # CORNER=tt by default; CORNER=ss or ff for the others
 
-The tests (logic lint and testbench on Icarus and Verilator, and the measurement code's tests) run with:
+The real-number model runs with the real logic from reset release through lock, under Icarus and Verilator, with:
+
+    make model CFG=4g0   # CFG is 2g0, 2g5, 3g0, 3g5 or 4g0; PARAMS=FILE for another corner's parameters
+
+The tests (logic lint, the logic's unit testbench on Icarus and Verilator, and the tests of the measurement code) run with:
 
     make test
 
-Continuous integration runs `.ci/run`, which runs `make test`, then `signoff run signoff/nukcoreclock.toml` whole, and prints `signoff/pending`. Other targets are `make ring` (tuning range), `make bench BENCH=cp` (any block bench), `make loop-whole` (the whole loop on transistors) and `make plots`.
+Continuous integration runs `.ci/run`, which runs `make test`, then `signoff run signoff/nukcoreclock.toml` whole, prints `signoff/pending`, and reports its wall time and the CPU time of everything it ran. Other targets are listed below.
+
+| Target | Action |
+|---|---|
+| `make model-bench` | the model bench at CORNER: block characterisation, parameter file and model figures |
+| `make model-params` | regenerates the committed `model/params/tt.params` from the block benches at tt |
+| `make logic` | the logic bench around the model and the Icarus reset test |
+| `make ring` | the ring bench (tuning range) at CORNER |
+| `make bench BENCH=cp` | any block deck in `benches/` at CORNER |
+| `make loop-whole` | the whole loop on transistors for 100 reference cycles |
+| `make plots` | the PNGs in `doc/` |
 
 ## 5. Layout of the project
 
@@ -89,10 +135,11 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and the top level `nukcore.spice` |
-| `benches/` | ngspice decks of the blocks and the bench scripts (loop, detector offset, plots) |
+| `benches/` | ngspice decks of the blocks and the bench scripts (loop, model, logic, detector offset, plots) |
 | `nukmeasure/` | Python measurement, runner and fitting code, tested in `tests/` |
-| `rtl/` | integral-path logic, its testbench and the `d_cosim` wrapper |
+| `rtl/` | the control logic, its unit testbench, the logic bench, the reset test and the `d_cosim` wrapper |
+| `model/` | real-number SystemVerilog model of the analog blocks, its testbench and the typical parameter file |
 | `signoff/` | configuration, the locked limits (copied unchanged) and the pending list |
-| `doc/` | design review record, sequencer rules, block notes and plots |
+| `doc/` | design review record, sequencer description, register map, block notes and plots |
 | `tests/` | tests of the measurement code, own inputs in `tests/cases/` |
 | `tools/` | kit-cell extraction for hand runs |
