@@ -182,13 +182,13 @@ Xcore     vdd 0 ref_clk {controls}
 +         clk_out fb refb early pfd_early nukcore
 Cspine    clk_out 0 150f
 
-{logic_section(library, digital, analog, levels)}
+{logic_section(library, digital, analog, levels, stop if reset_release is None else reset_release + T_REF)}
 {analysis(stop, saved, initial)}
 .end
 """
 
 
-def logic_section(library, digital, analog, levels):
+def logic_section(library, digital, analog, levels, hold_until):
     return f"""* ---- logic ------------------------------------------------------------------------
 Ain       [refb rstsrc fb early pfd_early] [dref drstn dfb dearly dpfd_early] to_digital
 Alogic    [dref drstn dfb dearly dpfd_early] [{digital}] nukcore_cosim
@@ -203,9 +203,12 @@ Rfast_out logic_fast_start 0 1meg
 .model nukcore_cosim d_cosim simulation="{library}" delay=1p
 
 * ---- start-up levels ----------------------------------------------------------------
-* d_cosim drives every output low at the first time point. Each output passes a gate
-* that gives its reset level until 10 ps, so the blocks start from the presets.
-Vinit     initsrc 0  pwl(0 {{vdd}} 10p {{vdd}} 11p 0)
+* d_cosim drives every output low at the first time point, and under Verilator the
+* logic's synchronised reset has no falling edge at time 0, so its registers show 0
+* until the first reference edge after the release. Each output passes a gate that
+* gives its preset level until one reference cycle after the release, when the logic
+* shows the same levels, so the blocks start from the presets.
+Vinit     initsrc 0  pwl(0 {{vdd}} {hold_until:.9e} {{vdd}} {hold_until + 1e-12:.9e} 0)
 Ainit     [initsrc] [dinit] to_digital
 Ainitn    dinit dinitn hold_inv
 {held_outputs(digital, levels)}

@@ -24,3 +24,4 @@ The settling run replaces the ring, the dividers, the output buffer and the cont
 9. At ss one code correction by the ring bench's LSB left the settling run 0.7 MHz fast, and the proportional path held a static offset of -22 ps, because the integral path starts in its finest gear and needs microseconds to take that up. A preset gear of 8 took it up, but then swung the offset over 16 ps for 40 cycles. Fix: a second correction by the slope that the first one measured, down to 0.1 MHz.
 10. A settling run started from the converged state computed by short runs (detector flip point, pump charge, free runs) did not reach the BBPD's balance: in the finest gear the code was 1.7 LSB (tt) and 6 LSB (ss) off, which the finest step cannot take up in 72 cycles, and in gear 12 the loop hunted about the flip point with a period of about 60 cycles over 110 cycles. The stand-in dividers also quantise fb to the simulator's time steps (up to 1.7 ps). Not fixed yet: the bench in CI keeps its earlier start, and the runs are listed in the README (Section 2.5).
 11. The new logic drives bias_pd and fast_start as well. The override start holds both low, and the bench keeps its own start sequence (pd low, the bias filter bypassed for 10 ns), so the two outputs are only loaded in the deck.
+12. In the CI run on the whole logic the settling run at tt began about 1.8 ns from lock instead of 100 ps and did not settle in 60 cycles. Under Verilator inside d_cosim the logic's synchronised reset has no falling edge at time 0, so its registers showed 0 (m = 0, band 0, pump code 0, en low) until the first reference edge after the release, and the stand-in divider, which picks its modulus from m, started fb late. Fix: the gates that hold every logic output at its preset now hold until one reference cycle after the release (the whole run in the free runs), when the logic shows the same levels.
