@@ -50,7 +50,7 @@ The loop, ring, model and logic figures come from one whole CI run of commit fbb
 
 2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD and DAC on transistors with the whole logic co-simulated in Verilator (started from its override registers), replaces ring, dividers, output buffer and the kit buffers by stand-ins fitted at the corner, and runs 60 reference cycles from a 100 ps phase error, with the integral path preset in its finest gear at a code corrected by free runs. The transistor run starts every block on transistors 50 ps from lock and runs ten reference cycles. CI makes it at tt only. `locked` is the edge criterion of the first landing (one fb edge a reference edge and the offset settled within ±1 ps over the last 16 cycles). The review of the first loop asks for a settling run from the converged state that reaches the BBPD's balance, with only the oscillator and dividers as stand-ins, the detector driven by the chip's own drivers, a `locked` that needs both BBPD signs, and the model's agreement. That form was built and run by hand at tt and ss, but it did not reach the balance (Section 2.5), so the bench in CI keeps its earlier form, and those findings stay open.
 
-The loop figures of that CI run are listed below. The settling run at tt stalled at the 2.5 ps step and ran at 1.25 ps, and its fb edges at the start were about 1.8 ns off the free run's anchor, so the loop began 1.8 ns from lock instead of 100 ps and was still settling after 60 cycles (offset -14.5 ps, spread 14.8 ps over the last 16 cycles). The transistor run at tt kept its count and corrected in the right sign. The cause of the misplaced start was not found in this session: the logic's outputs in an Icarus run of the same reset sequence are steady, and the stand-in dividers run every modulus side by side.
+The loop figures of that CI run are listed below. The settling run at tt stalled at the 2.5 ps step and ran at 1.25 ps, and its fb edges at the start were about 1.8 ns off the free run's anchor, so the loop began 1.8 ns from lock instead of 100 ps and was still settling after 60 cycles (offset -14.5 ps, spread 14.8 ps over the last 16 cycles). The transistor run at tt kept its count and corrected in the right sign. The cause was found after the run: under Verilator the logic's synchronised reset has no falling edge at time 0, so its outputs read 0 (m = 0 among them) until the first reference edge after the release, and the stand-in divider started fb late. The bench now holds every logic output at its preset until one reference cycle after the release. A settling run of the mended bench at tt, made by hand (schematic, 60 cycles), was locked with an offset of -10.03 ps and a spread of 1.22 ps at the 2.5 ps step, in 1304 s of CPU. No whole CI run was made after the fix.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
