@@ -24,11 +24,15 @@ from nukmeasure.spicerun import ERRORS, spiceinit  # noqa: E402
 SUBCKT = "bbpd"
 WINDOW_PS = 20.0
 STEPS = 9
-STOP_NS = 0.35
+STOP_NS = 0.45
 MAX_GAP_PS = 0.1
 DEVICE = re.compile(r"^\s*N\S*\s", re.I)
 COMMENT = re.compile(r"\s[$;]|\s//")
 DELVT = re.compile(r"\s+delvtrand\s*=\s*\S+", re.I)
+OPERATING_POINT_FAILED = "operating point could not be simulated"
+OPTIONS = ".option klu method=trap itl1=500 rshunt=1e10"
+FALLBACKS = [("klu", OPTIONS), ("sparse", ".option method=trap itl1=500 rshunt=1e10"),
+             ("shunt", ".option klu method=trap itl1=500 rshunt=1e9")]
 PROBE = re.compile(r"^probe((?:\s+\S+){6})\s*$", re.M)
 
 
@@ -138,7 +142,7 @@ def parse_probes(log):
 # ---- deck ----------------------------------------------------------------------
 
 def deck(header_text, netlist_path):
-    """One ngspice deck whose control block bisects the fb edge."""
+    """One ngspice deck whose control block aligns the pins and then bisects the fb edge."""
     return f"""bbpd offset probe
 {header_text.rstrip()}
 .include {netlist_path}
@@ -147,36 +151,63 @@ def deck(header_text, netlist_path):
 * iterations and a 10 GOhm shunt on every node.
 .option klu method=trap itl1=500 rshunt=1e10
 
-* ---- supply and inputs through kit inverters ----------------------------------
+* ---- supply and sources -------------------------------------------------------
 Vdd      vdd    0 {{vdd}}
-Vrefsrc  refsrc 0 pulse({{vdd}} 0 50p 15p 15p 1.985n 4n)
-Vfbsrc   fbsrc  0 pulse({{vdd}} 0 {{50p+skew}} 15p 15p 1.985n 4n)
+Vrefsrc  refpulse 0 pulse(0 {{vdd}} 50p 15p 15p 1.985n 4n)
+Vfbsrc   fbpulse  0 pulse(0 {{vdd}} {{50p+skew}} 15p 15p 1.985n 4n)
 Vdnsrc   dnsrc  0 {{vdd}}
-Xrefdrv  0 vdd refsrc ref INVx1_ASAP7_75t_R
-Xfbdrv   0 vdd fbsrc  fb  INVx1_ASAP7_75t_R
-Xdndrv   0 vdd dnsrc  dn  INVx1_ASAP7_75t_R
 
-* ---- detector and port loads -----------------------------------------------------
-Xdut     vdd 0 ref fb dn early pfd_early bbpd
+* ---- reference path as in the loop: input inverters, then the core's BUFx4 ------
+Rref     refpulse refsrc 2k
+Cref     refsrc 0 10f
+Xrefin1  0 vdd refsrc refn    INVx2_ASAP7_75t_R
+Xrefin2  0 vdd refn   ref_clk INVx4_ASAP7_75t_R
+Xrefbuf  0 vdd ref_clk refb   BUFx4_ASAP7_75t_R
+
+* ---- feedback path: divcnt's output NAND, its rising input from a kit gate ------
+* The retiming flip-flop's QN falls to raise fb; the falling-edge side (nn) is high then.
+Xfbff    0 vdd fbpulse pn     INVx1_ASAP7_75t_R
+Xfbout   0 vdd pn vdd fb      NAND2x1_ASAP7_75t_R
+
+* ---- detector with the loads of refb and fb in the core --------------------------
+* The PFD's clock pins are its measured input capacitance (0.46 fF at tt), not the
+* kit flip-flops: these cost five times the CPU of the rest of the deck and moved
+* the flip by 0.08 ps at tt. The capacitors stand for gate charge, so they do not
+* take cscale.
+Xdut     vdd 0 refb fb dn early pfd_early bbpd
+Cpfd_ref refb      0 0.46f
+Cpfd_fb  fb        0 0.46f
+Xdndrv   0 vdd dnsrc dn       INVx1_ASAP7_75t_R
 Xearly   0 vdd early     early_b INVx1_ASAP7_75t_R
-Xpfd     0 vdd pfd_early pfd_b   INVx1_ASAP7_75t_R
-Cw_ref   ref       0 {{1f*wscale}}
+Xpfdout  0 vdd pfd_early pfd_b   INVx1_ASAP7_75t_R
+Cw_refb  refb      0 {{1f*wscale}}
 Cw_fb    fb        0 {{1f*wscale}}
 Cw_dn    dn        0 {{1f*wscale}}
 Cw_early early     0 {{1f*wscale}}
 Cw_pfd   pfd_early 0 {{1f*wscale}}
 
 * Control vectors are made before the first analysis so that they live in the
-* const plot and survive each reset.
+* const plot and survive each reset. The first run at zero source skew finds the
+* skew of the two paths, and the window is centred on it.
 .control
-let low = {-WINDOW_PS}
-let high = {WINDOW_PS}
+let low = 0
+let high = 0
+let centre = 0
 let step = 0
 let mid = 0
 let level = 0
 let finish = 0
 let supply = 0
 let half = 0
+tran 1p {STOP_NS}n
+let supply = v(vdd)[0]
+let half = supply / 2
+meas tran talign_ref when v(refb)=$&half rise=1 > /dev/null
+meas tran talign_fb when v(fb)=$&half rise=1 > /dev/null
+let centre = (talign_ref - talign_fb) * 1e12
+let low = centre - {WINDOW_PS}
+let high = centre + {WINDOW_PS}
+echo align $&centre
 while step < {STEPS + 2}
   if step = 0
     let mid = low
@@ -192,9 +223,7 @@ while step < {STEPS + 2}
   reset
   * Steps of 2 ps abort at -40 C on the input edge, so the step is held to 1 ps.
   tran 1p {STOP_NS}n
-  let supply = v(vdd)[0]
-  let half = supply / 2
-  meas tran tref when v(ref)=$&half rise=1 > /dev/null
+  meas tran tref when v(refb)=$&half rise=1 > /dev/null
   meas tran tfb when v(fb)=$&half rise=1 > /dev/null
   let level = v(early)[length(v(early)) - 1]
   let finish = time[length(time) - 1]
@@ -222,11 +251,18 @@ def run_seed(header_text, netlist_text, folder, seed, sigma):
     netlist_path = folder / "cells.spice"
     netlist_path.write_text(mismatched)
     spiceinit(folder)
-    (folder / "deck.sp").write_text(deck(header_text, netlist_path.resolve()))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder),
-                               "OPENBLAS_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
+    # KLU finds the operating point at ff cold but misses it for some seeds at tt, so such
+    # a seed is run again with the default solver (twice the CPU), then with a 1 GOhm shunt.
+    for solver, options in FALLBACKS:
+        text = deck(header_text, netlist_path.resolve()).replace(OPTIONS, options, 1)
+        (folder / "deck.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env={**os.environ, "SPICE_USERINIT_DIR": str(folder),
+                                   "OPENBLAS_NUM_THREADS": "1"})
+        log = done.stdout + done.stderr
+        (folder / f"run_{solver}.log").write_text(log)
+        if OPERATING_POINT_FAILED not in log:
+            break
     (folder / "run.log").write_text(log)
     bad = [match.group(0).strip() for match in ERRORS.finditer(log)]
     if done.returncode != 0 or bad:
@@ -249,20 +285,21 @@ def child_cpu():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--header", required=True, help="corner header: models, .temp, .param lines")
-    parser.add_argument("--netlist", required=True, help=".subckt bbpd and the kit cells it uses")
+    parser.add_argument("--netlist", required=True, action="append",
+                        help=".subckt bbpd, pfd and the kit cells of both paths (may be repeated)")
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--sigma", type=float, default=0.02, help="delvtrand sigma in volts")
     parser.add_argument("--seed-base", type=int, default=1)
     args = parser.parse_args(argv)
 
-    for path in (args.header, args.netlist):
+    for path in (args.header, *args.netlist):
         if not Path(path).is_file():
             sys.exit(f"bbpd_offset: no file {path}")
     if args.seeds < 1 or not args.sigma >= 0:
         sys.exit("bbpd_offset: seeds must be at least 1 and sigma not negative")
     header_text = Path(args.header).read_text()
-    netlist_text = Path(args.netlist).read_text()
+    netlist_text = "\n".join(Path(path).read_text() for path in args.netlist)
     try:
         apply_mismatch(netlist_text, args.seed_base, args.sigma)
     except OffsetError as error:

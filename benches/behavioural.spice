@@ -145,7 +145,13 @@ Apick6  [m2_d ~m1_d m0_d q6]   s6 beh_and
 Apick7  [m2_d m1_d ~m0_d q7]   s7 beh_and
 Apick8  [m2_d m1_d m0_d q8]    s8 beh_and
 Aany    [s4 s5 s6 s7 s8] fb_d beh_or
-Aout    [fb_d] [fb] beh_dac
+Aout    [fb_d] [fb_q] beh_dac
+* The output stage stays on kit cells (an INVx1 for the retiming flip-flop's QN,
+* then divcnt's NAND2), so the detectors see the chip's own fb edge.
+Xfbff   vss vdd fb_q pn INVx1_ASAP7_75t_R
+Xfbout  vss vdd pn vdd fb NAND2x1_ASAP7_75t_R
+Cw_fb_q fb_q    vss      {0.15f*wscale}         $ local wire estimate
+Cw_pn   pn      vss      {0.15f*wscale}         $ local wire estimate
 .model divcnt_by4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 .model divcnt_by5 d_fdiv(div_factor=5 high_cycles=2 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 .model divcnt_by6 d_fdiv(div_factor=6 high_cycles=3 i_count=0 rise_delay=1e-12 fall_delay=1e-12)

@@ -2,20 +2,15 @@
 # ----------------------------------------------------------------------------
 # loop.py   closed-loop bench with the logic in d_cosim
 # ----------------------------------------------------------------------------
-"""Run the closed loop at 4.0 GHz (N = 16) from preset codes with a phase error.
+"""Run the closed loop at 4.0 GHz (N = 16) from its converged state with a phase error.
 
 Under signoff the corner comes from $SIGNOFF_HEADER, the blocks from $SIGNOFF_NETLIST
 and the run folder is $SIGNOFF_DIR. By hand (make loop CORNER=tt) the same deck is
 built from circuits/ and the locked corners.
 
-Each run starts from the bias's operating point. Free runs with the logic held in
-reset (pump off) measure the free-running frequency at the preset band and code, the
-code is corrected, and the main run places a reference edge the phase error after a
-feedback edge at the detectors, one cycle after the pump is enabled.
-
-The default form is the specification's two-run form: a settling run with fitted
-behavioural ring and dividers, and ten reference cycles on transistors alone. The
-whole form (--form whole) runs every block on transistors for the settling run.
+The default form is the two-run form: a settling run with fitted behavioural ring,
+output buffer and dividers, and ten reference cycles on transistors alone. The whole
+form (--form whole) runs every block on transistors for the settling run.
 """
 
 import argparse
@@ -31,32 +26,38 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from nukmeasure import edges, spicerun  # noqa: E402
+from nukmeasure import behavioural_fit, edges, modelparams, rows, spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "pfd", "cp", "bbpd", "idac", "ring", "div2", "divcnt", "outbuf"]
-BENCH_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+BENCH_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R",
+               "INVx4_ASAP7_75t_R", "NAND2x1_ASAP7_75t_R"]
+# With the control buffers on transistors beside these stand-ins, Newton took about 33
+# iterations a time point (the whole loop on transistors takes 3.5), so they stay linear
+# followers in the settling run.
+STAND_INS = ["ring", "outbuf", "div2", "divcnt", "BUFx2_ASAP7_75t_R"]
 PRESETS = ROOT / "benches/loop_presets.toml"
 
-F_REF = 250e6
-M_VALUE = 8
-F_TARGET = 2 * M_VALUE * F_REF
-T_REF = 1 / F_REF
-PHASE_ERROR = 100e-12
-START_EDGE = 3                # first reference edge compared with the pump on
-FREQUENCY_RUN = 18.8e-9       # free run that measures the frequency
-FREQUENCY_WINDOW = 4.5e-9     # the ring is still settling from its start for about 12 ns
-ANCHOR_RUN = 18.8e-9          # free run that gives the feedback edges
-ANCHOR_AFTER = 14.6e-9
-FREE_REF_DELAY = 2e-9
-REF_EDGE = 20e-12
-MAX_STEP = 2.5e-12
-SETTLE = 100e-9               # no lock figure is taken before this time after the start edge
-TRANSISTOR_CYCLES = 10
-TRANSISTOR_PHASE_ERROR = 50e-12
-TRANSISTOR_CORNERS = ("tt",)
-PRESET_GEAR = 16
-CODE_TOLERANCE = 0.1e6         # free-running error left by the code correction
+F_REF                   = 250e6
+M_VALUE                 = 8
+F_TARGET                = 2 * M_VALUE * F_REF
+T_REF                   = 1 / F_REF
+PHASE_ERROR             = 100e-12
+START_EDGE              = 3         # first reference edge compared with the pump on
+FREQUENCY_RUN           = 18.8e-9   # free run that measures the frequency
+FREQUENCY_WINDOW        = 4.5e-9    # the transistor ring is still settling from its start for about 12 ns
+ANCHOR_AFTER            = 14.6e-9
+FREE_REF_DELAY          = 2e-9
+REF_EDGE                = 20e-12
+MAX_STEP                = 2.5e-12
+SETTLING_CYCLES         = 72
+TRANSISTOR_CYCLES       = 10
+TRANSISTOR_PHASE_ERROR  = 50e-12
+TRANSISTOR_CORNERS      = ("tt",)
+PRESET_GEAR             = 16        # finest gear, where the integral path sits after acquisition
+FRACTION_BITS           = 10
+R_PROP                  = 5e3       # pump resistor to vbp, times rscale
+MODEL_STEP_AT           = 0.6e-6
 
 
 # ----------------------------------------------------------------------------
@@ -93,15 +94,25 @@ def presets(corner):
     return table[corner]
 
 
+
+def header_parameter(header, name):
+    """The last value of .param name in a corner header."""
+    found = re.findall(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", Path(header).read_text())
+    if not found:
+        sys.exit(f"loop: the corner header {header} sets no {name}")
+    return float(found[-1])
+
+
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
 
-def build_logic(folder, band, code, icp):
+def build_logic(folder, band, code, fraction, icp):
     folder.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(["make", "-s", "-f", str(ROOT / "rtl/rtl.mk"), "cosim", f"COSIM_DIR={folder}",
-                           f"COSIM_BAND={band}", f"COSIM_CODE={code}", f"COSIM_ICP={icp}", f"COSIM_M={M_VALUE - 1}",
-                           f"COSIM_GEAR={PRESET_GEAR}", "COSIM_EN=1"], cwd=ROOT, capture_output=True, text=True)
+                           f"COSIM_BAND={band}", f"COSIM_CODE={code}", f"COSIM_FRACTION={fraction}",
+                           f"COSIM_ICP={icp}", f"COSIM_M={M_VALUE - 1}", f"COSIM_GEAR={PRESET_GEAR}", "COSIM_EN=1"],
+                          cwd=ROOT, capture_output=True, text=True)
     library = folder / "nukcore_cosim.so"
     if done.returncode != 0 or not library.is_file():
         sys.exit(f"loop: the logic library did not build in {folder}:\n{done.stdout}{done.stderr}")
@@ -116,33 +127,35 @@ def bits(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count - 1, -1, -1))
 
 
+LOGIC_INPUTS  = "refb rstsrc fb early pfd_early"
+LOGIC_OUTPUTS = (f"{bits('code', 11)} {bits('band', 4)} {bits('icp', 5)} {bits('m', 3)} "
+                 "cp_en force_up force_dn en lock bias_pd fast_start")
+
+
 def output_levels(band, code, icp):
-    """Each logic output's level while the logic is held in reset (its presets)."""
+    """Each logic output's level while the logic is held in reset (its override values)."""
     levels = {}
     for name, value, width in (("code", code, 11), ("band", band, 4), ("icp", icp, 5), ("m", M_VALUE - 1, 3)):
-        levels |= {f"d{name}{index}": (value >> index) & 1 for index in range(width)}
-    return levels | {"dcp_en": 0, "dforce_up": 0, "dforce_dn": 0, "den": 1, "dlock": 0, "dbias_pd": 0, "dfast_start": 0}
+        levels |= {f"{name}{index}": (value >> index) & 1 for index in range(width)}
+    return levels | {"cp_en": 0, "force_up": 0, "force_dn": 0, "en": 1, "lock": 0, "bias_pd": 0, "fast_start": 0}
 
 
-def held_outputs(digital, levels):
+def held_outputs(levels):
     """Gates that give the reset levels through the operating point, when d_cosim still drives 0."""
     lines = []
-    for name in digital.split():
+    for name in LOGIC_OUTPUTS.split():
         gate, other = ("hold_or", "dinit") if levels[name] else ("hold_and", "dinitn")
-        lines.append(f"Ahold_{name:<10} [{name} {other}] {name}_h {gate}")
+        lines.append(f"Ahold_{name:<10} [d_{name} {other}] h_{name} {gate}")
     return "\n".join(lines)
 
 
-def deck(header, netlist, kit, library, ref_delay, reset_release, stop, saved, levels, stand_ins=None, initial=None):
+def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial):
+    header, netlist, kit, _, stand_ins = setup
     if reset_release is None:
         reset_line = "Vrst      rstsrc  0  0"
     else:
         reset_line = f"Vrst      rstsrc  0  pwl(0 0 {reset_release:.9e} 0 {reset_release + 20e-12:.9e} {{vdd}})"
-    controls = f"0 fast_start en cp_en force_up force_dn {bits('icp', 5)} {bits('band', 4)} {bits('code', 11)} {bits('m', 3)}"
-    digital = (f"{bits('dcode', 11)} {bits('dband', 4)} {bits('dicp', 5)} {bits('dm', 3)} dcp_en dforce_up dforce_dn "
-               "den dlock dbias_pd dfast_start")
-    analog = (f"{bits('code', 11)} {bits('band', 4)} {bits('icp', 5)} {bits('m', 3)} cp_en force_up force_dn en lock "
-              "logic_bias_pd logic_fast_start")
+    controls = f"bias_pd fast_start en cp_en force_up force_dn {bits('icp', 5)} {bits('band', 4)} {bits('code', 11)} {bits('m', 3)}"
     return f"""* nukcoreclock closed loop
 .include {header}
 {f".include {stand_ins}" if stand_ins else ""}
@@ -151,8 +164,9 @@ def deck(header, netlist, kit, library, ref_delay, reset_release, stop, saved, l
 .include {ROOT}/circuits/nukcore.spice
 * Idle BSIM-CMG devices fail the default 1 pA current test for many iterations a step.
 * With a 5 ps step limit the run aborts at a reference edge (time step too small, in trap
-* and in gear), so the limit is 2.5 ps, 100 steps a cycle at 4 GHz.
-.option klu abstol=1e-11 method=trap
+* and in gear), so the limit is 2.5 ps, 100 steps a cycle at 4 GHz. reltol 2e-3 moves
+* the fb edges by less than 0.05 ps.
+.option klu abstol=1e-11 reltol=2e-3 method=trap
 
 * ---- supplies -------------------------------------------------------------------
 * The stimulus has its own supply, so power counts the IP alone.
@@ -162,42 +176,32 @@ Vstim     vstim   0  {{vdd}}
 * ---- reference with real edges -----------------------------------------------------
 * Every source reaches a kit cell through 2 kOhm and 10 fF, since a sharp corner of an
 * ideal source at a kit cell's input can stall the time step.
-Rref      refpulse refsrc 2k
-Cref      refsrc  0  10f
+Rref      refpulse refsrc {{2k*rscale}}
+Cref      refsrc  0  {{10f*cscale}}
 Vref      refpulse 0  pulse(0 {{vdd}} {ref_delay:.9e} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
 Xref1     0 vstim refsrc refn INVx2_ASAP7_75t_R
 Xref2     0 vstim refn ref_clk INVx4_ASAP7_75t_R
-
-* ---- start sequence ----------------------------------------------------------------
-* The bias filter is bypassed for the first 10 ns, as the sequencer does at start.
-Rfast     fastpulse fastsrc 2k
-Cfast     fastsrc 0  10f
-Vfast     fastpulse 0  pwl(0 {{vdd}} 10n {{vdd}} 10.02n 0)
-Xfast     0 vstim fastsrc fastn INVx2_ASAP7_75t_R
-Xfast2    0 vstim fastn fast_start INVx2_ASAP7_75t_R
 {reset_line}
 
 * ---- IP -------------------------------------------------------------------------
 Xcore     vdd 0 ref_clk {controls}
 +         clk_out fb refb early pfd_early nukcore
-Cspine    clk_out 0 150f
+Cspine    clk_out 0  {{150f*cscale}}
 
-{logic_section(library, digital, analog, levels, stop if reset_release is None else reset_release + T_REF)}
+{logic_section(library, levels, stop if reset_release is None else reset_release + T_REF)}
 {analysis(stop, saved, initial)}
 .end
 """
 
 
-def logic_section(library, digital, analog, levels, hold_until):
+def logic_section(library, levels, hold_until):
+    names = LOGIC_OUTPUTS.split()
     return f"""* ---- logic ------------------------------------------------------------------------
-Ain       [refb rstsrc fb early pfd_early] [dref drstn dfb dearly dpfd_early] to_digital
-Alogic    [dref drstn dfb dearly dpfd_early] [{digital}] nukcore_cosim
-Aout      [{" ".join(name + "_h" for name in digital.split())}] [{analog}] to_analog
-Rlock     lock 0 1meg
-* The override start holds bias_pd and fast_start low. The bench keeps its own start
-* sequence (pd low, filter bypassed for 10 ns), so these two outputs are only loaded.
-Rbias_pd  logic_bias_pd 0 1meg
-Rfast_out logic_fast_start 0 1meg
+Ain       [{LOGIC_INPUTS}] [{" ".join("d_" + name for name in LOGIC_INPUTS.split())}] to_digital
+Alogic    [{" ".join("d_" + name for name in LOGIC_INPUTS.split())}]
++         [{" ".join("d_" + name for name in names)}] nukcore_cosim
+Aout      [{" ".join("h_" + name for name in names)}] [{" ".join(names)}] to_analog
+Rlock     lock 0 {{1meg*rscale}}
 .model to_digital    adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 .model to_analog     dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p
 .model nukcore_cosim d_cosim simulation="{library}" delay=1p
@@ -211,17 +215,19 @@ Rfast_out logic_fast_start 0 1meg
 Vinit     initsrc 0  pwl(0 {{vdd}} {hold_until:.9e} {{vdd}} {hold_until + 1e-12:.9e} 0)
 Ainit     [initsrc] [dinit] to_digital
 Ainitn    dinit dinitn hold_inv
-{held_outputs(digital, levels)}
+{held_outputs(levels)}
 .model hold_or       d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model hold_and      d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model hold_inv      d_inverter(rise_delay=1e-12 fall_delay=1e-12)"""
 
 
 def analysis(stop, saved, initial):
+    # ngspice forces trtol to 1 when XSPICE devices exist; xtrtol puts back the default.
     return f""".include {initial}
 .save {' '.join(saved)}
 .tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
 .control
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
@@ -235,8 +241,9 @@ def operating_point(folder, setup):
     The operating point of the whole loop does not converge: the kit's flip-flops and
     the dividers' dynamic nodes leave it singular, and a shunt on every node that
     rescues it would load the 10 MOhm nring filter. The bias alone converges, so the
-    loop runs start from its state (uic) with every other node at 0 V, and the ring,
-    dividers and logic settle within a few nanoseconds.
+    loop runs start from its state (uic) with every other node at 0 V. It is solved
+    with fast_start low, as the logic holds it in the override start, because the
+    filtered nodes would take microseconds to leave a fast-start state.
     """
     header, netlist, kit, vdd, stand_ins = setup
     text = f"""* bias operating point
@@ -246,7 +253,7 @@ def operating_point(folder, setup):
 .include {kit}
 .option klu method=trap
 Vdd       vdd     0  {{vdd}}
-Vfast     fast    0  {{vdd}}
+Vfast     fast    0  0
 Xbias     vdd 0 0 fast nbias pbias nring vbp bias
 {"".join(f"Cw_{name} {name} 0 {{1f*wscale}}{chr(10)}" for name in ("nbias", "pbias", "nring", "vbp"))}
 .control
@@ -269,9 +276,7 @@ write op.raw
         if not name.startswith("v(") or "#" in name:
             continue
         node = name[2:-1]
-        if node.startswith("xbias."):
-            lines.append(f".ic v(xcore.{node})={value:.9g}")
-        elif node in ("nbias", "pbias", "nring", "vbp"):
+        if node.startswith("xbias.") or node in ("nbias", "pbias", "nring", "vbp"):
             lines.append(f".ic v(xcore.{node})={value:.9g}")
     if "v(vbp)" not in state or len(lines) < 8:
         sys.exit(f"loop: the bias operating point in {folder} is incomplete")
@@ -312,19 +317,19 @@ def simulate(folder, text, minutes):
 
 
 # ----------------------------------------------------------------------------
-# Pre-runs: free-running frequency at the preset codes
+# Converged state: free-running frequency and the pump's charge at lock
 # ----------------------------------------------------------------------------
 
-def free_run(folder, setup, initial, band, code, icp, stop):
+def free_run(folder, setup, initial, band, code, icp):
     """Free-running ring with the logic held in reset: (frequency, fb edges, reference path delay)."""
-    header, netlist, kit, vdd, stand_ins = setup
-    library = build_logic(folder, band, code, icp)
-    text = deck(header, netlist, kit, library, FREE_REF_DELAY, None, stop, ["v(refb)", "v(fb)", "v(xcore.osc)"],
-                output_levels(band, code, icp), stand_ins, initial)
+    vdd = setup[3]
+    library = build_logic(folder, band, code, 0, icp)
+    text = deck(setup, library, FREE_REF_DELAY, None, FREQUENCY_RUN,
+                ["v(refb)", "v(fb)", "v(xcore.osc)"], output_levels(band, code, icp), initial)
     wave = simulate(folder, text, 20)
     fb = edges.rising_edges(wave.time, wave["v(fb)"], vdd / 2)
     osc = edges.rising_edges(wave.time, wave["v(xcore.osc)"], vdd / 2)
-    late = osc[osc > stop - FREQUENCY_WINDOW]
+    late = osc[osc > FREQUENCY_RUN - FREQUENCY_WINDOW]
     if late.size < 16:
         sys.exit(f"loop: the ring did not run at band {band} code {code} ({osc.size} ring edges) in {folder}")
     frequency = (late.size - 1) / float(late[-1] - late[0])
@@ -333,51 +338,159 @@ def free_run(folder, setup, initial, band, code, icp, stop):
     # The buffer can give a spurious edge as it starts, so each source crossing is paired
     # with the first refb edge after it.
     refb = edges.rising_edges(wave.time, wave["v(refb)"], vdd / 2)
-    source = FREE_REF_DELAY + REF_EDGE / 2 + T_REF * np.arange(int((stop - FREE_REF_DELAY) / T_REF))
+    source = FREE_REF_DELAY + REF_EDGE / 2 + T_REF * np.arange(int((FREQUENCY_RUN - FREE_REF_DELAY) / T_REF))
     following = np.searchsorted(refb, source)
     if source.size < 2 or following[-1] >= refb.size:
         sys.exit(f"loop: the reference edges did not reach refb in {folder}")
     return frequency, fb, float(np.median(refb[following] - source))
 
 
+def pump_charge(folder, header, netlist, kit, icp, skew):
+    """Net charge into vprop in one reference cycle with fb skew after refb at the pins (C),
+    and the move of vbp's mean when the pump is enabled (V).
+
+    ref and fb come through the core's own drivers (BUFx4, and divcnt's NAND2 behind a
+    kit gate) and vprop is held at vbp, so the charge is what the loop must cancel when
+    it sits where the BBPD flips. vbp is taken too, since the enabled pump's dump
+    currents move it off its value in the free runs.
+    """
+    icp_lines = "\n".join(f"Vicp{bit}     icp{bit}    0  {{vdd*{(icp >> bit) & 1}}}" for bit in range(4, -1, -1))
+    text = f"""* pump charge at lock
+.include {header}
+.include {netlist}
+.include {kit}
+.option klu abstol=1e-11 reltol=2e-3 method=trap rshunt=1e10
+.param skew=0 cpen=0
+Vdd       vdd     0  {{vdd}}
+Vstim     vstim   0  {{vdd}}
+Vfast     fast    0  0
+
+* ---- reference path -----------------------------------------------------------
+Vref      refpulse 0  pulse(0 {{vdd}} 1n {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
+Rref      refpulse refsrc {{2k*rscale}}
+Cref      refsrc  0  {{10f*cscale}}
+Xref1     0 vstim refsrc refn INVx2_ASAP7_75t_R
+Xref2     0 vstim refn ref_clk INVx4_ASAP7_75t_R
+Xrefbuf   0 vdd ref_clk refb BUFx4_ASAP7_75t_R
+
+* ---- feedback path --------------------------------------------------------------
+Vfb       fbpulse 0  pulse(0 {{vdd}} {{1n+skew}} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
+Rfb       fbpulse fbsrc {{2k*rscale}}
+Cfb       fbsrc   0  {{10f*cscale}}
+Xfbff     0 vdd fbsrc pn INVx1_ASAP7_75t_R
+Xfbout    0 vdd pn vstim fb NAND2x1_ASAP7_75t_R
+
+* ---- bias, detectors and pump at the trimmed code --------------------------------
+{icp_lines}
+Vcpen     cp_en   0  {{cpen}}
+Xbias     vdd 0 0 fast nbias pbias nring vbp bias
+Xpfd      vdd 0 refb fb up upb dn dnb pfd
+Xbbpd     vdd 0 refb fb dn early pfd_early bbpd
+Xcp       vdd 0 up upb dn dnb 0 0 cp_en icp4 icp3 icp2 icp1 icp0 nbias pbias vbp vprop cp
+Vhold     vprop   vbp  0
+{"".join(f"Cw_{name:<9} {name:<9} 0 {{1f*wscale}}{chr(10)}" for name in
+         ("refb", "fb", "up", "upb", "dn", "dnb", "early", "pfd_early", "nbias", "pbias", "nring", "vbp", "vprop"))}
+* The first run, with the pump disabled, finds the skew of the two paths and vbp. The
+* second enables the pump, sets the wanted skew at the pins and integrates the second
+* cycle, the first one leaving the PFD's start state.
+.control
+let shift = 0
+let supply = 0
+let vbp_before = 0
+tran 1p 1.4n
+let supply = v(vdd)[0]
+let half = supply / 2
+meas tran align_ref when v(refb)=$&half rise=1
+meas tran align_fb when v(fb)=$&half rise=1
+meas tran vbp_off avg v(vbp) from=0.2n to=1.4n
+let vbp_before = vbp_off
+let shift = align_ref - align_fb + {skew:.6e}
+alterparam skew = $&shift
+alterparam cpen = $&supply
+reset
+tran 1p {1e-9 + 2 * T_REF:.6e}
+let half = v(vdd)[0] / 2
+meas tran pin_ref when v(refb)=$&half rise=2
+meas tran pin_fb when v(fb)=$&half rise=2
+meas tran charge integ i(vhold) from={1e-9 + 0.75 * T_REF:.6e} to={1e-9 + 1.75 * T_REF:.6e}
+meas tran vbp_mean avg v(vbp) from={1e-9 + 0.75 * T_REF:.6e} to={1e-9 + 1.75 * T_REF:.6e}
+let pin_skew = pin_fb - pin_ref
+let vbp_shift = vbp_mean - vbp_before
+echo "pin_skew_s = $&pin_skew"
+echo "charge_c = $&charge"
+echo "vbp_shift_v = $&vbp_shift"
+.endc
+.end
+"""
+    log = spicerun.run(text, folder, 20)
+    if "failed" in log:
+        sys.exit(f"loop: a measure failed in the pump charge run in {folder}")
+    found = dict(re.findall(r"^(pin_skew_s|charge_c|vbp_shift_v) = (\S+)$", log, re.M))
+    if len(found) != 3:
+        sys.exit(f"loop: the pump charge run in {folder} printed no charge or vbp")
+    pin_skew, charge, vbp = (float(found[name]) for name in ("pin_skew_s", "charge_c", "vbp_shift_v"))
+    if abs(pin_skew - skew) > 0.2e-12 or not abs(charge) < 1e-13 or not abs(vbp) < 0.05:
+        sys.exit(f"loop: pump charge run in {folder}: skew {pin_skew:.4g} s for {skew:.4g} s, "
+                 f"charge {charge:.4g} C, vbp {vbp:.4g} V")
+    return charge, vbp
+
+
+def converged_code(level):
+    """Integer code and 10-bit fraction of a DAC level in LSB."""
+    code = int(np.floor(level))
+    fraction = int(round((level - code) * 2 ** FRACTION_BITS))
+    if fraction == 2 ** FRACTION_BITS:
+        code, fraction = code + 1, 0
+    return code, fraction
+
+
 # ----------------------------------------------------------------------------
 # One closed-loop run
 # ----------------------------------------------------------------------------
 
-def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, minutes):
-    """Operating point, two free runs that set the code, then the loop from the phase error.
+def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, minutes, lock_point):
+    """Operating point, two free runs and the converged code, then the loop from the phase error.
 
     Returns (figures, wave, start time, CPU seconds)."""
     header, netlist, kit, vdd = base_setup
     folder.mkdir(parents=True, exist_ok=True)
     stand_ins = None
     if behavioural:
-        from nukmeasure import behavioural_fit
         stand_ins = folder / "stand_ins.spice"
         stand_ins.write_text(behavioural_fit.stand_ins(behavioural, corner))
     setup = (header, netlist, kit, vdd, stand_ins)
     table = presets(corner)
     band, code, icp, lsb = table["band"], table["code"], table["icp"], table["lsb_mhz"] * 1e6
 
-    # Free-running frequency at the preset, then up to two corrections of the code, the
-    # second by the slope that the first measured. The integral path starts in its finest
-    # gear, which would need microseconds to take up a residual error, and the proportional
-    # path alone holds 10 ps of offset for each 1 MHz left.
+    # Free-running frequency at the preset code and at the code that the band's step
+    # predicts; their slope places the code, with its fraction, at 4.0 GHz.
     initial = operating_point(folder / "op", setup)
-    frequency, fb, ref_path = free_run(folder / "free0", setup, initial, band, code, icp, FREQUENCY_RUN)
-    for attempt in (1, 2):
-        if abs(F_TARGET - frequency) <= CODE_TOLERANCE:
-            break
-        corrected = int(round(code + (F_TARGET - frequency) / lsb))
-        if not 64 <= corrected <= 1983:
-            sys.exit(f"loop: band {band} needs code {corrected} for {F_TARGET / 1e9} GHz; the presets are off")
+    frequency, fb, ref_path = free_run(folder / "free0", setup, initial, band, code, icp)
+    slope = lsb
+    corrected = int(round(code + (F_TARGET - frequency) / lsb))
+    if not 64 <= corrected <= 1983:
+        sys.exit(f"loop: band {band} needs code {corrected} for {F_TARGET / 1e9} GHz; the presets are off")
+    if corrected != code:
         previous = frequency
-        frequency, fb, ref_path = free_run(folder / f"free{attempt}", setup, initial, band, corrected, icp, ANCHOR_RUN)
-        if corrected != code:
-            lsb = abs(frequency - previous) / abs(corrected - code) or lsb
+        frequency, fb, ref_path = free_run(folder / "free1", setup, initial, band, corrected, icp)
+        slope = (frequency - previous) / (corrected - code)
+        if not 0.3 * lsb < slope < 3 * lsb:
+            sys.exit(f"loop: the DAC step measured {slope / 1e6:.3f} MHz at band {band}, expected near {lsb / 1e6} MHz")
         code = corrected
     if fb[fb > ANCHOR_AFTER].size < 1:
         sys.exit(f"loop: no feedback edge after {ANCHOR_AFTER:.3g} s in {folder}")
+
+    # At lock vprop sits R times the pump's mean current above vbp, and vbp itself moves
+    # once the pump is enabled. The DAC must take back the frequency of vprop's move from
+    # the free runs for the loop to balance where the BBPD flips.
+    charge, vbp_shift = lock_point
+    kp = behavioural_fit.fit_values(corner)["kp"] * 1e9
+    vprop_shift = vbp_shift + R_PROP * header_parameter(header, "rscale") * charge * F_REF
+    charge_shift = -kp * vprop_shift / slope
+    level = code + (F_TARGET - frequency) / slope + charge_shift
+    if not 64 <= level <= 1983:
+        sys.exit(f"loop: the converged code {level:.2f} at band {band} is outside the DAC's range")
+    start_code, fraction = converged_code(level)
 
     # reference edges placed on the free-running feedback edges
     anchor = fb[fb > ANCHOR_AFTER][0]
@@ -385,20 +498,21 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     ref_delay = start - ref_path - REF_EDGE / 2 - START_EDGE * T_REF
     if ref_delay < T_REF / 2 + 0.5e-9:
         sys.exit(f"loop: the feedback edge at {anchor:.4g} s leaves no room for {START_EDGE} reference cycles")
-    # The logic loads its presets, and enables the pump, on the third edge after reset.
+    # The logic loads the override state, and enables the pump, on the third edge after reset.
     reset_release = ref_delay + (START_EDGE - 3.5) * T_REF
     stop = start + cycles * T_REF + 1e-9
 
     main_folder = folder / "main"
-    library = build_logic(main_folder, band, code, icp)
+    library = build_logic(main_folder, band, start_code, fraction, icp)
     saved = ["v(refb)", "v(fb)", "v(clk_out)", "i(vdd)", "v(xcore.vprop)", "v(xcore.osc)", "v(lock)", "v(cp_en)",
              "v(early)", "v(pfd_early)"] + [f"v(code{index})" for index in range(11)]
-    text = deck(header, netlist, kit, library, ref_delay, reset_release, stop, saved, output_levels(band, code, icp),
-                stand_ins, initial)
+    text = deck(setup, library, ref_delay, reset_release, stop, saved, output_levels(band, start_code, icp), initial)
     wave = simulate(main_folder, text, minutes)
     cpu = sum(float(path.read_text()) for path in folder.rglob("cpu_s.txt"))
-    figures = {"preset_band": band, "preset_code": code, "preset_error_mhz": (frequency - F_TARGET) / 1e6,
-               "ref_path_ps": ref_path * 1e12, "step_ps": float((main_folder / "step.txt").read_text()) * 1e12}
+    figures = {"preset_band": band, "preset_code": start_code, "preset_fraction": fraction,
+               "free_error_mhz": (frequency - F_TARGET) / 1e6, "dac_step_mhz": slope / 1e6,
+               "vprop_shift_mv": vprop_shift * 1e3, "charge_shift_lsb": charge_shift, "ref_path_ps": ref_path * 1e12,
+               "step_ps": float((main_folder / "step.txt").read_text()) * 1e12}
     return figures, wave, start, cpu
 
 
@@ -410,56 +524,66 @@ def print_figures(figures, names, suffix=""):
         print(f"{name}{suffix} = {text}")
 
 
+PRESET_FIGURES = ["preset_band", "preset_code", "preset_fraction", "free_error_mhz", "dac_step_mhz",
+                  "vprop_shift_mv", "charge_shift_lsb", "ref_path_ps", "step_ps"]
+
+
+def print_settling(settling, suffix, run):
+    print_figures(settling, ["locked", "settled", "both_signs", "offset_ps", "offset_spread_ps", "slips",
+                             "early_share", "lock_flag"], suffix)
+    if settling["lock_flag_cycle"] is None:
+        print(f"note: the logic's lock flag has not risen in the {run}")
+    else:
+        print(f"lock_flag_cycle{suffix} = {settling['lock_flag_cycle']}")
+
+
 # ----------------------------------------------------------------------------
 # The two forms of the loop bench
 # ----------------------------------------------------------------------------
 
-def whole(folder, setup, corner, args):
+def whole(folder, setup, corner, args, lock_point):
     """Every block on transistors for the whole settling run."""
-    figures, wave, start, cpu = closed_loop(folder / "whole", setup, corner, [], args.cycles, PHASE_ERROR, args.minutes)
+    vdd = setup[3]
+    figures, wave, start, cpu = closed_loop(folder / "whole", setup, corner, [], args.cycles, PHASE_ERROR,
+                                            args.minutes, lock_point)
     try:
-        figures |= edges.measure(wave, ref="v(refb)", fb="v(fb)", out="v(clk_out)", supply="i(vdd)", vdd=setup[3],
-                                 fref=F_REF, settle=start + SETTLE)
+        settling = rows.settling_figures(wave, vdd, F_REF, start, start - T_REF / 4)
+        outputs = edges.measure(wave, ref="v(refb)", fb="v(fb)", out="v(clk_out)", supply="i(vdd)", vdd=vdd,
+                                fref=F_REF, settle=start)
     except edges.MeasureError as error:
         sys.exit(f"loop: {error}")
-    figures["lock_flag"] = int(float(wave["v(lock)"][-1]) > setup[3] / 2)
     print("loop_form = 1")
-    print_figures(figures, ["preset_band", "preset_code", "preset_error_mhz", "ref_path_ps", "step_ps", "locked", "offset_ps", "offset_spread_ps",
-                            "slips", "ref_spur_dbc", "harmonic_spur_dbc", "divide_ratio", "power_mw", "out_duty_pct",
-                            "ref_cycles", "lock_flag"])
+    print_figures(figures, PRESET_FIGURES)
+    print_settling(settling, "", "whole run")
+    print_figures(outputs, ["ref_spur_dbc", "harmonic_spur_dbc", "divide_ratio", "power_mw", "out_duty_pct"])
     print(f"phase_error_start_ps = {PHASE_ERROR * 1e12:.1f}")
     print(f"cpu_s = {cpu:.1f}")
-    return figures["offset_ps"]
+    return settling["offset_ps"]
 
 
-def two_runs(folder, setup, corner, args, pool):
-    """Settling run with behavioural oscillator and dividers, and a short run on transistors alone.
-
-    The two runs are independent, so they run side by side, one ngspice thread each."""
+def two_runs(folder, setup, corner, args, pool, lock_point):
+    """Settling run with behavioural oscillator and dividers, and a short run on transistors alone."""
     vdd = setup[3]
 
-    # run 1: settling, with the ring, dividers, output buffer and control buffers as fitted stand-ins
-    settling_run = pool.submit(closed_loop, folder / "settling", setup, corner,
-                               ["ring", "div2", "divcnt", "outbuf", "kitcells"], args.cycles, PHASE_ERROR, args.minutes)
+    # run 1: settling, with the ring, its output buffer and the dividers as fitted stand-ins
+    settling_run = pool.submit(closed_loop, folder / "settling", setup, corner, STAND_INS, args.cycles,
+                               PHASE_ERROR, args.minutes, lock_point)
 
     # run 2: every block on transistors, started near lock. It costs about 30 CPU minutes at tt
-    # and twice that at ff, where the step limit must be halved, so CI makes it at tt alone;
-    # the rows that need it stay open at ss and ff.
+    # and twice that at ff, so CI makes it at tt alone; the rows that need it stay open at ss and ff.
     transistor_run = None
-    if corner in TRANSISTOR_CORNERS or args.all_corners:
+    if (corner in TRANSISTOR_CORNERS or args.all_corners) and not args.settling_only:
         transistor_run = pool.submit(closed_loop, folder / "transistors", setup, corner, [], TRANSISTOR_CYCLES,
-                                     TRANSISTOR_PHASE_ERROR, args.minutes)
+                                     TRANSISTOR_PHASE_ERROR, args.minutes, lock_point)
 
     figures, wave, start, cpu_settling = settling_run.result()
     try:
-        settling = edges.measure(wave, ref="v(refb)", fb="v(fb)", out="v(clk_out)", supply="i(vdd)", vdd=vdd,
-                                 fref=F_REF, settle=start + SETTLE)
+        settling = rows.settling_figures(wave, vdd, F_REF, start, start - T_REF / 4)
     except edges.MeasureError as error:
         sys.exit(f"loop: settling run: {error}")
-    settling["lock_flag"] = int(float(wave["v(lock)"][-1]) > vdd / 2)
     print("loop_form = 2")
-    print_figures(figures, ["preset_band", "preset_code", "preset_error_mhz", "ref_path_ps", "step_ps"], "_settling")
-    print_figures(settling, ["locked", "offset_ps", "offset_spread_ps", "slips", "lock_flag"], "_settling")
+    print_figures(figures, PRESET_FIGURES, "_settling")
+    print_settling(settling, "_settling", "settling run")
     print(f"cpu_settling_s = {cpu_settling:.1f}")
     if transistor_run is None:
         print(f"cpu_s = {cpu_settling:.1f}")
@@ -471,16 +595,93 @@ def two_runs(folder, setup, corner, args, pool):
                                        fref=F_REF, start=start, cycles=TRANSISTOR_CYCLES)
     except edges.MeasureError as error:
         sys.exit(f"loop: transistor run: {error}")
-    print_figures(figures, ["preset_band", "preset_code", "preset_error_mhz", "ref_path_ps", "step_ps"], "_transistors")
+    print_figures(figures, PRESET_FIGURES, "_transistors")
     print_figures(transistors, ["count_ok", "offset_first_ps", "offset_last_ps", "correction_ok"], "_transistors")
     print(f"cpu_transistors_s = {cpu_transistors:.1f}")
 
     # figures of the rows, each from the run that can give it
-    print(f"locked = {int(settling['locked'] and transistors['count_ok'] and transistors['correction_ok'])}")
+    print(f"locked = {rows.loop_locked(settling, transistors)}")
     print(f"ref_spur_dbc = {transistors['ref_spur_dbc']:.2f}")
     print(f"power_mw = {transistors['power_mw']:.4f}")
+
+    # the model's correction of the same step against the transistors' own
+    if (ROOT / "model/model.mk").is_file():
+        state = figures | {"preset_icp": presets(corner)["icp"]}
+        found = model_offsets(folder / "model", corner, state, args.model_params)
+        try:
+            error = rows.model_error_pct(transistors["offsets_ps"], found)
+        except edges.MeasureError as problem:
+            sys.exit(f"loop: model agreement: {problem}")
+        print(f"correction_transistors_ps = {rows.phase_correction(transistors['offsets_ps']):.3f}")
+        print(f"correction_model_ps = {rows.phase_correction(found):.3f}")
+        print(f"model_error_pct = {error:.2f}")
     print(f"cpu_s = {cpu_settling + cpu_transistors:.1f}")
     return settling["offset_ps"]
+
+
+# ----------------------------------------------------------------------------
+# Model on the same phase step
+# ----------------------------------------------------------------------------
+
+def model_offsets(folder, corner, state, given_params):
+    """fb-to-ref offsets of the model over the transistor run's cycles after the same phase step.
+
+    The model starts from the transistor run's converged state and is left to settle
+    before the reference steps, so the step meets a loop at rest, as in the short run.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    params = Path(given_params).resolve() if given_params else folder / "model.params"
+    if not given_params:
+        done = subprocess.run([sys.executable, str(ROOT / "benches/model.py"), "--corner", corner, "--dir",
+                               str(folder / "bench"), "--write-params", str(params)], capture_output=True, text=True)
+        if done.returncode != 0 or not params.is_file():
+            sys.exit(f"loop: the model parameters were not written:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    elif not params.is_file():
+        sys.exit(f"loop: no model parameter file {params}")
+    # The model rests at its own lock code, which differs from the transistor ring's by the
+    # ring table's error (18 LSB at tt), so the step meets the model's loop at rest too.
+    try:
+        code, fraction = modelparams.converged_code(modelparams.read(params), state["preset_band"], F_TARGET, F_REF)
+    except modelparams.ParamsError as error:
+        sys.exit(f"loop: model parameters: {error}")
+    edges_file = folder / "edges.txt"
+    plusargs = (f"+preset=1 +band={state['preset_band']} +code={code} "
+                f"+fraction={fraction} +icp={state['preset_icp']} +gear={PRESET_GEAR} "
+                f"+step_ps={TRANSISTOR_PHASE_ERROR * 1e12:g} +step_us={MODEL_STEP_AT * 1e6:g} "
+                f"+stop_us={(MODEL_STEP_AT + (TRANSISTOR_CYCLES + 2) * T_REF) * 1e6:g} +seed=1 +edges={edges_file}")
+    done = subprocess.run(["make", "-s", "-C", str(ROOT), "model-icarus", f"PARAMS={params}", "CFG=4g0",
+                           f"MODEL_BUILD={folder / 'build'}", f"MODEL_ARGS={plusargs}"],
+                          capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    # The run ends long before the lock detector's window could close, so only a failure of
+    # another assertion than the lock time stops the bench.
+    failures = re.findall(r"^assert_failures = (\S+)$", done.stdout, re.M)
+    failed = re.findall(r"^assert (\w+) failed at ", done.stdout, re.M)
+    if len(failures) != 1 or len(failed) != float(failures[0]) or set(failed) - {"lock_time"}:
+        sys.exit(f"loop: the model run failed (assert_failures {failures}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    try:
+        out = rows.read_edge_file(edges_file)
+        ref = rows.read_edge_file(f"{edges_file}.ref")
+        return rows.edge_offsets(ref[ref > MODEL_STEP_AT], out, TRANSISTOR_CYCLES) * 1e12
+    except edges.MeasureError as error:
+        sys.exit(f"loop: model run: {error}")
+
+
+# ----------------------------------------------------------------------------
+# Detector
+# ----------------------------------------------------------------------------
+
+def detector_offsets(folder, header, netlist, kit, count, base, sigma):
+    """Offsets in ps at the detector's pins, one a seed."""
+    done = subprocess.run([sys.executable, str(ROOT / "benches/bbpd_offset.py"), "--header", str(header),
+                           "--netlist", str(netlist), "--netlist", str(kit), "--dir", str(folder),
+                           "--seeds", str(count), "--sigma", str(sigma), "--seed-base", str(base)],
+                          capture_output=True, text=True)
+    found = [float(value) for value in re.findall(r"^offset_ps = (\S+)$", done.stdout, re.M)]
+    if done.returncode != 0 or len(found) != count:
+        sys.exit(f"loop: the detector offset bench failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    cpu = sum(float(value) for value in re.findall(r"^note: seed \d+ took (\S+) s of CPU", done.stdout, re.M))
+    return found, cpu
 
 
 def main():
@@ -489,10 +690,13 @@ def main():
     parser.add_argument("--dir", help="run folder (default build/loop/CORNER, or $SIGNOFF_DIR)")
     parser.add_argument("--form", choices=("two-run", "whole"), default="two-run",
                         help="two-run: behavioural settling run and a short transistor run; whole: all transistors")
-    parser.add_argument("--cycles", type=int, default=60, help="reference cycles of the settling run")
+    parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES, help="reference cycles of the settling run")
     parser.add_argument("--seeds", type=int, default=30, help="named mismatch seeds of the detector")
     parser.add_argument("--minutes", type=float, default=85)
+    parser.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
     parser.add_argument("--all-corners", action="store_true", help="make the short transistor run at ss and ff too")
+    parser.add_argument("--settling-only", action="store_true", help="leave out the short transistor run")
+    parser.add_argument("--model-params", help="model parameter file of this corner, in place of characterising")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build/loop" / args.corner).resolve()
@@ -500,36 +704,37 @@ def main():
     corner, vdd, header, netlist, kit = corner_setup(args, folder)
     setup = (header, netlist, kit, vdd)
     began = time.time()
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        # detector offset over named seeds, beside the loop runs
-        offsets = pool.submit(detector_offsets, folder / "bbpd", header, netlist, args.seeds) if args.seeds else None
+
+    # The nominal detector gives the skew at which the loop balances, and the pump's
+    # charge there sets the converged code of both loop runs.
+    (nominal,), cpu_nominal = detector_offsets(folder / "bbpd" / "nominal", header, netlist, kit, 1, 0, 0.0)
+    lock_point = pump_charge(folder / "charge", header, netlist, kit, presets(corner)["icp"], nominal * 1e-12)
+    cpu_charge = float((folder / "charge" / "cpu_s.txt").read_text())
+    print(f"detector_offset_nominal_ps = {nominal:.3f}")
+    print(f"pump_charge_fc = {lock_point[0] * 1e15:.4f}")
+    print(f"vbp_shift_mv = {lock_point[1] * 1e3:.4f}")
+    print(f"cpu_setup_s = {cpu_nominal + cpu_charge:.1f}")
+
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        seeds = None
+        if args.seeds:
+            seeds = pool.submit(detector_offsets, folder / "bbpd" / "seeds", header, netlist, kit, args.seeds, 1, 0.02)
         if args.form == "whole":
-            offset = whole(folder, setup, corner, args)
+            offset = whole(folder, setup, corner, args, lock_point)
         else:
-            offset = two_runs(folder, setup, corner, args, pool)
-        print(f"wall_s = {time.time() - began:.1f}")
+            offset = two_runs(folder, setup, corner, args, pool, lock_point)
 
         # the detector's offset at each seed, added to the loop's own offset
-        if offsets is not None:
-            values = offsets.result()
-            nominal = values.pop(0)
-            print(f"detector_offset_nominal_ps = {nominal:.3f}")
-            for value in values:
-                print(f"static_phase_error_ps = {abs(offset + value - nominal):.3f}")
-
-
-def detector_offsets(folder, header, netlist, seeds):
-    """Offsets in ps: the nominal detector first, then one a seed."""
-    values = []
-    for count, base, sigma in ((1, 0, 0.0), (seeds, 1, 0.02)):
-        done = subprocess.run([sys.executable, str(ROOT / "benches/bbpd_offset.py"), "--header", str(header),
-                               "--netlist", str(netlist), "--dir", str(folder / f"s{base}"), "--seeds", str(count),
-                               "--sigma", str(sigma), "--seed-base", str(base)], capture_output=True, text=True)
-        found = [float(value) for value in re.findall(r"^offset_ps = (\S+)$", done.stdout, re.M)]
-        if done.returncode != 0 or len(found) != count:
-            sys.exit(f"loop: the detector offset bench failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-        values += found
-    return values
+        if seeds is not None:
+            values, cpu_seeds = seeds.result()
+            print(f"cpu_detector_s = {cpu_seeds:.1f}")
+            try:
+                errors = rows.static_phase_errors(offset, values, nominal)
+            except edges.MeasureError as error:
+                sys.exit(f"loop: {error}")
+            for value in errors:
+                print(f"static_phase_error_ps = {value:.3f}")
+    print(f"wall_s = {time.time() - began:.1f}")
 
 
 if __name__ == "__main__":

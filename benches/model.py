@@ -511,8 +511,9 @@ def detector(setup):
 # ----------------------------------------------------------------------------
 
 PFD_EARLY_EDITS = (
-    ("Vfbsrc   fbsrc  0 pulse({vdd} 0 {50p+skew} 15p 15p 1.985n 4n)", "Vfbsrc   fbsrc  0 {vdd}"),
+    ("Vfbsrc   fbpulse  0 pulse(0 {vdd} {50p+skew} 15p 15p 1.985n 4n)", "Vfbsrc   fbpulse  0 0"),
     ("Vdnsrc   dnsrc  0 {vdd}", "Vdnsrc   dnsrc  0 pulse({vdd} 0 {50p+skew} 15p 15p 1.985n 4n)"),
+    ("meas tran talign_fb when v(fb)=", "meas tran talign_fb when v(dn)="),
     ("meas tran tfb when v(fb)=", "meas tran tfb when v(dn)="),
     ("let level = v(early)[length(v(early)) - 1]", "let level = v(pfd_early)[length(v(pfd_early)) - 1]"),
 )

@@ -330,7 +330,16 @@ def fit_path(corner):
 
 
 def read_fit(corner):
-    """name -> value of a generated file, checked for every parameter the stand-ins use."""
+    """Text of a generated file, checked for every parameter the stand-ins use."""
+    return checked_fit(corner)[0]
+
+
+def fit_values(corner):
+    """name -> value of a generated file, checked as read_fit checks it."""
+    return checked_fit(corner)[1]
+
+
+def checked_fit(corner):
     path = fit_path(corner)
     if not path.is_file():
         raise FitError(f"{path.name} does not exist; run python -m nukmeasure.behavioural_fit --corner {corner}")
@@ -345,7 +354,7 @@ def read_fit(corner):
     missing = [name for name in sorted(set(TARGETS) | set(UNITS)) if name not in found]
     if missing:
         raise FitError(f"{path.name} lacks {', '.join(missing)}")
-    return text
+    return text, found
 
 
 # ----------------------------------------------------------------------------
@@ -386,18 +395,21 @@ def stand_ins(names, corner):
 
     The kit cells of the top level and the loop bench (control buffers, reference
     inverters) get stand-ins too when every block is named or when "kitcells" is
-    named, except those that a block left on transistors instantiates.
+    named, and one such cell when it is named itself, except those that a block left
+    on transistors instantiates.
     """
     names = list(dict.fromkeys(names))
-    unknown = [name for name in names if name not in BLOCKS + [KIT_NAME]]
+    unknown = [name for name in names if name not in BLOCKS + KIT_CELLS + [KIT_NAME]]
     if unknown:
         raise FitError(f"no stand-in for {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
     blocks = [name for name in BLOCKS if name in names]
     shared, parts = subcircuits(STAND_INS.read_text())
     chosen = list(blocks)
+    kept = kit_cells_used(name for name in BLOCKS if name not in blocks)
     if KIT_NAME in names or len(blocks) == len(BLOCKS):
-        kept = kit_cells_used(name for name in BLOCKS if name not in blocks)
         chosen += [cell for cell in KIT_CELLS if cell not in kept]
+    else:
+        chosen += [cell for cell in KIT_CELLS if cell in names and cell not in kept]
     missing = [name for name in chosen if name not in parts]
     if missing:
         raise FitError(f"{STAND_INS.name} has no .subckt {', '.join(missing)}")

@@ -209,6 +209,7 @@ def correction_figures(ref, fb, start, cycles, shrink=CORRECTION_SHRINK):
         "offset_first": first,
         "offset_last": last,
         "correction_ok": int(abs(last) < shrink * abs(first)),
+        "offsets": offsets,
         "ref_times": ref_times[:cycles],
     }
 
@@ -360,6 +361,7 @@ def correction(wave, ref="v(ref)", fb="v(fb)", out="v(clk_out)", supply="i(vdd)"
         "correction_ok":    found["correction_ok"],
         "ref_spur_dbc":     spur,
         "power_mw":         mean_power(time, wave[supply], vdd, window_start, window_stop) * 1e3,
+        "offsets_ps":       found["offsets"] * 1e12,
     }
 
 

@@ -146,6 +146,24 @@ def read(path):
     return parse(text, str(path))
 
 
+def converged_code(values, band, target_hz, reference_hz):
+    """DAC code with its fraction at which the model's loop rests on target_hz in band.
+
+    The ring is linear in code between the three measured codes, as the model takes it,
+    and the pump's net charge a cycle holds vprop off vbp by charge * R * reference_hz,
+    which the integral path cancels. Returns (code, fraction in 1/1024 LSB).
+    """
+    codes = sorted(CODES)
+    points = [values[ring_key(band, code)] for code in codes]
+    held_hz = values["kp_hz_per_v"] * values["cp_charge_c"] * values["r_prop_ohm"] * reference_hz
+    wanted = target_hz - held_hz
+    for low, high, f_low, f_high in zip(codes, codes[1:], points, points[1:]):
+        if f_high != f_low and min(f_low, f_high) <= wanted <= max(f_low, f_high):
+            level = low + (wanted - f_low) * (high - low) / (f_high - f_low)
+            whole = int(level)
+            return whole, min(1023, int(round((level - whole) * 1024)))
+    raise ParamsError(f"band {band} does not reach {wanted / 1e9:.4f} GHz in the parameter file")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)

@@ -219,3 +219,66 @@ def test_worst_is_largest_magnitude(tmp_path, monkeypatch, capsys, values, worst
     out = capsys.readouterr().out
     assert [float(value) for value in re.findall(r"^offset_ps = (\S+)$", out, re.M)] == values
     assert re.findall(r"^offset_worst_ps = (\S+)$", out, re.M) == [worst]
+
+
+# ---- chip's own drivers --------------------------------------------------------------
+
+def driver_of(text, net):
+    """Kit cell whose output pin (last node before the cell name) is net."""
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and len(fields) > 2 and fields[-2] == net:
+            return fields[-1]
+    return None
+
+
+def test_deck_drives_the_pins_as_the_core_does():
+    text = offset.deck(".temp 25\n", Path("/cells.spice"))
+    assert driver_of(text, "refb") == "BUFx4_ASAP7_75t_R"
+    assert driver_of(text, "fb") == "NAND2x1_ASAP7_75t_R"
+    assert "echo align" in text
+
+
+def test_netlists_are_read_together(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    blocks, cells = tmp_path / "blocks.spice", tmp_path / "bench.spice"
+    blocks.write_text(NETLIST)
+    cells.write_text(".subckt BUFx4_ASAP7_75t_R VSS VDD A Y\n.ends\n")
+    seen = []
+    monkeypatch.setattr(offset, "run_seed", lambda header_text, netlist_text, *args: seen.append(netlist_text) or 1.0)
+    offset.main(["--header", str(header), "--netlist", str(blocks), "--netlist", str(cells), "--dir", str(tmp_path),
+                 "--seeds", "1"])
+    assert ".subckt bbpd " in seen[0] and "BUFx4_ASAP7_75t_R" in seen[0]
+
+
+def test_operating_point_failure_runs_the_default_solver(tmp_path, monkeypatch):
+    decks = []
+
+    def run(args, cwd, **kwargs):
+        decks.append((Path(cwd) / "deck.sp").read_text())
+        log = ("Error: The operating point could not be simulated successfully.\n" if len(decks) == 1
+               else fake_log(2.0, 0.5))
+        return subprocess.CompletedProcess(args, 1 if len(decks) == 1 else 0, stdout=log, stderr="")
+    monkeypatch.setattr(offset.subprocess, "run", run)
+    assert offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02) == pytest.approx(2.5, abs=0.05)
+    assert ".option klu " in decks[0] and ".option klu " not in decks[1]
+
+
+def test_operating_point_failure_tries_a_shunt_last(tmp_path, monkeypatch):
+    decks = []
+
+    def run(args, cwd, **kwargs):
+        decks.append((Path(cwd) / "deck.sp").read_text())
+        log = ("Error: The operating point could not be simulated successfully.\n" if len(decks) < 3
+               else fake_log(2.0, 0.5))
+        return subprocess.CompletedProcess(args, 1 if len(decks) < 3 else 0, stdout=log, stderr="")
+    monkeypatch.setattr(offset.subprocess, "run", run)
+    assert offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02) == pytest.approx(2.5, abs=0.05)
+    assert "rshunt=1e9" in decks[2] and "rshunt=1e9" not in decks[0] + decks[1]
+
+
+def test_operating_point_failure_of_every_solver_fails(tmp_path, fake_ngspice):
+    fake_ngspice("Error: The operating point could not be simulated successfully.\n", 1)
+    with pytest.raises(offset.OffsetError):
+        offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02)

@@ -224,6 +224,22 @@ def test_kit_cells_of_transistor_blocks_stay(fitted, monkeypatch):
     assert sorted(defined(text)) == sorted(["ring"] + [cell for cell in fit.KIT_CELLS if cell != "INVx2_ASAP7_75t_R"])
 
 
+def test_one_named_kit_cell(fitted):
+    text = fit.stand_ins(["ring", "divcnt", "BUFx2_ASAP7_75t_R"], "tt")
+    assert sorted(defined(text)) == sorted(["ring", "divcnt", "BUFx2_ASAP7_75t_R"])
+
+
+def test_divider_stand_in_keeps_the_kit_output_stage(fitted):
+    text = fit.stand_ins(["divcnt"], "tt")
+    assert re.search(r"(?m)^X\S+\s+vss vdd pn vdd fb NAND2x1_ASAP7_75t_R", text)
+
+
+def test_fit_values_are_numbers(fitted):
+    values = fit.fit_values("tt")
+    assert values["kp"] == pytest.approx(fit.TARGETS["kp"])
+    assert values["vnring"] == pytest.approx(0.43)
+
+
 def test_unknown_block_fails(fitted):
     with pytest.raises(fit.FitError, match="vco"):
         fit.stand_ins(["ring", "vco"], "tt")

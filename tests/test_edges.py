@@ -371,3 +371,69 @@ def test_correction_needs_enough_cycles():
     ref, fb = decaying_run(-20e-12, 0.9, cycles=4)
     with pytest.raises(edges.MeasureError):
         edges.correction_figures(ref, fb, START, 10)
+
+
+# ----------------------------------------------------------------------------
+# Measurement windows
+# ----------------------------------------------------------------------------
+
+def two_part_run(path, cycles, boundary, offsets, early_part, late_part):
+    """A run whose spur peak, output duty and supply current change at ref edge boundary.
+
+    Each part is (spur peak in rad, duty, supply current in A).
+    """
+    ref = START + np.arange(cycles) * TREF
+    fb = ref + np.asarray(offsets)
+    change = ref[boundary]
+    count = cycles * RATIO
+    index = np.arange(count)
+    times = START + index / FOUT
+    for _ in range(20):
+        peak = np.where(times < change - 0.5 / FOUT, early_part[0], late_part[0])
+        times = START + (index - peak * np.sin(2 * np.pi * FREF * (times - START) + 0.3) / (2 * np.pi)) / FOUT
+    duty = np.where(times < change - 0.5 / FOUT, early_part[1], late_part[1])
+    stop = ref[-1] + TREF
+    current = (np.array([0.0, change - 1e-12, change + 1e-12, stop]),
+               np.array([early_part[2], early_part[2], late_part[2], late_part[2]]))
+    columns = {
+        "v(ref)":     clock(ref, ref + 0.5 * TREF),
+        "v(fb)":      clock(fb, fb + 0.3 * TREF),
+        "v(clk_out)": clock(times, times + duty / FOUT),
+        "i(vdd)":     current,
+    }
+    return edges.read_waveform(write_wrdata(path, stop, columns, digits=10))
+
+
+EARLY_PART = (10e-3, 0.42, -3e-3)
+LATE_PART  = (1e-3, 0.55, -1e-3)
+
+
+def test_settling_windows_are_the_last_cycles(tmp_path):
+    wave = two_part_run(tmp_path / "run.txt", 40, 23, np.full(40, 7e-12), EARLY_PART, LATE_PART)
+    figures = edges.measure(wave, ref="v(ref)", vdd=VDD, fref=FREF)
+    assert figures["ref_spur_dbc"] == pytest.approx(spur_dbc(1e-3), abs=0.5)
+    assert figures["power_mw"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["out_duty_pct"] == pytest.approx(55.0, abs=0.05)
+
+
+def transistor_run(path, first=-50e-12, final=-19e-12):
+    """Ten cycles from edge 2 with the offset decaying by 0.9 a cycle; the last five differ in spur and power."""
+    offsets = final + (first - final) * 0.9 ** (np.arange(14) - 2.0)
+    return two_part_run(path, 14, 6, offsets, EARLY_PART, LATE_PART), offsets
+
+
+def test_transistor_run_figures(tmp_path):
+    wave, offsets = transistor_run(tmp_path / "run.txt")
+    found = edges.correction(wave, vdd=VDD, fref=FREF, start=START + 2 * TREF, cycles=10)
+    assert found["count_ok"] == 1 and found["correction_ok"] == 1
+    assert found["offset_first_ps"] == pytest.approx(-50.0, abs=0.01)
+    assert found["offset_last_ps"] == pytest.approx((offsets[10] + offsets[11]) / 2 * 1e12, abs=0.01)
+    assert found["ref_spur_dbc"] == pytest.approx(spur_dbc(1e-3), abs=0.5)
+    assert found["power_mw"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_transistor_run_with_a_positive_step(tmp_path):
+    wave, _ = transistor_run(tmp_path / "run.txt", first=40e-12, final=5e-12)
+    found = edges.correction(wave, vdd=VDD, fref=FREF, start=START + 2 * TREF, cycles=10)
+    assert found["offset_first_ps"] == pytest.approx(40.0, abs=0.01)
+    assert found["correction_ok"] == 1

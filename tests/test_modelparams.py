@@ -108,3 +108,29 @@ def test_command_line(tmp_path):
     assert subprocess.run([sys.executable, "-m", "nukmeasure.modelparams", str(bad)], cwd=ROOT,
                           capture_output=True).returncode != 0
 
+
+# ----------------------------------------------------------------------------
+# Converged code of the model's loop
+# ----------------------------------------------------------------------------
+
+def test_converged_code_known_answer():
+    # band 10 runs 3.8 GHz at 1024 and 4.1 GHz at 2047; the pump's 0.3 fC a cycle holds
+    # vprop up by 0.375 mV, 0.75 MHz at 2 GHz/V, which the code gives back
+    level = 1024 + (4.0e9 - 0.75e6 - 3.8e9) / 0.3e9 * 1023
+    code, fraction = modelparams.converged_code(sample(), 10, 4.0e9, 250e6)
+    assert code == int(level)
+    assert fraction == round((level - int(level)) * 1024)
+
+
+def test_converged_code_follows_the_sign_of_the_charge():
+    values = sample()
+    raised = modelparams.converged_code(values, 10, 4.0e9, 250e6)
+    values["cp_charge_c"] = -0.3e-15
+    lowered = modelparams.converged_code(values, 10, 4.0e9, 250e6)
+    step = 1023 / 0.3e9 * 1.5e6
+    assert (lowered[0] + lowered[1] / 1024) - (raised[0] + raised[1] / 1024) == pytest.approx(step, abs=2e-3)
+
+
+def test_converged_code_out_of_reach_fails():
+    with pytest.raises(modelparams.ParamsError):
+        modelparams.converged_code(sample(), 2, 4.0e9, 250e6)

@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------------
+# rows.py   row figures of the loop bench from its runs
+# ----------------------------------------------------------------------------
+"""Settling criterion, lock flag, static phase error and model agreement.
+
+The edge and window arithmetic lives in nukmeasure.edges. The functions here
+combine the runs of the loop bench into the figures that the rows read.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from nukmeasure import edges
+from nukmeasure.edges import MeasureError
+
+SETTLE_CYCLES    = 16
+SETTLE_TOLERANCE = 1e-12
+SIGN_SAMPLE      = 0.75     # share of the reference period after an edge at which early is read
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+
+def sample_levels(time, signal, instants, vdd):
+    """Logic level (0 or 1) of signal at each instant; a level between 20 % and 80 % of vdd fails."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise MeasureError("a sampling instant lies outside the run")
+    values = np.interp(instants, time, signal)
+    unresolved = np.flatnonzero((values > 0.2 * vdd) & (values < 0.8 * vdd))
+    if unresolved.size:
+        index = unresolved[0]
+        raise MeasureError(f"level {values[index]:.3f} V at {instants[index]:.6g} s is neither 0 nor 1")
+    return (values >= 0.5 * vdd).astype(int)
+
+
+def early_signs(ref_times, time, early, vdd, period):
+    """The BBPD's decision of each reference edge, read late in the cycle that it is held for."""
+    return sample_levels(time, early, np.asarray(ref_times) + SIGN_SAMPLE * period, vdd)
+
+
+def settled_lock(offsets, counts, signs, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
+    """Lock of the settling run from its last cycles.
+
+    offsets, counts and signs hold one entry a reference edge. The run is locked
+    when every edge holds one fb edge, every offset of the last cycles lies within
+    tolerance of their mean, and the BBPD gave both signs within them.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    counts = np.asarray(counts)
+    signs = np.asarray(signs)
+    if not offsets.size == counts.size == signs.size:
+        raise MeasureError(f"{offsets.size} offsets, {counts.size} counts and {signs.size} signs do not match")
+    if offsets.size < cycles:
+        raise MeasureError(f"{offsets.size} reference cycles, {cycles} needed")
+    window = offsets[-cycles:]
+    mean = float(window.mean())
+    deviation = float(np.max(np.abs(window - mean)))
+    slips = int(np.count_nonzero(counts != 1))
+    both = int(np.unique(signs[-cycles:]).size == 2)
+    return {
+        "locked":      int(slips == 0 and deviation <= tolerance and both),
+        "settled":     int(deviation <= tolerance),
+        "both_signs":  both,
+        "offset":      mean,
+        "deviation":   deviation,
+        "slips":       slips,
+        "early_share": float(np.mean(signs[-cycles:])),
+    }
+
+
+def flag_cycle(ref_times, time, flag, vdd, first_edge, period):
+    """Reference edge, counted from first_edge as 0, on which flag first rose, or None."""
+    ref_times = np.asarray(ref_times, dtype=float)
+    instants = ref_times[ref_times >= first_edge] + SIGN_SAMPLE * period
+    levels = sample_levels(time, flag, instants[instants <= time[-1]], vdd)
+    risen = np.flatnonzero(levels)
+    return int(risen[0]) if risen.size else None
+
+
+def settling_figures(wave, vdd, fref, start, settle, cycles=SETTLE_CYCLES, ref="v(refb)", fb="v(fb)",
+                     early="v(early)", flag="v(lock)"):
+    """Figures of the settling run: lock by its own criterion, offset, signs and the lock flag."""
+    time = wave.time
+    level = vdd / 2
+    ref_edges = edges.rising_edges(time, wave[ref], level)
+    fb_edges = edges.rising_edges(time, wave[fb], level)
+    period = 1 / fref
+    ref_times, counts, offsets = edges.pair_edges(ref_edges, fb_edges, settle, time[-1] - period)
+    signs = early_signs(ref_times, time, wave[early], vdd, period)
+    found = settled_lock(offsets, counts, signs, cycles)
+    risen = flag_cycle(ref_edges, time, wave[flag], vdd, start - period / 4, period)
+    return {
+        "locked":           found["locked"],
+        "settled":          found["settled"],
+        "both_signs":       found["both_signs"],
+        "offset_ps":        found["offset"] * 1e12,
+        "offset_spread_ps": 2 * found["deviation"] * 1e12,
+        "slips":            found["slips"],
+        "early_share":      found["early_share"],
+        "lock_flag":        int(risen is not None),
+        "lock_flag_cycle":  risen,
+        "offsets_ps":       offsets * 1e12,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+def loop_locked(settling, transistors):
+    """Both runs must pass: the settling run by its criterion, the short run by count and sign."""
+    return int(bool(settling["locked"]) and bool(transistors["count_ok"]) and bool(transistors["correction_ok"]))
+
+
+def static_phase_errors(loop_offset_ps, seed_offsets_ps, nominal_ps):
+    """Static phase error at each seed, in ps.
+
+    The settling run's nominal detector already holds nominal_ps of offset, so a seed
+    moves the loop's offset by its own detector offset less the nominal one.
+    """
+    if len(seed_offsets_ps) == 0:
+        raise MeasureError("no detector seed")
+    values = [loop_offset_ps + seed - nominal_ps for seed in seed_offsets_ps]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a static phase error is not a finite number")
+    return [abs(value) for value in values]
+
+
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+
+def phase_correction(offsets):
+    """Change of offset over a phase-step run: the first cycle less the mean of the last two."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 3:
+        raise MeasureError(f"{offsets.size} offsets, 3 needed for a correction")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasureError("an offset is not a finite number")
+    return float(offsets[0] - offsets[-2:].mean())
+
+
+def model_error_pct(transistor_offsets, model_offsets):
+    """The model's correction of the phase step against the transistors' own, in percent."""
+    reference = phase_correction(transistor_offsets)
+    if reference == 0:
+        raise MeasureError("the transistor run made no correction to compare with")
+    return 100 * abs(phase_correction(model_offsets) - reference) / abs(reference)
+
+
+def edge_offsets(ref, out, cycles):
+    """Offset of the output edge nearest each of the first cycles reference edges.
+
+    The model writes clk_out edges, not fb, so the offset is kept continuous from one
+    cycle to the next by whole output periods; only its change is used.
+    """
+    ref = np.asarray(ref, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if ref.size < cycles:
+        raise MeasureError(f"{ref.size} reference edges, {cycles} needed")
+    if out.size < 3 or out[0] > ref[0] or out[-1] < ref[cycles - 1]:
+        raise MeasureError("the output edges do not span the reference edges")
+    period = float(np.median(np.diff(out)))
+    ref = ref[:cycles]
+    index = np.clip(np.searchsorted(out, ref), 1, out.size - 1)
+    nearest = np.where(ref - out[index - 1] <= out[index] - ref, out[index - 1], out[index])
+    return np.unwrap((nearest - ref) / period * 2 * np.pi) * period / (2 * np.pi)
+
+
+def read_edge_file(path):
+    """Edge times in s, one a line, as the model writes them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            value = float(line.split()[0])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not a time") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: time is not finite")
+        values.append(value)
+    times = np.array(values)
+    if times.size < 2:
+        raise MeasureError(f"{path}: fewer than two edges")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{path}: edge times do not rise")
+    return times

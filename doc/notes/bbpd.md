@@ -39,13 +39,16 @@ The pfd_early output reads 1 when dn is already high at the reference edge. Beca
 
 ## 3. Results
 
-The figures below are from the block testbench (`benches/bbpd.sp`) and the offset testbench (`benches/bbpd_offset.py`), both schematic with estimated wire loads. The offset is the fb-minus-ref skew at the pins at which early flips, over 30 seeds of delvtrand with sigma 20 mV on every transistor of the block. The kit cells (flip-flop and output inverter) have no mismatch, and they do not take part in the early decision.
+The figures below are from the block testbench (`benches/bbpd.sp`) and the offset testbench (`benches/bbpd_offset.py`), both schematic with estimated wire loads. The offset is the fb-minus-ref skew at the pins at which early flips, over 30 seeds of delvtrand with sigma 20 mV on every transistor of the block. The kit cells (flip-flop and output inverter) have no mismatch, and they do not take part in the early decision. The first two groups of offsets were measured with identical INVx1 drivers on both pins. The last group drives the pins as the core does (Section 4), so its nominal offset holds the skew that the two drivers' edges give the detector.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| offset, worst of seeds 1 to 30 (ps) | 1.77 | 2.58 | 1.29 | 8 |
-| offset, standard deviation over the seeds (ps) | 0.68 | 1.03 | 0.47 | |
-| offset without mismatch (ps) | -0.04 | -0.04 | -0.04 | |
+| offset, worst of seeds 1 to 30, INVx1 drivers (ps) | 1.77 | 2.58 | 1.29 | |
+| offset, standard deviation over the seeds, INVx1 drivers (ps) | 0.68 | 1.03 | 0.47 | |
+| offset without mismatch, INVx1 drivers (ps) | -0.04 | -0.04 | -0.04 | |
+| offset without mismatch, core's drivers (ps) | -2.22 | -3.39 | not run | |
+| offset, mean and standard deviation over seeds 1 to 30, core's drivers (ps) | -2.02, 0.71 | -3.12, 1.07 | not run | |
+| offset, largest distance of a seed from the nominal, core's drivers (ps) | 2.03 (seed 18) | 3.04 (seed 18) | not run | |
 | resolve_ps, ref pin to early pin at ±0.1 ps skew | 53 | 73 | 40 | 1000 |
 | early_hi, early over the cycle after fb leads by 5 ps (of vdd) | 0.9996 | 0.9997 | 0.9995 | |
 | early_lo, early over the cycle after fb lags by 5 ps (of vdd) | 0.0005 | 0.0003 | 0.0006 | |
@@ -67,14 +70,14 @@ The block testbench drives ref, fb and dn from pulse sources through kit INVx1 c
 | pfd_early_threshold_ps | dn lead over ref at the pins at which pfd_early flips |
 | power_uw | mean detector supply power over eight cycles |
 
-The offset testbench takes a corner header and a netlist holding `.subckt bbpd` and the kit cells, and is run as below.
+The offset testbench drives the pins as the core does. refb comes from the core's BUFx4 behind the loop bench's reference input (2 kOhm and 10 fF into a kit INVx2 and an INVx4), and fb from divcnt's output NAND2x1, whose rising input is a kit INVx1 in place of the retiming flip-flop's QN and whose other input is tied high. Each pin carries its 1 fF·wscale wire and the PFD's clock pin as its measured input capacitance (0.46 fF), and dn comes from a kit INVx1. The testbench takes a corner header and one or more netlists that hold `.subckt bbpd` and the kit cells, and is run as below.
 
 ```
-python3 benches/bbpd_offset.py --header HEADER.spice --netlist CELLS.spice --dir RUNDIR \
+python3 benches/bbpd_offset.py --header HEADER.spice --netlist CELLS.spice [--netlist KIT.spice] --dir RUNDIR \
     --seeds 30 --sigma 0.02 [--seed-base 1]
 ```
 
-Seed k uses `numpy.random.default_rng(seed_base + k)`, one draw a transistor in netlist order. One ngspice process a seed runs a bisection on the fb source over ±20 ps, 11 short runs of one reference edge each, and the flip is taken at the pins between the last probe reading 1 and the first reading 0 (within 0.1 ps). Each run must reach its stop time and leave early within 20 % of a rail 280 ps after the edge. It prints `offset_ps` for each seed and `offset_worst_ps`, and exits non-zero on a missing input, a failed run or a flip not found. A seed takes 10 to 12 s of CPU on average (10.7 s at tt, 9.7 s at ss and 12.1 s at ff over 30 seeds, 18.6 s at most).
+Seed k uses `numpy.random.default_rng(seed_base + k)`, one draw a transistor in netlist order. One ngspice process a seed first runs one reference edge at zero source skew and centres the search on the skew that the two paths give at the pins. It then runs a bisection over ±20 ps about that centre, 11 short runs of one reference edge each, and the flip is taken at the pins between the last probe reading 1 and the first reading 0 (within 0.1 ps). Each run must reach its stop time of 0.45 ns and leave early within 20 % of a rail there. It prints `offset_ps` for each seed and `offset_worst_ps`, and exits non-zero on a missing input, a failed run or a flip not found. A seed took 16 to 92 s of CPU at tt on a loaded machine (17 s without mismatch), and a seed run again with the default solver (Section 5) about twice its first run.
 
 ## 5. Design failures
 
@@ -85,3 +88,5 @@ The following faults were met during design and fixed.
 3. The clock driver on nref switches a heavy load while its fb-side copy was unloaded, so the Miller charge on nref and nfb differed and the offset stayed at -0.35 ps. Gate loads equal to the tail and precharge devices on the dummy output brought it to -0.06 ps.
 4. The kit flip-flop's operating point failed at ff (-40 °C) with NaN in the first iterations, without mismatch at first and then in five of the first ten seeds. Every deck holding the block uses `.option klu itl1=500 rshunt=1e10`, with which all 30 seeds converge at every corner.
 5. With 2 ps time steps, some transients at ff aborted on the input edge and stopped with early at its initial value. The step is now held to 1 ps, and besides the abort message in the log, the offset script rejects any run that did not reach its stop time.
+6. With the core's drivers, 5 of the 30 seeds at tt failed their operating point under KLU (transient operating point, time step too small), and one of them (seed 6) also under the default solver. The singular nodes were internal nodes of the sampler's precharge and tail devices. A seed whose operating point fails is run again with the default solver and then with KLU and `rshunt=1e9`, which solved seed 6. A shunt of 1 GOhm on a node of a few fF is a time constant of microseconds, far beyond the 0.45 ns run.
+7. The PFD loading refb and fb as kit flip-flops made a seed cost 73 s of CPU at tt against 17 s with its pins as capacitors, and moved the nominal flip by 0.08 ps (-2.15 against -2.22 ps). The pins are loaded by the PFD's measured input capacitance.

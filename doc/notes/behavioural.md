@@ -15,7 +15,7 @@ Timing blocks are XSPICE digital models behind `adc_bridge` inputs (threshold vd
 | idac | sink from iout, linear in the code between the two end points | currents at codes 0 and 2047 |
 | ring | `d_osc` whose frequency is the band's line between codes 0 and 2047, set by the current drawn from the summing node, plus Kp·(vprop − vbp). The summing node is held at a fixed drop below vdd | 16 band lines, Kp |
 | div2 | `d_fdiv` by 2 | none |
-| divcnt | one `d_fdiv` for each M from 4 to 8, the output picked by m[2:0], high for floor(M/2) input cycles | none |
+| divcnt | one `d_fdiv` for each M from 4 to 8, the output picked by m[2:0], high for floor(M/2) input cycles, then divcnt's own output stage on kit cells (an INVx1 for the retiming flip-flop's QN and the NAND2x1) | none |
 | outbuf | en times in, behind 50 Ohm into the spine | none |
 
 Note that the ring's band lines hold at vprop = vbp, the rest point of the ring bench, and that the stand-in is a straight line in DAC current between the two measured codes.
@@ -55,7 +55,7 @@ A missing figure, a value that is not a finite number or out of its range, a ban
 
 ## 3. Loop runs
 
-The loop bench calls `stand_ins(names, corner)` and includes the text ahead of the circuits. Its two-run form names ring, div2, divcnt and outbuf for the settling run. With every block behavioural the whole closed-loop run of the bench (bias operating point, two free runs and the main run of 100 reference cycles) takes 30 s of CPU at tt, and the main run alone about 12 to 15 s (196000 time points of at most 2.5 ps, 2.1 Newton iterations each). The builds of the logic library take most of the wall time.
+The loop bench calls `stand_ins(names, corner)` and includes the text ahead of the circuits. Its two-run form names ring, div2, divcnt, outbuf and the kit cell BUFx2_ASAP7_75t_R for the settling run, so the control drivers are linear followers and the reference buffer and divcnt's output stage stay kit transistors. A kit cell named on its own gets its stand-in unless a block left on transistors instantiates it. `fit_values(corner)` gives the fitted numbers, which the loop bench reads for Kp. With every block behavioural the whole closed-loop run of the bench (bias operating point, two free runs and the main run of 100 reference cycles) takes 30 s of CPU at tt, and the main run alone about 12 to 15 s (196000 time points of at most 2.5 ps, 2.1 Newton iterations each). The builds of the logic library take most of the wall time.
 
 The runs below were made with the loop bench as it stood before its bias operating point and two-run form were added (two free runs of 26 ns, then the main run), at tt with a 100 ps start error and 100 reference cycles after the start edge, pump code 10. The first group was made with target band lines (preset band 8, code 1334) and the second with the fitted ones (band 10, code 1321). Kit cells stayed behavioural except where a transistor block uses them, so the figures show the cost of the named blocks alone. The rows with fitted lines were run before nring was taken from the bias bench (Section 4). Runs marked abstol used `.option abstol=1e-11` (Section 4). CPU is the main run's ngspice time, followed by the total with the two pre-runs.
 

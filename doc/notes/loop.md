@@ -1,27 +1,96 @@
 # Closed loop: notes on the loop bench
 
-## 1. How the run is set up
+## 1. Design of the runs
 
-The loop bench (`benches/loop.py`) runs the nine leaves through `circuits/nukcore.spice` with the integral-path logic in `d_cosim` (Verilator). The preset band and code come from the ring bench (`benches/loop_presets.toml`). The bias alone is solved for its operating point and every loop run starts from that state with every other node at 0 V (`uic`). A first free run with the logic held in reset (pump off) measures the ring frequency at the preset code. The code is corrected by the band's DAC step, and a second free run at the corrected code gives the feedback edges and the delay from the reference source to `refb`. The main run then places a reference edge the chosen phase error after a feedback edge at the detectors, and the logic enables the pump one reference cycle before that edge.
+The loop bench (`benches/loop.py`) runs the nine leaves through `circuits/nukcore.spice` with the whole logic in `d_cosim` (Verilator), started in its override mode from a converged state. The logic takes five inputs (refb, rst_n, fb, early, pfd_early) and drives 30 outputs, bias_pd and fast_start among them, so the bench has no start-up source of its own. The bias alone is solved for its operating point and every loop run starts from that state with every other node at 0 V (`uic`).
 
-## 2. Design failures met
+The converged state is found at the corner by short runs before each loop run:
+
+1. The nominal detector, driven as in the core (Section 3), gives the fb-minus-refb skew at which early flips. The loop balances there.
+2. A pump run holds vprop at vbp and drives refb through the core's BUFx4 and fb through divcnt's NAND2 at that skew. The net charge of its second cycle is the charge that the loop must cancel at balance, and the run also gives the move of vbp when the pump is enabled.
+3. Two free runs with the logic held in reset (pump off) give the ring's frequency at the preset code and at the code that the band's step predicts, and with it the DAC's step. The second run also gives the feedback edges and the delay from the reference source to refb.
+4. The code with its 10-bit fraction is the code for 4.0 GHz at vprop = vbp, less Kp·(R·Q·f_ref + ΔV_bp) over the DAC step, where Q and ΔV_bp come from step 2 and Kp is the ring bench's gain.
+
+The pump code is the trimmed one from `benches/loop_presets.toml` and the integral path starts in its finest gear (16), where it sits after acquisition. The main run places a reference edge the chosen phase error after a free-running feedback edge at the detectors. The logic loads the override state and enables the pump on the third reference edge after reset, one cycle before that edge.
+
+## 2. The two-run form
+
+The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path (the bench's INVx2 and INVx4 and the core's BUFx4) and divcnt's output stage on transistors. The ring with its output buffer, div2 and the counter of divcnt are fitted stand-ins (`benches/behavioural.spice`, fitted by `nukmeasure/behavioural_fit.py`), and so are the 29 BUFx2 control drivers (Section 5, item 10). It runs a fixed 72 reference cycles from a 100 ps phase error, because ngspice cannot stop on a criterion. It is locked when every reference window from the start edge holds one fb edge, the offset of the last 16 cycles stays within ±1 ps of its mean, and the BBPD gives both signs within those 16 cycles. The logic's lock flag is printed with the reference edge on which it rose, or a note says that it has not risen.
+
+The transistor run starts every block on transistors from its own converged state 50 ps from lock and runs ten reference cycles. It must show one feedback edge for every reference edge and an offset that shrinks to less than 0.8 of its first value. The reference spur and power come from its last five cycles. CI makes it at tt alone, because it takes about 30 minutes of CPU there and twice that at ff; `loop.py --all-corners` makes it at every corner.
+
+The model is then run from the transistor run's state with the corner's parameters. It settles for 0.6 µs, the reference steps by the same 50 ps, and its change of offset over the next ten cycles is compared with the transistors' own (`model_error_pct`). Without `--model-params FILE` the bench writes the parameters with `benches/model.py --write-params` first.
+
+The row figures and their arithmetic are described in Loop-run measurement, Section 7. The bench prints each figure with the run that it comes from, as listed below.
+
+| Figure | Run |
+|---|---|
+| locked | settling and transistor runs |
+| static_phase_error_ps | settling run and detector seeds, one line a seed |
+| ref_spur_dbc, power_mw | transistor run |
+| model_error_pct | transistor run and model |
+| *_settling, *_transistors | the named run |
+| detector_offset_nominal_ps, pump_charge_fc | short runs of Section 1 |
+
+## 3. Detector offset in the loop
+
+The offset bench (`benches/bbpd_offset.py`) drives refb from the core's BUFx4 behind the bench's input inverters and fb from divcnt's NAND2, loaded as in the core. Its nominal run gives the skew at which the loop balances, and its 30 seeds give the static phase error: the settling run's offset plus each seed's offset less the nominal one.
+
+## 4. Results
+
+The runs below were made by hand with `benches/loop.py` on a machine loaded by other simulations, schematic with estimated wire loads. Run tt4 is the bench as committed. Run tt3 came before the bias was solved with fast_start low (Section 5, item 11), and the ss figures come from the detector seeds of run ss1, made with the same detector bench. The short runs of Section 1 gave the values below.
+
+| Figure | tt (tt4) | ss (ss1) |
+|---|---|---|
+| detector offset without mismatch, core's drivers (ps) | -2.224 | -3.393 |
+| pump charge a cycle at that skew, vprop held at vbp (fC) | +0.410 | +0.803 |
+| move of vbp when the pump is enabled (mV) | -0.009 | -0.092 (ss2) |
+| free-running error at the corrected code, DAC step (MHz) | -0.708, 0.340 | +0.646, 0.335 (ss2) |
+| converged code and fraction, vprop shift, code shift | 1324 + 113/1024, 0.504 mV, -2.97 LSB | 1031 + 311/1024, 1.112 mV, -4.77 LSB (ss2) |
+| CPU of the detector and pump runs (s) | 94.8 | 133.7 |
+
+The settling run at tt gave the figures below.
+
+| Figure | tt4 | tt3 |
+|---|---|---|
+| locked_settling | 0 | 0 |
+| offset over the last 16 cycles (ps) | -7.841 | -7.828 |
+| spread over the last 16 cycles (ps) | 2.32 | 1.16 |
+| slips | 0 | 0 |
+| share of early = 1 in the last 16 cycles | 1.00 | 1.00 |
+| lock flag | not risen | not risen |
+| step limit (ps) | 2.5 | 2.5 |
+| CPU of the settling run, free runs included (s) | 1631.7 | 1464.7 |
+| CPU of its main run of 72 cycles (s) | 1371.5 | 1347.1 |
+
+The settling run at tt does not lock by the criterion. The loop settles about 5.6 ps early of the detector's flip, so the BBPD gives early = 1 in every cycle, and the finest gear moves the code by less than 0.1 LSB over the run. From its 72 cycles the offset decays by about 0.9 a cycle, as the proportional path should, and it is within 2 ps of its final value about 40 cycles after the start edge. The 72 cycles leave about 30 cycles beyond that at tt; the margin at ff is not known, because no run was made there. The static phase error at tt, taken from this offset and the 30 detector seeds of run tt4, is 5.8 to 8.6 ps against the 15 ps limit, but it comes from a run that has not met the lock criterion. The settling run at ss (run ss2, the bench as committed, without detector seeds) placed the code at band 12, 1031 + 311/1024 (vprop shift 1.112 mV, code shift -4.77 LSB). It settled at -22.89 ps with a spread of 1.64 ps and no slip, but early was 1 in every one of the last 16 cycles, so it is not locked, and the lock flag has not risen. Its CPU was 1350.0 s for the settling run with its free runs and 85.5 s for the detector and pump runs, on the 2.5 ps step limit. Taken with the 30 seeds of run ss1, the static phase error at ss is 19.85 to 24.15 ps, over the 15 ps limit, from a run that has not met the lock criterion. The loop sits 19.5 ps early of the detector's flip there (Section 5, item 12). No run was made at ff.
+
+The ten-cycle transistor run of tt4 gave the figures below. Its own free runs put the transistor ring at code 1338 + 11/1024, 14 LSB above the stand-in's. `locked` is 0 because the settling run is not locked. The bench stopped at the model comparison, before it printed the row figures, so the row figures in the table were computed afterwards from the run's waveform with the same functions (`edges.correction`, `rows.loop_locked`).
+
+| Figure | tt4 |
+|---|---|
+| count_ok, correction_ok | 1, 1 |
+| first and last offset (ps) | -46.88, -23.79 |
+| change of offset over the ten cycles (ps) | -23.09 |
+| ref_spur_dbc, last five cycles | -58.15 |
+| power_mw, last five cycles | 1.511 |
+| locked | 0 |
+| CPU of the transistor run, free runs included (s) | 1864.0 |
+
+The model run from this state (committed parameters `model/params/tt.params`, Icarus) failed its own lock-time assertion and printed no offsets for the comparison, so `model_error_pct` has no figure. The model's parameters place 4.0 GHz at band 10, code 1320, 18 LSB (about 6 MHz) below the code that the transistor run's free runs found, so the model did not lock within the 0.65 µs run. A model run from code 1320 + 928/1024 with the same step corrected -30.65 ps over ten cycles, which is no comparison with the transistors either, since the states differ.
+
+## 5. Design failures met
 
 1. The operating point of the whole loop did not converge (gmin, source stepping and the transient fallback all failed). The kit's flip-flops and the dividers' dynamic nodes leave the matrix singular. A shunt of 1 GOhm on every node rescued one version, but it loads the 10 MOhm nring filter by about 1 % and failed again after the blocks changed. Fix: only the bias is solved, and the runs start from its state with `uic`. The ring, dividers and logic settle within a few nanoseconds.
 2. `d_cosim` drives every output low through the operating point, so the blocks started at code 0, band 0 and a modulus of 1 (m = 0). Fix: each logic output passes an XSPICE gate that gives its reset level for the first 10 ps.
 3. Idle BSIM-CMG devices (the 29 kit buffers that drive the controls) failed ngspice's 1 pA current test for many Newton iterations a step. Fix: `abstol=1e-11`, which cut the iterations from about 7 to 2 a step with feedback edges unchanged within 10 fs.
 4. With a 5 ps step limit the run aborted at a reference edge (time step too small), in trap and in gear. The aborting node was not recorded; removing the BBPD removed the abort. Fix: a 2.5 ps limit (100 steps a cycle at 4 GHz), which ran clean at tt, and a 2 kOhm, 10 fF source impedance on every stimulus that reaches a kit cell. At ff the run still stalled at the first reference edge with 2.5 ps, so a run that stalls is repeated with half the step limit, twice at most, and the limit used is printed (`step_ps`).
 5. The first phase-error setting placed the reference source 100 ps after a feedback edge, which put about 125 ps between them at the detectors. Fix: the free run measures the delay from the source to `refb`, and the main run subtracts it.
-6. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt with a 2.5 ps step limit (12 ns test runs and the ten-cycle transistor run), 1.5 to 2 hours a corner for 400 ns, and twice that at ff, where the run needs a 1.25 ps limit. This is over the 30 minutes that the specification allows a corner, so the bench runs the specification's two-run form, and the whole transistor loop is the make target `loop-whole`.
-
-## 3. The two-run form
-
-The settling run replaces the ring, the dividers, the output buffer and the control buffers by fitted stand-ins (`benches/behavioural.spice`, fitted by `benches/behavioural_fit.py`), keeps bias, PFD, pump, BBPD and DAC on transistors with the logic in `d_cosim`, and runs 60 reference cycles (240 ns, six time constants of the proportional path) from a 100 ps phase error. The transistor run starts every block on transistors 50 ps from lock and runs ten reference cycles. It must show one feedback edge for every reference edge and an offset that shrinks to less than 0.8 of its first value. The bench prints each figure with the run it comes from. `locked` is 1 only when the settling run is locked and the transistor run has the right count and a correction of the right sign. The reference spur and power come from the last five cycles of the transistor run. CI makes the transistor run at tt alone, because it takes about 30 minutes of CPU there and twice that at ff; `loop.py --all-corners` makes it at every corner.
-
-## 4. Free runs
-
+6. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt with a 2.5 ps step limit (12 ns test runs and the ten-cycle transistor run), 1.5 to 2 hours a corner for 400 ns, and twice that at ff, where the run needs a 1.25 ps limit. This is over the 30 minutes that the specification allows a corner, so the bench runs the two-run form, and the whole transistor loop is the make target `loop-whole`.
 7. The ring starts from 0 V on its internal nodes and takes about 12 ns to settle after the start (3.905, 3.973, 4.0012 and 4.0016 GHz over successive 4 ns windows at tt). A frequency taken from 8 ns on read 1.9 MHz low, the corrected code left the ring 1.5 MHz fast, and the ten-cycle transistor run moved the offset from -20.6 ps to -29.8 ps. Fix: both free runs last 18.8 ns and the frequency is taken from their last 4.5 ns.
 8. The reference buffer gave a spurious edge as it started from 0 V, which put the measured reference delay one period off. Fix: each source crossing is paired with the first refb edge after it.
-9. At ss one code correction by the ring bench's LSB left the settling run 0.7 MHz fast, and the proportional path held a static offset of -22 ps, because the integral path starts in its finest gear and needs microseconds to take that up. A preset gear of 8 took it up, but then swung the offset over 16 ps for 40 cycles. Fix: a second correction by the slope that the first one measured, down to 0.1 MHz.
-10. A settling run started from the converged state computed by short runs (detector flip point, pump charge, free runs) did not reach the BBPD's balance: in the finest gear the code was 1.7 LSB (tt) and 6 LSB (ss) off, which the finest step cannot take up in 72 cycles, and in gear 12 the loop hunted about the flip point with a period of about 60 cycles over 110 cycles. The stand-in dividers also quantise fb to the simulator's time steps (up to 1.7 ps). Not fixed yet: the bench in CI keeps its earlier start, and the runs are listed in the README (Section 2.5).
-11. The new logic drives bias_pd and fast_start as well. The override start holds both low, and the bench keeps its own start sequence (pd low, the bias filter bypassed for 10 ns), so the two outputs are only loaded in the deck.
-12. In the CI run on the whole logic the settling run at tt began about 1.8 ns from lock instead of 100 ps and did not settle in 60 cycles. Under Verilator inside d_cosim the logic's synchronised reset has no falling edge at time 0, so its registers showed 0 (m = 0, band 0, pump code 0, en low) until the first reference edge after the release, and the stand-in divider, which picks its modulus from m, started fb late. Fix: the gates that hold every logic output at its preset now hold until one reference cycle after the release (the whole run in the free runs), when the logic shows the same levels.
+9. The first settling run started the integral path in its finest gear from a code corrected to within 0.1 MHz, so over 60 cycles the DAC moved by less than 0.06 LSB and the offsets of -10.0 (tt), -17.8 (ss) and -6.3 ps (ff) were the proportional path holding the leftover error and the pump's charge. Fix: the code with its fraction is placed where the loop balances (Section 1), and lock requires both BBPD signs.
+10. With the 29 BUFx2 control drivers on transistors beside the stand-ins of ring, buffer and dividers, Newton took 33 iterations a time point from the start (17083 iterations for 518 points over 0.3 ns at tt, 105 s of CPU). The whole loop on transistors took 3.4 a point over the same 0.3 ns, and the stand-ins with follower drivers 3.4. Reading band, pd, m and en from constants inside the stand-ins, or loading those outputs with a kit inverter each, did not change the count. The cause was not found. The control drivers of the settling run stay linear followers, and the reference buffer and divcnt's output stage, which set the detector skew, are kit transistors.
+11. The bias was solved for the runs with fast_start high, while the logic holds it low in the override start. nring then sat 0.22 mV high and relaxed through the 10 MOhm filter during the run, which moves the DAC's current by about 0.4 % (near 2 MHz at code 1324). Fix: the bias is solved with fast_start low. The code found at tt moved from 1320.91 to 1324.11, and the settling run's offset did not change (-7.83 and -7.84 ps).
+12. The loop settles at -7.8 ps, while the code was placed for a balance at the detector's flip (-2.2 ps). At balance vprop sits 0.58 mV above its level before the pump is enabled, against 0.50 mV planned from the pump run at -2.2 ps and 0.19 mV that a pump run with vprop floating gives at -7.9 ps. The pump in the loop therefore delivers about 0.3 fC a cycle more at the same skew than the pump run, or vbp moves in the loop where it does not in the pump run (-0.009 mV). vbp is not saved in the loop run, so the two were not told apart. The cause is open, and the row figures of the settling run are not taken at the integral path's balance until it is found.
+13. The stand-in dividers see the ring stand-in's edges through an `adc_bridge`, which places each edge on a time step, so fb moves in steps of up to 1.7 ps at a 2.5 ps limit (the offsets of run tt4 take values such as -7.25, -7.93 and -8.90 ps). This is on the scale of the ±1 ps settling criterion, and it set the 2.3 ps spread of run tt4. No fix was made.

@@ -1,6 +1,6 @@
 # Loop-run measurement
 
-The whole-loop transistor run is reduced to its figures by `benches/edges.py`, which reads the ngspice `wrdata` file of the run and prints one `name = number` line for each figure. The deck must write the file with `set wr_singlescale` and `set wr_vecnames`, for example `wrdata loop.txt v(ref) v(fb) v(clk_out) i(vdd)`. The first line then names the columns, starting with `time`, and the reader finds every signal by that name.
+A loop run is reduced to its figures by `nukmeasure/edges.py`, which reads the ngspice `wrdata` file of the run and prints one `name = number` line for each figure. The deck must write the file with `set wr_singlescale` and `set wr_vecnames`, for example `wrdata loop.txt v(ref) v(fb) v(clk_out) i(vdd)`. The first line then names the columns, starting with `time`, and the reader finds every signal by that name.
 
 ## 1. Method
 
@@ -37,7 +37,7 @@ A run that did not lock still prints every figure, with `locked = 0`.
 The run at 4.0 GHz is measured with the command below.
 
 ```
-python3 benches/edges.py loop.txt --ref 'v(ref)' --fb 'v(fb)' --out 'v(clk_out)' \
+python3 -m nukmeasure.edges loop.txt --ref 'v(ref)' --fb 'v(fb)' --out 'v(clk_out)' \
     --supply 'i(vdd)' --vdd 0.7 --fref 250e6 --settle 300e-9
 ```
 
@@ -75,7 +75,7 @@ Equal neighbouring times are accepted, because 8 printed digits can print two cl
 
 ## 5. Tests
 
-`tests/test_edges.py` builds clocks in Python with known edges, writes them in the `wrdata` layout with 8 digits and runs both the functions and the command. It needs no ngspice and runs in about 5 s with `python3 -m pytest -q tests/test_edges.py`. `tests/cases/wrdata_sample.txt` was written by ngspice-45 from `tests/cases/wrdata_sample.sp` and checks the real file layout. The known answers are given below.
+`tests/test_edges.py` builds clocks in Python with known edges, writes them in the `wrdata` layout with 8 digits and runs both the functions and the command. It needs no ngspice and runs in about 5 s with `python3 -m pytest -q tests/test_edges.py`. The window tests build runs whose spur, duty and supply current change partway, so a figure taken over the wrong cycles reads the other value. `tests/cases/wrdata_sample.txt` was written by ngspice-45 from `tests/cases/wrdata_sample.sp` and checks the real file layout. The known answers are given below.
 
 | Case | Known answer |
 |---|---|
@@ -96,6 +96,9 @@ Equal neighbouring times are accepted, because 8 printed digits can print two cl
 | output duty 40 % and 55 % | within 0.05 % |
 | ngspice sample file | locked, 7 ps, 0.7 mW, 40 % |
 | every input of Section 4 | exit status 1, message, no figure |
+| 10 mrad, 42 % duty and 3 mA in the first cycles, 1 mrad, 55 % and 1 mA in the last 16 | the last values |
+| ten-cycle run from -50 ps decaying by 0.9 a cycle toward -19 ps, spur and current changing after cycle 4 | first offset -50 ps, spur and power of the last five cycles |
+| the same run from +40 ps toward +5 ps | first offset +40 ps, correction right |
 
 ## 6. Findings
 
@@ -107,4 +110,51 @@ The supply current must be integrated over the run's own steps. A plain mean of 
 
 A runt on fb crosses the threshold and counts as an edge, so it is reported as a slip. No hysteresis is applied, because a runt on the divider output is a fault that the lock figure must show.
 
-The 8 printed digits of `wrdata` resolve 10 fs at 400 ns, against 0.45 ps of peak timing error for a -45 dBc spur at 4 GHz. `benches/spicerun.py` sets `numdgt=10`, which gives 10 digits in the file.
+The 8 printed digits of `wrdata` resolve 10 fs at 400 ns, against 0.45 ps of peak timing error for a -45 dBc spur at 4 GHz. `nukmeasure/spicerun.py` sets `numdgt=10`, which gives 10 digits in the file.
+
+## 7. Row figures
+
+The loop bench combines its runs into the figures of the rows with `nukmeasure/rows.py`. The figures are listed below with the run that gives each.
+
+| Figure | Run | Rule |
+|---|---|---|
+| locked_settling | settling | one fb edge in every reference window from the start edge on, every offset of the last 16 cycles within ±1 ps of their mean, and early read as both 1 and 0 within those 16 cycles |
+| lock_flag_cycle_settling | settling | reference edge, counted from the start edge as 0, after which the logic's lock output is first high (a note says so when it has not risen) |
+| locked | both | locked_settling, and the ten-cycle transistor run has one fb edge a cycle and a correction of the right sign |
+| static_phase_error_ps | settling and detector | \|settling offset + seed offset − nominal offset\| for each of the 30 seeds |
+| ref_spur_dbc, power_mw | transistor | last five of the ten cycles (Section 1) |
+| model_error_pct | transistor and model | 100·\|c_model − c_tr\| / \|c_tr\|, where c is the first offset less the mean of the last two after the same 50 ps step |
+
+The decision of the BBPD is read from `early` at 0.75 of the reference period after each reference edge, because early is held for the whole cycle after the edge that decided it. A level between 20 % and 80 % of vdd there fails the measurement. The settling run's own detector has no mismatch, so a seed moves the loop's offset by its offset less the nominal one. The model writes clk_out edges rather than fb, so its offsets are taken from the nearest clk_out edge and kept continuous by whole output periods; only their change is used.
+
+`tests/test_rows.py` holds the known answers below. Each mutant listed was applied to the code by hand once, and each made at least one test fail.
+
+| Case | Known answer |
+|---|---|
+| 20 equal offsets, signs alternating | locked |
+| same offsets, early always 1 or always 0 | settled, not locked |
+| one offset 1.3 ps off, early or late, in either place | not locked |
+| offsets ±0.9 ps | locked |
+| a missing or extra fb edge anywhere | not locked |
+| settling run decaying by 0.85 a cycle to -4 ps and to +6 ps, lock output rising on edge 40 | locked, offset within 0.05 ps, flag cycle 40 |
+| either run failing | locked = 0 (all four combinations) |
+| loop -10 ps, seeds +3 and -2 ps, nominal +0.5 ps | 7.5 and 12.5 ps |
+| loop +4 ps, seeds +1 and +9 ps, nominal -2 ps | 7 and 15 ps |
+| model equal to transistors, or shifted by a constant | 0 % |
+| model with half or twice the loop gain (0.05 or 0.2 of the error a cycle against 0.1) | above 20 % |
+| corrections of 20 and 10 ps in both orders | 50 % and 100 % |
+| model edges crossing half an output period | offsets continuous |
+| edge file missing, garbled, short, not rising or not finite | error |
+
+The mutants tried are given in the following table.
+
+| Mutant | Caught by |
+|---|---|
+| static phase error's seed offset or nominal offset with the wrong sign | static phase error known answers |
+| `locked` from the settling run alone, or from the transistor run alone | both-runs cases |
+| power doubled in the transistor-run measurement | ten-cycle run |
+| spur of the transistor run taken at twice the reference period | ten-cycle run |
+| first offset of the transistor run with the wrong sign | ten-cycle run |
+| spur, power and duty window of the settling run, or spur and power window of the transistor run, on the first cycles | window cases |
+| settling tolerance of 5 ps in place of 1 ps, or both signs not required | settling cases |
+| model error taken against the model's correction | 50 % and 100 % case |
