@@ -58,6 +58,11 @@ PRESET_GEAR             = 16        # finest gear, where the integral path sits 
 FRACTION_BITS           = 10
 R_PROP                  = 5e3       # pump resistor to vbp, times rscale
 MODEL_STEP_AT           = 0.6e-6
+BALANCE_REF_DELAY       = 2e-9
+BALANCE_CYCLES          = 8
+BALANCE_SPAN            = 2e-12     # fb either side of the flip skew in the open-loop runs
+FB_STAGE_DELAY          = 24e-12    # divcnt's output cells, a first guess that the runs measure
+REF_PATH_GUESS          = 60e-12    # reference source to refb, a first guess that the runs measure
 
 
 # ----------------------------------------------------------------------------
@@ -149,7 +154,7 @@ def held_outputs(levels):
     return "\n".join(lines)
 
 
-def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial):
+def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial, open_fb=None):
     header, netlist, kit, _, stand_ins = setup
     if reset_release is None:
         reset_line = "Vrst      rstsrc  0  0"
@@ -158,6 +163,7 @@ def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial)
     controls = f"bias_pd fast_start en cp_en force_up force_dn {bits('icp', 5)} {bits('band', 4)} {bits('code', 11)} {bits('m', 3)}"
     return f"""* nukcoreclock closed loop
 .include {header}
+{open_divider(open_fb) if open_fb is not None else ""}
 {f".include {stand_ins}" if stand_ins else ""}
 .include {netlist}
 .include {kit}
@@ -188,7 +194,8 @@ Xcore     vdd 0 ref_clk {controls}
 +         clk_out fb refb early pfd_early nukcore
 Cspine    clk_out 0  {{150f*cscale}}
 
-{logic_section(library, levels, stop if reset_release is None else reset_release + T_REF)}
+{fixed_controls(levels) if open_fb is not None else
+ logic_section(library, levels, stop if reset_release is None else reset_release + T_REF)}
 {analysis(stop, saved, initial)}
 .end
 """
@@ -219,6 +226,28 @@ Ainitn    dinit dinitn hold_inv
 .model hold_or       d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model hold_and      d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model hold_inv      d_inverter(rise_delay=1e-12 fall_delay=1e-12)"""
+
+
+def open_divider(delay):
+    """divcnt with its counter replaced by a clean reference-rate source, for the open-loop runs.
+
+    It is defined ahead of the stand-ins, so the deck keeps it, and ends in the same kit
+    cells as the counter's stand-in, so the detectors see the same fb edge.
+    """
+    return f"""* ---- open-loop feedback ------------------------------------------------------
+.subckt divcnt vdd vss clk m2 m1 m0 fb
+Vfbq    fb_q    vss  pulse(0 {{vdd}} {delay:.9e} 10p 10p {T_REF / 2 - 10e-12:.6e} {T_REF:.6e})
+Xfbff   vss vdd fb_q pn INVx1_ASAP7_75t_R
+Xfbout  vss vdd pn vdd fb NAND2x1_ASAP7_75t_R
+Cw_fb_q fb_q    vss      {{0.15f*wscale}}
+Cw_pn   pn      vss      {{0.15f*wscale}}
+.ends divcnt"""
+
+
+def fixed_controls(levels):
+    """The logic's outputs as fixed levels, for the open-loop runs."""
+    return "* ---- fixed controls ---------------------------------------------------------\n" + "\n".join(
+        f"Vfix_{name:<9} {name:<9} 0  {{vdd*{levels[name]}}}" for name in LOGIC_OUTPUTS.split())
 
 
 def analysis(stop, saved, initial):
@@ -435,6 +464,51 @@ echo "vbp_shift_v = $&vbp_shift"
     return charge, vbp
 
 
+def balance_run(folder, setup, initial, band, code, icp, delay):
+    """One open-loop run: (code, fb skew at the detector pins, ring frequency, early level)."""
+    vdd = setup[3]
+    stop = BALANCE_REF_DELAY + BALANCE_CYCLES * T_REF
+    text = deck(setup, None, BALANCE_REF_DELAY, None, stop, ["v(refb)", "v(fb)", "v(early)", "v(xcore.xring.ctl)"],
+                output_levels(band, code, icp) | {"cp_en": 1}, initial, open_fb=delay)
+    wave = simulate(folder, text, 20)
+    try:
+        refb = edges.rising_edges(wave.time, wave["v(refb)"], vdd / 2)
+        refb = refb[refb > BALANCE_REF_DELAY]
+        if refb.size < BALANCE_CYCLES - 1:
+            raise edges.MeasureError(f"{refb.size} reference edges at the detectors")
+        _, counts, offsets = edges.pair_edges(refb, edges.rising_edges(wave.time, wave["v(fb)"], vdd / 2),
+                                              refb[-3], refb[-1] + T_REF / 2)
+        ghz = edges.window_mean(wave.time, wave["v(xcore.xring.ctl)"], refb[-3] + T_REF / 2, refb[-1] + T_REF / 2)
+        early = rows.sample_levels(wave.time, wave["v(early)"], [refb[-1] + T_REF / 4], vdd)[0]
+    except edges.MeasureError as error:
+        sys.exit(f"loop: balance run in {folder}: {error}")
+    if np.any(counts != 1) or np.ptp(offsets) > 0.2e-12:
+        sys.exit(f"loop: balance run in {folder}: fb edges at {offsets * 1e12} ps from refb")
+    return code, float(offsets.mean()), ghz * 1e9, int(early)
+
+
+def balance(folder, setup, initial, band, code, icp, ref_path, flip):
+    """Ring frequency with the pump working and fb held at the reference rate about the flip skew.
+
+    Open-loop runs put fb BALANCE_SPAN either side of the BBPD's flip skew at the
+    detector pins, and a third one runs the next code, since the DAC's step at a code
+    differs from its mean slope by up to 10 %. Each gives the skew it reached and the
+    ring's mean frequency over its last two cycles, read from the stand-in's control
+    node (1 GHz a volt). The pump, bias, DAC and detectors stay on transistors, so vprop
+    carries its real mean and ripple.
+    """
+    def delay(target, stage):
+        return BALANCE_REF_DELAY + REF_EDGE / 2 + ref_path + target - stage - 5e-12
+
+    first = balance_run(folder / "balance0", setup, initial, band, code, icp, delay(flip - BALANCE_SPAN, FB_STAGE_DELAY))
+    # the later runs place fb by the output cells' delay that the first one showed
+    stage = FB_STAGE_DELAY + first[1] - (flip - BALANCE_SPAN)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        later = [pool.submit(balance_run, folder / f"balance{index}", setup, initial, band, code + index - 1, icp,
+                             delay(flip + BALANCE_SPAN, stage)) for index in (1, 2)]
+        return [first] + [run.result() for run in later]
+
+
 def converged_code(level):
     """Integer code and 10-bit fraction of a DAC level in LSB."""
     code = int(np.floor(level))
@@ -463,31 +537,52 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     band, code, icp, lsb = table["band"], table["code"], table["icp"], table["lsb_mhz"] * 1e6
 
     # Free-running frequency at the preset code and at the code that the band's step
-    # predicts; their slope places the code, with its fraction, at 4.0 GHz.
+    # predicts; their slope places the code, with its fraction, at 4.0 GHz. With the
+    # stand-in ring the open-loop runs at the preset code go alongside.
     initial = operating_point(folder / "op", setup)
-    frequency, fb, ref_path = free_run(folder / "free0", setup, initial, band, code, icp)
-    slope = lsb
-    corrected = int(round(code + (F_TARGET - frequency) / lsb))
-    if not 64 <= corrected <= 1983:
-        sys.exit(f"loop: band {band} needs code {corrected} for {F_TARGET / 1e9} GHz; the presets are off")
-    if corrected != code:
-        previous = frequency
-        frequency, fb, ref_path = free_run(folder / "free1", setup, initial, band, corrected, icp)
-        slope = (frequency - previous) / (corrected - code)
-        if not 0.3 * lsb < slope < 3 * lsb:
-            sys.exit(f"loop: the DAC step measured {slope / 1e6:.3f} MHz at band {band}, expected near {lsb / 1e6} MHz")
-        code = corrected
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        balancing = beside.submit(balance, folder, setup, initial, band, code, icp, REF_PATH_GUESS,
+                                  lock_point[2]) if behavioural else None
+        frequency, fb, ref_path = free_run(folder / "free0", setup, initial, band, code, icp)
+        slope = lsb
+        corrected = int(round(code + (F_TARGET - frequency) / lsb))
+        if not 64 <= corrected <= 1983:
+            sys.exit(f"loop: band {band} needs code {corrected} for {F_TARGET / 1e9} GHz; the presets are off")
+        # The settling run takes its level and the DAC's local step from the balance runs,
+        # so its free run at the preset code serves for the anchor alone.
+        if corrected != code and not behavioural:
+            previous = frequency
+            frequency, fb, ref_path = free_run(folder / "free1", setup, initial, band, corrected, icp)
+            slope = (frequency - previous) / (corrected - code)
+            if not 0.3 * lsb < slope < 3 * lsb:
+                sys.exit(f"loop: the DAC step measured {slope / 1e6:.3f} MHz at band {band}, "
+                         f"expected near {lsb / 1e6} MHz")
+            code = corrected
+        balanced_runs = balancing.result() if balancing else None
     if fb[fb > ANCHOR_AFTER].size < 1:
         sys.exit(f"loop: no feedback edge after {ANCHOR_AFTER:.3g} s in {folder}")
 
     # At lock vprop sits R times the pump's mean current above vbp, and vbp itself moves
     # once the pump is enabled. The DAC must take back the frequency of vprop's move from
     # the free runs for the loop to balance where the BBPD flips.
-    charge, vbp_shift = lock_point
+    charge, vbp_shift, flip = lock_point
     kp = behavioural_fit.fit_values(corner)["kp"] * 1e9
     vprop_shift = vbp_shift + R_PROP * header_parameter(header, "rscale") * charge * F_REF
     charge_shift = -kp * vprop_shift / slope
     level = code + (F_TARGET - frequency) / slope + charge_shift
+    balanced = {}
+    if behavioural:
+        # With the stand-in ring the balance is measured, not estimated: two open-loop runs
+        # give the ring's mean frequency with the pump working either side of the flip skew.
+        try:
+            level, at_flip, gain, step = rows.balance_level([run[:3] for run in balanced_runs], flip, F_TARGET)
+        except edges.MeasureError as error:
+            sys.exit(f"loop: balance: {error}")
+        skews = [run[1] for run in balanced_runs]
+        balanced = {"balance_error_mhz": (at_flip - F_TARGET) / 1e6, "pump_gain_mhz_per_ps": gain * 1e-18,
+                    "balance_dac_step_mhz": step / 1e6, "balance_skew_low_ps": min(skews) * 1e12,
+                    "balance_skew_high_ps": max(skews) * 1e12,
+                    "balance_signs": "".join(str(run[3]) for run in balanced_runs[:2])}
     if not 64 <= level <= 1983:
         sys.exit(f"loop: the converged code {level:.2f} at band {band} is outside the DAC's range")
     start_code, fraction = converged_code(level)
@@ -512,7 +607,7 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     figures = {"preset_band": band, "preset_code": start_code, "preset_fraction": fraction,
                "free_error_mhz": (frequency - F_TARGET) / 1e6, "dac_step_mhz": slope / 1e6,
                "vprop_shift_mv": vprop_shift * 1e3, "charge_shift_lsb": charge_shift, "ref_path_ps": ref_path * 1e12,
-               "step_ps": float((main_folder / "step.txt").read_text()) * 1e12}
+               "step_ps": float((main_folder / "step.txt").read_text()) * 1e12} | balanced
     return figures, wave, start, cpu
 
 
@@ -520,10 +615,12 @@ def print_figures(figures, names, suffix=""):
     for name in names:
         value = figures[name]
         text = edges.FORMATS[name].format(value) if name in edges.FORMATS else (
-            f"{value:d}" if isinstance(value, (int, np.integer)) else f"{value:.4f}")
+            value if isinstance(value, str) else f"{value:d}" if isinstance(value, (int, np.integer)) else f"{value:.4f}")
         print(f"{name}{suffix} = {text}")
 
 
+BALANCE_FIGURES = ["balance_error_mhz", "pump_gain_mhz_per_ps", "balance_dac_step_mhz", "balance_skew_low_ps",
+                   "balance_skew_high_ps", "balance_signs"]
 PRESET_FIGURES = ["preset_band", "preset_code", "preset_fraction", "free_error_mhz", "dac_step_mhz",
                   "vprop_shift_mv", "charge_shift_lsb", "ref_path_ps", "step_ps"]
 
@@ -575,6 +672,7 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     if (corner in TRANSISTOR_CORNERS or args.all_corners) and not args.settling_only:
         transistor_run = pool.submit(closed_loop, folder / "transistors", setup, corner, [], TRANSISTOR_CYCLES,
                                      TRANSISTOR_PHASE_ERROR, args.minutes, lock_point)
+        parameters = pool.submit(model_params, folder / "model", corner, args.model_params)
 
     figures, wave, start, cpu_settling = settling_run.result()
     try:
@@ -582,7 +680,7 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     except edges.MeasureError as error:
         sys.exit(f"loop: settling run: {error}")
     print("loop_form = 2")
-    print_figures(figures, PRESET_FIGURES, "_settling")
+    print_figures(figures, PRESET_FIGURES + BALANCE_FIGURES, "_settling")
     print_settling(settling, "_settling", "settling run")
     print(f"cpu_settling_s = {cpu_settling:.1f}")
     if transistor_run is None:
@@ -605,16 +703,15 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     print(f"power_mw = {transistors['power_mw']:.4f}")
 
     # the model's correction of the same step against the transistors' own
-    if (ROOT / "model/model.mk").is_file():
-        state = figures | {"preset_icp": presets(corner)["icp"]}
-        found = model_offsets(folder / "model", corner, state, args.model_params)
-        try:
-            error = rows.model_error_pct(transistors["offsets_ps"], found)
-        except edges.MeasureError as problem:
-            sys.exit(f"loop: model agreement: {problem}")
-        print(f"correction_transistors_ps = {rows.phase_correction(transistors['offsets_ps']):.3f}")
-        print(f"correction_model_ps = {rows.phase_correction(found):.3f}")
-        print(f"model_error_pct = {error:.2f}")
+    state = figures | {"preset_icp": presets(corner)["icp"]}
+    found = model_offsets(folder / "model", parameters.result(), state)
+    try:
+        error = rows.model_error_pct(transistors["offsets_ps"], found)
+    except edges.MeasureError as problem:
+        sys.exit(f"loop: model agreement: {problem}")
+    print(f"correction_transistors_ps = {rows.phase_correction(transistors['offsets_ps']):.3f}")
+    print(f"correction_model_ps = {rows.phase_correction(found):.3f}")
+    print(f"model_error_pct = {error:.2f}")
     print(f"cpu_s = {cpu_settling + cpu_transistors:.1f}")
     return settling["offset_ps"]
 
@@ -623,12 +720,8 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
 # Model on the same phase step
 # ----------------------------------------------------------------------------
 
-def model_offsets(folder, corner, state, given_params):
-    """fb-to-ref offsets of the model over the transistor run's cycles after the same phase step.
-
-    The model starts from the transistor run's converged state and is left to settle
-    before the reference steps, so the step meets a loop at rest, as in the short run.
-    """
+def model_params(folder, corner, given_params):
+    """The model's parameter file of this corner, characterised by the model bench unless given."""
     folder.mkdir(parents=True, exist_ok=True)
     params = Path(given_params).resolve() if given_params else folder / "model.params"
     if not given_params:
@@ -638,6 +731,15 @@ def model_offsets(folder, corner, state, given_params):
             sys.exit(f"loop: the model parameters were not written:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     elif not params.is_file():
         sys.exit(f"loop: no model parameter file {params}")
+    return params
+
+
+def model_offsets(folder, params, state):
+    """fb-to-ref offsets of the model over the transistor run's cycles after the same phase step.
+
+    The model starts from the transistor run's converged state and is left to settle
+    before the reference steps, so the step meets a loop at rest, as in the short run.
+    """
     # The model rests at its own lock code, which differs from the transistor ring's by the
     # ring table's error (18 LSB at tt), so the step meets the model's loop at rest too.
     try:
@@ -693,7 +795,7 @@ def main():
     parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES, help="reference cycles of the settling run")
     parser.add_argument("--seeds", type=int, default=30, help="named mismatch seeds of the detector")
     parser.add_argument("--minutes", type=float, default=85)
-    parser.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
+    parser.add_argument("--workers", type=int, default=4, help="runs at once")
     parser.add_argument("--all-corners", action="store_true", help="make the short transistor run at ss and ff too")
     parser.add_argument("--settling-only", action="store_true", help="leave out the short transistor run")
     parser.add_argument("--model-params", help="model parameter file of this corner, in place of characterising")
@@ -708,7 +810,8 @@ def main():
     # The nominal detector gives the skew at which the loop balances, and the pump's
     # charge there sets the converged code of both loop runs.
     (nominal,), cpu_nominal = detector_offsets(folder / "bbpd" / "nominal", header, netlist, kit, 1, 0, 0.0)
-    lock_point = pump_charge(folder / "charge", header, netlist, kit, presets(corner)["icp"], nominal * 1e-12)
+    lock_point = (*pump_charge(folder / "charge", header, netlist, kit, presets(corner)["icp"], nominal * 1e-12),
+                  nominal * 1e-12)
     cpu_charge = float((folder / "charge" / "cpu_s.txt").read_text())
     print(f"detector_offset_nominal_ps = {nominal:.3f}")
     print(f"pump_charge_fc = {lock_point[0] * 1e15:.4f}")

@@ -142,6 +142,18 @@ def falling_edges(time, signal, level):
     return crossings(time, signal, level, rising=False)
 
 
+def window_mean(time, signal, start, stop):
+    """Time average of signal from start to stop, trapezoidal over the samples and both ends."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
 # ----------------------------------------------------------------------------
 # Lock and offset
 # ----------------------------------------------------------------------------

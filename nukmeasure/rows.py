@@ -108,6 +108,37 @@ def settling_figures(wave, vdd, fref, start, settle, cycles=SETTLE_CYCLES, ref="
 
 
 # ----------------------------------------------------------------------------
+# Converged state
+# ----------------------------------------------------------------------------
+
+def balance_level(runs, flip, target_hz):
+    """DAC level in LSB at which the loop rests on target_hz with fb at the BBPD's flip skew.
+
+    runs holds three open-loop runs as (code, fb skew in s, ring frequency in Hz), fb
+    held at the reference rate: two at one code and different skews, and one at the
+    next code. The frequency is taken as a plane in code and skew through the three.
+    Returns (level, frequency at the flip skew at the lowest code, the pump's gain in
+    Hz per s of skew, the DAC step in Hz).
+    """
+    if len(runs) != 3 or any(len(run) != 3 for run in runs):
+        raise MeasureError(f"{len(runs)} balance runs, three of (code, skew, frequency) needed")
+    values = np.array(runs, dtype=float)
+    if not np.all(np.isfinite(values)) or not math.isfinite(flip) or not math.isfinite(target_hz):
+        raise MeasureError("an input of the balance is not a finite number")
+    base = values[:, 0].min()
+    matrix = np.column_stack([np.ones(3), values[:, 1] - flip, values[:, 0] - base])
+    # the runs must span at least 0.5 ps of skew at one code and one code step
+    if np.ptp(values[:, 0]) == 0 or np.abs(np.linalg.det(matrix)) < 0.5e-12:
+        raise MeasureError("the balance runs do not span code and skew")
+    at_flip, gain, step = np.linalg.solve(matrix, values[:, 2])
+    if gain <= 0:
+        raise MeasureError(f"a later fb moved the ring by {gain:.4g} Hz/s; the pump must raise it")
+    if step <= 0:
+        raise MeasureError(f"the DAC step {step:.4g} Hz does not raise the frequency")
+    return float(base + (target_hz - at_flip) / step), float(at_flip), float(gain), float(step)
+
+
+# ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
 

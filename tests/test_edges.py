@@ -437,3 +437,20 @@ def test_transistor_run_with_a_positive_step(tmp_path):
     found = edges.correction(wave, vdd=VDD, fref=FREF, start=START + 2 * TREF, cycles=10)
     assert found["offset_first_ps"] == pytest.approx(40.0, abs=0.01)
     assert found["correction_ok"] == 1
+
+
+def test_window_mean_known_answer():
+    time = np.linspace(0, 4e-9, 401)
+    ramp = time / 4e-9
+    assert edges.window_mean(time, ramp, 1e-9, 3e-9) == pytest.approx(0.5)
+    assert edges.window_mean(time, ramp, 0.5e-9, 1.5e-9) == pytest.approx(0.25)
+    pulse = np.where((time > 1e-9) & (time < 2e-9), 2.0, 0.0)
+    assert edges.window_mean(time, pulse, 0, 4e-9) == pytest.approx(0.5, rel=0.02)
+
+
+def test_window_mean_outside_the_run_fails():
+    time = np.linspace(0, 4e-9, 41)
+    with pytest.raises(edges.MeasureError):
+        edges.window_mean(time, time, 1e-9, 5e-9)
+    with pytest.raises(edges.MeasureError):
+        edges.window_mean(time, time, 3e-9, 1e-9)

@@ -223,3 +223,46 @@ def test_edge_file(tmp_path):
             rows.read_edge_file(path)
     with pytest.raises(edges.MeasureError):
         rows.read_edge_file(tmp_path / "absent.txt")
+
+
+# ----------------------------------------------------------------------------
+# Converged state
+# ----------------------------------------------------------------------------
+
+def test_balance_level_known_answer():
+    # a later fb pumps the ring up by 0.1 GHz a ps and a code adds 0.4 MHz: at code 1000
+    # the ring runs 4.0 GHz - 0.2 MHz at the flip point -3 ps, so the level is 1000.5
+    gain, step = 1e20, 0.4e6
+
+    def frequency(code, skew):
+        return 4.0e9 - 0.2e6 + gain * (skew + 3e-12) + step * (code - 1000)
+
+    runs = [(1000, -5e-12, frequency(1000, -5e-12)), (1000, -1e-12, frequency(1000, -1e-12)),
+            (1001, -1.2e-12, frequency(1001, -1.2e-12))]
+    level, at_flip, found_gain, found_step = rows.balance_level(runs, -3e-12, 4.0e9)
+    assert level == pytest.approx(1000.5)
+    assert at_flip == pytest.approx(4.0e9 - 0.2e6)
+    assert found_gain == pytest.approx(gain)
+    assert found_step == pytest.approx(step)
+
+
+def test_balance_level_in_any_order():
+    runs = [(1000, -5e-12, 3.99e9), (1000, -1e-12, 4.01e9), (1001, -1e-12, 4.0104e9)]
+    first = rows.balance_level(runs, -2e-12, 4.0e9)
+    second = rows.balance_level(runs[::-1], -2e-12, 4.0e9)
+    assert first == pytest.approx(second)
+    # 4.005 GHz at the flip point, 0.4 MHz a code
+    assert first[0] == pytest.approx(1000 - 5e6 / 0.4e6)
+
+
+@pytest.mark.parametrize("runs", [
+    [(1000, -2e-12, 4.0e9), (1000, -2.1e-12, 4.01e9), (1001, -2e-12, 4.0004e9)],     # skews too close
+    [(1000, -5e-12, 4.0e9), (1000, -1e-12, 4.01e9), (1000, -3e-12, 4.005e9)],        # one code
+    [(1000, -5e-12, 4.01e9), (1000, -1e-12, 3.99e9), (1001, -1e-12, 3.9904e9)],      # later fb slowing the ring
+    [(1000, -5e-12, 3.99e9), (1000, -1e-12, 4.01e9), (1001, -1e-12, 4.0096e9)],      # DAC step down
+    [(1000, -5e-12, 3.99e9), (1000, float("nan"), 4.01e9), (1001, -1e-12, 4.0104e9)],
+    [(1000, -5e-12, 3.99e9), (1000, -1e-12, 4.01e9)],
+])
+def test_balance_level_inputs_that_fail(runs):
+    with pytest.raises(edges.MeasureError):
+        rows.balance_level(runs, -2e-12, 4.0e9)

@@ -7,11 +7,14 @@ The loop bench (`benches/loop.py`) runs the nine leaves through `circuits/nukcor
 The converged state is found at the corner by short runs before each loop run:
 
 1. The nominal detector, driven as in the core (Section 3), gives the fb-minus-refb skew at which early flips. The loop balances there.
-2. A pump run holds vprop at vbp and drives refb through the core's BUFx4 and fb through divcnt's NAND2 at that skew. The net charge of its second cycle is the charge that the loop must cancel at balance, and the run also gives the move of vbp when the pump is enabled.
-3. Two free runs with the logic held in reset (pump off) give the ring's frequency at the preset code and at the code that the band's step predicts, and with it the DAC's step. The second run also gives the feedback edges and the delay from the reference source to refb.
-4. The code with its 10-bit fraction is the code for 4.0 GHz at vprop = vbp, less Kp·(R·Q·f_ref + ΔV_bp) over the DAC step, where Q and ΔV_bp come from step 2 and Kp is the ring bench's gain.
+2. A free run with the logic held in reset (pump off) at the preset code gives the ring's frequency, the feedback edges on which the main run places its reference, and the delay from the reference source to refb. For the transistor run, when it is off by half a DAC step or more, a second free run at the corrected code gives the DAC's mean step and the anchor.
+3. For the settling run, three open-loop runs measure the balance itself (Section 1.1). For the transistor run, which has no stand-in ring to read, the code with its fraction is the code for 4.0 GHz at vprop = vbp, less Kp·(R·Q·f_ref + ΔV_bp) over the DAC step, where Q and ΔV_bp come from a pump run that holds vprop at vbp at the flip skew.
 
-The pump code is the trimmed one from `benches/loop_presets.toml` and the integral path starts in its finest gear (16), where it sits after acquisition. The main run places a reference edge the chosen phase error after a free-running feedback edge at the detectors. The logic loads the override state and enables the pump on the third reference edge after reset, one cycle before that edge.
+The pump code is the trimmed one from `benches/loop_presets.toml` and the integral path starts in its finest gear (16), where the logic hands it over after acquisition. The main run places a reference edge the chosen phase error after a free-running feedback edge at the detectors. The logic loads the override state and enables the pump on the third reference edge after reset, one cycle before that edge.
+
+### 1.1 Balance runs
+
+The settling run's core is the one of the main run, with divcnt's counter replaced by a clean source at the reference rate behind divcnt's own output cells and the logic's outputs fixed at the preset code with the pump enabled. The pump, PFD, BBPD, bias, DAC and reference path stay on transistors, so vprop carries its real mean and ripple, and the stand-in ring's control node (1 GHz a volt) gives the ring's mean frequency over the last two of eight cycles. Two runs put fb 2 ps either side of the flip skew at the preset code, the second placed by the output cells' delay that the first one measured, and a third runs the next code at the second run's skew. The frequency is a plane in code and skew through the three, and the level at which it meets 4.0 GHz at the flip skew is the start code with its 10-bit fraction. The third run is needed because the DAC's step at a code differs from its mean slope (0.370 MHz from code 1322 to 1323 at tt, against 0.340 MHz over 63 codes), and a tenth of a step moves the loop's rest by about 0.35 ps.
 
 ## 2. The two-run form
 
@@ -92,5 +95,5 @@ The model run from this state (committed parameters `model/params/tt.params`, Ic
 9. The first settling run started the integral path in its finest gear from a code corrected to within 0.1 MHz, so over 60 cycles the DAC moved by less than 0.06 LSB and the offsets of -10.0 (tt), -17.8 (ss) and -6.3 ps (ff) were the proportional path holding the leftover error and the pump's charge. Fix: the code with its fraction is placed where the loop balances (Section 1), and lock requires both BBPD signs.
 10. With the 29 BUFx2 control drivers on transistors beside the stand-ins of ring, buffer and dividers, Newton took 33 iterations a time point from the start (17083 iterations for 518 points over 0.3 ns at tt, 105 s of CPU). The whole loop on transistors took 3.4 a point over the same 0.3 ns, and the stand-ins with follower drivers 3.4. Reading band, pd, m and en from constants inside the stand-ins, or loading those outputs with a kit inverter each, did not change the count. The cause was not found. The control drivers of the settling run stay linear followers, and the reference buffer and divcnt's output stage, which set the detector skew, are kit transistors.
 11. The bias was solved for the runs with fast_start high, while the logic holds it low in the override start. nring then sat 0.22 mV high and relaxed through the 10 MOhm filter during the run, which moves the DAC's current by about 0.4 % (near 2 MHz at code 1324). Fix: the bias is solved with fast_start low. The code found at tt moved from 1320.91 to 1324.11, and the settling run's offset did not change (-7.83 and -7.84 ps).
-12. The loop settles at -7.8 ps, while the code was placed for a balance at the detector's flip (-2.2 ps). At balance vprop sits 0.58 mV above its level before the pump is enabled, against 0.50 mV planned from the pump run at -2.2 ps and 0.19 mV that a pump run with vprop floating gives at -7.9 ps. The pump in the loop therefore delivers about 0.3 fC a cycle more at the same skew than the pump run, or vbp moves in the loop where it does not in the pump run (-0.009 mV). vbp is not saved in the loop run, so the two were not told apart. The cause is open, and the row figures of the settling run are not taken at the integral path's balance until it is found.
-13. The stand-in dividers see the ring stand-in's edges through an `adc_bridge`, which places each edge on a time step, so fb moves in steps of up to 1.7 ps at a 2.5 ps limit (the offsets of run tt4 take values such as -7.25, -7.93 and -8.90 ps). This is on the scale of the ±1 ps settling criterion, and it set the 2.3 ps spread of run tt4. No fix was made.
+12. The loop settled at -7.8 ps (tt) and -22.9 ps (ss), while the code was placed for a balance at the detector's flip (-2.2 and -3.4 ps). The estimate took the pump's charge with vprop held at vbp, while in the loop vprop swings by R·Icp during each pulse, and it took the DAC's mean step over 60 codes. Fix: the balance is measured with the pump working into its own R at the flip skew and with the DAC's step at the code itself (Section 1.1). A first form of it, with two runs at a code three steps from the level and the mean step, left the loop 0.46 ps late of the flip at tt.
+13. The stand-in dividers see the ring stand-in's edges through an `adc_bridge`, which places each edge on the next time step after its crossing, so fb moved in steps of up to 1.7 ps at a 2.5 ps limit (the offsets of run tt4 took values such as -7.25, -7.93 and -8.90 ps, and the delay from the ring's edge to fb varied from 40.9 to 43.4 ps). Fix: the ring and div2 stand-ins drive their outputs with 1 ps ramps, the bridge's shortest, so each crossing falls within 0.5 ps of a breakpoint. In the hand run tt1 the delay from the ring's edge to fb then stayed within 35.64 to 35.99 ps over the last 60 cycles.
