@@ -436,15 +436,16 @@ def clock_source(name):
     return f"V{name}src {name}src 0 pwl({text})"
 
 
-def detector_deck(setup):
-    pins = {"en": 1, "fup": 0, "fdn": 0} | {f"icp{index}": (PUMP_CODE >> index) & 1 for index in range(5)}
+def detector_deck(setup, enabled=True):
+    pins = {"en": int(enabled), "fup": 0, "fdn": 0} | {f"icp{index}": (PUMP_CODE >> index) & 1 for index in range(5)}
     drivers = []
     for pin, level in pins.items():
         drivers.append(f"X{pin:<6} 0 vstim {'0' if level else 'vstim'} {pin} INVx1_ASAP7_75t_R")
         drivers.append(f"Cw_{pin:<6} {pin} 0 {{1f*wscale}}")
     wires = ["ref", "fb", "up", "upb", "dn", "dnb", "early", "pfd_early", "nbias", "pbias", "nring", "vbp", "vprop"]
     saved = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"]
-    return f"""model bench: PFD into the pump at zero skew
+    title = "PFD into the pump at zero skew" if enabled else "PFD into the disabled pump"
+    return f"""model bench: {title}
 .include {setup.header}
 .include {setup.netlist}
 .include {setup.kit}
@@ -502,8 +503,11 @@ def pfd_figures(wave, vdd):
             "fb_to_dn": dn_rise - fb}
 
 
-def detector(setup):
-    return pfd_figures(run_wave(detector_deck(setup), setup.folder / "detector"), setup.vdd)
+# The disabled pump's leakage is taken with the PFD running. Its switches then take
+# about 0.19 fC a cycle out of vprop at tt, some 250 times the leakage at DC.
+def detector(setup, enabled=True):
+    folder = setup.folder / ("detector" if enabled else "detector_off")
+    return pfd_figures(run_wave(detector_deck(setup, enabled), folder), setup.vdd)
 
 
 # ----------------------------------------------------------------------------
@@ -685,6 +689,7 @@ def characterise(setup):
         pump_run = pool.submit(pump, setup)
         bias_run = pool.submit(bias_start, setup)
         detector_run = pool.submit(detector, setup)
+        disabled_run = pool.submit(detector, setup, False)
         threshold_run = pool.submit(pfd_early_threshold, setup)
         early_run = pool.submit(early_offset, setup)
         high = pool.submit(sweep, setup, "high")
@@ -699,6 +704,7 @@ def characterise(setup):
         for vdd in DRIFT_SUPPLIES:
             drift_runs[f"v{vdd:g}"] = pool.submit(drift_run, setup, band, code, f"v{vdd:g}", vdd=vdd)
         pumped, (start, iring), pfd = pump_run.result(), bias_run.result(), detector_run.result()
+        disabled = disabled_run.result()
         threshold, (offset, window) = threshold_run.result(), early_run.result()
         step, (lock_hz, div_delay) = step_future.result(), nominal_future.result()
         drift = {"nominal": lock_hz} | {name: run.result() for name, run in drift_runs.items()}
@@ -716,7 +722,7 @@ def characterise(setup):
         "icp_unit_up_a":      pumped["unit_up"],
         "icp_unit_dn_a":      pumped["unit_dn"],
         "cp_charge_c":        pfd["charge"],
-        "cp_leak_a":          pumped["leak"],
+        "cp_leak_a":          disabled["charge"] / T_REF,
         "pfd_reset_s":        pfd["reset"],
         "pfd_delay_s":        pfd["delay"],
         "bbpd_offset_s":      offset,
@@ -730,7 +736,7 @@ def characterise(setup):
     }
     extra = {"lock_band": band, "lock_code": code, "lock_hz": nominal, "step_lock_hz": step["lock_hz"],
              "kp_cycle_ratio": step["cycle_ratio"],
-             "iring_a": iring, "pump_up": pumped["up"], "pump_dn": pumped["dn"],
+             "iring_a": iring, "pump_up": pumped["up"], "pump_dn": pumped["dn"], "leak_dc_a": pumped["leak"],
              "pfd_early_threshold_s": threshold, "drift": drift,
              "dac_lsb_hz": (table[(band, CODES[-1])] - table[(band, 0)]) / CODES[-1]}
     return values, extra
@@ -761,6 +767,7 @@ def print_characterisation(values, extra):
         ("icp_unit_dn_ua",         values["icp_unit_dn_a"] * 1e6,           "{:.4f}"),
         ("cp_charge_fc",           values["cp_charge_c"] * 1e15,            "{:.4f}"),
         ("cp_leak_na",             values["cp_leak_a"] * 1e9,               "{:.4f}"),
+        ("cp_leak_dc_na",          extra["leak_dc_a"] * 1e9,                "{:.4f}"),
         ("pfd_reset_ps",           values["pfd_reset_s"] * 1e12,            "{:.2f}"),
         ("pfd_delay_ps",           values["pfd_delay_s"] * 1e12,            "{:.2f}"),
         ("bbpd_offset_ps",         values["bbpd_offset_s"] * 1e12,          "{:.3f}"),

@@ -41,7 +41,7 @@ SCALAR_KEYS = {
     "icp_unit_up_a":      ("up current a pump code step",                     1e-7,    1e-4),
     "icp_unit_dn_a":      ("down current a pump code step",                   1e-7,    1e-4),
     "cp_charge_c":        ("net charge into vprop a cycle at zero error",     -1e-12,  1e-12),
-    "cp_leak_a":          ("current into vprop with cp_en low",               -1e-5,   1e-5),
+    "cp_leak_a":          ("mean current into vprop with cp_en low",          -1e-5,   1e-5),
     "pfd_reset_s":        ("PFD reset pulse",                                 1e-12,   1e-9),
     "pfd_delay_s":        ("ref or fb edge to up or dn",                      1e-12,   1e-9),
     "bbpd_offset_s":      ("fb-minus-ref skew at which early flips",          -1e-10,  1e-10),

@@ -117,6 +117,15 @@ def test_pfd_charge_keeps_its_sign():
     assert model.pfd_figures(detector_wave(charge=-0.2e-15), 0.7)["charge"] == pytest.approx(-0.2e-15, rel=0.01)
 
 
+def test_disabled_pump_deck_holds_en_low(tmp_path):
+    setup = model.Setup("tt", 0.7, 25.0, Path("header"), Path("cells"), Path("kit"), tmp_path)
+    # the driver is a kit inverter, so a high input gives en low
+    enabled, disabled = model.detector_deck(setup), model.detector_deck(setup, enabled=False)
+    assert "Xen     0 vstim 0 en INVx1" in enabled and "Xen     0 vstim vstim en INVx1" in disabled
+    assert "disabled pump" in disabled and "disabled pump" not in enabled
+    assert disabled.count("vstim vstim icp") == enabled.count("vstim vstim icp")
+
+
 def pump_log(up_unit, dn_unit):
     lines = [f"i_up_{code} = {up_unit * code:.6e}" for code in model.PUMP_CODES]
     lines += [f"i_dn_{code} = {-dn_unit * code:.6e}" for code in model.PUMP_CODES]
