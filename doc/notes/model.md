@@ -35,7 +35,7 @@ The parameter file holds one `key value` pair a line in SI units. Lines that sta
 | r_prop_ohm, c_ripple_f | Ω, F | pump resistor and ripple capacitor |
 | icp_unit_up_a, icp_unit_dn_a | A | up and down current per pump code step |
 | cp_charge_c | C | net charge into vprop per reference cycle at zero phase error, positive raises vprop |
-| cp_leak_a | A | current into vprop with cp_en low |
+| cp_leak_a | A | mean current into vprop with cp_en low while the PFD runs at the reference rate |
 | pfd_reset_s, pfd_delay_s | s | reset pulse, edge to up or dn |
 | bbpd_offset_s, bbpd_window_s | s | skew at which early flips, and its metastable window |
 | pfd_early_offset_s | s | skew at which pfd_early flips |
@@ -176,3 +176,30 @@ The lock within 3 µs from reset release is missed at every CFG with the present
 A start from power-down in override does not raise fast_start, so the model keeps the ring stopped after such a start. The transistor bias would then settle through its nring filter in milliseconds.
 
 The outbuf flip-flops are cleared neither by en nor by power-down, in the model as in the circuit. The ring stops on the same reference edge on which en falls, so the next bias start can pass ring pulses to clk_out with en low. A transient of bias, DAC, ring, div2 and outbuf was run at tt (schematic, exploratory deck outside the benches, band 10, code 1385, fast_start high, en and pd switched together and pd released 8 ns later). With pd arriving while osc was high, osc fell once more as the ring stopped and one pulse of about 1.06 ns passed at the restart. With pd arriving while osc was low, no edge followed and two pulses of 1.04 and 0.60 ns passed. In the logic bench the ring stopped with osc low, and after the change above both simulators passed two pulses there (clock_held_without_enable failed). The logic now drops en two reference cycles before bias_pd rises, so the flip-flops clear while the ring still runs, and the logic bench passes that check. Their unknown state at power-on is left to the circuit.
+
+### 6.1 Phase-step agreement with the transistor loop
+
+The loop bench compares the model's correction of a 50 ps reference step over ten reference cycles with the correction of its ten-cycle transistor run (Closed loop: notes on the loop bench, Section 2). With the parameter file as it stood before this note, the model corrected 30.59 ps (Icarus, preset at band 10, code 1317 + 805/1024, pump code 10, gear 16, step at 0.6 µs), against 23.09 ps in transistor run tt4 (32.5 %) and 16.9 ps in the transistor run of the CI run of commit fbb372a (81 %).
+
+Each part of the proportional path was compared with transistor runs at tt, listed below. The hand decks (not committed) take bias, PFD, BBPD and the pump at code 10, drive refb and fb through the core's own drivers as the loop bench does, and read the pump's current through a zero-volt source in series with its output switches. The CI run's figures come from its saved waveform.
+
+| Figure | Model | Transistors | Transistor run |
+|---|---|---|---|
+| charge into vprop per ps of skew, vprop free through R (µA) | 41.64 | 41.4 | hand deck, skews -63 to +27 ps |
+| the same with vprop held at vbp (µA) | 41.64 | 44.9 | hand deck |
+| the same in the loop (µA) | 41.64 | 40.9 | CI run, from the steps of vprop |
+| Kp at band 10, code 1320 (GHz/V) | 2.006 | 1.993 | step deck of the model bench, paired steps of ±3 mV |
+| time constant of vprop (ns) | 4.00 | 4.07 | CI run, decay between pump pulses |
+| change of the pump's charge with the ring running on vprop (fC) | 0 | below 0.01 | hand deck, ring at band 10, code 1330 |
+| mean current into vprop with cp_en low, PFD running (nA) | -0.19 | -45.8 | hand deck, vprop free |
+
+Every figure that sets the step response agrees within 2 %, and the model's distance from its rest shrinks by about 0.89 a cycle, as the CI run's does (0.90 over its last six cycles). The difference lies in where the transistor runs start. The loop bench places the code for a loop at rest where the BBPD flips and puts the reference edge 50 ps after a free-running fb edge, so its step measures 50 ps only when the loop rests at that point. The loop of the CI run would have come to rest near -22.6 ps. Between the pump pulses its ring ran 1.09 MHz above 4.0 GHz, and its pump gave +0.475 fC a cycle at zero skew, which balance at -22.3 to -23.0 ps for a Kp of 1.99 to 2.07 GHz/V. The settling run of tt4, placed by the same rule, rested at -7.84 ps. Its pump is also enabled one cycle before the first offset is taken, while the first offset of the model is the stepped edge itself. The model, given each run's distance from its rest as the step, gave the figures below (Icarus, the parameter file after this note, same preset).
+
+| Transistor run | Rest | Step given to the model | Model's correction | Transistors' correction | Error |
+|---|---|---|---|---|---|
+| CI run of fbb372a | -22.6 ps | 27.25 ps | 16.51 ps, first ten edges | 16.9 ps | 2.3 % |
+| tt4 | -7.84 ps | 41.78 ps | 24.49 ps, from the second edge | 23.09 ps | 6.1 % |
+
+One cause of the misplaced rest was found in the pump. With cp_en low and the PFD running, the pump's switches take about 0.19 fC a cycle out of vprop, so vprop sits 0.23 mV below vbp. The loop bench's free runs hold the pump disabled in this way, so the ring reads about 0.46 MHz slow there, the code is placed about 1.4 LSB high, and the loop rests about 4.4 ps early of the planned skew. The model took cp_leak_a from the pump at DC (-0.19 nA) and did not show this drop.
+
+The model bench now takes cp_leak_a from a detector run with cp_en low (-47.3 nA at tt), so the model shows the same drop of vprop while the pump is off. The step response needed no change. With the regenerated file the model corrected 30.50 ps from its own rest in the same run as above, which is 32.1 % from run tt4, so the row stays open until the transistor run starts 50 ps from its own rest. That needs the free runs' frequency corrected by Kp times the drop of vprop, and the model's offsets taken from the edge after the step, to match the transistor run's first offset.

@@ -20,8 +20,9 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 | step | as the sweep | 20 mV step of vprop in 10 ps at the 4.0 GHz lock code | `kp_hz_per_v`, `kp_pole_hz` |
 | nominal | as the sweep with divcnt at M = 4 on div2 | lock code at the corner | `div_delay_s`, the frequency that the drift is taken against |
 | drift | as the sweep | lock code at -40 and 125 °C, and at 0.665 and 0.735 V | `drift_temp_per_k`, `drift_vdd_per_v` |
-| pump | bias and pump at DC, vprop held at vbp | codes 5, 10 and 20 forced up and down, then cp_en low | `icp_unit_up_a`, `icp_unit_dn_a`, `cp_leak_a`, `vbp_v` |
+| pump | bias and pump at DC, vprop held at vbp | codes 5, 10 and 20 forced up and down, then cp_en low | `icp_unit_up_a`, `icp_unit_dn_a`, `vbp_v` |
 | detector | bias, PFD into the pump at code 10, BBPD on dn | ref and fb at zero skew through kit inverters | `pfd_reset_s`, `pfd_delay_s`, `cp_charge_c` |
+| detector_off | as the detector run with cp_en low | as the detector run | `cp_leak_a` |
 | early | BBPD (the BBPD offset bench without mismatch) | bisection of fb's edge, 11 runs | `bbpd_offset_s`, `bbpd_window_s` |
 | pfd_early | BBPD | the same bisection on dn's edge, read at pfd_early | `pfd_early_offset_s` with the detector run |
 | bias | bias with DAC, ring (held in power-down) and disabled pump as loads | pd falls with fast_start high | `bias_start_s` |
@@ -30,7 +31,7 @@ The lock point is the band and code that give 4.0 GHz nearest to mid code, linea
 
 The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The ring's own step testbench (`benches/ring_step.sp`) gives the same figures from a cold start 48 ns before its step, at 370 to 440 s of CPU a run. This bench starts from the operating point and steps at 3.2 ns instead, and its Kp agrees with that testbench within 0.2 % and its pole within 7 % at every corner (Ring oscillator and integral DAC, Section 5.2). The divider delay is the median, over the fb edges of the nominal run, of the time from the ring edge that clocked div2 to the fb edge that it caused. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
 
-The unit pump currents are least-squares slopes through zero over the three codes. The net charge is the integral of the current into vprop over one reference cycle at zero skew, and it is positive when it raises vprop. pfd_early flips at the fb-minus-ref skew equal to the dn threshold of the pfd_early bisection less the fb-to-dn delay of the detector run. The bias start ends when the current of a 20-fin mirror on nring stays within 1 % of its final value.
+The unit pump currents are least-squares slopes through zero over the three codes. The net charge is the integral of the current into vprop over one reference cycle at zero skew, and it is positive when it raises vprop. The leakage is the same integral in the detector_off run divided by the reference period. It is taken with the PFD running, because the switches of the disabled pump then move about 0.19 fC a cycle out of vprop at tt, which the DC state of the pump run does not show (-47.3 nA against -0.19 nA, printed as `cp_leak_na` and `cp_leak_dc_na`). pfd_early flips at the fb-minus-ref skew equal to the dn threshold of the pfd_early bisection less the fb-to-dn delay of the detector run. The bias start ends when the current of a 20-fin mirror on nring stays within 1 % of its final value.
 
 `r_prop_ohm` and `c_ripple_f` are read from `.subckt cp` in the netlist at the corner's rscale and cscale. `ring_jitter_s` puts the whole jitter budget of 3.9 ps rms on the ring as white period jitter and carries it through a first-order loop at the 4 MHz crossover, which corrects a share 2π·f_c/f_out of the time error each ring cycle. The period jitter is then 3.9 ps · √(4π·f_c/f_out) = 0.437 ps.
 
@@ -60,7 +61,7 @@ A model run that fails its own assertions keeps its figures. The bench prints ev
 
 ## 4. Results
 
-The characterisation gave the figures below (schematic, no mismatch). The tt column comes from the run that wrote `model/params/tt.params`. The ss and ff columns come from one run each, made before the static controls of the oscillator decks were tied to the rails (kit inverters on them, 6 ps step in the lower sweep). At tt that change moved the fitted pole by 0.26 % and every other figure by less than 0.02 %. The ss and ff parameter files are not committed.
+The characterisation gave the figures below (schematic, no mismatch). The tt column comes from the run that wrote `model/params/tt.params`, made after the disabled pump's leakage moved to the detector_off run and after the offset bench took the core's own ref and fb drivers, which moved the flip of early at tt from -0.039 ps to -2.224 ps. The ss and ff columns come from one run each, made before the static controls of the oscillator decks were tied to the rails (kit inverters on them, 6 ps step in the lower sweep). At tt that change moved the fitted pole by 0.26 % and every other figure by less than 0.02 %. The ss and ff parameter files are not committed.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -75,18 +76,19 @@ The characterisation gave the figures below (schematic, no mismatch). The tt col
 | pump unit, up and dn (µA) | 4.136, 4.164 | 4.260, 4.326 | 4.224, 4.244 |
 | pump at code 10, up and dn (µA) | 41.39, 41.66 | 42.96, 43.42 | 42.25, 42.45 |
 | net charge into vprop a cycle at zero skew (fC) | +0.299 | +0.490 | +0.154 |
-| leakage into vprop with cp_en low (nA) | -0.19 | -0.17 | -0.21 |
+| leakage into vprop with cp_en low, PFD running (nA) | -47.3 | not run | not run |
+| leakage into vprop with cp_en low, at DC (nA) | -0.19 | -0.17 | -0.21 |
 | PFD reset overlap (ps) | 110.9 | 155.5 | 79.9 |
 | ref or fb edge to up or dn (ps) | 85.6 | 121.9 | 60.6 |
-| early flips at fb minus ref (ps) | -0.039 | -0.038 | -0.041 |
-| pfd_early flips at fb minus ref (ps) | -82.2 | -118.2 | -57.5 |
+| early flips at fb minus ref (ps) | -2.224 | -0.038 | -0.041 |
+| pfd_early flips at fb minus ref (ps) | -83.2 | -118.2 | -57.5 |
 | divider delay, ring edge to fb (ps) | 135.1 | 186.9 | 99.1 |
 | bias start to 1 % of the nring mirror current (ns) | 45.9 | 62.0 | 30.2 |
 | ring at the lock code, -40 °C and 125 °C (GHz) | 3.300, 4.909 | 2.832, 4.005 | 4.002, 6.084 |
 | ring at the lock code, 0.665 V and 0.735 V (GHz) | 4.045, 3.939 | 4.005, 4.116 | 4.204, 4.002 |
 | drift_temp_per_k (ppm/K) | +2436 | +1775 | +3152 |
 | drift_vdd_per_v (%/V) | -37.9 | +39.5 | -72.0 |
-| CPU time, wall time (s) | 420, 251 | 623, 378 | 726, 396 |
+| CPU time, wall time (s) | 366, 220 | 623, 378 | 726, 396 |
 
 The early bisection's last bracket is 0.078 ps at every corner, which is the value of `bbpd_window_s`, and `ring_jitter_s` is 0.437 ps at every corner.
 
@@ -116,6 +118,21 @@ The same bench at ss (`signoff sim`, with the ss characterisation) gave these mo
 The same bench at ff (`signoff sim`, with the ff characterisation) gave these model figures: 4 of the 40 runs from reset locked, all at N = 8 and at 2.918 µs, the trim codes were 9 (+3.3 %) at N = 16 and 4 (-8.2 %) at N = 8, and the preset cases gave 4.35 MHz with 0.03 dB at N = 16 and 3.91 MHz with 0.16 dB at N = 8. The temperature runs at ff first locked at 583 and 735 µs.
 
 The preset cases show that the loop itself, trimmed to its 4 MHz crossover, meets the bandwidth and peaking limits at both N. The temperature runs show the F7 drift at work once the loop has locked: the ring moves by 2436 ppm/K, the integral path raises its gear thousands of times, and the lock flag falls again and again. Every lock time from reset that was seen is an order of magnitude above the 3 µs limit. The trace of one run at N = 16 shows the DAC code cycling between about 930 and 1860 during acquisition, so the integral acquisition of the present logic does not converge. The figures must be taken again when the logic is mended.
+
+### 4.2 Model figures with the present parameter file
+
+The leakage of the disabled pump was moved to the detector_off run, and `model/params/tt.params` was written again, which also took the present offset bench's flips of early and pfd_early. The bench was then run whole at tt (`benches/model.py --corner tt`, 426 s of CPU, 262 s of wall time). The model runs were repeated with `--params` on the file as it stood before and on the new file with the leakage at its DC value, to tell the two changes apart. The row figures of the model at tt are listed below.
+
+| Figure | File before | New file, DC leakage | New file |
+|---|---|---|---|
+| lock_time_us (at most 3) | 2.802 | 2.810 | 2.810 |
+| bandwidth_mhz (3 to 8) | 4.111 | 4.110 | 4.110 |
+| peaking_db (at most 1.5) | 0.161 | 0.134 | 0.134 |
+| relock_ns (stretch, at most 500) | 988 | 1028 | 1024 |
+| lock_losses over the supply and temperature runs | 1 | 1 | 1 |
+| trim error at N = 16 and N = 8 (%) | -6.84, +3.52 | -6.84, +3.52 | -6.84, +3.52 |
+
+In all three the falling temperature ramp lost lock once, which is the temperature drift still pending, so the bench exits non-zero. With the file before, two of the preset transfer runs at N = 8 also failed their lock-time assertion.
 
 ## 5. Failures met
 
