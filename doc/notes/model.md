@@ -193,13 +193,16 @@ Each part of the proportional path was compared with transistor runs at tt, list
 | change of the pump's charge with the ring running on vprop (fC) | 0 | below 0.01 | hand deck, ring at band 10, code 1330 |
 | mean current into vprop with cp_en low, PFD running (nA) | -0.19 | -45.8 | hand deck, vprop free |
 
-Every figure that sets the step response agrees within 2 %, and the model's distance from its rest shrinks by about 0.89 a cycle, as the CI run's does (0.90 over its last six cycles). The difference lies in where the transistor runs start. The loop bench places the code for a loop at rest where the BBPD flips and puts the reference edge 50 ps after a free-running fb edge, so its step measures 50 ps only when the loop rests at that point. The loop of the CI run would have come to rest near -22.6 ps. Between the pump pulses its ring ran 1.09 MHz above 4.0 GHz, and its pump gave +0.475 fC a cycle at zero skew, which balance at -22.3 to -23.0 ps for a Kp of 1.99 to 2.07 GHz/V. The settling run of tt4, placed by the same rule, rested at -7.84 ps. Its pump is also enabled one cycle before the first offset is taken, while the first offset of the model is the stepped edge itself. The model, given each run's distance from its rest as the step, gave the figures below (Icarus, the parameter file after this note, same preset).
+Every figure that sets the step response agrees within 2 %. The difference lies in where the transistor runs start. The loop bench places the code for a loop at rest where the BBPD flips (-2.2 ps at tt) and puts the reference edge 50 ps after a free-running fb edge, so its step measures 50 ps only if fb keeps to the free run until the pump is on and the loop then rests at that skew. Neither holds. The pump comes on at the edge before the first offset and gives about a third of a pulse there. Until then the ring runs at the placed code with vprop at its disabled level, about 1 to 1.9 MHz below 4.0 GHz, so fb drifts later by about 1 to 1.9 ps a cycle. The loops also come to rest some 3 to 20 ps early of the planned skew. Each run's first offset and rest are listed below with the model's correction of a step from rest of the same size (Icarus, the parameter file after this note, same preset, first ten edges as the row takes them).
 
-| Transistor run | Rest | Step given to the model | Model's correction | Transistors' correction | Error |
-|---|---|---|---|---|---|
-| CI run of fbb372a | -22.6 ps | 27.25 ps | 16.51 ps, first ten edges | 16.9 ps | 2.3 % |
-| tt4 | -7.84 ps | 41.78 ps | 24.49 ps, from the second edge | 23.09 ps | 6.1 % |
+| Transistor run | First offset | Rest | Model's step | Model's correction | Transistors' correction | Error |
+|---|---|---|---|---|---|---|
+| CI run of fbb372a | -50.15 ps | -22.6 ps | 27.5 ps | 16.66 ps | 16.9 ps | 1.4 % |
+| tt4 | -46.88 ps | -7.84 ps | 39.04 ps | 23.80 ps | 23.09 ps | 3.1 % |
+| hand run with the leakage below | -43.30 ps | -5.7 ps | 37.64 ps | 22.90 ps | 22.79 ps | 0.5 % |
 
-One cause of the misplaced rest was found in the pump. With cp_en low and the PFD running, the pump's switches take about 0.19 fC a cycle out of vprop, so vprop sits 0.23 mV below vbp. The loop bench's free runs hold the pump disabled in this way, so the ring reads about 0.46 MHz slow there, the code is placed about 1.4 LSB high, and the loop rests about 4.4 ps early of the planned skew. The model took cp_leak_a from the pump at DC (-0.19 nA) and did not show this drop.
+The rest of the CI run was found from its own waveform. Between the pump pulses its ring ran 1.09 MHz above 4.0 GHz, and its pump gave +0.475 fC a cycle at zero skew, which balance at -22.3 to -23.0 ps for a Kp of 1.99 to 2.07 GHz/V. The rest of tt4 is the offset of its settling run, which places its code by the same rule on the fitted ring. The rest of the hand run is the point that its ten offsets approach when they follow the model's own step response, which they do within 0.19 ps rms. That figure assumes the model's gain, because gain and rest cannot be told apart from ten cycles, so it rests on the block figures above.
 
-The model bench now takes cp_leak_a from a detector run with cp_en low (-47.3 nA at tt), so the model shows the same drop of vprop while the pump is off. The step response needed no change. With the regenerated file the model corrected 30.50 ps from its own rest in the same run as above, which is 32.1 % from run tt4, so the row stays open until the transistor run starts 50 ps from its own rest. That needs the free runs' frequency corrected by Kp times the drop of vprop, and the model's offsets taken from the edge after the step, to match the transistor run's first offset.
+One cause of the misplaced rest was found in the pump. With cp_en low and the PFD running, the pump's switches take about 0.19 fC a cycle out of vprop, so vprop sits 0.23 mV below vbp. The loop bench's free runs hold the pump disabled in this way, so the ring reads about 0.46 MHz slow there, the code is placed about 1.4 LSB high, and the loop rests about 4.4 ps early of the planned skew. The model took cp_leak_a from the pump at DC (-0.19 nA) and did not show this drop. The hand run is the loop bench's ten-cycle transistor run at tt (schematic, 1795 s of CPU) with vprop's planned move raised by that 0.237 mV. It placed the code at 1336 + 632/1024, 1.4 LSB below run tt4, and its rest (-5.7 ps) lies about 2 ps nearer the planned skew than that of tt4's settling run. Its lower code made fb drift further before the pump came on, so its distance from rest did not grow.
+
+The model bench now takes cp_leak_a from a detector run with cp_en low (-47.3 nA at tt), so the model shows the same drop of vprop while the pump is off. The step response needed no change. With the regenerated file the model corrected 30.50 ps from its own rest, 32.1 % from run tt4 and 33.8 % from the hand run, so the row stays open until the transistor run starts 50 ps from its own rest. That needs the reference edge placed on the fb edges of the main run's own code with the pump off, and the free runs' frequency corrected by Kp times the drop of vprop. The rest of the hand run is still about 3.5 ps early of the plan, and that share is not explained.
