@@ -193,7 +193,7 @@ Each part of the proportional path was compared with transistor runs at tt, list
 | change of the pump's charge with the ring running on vprop (fC) | 0 | below 0.01 | hand deck, ring at band 10, code 1330 |
 | mean current into vprop with cp_en low, PFD running (nA) | -0.19 | -45.8 | hand deck, vprop free |
 
-Every figure that sets the step response agrees within 2 %. The difference lies in where the transistor runs start. The loop bench places the code for a loop at rest where the BBPD flips (-2.2 ps at tt) and puts the reference edge 50 ps after a free-running fb edge, so its step measures 50 ps only if fb keeps to the free run until the pump is on and the loop then rests at that skew. Neither holds. The pump comes on at the edge before the first offset and gives about a third of a pulse there. Until then the ring runs at the placed code with vprop at its disabled level, about 1 to 1.9 MHz below 4.0 GHz, so fb drifts later by about 1 to 1.9 ps a cycle. The loops also come to rest some 3 to 20 ps early of the planned skew. Each run's first offset and rest are listed below with the model's correction of a step from rest of the same size (Icarus, the parameter file after this note, same preset, first ten edges as the row takes them).
+Every figure that sets the step response agrees within 2 %. The difference lies in where the transistor runs start. The loop bench places the code for a loop at rest where the BBPD flips (-2.2 ps at tt) and puts the reference edge 50 ps after a free-running fb edge, so its step measures 50 ps only if fb keeps to the free run until the pump is on and the loop then rests at that skew. Neither holds. In the CI run and the hand run below, the pump comes on at the edge before the first offset and gives about a third of a pulse there. Until then the ring runs at the placed code with vprop at its disabled level. In the hand run that was 1.9 MHz below 4.0 GHz, so fb drifted later by about 1.9 ps a cycle, and tt4's first offset shows about 1 ps a cycle. The loops also come to rest some 3 to 20 ps early of the planned skew. Each run's first offset and rest are listed below with the model's correction of a step from rest of the same size (Icarus, the parameter file after this note, same preset, first ten edges as the row takes them).
 
 | Transistor run | First offset | Rest | Model's step | Model's correction | Transistors' correction | Error |
 |---|---|---|---|---|---|---|
