@@ -205,4 +205,14 @@ The rest of the CI run was found from its own waveform. Between the pump pulses 
 
 One cause of the misplaced rest was found in the pump. With cp_en low and the PFD running, the pump's switches take about 0.19 fC a cycle out of vprop, so vprop sits 0.23 mV below vbp. The loop bench's free runs hold the pump disabled in this way, so the ring reads about 0.46 MHz slow there, the code is placed about 1.4 LSB high, and the loop rests about 4.4 ps early of the planned skew. The model took cp_leak_a from the pump at DC (-0.19 nA) and did not show this drop. The hand run is the loop bench's ten-cycle transistor run at tt (schematic, 1795 s of CPU) with vprop's planned move raised by that 0.237 mV. It placed the code at 1336 + 632/1024, 1.4 LSB below run tt4, and its rest (-5.7 ps) lies about 2 ps nearer the planned skew than that of tt4's settling run. Its lower code made fb drift further before the pump came on, so its distance from rest did not grow.
 
-The model bench now takes cp_leak_a from a detector run with cp_en low (-47.3 nA at tt), so the model shows the same drop of vprop while the pump is off. The step response needed no change. With the regenerated file the model corrected 30.50 ps from its own rest, 32.1 % from run tt4 and 33.8 % from the hand run, so the row stays open until the transistor run starts 50 ps from its own rest. That needs the reference edge placed on the fb edges of the main run's own code with the pump off, and the free runs' frequency corrected by Kp times the drop of vprop. The rest of the hand run is still about 3.5 ps early of the plan, and that share is not explained.
+A second hand run kept that code and moved the reference edge later by fb's drift before the pump comes on, as predicted from the DAC step and the code difference to the anchoring free run (5.32 ps, from the start of the run to the anchor). Its first offset was -48.64 ps and its correction 25.90 ps (main run 1176 s of CPU, the free runs taken over from the first hand run). A separate hand deck showed that enabling the pump does not move the ring (-17 kHz at band 10, code 1336, vprop held at vbp), so that is not the cause of the rest left early of the plan.
+
+The model bench now takes cp_leak_a from a detector run with cp_en low (-47.3 nA at tt), so the model shows the same drop of vprop while the pump is off. The step response needed no change. With the regenerated file the model corrected 30.50 ps from its own rest. The errors against the transistor runs are listed below.
+
+| Transistor run | Transistors' correction | Error of the model |
+|---|---|---|
+| tt4, the loop bench as committed | 23.09 ps | 32.1 % |
+| hand run, code placed for the leakage | 22.79 ps | 33.8 % |
+| second hand run, with the reference moved by fb's drift | 25.90 ps | 17.8 % |
+
+The row therefore meets its limit only when the loop bench places the code for the disabled pump's drop of vprop and the reference edge for fb's drift before the pump comes on. The rest of both hand runs stays about 3.5 to 4 ps early of the planned skew, and that share is not explained, so the error stays above 10 %.
