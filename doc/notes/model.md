@@ -215,4 +215,4 @@ The model bench now takes cp_leak_a from a detector run with cp_en low (-47.3 nA
 | hand run, code placed for the leakage | 22.79 ps | 33.8 % |
 | second hand run, with the reference moved by fb's drift | 25.90 ps | 17.8 % |
 
-The row therefore meets its limit only when the loop bench places the code for the disabled pump's drop of vprop and the reference edge for fb's drift before the pump comes on. The rest of both hand runs stays about 3.5 to 4 ps early of the planned skew, and that share is not explained, so the error stays above 10 %.
+The figure met the 20 % limit only in the second hand run, so the row needs the loop bench to place the code for the disabled pump's drop of vprop and the reference edge for fb's drift before the pump comes on. The rest of both hand runs stays about 3.5 to 4 ps early of the planned skew, and that share is not explained, so the error stays above 10 %.
