@@ -35,7 +35,7 @@ The parameter file holds one `key value` pair a line in SI units. Lines that sta
 | r_prop_ohm, c_ripple_f | Ω, F | pump resistor and ripple capacitor |
 | icp_unit_up_a, icp_unit_dn_a | A | up and down current per pump code step |
 | cp_charge_c | C | net charge into vprop per reference cycle at zero phase error, positive raises vprop |
-| cp_leak_a | A | current into vprop with cp_en low |
+| cp_leak_a | A | mean current into vprop with cp_en low while the PFD runs at the reference rate |
 | pfd_reset_s, pfd_delay_s | s | reset pulse, edge to up or dn |
 | bbpd_offset_s, bbpd_window_s | s | skew at which early flips, and its metastable window |
 | pfd_early_offset_s | s | skew at which pfd_early flips |
@@ -176,3 +176,43 @@ The lock within 3 µs from reset release is missed at every CFG with the present
 A start from power-down in override does not raise fast_start, so the model keeps the ring stopped after such a start. The transistor bias would then settle through its nring filter in milliseconds.
 
 The outbuf flip-flops are cleared neither by en nor by power-down, in the model as in the circuit. The ring stops on the same reference edge on which en falls, so the next bias start can pass ring pulses to clk_out with en low. A transient of bias, DAC, ring, div2 and outbuf was run at tt (schematic, exploratory deck outside the benches, band 10, code 1385, fast_start high, en and pd switched together and pd released 8 ns later). With pd arriving while osc was high, osc fell once more as the ring stopped and one pulse of about 1.06 ns passed at the restart. With pd arriving while osc was low, no edge followed and two pulses of 1.04 and 0.60 ns passed. In the logic bench the ring stopped with osc low, and after the change above both simulators passed two pulses there (clock_held_without_enable failed). The logic now drops en two reference cycles before bias_pd rises, so the flip-flops clear while the ring still runs, and the logic bench passes that check. Their unknown state at power-on is left to the circuit.
+
+### 6.1 Phase-step agreement with the transistor loop
+
+The loop bench compares the model's correction of a 50 ps reference step over ten reference cycles with the correction of its ten-cycle transistor run (Closed loop: notes on the loop bench, Section 2). With the parameter file as it stood before this note, the model corrected 30.59 ps (Icarus, preset at band 10, code 1317 + 805/1024, pump code 10, gear 16, step at 0.6 µs), against 23.09 ps in transistor run tt4 (32.5 %) and 16.9 ps in the transistor run of the CI run of commit fbb372a (81 %).
+
+Each part of the proportional path was compared with transistor runs at tt, listed below. The hand decks (not committed) take bias, PFD, BBPD and the pump at code 10, drive refb and fb through the core's own drivers as the loop bench does, and read the pump's current through a zero-volt source in series with its output switches. The CI run's figures come from its saved waveform.
+
+| Figure | Model | Transistors | Transistor run |
+|---|---|---|---|
+| charge into vprop per ps of skew, vprop free through R (µA) | 41.64 | 41.4 | hand deck, skews -63 to +27 ps |
+| the same with vprop held at vbp (µA) | 41.64 | 44.9 | hand deck |
+| the same in the loop (µA) | 41.64 | 40.9 | CI run, from the steps of vprop |
+| Kp at band 10, code 1320 (GHz/V) | 2.006 | 1.993 | step deck of the model bench, paired steps of ±3 mV |
+| time constant of vprop (ns) | 4.00 | 4.07 | CI run, decay between pump pulses |
+| change of the pump's charge with the ring running on vprop (fC) | 0 | below 0.01 | hand deck, ring at band 10, code 1330 |
+| mean current into vprop with cp_en low, PFD running (nA) | -0.19 | -45.8 | hand deck, vprop free |
+
+Every figure that sets the step response agrees within 2 %. The difference lies in where the transistor runs start. The loop bench places the code for a loop at rest where the BBPD flips (-2.2 ps at tt) and puts the reference edge 50 ps after a free-running fb edge, so its step measures 50 ps only if fb keeps to the free run until the pump is on and the loop then rests at that skew. Neither holds. In the CI run and the hand run below, the pump comes on at the edge before the first offset and gives about a third of a pulse there. Until then the ring runs at the placed code with vprop at its disabled level. In the hand run that was 1.9 MHz below 4.0 GHz, so fb drifted later by about 1.9 ps a cycle, and tt4's first offset shows about 1 ps a cycle. The loops also come to rest some 3 to 20 ps early of the planned skew. Each run's first offset and rest are listed below with the model's correction of a step from rest of the same size (Icarus, the parameter file after this note, same preset, first ten edges as the row takes them).
+
+| Transistor run | First offset | Rest | Model's step | Model's correction | Transistors' correction | Error |
+|---|---|---|---|---|---|---|
+| CI run of fbb372a | -50.15 ps | -22.6 ps | 27.5 ps | 16.66 ps | 16.9 ps | 1.4 % |
+| tt4 | -46.88 ps | -7.84 ps | 39.04 ps | 23.80 ps | 23.09 ps | 3.1 % |
+| hand run with the leakage below | -43.30 ps | -5.7 ps | 37.64 ps | 22.90 ps | 22.79 ps | 0.5 % |
+
+The rest of the CI run was found from its own waveform. Between the pump pulses its ring ran 1.09 MHz above 4.0 GHz, and its pump gave +0.475 fC a cycle at zero skew, which balance at -22.3 to -23.0 ps for a Kp of 1.99 to 2.07 GHz/V. The rest of tt4 is the offset of its settling run, which places its code by the same rule on the fitted ring. The rest of the hand run is the point that its ten offsets approach when they follow the model's own step response, which they do within 0.19 ps rms. That figure assumes the model's gain, because gain and rest cannot be told apart from ten cycles, so it rests on the block figures above.
+
+One cause of the misplaced rest was found in the pump. With cp_en low and the PFD running, the pump's switches take about 0.19 fC a cycle out of vprop, so vprop sits 0.23 mV below vbp. The loop bench's free runs hold the pump disabled in this way, so the ring reads about 0.46 MHz slow there, the code is placed about 1.4 LSB high, and the loop rests about 4.4 ps early of the planned skew. The model took cp_leak_a from the pump at DC (-0.19 nA) and did not show this drop. The hand run is the loop bench's ten-cycle transistor run at tt (schematic, 1795 s of CPU) with vprop's planned move raised by that 0.237 mV. It placed the code at 1336 + 632/1024, 1.4 LSB below run tt4, and its rest (-5.7 ps) lies about 2 ps nearer the planned skew than that of tt4's settling run. Its lower code made fb drift further before the pump came on, so its distance from rest did not grow.
+
+A second hand run kept that code and moved the reference edge later by fb's drift before the pump comes on, as predicted from the DAC step and the code difference to the anchoring free run (5.32 ps, from the start of the run to the anchor). Its first offset was -48.64 ps and its correction 25.90 ps (main run 1176 s of CPU, the free runs taken over from the first hand run). A separate hand deck showed that enabling the pump does not move the ring (-17 kHz at band 10, code 1336, vprop held at vbp), so that is not the cause of the rest left early of the plan.
+
+The model bench now takes cp_leak_a from a detector run with cp_en low (-47.3 nA at tt), so the model shows the same drop of vprop while the pump is off. The step response needed no change. With the regenerated file the model corrected 30.50 ps from its own rest. The errors against the transistor runs are listed below.
+
+| Transistor run | Transistors' correction | Error of the model |
+|---|---|---|
+| tt4, the loop bench as committed | 23.09 ps | 32.1 % |
+| hand run, code placed for the leakage | 22.79 ps | 33.8 % |
+| second hand run, with the reference moved by fb's drift | 25.90 ps | 17.8 % |
+
+The figure met the 20 % limit only in the second hand run, so the row needs the loop bench to place the code for the disabled pump's drop of vprop and the reference edge for fb's drift before the pump comes on. The rest of both hand runs stays about 3.5 to 4 ps early of the planned skew, and that share is not explained, so the error stays above 10 %.
