@@ -15,13 +15,11 @@
 * in every Newton iteration.
 .model beh_adc     adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model beh_dac     dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
-* The ring stand-in integrates its phase in cycles ahead of a 4.0 GHz carrier on a
-* global node, and the divider stand-ins divide that phase instead of counting edges.
-* An adc_bridge sees an edge only at the next time point, and XSPICE's d_osc loses
-* up to 8 ps at a fast step of its control, which moved fb by 1.7 ps a cycle at tt
-* and held the loop 40 ps off lock at ff.
-.global ring_phase
-.param  beh_carrier = 4e9
+* An adc_bridge sees a crossing only at the next time point, so the edges from the
+* ring to the counter are 1 ps ramps (the bridge's shortest), which end on a
+* breakpoint. With 10 ps ramps there the feedback edges moved by up to 2.5 ps from
+* cycle to cycle.
+.model beh_edge    dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1p t_fall=1p)
 .model beh_one     d_pullup
 .model beh_dff     d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model beh_inv     d_inverter(rise_delay=1e-12 fall_delay=1e-12)
@@ -116,36 +114,54 @@ Bhigh   high    vss  V = pwl(v(band), 0, {fit_f_c2047_b0}, 1, {fit_f_c2047_b1}, 
 Bctl    ctl     vss  V = max(0.001, (1 - v(pd,vss)/{vdd})
 +                      * ( v(low) + (v(high) - v(low))*(i(Vsum) - {fit_idac_c0})/({fit_idac_c2047} - {fit_idac_c0})
 +                        + {fit_kp}*(v(vprop,vss) - {fit_vbp}) ))
-Bahead  vss     ring_phase  I = v(ctl,vss) - {beh_carrier/1e9}
-Cahead  ring_phase vss   1n                     $ 1 GHz of ctl gives 1e9 cycles a second
-Bosc    osc     vss  V = {vdd}/2*(1 + tanh(20*sin(2*pi*({beh_carrier}*time + v(ring_phase,vss)))))
+Aosc    ctl     osc_d    ring_osc
+Aout    [osc_d] [osc]    beh_edge
+* Flat below 1 MHz, then exactly 1 GHz per volt of ctl
+.model ring_osc d_osc(cntl_array=[-1 0.001 100] freq_array=[1e6 1e6 100e9] duty_cycle=0.5 init_phase=0
++                     rise_delay=1e-12 fall_delay=1e-12)
 .ends ring
 
 * ----------------------------------------------------------------------------
 * div2
 * ----------------------------------------------------------------------------
-* It divides the ring stand-in's phase and leaves clk unread, so it serves only
-* beside that stand-in.
 .subckt div2 vdd vss clk q qb
-Bq      q       vss  V = {vdd}/2*(1 + tanh(40*sin(pi*({beh_carrier}*time + v(ring_phase,vss)))))
-Bqb     qb      vss  V = {vdd} - v(q,vss)
+Ain     [clk] [clk_d] beh_adc
+Adiv    clk_d q_d div2_half
+Ainv    q_d   qb_d beh_inv
+Aout    [q_d qb_d] [q qb] beh_edge
+.model div2_half d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 .ends div2
 
 * ----------------------------------------------------------------------------
 * divcnt
 * ----------------------------------------------------------------------------
-* It divides the ring stand-in's phase by 2M, M = m[2:0] + 1, and leaves clk
-* unread, so it serves only beside that stand-in, and a change of m moves fb's
-* phase at once. fb_q has 10 ps edges.
+* One divider runs for each modulus and m[2:0] = M - 1 picks its output, so the
+* modulus follows the logic. fb is high for floor(M/2) input cycles.
 .subckt divcnt vdd vss clk m2 m1 m0 fb
-Bmod    modulus vss  V = 1 + (4*v(m2,vss) + 2*v(m1,vss) + v(m0,vss))/{vdd}
-Bfbq    fb_q    vss  V = {vdd}/2*(1 + tanh(140*sin(2*pi*({beh_carrier}*time + v(ring_phase,vss))/(2*v(modulus,vss)))))
+Ain     [clk m2 m1 m0] [clk_d m2_d m1_d m0_d] beh_adc
+Adiv4   clk_d q4 divcnt_by4
+Adiv5   clk_d q5 divcnt_by5
+Adiv6   clk_d q6 divcnt_by6
+Adiv7   clk_d q7 divcnt_by7
+Adiv8   clk_d q8 divcnt_by8
+Apick4  [~m2_d m1_d m0_d q4]   s4 beh_and
+Apick5  [m2_d ~m1_d ~m0_d q5]  s5 beh_and
+Apick6  [m2_d ~m1_d m0_d q6]   s6 beh_and
+Apick7  [m2_d m1_d ~m0_d q7]   s7 beh_and
+Apick8  [m2_d m1_d m0_d q8]    s8 beh_and
+Aany    [s4 s5 s6 s7 s8] fb_d beh_or
+Aout    [fb_d] [fb_q] beh_dac
 * The output stage stays on kit cells (an INVx1 for the retiming flip-flop's QN,
 * then divcnt's NAND2), so the detectors see the chip's own fb edge.
 Xfbff   vss vdd fb_q pn INVx1_ASAP7_75t_R
 Xfbout  vss vdd pn vdd fb NAND2x1_ASAP7_75t_R
 Cw_fb_q fb_q    vss      {0.15f*wscale}         $ local wire estimate
 Cw_pn   pn      vss      {0.15f*wscale}         $ local wire estimate
+.model divcnt_by4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+.model divcnt_by5 d_fdiv(div_factor=5 high_cycles=2 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+.model divcnt_by6 d_fdiv(div_factor=6 high_cycles=3 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+.model divcnt_by7 d_fdiv(div_factor=7 high_cycles=3 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+.model divcnt_by8 d_fdiv(div_factor=8 high_cycles=4 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 .ends divcnt
 
 * ----------------------------------------------------------------------------

@@ -20,7 +20,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -50,7 +50,6 @@ ANCHOR_AFTER            = 14.6e-9
 FREE_REF_DELAY          = 2e-9
 REF_EDGE                = 20e-12
 MAX_STEP                = 2.5e-12
-SETTLING_CYCLES         = 72
 TRANSISTOR_CYCLES       = 10
 TRANSISTOR_PHASE_ERROR  = 50e-12
 TRANSISTOR_CORNERS      = ("tt",)
@@ -522,8 +521,12 @@ def converged_code(level):
 # One closed-loop run
 # ----------------------------------------------------------------------------
 
-def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, minutes, lock_point):
-    """Operating point, two free runs and the converged code, then the loop from the phase error.
+def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, minutes, lock_point, pump_shift=None):
+    """Operating point, free runs and the converged code, then the loop from the phase error.
+
+    pump_shift is a Future of the ring's move in Hz when the pump comes on at the flip
+    skew: the settling run sets it from its balance runs, and a transistor run given
+    it waits for it and places its code with it.
 
     Returns (figures, wave, start time, CPU seconds)."""
     header, netlist, kit, vdd = base_setup
@@ -571,6 +574,13 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     charge_shift = -kp * vprop_shift / slope
     level = code + (F_TARGET - frequency) / slope + charge_shift
     balanced = {}
+    dac_step = slope
+    if pump_shift is not None and not behavioural:
+        # The pump's move comes from the stand-in's balance runs: pump, PFD, bias and DAC
+        # are the same transistors, and the stand-in's Kp is the ring bench's.
+        shifted = pump_shift.result()
+        level = code + (F_TARGET - frequency - shifted) / slope
+        balanced = {"pump_shift_mhz": shifted / 1e6}
     if behavioural:
         # With the stand-in ring the balance is measured, not estimated: two open-loop runs
         # give the ring's mean frequency with the pump working either side of the flip skew.
@@ -578,6 +588,9 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
             level, at_flip, gain, step = rows.balance_level([run[:3] for run in balanced_runs], flip, F_TARGET)
         except edges.MeasureError as error:
             sys.exit(f"loop: balance: {error}")
+        dac_step = step
+        if pump_shift is not None:
+            pump_shift.set_result(at_flip - frequency)
         skews = [run[1] for run in balanced_runs]
         balanced = {"balance_error_mhz": (at_flip - F_TARGET) / 1e6, "pump_gain_mhz_per_ps": gain * 1e-18,
                     "balance_dac_step_mhz": step / 1e6, "balance_skew_low_ps": min(skews) * 1e12,
@@ -587,9 +600,10 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
         sys.exit(f"loop: the converged code {level:.2f} at band {band} is outside the DAC's range")
     start_code, fraction = converged_code(level)
 
-    # reference edges placed on the free-running feedback edges
+    # Reference edges placed on the free-running feedback edges, moved by the drift of
+    # the main run's code against the free run's until the pump comes on.
     anchor = fb[fb > ANCHOR_AFTER][0]
-    start = anchor + phase_error
+    start = anchor * (1 - (start_code - code) * dac_step / F_TARGET) + phase_error
     ref_delay = start - ref_path - REF_EDGE / 2 - START_EDGE * T_REF
     if ref_delay < T_REF / 2 + 0.5e-9:
         sys.exit(f"loop: the feedback edge at {anchor:.4g} s leaves no room for {START_EDGE} reference cycles")
@@ -663,15 +677,18 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     vdd = setup[3]
 
     # run 1: settling, with the ring, its output buffer and the dividers as fitted stand-ins
+    pump_shift = Future()
     settling_run = pool.submit(closed_loop, folder / "settling", setup, corner, STAND_INS, args.cycles,
-                               PHASE_ERROR, args.minutes, lock_point)
+                               PHASE_ERROR, args.minutes, lock_point, pump_shift)
+    settling_run.add_done_callback(lambda run: pump_shift.done() or pump_shift.set_exception(
+        RuntimeError("the settling run ended before its balance runs")))
 
     # run 2: every block on transistors, started near lock. It costs about 30 CPU minutes at tt
     # and twice that at ff, so CI makes it at tt alone; the rows that need it stay open at ss and ff.
     transistor_run = None
     if (corner in TRANSISTOR_CORNERS or args.all_corners) and not args.settling_only:
         transistor_run = pool.submit(closed_loop, folder / "transistors", setup, corner, [], TRANSISTOR_CYCLES,
-                                     TRANSISTOR_PHASE_ERROR, args.minutes, lock_point)
+                                     TRANSISTOR_PHASE_ERROR, args.minutes, lock_point, pump_shift)
         parameters = pool.submit(model_params, folder / "model", corner, args.model_params)
 
     figures, wave, start, cpu_settling = settling_run.result()
@@ -693,7 +710,7 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
                                        fref=F_REF, start=start, cycles=TRANSISTOR_CYCLES)
     except edges.MeasureError as error:
         sys.exit(f"loop: transistor run: {error}")
-    print_figures(figures, PRESET_FIGURES, "_transistors")
+    print_figures(figures, PRESET_FIGURES + ["pump_shift_mhz"], "_transistors")
     print_figures(transistors, ["count_ok", "offset_first_ps", "offset_last_ps", "correction_ok"], "_transistors")
     print(f"cpu_transistors_s = {cpu_transistors:.1f}")
 
@@ -792,7 +809,7 @@ def main():
     parser.add_argument("--dir", help="run folder (default build/loop/CORNER, or $SIGNOFF_DIR)")
     parser.add_argument("--form", choices=("two-run", "whole"), default="two-run",
                         help="two-run: behavioural settling run and a short transistor run; whole: all transistors")
-    parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES, help="reference cycles of the settling run")
+    parser.add_argument("--cycles", type=int, help="reference cycles of the settling run (default: the corner's preset)")
     parser.add_argument("--seeds", type=int, default=30, help="named mismatch seeds of the detector")
     parser.add_argument("--minutes", type=float, default=85)
     parser.add_argument("--workers", type=int, default=4, help="runs at once")
@@ -804,6 +821,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build/loop" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner, vdd, header, netlist, kit = corner_setup(args, folder)
+    if args.cycles is None:
+        args.cycles = presets(corner)["cycles"]
     setup = (header, netlist, kit, vdd)
     began = time.time()
 

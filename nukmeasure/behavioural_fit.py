@@ -372,9 +372,9 @@ def subcircuits(text):
         if not end:
             raise FitError(f"{STAND_INS.name}: .subckt {name} has no .ends")
         blocks[name] = part[:end.end()] + "\n"
-    # the preamble keeps only its shared models, functions and nodes
+    # the preamble keeps only its shared models and functions
     shared = [line for line in preamble.split("\n")
-              if re.match(r"(?i)^\s*\.(model|func|param|global)\s", line) or line.startswith("+")]
+              if re.match(r"(?i)^\s*\.(model|func|param)\s", line) or line.startswith("+")]
     return "\n".join(shared) + "\n", blocks
 
 
@@ -403,9 +403,6 @@ def stand_ins(names, corner):
     if unknown:
         raise FitError(f"no stand-in for {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
     blocks = [name for name in BLOCKS if name in names]
-    # the divider stand-ins divide the ring stand-in's phase
-    if ("div2" in blocks or "divcnt" in blocks) and "ring" not in blocks:
-        raise FitError("the div2 and divcnt stand-ins divide the ring stand-in's phase; name ring too")
     shared, parts = subcircuits(STAND_INS.read_text())
     chosen = list(blocks)
     kept = kit_cells_used(name for name in BLOCKS if name not in blocks)

@@ -230,20 +230,8 @@ def test_one_named_kit_cell(fitted):
 
 
 def test_divider_stand_in_keeps_the_kit_output_stage(fitted):
-    text = fit.stand_ins(["ring", "divcnt"], "tt")
+    text = fit.stand_ins(["divcnt"], "tt")
     assert re.search(r"(?m)^X\S+\s+vss vdd pn vdd fb NAND2x1_ASAP7_75t_R", text)
-
-
-@pytest.mark.parametrize("names", [["divcnt"], ["div2", "outbuf"]])
-def test_divider_stand_ins_need_the_ring_stand_in(fitted, names):
-    with pytest.raises(fit.FitError, match="ring"):
-        fit.stand_ins(names, "tt")
-
-
-def test_ring_phase_node_is_shared(fitted):
-    text = fit.stand_ins(["ring", "div2", "divcnt"], "tt")
-    assert re.search(r"(?im)^\.global\s+ring_phase\s*$", text)
-    assert text.count("ring_phase") >= 4
 
 
 def test_fit_values_are_numbers(fitted):
