@@ -215,10 +215,12 @@ below lists each finding and what now covers it.
        cancelling the pump's net charge, trimmed pump code, gear after
        acquisition) with a 100 ps phase error, and runs until the offset has
        settled and the BBPD gives both signs in the last 16 cycles.
-     - Not covered yet. A settling run from the computed converged state was
-       built and run by hand at tt and ss, in the finest gear and in gear 12;
-       none reached the BBPD's balance within 72 or 110 cycles (README,
-       Section 2.5), so the loop bench in CI keeps its earlier start.
+     - Loop bench: the settling run starts in the finest gear at the level
+       that three open-loop balance runs measure at the corner (pump working
+       into its own R at the detector's flip skew, DAC step at the code),
+       with the trimmed pump code and a 100 ps phase error. Hand runs reached
+       the balance at tt (both signs from cycle 65) and came within 1 ps of
+       it at ss; ff is open (``d_osc`` stand-in, loop note, Section 5).
    * - F2
      - The settling run replaced the reference buffer and the control
        buffers too, and the BBPD bench drove both inputs through identical
@@ -227,11 +229,12 @@ below lists each finding and what now covers it.
      - Only the oscillator (ring with its output buffer) and the dividers are
        stand-ins; the detector bench drives ref and fb through the chip's own
        drivers and loads.
-     - Not covered yet in CI. The hand-run form above kept the reference path
-       and divcnt's output stage on transistors and drove the detector bench
-       through the core's BUFx4 and divcnt's NAND2; the 29 control drivers
-       stayed followers there, because as transistors beside the stand-ins
-       Newton took 33 iterations a point.
+     - Partly. The settling run keeps the reference path and divcnt's output
+       stage on transistors, and the detector bench drives refb through the
+       core's BUFx4 and fb through divcnt's NAND2. The 29 control drivers
+       stay followers, because as transistors beside the stand-ins Newton
+       took 33 iterations a point and a 10 ns run more than four times the
+       CPU.
    * - F3
      - The lock flag could not rise within the settling run, and ``locked``
        ignored it.
@@ -239,18 +242,19 @@ below lists each finding and what now covers it.
      - ``locked`` needs a settled offset and both BBPD signs in the last 16
        cycles; the lock flag is printed with the cycle at which it rose. Its
        timing is the model's lock time.
-     - Not covered yet in CI: ``locked`` is still the edge criterion. The
-       lock flag's timing is signed off by the model bench's
-       ``lock_time_us`` at every corner.
+     - Loop bench: ``locked`` needs one fb edge a reference edge, the offset
+       within ±1 ps of its mean over the last 16 cycles and both BBPD signs
+       in them; the lock flag is printed with its cycle. Its timing is
+       signed off by the model bench's ``lock_time_us`` at every corner.
    * - F4
      - Mutants of the row arithmetic (sign of the static phase error, locked
        from one run, doubled power, spur at twice the period, first offset's
        sign, windows moved to the first cycles) survived the tests.
      - high
      - Row arithmetic in functions with known-answer tests.
-     - Not covered yet in CI. Row functions with known-answer tests that
-       fail each mutant of the finding were written with the hand-run form
-       above and are not in this release.
+     - ``nukmeasure/rows.py`` with known-answer tests in ``make test``
+       (settling criterion, both runs for ``locked``, static phase error,
+       balance level, correction and model agreement).
    * - F5
      - The correction of the ten-cycle transistor run rose over its first four
        cycles, either the ring settling or a pole from vprop through the
@@ -359,7 +363,7 @@ the answers are listed below.
      - high
      - F1's starting state and F3's criterion in the same step; the lock
        flag's timing is the model's.
-     - Open with F1 and F3.
+     - Loop bench, with F1 and F3.
    * - G3
      - A trim that counts over 128 cycles reads the DC product and misses a
        pole within the reference cycle; at ss the forced swing is 0.144 V.
@@ -382,6 +386,8 @@ the answers are listed below.
      - high
      - Compare the correction itself (decay rate or change of offset) as a
        percentage of the transistors' own.
-     - Not covered yet: the comparison and its known-answer test (a model of
-       twice or half the gain fails) were written with the hand-run form; a
-       hand comparison at tt gave 33 % (pending).
+     - Loop bench: ``model_error_pct`` compares the change of offset over
+       the ten cycles, with a known-answer test in which a model of twice or
+       half the gain fails. The figure is open (pending): the model's
+       proportional path matches the transistors within 2 %, but the
+       transistor run does not start 50 ps from its own rest.
