@@ -48,16 +48,11 @@ The loop, ring, model and logic figures come from one whole CI run of commit fbb
 | Reset test (no unknown output) | 0 | | | Icarus reset test | met |
 | Jitter, duty cycle, flow slack and violations | | | | benches not built | open |
 
-2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD and DAC on transistors with the whole logic co-simulated in Verilator (started from its override registers), replaces ring, dividers, output buffer and the kit buffers by stand-ins fitted at the corner, and runs 60 reference cycles from a 100 ps phase error, with the integral path preset in its finest gear at a code corrected by free runs. The transistor run starts every block on transistors 50 ps from lock and runs ten reference cycles. CI makes it at tt only. `locked` is the edge criterion of the first landing (one fb edge a reference edge and the offset settled within ±1 ps over the last 16 cycles). The review of the first loop asks for a settling run from the converged state that reaches the BBPD's balance, with only the oscillator and dividers as stand-ins, the detector driven by the chip's own drivers, a `locked` that needs both BBPD signs, and the model's agreement. That form was built and run by hand at tt and ss, but it did not reach the balance (Section 2.5), so the bench in CI keeps its earlier form, and those findings stay open.
+2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path and divcnt's output cells on transistors with the whole logic co-simulated in Verilator (started from its override registers), and replaces the ring with its output buffer, div2, divcnt's counter and the 29 control drivers by stand-ins fitted at the corner. It starts in the finest gear, with the trimmed pump code, 100 ps from lock, at the DAC level that three open-loop balance runs measure at the corner: the pump working into its own resistor with fb at the detector's flip skew, and the DAC's step at the code itself. It runs 90 reference cycles at tt and ss and 60 at ff, which needs half the step limit. `locked` needs one fb edge a reference edge, the offset within ±1 ps of its mean over the last 16 cycles and both BBPD signs in those cycles, and the logic's lock flag is printed with the cycle on which it rose. The transistor run starts every block on transistors 50 ps from lock and runs ten reference cycles, at tt only in CI. It takes the pump's move from the balance runs and places its reference for the drift of its code before the pump comes on. The model then runs the same 50 ps step from its own rest with the corner's parameters, and `model_error_pct` compares the two changes of offset. The design of the runs, the hand runs and the failures met are in `doc/notes/loop.md`.
 
-The loop figures of that CI run are listed below. The settling run at tt stalled at the 2.5 ps step and ran at 1.25 ps, and its fb edges at the start were about 1.8 ns off the free run's anchor, so the loop began 1.8 ns from lock instead of 100 ps and was still settling after 60 cycles (offset -14.5 ps, spread 14.8 ps over the last 16 cycles). The transistor run at tt kept its count and corrected in the right sign. The cause was found after the run: under Verilator the logic's synchronised reset has no falling edge at time 0, so its outputs read 0 (m = 0 among them) until the first reference edge after the release, and the stand-in divider started fb late. The bench now holds every logic output at its preset until one reference cycle after the release. A settling run of the mended bench at tt, made by hand (schematic, 60 cycles), was locked with an offset of -10.03 ps and a spread of 1.22 ps at the 2.5 ps step, in 1304 s of CPU. No whole CI run was made after the fix.
+The loop figures of the CI run are listed below.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Settling run locked, offset, spread | 0, -14.5 ps, 14.8 ps | (no transistor run) | (no transistor run) |
-| Settling run CPU time | 1929 s (1.25 ps step) | 1108 s | 1729 s |
-| Transistor run count, offset first to last | right, -50.2 to -33.2 ps | | |
-| Transistor run CPU time | 2203 s | | |
+@@LOOPTABLE@@
 
 `make loop-whole` (every block on transistors for 100 reference cycles) was run once at tt, outside CI. It was made on the first landing's bench and logic (commit 94cbcad: the integral path preset in its finest gear, the control and reference drivers on transistors, the old detector bench) and ran 100 reference cycles in 10494 s of CPU (175 minutes, wall 10595 s), its figures taken over the 75 cycles after the first 100 ns. By that bench's edge criterion the loop was locked (one fb edge a reference edge, offset -22.5 ps with a spread of 1.19 ps over the last 16 cycles), but the integral path had not reached the BBPD's balance and the lock flag had not risen, which is the finding that the converged start of the settling run answers. The same run gave a reference spur of -61.3 dBc, 1.51 mW and an output duty of 51.4 %, all from the schematic.
 
@@ -87,7 +82,7 @@ The tuning curves are in `doc/ring_tuning_tt.png` (ring bench at tt) and the loc
 | logic | 116 s | 15 minutes |
 | ring | not printed by the bench | 45 minutes |
 
-2.5. Settling from the converged state. A settling run that starts from the converged state was built and run by hand (schematic, on a loaded machine). Its start is found at the corner by short runs: the nominal detector's flip point with refb from the core's BUFx4 and fb from divcnt's NAND2, the pump's net charge at that skew, two free runs, and from them the DAC code with its fraction. Only the ring with its output buffer, div2, the counter of divcnt and the control drivers were stand-ins. The runs are listed below. None reached the BBPD's balance within the run, so none is in CI.
+2.5. Settling from the converged state. The settling run's start was tried in four forms, each run by hand (schematic, stand-in ring and dividers, on a loaded machine). The first landing preset the finest gear at a code corrected by free runs, which left the proportional path holding the leftover error (-10.0 ps at tt, -17.8 ps at ss, -6.3 ps at ff over 60 cycles). The second estimated the converged code from a pump run that held vprop at vbp, the free runs and the DAC's mean step. The third measured the balance with two open-loop runs at a code three steps away and used the mean step. The fourth, which the bench now runs, measures it with three open-loop runs at the preset code and the next one. The runs of the second form are listed first.
 
 | Run | Start | Cycles | Offset over the last 16 cycles | Spread | BBPD signs | CPU |
 |---|---|---|---|---|---|---|
@@ -96,7 +91,17 @@ The tuning curves are in `doc/ring_tuning_tt.png` (ring bench at tt) and the loc
 | tt, gear 12 | code 1324 + 113/1024 | 110 | -3.04 ps, still moving | 4.44 ps | both | 2433 s |
 | ss, gear 12 | code 1031 + 311/1024 | 110 | -2.91 ps, still moving | 7.99 ps | both | 2318 s |
 
-In the finest gear the code was about 1.7 LSB (tt) and 6 LSB (ss) from the balance, which the finest step (1/1024 LSB a cycle) cannot take up in a run of this length. In gear 12 the loop reached the flip point but hunted about it with a period of about 60 cycles. The stand-in dividers also move fb in steps of up to 1.7 ps, because they see the oscillator's edges only at simulator time steps, which is on the scale of the ±1 ps criterion. The nominal detector gave a static phase error of 5.8 to 8.6 ps at tt over the 30 seeds with the tt offset above, and 19.9 to 24.2 ps at ss.
+The runs of the third and fourth forms are listed below, all in the finest gear over 100 cycles.
+
+| Run | Form | Start | Offset over the last 16 cycles | Spread | BBPD signs | Lock flag | CPU |
+|---|---|---|---|---|---|---|---|
+| tt1 | third | 1322 + 349/1024 | -1.72 ps (flip -2.22 ps) | 0.57 ps | early = 0 only | cycle 67 | 2012 s |
+| tt2 | fourth | 1322 + 566/1024 | -2.60 ps | 1.20 ps | both, locked | cycle 67 | 2433 s |
+| ss1 | third | 1027 + 259/1024 | -5.93 ps (flip -3.39 ps) | 1.56 ps | early = 1 only | not risen | 2003 s |
+| ss2 | fourth | 1027 + 164/1024 | -4.46 ps | 2.97 ps | both | not risen | 2530 s |
+| ff1 | third | 1195 + 432/1024 | -42.48 ps (flip -1.45 ps) | 5.72 ps | early = 1 only | not risen | 3533 s (1.25 ps step) |
+
+The fourth form reaches the BBPD's balance at tt. At ss it comes within 1.1 ps of the flip with both signs, but its offset steps by about 1.3 ps from cycle to cycle, over the ±1 ps criterion. At ff the stand-in ring (XSPICE's `d_osc`) gives single periods 4 to 8 ps short about once a reference cycle at the 1.25 ps step limit, which holds the loop about 40 ps early. A stand-in that integrates the ring's phase on a capacitor fixed that in a test deck but ran more than five times slower in the loop and stalled, so it was not kept (`doc/notes/loop.md`, Section 5).
 
 ## 3. Tools
 
