@@ -388,6 +388,6 @@ the answers are listed below.
        percentage of the transistors' own.
      - Loop bench: ``model_error_pct`` compares the change of offset over
        the ten cycles, with a known-answer test in which a model of twice or
-       half the gain fails. The figure is open (pending): the model's
-       proportional path matches the transistors within 2 %, but the
-       transistor run does not start 50 ps from its own rest.
+       half the gain fails. With the transistor run placed from the balance
+       runs it gave 11.15 % at tt in CI; ss and ff have no transistor run
+       yet (pending).

@@ -19,7 +19,7 @@ The settling run's core is the one of the main run, with divcnt's counter replac
 
 ## 2. The two-run form
 
-The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path (the bench's INVx2 and INVx4 and the core's BUFx4) and divcnt's output stage on transistors. The ring with its output buffer, div2 and the counter of divcnt are fitted stand-ins (`benches/behavioural.spice`, fitted by `nukmeasure/behavioural_fit.py`), and so are the 29 BUFx2 control drivers (Section 5, item 10). It runs a fixed number of reference cycles from a 100 ps phase error, because ngspice cannot stop on a criterion: 90 at tt and ss, where the hand runs met the criterion after about 70, and 60 at ff, whose run stalls at the 2.5 ps step limit and runs at 1.25 ps, at twice the CPU a cycle (`cycles` in `benches/loop_presets.toml`). It is locked when every reference window from the start edge holds one fb edge, the offset of the last 16 cycles stays within ±1 ps of its mean, and the BBPD gives both signs within those 16 cycles. The logic's lock flag is printed with the reference edge on which it rose, or a note says that it has not risen.
+The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path (the bench's INVx2 and INVx4 and the core's BUFx4) and divcnt's output stage on transistors. The ring with its output buffer, div2 and the counter of divcnt are fitted stand-ins (`benches/behavioural.spice`, fitted by `nukmeasure/behavioural_fit.py`), and so are the 29 BUFx2 control drivers (Section 5, item 10). It runs a fixed number of reference cycles from a 100 ps phase error, because ngspice cannot stop on a criterion: 80 at tt and ss, where the BBPD gave both signs from about cycle 65 in the hand runs, and 40 at ff, whose run stalls at the 2.5 ps step limit and runs at 1.25 ps, at twice the CPU a cycle, and which does not settle with the present stand-in ring (Section 5, item 14). The lengths keep CI within 300 CPU minutes (`cycles` in `benches/loop_presets.toml`). It is locked when every reference window from the start edge holds one fb edge, the offset of the last 16 cycles stays within ±1 ps of its mean, and the BBPD gives both signs within those 16 cycles. The logic's lock flag is printed with the reference edge on which it rose, or a note says that it has not risen.
 
 The transistor run starts every block on transistors from its own converged state 50 ps from lock and runs ten reference cycles. It must show one feedback edge for every reference edge and an offset that shrinks to less than 0.8 of its first value. The reference spur and power come from its last five cycles. CI makes it at tt alone, because it takes about 30 minutes of CPU there and twice that at ff; `loop.py --all-corners` makes it at every corner.
 
