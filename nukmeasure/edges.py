@@ -276,17 +276,8 @@ def phase_spur(out, start, ref_period, cycles=LOCK_CYCLES):
 
 def mean_power(time, current, vdd, start, stop):
     """Mean of -current*vdd from start to stop, in W, by the trapezoid rule on the run's own steps."""
-    time = np.asarray(time, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"power window {start:.4g} to {stop:.4g} s is outside the run")
-    inside = time[(time > start) & (time < stop)]
-    steps = np.concatenate([[start], inside, [stop]])
-    values = np.interp(steps, time, np.asarray(current, dtype=float))
-
     # ngspice gives a supply's current as flowing into its positive node
-    power = -values * vdd
-    energy = np.sum((power[1:] + power[:-1]) / 2 * np.diff(steps))
-    return float(energy / (stop - start))
+    return -vdd * window_mean(time, current, start, stop)
 
 
 def duty_cycle(rising, falling, start, stop):
