@@ -582,8 +582,9 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
         level = code + (F_TARGET - frequency - shifted) / slope
         balanced = {"pump_shift_mhz": shifted / 1e6}
     if behavioural:
-        # With the stand-in ring the balance is measured, not estimated: two open-loop runs
-        # give the ring's mean frequency with the pump working either side of the flip skew.
+        # With the stand-in ring the balance is measured, not estimated: three open-loop runs
+        # give the ring's mean frequency with the pump working about the flip skew and at
+        # the next code.
         try:
             level, at_flip, gain, step = rows.balance_level([run[:3] for run in balanced_runs], flip, F_TARGET)
         except edges.MeasureError as error:
