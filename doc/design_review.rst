@@ -81,8 +81,11 @@ built yet says so, and the part stands on the pending list ``signoff/pending``.
      - Coarse steps steered by the PFD's sign, handing over to the BBPD.
      - Acquisition now predicts the code from the trim counts and
        approximates it on the BBPD's sign; pfd_early steers only override
-       starts in gear 0. Model bench lock over N = 8 to 16 and eight phases
-       at every corner; the two late runs at ss are open (pending).
+       starts in gear 0. The approximation hands over in gear 10, held
+       until LOCKED, so that the first lock window can still cross 4 LSB.
+       Model bench lock over N = 8 to 16 and eight phases at every corner;
+       1080 hand runs with and without noise locked within 2.98 µs (logic
+       note, section 8.2).
    * - R9
      - A divide change keeps the old pump code, doubling or halving the
        bandwidth.

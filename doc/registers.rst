@@ -252,7 +252,8 @@ The sequencer states are listed below.
      - pump code computed from the trim counts, DAC at the predicted code
    * - 8
      - ACQUIRE
-     - loop closed in the finest gear, waiting for the lock detector
+     - loop closed, integral path held in gear 10 after the approximation (gears free
+       after an override start), waiting for the lock detector
    * - 9
      - LOCKED
      - lock supervision

@@ -46,11 +46,11 @@ The start-up steps and their lengths in reference cycles are listed below.
      - 22
      - pump on at the boost code, DAC at the predicted code, divider running
    * - APPROACH
-     - up to 120
+     - up to 97
      - pump boosted, DAC code set by successive approximation
    * - ACQUIRE
      - 64 to lock
-     - integral path in the finest gear, pump boosted until lock
+     - integral path held in gear 10, pump boosted until lock
 
 The integral path holds its accumulator from START to APPROACH, so the DAC stays
 at mid code through the search and the trim and moves only by the prediction and
@@ -82,18 +82,18 @@ reference cycles.
    * - settling of the proportional path (SOLVE and APPROACH)
      - 28
      - 112 ns
-   * - approximation, 19 further steps of at most 7 cycles
-     - 133
-     - 532 ns
-   * - lock detection in the finest gear
-     - 64
-     - 256 ns
+   * - approximation, 13 further steps of at most 7 cycles
+     - 91
+     - 364 ns
+   * - lock detection in gear 10, and the lock flag on entering LOCKED
+     - 65
+     - 260 ns
    * - total (limit 3 µs)
-     - 732.5
-     - 2.930 µs
+     - 691.5
+     - 2.766 µs
 
 Every reversal of the approximation that ends its wait early shortens the total
-by up to 3 cycles. At M = 4 the approximation takes two steps fewer.
+by up to 4 cycles. At M = 4 and 5 the approximation takes one step fewer.
 
 2. Band search
 ==============
@@ -155,7 +155,7 @@ used in lock is c, and D is readable in TRIM_COUNT.
 
 The DAC code is found in three steps: a prediction from the trim counts, a
 successive approximation on the BBPD's sign with the integral path held, and the
-lock detector in the finest gear.
+lock detector with the integral path held in gear 10.
 
 The prediction uses the sum S of the up and down counts of the trim. The forced
 offsets cancel in the sum, so S measures the ring at mid code, and a ring on
@@ -188,17 +188,24 @@ a sign against the step's direction cannot come from the lag and is final, while
 a sign in the step's direction needs the full wait. Because the steps shrink by
 less than 2, the steps that follow can also make up a decision taken while the
 phase still carries part of the response to earlier steps. The decision whose
-next step would fall below 1/32 LSB loads the integral path at its result in
-gear 16 and enters ACQUIRE. This takes 20 decisions at M = 7 and 8, 19 at M = 5
-and 6 and 18 at M = 4.
+next step would fall below 1/4 LSB loads the integral path at its result in
+gear 10 (1/16 LSB a cycle) and enters ACQUIRE. This takes 14 decisions at M = 6
+to 8 and 13 at M = 4 and 5.
 
-In ACQUIRE the accumulator follows the BBPD in its finest step, and the lock
-detector runs with its window and tolerance from the registers. The
-approximation ends where its own decisions become random, on noise or on the
-delta-sigma ripple, so both signs are normally seen within the first window. On the edge
-after the detector asserts, the state moves to LOCKED, the pump returns to code c
-and en is set. Without a lock 4096 cycles into ACQUIRE, the
-search restarts if automatic relock is on.
+In ACQUIRE the accumulator follows the BBPD in gear 10, and the gear is held
+there: a reversal does not make it finer and a run of equal signs does not make
+it coarser. A single sign taken on a phase that still carries the lag of earlier
+steps, the delta-sigma ripple and noise can end the approximation 1 to 2 LSB from
+the balance. The finest step (1/1024 LSB a cycle) moves the code by 1/16 LSB in a
+64-cycle window, so such a residual held the BBPD at one sign for several
+windows, while gear 10 crosses 4 LSB in one window and its bang-bang ripple stays
+well inside the detector's code tolerance. The lock detector runs in this gear
+with its window and tolerance from the registers. On the edge after the detector
+asserts, the state moves to LOCKED, the integral path moves to the finest gear
+with its level kept, the pump returns to code c, and the lock flag and en are
+set. Without a lock 4096 cycles into ACQUIRE, the search restarts if automatic
+relock is on. An override start enters ACQUIRE in the override gear with the
+gears free, and the detector then runs only in the finest gear.
 
 5. Supervision in lock
 ======================
@@ -251,11 +258,13 @@ code) and the integral path is loaded at the predicted code in gear 0, which als
 clears the lock detector. divcnt takes the new modulus at its next terminal
 count. The approximation of section 4 then runs inside RELOCK_DIVIDE with a first
 step of 128 LSB and a full wait of 7 cycles, and its last decision loads the
-integral path in gear 16. Loss of lock is masked in RELOCK_DIVIDE. When the lock
-detector asserts, the state returns to LOCKED with en held high throughout and
-the pump at its predicted code. Lock falls at most 239 cycles after RELOCK_DIVIDE
-is entered (28 cycles of settling, 21 further steps of at most 7 cycles and the
-64-cycle window), 306 cycles after the write. When 256 cycles pass without lock,
+integral path in gear 10, held until LOCKED as in section 4. Loss of lock is
+masked in RELOCK_DIVIDE. When the lock detector asserts, the state returns to
+LOCKED with en held high throughout, the integral path in the finest gear and
+the pump at its predicted code. The lock flag rises at most 198 cycles after
+RELOCK_DIVIDE is entered (28 cycles of settling, 15 further steps of at most 7
+cycles, the 64-cycle window and the edge into LOCKED), 265 cycles after the
+write. When 256 cycles pass without lock,
 the sticky loss bit is set, en goes low and the full search runs, whatever the
 relock bit.
 

@@ -15,6 +15,8 @@ module nukcore_integral #(
     input  logic        hold,
     input  logic        set,
     input  logic [20:0] set_level,
+    input  logic        fix,
+    input  logic        to_finest,
     input  logic        early,
     input  logic        pfd_early,
     output logic [10:0] code,
@@ -81,7 +83,16 @@ module nukcore_integral #(
             accumulator <= moved;
             last_sign   <= sign;
             primed      <= 1'b1;
-            if (reversal) begin
+            // fix holds the gear through the acquisition that follows the
+            // sequencer's approximation, and to_finest ends it in the finest gear.
+            if (to_finest) begin
+                run  <= '0;
+                gear <= FINEST_GEAR;
+            end else if (fix) begin
+                run <= '0;
+                if (reversal)
+                    acquired <= 1'b1;
+            end else if (reversal) begin
                 run      <= RUN_WIDTH'(1);
                 acquired <= 1'b1;
                 if (!finest)

@@ -159,6 +159,8 @@ module nukcore_logic #(
     logic        integral_hold;
     logic        integral_set;
     logic [20:0] integral_set_level;
+    logic        integral_fix;
+    logic        integral_finest;
     logic        output_allowed;
     logic        override_active;
     logic [3:0]  state;
@@ -202,6 +204,8 @@ module nukcore_logic #(
         .integral_hold       (integral_hold),
         .integral_set        (integral_set),
         .integral_set_level  (integral_set_level),
+        .integral_fix        (integral_fix),
+        .integral_finest     (integral_finest),
         .band                (band),
         .icp                 (icp),
         .m                   (m),
@@ -249,6 +253,8 @@ module nukcore_logic #(
         .hold       (integral_hold),
         .set        (integral_set),
         .set_level  (integral_set_level),
+        .fix        (integral_fix),
+        .to_finest  (integral_finest),
         .early      (early),
         .pfd_early  (pfd_early),
         .code       (integral_code),
@@ -258,12 +264,15 @@ module nukcore_logic #(
     );
 
     // A load clears the detector on the same edge, so a relock never sees the old lock.
+    // The detector also runs in the gear that the acquisition holds after the
+    // approximation, and the lock flag shows only in the finest gear, which
+    // LOCKED enters on the edge after the detector asserts.
     nukcore_lockdet lockdet (
         .clk       (ref_clk),
         .rst_n     (reset_n),
         .window    ({lock_windows == '0 ? 8'd1 : lock_windows, 3'd0}),
         .tolerance (lock_range),
-        .finest    (finest && closed && !integral_load),
+        .finest    ((finest || integral_fix) && closed && !integral_load),
         .early     (early),
         .code      (integral_code),
         .fb_delta  (fb_delta),
@@ -289,7 +298,7 @@ module nukcore_logic #(
     end
 
     assign code = driving ? integral_code : RESET_CODE;
-    assign lock = detector_lock && closed;
+    assign lock = detector_lock && closed && finest;
     assign en   = control[CONTROL_ENABLE] &&
                   (output_allowed || (override_active && control[CONTROL_OVERRIDE_EN]));
 

@@ -27,8 +27,8 @@ module nukcore_sequencer #(
     parameter int         APPROACH_MIN     = 2,
     parameter int         APPROACH_START   = 64,
     parameter int         DIVIDE_START     = 128,
-    parameter int         APPROACH_END     = 32,
-    parameter int         HANDOVER_GEAR    = 16
+    parameter int         APPROACH_END     = 256,
+    parameter int         HANDOVER_GEAR    = 10
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -57,6 +57,8 @@ module nukcore_sequencer #(
     output logic        integral_hold,
     output logic        integral_set,
     output logic [20:0] integral_set_level,
+    output logic        integral_fix,
+    output logic        integral_finest,
 
     output logic [3:0]  band,
     output logic [4:0]  icp,
@@ -226,6 +228,11 @@ module nukcore_sequencer #(
     // 1.49 rather than 2, so a decision taken on a phase that has not fully
     // settled is made up by the steps that follow. The phase lags a step, so a
     // sign against the step's direction is already final and ends the wait.
+    // The last decision is the one whose next step would fall below 1/4 LSB
+    // (APPROACH_END) and loads the integral path in HANDOVER_GEAR, 1/16 LSB a
+    // cycle. A single sign on a phase that carries lag, ripple and noise can
+    // leave the code 1 to 2 LSB off, which the finest gear would need more
+    // than one lock window to cross (logic note, section 1).
     logic        approaching;
     logic [17:0] approach_step;
     logic [4:0]  approach_timer;
@@ -712,6 +719,22 @@ module nukcore_sequencer #(
     assign integral_set_level = predict_set ? predicted_level : approach_set ? approach_level :
                                 step_down ? (raised_level > {1'b0, CEILING} ? CEILING : raised_level[20:0]) :
                                             level - step_level;
+    // The approximation hands over in HANDOVER_GEAR, and the gear is held there
+    // until LOCKED, so that the first lock window can still move the code by
+    // about 4 LSB. Entering LOCKED moves it to the finest gear.
+    logic fixed_gear;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fixed_gear <= 1'b0;
+        else if (approach_handover)
+            fixed_gear <= 1'b1;
+        else if (state_next != ACQUIRE && state_next != RELOCK_DIVIDE)
+            fixed_gear <= 1'b0;
+    end
+
+    assign integral_fix       = fixed_gear;
+    assign integral_finest    = fixed_gear && state_next == LOCKED;
     assign lock_lost          = lost || (state == RELOCK_DIVIDE && state_next == SEARCH);
     assign closed             = state == ACQUIRE || state == LOCKED || state == PREDICT || state == RELOCK_DIVIDE;
     assign integral_hold      = !closed || approaching;

@@ -990,7 +990,7 @@ module nukcore_logic_tb;
         reversals   = 0;
         raised_last = 1'b0;
         previous_acc = int'(accumulator);
-        for (int i = 2; i <= 200 && gear != 5'd16; i++) begin
+        for (int i = 2; i <= 200 && state != ACQUIRE; i++) begin
             cycle(1);
             if (int'(accumulator) != previous_acc) begin
                 raising = int'(accumulator) > previous_acc;
@@ -1017,15 +1017,28 @@ module nukcore_logic_tb;
         end
         check($sformatf("first step of 64 LSB 28 cycles into SOLVE, then %0d steps shrinking by 1.49, 7 cycles apart or 3 to 7 on a reversal (%0d)",
                         steps - 1, reversals),
-              steps_ok && spacing == 28 && steps == 20 && reversals > 0 && gear == 5'd16 && state == ACQUIRE);
-        check($sformatf("approximation ends within 1 LSB of the target in the finest gear (%.2f, target %.2f)",
+              steps_ok && spacing == 28 && steps == 14 && reversals > 0 && gear == 5'd10 && state == ACQUIRE);
+        check($sformatf("approximation ends within 1 LSB of the target in gear 10 (%.2f, target %.2f)",
                         real'(accumulator) / 1024.0, target_level() / 1024.0),
               real'(accumulator) > target_level() - 1024.0 && real'(accumulator) < target_level() + 1024.0);
-        wait_lock(100, cycles);
+        begin
+            bit held;
+            held   = 1'b1;
+            cycles = -1;
+            for (int i = 1; i <= 100 && cycles < 0; i++) begin
+                cycle(1);
+                if (lock)
+                    cycles = i;
+                else if (gear != 5'd10)
+                    held = 1'b0;
+            end
+            check("gear 10 held from the hand-over until the lock flag", held);
+        end
         cycle(1);
-        check($sformatf("lock 64 cycles after the finest gear, trimmed pump code on entering LOCKED (%0d, icp %0d)",
-                        cycles, icp),
-              cycles == 64 && int'(icp) == rounded_code(5, int'(dut.sequencer.trim_difference)));
+        check($sformatf("lock 65 cycles after the hand-over, in the finest gear with the trimmed pump code (%0d, gear %0d, icp %0d)",
+                        cycles, gear, icp),
+              cycles == 65 && gear == 5'd16 && state == LOCKED &&
+              int'(icp) == rounded_code(5, int'(dut.sequencer.trim_difference)));
 
         // DAC LSB field of LOCK_RANGE
         power_up(8, 1.0, 1.0);

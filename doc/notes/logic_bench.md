@@ -80,6 +80,10 @@ No check failed. On the same tree before these changes the bench gave 13 failure
 
 The trims gave crossovers of 3.73, 4.14, 3.97, 3.86 and 4.26 MHz at N = 16, 8, 10, 12 and 14, and 4.17 (ss), 4.47 (ff), 3.83 (ss) and 4.02 MHz (ff) at N = 8 and 16, all within ±25 % of 4 MHz. The 42 full starts locked 2565 to 2805 ns after the start on Verilator and 2573 to 2789 ns on Icarus, against the limit of 3 µs. The nearest to the limit was lock_search_b08_95 on Verilator. Every search kept band BB or BB + 1, and the Gray counter read 64 fb edges with the ring at 4.0 GHz and N = 8. The divide change from N = 16 to 12 relocked 1037 ns (Verilator) and 1029 ns (Icarus) after the write with en high throughout, and the change to N = 8 with bands 0 to 7 running 20 % slow ended its mask after exactly 256 cycles and locked after the search. One missed reference edge was not flagged, four were flagged, and the relock search ran with en low in all 494 of its search and trim cycles. The loop held lock for 100 µs with the budgeted jitter without a loss, both calibration errors ended in FAILED with lock, en and cp_en low, and all register checks passed. The reset test found no unknown output bit.
 
+### 5.1 Lock-time margin
+
+The CI runs of commits 831be6d and 69ab1ee each failed one check, lock_search_b11_80 under Verilator, whose start did not lock within 3 µs while Icarus locked it at 2853 ns. Every start of the bench then took 2.7 to 2.86 µs, so one extra lock window (256 ns) was enough to fail. The cause and the change of the logic (the approximation ends at 1/4 LSB and hands over in gear 10, held until LOCKED) are in the logic note, sections 7 and 8.2. After the change one `make logic` run on this tree gave failures 0 on both simulators and unknown_outputs 0, with every full start locked 2.47 to 2.71 µs after its start on both simulators. The loop bench under Verilator with `+seed=1` to 16 gave no failure in 736 starts, the latest at 2.725 µs.
+
 ## 6. Faults found in the logic and the model
 
 The faults below were found by this bench. Each is now mended, and the checks that failed on it pass in the run of section 5.
@@ -90,6 +94,7 @@ The faults below were found by this bench. Each is now mended, and the checks th
 | False lock while slipping cycles. A slipping loop gave alternating BBPD signs at a steady code | frequency_twice_target_n8, divide_miss_mask, lock_divide_miss_n8, lock_search_b00_95, lock_search_b04_95 | the lock detector restarts its window on every cycle whose fb count is not one |
 | The slip count read ±1 in lock, because the locked fb edge fell on the ref_clk edge that read the count | none in the final run of that version | the closed-loop count is read on the falling edge of ref_clk |
 | Stale output enable after power-down | clock_held_without_enable | en falls two cycles before bias_pd rises, in the logic |
+| Late lock after a wrong approximation step | lock_search_b11_80 under Verilator (CI runs of commits 831be6d and 69ab1ee) | the approximation ends at 1/4 LSB and hands over in gear 10, held until LOCKED |
 
 The unknown state of outbuf's retiming flip-flops at power-on is not covered by the last fix, because the logic cannot clock them before the ring first runs. It is left to the circuit.
 

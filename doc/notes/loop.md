@@ -11,7 +11,7 @@ The converged state is found at the corner by short runs before each loop run:
 3. For the settling run, three open-loop runs measure the balance itself (Section 1.1). The transistor run has no stand-in ring to read, so it takes from them the ring's move when the pump comes on at the flip skew (the balance frequency less the free run's at the same code; pump, PFD, bias and DAC are the same transistors, and the stand-in's Kp is the ring bench's), and places its code with its fraction where its own free runs, moved by that shift, meet 4.0 GHz. The whole form, which has neither, takes the code for 4.0 GHz at vprop = vbp less Kp·(R·Q·f_ref + ΔV_bp) over the DAC step, with Q and ΔV_bp from a pump run that holds vprop at vbp at the flip skew.
 4. The main run's code differs from the free run's, so until the pump comes on its feedback edges drift from the free run's. The reference edge is placed on the free run's anchor edge scaled by that difference in frequency, which at tt moved it by about 5 ps in the transistor run.
 
-The pump code is the trimmed one from `benches/loop_presets.toml` and the integral path starts in its finest gear (16), where the logic hands it over after acquisition. The main run places a reference edge the chosen phase error after a free-running feedback edge at the detectors. The logic loads the override state and enables the pump on the third reference edge after reset, one cycle before that edge.
+The pump code is the trimmed one from `benches/loop_presets.toml` and the integral path starts in its finest gear (16), which the logic holds from the lock flag on. The main run places a reference edge the chosen phase error after a free-running feedback edge at the detectors. The logic loads the override state and enables the pump on the third reference edge after reset, one cycle before that edge.
 
 ### 1.1 Balance runs
 

@@ -28,9 +28,9 @@ Each cycle in which the loop is closed the accumulator takes one step. A sign of
 
 A reversal of the sign against the previous cycle moves the gear one step finer. The sign history runs through the change of sign source, so the first reversal of pfd_early in gear 0 hands acquisition over to the BBPD in gear 1. A run of equal signs counts from the last reversal or gear change. The run thresholds are the parameters RUN_COARSER (16) and RUN_FINEST (256), because a locked loop with ring noise produces runs of 16 routinely. Note that the gear alone selects the sign source. If pfd_early and early disagree for long (the case of design review finding R8), the path cycles between gears 0 and 1 and the PFD's steps win.
 
-The sequencer controls the path through three inputs. A load sets the accumulator and gear and restarts the sign history, a hold freezes the accumulator (search, trim and the approximation), and a set replaces the accumulator without touching the gear (the predicted code, the approximation steps and band steps in lock). A load or set is passed straight to the modulator, so the DAC code shows the new level on the same edge on which the sequencer changes the band.
+The sequencer controls the path through five inputs. A load sets the accumulator and gear and restarts the sign history, a hold freezes the accumulator (search, trim and the approximation), and a set replaces the accumulator without touching the gear (the predicted code, the approximation steps and band steps in lock). fix holds the gear, so that neither a reversal nor a run moves it, and to_finest moves the path to the finest gear with its level and sign history kept. A load or set is passed straight to the modulator, so the DAC code shows the new level on the same edge on which the sequencer changes the band.
 
-A start-up or a divide change no longer uses gears 0 to 15. The sequencer finds the code by successive approximation on early with the accumulator held and the pump boosted, and its last decision loads the path in gear 16 (sequencer description, section 4). The coarser gears serve override starts and the recovery after 256 equal signs in lock. The sequencer's own parameters for the acquisition are listed below. They are not brought out to the top.
+A start-up or a divide change does not shift gears before lock. The sequencer finds the code by successive approximation on early with the accumulator held and the pump boosted, and its last decision loads the path in gear 10 (1/16 LSB a cycle) with fix high. The lock detector runs in that gear, and the edge into LOCKED drops fix and raises to_finest, so the loop is in gear 16 from the lock flag on (sequencer description, section 4). Gear shifting serves override starts and the recovery after 256 equal signs in lock. The sequencer's own parameters for the acquisition are listed below. They are not brought out to the top.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -39,12 +39,12 @@ A start-up or a divide change no longer uses gears 0 to 15. The sequencer finds 
 | APPROACH_MIN | 2 | a sign against the last step ends the wait from cycle APPROACH_MIN + 1 |
 | APPROACH_START | 64 | first step in LSB at M = 8, scaled by M/8 |
 | DIVIDE_START | 128 | first step in LSB in a divide change |
-| APPROACH_END | 32 | a decision whose next step would fall below 32/1024 LSB is the last |
-| HANDOVER_GEAR | 16 | gear loaded by the last decision |
+| APPROACH_END | 256 | a decision whose next step would fall below 256/1024 LSB is the last |
+| HANDOVER_GEAR | 10 | gear loaded by the last decision and held until LOCKED |
 
 ## 2. Lock detector
 
-The detector runs only in the finest gear and only while the loop is closed. A window of LOCK_WINDOWS × 8 cycles (64 by default) takes the DAC code of its first cycle as reference, and any code more than LOCK_RANGE LSB (4 by default) from it restarts the window. A cycle whose fb count differs from one also restarts it, so a loop that slips cycles cannot lock on its BBPD signs alone. A window that completes with both values of early seen sets lock. Lock clears when the gear leaves 16 and on every load of the integral path. With alternating signs in the finest gear, lock is asserted 64 cycles after the finest gear is entered.
+The detector runs only while the loop is closed, and only in the finest gear or in the gear that the sequencer holds after its approximation. A window of LOCK_WINDOWS × 8 cycles (64 by default) takes the DAC code of its first cycle as reference, and any code more than LOCK_RANGE LSB (4 by default) from it restarts the window. A cycle whose fb count differs from one also restarts it, so a loop that slips cycles cannot lock on its BBPD signs alone. A window that completes with both values of early seen sets lock. Lock clears when the gear leaves 16 outside the held acquisition and on every load of the integral path. The lock flag at the logic's port is the detector's output in the finest gear only, so after the approximation it rises on the edge into LOCKED, 65 cycles after the hand-over. With alternating signs in the finest gear after an override start, lock is asserted 64 cycles after the finest gear is entered.
 
 ## 3. Reset, override and ports
 
@@ -86,13 +86,13 @@ The parameters are listed below.
 
 The counter on fb is a 4-bit binary count with a registered Gray copy, reset through its own two-flop synchroniser clocked by fb, so a reset released near an fb edge cannot upset it. The Gray value is read through two synchronisers of two flip-flops each, one on the rising and one on the falling edge of ref_clk. Each read is decoded and subtracted from the previous one on the rising edge. Only one Gray bit moves at a time, so a read returns the count either before or after an edge that falls near the sampling edge. Search and trim use the rising-edge read. While the loop is closed the falling-edge read is used, because in lock fb rises with ref_clk and a rising-edge read would take an fb edge in one cycle or the next. Half a period away from every locked fb edge the count is exact, so the slip since lock reads 0 and a slip of two real edges is flagged whatever the phase of lock. The rising-edge read is kept in the open loop so that the search and trim counts are unchanged. The path from the falling-edge synchroniser to the difference register has half a period. fb stays below 8 times ref_clk, so the 4-bit difference never wraps. The sequencer sums the differences over its windows and, in lock, subtracts one a cycle to track the slip against the reference.
 
-Generic Yosys synthesis (`read_slang`, `synth`) gives 490 flip-flops, 6305 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops.
+Generic Yosys synthesis (`read_slang`, `synth`) gives 491 flip-flops, 6346 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops. The gear held after the approximation added one flip-flop and about 40 cells.
 
 A one-off timing check was run before any flow exists, and before the acquisition was reworked. It has not been repeated. Yosys mapped the logic to the ASAP7 RVT SS libraries of the installed flow platform (`dfflibmap`, `abc -D 4000`), giving 3992 cells and 465 µm², and OpenSTA checked it with ref_clk at 4 ns, fb at 1.3 ns in an asynchronous group, and 0.8 ns of input and output delay, with no wire load. The worst ref_clk path (from reg_addr through the write decode and the next-state logic) arrives at 2.80 ns, a slack of 1.16 ns, and the worst fb path has a slack of 1.03 ns. The flow will need fb declared as its own clock of at most 1.35 ns (the fastest ring at ff over N = 8), asynchronous to ref_clk.
 
 ## 5. Verification
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 147 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 148 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
 
 The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed, and during the approximation, fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
@@ -108,8 +108,8 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | fb counter | edges counted over 256 cycles within one of the true count at 7.9, 1.0 and 0.37 times ref_clk, no difference above 8 |
 | Registers | write and read-back of BAND_STEP, LOCK_WINDOWS, LOCK_RANGE, CONTROL (restart reads 0), STATUS and DIVIDE, level and gear read in a row give one snapshot while the accumulator moves, override code and fraction load together |
 | Wrapper | nukcore_cosim with its own presets (band 5, code 1500 + 512/1024, icp 7, m 5) shows them in its output vector during reset, then loads and locks with the mean code 1500.5 |
-| Start-up | bias start on leaving power-down, fast_start exactly 32 cycles, search of exactly 200 cycles keeps band 10 at 4.0 GHz, trim at code 5 with a difference of 13 giving code 10, lock 671 cycles after power-down ends, pump off and code 1024 in every search cycle, en low in every search and trim cycle |
-| Approximation | pump at 30 (six times the trim code) in SOLVE, code on the first SOLVE cycle equal to the prediction from the trim sum and within 100 LSB of the target, first step of 64 LSB 28 cycles into SOLVE, 19 more steps each s − s/4 − s/16 − s/64, exactly 6 cycles apart in the same direction and 3 to 6 cycles apart on a reversal, pump at three times the trimmed code in APPROACH, result within 1 LSB of the target in gear 16, lock 64 cycles later and the trimmed code on entering LOCKED, DAC LSB field 0 predicts with 195 half LSB a count |
+| Start-up | bias start on leaving power-down, fast_start exactly 32 cycles, search of exactly 200 cycles keeps band 10 at 4.0 GHz, trim at code 5 with a difference of 13 giving code 10, lock within 750 cycles of the end of power-down (654), pump off and code 1024 in every search cycle, en low in every search and trim cycle |
+| Approximation | pump at 30 (six times the trim code) in SOLVE, code on the first SOLVE cycle equal to the prediction from the trim sum and within 100 LSB of the target, first step of 64 LSB 28 cycles into SOLVE, 13 more steps each s − s/4 − s/16 − s/64, exactly 7 cycles apart in the same direction and 3 to 7 cycles apart on a reversal, pump at three times the trimmed code in APPROACH, result within 1 LSB of the target in gear 10, gear 10 held until the lock flag, the lock flag 65 cycles after the hand-over in gear 16 and the trimmed code on entering LOCKED, DAC LSB field 0 predicts with 195 half LSB a count |
 | Trim | Kp × 1.35 and × 0.7 at N = 16 and Kp × 1 at N = 8 (trim codes 5, 5, 3) give a pump code within 25 % of the ideal 7.4, 14.3 and 5.0 (8, 14, 5) |
 | Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks |
@@ -205,6 +205,7 @@ The items below were met while building and checking the logic.
 | Stale clk_out pulses after power-down (logic bench) | bias_pd rose on the edge on which en fell, so the ring stopped before outbuf's retiming flip-flops, which have no reset, had taken the low en. The next bias start passed two ring pulses to clk_out with en low | OFF drops en at once and raises bias_pd two cycles later, whether power-down comes from the pin, the register bit or the error state |
 | Unknown outbuf state at power-on (hazard) | the same flip-flops power up in an unknown state, and the ring may pass a pulse before en has been clocked through them | left to the circuit. The logic cannot clear them before the ring first runs |
 | fb counter check off by 1.3 edges | the testbench's half period of fb at 7.9 times ref_clk rounds to 1 ps, so fb ran at 7.905 times ref_clk | the expected count is taken from the rounded period |
+| Late lock after a wrong approximation step (logic bench) | in lock_search_b11_80 under Verilator a sign taken on the lag of earlier steps and one taken on the phase's swing back sent the approximation 2.5 LSB below the balance, beyond the reach of its remaining steps. The finest gear moves 1/16 LSB in a lock window, so the BBPD held one sign for more than 100 cycles and no window completed before 3 µs. On the tt, ss and ff parameter files six of 960 noisy model starts ended over 3 µs the same way (section 8.2) | the approximation ends at 1/4 LSB and hands over in gear 10, which the acquisition holds until LOCKED, and the lock detector runs in that gear |
 
 ## 8. Lock time in the model
 
@@ -254,3 +255,19 @@ Every attempt was checked on the 40 runs of the model bench (M = 4 to 8, phases 
 Attempt 1 is committed. It brings every noise-free run within 2.85 µs at all three corners, at the cost of up to 19 cycles in the worst case (sequencer description, section 1). Attempt 2 trades about 30 ns of the noise-free margin for fewer late noisy runs and was not kept. Attempts 3 to 5 lengthen the wait only where the lag adds up, after a run of steps in one direction. They were run on the bench's seeds and the set offset by 100 only, and none of them did better than attempt 1 or 2. Attempt 3 failed outright, with two noise-free runs at 3.098 µs at ss. The late noisy runs end the approximation 1 to 2 LSB from the lock code after a decision taken on the lag or on noise, and the finest step then needs one to three more lock windows. That case is open.
 
 Divide changes from 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4 at 3.5 µs with seed 1 relocked in 980 to 1164 ns with attempt 1 at all three corners, except 4 to 8 at ss. That change ran out of the divide mask, restarted the full search and relocked 3972 ns after the write with one loss of lock flagged. The prediction moved the ring from band 3 to band 12 at code 668 against a lock code of about 1009, and the approximation from its first step of 128 LSB took until 960 ns after the write to come within 1 LSB, so the lock window could not complete inside the mask. It fails the same way without attempt 1, and the prediction across nine bands at ss is open.
+
+### 8.2 Hand-over in a held gear
+
+The CI runs of commits 831be6d and 69ab1ee failed the logic bench on one case, lock_search_b11_80 under Verilator, which Icarus locked at 2853 ns. Its trace shows the approximation ending 2.5 LSB below the balance after three steps taken on the lag of earlier steps and one early reversal taken on the phase's swing back. In the finest gear the BBPD then gave one sign for more than 100 cycles. With the 1/32 LSB end, every start in the logic bench took 2.7 to 2.86 µs, so a second lock window (256 ns) did not fit inside 3 µs.
+
+The runs below were made by hand on the Verilator builds, with the model's parameter files that the model bench wrote at tt, ss and ff in this work (characterisation of the present circuits; the files are not committed). The model set is the model bench's 40 starts (M = 4 to 8, phases 0 to 3500 ps, seed = run index) without noise, and the same starts with `+noise=1` and eight seeds each (run index plus 0, 500, ..., 3500), 360 runs a corner. The logic-bench set is the whole loop bench under Verilator with `+seed=1` to 16, 46 starts a seed. Lock times are from reset release (model) or the case's start (logic bench) to the lock flag.
+
+| Design | Model, noise off, worst (tt / ss / ff) | Model, noise on, worst (tt / ss / ff) | Model runs over 3 µs | Logic bench, starts over 3 µs | Logic bench, worst that locked |
+|---|---|---|---|---|---|
+| approximation to 1/32 LSB, hand-over in gear 16 (before) | 2.810 / 2.878 / 2.742 µs | 2.854 / 3.154 / 2.834 µs | 6 of 1080, all at ss | 2 of 230 (seeds 1 to 5) | 2.837 µs |
+| to 1/4 LSB, gear 16 | 2.894 µs at tt (40 runs) | 3.194 µs at tt | 1 of 360 at tt | 1 of 828 (seeds 2 to 19) | 2.957 µs |
+| to 1/4 LSB, gear 10 held until LOCKED (committed) | 2.686 / 2.722 / 2.662 µs | 2.718 / 2.974 / 2.702 µs | 0 of 1080 | 0 of 736 (seeds 1 to 16) | 2.725 µs |
+
+The committed form also shortens the design's longest path to 691.5 cycles (2.766 µs, sequencer description, section 1). Its one model run that needed a second window (ss, noise on) locked at 2.974 µs. Other forms were tried on the logic bench under Verilator and not kept. With the gears free, a hand-over in gear 13 or 14 gave 11 and 2 of 276 starts over 3 µs (seeds 2 to 7), and one in gear 10 (with the approximation ending at 1/2 LSB) or 11 gave 3 and 7 of 92 in one run on each simulator, because the gear moves finer only on reversals and coarser only after 16 equal signs. With the 1/4 LSB end and gear 16, early reversals from the fourth, fifth or seventh cycle gave 1, 0 and 6 of 276 starts over 3 µs, a pump boosted to two rather than three times its code in APPROACH gave 0 of 276 (worst 2.953 µs, and 2.989 µs with reversals from the fifth cycle), and waits of 9 cycles, or 10 with reversals from the fourth cycle, gave 0 and 1 of 368 (seeds 12 to 19, worst 2.961 µs with 9).
+
+Divide changes from 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4 at 3.5 µs, seeds 1 and 2, relocked in 880 to 1044 ns at tt, ss and ff with no loss of lock, against 980 to 1168 ns before. The change from 4 to 8 at ss, which had run out of the divide mask (section 8.1), relocked in 1044 ns. The model bench at each corner, run on the same files without characterisation, gave lock_time_us 2.686 (tt), 2.722 (ss) and 2.662 µs (ff), relock_ns 920, 996 and 920, and no gear raise or lock drop in its 100 µs noise run. Lock drops after the first lock (the flag falling when 256 equal signs move the gear out of the finest step, with the state kept in LOCKED) came in 86 of the 720 model runs at tt and ss, against 97 before. 63 of the 86 came from the 80 runs without noise.
