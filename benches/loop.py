@@ -743,8 +743,12 @@ def model_params(folder, corner, given_params):
     folder.mkdir(parents=True, exist_ok=True)
     params = Path(given_params).resolve() if given_params else folder / "model.params"
     if not given_params:
+        # The model bench takes $SIGNOFF_DIR before --dir, and this bench's own decks lie in that
+        # folder, so the characterisation gets its own folder through the same variable.
+        env = dict(os.environ, SIGNOFF_DIR=str(folder / "bench"))
         done = subprocess.run([sys.executable, str(ROOT / "benches/model.py"), "--corner", corner, "--dir",
-                               str(folder / "bench"), "--write-params", str(params)], capture_output=True, text=True)
+                               str(folder / "bench"), "--write-params", str(params)], capture_output=True, text=True,
+                              env=env)
         if done.returncode != 0 or not params.is_file():
             sys.exit(f"loop: the model parameters were not written:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     elif not params.is_file():
