@@ -22,9 +22,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nukmeasure.spicerun import ERRORS, spiceinit  # noqa: E402
 
 SUBCKT = "bbpd"
-WINDOW_PS = 20.0
-STEPS = 9
-STOP_NS = 0.45
+# +-10 ps about the paths' skew holds every flip met so far (-0.0 to -4.7 ps at the
+# pins over 30 seeds at each corner), and 8 halvings close it to 0.08 ps. early has
+# settled by 0.30 ns at ss: the flips of 16 seeds at ss and tt matched those of the
+# earlier +-20 ps, 9-step, 0.45 ns runs to 1 fs, at about 60 % of their CPU.
+WINDOW_PS = 10.0
+STEPS = 8
+STOP_NS = 0.30
 MAX_GAP_PS = 0.1
 DEVICE = re.compile(r"^\s*N\S*\s", re.I)
 COMMENT = re.compile(r"\s[$;]|\s//")

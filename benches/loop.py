@@ -538,6 +538,8 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     setup = (header, netlist, kit, vdd, stand_ins)
     table = presets(corner)
     band, code, icp, lsb = table["band"], table["code"], table["icp"], table["lsb_mhz"] * 1e6
+    if not behavioural:
+        code = table.get("transistor_code", code)
 
     # Free-running frequency at the preset code and at the code that the band's step
     # predicts; their slope places the code, with its fraction, at 4.0 GHz. With the
@@ -568,11 +570,15 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     # At lock vprop sits R times the pump's mean current above vbp, and vbp itself moves
     # once the pump is enabled. The DAC must take back the frequency of vprop's move from
     # the free runs for the loop to balance where the BBPD flips.
+    # The two-run form measures the balance instead and makes no pump run (charge None).
     charge, vbp_shift, flip = lock_point
-    kp = behavioural_fit.fit_values(corner)["kp"] * 1e9
-    vprop_shift = vbp_shift + R_PROP * header_parameter(header, "rscale") * charge * F_REF
-    charge_shift = -kp * vprop_shift / slope
-    level = code + (F_TARGET - frequency) / slope + charge_shift
+    level, estimated = None, {}
+    if charge is not None:
+        kp = behavioural_fit.fit_values(corner)["kp"] * 1e9
+        vprop_shift = vbp_shift + R_PROP * header_parameter(header, "rscale") * charge * F_REF
+        charge_shift = -kp * vprop_shift / slope
+        level = code + (F_TARGET - frequency) / slope + charge_shift
+        estimated = {"vprop_shift_mv": vprop_shift * 1e3, "charge_shift_lsb": charge_shift}
     balanced = {}
     dac_step = slope
     if pump_shift is not None and not behavioural:
@@ -597,6 +603,8 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
                     "balance_dac_step_mhz": step / 1e6, "balance_skew_low_ps": min(skews) * 1e12,
                     "balance_skew_high_ps": max(skews) * 1e12,
                     "balance_signs": "".join(str(run[3]) for run in balanced_runs[:2])}
+    if level is None:
+        sys.exit("loop: a transistor run without the pump run needs the settling run's pump shift")
     if not 64 <= level <= 1983:
         sys.exit(f"loop: the converged code {level:.2f} at band {band} is outside the DAC's range")
     start_code, fraction = converged_code(level)
@@ -621,13 +629,15 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     cpu = sum(float(path.read_text()) for path in folder.rglob("cpu_s.txt"))
     figures = {"preset_band": band, "preset_code": start_code, "preset_fraction": fraction,
                "free_error_mhz": (frequency - F_TARGET) / 1e6, "dac_step_mhz": slope / 1e6,
-               "vprop_shift_mv": vprop_shift * 1e3, "charge_shift_lsb": charge_shift, "ref_path_ps": ref_path * 1e12,
-               "step_ps": float((main_folder / "step.txt").read_text()) * 1e12} | balanced
+               "ref_path_ps": ref_path * 1e12,
+               "step_ps": float((main_folder / "step.txt").read_text()) * 1e12} | estimated | balanced
     return figures, wave, start, cpu
 
 
 def print_figures(figures, names, suffix=""):
     for name in names:
+        if name in ESTIMATE_FIGURES and name not in figures:
+            continue
         value = figures[name]
         text = edges.FORMATS[name].format(value) if name in edges.FORMATS else (
             value if isinstance(value, str) else f"{value:d}" if isinstance(value, (int, np.integer)) else f"{value:.4f}")
@@ -638,6 +648,8 @@ BALANCE_FIGURES = ["balance_error_mhz", "pump_gain_mhz_per_ps", "balance_dac_ste
                    "balance_skew_high_ps", "balance_signs"]
 PRESET_FIGURES = ["preset_band", "preset_code", "preset_fraction", "free_error_mhz", "dac_step_mhz",
                   "vprop_shift_mv", "charge_shift_lsb", "ref_path_ps", "step_ps"]
+# printed only by the whole form, which estimates the converged code from the pump run
+ESTIMATE_FIGURES = ["vprop_shift_mv", "charge_shift_lsb"]
 
 
 def print_settling(settling, suffix, run):
@@ -834,12 +846,16 @@ def main():
     # The nominal detector gives the skew at which the loop balances, and the pump's
     # charge there sets the converged code of both loop runs.
     (nominal,), cpu_nominal = detector_offsets(folder / "bbpd" / "nominal", header, netlist, kit, 1, 0, 0.0)
-    lock_point = (*pump_charge(folder / "charge", header, netlist, kit, presets(corner)["icp"], nominal * 1e-12),
-                  nominal * 1e-12)
-    cpu_charge = float((folder / "charge" / "cpu_s.txt").read_text())
     print(f"detector_offset_nominal_ps = {nominal:.3f}")
-    print(f"pump_charge_fc = {lock_point[0] * 1e15:.4f}")
-    print(f"vbp_shift_mv = {lock_point[1] * 1e3:.4f}")
+    lock_point, cpu_charge = (None, None, nominal * 1e-12), 0.0
+    if args.form == "whole":
+        # Only the whole form estimates its code from the pump's charge with vprop held at vbp;
+        # the two-run form measures the balance.
+        lock_point = (*pump_charge(folder / "charge", header, netlist, kit, presets(corner)["icp"], nominal * 1e-12),
+                      nominal * 1e-12)
+        cpu_charge = float((folder / "charge" / "cpu_s.txt").read_text())
+        print(f"pump_charge_fc = {lock_point[0] * 1e15:.4f}")
+        print(f"vbp_shift_mv = {lock_point[1] * 1e3:.4f}")
     print(f"cpu_setup_s = {cpu_nominal + cpu_charge:.1f}")
 
     with ThreadPoolExecutor(max_workers=args.workers) as pool:

@@ -96,9 +96,17 @@ def bisect(flip_ps, window=offset.WINDOW_PS, steps=offset.STEPS):
     return probes
 
 
-@pytest.mark.parametrize("flip", [3.0, -3.0, 0.37, -12.5])
+@pytest.mark.parametrize("flip", [3.0, -3.0, 0.37, -7.5])
 def test_flip_known_answer(flip):
     assert offset.find_flip(bisect(flip), VDD) == pytest.approx(flip, abs=0.05)
+
+
+@pytest.mark.parametrize("flip", [-12.5, 12.5])
+def test_flip_outside_the_window_fails(flip):
+    # The window is +-10 ps about the paths' skew; a detector flipping beyond it
+    # must stop the bench rather than give the window's edge as its offset.
+    with pytest.raises(offset.OffsetError, match="never flipped"):
+        offset.find_flip(bisect(flip), VDD)
 
 
 def test_flip_sign_is_fb_minus_ref():

@@ -77,7 +77,7 @@ python3 benches/bbpd_offset.py --header HEADER.spice --netlist CELLS.spice [--ne
     --seeds 30 --sigma 0.02 [--seed-base 1]
 ```
 
-Seed k uses `numpy.random.default_rng(seed_base + k)`, one draw a transistor in netlist order. One ngspice process a seed first runs one reference edge at zero source skew and centres the search on the skew that the two paths give at the pins. It then runs a bisection over ±20 ps about that centre, 11 short runs of one reference edge each, and the flip is taken at the pins between the last probe reading 1 and the first reading 0 (within 0.1 ps). Each run must reach its stop time of 0.45 ns and leave early within 20 % of a rail there. It prints `offset_ps` for each seed and `offset_worst_ps`, and exits non-zero on a missing input, a failed run or a flip not found. A seed took 16 to 92 s of CPU at tt on a loaded machine (17 s without mismatch), and a seed run again with the default solver (Section 5) about twice its first run.
+Seed k uses `numpy.random.default_rng(seed_base + k)`, one draw a transistor in netlist order. One ngspice process a seed first runs one reference edge at zero source skew and centres the search on the skew that the two paths give at the pins. It then runs a bisection over ±10 ps about that centre, 10 short runs of one reference edge each, and the flip is taken at the pins between the last probe reading 1 and the first reading 0 (within 0.1 ps). Each run must reach its stop time of 0.30 ns and leave early within 20 % of a rail there. The window was ±20 ps with 11 runs of 0.45 ns until the CI run of commit c4c2e4f; on seeds 1 to 8 at ss and tt and seeds 1 to 8 at ff the narrower, shorter runs gave the same flips to 1 fs, at 60 to 70 % of the CPU. It prints `offset_ps` for each seed and `offset_worst_ps`, and exits non-zero on a missing input, a failed run or a flip not found. A seed took 16 to 92 s of CPU at tt on a loaded machine (17 s without mismatch), and a seed run again with the default solver (Section 5) about twice its first run.
 
 ## 5. Design failures
 
@@ -88,5 +88,5 @@ The following faults were met during design and fixed.
 3. The clock driver on nref switches a heavy load while its fb-side copy was unloaded, so the Miller charge on nref and nfb differed and the offset stayed at -0.35 ps. Gate loads equal to the tail and precharge devices on the dummy output brought it to -0.06 ps.
 4. The kit flip-flop's operating point failed at ff (-40 °C) with NaN in the first iterations, without mismatch at first and then in five of the first ten seeds. Every deck holding the block uses `.option klu itl1=500 rshunt=1e10`, with which all 30 seeds converge at every corner.
 5. With 2 ps time steps, some transients at ff aborted on the input edge and stopped with early at its initial value. The step is now held to 1 ps, and besides the abort message in the log, the offset script rejects any run that did not reach its stop time.
-6. With the core's drivers, 5 of the 30 seeds at tt failed their operating point under KLU (transient operating point, time step too small), and one of them (seed 6) also under the default solver. The singular nodes were internal nodes of the sampler's precharge and tail devices. A seed whose operating point fails is run again with the default solver and then with KLU and `rshunt=1e9`, which solved seed 6. A shunt of 1 GOhm on a node of a few fF is a time constant of microseconds, far beyond the 0.45 ns run.
+6. With the core's drivers, 5 of the 30 seeds at tt failed their operating point under KLU (transient operating point, time step too small), and one of them (seed 6) also under the default solver. The singular nodes were internal nodes of the sampler's precharge and tail devices. A seed whose operating point fails is run again with the default solver and then with KLU and `rshunt=1e9`, which solved seed 6. A shunt of 1 GOhm on a node of a few fF is a time constant of microseconds, far beyond the 0.30 ns run.
 7. The PFD loading refb and fb as kit flip-flops made a seed cost 73 s of CPU at tt against 17 s with its pins as capacitors, and moved the nominal flip by 0.08 ps (-2.15 against -2.22 ps). The pins are loaded by the PFD's measured input capacitance.

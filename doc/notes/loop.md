@@ -7,7 +7,7 @@ The loop bench (`benches/loop.py`) runs the nine leaves through `circuits/nukcor
 The converged state is found at the corner by short runs before each loop run:
 
 1. The nominal detector, driven as in the core (Section 3), gives the fb-minus-refb skew at which early flips. The loop balances there.
-2. A free run with the logic held in reset (pump off) at the preset code gives the ring's frequency, the feedback edges on which the main run places its reference, and the delay from the reference source to refb. For the transistor run, when it is off by half a DAC step or more, a second free run at the corrected code gives the DAC's mean step and the anchor.
+2. A free run with the logic held in reset (pump off) at the preset code gives the ring's frequency, the feedback edges on which the main run places its reference, and the delay from the reference source to refb. The transistor run starts at its own preset code (`transistor_code`, 14 codes above the settling run's at tt, where the ring on transistors ran within half a step of 4.0 GHz in CI). When its free run is off by half a DAC step or more, a second free run at the corrected code gives the DAC's mean step and the anchor; otherwise the preset's mean step serves.
 3. For the settling run, three open-loop runs measure the balance itself (Section 1.1). The transistor run has no stand-in ring to read, so it takes from them the ring's move when the pump comes on at the flip skew (the balance frequency less the free run's at the same code; pump, PFD, bias and DAC are the same transistors, and the stand-in's Kp is the ring bench's), and places its code with its fraction where its own free runs, moved by that shift, meet 4.0 GHz. The whole form, which has neither, takes the code for 4.0 GHz at vprop = vbp less Kp·(R·Q·f_ref + ΔV_bp) over the DAC step, with Q and ΔV_bp from a pump run that holds vprop at vbp at the flip skew.
 4. The main run's code differs from the free run's, so until the pump comes on its feedback edges drift from the free run's. The reference edge is placed on the free run's anchor edge scaled by that difference in frequency, which at tt moved it by about 5 ps in the transistor run.
 
@@ -19,7 +19,7 @@ The settling run's core is the one of the main run, with divcnt's counter replac
 
 ## 2. The two-run form
 
-The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path (the bench's INVx2 and INVx4 and the core's BUFx4) and divcnt's output stage on transistors. The ring with its output buffer, div2 and the counter of divcnt are fitted stand-ins (`benches/behavioural.spice`, fitted by `nukmeasure/behavioural_fit.py`), and so are the 29 BUFx2 control drivers (Section 5, item 10). It runs a fixed number of reference cycles from a 100 ps phase error, because ngspice cannot stop on a criterion: 80 at tt and ss, where the BBPD gave both signs from about cycle 65 in the hand runs, and 40 at ff, whose run stalls at the 2.5 ps step limit and runs at 1.25 ps, at twice the CPU a cycle, and which does not settle with the present stand-in ring (Section 5, item 14). The lengths keep CI within 300 CPU minutes (`cycles` in `benches/loop_presets.toml`). It is locked when every reference window from the start edge holds one fb edge, the offset of the last 16 cycles stays within ±1 ps of its mean, and the BBPD gives both signs within those 16 cycles. The logic's lock flag is printed with the reference edge on which it rose, or a note says that it has not risen.
+The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path (the bench's INVx2 and INVx4 and the core's BUFx4) and divcnt's output stage on transistors. The ring with its output buffer, div2 and the counter of divcnt are fitted stand-ins (`benches/behavioural.spice`, fitted by `nukmeasure/behavioural_fit.py`), and so are the 29 BUFx2 control drivers (Section 5, item 10). It runs a fixed number of reference cycles from a 100 ps phase error, because ngspice cannot stop on a criterion: 80 at tt, where the BBPD gave both signs from about cycle 65 in the hand runs, 48 at ss and 20 at ff. At ss and ff the present stand-in ring keeps the run from the detector's flip (Section 5, item 14), and ff stalls at the 2.5 ps step limit and runs at 1.25 ps, at twice the CPU a cycle. The CI run of commit c4c2e4f ran 80 cycles at ss and 40 at ff and took 370 CPU minutes on a slower day for this machine than the run before it (291 minutes on the same simulations), so the runs that cannot settle were cut to keep CI within 300 CPU minutes (`cycles` in `benches/loop_presets.toml`). It is locked when every reference window from the start edge holds one fb edge, the offset of the last 16 cycles stays within ±1 ps of its mean, and the BBPD gives both signs within those 16 cycles. The logic's lock flag is printed with the reference edge on which it rose, or a note says that it has not risen.
 
 The transistor run starts every block on transistors from its own converged state 50 ps from lock and runs ten reference cycles. It must show one feedback edge for every reference edge and an offset that shrinks to less than 0.8 of its first value. The reference spur and power come from its last five cycles. CI makes it at tt alone, because it takes about 30 minutes of CPU there and twice that at ff; `loop.py --all-corners` makes it at every corner.
 
@@ -34,7 +34,8 @@ The row figures and their arithmetic are described in Loop-run measurement, Sect
 | ref_spur_dbc, power_mw | transistor run |
 | model_error_pct | transistor run and model |
 | *_settling, *_transistors | the named run |
-| detector_offset_nominal_ps, pump_charge_fc | short runs of Section 1 |
+| detector_offset_nominal_ps | short run of Section 1 |
+| pump_charge_fc, vbp_shift_mv, vprop_shift_mv, charge_shift_lsb | the whole form's pump run and estimate (Section 1, item 3); the two-run form makes no pump run since the CI run of commit c4c2e4f |
 
 ## 3. Detector offset in the loop
 
