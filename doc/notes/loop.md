@@ -7,7 +7,7 @@ The loop bench (`benches/loop.py`) runs the nine leaves through `circuits/nukcor
 The converged state is found at the corner by short runs before each loop run:
 
 1. The nominal detector, driven as in the core (Section 3), gives the fb-minus-refb skew at which early flips. The loop balances there.
-2. A free run with the logic held in reset (pump off) at the preset code gives the ring's frequency, the feedback edges on which the main run places its reference, and the delay from the reference source to refb. The transistor run starts at its own preset code (`transistor_code`, 14 codes above the settling run's at tt, where the ring on transistors ran within half a step of 4.0 GHz in CI). When its free run is off by half a DAC step or more, a second free run at the corrected code gives the DAC's mean step and the anchor; otherwise the preset's mean step serves.
+2. A free run with the logic held in reset (pump off) at the preset code gives the ring's frequency, the feedback edges on which the main run places its reference, and the delay from the reference source to refb. The transistor run starts at its own preset code (`transistor_code`, 19 codes above the settling run's at tt, where the ring on transistors ran within half a step of 4.0 GHz in CI). When its free run is off by half a DAC step or more, a second free run at the corrected code gives the DAC's mean step and the anchor; otherwise the preset's mean step serves.
 3. For the settling run, three open-loop runs measure the balance itself (Section 1.1). The transistor run has no stand-in ring to read, so it takes from them the ring's move when the pump comes on at the flip skew (the balance frequency less the free run's at the same code; pump, PFD, bias and DAC are the same transistors, and the stand-in's Kp is the ring bench's), and places its code with its fraction where its own free runs, moved by that shift, meet 4.0 GHz. The whole form, which has neither, takes the code for 4.0 GHz at vprop = vbp less Kp·(R·Q·f_ref + ΔV_bp) over the DAC step, with Q and ΔV_bp from a pump run that holds vprop at vbp at the flip skew.
 4. The main run's code differs from the free run's, so until the pump comes on its feedback edges drift from the free run's. The reference edge is placed on the free run's anchor edge scaled by that difference in frequency, which at tt moved it by about 5 ps in the transistor run.
 
