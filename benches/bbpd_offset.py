@@ -129,7 +129,7 @@ def find_flip(probes, vdd, max_gap_ps=MAX_GAP_PS):
     return 0.5 * (edge_high + edge_low)
 
 
-def parse_probes(log):
+def parse_probes(log, stop_ns=STOP_NS):
     """(skew_ps, early, ref_time, fb_time, vdd, end_time) tuples printed by the deck."""
     rows = []
     for match in PROBE.finditer(log):
@@ -137,16 +137,19 @@ def parse_probes(log):
             row = tuple(float(field) for field in match.group(1).split())
         except ValueError as error:
             raise OffsetError(f"garbled probe line: {match.group(0)!r}") from error
-        if row[5] < STOP_NS * 1e-9 * (1 - 1e-6):
-            raise OffsetError(f"transient stopped at {row[5] * 1e9:.3f} ns of {STOP_NS} ns")
+        if row[5] < stop_ns * 1e-9 * (1 - 1e-6):
+            raise OffsetError(f"transient stopped at {row[5] * 1e9:.3f} ns of {stop_ns} ns")
         rows.append(row)
     return rows
 
 
 # ---- deck ----------------------------------------------------------------------
 
-def deck(header_text, netlist_path):
-    """One ngspice deck whose control block aligns the pins and then bisects the fb edge."""
+def deck(header_text, netlist_path, window_ps=WINDOW_PS, steps=STEPS, stop_ns=STOP_NS):
+    """One ngspice deck whose control block aligns the pins and then bisects the fb edge.
+
+    The model bench's pfd_early threshold reuses it with its own window, steps and stop.
+    """
     return f"""bbpd offset probe
 {header_text.rstrip()}
 .include {netlist_path}
@@ -203,16 +206,16 @@ let level = 0
 let finish = 0
 let supply = 0
 let half = 0
-tran 1p {STOP_NS}n
+tran 1p {stop_ns}n
 let supply = v(vdd)[0]
 let half = supply / 2
 meas tran talign_ref when v(refb)=$&half rise=1 > /dev/null
 meas tran talign_fb when v(fb)=$&half rise=1 > /dev/null
 let centre = (talign_ref - talign_fb) * 1e12
-let low = centre - {WINDOW_PS}
-let high = centre + {WINDOW_PS}
+let low = centre - {window_ps}
+let high = centre + {window_ps}
 echo align $&centre
-while step < {STEPS + 2}
+while step < {steps + 2}
   if step = 0
     let mid = low
   end
@@ -226,7 +229,7 @@ while step < {STEPS + 2}
   alterparam skew = $&skew_s
   reset
   * Steps of 2 ps abort at -40 C on the input edge, so the step is held to 1 ps.
-  tran 1p {STOP_NS}n
+  tran 1p {stop_ns}n
   meas tran tref when v(refb)=$&half rise=1 > /dev/null
   meas tran tfb when v(fb)=$&half rise=1 > /dev/null
   let level = v(early)[length(v(early)) - 1]

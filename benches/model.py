@@ -523,9 +523,18 @@ PFD_EARLY_EDITS = (
 )
 
 
+# pfd_early comes through the PFD and resolves later than early: it keeps the offset
+# bench's earlier window of +-20 ps, 9 halvings and 0.45 ns runs (0.30 ns left it
+# unresolved at ss in the CI run of commit 12395a5).
+PFD_EARLY_WINDOW_PS = 20.0
+PFD_EARLY_STEPS = 9
+PFD_EARLY_STOP_NS = 0.45
+
+
 def pfd_early_deck(header_text, netlist_path):
     """The early offset bench's bisection, moved from fb's edge to dn's and read on pfd_early."""
-    text = bbpd_offset.deck(header_text, netlist_path).replace("bbpd offset probe", "model bench: pfd_early threshold", 1)
+    text = bbpd_offset.deck(header_text, netlist_path, PFD_EARLY_WINDOW_PS, PFD_EARLY_STEPS, PFD_EARLY_STOP_NS)
+    text = text.replace("bbpd offset probe", "model bench: pfd_early threshold", 1)
     for old, new in PFD_EARLY_EDITS:
         if text.count(old) != 1:
             sys.exit(f"model: the offset bench's deck no longer holds {old!r} once")
@@ -544,9 +553,9 @@ def pfd_early_threshold(setup):
     if "failed!" in log:
         sys.exit(f"model: a measure failed in {folder}")
     try:
-        rows = bbpd_offset.parse_probes(log)
-        if len(rows) != bbpd_offset.STEPS + 2:
-            raise bbpd_offset.OffsetError(f"{len(rows)} probes, expected {bbpd_offset.STEPS + 2}")
+        rows = bbpd_offset.parse_probes(log, PFD_EARLY_STOP_NS)
+        if len(rows) != PFD_EARLY_STEPS + 2:
+            raise bbpd_offset.OffsetError(f"{len(rows)} probes, expected {PFD_EARLY_STEPS + 2}")
         pairs = [((dn_time - ref_time) * 1e12, level) for _, level, ref_time, dn_time, _, _ in rows]
         return bbpd_offset.find_flip(pairs, rows[0][4]) * 1e-12
     except bbpd_offset.OffsetError as error:
