@@ -392,5 +392,5 @@ the answers are listed below.
      - Loop bench: ``model_error_pct`` compares the change of offset over
        the ten cycles, with a known-answer test in which a model of twice or
        half the gain fails. With the transistor run placed from the balance
-       runs it gave 11.15 % at tt in CI; ss and ff have no transistor run
+       runs it gave 10.49 % at tt in CI (commit b7f74c3); ss and ff have no transistor run
        yet (pending).

@@ -27,45 +27,45 @@ The blocks are connected as shown below. Every analog block is one subcircuit in
 
 The tables below list the figures of the runs made so far, against the specification's limits. Each figure names its run and says whether it comes from the schematic (transistors with estimated wire loads) or from the real-number model fed by block benches at the same corner. Nothing is extracted. Misses are shown as misses, and every unmet row stands in `signoff/pending`.
 
-The loop, ring, model and logic figures come from one whole CI run of commit 69ab1ee on this machine (21 December 2026), made as CI runs it, unless a row names another run. That run ended `SIGNOFF OPEN nukcoreclock (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, and only SIGNOFF PASS is signed off. Every row that it did not meet stands in `signoff/pending`. The loop bench runs the specification's two-run form.
+The loop, ring, model and logic figures come from one whole CI run of commit b7f74c3 on this machine (21 December 2026), made as CI runs it, unless a row names another run. That run ended `SIGNOFF OPEN nukcoreclock (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, and only SIGNOFF PASS is signed off. Every row that it did not meet stands in `signoff/pending`. The loop bench runs the specification's two-run form.
 
 | Row (limit) | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|
 | Lowest frequency (at most 2.0 GHz) | 1.030 GHz | 0.910 GHz | 1.196 GHz | ring bench, schematic | met |
 | Highest frequency (at least 4.0 GHz) | 5.443 GHz | 4.882 GHz | 5.905 GHz | ring bench, schematic | met |
 | Band overlap (at least 20 %) | 60.9 % | 61.8 % | 62.1 % | ring bench, schematic | met |
-| Lock time (at most 3 µs) | 2.810 µs | 2.878 µs | 2.742 µs | model bench, model | met |
+| Lock time (at most 3 µs) | 2.686 µs | 2.722 µs | 2.662 µs | model bench, model | met |
 | Bandwidth (3 to 8 MHz) | 4.11 MHz | 4.87 MHz | 3.88 MHz | model bench, model | met |
-| Peaking (at most 1.5 dB) | 0.13 dB | 0.16 dB | 0.15 dB | model bench, model | met |
-| Relock, stretch (at most 500 ns) | 1024 ns | 1124 ns | 1012 ns | model bench, model | missed (stretch) |
+| Peaking (at most 1.5 dB) | 0.15 dB | 0.14 dB | 0.17 dB | model bench, model | met |
+| Relock, stretch (at most 500 ns) | 920 ns | 996 ns | 920 ns | model bench, model | missed (stretch) |
 | Lock, typical corner (locked = 1) | 1 | | | loop bench, settling and transistor runs, schematic | met |
 | Lock, every corner (locked = 1) | 1 | no figure (settling run not locked) | no figure | loop bench, transistor run at tt only | open |
-| Model agreement (at most 20 %) | 11.15 % | no figure | no figure | loop bench, transistor run and model | met at tt, open at ss and ff |
-| Reference spur (at most -30 dBc) | -57.88 dBc | no figure | no figure | loop bench, transistor run, schematic | met at tt, open at ss and ff |
-| Static phase error (at most 15 ps) | 0.58 to 3.39 ps | 1.65 to 5.94 ps | no figure (a detector seed failed; settling offset -43.4 ps) | settling run offset plus detector offset over 30 seeds, schematic | met at tt and ss, open at ff |
+| Model agreement (at most 20 %) | 10.49 % | no figure | no figure | loop bench, transistor run and model | met at tt, open at ss and ff |
+| Reference spur (at most -30 dBc) | -57.93 dBc | no figure | no figure | loop bench, transistor run, schematic | met at tt, open at ss and ff |
+| Static phase error (at most 15 ps) | 0.58 to 3.39 ps | 3.16 to 7.45 ps (settling run not at the balance) | no figure (a detector seed failed; settling run not settled) | settling run offset plus detector offset over 30 seeds, schematic | met at tt; within the limit at ss from a run not at the balance; open at ff |
 | Power at 4.0 GHz (at most 12 mW, stretch 8 mW) | 1.51 mW | | | loop bench, transistor run, schematic | met |
-| Logic bench (no failure) | 1 | | | logic bench, model | missed (pending) |
+| Logic bench (no failure) | 0 | | | logic bench, model | met |
 | Reset test (no unknown output) | 0 | | | Icarus reset test | met |
 | Jitter, duty cycle, flow slack and violations | | | | benches not built | open |
 
-2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path and divcnt's output cells on transistors with the whole logic co-simulated in Verilator (started from its override registers), and replaces the ring with its output buffer, div2, divcnt's counter and the 29 control drivers by stand-ins fitted at the corner. It starts in the finest gear, with the trimmed pump code, 100 ps from lock, at the DAC level that three open-loop balance runs measure at the corner: the pump working into its own resistor with fb at the detector's flip skew, and the DAC's step at the code itself. It runs 80 reference cycles at tt and ss and 40 at ff, which needs half the step limit and does not settle with the present stand-in ring. `locked` needs one fb edge a reference edge, the offset within ±1 ps of its mean over the last 16 cycles and both BBPD signs in those cycles, and the logic's lock flag is printed with the cycle on which it rose. The transistor run starts every block on transistors 50 ps from lock and runs ten reference cycles, at tt only in CI. It takes the pump's move from the balance runs and places its reference for the drift of its code before the pump comes on. The model then runs the same 50 ps step from its own rest with the corner's parameters, and `model_error_pct` compares the two changes of offset. The design of the runs, the hand runs and the failures met are in `doc/notes/loop.md`.
+2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path and divcnt's output cells on transistors with the whole logic co-simulated in Verilator (started from its override registers), and replaces the ring with its output buffer, div2, divcnt's counter and the 29 control drivers by stand-ins fitted at the corner. It starts in the finest gear, with the trimmed pump code, 100 ps from lock, at the DAC level that three open-loop balance runs measure at the corner: the pump working into its own resistor with fb at the detector's flip skew, and the DAC's step at the code itself. It runs 80 reference cycles at tt, 48 at ss and 20 at ff, where the present stand-in ring keeps it from the balance and ff needs half the step limit. `locked` needs one fb edge a reference edge, the offset within ±1 ps of its mean over the last 16 cycles and both BBPD signs in those cycles, and the logic's lock flag is printed with the cycle on which it rose. The transistor run starts every block on transistors 50 ps from lock and runs ten reference cycles, at tt only in CI. Its free run is at its own preset code, where the ring on transistors runs within half a step of 4.0 GHz, and it takes the pump's move from the balance runs and places its reference for the drift of its code before the pump comes on. The model then runs the same 50 ps step from its own rest with the corner's parameters, and `model_error_pct` compares the two changes of offset. The design of the runs, the hand runs and the failures met are in `doc/notes/loop.md`.
 
 The loop figures of the CI run are listed below.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Settling run start code | 1322 + 566/1024 | 1027 + 164/1024 | 1195 + 411/1024 |
-| Settling run cycles and step limit | 80, 2.5 ps | 80, 2.5 ps | 40, 1.25 ps |
-| Offset and spread over the last 16 cycles | -2.61 ps, 1.20 ps | -4.69 ps, 1.61 ps | -43.37 ps, 5.99 ps |
+| Settling run cycles and step limit | 80, 2.5 ps | 48, 2.5 ps | 20, 1.25 ps |
+| Offset and spread over the last 16 cycles | -2.61 ps, 1.20 ps | -6.20 ps, 2.36 ps | -49.46 ps, 50.06 ps |
 | BBPD signs in the last 16 cycles | both (early share 0.75) | early only | early only |
 | Settling run locked, lock flag | 1, risen on cycle 67 | 0, not risen | 0, not risen |
-| Settling run CPU time | 2293 s | 2364 s | 2286 s |
-| Transistor run: count, offset first to last | right, -49.45 to -22.00 ps | no run | no run |
-| Transistor run CPU time | 2213 s | | |
-| Correction over ten cycles, transistors and model | 27.44 ps, 30.50 ps (model_error_pct 11.15 %) | | |
-| Detector seeds CPU time | 1163 s | 779 s | seed 28 failed in ngspice, so the bench exited after its settling figures |
+| Settling run CPU time | 1715 s | 1150 s | 1215 s |
+| Transistor run: count, offset first to last | right, -49.29 to -21.68 ps | no run | no run |
+| Transistor run CPU time | 1450 s | | |
+| Correction over ten cycles, transistors and model | 27.61 ps, 30.50 ps (model_error_pct 10.49 %) | | |
+| Detector seeds CPU time | 639 s | 322 s | seed 28 failed in ngspice, so the bench exited after its settling figures |
 
-At tt the settling run reached the BBPD's balance (offset -2.61 ps against the detector's flip at -2.22 ps) and the logic's lock flag rose, so `locked` is 1 from both runs. At ss the loop came within 1.3 ps of the flip (-3.39 ps), but the stand-in ring's `d_osc` moves the offset by about 1.3 ps a cycle and early stayed 1 over the last 16 cycles. At ff the same stand-in holds the loop about 42 ps early (Section 2.5).
+At tt the settling run reached the BBPD's balance (offset -2.61 ps against the detector's flip at -2.22 ps) and the logic's lock flag rose, so `locked` is 1 from both runs. At ss the run of 80 cycles in the CI run of commit c4c2e4f came within 1.3 ps of the flip (-3.39 ps; offset -4.69 ps), but the stand-in ring's `d_osc` moves the offset by about 1.3 ps a cycle and early stayed 1 over the last 16 cycles; cut to 48 cycles it ends at -6.20 ps. At ff the same stand-in held the run of 40 cycles about 42 ps early, and 20 cycles do not settle at all (Section 2.5).
 
 `make loop-whole` (every block on transistors for 100 reference cycles) was run once at tt, outside CI. It was made on the first landing's bench and logic (commit 94cbcad: the integral path preset in its finest gear, the control and reference drivers on transistors, the old detector bench) and ran 100 reference cycles in 10494 s of CPU (175 minutes, wall 10595 s), its figures taken over the 75 cycles after the first 100 ns. By that bench's edge criterion the loop was locked (one fb edge a reference edge, offset -22.5 ps with a spread of 1.19 ps over the last 16 cycles), but the integral path had not reached the BBPD's balance and the lock flag had not risen, which is the finding that the converged start of the settling run answers. The same run gave a reference spur of -61.3 dBc, 1.51 mW and an output duty of 51.4 %, all from the schematic.
 
@@ -82,18 +82,20 @@ At tt the settling run reached the BBPD's balance (offset -2.61 ps against the d
 | ring proportional path | pole 2.41 GHz (2.11 at ss, 2.67 at ff), 0.984 of the DC gain within one reference cycle (0.975 to 0.985 over the corners), forced trim swing 100 mV (147 mV at ss), ring step bench |
 | div2, divcnt | divide right up to 8 GHz, fb duty 49.2 to 49.9 % |
 | outbuf | duty 50.3 % into 150 fF, 359 uW, shortest pulse at the enable edges 124 ps |
-| logic | unit testbench 147 passed, 0 failed (Icarus and Verilator); 490 flip-flops and 6305 cells in generic Yosys synthesis |
+| logic | unit testbench 148 passed, 0 failed (Icarus and Verilator); 491 flip-flops and 6346 cells in generic Yosys synthesis |
 
 The tuning curves are in `doc/ring_tuning_tt.png` (ring bench at tt) and the lock transient of the settling run at tt in `doc/lock_transient_tt.png`, both from the schematic.
 
-2.4. CI time. The CI run above took 2944 s (49 minutes) of wall time on this 8-core machine, and 17488 s (291 minutes) of CPU time summed over everything that `.ci/run` ran. The wall time and CPU of each bench in that run, beside its time-out, are listed below. The earlier CI run of this release (commit 831be6d, settling runs of 90 cycles at tt and ss and 60 at ff) took 3706 s of wall time with other simulations on the machine for its first 20 minutes, and 17751 s of CPU, so the settling runs were shortened to 80 and 40 cycles.
+2.4. CI time. The CI run above took 1908 s (32 minutes) of wall time on this 8-core machine, and 10121 s (169 minutes) of CPU time summed over everything that `.ci/run` ran. The wall time and CPU of each bench in that run, beside its time-out, are listed below.
 
 | Bench | Wall time in the CI run | CPU time in the CI run | Time-out |
 |---|---|---|---|
-| loop | 2756 s (tt), 2636 s (ss), about 2780 s (ff, from its log's times) | 4506 s and 1163 s of detector seeds (tt), 2364 s and 779 s (ss), 2286 s and the seeds (ff) | 180 minutes |
-| model | 658 s (tt), 752 s (ss), 803 s (ff) | 620 s, 698 s, 777 s | 60 minutes |
-| logic | 130 s | 147 s | 15 minutes |
-| ring | about 11 minutes a corner (from its log's times; the bench prints none) | not printed | 45 minutes |
+| loop | 1854 s (tt), 1282 s (ss), 1215 s (ff, from its log's times) | 3165 s and 639 s of detector seeds (tt), 1150 s and 322 s (ss), 1215 s and the seeds (ff) | 180 minutes |
+| model | 426 s (tt), 453 s (ss), 482 s (ff) | 346 s, 392 s, 433 s | 60 minutes |
+| logic | 86 s | 88 s | 15 minutes |
+| ring | 441 s (tt), 444 s (ss), 473 s (ff), from its log's times | 441 s, 443 s, 472 s (ngspice's analysis time) | 60 minutes |
+
+The machine's speed varied by more than two times over the day. Earlier the same day the CI run of commit c4c2e4f took 3870 s of wall time and 22236 s (371 minutes) of CPU, over both limits, with the ring bench taking 1088 s at tt on the same deck as above and the model bench 781 to 1018 s of CPU a corner (15 minutes is the model bench's aim; ff passed it). The simulations of that run were the same as in the run before it (commit 69ab1ee, 2944 s and 17488 s), so the machine, not the design, had slowed. To keep CI within its limits on such a day, the settling runs that the stand-in ring cannot settle were cut to 48 cycles at ss and 20 at ff, the transistor run got its own preset code so that it needs one free run, the two-run form no longer makes the pump run whose figures only the whole form uses, and the detector's bisection runs over ±10 ps in runs of 0.30 ns (the same flips to 1 fs on 24 seeds at three corners). The next run (commit 12395a5) took 3151 s and 17471 s (291 minutes) with the model bench failing at ss, which the next commit mended. The same decks ran 1.7 (loop) to 2.3 times (ring) slower in the slow run than in the run above, so on the slowest machine of the day the run above would take about 290 to 390 minutes of CPU and 55 to 73 minutes of wall time, over the limits. The limits held in the run above and in the run of commit 69ab1ee (291 minutes, before the cuts), and the next bench must be paid for before it is added. The ring bench's time-out was raised from 45 to 60 minutes after these runs, because its 17 to 19 minutes a corner in the slow run need up to 57.
 
 2.5. Settling from the converged state. The settling run's start was tried in four forms, each run by hand (schematic, stand-in ring and dividers, on a loaded machine). The first landing preset the finest gear at a code corrected by free runs, which left the proportional path holding the leftover error (-10.0 ps at tt, -17.8 ps at ss, -6.3 ps at ff over 60 cycles). The second estimated the converged code from a pump run that held vprop at vbp, the free runs and the DAC's mean step. The third measured the balance with two open-loop runs at a code three steps away and used the mean step. The fourth, which the bench now runs, measures it with three open-loop runs at the preset code and the next one. The runs of the second form are listed first.
 
