@@ -636,8 +636,6 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
 
 def print_figures(figures, names, suffix=""):
     for name in names:
-        if name in ESTIMATE_FIGURES and name not in figures:
-            continue
         value = figures[name]
         text = edges.FORMATS[name].format(value) if name in edges.FORMATS else (
             value if isinstance(value, str) else f"{value:d}" if isinstance(value, (int, np.integer)) else f"{value:.4f}")
@@ -647,8 +645,8 @@ def print_figures(figures, names, suffix=""):
 BALANCE_FIGURES = ["balance_error_mhz", "pump_gain_mhz_per_ps", "balance_dac_step_mhz", "balance_skew_low_ps",
                    "balance_skew_high_ps", "balance_signs"]
 PRESET_FIGURES = ["preset_band", "preset_code", "preset_fraction", "free_error_mhz", "dac_step_mhz",
-                  "vprop_shift_mv", "charge_shift_lsb", "ref_path_ps", "step_ps"]
-# printed only by the whole form, which estimates the converged code from the pump run
+                  "ref_path_ps", "step_ps"]
+# only the whole form estimates the converged code from the pump run
 ESTIMATE_FIGURES = ["vprop_shift_mv", "charge_shift_lsb"]
 
 
@@ -677,7 +675,7 @@ def whole(folder, setup, corner, args, lock_point):
     except edges.MeasureError as error:
         sys.exit(f"loop: {error}")
     print("loop_form = 1")
-    print_figures(figures, PRESET_FIGURES)
+    print_figures(figures, PRESET_FIGURES + ESTIMATE_FIGURES)
     print_settling(settling, "", "whole run")
     print_figures(outputs, ["ref_spur_dbc", "harmonic_spur_dbc", "divide_ratio", "power_mw", "out_duty_pct"])
     print(f"phase_error_start_ps = {PHASE_ERROR * 1e12:.1f}")
@@ -843,8 +841,8 @@ def main():
     setup = (header, netlist, kit, vdd)
     began = time.time()
 
-    # The nominal detector gives the skew at which the loop balances, and the pump's
-    # charge there sets the converged code of both loop runs.
+    # The nominal detector gives the skew at which the loop balances. The whole form
+    # also takes the pump's charge there for its estimate of the converged code.
     (nominal,), cpu_nominal = detector_offsets(folder / "bbpd" / "nominal", header, netlist, kit, 1, 0, 0.0)
     print(f"detector_offset_nominal_ps = {nominal:.3f}")
     lock_point, cpu_charge = (None, None, nominal * 1e-12), 0.0

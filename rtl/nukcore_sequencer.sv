@@ -232,7 +232,7 @@ module nukcore_sequencer #(
     // (APPROACH_END) and loads the integral path in HANDOVER_GEAR, 1/16 LSB a
     // cycle. A single sign on a phase that carries lag, ripple and noise can
     // leave the code 1 to 2 LSB off, which the finest gear would need more
-    // than one lock window to cross (logic note, section 1).
+    // than one lock window to cross (logic note, sections 7 and 8.2).
     logic        approaching;
     logic [17:0] approach_step;
     logic [4:0]  approach_timer;
