@@ -27,7 +27,7 @@ The blocks are connected as shown below. Every analog block is one subcircuit in
 
 The tables below list the figures of the runs made so far, against the specification's limits. Each figure names its run and says whether it comes from the schematic (transistors with estimated wire loads) or from the real-number model fed by block benches at the same corner. Nothing is extracted. Misses are shown as misses, and every unmet row stands in `signoff/pending`.
 
-The loop, ring, model and logic figures come from one whole CI run of commit b7f74c3 on this machine (21 December 2026), made as CI runs it, unless a row names another run. That run ended `SIGNOFF OPEN nukcoreclock (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, and only SIGNOFF PASS is signed off. Every row that it did not meet stands in `signoff/pending`. The loop bench runs the specification's two-run form.
+The loop, ring, model and logic figures come from one whole CI run of commit 828f880 on this machine (21 December 2026), made as CI runs it, unless a row names another run. That run ended `SIGNOFF OPEN nukcoreclock (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, and only SIGNOFF PASS is signed off. Every row that it did not meet stands in `signoff/pending`. The loop bench runs the specification's two-run form.
 
 | Row (limit) | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|
@@ -86,16 +86,16 @@ At tt the settling run reached the BBPD's balance (offset -2.61 ps against the d
 
 The tuning curves are in `doc/ring_tuning_tt.png` (ring bench at tt) and the lock transient of the settling run at tt in `doc/lock_transient_tt.png`, both from the schematic.
 
-2.4. CI time. The CI run above took 1908 s (32 minutes) of wall time on this 8-core machine, and 10121 s (169 minutes) of CPU time summed over everything that `.ci/run` ran. The wall time and CPU of each bench in that run, beside its time-out, are listed below.
+2.4. CI time. The CI run above took 2587 s (43 minutes) of wall time on this 8-core machine, and 15228 s (254 minutes) of CPU time summed over everything that `.ci/run` ran. Its figures are the same as those of the run of commit b7f74c3 an hour earlier, which took 1908 s and 10121 s on a faster machine; 828f880 changed only how the loop bench prints the whole form's estimate, comments and pending texts. The wall time and CPU of each bench in the run above, beside its time-out, are listed below.
 
 | Bench | Wall time in the CI run | CPU time in the CI run | Time-out |
 |---|---|---|---|
-| loop | 1854 s (tt), 1282 s (ss), 1215 s (ff, from its log's times) | 3165 s and 639 s of detector seeds (tt), 1150 s and 322 s (ss), 1215 s and the seeds (ff) | 180 minutes |
-| model | 426 s (tt), 453 s (ss), 482 s (ff) | 346 s, 392 s, 433 s | 60 minutes |
-| logic | 86 s | 88 s | 15 minutes |
-| ring | 441 s (tt), 444 s (ss), 473 s (ff), from its log's times | 441 s, 443 s, 472 s (ngspice's analysis time) | 60 minutes |
+| loop | 2506 s (tt), 1936 s (ss), 1344 s (ff, from its log's times) | 3996 s and 983 s of detector seeds (tt), 1704 s and 665 s (ss), 1588 s and the seeds (ff) | 180 minutes |
+| model | 869 s (tt), 956 s (ss), 999 s (ff) | 718 s, 793 s, 877 s | 60 minutes |
+| logic | 158 s | 161 s | 15 minutes |
+| ring | 970 s (tt), 918 s (ss), 1050 s (ff), from its log's times | 970 s, 918 s, 1050 s (ngspice's analysis time) | 60 minutes |
 
-The machine's speed varied by more than two times over the day. Earlier the same day the CI run of commit c4c2e4f took 3870 s of wall time and 22236 s (371 minutes) of CPU, over both limits, with the ring bench taking 1088 s at tt on the same deck as above and the model bench 781 to 1018 s of CPU a corner (15 minutes is the model bench's aim; ff passed it). The simulations of that run were the same as in the run before it (commit 69ab1ee, 2944 s and 17488 s), so the machine, not the design, had slowed. To keep CI within its limits on such a day, the settling runs that the stand-in ring cannot settle were cut to 48 cycles at ss and 20 at ff, the transistor run got its own preset code so that it needs one free run, the two-run form no longer makes the pump run whose figures only the whole form uses, and the detector's bisection runs over ±10 ps in runs of 0.30 ns (the same flips to 1 fs on 24 seeds at three corners). The next run (commit 12395a5) took 3151 s and 17471 s (291 minutes) with the model bench failing at ss, which the next commit mended. The same decks ran 1.7 (loop) to 2.3 times (ring) slower in the slow run than in the run above, so on the slowest machine of the day the run above would take about 290 to 390 minutes of CPU and 55 to 73 minutes of wall time, over the limits. The limits held in the run above and in the run of commit 69ab1ee (291 minutes, before the cuts), and the next bench must be paid for before it is added. The ring bench's time-out was raised from 45 to 60 minutes after these runs, because its 17 to 19 minutes a corner in the slow run need up to 57.
+The machine's speed varied by more than two times over the day. Earlier the same day the CI run of commit c4c2e4f took 3870 s of wall time and 22236 s (371 minutes) of CPU, over both limits, with the ring bench taking 1088 s at tt on the same deck as above and the model bench 781 to 1018 s of CPU a corner (15 minutes is the model bench's aim; ff passed it). The simulations of that run were the same as in the run before it (commit 69ab1ee, 2944 s and 17488 s), so the machine, not the design, had slowed. To keep CI within its limits on such a day, the settling runs that the stand-in ring cannot settle were cut to 48 cycles at ss and 20 at ff, the transistor run got its own preset code so that it needs one free run, the two-run form no longer makes the pump run whose figures only the whole form uses, and the detector's bisection runs over ±10 ps in runs of 0.30 ns (the same flips to 1 fs on 24 seeds at three corners). The next run (commit 12395a5) took 3151 s and 17471 s (291 minutes) with the model bench failing at ss, which the next commit mended. The same decks ran 1.7 (loop) to 2.3 times (ring) slower in the slow run than in the run of commit b7f74c3, so on the slowest machine of the day the present CI would take about 290 to 390 minutes of CPU and 55 to 73 minutes of wall time, over the limits. The limits held in the run above, in the run of commit b7f74c3 and in the run of commit 69ab1ee (291 minutes, before the cuts), and the next bench must be paid for before it is added. The ring bench's time-out was raised from 45 to 60 minutes after these runs, because its 17 to 19 minutes a corner in the slow run need up to 57.
 
 2.5. Settling from the converged state. The settling run's start was tried in four forms, each run by hand (schematic, stand-in ring and dividers, on a loaded machine). The first landing preset the finest gear at a code corrected by free runs, which left the proportional path holding the leftover error (-10.0 ps at tt, -17.8 ps at ss, -6.3 ps at ff over 60 cycles). The second estimated the converged code from a pump run that held vprop at vbp, the free runs and the DAC's mean step. The third measured the balance with two open-loop runs at a code three steps away and used the mean step. The fourth, which the bench now runs, measures it with three open-loop runs at the preset code and the next one. The runs of the second form are listed first.
 
