@@ -190,3 +190,56 @@ def test_two_poles_fail():
 
     with pytest.raises(MeasureError, match="single-pole"):
         stepfit.fit_step(solve_edges(two_poles), STEP_AT, STEP_V)
+
+
+# ----------------------------------------------------------------------------
+# Windows and limits of the fit
+# ----------------------------------------------------------------------------
+
+def test_drift_is_judged_over_the_whole_fit_window():
+    # 8e13 Hz/s moves the ring 1.1 MHz over the 14 ns window, over 2 % of the 38 MHz step,
+    # though only 0.3 MHz over the 4 ns before the step
+    with pytest.raises(MeasureError, match="drifts"):
+        stepfit.fit_step(ring_edges(tau=0.3e-9, drift=8e13), STEP_AT, STEP_V)
+
+
+def test_drift_is_fitted_on_the_edges_before_the_step():
+    result = stepfit.fit_step(ring_edges(tau=0.3e-9, drift=-1e13), STEP_AT, STEP_V)
+    assert result.drift == pytest.approx(-1e13, rel=0.05)
+
+
+def test_window_within_one_period_fails():
+    with pytest.raises(MeasureError, match="within one reference period"):
+        stepfit.fit_step(ring_edges(tau=0.3e-9), STEP_AT, STEP_V, after=0.9 * stepfit.REFERENCE_PERIOD)
+
+
+def test_window_of_just_over_one_period_passes():
+    result = stepfit.fit_step(ring_edges(tau=0.3e-9), STEP_AT, STEP_V, after=1.1 * stepfit.REFERENCE_PERIOD)
+    assert result.kp == pytest.approx(KP, rel=0.01)
+
+
+@pytest.mark.parametrize("count, fails", [(7, True), (8, False)])
+def test_edges_before_the_step(count, fails):
+    before = (count + 0.5) / F0
+    if fails:
+        with pytest.raises(MeasureError, match="8 on each side"):
+            stepfit.fit_step(ring_edges(tau=0.3e-9), STEP_AT, STEP_V, before=before)
+    else:
+        result = stepfit.fit_step(ring_edges(tau=0.3e-9), STEP_AT, STEP_V, before=before)
+        assert result.edges_before == count
+
+
+def test_cycle_midpoints_and_frequencies():
+    middles, frequencies = stepfit.cycle_frequencies([0.0, 1e-9, 3e-9])
+    assert middles == pytest.approx([0.5e-9, 2e-9])
+    assert frequencies == pytest.approx([1e9, 0.5e9])
+
+
+def test_cycle_table_times_are_midpoints(tmp_path):
+    edges = ring_edges(tau=0.5e-9)
+    wave = write_ring(tmp_path / "ring_step.txt", edges)
+    table = tmp_path / "cycles.txt"
+    code, _, error = run_cli(wave, "--step-v", STEP_V, "--step-at", STEP_AT, "--cycles", table)
+    assert code == 0, error
+    rows = np.loadtxt(table, skiprows=1)
+    assert rows[0, 0] == pytest.approx(0.5 * (edges[0] + edges[1]), abs=1e-13)
