@@ -51,7 +51,7 @@ FREE_REF_DELAY          = 2e-9
 REF_EDGE                = 20e-12
 MAX_STEP                = 2.5e-12
 TRANSISTOR_CYCLES       = 10
-TRANSISTOR_PHASE_ERROR  = 50e-12
+TRANSISTOR_PHASE_ERROR  = 100e-12
 TRANSISTOR_CORNERS      = ("tt",)
 PRESET_GEAR             = 16        # finest gear, where the integral path sits after acquisition
 FRACTION_BITS           = 10
@@ -680,7 +680,7 @@ def whole(folder, setup, corner, args, lock_point):
     print_figures(outputs, ["ref_spur_dbc", "harmonic_spur_dbc", "divide_ratio", "power_mw", "out_duty_pct"])
     print(f"phase_error_start_ps = {PHASE_ERROR * 1e12:.1f}")
     print(f"cpu_s = {cpu:.1f}")
-    return settling["offset_ps"]
+    return settling
 
 
 def two_runs(folder, setup, corner, args, pool, lock_point):
@@ -713,16 +713,20 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     print(f"cpu_settling_s = {cpu_settling:.1f}")
     if transistor_run is None:
         print(f"cpu_s = {cpu_settling:.1f}")
-        return settling["offset_ps"]
+        return settling
+    dac_step = figures["balance_dac_step_mhz"] * 1e6
 
     figures, wave, start, cpu_transistors = transistor_run.result()
     try:
         transistors = edges.correction(wave, ref="v(refb)", fb="v(fb)", out="v(clk_out)", supply="i(vdd)", vdd=vdd,
                                        fref=F_REF, start=start, cycles=TRANSISTOR_CYCLES)
+        codes = rows.dac_codes(wave, transistors["ref_times"], vdd, T_REF)
     except edges.MeasureError as error:
         sys.exit(f"loop: transistor run: {error}")
     print_figures(figures, PRESET_FIGURES + ["pump_shift_mhz"], "_transistors")
     print_figures(transistors, ["count_ok", "offset_first_ps", "offset_last_ps", "correction_ok"], "_transistors")
+    print("offsets_transistors_ps = " + " ".join(f"{value:.3f}" for value in transistors["offsets_ps"]))
+    print("codes_transistors = " + " ".join(str(code) for code in codes))
     print(f"cpu_transistors_s = {cpu_transistors:.1f}")
 
     # figures of the rows, each from the run that can give it
@@ -730,18 +734,30 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     print(f"ref_spur_dbc = {transistors['ref_spur_dbc']:.2f}")
     print(f"power_mw = {transistors['power_mw']:.4f}")
 
-    # the model's correction of the same step against the transistors' own
+    # decay of the same step in the model and on transistors
+    # The transistor run's DAC step is the one that the balance runs measured at this corner.
     state = figures | {"preset_icp": presets(corner)["icp"]}
-    found = model_offsets(folder / "model", parameters.result(), state)
+    found, model_codes, model_step = model_offsets(folder / "model", parameters.result(), state)
+    print("offsets_model_ps = " + " ".join(f"{value:.3f}" for value in found))
+    print("codes_model = " + " ".join(str(code) for code in model_codes))
     try:
-        error = rows.model_error_pct(transistors["offsets_ps"], found)
+        fits = {"transistors": rows.decay_fit(transistors["offsets_ps"] * 1e-12, codes, dac_step, T_REF, 2 * M_VALUE),
+                "model": rows.decay_fit(found * 1e-12, model_codes, model_step, T_REF, 2 * M_VALUE)}
+        error = rows.model_error_pct(fits["transistors"], fits["model"])
     except edges.MeasureError as problem:
         sys.exit(f"loop: model agreement: {problem}")
+    for run, step in (("transistors", dac_step), ("model", model_step)):
+        fit = fits[run]
+        print(f"dac_lsb_{run}_mhz = {step / 1e6:.4f}")
+        print(f"decay_factor_{run} = {fit['factor']:.4f}")
+        print(f"decay_rate_{run} = {fit['rate']:.4f}")
+        print(f"decay_rest_{run}_ps = {fit['rest'] * 1e12:.3f}")
+        print(f"decay_residual_{run}_ps = {fit['residual'] * 1e12:.4f}")
     print(f"correction_transistors_ps = {rows.phase_correction(transistors['offsets_ps']):.3f}")
     print(f"correction_model_ps = {rows.phase_correction(found):.3f}")
     print(f"model_error_pct = {error:.2f}")
     print(f"cpu_s = {cpu_settling + cpu_transistors:.1f}")
-    return settling["offset_ps"]
+    return settling
 
 
 # ----------------------------------------------------------------------------
@@ -767,22 +783,27 @@ def model_params(folder, corner, given_params):
 
 
 def model_offsets(folder, params, state):
-    """fb-to-ref offsets of the model over the transistor run's cycles after the same phase step.
+    """fb-to-ref offsets, DAC codes and DAC step of the model after the same phase step.
 
     The model starts from the transistor run's converged state and is left to settle
     before the reference steps, so the step meets a loop at rest, as in the short run.
+    Returns (offsets in ps, the code of each cycle, the DAC step in Hz at the code).
     """
     # The model rests at its own lock code, which differs from the transistor ring's by the
     # ring table's error (18 LSB at tt), so the step meets the model's loop at rest too.
     try:
-        code, fraction = modelparams.converged_code(modelparams.read(params), state["preset_band"], F_TARGET, F_REF)
+        values = modelparams.read(params)
+        code, fraction = modelparams.converged_code(values, state["preset_band"], F_TARGET, F_REF)
     except modelparams.ParamsError as error:
         sys.exit(f"loop: model parameters: {error}")
+    step = model_dac_step(values, state["preset_band"], code)
     edges_file = folder / "edges.txt"
+    trace_file = folder / "trace.txt"
     plusargs = (f"+preset=1 +band={state['preset_band']} +code={code} "
                 f"+fraction={fraction} +icp={state['preset_icp']} +gear={PRESET_GEAR} "
                 f"+step_ps={TRANSISTOR_PHASE_ERROR * 1e12:g} +step_us={MODEL_STEP_AT * 1e6:g} "
-                f"+stop_us={(MODEL_STEP_AT + (TRANSISTOR_CYCLES + 2) * T_REF) * 1e6:g} +seed=1 +edges={edges_file}")
+                f"+stop_us={(MODEL_STEP_AT + (TRANSISTOR_CYCLES + 2) * T_REF) * 1e6:g} +seed=1 +edges={edges_file} "
+                f"+trace={trace_file}")
     done = subprocess.run(["make", "-s", "-C", str(ROOT), "model-icarus", f"PARAMS={params}", "CFG=4g0",
                            f"MODEL_BUILD={folder / 'build'}", f"MODEL_ARGS={plusargs}"],
                           capture_output=True, text=True)
@@ -796,9 +817,21 @@ def model_offsets(folder, params, state):
     try:
         out = rows.read_edge_file(edges_file)
         ref = rows.read_edge_file(f"{edges_file}.ref")
-        return rows.edge_offsets(ref[ref > MODEL_STEP_AT], out, TRANSISTOR_CYCLES) * 1e12
+        stepped = ref[ref > MODEL_STEP_AT][:TRANSISTOR_CYCLES]
+        offsets = rows.edge_offsets(stepped, out, TRANSISTOR_CYCLES) * 1e12
+        return offsets, rows.trace_codes(trace_file, stepped), step
     except edges.MeasureError as error:
         sys.exit(f"loop: model run: {error}")
+
+
+def model_dac_step(values, band, code):
+    """The model's DAC step in Hz at code: its ring table is linear between the measured codes."""
+    known = sorted(modelparams.CODES)
+    for low, high in zip(known, known[1:]):
+        if low <= code <= high:
+            frequencies = [values[modelparams.ring_key(band, point)] for point in (low, high)]
+            return (frequencies[1] - frequencies[0]) / (high - low)
+    sys.exit(f"loop: code {code} lies outside the model's ring table")
 
 
 # ----------------------------------------------------------------------------
@@ -861,19 +894,22 @@ def main():
         if args.seeds:
             seeds = pool.submit(detector_offsets, folder / "bbpd" / "seeds", header, netlist, kit, args.seeds, 1, 0.02)
         if args.form == "whole":
-            offset = whole(folder, setup, corner, args, lock_point)
+            settling = whole(folder, setup, corner, args, lock_point)
         else:
-            offset = two_runs(folder, setup, corner, args, pool, lock_point)
+            settling = two_runs(folder, setup, corner, args, pool, lock_point)
 
         # the detector's offset at each seed, added to the loop's own offset
         if seeds is not None:
             values, cpu_seeds = seeds.result()
             print(f"cpu_detector_s = {cpu_seeds:.1f}")
+            # An offset held away from the balance is no static phase error, so the row stays missing.
             try:
-                errors = rows.static_phase_errors(offset, values, nominal)
+                errors, note = rows.static_phase_row(settling, values, nominal)
             except edges.MeasureError as error:
                 sys.exit(f"loop: {error}")
-            for value in errors:
+            if note:
+                print(f"note: {note}")
+            for value in errors or []:
                 print(f"static_phase_error_ps = {value:.3f}")
     print(f"wall_s = {time.time() - began:.1f}")
 

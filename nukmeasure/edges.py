@@ -365,6 +365,7 @@ def correction(wave, ref="v(ref)", fb="v(fb)", out="v(clk_out)", supply="i(vdd)"
         "ref_spur_dbc":     spur,
         "power_mw":         mean_power(time, wave[supply], vdd, window_start, window_stop) * 1e3,
         "offsets_ps":       found["offsets"] * 1e12,
+        "ref_times":        found["ref_times"],
     }
 
 

@@ -15,9 +15,14 @@ import numpy as np
 from nukmeasure import edges
 from nukmeasure.edges import MeasureError
 
-SETTLE_CYCLES    = 16
-SETTLE_TOLERANCE = 1e-12
-SIGN_SAMPLE      = 0.75     # share of the reference period after an edge at which early is read
+SETTLE_CYCLES        = 16
+SETTLE_TOLERANCE     = 1e-12
+SIGN_SAMPLE          = 0.75     # share of the reference period after an edge at which early is read
+DECAY_FIRST          = 1
+DECAY_LAST           = 9
+DECAY_LOWEST         = 0.005
+DECAY_HIGHEST        = 0.995
+DECAY_RESIDUAL_SHARE = 0.02
 
 
 # ----------------------------------------------------------------------------
@@ -27,7 +32,7 @@ SIGN_SAMPLE      = 0.75     # share of the reference period after an edge at whi
 def sample_levels(time, signal, instants, vdd):
     """Logic level (0 or 1) of signal at each instant; a level between 20 % and 80 % of vdd fails."""
     instants = np.asarray(instants, dtype=float)
-    if instants.size and (instants[0] < time[0] or instants[-1] > time[-1]):
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise MeasureError("a sampling instant lies outside the run")
     values = np.interp(instants, time, signal)
     unresolved = np.flatnonzero((values > 0.2 * vdd) & (values < 0.8 * vdd))
@@ -35,6 +40,15 @@ def sample_levels(time, signal, instants, vdd):
         index = unresolved[0]
         raise MeasureError(f"level {values[index]:.3f} V at {instants[index]:.6g} s is neither 0 nor 1")
     return (values >= 0.5 * vdd).astype(int)
+
+
+def dac_codes(wave, ref_times, vdd, period, prefix="v(code", width=11):
+    """The DAC code held in each cycle, read from its bits at the same instant as early."""
+    instants = np.asarray(ref_times, dtype=float) + SIGN_SAMPLE * period
+    codes = np.zeros(instants.size, dtype=int)
+    for bit in range(width):
+        codes += sample_levels(wave.time, wave[f"{prefix}{bit})"], instants, vdd) << bit
+    return codes
 
 
 def early_signs(ref_times, time, early, vdd, period):
@@ -161,6 +175,26 @@ def static_phase_errors(loop_offset_ps, seed_offsets_ps, nominal_ps):
     return [abs(value) for value in values]
 
 
+def unlocked_reason(settling):
+    """Why a settling run's figures do not meet the locked criterion, in words."""
+    reasons = []
+    if settling["slips"]:
+        reasons.append(f"{settling['slips']} reference windows without exactly one fb edge")
+    if not settling["settled"]:
+        reasons.append(f"offset spread {settling['offset_spread_ps']:.3f} ps over the last {SETTLE_CYCLES} cycles, "
+                       f"beyond +-{SETTLE_TOLERANCE * 1e12:g} ps of their mean")
+    if not settling["both_signs"]:
+        reasons.append(f"early read {int(round(settling['early_share']))} in each of the last {SETTLE_CYCLES} cycles")
+    return "; ".join(reasons) if reasons else "locked"
+
+
+def static_phase_row(settling, seed_offsets_ps, nominal_ps):
+    """(static phase errors, None) from a locked settling run, or (None, note) from one that is not."""
+    if not settling["locked"]:
+        return None, f"no static_phase_error_ps, because the settling run is not locked ({unlocked_reason(settling)})"
+    return static_phase_errors(settling["offset_ps"], seed_offsets_ps, nominal_ps), None
+
+
 # ----------------------------------------------------------------------------
 # Model agreement
 # ----------------------------------------------------------------------------
@@ -175,12 +209,83 @@ def phase_correction(offsets):
     return float(offsets[0] - offsets[-2:].mean())
 
 
-def model_error_pct(transistor_offsets, model_offsets):
-    """The model's correction of the phase step against the transistors' own, in percent."""
-    reference = phase_correction(transistor_offsets)
-    if reference == 0:
-        raise MeasureError("the transistor run made no correction to compare with")
-    return 100 * abs(phase_correction(model_offsets) - reference) / abs(reference)
+def code_kicks(codes, lsb_hz, period, ratio):
+    """Move of the next fb edge, in s, that each cycle's DAC code gives against the codes' mean.
+
+    A code one LSB higher for one reference period runs the ring lsb_hz faster, so fb
+    arrives lsb_hz * period / (ratio / period) earlier (0.37 ps at 0.37 MHz, 4 ns, N = 16).
+    """
+    codes = np.asarray(codes, dtype=float)
+    values = np.array([lsb_hz, period, ratio], dtype=float)
+    if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(values)):
+        raise MeasureError("a DAC code, the LSB, the period or N is not a finite number")
+    if lsb_hz <= 0 or period <= 0 or ratio < 1:
+        raise MeasureError(f"LSB {lsb_hz:g} Hz, period {period:g} s and N {ratio:g} must be positive")
+    return -(codes - codes.mean()) * lsb_hz * period**2 / ratio
+
+
+def decay_residual(offsets, kicks, factor):
+    """Least squares of offsets = rest + amplitude * factor^k + the loop's response to the kicks.
+
+    A kick in cycle k moves the offset of cycle k + 1 and then decays with the loop, so
+    its share of cycle k + n is kick * factor^(n - 1).
+    """
+    response = np.zeros(offsets.size)
+    for index in range(1, offsets.size):
+        response[index] = factor * response[index - 1] + kicks[index - 1]
+    columns = np.column_stack([np.ones(offsets.size), factor ** np.arange(offsets.size)])
+    solution, *_ = np.linalg.lstsq(columns, offsets - response, rcond=None)
+    residual = offsets - response - columns @ solution
+    return solution, float(np.sqrt(np.mean(residual**2)))
+
+
+def decay_fit(offsets, codes, lsb_hz, period, ratio, first=DECAY_FIRST, last=DECAY_LAST):
+    """Per-cycle factor a, rest and amplitude of a phase-step run, with its known code steps removed.
+
+    offsets[k] is fb - ref at reference edge k of the run (k = 0 is the stepped edge) and
+    codes[k] the DAC code held from edge k to edge k + 1. Cycles first to last are fitted
+    to rest + amplitude * a^(k - first), the loop's response to the codes' steps taken
+    out, so the rest is a fitted term of each run.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if offsets.size <= last or codes.size < last:
+        raise MeasureError(f"{offsets.size} offsets and {codes.size} codes, {last + 1} and {last} needed")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasureError("an offset is not a finite number")
+    window = offsets[first:last + 1]
+    kicks = code_kicks(codes[first:last], lsb_hz, period, ratio)
+
+    grid = np.linspace(DECAY_LOWEST, DECAY_HIGHEST, 199)
+    errors = [decay_residual(window, kicks, factor)[1] for factor in grid]
+    best = int(np.argmin(errors))
+    if best in (0, grid.size - 1):
+        raise MeasureError(f"the offsets decay by no factor from {DECAY_LOWEST} to {DECAY_HIGHEST} a cycle")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio_golden = (np.sqrt(5) - 1) / 2
+    for _ in range(80):
+        left, right = high - ratio_golden * (high - low), low + ratio_golden * (high - low)
+        if decay_residual(window, kicks, left)[1] < decay_residual(window, kicks, right)[1]:
+            high = right
+        else:
+            low = left
+    factor = 0.5 * (low + high)
+    (rest, amplitude), residual = decay_residual(window, kicks, factor)
+
+    # a fit that one decay does not follow has no rate to compare
+    if residual > DECAY_RESIDUAL_SHARE * abs(amplitude):
+        raise MeasureError(f"the offsets do not follow one decay: rms residual {residual * 1e12:.3f} ps "
+                           f"against a step of {amplitude * 1e12:.3f} ps")
+    return {"factor": float(factor), "rate": float(1 - factor), "rest": float(rest),
+            "amplitude": float(amplitude), "residual": residual}
+
+
+def model_error_pct(transistor_fit, model_fit):
+    """The model's decay rate 1 - a against the transistors' own, in percent of the transistors'."""
+    reference, rate = transistor_fit["rate"], model_fit["rate"]
+    if not reference > 0 or not rate > 0:
+        raise MeasureError(f"decay rates {reference:g} and {rate:g} must both be positive")
+    return 100 * abs(rate - reference) / reference
 
 
 def edge_offsets(ref, out, cycles):
@@ -200,6 +305,38 @@ def edge_offsets(ref, out, cycles):
     index = np.clip(np.searchsorted(out, ref), 1, out.size - 1)
     nearest = np.where(ref - out[index - 1] <= out[index] - ref, out[index - 1], out[index])
     return np.unwrap((nearest - ref) / period * 2 * np.pi) * period / (2 * np.pi)
+
+
+def trace_codes(path, ref_times):
+    """DAC code of the model in each cycle that starts at one of ref_times, from its trace.
+
+    The trace takes one line at every reference edge, before the logic's registers move,
+    so the line at the next edge holds the code of the cycle that it ends.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    times, codes = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            times.append(float(fields[0]) * 1e-9)
+            codes.append(int(fields[2]))
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not a trace line") from None
+    times, codes = np.array(times), np.array(codes)
+    ref_times = np.asarray(ref_times, dtype=float)
+    if times.size < 2 or ref_times.size < 2:
+        raise MeasureError(f"{path}: {times.size} trace lines, at least two needed")
+    period = float(np.median(np.diff(ref_times)))
+    ends = ref_times + period
+    index = np.clip(np.searchsorted(times, ends), 0, times.size - 1)
+    nearer = np.where((index > 0) & (np.abs(times[index - 1] - ends) < np.abs(times[index] - ends)), index - 1, index)
+    if np.any(np.abs(times[nearer] - ends) > 0.01 * period):
+        raise MeasureError(f"{path}: no trace line at the end of every cycle")
+    return codes[nearer]
 
 
 def read_edge_file(path):

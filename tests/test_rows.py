@@ -31,6 +31,11 @@ def test_one_sign_does_not_lock(sign):
     assert found["locked"] == 0
 
 
+def test_early_share_of_the_last_cycles():
+    signs = np.r_[np.ones(30), alternating(16)]
+    assert rows.settled_lock(np.zeros(46), np.ones(46), signs)["early_share"] == pytest.approx(0.5)
+
+
 def test_signs_count_only_in_the_last_cycles():
     signs = np.zeros(20)
     signs[3] = 1
@@ -90,6 +95,39 @@ def test_level_between_the_rails_fails():
         rows.sample_levels(time, np.array([0.35, 0.35]), [0.5e-9], VDD)
 
 
+@pytest.mark.parametrize("share, level", [(0.19, 0), (0.81, 1)])
+def test_level_just_outside_the_band_resolves(share, level):
+    time = np.array([0.0, 1e-9])
+    assert list(rows.sample_levels(time, np.full(2, share * VDD), [0.5e-9], VDD)) == [level]
+
+
+@pytest.mark.parametrize("share", [0.21, 0.79])
+def test_level_just_inside_the_band_fails(share):
+    time = np.array([0.0, 1e-9])
+    with pytest.raises(edges.MeasureError, match="neither 0 nor 1"):
+        rows.sample_levels(time, np.full(2, share * VDD), [0.5e-9], VDD)
+
+
+@pytest.mark.parametrize("instant", [-0.1e-9, 1.1e-9])
+@pytest.mark.parametrize("first", [True, False])
+def test_sample_outside_the_run_fails(instant, first):
+    time = np.array([0.0, 1e-9])
+    instants = [instant, 0.5e-9] if first else [0.5e-9, instant]
+    with pytest.raises(edges.MeasureError, match="outside the run"):
+        rows.sample_levels(time, np.zeros(2), instants, VDD)
+
+
+def test_early_is_read_late_in_the_cycle():
+    # a decision that settles 0.6 of a period after its edge is read at 0.75, not at 0.5
+    ref = START + np.arange(8) * TREF
+    decisions = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    before = np.r_[0, decisions[:-1]]
+    time, early = clock(ref[(decisions == 1) & (before == 0)] + 0.6 * TREF,
+                        ref[(decisions == 0) & (before == 1)] + 0.6 * TREF)
+    time, early = np.r_[time, ref[-1] + TREF], np.r_[early, early[-1]]
+    assert list(rows.early_signs(ref, time, early, VDD, TREF)) == list(decisions)
+
+
 def settling_file(path, offsets, decisions, flag_edge):
     ref = START + np.arange(offsets.size) * TREF
     fb = ref + offsets
@@ -120,6 +158,35 @@ def test_settling_figures_of_a_decaying_run(tmp_path, final):
     assert found["locked"] == 1
     assert found["offset_ps"] == pytest.approx(final * 1e12, abs=0.05)
     assert found["lock_flag"] == 1 and found["lock_flag_cycle"] == 40
+
+
+def test_settling_spread_is_twice_the_largest_deviation(tmp_path):
+    cycles = 40
+    offsets = -3e-12 + 0.4e-12 * np.where(alternating(cycles), 1, -1)
+    wave = settling_file(tmp_path / "run.txt", offsets, alternating(cycles), flag_edge=None)
+    found = rows.settling_figures(wave, VDD, 1 / TREF, START, START)
+    assert found["offset_spread_ps"] == pytest.approx(0.8, abs=0.01)
+    assert found["offset_ps"] == pytest.approx(-3.0, abs=0.01)
+
+
+def test_settling_edges_end_a_period_before_the_run(tmp_path):
+    # a reference edge counts when its window ends a period before the run's end
+    cycles = 30
+    wave = settling_file(tmp_path / "run.txt", np.full(cycles, -3e-12), alternating(cycles), flag_edge=None)
+    found = rows.settling_figures(wave, VDD, 1 / TREF, START, START)
+    assert found["offsets_ps"].size == cycles - 1
+
+
+def test_run_ending_within_a_cycle_of_its_last_edge(tmp_path):
+    # the run stops 0.6 of a period after its last reference edge, before early's reading of it
+    cycles = 30
+    wave = settling_file(tmp_path / "run.txt", np.full(cycles, 6e-12), alternating(cycles), flag_edge=None)
+    stop = START + (cycles - 1 + 0.6) * TREF
+    keep = wave.time <= stop
+    short = edges.Waveform(wave.path, wave.names, wave.data[keep])
+    found = rows.settling_figures(short, VDD, 1 / TREF, START, START)
+    assert found["offsets_ps"].size == cycles - 2
+    assert found["locked"] == 1
 
 
 def test_settling_figures_too_early_to_settle(tmp_path):
@@ -156,50 +223,163 @@ def test_static_phase_error_inputs_that_fail():
         rows.static_phase_errors(float("nan"), [1.0], 0.0)
 
 
+def settling_result(**changes):
+    found = {"locked": 1, "settled": 1, "both_signs": 1, "slips": 0, "offset_ps": -2.6, "offset_spread_ps": 1.2,
+             "early_share": 0.75}
+    return found | changes
+
+
+def test_static_phase_error_from_a_locked_settling_run():
+    values, note = rows.static_phase_row(settling_result(), [1.0, -2.0], -2.2)
+    assert values == pytest.approx([0.6, 2.4]) and note is None
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"settled": 0, "offset_spread_ps": 2.36}, "spread 2.360 ps"),
+    ({"both_signs": 0, "early_share": 1.0}, "early read 1"),
+    ({"both_signs": 0, "early_share": 0.0}, "early read 0"),
+    ({"slips": 2}, "2 reference windows"),
+])
+def test_no_static_phase_error_from_a_run_that_is_not_locked(changes, reason):
+    values, note = rows.static_phase_row(settling_result(locked=0, **changes), [1.0, -2.0], -2.2)
+    assert values is None
+    assert "not locked" in note and reason in note
+
+
 # ----------------------------------------------------------------------------
 # Model agreement
 # ----------------------------------------------------------------------------
 
-def step_response(gain, first=-50.0, final=-19.0, cycles=10):
-    """Offset a cycle of a loop that takes gain of the remaining error each cycle."""
-    return final + (first - final) * (1 - gain) ** np.arange(cycles)
+LSB    = 0.37e6
+RATIO  = 16
+STEP   = -100e-12
+RATE   = 0.105
+
+
+def delta_sigma(level, cycles, residue=0):
+    """Codes of the logic's first-order delta-sigma, its level rising 1/1024 LSB a cycle as in the finest gear."""
+    codes = []
+    for cycle in range(cycles):
+        fraction = int(round((level % 1) * 1024))
+        total = residue + fraction
+        codes.append(int(level) + total // 1024)
+        residue = total % 1024
+        level += 1 / 1024
+    return np.array(codes)
+
+
+def step_run(rate, rest, codes, noise=0.0, seed=None, lsb=LSB):
+    """Offsets of a loop that corrects rate of its error a cycle, with each code's move of the next fb edge.
+
+    The rest is taken at the mean code of the fitted cycles, as the fit takes it.
+    """
+    kicks = -(codes - codes[1:9].mean()) * lsb * TREF**2 / RATIO
+    offsets = np.zeros(codes.size)
+    offsets[0] = rest + STEP
+    for cycle in range(codes.size - 1):
+        offsets[cycle + 1] = (1 - rate) * offsets[cycle] + rate * rest + kicks[cycle]
+    if noise:
+        offsets += np.random.default_rng(seed).normal(0, noise, codes.size)
+    return offsets
+
+
+def fit(offsets, codes, lsb=LSB):
+    return rows.decay_fit(offsets, codes, lsb, TREF, RATIO)
+
+
+def test_code_kick_known_answer():
+    # one LSB of 0.37 MHz for 4 ns at N = 16 moves fb 0.37 ps earlier
+    kicks = rows.code_kicks([100, 101], LSB, TREF, RATIO)
+    assert kicks == pytest.approx([0.185e-12, -0.185e-12], rel=1e-9)
+
+
+def test_decay_fit_is_exact_with_the_codes_removed():
+    codes = delta_sigma(1341.45, 10)
+    assert np.ptp(codes) == 1
+    found = fit(step_run(RATE, -22e-12, codes), codes)
+    assert found["rate"] == pytest.approx(RATE, rel=1e-6)
+    assert found["rest"] == pytest.approx(-22e-12, abs=1e-18)
+    assert found["residual"] < 1e-17
+
+
+def test_dither_biases_a_fit_that_ignores_it():
+    # the fit without the codes, or with their move of the wrong sign or twice the LSB, reads another rate
+    codes = delta_sigma(1341.45, 10)
+    offsets = step_run(RATE, -22e-12, codes)
+    for wrong in (np.zeros(10), 2 * codes.mean() - codes):
+        assert abs(fit(offsets, wrong)["rate"] / RATE - 1) > 0.01
+    assert abs(fit(offsets, codes, lsb=2 * LSB)["rate"] / RATE - 1) > 0.01
+    assert fit(offsets, codes)["residual"] < 1e-17
+
+
+def test_fit_leaves_out_the_stepped_cycle():
+    # the first cycle of a run can differ from the steady decay (the ring's pole), so it is not fitted
+    codes = delta_sigma(1341.45, 10)
+    offsets = step_run(RATE, -22e-12, codes)
+    offsets[0] += 30e-12
+    assert fit(offsets, codes)["rate"] == pytest.approx(RATE, rel=1e-6)
+
+
+# Ten pairs of runs with fixed seeds: the transistor run rests at -22 ps, the model at -4 ps,
+# with the delta-sigma's dither at different levels and 0.1 ps of edge error in each.
+PAIRS = range(10)
+
+
+def pair(ratio_of_gain, index):
+    transistor_codes = delta_sigma(1341.55, 10, residue=37 * index)
+    model_codes = delta_sigma(1320.3, 10, residue=101 * index)
+    transistors = fit(step_run(RATE, -22e-12, transistor_codes, 0.1e-12, seed=2 * index), transistor_codes)
+    model = fit(step_run(ratio_of_gain * RATE, -4e-12, model_codes, 0.1e-12, seed=2 * index + 1), model_codes)
+    return rows.model_error_pct(transistors, model), transistors, model
+
+
+@pytest.mark.parametrize("index", PAIRS)
+def test_right_model_agrees_with_different_rests(index):
+    error, transistors, model = pair(1.0, index)
+    assert error < 7
+    assert transistors["rest"] == pytest.approx(-22e-12, abs=3e-12)
+    assert model["rest"] == pytest.approx(-4e-12, abs=3e-12)
+
+
+@pytest.mark.parametrize("index", PAIRS)
+@pytest.mark.parametrize("ratio_of_gain, lowest", [(0.5, 40), (2.0, 80)])
+def test_half_or_twice_the_gain_fails(index, ratio_of_gain, lowest):
+    assert pair(ratio_of_gain, index)[0] > lowest
+
+
+def test_error_is_taken_against_the_transistors():
+    assert rows.model_error_pct({"rate": 0.2}, {"rate": 0.1}) == pytest.approx(50.0)
+    assert rows.model_error_pct({"rate": 0.1}, {"rate": 0.2}) == pytest.approx(100.0)
 
 
 def test_correction_known_answer():
-    offsets = step_response(0.1)
+    offsets = step_run(RATE, -19e-12, np.zeros(10))
     expected = offsets[0] - (offsets[-1] + offsets[-2]) / 2
     assert rows.phase_correction(offsets) == pytest.approx(expected)
     assert expected < 0
 
 
-def test_same_loop_agrees():
-    assert rows.model_error_pct(step_response(0.1), step_response(0.1)) == pytest.approx(0, abs=1e-9)
-
-
-def test_constant_offset_does_not_count():
-    assert rows.model_error_pct(step_response(0.1), step_response(0.1) + 7.0) == pytest.approx(0, abs=1e-9)
-
-
-@pytest.mark.parametrize("gain", [0.05, 0.2])
-def test_half_or_twice_the_gain_fails(gain):
-    assert rows.model_error_pct(step_response(0.1), step_response(gain)) > 20
-
-
-def test_error_is_taken_against_the_transistors():
-    faster, slower = np.array([-20.0, -10.0, 0.0, 0.0]), np.array([-20.0, -15.0, -10.0, -10.0])
-    assert rows.model_error_pct(faster, slower) == pytest.approx(50.0)
-    assert rows.model_error_pct(slower, faster) == pytest.approx(100.0)
-
-
-def test_wrong_sign_of_correction_fails():
-    assert rows.model_error_pct(step_response(0.1), -step_response(0.1)) > 100
-
-
 def test_agreement_inputs_that_fail():
+    codes = delta_sigma(1341.45, 10)
+    offsets = step_run(RATE, -22e-12, codes)
+    cases = [
+        (offsets[:9], codes),                                   # too few cycles
+        (offsets, codes[:8]),                                   # too few codes
+        (np.r_[offsets[:5], np.nan, offsets[6:]], codes),       # offset not finite
+        (offsets, np.r_[codes[:3], np.inf, codes[4:]]),         # code not finite
+        (np.full(10, -5e-12), codes * 0),                       # no step to decay
+        (-22e-12 + STEP * 1.08 ** np.arange(10), codes * 0),    # growing
+        (step_run(RATE, -22e-12, codes, noise=3e-12, seed=5), codes),   # no single decay
+    ]
+    for bad_offsets, bad_codes in cases:
+        with pytest.raises(edges.MeasureError):
+            fit(bad_offsets, bad_codes)
     with pytest.raises(edges.MeasureError):
-        rows.model_error_pct(np.full(10, -5.0), step_response(0.1))
+        fit(offsets, codes, lsb=-LSB)
     with pytest.raises(edges.MeasureError):
-        rows.model_error_pct(step_response(0.1), [1.0, 2.0])
+        rows.model_error_pct({"rate": 0.0}, {"rate": 0.1})
+    with pytest.raises(edges.MeasureError):
+        rows.phase_correction([1.0, 2.0])
 
 
 @pytest.mark.parametrize("start", [-40e-12, 100e-12])
@@ -223,6 +403,62 @@ def test_edge_file(tmp_path):
             rows.read_edge_file(path)
     with pytest.raises(edges.MeasureError):
         rows.read_edge_file(tmp_path / "absent.txt")
+
+
+def code_file(path, codes, change=100e-12):
+    """Ten code bits that take codes[k] change after reference edge k, with refb and fb beside them."""
+    ref = START + np.arange(len(codes)) * TREF
+    stop = ref[-1] + TREF
+    columns = {"v(refb)": clock(ref, ref + TREF / 2)}
+    for bit in range(11):
+        levels = [(code >> bit) & 1 for code in codes]
+        before = [0] + levels[:-1]
+        rises = [t + change for t, level, old in zip(ref, levels, before) if level and not old]
+        falls = [t + change for t, level, old in zip(ref, levels, before) if old and not level]
+        columns[f"v(code{bit})"] = clock(rises, falls)
+    return edges.read_waveform(write_wrdata(path, stop, columns, digits=10)), ref
+
+
+def test_codes_from_the_bits(tmp_path):
+    codes = [1341, 1342, 1341, 1342, 1342, 1343, 1024, 1023, 2047, 0]
+    wave, ref = code_file(tmp_path / "codes.txt", codes)
+    assert list(rows.dac_codes(wave, ref, VDD, TREF)) == codes
+
+
+def test_codes_missing_a_bit_fail(tmp_path):
+    wave, ref = code_file(tmp_path / "codes.txt", [5, 6, 7])
+    with pytest.raises(edges.MeasureError, match="code11"):
+        rows.dac_codes(wave, ref, VDD, TREF, width=12)
+
+
+def trace_file(path, ref, codes):
+    """The model's trace: one line at each reference edge with the code of the cycle that it ends."""
+    lines = ["# time_ns band code icp gear cp_en early pfd_early lock en vprop_v skew_ps"]
+    for time, code in zip(ref, codes):
+        lines.append(f"{time * 1e9:.6f} 10 {code} 10 16 1 1 0 0 1 0.351000 -3.000")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_trace_codes_take_the_line_at_the_end_of_each_cycle(tmp_path):
+    ref = 600e-9 + np.arange(12) * TREF
+    codes = [1320, 1321, 1320, 1321, 1320, 1320, 1321, 1320, 1321, 1320, 1321, 1322]
+    path = trace_file(tmp_path / "trace.txt", ref, codes)
+    assert list(rows.trace_codes(path, ref[:10])) == codes[1:11]
+
+
+def test_trace_inputs_that_fail(tmp_path):
+    ref = 600e-9 + np.arange(12) * TREF
+    codes = list(range(1320, 1332))
+    with pytest.raises(edges.MeasureError, match="no such file"):
+        rows.trace_codes(tmp_path / "absent.txt", ref[:10])
+    path = trace_file(tmp_path / "trace.txt", np.delete(ref, 6), codes[:11])
+    with pytest.raises(edges.MeasureError, match="every cycle"):
+        rows.trace_codes(path, ref[:10])
+    path = trace_file(tmp_path / "trace.txt", ref, codes)
+    path.write_text(path.read_text().replace(" 1325 ", " x "))
+    with pytest.raises(edges.MeasureError, match="not a trace line"):
+        rows.trace_codes(path, ref[:10])
 
 
 # ----------------------------------------------------------------------------
@@ -253,6 +489,25 @@ def test_balance_level_in_any_order():
     assert first == pytest.approx(second)
     # 4.005 GHz at the flip point, 0.4 MHz a code
     assert first[0] == pytest.approx(1000 - 5e6 / 0.4e6)
+
+
+def span_runs(span):
+    """Balance runs with a rising pump gain and DAC step, their skews span apart at one code."""
+    def frequency(code, skew):
+        return 4.0e9 + 1e20 * (skew + 3e-12) + 0.4e6 * (code - 1000)
+
+    skews = (-3e-12 - span / 2, -3e-12 + span / 2)
+    return [(1000, skews[0], frequency(1000, skews[0])), (1000, skews[1], frequency(1000, skews[1])),
+            (1001, skews[1], frequency(1001, skews[1]))]
+
+
+def test_balance_span_too_small_fails_alone():
+    with pytest.raises(edges.MeasureError, match="do not span"):
+        rows.balance_level(span_runs(0.4e-12), -3e-12, 4.0e9)
+
+
+def test_balance_span_just_enough_passes():
+    assert rows.balance_level(span_runs(0.6e-12), -3e-12, 4.0e9)[0] == pytest.approx(1000.0)
 
 
 @pytest.mark.parametrize("runs", [
