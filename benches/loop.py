@@ -725,8 +725,8 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
         sys.exit(f"loop: transistor run: {error}")
     print_figures(figures, PRESET_FIGURES + ["pump_shift_mhz"], "_transistors")
     print_figures(transistors, ["count_ok", "offset_first_ps", "offset_last_ps", "correction_ok"], "_transistors")
-    print("offsets_transistors_ps = " + " ".join(f"{value:.3f}" for value in transistors["offsets_ps"]))
-    print("codes_transistors = " + " ".join(str(code) for code in codes))
+    print("note: transistor run offsets (ps) " + " ".join(f"{value:.3f}" for value in transistors["offsets_ps"]))
+    print("note: transistor run DAC codes " + " ".join(str(code) for code in codes))
     print(f"cpu_transistors_s = {cpu_transistors:.1f}")
 
     # figures of the rows, each from the run that can give it
@@ -738,8 +738,8 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     # The transistor run's DAC step is the one that the balance runs measured at this corner.
     state = figures | {"preset_icp": presets(corner)["icp"]}
     found, model_codes, model_step = model_offsets(folder / "model", parameters.result(), state)
-    print("offsets_model_ps = " + " ".join(f"{value:.3f}" for value in found))
-    print("codes_model = " + " ".join(str(code) for code in model_codes))
+    print("note: model offsets from clk_out (ps) " + " ".join(f"{value:.3f}" for value in found))
+    print("note: model DAC codes " + " ".join(str(code) for code in model_codes))
     try:
         fits = {"transistors": rows.decay_fit(transistors["offsets_ps"] * 1e-12, codes, dac_step, T_REF, 2 * M_VALUE),
                 "model": rows.decay_fit(found * 1e-12, model_codes, model_step, T_REF, 2 * M_VALUE)}

@@ -213,7 +213,7 @@ def code_kicks(codes, lsb_hz, period, ratio):
     """Move of the next fb edge, in s, that each cycle's DAC code gives against the codes' mean.
 
     A code one LSB higher for one reference period runs the ring lsb_hz faster, so fb
-    arrives lsb_hz * period / (ratio / period) earlier (0.37 ps at 0.37 MHz, 4 ns, N = 16).
+    arrives lsb_hz * period**2 / ratio earlier (0.37 ps at 0.37 MHz, 4 ns and N = 16).
     """
     codes = np.asarray(codes, dtype=float)
     values = np.array([lsb_hz, period, ratio], dtype=float)
@@ -262,9 +262,9 @@ def decay_fit(offsets, codes, lsb_hz, period, ratio, first=DECAY_FIRST, last=DEC
     if best in (0, grid.size - 1):
         raise MeasureError(f"the offsets decay by no factor from {DECAY_LOWEST} to {DECAY_HIGHEST} a cycle")
     low, high = grid[best - 1], grid[best + 1]
-    ratio_golden = (np.sqrt(5) - 1) / 2
+    golden = (np.sqrt(5) - 1) / 2
     for _ in range(80):
-        left, right = high - ratio_golden * (high - low), low + ratio_golden * (high - low)
+        left, right = high - golden * (high - low), low + golden * (high - low)
         if decay_residual(window, kicks, left)[1] < decay_residual(window, kicks, right)[1]:
             high = right
         else:

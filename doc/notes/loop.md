@@ -21,18 +21,20 @@ The settling run's core is the one of the main run, with divcnt's counter replac
 
 The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path (the bench's INVx2 and INVx4 and the core's BUFx4) and divcnt's output stage on transistors. The ring with its output buffer, div2 and the counter of divcnt are fitted stand-ins (`benches/behavioural.spice`, fitted by `nukmeasure/behavioural_fit.py`), and so are the 29 BUFx2 control drivers (Section 5, item 10). It runs a fixed number of reference cycles from a 100 ps phase error, because ngspice cannot stop on a criterion: 80 at tt, where the BBPD gave both signs from about cycle 65 in the hand runs, 48 at ss and 20 at ff. At ss and ff the present stand-in ring keeps the run from the detector's flip (Section 5, item 14), and ff stalls at the 2.5 ps step limit and runs at 1.25 ps, at twice the CPU a cycle. The CI run of commit c4c2e4f ran 80 cycles at ss and 40 at ff and took 370 CPU minutes on a slower day for this machine than the run before it (291 minutes on the same simulations), so the runs that cannot settle were cut to keep CI within 300 CPU minutes (`cycles` in `benches/loop_presets.toml`). It is locked when every reference window from the start edge holds one fb edge, the offset of the last 16 cycles stays within ±1 ps of its mean, and the BBPD gives both signs within those 16 cycles. The logic's lock flag is printed with the reference edge on which it rose, or a note says that it has not risen.
 
-The transistor run starts every block on transistors from its own converged state 50 ps from lock and runs ten reference cycles. It must show one feedback edge for every reference edge and an offset that shrinks to less than 0.8 of its first value. The reference spur and power come from its last five cycles. CI makes it at tt alone, because it takes about 30 minutes of CPU there and twice that at ff; `loop.py --all-corners` makes it at every corner.
+The transistor run starts every block on transistors from its own converged state 100 ps from lock and runs ten reference cycles. It must show one feedback edge for every reference edge and an offset that shrinks to less than 0.8 of its first value. The reference spur and power come from its last five cycles. CI makes it at tt alone, because it takes about 30 minutes of CPU there and twice that at ff; `loop.py --all-corners` makes it at every corner.
 
-The model is then run from the transistor run's state with the corner's parameters. It settles for 0.6 µs, the reference steps by the same 50 ps, and its change of offset over the next ten cycles is compared with the transistors' own (`model_error_pct`). Without `--model-params FILE` the bench writes the parameters with `benches/model.py --write-params` first.
+The model is then run at its own converged code with the corner's parameters. It settles for 0.6 µs, the reference steps by the same 100 ps, and each run's offsets over cycles 1 to 9 after the step are fitted to a rest, an amplitude and a decay factor a a cycle, with the loop's response to the DAC codes of the run (the delta-sigma's dither) taken out. `model_error_pct` compares the model's decay rate 1 - a with the transistors' own. The rest is a fitted term of each run, so the comparison does not depend on where either loop comes to rest, and a model of half or twice the proportional gain misses by about 50 % or 100 % (Loop-run measurement, Section 7.1). Without `--model-params FILE` the bench writes the parameters with `benches/model.py --write-params` first.
+
+The ten cycles do not settle either run. The proportional path takes out about a tenth of the step a cycle, so about 40 % of it is left at cycle 9, and the integral path, in its finest gear, moves by 1/1024 LSB a cycle, about 0.01 LSB over the run. The decay rate is the proportional path's alone, and it is what the row compares. The integral path of the transistor run stays at the level placed from the balance runs, and that of the model stays near its own converged code, which holds the model's loop about 2 ps late of its detector's flip before the step with early at 0 (tt).
 
 The row figures and their arithmetic are described in Loop-run measurement, Section 7. The bench prints each figure with the run that it comes from, as listed below.
 
 | Figure | Run |
 |---|---|
 | locked | settling and transistor runs |
-| static_phase_error_ps | settling run and detector seeds, one line a seed |
+| static_phase_error_ps | settling run and detector seeds, one line a seed, only when the settling run is locked |
 | ref_spur_dbc, power_mw | transistor run |
-| model_error_pct | transistor run and model |
+| model_error_pct, decay_*, dac_lsb_* | transistor run and model |
 | *_settling, *_transistors | the named run |
 | detector_offset_nominal_ps | short run of Section 1 |
 | pump_charge_fc, vbp_shift_mv, vprop_shift_mv, charge_shift_lsb | the whole form's pump run and estimate (Section 1, item 3); the two-run form makes no pump run since the CI run of commit c4c2e4f |

@@ -121,13 +121,25 @@ The loop bench combines its runs into the figures of the rows with `nukmeasure/r
 | locked_settling | settling | one fb edge in every reference window from the start edge on, every offset of the last 16 cycles within ±1 ps of their mean, and early read as both 1 and 0 within those 16 cycles |
 | lock_flag_cycle_settling | settling | reference edge, counted from the start edge as 0, after which the logic's lock output is first high (a note says so when it has not risen) |
 | locked | both | locked_settling, and the ten-cycle transistor run has one fb edge a cycle and a correction of the right sign |
-| static_phase_error_ps | settling and detector | \|settling offset + seed offset − nominal offset\| for each of the 30 seeds |
+| static_phase_error_ps | settling and detector | \|settling offset + seed offset − nominal offset\| for each of the 30 seeds, printed only when locked_settling is 1 |
 | ref_spur_dbc, power_mw | transistor | last five of the ten cycles (Section 1) |
-| model_error_pct | transistor and model | 100·\|c_model − c_tr\| / \|c_tr\|, where c is the first offset less the mean of the last two after the same 50 ps step |
+| model_error_pct | transistor and model | 100·\|(1 − a_model) − (1 − a_tr)\| / (1 − a_tr), with a the decay factor a cycle fitted to each run after the same 100 ps step (Section 7.1) |
 
-The decision of the BBPD is read from `early` at 0.75 of the reference period after each reference edge, because early is held for the whole cycle after the edge that decided it. A level between 20 % and 80 % of vdd there fails the measurement. The settling run's own detector has no mismatch, so a seed moves the loop's offset by its offset less the nominal one. The model writes clk_out edges rather than fb, so its offsets are taken from the nearest clk_out edge and kept continuous by whole output periods; only their change is used.
+A reference edge of the settling run counts when its window ends at least one reference period before the end of the run. The decision of the BBPD is read from `early` at 0.75 of the reference period after each reference edge, because early is held for the whole cycle after the edge that decided it, and a decision that settles late in the cycle is still read right. A level between 20 % and 80 % of vdd there fails the measurement, and so does a reading instant outside the run. The spread printed is twice the largest deviation from the mean of the last 16 offsets, the width of the band that the ±1 ps criterion allows, and `early_share` is the share of those 16 cycles with early at 1. The settling run's own detector has no mismatch, so a seed moves the loop's offset by its offset less the nominal one. When the settling run is not locked the bench prints a note with the reason (spread, slips or one BBPD sign) and no static phase error, so the row is missing at that corner.
 
-`tests/test_rows.py` holds the known answers below. Each mutant listed was applied to the code by hand once, and each made at least one test fail.
+### 7.1 Decay of the phase step
+
+Each run's offsets are fitted over cycles 1 to 9 after the stepped edge (cycle 0) to
+
+    e(k) = r + A·a^(k−1) + D(k),    D(1) = 0,    D(k+1) = a·D(k) + d(k)
+
+where d(k) = −(c(k) − c̄)·LSB·T²/N is the move of the next fb edge that the DAC code c(k) of cycle k gives against the mean code of cycles 1 to 8. At tt a code one LSB (0.37 MHz) higher for one period T = 4 ns at N = 16 brings fb 0.37 ps earlier, which is the size of the first-order delta-sigma's dither. The loop decays such a kick like any other phase error, so it is removed through the same factor a. The rest r and the amplitude A are linear and are solved by least squares for each trial a, and a is the minimum of the residual over 0.005 to 0.995 (a grid, then golden section). The rest is therefore a fitted term of each run. Cycle 0 is left out, because the pump comes on partway through the cycle before it and the ring's pole shapes the first correction. A fit whose best factor lies at either end of the range, or whose rms residual is more than 2 % of A, fails the measurement.
+
+The transistor run's codes are read from its eleven code bits at the same instant as early. The model's codes come from its trace, whose line at each reference edge holds the code of the cycle that the edge ends. The LSB of the transistor run is the DAC step at the settling run's code that the balance runs measure at the corner (Closed loop: notes on the loop bench, Section 1.1), and that of the model is the slope of its ring table at the band and code at which it rests. The model writes clk_out edges rather than fb, so its offsets are taken from the nearest clk_out edge and kept continuous by whole output periods. The constant that this adds goes into the rest. The correction of each run (first offset less the mean of the last two) is still printed, for comparison with earlier runs.
+
+### 7.2 Tests
+
+`tests/test_rows.py` holds the known answers below.
 
 | Case | Known answer |
 |---|---|
@@ -135,18 +147,71 @@ The decision of the BBPD is read from `early` at 0.75 of the reference period af
 | same offsets, early always 1 or always 0 | settled, not locked |
 | one offset 1.3 ps off, early or late, in either place | not locked |
 | offsets ±0.9 ps | locked |
+| offsets −3 ± 0.4 ps through a waveform | spread 0.8 ps, offset −3 ps |
 | a missing or extra fb edge anywhere | not locked |
-| settling run decaying by 0.85 a cycle to -4 ps and to +6 ps, lock output rising on edge 40 | locked, offset within 0.05 ps, flag cycle 40 |
+| early 1 for 30 cycles, then alternating for 16 | early share 0.5 |
+| early settling 0.6 of a period after each edge | every decision read right |
+| levels at 19 % and 81 % of vdd, and at 21 % and 79 % | 0 and 1, and failures |
+| a reading instant before or after the run, first or last in the list | failure |
+| a run ending one period after its last reference edge, and one ending 0.6 period after it | that edge left out, the figures from the others |
+| settling run decaying by 0.85 a cycle to −4 ps and to +6 ps, lock output rising on edge 40 | locked, offset within 0.05 ps, flag cycle 40 |
 | either run failing | locked = 0 (all four combinations) |
-| loop -10 ps, seeds +3 and -2 ps, nominal +0.5 ps | 7.5 and 12.5 ps |
-| loop +4 ps, seeds +1 and +9 ps, nominal -2 ps | 7 and 15 ps |
-| model equal to transistors, or shifted by a constant | 0 % |
-| model with half or twice the loop gain (0.05 or 0.2 of the error a cycle against 0.1) | above 20 % |
-| corrections of 20 and 10 ps in both orders | 50 % and 100 % |
+| loop −10 ps, seeds +3 and −2 ps, nominal +0.5 ps | 7.5 and 12.5 ps |
+| loop +4 ps, seeds +1 and +9 ps, nominal −2 ps | 7 and 15 ps |
+| settling run not locked by spread, by one sign of each kind or by slips | no static phase error, a note naming the reason |
+| one code step of 0.37 MHz at N = 16 | 0.37 ps earlier fb |
+| noise-free step from −22 ps with the delta-sigma's dither at 1341.45 | rate 0.105 and rest within 1e-6, residual below 1e-17 s |
+| the same with the codes left out, inverted or at twice the LSB | rate off by more than 1 % |
+| the same with 30 ps added to cycle 0 | rate unchanged |
+| ten pairs with fixed seeds: transistors resting at −22 ps and the model at −4 ps, different dither, 0.1 ps of edge error in each | equal gain below 7 % (largest 5.4 %), rests within 3 ps; half the gain above 40 % (smallest 43 %), twice above 80 % (smallest 95 %) |
+| rates 0.2 and 0.1 in both orders | 50 % and 100 % |
+| code bits through a waveform, codes 0 to 2047 | every code read right |
+| model trace with a code a line | the code of each cycle from the line at its end |
 | model edges crossing half an output period | offsets continuous |
-| edge file missing, garbled, short, not rising or not finite | error |
+| too few offsets or codes, a value that is not finite, no step, a growing offset, residual above 2 %, a negative LSB | error |
+| edge file or trace missing, garbled, short, not rising or not finite | error |
+| balance runs 0.4 ps apart in skew with a rising gain and step, and 0.6 ps apart | failure of the span check alone, and the level |
 
-The mutants tried are given in the following table.
+`tests/test_stepfit.py` holds the known answers of the step fit (`nukmeasure/stepfit.py`), among them a drift of 8·10¹³ Hz/s that fails over the 14 ns window though it stays within the limit over the 4 ns before the step, windows of 0.9 and 1.1 reference periods after the step, 7 and 8 edges before it, and the midpoint times of the cycle table.
+
+### 7.3 Mutants
+
+Each mutant below was applied by hand to a copy of the tree (never to the product), and the three test files `tests/test_rows.py`, `tests/test_stepfit.py` and `tests/test_edges.py` were run on that copy. Every mutant made at least one test fail. The mutants of the first table are the eleven of finding H8, with a second form where the finding's wording allows more than one.
+
+| Mutant | File | Tests that failed |
+|---|---|---|
+| balance span check removed, the one-code check kept | rows.py | span too small fails alone |
+| balance span threshold halved | rows.py | span too small fails alone |
+| early read at half the period | rows.py | early read late in the cycle |
+| settling edges paired up to the run's end | rows.py | edges end a period before the run; run ending within a cycle |
+| `pair_edges` ignoring its stop time | edges.py | the same two |
+| spread without its factor 2 | rows.py | spread is twice the largest deviation |
+| unresolved band from 10 % of vdd | rows.py | level at 19 % resolves |
+| unresolved band to 90 % of vdd | rows.py | level at 81 % resolves |
+| sampling-range check removed | rows.py | sample outside the run (four cases) |
+| sampling-range check on the first and last instants only | rows.py | sample outside the run (two cases) |
+| `early_share` over the whole run | rows.py | early share of the last cycles |
+| step fit's drift judged over the window before the step | stepfit.py | drift over the whole window; drifting ring fails |
+| step fit's drift fitted over every edge | stepfit.py | 16 tests |
+| one-period window check removed | stepfit.py | window within one period fails |
+| edge minimum on one side only | stepfit.py | 7 edges before; step outside the run |
+| edge minimum of 4 | stepfit.py | 7 edges before |
+| cycle time at its end edge, not its midpoint | stepfit.py | cycle midpoints; cycle table times |
+
+The mutants of the decay fit and the static phase error's gate are given in the following table.
+
+| Mutant | Tests that failed |
+|---|---|
+| a higher code moves fb later | exact fit; dither bias; stepped cycle; two of the ten noisy pairs |
+| code steps removed as accumulated phase, without the loop's decay | exact fit; dither bias; stepped cycle |
+| code step's move of fb halved | exact fit; dither bias; stepped cycle |
+| cycle 0 fitted too | exact fit; stepped cycle |
+| model error taken against the model's rate | twice the gain (ten pairs); error against the transistors |
+| model code read at the start of its cycle | trace codes at the end of each cycle |
+| static phase error printed from a run that is not locked | not locked (four cases) |
+| decay fit's residual check removed | agreement inputs that fail |
+
+The mutants of the earlier review (F4) were applied again in the same way to the present code, and each made at least one test fail.
 
 | Mutant | Caught by |
 |---|---|
@@ -157,4 +222,3 @@ The mutants tried are given in the following table.
 | first offset of the transistor run with the wrong sign | ten-cycle run |
 | spur, power and duty window of the settling run, or spur and power window of the transistor run, on the first cycles | window cases |
 | settling tolerance of 5 ps in place of 1 ps, or both signs not required | settling cases |
-| model error taken against the model's correction | 50 % and 100 % case |
