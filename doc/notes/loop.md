@@ -65,7 +65,33 @@ Run tt2 is locked by the criterion. The BBPD gave both signs from cycle 65 on, a
 
 The earlier form of the bench, with the code estimated from a pump run that held vprop at vbp, settled at -7.8 ps at tt (flip -2.2 ps) and -22.9 ps at ss (flip -3.4 ps) with early = 1 in every cycle, in the finest gear over 72 cycles, and hunted about the flip with a period of about 60 cycles when started in gear 12 (README, Section 2.5).
 
-The model comparison of a ten-cycle transistor run is described in the model's notes, Section 6.
+The model comparison of the earlier ten-cycle transistor runs with a 50 ps step is described in the model's notes, Section 6.
+
+### 4.1 The bench at tt
+
+The bench was run whole at tt on commit 621b6af with `benches/loop.py --corner tt --dir build/loop/tt --workers 3` (schematic with estimated wire loads, stand-in ring and dividers in the settling run, every block on transistors in the transistor run, model parameters written by the model bench at tt in the same run). It took 1896 s of wall time and 4989 s of CPU in all. Its figures are listed below.
+
+| Figure | Value |
+|---|---|
+| settling run start code | 1322 + 566/1024, balance runs at -5.01 and -0.21 ps, DAC step 0.370 MHz |
+| settling run offset and spread over the last 16 cycles | -2.611 ps (flip -2.224 ps), 1.198 ps |
+| BBPD signs, early share | both, 0.75 |
+| settling run locked, lock flag | 1, risen on cycle 67 |
+| transistor run start code | 1336 + 234/1024, pump shift 1.61 MHz |
+| transistor run offsets, cycles 0 to 9 (ps) | -99.233, -92.503, -84.215, -75.907, -68.860, -61.848, -55.377, -49.573, -45.105, -40.544 |
+| transistor run DAC codes | 1336 in every cycle but 3 and 7 (1337) |
+| transistors' fit: factor, rate, rest, rms residual | 0.9138, 0.0862, +9.50 ps, 0.233 ps |
+| model's fit (offsets from clk_out): factor, rate, rest, rms residual | 0.9159, 0.0841, 134.09 ps, 0.309 ps |
+| model_error_pct | 2.34 % |
+| correction over ten cycles (first offset less the mean of the last two), transistors and model | -56.41 ps and -60.63 ps |
+| locked | 1 |
+| ref_spur_dbc, power_mw (transistor run, last five cycles) | -50.07 dBc, 1.5105 mW |
+| static_phase_error_ps over 30 seeds | 0.581 to 3.392 ps |
+| CPU: settling run, transistor run, detector seeds, model characterisation | 2076 s, 1633 s, 792 s, 395 s |
+
+The settling run is locked by its criterion, so the static phase error is printed. The decay rates of the transistors and the model agree within 2.34 %. The transistor run's DAC step was taken from the balance runs (0.370 MHz at code 1322), while the run itself sat at code 1336. With the mean step of 0.34 MHz the rate of the fit moves by less than 0.01 %, and with no code removed at all by 1 %.
+
+Over cycles 1 to 9 neither run is a single decay. The correction a cycle grows over the first three cycles (6.7, 8.3, 8.3 ps on transistors, 6.5, 8.6, 8.8 ps in the model) before it falls, so the fitted rate is that of the window and the fitted rest lies beyond the loop's own. The model shows the size of this. Its offset before the step was 114.6 ps (clk_out), and the fit puts the rest at 134.1 ps. In a longer hand run of the model with the same parameters (Icarus, stopped at 1.0 µs), a fit of cycles 10 to 40 gave a rate of 0.114 a cycle with the rest within 0.1 ps of that run's level before the step, while its cycles 1 to 9 gave 0.084 and a rest 19.7 ps beyond it. Both runs of the row are fitted over the same cycles, and the transistors show the same growing correction, so the row compares like with like. The ss and ff rows have no transistor run in CI.
 
 ## 5. Design failures met
 

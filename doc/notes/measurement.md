@@ -112,6 +112,10 @@ A runt on fb crosses the threshold and counts as an edge, so it is reported as a
 
 The 8 printed digits of `wrdata` resolve 10 fs at 400 ns, against 0.45 ps of peak timing error for a -45 dBc spur at 4 GHz. `nukmeasure/spicerun.py` sets `numdgt=10`, which gives 10 digits in the file.
 
+The check that every reading instant of `early` lies inside the run looked at the first and last instants of the list alone, so an instant out of order outside the run was read from the clamped end of the waveform. The bench passes its instants in order, so no figure was affected. A test with the outside instant first and last in the list found it, and the check now takes the earliest and latest instants.
+
+The DAC codes' steps are removed from a phase-step run through the loop's own decay, not as their accumulated phase. A kick of 0.37 ps six cycles before the end has decayed to 0.5 to 0.6 of its size there, so the accumulated phase would leave part of the dither in the fit.
+
 ## 7. Row figures
 
 The loop bench combines its runs into the figures of the rows with `nukmeasure/rows.py`. The figures are listed below with the run that gives each.
@@ -176,7 +180,7 @@ The transistor run's codes are read from its eleven code bits at the same instan
 
 ### 7.3 Mutants
 
-Each mutant below was applied by hand to a copy of the tree (never to the product), and the three test files `tests/test_rows.py`, `tests/test_stepfit.py` and `tests/test_edges.py` were run on that copy. Every mutant made at least one test fail. The mutants of the first table are the eleven of finding H8, with a second form where the finding's wording allows more than one.
+Each mutant below was applied by hand to a copy of the tree (never to the product) as one of the patches in `tests/cases/mutants/`, each of which opens with a line naming it a deliberate test bug, and the three test files `tests/test_rows.py`, `tests/test_stepfit.py` and `tests/test_edges.py` were run on that copy. Every mutant made at least one test fail. The mutants of the first table are the eleven of finding H8, with a second form where the finding's wording allows more than one.
 
 | Mutant | File | Tests that failed |
 |---|---|---|
