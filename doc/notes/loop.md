@@ -89,7 +89,7 @@ The bench was run whole at tt on commit 621b6af with `benches/loop.py --corner t
 | static_phase_error_ps over 30 seeds | 0.581 to 3.392 ps |
 | CPU: settling run, transistor run, detector seeds, model characterisation | 2076 s, 1633 s, 792 s, 395 s |
 
-The settling run is locked by its criterion, so the static phase error is printed. The decay rates of the transistors and the model agree within 2.34 %. The transistor run's DAC step was taken from the balance runs (0.370 MHz at code 1322), while the run itself sat at code 1336. With the mean step of 0.34 MHz the rate of the fit moves by less than 0.01 %, and with no code removed at all by 1 %.
+The settling run is locked by its criterion, so the static phase error is printed. The reference spur is taken over the transistor run's last five cycles, where the offset is still -69 to -41 ps after the 100 ps step, so it reads -50.07 dBc, against -57.93 dBc from the 50 ps step of the CI run of commit 828f880. The decay rates of the transistors and the model agree within 2.34 %. The transistor run's DAC step was taken from the balance runs (0.370 MHz at code 1322), while the run itself sat at code 1336. With the mean step of 0.34 MHz the rate of the fit moves by less than 0.01 %, and with no code removed at all by 1 %.
 
 Over cycles 1 to 9 neither run is a single decay. The correction a cycle grows over the first three cycles (6.7, 8.3, 8.3 ps on transistors, 6.5, 8.6, 8.8 ps in the model) before it falls, so the fitted rate is that of the window and the fitted rest lies beyond the loop's own. The model shows the size of this. Its offset before the step was 114.6 ps (clk_out), and the fit puts the rest at 134.1 ps. In a longer hand run of the model with the same parameters (Icarus, stopped at 1.0 µs), a fit of cycles 10 to 40 gave a rate of 0.114 a cycle with the rest within 0.1 ps of that run's level before the step, while its cycles 1 to 9 gave 0.084 and a rest 19.7 ps beyond it. Both runs of the row are fitted over the same cycles, and the transistors show the same growing correction, so the row compares like with like. The ss and ff rows have no transistor run in CI.
 
