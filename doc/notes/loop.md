@@ -23,7 +23,7 @@ The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path (the bench
 
 The transistor run starts every block on transistors from its own converged state 100 ps from lock and runs ten reference cycles. It must show one feedback edge for every reference edge and an offset that shrinks to less than 0.8 of its first value. The reference spur and power come from its last five cycles. CI makes it at tt alone, because it takes about 30 minutes of CPU there and twice that at ff; `loop.py --all-corners` makes it at every corner.
 
-The model is then run at its own converged code with the corner's parameters. It settles for 0.6 µs, the reference steps by the same 100 ps, and each run's offsets over cycles 1 to 9 after the step are fitted to a rest, an amplitude and a decay factor a a cycle, with the loop's response to the DAC codes of the run (the delta-sigma's dither) taken out. `model_error_pct` compares the model's decay rate 1 - a with the transistors' own. The rest is a fitted term of each run, so the comparison does not depend on where either loop comes to rest, and a model of half or twice the proportional gain misses by about 50 % or 100 % (Loop-run measurement, Section 7.1). Without `--model-params FILE` the bench writes the parameters with `benches/model.py --write-params` first.
+The model is then run at its own converged code with the corner's parameters. It settles for 0.6 µs, the reference steps by the same 100 ps, and each run's offsets over cycles 1 to 9 after the step are fitted to a rest, an amplitude and a decay factor a a cycle, with the loop's response to the DAC codes of the run (the delta-sigma's dither) taken out. `model_error_pct` compares the model's decay rate 1 - a with the transistors' own. The rest is a fitted term of each run, so the comparison does not depend on where either loop comes to rest, and a model of half or twice the proportional gain misses by about 50 % or 100 % (Loop-run measurement, Sections 7.1 and 7.2). Without `--model-params FILE` the bench writes the parameters with `benches/model.py --write-params` first.
 
 The ten cycles do not settle either run. The proportional path takes out about a tenth of the step a cycle, so about 40 % of it is left at cycle 9, and the integral path, in its finest gear, moves by 1/1024 LSB a cycle, about 0.01 LSB over the run. The decay rate is the proportional path's alone, and it is what the row compares. The integral path of the transistor run stays at the level placed from the balance runs, and that of the model stays near its own converged code, which holds the model's loop about 2 ps late of its detector's flip before the step with early at 0 (tt).
 
