@@ -56,14 +56,21 @@ model-bench: venv kit
 logic: venv
 	$(PYTHON) benches/logic.py --dir build/logic
 
-# The PNGs in doc/ are generated here and committed with these scripts
+# The PNGs in doc/ are generated here, with these scripts, from the run folder of one whole
+# signoff run (RUN) whose name (RUN_NAME, for example "CI run of commit 1234abc") goes in
+# each title. No simulation is made here.
+RUN      ?= build/signoff/nukcoreclock/spec
+RUN_NAME ?=
+
 plots: venv
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
-	mkdir -p build/ring
-	$(PYTHON) -m nukmeasure.spicerun benches/ring.sp --corner tt --dir build/ring/tt > build/ring/tt.txt
-	$(PYTHON) benches/ring_curves.py build/ring/tt.txt doc/ring_tuning_tt.png
-	$(PYTHON) benches/loop_plot.py build/loop/tt/settling/main/wave.dat doc/lock_transient_tt.png \
-	    --title "Loop bench settling run at tt (schematic; behavioural ring, dividers, output buffer and kit buffers)"
+	@test -n "$(RUN_NAME)" || { echo "plots: name the run, RUN_NAME=..."; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	$(PYTHON) benches/ring_curves.py $(RUN)/ring/tt/run.log doc/ring_tuning_tt.png \
+	    --title "Ring bench at tt, $(RUN_NAME) (schematic)"
+	$(PYTHON) benches/loop_plot.py $(RUN)/loop/tt/settling/main/wave.dat doc/lock_transient_tt.png \
+	    --title "Loop bench settling run at tt, $(RUN_NAME) (schematic, stand-in ring and dividers)"
+	$(PYTHON) benches/model_plot.py $(RUN)/model/tt/lock_trace_n16.txt doc/model_start_tt.png \
+	    --title "Model bench, start from reset release at N = 16, tt, $(RUN_NAME) (model, parameters of that run)"
 
 clean:
 	rm -rf build

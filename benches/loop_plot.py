@@ -13,6 +13,7 @@ vprop, and the DAC code read back from the code pins.
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -60,7 +61,7 @@ def main():
     axes[2].set_xlabel("time (ns)")
     for axis in axes:
         axis.grid(True, linewidth=0.3)
-    axes[0].set_title(args.title, fontsize=10)
+    axes[0].set_title(textwrap.fill(args.title, 80), fontsize=10)
     figure.tight_layout()
     figure.savefig(args.output, dpi=90)
     print(f"loop_plot: wrote {args.output}")

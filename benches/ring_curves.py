@@ -19,6 +19,7 @@ import math
 import re
 import sys
 import tempfile
+import textwrap
 from pathlib import Path
 
 BANDS = 16
@@ -90,7 +91,7 @@ def plot(points, figures, title, output):
     note = f"least overlap {share:.0f} % (bands {band} and {band + 1})"
     if "kp_ghz_per_v" in figures:
         note += f", Kp {figures['kp_ghz_per_v']:.2f} GHz/V at band 8"
-    axes.set_title(f"{title}\n{note}", fontsize=10)
+    axes.set_title(f"{textwrap.fill(title, 80)}\n{note}", fontsize=10)
     axes.set_xlabel("band")
     axes.set_ylabel("frequency at osc (GHz)")
     axes.set_xticks(bands)
