@@ -17,7 +17,7 @@ module nukcore_logic #(
     parameter int          RUN_FINEST       = 256,
     parameter int          LOCK_WINDOW      = 64,
     parameter int          LOCK_TOLERANCE   = 4,
-    parameter int          SEARCH_TOLERANCE = 4,
+    parameter int          SEARCH_REACH     = 2048,
     parameter int          ACQUIRE_LIMIT    = 4096,
     parameter int          DIVIDE_MASK      = 256
 ) (
@@ -176,7 +176,7 @@ module nukcore_logic #(
         .RESET_ICP        (RESET_ICP),
         .RESET_M          (RESET_M),
         .RESET_OVERRIDE   (RESET_CONTROL[CONTROL_OVERRIDE]),
-        .SEARCH_TOLERANCE (SEARCH_TOLERANCE),
+        .SEARCH_REACH     (SEARCH_REACH),
         .ACQUIRE_LIMIT    (ACQUIRE_LIMIT),
         .DIVIDE_MASK      (DIVIDE_MASK)
     ) sequencer (
@@ -265,8 +265,7 @@ module nukcore_logic #(
 
     // A load clears the detector on the same edge, so a relock never sees the old lock.
     // The detector also runs in the gear that the acquisition holds after the
-    // approximation, and the lock flag shows only in the finest gear, which
-    // LOCKED enters on the edge after the detector asserts.
+    // approximation.
     nukcore_lockdet lockdet (
         .clk       (ref_clk),
         .rst_n     (reset_n),
@@ -298,7 +297,28 @@ module nukcore_logic #(
     end
 
     assign code = driving ? integral_code : RESET_CODE;
-    assign lock = detector_lock && closed && finest;
+
+    // The flag is held through LOCKED, whatever the gear does there. After an
+    // override start it rises with the detector in the finest gear, one edge
+    // ahead of LOCKED.
+    assign lock = state == LOCKED || (state == ACQUIRE && detector_lock && finest);
+
+    // Gear raises in lock
+    logic [2:0] raises;
+    logic       finest_before;
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            raises        <= '0;
+            finest_before <= 1'b0;
+        end else begin
+            finest_before <= finest;
+            if (state != LOCKED)
+                raises <= '0;
+            else if (finest_before && !finest && raises != 3'd7)
+                raises <= raises + 3'd1;
+        end
+    end
     assign en   = control[CONTROL_ENABLE] &&
                   (output_allowed || (override_active && control[CONTROL_OVERRIDE_EN]));
 
@@ -333,7 +353,7 @@ module nukcore_logic #(
                 CODE_LOW:      reg_rdata <= level_held[17:10];
                 FRACTION_HIGH: reg_rdata <= {6'd0, level_held[9:8]};
                 FRACTION_LOW:  reg_rdata <= level_held[7:0];
-                GEAR:          reg_rdata <= {3'd0, gear_held};
+                GEAR:          reg_rdata <= {raises, gear_held};
                 LOCK_WINDOWS:  reg_rdata <= lock_windows;
                 LOCK_RANGE:    reg_rdata <= {dac_lsb, lock_range};
                 BAND_STEP:     reg_rdata <= band_step;

@@ -13,10 +13,9 @@ module nukcore_sequencer #(
     parameter int         SETTLE_CYCLES    = 8,
     parameter int         SEARCH_CYCLES    = 32,
     parameter int         TRIM_CYCLES      = 128,
-    parameter int         SEARCH_TOLERANCE = 4,
+    parameter int         SEARCH_REACH     = 2048,
     parameter int         TRIM_HALF_CODE   = 5,
     parameter int         TRIM_DIFFERENCE  = 1647,
-    parameter int         BAND_ORIGIN      = 9,
     parameter int         RAIL_MARGIN      = 64,
     parameter int         STEP_HOLDOFF     = 256,
     parameter int         ACQUIRE_LIMIT    = 4096,
@@ -28,7 +27,9 @@ module nukcore_sequencer #(
     parameter int         APPROACH_START   = 64,
     parameter int         DIVIDE_START     = 128,
     parameter int         APPROACH_END     = 256,
-    parameter int         HANDOVER_GEAR    = 10
+    parameter int         HANDOVER_GEAR    = 10,
+    parameter int         RAISE_STEP       = 480,
+    parameter int         RAIL_END         = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -88,6 +89,11 @@ module nukcore_sequencer #(
 
     logic [3:0] state_next;
     logic       entering;
+    logic       divide_request;
+    logic       acquire_retry;
+
+    // A write of the present ratio in lock is ignored.
+    assign divide_request = divide_write && !(state == LOCKED && divide_m == m);
 
     // ------------------------------------------------------------------------
     // Window timer and fb count
@@ -220,6 +226,20 @@ module nukcore_sequencer #(
                                                        predicted[20:0];
 
     // ------------------------------------------------------------------------
+    // Search tolerance
+    // ------------------------------------------------------------------------
+    // The kept band must hold the target within the DAC's half span. One search
+    // count is k M half LSB, so the count error allowed shrinks as N grows
+    // (5 counts at N = 8 and 2 at N = 16 with the reset DAC LSB).
+    logic [11:0] distance_kept;
+    logic [23:0] distance_reach;
+    logic        out_of_reach;
+
+    assign distance_kept  = search_bit == 2'd0 && state == SEARCH ? TARGET - count_total : distance_best;
+    assign distance_reach = 24'(distance_kept * count_lsb) * {20'd0, modulus};
+    assign out_of_reach   = distance_reach > 24'(SEARCH_REACH);
+
+    // ------------------------------------------------------------------------
     // Successive approximation of the DAC code
     // ------------------------------------------------------------------------
     // The integral path is held and the pump boosted to three times its code,
@@ -248,6 +268,12 @@ module nukcore_sequencer #(
     logic        approach_handover;
     logic [21:0] approach_raised;
     logic [20:0] approach_level;
+    logic        raise;
+    logic        climbing;
+    logic [17:0] raise_step;
+    logic [20:0] approach_top;
+    logic [20:0] approach_ceiling;
+    logic        rail_end;
 
     function automatic logic [4:0] boost(input logic [5:0] base);
         logic [7:0] tripled;
@@ -264,36 +290,60 @@ module nukcore_sequencer #(
                                !(state == SOLVE && approach_last);
     assign approach_handover = approach_decide && approach_last;
     assign approach_raised   = {1'b0, level} + {4'd0, approach_step};
+    assign approach_ceiling  = state == RELOCK_DIVIDE && raise ? approach_top : CEILING;
     assign approach_level    = early ? (level > {3'd0, approach_step} ? level - {3'd0, approach_step} : '0) :
-                               approach_raised > {1'b0, CEILING} ? CEILING : approach_raised[20:0];
+                               approach_raised > {1'b0, approach_ceiling} ? approach_ceiling : approach_raised[20:0];
+    assign rail_end          = (band == 4'd0 && approach_level[20:10] < 11'(RAIL_END)) ||
+                               (band == 4'd15 && approach_level[20:10] > 11'(2047 - RAIL_END));
+
+    // A raise climbs from below in steps of about 15 MHz, k x 480/1024 LSB,
+    // without shrinking them until the first step down, because the DAC passes
+    // a step to the output at once. Above the margin it stops climbing.
+    assign raise_step = 18'(count_lsb * 10'(RAISE_STEP));
 
     // ------------------------------------------------------------------------
     // Divide-change prediction
     // ------------------------------------------------------------------------
-    // The ring frequency is taken as proportional to its current, counted in DAC
-    // LSB as band + BAND_ORIGIN/2 band steps plus the DAC code.
-    logic [2:0]  divide_next;
-    logic [3:0]  modulus_next;
-    logic        raising;
-    logic [16:0] origin;
-    logic [16:0] band_base;
-    logic [16:0] position;
-    logic [16:0] aimed;
-    logic [17:0] band_offset;
-    logic [17:0] code_offset;
-    logic        below_origin;
-    logic [4:0]  icp_next;
-    logic [3:0]  band_next;
-    logic [10:0] code_next;
+    // The lock point runs at 2 M x 250 MHz, which is 16 k M LSB for k half LSB a
+    // trim count at M = 8, so the new ratio lies 16 k (M' - M) LSB from the
+    // present code. The origin of the ring's current is then never needed. The
+    // code is carried across one band step a cycle to the band that puts it
+    // nearest mid code, while the divider scales the pump code.
+    logic [2:0]         divide_next;
+    logic [3:0]         modulus_next;
+    logic signed [4:0]  modulus_change;
+    logic [2:0]         modulus_distance;
+    logic signed [17:0] shift;
+    logic signed [17:0] margin_below;
+    logic signed [17:0] margin_above;
+    logic signed [17:0] band_span;
+    logic signed [17:0] predict_code;
+    logic signed [17:0] predict_ceiling;
+    logic               move_up;
+    logic               move_down;
+    logic               predict_done;
+    logic [4:0]         icp_next;
+    logic [3:0]         band_next;
+    logic [10:0]        code_next;
+    logic [10:0]        ceiling_next;
 
-    assign modulus_next = {1'b0, divide_next} + 4'd1;
-    assign raising      = divide_next > m;
-    assign origin       = 17'((BAND_ORIGIN * 32'(band_step)) / 2);
-    assign band_base    = 17'({13'd0, band} * {7'd0, band_step});
-    assign band_offset  = {1'b0, aimed} - 18'd1024 - {1'b0, origin};
-    assign below_origin = band_offset[17];
-    assign code_offset  = {1'b0, aimed} - {1'b0, origin} - 18'({14'd0, band_next} * {8'd0, band_step});
-    assign code_next    = code_offset[17] ? 11'd0 : code_offset > 18'd2047 ? 11'd2047 : code_offset[10:0];
+    function automatic logic [10:0] code_limit(input logic signed [17:0] value);
+        return value < 18'sd0 ? 11'd0 : value > 18'sd2047 ? 11'd2047 : value[10:0];
+    endfunction
+
+    assign modulus_next     = {1'b0, divide_next} + 4'd1;
+    assign modulus_change   = $signed({1'b0, modulus_next}) - $signed({1'b0, modulus});
+    assign modulus_distance = modulus_change < 0 ? 3'(-modulus_change) : 3'(modulus_change);
+    assign shift            = 18'sd16 * $signed({10'd0, count_lsb}) * 18'(modulus_change);
+    assign margin_below     = $signed({8'd0, band_step >> 6}) * $signed({15'd0, modulus_distance});
+    assign margin_above     = $signed({8'd0, band_step >> 4}) * $signed({15'd0, modulus_distance});
+    assign band_span        = $signed({8'd0, band_step});
+    assign move_up          = predict_code > 18'sd1024 + (band_span >>> 1) && band_next != 4'd15;
+    assign move_down        = predict_code < 18'sd1024 - (band_span >>> 1) && band_next != 4'd0;
+    assign predict_done     = phase == 3'd1 && !divider_busy && !move_up && !move_down;
+    assign icp_next         = quotient == '0 ? 5'd1 : quotient > 20'd31 ? 5'd31 : quotient[4:0];
+    assign code_next        = code_limit(predict_code);
+    assign ceiling_next     = code_limit(predict_ceiling);
 
     always_comb begin
         divider_start       = 1'b0;
@@ -304,17 +354,9 @@ module nukcore_sequencer #(
             divider_numerator   = trim_numerator;
             divider_denominator = trim_denominator;
         end else if (state == PREDICT) begin
-            divider_start = phase == 3'd0 || phase == 3'd2 || (phase == 3'd4 && !below_origin);
-            if (phase < 3'd2) begin
-                divider_numerator   = 20'({16'd0, modulus_next} * {15'd0, icp, 1'b0}) + {16'd0, modulus};
-                divider_denominator = {15'd0, modulus, 1'b0};
-            end else if (phase < 3'd4) begin
-                divider_numerator   = 20'({16'd0, modulus_next} * {2'd0, position, 1'b0}) + {16'd0, modulus};
-                divider_denominator = {15'd0, modulus, 1'b0};
-            end else begin
-                divider_numerator   = {1'b0, band_offset, 1'b0} + {10'd0, band_step};
-                divider_denominator = {9'd0, band_step, 1'b0};
-            end
+            divider_start       = phase == 3'd0;
+            divider_numerator   = 20'({16'd0, modulus_next} * {15'd0, icp, 1'b0}) + {16'd0, modulus};
+            divider_denominator = {15'd0, modulus, 1'b0};
         end
     end
 
@@ -339,16 +381,16 @@ module nukcore_sequencer #(
     assign slipped      = $signed(slip_next) >= 5'sd2 || $signed(slip_next) <= -5'sd2;
     assign step_level   = {1'b0, band_step, 10'd0};
     assign raised_level = {1'b0, level} + {1'b0, step_level};
-    assign lost         = state == LOCKED && !power_down && !restart && !divide_write && (slipped || at_rail);
+    assign lost         = state == LOCKED && !power_down && !restart && !divide_request && (slipped || at_rail);
 
     // Band steps keep the code away from the rails.
     logic step_up;
     logic step_down;
     logic band_set;
 
-    assign step_up   = state == LOCKED && state_next == LOCKED && !divide_write && timer == '0 &&
+    assign step_up   = state == LOCKED && state_next == LOCKED && !divide_request && timer == '0 &&
                        near_top && band != 4'd15;
-    assign step_down = state == LOCKED && state_next == LOCKED && !divide_write && timer == '0 &&
+    assign step_down = state == LOCKED && state_next == LOCKED && !divide_request && timer == '0 &&
                        near_bottom && band != 4'd0 && !step_up;
     assign band_set  = step_up || step_down;
 
@@ -361,7 +403,7 @@ module nukcore_sequencer #(
             state_next = OFF;
         end else if (restart || state == OFF) begin
             state_next = START;
-        end else if (divide_write && state != LOCKED) begin
+        end else if (divide_request && state != LOCKED) begin
             // A new modulus outside lock spoils every count in hand.
             if (state != START && state != BIAS && state != FAILED)
                 state_next = SEARCH;
@@ -372,21 +414,22 @@ module nukcore_sequencer #(
                 BIAS:          if (timer == 13'(BIAS_CYCLES - 1)) state_next = override ? ACQUIRE : SEARCH;
                 SEARCH:        if (window_done && search_bit == 2'd0) begin
                                    if (!too_fast && band == 4'd15)
-                                       state_next = TARGET - count_total > 12'(SEARCH_TOLERANCE) ? FAILED : TRIM_UP;
+                                       state_next = out_of_reach ? FAILED : TRIM_UP;
                                    else
                                        state_next = NEXT;
                                end
-                NEXT:          if (window_done) state_next = distance_best > 12'(SEARCH_TOLERANCE) ? FAILED : TRIM_UP;
+                NEXT:          if (window_done) state_next = out_of_reach ? FAILED : TRIM_UP;
                 TRIM_UP:       if (window_done) state_next = TRIM_DN;
                 TRIM_DN:       if (window_done) state_next = SOLVE;
                 SOLVE:         if (phase == 3'd0 && !trim_positive) state_next = FAILED;
                                else if (phase == 3'd1 && !divider_busy) state_next = trim_saturated ? FAILED : APPROACH;
-                APPROACH:      if (approach_handover) state_next = ACQUIRE;
+                APPROACH:      if (approach_handover) state_next = rail_end ? FAILED : ACQUIRE;
                 ACQUIRE:       if (detector_lock) state_next = LOCKED;
-                               else if (timer == 13'(ACQUIRE_LIMIT - 1) && relock) state_next = SEARCH;
-                LOCKED:        if (divide_write) state_next = PREDICT;
+                               else if (timer == 13'(ACQUIRE_LIMIT - 1) && relock)
+                                   state_next = acquire_retry ? FAILED : SEARCH;
+                LOCKED:        if (divide_request) state_next = PREDICT;
                                else if (lost) state_next = relock ? SEARCH : ACQUIRE;
-                PREDICT:       if (phase == 3'd6) state_next = RELOCK_DIVIDE;
+                PREDICT:       if (predict_done) state_next = RELOCK_DIVIDE;
                 RELOCK_DIVIDE: if (detector_lock) state_next = LOCKED;
                                else if (timer == 13'(DIVIDE_MASK - 1)) state_next = SEARCH;
                 FAILED:        ;
@@ -396,7 +439,7 @@ module nukcore_sequencer #(
     end
 
     // A divide write during a search starts it again.
-    assign entering = state_next != state || (state_next == SEARCH && divide_write);
+    assign entering = state_next != state || (state_next == SEARCH && divide_request);
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -414,10 +457,10 @@ module nukcore_sequencer #(
             search_count        <= '0;
             trim_difference     <= '0;
             slip                <= '0;
-            position            <= '0;
-            aimed               <= '0;
             divide_next         <= RESET_M;
-            icp_next            <= RESET_ICP;
+            raise               <= 1'b0;
+            predict_code        <= '0;
+            predict_ceiling     <= '0;
             band_next           <= RESET_BAND;
             band                <= RESET_BAND;
             icp                 <= RESET_ICP;
@@ -438,11 +481,20 @@ module nukcore_sequencer #(
             approach_stepped    <= 1'b0;
             boosted             <= 1'b0;
             icp_target          <= RESET_ICP;
+            climbing            <= 1'b0;
+            approach_top        <= CEILING;
+            acquire_retry       <= 1'b0;
         end else begin
             state <= state_next;
 
-            if (divide_write && (state != LOCKED || power_down || restart))
+            if (divide_request && (state != LOCKED || power_down || restart))
                 m <= divide_m;
+
+            // A second time-out in ACQUIRE ends the start in FAILED.
+            if (state == ACQUIRE && state_next == SEARCH && timer == 13'(ACQUIRE_LIMIT - 1) && !divide_request)
+                acquire_retry <= 1'b1;
+            else if (state_next == LOCKED || state_next == START || state_next == OFF)
+                acquire_retry <= 1'b0;
 
             // Work inside a state
             case (state)
@@ -473,20 +525,25 @@ module nukcore_sequencer #(
                     end
                 end
 
+                // A raise is loaded S/64 a step of M below the predicted code
+                // and may not rise above it by more than S/16 a step.
                 PREDICT: begin
-                    if (!divider_busy && phase != 3'd6)
-                        phase <= phase + 3'd1;
-                    if (phase == 3'd1 && !divider_busy)
-                        icp_next <= quotient == '0 ? 5'd1 : quotient > 20'd31 ? 5'd31 : quotient[4:0];
-                    // Approach a higher frequency from below.
-                    if (phase == 3'd3 && !divider_busy)
-                        aimed <= raising ? quotient[16:0] - {9'd0, band_step[9:2]} : quotient[16:0];
-                    if (phase == 3'd4 && below_origin) begin
-                        band_next <= 4'd0;
-                        phase     <= 3'd6;
+                    if (phase == 3'd0) begin
+                        phase           <= 3'd1;
+                        raise           <= modulus_change > 0;
+                        band_next       <= band;
+                        predict_code    <= $signed({7'd0, level[20:10]}) + shift -
+                                           (modulus_change > 0 ? margin_below : 18'sd0);
+                        predict_ceiling <= $signed({7'd0, level[20:10]}) + shift + margin_above;
+                    end else if (move_up) begin
+                        band_next       <= band_next + 4'd1;
+                        predict_code    <= predict_code - band_span;
+                        predict_ceiling <= predict_ceiling - band_span;
+                    end else if (move_down) begin
+                        band_next       <= band_next - 4'd1;
+                        predict_code    <= predict_code + band_span;
+                        predict_ceiling <= predict_ceiling + band_span;
                     end
-                    if (phase == 3'd5 && !divider_busy)
-                        band_next <= quotient > 20'd15 ? 4'd15 : quotient[3:0];
                 end
 
                 SOLVE: if (phase == 3'd0) phase <= 3'd1;
@@ -525,7 +582,8 @@ module nukcore_sequencer #(
             if (approaching) begin
                 if (approach_decide) begin
                     approach_timer   <= approach_wait;
-                    approach_step    <= step_next;
+                    approach_step    <= climbing && !early ? approach_step : step_next;
+                    climbing         <= climbing && !early && approach_raised < {1'b0, approach_ceiling};
                     approach_up      <= !early;
                     approach_stepped <= 1'b1;
                     approaching      <= !approach_last;
@@ -533,7 +591,7 @@ module nukcore_sequencer #(
                     approach_timer <= approach_timer - 5'd1;
                 end
             end
-            if (boosted && state_next == LOCKED) begin
+            if (boosted && (approach_handover || state_next == LOCKED)) begin
                 icp     <= icp_target;
                 boosted <= 1'b0;
             end
@@ -543,7 +601,8 @@ module nukcore_sequencer #(
                 approach_timer   <= 5'(APPROACH_SETTLE - 1);
                 approach_stepped <= 1'b0;
                 approach_step  <= state_next == SOLVE ? 18'(APPROACH_START * 128) * {14'd0, modulus} :
-                                                        18'(DIVIDE_START * 1024);
+                                  raise ? raise_step : 18'(DIVIDE_START * 1024);
+                climbing       <= state_next == RELOCK_DIVIDE && raise;
             end
 
             // Work on entering a state
@@ -648,12 +707,12 @@ module nukcore_sequencer #(
                     PREDICT: begin
                         phase       <= '0;
                         divide_next <= divide_m;
-                        position    <= band_base + origin + {6'd0, code_int};
                     end
 
                     RELOCK_DIVIDE: begin
                         timer          <= '0;
                         m              <= divide_next;
+                        approach_top   <= {ceiling_next, 10'd0};
                         band           <= band_next;
                         icp            <= boost({1'b0, icp_next});
                         icp_target     <= icp_next;
@@ -727,7 +786,7 @@ module nukcore_sequencer #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             fixed_gear <= 1'b0;
-        else if (approach_handover)
+        else if (approach_handover && state_next != FAILED)
             fixed_gear <= 1'b1;
         else if (state_next != ACQUIRE && state_next != RELOCK_DIVIDE)
             fixed_gear <= 1'b0;

@@ -745,13 +745,32 @@ module nukcore_logic_tb;
         check($sformatf("lock asserts with alternating signs in the finest gear (cycle %0d)", lock_cycle),
               lock_cycle >= 63 && lock_cycle < 130 && lock);
         check("enable stays low before the first lock and is set after it", ok && en);
+        // GEAR is read one edge after its address, and its snapshot is taken
+        // on the edge before, so the address leaves it after each read.
         early = 1'b1;
-        cycle(255);
-        check("lock holds through 255 equal signs", lock && gear == 5'd16);
+        cycle(254);
+        read(GEAR, data[0]);
+        reg_addr = STATUS;
+        check($sformatf("lock holds through 255 equal signs with no raise counted (GEAR %h)", data[0]),
+              lock && gear == 5'd16 && data[0] == 8'h10);
         cycle(2);
-        check("lock drops when the gear leaves the finest step", !lock && gear == 5'd15);
-        cycle(8);
-        check("enable stays set after lock drops", en && !lock);
+        read(GEAR, data[0]);
+        reg_addr = STATUS;
+        check($sformatf("a gear raise in lock keeps the flag and is counted in GEAR[7:5] (GEAR %h, state %0d)",
+                        data[0], state),
+              lock && gear == 5'd15 && state == LOCKED && data[0] == 8'h2f);
+        cycle(18);
+        read(GEAR, data[0]);
+        reg_addr = STATUS;
+        check($sformatf("a raise outside the finest gear is not counted again (GEAR %h)", data[0]),
+              lock && gear == 5'd14 && data[0] == 8'h2e);
+        early = 1'b0;
+        for (int i = 0; i < 12; i++) begin
+            early = !early;
+            cycle(1);
+        end
+        check($sformatf("lock and enable held while the gear returns to the finest (gear %0d)", gear),
+              en && lock && gear == 5'd16);
 
         // No lock with a constant sign
         start(1024, 16, 1'b0);
@@ -1018,6 +1037,9 @@ module nukcore_logic_tb;
         check($sformatf("first step of 64 LSB 28 cycles into SOLVE, then %0d steps shrinking by 1.49, 7 cycles apart or 3 to 7 on a reversal (%0d)",
                         steps - 1, reversals),
               steps_ok && spacing == 28 && steps == 14 && reversals > 0 && gear == 5'd10 && state == ACQUIRE);
+        check($sformatf("pump at its trimmed code %0d on entering ACQUIRE, before the lock window (icp %0d)",
+                        rounded_code(5, int'(dut.sequencer.trim_difference)), icp),
+              state == ACQUIRE && int'(icp) == rounded_code(5, int'(dut.sequencer.trim_difference)));
         check($sformatf("approximation ends within 1 LSB of the target in gear 10 (%.2f, target %.2f)",
                         real'(accumulator) / 1024.0, target_level() / 1024.0),
               real'(accumulator) > target_level() - 1024.0 && real'(accumulator) < target_level() + 1024.0);
@@ -1108,6 +1130,64 @@ module nukcore_logic_tb;
         write(CONTROL, ENABLE | RELOCK | RESTART);
         wait_lock(1000, cycles);
         check($sformatf("a restart leaves the error state and locks (%0d cycles)", cycles), cycles > 0 && cycles < 750);
+
+        // Search tolerance scaled to the DAC's reach. Band 15 reads 28 or 29
+        // counts at N = 16, 3 or 4 from the target, while the DAC reaches
+        // 2.75 counts there with the reset DAC LSB.
+        calibrate(8, 3575.0 / 5213.0, 1.0, found_band, icp_trim, lock_cycles);
+        wait_state(FAILED, 400, cycles);
+        read(SEARCH_COUNT, data[0]);
+        check($sformatf("N = 16, band 15 three or four counts slow: error state from the search (count %0d, band %0d)",
+                        data[0], found_band),
+              state == FAILED && found_band < 0 && (data[0] == 8'd28 || data[0] == 8'd29) && !lock && !en);
+        power_up(8, 3687.5 / 5213.0, 1.0);
+        write(LOCK_RANGE, 8'hf4);
+        wait_state(TRIM_UP, 300, cycles);
+        read(SEARCH_COUNT, data[0]);
+        check($sformatf("with a DAC LSB of 400 kHz three counts are within reach (count %0d, state %0d)", data[0], state),
+              cycles > 0 && (data[0] == 8'd29 || data[0] == 8'd30));
+        write(LOCK_RANGE, 8'hb4);
+
+        // An approximation that ends at a rail in band 15 or band 0. The ring
+        // slows or speeds up between the search and the trim, so the trim
+        // predicts a code at the rail and the balance lies beyond it.
+        power_up(8, 3800.0 / 5213.0, 1.0);
+        wait_state(TRIM_UP, 300, cycles);
+        found_band = int'(band);
+        ring_scale = 0.70;
+        wait_state(FAILED, 800, lock_cycles);
+        read(STATUS, data[0]);
+        check($sformatf("approximation at the top rail in band 15: error state (band %0d, code %0d, status %h, %0d cycles after the trim)",
+                        found_band, code, data[0], lock_cycles),
+              found_band == 15 && lock_cycles > 272 && data[0] == {FAILED, 4'b0100} && code >= 11'd2046 &&
+              !lock && !en && !cp_en);
+        power_up(4, 2050.0 / 1463.0, 1.0);
+        wait_state(TRIM_UP, 300, cycles);
+        found_band = int'(band);
+        ring_scale = 1.9;
+        wait_state(FAILED, 800, lock_cycles);
+        read(STATUS, data[0]);
+        check($sformatf("approximation at the bottom rail in band 0: error state (band %0d, code %0d, status %h, %0d cycles after the trim)",
+                        found_band, code, data[0], lock_cycles),
+              found_band == 0 && lock_cycles > 272 && data[0] == {FAILED, 4'b0100} && code <= 11'd1 &&
+              !lock && !en && !cp_en);
+
+        // ACQUIRE without lock: the first time-out searches again, the second
+        // ends in the error state. A constant sign keeps the detector off.
+        power_up(8, 1.0, 1.0);
+        wait_state(ACQUIRE, 800, cycles);
+        sign_model = 1'b0;
+        early      = 1'b1;
+        wait_state(SEARCH, 4200, cycles);
+        read(STATUS, data[0]);
+        check($sformatf("first ACQUIRE time-out searches again (%0d cycles, status %h)", cycles, data[0]),
+              cycles == 4096 && !data[0][2] && data[0][7:4] == SEARCH && !lock);
+        wait_state(ACQUIRE, 800, cycles);
+        wait_state(FAILED, 4200, lock_cycles);
+        read(STATUS, data[0]);
+        check($sformatf("second ACQUIRE time-out: error state (%0d cycles, status %h)", lock_cycles, data[0]),
+              lock_cycles == 4096 && data[0] == {FAILED, 4'b0100} && !lock && !en && !cp_en);
+        calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
 
         // Power-down
         write(BAND_STEP, 8'd191);
@@ -1274,29 +1354,80 @@ module nukcore_logic_tb;
               cycles > 0 && band == 4'(nearest_band(4, 1.0)) && en);
 
         // Divide change down and up
+        // The prediction moves the code by 16 k (M' - M) LSB and carries it
+        // across bands of 760 LSB. The model's LSB of 0.33 MHz lies 1.8 %
+        // below the 336 kHz of the field, so the code lands about 110 LSB high.
         calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
-        losses = 0;
+        losses      = 0;
+        code_before = int'(accumulator) / 1024;
+        band_before = int'(band);
         write(DIVIDE, 8'd3);
         wait_state(RELOCK_DIVIDE, 100, cycles);
-        check($sformatf("divide 16 to 8: pump code halved, band %0d and code %0d predicted (cycle %0d)",
-                        band, code, cycles),
+        target = code_before - 16 * 93 * 4 + (band_before - int'(band)) * 760;
+        check($sformatf("divide 16 to 8 in %0d cycles: pump code halved, band %0d and code %0d predicted (%0d expected, balance %.0f)",
+                        cycles, band, code, target, target_level() / 1024.0),
               m == 3'd3 && dut.sequencer.icp_target == dut.sequencer.icp_next && dut.sequencer.icp_target == 5'd5 &&
-              icp == 5'd15 && en &&
-              band == 4'(nearest_band(4, 1.0)) && real'(code) > target_level() / 1024.0 - 40.0 &&
-              real'(code) < target_level() / 1024.0 + 40.0);
+              icp == 5'd15 && en && cycles == 22 &&
+              band == 4'(nearest_band(4, 1.0)) && int'(code) >= target - 1 && int'(code) <= target + 1 &&
+              real'(code) > target_level() / 1024.0 && real'(code) < target_level() / 1024.0 + 140.0);
         wait_lock(256, cycles);
         cycle(2);
         check($sformatf("relock at N = 8 within 256 cycles, enable held, pump back at code 5 (%0d)", cycles),
               cycles > 0 && en && losses == 0 && state == LOCKED && icp == 5'd5);
+        // A write of the present ratio would reload the path in gear 0.
+        gear_before = int'(gear);
+        ok          = 1'b1;
+        write(DIVIDE, 8'd3);
+        for (int i = 0; i < 300; i++) begin
+            cycle(1);
+            if (!lock || !en || state != LOCKED || int'(gear) != gear_before || m != 3'd3 || icp != 5'd5)
+                ok = 1'b0;
+        end
+        check($sformatf("a DIVIDE write of the present ratio in lock is ignored (gear %0d, state %0d)", gear, state),
+              ok && losses == 0);
+
+        // A raise is loaded 44 LSB below the prediction (11 LSB a step of M)
+        // and climbs in capped steps to a ceiling 188 LSB above it. The ring
+        // is made 1 % slower on the write, so the balance lies above the
+        // ceiling, and is then set to balance where the approximation ended.
+        code_before = int'(accumulator) / 1024;
+        band_before = int'(band);
         write(DIVIDE, 8'd7);
+        ring_scale = 0.99;
         wait_state(RELOCK_DIVIDE, 100, cycles);
-        check($sformatf("divide 8 to 16: approach from below (code %0d, target %.0f, icp %0d)",
-                        code, target_level() / 1024.0, icp),
-              m == 3'd7 && dut.sequencer.icp_target == 5'd10 && icp == 5'd30 &&
-              real'(code) < target_level() / 1024.0 - 100.0 && en);
+        target = code_before + 16 * 93 * 4 + 188 - (int'(band) - band_before) * 760;
+        check($sformatf("divide 8 to 16: loaded 232 LSB below the ceiling, which is the prediction plus 188 LSB (code %0d, ceiling %0d, expected %0d, icp %0d)",
+                        int'(accumulator) / 1024, int'(dut.sequencer.approach_top) / 1024, target, icp),
+              m == 3'd7 && dut.sequencer.icp_target == 5'd10 && icp == 5'd30 && en &&
+              int'(dut.sequencer.approach_top) / 1024 >= target - 1 && int'(dut.sequencer.approach_top) / 1024 <= target + 1 &&
+              int'(dut.sequencer.approach_top) - int'(accumulator) == 232 * 1024 &&
+              real'(accumulator) < target_level());
+        target       = int'(dut.sequencer.approach_top);
+        step         = 0;
+        steps        = 0;
+        previous_acc = int'(accumulator);
+        ok           = 1'b1;
+        for (int i = 0; i < 256 && state == RELOCK_DIVIDE && dut.sequencer.approaching; i++) begin
+            cycle(1);
+            if (int'(accumulator) - previous_acc > step)
+                step = int'(accumulator) - previous_acc;
+            if (int'(accumulator) > previous_acc)
+                steps++;
+            if (int'(accumulator) > target)
+                ok = 1'b0;
+            previous_acc = int'(accumulator);
+        end
+        check($sformatf("every upward step of a raise at most 93 x 480/1024 LSB (%0d steps up, largest %0d/1024)",
+                        steps, step),
+              step == 93 * 480 && steps >= 5);
+        check($sformatf("the raise stops at its ceiling (accumulator %.2f, ceiling %.2f)",
+                        real'(accumulator) / 1024.0, real'(target) / 1024.0),
+              ok && int'(accumulator) >= target - 1024);
+        ring_scale = 4000.0 / ((real'(band) + ORIGIN) * BAND_MHZ + real'(accumulator) / 1024.0 * LSB_MHZ);
         wait_lock(256, cycles);
         cycle(2);
-        check($sformatf("relock at N = 16 within 256 cycles (%0d)", cycles), cycles > 0 && losses == 0);
+        check($sformatf("relock at N = 16 once the ring balances at the ceiling (%0d)", cycles),
+              cycles > 0 && losses == 0 && state == LOCKED);
 
         // Divide change with a prediction 20 % wrong
         write(DIVIDE, 8'd3);
