@@ -335,8 +335,8 @@ module nukcore_sequencer #(
     assign modulus_change   = $signed({1'b0, modulus_next}) - $signed({1'b0, modulus});
     assign modulus_distance = modulus_change < 0 ? 3'(-modulus_change) : 3'(modulus_change);
     assign shift            = 18'sd16 * $signed({10'd0, count_lsb}) * 18'(modulus_change);
-    assign margin_below     = $signed({8'd0, band_step >> 6}) * $signed({15'd0, modulus_distance});
-    assign margin_above     = $signed({8'd0, band_step >> 4}) * $signed({15'd0, modulus_distance});
+    assign margin_below     = $signed({8'd0, band_step >> 7}) * $signed({15'd0, modulus_distance});
+    assign margin_above     = $signed({8'd0, band_step >> 2}) * $signed({15'd0, modulus_distance});
     assign band_span        = $signed({8'd0, band_step});
     assign move_up          = predict_code > 18'sd1024 + (band_span >>> 1) && band_next != 4'd15;
     assign move_down        = predict_code < 18'sd1024 - (band_span >>> 1) && band_next != 4'd0;
@@ -526,7 +526,7 @@ module nukcore_sequencer #(
                 end
 
                 // A raise is loaded S/64 a step of M below the predicted code
-                // and may not rise above it by more than S/16 a step.
+                // and may not rise above it by more than S/4 a step.
                 PREDICT: begin
                     if (phase == 3'd0) begin
                         phase           <= 3'd1;

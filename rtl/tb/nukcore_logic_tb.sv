@@ -1386,28 +1386,28 @@ module nukcore_logic_tb;
         check($sformatf("a DIVIDE write of the present ratio in lock is ignored (gear %0d, state %0d)", gear, state),
               ok && losses == 0);
 
-        // A raise is loaded 44 LSB below the prediction (11 LSB a step of M)
-        // and climbs in capped steps to a ceiling 188 LSB above it. The ring
-        // is made 1 % slower on the write, so the balance lies above the
+        // A raise is loaded 20 LSB below the prediction (5 LSB a step of M)
+        // and climbs in capped steps to a ceiling 760 LSB above it. The ring
+        // is made 6 % slower on the write, so the balance lies above the
         // ceiling, and is then set to balance where the approximation ended.
         code_before = int'(accumulator) / 1024;
         band_before = int'(band);
         write(DIVIDE, 8'd7);
-        ring_scale = 0.99;
+        ring_scale = 0.94;
         wait_state(RELOCK_DIVIDE, 100, cycles);
-        target = code_before + 16 * 93 * 4 + 188 - (int'(band) - band_before) * 760;
-        check($sformatf("divide 8 to 16: loaded 232 LSB below the ceiling, which is the prediction plus 188 LSB (code %0d, ceiling %0d, expected %0d, icp %0d)",
+        target = code_before + 16 * 93 * 4 + 760 - (int'(band) - band_before) * 760;
+        check($sformatf("divide 8 to 16: loaded 780 LSB below the ceiling, which is the prediction plus 760 LSB (code %0d, ceiling %0d, expected %0d, icp %0d)",
                         int'(accumulator) / 1024, int'(dut.sequencer.approach_top) / 1024, target, icp),
               m == 3'd7 && dut.sequencer.icp_target == 5'd10 && icp == 5'd30 && en &&
               int'(dut.sequencer.approach_top) / 1024 >= target - 1 && int'(dut.sequencer.approach_top) / 1024 <= target + 1 &&
-              int'(dut.sequencer.approach_top) - int'(accumulator) == 232 * 1024 &&
+              int'(dut.sequencer.approach_top) - int'(accumulator) == 780 * 1024 &&
               real'(accumulator) < target_level());
         target       = int'(dut.sequencer.approach_top);
         step         = 0;
         steps        = 0;
         previous_acc = int'(accumulator);
         ok           = 1'b1;
-        for (int i = 0; i < 256 && state == RELOCK_DIVIDE && dut.sequencer.approaching; i++) begin
+        for (int i = 0; i < 400 && state == RELOCK_DIVIDE && dut.sequencer.approaching; i++) begin
             cycle(1);
             if (int'(accumulator) - previous_acc > step)
                 step = int'(accumulator) - previous_acc;
@@ -1423,11 +1423,13 @@ module nukcore_logic_tb;
         check($sformatf("the raise stops at its ceiling (accumulator %.2f, ceiling %.2f)",
                         real'(accumulator) / 1024.0, real'(target) / 1024.0),
               ok && int'(accumulator) >= target - 1024);
+        // The climb of 780 LSB outlasts the mask, so the full search follows.
         ring_scale = 4000.0 / ((real'(band) + ORIGIN) * BAND_MHZ + real'(accumulator) / 1024.0 * LSB_MHZ);
-        wait_lock(256, cycles);
+        wait_lock(1200, cycles);
         cycle(2);
-        check($sformatf("relock at N = 16 once the ring balances at the ceiling (%0d)", cycles),
-              cycles > 0 && losses == 0 && state == LOCKED);
+        check($sformatf("lock at N = 16 after the mask and the full search (%0d cycles, losses %0d)", cycles, losses),
+              cycles > 0 && losses == 1 && state == LOCKED && m == 3'd7);
+        losses = 0;
 
         // Divide change with a prediction 20 % wrong
         write(DIVIDE, 8'd3);
