@@ -11,6 +11,8 @@ module nukcore_loop_bench;
     localparam real REF_PERIOD_NS  = 4.0;
     localparam real LOCK_LIMIT_NS  = 3000.0;
     localparam real SETUP_LIMIT_NS = 10000.0;
+    localparam real HOLD_NS        = 10000.0;
+    localparam real ERROR_LIMIT_NS = 40000.0;
     localparam real CROSSOVER_HZ   = 4.0e6;
     localparam real TWO_PI         = 6.283185307179586;
 
@@ -135,6 +137,8 @@ module nukcore_loop_bench;
     int         searched_band      = -1;
     real        en_low_since       = 0.0;
     logic [3:0] last_state         = START;
+    bit         watching           = 1'b0;
+    int         watched_low        = 0;
 
     function automatic bit calibrating(input logic [3:0] value);
         return value == BIAS || value == SEARCH || value == NEXT || value == TRIM_UP || value == TRIM_DN ||
@@ -152,6 +156,8 @@ module nukcore_loop_bench;
             end
         end
 
+        if (watching && (lock !== 1'b1 || en !== 1'b1 || state != LOCKED))
+            watched_low++;
         if (state == SEARCH && last_state != SEARCH)
             search_entries++;
         if (last_state == LOCKED && state != LOCKED && state != PREDICT)
@@ -459,16 +465,19 @@ module nukcore_loop_bench;
     endtask
 
     // A calibration that must end in the error state and stay there
-    task automatic failing_case(input string name);
+    task automatic failing_case(input string name, input int modulus, input real limit_ns);
         bit   reached;
         int   edges;
+        int   searches;
         logic [7:0] status;
 
-        power_up(8);
-        wait_state(FAILED, LOCK_LIMIT_NS, reached);
+        searches = search_entries;
+        power_up(modulus);
+        wait_state(FAILED, limit_ns, reached);
         read_register(STATUS, status);
         check({name, "_state"}, reached && status[2] === 1'b1 && status[7:4] == FAILED,
-              $sformatf("state %0d, STATUS %02h, band %0d, icp %0d", state, status, band, icp));
+              $sformatf("state %0d after %0.0f ns, STATUS %02h, band %0d, code %0d, icp %0d, %0d searches", state,
+                        $realtime - start_time, status, band, code, icp, search_entries - searches));
         count_output(500, edges);
         check({name, "_outputs"}, state == FAILED && lock === 1'b0 && en === 1'b0 && cp_en === 1'b0 && edges == 0,
               $sformatf("after 2 us: lock %b en %b cp_en %b, %0d clk_out edges", lock, en, cp_en, edges));
@@ -544,11 +553,59 @@ module nukcore_loop_bench;
     task automatic error_cases();
         restore_parameters();
         scale_ring(0.6, 0, BANDS - 1);
-        failing_case("calibration_error");
+        failing_case("calibration_error", 8, LOCK_LIMIT_NS);
 
         restore_parameters();
         scale_gain(0.1, 1.0);
-        failing_case("trim_error");
+        failing_case("trim_error", 8, LOCK_LIMIT_NS);
+    endtask
+
+    // H4: targets just beyond the DAC's reach end in the error state instead
+    // of searching again for ever.
+    task automatic reach_cases();
+        restore_parameters();
+        scale_ring(0.72, 0, BANDS - 1);
+        failing_case("reach_072_n16", 8, ERROR_LIMIT_NS);
+
+        restore_parameters();
+        scale_ring(0.99 * 4.0e9 / base_ring[BANDS - 1][2], 0, BANDS - 1);
+        failing_case("reach_top_n16", 8, ERROR_LIMIT_NS);
+
+        restore_parameters();
+        scale_ring(1.01 * 2.0e9 / base_ring[0][0], 0, BANDS - 1);
+        failing_case("reach_bottom_n8", 4, ERROR_LIMIT_NS);
+    endtask
+
+    // H1: without noise the flag, once risen after a full start, stays up
+    task automatic hold_cases();
+        bit  locked;
+        int  drops;
+        int  raises;
+        real began;
+        logic [4:0] last_gear;
+
+        for (int modulus = 8; modulus >= 4; modulus -= 4) begin
+            restore_parameters();
+            noise = 1'b0;
+            power_up(modulus);
+            expect_lock($sformatf("quiet_n%0d", 2 * modulus), modulus, 1'b0, locked);
+            drops     = 0;
+            raises    = 0;
+            last_gear = gear;
+            began     = $realtime;
+            while (locked && $realtime - began < HOLD_NS) begin
+                @(negedge ref_clk);
+                if (lock !== 1'b1)
+                    drops++;
+                if (gear < last_gear && state == LOCKED)
+                    raises++;
+                last_gear = gear;
+            end
+            check($sformatf("flag_held_n%0d", 2 * modulus), locked && drops == 0 && state == LOCKED,
+                  $sformatf("lock flag low in %0d cycles of %0.0f us after the first lock, %0d gear raises, state %0d",
+                            drops, 1.0e-3 * HOLD_NS, raises, state));
+            noise = 1'b1;
+        end
     endtask
 
     // S6: a divide change to N = 8 whose prediction is 20 % wrong, after a
@@ -567,6 +624,33 @@ module nukcore_loop_bench;
         if (!locked)
             return;
         cycles(64);
+
+        // H3: a write of the present ratio leaves the loop alone.
+        begin
+            int   edges;
+            int   low_edges;
+            int   high_edges;
+
+            low_edges   = 1 << 30;
+            high_edges  = 0;
+            searches    = search_entries;
+            watched_low = 0;
+            watching    = 1'b1;
+            write_register(DIVIDE, 8'd7);
+            for (int window = 0; window < 16; window++) begin
+                count_output(16, edges);
+                if (edges < low_edges)
+                    low_edges = edges;
+                if (edges > high_edges)
+                    high_edges = edges;
+            end
+            watching = 1'b0;
+            check("divide_same_ratio", watched_low == 0 && search_entries == searches &&
+                  low_edges >= 16 * 16 - 1 && high_edges <= 16 * 16 + 1,
+                  $sformatf("lock, en or LOCKED missing in %0d cycles, %0d to %0d clk_out edges in 16 reference cycles",
+                            watched_low, low_edges, high_edges));
+        end
+
         searches   = search_entries;
         violations = 0;
         began      = $realtime;
@@ -878,6 +962,8 @@ module nukcore_loop_bench;
         if (only == "" || only == "counter")  counter_cases();
         if (only == "" || only == "trim")     trim_cases();
         if (only == "" || only == "error")    error_cases();
+        if (only == "" || only == "reach")    reach_cases();
+        if (only == "" || only == "hold")     hold_cases();
         if (only == "" || only == "divide")   divide_cases();
         if (only == "" || only == "slip")     slip_cases();
         if (only == "" || only == "jitter")   jitter_case();
