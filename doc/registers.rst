@@ -56,7 +56,8 @@ read-write pairs at 0x3 to 0x9 it is the reset value of the override register.
      - DIVIDE
      - rw
      - RESET_M (7)
-     - [2:0] m = M - 1. A write starts a divide change. Values below 3 are
+     - [2:0] m = M - 1. A write starts a divide change, except in LOCKED when
+       it equals the present value, where it is ignored. Values below 3 are
        taken as 3. A read returns the modulus at the output, which changes
        when the divide change applies it.
    * - 0x2
@@ -103,6 +104,7 @@ read-write pairs at 0x3 to 0x9 it is the reset value of the override register.
      - rw
      - RESET_GEAR (16)
      - [4:0] read: integral gear. Write: override gear (above 16 loads as 16).
+       [7:5] read only: gear raises in lock, section 4
    * - 0xA
      - LOCK_WINDOWS
      - rw
@@ -201,7 +203,7 @@ The bits of STATUS are listed below.
      - Function
    * - 0
      - lock
-     - the lock output
+     - the lock output, set on entering LOCKED and held there
    * - 1
      - lost
      - sticky loss of lock, set by a slip of 2 or more, the DAC code at a rail
@@ -209,7 +211,7 @@ The bits of STATUS are listed below.
        Writing 1 clears it.
    * - 2
      - error
-     - calibration failed, section 5 of the sequencer description
+     - calibration failed, section 7 of the sequencer description
    * - 3
      - en
      - the output enable
@@ -270,12 +272,20 @@ The sequencer states are listed below.
      - FAILED
      - error state
 
+GEAR[7:5] counts the times that the integral path has left the finest gear in
+LOCKED since LOCKED was last entered, and saturates at 7. Such a raise follows
+256 equal BBPD signs. It is not a loss of lock, and the lock flag stays set. The
+field reads 0 outside LOCKED. GEAR[7:5] is read live, while GEAR[4:0] is part of
+the snapshot of section 2.
+
 5. DAC LSB
 ==========
 
 LOCK_RANGE[7:4] sets the DAC LSB that turns the trim counts into a predicted DAC
-code (section 4 of the sequencer description). The field selects the number of
-half LSB a count at M = 8 from the table below. The ring's LSB is about 0.33 MHz
+code (section 4 of the sequencer description). The field selects the number k of
+half LSB a count at M = 8 from the table below. The same k sets the search
+tolerance, the predicted code of a divide change and the step of a raise
+(sections 2 and 6 of the sequencer description). The ring's LSB is about 0.33 MHz
 at tt, 0.29 MHz at ss and 0.35 MHz at ff, and the field should be set to the
 nearest value before a start. An error of 5 % in the LSB moves the prediction by
 5 % of its offset from mid code, which the approximation absorbs.

@@ -50,7 +50,7 @@ The start-up steps and their lengths in reference cycles are listed below.
      - pump boosted, DAC code set by successive approximation
    * - ACQUIRE
      - 64 to lock
-     - integral path held in gear 10, pump boosted until lock
+     - integral path held in gear 10, pump at its trimmed code
 
 The integral path holds its accumulator from START to APPROACH, so the DAC stays
 at mid code through the search and the trim and moves only by the prediction and
@@ -114,8 +114,18 @@ nearer 32 is taken, the lower one on a tie. With the DAC reach of 1.25 band step
 each way, this leaves margin for a count error of 1. When all four trials are kept
 the search ends at band 15 without the fifth window.
 
-The search fails when the count of the kept band is more than SEARCH_TOLERANCE (4)
-from 32, which happens only when band 0 is too fast or band 15 too slow.
+The search fails when the kept band cannot reach the target with the DAC. One
+count of the search is M x 15.6 MHz, which is k M half LSB for the k of the DAC
+LSB field (register map, section 5), and the DAC reaches 1024 LSB each way from
+mid code. The kept band's distance d from 32 counts must therefore meet
+
+.. math::
+
+   d\,k\,M \le 2048,
+
+the parameter SEARCH_REACH. With the reset value of k (93) this allows 5 counts
+at N = 8, 4 at N = 10, 3 at N = 12 and 14, and 2 at N = 16. A larger distance
+happens only when band 0 is too fast or band 15 too slow, and it ends in FAILED.
 
 3. Gain trim
 ============
@@ -176,7 +186,8 @@ code that the trim will find, and on the first SOLVE cycle the accumulator is se
 to the predicted code. The loop is then closed on the proportional path alone.
 Its static phase error is proportional to the remaining frequency error, and the
 boost shortens its settling from about 10 cycles a time constant to 3 to 7. On
-entering APPROACH the pump moves to min(31, 3 c).
+entering APPROACH the pump moves to min(31, 3 c), and it returns to c on the
+edge that hands over to ACQUIRE.
 
 The approximation takes its first decision 28 cycles after SOLVE is entered.
 Each decision moves the accumulator by the present step, down when early is 1 and
@@ -189,8 +200,10 @@ a sign in the step's direction needs the full wait. Because the steps shrink by
 less than 2, the steps that follow can also make up a decision taken while the
 phase still carries part of the response to earlier steps. The decision whose
 next step would fall below 1/4 LSB loads the integral path at its result in
-gear 10 (1/16 LSB a cycle) and enters ACQUIRE. This takes 14 decisions at M = 6
-to 8 and 13 at M = 4 and 5.
+gear 10 (1/16 LSB a cycle), returns the pump to code c and enters ACQUIRE. This
+takes 14 decisions at M = 6 to 8 and 13 at M = 4 and 5. When that result lies
+within RAIL_END (2) LSB of code 0 in band 0, or of code 2047 in band 15, the
+target is out of reach and the state moves to FAILED instead.
 
 In ACQUIRE the accumulator follows the BBPD in gear 10, and the gear is held
 there: a reversal does not make it finer and a run of equal signs does not make
@@ -199,13 +212,16 @@ steps, the delta-sigma ripple and noise can end the approximation 1 to 2 LSB fro
 the balance. The finest step (1/1024 LSB a cycle) moves the code by 1/16 LSB in a
 64-cycle window, so such a residual held the BBPD at one sign for several
 windows, while gear 10 crosses 4 LSB in one window and its bang-bang ripple stays
-well inside the detector's code tolerance. The lock detector runs in this gear
-with its window and tolerance from the registers. On the edge after the detector
-asserts, the state moves to LOCKED, the integral path moves to the finest gear
-with its level kept, the pump returns to code c, and the lock flag and en are
+well inside the detector's code tolerance. The pump is already at code c when the
+window counts, so the balance that the window sees is the one that lock keeps. The
+lock detector runs in this gear with its window and tolerance from the registers.
+On the edge after the detector asserts, the state moves to LOCKED, the integral
+path moves to the finest gear with its level kept, and the lock flag and en are
 set. Without a lock 4096 cycles into ACQUIRE, the search restarts if automatic
-relock is on. An override start enters ACQUIRE in the override gear with the
-gears free, and the detector then runs only in the finest gear.
+relock is on. A second such time-out before the next lock ends in FAILED. An
+override start enters ACQUIRE in the override gear with the gears free, and the
+detector then runs only in the finest gear, where the lock flag rises with the
+detector, one edge ahead of LOCKED.
 
 5. Supervision in lock
 ======================
@@ -220,8 +236,11 @@ The rules below apply in LOCKED.
    a band remains on that side. On the same edge the band moves by one and the
    accumulator moves back by BAND_STEP x 4 LSB, so the DAC code and the band change
    together. A band step is followed by a hold-off of 256 cycles before the next.
-3. The lock flag follows the lock detector and can drop when the gear leaves the
-   finest step. This is not a loss of lock, and the state stays LOCKED.
+3. The lock flag is set in every cycle of LOCKED. It falls only when LOCKED is
+   left, which happens on a loss of lock, power-down, a restart or a divide
+   change. When 256 equal signs move the integral path out of the finest gear,
+   the flag stays set and the raise is counted in GEAR[7:5] (register map,
+   section 4).
 
 A loss of lock sets the sticky bit in STATUS. With automatic relock the band search
 restarts at once with en low, followed by the trim and the hand-over. Without it
@@ -230,12 +249,15 @@ the loop stays closed in ACQUIRE with en unchanged.
 6. Divide change
 ================
 
-A write to DIVIDE in LOCKED starts a divide change. In PREDICT the new pump code,
-band and DAC code are computed with the divider while the loop stays locked at the
-old modulus (67 cycles). The ring frequency is taken as proportional to its
-current, counted in DAC LSB as P = (band + 4.5) S + code, where S is the band step
-and 4.5 band steps stand for the base and transconductor currents at band 0. The
-predicted values are listed below.
+A write to DIVIDE in LOCKED with a new ratio starts a divide change. A write of
+the present ratio is ignored there, so the loop, the lock flag and clk_out are
+left alone. The lock flag falls on entering PREDICT, where the new pump code,
+band and DAC code are worked out while the loop stays locked at the old modulus.
+The lock point runs at 2 M x 250 MHz, which is 16 k M LSB for the k of the DAC
+LSB field, so the new ratio M' lies 16 k (M' - M) LSB from the present code, and
+the origin of the ring's current drops out. The pump code is scaled by the
+divider while the code is carried across one band step S (BAND_STEP) a cycle,
+which takes 22 cycles in all. The predicted values are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -244,29 +266,54 @@ predicted values are listed below.
    * - Quantity
      - Value
    * - pump code
-     - round(icp M_new / M_old), limited to 1 to 31
-   * - position
-     - P' = round(P M_new / M_old), less S/4 when M_new > M_old
+     - round(icp M' / M), limited to 1 to 31
+   * - aimed code
+     - code + 16 k (M' - M), in the present band, less (S/128) (M' - M) in a
+       raise
    * - band
-     - round((P' - 1024 - 4.5 S) / S), limited to 0 to 15
+     - the present band moved one step at a time, while a band remains, until
+       the aimed code lies within S/2 of mid code
    * - DAC code
-     - P' - (band + 4.5) S, limited to 0 to 2047
+     - the aimed code less S for each band moved up (plus S for each band down),
+       limited to 0 to 2047
+   * - ceiling of a raise
+     - the same code without the margin, plus (S/4) (M' - M)
 
-The S/4 offset makes the loop approach a higher frequency from below. On one edge
-the modulus output and band change, the pump is boosted to min(31, 3 x pump
-code) and the integral path is loaded at the predicted code in gear 0, which also
-clears the lock detector. divcnt takes the new modulus at its next terminal
-count. The approximation of section 4 then runs inside RELOCK_DIVIDE with a first
-step of 128 LSB and a full wait of 7 cycles, and its last decision loads the
-integral path in gear 10, held until LOCKED as in section 4. Loss of lock is
-masked in RELOCK_DIVIDE. When the lock detector asserts, the state returns to
-LOCKED with en held high throughout, the integral path in the finest gear and
-the pump at its predicted code. The lock flag rises at most 198 cycles after
-RELOCK_DIVIDE is entered (28 cycles of settling, 15 further steps of at most 7
-cycles, the 64-cycle window and the edge into LOCKED), 265 cycles after the
-write. When 256 cycles pass without lock,
-the sticky loss bit is set, en goes low and the full search runs, whatever the
-relock bit.
+On one edge the modulus output and band change, the pump is boosted to
+min(31, 3 x pump code) and the integral path is loaded at the predicted code in
+gear 0, which also clears the lock detector. divcnt takes the new modulus at its
+next terminal count. The approximation of section 4 then runs
+inside RELOCK_DIVIDE with a full wait of 7 cycles. Its last decision loads the
+integral path in gear 10, held until LOCKED as in section 4, and returns the pump
+to its predicted code. Loss of lock is masked in RELOCK_DIVIDE. When the lock
+detector asserts, the state returns to LOCKED with en held high throughout and
+the integral path in the finest gear. When 256 cycles pass without lock, the
+sticky loss bit is set, en goes low and the full search runs, whatever the relock
+bit.
+
+The error of the prediction is that of the DAC LSB field over the whole change,
+so the field must be set to the ring's LSB at the operating corner (register map,
+section 5).
+
+A change to a lower ratio takes a first step of 128 LSB, and its lock flag rises
+at most 198 cycles after RELOCK_DIVIDE is entered (28 cycles of settling, 15
+further steps of at most 7 cycles, the 64-cycle window and the edge into LOCKED),
+220 cycles after the write.
+
+A raise must never run clk_out faster than the new frequency by more than 1 %.
+A DAC step reaches the output at once, while the proportional path already holds
+the ring on the new frequency with the remaining shortfall as phase lag, so every
+step up adds to the output frequency before the loop can take it back. The raise
+is therefore loaded a small margin below the predicted code and climbs in steps
+of k x 480/1024 LSB (about 14.6 MHz for a correct DAC LSB field) without shrinking
+them, until the first sign calls for a step down. From there the steps shrink as
+in section 4, so no step up is larger than the first. The level is clamped at the
+ceiling, which bounds a climb on signs that still carry the lag of earlier steps.
+Each 14.6 MHz that the load lies below the balance adds one step of at most 7
+cycles, and a climb that does not end inside the 256-cycle mask runs the full
+search. The load margin is kept small because a shortfall held by the
+proportional path also shortens single periods, by 0.4 to 0.7 times the
+shortfall in the model, through the ripple of the pump's pulses.
 
 A write to DIVIDE outside LOCKED sets the modulus at once. In OFF, START, BIAS and
 FAILED nothing else happens. In every other state the search restarts, because
@@ -275,9 +322,18 @@ counts taken with the old modulus no longer hold.
 7. Errors and power-down
 ========================
 
-A search or trim that fails enters FAILED. The pump is turned off, the band and
-DAC code are held, lock and en are low, and STATUS shows the error bit and state
-15. The bias keeps running. A restart, power-down or reset leaves FAILED.
+A start that cannot succeed enters FAILED. The causes are listed below.
+
+* the kept band lies beyond the DAC's reach of the target (section 2)
+* the trim's count difference is not positive, or the trimmed pump code is 0 or
+  above 31 (section 3)
+* the approximation ends at a rail in band 0 or band 15 (section 4)
+* ACQUIRE times out a second time before a lock, with automatic relock on
+  (section 4)
+
+In FAILED the pump is turned off, the band and DAC code are held, lock and en are
+low, so clk_out is held, and STATUS shows the error bit and state 15. The bias
+keeps running. A restart, power-down or reset leaves FAILED.
 
 Power-down (the pd pin through a two-flop synchroniser, or CONTROL.power_down)
 enters OFF from any state on the next edge. On that edge cp_en, force_up,

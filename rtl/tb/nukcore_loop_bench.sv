@@ -391,8 +391,8 @@ module nukcore_loop_bench;
         wait_lock(LOCK_LIMIT_NS, lock_ns);
         locked = lock_ns >= 0.0;
 
-        // The pump runs boosted from SOLVE until LOCKED, which follows the
-        // lock flag by one edge, and takes its trimmed code there.
+        // The pump runs boosted from SOLVE to the hand-over into ACQUIRE and
+        // keeps its trimmed code from there. It is read once LOCKED is entered.
         if (trim_check) begin
             trimmed_icp = -1;
             if (locked) begin
@@ -560,7 +560,7 @@ module nukcore_loop_bench;
         failing_case("trim_error", 8, LOCK_LIMIT_NS);
     endtask
 
-    // H4: targets just beyond the DAC's reach end in the error state instead
+    // Targets just beyond the DAC's reach end in the error state instead
     // of searching again for ever.
     task automatic reach_cases();
         restore_parameters();
@@ -576,7 +576,7 @@ module nukcore_loop_bench;
         failing_case("reach_bottom_n8", 4, ERROR_LIMIT_NS);
     endtask
 
-    // H1: without noise the flag, once risen after a full start, stays up
+    // Without noise the flag, once risen after a full start, stays up
     task automatic hold_cases();
         bit  locked;
         int  drops;
@@ -625,7 +625,7 @@ module nukcore_loop_bench;
             return;
         cycles(64);
 
-        // H3: a write of the present ratio leaves the loop alone.
+        // A write of the present ratio leaves the loop alone.
         begin
             int   edges;
             int   low_edges;
