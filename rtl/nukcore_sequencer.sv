@@ -86,6 +86,7 @@ module nukcore_sequencer #(
     localparam logic [20:0] MID_LEVEL = {11'd1024, 10'd0};
     localparam logic [20:0] CEILING   = {11'd2047, 10'd0};
     localparam logic [11:0] TARGET    = 12'(SEARCH_CYCLES);
+    localparam int          FINEST    = 16;
 
     logic [3:0] state_next;
     logic       entering;
@@ -737,6 +738,39 @@ module nukcore_sequencer #(
     // ------------------------------------------------------------------------
     // Integral path control
     // ------------------------------------------------------------------------
+    // The approximation hands over in HANDOVER_GEAR, and the gear is held there
+    // until LOCKED, so that the first lock window can still move the code by
+    // about 4 LSB. Entering LOCKED moves it to the finest gear.
+    logic fixed_gear;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fixed_gear <= 1'b0;
+        else if (approach_handover && state_next != FAILED)
+            fixed_gear <= 1'b1;
+        else if (state_next != ACQUIRE && state_next != RELOCK_DIVIDE)
+            fixed_gear <= 1'b0;
+    end
+
+    // Mean level in the held gear
+    // The held gear's bang-bang cycle can leave the level a few tenths of an
+    // LSB from the balance on the edge into LOCKED, more than the finest step
+    // crosses in 256 cycles. LOCKED therefore starts from a running mean with
+    // a time constant of 16 cycles.
+    logic [24:0]        level_mean;
+    logic signed [25:0] mean_error;
+
+    assign mean_error = $signed({1'b0, level, 4'd0}) - $signed({1'b0, level_mean});
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            level_mean <= '0;
+        else if (approach_handover)
+            level_mean <= {approach_level, 4'd0};
+        else if (fixed_gear)
+            level_mean <= 25'($signed({1'b0, level_mean}) + (mean_error >>> 4));
+    end
+
     // Loads and band steps act on the edge that changes the state and band, so
     // the DAC code and the band move together.
     logic predict_set;
@@ -763,6 +797,11 @@ module nukcore_sequencer #(
                     integral_load       = 1'b1;
                     integral_load_level = {code_next, 10'd0};
                 end
+                LOCKED: begin
+                    integral_load       = fixed_gear;
+                    integral_load_level = level_mean[24:4];
+                    integral_load_gear  = 5'(FINEST);
+                end
                 default: ;
             endcase
         end else if (state == RELOCK_DIVIDE && approach_handover) begin
@@ -778,20 +817,6 @@ module nukcore_sequencer #(
     assign integral_set_level = predict_set ? predicted_level : approach_set ? approach_level :
                                 step_down ? (raised_level > {1'b0, CEILING} ? CEILING : raised_level[20:0]) :
                                             level - step_level;
-    // The approximation hands over in HANDOVER_GEAR, and the gear is held there
-    // until LOCKED, so that the first lock window can still move the code by
-    // about 4 LSB. Entering LOCKED moves it to the finest gear.
-    logic fixed_gear;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            fixed_gear <= 1'b0;
-        else if (approach_handover && state_next != FAILED)
-            fixed_gear <= 1'b1;
-        else if (state_next != ACQUIRE && state_next != RELOCK_DIVIDE)
-            fixed_gear <= 1'b0;
-    end
-
     assign integral_fix       = fixed_gear;
     assign integral_finest    = fixed_gear && state_next == LOCKED;
     assign lock_lost          = lost || (state == RELOCK_DIVIDE && state_next == SEARCH);

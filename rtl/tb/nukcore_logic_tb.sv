@@ -1043,18 +1043,33 @@ module nukcore_logic_tb;
         check($sformatf("approximation ends within 1 LSB of the target in gear 10 (%.2f, target %.2f)",
                         real'(accumulator) / 1024.0, target_level() / 1024.0),
               real'(accumulator) > target_level() - 1024.0 && real'(accumulator) < target_level() + 1024.0);
+        // LOCKED is loaded from a running mean of the held gear's level with
+        // a time constant of 16 cycles, kept here in 1/16 of a level step. The
+        // signs run five up and five down, so the level never rests on its mean.
         begin
             bit held;
-            held   = 1'b1;
-            cycles = -1;
+            int mean;
+            held       = 1'b1;
+            cycles     = -1;
+            mean       = int'(accumulator) * 16;
+            sign_model = 1'b0;
             for (int i = 1; i <= 100 && cycles < 0; i++) begin
+                previous_acc = int'(accumulator);
+                early        = (i / 5) % 2 == 1;
                 cycle(1);
-                if (lock)
+                if (lock) begin
                     cycles = i;
-                else if (gear != 5'd10)
-                    held = 1'b0;
+                end else begin
+                    mean = mean + ((previous_acc * 16 - mean) >>> 4);
+                    if (gear != 5'd10)
+                        held = 1'b0;
+                end
             end
             check("gear 10 held from the hand-over until the lock flag", held);
+            check($sformatf("LOCKED starts from the running mean of the held gear (%0d/1024, mean %0d/1024, last %0d/1024)",
+                            int'(accumulator), mean / 16, previous_acc),
+                  int'(accumulator) == mean / 16 && gear == 5'd16);
+            sign_model = 1'b1;
         end
         cycle(1);
         check($sformatf("lock 65 cycles after the hand-over, in the finest gear with the trimmed pump code (%0d, gear %0d, icp %0d)",

@@ -219,7 +219,7 @@ The items below were met while building and checking the logic.
 | Lock up to 3.4 µs with decisions 4 cycles apart | the phase still held half the response to the previous step, more than the 1.49 ratio of the steps can make up | a longer wait |
 | Lock up to 4.8 µs with a slower proportional path | with a fixed wait of 5 or 6 cycles, the copies of the parameter file in section 8 with Kp 25 % low still took wrong decisions on the lag and ran out of reach (19 of 120 runs over 3 µs on the combined file) | a sign against the last step ends the wait at once, because the lag cannot produce it, and a sign in the step's direction waits 6 cycles. 360 runs on three files then all locked within 2.83 µs |
 | Slow hand-over to the BBPD | loaded at gear 12 after the approximation, the path geared down on reversals caused by the delta-sigma ripple with 0.1 LSB left, so noise-free runs needed a second lock window, and noisy runs left 1 to 2 LSB that gear 12 corrected slowly (lock at 2.9 to 3.4 µs) | the approximation runs down to 1/32 LSB and loads gear 16 directly |
-| Lock window without both signs | returning the pump to its trimmed code on entering gear 16 tripled the phase of the remaining error and of the delta-sigma ripple | the pump stays boosted until LOCKED is entered |
+| Lock window without both signs | returning the pump to its trimmed code on entering gear 16 tripled the phase of the remaining error and of the delta-sigma ripple | the pump stayed boosted until LOCKED was entered. With the hand-over in gear 10 it now returns to its code at the hand-over, before the lock window (lock flag row below) |
 | Ring stopped after an override start from power-down (model) | START went straight to ACQUIRE, so fast_start never rose and the bias would settle through its nring filter | a start with bias_pd set runs BIAS first and ends it in ACQUIRE with the override values |
 | Prediction far off (hazard) | early is right only while the static phase error stays within about ±2 ns, which a DAC LSB field 50 % off could exceed at N = 8 | keep the DAC LSB field within about 10 % of the ring's LSB. With the tt file the static error after the prediction stays within ±0.3 ns |
 | Boost limited by the pump's headroom (model) | the model holds the pump's target voltage within the rails, so any code whose I·R exceeds vdd − vbp (about 17 codes at tt) charges vprop as if it were 17 codes from the first instant, and the boost of up to 31 acts as about 1.8 times at M = 8 | APPROACH_SETTLE and the waits are sized on that slower path |
