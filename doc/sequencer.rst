@@ -216,8 +216,11 @@ well inside the detector's code tolerance. The pump is already at code c when th
 window counts, so the balance that the window sees is the one that lock keeps. The
 lock detector runs in this gear with its window and tolerance from the registers.
 On the edge after the detector asserts, the state moves to LOCKED, the integral
-path moves to the finest gear with its level kept, and the lock flag and en are
-set. Without a lock 4096 cycles into ACQUIRE, the search restarts if automatic
+path is loaded in the finest gear, and the lock flag and en are set. The level
+loaded is a running mean of the level in gear 10 with a time constant of 16
+cycles. Gear 10's bang-bang cycle can run for tens of cycles on one sign, and
+the finest step needs 256 cycles to cross a quarter of an LSB, so a level taken
+at a corner of that cycle would leave the finest gear soon after lock. Without a lock 4096 cycles into ACQUIRE, the search restarts if automatic
 relock is on. A second such time-out before the next lock ends in FAILED. An
 override start enters ACQUIRE in the override gear with the gears free, and the
 detector then runs only in the finest gear, where the lock flag rises with the
@@ -287,7 +290,7 @@ inside RELOCK_DIVIDE with a full wait of 7 cycles. Its last decision loads the
 integral path in gear 10, held until LOCKED as in section 4, and returns the pump
 to its predicted code. Loss of lock is masked in RELOCK_DIVIDE. When the lock
 detector asserts, the state returns to LOCKED with en held high throughout and
-the integral path in the finest gear. When 256 cycles pass without lock, the
+the integral path loaded in the finest gear at the running mean of section 4. When 256 cycles pass without lock, the
 sticky loss bit is set, en goes low and the full search runs, whatever the relock
 bit.
 

@@ -30,7 +30,7 @@ A reversal of the sign against the previous cycle moves the gear one step finer.
 
 The sequencer controls the path through five inputs. A load sets the accumulator and gear and restarts the sign history, a hold freezes the accumulator (search, trim and the approximation), and a set replaces the accumulator without touching the gear (the predicted code, the approximation steps and band steps in lock). fix holds the gear, so that neither a reversal nor a run moves it, and to_finest moves the path to the finest gear with its level and sign history kept. A load or set is passed straight to the modulator, so the DAC code shows the new level on the same edge on which the sequencer changes the band.
 
-A start-up or a divide change does not shift gears before lock. The sequencer finds the code by successive approximation on early with the accumulator held and the pump boosted, and its last decision loads the path in gear 10 (1/16 LSB a cycle) with fix high. The lock detector runs in that gear, and the edge into LOCKED drops fix and raises to_finest, so the loop is in gear 16 from the lock flag on (sequencer description, section 4). Gear shifting serves override starts and the recovery after 256 equal signs in lock. The sequencer's own parameters for the acquisition are listed below. They are not brought out to the top.
+A start-up or a divide change does not shift gears before lock. The sequencer finds the code by successive approximation on early with the accumulator held and the pump boosted, and its last decision loads the path in gear 10 (1/16 LSB a cycle) with fix high. The lock detector runs in that gear. The edge into LOCKED drops fix and loads the path in gear 16 at a running mean of the level in the held gear (time constant 16 cycles, 4 extra fraction bits), so the loop is in gear 16 from the lock flag on and starts at the balance rather than at a corner of gear 10's bang-bang cycle (sequencer description, section 4). to_finest serves the same step without the load. Gear shifting serves override starts and the recovery after 256 equal signs in lock. The sequencer's own parameters for the acquisition are listed below. They are not brought out to the top.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -88,13 +88,13 @@ The parameters are listed below.
 
 The counter on fb is a 4-bit binary count with a registered Gray copy, reset through its own two-flop synchroniser clocked by fb, so a reset released near an fb edge cannot upset it. The Gray value is read through two synchronisers of two flip-flops each, one on the rising and one on the falling edge of ref_clk. Each read is decoded and subtracted from the previous one on the rising edge. Only one Gray bit moves at a time, so a read returns the count either before or after an edge that falls near the sampling edge. Search and trim use the rising-edge read. While the loop is closed the falling-edge read is used, because in lock fb rises with ref_clk and a rising-edge read would take an fb edge in one cycle or the next. Half a period away from every locked fb edge the count is exact, so the slip since lock reads 0 and a slip of two real edges is flagged whatever the phase of lock. The rising-edge read is kept in the open loop so that the search and trim counts are unchanged. The path from the falling-edge synchroniser to the difference register has half a period. fb stays below 8 times ref_clk, so the 4-bit difference never wraps. The sequencer sums the differences over its windows and, in lock, subtracts one a cycle to track the slip against the reference.
 
-Generic Yosys synthesis (`read_slang`, `synth`) gives 505 flip-flops, 7094 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops. The gear held after the approximation added one flip-flop and about 40 cells. The held lock flag with its raise count, the divide prediction from the DAC LSB field with its band walk and pump divider, the climb and ceiling of a raise, the scaled search tolerance and the two new error causes added 14 flip-flops and about 750 cells.
+Generic Yosys synthesis (`read_slang`, `synth`) gives 530 flip-flops, 7389 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops. The gear held after the approximation added one flip-flop and about 40 cells. The held lock flag with its raise count, the divide prediction from the DAC LSB field with its band walk and pump divider, the climb and ceiling of a raise, the scaled search tolerance and the two new error causes added 14 flip-flops and about 750 cells, and the running mean that LOCKED is loaded from 25 flip-flops and about 300 cells.
 
 A one-off timing check was run before any flow exists, and before the acquisition was reworked. It has not been repeated. Yosys mapped the logic to the ASAP7 RVT SS libraries of the installed flow platform (`dfflibmap`, `abc -D 4000`), giving 3992 cells and 465 µm², and OpenSTA checked it with ref_clk at 4 ns, fb at 1.3 ns in an asynchronous group, and 0.8 ns of input and output delay, with no wire load. The worst ref_clk path (from reg_addr through the write decode and the next-state logic) arrives at 2.80 ns, a slack of 1.16 ns, and the worst fb path has a slack of 1.03 ns. The flow will need fb declared as its own clock of at most 1.35 ns (the fastest ring at ff over N = 8), asynchronous to ref_clk.
 
 ## 5. Verification
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 159 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 160 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
 
 The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed, and during the approximation, fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
@@ -111,7 +111,7 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Registers | write and read-back of BAND_STEP, LOCK_WINDOWS, LOCK_RANGE, CONTROL (restart reads 0), STATUS and DIVIDE, level and gear read in a row give one snapshot while the accumulator moves, override code and fraction load together |
 | Wrapper | nukcore_cosim with its own presets (band 5, code 1500 + 512/1024, icp 7, m 5) shows them in its output vector during reset, then loads and locks with the mean code 1500.5 |
 | Start-up | bias start on leaving power-down, fast_start exactly 32 cycles, search of exactly 200 cycles keeps band 10 at 4.0 GHz, trim at code 5 with a difference of 13 giving code 10, lock within 750 cycles of the end of power-down (654), pump off and code 1024 in every search cycle, en low in every search and trim cycle |
-| Approximation | pump at 30 (six times the trim code) in SOLVE, code on the first SOLVE cycle equal to the prediction from the trim sum and within 100 LSB of the target, first step of 64 LSB 28 cycles into SOLVE, 13 more steps each s − s/4 − s/16 − s/64, exactly 7 cycles apart in the same direction and 3 to 7 cycles apart on a reversal, pump at three times the trimmed code in APPROACH, pump at its trimmed code on the first ACQUIRE cycle, result within 1 LSB of the target in gear 10, gear 10 held until the lock flag, the lock flag 65 cycles after the hand-over in gear 16 and the trimmed code on entering LOCKED, DAC LSB field 0 predicts with 195 half LSB a count |
+| Approximation | pump at 30 (six times the trim code) in SOLVE, code on the first SOLVE cycle equal to the prediction from the trim sum and within 100 LSB of the target, first step of 64 LSB 28 cycles into SOLVE, 13 more steps each s − s/4 − s/16 − s/64, exactly 7 cycles apart in the same direction and 3 to 7 cycles apart on a reversal, pump at three times the trimmed code in APPROACH, pump at its trimmed code on the first ACQUIRE cycle, result within 1 LSB of the target in gear 10, LOCKED loaded with the running mean of gear 10's level while the signs run five up and five down, gear 10 held until the lock flag, the lock flag 65 cycles after the hand-over in gear 16 and the trimmed code on entering LOCKED, DAC LSB field 0 predicts with 195 half LSB a count |
 | Trim | Kp × 1.35 and × 0.7 at N = 16 and Kp × 1 at N = 8 (trim codes 5, 5, 3) give a pump code within 25 % of the ideal 7.4, 14.3 and 5.0 (8, 14, 5) |
 | Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks, band 15 three or four counts slow at N = 16 fails in the search, the same band with a DAC LSB field of 400 kHz passes the search at 3 counts, a ring slowed (scale 0.70) or sped up (1.9) between search and trim ends the approximation at the rail of band 15 or band 0 and fails, a constant sign in ACQUIRE searches again after exactly 4096 cycles and fails after the second 4096 |
@@ -124,7 +124,7 @@ For every check added in this release a one-line change was applied by hand to a
 
 | Change | Checks that failed |
 |---|---|
-| lock flag from the detector in the finest gear, as before | raise kept the flag, raise outside the finest gear, lock and en held while the gear returns |
+| lock flag from the detector in the finest gear, as before | raise kept the flag, raise outside the finest gear, lock and en held while the gear returns, gear 10 held until the flag, LOCKED from the running mean, lock 65 cycles after the hand-over (the load into LOCKED clears the detector, so the old flag never rose after the approximation) |
 | raise count never incremented | raise kept the flag (GEAR 0f), raise outside the finest gear |
 | raise counted in every cycle outside the finest gear | raise outside the finest gear (GEAR ee) |
 | pump returned to its code on entering LOCKED, as before | pump at its trimmed code on entering ACQUIRE |
@@ -140,6 +140,8 @@ For every check added in this release a one-line change was applied by hand to a
 | first step of a raise 128 LSB | steps of a raise, lock after the mask |
 | steps of a raise shrink from the first decision | raise stops at its ceiling, lock after the mask |
 | no ceiling | raise stops at its ceiling |
+| no load on entering LOCKED | LOCKED from the running mean |
+| running mean never updated | LOCKED from the running mean |
 
 The changes below were each made to an earlier design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. For the acquisition the same was done with approximation steps halved instead of divided by 1.49, the sign of the approximation swapped, the sign of the prediction swapped, the early end of a wait taken on the wrong sign, no boost in SOLVE, the pump left boosted after lock, and an override start from power-down without the bias start. With bias_pd raised on entering OFF, as in the earlier logic, the four power-down timing checks failed and the other 143 passed. With the exact slip count and the lock detector's fb condition, the closed-loop count read on the rising edge failed 10 slip checks and the detector without its fb count condition failed 4. Eleven changes to the integral path were tried on the first version and are not repeated here.
 
@@ -232,6 +234,7 @@ The items below were met while building and checking the logic.
 | Lock flag falling in lock (model) | the flag followed the detector in the finest gear, and the pump fell from its boosted code on the edge into LOCKED, which moved the balance by about 0.7 LSB, so 256 equal signs took the gear out of the finest step and the flag fell in 52 of 340 model runs at tt | the flag is held in LOCKED, gear raises are counted in GEAR[7:5], and the pump returns to its trimmed code at the hand-over into ACQUIRE |
 | Divide change overclocking on its first step (model) | a first step of 128 LSB (about 43 MHz) reached clk_out at once while the proportional path held the ring on the new frequency, 2.4 % fast from 2.0 to 2.5 GHz at tt | a raise climbs in steps of k × 480/1024 LSB under a ceiling |
 | Overshoot with the ring held below its balance (model) | with a raise loaded 95 LSB a step of M below the prediction, single periods ran 0.4 (tt) to 0.7 (ff) times the shortfall above the target before any step, through the ripple of the pump's pulses, 1.24 % from 2.0 to 2.5 GHz at tt | the load margin is S/128 a step of M, and the prediction is taken from the DAC LSB field so that its own error stays small |
+| Gear raises after lock (model) | with the flag held, 18, 12 and 19 of 340 model runs at tt, ss and ff still left the finest gear about 1 µs after lock. Gear 10's bang-bang cycle runs for tens of cycles on one sign, so the edge into LOCKED could leave the level 0.2 to 0.3 LSB from the balance, which the finest step needs more than 256 cycles to cross | LOCKED loads the level from a running mean over the held gear. The same runs then gave 0, 0 and 2 |
 | Raise stopped below its balance (model) | a ceiling of S/16 a step of M above the prediction lay below the balance at ss, so the approximation ended at the ceiling, gear 10 could not close the rest inside the 256-cycle mask, and the full search ran | the ceiling is S/4 a step of M above the prediction |
 | Divide prediction with the reset DAC LSB field at ss and ff (model, hazard) | the prediction moves the code by 16 k (M' − M) LSB, so a field of 336 kHz against a ring LSB of about 0.31 MHz at ss and 0.35 MHz at ff puts it 50 to 276 MHz off at ss and 18 to 91 MHz off at ff over the changes of section 8.3, beyond the approximation's reach or the mask | the field must be set to the corner's LSB before a divide change. With field 9 at ss and 12 at ff every change of section 8.3 relocks within 1 % |
 | Divide check off by 128 LSB (testbench) | the testbench's ring has its origin at exactly 4.5 band steps, which the earlier prediction assumed, and an LSB 1.8 % below the field's | the check computes the expected code from the design's arithmetic and bounds its distance from the balance |
@@ -305,27 +308,29 @@ Divide changes from 4 to 8, 5 to 8, 6 to 8, 7 to 5, 8 to 6 and 8 to 4 at 3.5 µs
 
 ### 8.3 Held lock flag and divide changes
 
-The runs below compare the logic before this release (commit 11c917e) with the logic of commit d09a14d, each built into the model on Verilator. The parameter files are `model/params/tt.params` and files that the model bench wrote at ss and ff in this work (`benches/model.py --corner ss --write-params`, and ff, characterisation of the present circuits, not committed). The lock set is the model's start from reset release at M = 4 to 8 and phases 0 to 3500 ps in steps of 500 ps without noise (40 runs), and with `+noise=1` at phases 0, 1500 and 3000 ps with seeds 1 to 20 (300 runs), each to 6 µs. The divide set changes the ratio at 3.5 µs between adjacent ratios and between N = 8, 12 and 16 in both directions (14 changes) without noise, and writes the present ratio once at N = 16. The shortest clk_out period from one reference period before the write to 6 µs was taken from the model's edge record by a script outside the repository and compared with the period of the higher of the two frequencies. The lock times are listed below.
+The runs below compare the logic before this release (commit 11c917e) with the logic of commit cefb1a0, each built into the model on Verilator. The parameter files are `model/params/tt.params` and files that the model bench wrote at ss and ff in this work (`benches/model.py --corner ss --write-params`, and ff, characterisation of the present circuits, not committed). The lock set is the model's start from reset release at M = 4 to 8 and phases 0 to 3500 ps in steps of 500 ps without noise (40 runs), and with `+noise=1` at phases 0, 1500 and 3000 ps with seeds 1 to 20 (300 runs), each to 6 µs. The lock times are listed below.
 
 | Logic | Noise off, worst (tt / ss / ff) | Noise on, worst (tt / ss / ff) | Runs over 3 µs | Runs with the flag falling after the first lock | Runs with a gear raise in lock |
 |---|---|---|---|---|---|
 | before | 2.686 / 2.722 / 2.662 µs | 2.714 / 2.738 / 2.698 µs | 0 of 1020 | 52 / 37 / 40 of 340 | 52 / 37 / 40 of 340 |
-| this release | 2.686 / 2.722 / 2.662 µs | 2.894 / 2.738 / 2.698 µs | 0 of 1020 | 0 of 1020 | 18 / 12 / 19 of 340 |
+| this release | 2.686 / 2.722 / 2.662 µs | 2.894 / 2.738 / 2.698 µs | 0 of 1020 | 0 of 1020 | 0 / 0 / 2 of 340 |
 
-A gear raise in lock still follows in 16, 12 and 12 of the 40 noise-free runs at tt, ss and ff, about 1 µs after lock. The hand-over leaves the level where gear 10's bang-bang cycle stood on the edge into LOCKED, a few sixteenths of an LSB from the balance, which the finest step needs more than 256 cycles to cross. These raises now only count in GEAR[7:5]. The noisy worst at tt grew by 180 ns. In that run (M = 8, 1500 ps, seed 18) the approximation handed over at code 1323 against a lock at 1319, and the first window restarted, so the flag rose 123 cycles after the hand-over instead of 65. With the pump at its trimmed code the phase carries three times the error that the boosted pump left, so such a residual holds one sign for longer. The logic bench under Verilator with `+seed=1` to 16 gave no failure, with 2 of its 736 starts after 2.8 µs (2.877 and 2.917 µs), against none before.
+The noisy worst at tt grew by 180 ns. In that run (M = 8, 1500 ps, seed 18) the approximation handed over at code 1323 against a lock at 1319, and the first window restarted, so the flag rose 123 cycles after the hand-over instead of 65. With the pump at its trimmed code the phase carries three times the error that the boosted pump left, so such a residual holds one sign for longer. The logic bench under Verilator with `+seed=1` to 16 gave no failure, with 4 of its 736 starts after 2.8 µs (latest 2.917 µs), against none before (latest 2.725 µs). The margin to 3 µs is therefore one lock window in a few starts in a thousand.
 
-The figures depend on the DAC LSB field, because the divide prediction and the start-up prediction take their scale from it. The model testbench leaves it at its reset value (336 kHz). A copy of that testbench, made outside the repository, wrote LOCK_RANGE after DIVIDE with the field of the corner. With field 8 (288 kHz) and 9 (304 kHz) at ss the worst lock times were 2.722 and 2.726 µs without noise and 2.746 and 2.954 µs with noise, and with field 12 (352 kHz) at ff 2.658 and 2.702 µs, none over 3 µs. The divide changes are listed below.
+The figures depend on the DAC LSB field, because the divide prediction and the start-up prediction take their scale from it, and the model testbench leaves the field at its reset value (336 kHz). A copy of that testbench, made outside the repository, writes LOCK_RANGE after DIVIDE. With field 8 (288 kHz) and 9 (304 kHz) at ss the worst lock times were 2.722 and 2.726 µs without noise and 2.746 and 2.954 µs with noise, and with field 12 (352 kHz) at ff 2.658 and 2.702 µs, none over 3 µs and none with a gear raise in lock.
+
+The divide set changes the ratio at 3.5 µs between adjacent ratios and between N = 8, 12 and 16 in both directions (14 changes) without noise, and writes the present ratio once at N = 16. It was run on the same copy of the testbench, with the field written as listed. The shortest clk_out period from one reference period before the write to 6 µs was taken from the model's edge record by a script outside the repository and compared with the period of the higher of the two frequencies. The results are listed below.
 
 | Logic, DAC LSB field | Corner | Worst period short of the higher frequency | Changes that ran out of the mask | Relock of the others | 4.0 to 3.0 GHz |
 |---|---|---|---|---|---|
 | before, 11 | tt | 2.418 % (N = 8 to 10) | none | 900 to 980 ns | 920 ns |
 | before, 11 | ss | 2.223 % (8 to 10) | none | 908 to 1044 ns | 996 ns |
 | before, 11 | ff | 3.363 % (8 to 10) | none | 900 to 948 ns | 928 ns |
-| this release, 11 | tt | 0.788 % (8 to 12) | none | 692 to 820 ns | 784 ns |
-| this release, 11 | ss | 1.465 % (8 to 12) | 12 to 14, 14 to 16, 12 to 16, 8 to 16, 16 to 12, 16 to 8 | 752 to 956 ns | full search |
-| this release, 11 | ff | 2.081 % (8 to 16), 1.202 % among those that relocked | 8 to 16 | 684 to 824 ns | 748 ns |
-| this release, 8 | ss | 1.306 % (8 to 12) | none | 748 to 816 ns | 784 ns |
-| this release, 9 | ss | 0.971 % (8 to 16) | none | 724 to 956 ns | 804 ns |
-| this release, 12 | ff | 0.757 % (8 to 12) | none | 664 to 740 ns | 732 ns |
+| this release, 11 | tt | 0.788 % (8 to 12) | none | 700 to 804 ns | 784 ns |
+| this release, 11 | ss | 1.454 % (8 to 12) | 12 to 14, 14 to 16, 12 to 16, 8 to 16, 16 to 12, 16 to 8 | 752 to 960 ns | full search |
+| this release, 11 | ff | 2.081 % (8 to 16), 1.202 % among those that relocked | 8 to 16 | 688 to 824 ns | 748 ns |
+| this release, 8 | ss | 1.306 % (8 to 12) | none | 740 to 816 ns | 788 ns |
+| this release, 9 | ss | 0.971 % (8 to 16) | none | 724 to 956 ns | 800 ns |
+| this release, 12 | ff | 0.769 % (8 to 12) | none | 660 to 748 ns | 748 ns |
 
-With the field of its corner every change relocks and stays within 1 % at tt, ss (field 9) and ff. With the reset field at ss and ff the prediction lies 50 to 276 MHz and 18 to 91 MHz off, which the approximation cannot close inside the mask or which leaves a shortfall whose ripple overshoots. The write of the present ratio left the flag up and the shortest period within 0.014 % at every corner, against a reload that ran periods 0.9 to 1.1 % fast before. The stretch row of 500 ns from 4.0 to 3.0 GHz is not met. PREDICT now takes 22 cycles instead of 67, because the position needs no division, but the 28 cycles of settling, the approximation of about 80 cycles and the 65 cycles of the lock window alone take 692 ns. A lock window that started inside the approximation would shorten this only by the last few steps, and the window and tolerance were left as they are.
+The runs before this release used the unmodified testbench, which leaves the field at 11. With the field of its corner every change relocks and stays within 1 % at tt, ss (field 9) and ff. With the reset field at ss and ff the prediction lies 50 to 276 MHz and 18 to 91 MHz off, which the approximation cannot close inside the mask or which leaves a shortfall whose ripple overshoots. The write of the present ratio left the flag up and the shortest period within 0.011 % at every corner, against a reload that ran periods 0.9 to 1.1 % fast before. The stretch row of 500 ns from 4.0 to 3.0 GHz is not met. PREDICT now takes 22 cycles instead of 67, because the position needs no division, but the 28 cycles of settling, the approximation of about 80 cycles and the 65 cycles of the lock window alone take 692 ns. A lock window that started inside the approximation would shorten this only by the last few steps, and the window and tolerance were left as they are.
