@@ -299,7 +299,7 @@ module nukcore_sequencer #(
 
     // A raise climbs from below in steps of about 15 MHz, k x 480/1024 LSB,
     // without shrinking them until the first step down, because the DAC passes
-    // a step to the output at once. Above the margin it stops climbing.
+    // a step to the output at once. At the ceiling it stops climbing.
     assign raise_step = 18'(count_lsb * 10'(RAISE_STEP));
 
     // ------------------------------------------------------------------------
@@ -526,7 +526,7 @@ module nukcore_sequencer #(
                     end
                 end
 
-                // A raise is loaded S/64 a step of M below the predicted code
+                // A raise is loaded S/128 a step of M below the predicted code
                 // and may not rise above it by more than S/4 a step.
                 PREDICT: begin
                     if (phase == 3'd0) begin
