@@ -19,7 +19,7 @@ module nukcore_sequencer #(
     parameter int         RAIL_MARGIN      = 64,
     parameter int         STEP_HOLDOFF     = 256,
     parameter int         ACQUIRE_LIMIT    = 4096,
-    parameter int         DIVIDE_MASK      = 256,
+    parameter int         DIVIDE_MASK      = 384,
     parameter int         APPROACH_SETTLE  = 28,
     parameter int         APPROACH_WAIT    = 7,
     parameter int         DIVIDE_WAIT      = 7,
@@ -28,7 +28,8 @@ module nukcore_sequencer #(
     parameter int         DIVIDE_START     = 128,
     parameter int         APPROACH_END     = 256,
     parameter int         HANDOVER_GEAR    = 10,
-    parameter int         RAISE_STEP       = 480,
+    parameter int         RAISE_STEP       = 240,
+    parameter int         DIVIDE_ORIGIN    = 3300,
     parameter int         RAIL_END         = 2
 ) (
     input  logic        clk,
@@ -271,6 +272,7 @@ module nukcore_sequencer #(
     logic [20:0] approach_level;
     logic        raise;
     logic        climbing;
+    logic        approach_onward;
     logic [17:0] raise_step;
     logic [20:0] approach_top;
     logic [20:0] approach_ceiling;
@@ -297,23 +299,31 @@ module nukcore_sequencer #(
     assign rail_end          = (band == 4'd0 && approach_level[20:10] < 11'(RAIL_END)) ||
                                (band == 4'd15 && approach_level[20:10] > 11'(2047 - RAIL_END));
 
-    // A raise climbs from below in steps of about 15 MHz, k x 480/1024 LSB,
-    // without shrinking them until the first step down, because the DAC passes
-    // a step to the output at once. At the ceiling it stops climbing.
-    assign raise_step = 18'(count_lsb * 10'(RAISE_STEP));
+    // A raise moves in steps of about 7 MHz, k x 240/1024 LSB, without
+    // shrinking them until the first reversal, because the DAC passes a step
+    // to the output at once. A load above the balance descends at the same
+    // step, so the steps that follow stay small. At the ceiling it stops
+    // climbing.
+    assign raise_step      = 18'(count_lsb * 10'(RAISE_STEP));
+    assign approach_onward = !approach_stepped || early != approach_up;
 
     // ------------------------------------------------------------------------
     // Divide-change prediction
     // ------------------------------------------------------------------------
-    // The lock point runs at 2 M x 250 MHz, which is 16 k M LSB for k half LSB a
-    // trim count at M = 8, so the new ratio lies 16 k (M' - M) LSB from the
-    // present code. The origin of the ring's current is then never needed. The
-    // code is carried across one band step a cycle to the band that puts it
-    // nearest mid code, while the divider scales the pump code.
+    // The ring's frequency is close to proportional to its position P = band x
+    // S + code plus an origin of DIVIDE_ORIGIN LSB, so the present lock point
+    // gives the part's own LSB, and the new ratio lies (P + origin)(M' - M)/M
+    // LSB from the present code. The DAC LSB field is not used here, because
+    // firmware cannot know the corner of a part. The code is carried across
+    // one band step a cycle to the band that puts it nearest mid code, while
+    // the divider scales the pump code.
     logic [2:0]         divide_next;
     logic [3:0]         modulus_next;
     logic signed [4:0]  modulus_change;
     logic [2:0]         modulus_distance;
+    logic [15:0]        position;
+    logic [12:0]        reciprocal;
+    logic signed [35:0] shift_wide;
     logic signed [17:0] shift;
     logic signed [17:0] margin_below;
     logic signed [17:0] margin_above;
@@ -335,7 +345,11 @@ module nukcore_sequencer #(
     assign modulus_next     = {1'b0, divide_next} + 4'd1;
     assign modulus_change   = $signed({1'b0, modulus_next}) - $signed({1'b0, modulus});
     assign modulus_distance = modulus_change < 0 ? 3'(-modulus_change) : 3'(modulus_change);
-    assign shift            = 18'sd16 * $signed({10'd0, count_lsb}) * 18'(modulus_change);
+    assign position         = 16'(band) * {6'd0, band_step} + {5'd0, level[20:10]} + 16'(DIVIDE_ORIGIN);
+    assign shift_wide       = $signed({20'd0, position}) * $signed({23'd0, reciprocal}) *
+                              36'(modulus_change) + 36'sd2048;
+    assign shift            = shift_wide >= 36'sd268435456 ? 18'sd65535 :
+                              shift_wide < -36'sd268435456 ? -18'sd65535 : 18'(shift_wide >>> 12);
     assign margin_below     = $signed({8'd0, band_step >> 7}) * $signed({15'd0, modulus_distance});
     assign margin_above     = $signed({8'd0, band_step >> 2}) * $signed({15'd0, modulus_distance});
     assign band_span        = $signed({8'd0, band_step});
@@ -345,6 +359,20 @@ module nukcore_sequencer #(
     assign icp_next         = quotient == '0 ? 5'd1 : quotient > 20'd31 ? 5'd31 : quotient[4:0];
     assign code_next        = code_limit(predict_code);
     assign ceiling_next     = code_limit(predict_ceiling);
+
+    // 4096/M, rounded
+    always_comb begin
+        case (modulus)
+            4'd1:    reciprocal = 13'd4096;
+            4'd2:    reciprocal = 13'd2048;
+            4'd3:    reciprocal = 13'd1365;
+            4'd4:    reciprocal = 13'd1024;
+            4'd5:    reciprocal = 13'd819;
+            4'd6:    reciprocal = 13'd683;
+            4'd7:    reciprocal = 13'd585;
+            default: reciprocal = 13'd512;
+        endcase
+    end
 
     always_comb begin
         divider_start       = 1'b0;
@@ -583,8 +611,9 @@ module nukcore_sequencer #(
             if (approaching) begin
                 if (approach_decide) begin
                     approach_timer   <= approach_wait;
-                    approach_step    <= climbing && !early ? approach_step : step_next;
-                    climbing         <= climbing && !early && approach_raised < {1'b0, approach_ceiling};
+                    approach_step    <= climbing && approach_onward ? approach_step : step_next;
+                    climbing         <= climbing && approach_onward &&
+                                        (early || approach_raised < {1'b0, approach_ceiling});
                     approach_up      <= !early;
                     approach_stepped <= 1'b1;
                     approaching      <= !approach_last;

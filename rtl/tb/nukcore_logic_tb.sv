@@ -460,6 +460,14 @@ module nukcore_logic_tb;
     endtask
 
     // The band nearest the target at mid code in the ring model
+    // Divide shift as the sequencer works it out, 4096/M rounded
+    function automatic int divide_shift(input int band_value, input int code_value, input int from_m, input int to_m);
+        int reciprocal [1:8] = '{4096, 2048, 1365, 1024, 819, 683, 585, 512};
+        int product;
+        product = (band_value * 760 + code_value + 3300) * reciprocal[from_m] * (to_m - from_m) + 2048;
+        return int'(product >>> 12);
+    endfunction
+
     function automatic int nearest_band(input int modulus, input real scale);
         real wanted;
         wanted = (2.0 * modulus * 250.0 / scale - 1024.0 * LSB_MHZ) / BAND_MHZ - ORIGIN;
@@ -1369,25 +1377,28 @@ module nukcore_logic_tb;
               cycles > 0 && band == 4'(nearest_band(4, 1.0)) && en);
 
         // Divide change down and up
-        // The prediction moves the code by 16 k (M' - M) LSB and carries it
-        // across bands of 760 LSB. The model's LSB of 0.33 MHz lies 1.8 %
-        // below the 336 kHz of the field, so the code lands about 110 LSB high.
+        // The prediction scales the position band x 760 + code + 3300 by
+        // M'/M. The ring here has its origin 3409 LSB below band 0, so the
+        // code lands about 55 LSB high. The DAC LSB field is set far off on
+        // the write and must not move the prediction.
         calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
         losses      = 0;
         code_before = int'(accumulator) / 1024;
         band_before = int'(band);
+        write(LOCK_RANGE, 8'h04);
         write(DIVIDE, 8'd3);
         wait_state(RELOCK_DIVIDE, 100, cycles);
-        target = code_before - 16 * 93 * 4 + (band_before - int'(band)) * 760;
+        target = code_before + divide_shift(band_before, code_before, 8, 4) + (band_before - int'(band)) * 760;
         check($sformatf("divide 16 to 8 in %0d cycles: pump code halved, band %0d and code %0d predicted (%0d expected, balance %.0f)",
                         cycles, band, code, target, target_level() / 1024.0),
               m == 3'd3 && dut.sequencer.icp_target == dut.sequencer.icp_next && dut.sequencer.icp_target == 5'd5 &&
               icp == 5'd15 && en && cycles == 22 &&
               band == 4'(nearest_band(4, 1.0)) && int'(code) >= target - 1 && int'(code) <= target + 1 &&
-              real'(code) > target_level() / 1024.0 && real'(code) < target_level() / 1024.0 + 140.0);
-        wait_lock(256, cycles);
+              real'(code) > target_level() / 1024.0 && real'(code) < target_level() / 1024.0 + 100.0);
+        wait_lock(384, cycles);
         cycle(2);
-        check($sformatf("relock at N = 8 within 256 cycles, enable held, pump back at code 5 (%0d)", cycles),
+        write(LOCK_RANGE, 8'hb4);
+        check($sformatf("relock at N = 8 within 384 cycles, enable held, pump back at code 5 (%0d)", cycles),
               cycles > 0 && en && losses == 0 && state == LOCKED && icp == 5'd5);
         // A write of the present ratio would reload the path in gear 0.
         gear_before = int'(gear);
@@ -1401,6 +1412,43 @@ module nukcore_logic_tb;
         check($sformatf("a DIVIDE write of the present ratio in lock is ignored (gear %0d, state %0d)", gear, state),
               ok && losses == 0);
 
+        // A raise loaded above its balance descends in steps of the climb
+        // until the first sign calls for a step up. The ring is made 3 %
+        // faster on the write, about 270 LSB at N = 12.
+        code_before = int'(accumulator) / 1024;
+        write(DIVIDE, 8'd5);
+        ring_scale = 1.03;
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        steps        = 0;
+        step         = 0;
+        ok           = 1'b1;
+        previous_acc = int'(accumulator);
+        for (int i = 0; i < 300 && state == RELOCK_DIVIDE && dut.sequencer.approaching; i++) begin
+            cycle(1);
+            if (int'(accumulator) > previous_acc)
+                break;
+            if (int'(accumulator) < previous_acc) begin
+                if (previous_acc - int'(accumulator) != 93 * 240)
+                    ok = 1'b0;
+                steps++;
+            end
+            previous_acc = int'(accumulator);
+        end
+        check($sformatf("divide 8 to 12 loaded above its balance: %0d steps down of exactly 93 x 240/1024 LSB before the first step up",
+                        steps),
+              ok && steps >= 8 && m == 3'd5);
+        wait_lock(384, cycles);
+        cycle(2);
+        check($sformatf("then relocks at N = 12 inside the mask with enable held (%0d cycles)", cycles),
+              cycles > 0 && en && losses == 0 && state == LOCKED);
+        write(DIVIDE, 8'd3);
+        ring_scale = 1.0;
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        wait_lock(384, cycles);
+        cycle(2);
+        check($sformatf("and back to N = 8 with the ring restored (%0d cycles)", cycles),
+              cycles > 0 && en && losses == 0 && state == LOCKED && m == 3'd3);
+
         // A raise is loaded 20 LSB below the prediction (5 LSB a step of M)
         // and climbs in capped steps to a ceiling 760 LSB above it. The ring
         // is made 6 % slower on the write, so the balance lies above the
@@ -1410,7 +1458,7 @@ module nukcore_logic_tb;
         write(DIVIDE, 8'd7);
         ring_scale = 0.94;
         wait_state(RELOCK_DIVIDE, 100, cycles);
-        target = code_before + 16 * 93 * 4 + 760 - (int'(band) - band_before) * 760;
+        target = code_before + divide_shift(band_before, code_before, 4, 8) + 760 - (int'(band) - band_before) * 760;
         check($sformatf("divide 8 to 16: loaded 780 LSB below the ceiling, which is the prediction plus 760 LSB (code %0d, ceiling %0d, expected %0d, icp %0d)",
                         int'(accumulator) / 1024, int'(dut.sequencer.approach_top) / 1024, target, icp),
               m == 3'd7 && dut.sequencer.icp_target == 5'd10 && icp == 5'd30 && en &&
@@ -1432,9 +1480,9 @@ module nukcore_logic_tb;
                 ok = 1'b0;
             previous_acc = int'(accumulator);
         end
-        check($sformatf("every upward step of a raise at most 93 x 480/1024 LSB (%0d steps up, largest %0d/1024)",
+        check($sformatf("every upward step of a raise at most 93 x 240/1024 LSB (%0d steps up, largest %0d/1024)",
                         steps, step),
-              step == 93 * 480 && steps >= 5);
+              step == 93 * 240 && steps >= 5);
         check($sformatf("the raise stops at its ceiling (accumulator %.2f, ceiling %.2f)",
                         real'(accumulator) / 1024.0, real'(target) / 1024.0),
               ok && int'(accumulator) >= target - 1024);
@@ -1450,10 +1498,10 @@ module nukcore_logic_tb;
         write(DIVIDE, 8'd3);
         ring_scale = 0.8;
         wait_state(RELOCK_DIVIDE, 100, cycles);
-        wait_state(SEARCH, 300, cycles);
-        check($sformatf("prediction 20 %% wrong: mask ends after 256 cycles, full search with enable low (%0d)",
+        wait_state(SEARCH, 450, cycles);
+        check($sformatf("prediction 20 %% wrong: mask ends after 384 cycles, full search with enable low (%0d)",
                         cycles),
-              cycles == 256 && !en && losses == 1);
+              cycles == 384 && !en && losses == 1);
         wait_lock(1000, cycles);
         cycle(2);
         check($sformatf("lock after the search (%0d cycles, band %0d)", cycles, band),
