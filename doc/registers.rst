@@ -115,7 +115,8 @@ read-write pairs at 0x3 to 0x9 it is the reset value of the override register.
      - rw
      - RESET_DAC_LSB, LOCK_TOLERANCE (0xB4)
      - [3:0] lock-detector code tolerance in LSB. [7:4] DAC LSB used by the
-       code prediction, 160 kHz + 16 kHz x value (336 kHz by default), section 5
+       start-up prediction, 160 kHz + 16 kHz x value (336 kHz by default),
+       section 5
    * - 0xC
      - BAND_STEP
      - rw
@@ -284,11 +285,13 @@ the snapshot of section 2.
 LOCK_RANGE[7:4] sets the DAC LSB that turns the trim counts into a predicted DAC
 code (section 4 of the sequencer description). The field selects the number k of
 half LSB a count at M = 8 from the table below. The same k sets the search
-tolerance, the predicted code of a divide change and the step of a raise
-(sections 2 and 6 of the sequencer description). The ring's LSB is about 0.33 MHz
-at tt, 0.29 MHz at ss and 0.35 MHz at ff, and the field should be set to the
-nearest value before a start. An error of 5 % in the LSB moves the prediction by
-5 % of its offset from mid code, which the approximation absorbs.
+tolerance and the step of a raise (sections 2 and 6 of the sequencer
+description). A divide change takes the LSB from the lock point instead, so its
+prediction does not depend on the field. The ring's LSB is about 0.33 MHz at tt,
+0.29 to 0.32 MHz at ss and 0.35 MHz at ff, and the reset value serves all three
+corners, so firmware need not write the field. An error of 13 % in the LSB moves
+the start-up prediction by 13 % of its offset from mid code, which the
+approximation absorbs, and changes the step of a raise by the same fraction.
 
 .. list-table::
    :header-rows: 1

@@ -256,11 +256,19 @@ A write to DIVIDE in LOCKED with a new ratio starts a divide change. A write of
 the present ratio is ignored there, so the loop, the lock flag and clk_out are
 left alone. The lock flag falls on entering PREDICT, where the new pump code,
 band and DAC code are worked out while the loop stays locked at the old modulus.
-The lock point runs at 2 M x 250 MHz, which is 16 k M LSB for the k of the DAC
-LSB field, so the new ratio M' lies 16 k (M' - M) LSB from the present code, and
-the origin of the ring's current drops out. The pump code is scaled by the
-divider while the code is carried across one band step S (BAND_STEP) a cycle,
-which takes 22 cycles in all. The predicted values are listed below.
+The ring's frequency is close to proportional to its position P = b S + c, the
+band b times the band step S (BAND_STEP) plus the code c, counted from an origin
+P0 = 3300 LSB below band 0 (the parameter DIVIDE_ORIGIN). The lock point at
+2 M x 250 MHz therefore carries the part's own LSB, and the new ratio M' lies
+
+.. math::
+
+   \Delta c = (P + P_0)\,\frac{M' - M}{M}
+
+LSB from the present code. The divide change does not use the DAC LSB field,
+so firmware has nothing to set for it at any corner. The pump code is scaled by
+the divider while the code is carried across one band step a cycle, which takes
+22 cycles in all. The predicted values are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -271,8 +279,7 @@ which takes 22 cycles in all. The predicted values are listed below.
    * - pump code
      - round(icp M' / M), limited to 1 to 31
    * - aimed code
-     - code + 16 k (M' - M), in the present band, less (S/128) (M' - M) in a
-       raise
+     - code + Δc, in the present band, less (S/128) (M' - M) in a raise
    * - band
      - the present band moved one step at a time, while a band remains, until
        the aimed code lies within S/2 of mid code
@@ -290,13 +297,9 @@ inside RELOCK_DIVIDE with a full wait of 7 cycles. Its last decision loads the
 integral path in gear 10, held until LOCKED as in section 4, and returns the pump
 to its predicted code. Loss of lock is masked in RELOCK_DIVIDE. When the lock
 detector asserts, the state returns to LOCKED with en held high throughout and
-the integral path loaded in the finest gear at the running mean of section 4. When 256 cycles pass without lock, the
-sticky loss bit is set, en goes low and the full search runs, whatever the relock
-bit.
-
-The error of the prediction is that of the DAC LSB field over the whole change,
-so the field must be set to the ring's LSB at the operating corner (register map,
-section 5).
+the integral path loaded in the finest gear at the running mean of section 4.
+When 384 cycles (DIVIDE_MASK) pass without lock, the sticky loss bit is set, en
+goes low and the full search runs, whatever the relock bit.
 
 A change to a lower ratio takes a first step of 128 LSB, and its lock flag rises
 at most 198 cycles after RELOCK_DIVIDE is entered (28 cycles of settling, 15
@@ -305,18 +308,20 @@ further steps of at most 7 cycles, the 64-cycle window and the edge into LOCKED)
 
 A raise must never run clk_out faster than the new frequency by more than 1 %.
 A DAC step reaches the output at once, while the proportional path already holds
-the ring on the new frequency with the remaining shortfall as phase lag, so every
-step up adds to the output frequency before the loop can take it back. The raise
-is therefore loaded a small margin below the predicted code and climbs in steps
-of k x 480/1024 LSB (about 14.6 MHz for a correct DAC LSB field) without shrinking
-them, until the first sign calls for a step down. From there the steps shrink as
-in section 4, so no step up is larger than the first. The level is clamped at the
-ceiling, which bounds a climb on signs that still carry the lag of earlier steps.
-Each 14.6 MHz that the load lies below the balance adds one step of at most 7
-cycles, and a climb that does not end inside the 256-cycle mask runs the full
-search. The load margin is kept small because a shortfall held by the
-proportional path also shortens single periods, by 0.4 to 0.7 times the
-shortfall in the model, through the ripple of the pump's pulses.
+the ring on the new frequency with the remaining error as phase lag, so every
+step up adds to the output frequency before the loop can take it back. A
+shortfall held by the proportional path also shortens single periods, by 0.4 to
+0.7 times the shortfall in the model, through the ripple of the pump's pulses.
+The raise is therefore loaded a small margin below the predicted code and moves
+in steps of k x 240/1024 LSB (about 7.3 MHz for k = 93), where k is the value of
+the DAC LSB field in half LSB a count (section 4). The steps keep their size
+while the signs keep their direction, and they shrink as in section 4 from the
+first reversal, so no step up is larger than the first. A load that lies above
+the balance therefore descends in the same small steps and returns with smaller
+ones. The level is clamped at the ceiling, which bounds a climb on signs that
+still carry the lag of earlier steps. Each 7.3 MHz between the load and the
+balance adds one step of at most 7 cycles, so a prediction 100 MHz off adds
+about 100 cycles to the relock.
 
 A write to DIVIDE outside LOCKED sets the modulus at once. In OFF, START, BIAS and
 FAILED nothing else happens. In every other state the search restarts, because

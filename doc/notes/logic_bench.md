@@ -23,7 +23,7 @@ The cases are listed below. N is the divide ratio (N = 2M), and the target is N 
 | Calibration errors | calibration_error_state, calibration_error_outputs, trim_error_state, trim_error_outputs | ring table × 0.6 (no band reaches 4.0 GHz), and Kp × 0.1 (trim code above 31) | FAILED within 3 µs with the error bit in STATUS, then 2 µs with lock, en and cp_en low and no clk_out edge |
 | Targets out of reach | reach_072_n16_state, reach_072_n16_outputs, reach_top_n16_state, reach_top_n16_outputs, reach_bottom_n8_state, reach_bottom_n8_outputs | ring table × 0.72 at N = 16, ring table scaled so that band 15 at code 2047 runs 1 % below 4.0 GHz (N = 16), and so that band 0 at code 0 runs 1 % above 2.0 GHz (N = 8) | FAILED within 40 µs of the start with the error bit in STATUS, then 2 µs with lock, en and cp_en low and no clk_out edge |
 | Flag held | lock_quiet_n16, frequency_quiet_n16, flag_held_n16, lock_quiet_n8, frequency_quiet_n8, flag_held_n8 | full start at N = 16 and at N = 8 without the ring jitter | lock within 3 µs with the right output count, then the lock flag high and the state LOCKED in every cycle for 10 µs |
-| Divide change (S6) | divide_same_ratio, divide_relock_n12, lock_divide_n12, divide_miss_mask, divide_miss_lost, lock_divide_miss_n8 | DIVIDE written with the present ratio in lock at N = 16, N = 16 to 12 from lock, and N = 16 to 8 with bands 0 to 7 running 20 % slower than the prediction takes them | the same-ratio write leaves lock, en and LOCKED set in every cycle and 255 to 257 clk_out edges in each of 16 windows of 16 cycles, relock without a search and with en high throughout, or a full search after exactly 256 masked cycles with the lost bit set and en low, then lock at the new N |
+| Divide change (S6) | divide_same_ratio, divide_relock_n12, lock_divide_n12, divide_miss_mask, divide_miss_lost, lock_divide_miss_n8 | DIVIDE written with the present ratio in lock at N = 16, N = 16 to 12 from lock, and N = 16 to 8 with bands 0 to 7 running 20 % slower than the prediction takes them | the same-ratio write leaves lock, en and LOCKED set in every cycle and 255 to 257 clk_out edges in each of 16 windows of 16 cycles, relock without a search and with en high throughout, or a full search after exactly 384 masked cycles with the lost bit set and en low, then lock at the new N |
 | Slips (R6, S4) | single_slip_no_loss, slip_flags_loss, lock_relock_after_slip, relock_enable_low, register_status_clear | one missed reference edge, and from a new lock four missed reference edges, automatic relock on | no loss after one edge, loss and a new search after four, en low in every search and trim cycle of the relock, lock again, lost bit cleared by writing 1 |
 | Locked with jitter (R6) | locked_100us_no_loss | 100 µs in lock with the budgeted ring jitter | no loss, no search, no exit from LOCKED, en high |
 | Power-down | power_down_pin_outputs, power_down_pin_state, lock_power_down_pin_back, power_down_bit, lock_power_down_bit_back | pd pin and then CONTROL.power_down from lock, with 0xB5 written to LOCK_RANGE before | five edges after the pin rises, bias_pd high and pump, forces, fast_start, en and lock low, no clk_out edge, LOCK_RANGE kept, state OFF, full start and lock after each |
@@ -87,6 +87,10 @@ In the release before, which added the power-down change of the logic, the bench
 ### 5.1 Lock-time margin
 
 The CI runs of commits 831be6d and 69ab1ee each failed one check, lock_search_b11_80 under Verilator, whose start did not lock within 3 µs while Icarus locked it at 2853 ns. Every start of the bench then took 2.7 to 2.86 µs, so one extra lock window (256 ns) was enough to fail. The cause and the change of the logic (the approximation ends at 1/4 LSB and hands over in gear 10, held until LOCKED) are in the logic note, sections 7 and 8.2. After the change one `make logic` run on this tree gave failures 0 on both simulators and unknown_outputs 0, with every full start locked 2.47 to 2.71 µs after its start on both simulators. The loop bench under Verilator with `+seed=1` to 16 gave no failure in 736 starts, the latest at 2.725 µs. With the held lock flag, whose pump returns to its trimmed code at the hand-over, the same sweep gave no failure in 736 starts, but 4 of them locked after 2.8 µs and the latest at 2.917 µs (logic note, section 8.3).
+
+### 5.2 Divide prediction from the lock position
+
+With the divide change predicted from the lock position and the mask of 384 cycles (logic note, section 8.4), one run of `benches/logic.py --dir` in a scratch folder gave failures 0 on both simulators and unknown_outputs 0, in 119 s of wall time and 177 s of CPU. The change from N = 16 to 12 relocked 746 ns (Verilator) and 726 ns (Icarus) after the write with en high throughout, and the miss case's mask ended after exactly 384 cycles. The latest full starts locked at 2713 ns (Verilator) and 2901 ns (Icarus), as before, because the start-up is unchanged.
 
 ## 6. Faults found in the logic and the model
 

@@ -39,7 +39,8 @@ A start-up or a divide change does not shift gears before lock. The sequencer fi
 | APPROACH_MIN | 2 | a sign against the last step ends the wait from cycle APPROACH_MIN + 1 |
 | APPROACH_START | 64 | first step in LSB at M = 8, scaled by M/8 |
 | DIVIDE_START | 128 | first step in LSB in a change to a lower ratio |
-| RAISE_STEP | 480 | step of a raise in 1/1024 LSB for each half LSB of k (about 14.6 MHz) |
+| RAISE_STEP | 240 | step of a raise in 1/1024 LSB for each half LSB of k (about 7.3 MHz) |
+| DIVIDE_ORIGIN | 3300 | origin of the ring's position below band 0 in LSB, from which a divide change scales the lock point |
 | APPROACH_END | 256 | a decision whose next step would fall below 256/1024 LSB is the last |
 | HANDOVER_GEAR | 10 | gear loaded by the last decision and held until LOCKED |
 | RAIL_END | 2 | an approximation that ends this close to a rail of band 0 or 15 fails |
@@ -82,7 +83,7 @@ The parameters are listed below.
 | LOCK_WINDOW, LOCK_TOLERANCE | 64, 4 | lock-detector registers at reset |
 | SEARCH_REACH | 2048 | largest product of the kept band's count distance, k and M (the DAC's half span in half LSB) |
 | ACQUIRE_LIMIT | 4096 | cycles in ACQUIRE before automatic relock searches again, or fails at the second time-out |
-| DIVIDE_MASK | 256 | cycles of masked relock after a divide change |
+| DIVIDE_MASK | 384 | cycles of masked relock after a divide change |
 
 ## 4. Feedback counter
 
@@ -94,7 +95,7 @@ A one-off timing check was run before any flow exists, and before the acquisitio
 
 ## 5. Verification
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 160 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 163 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
 
 The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed, and during the approximation, fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
@@ -118,7 +119,7 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same, an override start from power-down runs the bias start with fast_start for exactly 32 cycles and then loads the override band and pump code, en low on entering OFF and bias_pd high exactly two cycles later from lock by the pin and by the bit and from FAILED, en low in the two cycles before every rise of bias_pd over the whole testbench (18 rises) |
 | Supervision | 25000 locked cycles (100 µs) with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
 | Slip count | fb placed −1.5, −0.5, −0.05, 0.05, 0.5 and 1.5 ns from the rising ref_clk edge with ±0.1 ns of fixed-seed jitter: SLIP reads 0 over 400 locked cycles, one extra or missed edge reads +1 or −1 with no loss, a second one flags loss |
-| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 enters RELOCK_DIVIDE 22 cycles after the write, halves the pump code to 5 (boosted to 15) and predicts band 2 and code 1264, exactly code − 16 × 93 × 4 + 760 per band moved down, 128 LSB above the testbench ring's balance because its LSB of 0.33 MHz lies 1.8 % below the field's, relock within 256 cycles with en held and the pump back at 5, a write of the present ratio leaves lock, en, LOCKED, the gear, the modulus and the pump code alone for 300 cycles, 8 to 16 with the ring made 6 % slower is loaded 780 LSB below a ceiling at the prediction plus 760 LSB, climbs in steps of exactly 93 × 480/1024 LSB and none larger, stops at the ceiling, and after the mask locks through the full search, a ring 20 % slower than predicted ends the mask after exactly 256 cycles and runs the full search with en low, then locks in band 4 |
+| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 with the DAC LSB field written to 0 enters RELOCK_DIVIDE 22 cycles after the write, halves the pump code to 5 (boosted to 15) and predicts band 2 and code 1198, exactly code + (band × 760 + code + 3300) × (−4) × 512/4096 + 760 per band moved down, and less than 100 LSB above the testbench ring's balance, whose origin lies 3409 LSB below band 0, relock within 384 cycles with en held and the pump back at 5, a write of the present ratio leaves lock, en, LOCKED, the gear, the modulus and the pump code alone for 300 cycles, 8 to 12 with the ring made 3 % faster descends in at least 8 steps of exactly 93 × 240/1024 LSB before its first step up and relocks inside the mask, and back to 8, 8 to 16 with the ring made 6 % slower is loaded 780 LSB below a ceiling at the prediction plus 760 LSB, climbs in steps of exactly 93 × 240/1024 LSB and none larger, stops at the ceiling, and after the mask locks through the full search, a ring 20 % slower than predicted ends the mask after exactly 384 cycles and runs the full search with en low, then locks in band 4 |
 
 For every check added in this release a one-line change was applied by hand to a copy of the design, and the whole testbench was run on it under Icarus. Each change failed the checks listed below and no other.
 
@@ -142,6 +143,21 @@ For every check added in this release a one-line change was applied by hand to a
 | no ceiling | raise stops at its ceiling |
 | no load on entering LOCKED | LOCKED from the running mean |
 | running mean never updated | LOCKED from the running mean |
+
+The divide prediction from the lock position, the held steps of a raise and the longer mask were checked the same way, each change on a copy of the present design under Icarus. Every change failed the checks listed below and no other. A prediction that misses by far also fails the checks that follow it, because the change then runs out of its mask.
+
+| Change | Checks that failed |
+|---|---|
+| shift from the DAC LSB field, 16 k (M' − M), as before | 16 to 8 prediction, relock at N = 8, present ratio ignored, 8 to 12 descent, its relock and the return to N = 8, 8 to 16 load and ceiling, steps of a raise |
+| origin term dropped from the position | as above, and the raise stops at its ceiling, 20 % wrong prediction ends the mask after 384 cycles |
+| 4096/8 taken as 585 | as the first row, and the raise stops at its ceiling |
+| sign of the shift swapped | as the first row, and the raise stops at its ceiling |
+| steps held only while climbing, as before | 8 to 12 descent, its relock and the return to N = 8, 8 to 16 load and ceiling, steps of a raise, raise stops at its ceiling |
+| steps of a raise shrink from the first decision | the same checks as the row above |
+| RAISE_STEP of 480 | 8 to 12 descent, steps of a raise, lock after the mask and the full search |
+| DIVIDE_MASK of 256 | raise stops at its ceiling, 20 % wrong prediction ends the mask after 384 cycles |
+| no ceiling | raise stops at its ceiling |
+| no load margin in a raise | 8 to 16 load and ceiling |
 
 The changes below were each made to an earlier design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. For the acquisition the same was done with approximation steps halved instead of divided by 1.49, the sign of the approximation swapped, the sign of the prediction swapped, the early end of a wait taken on the wrong sign, no boost in SOLVE, the pump left boosted after lock, and an override start from power-down without the bias start. With bias_pd raised on entering OFF, as in the earlier logic, the four power-down timing checks failed and the other 143 passed. With the exact slip count and the lock detector's fb condition, the closed-loop count read on the rising edge failed 10 slip checks and the detector without its fb count condition failed 4. Eleven changes to the integral path were tried on the first version and are not repeated here.
 
@@ -236,10 +252,12 @@ The items below were met while building and checking the logic.
 | Overshoot with the ring held below its balance (model) | with a raise loaded 95 LSB a step of M below the prediction, single periods ran 0.4 (tt) to 0.7 (ff) times the shortfall above the target before any step, through the ripple of the pump's pulses, 1.24 % from 2.0 to 2.5 GHz at tt | the load margin is S/128 a step of M, and the prediction is taken from the DAC LSB field so that its own error stays small |
 | Gear raises after lock (model) | with the flag held, 18, 12 and 19 of 340 model runs at tt, ss and ff still left the finest gear about 1 µs after lock. Gear 10's bang-bang cycle runs for tens of cycles on one sign, so the edge into LOCKED could leave the level 0.2 to 0.3 LSB from the balance, which the finest step needs more than 256 cycles to cross | LOCKED loads the level from a running mean over the held gear. The same runs then gave 0, 0 and 2 |
 | Raise stopped below its balance (model) | a ceiling of S/16 a step of M above the prediction lay below the balance at ss, so the approximation ended at the ceiling, gear 10 could not close the rest inside the 256-cycle mask, and the full search ran | the ceiling is S/4 a step of M above the prediction |
-| Divide prediction with the reset DAC LSB field at ss and ff (model, hazard) | the prediction moves the code by 16 k (M' − M) LSB, so a field of 336 kHz against a ring LSB of about 0.31 MHz at ss and 0.35 MHz at ff puts it 50 to 276 MHz off at ss and 18 to 91 MHz off at ff over the changes of section 8.3, beyond the approximation's reach or the mask | the field must be set to the corner's LSB before a divide change. With field 9 at ss and 12 at ff every change of section 8.3 relocks within 1 % |
+| Divide prediction with the reset DAC LSB field at ss and ff (model, hazard) | the prediction moves the code by 16 k (M' − M) LSB, so a field of 336 kHz against a ring LSB of about 0.31 MHz at ss and 0.35 MHz at ff puts it 50 to 276 MHz off at ss and 18 to 91 MHz off at ff over the changes of section 8.3, beyond the approximation's reach or the mask | firmware cannot know the corner of a part, so the divide change now scales the lock position (band × S + code + 3300 LSB) by (M' − M)/M and takes the part's LSB from its own lock point (section 8.4) |
 | Divide check off by 128 LSB (testbench) | the testbench's ring has its origin at exactly 4.5 band steps, which the earlier prediction assumed, and an LSB 1.8 % below the field's | the check computes the expected code from the design's arithmetic and bounds its distance from the balance |
 | Wrong STATUS bit read (testbench) | a new check read data[2], an element of the read array, instead of bit 2 of data[0], and Verilator stopped on the width | the check reads data[0][2] |
 | Raise of 780 LSB in the unit testbench outlasts the mask | 18 climbing steps and the approximation that follows take more than 256 cycles | the check expects the full search after the mask, which also shows that the loss bit is set |
+| Raise loaded above its balance stranded (model) | with the origin at 3300 LSB the prediction of 8 to 16 at tt lies about 40 MHz above the balance, and with steps of k × 240/1024 LSB that shrank from the first step down the descent reached only about 66 LSB, so gear 10 could not close the rest inside the mask and the full search ran | the steps keep their size in either direction until the first reversal |
+| Overshoot on the first step of a raise (model) | at ff the load from the position lay 20 to 60 MHz below the balance, whose ripple ran single periods about 0.6 % fast, and the first step of k × 480/1024 LSB (about 15 MHz) added up to 0.6 % more before the loop took it back (1.16 % from 8 to 10) | steps of k × 240/1024 LSB, and a mask of 384 cycles for the longer climb at ss |
 
 ## 8. Lock time in the model
 
@@ -334,3 +352,40 @@ The divide set changes the ratio at 3.5 µs between adjacent ratios and between 
 | this release, 12 | ff | 0.769 % (8 to 12) | none | 660 to 748 ns | 748 ns |
 
 The runs before this release used the unmodified testbench, which leaves the field at 11. With the field of its corner every change relocks and stays within 1 % at tt, ss (field 9) and ff. With the reset field at ss and ff the prediction lies 50 to 276 MHz and 18 to 91 MHz off, which the approximation cannot close inside the mask or which leaves a shortfall whose ripple overshoots. The write of the present ratio left the flag up and the shortest period within 0.011 % at every corner, against a reload that ran periods 0.9 to 1.1 % fast before. The stretch row of 500 ns from 4.0 to 3.0 GHz is not met. PREDICT now takes 22 cycles instead of 67, because the position needs no division, but the 28 cycles of settling, the approximation of about 80 cycles and the 65 cycles of the lock window alone take 692 ns. A lock window that started inside the approximation would shorten this only by the last few steps, and the window and tolerance were left as they are.
+
+### 8.4 Divide changes with the reset DAC LSB field
+
+The prediction of section 8.3 takes its LSB from the DAC LSB field, whose reset value of 336 kHz is what a part has, because firmware cannot know its corner. The ring's LSB varies with band and corner, from about 0.29 to 0.33 MHz at ss and about 0.35 MHz at ff in the model's ring tables, so with the reset field the raises at ss fell 50 to 250 MHz short and ran out of the mask, and those at ff overshot by up to 91 MHz. The divide change now scales the lock position instead. The ring's frequency is close to proportional to band × S + code + P0 with S the BAND_STEP register and P0 = 3300 LSB, so the new ratio lies (band × S + code + P0)(M' − M)/M LSB from the present code, and the lock point supplies the part's own LSB. P0 was taken from the model's ring tables at tt, ss and ff (files below) and then from the runs of the attempts table, so the divide figures of this section are not held out. Worked on those tables, the position puts the raises −79 to +41 MHz from their balance over the three corners, against −250 to +91 MHz with the reset field. Because most of the remaining error lies below the balance, the steps of a raise were halved to k × 240/1024 LSB (about 7.3 MHz), they keep their size in either direction until the first reversal, and the mask grew to 384 cycles.
+
+The runs were made on the Verilator build of the model with the logic, with `model/params/tt.params` and the ss and ff files that the model bench wrote in the previous release (section 8.3, not committed), and the unmodified model testbench, which leaves every register at its reset value. The divide set is that of section 8.3 (14 changes at 3.5 µs without noise, and a write of the present ratio at N = 16), measured the same way from the model's edge record by a script outside the repository. The attempts are listed below, each built from a copy of the logic. An origin of 3200 LSB with steps of 480 was the first form, and each row changes only what it names.
+
+| Attempt | Worst period short of the higher frequency (tt / ss / ff) | Changes that ran out of the mask |
+|---|---|---|
+| before (commit 3b78e9c, DAC LSB field) | 0.788 / 1.454 / 2.081 % | 6 at ss, 1 at ff |
+| origin 3200, steps of 480, mask 256 | 0.499 / 1.022 / 1.622 % | none |
+| origin 3200, steps of 320 | 0.334 / 0.879 / 1.500 % | none |
+| origin 3200, steps of 240 | 0.257 / 0.815 / 1.439 % | 8 to 16 at ss |
+| as above, pump not boosted in a raise | 0.255 / 0.804 / 1.138 % | 8 to 16 at ss |
+| origin 3300, steps of 240 | 0.839 / 0.738 / 0.804 % | 8 to 16 at tt and at ss |
+| origin 3250, steps held both ways | 0.425 / 0.819 / 1.125 % | 8 to 16 at ss |
+| origin 3300, steps held both ways | 0.839 / 0.738 / 0.804 % | 8 to 16 at ss |
+| origin 3350, steps held both ways, mask 384 | 1.244 / 0.656 / 0.588 % | none |
+| origin 3300, steps held both ways, mask 384 (committed) | 0.839 / 0.738 / 0.804 % | none |
+
+The committed form's figures for each change are listed below. The shortest periods of the lowering changes and of the write of the present ratio lay within 0.025 % at every corner, and the flag stayed up through that write.
+
+| Change (N) | tt | ss | ff |
+|---|---|---|---|
+| 8 to 10 | 0.346 %, 720 ns | 0.301 %, 720 ns | 0.629 %, 704 ns |
+| 10 to 12 | 0.215 %, 712 ns | 0.374 %, 752 ns | 0.476 %, 720 ns |
+| 12 to 14 | 0.263 %, 732 ns | 0.378 %, 832 ns | 0.277 %, 672 ns |
+| 14 to 16 | 0.190 %, 700 ns | 0.455 %, 920 ns | 0.210 %, 688 ns |
+| 8 to 12 | 0.566 %, 724 ns | 0.375 %, 784 ns | 0.804 %, 780 ns |
+| 12 to 16 | 0.253 %, 708 ns | 0.674 %, 1040 ns | 0.247 %, 672 ns |
+| 8 to 16 | 0.839 %, 844 ns | 0.738 %, 1136 ns | 0.801 %, 828 ns |
+| lowering changes, relock | 716 to 776 ns | 724 to 808 ns | 664 to 752 ns |
+| 16 to 12 (4.0 to 3.0 GHz), relock | 740 ns | 784 ns | 740 ns |
+
+Every change relocked inside the mask with no loss of lock. The worst case at tt is 8 to 16, whose load lies about 40 MHz above the balance, so its shortest period falls on the load itself, and the worst at ss and ff are raises from below, whose periods are shortened by the ripple of the held shortfall and by the first step. The margin to 1 % is therefore 0.16 % at tt, and the origin trades it against ss and ff, as the rows for 3250 and 3350 show. The stretch row of 500 ns from 4.0 to 3.0 GHz is still not met. The same set with `+noise=1` and seeds 1 to 4 relocked every change inside the mask (at most 1148 ns, at ss), and its shortest periods (up to 1.19 %) include the model's jitter, which alone gives 0.62 to 0.72 % on the write of the present ratio.
+
+The start-up does not use the new arithmetic, and the lock set of section 8.3 (40 starts without noise and 300 with `+noise=1`, seeds 1 to 20) on the committed logic gave the same worst lock times as before: 2.686 / 2.722 / 2.662 µs without noise and 2.894 / 2.738 / 2.698 µs with noise at tt / ss / ff, none over 3 µs, no flag falling after the first lock, and a gear raise in lock in 0 / 0 / 2 of 340 runs. The 15 divide runs took about 1 s of wall time a corner on two processes, and the 340 lock runs about 15 s (27 s of CPU).
