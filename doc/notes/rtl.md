@@ -357,7 +357,7 @@ The runs before this release used the unmodified testbench, which leaves the fie
 
 The prediction of section 8.3 takes its LSB from the DAC LSB field, whose reset value of 336 kHz is what a part has, because firmware cannot know its corner. The ring's LSB varies with band and corner, from about 0.29 to 0.33 MHz at ss and about 0.35 MHz at ff in the model's ring tables, so with the reset field the raises at ss fell 50 to 250 MHz short and ran out of the mask, and those at ff overshot by up to 91 MHz. The divide change now scales the lock position instead. The ring's frequency is close to proportional to band × S + code + P0 with S the BAND_STEP register and P0 = 3300 LSB, so the new ratio lies (band × S + code + P0)(M' − M)/M LSB from the present code, and the lock point supplies the part's own LSB. P0 was taken from the model's ring tables at tt, ss and ff (files below) and then from the runs of the attempts table, so the divide figures of this section are not held out. Worked on those tables, the position puts the raises −79 to +41 MHz from their balance over the three corners, against −250 to +91 MHz with the reset field. Because most of the remaining error lies below the balance, the steps of a raise were halved to k × 240/1024 LSB (about 7.3 MHz), they keep their size in either direction until the first reversal, and the mask grew to 384 cycles.
 
-The runs were made on the Verilator build of the model with the logic, with `model/params/tt.params` and the ss and ff files that the model bench wrote in the previous release (section 8.3, not committed), and the unmodified model testbench, which leaves every register at its reset value. The divide set is that of section 8.3 (14 changes at 3.5 µs without noise, and a write of the present ratio at N = 16), measured the same way from the model's edge record by a script outside the repository. The attempts are listed below, each built from a copy of the logic. An origin of 3200 LSB with steps of 480 was the first form, and each row changes only what it names.
+The runs were made on the Verilator build of the model with the logic, with `model/params/tt.params` and the ss and ff files that the model bench wrote in the previous release (section 8.3, not committed), and the unmodified model testbench, which leaves every register at its reset value. The divide set is that of section 8.3 (14 changes at 3.5 µs without noise, and a write of the present ratio at N = 16), measured the same way from the model's edge record by a script outside the repository. The attempts are listed below, each built from a copy of the logic. The first form had an origin of 3200 LSB, steps of 480 and the mask of 256 cycles. The rows below it use steps of 240 and that mask unless they name other values, and the pump is boosted in a raise in every row but one.
 
 | Attempt | Worst period short of the higher frequency (tt / ss / ff) | Changes that ran out of the mask |
 |---|---|---|
