@@ -345,7 +345,6 @@ module nukcore_sequencer #(
     assign modulus_next     = {1'b0, divide_next} + 4'd1;
     assign modulus_change   = $signed({1'b0, modulus_next}) - $signed({1'b0, modulus});
     assign modulus_distance = modulus_change < 0 ? 3'(-modulus_change) : 3'(modulus_change);
-    assign position         = 16'(band) * {6'd0, band_step} + {5'd0, level[20:10]} + 16'(DIVIDE_ORIGIN);
     assign shift_wide       = $signed({20'd0, position}) * $signed({23'd0, reciprocal}) *
                               36'(modulus_change) + 36'sd2048;
     assign shift            = shift_wide >= 36'sd268435456 ? 18'sd65535 :
@@ -359,6 +358,16 @@ module nukcore_sequencer #(
     assign icp_next         = quotient == '0 ? 5'd1 : quotient > 20'd31 ? 5'd31 : quotient[4:0];
     assign code_next        = code_limit(predict_code);
     assign ceiling_next     = code_limit(predict_ceiling);
+
+    // The position is registered a cycle ahead to shorten the path into the
+    // prediction. In LOCKED the level moves by a small fraction of an LSB a
+    // cycle, and no band step falls on the edge into PREDICT.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            position <= '0;
+        else
+            position <= 16'(band) * {6'd0, band_step} + {5'd0, level[20:10]} + 16'(DIVIDE_ORIGIN);
+    end
 
     // 4096/M, rounded
     always_comb begin

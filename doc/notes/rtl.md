@@ -89,7 +89,7 @@ The parameters are listed below.
 
 The counter on fb is a 4-bit binary count with a registered Gray copy, reset through its own two-flop synchroniser clocked by fb, so a reset released near an fb edge cannot upset it. The Gray value is read through two synchronisers of two flip-flops each, one on the rising and one on the falling edge of ref_clk. Each read is decoded and subtracted from the previous one on the rising edge. Only one Gray bit moves at a time, so a read returns the count either before or after an edge that falls near the sampling edge. Search and trim use the rising-edge read. While the loop is closed the falling-edge read is used, because in lock fb rises with ref_clk and a rising-edge read would take an fb edge in one cycle or the next. Half a period away from every locked fb edge the count is exact, so the slip since lock reads 0 and a slip of two real edges is flagged whatever the phase of lock. The rising-edge read is kept in the open loop so that the search and trim counts are unchanged. The path from the falling-edge synchroniser to the difference register has half a period. fb stays below 8 times ref_clk, so the 4-bit difference never wraps. The sequencer sums the differences over its windows and, in lock, subtracts one a cycle to track the slip against the reference.
 
-Generic Yosys synthesis (`read_slang`, `synth`) gives 530 flip-flops, 8984 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops. The gear held after the approximation added one flip-flop and about 40 cells. The held lock flag with its raise count, the divide prediction from the DAC LSB field with its band walk and pump divider, the climb and ceiling of a raise, the scaled search tolerance and the two new error causes added 14 flip-flops and about 750 cells, and the running mean that LOCKED is loaded from 25 flip-flops and about 300 cells. The divide prediction from the lock position added no flip-flop and about 1600 cells, most of them in the product of the position, 4096/M and M' − M, which is worked out combinationally and registered in the first cycle of PREDICT. Its path from the accumulator through the band product and that multiplier to the predicted code has not been timed, and the flow should report it. It could be registered over the first cycles of PREDICT if it fails.
+Generic Yosys synthesis (`read_slang`, `synth`) gives 545 flip-flops, 9117 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops. The gear held after the approximation added one flip-flop and about 40 cells. The held lock flag with its raise count, the divide prediction from the DAC LSB field with its band walk and pump divider, the climb and ceiling of a raise, the scaled search tolerance and the two new error causes added 14 flip-flops and about 750 cells, and the running mean that LOCKED is loaded from 25 flip-flops and about 300 cells. The divide prediction from the lock position added 15 flip-flops and about 1700 cells, most of them in the product of the position, 4096/M and M' − M. The position is registered a cycle ahead, and the product is worked out combinationally and registered in the first cycle of PREDICT. That path, from the position register through the multiplier to the predicted code, has not been timed, and the flow should report it.
 
 A one-off timing check was run before any flow exists, and before the acquisition was reworked. It has not been repeated. Yosys mapped the logic to the ASAP7 RVT SS libraries of the installed flow platform (`dfflibmap`, `abc -D 4000`), giving 3992 cells and 465 µm², and OpenSTA checked it with ref_clk at 4 ns, fb at 1.3 ns in an asynchronous group, and 0.8 ns of input and output delay, with no wire load. The worst ref_clk path (from reg_addr through the write decode and the next-state logic) arrives at 2.80 ns, a slack of 1.16 ns, and the worst fb path has a slack of 1.03 ns. The flow will need fb declared as its own clock of at most 1.35 ns (the fastest ring at ff over N = 8), asynchronous to ref_clk.
 
