@@ -90,7 +90,7 @@ The CI runs of commits 831be6d and 69ab1ee each failed one check, lock_search_b1
 
 ### 5.2 Divide prediction from the lock position
 
-With the divide change predicted from the lock position and the mask of 384 cycles (logic note, section 8.4), one run of `benches/logic.py --dir` in a scratch folder gave failures 0 on both simulators and unknown_outputs 0, in 119 s of wall time and 177 s of CPU. The change from N = 16 to 12 relocked 746 ns (Verilator) and 726 ns (Icarus) after the write with en high throughout, and the miss case's mask ended after exactly 384 cycles. The latest full starts locked at 2713 ns (Verilator) and 2901 ns (Icarus), as before, because the start-up is unchanged.
+With the divide change predicted from the lock position and the mask of 384 cycles (logic note, section 8.4), one run of `benches/logic.py --dir` in a scratch folder gave failures 0 on both simulators and unknown_outputs 0, in 115 s of wall time and 165 s of CPU. The change from N = 16 to 12 relocked 746 ns (Verilator) and 726 ns (Icarus) after the write with en high throughout, and the miss case's mask ended after exactly 384 cycles. The latest full starts locked at 2713 ns (Verilator) and 2901 ns (Icarus), as before, because the start-up is unchanged.
 
 ## 6. Faults found in the logic and the model
 
