@@ -388,4 +388,4 @@ The committed form's figures for each change are listed below. The shortest peri
 
 Every change relocked inside the mask with no loss of lock. The worst case at tt is 8 to 16, whose load lies about 40 MHz above the balance, so its shortest period falls on the load itself, and the worst at ss and ff are raises from below, whose periods are shortened by the ripple of the held shortfall and by the first step. The margin to 1 % is therefore 0.16 % at tt, and the origin trades it against ss and ff, as the rows for 3250 and 3350 show. The same set with the start at a reference phase of 1500 ps and the write at 4.2 µs, and with 3000 ps and 3.9 µs, gave the same worst figures within 0.01 % and no run-out. The stretch row of 500 ns from 4.0 to 3.0 GHz is still not met. The set with `+noise=1` and seeds 1 to 4 relocked every change inside the mask (at most 1148 ns, at ss), and its shortest periods (up to 1.19 %) include the model's jitter, which alone gives 0.62 to 0.72 % on the write of the present ratio.
 
-The start-up does not use the new arithmetic, and the lock set of section 8.3 (40 starts without noise and 300 with `+noise=1`, seeds 1 to 20) on the committed logic gave the same worst lock times as before: 2.686 / 2.722 / 2.662 µs without noise and 2.894 / 2.738 / 2.698 µs with noise at tt / ss / ff, none over 3 µs, no flag falling after the first lock, and a gear raise in lock in 0 / 0 / 2 of 340 runs. The 15 divide runs took about 1 s of wall time a corner on two processes, and the 340 lock runs about 15 s (27 s of CPU). These runs were made on commit 941823a. After the position was registered a cycle ahead (commit 831a440), every run of this section was repeated and gave the same figures.
+The start-up does not use the new arithmetic, and the lock set of section 8.3 (40 starts without noise and 300 with `+noise=1`, seeds 1 to 20) on the committed logic gave the same worst lock times as before: 2.686 / 2.722 / 2.662 µs without noise and 2.894 / 2.738 / 2.698 µs with noise at tt / ss / ff, none over 3 µs, no flag falling after the first lock, and a gear raise in lock in 0 / 0 / 2 of 340 runs. The 15 divide runs took about 1 s of wall time a corner on two processes, and the 340 lock runs about 15 s (27 s of CPU). These runs were made on commit 941823a. After the position was registered a cycle ahead (commit 831a440), every run of the committed form in this section was repeated and gave the same figures.
