@@ -265,8 +265,9 @@ P0 = 3300 LSB below band 0 (the parameter DIVIDE_ORIGIN). The lock point at
 
    \Delta c = (P + P_0)\,\frac{M' - M}{M}
 
-LSB from the present code. The divide change does not use the DAC LSB field,
-so firmware has nothing to set for it at any corner. The pump code is scaled by
+LSB from the present code. The prediction does not use the DAC LSB field, and
+the reset value of the field serves the step of a raise at every corner, so
+firmware has nothing to set for a divide change. The pump code is scaled by
 the divider while the code is carried across one band step a cycle, which takes
 22 cycles in all. The predicted values are listed below.
 
