@@ -56,7 +56,8 @@ read-write pairs at 0x3 to 0x9 it is the reset value of the override register.
      - DIVIDE
      - rw
      - RESET_M (7)
-     - [2:0] m = M - 1. A write starts a divide change. Values below 3 are
+     - [2:0] m = M - 1. A write starts a divide change, except in LOCKED when
+       it equals the present value, where it is ignored. Values below 3 are
        taken as 3. A read returns the modulus at the output, which changes
        when the divide change applies it.
    * - 0x2
@@ -103,6 +104,7 @@ read-write pairs at 0x3 to 0x9 it is the reset value of the override register.
      - rw
      - RESET_GEAR (16)
      - [4:0] read: integral gear. Write: override gear (above 16 loads as 16).
+       [7:5] read only: gear raises in lock, section 4
    * - 0xA
      - LOCK_WINDOWS
      - rw
@@ -113,7 +115,8 @@ read-write pairs at 0x3 to 0x9 it is the reset value of the override register.
      - rw
      - RESET_DAC_LSB, LOCK_TOLERANCE (0xB4)
      - [3:0] lock-detector code tolerance in LSB. [7:4] DAC LSB used by the
-       code prediction, 160 kHz + 16 kHz x value (336 kHz by default), section 5
+       start-up prediction, 160 kHz + 16 kHz x value (336 kHz by default),
+       section 5
    * - 0xC
      - BAND_STEP
      - rw
@@ -201,7 +204,7 @@ The bits of STATUS are listed below.
      - Function
    * - 0
      - lock
-     - the lock output
+     - the lock output, set on entering LOCKED and held there
    * - 1
      - lost
      - sticky loss of lock, set by a slip of 2 or more, the DAC code at a rail
@@ -209,7 +212,7 @@ The bits of STATUS are listed below.
        Writing 1 clears it.
    * - 2
      - error
-     - calibration failed, section 5 of the sequencer description
+     - calibration failed, section 7 of the sequencer description
    * - 3
      - en
      - the output enable
@@ -270,15 +273,25 @@ The sequencer states are listed below.
      - FAILED
      - error state
 
+GEAR[7:5] counts the times that the integral path has left the finest gear in
+LOCKED since LOCKED was last entered, and saturates at 7. Such a raise follows
+256 equal BBPD signs. It is not a loss of lock, and the lock flag stays set. The
+field reads 0 outside LOCKED. GEAR[7:5] is read live, while GEAR[4:0] is part of
+the snapshot of section 2.
+
 5. DAC LSB
 ==========
 
 LOCK_RANGE[7:4] sets the DAC LSB that turns the trim counts into a predicted DAC
-code (section 4 of the sequencer description). The field selects the number of
-half LSB a count at M = 8 from the table below. The ring's LSB is about 0.33 MHz
-at tt, 0.29 MHz at ss and 0.35 MHz at ff, and the field should be set to the
-nearest value before a start. An error of 5 % in the LSB moves the prediction by
-5 % of its offset from mid code, which the approximation absorbs.
+code (section 4 of the sequencer description). The field selects the number k of
+half LSB a count at M = 8 from the table below. The same k sets the search
+tolerance and the step of a raise (sections 2 and 6 of the sequencer
+description). A divide change takes the LSB from the lock point instead, so its
+prediction does not depend on the field. The ring's LSB is about 0.33 MHz at tt,
+0.29 to 0.32 MHz at ss and 0.35 MHz at ff, and the reset value serves all three
+corners, so firmware need not write the field. An error of 13 % in the LSB moves
+the start-up prediction by 13 % of its offset from mid code, which the
+approximation absorbs, and changes the step of a raise by the same fraction.
 
 .. list-table::
    :header-rows: 1
