@@ -804,7 +804,8 @@ def print_characterisation(values, extra):
 # ----------------------------------------------------------------------------
 
 DIVIDES = (4, 5, 6, 7, 8)
-PHASES_PS = tuple(500.0 * index for index in range(8))
+RING_PHASES_PS = tuple(500.0 * index for index in range(8))
+LOCK_SEEDS = {"s1": 11, "s2": 23, "s3": 37, "s4": 41}
 LOCK_STOP_US = 6.0
 LOCKED_AFTER_US = 5.0         # every run that measures in lock starts its event here
 MODULATIONS = tuple(float(value) for value in np.geomspace(0.3e6, 30e6, 12))
@@ -815,7 +816,9 @@ DIVIDE_RELOCK_US = 2.0
 PRESET_MODULATION_US = 2.0
 PRESET_GEAR = 16           # finest integral step
 CROSSOVER_TARGET = 4e6
-RELOCK_M = 6
+RELOCK_CHANGE = (8, 6)
+DIVIDE_CHANGES = ((4, 5), (5, 6), (6, 7), (7, 8), (4, 6), (6, 8), (4, 8))
+DIVIDE_RUN_US = 10.0          # after the write, for the slowest raise to relock
 SUPPLY_STEP = 0.05
 SUPPLY_RAMP_US = 1.0
 TEMP_RAMP_K = 165.0
@@ -933,16 +936,46 @@ def modulation_runs(case, modulation, values):
     return runs, start, stop
 
 
+def lock_runs():
+    """Starts from reset at every M and ring phase, without noise and under each named seed."""
+    runs = []
+    for divide in DIVIDES:
+        for phase in RING_PHASES_PS:
+            base = {"m": divide, "ring_phase_ps": f"{phase:g}", "stop_us": LOCK_STOP_US}
+            runs.append(ModelRun(f"lock_m{divide}_r{phase:g}_quiet", base | {"seed": 1}))
+            runs += [ModelRun(f"lock_m{divide}_r{phase:g}_{name}", base | {"noise": 1, "seed": seed})
+                     for name, seed in LOCK_SEEDS.items()]
+    return runs
+
+
+def divide_runs():
+    """Every change between adjacent ratios and between N = 8, 12 and 16, both ways, without noise."""
+    changes = [change for pair in DIVIDE_CHANGES for change in (pair, pair[::-1])]
+    return [ModelRun(f"divide_m{first}_to_m{final}", {"m": first, "divide_m": final, "divide_us": LOCKED_AFTER_US,
+                                                      "stop_us": LOCKED_AFTER_US + DIVIDE_RUN_US, "seed": 1},
+                     edges=True)
+            for first, final in changes]
+
+
+def divide_excess(result, run):
+    """Excess of the shortest clk_out period from the DIVIDE write on, over the higher frequency."""
+    folder, figures = result
+    first, final = run.plusargs["m"], run.plusargs["divide_m"]
+    written = figure_of(result, "divide_at_us", run.name)
+    if written < 0:
+        raise edgephase.PhaseError(f"run {run.name} never wrote DIVIDE")
+    times = edgephase.read_edges(folder / "edges.txt")
+    return edgephase.period_excess_pct(times, 2 * max(first, final) * F_REF, written * 1e-6)
+
+
 def model_figures(binary, params, folder):
     """Run every case of the model, side by side, and return the row figures and the failures."""
-    lock_runs = [ModelRun(f"lock_m{divide}_p{int(phase)}", {"m": divide, "phase_ps": phase, "stop_us": LOCK_STOP_US,
-                                                            "seed": index + 1})
-                 for index, (divide, phase) in enumerate((d, p) for d in DIVIDES for p in PHASES_PS)]
+    locks = lock_runs()
     values = modelparams.read(params)
     modulated_runs = [(case, modulation) + modulation_runs(case, modulation, values)
                       for case in TRANSFER_CASES + PRESET_CASES for modulation in MODULATIONS]
-    relock = ModelRun("relock", {"m": 8, "divide_m": RELOCK_M, "divide_us": LOCKED_AFTER_US,
-                                 "stop_us": LOCKED_AFTER_US + 2.0, "seed": 1})
+    changes = divide_runs()
+    relock = next(run for run in changes if (run.plusargs["m"], run.plusargs["divide_m"]) == RELOCK_CHANGE)
     supply = [ModelRun(f"supply_{sign}", {"m": 8, "vdd_step": f"{factor * SUPPLY_STEP:g}", "vdd_ramp_us": SUPPLY_RAMP_US,
                                           "vdd_at_us": LOCKED_AFTER_US, "stop_us": LOCKED_AFTER_US + 5.0, "seed": 1})
               for sign, factor in (("down", -1), ("up", 1))]
@@ -955,7 +988,7 @@ def model_figures(binary, params, folder):
     # long runs first, so that the pool ends on short ones
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         submit = lambda run: pool.submit(run_model, binary, params, folder, run)
-        futures = {run.name: submit(run) for run in heat + [noise] + lock_runs + [relock] + supply}
+        futures = {run.name: submit(run) for run in heat + [noise] + changes + locks + supply}
         modulated = [(case, modulation, start, stop, [submit(run) for run in runs])
                      for case, modulation, runs, start, stop in modulated_runs]
         results = {name: future.result() for name, future in futures.items()}
@@ -975,7 +1008,7 @@ def model_figures(binary, params, folder):
     notes = [f"run {name} failed the assertion {failed}, carried by its figures"
              for name, result in results.items() for failed in failed_assertions(result[0])
              if failed in carried[name]]
-    lock_times = {run.name: figure_of(results[run.name], "lock_time_us", run.name) for run in lock_runs}
+    lock_times = {run.name: figure_of(results[run.name], "lock_time_us", run.name) for run in locks}
     figures = {"lock_times": lock_times, "lock_time_us": edgephase.worst_highest(lock_times.values()),
                "bands": {}, "transfers": {}, "transfer_gear_raises": {}}
 
@@ -1008,23 +1041,40 @@ def model_figures(binary, params, folder):
     # trimmed pump code against the crossover that it gives
     figures["crossovers"] = {}
     for divide in (8, 4):
-        icp = figure_of(results[f"lock_m{divide}_p0"], "icp", f"lock_m{divide}_p0")
+        name = f"lock_m{divide}_r0_quiet"
+        icp = figure_of(results[name], "icp", name)
         figures["crossovers"][divide] = (icp, crossover(icp, values, divide))
 
     # runs whose event must find the loop in lock
     figures["events"] = {}
-    for run in [relock] + supply + heat + [noise]:
+    for run in changes + supply + heat + [noise]:
         locked = figure_of(results[run.name], "lock_time_us", run.name)
         figures["events"][run.name] = {name: figure_of(results[run.name], name, run.name)
-                                       for name in ("lock_time_us", "lock_losses", "gear_raises", "lock_drops")}
+                                       for name in ("lock_time_us", "relock_ns", "lock_losses", "gear_raises",
+                                                    "lock_drops")}
         if not 0 <= locked <= LOCKED_AFTER_US:
             problems.append(f"run {run.name} was not in lock when its event began at {LOCKED_AFTER_US:g} us "
                             f"(lock_time_us = {locked:g})")
 
-    figures["relock_ns"] = figure_of(results["relock"], "relock_ns", "relock")
+    # single clk_out periods through each divide change
+    figures["excess"] = {}
+    for run in changes:
+        if figures["events"][run.name]["relock_ns"] < 0:
+            problems.append(f"run {run.name} did not relock within {DIVIDE_RUN_US:g} us of the change")
+        try:
+            figures["excess"][run.name] = divide_excess(results[run.name], run)
+        except edgephase.PhaseError as error:
+            problems.append(f"divide change {run.name}: {error}")
+    if len(figures["excess"]) == len(changes):
+        figures["divide_overshoot_pct"] = edgephase.overshoot_pct(figures["excess"].values())
+
+    # falls of the lock flag that no loss of lock or divide change explains, in every run
+    figures["drops"] = {name: figure_of(result, "lock_drops", name) for name, result in results.items()}
+    figures["relock_ns"] = figures["events"][relock.name]["relock_ns"]
     figures["lock_losses"] = sum(figures["events"][run.name]["lock_losses"] for run in supply + heat)
     figures["gear_raises"] = figures["events"]["noise"]["gear_raises"]
-    figures["lock_drops"] = figures["events"]["noise"]["lock_drops"]
+    figures["lock_drops"] = sum(figures["drops"].values())
+    figures["ring_jitter_s"] = values["ring_jitter_s"]
     figures["notes"] = notes
     return figures, problems
 
@@ -1049,11 +1099,27 @@ def build_model(folder):
     return binary
 
 
+def print_lock_times(lock_times):
+    """Worst start a modulus and noise setting, and every start that never locked."""
+    for divide in DIVIDES:
+        for kind, label in (("quiet", "without noise"), ("noisy", f"with noise, {len(LOCK_SEEDS)} seeds")):
+            group = {name: value for name, value in lock_times.items()
+                     if name.startswith(f"lock_m{divide}_") and name.endswith("_quiet") == (kind == "quiet")}
+            worst = max(group, key=lambda name: (group[name] < 0, group[name]))
+            value = "never locked" if group[worst] < 0 else f"locked at {group[worst]:.3f} us"
+            print(f"note: lock at M = {divide} {label}: {len(group)} runs, worst {worst} {value}")
+    for name, value in sorted(lock_times.items()):
+        if value < 0:
+            print(f"note: {name} never locked")
+
+
 def print_model(figures):
     print("note: the figures below come from the real-number model with the real logic, fed by the "
           "characterisation above")
-    for name, value in sorted(figures["lock_times"].items()):
-        print(f"note: {name} locked at {value:.3f} us" if value >= 0 else f"note: {name} never locked")
+    print(f"note: the ring jitter of the noisy runs is assumed, not measured: ring_jitter_s puts the whole "
+          f"{JITTER_BUDGET * 1e12:g} ps rms jitter budget on the ring until the noise bench exists")
+    print(f"ring_jitter_ps = {figures['ring_jitter_s'] * 1e12:.4f} (assumed)")
+    print_lock_times(figures["lock_times"])
     frequencies = " ".join(f"{value / 1e6:.3g}" for value in MODULATIONS)
     for label, points in figures["transfers"].items():
         gains = " ".join(f"{20 * math.log10(abs(point)):.2f}" for point in points)
@@ -1062,6 +1128,9 @@ def print_model(figures):
         print(f"note: {name}: " + ", ".join(f"{key} {value:g}" for key, value in event.items()))
     for label, raises in figures["transfer_gear_raises"].items():
         print(f"note: transfer {label} raised the gear {raises:g} times over its runs")
+    for name, drops in sorted(figures["drops"].items()):
+        if drops:
+            print(f"note: {name} dropped the lock flag {drops:g} times")
     for divide, (icp, frequency) in sorted(figures["crossovers"].items()):
         print(f"trim_icp_n{2 * divide} = {icp:g} (model)")
         print(f"trim_error_n{2 * divide}_pct = {100 * (frequency / CROSSOVER_TARGET - 1):.2f} (model)")
@@ -1069,14 +1138,18 @@ def print_model(figures):
         start = "preset start" if label.startswith("preset") else "start from reset"
         print(f"bandwidth_{label}_mhz = {bandwidth / 1e6:.4f} (model, {start})")
         print(f"peaking_{label}_db = {peaking:.4f} (model, {start})")
-    print(f"lock_time_us = {figures['lock_time_us']:.4f} (model)")
+    for name, excess in figures["excess"].items():
+        print(f"{name.replace('divide_', 'divide_overshoot_')}_pct = {excess:.4f} (model, without noise)")
+    print(f"lock_time_us = {figures['lock_time_us']:.4f} (model, ring jitter assumed)")
     if "bandwidth_mhz" in figures:
         print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.4f} (model)")
         print(f"peaking_db = {figures['peaking_db']:.4f} (model)")
     print(f"relock_ns = {figures['relock_ns']:.2f} (model)")
+    if "divide_overshoot_pct" in figures:
+        print(f"divide_overshoot_pct = {figures['divide_overshoot_pct']:.4f} (model, without noise)")
     print(f"lock_losses = {figures['lock_losses']:g} (model)")
     print(f"gear_raises = {figures['gear_raises']:g} (model)")
-    print(f"lock_drops = {figures['lock_drops']:g} (model)")
+    print(f"lock_drops = {figures['lock_drops']:g} (model, {len(figures['drops'])} runs)")
 
 
 def main():

@@ -83,7 +83,7 @@ model-check: model-cfg $(MODEL_EXE)
 	@for args in "+params=$(MODEL_CHECKS)/missing.params" "+params=$(MODEL_CHECKS)/garbled.params" \
 	             "+params=$(MODEL_CHECKS)/unknown.params" "+params=$(MODEL_CHECKS)/twice.params" \
 	             "+params=$(MODEL_CHECKS)/none.params" "+params=$(PARAMS) +m=9" \
-	             "+params=$(PARAMS) +phase_ps=1p" "+m=8"; do \
+	             "+params=$(PARAMS) +phase_ps=1p" "+params=$(PARAMS) +ring_phase_ps=4000" "+m=8"; do \
 	    if $(MODEL_EXE) +verilator+quiet $$args +stop_us=0.1 >$(MODEL_CHECKS)/run.log 2>&1 \
 	            || grep -q '^lock_time_us' $(MODEL_CHECKS)/run.log; then \
 	        echo "model-check: $$args was accepted"; exit 1; \

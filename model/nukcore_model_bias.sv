@@ -33,6 +33,8 @@ module nukcore_model_bias (
                 if (fast_start === 1'b1)
                     bypassed_s = bypassed_s + 1.0e-9;
             end
+            if (bias_pd === 1'b0 && ring_start_delay_s > 0.0)
+                #(ring_start_delay_s * 1.0e9);
             settled = bias_pd === 1'b0;
         end
     end

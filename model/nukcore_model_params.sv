@@ -39,6 +39,10 @@ package nukcore_model_params;
 
     bit loaded = 1'b0;
 
+    // Ring start after the bias has settled, set by the testbench and not a
+    // block figure. It moves the ring's first edge against the reference.
+    real ring_start_delay_s = 0.0;
+
     // Callers pass $realtime (ns), because Verilator 5 rounds $realtime to
     // whole units when it is scaled in place.
     function automatic real seconds(input real nanoseconds);

@@ -7,9 +7,10 @@ module nukcore_model_tb;
 
     import nukcore_model_params::*;
 
-    localparam real REF_PERIOD_S = 4.0e-9;
-    localparam real LOCK_LIMIT_S = 3.0e-6;
-    localparam int  WINDOW       = 64;
+    localparam real REF_PERIOD_S  = 4.0e-9;
+    localparam real REF_PERIOD_PS = 4000.0;
+    localparam real LOCK_LIMIT_S  = 3.0e-6;
+    localparam int  WINDOW        = 64;
 
     // ------------------------------------------------------------------------
     // Run settings
@@ -28,6 +29,7 @@ module nukcore_model_tb;
     int    preset_gear     = 16;
     int    divide_new      = 0;
     real   phase_ps        = 0.0;
+    real   ring_phase_ps   = 0.0;
     real   stop_us         = 5.0;
     real   mod_hz          = 0.0;
     real   mod_ps          = 0.0;
@@ -108,6 +110,7 @@ module nukcore_model_tb;
         int_arg("gear",         preset_gear,     0, 16);
         int_arg("divide_m",     divide_new,      4, 8);
         real_arg("phase_ps",        phase_ps);
+        real_arg("ring_phase_ps",   ring_phase_ps);
         real_arg("stop_us",         stop_us);
         real_arg("mod_hz",          mod_hz);
         real_arg("mod_ps",          mod_ps);
@@ -125,6 +128,10 @@ module nukcore_model_tb;
 
         if (stop_us <= 0.0) begin
             $display("plusarg: +stop_us must be positive");
+            plusarg_errors++;
+        end
+        if (ring_phase_ps < 0.0 || ring_phase_ps >= REF_PERIOD_PS) begin
+            $display("plusarg: +ring_phase_ps must lie within one reference period");
             plusarg_errors++;
         end
         if (vdd_ramp_us < 0.0 || temp_ramp_us < 0.0) begin
@@ -210,6 +217,7 @@ module nukcore_model_tb;
     real        divide_time         = -1.0;
     real        relock_time         = -1.0;
     int         lock_drops          = 0;
+    real        last_loss_time      = -1.0e9;
     int         lock_losses         = 0;
     int         gear_raises         = 0;
     int         edges_after_release = 0;
@@ -233,6 +241,8 @@ module nukcore_model_tb;
             fail("enable_in_search", "clk_out enabled while the pump is off or forced");
 
         // Loss events and gear raises of the logic, after the first lock
+        if (model.logic_core.lock_lost === 1'b1)
+            last_loss_time = $realtime;
         if (locked_once && model.logic_core.lock_lost === 1'b1) begin
             lock_losses++;
             fail("lock_lost", "loss of lock flagged");
@@ -253,10 +263,10 @@ module nukcore_model_tb;
         end
     end
 
-    // The flag falls whenever the gear leaves the finest step, which is counted
-    // rather than failed. Loss of lock is the logic's own event, checked above.
+    // A fall within two reference cycles of a loss of lock, or during a divide
+    // change, is explained. Any other fall after the first lock is a drop.
     always @(negedge lock)
-        if (locked_once && !relocking)
+        if (locked_once && !relocking && $realtime - last_loss_time > 2.0 * REF_PERIOD_S * 1.0e9)
             lock_drops++;
 
     // ------------------------------------------------------------------------
@@ -331,14 +341,20 @@ module nukcore_model_tb;
             $fwrite(ref_edges_handle, "%.15e\n", seconds($realtime));
     end
 
-    // One line a reference cycle, taken just before the edge
-    int trace_handle = 0;
+    // One line a reference cycle, taken just before the edge. The ring reads 0
+    // while it is stopped.
+    int  trace_handle = 0;
+    real ring_mhz;
 
     always @(posedge ref_clk)
-        if (trace_handle != 0)
-            $fwrite(trace_handle, "%.6f %0d %0d %0d %0d %b %b %b %b %b %.6f %.3f\n", $realtime, model.band, model.code,
-                    model.icp, model.logic_core.gear, model.cp_en, model.early, model.pfd_early, model.lock, model.en,
-                    model.ring.pump_voltage(seconds($realtime)), skew * 1.0e3);
+        if (trace_handle != 0) begin
+            ring_mhz = model.ring.oscillating ? 1.0e-6 * model.ring.frequency(seconds($realtime)) : 0.0;
+            $fwrite(trace_handle, "%.3f %.4f %0d %0d %.4f %0d %0d %0d %b %b %b %b %b %.6f %.3f\n", $realtime,
+                    ring_mhz, model.band, model.code, real'(model.logic_core.level) / 1024.0,
+                    model.logic_core.state, model.icp, model.logic_core.gear, model.cp_en, model.early,
+                    model.pfd_early, model.lock, model.en, model.ring.pump_voltage(seconds($realtime)),
+                    skew * 1.0e3);
+        end
 
     // fb minus ref at the detector pins, from the nearer reference edge
     always @(posedge model.fb) begin
@@ -375,6 +391,7 @@ module nukcore_model_tb;
 
         print_figure("lock_time_us",    lock_time_us);
         print_figure("relock_ns",       relock_ns);
+        print_figure("divide_at_us",    divide_time >= 0.0 ? divide_time * 1.0e-3 : -1.0);
         print_figure("lock_losses",     lock_losses);
         print_figure("gear_raises",     gear_raises);
         print_figure("lock_drops",      lock_drops);
@@ -438,9 +455,10 @@ module nukcore_model_tb;
         read_plusargs();
         if (plusarg_errors != 0)
             $fatal(1, "bad plusargs");
-        cold_start  = preset == 0;
-        preset_hold = preset != 0;
-        noise_on    = noise != 0;
+        cold_start         = preset == 0;
+        preset_hold        = preset != 0;
+        noise_on           = noise != 0;
+        ring_start_delay_s = ring_phase_ps * 1.0e-12;
         read_file(params_file, errors);
         if (errors != 0)
             $fatal(1, "bad parameter file %s", params_file);
@@ -456,7 +474,8 @@ module nukcore_model_tb;
             trace_handle = $fopen(trace_file, "w");
             if (trace_handle == 0)
                 $fatal(1, "cannot write %s", trace_file);
-            $fwrite(trace_handle, "# time_ns band code icp gear cp_en early pfd_early lock en vprop_v skew_ps\n");
+            $fwrite(trace_handle, "%s%s\n", "# time_ns ring_mhz band code level state icp gear cp_en early",
+                    " pfd_early lock en vprop_v skew_ps");
         end
 
         step_s          = step_ps * 1.0e-12;

@@ -210,6 +210,35 @@ def worst_in_band(values, low, high):
     return min(values, key=lambda value: min(value - low, high - value))
 
 
+# ----------------------------------------------------------------------------
+# Single periods through a divide change
+# ----------------------------------------------------------------------------
+
+def period_excess_pct(times, high_hz, begin=0.0):
+    """Excess in percent of the shortest single period's frequency over high_hz, from begin on.
+
+    It is negative when every period is longer than a period of high_hz. A gap in the
+    clock (output held low) only gives a long period.
+    """
+    if not high_hz > 0 or not math.isfinite(high_hz):
+        raise PhaseError(f"higher frequency {high_hz} is not positive")
+    times = check_edges(times, "output edges")
+    times = check_edges(times[times >= begin], f"output edges from {begin:g} s")
+    shortest = float(np.min(np.diff(times)))
+    return 100.0 * (1.0 / (shortest * high_hz) - 1.0)
+
+
+def overshoot_pct(excesses):
+    """Largest excess over every change, where a change with no period above its higher
+    frequency has no excess (0) rather than a negative one."""
+    values = [float(value) for value in excesses]
+    if not values:
+        raise PhaseError("no divide change to pick from")
+    if not all(math.isfinite(value) for value in values):
+        raise PhaseError("an excess is not finite")
+    return max(0.0, max(values))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("edges")

@@ -204,6 +204,77 @@ def test_worst_bandwidth_both_orders():
 
 
 # ----------------------------------------------------------------------------
+# Single periods through a divide change
+# ----------------------------------------------------------------------------
+
+def change_edges(low_hz, high_hz, short_ps, raise_first=True):
+    """200 periods at one frequency, one period of short_ps, then 200 at the other."""
+    first, last = (low_hz, high_hz) if raise_first else (high_hz, low_hz)
+    times = np.arange(201) / first
+    times = np.append(times, times[-1] + short_ps * 1e-12)
+    return np.append(times, times[-1] + np.arange(1, 201) / last)
+
+
+def test_shortest_period_known_answer():
+    # 246.4 ps against 4.0 GHz is 4058 MHz, 1.461 % fast
+    found = edgephase.period_excess_pct(change_edges(3.0e9, 4.0e9, 246.4), 4.0e9)
+    assert found == pytest.approx(100 * (1 / (246.4e-12 * 4.0e9) - 1), abs=1e-6)
+    assert found == pytest.approx(1.461, abs=0.001)
+
+
+def test_excess_is_taken_against_the_higher_frequency():
+    # 393.4 ps on a raise to 2.5 GHz: +1.68 %, where 2.0 GHz would read +27 %
+    found = edgephase.period_excess_pct(change_edges(2.0e9, 2.5e9, 393.4), 2.5e9)
+    assert found == pytest.approx(1.678, abs=0.001)
+
+
+def test_change_without_a_fast_period_is_negative():
+    # every period 1 % slow or slower: the change's own figure stays negative
+    found = edgephase.period_excess_pct(change_edges(2.0e9, 3.96e9, 260.0, raise_first=False), 4.0e9)
+    assert found == pytest.approx(100 * (1 / (252.525e-12 * 4.0e9) - 1), abs=0.01)
+    assert found < 0
+
+
+def test_periods_before_the_write_do_not_count():
+    times = change_edges(3.0e9, 4.0e9, 240.0)
+    write = times[201] + 1e-12
+    assert edgephase.period_excess_pct(times, 4.0e9, write) == pytest.approx(0.0, abs=1e-6)
+    assert edgephase.period_excess_pct(times, 4.0e9) == pytest.approx(100 * (250 / 240 - 1), abs=1e-6)
+
+
+def test_gap_in_the_output_is_a_long_period():
+    times = np.arange(100) / 4.0e9
+    times = np.append(times, times[-1] + 50e-9 + np.arange(100) / 4.0e9)
+    assert edgephase.period_excess_pct(times, 4.0e9) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_overshoot_of_several_changes_both_orders():
+    assert edgephase.overshoot_pct([0.31, 1.45]) == 1.45
+    assert edgephase.overshoot_pct([1.45, 0.31]) == 1.45
+    assert edgephase.overshoot_pct([-0.2, 0.01]) == 0.01
+    assert edgephase.overshoot_pct([0.01, -0.2]) == 0.01
+
+
+def test_overshoot_without_any_fast_period_is_zero():
+    assert edgephase.overshoot_pct([-0.5, -1.2]) == 0.0
+
+
+def test_overshoot_of_nothing_or_a_nan_fails():
+    with pytest.raises(edgephase.PhaseError):
+        edgephase.overshoot_pct([])
+    with pytest.raises(edgephase.PhaseError):
+        edgephase.overshoot_pct([0.3, float("nan")])
+
+
+def test_change_with_too_few_edges_fails():
+    times = change_edges(3.0e9, 4.0e9, 246.4)
+    with pytest.raises(edgephase.PhaseError, match="edges"):
+        edgephase.period_excess_pct(times, 4.0e9, times[-5])
+    with pytest.raises(edgephase.PhaseError, match="not positive"):
+        edgephase.period_excess_pct(times, 0.0)
+
+
+# ----------------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------------
 

@@ -252,3 +252,68 @@ def test_no_failed_assertion_in_a_clean_run(tmp_path):
 def test_missing_run_log_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         model.failed_assertions(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Lock starts and divide changes
+# ----------------------------------------------------------------------------
+
+def test_lock_runs_cover_every_modulus_phase_and_seed():
+    runs = model.lock_runs()
+    assert len(runs) == len(model.DIVIDES) * len(model.RING_PHASES_PS) * (1 + len(model.LOCK_SEEDS))
+    assert len({run.name for run in runs}) == len(runs)
+    quiet = [run for run in runs if "noise" not in run.plusargs]
+    assert len(quiet) == len(model.DIVIDES) * len(model.RING_PHASES_PS)
+    phases = {float(run.plusargs["ring_phase_ps"]) for run in runs}
+    assert min(phases) == 0.0 and max(phases) < 4000.0 and len(phases) == 8
+    noisy = {(run.plusargs["m"], run.plusargs["ring_phase_ps"], run.plusargs["seed"]) for run in runs
+             if run.plusargs.get("noise") == 1}
+    assert len(noisy) == len(runs) - len(quiet)
+
+
+def test_divide_runs_go_both_ways():
+    pairs = [(run.plusargs["m"], run.plusargs["divide_m"]) for run in model.divide_runs()]
+    assert len(pairs) == len(set(pairs)) == 14
+    for first, final in pairs:
+        assert (final, first) in pairs
+    assert {(4, 5), (5, 6), (6, 7), (7, 8), (4, 6), (6, 8), (4, 8)} <= set(pairs)
+    assert model.RELOCK_CHANGE in pairs
+    assert all("noise" not in run.plusargs and run.edges for run in model.divide_runs())
+
+
+def divide_result(folder, first, final, short_ps, written_us=5.0):
+    """Edges at the first ratio up to 5 us, one period of short_ps, then the final ratio."""
+    folder.mkdir(exist_ok=True)
+    before, after = (2 * first * model.F_REF, 2 * final * model.F_REF)
+    times = list(5e-6 - np.arange(40, -1, -1) / before)
+    times += [times[-1] + short_ps * 1e-12]
+    times += list(times[-1] + np.arange(1, 400) / after)
+    (folder / "edges.txt").write_text("\n".join(f"{time:.15e}" for time in times) + "\n")
+    run = model.ModelRun(f"divide_m{first}_to_m{final}", {"m": first, "divide_m": final}, edges=True)
+    return (folder, {"divide_at_us": written_us}), run
+
+
+def test_divide_excess_against_the_higher_ratio_both_ways(tmp_path):
+    # 246.4 ps against 4.0 GHz is +1.461 % whichever way the change goes
+    result, run = divide_result(tmp_path / "up", 6, 8, 246.4)
+    assert model.divide_excess(result, run) == pytest.approx(1.461, abs=0.001)
+    result, run = divide_result(tmp_path / "down", 8, 6, 246.4)
+    assert model.divide_excess(result, run) == pytest.approx(1.461, abs=0.001)
+
+
+def test_divide_excess_ignores_periods_before_the_write(tmp_path):
+    result, run = divide_result(tmp_path, 6, 8, 246.4, written_us=5.001)
+    assert model.divide_excess(result, run) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_divide_excess_without_a_write_fails(tmp_path):
+    result, run = divide_result(tmp_path, 6, 8, 246.4, written_us=-1.0)
+    with pytest.raises(model.edgephase.PhaseError, match="never wrote"):
+        model.divide_excess(result, run)
+
+
+def test_divide_excess_with_garbled_edges_fails(tmp_path):
+    result, run = divide_result(tmp_path, 6, 8, 246.4)
+    (tmp_path / "edges.txt").write_text((tmp_path / "edges.txt").read_text().replace("e-06\n", "e-06x\n", 1))
+    with pytest.raises(model.edgephase.PhaseError, match="not a time"):
+        model.divide_excess(result, run)
