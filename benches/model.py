@@ -106,10 +106,18 @@ Vprop     vprop vbp {vprop_source}
 
 
 def bit_sources(windows, prefix, count, field):
-    """One PWL source and kit inverter a bit; the source is the bit's complement."""
+    """One PWL source and kit inverter a bit that moves; the source is the bit's complement.
+
+    A bit that holds one level over the whole schedule is tied to its rail, because at ff
+    the time step stalled in the inner node of such a driver, and the retry at half the
+    step limit doubled the run.
+    """
     lines = []
     for index in range(count - 1, -1, -1):
         level = lambda window: 0 if (window[field] >> index) & 1 else 1
+        if len({level(window) for window in windows}) == 1:
+            lines.append(f"V{prefix}{index:<6} {prefix}{index} {'0' if level(windows[0]) else 'vstim'} 0")
+            continue
         points = [f"0 {{{level(windows[0])}*vdd}}"]
         for previous, window in zip(windows, windows[1:]):
             if level(window) != level(previous):
@@ -136,7 +144,9 @@ def oscillator_deck(header, setup, windows, stop, max_step, counter=False, vprop
 * flip-flops of outbuf and divcnt. It puts the bias, DAC and mirrors at their DC
 * values, and osc held low there starts the ring at once; a start from zero leaves
 * nring a few mV low for tens of nanoseconds while the bias refills its filter.
-.option klu method=trap abstol=1e-11 itl1=500 rshunt=1e10
+* Plain Newton never converged here (500 iterations lost before gmin stepping),
+* so noopiter starts with gmin stepping, which gives the same operating point.
+.option klu method=trap abstol=1e-11 itl1=500 rshunt=1e10 noopiter
 .ic v(osc)=0
 
 {oscillator_subckt(counter, vprop_source)}
@@ -170,20 +180,31 @@ wrdata wave.dat {' '.join(saved)}
 """
 
 
+RETRY_STEPS = (0.75, 0.5)     # of the first step limit
+
+
 def run_wave(text, folder, minutes=20):
     """Run a deck that writes wave.dat and read it back.
 
-    A run that aborts with a time step too small is run again with half the step limit,
-    twice at most, because the kit cells stall now and then on an edge at a coarse step.
+    A run that aborts with a time step too small is run again at 3/4 and then at half the
+    first step limit, because the kit cells stall now and then at a coarse step. At ff the
+    lower sweep stalled within its first nanosecond at 8 ps and ran at 6 ps, and the
+    nominal run stalled at 3 ps and ran at 2.25 ps, where half the step doubled the run.
     """
     transient_line = re.compile(r"^(\.tran \S+ \S+ 0 )(\S+)$", re.M)
-    for attempt in range(3):
+    first = float(transient_line.search(text)[2])
+    attempts = []
+    for attempt in range(len(RETRY_STEPS) + 1):
         log, bad = spicerun.run(text, folder, minutes, stop_on_failure=False)
+        attempts.append(f"{float(transient_line.search(text)[2]) * 1e12:g} ps "
+                        f"{float((Path(folder) / 'cpu_s.txt').read_text()):.1f} s {'stalled' if bad else 'ran'}")
+        (Path(folder) / "attempts.txt").write_text("\n".join(attempts) + "\n")
         if not bad:
             break
-        if attempt == 2 or not any("Timestep too small" in line for line in bad):
+        if attempt == len(RETRY_STEPS) or not any("Timestep too small" in line for line in bad):
             sys.exit(f"model: ngspice failed in {folder}: {bad[:2]}")
-        text = transient_line.sub(lambda match: f"{match[1]}{float(match[2]) / 2:.3e}", text)
+        retry = RETRY_STEPS[attempt] * first
+        text = transient_line.sub(lambda match: f"{match[1]}{retry:.3e}", text)
     data = Path(folder) / "wave.dat"
     try:
         wave = edges.read_waveform(data)
@@ -451,7 +472,8 @@ def detector_deck(setup, enabled=True):
 .include {setup.kit}
 * The default solver, because KLU needs some 30 Newton steps a point with the pump
 * as load; the shunt and abstol keep the pump's off stacks solvable at every corner.
-.option method=trap rshunt=1e10 abstol=1e-10 itl1=500
+* The operating point goes straight to gmin stepping, where plain Newton always ended.
+.option method=trap rshunt=1e10 abstol=1e-10 itl1=500 noopiter
 
 Vdd       vdd     0  {{vdd}}
 Vstim     vstim   0  {{vdd}}
@@ -588,8 +610,9 @@ def bias_deck(setup):
 .include {setup.netlist}
 .include {setup.kit}
 * The disabled pump's off stacks leave mid nodes set by leakage alone, and the
-* operating point fails at ff cold without the shunt.
-.option method=trap rshunt=1e10 itl1=500
+* operating point fails at ff cold without the shunt. It goes straight to gmin
+* stepping, where plain Newton always ended.
+.option method=trap rshunt=1e10 itl1=500 noopiter
 
 Vdd       vdd     0  {{vdd}}
 Vstim     vstim   0  {{vdd}}
@@ -757,6 +780,18 @@ def write_params(path, setup, values, extra):
                 f"ring_jitter_s carries the {JITTER_BUDGET * 1e12:g} ps rms jitter budget as white period "
                 f"jitter through a {CROSSOVER / 1e6:g} MHz first-order loop"]
     modelparams.write(path, values, f"benches/model.py at corner {setup.corner}", comments)
+
+
+def print_run_costs(folder):
+    """CPU time of each characterisation run, every attempt of a retried run included."""
+    for run in sorted(path for path in folder.iterdir() if (path / "cpu_s.txt").is_file()):
+        attempts = run / "attempts.txt"
+        if attempts.is_file():
+            lines = attempts.read_text().split("\n")[:-1]
+            total = sum(float(line.split()[2]) for line in lines)
+            print(f"note: run {run.name} took {total:.1f} s of CPU ({', '.join(lines)})")
+        else:
+            print(f"note: run {run.name} took {float((run / 'cpu_s.txt').read_text()):.1f} s of CPU")
 
 
 def print_characterisation(values, extra):
@@ -1178,6 +1213,7 @@ def main():
         params = Path(args.write_params).resolve() if args.write_params else folder / "model.params"
         write_params(params, setup, values, extra)
         print_characterisation(values, extra)
+        print_run_costs(folder)
         print(f"characterisation_cpu_s = {own_cpu():.1f}")
         print(f"characterisation_wall_s = {time.time() - began:.1f}")
         if args.write_params:

@@ -317,3 +317,62 @@ def test_divide_excess_with_garbled_edges_fails(tmp_path):
     (tmp_path / "edges.txt").write_text((tmp_path / "edges.txt").read_text().replace("e-06\n", "e-06x\n", 1))
     with pytest.raises(model.edgephase.PhaseError, match="not a time"):
         model.divide_excess(result, run)
+
+
+# ----------------------------------------------------------------------------
+# Oscillator decks and their retries
+# ----------------------------------------------------------------------------
+
+def test_static_bits_are_tied_to_their_rails():
+    text = model.bit_sources([(0.0, 10, 1320)], "band", model.BAND_BITS, 1)
+    assert "INVx1" not in text
+    assert "Vband3      band3 vstim 0" in text and "Vband2      band2 0 0" in text
+    assert "Vband1      band1 vstim 0" in text and "Vband0      band0 0 0" in text
+
+
+def test_moving_bits_keep_their_drivers():
+    text = model.bit_sources([(0.0, 2, 0), (1e-9, 3, 0)], "band", model.BAND_BITS, 1)
+    assert "Xband0      0 vstim bandin0 band0 INVx1" in text
+    assert "Vband1      band1 vstim 0" in text and "Xband1" not in text
+
+
+DECK = "title\n.tran 1p 5.000000e-08 0 8.000e-12\n.end\n"
+
+
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """spicerun.run stand-in that stalls or runs as listed and writes a waveform when it runs."""
+    steps = []
+
+    def run(text, folder, minutes, stop_on_failure=True):
+        steps.append(float(text.split("\n")[1].split()[4]))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "cpu_s.txt").write_text("1.5\n")
+        outcome = outcomes[len(steps) - 1]
+        if outcome == "ran":
+            (Path(folder) / "wave.dat").write_text("time v(osc)\n0 0\n2.5e-8 0.7\n5e-8 0\n")
+            return "", []
+        return "", ["doAnalyses: TRAN:  Timestep too small" if outcome == "stall" else "exit code 1"]
+
+    monkeypatch.setattr(model.spicerun, "run", run)
+    return steps
+
+
+def test_stalled_run_retries_at_three_quarters_then_half(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, tmp_path, ["stall", "stall", "ran"])
+    model.run_wave(DECK, tmp_path)
+    assert steps == pytest.approx([8e-12, 6e-12, 4e-12])
+    assert (tmp_path / "attempts.txt").read_text().split("\n")[:3] == [
+        "8 ps 1.5 s stalled", "6 ps 1.5 s stalled", "4 ps 1.5 s ran"]
+
+
+def test_run_that_stalls_three_times_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["stall", "stall", "stall"])
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        model.run_wave(DECK, tmp_path)
+
+
+def test_other_failure_is_not_retried(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, tmp_path, ["broken", "ran"])
+    with pytest.raises(SystemExit, match="exit code 1"):
+        model.run_wave(DECK, tmp_path)
+    assert len(steps) == 1

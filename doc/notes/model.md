@@ -13,7 +13,7 @@ The blocks and the equations that stand for them are listed below.
 | nukcore_model_pfd | PFD | Tri-state. up and dn rise pfd_delay_s after the ref and fb edges and both fall pfd_reset_s after the second one rose. Edges during the reset pulse are lost. |
 | nukcore_model_bbpd | BBPD and PFD sign sampler | early is the level of fb at ref + bbpd_offset_s, drawn at random when an fb edge lies within half of bbpd_window_s of that point. pfd_early is the level of dn at ref + pfd_early_offset_s + pfd_delay_s, so it flips at an fb-minus-ref skew of pfd_early_offset_s. |
 | nukcore_model_div | div2 and divcnt | The count runs in ring cycles. fb rises at count 0 and falls at count M, and M is sampled two ring cycles before the load. fb follows the ring edge by div_delay_s. |
-| nukcore_model_bias | bias start-up | The ring runs once fast_start has been high for bias_start_s after leaving power-down. A start without fast_start never completes, because the nring filter takes milliseconds. |
+| nukcore_model_bias | bias start-up | The ring runs once fast_start has been high for bias_start_s after leaving power-down, counted in whole nanoseconds, and then after the testbench's ring start delay. A start without fast_start never completes, because the nring filter takes milliseconds. |
 | nukcore_model_outbuf | output buffer | en passes two flip-flops on the falling ring edge, and clk_out is the ring node gated by the second. |
 | nukcore_model_ref | reference | 250 MHz with a start phase, a phase step, a frequency ramp and sinusoidal phase modulation. Testbench only. |
 
@@ -52,7 +52,7 @@ Every ring frequency, vdd_v, kp_hz_per_v, kp_pole_hz, r_prop_ohm, c_ripple_f, bo
 
 The testbench `nukcore_model_tb` asserts rst_n 1 ps after time 0, reads the parameter file and then starts the blocks. Two starts are offered.
 
-1. Full start (default). The ring stays stopped until the logic has started the bias. The first reference edge comes at 4 ns plus `+phase_ps`. rst_n is released half a cycle after the second reference edge, DIVIDE is written with M − 1 on the third edge, where the logic takes the modulus at its first start without a new search, and the logic runs its own start-up.
+1. Full start (default). The ring stays stopped until the logic has started the bias. The first reference edge comes at 4 ns plus `+phase_ps`. The bias start ends on a whole nanosecond after a reference edge, and the ring then starts `+ring_phase_ps` later, so that plusarg places the ring's first edge against the reference over one reference period. rst_n is released half a cycle after the second reference edge, DIVIDE is written with M − 1 on the third edge, where the logic takes the modulus at its first start without a new search, and the logic runs its own start-up.
 2. Preset start (`+preset=1`). The ring and divider run at the preset band, code and modulus from time 0, as a logic built with those reset values would show them during reset. The first reference edge is placed `+phase_ps` after the first fb edge plus one period, so `+phase_ps` is the reference lag behind fb. After the release the override registers are written, and CONTROL is written with ENABLE, OVERRIDE, OVERRIDE_EN and RESTART. The logic loads the override state on the next edge, where the ring changes over to the logic's own outputs.
 
 A divide change (`+divide_m`) waits until `+divide_us` and then for the LOCKED state in STATUS, because the logic takes a divide write outside lock as a new search. The register port rests on STATUS between writes.
@@ -64,11 +64,12 @@ The plusargs are listed below. Times in µs count from time 0.
 | +params=FILE | required | parameter file |
 | +m=M | 8 | divide modulus, 4 to 8 (N = 2M) |
 | +phase_ps=P | 0 | reference start phase, see above |
+| +ring_phase_ps=P | 0 | delay of the ring's start after the bias start, 0 to below 4000 ps (full start) |
 | +stop_us=T | 5 | end of the run |
 | +seed=S | 1 | seed of the ring jitter and the BBPD's metastable draws |
 | +noise=1 | 0 | ring jitter on |
 | +edges=FILE | none | clk_out rising edges in FILE and reference rising edges in FILE.ref, one time in seconds a line |
-| +trace=FILE | none | one line a reference cycle: band, code, icp, gear, cp_en, early, pfd_early, lock, en, vprop and the last fb-minus-ref skew |
+| +trace=FILE | none | one line a reference cycle, columns listed below |
 | +mod_hz=F +mod_ps=A +mod_start_us=T | off | sinusoidal phase modulation of the reference from T, amplitude A |
 | +step_ps=P +step_us=T | off | reference delayed by P from T |
 | +sweep_hz_per_us=S | 0 | reference frequency ramp from time 0 |
@@ -76,6 +77,26 @@ The plusargs are listed below. Times in µs count from time 0.
 | +vdd_step=F +vdd_ramp_us=T +vdd_at_us=T0 | off | supply moved by F·vdd_v over T from T0, through drift_vdd_per_v |
 | +temp_ramp_k=K +temp_ramp_us=T +temp_at_us=T0 | off | temperature moved by K over T, from T0 or else from the first lock |
 | +preset=1 +band=B +code=C +fraction=F +icp=I +gear=G | 0, 10, 1024, 0, 10, 16 | preset start from these override values |
+
+The trace file starts with a `#` line that names the columns, and then holds one line a reference cycle, written at the rising reference edge with the values that held just before it. No waveform is dumped. The columns are listed below.
+
+| Column | Unit | Meaning |
+|---|---|---|
+| time_ns | ns | time of the reference edge |
+| ring_mhz | MHz | ring frequency at that moment, proportional path and drift included and jitter excluded, 0 while the ring is stopped |
+| band | | band in use |
+| code | LSB | DAC code in use, after the delta-sigma |
+| level | LSB | integral accumulator, code with its fraction (fraction/1024) |
+| state | | sequencer state, as in STATUS[7:4] |
+| icp | | pump code |
+| gear | | integral gear, 16 the finest |
+| cp_en, early, pfd_early, lock, en | | pump enable, BBPD signs, lock flag and output enable |
+| vprop_v | V | pump node |
+| skew_ps | ps | last fb-minus-ref skew at the detector pins |
+
+A trace of a full start at N = 16 with noise is made by
+
+    make model-verilator CFG=4g0 MODEL_ARGS="+trace=build/trace_n16.txt +noise=1 +seed=1 +stop_us=6"
 
 The assertions are listed below. Each failure is printed with its name and time, and the run exits non-zero at its end when any failed, as it does at once on a bad plusarg or parameter file.
 
@@ -96,7 +117,8 @@ The figures are printed as `name = value` lines at the end of the run. They are 
 | relock_ns | DIVIDE write edge to the next rise of the lock flag, −1 if none |
 | lock_losses | loss-of-lock events after the first lock |
 | gear_raises | integral gear moved one step coarser after the first lock |
-| lock_drops | falls of the lock flag after the first lock, except the one that a divide change causes |
+| lock_drops | falls of the lock flag after the first lock, except during a divide change (DIVIDE write to the next rise) and within two reference cycles of a loss-of-lock event |
+| divide_at_us | time of the DIVIDE write's edge, −1 if none |
 | band, code, icp, state | logic outputs and sequencer state at the end |
 | fout_mhz | clk_out frequency over the last 64 reference cycles |
 | phase_offset_ps | mean fb-minus-ref skew at the detector pins over the last 64 reference cycles |
