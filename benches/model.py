@@ -180,16 +180,16 @@ wrdata wave.dat {' '.join(saved)}
 """
 
 
-RETRY_STEPS = (0.75, 0.5)     # of the first step limit
+# A retry at 3/4 of the step was tried: the lower sweep at ff then stalled again at 6 ps
+# after 86 s of CPU and cost more than going to half at once.
+RETRY_STEPS = (0.5, 0.25)     # of the first step limit
 
 
 def run_wave(text, folder, minutes=20):
     """Run a deck that writes wave.dat and read it back.
 
-    A run that aborts with a time step too small is run again at 3/4 and then at half the
-    first step limit, because the kit cells stall now and then at a coarse step. At ff the
-    lower sweep stalled within its first nanosecond at 8 ps and ran at 6 ps, and the
-    nominal run stalled at 3 ps and ran at 2.25 ps, where half the step doubled the run.
+    A run that aborts with a time step too small is run again with half the step limit,
+    twice at most, because the kit cells stall now and then on an edge at a coarse step.
     """
     transient_line = re.compile(r"^(\.tran \S+ \S+ 0 )(\S+)$", re.M)
     first = float(transient_line.search(text)[2])
@@ -288,7 +288,8 @@ STEP_RUN = 4.2e-9             # one reference cycle and more after the step
 STEP_VOLTS = 0.02
 STEP_RISE = 10e-12
 DIVIDER_M = 4                 # the fb edge path is the same at every modulus
-DIVIDER_RUN = START_SETTLE + 2.2e-9   # one fb period at 4 GHz and more
+DIVIDER_SETTLE = SETTLE       # the divider delay needs normal ring edges only
+DIVIDER_RUN = DIVIDER_SETTLE + 2.3e-9   # one fb period at 4 GHz and its delay
 DRIFT_RUN = START_SETTLE + 1.2e-9
 DRIFT_TEMPS = (-40.0, 125.0)
 DRIFT_SUPPLIES = (0.665, 0.735)
@@ -301,7 +302,7 @@ def divider_delay(rising_osc, rising_q, rising_fb):
     while each stage's delay is below its input period.
     """
     delays = []
-    for fb_time in rising_fb[rising_fb > START_SETTLE]:
+    for fb_time in rising_fb[rising_fb > DIVIDER_SETTLE]:
         q_time = rising_q[rising_q < fb_time]
         if q_time.size == 0:
             continue
@@ -600,7 +601,7 @@ def early_offset(setup):
 # ----------------------------------------------------------------------------
 
 BIAS_RELEASE = 1e-9
-BIAS_STOP = 150e-9
+BIAS_STOP = 110e-9            # 20 ns past the slowest settling (62 ns at ss) and its 10 ns mean
 BIAS_SETTLED = 0.01
 
 

@@ -357,12 +357,12 @@ def fake_runs(monkeypatch, tmp_path, outcomes):
     return steps
 
 
-def test_stalled_run_retries_at_three_quarters_then_half(monkeypatch, tmp_path):
+def test_stalled_run_retries_at_half_then_a_quarter(monkeypatch, tmp_path):
     steps = fake_runs(monkeypatch, tmp_path, ["stall", "stall", "ran"])
     model.run_wave(DECK, tmp_path)
-    assert steps == pytest.approx([8e-12, 6e-12, 4e-12])
+    assert steps == pytest.approx([8e-12, 4e-12, 2e-12])
     assert (tmp_path / "attempts.txt").read_text().split("\n")[:3] == [
-        "8 ps 1.5 s stalled", "6 ps 1.5 s stalled", "4 ps 1.5 s ran"]
+        "8 ps 1.5 s stalled", "4 ps 1.5 s stalled", "2 ps 1.5 s ran"]
 
 
 def test_run_that_stalls_three_times_fails(monkeypatch, tmp_path):
