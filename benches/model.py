@@ -778,8 +778,9 @@ def characterise(setup):
 def write_params(path, setup, values, extra):
     comments = [f"corner {setup.corner}: {setup.vdd:g} V, {setup.temp:g} C, schematic with estimated wire loads",
                 f"lock point {TARGET_HZ / 1e9:g} GHz at band {extra['lock_band']}, code {extra['lock_code']}",
-                f"ring_jitter_s carries the {JITTER_BUDGET * 1e12:g} ps rms jitter budget as white period "
-                f"jitter through a {CROSSOVER / 1e6:g} MHz first-order loop"]
+                f"ring_jitter_s is assumed, not measured: it carries the whole {JITTER_BUDGET * 1e12:g} ps rms "
+                f"jitter budget as white period jitter of the ring through a {CROSSOVER / 1e6:g} MHz first-order loop, "
+                f"until the noise bench measures the ring"]
     modelparams.write(path, values, f"benches/model.py at corner {setup.corner}", comments)
 
 

@@ -308,9 +308,10 @@ module nukcore_model_tb;
             #(divide_us * 1.0e3);
             while (reg_rdata[7:4] !== nukcore_map::LOCKED || reg_we)
                 @(negedge ref_clk);
+            // Set ahead of the write, because the flag falls on the edge that takes it
+            relocking = 1'b1;
             write_register(nukcore_map::DIVIDE, 8'(divide_new - 1));
             divide_time = $realtime - 0.5 * REF_PERIOD_S * 1.0e9;
-            relocking   = 1'b1;
         end
     end
 
