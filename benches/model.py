@@ -105,19 +105,13 @@ Vprop     vprop vbp {vprop_source}
 .ends model_osc"""
 
 
+# Tying a bit that never moves to its rail was tried: the stall at ff moved to another
+# node, and the lower sweep at tt, which ran at 8 ps with its drivers, stalled at 0.69 ns.
 def bit_sources(windows, prefix, count, field):
-    """One PWL source and kit inverter a bit that moves; the source is the bit's complement.
-
-    A bit that holds one level over the whole schedule is tied to its rail, because at ff
-    the time step stalled in the inner node of such a driver, and the retry at half the
-    step limit doubled the run.
-    """
+    """One PWL source and kit inverter a bit; the source is the bit's complement."""
     lines = []
     for index in range(count - 1, -1, -1):
         level = lambda window: 0 if (window[field] >> index) & 1 else 1
-        if len({level(window) for window in windows}) == 1:
-            lines.append(f"V{prefix}{index:<6} {prefix}{index} {'0' if level(windows[0]) else 'vstim'} 0")
-            continue
         points = [f"0 {{{level(windows[0])}*vdd}}"]
         for previous, window in zip(windows, windows[1:]):
             if level(window) != level(previous):

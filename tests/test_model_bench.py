@@ -323,17 +323,10 @@ def test_divide_excess_with_garbled_edges_fails(tmp_path):
 # Oscillator decks and their retries
 # ----------------------------------------------------------------------------
 
-def test_static_bits_are_tied_to_their_rails():
+def test_every_bit_has_its_driver():
     text = model.bit_sources([(0.0, 10, 1320)], "band", model.BAND_BITS, 1)
-    assert "INVx1" not in text
-    assert "Vband3      band3 vstim 0" in text and "Vband2      band2 0 0" in text
-    assert "Vband1      band1 vstim 0" in text and "Vband0      band0 0 0" in text
-
-
-def test_moving_bits_keep_their_drivers():
-    text = model.bit_sources([(0.0, 2, 0), (1e-9, 3, 0)], "band", model.BAND_BITS, 1)
-    assert "Xband0      0 vstim bandin0 band0 INVx1" in text
-    assert "Vband1      band1 vstim 0" in text and "Xband1" not in text
+    assert text.count("INVx1_ASAP7_75t_R") == model.BAND_BITS
+    assert "Vband3      bandin3 0 pwl(0 {0*vdd})" in text and "Vband2      bandin2 0 pwl(0 {1*vdd})" in text
 
 
 DECK = "title\n.tran 1p 5.000000e-08 0 8.000e-12\n.end\n"

@@ -8,7 +8,7 @@ The model bench (`benches/model.py`) is the command bench `model` of the sign-of
     build/venv/bin/python benches/model.py --corner tt --write-params model/params/tt.params
     build/venv/bin/python benches/model.py --params FILE --dir RUNDIR
 
-The second form stops after the parameter file (`make model-params` calls it). The third runs the model from a given file without characterising. Each characterisation figure comes from the schematic with estimated wire loads and no mismatch, and each row figure from the model. The bench prints a `note:` line before each group that says which.
+The second form stops after the parameter file (`make model-params` calls it). The third runs the model from a given file without characterising. Each characterisation figure comes from the schematic with estimated wire loads and no mismatch, and each row figure from the model. The bench prints a `note:` line before each group that says which, and a `note:` line with the CPU time of each characterisation run, every attempt of a retried run included.
 
 ## 2. Characterisation
 
@@ -18,22 +18,22 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 |---|---|---|---|
 | sweep_low, sweep_high | bias, DAC, ring, div2, outbuf into 150 fF | bands 0 to 7 and 8 to 15, each at codes 0, 1024 and 2047, through kit inverters, vprop held at vbp | `ring_hz_bBB_cCCCC` |
 | step | as the sweep | 20 mV step of vprop in 10 ps at the 4.0 GHz lock code | `kp_hz_per_v`, `kp_pole_hz` |
-| nominal | as the sweep with divcnt at M = 4 on div2 | lock code at the corner | `div_delay_s`, the frequency that the drift is taken against |
+| nominal | as the sweep with divcnt at M = 4 on div2 | lock code at the corner, 2.6 ns | `div_delay_s`, the frequency that the drift is taken against |
 | drift | as the sweep | lock code at -40 and 125 °C, and at 0.665 and 0.735 V | `drift_temp_per_k`, `drift_vdd_per_v` |
 | pump | bias and pump at DC, vprop held at vbp | codes 5, 10 and 20 forced up and down, then cp_en low | `icp_unit_up_a`, `icp_unit_dn_a`, `vbp_v` |
 | detector | bias, PFD into the pump at code 10, BBPD on dn | ref and fb at zero skew through kit inverters | `pfd_reset_s`, `pfd_delay_s`, `cp_charge_c` |
 | detector_off | as the detector run with cp_en low | as the detector run | `cp_leak_a` |
 | early | BBPD (the BBPD offset bench without mismatch) | bisection of fb's edge, 11 runs | `bbpd_offset_s`, `bbpd_window_s` |
 | pfd_early | BBPD | the same bisection on dn's edge, read at pfd_early | `pfd_early_offset_s` with the detector run |
-| bias | bias with DAC, ring (held in power-down) and disabled pump as loads | pd falls with fast_start high | `bias_start_s` |
+| bias | bias with DAC, ring (held in power-down) and disabled pump as loads | pd falls with fast_start high, 110 ns | `bias_start_s` |
 
-The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
+The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. The operating points of the oscillator, detector and bias decks go straight to gmin stepping (`noopiter`), because plain Newton failed after its 500 iterations in every one of them. The operating point is the same to the printed digits at tt (0 V of difference in the oscillator decks, 0.28 mV on one node of the detector deck), and each deck saves about 500 Newton iterations. A run that stops on a time step too small is run again at half its step limit, twice at most. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
 
-The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The ring's own step testbench (`benches/ring_step.sp`) gives the same figures from a cold start 48 ns before its step, at 370 to 440 s of CPU a run. This bench starts from the operating point and steps at 3.2 ns instead, and its Kp agrees with that testbench within 0.2 % and its pole within 7 % at every corner (Ring oscillator and integral DAC, Section 5.2). The divider delay is the median, over the fb edges of the nominal run, of the time from the ring edge that clocked div2 to the fb edge that it caused. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
+The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The ring's own step testbench (`benches/ring_step.sp`) gives the same figures from a cold start 48 ns before its step, at 370 to 440 s of CPU a run. This bench starts from the operating point and steps at 3.2 ns instead, and its Kp agrees with that testbench within 0.2 % and its pole within 7 % at every corner (Ring oscillator and integral DAC, Section 5.2). The divider delay is the median, over the fb edges of the nominal run from 0.3 ns on, of the time from the ring edge that clocked div2 to the fb edge that it caused. The run lasts one fb period and its delay past that, so it holds one such edge. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
 
 The unit pump currents are least-squares slopes through zero over the three codes. The net charge is the integral of the current into vprop over one reference cycle at zero skew, and it is positive when it raises vprop. The leakage is the same integral in the detector_off run divided by the reference period. It is taken with the PFD running, because the switches of the disabled pump then move about 0.19 fC a cycle out of vprop at tt, which the DC state of the pump run does not show (-47.3 nA against -0.19 nA, printed as `cp_leak_na` and `cp_leak_dc_na`). pfd_early flips at the fb-minus-ref skew equal to the dn threshold of the pfd_early bisection less the fb-to-dn delay of the detector run. The bias start ends when the current of a 20-fin mirror on nring stays within 1 % of its final value.
 
-`r_prop_ohm` and `c_ripple_f` are read from `.subckt cp` in the netlist at the corner's rscale and cscale. `ring_jitter_s` puts the whole jitter budget of 3.9 ps rms on the ring as white period jitter and carries it through a first-order loop at the 4 MHz crossover, which corrects a share 2π·f_c/f_out of the time error each ring cycle. The period jitter is then 3.9 ps · √(4π·f_c/f_out) = 0.437 ps.
+`r_prop_ohm` and `c_ripple_f` are read from `.subckt cp` in the netlist at the corner's rscale and cscale. `ring_jitter_s` is an assumed figure, not a measured one, until the noise bench measures the ring. It puts the whole jitter budget of 3.9 ps rms on the ring as white period jitter and carries it through a first-order loop at the 4 MHz crossover, which corrects a share 2π·f_c/f_out of the time error each ring cycle. The period jitter is then 3.9 ps · √(4π·f_c/f_out) = 0.437 ps. The parameter file's comment and the bench's output (`ring_jitter_ps`, marked assumed) say so.
 
 ## 3. Model runs
 
@@ -41,11 +41,12 @@ The model is built with Verilator in the run folder, and its runs go two at a ti
 
 | Case | Runs | Settings | Figure |
 |---|---|---|---|
-| Lock | 40 | M = 4 to 8, reference phase 0 to 3500 ps in 500 ps steps, 6 µs | `lock_time_us`, the worst run, where a run that never locks (-1) is worse than any |
+| Lock | 200 | M = 4 to 8, ring start 0 to 3500 ps after the bias start in 500 ps steps, each without noise and with noise under seeds 11, 23, 37 and 41 (named s1 to s4), 6 µs | `lock_time_us`, the worst run, where a run that never locks (-1) is worse than any |
 | Transfer | 96 | N = 16 and N = 8, and each after a divide change from the other at 5 µs, 12 frequencies from 0.3 to 30 MHz spaced evenly in log, a pair of runs with +5 ps and -5 ps of reference phase from 5 µs (7 µs after a change) | `bandwidth_mhz`, `peaking_db` |
-| Relock | 1 | M = 8, divide register to M = 6 at 5 µs | `relock_ns` |
+| Divide change | 14 | M 4 to 5, 5 to 6, 6 to 7, 7 to 8, 4 to 6, 6 to 8 and 4 to 8 and each back, written in lock at 5 µs, without noise, 10 µs after the write | `divide_overshoot_pct`, and `relock_ns` from M = 8 to 6 |
 | Supply and temperature (case 1) | 4 | ±5 % supply step with a 1 µs ramp at 5 µs, ±165 K over 1 ms from 5 µs | `lock_losses`, the sum |
-| Noise (case 2) | 1 | M = 8, `+noise=1`, 100 µs from 5 µs | `gear_raises`, `lock_drops` |
+| Noise (case 2) | 1 | M = 8, `+noise=1`, 100 µs from 5 µs | `gear_raises` |
+| Every run | 363 | | `lock_drops`, the sum |
 
 The transfer runs keep the ring's budgeted jitter on (`+noise=1`). Without it the BBPD gives one sign for as long as the modulation holds the phase to one side, the gear rises (73 raises in one noiseless run at 1 MHz), and the measured peaking belongs to the raised gear instead of the trimmed loop. The modulation is 5 ps, about the size of that jitter, for the same reason. Each frequency is run twice with the same seed and opposite modulation. The two runs are identical up to the modulation's start, so their edges pair one for one, and half the difference of each pair is the response to the modulation with the jitter's own share removed. A single run at 20 ps gave gains that scattered by ±0.4 dB below 1 MHz, where the pair gives a smooth curve.
 
@@ -53,9 +54,15 @@ The edge-phase code (`nukmeasure/edgephase.py`) takes half the difference of the
 
 Two more cases start from the override state (`+preset=1`) at the lock point of their N, with the pump code that gives the 4 MHz crossover from the parameter file and the integral path in its finest gear. They show the loop's own response while the start-up cannot be relied on, and they are printed as `bandwidth_preset_n16_mhz` and so on, apart from the rows.
 
-The trim is judged from the pump code that the logic holds at the end of the lock runs at N = 16 and N = 8 with zero start phase. `trim_error_n16_pct` and `trim_error_n8_pct` give the crossover Icp·R·Kp/(2π·N) of that code against the 4 MHz target, with the mean of the up and dn units and the DC gain Kp.
+The lock runs start the ring against the reference over one whole reference period. The bias start ends on a whole nanosecond after a reference edge, so a phase of the reference alone, as the lock case used before, moved the ring's start only on that grid. The worst of the 200 runs is the row figure, and the worst run of each M, with and without noise, is printed as a note.
 
-The relock, supply, temperature and noise runs must be in lock when their event begins at 5 µs. A run that is not counts as a failure, and its figures are printed with it.
+`lock_drops` counts the falls of the lock flag after its first rise in every run of the bench, lock runs with and without noise included. A fall during a divide change (from the DIVIDE write to the next rise) or within two reference cycles of a loss-of-lock event is explained and not counted. Each run with a drop is named in a note.
+
+`divide_overshoot_pct` is the largest excess of a single clk_out period's frequency over the higher of the two frequencies of a change (2·max(M)·250 MHz), in percent, over every period from the DIVIDE write to the end of the run and over all 14 changes. Each change's own figure is printed as `divide_overshoot_mM_to_mM_pct`, and it is negative when every period of that change is longer than a period of the higher frequency. The row figure has no negative value. A change in which no period exceeds the higher frequency has no excess, so the row figure is zero when no change has one. In practice the zero is not reached, because the loop is locked at the higher frequency either before or after each change, and its delta-sigma alone gives single periods about 0.01 % above it without noise. A change run that does not relock within its 10 µs is a failure of the bench. A gap in clk_out only gives a long period, and the output stays enabled through a change.
+
+The trim is judged from the pump code that the logic holds at the end of the lock runs at N = 16 and N = 8 without noise and with the ring started 0 ps after the bias start. `trim_error_n16_pct` and `trim_error_n8_pct` give the crossover Icp·R·Kp/(2π·N) of that code against the 4 MHz target, with the mean of the up and dn units and the DC gain Kp.
+
+The divide change, supply, temperature and noise runs must be in lock when their event begins at 5 µs. A run that is not counts as a failure, and its figures are printed with it.
 
 A model run that fails its own assertions keeps its figures. The bench prints every figure and then exits non-zero, with each failed run listed. Any other failure of a run or of a measurement stops the bench with a non-zero exit.
 
