@@ -68,78 +68,92 @@ A model run that fails its own assertions keeps its figures. The bench prints ev
 
 ## 4. Results
 
-The characterisation gave the figures below (schematic, no mismatch). The tt column comes from the run that wrote `model/params/tt.params`, made after the disabled pump's leakage moved to the detector_off run and after the offset bench took the core's own ref and fb drivers, which moved the flip of early at tt from -0.039 ps to -2.224 ps. The ss and ff columns come from one run each, made before the static controls of the oscillator decks were tied to the rails (kit inverters on them, 6 ps step in the lower sweep). At tt that change moved the fitted pole by 0.26 % and every other figure by less than 0.02 %. The ss and ff parameter files are not committed.
+The characterisation gave the figures below (schematic, no mismatch). Each column comes from the whole bench run at its corner on this branch after the changes of this section, `benches/model.py --corner CORNER --dir build/mb_CORNER` (runs mb_tt, mb_ss and mb_ff). `model/params/tt.params` was written by `make model-params` with the same code and holds the tt column. Against the runs before these changes, only the divider delay moved (by +0.13 to +0.26 ps, since it is now read on the first fb edge after 0.3 ns) and the detector figures in the sixth digit. The ss and ff parameter files are kept as test inputs (`tests/cases/model_ss.params`, `tests/cases/model_ff.params`) for the failing divide changes of Section 4.2.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock point at 4.0 GHz (band, code) | 10, 1320 | 12, 1013 | 9, 1197 |
 | ring at the lock point (GHz) | 4.0017 | 4.0052 | 4.0030 |
-| ring range, band 0 code 0 to band 15 code 2047 (GHz) | 1.0648 to 5.4433 | 0.9842 to 4.8825 | 1.2036 to 5.9053 |
+| ring range, band 0 code 0 to band 15 code 2047 (GHz) | 1.0648 to 5.4433 | 0.9841 to 4.8825 | 1.2036 to 5.9053 |
 | DAC LSB in the lock band (MHz) | 0.3265 | 0.2927 | 0.3502 |
-| Kp at the lock code (GHz/V) | 2.006 | 1.364 | 2.727 |
-| pole from vprop to frequency (GHz) | 2.40 | 2.06 | 2.49 |
+| Kp at the lock code (GHz/V) | 2.006 | 1.364 | 2.726 |
+| pole from vprop to frequency (GHz) | 2.40 | 2.05 | 2.54 |
 | share of the DC phase within one reference cycle | 0.983 | 0.981 | 0.984 |
 | vbp (V) | 0.3495 | 0.3322 | 0.3669 |
 | pump unit, up and dn (µA) | 4.136, 4.164 | 4.260, 4.326 | 4.224, 4.244 |
 | pump at code 10, up and dn (µA) | 41.39, 41.66 | 42.96, 43.42 | 42.25, 42.45 |
 | net charge into vprop a cycle at zero skew (fC) | +0.299 | +0.490 | +0.154 |
-| leakage into vprop with cp_en low, PFD running (nA) | -47.3 | not run | not run |
+| leakage into vprop with cp_en low, PFD running (nA) | -47.3 | -21.4 | -51.7 |
 | leakage into vprop with cp_en low, at DC (nA) | -0.19 | -0.17 | -0.21 |
 | PFD reset overlap (ps) | 110.9 | 155.5 | 79.9 |
 | ref or fb edge to up or dn (ps) | 85.6 | 121.9 | 60.6 |
-| early flips at fb minus ref (ps) | -2.224 | -0.038 | -0.041 |
-| pfd_early flips at fb minus ref (ps) | -83.2 | -118.2 | -57.5 |
-| divider delay, ring edge to fb (ps) | 135.1 | 186.9 | 99.1 |
-| bias start to 1 % of the nring mirror current (ns) | 45.9 | 62.0 | 30.2 |
+| early flips at fb minus ref (ps) | -2.224 | -3.393 | -1.445 |
+| pfd_early flips at fb minus ref (ps) | -83.2 | -119.7 | -58.0 |
+| divider delay, ring edge to fb (ps) | 135.3 | 187.0 | 99.2 |
+| bias start to 1 % of the nring mirror current (ns) | 45.9 | 61.9 | 30.2 |
 | ring at the lock code, -40 °C and 125 °C (GHz) | 3.300, 4.909 | 2.832, 4.005 | 4.002, 6.084 |
 | ring at the lock code, 0.665 V and 0.735 V (GHz) | 4.045, 3.939 | 4.005, 4.116 | 4.204, 4.002 |
 | drift_temp_per_k (ppm/K) | +2436 | +1775 | +3152 |
 | drift_vdd_per_v (%/V) | -37.9 | +39.5 | -72.0 |
-| CPU time, wall time (s) | 366, 220 | 623, 378 | 726, 396 |
 
-The early bisection's last bracket is 0.078 ps at every corner, which is the value of `bbpd_window_s`, and `ring_jitter_s` is 0.437 ps at every corner.
+The early bisection's last bracket is 0.078 ps at every corner, which is the value of `bbpd_window_s`, and `ring_jitter_s` is 0.437 ps (assumed) at every corner.
 
 The ring runs about 0.5 % faster here than in the ring bench at tt (3.983 GHz at band 10, code 1336 there), because the ring bench starts from zero and its bias is still settling when the lower bands are measured. The pump reads 3.5 % above the pump bench, which feeds the pump from ideal 10 µA diodes, where this bench uses the real bias. At tt and ff the ring slows as the supply rises, because its current is set by the bias while its swing follows the supply, and at ss it speeds up. Over the full temperature range the ring moves by 29 to 52 % at a fixed code (F7), which is far beyond the DAC's span of 2.5 band steps, so the model's temperature ramp needs band steps in lock. pfd_early and early flip 57 to 118 ps apart, which is the distance that the hand-over from the PFD's sign to the BBPD must cross.
 
-The whole bench, run by `signoff sim signoff/nukcoreclock.toml model`, took 506 s of CPU and 330 s of wall time at tt (with single transfer runs, before they were paired), 597 s and 337 s at ss, and 704 s and 415 s at ff, against the 15 minutes of CPU allowed a corner. The model's build and its runs take about 35 s and 90 s of that. The bench's time-out in the configuration is 60 minutes. The machine was loaded by other simulations during every run (a load of 5 to 8 on 8 cores), which raises each CPU figure. At tt the two sweep runs took 190 s, the nominal run with divcnt 58 s, the step run 31 s and the detector run 29 s. The characterisation stays above the aim of about 5 CPU minutes a corner at every corner.
+### 4.1 CPU time of the bench
 
-### 4.1 Model figures
+The CPU time of every characterisation run is listed below, before and after the changes, in seconds. Each run is one ngspice process on one thread, and `early` (11 probes in one process of the offset bench) is counted only in the total. The machine was shared with two other benches' simulations throughout, at a load of 2 to 7 on 8 cores, and the same deck took up to 1.9 times as long from one hour to the next (sweep_high at tt: 68 s at 16:41, 141 s at 17:30). The before columns therefore come from the earlier code (`benches/model.py` of the branch's start, characterisation only, one process). At tt it ran at the same time as the after run, at ss right after the after run, and the first tt column and the ff column come from runs on the quieter machine at 16:38 and 16:50. A run that stalled lists its attempts, and a CPU time of a stalled attempt before the changes is not known, because that attempt's time was overwritten.
 
-The model runs at tt were made with `model/params/tt.params` and the logic and model as merged on this branch, under Verilator, with `benches/model.py --params`. No run from reset locked within its 6 µs, so `lock_time_us` is -1 and the rows lock time, bandwidth, peaking and relock have no passing figure. The transfer cases from reset have no clk_out edges, because the output stays disabled until the first lock. The figures are listed below.
+| Run | tt before, 16:38 | tt before, 17:35 | tt after, 17:35 | ss before, 17:50 | ss after, 17:42 | ff before, 16:50 | ff after, 17:52 |
+|---|---|---|---|---|---|---|---|
+| sweep_low | 80.7 | 85.3 | 91.9 | 173.8 | 163.9 | 140.2 (4 ps after a stall at 8 ps) | 6.8 + 164.3 (stall at 8 ps, then 4 ps) |
+| sweep_high | 68.4 | 94.7 | 77.0 | 118.3 | 114.7 | 79.6 | 110.6 |
+| step | 23.4 | 28.9 | 20.6 | 28.8 | 36.6 | 18.7 | 38.5 |
+| nominal | 38.2 | 48.5 | 38.5 | 88.1 | 75.8 | 62.2 (1.5 ps after a stall at 3 ps) | 53.8 + 103.0 (stall at 3 ps, then 1.5 ps) |
+| drift, four runs | 34.0 | 48.8 | 40.7 | 63.4 | 55.6 | 30.8 | 66.9 |
+| pump | 6.6 | 4.8 | 4.9 | 3.3 | 3.8 | 3.2 | 4.8 |
+| detector | 19.4 | 27.0 | 23.2 | 32.2 | 32.8 | 28.5 | 24.2 |
+| detector_off | 25.1 | 25.4 | 23.2 | 36.7 | 35.4 | 28.6 | 20.5 |
+| pfd_early | 15.9 | 18.1 | 22.4 | 16.3 | 26.5 | 22.2 | 23.4 |
+| bias | 17.2 | 19.2 | 10.6 | 26.2 | 10.3 | 19.2 | 15.2 |
+| characterisation, CPU | 343.1 | 414.5 | 370.3 | 600.5 | 575.1 | 480.1 | 648.6 |
+| characterisation, wall | 202.0 | 419.0 (one process) | 226.5 | 601.2 (one process) | 336.4 | 285.5 | 372.0 |
+| model build and runs, CPU | 66 (190 runs) | | 98.4 (363 runs) | | 110.1 | | 113.7 |
+| whole bench, CPU | 409.5 | | 468.7 | | 685.2 | | 762.3 |
+| whole bench, wall | 248.4 | | 291.6 | | 410.2 | | 449.5 |
 
-| Figure | Value | Run |
+The operating points were the one cut that showed in every deck's Newton iterations, which do not depend on the machine's load: with `noopiter` the tt decks took 1544 instead of 2045 iterations (sweep_low), 1546 instead of 2047 (step), 1714 instead of 2215 (nominal), 660 instead of 1161 (detector), 896 instead of 1396 (detector_off) and 930 instead of 1433 (bias), about 2 s of CPU a deck at tt and more at ss. The bias run is 27 % shorter and the nominal run 13 % shorter. Under the same load the characterisation took 11 % less CPU at tt (370 against 415 s), and at ss 4 % less than the earlier code run minutes later (575 against 601 s), and the whole bench at tt took 469 s against 410 s before on the quieter machine, with 363 model runs in place of 190. The whole bench stayed under 12 CPU minutes at tt and ss on this machine, and took 762 s at ff in an hour in which the same ff decks of the earlier code ran up to 1.5 times slower than at 16:50 (sweep_low 205 s against 140 s). At ff two runs stall at their first step limit and are run again at half of it, which costs about 190 s of the ff characterisation, and a retry at 3/4 of the step stalled again (Section 5). The aim of about 5 CPU minutes a corner for the characterisation is not met at any corner.
+
+### 4.2 Model figures
+
+The row figures of the model are listed below, each from the whole bench at its corner. The logic before is that of the branch's start, with the lock flag tied to the finest gear. The logic after is the merged logic branch (lock flag held in LOCKED, capped raises, same-ratio DIVIDE ignored). The before figures at tt come from the model runs with the committed parameter file of the branch's start (`--params`, run mrun1), at ff from run cut2_ff, both with the new cases of this bench. Every figure comes from the model fed by the characterisation at its corner.
+
+| Figure (limit) | tt before | ff before | tt after | ss after | ff after |
+|---|---|---|---|---|---|
+| lock_time_us (at most 3) | 2.726 | 2.690 | 2.842 | 2.734 | 2.698 |
+| bandwidth_mhz (3 to 8) | 4.113 | 3.885 | 4.110 | no figure | no figure |
+| peaking_db (at most 1.5) | 0.154 | 0.151 | 0.144 | no figure | no figure |
+| relock_ns (stretch, at most 500) | 920 | 932 | 784 | 3660 | 744 |
+| lock_drops (at most 0) | 226 | 256 | 0 | 0 | 0 |
+| divide_overshoot_pct (at most 1) | 2.418 (M 4 to 5) | 3.363 (M 4 to 5) | 0.861 (M 4 to 8) | 11.63 (M 4 to 5) | 1.806 (M 4 to 8) |
+| lock_losses | 1 | 2 | 1 | 1 | 1 |
+
+Before the logic change, every one of the 40 noise-free lock runs at tt dropped the flag once within its 6 µs, as did 8 of the 160 noisy ones, the divide-change runs 27 times, the transfer runs from the preset start 24 times and the supply and temperature runs 127 times (226 in all). At ff the count was 256. Every raise overshot: at tt from 0.55 % (M 4 to 8) to 2.42 % (M 4 to 5), at ff from 2.06 to 3.36 %, and M 6 to 8 at tt gave 1.45 %. Both figures can therefore see the faults of findings H1, H2 and J1.
+
+With the merged logic at tt no run drops the flag, the largest overshoot is 0.861 % (M 4 to 8, then 0.849 % for M 4 to 6 and 0.786 % for M 4 to 5), every lowering stays below 0.024 %, and every change relocks through its own approach, in 724 to 836 ns. The worst lock time is 2.842 µs (M = 6, ring started 1500 ps after the bias start, seed s3, with noise), 0.15 µs later than any noise-free start. The worst noise-free run of each M locked between 2.626 and 2.690 µs. The falling temperature ramp still loses lock once at every corner, which is the drift of the ring (F7).
+
+At ss and ff the divide changes of the merged logic fail, so the overshoot row misses and the bandwidth and peaking rows have no figure (the transfer cases after a change slip). The failing cases are listed below, each reproduced by `make model-verilator CFG=... PARAMS=tests/cases/model_CORNER.params MODEL_ARGS="+divide_m=M +divide_us=5 +stop_us=10 +seed=1 +trace=FILE"`.
+
+| Corner | Change | What the trace shows |
 |---|---|---|
-| lock_time_us | -1 (40 of 40 runs without lock in 6 µs) | lock, start from reset |
-| trim code at N = 16 and N = 8 (crossover error) | 9 (-6.8 %), 5 (+3.5 %) | lock runs at zero phase, last code |
-| bandwidth, peaking at N = 16 | 4.60 MHz, 0.02 dB | preset start, pump code 10 |
-| bandwidth, peaking at N = 8 | 4.63 MHz, 0.12 dB | preset start, pump code 5 |
-| relock_ns | -1 (never in lock before the change) | relock |
-| lock time in the 1 ms temperature runs (rising, falling) | 30.9 µs, 26.0 µs | case 1 |
-| gear raises, lock drops, lock losses over the rising ramp | 7957, 158, 0 | case 1 |
-| gear raises, lock drops, lock losses over the falling ramp | 6780, 5, 2 | case 1 |
-| supply steps | never in lock before the step | case 1 |
-| lock time, then gear raises and lock drops with noise | 46.1 µs, 0, 0 over the 59 µs left | case 2 |
+| ss | M 4 to 5 | The prediction loads band 5, code 957 (2486 MHz) and the approximation stops at code 1015 with the ring at 2490.8 MHz, 9 MHz short of 2.5 GHz, held below by the level's ceiling. Gear 10 then climbs 1/64 LSB a cycle, the lock detector does not assert, and at 6114 ns the change times out into a new search with loss of lock flagged. On that edge the band goes to the first search band at 3.15 GHz while the enable is still retimed through the output buffer's two flip-flops, and one clk_out period of 358.3 ps (+11.6 %) passes. During the approach single periods reach 395.4 ps (+1.17 %). Relock 3616 ns. |
+| ss | M 8 to 6 | The approximation ends near code 685 with the DAC part of the ring about 43 MHz fast, held by vprop 35 mV below vbp and fb 500 ps early. Gear 10 moves the code down 1/64 LSB a cycle, and the change times out at 6114 ns into a new search (relock 3660 ns). |
+| ss | M 4 to 6, 4 to 8, 5 to 6, 6 to 7, 6 to 8, 7 to 8 and 8 to 4 | Loss of lock flagged in the change; overshoot 6.78 % (4 to 6), 5.91 % (5 to 6), 1.21 % (6 to 8), 0.89 % (6 to 7), 0.79 % (7 to 8), 0.76 % (4 to 8). |
+| ff | M 4 to 8 | The prediction loads band 9, code 1402, about 140 LSB above the code at which the loop settles (near 1260), so the first clk_out periods after the load are 245.57 ps (+1.81 %). The approximation ends near code 1270 with fb about 250 ps early, gear 10 does not reach the balance within the change's 256 cycles, and the change times out into a new search at 6114 ns (relock 3616 ns). M 4 to 6 and 6 to 8 overshoot by 1.06 % without losing lock. |
 
-The same bench at ss (`signoff sim`, with the ss characterisation) gave these model figures: 4 of the 40 runs from reset locked, all at N = 8 and at 2.878 µs, the trim codes were 12 (+4.8 %) at N = 16 and 6 (+4.8 %) at N = 8, and the preset cases gave 4.40 MHz with 0.03 dB at N = 16 and 4.82 MHz with 0.10 dB at N = 8. The temperature runs at ss first locked at 49 and 89 µs, and the noise run at 12.3 µs.
+These are faults of the logic's divide change at the corners (the ceiling and the prediction's origin do not hold there, and gear 10 cannot close the remaining error within the relock time-out), and the switch from the divide change into a search passes the search band to clk_out. They are left to the logic.
 
-The same bench at ff (`signoff sim`, with the ff characterisation) gave these model figures: 4 of the 40 runs from reset locked, all at N = 8 and at 2.918 µs, the trim codes were 9 (+3.3 %) at N = 16 and 4 (-8.2 %) at N = 8, and the preset cases gave 4.35 MHz with 0.03 dB at N = 16 and 3.91 MHz with 0.16 dB at N = 8. The temperature runs at ff first locked at 583 and 735 µs.
-
-The preset cases show that the loop itself, trimmed to its 4 MHz crossover, meets the bandwidth and peaking limits at both N. The temperature runs show the F7 drift at work once the loop has locked: the ring moves by 2436 ppm/K, the integral path raises its gear thousands of times, and the lock flag falls again and again. Every lock time from reset that was seen is an order of magnitude above the 3 µs limit. The trace of one run at N = 16 shows the DAC code cycling between about 930 and 1860 during acquisition, so the integral acquisition of the present logic does not converge. The figures must be taken again when the logic is mended.
-
-### 4.2 Model figures with the present parameter file
-
-The leakage of the disabled pump was moved to the detector_off run, and `model/params/tt.params` was written again, which also took the present offset bench's flips of early and pfd_early. The bench was then run whole at tt (`benches/model.py --corner tt`, 426 s of CPU, 262 s of wall time). The model runs were repeated with `--params` on the file as it stood before and on the new file with the leakage at its DC value, to tell the two changes apart. The row figures of the model at tt are listed below.
-
-| Figure | File before | New file, DC leakage | New file |
-|---|---|---|---|
-| lock_time_us (at most 3) | 2.802 | 2.810 | 2.810 |
-| bandwidth_mhz (3 to 8) | 4.111 | 4.110 | 4.110 |
-| peaking_db (at most 1.5) | 0.161 | 0.134 | 0.134 |
-| relock_ns (stretch, at most 500) | 988 | 1028 | 1024 |
-| lock_losses over the supply and temperature runs | 1 | 1 | 1 |
-| trim error at N = 16 and N = 8 (%) | -6.84, +3.52 | -6.84, +3.52 | -6.84, +3.52 |
-
-In all three the falling temperature ramp lost lock once, which is the temperature drift still pending, so the bench exits non-zero. With the file before, two of the preset transfer runs at N = 8 also failed their lock-time assertion.
+The trace of a full start at N = 16 with noise, seed 1, at tt (`make model-verilator CFG=4g0 MODEL_ARGS="+trace=build/trace_n16.txt +noise=1 +seed=1 +stop_us=6"`, merged logic, committed parameter file) locked at 2.654 µs and holds 1500 lines.
 
 ## 5. Failures met
 
@@ -148,3 +162,7 @@ In all three the falling temperature ramp lost lock once, which is the temperatu
 3. The step fit needs eight ring edges before the step and one reference period after it, so the step is placed at 3.2 ns and the run lasts 7.4 ns. divcnt nearly triples the cost of a nanosecond, so it was moved from the step run to the shorter nominal run.
 4. The lower sweep at an 8 ps step limit aborted with a time step too small at ss (20.2 ns) and at ff (0.15 ns), both times on the inner node of the kit inverter that held pd low. The static controls of the oscillator decks are now tied to the rails, and the lower sweep ran at 8 ps at ff without a stall. A run that still stalls is run again at half the step limit, twice at most.
 5. The operating point of the bias start deck failed at ff (-40 °C), because the disabled pump's off stacks leave nodes set by leakage alone. The deck now uses `.option rshunt=1e10 itl1=500`, as the pump bench does.
+6. At ff the lower sweep still stalls at 8 ps (within its first nanosecond, on the inner node of the band2 or band3 driver) and the nominal run at 3 ps (at 0.15 ns, on an inner node of the bias), so both run again at half the step. Tying the band and code bits that never move to their rails moved the ff stall to the bias's own inverter (`xcore.xbias.pdb`) and made the lower sweep at tt stall at 0.69 ns at 8 ps, where it ran with its drivers, so the drivers were kept. Raising itl4 to 50, abstol to 1e-10, vntol to 1e-5, xmu to 0.45, gear integration and the default solver left the ff stall in place. A retry at 3/4 of the step passed the first 3 ns at ff but stalled later in the run, after 86 s of CPU, so the retry stays at half the step.
+7. A `.nodeset` from another run's operating point only helped at the same band, code and temperature (42 instead of about 2000 Newton iterations at tt). From another band or temperature it took 1660 to 6100 iterations, seeding the nominal run without its divcnt nodes took 147 s, and with `noopiter` a nodeset gives nothing, since gmin stepping starts afresh. A start with `uic` from the step run's operating point gave the nominal run a ring 6 % slow. None of these is used.
+8. A larger step limit in the sweeps moved the ring table: 5 ps in the upper sweep at tt changed every frequency by 300 to 900 ppm (1 to 3 DAC steps at 4 GHz), and 10 ps in the lower sweep stalled at 0.69 ns. Settling of 0.2 ns after a code step moved the lower sweep's frequencies by up to 0.08 %, because single periods scatter by about 100 ppm after a step. The steps and windows stay as they were.
+9. The merged logic drops the lock flag on the edge that takes the DIVIDE write, which the testbench marked as a divide change only after the write had finished, so every change counted as a drop (62 at tt). The testbench now marks the change before its write.
