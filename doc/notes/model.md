@@ -192,6 +192,7 @@ The items below were met while building the model.
 | Icarus string and function limits | no `getc`, no chained methods, `"\r"` read as `r`, only inputs on a function, `$abs` unknown to Verilator | byte indexing, character codes, tasks for the generator and line splitter, explicit comparisons |
 | A comment read as a directive | Verilator takes a comment that begins with its own name as a directive | no comment begins with it |
 | Output enable after power-down differed between simulators | en falls on the edge that stops the ring, and a ring stopped while osc is low leaves a pulse of zero width on osc, which clocked the outbuf flip-flops under Icarus and not under Verilator | outbuf ignores a pulse of zero width, as the transistor ring gives no edge there |
+| Every divide change counted as a lock drop | the merged logic drops the flag on the edge that takes the DIVIDE write, and the testbench marked the change only after its write | the change is marked before the write |
 
 The lock within 3 µs from reset release is missed at every CFG with the present logic, because the integral acquisition does not converge (Section 5). This is open, and the fix belongs to the logic.
 
