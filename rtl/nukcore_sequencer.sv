@@ -86,6 +86,7 @@ module nukcore_sequencer #(
     localparam logic [20:0] MID_LEVEL = {11'd1024, 10'd0};
     localparam logic [20:0] CEILING   = {11'd2047, 10'd0};
     localparam logic [11:0] TARGET    = 12'(SEARCH_CYCLES);
+    localparam int          FINEST    = 16;
 
     logic [3:0] state_next;
     logic       entering;
@@ -298,7 +299,7 @@ module nukcore_sequencer #(
 
     // A raise climbs from below in steps of about 15 MHz, k x 480/1024 LSB,
     // without shrinking them until the first step down, because the DAC passes
-    // a step to the output at once. Above the margin it stops climbing.
+    // a step to the output at once. At the ceiling it stops climbing.
     assign raise_step = 18'(count_lsb * 10'(RAISE_STEP));
 
     // ------------------------------------------------------------------------
@@ -335,8 +336,8 @@ module nukcore_sequencer #(
     assign modulus_change   = $signed({1'b0, modulus_next}) - $signed({1'b0, modulus});
     assign modulus_distance = modulus_change < 0 ? 3'(-modulus_change) : 3'(modulus_change);
     assign shift            = 18'sd16 * $signed({10'd0, count_lsb}) * 18'(modulus_change);
-    assign margin_below     = $signed({8'd0, band_step >> 6}) * $signed({15'd0, modulus_distance});
-    assign margin_above     = $signed({8'd0, band_step >> 4}) * $signed({15'd0, modulus_distance});
+    assign margin_below     = $signed({8'd0, band_step >> 7}) * $signed({15'd0, modulus_distance});
+    assign margin_above     = $signed({8'd0, band_step >> 2}) * $signed({15'd0, modulus_distance});
     assign band_span        = $signed({8'd0, band_step});
     assign move_up          = predict_code > 18'sd1024 + (band_span >>> 1) && band_next != 4'd15;
     assign move_down        = predict_code < 18'sd1024 - (band_span >>> 1) && band_next != 4'd0;
@@ -525,8 +526,8 @@ module nukcore_sequencer #(
                     end
                 end
 
-                // A raise is loaded S/64 a step of M below the predicted code
-                // and may not rise above it by more than S/16 a step.
+                // A raise is loaded S/128 a step of M below the predicted code
+                // and may not rise above it by more than S/4 a step.
                 PREDICT: begin
                     if (phase == 3'd0) begin
                         phase           <= 3'd1;
@@ -737,6 +738,39 @@ module nukcore_sequencer #(
     // ------------------------------------------------------------------------
     // Integral path control
     // ------------------------------------------------------------------------
+    // The approximation hands over in HANDOVER_GEAR, and the gear is held there
+    // until LOCKED, so that the first lock window can still move the code by
+    // about 4 LSB. Entering LOCKED moves it to the finest gear.
+    logic fixed_gear;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fixed_gear <= 1'b0;
+        else if (approach_handover && state_next != FAILED)
+            fixed_gear <= 1'b1;
+        else if (state_next != ACQUIRE && state_next != RELOCK_DIVIDE)
+            fixed_gear <= 1'b0;
+    end
+
+    // Mean level in the held gear
+    // The held gear's bang-bang cycle can leave the level a few tenths of an
+    // LSB from the balance on the edge into LOCKED, more than the finest step
+    // crosses in 256 cycles. LOCKED therefore starts from a running mean with
+    // a time constant of 16 cycles.
+    logic [24:0]        level_mean;
+    logic signed [25:0] mean_error;
+
+    assign mean_error = $signed({1'b0, level, 4'd0}) - $signed({1'b0, level_mean});
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            level_mean <= '0;
+        else if (approach_handover)
+            level_mean <= {approach_level, 4'd0};
+        else if (fixed_gear)
+            level_mean <= 25'($signed({1'b0, level_mean}) + (mean_error >>> 4));
+    end
+
     // Loads and band steps act on the edge that changes the state and band, so
     // the DAC code and the band move together.
     logic predict_set;
@@ -763,6 +797,11 @@ module nukcore_sequencer #(
                     integral_load       = 1'b1;
                     integral_load_level = {code_next, 10'd0};
                 end
+                LOCKED: begin
+                    integral_load       = fixed_gear;
+                    integral_load_level = level_mean[24:4];
+                    integral_load_gear  = 5'(FINEST);
+                end
                 default: ;
             endcase
         end else if (state == RELOCK_DIVIDE && approach_handover) begin
@@ -778,20 +817,6 @@ module nukcore_sequencer #(
     assign integral_set_level = predict_set ? predicted_level : approach_set ? approach_level :
                                 step_down ? (raised_level > {1'b0, CEILING} ? CEILING : raised_level[20:0]) :
                                             level - step_level;
-    // The approximation hands over in HANDOVER_GEAR, and the gear is held there
-    // until LOCKED, so that the first lock window can still move the code by
-    // about 4 LSB. Entering LOCKED moves it to the finest gear.
-    logic fixed_gear;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            fixed_gear <= 1'b0;
-        else if (approach_handover && state_next != FAILED)
-            fixed_gear <= 1'b1;
-        else if (state_next != ACQUIRE && state_next != RELOCK_DIVIDE)
-            fixed_gear <= 1'b0;
-    end
-
     assign integral_fix       = fixed_gear;
     assign integral_finest    = fixed_gear && state_next == LOCKED;
     assign lock_lost          = lost || (state == RELOCK_DIVIDE && state_next == SEARCH);

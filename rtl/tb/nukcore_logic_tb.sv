@@ -1043,18 +1043,33 @@ module nukcore_logic_tb;
         check($sformatf("approximation ends within 1 LSB of the target in gear 10 (%.2f, target %.2f)",
                         real'(accumulator) / 1024.0, target_level() / 1024.0),
               real'(accumulator) > target_level() - 1024.0 && real'(accumulator) < target_level() + 1024.0);
+        // LOCKED is loaded from a running mean of the held gear's level with
+        // a time constant of 16 cycles, kept here in 1/16 of a level step. The
+        // signs run five up and five down, so the level never rests on its mean.
         begin
             bit held;
-            held   = 1'b1;
-            cycles = -1;
+            int mean;
+            held       = 1'b1;
+            cycles     = -1;
+            mean       = int'(accumulator) * 16;
+            sign_model = 1'b0;
             for (int i = 1; i <= 100 && cycles < 0; i++) begin
+                previous_acc = int'(accumulator);
+                early        = (i / 5) % 2 == 1;
                 cycle(1);
-                if (lock)
+                if (lock) begin
                     cycles = i;
-                else if (gear != 5'd10)
-                    held = 1'b0;
+                end else begin
+                    mean = mean + ((previous_acc * 16 - mean) >>> 4);
+                    if (gear != 5'd10)
+                        held = 1'b0;
+                end
             end
             check("gear 10 held from the hand-over until the lock flag", held);
+            check($sformatf("LOCKED starts from the running mean of the held gear (%0d/1024, mean %0d/1024, last %0d/1024)",
+                            int'(accumulator), mean / 16, previous_acc),
+                  int'(accumulator) == mean / 16 && gear == 5'd16);
+            sign_model = 1'b1;
         end
         cycle(1);
         check($sformatf("lock 65 cycles after the hand-over, in the finest gear with the trimmed pump code (%0d, gear %0d, icp %0d)",
@@ -1386,28 +1401,28 @@ module nukcore_logic_tb;
         check($sformatf("a DIVIDE write of the present ratio in lock is ignored (gear %0d, state %0d)", gear, state),
               ok && losses == 0);
 
-        // A raise is loaded 44 LSB below the prediction (11 LSB a step of M)
-        // and climbs in capped steps to a ceiling 188 LSB above it. The ring
-        // is made 1 % slower on the write, so the balance lies above the
+        // A raise is loaded 20 LSB below the prediction (5 LSB a step of M)
+        // and climbs in capped steps to a ceiling 760 LSB above it. The ring
+        // is made 6 % slower on the write, so the balance lies above the
         // ceiling, and is then set to balance where the approximation ended.
         code_before = int'(accumulator) / 1024;
         band_before = int'(band);
         write(DIVIDE, 8'd7);
-        ring_scale = 0.99;
+        ring_scale = 0.94;
         wait_state(RELOCK_DIVIDE, 100, cycles);
-        target = code_before + 16 * 93 * 4 + 188 - (int'(band) - band_before) * 760;
-        check($sformatf("divide 8 to 16: loaded 232 LSB below the ceiling, which is the prediction plus 188 LSB (code %0d, ceiling %0d, expected %0d, icp %0d)",
+        target = code_before + 16 * 93 * 4 + 760 - (int'(band) - band_before) * 760;
+        check($sformatf("divide 8 to 16: loaded 780 LSB below the ceiling, which is the prediction plus 760 LSB (code %0d, ceiling %0d, expected %0d, icp %0d)",
                         int'(accumulator) / 1024, int'(dut.sequencer.approach_top) / 1024, target, icp),
               m == 3'd7 && dut.sequencer.icp_target == 5'd10 && icp == 5'd30 && en &&
               int'(dut.sequencer.approach_top) / 1024 >= target - 1 && int'(dut.sequencer.approach_top) / 1024 <= target + 1 &&
-              int'(dut.sequencer.approach_top) - int'(accumulator) == 232 * 1024 &&
+              int'(dut.sequencer.approach_top) - int'(accumulator) == 780 * 1024 &&
               real'(accumulator) < target_level());
         target       = int'(dut.sequencer.approach_top);
         step         = 0;
         steps        = 0;
         previous_acc = int'(accumulator);
         ok           = 1'b1;
-        for (int i = 0; i < 256 && state == RELOCK_DIVIDE && dut.sequencer.approaching; i++) begin
+        for (int i = 0; i < 400 && state == RELOCK_DIVIDE && dut.sequencer.approaching; i++) begin
             cycle(1);
             if (int'(accumulator) - previous_acc > step)
                 step = int'(accumulator) - previous_acc;
@@ -1423,11 +1438,13 @@ module nukcore_logic_tb;
         check($sformatf("the raise stops at its ceiling (accumulator %.2f, ceiling %.2f)",
                         real'(accumulator) / 1024.0, real'(target) / 1024.0),
               ok && int'(accumulator) >= target - 1024);
+        // The climb of 780 LSB outlasts the mask, so the full search follows.
         ring_scale = 4000.0 / ((real'(band) + ORIGIN) * BAND_MHZ + real'(accumulator) / 1024.0 * LSB_MHZ);
-        wait_lock(256, cycles);
+        wait_lock(1200, cycles);
         cycle(2);
-        check($sformatf("relock at N = 16 once the ring balances at the ceiling (%0d)", cycles),
-              cycles > 0 && losses == 0 && state == LOCKED);
+        check($sformatf("lock at N = 16 after the mask and the full search (%0d cycles, losses %0d)", cycles, losses),
+              cycles > 0 && losses == 1 && state == LOCKED && m == 3'd7);
+        losses = 0;
 
         // Divide change with a prediction 20 % wrong
         write(DIVIDE, 8'd3);
