@@ -122,36 +122,38 @@ The CPU time of every characterisation run is listed below, before and after the
 | whole bench, CPU | 409.5 | | 468.7 | | 685.2 | | 762.3 |
 | whole bench, wall | 248.4 | | 291.6 | | 410.2 | | 449.5 |
 
-The operating points were the one cut that showed in every deck's Newton iterations, which do not depend on the machine's load: with `noopiter` the tt decks took 1544 instead of 2045 iterations (sweep_low), 1546 instead of 2047 (step), 1714 instead of 2215 (nominal), 660 instead of 1161 (detector), 896 instead of 1396 (detector_off) and 930 instead of 1433 (bias), about 2 s of CPU a deck at tt and more at ss. The bias run is 27 % shorter and the nominal run 13 % shorter. Under the same load the characterisation took 11 % less CPU at tt (370 against 415 s), and at ss 4 % less than the earlier code run minutes later (575 against 601 s), and the whole bench at tt took 469 s against 410 s before on the quieter machine, with 363 model runs in place of 190. The whole bench stayed under 12 CPU minutes at tt and ss on this machine, and took 762 s at ff in an hour in which the same ff decks of the earlier code ran up to 1.5 times slower than at 16:50 (sweep_low 205 s against 140 s). At ff two runs stall at their first step limit and are run again at half of it, which costs about 190 s of the ff characterisation, and a retry at 3/4 of the step stalled again (Section 5). The aim of about 5 CPU minutes a corner for the characterisation is not met at any corner.
+The operating points were the one cut that showed in every deck's Newton iterations, which do not depend on the machine's load: with `noopiter` the tt decks took 1544 instead of 2045 iterations (sweep_low), 1546 instead of 2047 (step), 1714 instead of 2215 (nominal), 660 instead of 1161 (detector), 896 instead of 1396 (detector_off) and 930 instead of 1433 (bias), about 2 s of CPU a deck at tt and more at ss. The bias run is 27 % shorter and the nominal run 13 % shorter. Under the same load the characterisation took 11 % less CPU at tt (370 against 415 s), and at ss 4 % less than the earlier code run minutes later (575 against 601 s), and the whole bench at tt took 469 s against 410 s before on the quieter machine, with 363 model runs in place of 190. The whole bench stayed under 12 CPU minutes at tt and ss on this machine, and took 762 s at ff in an hour in which the same ff decks of the earlier code ran up to 1.5 times slower than at 16:50 (sweep_low 205 s against 140 s, and 734 s for the earlier code's characterisation alone between 18:00 and 18:13). The final runs with the logic after (Section 4.2) took 673 s at tt (all on one core), 708 s at ss and 819 s at ff, of CPU, and 674, 424 and 476 s of wall time, at a load of 4 to 7. At ff two runs stall at their first step limit and are run again at half of it, which costs about 190 s of the ff characterisation, and a retry at 3/4 of the step stalled again (Section 5). The aim of about 5 CPU minutes a corner for the characterisation is not met at any corner.
 
 ### 4.2 Model figures
 
-The row figures of the model are listed below, each from the whole bench at its corner. The logic before is that of the branch's start, with the lock flag tied to the finest gear. The logic after is the merged logic branch (lock flag held in LOCKED, capped raises, same-ratio DIVIDE ignored). The before figures at tt come from the model runs with the committed parameter file of the branch's start (`--params`, run mrun1), at ff from run cut2_ff, both with the new cases of this bench. Every figure comes from the model fed by the characterisation at its corner.
+The row figures of the model are listed below, each from the whole bench at its corner. The logic before is that of the branch's start, with the lock flag tied to the finest gear. The logic after is the logic branch up to its commit 3b78e9c merged here (lock flag held in LOCKED, capped raises loaded below the prediction under a ceiling, LOCKED loaded from the running mean, same-ratio DIVIDE ignored), run as mb2_tt, mb2_ss and mb2_ff. The before figures at tt come from the model runs with the committed parameter file of the branch's start (`--params`, run mrun1), at ff from run cut2_ff, both with the new cases of this bench. Every figure comes from the model fed by the characterisation at its corner.
 
 | Figure (limit) | tt before | ff before | tt after | ss after | ff after |
 |---|---|---|---|---|---|
 | lock_time_us (at most 3) | 2.726 | 2.690 | 2.842 | 2.734 | 2.698 |
-| bandwidth_mhz (3 to 8) | 4.113 | 3.885 | 4.110 | no figure | no figure |
-| peaking_db (at most 1.5) | 0.154 | 0.151 | 0.144 | no figure | no figure |
-| relock_ns (stretch, at most 500) | 920 | 932 | 784 | 3660 | 744 |
+| bandwidth_mhz (3 to 8) | 4.113 | 3.885 | 4.115 | no figure | no figure |
+| peaking_db (at most 1.5) | 0.154 | 0.151 | 0.136 | no figure | no figure |
+| relock_ns (stretch, at most 500) | 920 | 932 | 784 | 3660 | 748 |
 | lock_drops (at most 0) | 226 | 256 | 0 | 0 | 0 |
-| divide_overshoot_pct (at most 1) | 2.418 (M 4 to 5) | 3.363 (M 4 to 5) | 0.861 (M 4 to 8) | 11.63 (M 4 to 5) | 1.806 (M 4 to 8) |
+| divide_overshoot_pct (at most 1) | 2.418 (M 4 to 5) | 3.363 (M 4 to 5) | 0.777 (M 4 to 6) | 1.455 (M 4 to 6) | 2.083 (M 4 to 8) |
 | lock_losses | 1 | 2 | 1 | 1 | 1 |
 
-Before the logic change, every one of the 40 noise-free lock runs at tt dropped the flag once within its 6 µs, as did 8 of the 160 noisy ones, the divide-change runs 27 times, the transfer runs from the preset start 24 times and the supply and temperature runs 127 times (226 in all). At ff the count was 256. Every raise overshot: at tt from 0.55 % (M 4 to 8) to 2.42 % (M 4 to 5), at ff from 2.06 to 3.36 %, and M 6 to 8 at tt gave 1.45 %. Both figures can therefore see the faults of findings H1, H2 and J1.
+Before the logic change, every one of the 40 noise-free lock runs at tt dropped the flag once within its 6 µs, as did 8 of the 160 noisy ones, the divide-change runs 27 times, the transfer runs from the preset start 24 times and the supply and temperature runs 127 times (226 in all). At ff the count was 256. Every raise overshot: at tt from 0.55 % (M 4 to 8) to 2.42 % (M 4 to 5), at ff from 2.06 to 3.36 %, and M 6 to 8 at tt gave 1.45 %. Both figures therefore see the faults that they were made for: a lock flag that falls after the first lock, and raises that overclock the spine on their first step.
 
-With the merged logic at tt no run drops the flag, the largest overshoot is 0.861 % (M 4 to 8, then 0.849 % for M 4 to 6 and 0.786 % for M 4 to 5), every lowering stays below 0.024 %, and every change relocks through its own approach, in 724 to 836 ns. The worst lock time is 2.842 µs (M = 6, ring started 1500 ps after the bias start, seed s3, with noise), 0.15 µs later than any noise-free start. The worst noise-free run of each M locked between 2.626 and 2.690 µs. The falling temperature ramp still loses lock once at every corner, which is the drift of the ring (F7).
+With the logic after at tt no run drops the flag, the largest overshoot is 0.777 % (M 4 to 6, then 0.766 % for M 4 to 8 and 0.738 % for M 4 to 5), every lowering stays below 0.024 %, and every change relocks through its own approach, in 688 to 812 ns. The worst lock time is 2.842 µs (M = 6, ring started 1500 ps after the bias start, seed s3, with noise), 0.15 µs later than any noise-free start. The worst noise-free run of each M locked between 2.626 and 2.690 µs. The falling temperature ramp still loses lock once at every corner, which is the drift of the ring (F7). An earlier merge of the logic (its commit bc4da29, runs mb_tt, mb_ss and mb_ff) gave the same lock times and 0.861 % at tt, and 11.63 % at ss, where a change timed out into a search and the first search band passed one clk_out period of 358.3 ps through the output enable's retiming.
 
-At ss and ff the divide changes of the merged logic fail, so the overshoot row misses and the bandwidth and peaking rows have no figure (the transfer cases after a change slip). The failing cases are listed below, each reproduced by `make model-verilator CFG=... PARAMS=tests/cases/model_CORNER.params MODEL_ARGS="+divide_m=M +divide_us=5 +stop_us=10 +seed=1 +trace=FILE"`.
+At ss and ff the divide changes of the logic after still fail, so the overshoot row misses and the bandwidth and peaking rows have no figure (the transfer cases after a change slip, and the bench exits non-zero). The failing cases are listed below. Each is reproduced by `make model-verilator CFG=... PARAMS=tests/cases/model_CORNER.params MODEL_ARGS="+divide_m=M +divide_us=5 +stop_us=10 +seed=1 +trace=FILE"`.
 
-| Corner | Change | What the trace shows |
+| Corner | Change | What the run and its trace show |
 |---|---|---|
-| ss | M 4 to 5 | The prediction loads band 5, code 957 (2486 MHz) and the approximation stops at code 1015 with the ring at 2490.8 MHz, 9 MHz short of 2.5 GHz, held below by the level's ceiling. Gear 10 then climbs 1/64 LSB a cycle, the lock detector does not assert, and at 6114 ns the change times out into a new search with loss of lock flagged. On that edge the band goes to the first search band at 3.15 GHz while the enable is still retimed through the output buffer's two flip-flops, and one clk_out period of 358.3 ps (+11.6 %) passes. During the approach single periods reach 395.4 ps (+1.17 %). Relock 3616 ns. |
+| ss | M 6 to 7 | The approximation stops at code 1434 with the ring at 3497.8 MHz, 2.2 MHz short of 3.5 GHz and fb 59 ps late, held by the level's ceiling. Gear 10 then climbs 1/64 LSB a cycle, the lock detector does not assert, and at 6114 ns the change times out into a new search with loss of lock flagged (relock 3656 ns). |
 | ss | M 8 to 6 | The approximation ends near code 685 with the DAC part of the ring about 43 MHz fast, held by vprop 35 mV below vbp and fb 500 ps early. Gear 10 moves the code down 1/64 LSB a cycle, and the change times out at 6114 ns into a new search (relock 3660 ns). |
-| ss | M 4 to 6, 4 to 8, 5 to 6, 6 to 7, 6 to 8, 7 to 8 and 8 to 4 | Loss of lock flagged in the change; overshoot 6.78 % (4 to 6), 5.91 % (5 to 6), 1.21 % (6 to 8), 0.89 % (6 to 7), 0.79 % (7 to 8), 0.76 % (4 to 8). |
-| ff | M 4 to 8 | The prediction loads band 9, code 1402, about 140 LSB above the code at which the loop settles (near 1260), so the first clk_out periods after the load are 245.57 ps (+1.81 %). The approximation ends near code 1270 with fb about 250 ps early, gear 10 does not reach the balance within the change's 256 cycles, and the change times out into a new search at 6114 ns (relock 3616 ns). M 4 to 6 and 6 to 8 overshoot by 1.06 % without losing lock. |
+| ss | M 7 to 8, 6 to 8, 4 to 8, 8 to 4 | Loss of lock flagged in the change and a new search (relock 3612 to 3676 ns). |
+| ss | M 4 to 5, 5 to 6, 6 to 7, 4 to 6, 6 to 8 | Single periods 1.17, 1.10, 1.003, 1.455 and 1.27 % above the higher frequency. |
+| ff | M 4 to 8 | The prediction loads band 10, code 666, and the first clk_out periods after the load are 244.90 ps (+2.08 %). The approximation ends near code 534 with fb about 150 ps early, gear 10 does not reach the balance within the change's 256 cycles, and the change times out into a new search at 6114 ns (relock 3620 ns). |
+| ff | M 4 to 6, 6 to 8 | Single periods 1.20 and 1.17 % above the higher frequency, without a loss of lock. |
 
-These are faults of the logic's divide change at the corners (the ceiling and the prediction's origin do not hold there, and gear 10 cannot close the remaining error within the relock time-out), and the switch from the divide change into a search passes the search band to clk_out. They are left to the logic.
+These are faults of the logic's divide change at the slow and fast corners: the ceiling and the prediction do not hold there, and gear 10 cannot close the remaining error within the change's time-out of 256 cycles. They are left to the logic.
 
 The trace of a full start at N = 16 with noise, seed 1, at tt (`make model-verilator CFG=4g0 MODEL_ARGS="+trace=build/trace_n16.txt +noise=1 +seed=1 +stop_us=6"`, merged logic, committed parameter file) locked at 2.654 µs and holds 1500 lines.
 
