@@ -8,7 +8,7 @@ The model bench (`benches/model.py`) is the command bench `model` of the sign-of
     build/venv/bin/python benches/model.py --corner tt --write-params model/params/tt.params
     build/venv/bin/python benches/model.py --params FILE --dir RUNDIR
 
-The second form stops after the parameter file (`make model-params` calls it). The third runs the model from a given file without characterising. Each characterisation figure comes from the schematic with estimated wire loads and no mismatch, and each row figure from the model. The bench prints a `note:` line before each group that says which.
+The second form stops after the parameter file (`make model-params` calls it). The third runs the model from a given file without characterising. Each characterisation figure comes from the schematic with estimated wire loads and no mismatch, and each row figure from the model. The bench prints a `note:` line before each group that says which, and a `note:` line with the CPU time of each characterisation run, every attempt of a retried run included.
 
 ## 2. Characterisation
 
@@ -18,22 +18,22 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 |---|---|---|---|
 | sweep_low, sweep_high | bias, DAC, ring, div2, outbuf into 150 fF | bands 0 to 7 and 8 to 15, each at codes 0, 1024 and 2047, through kit inverters, vprop held at vbp | `ring_hz_bBB_cCCCC` |
 | step | as the sweep | 20 mV step of vprop in 10 ps at the 4.0 GHz lock code | `kp_hz_per_v`, `kp_pole_hz` |
-| nominal | as the sweep with divcnt at M = 4 on div2 | lock code at the corner | `div_delay_s`, the frequency that the drift is taken against |
+| nominal | as the sweep with divcnt at M = 4 on div2 | lock code at the corner, 2.6 ns | `div_delay_s`, the frequency that the drift is taken against |
 | drift | as the sweep | lock code at -40 and 125 °C, and at 0.665 and 0.735 V | `drift_temp_per_k`, `drift_vdd_per_v` |
 | pump | bias and pump at DC, vprop held at vbp | codes 5, 10 and 20 forced up and down, then cp_en low | `icp_unit_up_a`, `icp_unit_dn_a`, `vbp_v` |
 | detector | bias, PFD into the pump at code 10, BBPD on dn | ref and fb at zero skew through kit inverters | `pfd_reset_s`, `pfd_delay_s`, `cp_charge_c` |
 | detector_off | as the detector run with cp_en low | as the detector run | `cp_leak_a` |
 | early | BBPD (the BBPD offset bench without mismatch) | bisection of fb's edge, 11 runs | `bbpd_offset_s`, `bbpd_window_s` |
 | pfd_early | BBPD | the same bisection on dn's edge, read at pfd_early | `pfd_early_offset_s` with the detector run |
-| bias | bias with DAC, ring (held in power-down) and disabled pump as loads | pd falls with fast_start high | `bias_start_s` |
+| bias | bias with DAC, ring (held in power-down) and disabled pump as loads | pd falls with fast_start high, 110 ns | `bias_start_s` |
 
-The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
+The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. The operating points of the oscillator, detector and bias decks go straight to gmin stepping (`noopiter`), because plain Newton failed after its 500 iterations in every one of them. The operating point is the same to the printed digits at tt (0 V of difference in the oscillator decks, 0.28 mV on one node of the detector deck), and each deck saves about 500 Newton iterations. A run that stops on a time step too small is run again at half its step limit, twice at most. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
 
-The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The ring's own step testbench (`benches/ring_step.sp`) gives the same figures from a cold start 48 ns before its step, at 370 to 440 s of CPU a run. This bench starts from the operating point and steps at 3.2 ns instead, and its Kp agrees with that testbench within 0.2 % and its pole within 7 % at every corner (Ring oscillator and integral DAC, Section 5.2). The divider delay is the median, over the fb edges of the nominal run, of the time from the ring edge that clocked div2 to the fb edge that it caused. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
+The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The ring's own step testbench (`benches/ring_step.sp`) gives the same figures from a cold start 48 ns before its step, at 370 to 440 s of CPU a run. This bench starts from the operating point and steps at 3.2 ns instead, and its Kp agrees with that testbench within 0.2 % and its pole within 7 % at every corner (Ring oscillator and integral DAC, Section 5.2). The divider delay is the median, over the fb edges of the nominal run from 0.3 ns on, of the time from the ring edge that clocked div2 to the fb edge that it caused. The run lasts one fb period and its delay past that, so it holds one such edge. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
 
 The unit pump currents are least-squares slopes through zero over the three codes. The net charge is the integral of the current into vprop over one reference cycle at zero skew, and it is positive when it raises vprop. The leakage is the same integral in the detector_off run divided by the reference period. It is taken with the PFD running, because the switches of the disabled pump then move about 0.19 fC a cycle out of vprop at tt, which the DC state of the pump run does not show (-47.3 nA against -0.19 nA, printed as `cp_leak_na` and `cp_leak_dc_na`). pfd_early flips at the fb-minus-ref skew equal to the dn threshold of the pfd_early bisection less the fb-to-dn delay of the detector run. The bias start ends when the current of a 20-fin mirror on nring stays within 1 % of its final value.
 
-`r_prop_ohm` and `c_ripple_f` are read from `.subckt cp` in the netlist at the corner's rscale and cscale. `ring_jitter_s` puts the whole jitter budget of 3.9 ps rms on the ring as white period jitter and carries it through a first-order loop at the 4 MHz crossover, which corrects a share 2π·f_c/f_out of the time error each ring cycle. The period jitter is then 3.9 ps · √(4π·f_c/f_out) = 0.437 ps.
+`r_prop_ohm` and `c_ripple_f` are read from `.subckt cp` in the netlist at the corner's rscale and cscale. `ring_jitter_s` is an assumed figure, not a measured one, until the noise bench measures the ring. It puts the whole jitter budget of 3.9 ps rms on the ring as white period jitter and carries it through a first-order loop at the 4 MHz crossover, which corrects a share 2π·f_c/f_out of the time error each ring cycle. The period jitter is then 3.9 ps · √(4π·f_c/f_out) = 0.437 ps. The parameter file's comment and the bench's output (`ring_jitter_ps`, marked assumed) say so.
 
 ## 3. Model runs
 
@@ -41,11 +41,12 @@ The model is built with Verilator in the run folder, and its runs go two at a ti
 
 | Case | Runs | Settings | Figure |
 |---|---|---|---|
-| Lock | 40 | M = 4 to 8, reference phase 0 to 3500 ps in 500 ps steps, 6 µs | `lock_time_us`, the worst run, where a run that never locks (-1) is worse than any |
+| Lock | 200 | M = 4 to 8, ring start 0 to 3500 ps after the bias start in 500 ps steps, each without noise and with noise under seeds 11, 23, 37 and 41 (named s1 to s4), 6 µs | `lock_time_us`, the worst run, where a run that never locks (-1) is worse than any |
 | Transfer | 96 | N = 16 and N = 8, and each after a divide change from the other at 5 µs, 12 frequencies from 0.3 to 30 MHz spaced evenly in log, a pair of runs with +5 ps and -5 ps of reference phase from 5 µs (7 µs after a change) | `bandwidth_mhz`, `peaking_db` |
-| Relock | 1 | M = 8, divide register to M = 6 at 5 µs | `relock_ns` |
+| Divide change | 14 | M 4 to 5, 5 to 6, 6 to 7, 7 to 8, 4 to 6, 6 to 8 and 4 to 8 and each back, written in lock at 5 µs, without noise, 10 µs after the write | `divide_overshoot_pct`, and `relock_ns` from M = 8 to 6 |
 | Supply and temperature (case 1) | 4 | ±5 % supply step with a 1 µs ramp at 5 µs, ±165 K over 1 ms from 5 µs | `lock_losses`, the sum |
-| Noise (case 2) | 1 | M = 8, `+noise=1`, 100 µs from 5 µs | `gear_raises`, `lock_drops` |
+| Noise (case 2) | 1 | M = 8, `+noise=1`, 100 µs from 5 µs | `gear_raises` |
+| Every run | 363 | | `lock_drops`, the sum |
 
 The transfer runs keep the ring's budgeted jitter on (`+noise=1`). Without it the BBPD gives one sign for as long as the modulation holds the phase to one side, the gear rises (73 raises in one noiseless run at 1 MHz), and the measured peaking belongs to the raised gear instead of the trimmed loop. The modulation is 5 ps, about the size of that jitter, for the same reason. Each frequency is run twice with the same seed and opposite modulation. The two runs are identical up to the modulation's start, so their edges pair one for one, and half the difference of each pair is the response to the modulation with the jitter's own share removed. A single run at 20 ps gave gains that scattered by ±0.4 dB below 1 MHz, where the pair gives a smooth curve.
 
@@ -53,86 +54,108 @@ The edge-phase code (`nukmeasure/edgephase.py`) takes half the difference of the
 
 Two more cases start from the override state (`+preset=1`) at the lock point of their N, with the pump code that gives the 4 MHz crossover from the parameter file and the integral path in its finest gear. They show the loop's own response while the start-up cannot be relied on, and they are printed as `bandwidth_preset_n16_mhz` and so on, apart from the rows.
 
-The trim is judged from the pump code that the logic holds at the end of the lock runs at N = 16 and N = 8 with zero start phase. `trim_error_n16_pct` and `trim_error_n8_pct` give the crossover Icp·R·Kp/(2π·N) of that code against the 4 MHz target, with the mean of the up and dn units and the DC gain Kp.
+The lock runs start the ring against the reference over one whole reference period. The bias start ends on a whole nanosecond after a reference edge, so a phase of the reference alone, as the lock case used before, moved the ring's start only on that grid. The worst of the 200 runs is the row figure, and the worst run of each M, with and without noise, is printed as a note.
 
-The relock, supply, temperature and noise runs must be in lock when their event begins at 5 µs. A run that is not counts as a failure, and its figures are printed with it.
+`lock_drops` counts the falls of the lock flag after its first rise in every run of the bench, lock runs with and without noise included. A fall during a divide change (from the DIVIDE write to the next rise) or within two reference cycles of a loss-of-lock event is explained and not counted. Each run with a drop is named in a note.
+
+`divide_overshoot_pct` is the largest excess of a single clk_out period's frequency over the higher of the two frequencies of a change (2·max(M)·250 MHz), in percent, over every period from the DIVIDE write to the end of the run and over all 14 changes. Each change's own figure is printed as `divide_overshoot_mM_to_mM_pct`, and it is negative when every period of that change is longer than a period of the higher frequency. The row figure has no negative value. A change in which no period exceeds the higher frequency has no excess, so the row figure is zero when no change has one. In practice the zero is not reached, because the loop is locked at the higher frequency either before or after each change, and its delta-sigma alone gives single periods about 0.01 % above it without noise. A change run that does not relock within its 10 µs is a failure of the bench. A gap in clk_out only gives a long period, and the output stays enabled through a change.
+
+The trim is judged from the pump code that the logic holds at the end of the lock runs at N = 16 and N = 8 without noise and with the ring started 0 ps after the bias start. `trim_error_n16_pct` and `trim_error_n8_pct` give the crossover Icp·R·Kp/(2π·N) of that code against the 4 MHz target, with the mean of the up and dn units and the DC gain Kp.
+
+The divide change, supply, temperature and noise runs must be in lock when their event begins at 5 µs. A run that is not counts as a failure, and its figures are printed with it.
 
 A model run that fails its own assertions keeps its figures. The bench prints every figure and then exits non-zero, with each failed run listed. Any other failure of a run or of a measurement stops the bench with a non-zero exit.
 
 ## 4. Results
 
-The characterisation gave the figures below (schematic, no mismatch). The tt column comes from the run that wrote `model/params/tt.params`, made after the disabled pump's leakage moved to the detector_off run and after the offset bench took the core's own ref and fb drivers, which moved the flip of early at tt from -0.039 ps to -2.224 ps. The ss and ff columns come from one run each, made before the static controls of the oscillator decks were tied to the rails (kit inverters on them, 6 ps step in the lower sweep). At tt that change moved the fitted pole by 0.26 % and every other figure by less than 0.02 %. The ss and ff parameter files are not committed.
+The characterisation gave the figures below (schematic, no mismatch). Each column comes from the whole bench run at its corner on this branch after the changes of this section, `benches/model.py --corner CORNER --dir build/mb_CORNER` (runs mb_tt, mb_ss and mb_ff). `model/params/tt.params` was written by `make model-params` with the same code and holds the tt column. Against the runs before these changes, only the divider delay moved (by +0.13 to +0.26 ps, since it is now read on the first fb edge after 0.3 ns) and the detector figures in the sixth digit. The ss and ff parameter files are kept as test inputs (`tests/cases/model_ss.params`, `tests/cases/model_ff.params`) for the failing divide changes of Section 4.2.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock point at 4.0 GHz (band, code) | 10, 1320 | 12, 1013 | 9, 1197 |
 | ring at the lock point (GHz) | 4.0017 | 4.0052 | 4.0030 |
-| ring range, band 0 code 0 to band 15 code 2047 (GHz) | 1.0648 to 5.4433 | 0.9842 to 4.8825 | 1.2036 to 5.9053 |
+| ring range, band 0 code 0 to band 15 code 2047 (GHz) | 1.0648 to 5.4433 | 0.9841 to 4.8825 | 1.2036 to 5.9053 |
 | DAC LSB in the lock band (MHz) | 0.3265 | 0.2927 | 0.3502 |
-| Kp at the lock code (GHz/V) | 2.006 | 1.364 | 2.727 |
-| pole from vprop to frequency (GHz) | 2.40 | 2.06 | 2.49 |
+| Kp at the lock code (GHz/V) | 2.006 | 1.364 | 2.726 |
+| pole from vprop to frequency (GHz) | 2.40 | 2.05 | 2.54 |
 | share of the DC phase within one reference cycle | 0.983 | 0.981 | 0.984 |
 | vbp (V) | 0.3495 | 0.3322 | 0.3669 |
 | pump unit, up and dn (µA) | 4.136, 4.164 | 4.260, 4.326 | 4.224, 4.244 |
 | pump at code 10, up and dn (µA) | 41.39, 41.66 | 42.96, 43.42 | 42.25, 42.45 |
 | net charge into vprop a cycle at zero skew (fC) | +0.299 | +0.490 | +0.154 |
-| leakage into vprop with cp_en low, PFD running (nA) | -47.3 | not run | not run |
+| leakage into vprop with cp_en low, PFD running (nA) | -47.3 | -21.4 | -51.7 |
 | leakage into vprop with cp_en low, at DC (nA) | -0.19 | -0.17 | -0.21 |
 | PFD reset overlap (ps) | 110.9 | 155.5 | 79.9 |
 | ref or fb edge to up or dn (ps) | 85.6 | 121.9 | 60.6 |
-| early flips at fb minus ref (ps) | -2.224 | -0.038 | -0.041 |
-| pfd_early flips at fb minus ref (ps) | -83.2 | -118.2 | -57.5 |
-| divider delay, ring edge to fb (ps) | 135.1 | 186.9 | 99.1 |
-| bias start to 1 % of the nring mirror current (ns) | 45.9 | 62.0 | 30.2 |
+| early flips at fb minus ref (ps) | -2.224 | -3.393 | -1.445 |
+| pfd_early flips at fb minus ref (ps) | -83.2 | -119.7 | -58.0 |
+| divider delay, ring edge to fb (ps) | 135.3 | 187.0 | 99.2 |
+| bias start to 1 % of the nring mirror current (ns) | 45.9 | 61.9 | 30.2 |
 | ring at the lock code, -40 °C and 125 °C (GHz) | 3.300, 4.909 | 2.832, 4.005 | 4.002, 6.084 |
 | ring at the lock code, 0.665 V and 0.735 V (GHz) | 4.045, 3.939 | 4.005, 4.116 | 4.204, 4.002 |
 | drift_temp_per_k (ppm/K) | +2436 | +1775 | +3152 |
 | drift_vdd_per_v (%/V) | -37.9 | +39.5 | -72.0 |
-| CPU time, wall time (s) | 366, 220 | 623, 378 | 726, 396 |
 
-The early bisection's last bracket is 0.078 ps at every corner, which is the value of `bbpd_window_s`, and `ring_jitter_s` is 0.437 ps at every corner.
+The early bisection's last bracket is 0.078 ps at every corner, which is the value of `bbpd_window_s`, and `ring_jitter_s` is 0.437 ps (assumed) at every corner.
 
 The ring runs about 0.5 % faster here than in the ring bench at tt (3.983 GHz at band 10, code 1336 there), because the ring bench starts from zero and its bias is still settling when the lower bands are measured. The pump reads 3.5 % above the pump bench, which feeds the pump from ideal 10 µA diodes, where this bench uses the real bias. At tt and ff the ring slows as the supply rises, because its current is set by the bias while its swing follows the supply, and at ss it speeds up. Over the full temperature range the ring moves by 29 to 52 % at a fixed code (F7), which is far beyond the DAC's span of 2.5 band steps, so the model's temperature ramp needs band steps in lock. pfd_early and early flip 57 to 118 ps apart, which is the distance that the hand-over from the PFD's sign to the BBPD must cross.
 
-The whole bench, run by `signoff sim signoff/nukcoreclock.toml model`, took 506 s of CPU and 330 s of wall time at tt (with single transfer runs, before they were paired), 597 s and 337 s at ss, and 704 s and 415 s at ff, against the 15 minutes of CPU allowed a corner. The model's build and its runs take about 35 s and 90 s of that. The bench's time-out in the configuration is 60 minutes. The machine was loaded by other simulations during every run (a load of 5 to 8 on 8 cores), which raises each CPU figure. At tt the two sweep runs took 190 s, the nominal run with divcnt 58 s, the step run 31 s and the detector run 29 s. The characterisation stays above the aim of about 5 CPU minutes a corner at every corner.
+### 4.1 CPU time of the bench
 
-### 4.1 Model figures
+The CPU time of every characterisation run is listed below, before and after the changes, in seconds. Each run is one ngspice process on one thread, and `early` (11 probes in one process of the offset bench) is counted only in the total. The machine was shared with two other benches' simulations throughout, at a load of 2 to 7 on 8 cores, and the same deck took up to 1.9 times as long from one hour to the next (sweep_high at tt: 68 s at 16:41, 141 s at 17:30). The before columns therefore come from the earlier code (`benches/model.py` of the branch's start, characterisation only, one process). At tt it ran at the same time as the after run, at ss right after the after run, and the first tt column and the ff column come from runs on the quieter machine at 16:38 and 16:50. A run that stalled lists its attempts, and a CPU time of a stalled attempt before the changes is not known, because that attempt's time was overwritten.
 
-The model runs at tt were made with `model/params/tt.params` and the logic and model as merged on this branch, under Verilator, with `benches/model.py --params`. No run from reset locked within its 6 µs, so `lock_time_us` is -1 and the rows lock time, bandwidth, peaking and relock have no passing figure. The transfer cases from reset have no clk_out edges, because the output stays disabled until the first lock. The figures are listed below.
+| Run | tt before, 16:38 | tt before, 17:35 | tt after, 17:35 | ss before, 17:50 | ss after, 17:42 | ff before, 16:50 | ff after, 17:52 |
+|---|---|---|---|---|---|---|---|
+| sweep_low | 80.7 | 85.3 | 91.9 | 173.8 | 163.9 | 140.2 (4 ps after a stall at 8 ps) | 6.8 + 164.3 (stall at 8 ps, then 4 ps) |
+| sweep_high | 68.4 | 94.7 | 77.0 | 118.3 | 114.7 | 79.6 | 110.6 |
+| step | 23.4 | 28.9 | 20.6 | 28.8 | 36.6 | 18.7 | 38.5 |
+| nominal | 38.2 | 48.5 | 38.5 | 88.1 | 75.8 | 62.2 (1.5 ps after a stall at 3 ps) | 53.8 + 103.0 (stall at 3 ps, then 1.5 ps) |
+| drift, four runs | 34.0 | 48.8 | 40.7 | 63.4 | 55.6 | 30.8 | 66.9 |
+| pump | 6.6 | 4.8 | 4.9 | 3.3 | 3.8 | 3.2 | 4.8 |
+| detector | 19.4 | 27.0 | 23.2 | 32.2 | 32.8 | 28.5 | 24.2 |
+| detector_off | 25.1 | 25.4 | 23.2 | 36.7 | 35.4 | 28.6 | 20.5 |
+| pfd_early | 15.9 | 18.1 | 22.4 | 16.3 | 26.5 | 22.2 | 23.4 |
+| bias | 17.2 | 19.2 | 10.6 | 26.2 | 10.3 | 19.2 | 15.2 |
+| characterisation, CPU | 343.1 | 414.5 | 370.3 | 600.5 | 575.1 | 480.1 | 648.6 |
+| characterisation, wall | 202.0 | 419.0 (one process) | 226.5 | 601.2 (one process) | 336.4 | 285.5 | 372.0 |
+| model build and runs, CPU | 66 (190 runs) | | 98.4 (363 runs) | | 110.1 | | 113.7 |
+| whole bench, CPU | 409.5 | | 468.7 | | 685.2 | | 762.3 |
+| whole bench, wall | 248.4 | | 291.6 | | 410.2 | | 449.5 |
 
-| Figure | Value | Run |
+The operating points were the one cut that showed in every deck's Newton iterations, which do not depend on the machine's load: with `noopiter` the tt decks took 1544 instead of 2045 iterations (sweep_low), 1546 instead of 2047 (step), 1714 instead of 2215 (nominal), 660 instead of 1161 (detector), 896 instead of 1396 (detector_off) and 930 instead of 1433 (bias), about 2 s of CPU a deck at tt and more at ss. The bias run is 27 % shorter and the nominal run 13 % shorter. Under the same load the characterisation took 11 % less CPU at tt (370 against 415 s), and at ss 4 % less than the earlier code run minutes later (575 against 601 s), and the whole bench at tt took 469 s against 410 s before on the quieter machine, with 363 model runs in place of 190. The whole bench stayed under 12 CPU minutes at tt and ss on this machine, and took 762 s at ff in an hour in which the same ff decks of the earlier code ran up to 1.5 times slower than at 16:50 (sweep_low 205 s against 140 s, and 734 s for the earlier code's characterisation alone between 18:00 and 18:13). The final runs with the logic after (Section 4.2) took 673 s at tt (all on one core), 708 s at ss and 819 s at ff, of CPU, and 674, 424 and 476 s of wall time, at a load of 4 to 7. At ff two runs stall at their first step limit and are run again at half of it, which costs about 190 s of the ff characterisation, and a retry at 3/4 of the step stalled again (Section 5). The aim of about 5 CPU minutes a corner for the characterisation is not met at any corner.
+
+### 4.2 Model figures
+
+The row figures of the model are listed below, each from the whole bench at its corner. The logic before is that of the branch's start, with the lock flag tied to the finest gear. The logic after is the logic branch up to its commit 3b78e9c merged here (lock flag held in LOCKED, capped raises loaded below the prediction under a ceiling, LOCKED loaded from the running mean, same-ratio DIVIDE ignored), run as mb2_tt, mb2_ss and mb2_ff. The before figures at tt come from the model runs with the committed parameter file of the branch's start (`--params`, run mrun1), at ff from run cut2_ff, both with the new cases of this bench. Every figure comes from the model fed by the characterisation at its corner.
+
+| Figure (limit) | tt before | ff before | tt after | ss after | ff after |
+|---|---|---|---|---|---|
+| lock_time_us (at most 3) | 2.726 | 2.690 | 2.842 | 2.734 | 2.698 |
+| bandwidth_mhz (3 to 8) | 4.113 | 3.885 | 4.115 | no figure | no figure |
+| peaking_db (at most 1.5) | 0.154 | 0.151 | 0.136 | no figure | no figure |
+| relock_ns (stretch, at most 500) | 920 | 932 | 784 | 3660 | 748 |
+| lock_drops (at most 0) | 226 | 256 | 0 | 0 | 0 |
+| divide_overshoot_pct (at most 1) | 2.418 (M 4 to 5) | 3.363 (M 4 to 5) | 0.777 (M 4 to 6) | 1.455 (M 4 to 6) | 2.083 (M 4 to 8) |
+| lock_losses | 1 | 2 | 1 | 1 | 1 |
+
+Before the logic change, every one of the 40 noise-free lock runs at tt dropped the flag once within its 6 µs, as did 8 of the 160 noisy ones, the divide-change runs 27 times, the transfer runs from the preset start 24 times and the supply and temperature runs 127 times (226 in all). At ff the count was 256. Every raise overshot: at tt from 0.55 % (M 4 to 8) to 2.42 % (M 4 to 5), at ff from 2.06 to 3.36 %, and M 6 to 8 at tt gave 1.45 %. Both figures therefore see the faults that they were made for: a lock flag that falls after the first lock, and raises that overclock the spine on their first step.
+
+With the logic after at tt no run drops the flag, the largest overshoot is 0.777 % (M 4 to 6, then 0.766 % for M 4 to 8 and 0.738 % for M 4 to 5), every lowering stays below 0.024 %, and every change relocks through its own approach, in 688 to 812 ns. The worst lock time is 2.842 µs (M = 6, ring started 1500 ps after the bias start, seed s3, with noise), 0.15 µs later than any noise-free start. The worst noise-free run of each M locked between 2.626 and 2.690 µs. The falling temperature ramp still loses lock once at every corner, which is the drift of the ring (F7). An earlier merge of the logic (its commit bc4da29, runs mb_tt, mb_ss and mb_ff) gave the same lock times and 0.861 % at tt, and 11.63 % at ss, where a change timed out into a search and the first search band passed one clk_out period of 358.3 ps through the output enable's retiming.
+
+At ss and ff the divide changes of the logic after still fail, so the overshoot row misses and the bandwidth and peaking rows have no figure (the transfer cases after a change slip, and the bench exits non-zero). The failing cases are listed below. Each is reproduced by `make model-verilator CFG=... PARAMS=tests/cases/model_CORNER.params MODEL_ARGS="+divide_m=M +divide_us=5 +stop_us=10 +seed=1 +trace=FILE"`.
+
+| Corner | Change | What the run and its trace show |
 |---|---|---|
-| lock_time_us | -1 (40 of 40 runs without lock in 6 µs) | lock, start from reset |
-| trim code at N = 16 and N = 8 (crossover error) | 9 (-6.8 %), 5 (+3.5 %) | lock runs at zero phase, last code |
-| bandwidth, peaking at N = 16 | 4.60 MHz, 0.02 dB | preset start, pump code 10 |
-| bandwidth, peaking at N = 8 | 4.63 MHz, 0.12 dB | preset start, pump code 5 |
-| relock_ns | -1 (never in lock before the change) | relock |
-| lock time in the 1 ms temperature runs (rising, falling) | 30.9 µs, 26.0 µs | case 1 |
-| gear raises, lock drops, lock losses over the rising ramp | 7957, 158, 0 | case 1 |
-| gear raises, lock drops, lock losses over the falling ramp | 6780, 5, 2 | case 1 |
-| supply steps | never in lock before the step | case 1 |
-| lock time, then gear raises and lock drops with noise | 46.1 µs, 0, 0 over the 59 µs left | case 2 |
+| ss | M 6 to 7 | The approximation stops at code 1434 with the ring at 3497.8 MHz, 2.2 MHz short of 3.5 GHz and fb 59 ps late, held by the level's ceiling. Gear 10 then climbs 1/64 LSB a cycle, the lock detector does not assert, and at 6114 ns the change times out into a new search with loss of lock flagged (relock 3656 ns). |
+| ss | M 8 to 6 | The approximation ends near code 685 with the DAC part of the ring about 43 MHz fast, held by vprop 35 mV below vbp and fb 500 ps early. Gear 10 moves the code down 1/64 LSB a cycle, and the change times out at 6114 ns into a new search (relock 3660 ns). |
+| ss | M 7 to 8, 6 to 8, 4 to 8, 8 to 4 | Loss of lock flagged in the change and a new search (relock 3612 to 3676 ns). |
+| ss | M 4 to 5, 5 to 6, 6 to 7, 4 to 6, 6 to 8 | Single periods 1.17, 1.10, 1.003, 1.455 and 1.27 % above the higher frequency. |
+| ff | M 4 to 8 | The prediction loads band 10, code 666, and the first clk_out periods after the load are 244.90 ps (+2.08 %). The approximation ends near code 534 with fb about 150 ps early, gear 10 does not reach the balance within the change's 256 cycles, and the change times out into a new search at 6114 ns (relock 3620 ns). |
+| ff | M 4 to 6, 6 to 8 | Single periods 1.20 and 1.17 % above the higher frequency, without a loss of lock. |
 
-The same bench at ss (`signoff sim`, with the ss characterisation) gave these model figures: 4 of the 40 runs from reset locked, all at N = 8 and at 2.878 µs, the trim codes were 12 (+4.8 %) at N = 16 and 6 (+4.8 %) at N = 8, and the preset cases gave 4.40 MHz with 0.03 dB at N = 16 and 4.82 MHz with 0.10 dB at N = 8. The temperature runs at ss first locked at 49 and 89 µs, and the noise run at 12.3 µs.
+These are faults of the logic's divide change at the slow and fast corners: the ceiling and the prediction do not hold there, and gear 10 cannot close the remaining error within the change's time-out of 256 cycles. They are left to the logic.
 
-The same bench at ff (`signoff sim`, with the ff characterisation) gave these model figures: 4 of the 40 runs from reset locked, all at N = 8 and at 2.918 µs, the trim codes were 9 (+3.3 %) at N = 16 and 4 (-8.2 %) at N = 8, and the preset cases gave 4.35 MHz with 0.03 dB at N = 16 and 3.91 MHz with 0.16 dB at N = 8. The temperature runs at ff first locked at 583 and 735 µs.
-
-The preset cases show that the loop itself, trimmed to its 4 MHz crossover, meets the bandwidth and peaking limits at both N. The temperature runs show the F7 drift at work once the loop has locked: the ring moves by 2436 ppm/K, the integral path raises its gear thousands of times, and the lock flag falls again and again. Every lock time from reset that was seen is an order of magnitude above the 3 µs limit. The trace of one run at N = 16 shows the DAC code cycling between about 930 and 1860 during acquisition, so the integral acquisition of the present logic does not converge. The figures must be taken again when the logic is mended.
-
-### 4.2 Model figures with the present parameter file
-
-The leakage of the disabled pump was moved to the detector_off run, and `model/params/tt.params` was written again, which also took the present offset bench's flips of early and pfd_early. The bench was then run whole at tt (`benches/model.py --corner tt`, 426 s of CPU, 262 s of wall time). The model runs were repeated with `--params` on the file as it stood before and on the new file with the leakage at its DC value, to tell the two changes apart. The row figures of the model at tt are listed below.
-
-| Figure | File before | New file, DC leakage | New file |
-|---|---|---|---|
-| lock_time_us (at most 3) | 2.802 | 2.810 | 2.810 |
-| bandwidth_mhz (3 to 8) | 4.111 | 4.110 | 4.110 |
-| peaking_db (at most 1.5) | 0.161 | 0.134 | 0.134 |
-| relock_ns (stretch, at most 500) | 988 | 1028 | 1024 |
-| lock_losses over the supply and temperature runs | 1 | 1 | 1 |
-| trim error at N = 16 and N = 8 (%) | -6.84, +3.52 | -6.84, +3.52 | -6.84, +3.52 |
-
-In all three the falling temperature ramp lost lock once, which is the temperature drift still pending, so the bench exits non-zero. With the file before, two of the preset transfer runs at N = 8 also failed their lock-time assertion.
+The trace of a full start at N = 16 with noise, seed 1, at tt (`make model-verilator CFG=4g0 MODEL_ARGS="+trace=build/trace_n16.txt +noise=1 +seed=1 +stop_us=6"`, merged logic, committed parameter file) locked at 2.654 µs and holds 1500 lines.
 
 ## 5. Failures met
 
@@ -141,3 +164,7 @@ In all three the falling temperature ramp lost lock once, which is the temperatu
 3. The step fit needs eight ring edges before the step and one reference period after it, so the step is placed at 3.2 ns and the run lasts 7.4 ns. divcnt nearly triples the cost of a nanosecond, so it was moved from the step run to the shorter nominal run.
 4. The lower sweep at an 8 ps step limit aborted with a time step too small at ss (20.2 ns) and at ff (0.15 ns), both times on the inner node of the kit inverter that held pd low. The static controls of the oscillator decks are now tied to the rails, and the lower sweep ran at 8 ps at ff without a stall. A run that still stalls is run again at half the step limit, twice at most.
 5. The operating point of the bias start deck failed at ff (-40 °C), because the disabled pump's off stacks leave nodes set by leakage alone. The deck now uses `.option rshunt=1e10 itl1=500`, as the pump bench does.
+6. At ff the lower sweep still stalls at 8 ps (within its first nanosecond, on the inner node of the band2 or band3 driver) and the nominal run at 3 ps (at 0.15 ns, on an inner node of the bias), so both run again at half the step. Tying the band and code bits that never move to their rails moved the ff stall to the bias's own inverter (`xcore.xbias.pdb`) and made the lower sweep at tt stall at 0.69 ns at 8 ps, where it ran with its drivers, so the drivers were kept. Raising itl4 to 50, abstol to 1e-10, vntol to 1e-5, xmu to 0.45, gear integration and the default solver left the ff stall in place. A retry at 3/4 of the step passed the first 3 ns at ff but stalled later in the run, after 86 s of CPU, so the retry stays at half the step.
+7. A `.nodeset` from another run's operating point only helped at the same band, code and temperature (42 instead of about 2000 Newton iterations at tt). From another band or temperature it took 1660 to 6100 iterations, seeding the nominal run without its divcnt nodes took 147 s, and with `noopiter` a nodeset gives nothing, since gmin stepping starts afresh. A start with `uic` from the step run's operating point gave the nominal run a ring 6 % slow. None of these is used.
+8. A larger step limit in the sweeps moved the ring table: 5 ps in the upper sweep at tt changed every frequency by 300 to 900 ppm (1 to 3 DAC steps at 4 GHz), and 10 ps in the lower sweep stalled at 0.69 ns. Settling of 0.2 ns after a code step moved the lower sweep's frequencies by up to 0.08 %, because single periods scatter by about 100 ppm after a step. The steps and windows stay as they were.
+9. The merged logic drops the lock flag on the edge that takes the DIVIDE write, which the testbench marked as a divide change only after the write had finished, so every change counted as a drop (62 at tt). The testbench now marks the change before its write.
