@@ -174,6 +174,45 @@ wrdata wave.dat {' '.join(saved)}
 """
 
 
+OPERATING_POINT = "Initial Transient Solution"
+
+
+def operating_point(log):
+    """Node voltages of a transient's operating point, as ngspice prints it in batch mode."""
+    if OPERATING_POINT not in log:
+        return {}
+    found, started = {}, False
+    for line in log.split(OPERATING_POINT, 1)[1].split("\n"):
+        fields = line.split()
+        if not started:
+            started = bool(fields) and fields[0] == "----"
+            continue
+        if len(fields) != 2:
+            break
+        try:
+            value = float(fields[1])
+        except ValueError:
+            break
+        if not fields[0].endswith("#branch"):
+            found[fields[0]] = value
+    return found
+
+
+def seeded(text, points):
+    """The deck with an earlier attempt's operating point as .nodeset, and plain Newton first.
+
+    The retry of a stalled run has the same operating point, which took 34 s of the 51 s
+    that the stalled nominal run at ff cost; from the nodeset Newton needs some 40
+    iterations. Nodes that the deck sets by .ic keep their .ic.
+    """
+    if not points:
+        return text
+    fixed = set(re.findall(r"^\.ic v\((\S+?)\)", text, re.M))
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in points.items() if name not in fixed | {"0"}]
+    text = re.sub(r"^(\.option .*?) noopiter$", r"\1", text, flags=re.M)
+    return re.sub(r"^(\.save )", lambda match: "\n".join(lines) + "\n" + match[1], text, count=1, flags=re.M)
+
+
 # A retry at 3/4 of the step was tried: the lower sweep at ff then stalled again at 6 ps
 # after 86 s of CPU and cost more than going to half at once.
 RETRY_STEPS = (0.5, 0.25)     # of the first step limit
@@ -199,6 +238,8 @@ def run_wave(text, folder, minutes=20):
             sys.exit(f"model: ngspice failed in {folder}: {bad[:2]}")
         retry = RETRY_STEPS[attempt] * first
         text = transient_line.sub(lambda match: f"{match[1]}{retry:.3e}", text)
+        if attempt == 0:
+            text = seeded(text, operating_point(log))
     data = Path(folder) / "wave.dat"
     try:
         wave = edges.read_waveform(data)

@@ -329,29 +329,45 @@ def test_every_bit_has_its_driver():
     assert "Vband3      bandin3 0 pwl(0 {0*vdd})" in text and "Vband2      bandin2 0 pwl(0 {1*vdd})" in text
 
 
-DECK = "title\n.tran 1p 5.000000e-08 0 8.000e-12\n.end\n"
+DECK = "title\n.option klu rshunt=1e10 noopiter\n.ic v(osc)=0\n.save v(osc)\n.tran 1p 5.000000e-08 0 8.000e-12\n.end\n"
+
+OP_LOG = """Circuit: model bench
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+osc                                          0
+xcore.xbias.fsb                    4.56254e-07
+vprop#branch                      -3.49246e-11
+
+doAnalyses: TRAN:  Timestep too small; time = 6.00463e-10
+"""
 
 
 def fake_runs(monkeypatch, tmp_path, outcomes):
     """spicerun.run stand-in that stalls or runs as listed and writes a waveform when it runs."""
-    steps = []
+    steps, texts = [], []
 
     def run(text, folder, minutes, stop_on_failure=True):
-        steps.append(float(text.split("\n")[1].split()[4]))
+        steps.append(float(text.split("\n")[-3].split()[4]))
+        texts.append(text)
         Path(folder).mkdir(parents=True, exist_ok=True)
         (Path(folder) / "cpu_s.txt").write_text("1.5\n")
         outcome = outcomes[len(steps) - 1]
         if outcome == "ran":
             (Path(folder) / "wave.dat").write_text("time v(osc)\n0 0\n2.5e-8 0.7\n5e-8 0\n")
             return "", []
-        return "", ["doAnalyses: TRAN:  Timestep too small" if outcome == "stall" else "exit code 1"]
+        return OP_LOG, ["doAnalyses: TRAN:  Timestep too small" if outcome == "stall" else "exit code 1"]
 
     monkeypatch.setattr(model.spicerun, "run", run)
-    return steps
+    return steps, texts
 
 
 def test_stalled_run_retries_at_half_then_a_quarter(monkeypatch, tmp_path):
-    steps = fake_runs(monkeypatch, tmp_path, ["stall", "stall", "ran"])
+    steps, texts = fake_runs(monkeypatch, tmp_path, ["stall", "stall", "ran"])
     model.run_wave(DECK, tmp_path)
     assert steps == pytest.approx([8e-12, 4e-12, 2e-12])
     assert (tmp_path / "attempts.txt").read_text().split("\n")[:3] == [
@@ -365,7 +381,28 @@ def test_run_that_stalls_three_times_fails(monkeypatch, tmp_path):
 
 
 def test_other_failure_is_not_retried(monkeypatch, tmp_path):
-    steps = fake_runs(monkeypatch, tmp_path, ["broken", "ran"])
+    steps, _ = fake_runs(monkeypatch, tmp_path, ["broken", "ran"])
     with pytest.raises(SystemExit, match="exit code 1"):
         model.run_wave(DECK, tmp_path)
     assert len(steps) == 1
+
+
+def test_retry_starts_from_the_stalled_attempts_operating_point(monkeypatch, tmp_path):
+    _, texts = fake_runs(monkeypatch, tmp_path, ["stall", "ran"])
+    model.run_wave(DECK, tmp_path)
+    assert "nodeset" not in texts[0] and "noopiter" in texts[0]
+    assert ".nodeset v(vdd)=0.7\n.nodeset v(xcore.xbias.fsb)=4.56254e-07\n.save v(osc)" in texts[1]
+    assert "noopiter" not in texts[1] and "v(osc)=0\n.save" not in texts[1]
+    assert ".nodeset v(osc)" not in texts[1] and "#branch" not in texts[1]
+
+
+def test_operating_point_known_answer():
+    found = model.operating_point(OP_LOG)
+    assert found == {"vdd": 0.7, "osc": 0.0, "xcore.xbias.fsb": 4.56254e-07}
+
+
+def test_operating_point_missing_or_garbled():
+    assert model.operating_point("no listing here") == {}
+    garbled = OP_LOG.replace("4.56254e-07", "4.56x")
+    assert model.operating_point(garbled) == {"vdd": 0.7, "osc": 0.0}
+    assert model.seeded(DECK, {}) == DECK
