@@ -122,18 +122,18 @@ The CPU time of every characterisation run is listed below, before and after the
 | whole bench, CPU | 409.5 | | 468.7 | | 685.2 | | 762.3 |
 | whole bench, wall | 248.4 | | 291.6 | | 410.2 | | 449.5 |
 
-The operating points were the one cut that showed in every deck's Newton iterations, which do not depend on the machine's load: with `noopiter` the tt decks took 1544 instead of 2045 iterations (sweep_low), 1546 instead of 2047 (step), 1714 instead of 2215 (nominal), 660 instead of 1161 (detector), 896 instead of 1396 (detector_off) and 930 instead of 1433 (bias), about 2 s of CPU a deck at tt and more at ss. The bias run is 27 % shorter and the nominal run 13 % shorter. Under the same load the characterisation took 11 % less CPU at tt (370 against 415 s), and at ss 4 % less than the earlier code run minutes later (575 against 601 s), and the whole bench at tt took 469 s against 410 s before on the quieter machine, with 363 model runs in place of 190. The whole bench stayed under 12 CPU minutes at tt and ss on this machine, and took 762 s at ff in an hour in which the same ff decks of the earlier code ran up to 1.5 times slower than at 16:50 (sweep_low 205 s against 140 s, and 734 s for the earlier code's characterisation alone between 18:00 and 18:13). The final runs with the logic after (Section 4.2) took 673 s at tt (all on one core), 708 s at ss and 819 s at ff, of CPU, and 674, 424 and 476 s of wall time, at a load of 4 to 7. At ff two runs stall at their first step limit and are run again at half of it, which costs about 190 s of the ff characterisation, and a retry at 3/4 of the step stalled again (Section 5). The aim of about 5 CPU minutes a corner for the characterisation is not met at any corner.
+The operating points were the one cut that showed in every deck's Newton iterations, which do not depend on the machine's load: with `noopiter` the tt decks took 1544 instead of 2045 iterations (sweep_low), 1546 instead of 2047 (step), 1714 instead of 2215 (nominal), 660 instead of 1161 (detector), 896 instead of 1396 (detector_off) and 930 instead of 1433 (bias), about 2 s of CPU a deck at tt and more at ss. The bias run is 27 % shorter and the nominal run 13 % shorter. Under the same load the characterisation took 11 % less CPU at tt (370 against 415 s), and at ss 4 % less than the earlier code run minutes later (575 against 601 s), and the whole bench at tt took 469 s against 410 s before on the quieter machine, with 363 model runs in place of 190. The whole bench stayed under 12 CPU minutes at tt and ss on this machine, and took 762 s at ff in an hour in which the same ff decks of the earlier code ran up to 1.5 times slower than at 16:50 (sweep_low 205 s against 140 s, and 734 s for the earlier code's characterisation alone between 18:00 and 18:13). The final runs with the logic after (Section 4.2) took 673 s at tt (all on one core), 708 s at ss and 819 s at ff, of CPU, and 674, 424 and 476 s of wall time, at a load of 4 to 7. With the retry from the stalled attempt's operating point, ff took 760 s of CPU and 444 s of wall time (run mb4_ff, characterisation 640 s, nominal 54 + 61 s), so ff stays above 12 CPU minutes on this machine. At ff two runs stall at their first step limit and are run again at half of it, which costs about 190 s of the ff characterisation, and a retry at 3/4 of the step stalled again (Section 5). The aim of about 5 CPU minutes a corner for the characterisation is not met at any corner.
 
 ### 4.2 Model figures
 
-The row figures of the model are listed below, each from the whole bench at its corner. The logic before is that of the branch's start, with the lock flag tied to the finest gear. The logic after is the logic branch up to its commit 3b78e9c merged here (lock flag held in LOCKED, capped raises loaded below the prediction under a ceiling, LOCKED loaded from the running mean, same-ratio DIVIDE ignored), run as mb2_tt, mb2_ss and mb2_ff. The before figures at tt come from the model runs with the committed parameter file of the branch's start (`--params`, run mrun1), at ff from run cut2_ff, both with the new cases of this bench. Every figure comes from the model fed by the characterisation at its corner.
+The row figures of the model are listed below, each from the whole bench at its corner. The logic before is that of the branch's start, with the lock flag tied to the finest gear. The logic after is the logic branch up to its commit 3b78e9c merged here (lock flag held in LOCKED, capped raises loaded below the prediction under a ceiling, LOCKED loaded from the running mean, same-ratio DIVIDE ignored), run as mb2_tt, mb2_ss and mb4_ff (the last with the retry from the stalled attempt's operating point, which moved no row's outcome against the run before it, mb2_ff). The before figures at tt come from the model runs with the committed parameter file of the branch's start (`--params`, run mrun1), at ff from run cut2_ff, both with the new cases of this bench. Every figure comes from the model fed by the characterisation at its corner.
 
 | Figure (limit) | tt before | ff before | tt after | ss after | ff after |
 |---|---|---|---|---|---|
 | lock_time_us (at most 3) | 2.726 | 2.690 | 2.842 | 2.734 | 2.698 |
 | bandwidth_mhz (3 to 8) | 4.113 | 3.885 | 4.115 | no figure | no figure |
 | peaking_db (at most 1.5) | 0.154 | 0.151 | 0.136 | no figure | no figure |
-| relock_ns (stretch, at most 500) | 920 | 932 | 784 | 3660 | 748 |
+| relock_ns (stretch, at most 500) | 920 | 932 | 784 | 3660 | 740 |
 | lock_drops (at most 0) | 226 | 256 | 0 | 0 | 0 |
 | divide_overshoot_pct (at most 1) | 2.418 (M 4 to 5) | 3.363 (M 4 to 5) | 0.777 (M 4 to 6) | 1.455 (M 4 to 6) | 2.083 (M 4 to 8) |
 | lock_losses | 1 | 2 | 1 | 1 | 1 |
@@ -150,7 +150,7 @@ At ss and ff the divide changes of the logic after still fail, so the overshoot 
 | ss | M 8 to 6 | The approximation ends near code 685 with the DAC part of the ring about 43 MHz fast, held by vprop 35 mV below vbp and fb 500 ps early. Gear 10 moves the code down 1/64 LSB a cycle, and the change times out at 6114 ns into a new search (relock 3660 ns). |
 | ss | M 7 to 8, 6 to 8, 4 to 8, 8 to 4 | Loss of lock flagged in the change and a new search (relock 3612 to 3676 ns). |
 | ss | M 4 to 5, 5 to 6, 6 to 7, 4 to 6, 6 to 8 | Single periods 1.17, 1.10, 1.003, 1.455 and 1.27 % above the higher frequency. |
-| ff | M 4 to 8 | The prediction loads band 10, code 666, and the first clk_out periods after the load are 244.90 ps (+2.08 %). The approximation ends near code 534 with fb about 150 ps early, gear 10 does not reach the balance within the change's 256 cycles, and the change times out into a new search at 6114 ns (relock 3620 ns). |
+| ff | M 4 to 8 | The prediction loads band 10, code 666, and the first clk_out periods after the load are 244.90 ps (+2.08 %). The approximation ends near code 534 with fb about 150 ps early, gear 10 does not reach the balance within the change's 256 cycles, and the change times out into a new search at 6114 ns (relock 3620 ns, 3628 ns in mb4_ff). |
 | ff | M 4 to 6, 6 to 8 | Single periods 1.20 and 1.17 % above the higher frequency, without a loss of lock. |
 
 These are faults of the logic's divide change at the slow and fast corners: the ceiling and the prediction do not hold there, and gear 10 cannot close the remaining error within the change's time-out of 256 cycles. They are left to the logic.
