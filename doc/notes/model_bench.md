@@ -27,7 +27,7 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 | pfd_early | BBPD | the same bisection on dn's edge, read at pfd_early | `pfd_early_offset_s` with the detector run |
 | bias | bias with DAC, ring (held in power-down) and disabled pump as loads | pd falls with fast_start high, 110 ns | `bias_start_s` |
 
-The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. The operating points of the oscillator, detector and bias decks go straight to gmin stepping (`noopiter`), because plain Newton failed after its 500 iterations in every one of them. The operating point is the same to the printed digits at tt (0 V of difference in the oscillator decks, 0.28 mV on one node of the detector deck), and each deck saves about 500 Newton iterations. A run that stops on a time step too small is run again at half its step limit, twice at most. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
+The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. The operating points of the oscillator, detector and bias decks go straight to gmin stepping (`noopiter`), because plain Newton failed after its 500 iterations in every one of them. The operating point is the same to the printed digits at tt (0 V of difference in the oscillator decks, 0.28 mV on one node of the detector deck), and each deck saves about 500 Newton iterations. A run that stops on a time step too small is run again at half its step limit, twice at most. The retry starts from the stalled attempt's operating point, given as `.nodeset` with plain Newton, because its deck differs only in the step limit. At ff that took the nominal run's retry from 92 to 64 s of CPU, with the divider delay unchanged to 0.00001 ps and the frequency to 0.1 ppm. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
 
 The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The ring's own step testbench (`benches/ring_step.sp`) gives the same figures from a cold start 48 ns before its step, at 370 to 440 s of CPU a run. This bench starts from the operating point and steps at 3.2 ns instead, and its Kp agrees with that testbench within 0.2 % and its pole within 7 % at every corner (Ring oscillator and integral DAC, Section 5.2). The divider delay is the median, over the fb edges of the nominal run from 0.3 ns on, of the time from the ring edge that clocked div2 to the fb edge that it caused. The run lasts one fb period and its delay past that, so it holds one such edge. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
 
@@ -122,18 +122,18 @@ The CPU time of every characterisation run is listed below, before and after the
 | whole bench, CPU | 409.5 | | 468.7 | | 685.2 | | 762.3 |
 | whole bench, wall | 248.4 | | 291.6 | | 410.2 | | 449.5 |
 
-The operating points were the one cut that showed in every deck's Newton iterations, which do not depend on the machine's load: with `noopiter` the tt decks took 1544 instead of 2045 iterations (sweep_low), 1546 instead of 2047 (step), 1714 instead of 2215 (nominal), 660 instead of 1161 (detector), 896 instead of 1396 (detector_off) and 930 instead of 1433 (bias), about 2 s of CPU a deck at tt and more at ss. The bias run is 27 % shorter and the nominal run 13 % shorter. Under the same load the characterisation took 11 % less CPU at tt (370 against 415 s), and at ss 4 % less than the earlier code run minutes later (575 against 601 s), and the whole bench at tt took 469 s against 410 s before on the quieter machine, with 363 model runs in place of 190. The whole bench stayed under 12 CPU minutes at tt and ss on this machine, and took 762 s at ff in an hour in which the same ff decks of the earlier code ran up to 1.5 times slower than at 16:50 (sweep_low 205 s against 140 s, and 734 s for the earlier code's characterisation alone between 18:00 and 18:13). The final runs with the logic after (Section 4.2) took 673 s at tt (all on one core), 708 s at ss and 819 s at ff, of CPU, and 674, 424 and 476 s of wall time, at a load of 4 to 7. At ff two runs stall at their first step limit and are run again at half of it, which costs about 190 s of the ff characterisation, and a retry at 3/4 of the step stalled again (Section 5). The aim of about 5 CPU minutes a corner for the characterisation is not met at any corner.
+The operating points were the one cut that showed in every deck's Newton iterations, which do not depend on the machine's load: with `noopiter` the tt decks took 1544 instead of 2045 iterations (sweep_low), 1546 instead of 2047 (step), 1714 instead of 2215 (nominal), 660 instead of 1161 (detector), 896 instead of 1396 (detector_off) and 930 instead of 1433 (bias), about 2 s of CPU a deck at tt and more at ss. The bias run is 27 % shorter and the nominal run 13 % shorter. Under the same load the characterisation took 11 % less CPU at tt (370 against 415 s), and at ss 4 % less than the earlier code run minutes later (575 against 601 s), and the whole bench at tt took 469 s against 410 s before on the quieter machine, with 363 model runs in place of 190. The whole bench stayed under 12 CPU minutes at tt and ss on this machine, and took 762 s at ff in an hour in which the same ff decks of the earlier code ran up to 1.5 times slower than at 16:50 (sweep_low 205 s against 140 s, and 734 s for the earlier code's characterisation alone between 18:00 and 18:13). The final runs with the logic after (Section 4.2) took 673 s at tt (all on one core), 708 s at ss and 819 s at ff, of CPU, and 674, 424 and 476 s of wall time, at a load of 4 to 7. With the retry from the stalled attempt's operating point, ff took 760 s of CPU and 444 s of wall time (run mb4_ff, characterisation 640 s, nominal 54 + 61 s), so ff stays above 12 CPU minutes on this machine. At ff two runs stall at their first step limit and are run again at half of it, which costs about 190 s of the ff characterisation, and a retry at 3/4 of the step stalled again (Section 5). The aim of about 5 CPU minutes a corner for the characterisation is not met at any corner.
 
 ### 4.2 Model figures
 
-The row figures of the model are listed below, each from the whole bench at its corner. The logic before is that of the branch's start, with the lock flag tied to the finest gear. The logic after is the logic branch up to its commit 3b78e9c merged here (lock flag held in LOCKED, capped raises loaded below the prediction under a ceiling, LOCKED loaded from the running mean, same-ratio DIVIDE ignored), run as mb2_tt, mb2_ss and mb2_ff. The before figures at tt come from the model runs with the committed parameter file of the branch's start (`--params`, run mrun1), at ff from run cut2_ff, both with the new cases of this bench. Every figure comes from the model fed by the characterisation at its corner.
+The row figures of the model are listed below, each from the whole bench at its corner. The logic before is that of the branch's start, with the lock flag tied to the finest gear. The logic after is the logic branch up to its commit 3b78e9c merged here (lock flag held in LOCKED, capped raises loaded below the prediction under a ceiling, LOCKED loaded from the running mean, same-ratio DIVIDE ignored), run as mb2_tt, mb2_ss and mb4_ff (the last with the retry from the stalled attempt's operating point, which moved no row's outcome against the run before it, mb2_ff). The before figures at tt come from the model runs with the committed parameter file of the branch's start (`--params`, run mrun1), at ff from run cut2_ff, both with the new cases of this bench. Every figure comes from the model fed by the characterisation at its corner.
 
 | Figure (limit) | tt before | ff before | tt after | ss after | ff after |
 |---|---|---|---|---|---|
 | lock_time_us (at most 3) | 2.726 | 2.690 | 2.842 | 2.734 | 2.698 |
 | bandwidth_mhz (3 to 8) | 4.113 | 3.885 | 4.115 | no figure | no figure |
 | peaking_db (at most 1.5) | 0.154 | 0.151 | 0.136 | no figure | no figure |
-| relock_ns (stretch, at most 500) | 920 | 932 | 784 | 3660 | 748 |
+| relock_ns (stretch, at most 500) | 920 | 932 | 784 | 3660 | 740 |
 | lock_drops (at most 0) | 226 | 256 | 0 | 0 | 0 |
 | divide_overshoot_pct (at most 1) | 2.418 (M 4 to 5) | 3.363 (M 4 to 5) | 0.777 (M 4 to 6) | 1.455 (M 4 to 6) | 2.083 (M 4 to 8) |
 | lock_losses | 1 | 2 | 1 | 1 | 1 |
@@ -150,7 +150,7 @@ At ss and ff the divide changes of the logic after still fail, so the overshoot 
 | ss | M 8 to 6 | The approximation ends near code 685 with the DAC part of the ring about 43 MHz fast, held by vprop 35 mV below vbp and fb 500 ps early. Gear 10 moves the code down 1/64 LSB a cycle, and the change times out at 6114 ns into a new search (relock 3660 ns). |
 | ss | M 7 to 8, 6 to 8, 4 to 8, 8 to 4 | Loss of lock flagged in the change and a new search (relock 3612 to 3676 ns). |
 | ss | M 4 to 5, 5 to 6, 6 to 7, 4 to 6, 6 to 8 | Single periods 1.17, 1.10, 1.003, 1.455 and 1.27 % above the higher frequency. |
-| ff | M 4 to 8 | The prediction loads band 10, code 666, and the first clk_out periods after the load are 244.90 ps (+2.08 %). The approximation ends near code 534 with fb about 150 ps early, gear 10 does not reach the balance within the change's 256 cycles, and the change times out into a new search at 6114 ns (relock 3620 ns). |
+| ff | M 4 to 8 | The prediction loads band 10, code 666, and the first clk_out periods after the load are 244.90 ps (+2.08 %). The approximation ends near code 534 with fb about 150 ps early, gear 10 does not reach the balance within the change's 256 cycles, and the change times out into a new search at 6114 ns (relock 3620 ns, 3628 ns in mb4_ff). |
 | ff | M 4 to 6, 6 to 8 | Single periods 1.20 and 1.17 % above the higher frequency, without a loss of lock. |
 
 These are faults of the logic's divide change at the slow and fast corners: the ceiling and the prediction do not hold there, and gear 10 cannot close the remaining error within the change's time-out of 256 cycles. They are left to the logic.
@@ -165,6 +165,6 @@ The trace of a full start at N = 16 with noise, seed 1, at tt (`make model-veril
 4. The lower sweep at an 8 ps step limit aborted with a time step too small at ss (20.2 ns) and at ff (0.15 ns), both times on the inner node of the kit inverter that held pd low. The static controls of the oscillator decks are now tied to the rails, and the lower sweep ran at 8 ps at ff without a stall. A run that still stalls is run again at half the step limit, twice at most.
 5. The operating point of the bias start deck failed at ff (-40 °C), because the disabled pump's off stacks leave nodes set by leakage alone. The deck now uses `.option rshunt=1e10 itl1=500`, as the pump bench does.
 6. At ff the lower sweep still stalls at 8 ps (within its first nanosecond, on the inner node of the band2 or band3 driver) and the nominal run at 3 ps (at 0.15 ns, on an inner node of the bias), so both run again at half the step. Tying the band and code bits that never move to their rails moved the ff stall to the bias's own inverter (`xcore.xbias.pdb`) and made the lower sweep at tt stall at 0.69 ns at 8 ps, where it ran with its drivers, so the drivers were kept. Raising itl4 to 50, abstol to 1e-10, vntol to 1e-5, xmu to 0.45, gear integration and the default solver left the ff stall in place. A retry at 3/4 of the step passed the first 3 ns at ff but stalled later in the run, after 86 s of CPU, so the retry stays at half the step.
-7. A `.nodeset` from another run's operating point only helped at the same band, code and temperature (42 instead of about 2000 Newton iterations at tt). From another band or temperature it took 1660 to 6100 iterations, seeding the nominal run without its divcnt nodes took 147 s, and with `noopiter` a nodeset gives nothing, since gmin stepping starts afresh. A start with `uic` from the step run's operating point gave the nominal run a ring 6 % slow. None of these is used.
+7. A `.nodeset` from another run's operating point only helped at the same band, code and temperature (42 instead of about 2000 Newton iterations at tt). From another band or temperature it took 1660 to 6100 iterations, seeding the nominal run without its divcnt nodes took 147 s, and with `noopiter` a nodeset gives nothing, since gmin stepping starts afresh. A start with `uic` from the step run's operating point gave the nominal run a ring 6 % slow. None of these is used, and a nodeset serves only the retry of a stalled run, from that run's own operating point (item 6).
 8. A larger step limit in the sweeps moved the ring table: 5 ps in the upper sweep at tt changed every frequency by 300 to 900 ppm (1 to 3 DAC steps at 4 GHz), and 10 ps in the lower sweep stalled at 0.69 ns. Settling of 0.2 ns after a code step moved the lower sweep's frequencies by up to 0.08 %, because single periods scatter by about 100 ppm after a step. The steps and windows stay as they were.
 9. The merged logic drops the lock flag on the edge that takes the DIVIDE write, which the testbench marked as a divide change only after the write had finished, so every change counted as a drop (62 at tt). The testbench now marks the change before its write.
