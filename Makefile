@@ -69,7 +69,7 @@ plots: venv
 	    --title "Ring bench at tt, $(RUN_NAME) (schematic)"
 	$(PYTHON) benches/loop_plot.py $(RUN)/loop/tt/settling/main/wave.dat doc/lock_transient_tt.png \
 	    --title "Loop bench settling run at tt, $(RUN_NAME) (schematic, stand-in ring and dividers)"
-	$(PYTHON) benches/model_plot.py $(RUN)/model/tt/lock_trace_n16.txt doc/model_start_tt.png \
+	$(PYTHON) benches/model_plot.py $(RUN)/model/tt/runs/lock_m8_r0_quiet/trace.txt doc/model_start_tt.png \
 	    --title "Model bench, start from reset release at N = 16, tt, $(RUN_NAME) (model, parameters of that run)"
 
 clean:

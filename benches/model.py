@@ -259,6 +259,9 @@ SETTLE = 0.3e-9               # after a band or code step
 START_SETTLE = 0.8e-9         # after the start from the operating point
 PERIODS = 2                   # least number of whole periods in a window
 SWEEP_STEPS = {"low": 8e-12, "high": 4e-12}
+# The lower sweep at ff stalls at 8 ps and the nominal run at 3 ps in every attempt, and
+# each then reruns at half the step, so at ff they start there.
+STALLED_STEPS = {"ff": {"sweep_low": 4e-12, "nominal": 1.5e-12}}
 
 
 def low_estimate(band, code):
@@ -294,7 +297,8 @@ def sweep(setup, half):
     bands = range(0, BANDS // 2) if half == "low" else range(BANDS // 2, BANDS)
     windows, stop = schedule([(band, code) for band in bands for code in CODES])
     folder = setup.folder / f"sweep_{half}"
-    wave = run_wave(oscillator_deck(setup.header, setup, windows, stop, SWEEP_STEPS[half]), folder)
+    step = STALLED_STEPS.get(setup.corner, {}).get(folder.name, SWEEP_STEPS[half])
+    wave = run_wave(oscillator_deck(setup.header, setup, windows, stop, step), folder)
     rising = edges.rising_edges(wave.time, wave["v(osc)"], setup.vdd / 2)
     return window_frequencies(rising, windows, stop)
 
@@ -374,7 +378,8 @@ def drift_run(setup, band, code, name, temp=None, vdd=None):
 
 def nominal_run(setup, band, code):
     """Ring frequency at the lock code and the divider delay, with divcnt as div2's load."""
-    text = oscillator_deck(setup.header, setup, [(0.0, band, code)], DIVIDER_RUN, 3e-12, counter=True,
+    step = STALLED_STEPS.get(setup.corner, {}).get("nominal", 3e-12)
+    text = oscillator_deck(setup.header, setup, [(0.0, band, code)], DIVIDER_RUN, step, counter=True,
                            m_value=DIVIDER_M, saved=("v(osc)", "v(xcore.q)", "v(fb)"))
     wave = run_wave(text, setup.folder / "nominal")
     level = setup.vdd / 2
@@ -1014,7 +1019,10 @@ def lock_runs():
     for divide in DIVIDES:
         for phase in RING_PHASES_PS:
             base = {"m": divide, "ring_phase_ps": f"{phase:g}", "stop_us": LOCK_STOP_US}
-            runs.append(ModelRun(f"lock_m{divide}_r{phase:g}_quiet", base | {"seed": 1}))
+            quiet = base | {"seed": 1}
+            if divide == 8 and phase == 0:
+                quiet["trace"] = "trace.txt"
+            runs.append(ModelRun(f"lock_m{divide}_r{phase:g}_quiet", quiet))
             runs += [ModelRun(f"lock_m{divide}_r{phase:g}_{name}", base | {"noise": 1, "seed": seed})
                      for name, seed in LOCK_SEEDS.items()]
     return runs

@@ -8,7 +8,7 @@ Generates the cold-start PNG in doc/ from the trace that the model testbench
 writes with +trace=FILE, one line a reference cycle under a '#' header that
 names the columns.
 
-    python3 benches/model_plot.py RUN/lock_trace_n16.txt doc/model_start_tt.png --title "..."
+    python3 benches/model_plot.py RUN/model/tt/runs/lock_m8_r0_quiet/trace.txt doc/model_start_tt.png --title "..."
 """
 
 import argparse
