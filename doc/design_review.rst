@@ -185,10 +185,10 @@ shortest run that shows it, where the part exists.
      - A divide change whose prediction misses by 20 % rails the DAC, and loss
        of lock stays masked, so the loop never relocks.
      - high
-     - The mask ends after 256 cycles; then the output is held low and the
-       full search runs.
+     - The mask ends after 384 cycles (256 before the divide change was
+       reworked for H2); then the output is held low and the full search runs.
      - Logic testbench and logic bench (``divide_miss_mask``: the mask ends
-       after exactly 256 cycles, the full search runs with en low, and the
+       after exactly 384 cycles, the full search runs with en low, and the
        loop locks at the new N).
 
 3. Findings on the first loop
@@ -389,8 +389,166 @@ the answers are listed below.
      - high
      - Compare the correction itself (decay rate or change of offset) as a
        percentage of the transistors' own.
-     - Loop bench: ``model_error_pct`` compares the change of offset over
-       the ten cycles, with a known-answer test in which a model of twice or
-       half the gain fails. With the transistor run placed from the balance
-       runs it gave 10.49 % at tt in CI (commit b7f74c3); ss and ff have no transistor run
-       yet (pending).
+     - Replaced by the decay-rate figure of H7 and J2 (section 5). The
+       change of offset gave 10.49 % at tt in CI (commit b7f74c3), which
+       H7 showed could not see the loop gain.
+5. Findings on the calibrating loop
+===================================
+
+The calibrating loop (the logic, the model and the converged settling run) was
+reviewed from a CI run as CI runs it, with short Icarus runs of the logic and
+the model, 31 mutants of the loop bench's arithmetic, a small deck of the
+oscillator stand-in, and a reading of the plots and records. The table below
+lists each finding and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Without noise the lock flag rose at 2.686 µs and fell 256 cycles later
+       with the state LOCKED, because the pump's return from the boosted code
+       on entering LOCKED moved the balance and the finest gear could not
+       follow.
+     - high
+     - The flag is held in LOCKED and falls only on a loss of lock,
+       power-down, restart or divide change; gear raises are counted in
+       GEAR[7:5]; the pump returns to its trimmed code at the hand-over into
+       ACQUIRE; LOCKED loads the integral path at a running mean of the held
+       gear's level.
+     - Model bench ``lock_drops`` (a row of the project's own, at most 0)
+       over every lock run, noise-free and noisy, at every corner; logic
+       bench (``flag_held_n16``, ``flag_held_n8``: the flag stays up for
+       10 µs after a noise-free start); logic testbench (flag through a gear
+       raise, GEAR[7:5], pump code on entering ACQUIRE).
+   * - H2
+     - M 6 to 8 at tt gave a shortest clk_out period of 246.4 ps (4058 MHz),
+       because the prediction overshot and the approximation stepped up on a
+       lagging sign.
+     - high
+     - A raise is loaded below a prediction scaled from the lock position,
+       climbs in capped steps (about 7 MHz) under a ceiling, and the mask
+       lasts 384 cycles.
+     - Model bench ``divide_overshoot_pct`` (a row of the project's own, at
+       most 1 %) over 14 noise-free changes in both directions with the
+       output enabled, at every corner; logic testbench (step size, ceiling
+       and mask).
+   * - H3
+     - Writing DIVIDE with its present value reran the whole change, with the
+       flag low for 968 ns.
+     - medium
+     - A DIVIDE write of the present ratio is ignored in LOCKED.
+     - Logic testbench; logic bench (``divide_same_ratio``: the flag and clk_out
+       are undisturbed).
+   * - H4
+     - The tt ring table scaled by 0.72 at N = 16 looped between the search
+       and ACQUIRE every 18.6 µs with no error, because the search's
+       tolerance of 4 counts exceeded the DAC's reach.
+     - medium to high
+     - The search's tolerance is scaled to the DAC's reach at each N; an
+       approximation that ends at a rail in band 0 or 15, or a second ACQUIRE
+       time-out, enters FAILED.
+     - Logic bench (``reach_072_n16``, and a target just beyond the reach
+       at each end of the range, ``reach_top_n16`` and ``reach_bottom_n8``, each in FAILED within 40 µs); logic
+       testbench (each cause of FAILED).
+   * - H5
+     - The lock-time row saw ten noise-free trajectories, and the phase
+       argument gave only two closing phases for each N.
+     - medium
+     - Lock runs with the ring's phase noise under four named seeds for each
+       N and phase, the phase moving the ring's start against the reference.
+     - Model bench ``lock_time_us``, the worst of the noise-free and noisy
+       runs at every corner. The ring's jitter in the model is the budget
+       figure, printed as assumed, until the noise bench exists (pending
+       ``jitter``).
+   * - H6
+     - The ``d_osc`` stand-in samples its control once a half period, which
+       holds the ff settling run about 42 ps early.
+     - high
+     - An excess-phase stand-in with no 4 GHz edges.
+     - Not covered yet: the stand-in comes with the transistor runs at ss
+       and ff (pending ``lock_transistors``, ``static_phase_error``).
+   * - H7
+     - The agreement figure compared the change of offset toward a rest that
+       the transistor run never measured, so 0.94 to 2.37 times the model's
+       gain gave the same figure.
+     - high
+     - Compare the per-cycle decay fitted with the rest as a free term.
+     - Loop bench ``model_error_pct``, with J2's fit, and known-answer tests
+       in ``make test``.
+   * - H8
+     - A static phase error was printed from a settling run that had not
+       locked, and 11 of 31 mutants of the arithmetic survived.
+     - medium
+     - Print the static phase error only from a locked settling run; a test
+       for each surviving mutant.
+     - Loop bench (a note in place of the figure when the settling run has
+       not locked); tests in ``make test``, each run against its mutant
+       (measurement note, Section 7).
+   * - H9
+     - The ring follows the PTAT bias current, +1775 to +3152 ppm/K at its
+       lock code.
+     - high
+     - A threshold-referenced current mixed into nring.
+     - Not covered yet: second cut of the bias, pending
+       (``temperature_drift``).
+   * - H10
+     - The plotted lock transient was of an older bench, and no plot showed
+       a cold start.
+     - low
+     - Plots made by a make target from the runs that the README cites.
+     - ``make plots RUN_NAME=...`` draws the ring curves, the settling run's
+       lock transient and the model's start at N = 16 from one signoff run's
+       folder, each title naming the run.
+   * - H11
+     - CI took 241 to 254 CPU minutes, more than 120 minutes on 2 cores.
+     - high (CI)
+     - CPU under 200 minutes, every bench measured first.
+     - Not covered yet: CI's CPU is recorded in the README against 254
+       minutes; the 200-minute budget and detector seed 28 at ff are open.
+
+6. Second reading of the changed plan
+=====================================
+
+One reviewer with no part in the plan read the answers to section 5. Its
+findings and what covers them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - A raise from below still overclocked on its first step of 128 LSB,
+       because a DAC step reaches the output at once.
+     - high
+     - Every upward step of a raise is capped (about 7 MHz), with the load
+       kept below the prediction's error.
+     - Model bench ``divide_overshoot_pct`` on noise-free single periods.
+   * - J2
+     - The decay factor could not see a factor of 2, and the rate over eight
+       differences scattered by 13 to 15 %.
+     - high
+     - Compare the rate 1 - a fitted as r + A·a^k over cycles 1 to 9 after
+       the delta-sigma's code steps are removed, after a 100 ps step.
+     - Loop bench ``model_error_pct``; known-answer tests with dither and
+       0.1 ps of edge error in which half and twice the gain fail.
+   * - J3
+     - The settling run stands in for the 29 control drivers.
+     - high
+     - The drivers back on kit cells with the excess-phase stand-in.
+     - Not covered yet (with H6).
+   * - J4
+     - The CPU budget does not add up to 200 minutes.
+     - high (CI)
+     - The budget is the measured sum, double work removed first.
+     - Not covered yet (with H11).
