@@ -54,7 +54,7 @@ The edge-phase code (`nukmeasure/edgephase.py`) takes half the difference of the
 
 Two more cases start from the override state (`+preset=1`) at the lock point of their N, with the pump code that gives the 4 MHz crossover from the parameter file and the integral path in its finest gear. They show the loop's own response while the start-up cannot be relied on, and they are printed as `bandwidth_preset_n16_mhz` and so on, apart from the rows.
 
-The lock runs start the ring against the reference over one whole reference period. The bias start ends on a whole nanosecond after a reference edge, so a phase of the reference alone, as the lock case used before, moved the ring's start only on that grid. The worst of the 200 runs is the row figure, and the worst run of each M, with and without noise, is printed as a note.
+The lock runs start the ring against the reference over one whole reference period. The bias start ends on a whole nanosecond after a reference edge, so a phase of the reference alone, as the lock case used before, moved the ring's start only on that grid. The worst of the 200 runs is the row figure, and the worst run of each M, with and without noise, is printed as a note. The noise-free run at M = 8 with the ring started 0 ps after the bias start also writes its trace (`+trace`, one line a reference cycle) to `runs/lock_m8_r0_quiet/trace.txt`, from which `make plots` draws the start from reset release at tt.
 
 `lock_drops` counts the falls of the lock flag after its first rise in every run of the bench, lock runs with and without noise included. A fall during a divide change (from the DIVIDE write to the next rise) or within two reference cycles of a loss-of-lock event is explained and not counted. Each run with a drop is named in a note.
 
@@ -164,7 +164,7 @@ The trace of a full start at N = 16 with noise, seed 1, at tt (`make model-veril
 3. The step fit needs eight ring edges before the step and one reference period after it, so the step is placed at 3.2 ns and the run lasts 7.4 ns. divcnt nearly triples the cost of a nanosecond, so it was moved from the step run to the shorter nominal run.
 4. The lower sweep at an 8 ps step limit aborted with a time step too small at ss (20.2 ns) and at ff (0.15 ns), both times on the inner node of the kit inverter that held pd low. The static controls of the oscillator decks are now tied to the rails, and the lower sweep ran at 8 ps at ff without a stall. A run that still stalls is run again at half the step limit, twice at most.
 5. The operating point of the bias start deck failed at ff (-40 °C), because the disabled pump's off stacks leave nodes set by leakage alone. The deck now uses `.option rshunt=1e10 itl1=500`, as the pump bench does.
-6. At ff the lower sweep still stalls at 8 ps (within its first nanosecond, on the inner node of the band2 or band3 driver) and the nominal run at 3 ps (at 0.15 ns, on an inner node of the bias), so both run again at half the step. Tying the band and code bits that never move to their rails moved the ff stall to the bias's own inverter (`xcore.xbias.pdb`) and made the lower sweep at tt stall at 0.69 ns at 8 ps, where it ran with its drivers, so the drivers were kept. Raising itl4 to 50, abstol to 1e-10, vntol to 1e-5, xmu to 0.45, gear integration and the default solver left the ff stall in place. A retry at 3/4 of the step passed the first 3 ns at ff but stalled later in the run, after 86 s of CPU, so the retry stays at half the step.
+6. At ff the lower sweep still stalls at 8 ps (within its first nanosecond, on the inner node of the band2 or band3 driver) and the nominal run at 3 ps (at 0.15 ns, on an inner node of the bias), so both run again at half the step. Because they stall in every attempt, at ff both now start at the step that their retry used (4 ps and 1.5 ps). In a hand run of the bench at ff (`benches/model.py --corner ff`, loaded by a loop bench run) that took the nominal run to 89 s and the whole bench to 724 s of CPU, against 760 s for the same machine's run mb4_ff, with every row figure the same to its printed digits and the parameters the same within 1e-5. A lower sweep at 5 ps ran at ff without a stall but took 166 s, about what 4 ps takes, so 4 ps was kept. Tying the band and code bits that never move to their rails moved the ff stall to the bias's own inverter (`xcore.xbias.pdb`) and made the lower sweep at tt stall at 0.69 ns at 8 ps, where it ran with its drivers, so the drivers were kept. Raising itl4 to 50, abstol to 1e-10, vntol to 1e-5, xmu to 0.45, gear integration and the default solver left the ff stall in place. A retry at 3/4 of the step passed the first 3 ns at ff but stalled later in the run, after 86 s of CPU, so the retry stays at half the step.
 7. A `.nodeset` from another run's operating point only helped at the same band, code and temperature (42 instead of about 2000 Newton iterations at tt). From another band or temperature it took 1660 to 6100 iterations, seeding the nominal run without its divcnt nodes took 147 s, and with `noopiter` a nodeset gives nothing, since gmin stepping starts afresh. A start with `uic` from the step run's operating point gave the nominal run a ring 6 % slow. None of these is used, and a nodeset serves only the retry of a stalled run, from that run's own operating point (item 6).
 8. A larger step limit in the sweeps moved the ring table: 5 ps in the upper sweep at tt changed every frequency by 300 to 900 ppm (1 to 3 DAC steps at 4 GHz), and 10 ps in the lower sweep stalled at 0.69 ns. Settling of 0.2 ns after a code step moved the lower sweep's frequencies by up to 0.08 %, because single periods scatter by about 100 ppm after a step. The steps and windows stay as they were.
 9. The merged logic drops the lock flag on the edge that takes the DIVIDE write, which the testbench marked as a divide change only after the write had finished, so every change counted as a drop (62 at tt). The testbench now marks the change before its write.
