@@ -316,15 +316,22 @@ def trace_codes(path, ref_times):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    names = lines[0].lstrip("#").split() if lines and lines[0].startswith("#") else []
+    if "time_ns" not in names or "code" not in names:
+        raise MeasureError(f"{path}: no header line naming the time_ns and code columns")
+    time_column, code_column = names.index("time_ns"), names.index("code")
     times, codes = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(lines[1:], 2):
         fields = line.split()
-        if not fields or fields[0].startswith("#"):
+        if not fields:
             continue
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(names)} named in the header")
         try:
-            times.append(float(fields[0]) * 1e-9)
-            codes.append(int(fields[2]))
-        except (ValueError, IndexError):
+            times.append(float(fields[time_column]) * 1e-9)
+            codes.append(int(fields[code_column]))
+        except ValueError:
             raise MeasureError(f"{path}:{number}: {line.strip()!r} is not a trace line") from None
     times, codes = np.array(times), np.array(codes)
     ref_times = np.asarray(ref_times, dtype=float)

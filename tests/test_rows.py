@@ -433,9 +433,9 @@ def test_codes_missing_a_bit_fail(tmp_path):
 
 def trace_file(path, ref, codes):
     """The model's trace: one line at each reference edge with the code of the cycle that it ends."""
-    lines = ["# time_ns band code icp gear cp_en early pfd_early lock en vprop_v skew_ps"]
+    lines = ["# time_ns ring_mhz band code level state icp gear cp_en early pfd_early lock en vprop_v skew_ps"]
     for time, code in zip(ref, codes):
-        lines.append(f"{time * 1e9:.6f} 10 {code} 10 16 1 1 0 0 1 0.351000 -3.000")
+        lines.append(f"{time * 1e9:.3f} 4000.0000 10 {code} {code + 0.5:.4f} 9 10 16 1 1 0 1 1 0.351000 -3.000")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -458,6 +458,18 @@ def test_trace_inputs_that_fail(tmp_path):
     path = trace_file(tmp_path / "trace.txt", ref, codes)
     path.write_text(path.read_text().replace(" 1325 ", " x "))
     with pytest.raises(edges.MeasureError, match="not a trace line"):
+        rows.trace_codes(path, ref[:10])
+    path = trace_file(tmp_path / "trace.txt", ref, codes)
+    path.write_text(path.read_text().split("\n", 1)[1])
+    with pytest.raises(edges.MeasureError, match="no header"):
+        rows.trace_codes(path, ref[:10])
+    path = trace_file(tmp_path / "trace.txt", ref, codes)
+    path.write_text(path.read_text().replace(" code ", " dac "))
+    with pytest.raises(edges.MeasureError, match="no header"):
+        rows.trace_codes(path, ref[:10])
+    path = trace_file(tmp_path / "trace.txt", ref, codes)
+    path.write_text(path.read_text().replace(" 4000.0000 10 1325 ", " 4000.0000 1325 "))
+    with pytest.raises(edges.MeasureError, match="fields"):
         rows.trace_codes(path, ref[:10])
 
 
