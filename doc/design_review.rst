@@ -425,7 +425,8 @@ lists each finding and what now covers it.
        over every lock run, noise-free and noisy, at every corner; logic
        bench (``flag_held_n16``, ``flag_held_n8``: the flag stays up for
        10 µs after a noise-free start); logic testbench (flag through a gear
-       raise, GEAR[7:5], pump code on entering ACQUIRE).
+       raise, GEAR[7:5], pump code on entering ACQUIRE). 0 at every corner
+       in the CI run of commit 25ac42c.
    * - H2
      - M 6 to 8 at tt gave a shortest clk_out period of 246.4 ps (4058 MHz),
        because the prediction overshot and the approximation stepped up on a
@@ -437,7 +438,10 @@ lists each finding and what now covers it.
      - Model bench ``divide_overshoot_pct`` (a row of the project's own, at
        most 1 %) over 14 noise-free changes in both directions with the
        output enabled, at every corner; logic testbench (step size, ceiling
-       and mask).
+       and mask). 0.84, 0.73 and 0.80 % at tt, ss and ff in the CI run of
+       commit 25ac42c. The origin of the prediction (3300 LSB) was chosen
+       from model runs at the three corners, so these figures are not held
+       out from it.
    * - H3
      - Writing DIVIDE with its present value reran the whole change, with the
        flag low for 968 ns.
@@ -465,7 +469,8 @@ lists each finding and what now covers it.
      - Model bench ``lock_time_us``, the worst of the noise-free and noisy
        runs at every corner. The ring's jitter in the model is the budget
        figure, printed as assumed, until the noise bench exists (pending
-       ``jitter``).
+       ``jitter``). 2.842, 2.734 and 2.698 µs in the CI run of commit
+       25ac42c.
    * - H6
      - The ``d_osc`` stand-in samples its control once a half period, which
        holds the ff settling run about 42 ps early.
@@ -480,7 +485,8 @@ lists each finding and what now covers it.
      - high
      - Compare the per-cycle decay fitted with the rest as a free term.
      - Loop bench ``model_error_pct``, with J2's fit, and known-answer tests
-       in ``make test``.
+       in ``make test``. 2.34 % at tt in the CI run of commit 25ac42c; ss
+       and ff have no transistor run (pending).
    * - H8
      - A static phase error was printed from a settling run that had not
        locked, and 11 of 31 mutants of the arithmetic survived.
@@ -509,8 +515,9 @@ lists each finding and what now covers it.
      - CI took 241 to 254 CPU minutes, more than 120 minutes on 2 cores.
      - high (CI)
      - CPU under 200 minutes, every bench measured first.
-     - Not covered yet: CI's CPU is recorded in the README against 254
-       minutes; the 200-minute budget and detector seed 28 at ff are open.
+     - Not covered yet: CI took 237 CPU minutes and 42 minutes of wall time
+       in the run of commit 25ac42c, recorded in the README; the
+       200-minute budget and detector seed 28 at ff are open.
 
 6. Second reading of the changed plan
 =====================================
