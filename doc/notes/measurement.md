@@ -116,6 +116,8 @@ The check that every reading instant of `early` lies inside the run looked at th
 
 The DAC codes' steps are removed from a phase-step run through the loop's own decay, not as their accumulated phase. A kick of 0.37 ps six cycles before the end has decayed to 0.5 to 0.6 of its size there, so the accumulated phase would leave part of the dither in the fit.
 
+The model's DAC codes were first read from the third column of its trace. When the trace gained the ring frequency and the band ahead of the code, that column held the band, so a loop bench run at tt read the model's codes as 10 in every cycle, took out no code steps and gave a model error of 1.45 % in place of 2.34 %. The codes are now read from the column that the trace's header names, and a trace without that header or with a line of another width fails. The known-answer test writes the trace in its present layout, and it fails on the reader that took the third column.
+
 ## 7. Row figures
 
 The loop bench combines its runs into the figures of the rows with `nukmeasure/rows.py`. The figures are listed below with the run that gives each.
