@@ -28,7 +28,10 @@ module nukcore_model (
     input  int          seed
 );
 
-    // Logic outputs
+    // Logic outputs. The DAC is linear, so it sees only the nominal value,
+    // the coarse code plus the count of fine units.
+    logic [10:0] coarse;
+    logic [7:0]  fine;
     logic [10:0] code;
     logic [3:0]  band;
     logic [4:0]  icp;
@@ -64,7 +67,8 @@ module nukcore_model (
         .reg_wdata  (reg_wdata),
         .reg_we     (reg_we),
         .reg_rdata  (reg_rdata),
-        .code       (code),
+        .code       (coarse),
+        .fine       (fine),
         .band       (band),
         .icp        (icp),
         .m          (m),
@@ -76,6 +80,8 @@ module nukcore_model (
         .bias_pd    (bias_pd),
         .fast_start (fast_start)
     );
+
+    assign code = coarse + 11'($countones(fine));
 
     nukcore_model_bias bias (
         .cold_start (cold_start),

@@ -17,12 +17,13 @@ module nukcore_cosim #(
     parameter int PRESET_EN       = 1
 ) (
     input  logic [4:0]  digital_in,
-    output logic [29:0] digital_out
+    output logic [37:0] digital_out
 );
 
     localparam logic [7:0] CONTROL = {3'b000, PRESET_EN != 0, 4'b1001};
 
     logic [10:0] code;
+    logic [7:0]  fine;
     logic [3:0]  band;
     logic [4:0]  icp;
     logic [2:0]  m;
@@ -55,6 +56,7 @@ module nukcore_cosim #(
         .reg_we     (1'b0),
         .reg_rdata  (reg_rdata),
         .code       (code),
+        .fine       (fine),
         .band       (band),
         .icp        (icp),
         .m          (m),
@@ -67,7 +69,7 @@ module nukcore_cosim #(
         .fast_start (fast_start)
     );
 
-    assign digital_out = {code, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start};
+    assign digital_out = {code, fine, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start};
 
     // The register port is tied off, so its read data is not needed.
     logic unused;

@@ -20,6 +20,7 @@ module nukcore_integral #(
     input  logic        early,
     input  logic        pfd_early,
     output logic [10:0] code,
+    output logic [10:0] code_next,
     output logic [20:0] level,
     output logic [4:0]  gear,
     output logic        finest
@@ -116,10 +117,11 @@ module nukcore_integral #(
     assign level      = accumulator;
 
     nukcore_deltasigma modulator (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .level (next_level > CEILING ? CEILING : next_level),
-        .code  (code)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .level     (next_level > CEILING ? CEILING : next_level),
+        .code      (code),
+        .code_next (code_next)
     );
 
 endmodule

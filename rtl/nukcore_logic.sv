@@ -32,6 +32,7 @@ module nukcore_logic #(
     input  logic        reg_we,
     output logic [7:0]  reg_rdata,
     output logic [10:0] code,
+    output logic [7:0]  fine,
     output logic [3:0]  band,
     output logic [4:0]  icp,
     output logic [2:0]  m,
@@ -240,6 +241,7 @@ module nukcore_logic #(
     // Integral path and lock detector
     // ------------------------------------------------------------------------
     logic [10:0] integral_code;
+    logic [10:0] integral_code_next;
 
     nukcore_integral #(
         .RUN_COARSER (RUN_COARSER),
@@ -258,6 +260,7 @@ module nukcore_logic #(
         .early      (early),
         .pfd_early  (pfd_early),
         .code       (integral_code),
+        .code_next  (integral_code_next),
         .level      (level),
         .gear       (gear),
         .finest     (finest)
@@ -279,10 +282,39 @@ module nukcore_logic #(
     );
 
     // ------------------------------------------------------------------------
+    // Fine segment
+    // ------------------------------------------------------------------------
+    // The coarse code is held in LOCKED and in the finest gear of ACQUIRE,
+    // where the modulator moves by one code around a level that changes by
+    // 1/1024 LSB a cycle. Every other gear and state keeps the count at 4.
+    logic [10:0] coarse;
+    logic [3:0]  count;
+    logic        segment_hold;
+
+    assign segment_hold = state == LOCKED || (state == ACQUIRE && finest);
+
+    nukcore_segment segment (
+        .clk       (ref_clk),
+        .rst_n     (reset_n),
+        .hold      (segment_hold),
+        .code_next (integral_code_next),
+        .coarse    (coarse),
+        .count     (count)
+    );
+
+    // ------------------------------------------------------------------------
     // Outputs
     // ------------------------------------------------------------------------
     // The code mux switches one cycle after the first load, when both inputs
     // carry the same value, so the hand-over from the reset code cannot glitch.
+    localparam logic [10:0] RESET_COARSE = RESET_CODE >= 11'd4 ? RESET_CODE - 11'd4 : '0;
+    localparam logic [3:0]  RESET_COUNT  = 4'(RESET_CODE - RESET_COARSE);
+
+    function automatic logic [7:0] thermometer(input logic [3:0] units);
+        for (int k = 0; k < 8; k++)
+            thermometer[k] = 4'(k) < units;
+    endfunction
+
     logic started;
     logic driving;
 
@@ -296,7 +328,8 @@ module nukcore_logic #(
         end
     end
 
-    assign code = driving ? integral_code : RESET_CODE;
+    assign code = driving ? coarse : RESET_COARSE;
+    assign fine = thermometer(driving ? count : RESET_COUNT);
 
     // The flag is held through LOCKED, whatever the gear does there. After an
     // override start it rises with the detector in the finest gear, one edge
@@ -325,10 +358,12 @@ module nukcore_logic #(
     // ------------------------------------------------------------------------
     // Read-back
     // ------------------------------------------------------------------------
-    // The level and gear are held while the address points at any of their
-    // registers, so reading CODE_HIGH to GEAR in a row gives one consistent set.
+    // The level, count and gear are held while the address points at any of
+    // their registers, so reading CODE_HIGH to GEAR in a row gives one
+    // consistent set.
     logic [20:0] level_held;
     logic [4:0]  gear_held;
+    logic [3:0]  count_held;
     logic        holding;
 
     assign holding = reg_addr >= CODE_HIGH && reg_addr <= GEAR;
@@ -337,11 +372,13 @@ module nukcore_logic #(
         if (!reset_n) begin
             level_held <= '0;
             gear_held  <= '0;
+            count_held <= '0;
             reg_rdata  <= '0;
         end else begin
             if (!holding) begin
                 level_held <= level;
                 gear_held  <= gear;
+                count_held <= count;
             end
             case (reg_addr)
                 CONTROL:       reg_rdata <= control;
@@ -349,7 +386,7 @@ module nukcore_logic #(
                 STATUS:        reg_rdata <= {state, en, error, lost_sticky, lock};
                 BAND:          reg_rdata <= {4'd0, band};
                 ICP:           reg_rdata <= {3'd0, icp};
-                CODE_HIGH:     reg_rdata <= {5'd0, level_held[20:18]};
+                CODE_HIGH:     reg_rdata <= {count_held, 1'b0, level_held[20:18]};
                 CODE_LOW:      reg_rdata <= level_held[17:10];
                 FRACTION_HIGH: reg_rdata <= {6'd0, level_held[9:8]};
                 FRACTION_LOW:  reg_rdata <= level_held[7:0];

@@ -4,8 +4,8 @@
 RTL_DIR       := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 RTL_ROOT      := $(abspath $(RTL_DIR))
 RTL_BUILD     ?= build/rtl
-RTL_SOURCES   := $(addprefix $(RTL_ROOT)/,nukcore_map.sv nukcore_deltasigma.sv nukcore_integral.sv nukcore_lockdet.sv \
-                   nukcore_fbcount.sv nukcore_divider.sv nukcore_sequencer.sv nukcore_logic.sv)
+RTL_SOURCES   := $(addprefix $(RTL_ROOT)/,nukcore_map.sv nukcore_deltasigma.sv nukcore_segment.sv nukcore_integral.sv \
+                   nukcore_lockdet.sv nukcore_fbcount.sv nukcore_divider.sv nukcore_sequencer.sv nukcore_logic.sv)
 RTL_TESTBENCH := $(RTL_ROOT)/tb/nukcore_logic_tb.sv
 RTL_COSIM     := $(RTL_ROOT)/nukcore_cosim.sv
 

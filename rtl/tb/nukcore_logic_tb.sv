@@ -29,7 +29,8 @@ module nukcore_logic_tb;
     logic        reg_we      = 1'b0;
 
     logic [7:0]  reg_rdata;
-    logic [10:0] code;
+    logic [10:0] coarse;
+    logic [7:0]  fine;
     logic [3:0]  band;
     logic [4:0]  icp;
     logic [2:0]  m;
@@ -61,7 +62,8 @@ module nukcore_logic_tb;
         .reg_wdata  (reg_wdata),
         .reg_we     (reg_we),
         .reg_rdata  (reg_rdata),
-        .code       (code),
+        .code       (coarse),
+        .fine       (fine),
         .band       (band),
         .icp        (icp),
         .m          (m),
@@ -74,6 +76,9 @@ module nukcore_logic_tb;
         .fast_start (fast_start)
     );
 
+    // The checks below read the DAC's nominal value, coarse code plus count.
+    wire [3:0]  count       = 4'($countones(fine));
+    wire [10:0] code        = coarse + 11'(count);
     wire [20:0] accumulator = dut.integral.accumulator;
     wire [4:0]  gear        = dut.integral.gear;
     wire [3:0]  state       = dut.sequencer.state;
@@ -81,7 +86,7 @@ module nukcore_logic_tb;
 
     // Co-simulation wrapper with its own presets
     logic        cosim_rst_n = 1'b0;
-    logic [29:0] cosim_out;
+    logic [37:0] cosim_out;
 
     nukcore_cosim #(
         .PRESET_BAND     (5),
@@ -96,7 +101,7 @@ module nukcore_logic_tb;
         .digital_out (cosim_out)
     );
 
-    wire [10:0] cosim_code       = cosim_out[29:19];
+    wire [10:0] cosim_code       = cosim_out[37:27] + 11'($countones(cosim_out[26:19]));
     wire [3:0]  cosim_band       = cosim_out[18:15];
     wire [4:0]  cosim_icp        = cosim_out[14:10];
     wire [2:0]  cosim_m          = cosim_out[9:7];
@@ -111,6 +116,7 @@ module nukcore_logic_tb;
     logic        unit_rst_n   = 1'b0;
     logic [20:0] unit_level   = '0;
     logic [10:0] unit_dsm_code;
+    logic [10:0] unit_dsm_next;
     logic        unit_finest  = 1'b0;
     logic        unit_early   = 1'b0;
     logic [10:0] unit_code    = '0;
@@ -118,10 +124,25 @@ module nukcore_logic_tb;
     logic        unit_lock;
 
     nukcore_deltasigma dsm_unit (
-        .clk   (ref_clk),
-        .rst_n (unit_rst_n),
-        .level (unit_level),
-        .code  (unit_dsm_code)
+        .clk       (ref_clk),
+        .rst_n     (unit_rst_n),
+        .level     (unit_level),
+        .code      (unit_dsm_code),
+        .code_next (unit_dsm_next)
+    );
+
+    logic        unit_hold    = 1'b0;
+    logic [10:0] unit_next    = '0;
+    logic [10:0] unit_coarse;
+    logic [3:0]  unit_count;
+
+    nukcore_segment segment_unit (
+        .clk       (ref_clk),
+        .rst_n     (unit_rst_n),
+        .hold      (unit_hold),
+        .code_next (unit_next),
+        .coarse    (unit_coarse),
+        .count     (unit_count)
     );
 
     nukcore_lockdet lockdet_unit (
@@ -159,11 +180,23 @@ module nukcore_logic_tb;
     endtask
 
     // Icarus misreads $isunknown of a concatenation, so a net is used.
-    wire [29:0] outputs_all = {code, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start};
+    wire [37:0] outputs_all = {coarse, fine, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start};
 
     function automatic bit outputs_known();
         return !$isunknown(outputs_all);
     endfunction
+
+    // Fine segment of the device: after the hand-over from the reset code the
+    // nominal value is the modulator's code, and fine is a thermometer of 0 to 8.
+    int segment_errors = 0;
+    int segment_cycles = 0;
+
+    always @(negedge ref_clk)
+        if (rst_n && dut.driving) begin
+            segment_cycles++;
+            if (code !== dut.integral_code || count > 4'd8 || fine !== 8'((16'd1 << count) - 16'd1))
+                segment_errors++;
+        end
 
     // Register port
     task automatic write(input logic [3:0] address, input logic [7:0] data);
@@ -531,6 +564,11 @@ module nukcore_logic_tb;
     bit  raised_last;
     int  reversals;
     real fb_phases [6] = '{-1.5, -0.5, -0.05, 0.05, 0.5, 1.5};
+    int  segment_codes [5] = '{1000, 2047, 4, 3, 0};
+    int  segment_split [5] = '{996, 2043, 0, 0, 0};
+    logic [10:0] unit_next_code;
+    int  recentres;
+    int  coarse_moves;
 
     initial begin
         $display("nukcore_logic testbench");
@@ -1607,6 +1645,116 @@ module nukcore_logic_tb;
                   losses == 1);
         end
         fb_mode = FB_REFERENCE;
+
+        // Fine segment on its own
+        unit_rst_n = 1'b0;
+        unit_hold  = 1'b0;
+        cycle(1);
+        unit_rst_n = 1'b1;
+        foreach (segment_codes[k]) begin
+            unit_next = 11'(segment_codes[k]);
+            cycle(1);
+            check($sformatf("outside lock code %0d splits as %0d + %0d", segment_codes[k], unit_coarse, unit_count),
+                  unit_coarse == 11'(segment_split[k]) && int'(unit_count) == segment_codes[k] - segment_split[k]);
+        end
+
+        unit_next = 11'd1000;
+        cycle(1);
+        unit_hold = 1'b1;
+        ok = 1'b1;
+        for (int i = 1; i <= 4; i++) begin
+            unit_next = 11'(1000 + i);
+            cycle(1);
+            if (unit_coarse != 11'd996 || int'(unit_count) != 4 + i)
+                ok = 1'b0;
+        end
+        unit_next = 11'd1005;
+        cycle(1);
+        check($sformatf("in lock the count rises to 8 and code 1005 re-centres (%0d + %0d)", unit_coarse, unit_count),
+              ok && unit_coarse == 11'd1001 && unit_count == 4'd4);
+        for (int i = 1; i <= 4; i++) begin
+            unit_next = 11'(1005 - i);
+            cycle(1);
+            if (unit_coarse != 11'd1001 || int'(unit_count) != 4 - i)
+                ok = 1'b0;
+        end
+        unit_next = 11'd1000;
+        cycle(1);
+        check($sformatf("in lock the count falls to 0 and code 1000 re-centres (%0d + %0d)", unit_coarse, unit_count),
+              ok && unit_coarse == 11'd996 && unit_count == 4'd4);
+        unit_next = 11'd1190;
+        cycle(1);
+        check($sformatf("a band step of 190 re-centres in one cycle (%0d + %0d)", unit_coarse, unit_count),
+              unit_coarse == 11'd1186 && unit_count == 4'd4);
+        unit_next = 11'd5;
+        cycle(1);
+        unit_next = 11'd1;
+        cycle(1);
+        check($sformatf("in lock near code 0 the count takes the rest (%0d + %0d)", unit_coarse, unit_count),
+              unit_coarse == 11'd1 && unit_count == 4'd0);
+        unit_next = 11'd0;
+        cycle(1);
+        check($sformatf("in lock code 0 re-centres to coarse 0 (%0d + %0d)", unit_coarse, unit_count),
+              unit_coarse == 11'd0 && unit_count == 4'd0);
+
+        // A random walk of one code a cycle, with a drift of one code in 64 cycles
+        unit_next = 11'd1500;
+        cycle(1);
+        ok           = 1'b1;
+        recentres    = 0;
+        coarse_moves = 0;
+        for (int i = 0; i < 3000; i++) begin
+            code_before = int'(unit_coarse);
+            expected    = int'(unit_count) + (noise(1) + (i % 64 == 0 ? 1 : 0));
+            unit_next   = 11'(int'(unit_coarse) + expected);
+            cycle(1);
+            if (int'(unit_coarse) + int'(unit_count) != int'(unit_next) || unit_count > 4'd8)
+                ok = 1'b0;
+            if (expected >= 0 && expected <= 8) begin
+                if (int'(unit_coarse) != code_before)
+                    ok = 1'b0;
+            end else begin
+                recentres++;
+                if (unit_count != 4'd4)
+                    ok = 1'b0;
+            end
+            if (int'(unit_coarse) != code_before)
+                coarse_moves++;
+        end
+        check($sformatf("random walk in lock: nominal kept, count 0 to 8, %0d coarse moves for %0d re-centres",
+                        coarse_moves, recentres),
+              ok && recentres > 0 && coarse_moves == recentres);
+        unit_hold = 1'b0;
+
+        ok = 1'b1;
+        for (int i = 0; i < 200; i++) begin
+            unit_level = 21'(1200 * 1024 + 357 * i);
+            #0.5;
+            unit_next_code = unit_dsm_next;
+            cycle(1);
+            if (unit_dsm_code != unit_next_code)
+                ok = 1'b0;
+        end
+        check("the modulator's code is its next code of the cycle before", ok);
+
+        // Fine segment of the device in lock
+        start(1000, 16, 1'b0);
+        alternate(200);
+        code_before = int'(coarse);
+        ok = state == LOCKED;
+        for (int i = 0; i < 600; i++) begin
+            early = !early;
+            cycle(1);
+            if (int'(coarse) != code_before)
+                ok = 1'b0;
+        end
+        check($sformatf("coarse code %0d held over 600 locked cycles, count %0d", coarse, count), ok);
+        check($sformatf("nominal value is the modulator's code with a thermometer count in %0d cycles (%0d errors)",
+                        segment_cycles, segment_errors),
+              segment_cycles > 50000 && segment_errors == 0);
+        read(CODE_HIGH, data[0]);
+        check($sformatf("CODE_HIGH reads the count in bits 7 to 4 (%02h, count %0d)", data[0], count),
+              data[0][7:4] == count && data[0][2:0] == 3'(accumulator >> 18));
 
         // Icarus sets a failing exit status only through $fatal, Verilator in the final block.
 `ifndef VERILATOR

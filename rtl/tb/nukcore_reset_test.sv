@@ -7,7 +7,7 @@ module nukcore_reset_test;
 
     import nukcore_map::*;
 
-    localparam int OUTPUT_BITS = 39;
+    localparam int OUTPUT_BITS = 47;
 
     // ------------------------------------------------------------------------
     // Inputs and devices
@@ -38,8 +38,9 @@ module nukcore_reset_test;
         .reg_addr   (reg_addr),
         .reg_wdata  (reg_wdata),
         .reg_we     (reg_we),
-        .reg_rdata  (product_outputs[38:31]),
-        .code       (product_outputs[30:20]),
+        .reg_rdata  (product_outputs[46:39]),
+        .code       (product_outputs[38:28]),
+        .fine       (product_outputs[27:20]),
         .band       (product_outputs[19:16]),
         .icp        (product_outputs[15:11]),
         .m          (product_outputs[10:8]),
@@ -68,8 +69,9 @@ module nukcore_reset_test;
         .reg_addr   (reg_addr),
         .reg_wdata  (reg_wdata),
         .reg_we     (reg_we),
-        .reg_rdata  (override_outputs[38:31]),
-        .code       (override_outputs[30:20]),
+        .reg_rdata  (override_outputs[46:39]),
+        .code       (override_outputs[38:28]),
+        .fine       (override_outputs[27:20]),
         .band       (override_outputs[19:16]),
         .icp        (override_outputs[15:11]),
         .m          (override_outputs[10:8]),
@@ -126,8 +128,9 @@ module nukcore_reset_test;
             sample();
 
     function automatic string port_of(input int bit_index);
-        if (bit_index >= 31) return $sformatf("reg_rdata[%0d]", bit_index - 31);
-        if (bit_index >= 20) return $sformatf("code[%0d]", bit_index - 20);
+        if (bit_index >= 39) return $sformatf("reg_rdata[%0d]", bit_index - 39);
+        if (bit_index >= 28) return $sformatf("code[%0d]", bit_index - 28);
+        if (bit_index >= 20) return $sformatf("fine[%0d]", bit_index - 20);
         if (bit_index >= 16) return $sformatf("band[%0d]", bit_index - 16);
         if (bit_index >= 11) return $sformatf("icp[%0d]", bit_index - 11);
         if (bit_index >= 8)  return $sformatf("m[%0d]", bit_index - 8);
