@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
-* idac.spice   11-bit binary current DAC into the ring
+* idac.spice   11-bit binary DAC with an 8-unit fine segment
 * ----------------------------------------------------------------------------
-.subckt idac vdd vss nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout
+.subckt idac vdd vss nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 iout
 
 * ---- reference, 20 uA from nring ----------------------------------------------
 Nsource1     pref    nring   vss   vss  nmos_lvt  L=40n nfin=1   $ 10 uA a fin from nring
@@ -117,6 +118,82 @@ Nsw1         iout    code1   d1    vss  nmos_rvt  L=40n nfin=1   $ rvt, 0.01 LSB
 Nbit0_1      d0      nlo     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 1, lower segment
 Nsw0         iout    code0   d0    vss  nmos_rvt  L=40n nfin=1   $ rvt, 0.01 LSB of leakage at 125 C
 
+* ---- fine segment ------------------------------------------------------------
+* Each unit is two branches of four 20 nm gates on nlo, about one bit-0 device of
+* 40 nm, so eight gates share the unit's mismatch.
+Nfine7a1     f7a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine7a2     f7a1    nlo     f7a0    vss  nmos_lvt  L=20n nfin=1
+Nfine7a3     f7a2    nlo     f7a1    vss  nmos_lvt  L=20n nfin=1
+Nfine7a4     df7     nlo     f7a2    vss  nmos_lvt  L=20n nfin=1
+Nfine7b1     f7b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine7b2     f7b1    nlo     f7b0    vss  nmos_lvt  L=20n nfin=1
+Nfine7b3     f7b2    nlo     f7b1    vss  nmos_lvt  L=20n nfin=1
+Nfine7b4     df7     nlo     f7b2    vss  nmos_lvt  L=20n nfin=1
+Nswf7        iout    fine7   df7    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
+Nfine6a1     f6a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine6a2     f6a1    nlo     f6a0    vss  nmos_lvt  L=20n nfin=1
+Nfine6a3     f6a2    nlo     f6a1    vss  nmos_lvt  L=20n nfin=1
+Nfine6a4     df6     nlo     f6a2    vss  nmos_lvt  L=20n nfin=1
+Nfine6b1     f6b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine6b2     f6b1    nlo     f6b0    vss  nmos_lvt  L=20n nfin=1
+Nfine6b3     f6b2    nlo     f6b1    vss  nmos_lvt  L=20n nfin=1
+Nfine6b4     df6     nlo     f6b2    vss  nmos_lvt  L=20n nfin=1
+Nswf6        iout    fine6   df6    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
+Nfine5a1     f5a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine5a2     f5a1    nlo     f5a0    vss  nmos_lvt  L=20n nfin=1
+Nfine5a3     f5a2    nlo     f5a1    vss  nmos_lvt  L=20n nfin=1
+Nfine5a4     df5     nlo     f5a2    vss  nmos_lvt  L=20n nfin=1
+Nfine5b1     f5b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine5b2     f5b1    nlo     f5b0    vss  nmos_lvt  L=20n nfin=1
+Nfine5b3     f5b2    nlo     f5b1    vss  nmos_lvt  L=20n nfin=1
+Nfine5b4     df5     nlo     f5b2    vss  nmos_lvt  L=20n nfin=1
+Nswf5        iout    fine5   df5    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
+Nfine4a1     f4a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine4a2     f4a1    nlo     f4a0    vss  nmos_lvt  L=20n nfin=1
+Nfine4a3     f4a2    nlo     f4a1    vss  nmos_lvt  L=20n nfin=1
+Nfine4a4     df4     nlo     f4a2    vss  nmos_lvt  L=20n nfin=1
+Nfine4b1     f4b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine4b2     f4b1    nlo     f4b0    vss  nmos_lvt  L=20n nfin=1
+Nfine4b3     f4b2    nlo     f4b1    vss  nmos_lvt  L=20n nfin=1
+Nfine4b4     df4     nlo     f4b2    vss  nmos_lvt  L=20n nfin=1
+Nswf4        iout    fine4   df4    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
+Nfine3a1     f3a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine3a2     f3a1    nlo     f3a0    vss  nmos_lvt  L=20n nfin=1
+Nfine3a3     f3a2    nlo     f3a1    vss  nmos_lvt  L=20n nfin=1
+Nfine3a4     df3     nlo     f3a2    vss  nmos_lvt  L=20n nfin=1
+Nfine3b1     f3b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine3b2     f3b1    nlo     f3b0    vss  nmos_lvt  L=20n nfin=1
+Nfine3b3     f3b2    nlo     f3b1    vss  nmos_lvt  L=20n nfin=1
+Nfine3b4     df3     nlo     f3b2    vss  nmos_lvt  L=20n nfin=1
+Nswf3        iout    fine3   df3    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
+Nfine2a1     f2a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine2a2     f2a1    nlo     f2a0    vss  nmos_lvt  L=20n nfin=1
+Nfine2a3     f2a2    nlo     f2a1    vss  nmos_lvt  L=20n nfin=1
+Nfine2a4     df2     nlo     f2a2    vss  nmos_lvt  L=20n nfin=1
+Nfine2b1     f2b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine2b2     f2b1    nlo     f2b0    vss  nmos_lvt  L=20n nfin=1
+Nfine2b3     f2b2    nlo     f2b1    vss  nmos_lvt  L=20n nfin=1
+Nfine2b4     df2     nlo     f2b2    vss  nmos_lvt  L=20n nfin=1
+Nswf2        iout    fine2   df2    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
+Nfine1a1     f1a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine1a2     f1a1    nlo     f1a0    vss  nmos_lvt  L=20n nfin=1
+Nfine1a3     f1a2    nlo     f1a1    vss  nmos_lvt  L=20n nfin=1
+Nfine1a4     df1     nlo     f1a2    vss  nmos_lvt  L=20n nfin=1
+Nfine1b1     f1b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine1b2     f1b1    nlo     f1b0    vss  nmos_lvt  L=20n nfin=1
+Nfine1b3     f1b2    nlo     f1b1    vss  nmos_lvt  L=20n nfin=1
+Nfine1b4     df1     nlo     f1b2    vss  nmos_lvt  L=20n nfin=1
+Nswf1        iout    fine1   df1    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
+Nfine0a1     f0a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine0a2     f0a1    nlo     f0a0    vss  nmos_lvt  L=20n nfin=1
+Nfine0a3     f0a2    nlo     f0a1    vss  nmos_lvt  L=20n nfin=1
+Nfine0a4     df0     nlo     f0a2    vss  nmos_lvt  L=20n nfin=1
+Nfine0b1     f0b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
+Nfine0b2     f0b1    nlo     f0b0    vss  nmos_lvt  L=20n nfin=1
+Nfine0b3     f0b2    nlo     f0b1    vss  nmos_lvt  L=20n nfin=1
+Nfine0b4     df0     nlo     f0b2    vss  nmos_lvt  L=20n nfin=1
+Nswf0        iout    fine0   df0    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
+
 * ---- wire loads ----------------------------------------------------------------
 Cw_pref      pref    vss   {0.15f*wscale}
 Cw_nhi       nhi     vss   {0.15f*wscale}
@@ -133,4 +210,12 @@ Cw_d3        d3      vss   {0.15f*wscale}
 Cw_d2        d2      vss   {0.15f*wscale}
 Cw_d1        d1      vss   {0.15f*wscale}
 Cw_d0        d0      vss   {0.15f*wscale}
+Cw_df7       df7     vss   {0.15f*wscale}
+Cw_df6       df6     vss   {0.15f*wscale}
+Cw_df5       df5     vss   {0.15f*wscale}
+Cw_df4       df4     vss   {0.15f*wscale}
+Cw_df3       df3     vss   {0.15f*wscale}
+Cw_df2       df2     vss   {0.15f*wscale}
+Cw_df1       df1     vss   {0.15f*wscale}
+Cw_df0       df0     vss   {0.15f*wscale}
 .ends idac
