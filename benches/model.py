@@ -36,6 +36,8 @@ TARGET_HZ = 4.0e9
 BANDS = modelparams.BANDS
 CODES = modelparams.CODES
 CODE_BITS = 11
+FINE_UNITS = 8
+FINE_CENTRE = 4
 BAND_BITS = 4
 EDGE = 20e-12
 PROCESSES = 2
@@ -92,9 +94,9 @@ def oscillator_subckt(counter, vprop_source):
     counter_line = "Xdivcnt   vdd vss q m2 m1 m0 fb divcnt" if counter else "Cfb       fb vss {1f*wscale}"
     wires = ["nbias", "pbias", "nring", "vbp", "idac", "vprop", "osc", "q", "qb", "fb", "clk_out"]
     return f""".subckt model_osc vdd vss pd fast_start en {bits('band', BAND_BITS)} {bits('code', CODE_BITS)}
-+ m2 m1 m0 osc clk_out fb
++ {bits('fine', FINE_UNITS)} m2 m1 m0 osc clk_out fb
 Xbias     vdd vss pd fast_start nbias pbias nring vbp bias
-Xidac     vdd vss nring {bits('code', CODE_BITS)} idac idac
+Xidac     vdd vss nring {bits('code', CODE_BITS)} {bits('fine', FINE_UNITS)} idac idac
 Xring     vdd vss pd nring {bits('band', BAND_BITS)} idac vprop osc ring
 Xoutbuf   vdd vss en osc clk_out outbuf
 Cspine    clk_out vss 150f
@@ -123,9 +125,20 @@ def bit_sources(windows, prefix, count, field):
     return "\n".join(lines)
 
 
+def split_code(code):
+    """Coarse code and fine units of a nominal DAC value, as the logic drives them outside lock.
+
+    The count is held at 4 and the coarse code carries the rest, so near code 0 the count
+    takes what the coarse code cannot. Returns (coarse code, thermometer of the units).
+    """
+    coarse = max(code - FINE_CENTRE, 0)
+    return coarse, (1 << (code - coarse)) - 1
+
+
 def oscillator_deck(header, setup, windows, stop, max_step, counter=False, vprop_source="0", m_value=8,
                     saved=("v(osc)",)):
-    """windows: (start time, band, code) in time order."""
+    """windows: (start time, band, code) in time order, the code a nominal DAC value."""
+    split = [(start, band, *split_code(code)) for start, band, code in windows]
     # static controls tied to the rails; a kit driver on a pin that never moves only
     # adds a node on which ASAP7 can stall the time step
     statics = {"pd": "0", "fast_start": "vdd", "en": "vdd"}
@@ -150,12 +163,13 @@ Vdd       vdd     0  {{vdd}}
 Vstim     vstim   0  {{vdd}}
 
 * ---- band and code schedule -------------------------------------------------
-{bit_sources(windows, "band", BAND_BITS, 1)}
-{bit_sources(windows, "code", CODE_BITS, 2)}
+{bit_sources(split, "band", BAND_BITS, 1)}
+{bit_sources(split, "code", CODE_BITS, 2)}
+{bit_sources(split, "fine", FINE_UNITS, 3)}
 
 * The bias filters stay bypassed (fast_start high), which moves no DC level.
 Xcore     vdd 0 {statics['pd']} {statics['fast_start']} {statics['en']} {bits('band', BAND_BITS)} {bits('code', CODE_BITS)}
-+         {statics['m2']} {statics['m1']} {statics['m0']} osc clk_out fb model_osc
++         {bits('fine', FINE_UNITS)} {statics['m2']} {statics['m1']} {statics['m0']} osc clk_out fb model_osc
 
 {transient(saved, stop, max_step)}"""
 
@@ -670,7 +684,7 @@ Xcode     0 vstim 0 code_high INVx1_ASAP7_75t_R
 * ---- bias and the blocks that it feeds -------------------------------------------
 * The ring stays in power-down, since a running ring would need a step ten times finer.
 Xbias     vdd 0 pd fast_start nbias pbias nring vbp bias
-Xidac     vdd 0 nring code_high 0 0 0 0 0 0 0 0 0 0 idac idac
+Xidac     vdd 0 nring code_high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 idac idac
 Xring     vdd 0 ringpd nring 0 0 0 0 idac vbp osc ring
 Xcp       vdd 0 0 vdd 0 vdd 0 0 cp_en 0 0 0 0 0 nbias pbias vbp vbp cp
 Vsense    sense   half 0

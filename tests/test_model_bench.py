@@ -329,6 +329,25 @@ def test_every_bit_has_its_driver():
     assert "Vband3      bandin3 0 pwl(0 {0*vdd})" in text and "Vband2      bandin2 0 pwl(0 {1*vdd})" in text
 
 
+@pytest.mark.parametrize("code, coarse, units", [(1024, 1020, 0b1111), (2047, 2043, 0b1111), (5, 1, 0b1111),
+                                                 (3, 0, 0b111), (0, 0, 0)])
+def test_nominal_code_splits_with_four_units(code, coarse, units):
+    assert model.split_code(code) == (coarse, units)
+
+
+def test_fine_units_driven_as_a_thermometer():
+    windows = [(0.0, 10, 1320), (1e-9, 10, 2)]
+    text = model.oscillator_deck("header.spice", type("Setup", (), {"netlist": "n", "kit": "k"}), windows, 2e-9, 4e-12)
+    assert text.count("INVx1_ASAP7_75t_R") == model.BAND_BITS + model.CODE_BITS + model.FINE_UNITS
+    # the source is the complement: units 0 to 3 on, then units 0 and 1 alone
+    assert "Vfine3      finein3 0 pwl(0 {0*vdd} 1.000000e-09 {0*vdd} " in text
+    assert "Vfine1      finein1 0 pwl(0 {0*vdd})" in text
+    assert "Vfine4      finein4 0 pwl(0 {1*vdd})" in text
+    # coarse code 1316 has bit 2 set, where 1320 has not
+    assert "Vcode2      codein2 0 pwl(0 {0*vdd} 1.000000e-09 {0*vdd} " in text
+    assert "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 idac idac" in text
+
+
 DECK = "title\n.option klu rshunt=1e10 noopiter\n.ic v(osc)=0\n.save v(osc)\n.tran 1p 5.000000e-08 0 8.000e-12\n.end\n"
 
 OP_LOG = """Circuit: model bench

@@ -13,6 +13,8 @@ module nukcore_loop_bench;
     localparam real SETUP_LIMIT_NS = 10000.0;
     localparam real HOLD_NS        = 10000.0;
     localparam real ERROR_LIMIT_NS = 40000.0;
+    localparam real DRIFT_NS       = 96000.0;
+    localparam real DRIFT_LSB      = 16.0;
     localparam real CROSSOVER_HZ   = 4.0e6;
     localparam real TWO_PI         = 6.283185307179586;
 
@@ -79,6 +81,8 @@ module nukcore_loop_bench;
     );
 
     wire [10:0] code       = model.code;
+    wire [10:0] coarse     = model.coarse;
+    wire [7:0]  fine       = model.fine;
     wire [3:0]  band       = model.band;
     wire [4:0]  icp        = model.icp;
     wire [2:0]  m          = model.m;
@@ -100,7 +104,8 @@ module nukcore_loop_bench;
     wire [11:0] search_count = model.logic_core.searched;
 
     // Icarus misreads $isunknown of a concatenation, so a net is used.
-    wire [30:0] outputs_all = {code, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start, clk_out};
+    wire [38:0] outputs_all = {coarse, fine, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start,
+                               clk_out};
 
     // ------------------------------------------------------------------------
     // Checks
@@ -180,6 +185,73 @@ module nukcore_loop_bench;
 
     always @(negedge en)
         en_low_since = $realtime;
+
+    // Fine segment. The nominal value must be the modulator's code in every
+    // cycle, with a thermometer count of 0 to 8. In the states that hold the
+    // coarse code it may move only on a re-centre, a cycle in which the count
+    // would have left 0 to 8, and the count is then 4 (or the code itself
+    // below code 4). The hold of the edge just passed was sampled half a
+    // cycle before it.
+    int          segment_cycles      = 0;
+    int          segment_errors      = 0;
+    int          first_segment_error = -1;
+    int          recentre_errors     = 0;
+    int          coarse_moves        = 0;
+    int          recentres           = 0;
+    int          largest_step        = 0;
+    bit          segment_valid       = 1'b0;
+    logic        last_hold           = 1'b0;
+    logic [10:0] last_code           = '0;
+    logic [10:0] last_coarse         = '0;
+    int          last_count          = 0;
+    logic [3:0]  last_band_segment   = '0;
+    logic [3:0]  last_state_segment  = START;
+
+    wire [3:0]  count = 4'($countones(fine));
+
+    always @(negedge ref_clk) begin
+        int  reached;
+        bit  needed;
+        bit  moved;
+        bit  steady;
+
+        steady             = state == LOCKED && last_state_segment == LOCKED && band == last_band_segment;
+        last_band_segment  = band;
+        last_state_segment = state;
+        if (rst_n === 1'b1 && model.logic_core.driving === 1'b1) begin
+            segment_cycles++;
+            if (code !== model.logic_core.integral_code || count > 4'd8 ||
+                    fine !== 8'((16'd1 << count) - 16'd1)) begin
+                if (segment_errors == 0)
+                    first_segment_error = segment_cycles;
+                segment_errors++;
+            end
+            if (segment_valid && last_hold === 1'b1) begin
+                reached = last_count + int'(code) - int'(last_code);
+                needed  = reached < 0 || reached > 8;
+                moved   = coarse != last_coarse;
+                if (moved)
+                    coarse_moves++;
+                if (needed)
+                    recentres++;
+                if (moved != needed || (moved && count != 4'd4 && coarse != '0))
+                    recentre_errors++;
+                if (steady) begin
+                    if (int'(code) - int'(last_code) > largest_step)
+                        largest_step = int'(code) - int'(last_code);
+                    if (int'(last_code) - int'(code) > largest_step)
+                        largest_step = int'(last_code) - int'(code);
+                end
+            end
+            segment_valid = 1'b1;
+            last_hold     = model.logic_core.segment_hold;
+            last_code     = code;
+            last_coarse   = coarse;
+            last_count    = int'(count);
+        end else begin
+            segment_valid = 1'b0;
+        end
+    end
 
     // clk_out may finish the pulses already inside the outbuf retiming flops.
     always @(posedge clk_out) begin
@@ -581,6 +653,9 @@ module nukcore_loop_bench;
         bit  locked;
         int  drops;
         int  raises;
+        int  moves;
+        int  needed;
+        int  errors;
         real began;
         logic [4:0] last_gear;
 
@@ -592,6 +667,9 @@ module nukcore_loop_bench;
             drops     = 0;
             raises    = 0;
             last_gear = gear;
+            moves     = coarse_moves;
+            needed    = recentres;
+            errors    = recentre_errors;
             began     = $realtime;
             while (locked && $realtime - began < HOLD_NS) begin
                 @(negedge ref_clk);
@@ -604,6 +682,10 @@ module nukcore_loop_bench;
             check($sformatf("flag_held_n%0d", 2 * modulus), locked && drops == 0 && state == LOCKED,
                   $sformatf("lock flag low in %0d cycles of %0.0f us after the first lock, %0d gear raises, state %0d",
                             drops, 1.0e-3 * HOLD_NS, raises, state));
+            check($sformatf("fine_hold_n%0d", 2 * modulus), locked && recentre_errors == errors
+                  && coarse_moves - moves == recentres - needed,
+                  $sformatf("%0d coarse code moves for %0d re-centres in %0.0f locked cycles, coarse %0d count %0d",
+                            coarse_moves - moves, recentres - needed, HOLD_NS / REF_PERIOD_NS, coarse, count));
             noise = 1'b1;
         end
     endtask
@@ -748,6 +830,9 @@ module nukcore_loop_bench;
         int   searches;
         int   exits;
         int   drops;
+        int   moves;
+        int   needed;
+        int   errors;
         real  began;
         logic last_lock;
 
@@ -757,6 +842,9 @@ module nukcore_loop_bench;
         if (!locked)
             return;
 
+        moves     = coarse_moves;
+        needed    = recentres;
+        errors    = recentre_errors;
         searches  = search_entries;
         exits     = locked_exits;
         drops     = 0;
@@ -772,6 +860,51 @@ module nukcore_loop_bench;
               && en === 1'b1,
               $sformatf("lost %b, %0d searches, %0d exits from LOCKED, %0d lock flag drops", lost_sticky,
                         search_entries - searches, locked_exits - exits, drops));
+        check("fine_locked_100us", recentre_errors == errors && coarse_moves - moves == recentres - needed,
+              $sformatf("%0d coarse code moves for %0d re-centres with the budgeted ring jitter",
+                        coarse_moves - moves, recentres - needed));
+    endtask
+
+    // A slow drift of the ring in lock, DRIFT_LSB over DRIFT_NS through the
+    // model's temperature term, must be followed by re-centres alone.
+    task automatic drift_case();
+        bit   locked;
+        int   moves;
+        int   needed;
+        int   errors;
+        int   drops;
+        int   first_code;
+        real  began;
+        real  rate;
+
+        restore_parameters();
+        power_up(8);
+        setup_lock("drift", 8, locked);
+        if (!locked)
+            return;
+        cycles(64);
+
+        rate = DRIFT_LSB * (ring_hz[band][1] - ring_hz[band][0]) / 1024.0 / ring_hz[band][1]
+               / drift_temp_per_k / DRIFT_NS;
+        moves        = coarse_moves;
+        needed       = recentres;
+        errors       = recentre_errors;
+        largest_step = 0;
+        drops        = 0;
+        first_code   = int'(code);
+        began        = $realtime;
+        while ($realtime - began < DRIFT_NS) begin
+            @(negedge ref_clk);
+            temperature_k = rate * ($realtime - began);
+            if (lock !== 1'b1 || state != LOCKED)
+                drops++;
+        end
+        check("fine_drift", drops == 0 && recentres - needed >= 2 && recentre_errors == errors
+              && coarse_moves - moves == recentres - needed && largest_step <= 2,
+              $sformatf("code %0d to %0d over %0.0f us, %0d coarse moves for %0d re-centres, largest step %0d LSB, lock or LOCKED missing in %0d cycles",
+                        first_code, code, 1.0e-3 * DRIFT_NS, coarse_moves - moves, recentres - needed, largest_step,
+                        drops));
+        temperature_k = 0.0;
     endtask
 
     task automatic power_down_cases();
@@ -967,9 +1100,16 @@ module nukcore_loop_bench;
         if (only == "" || only == "divide")   divide_cases();
         if (only == "" || only == "slip")     slip_cases();
         if (only == "" || only == "jitter")   jitter_case();
+        if (only == "" || only == "drift")    drift_case();
         if (only == "" || only == "power")    power_down_cases();
         if (only == "" || only == "register") register_cases();
 
+        check("fine_nominal", segment_errors == 0,
+              $sformatf("nominal value other than the modulator's code, or no thermometer of 0 to 8, in %0d of %0d cycles (first %0d)",
+                        segment_errors, segment_cycles, first_segment_error));
+        check("fine_recentre_only", recentre_errors == 0,
+              $sformatf("%0d coarse code moves for %0d re-centres where the coarse code is held, %0d wrong",
+                        coarse_moves, recentres, recentre_errors));
         check("no_unknown_outputs", unknown_cycles == 0,
               $sformatf("outputs unknown in %0d cycles after the first release", unknown_cycles));
         check("enable_low_in_calibration", enable_violations == 0,
