@@ -86,10 +86,14 @@ Aout    [early_d pfd_d] [early pfd_early] beh_dac
 * ----------------------------------------------------------------------------
 * idac
 * ----------------------------------------------------------------------------
-.subckt idac vdd vss nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iout
+* The fine units count one LSB each, so the stand-in follows the nominal value.
+.subckt idac vdd vss nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 iout
 Bcode   code    vss  V = (1024*v(code10,vss) + 512*v(code9,vss) + 256*v(code8,vss) + 128*v(code7,vss)
 +                         + 64*v(code6,vss) + 32*v(code5,vss) + 16*v(code4,vss) + 8*v(code3,vss)
-+                         + 4*v(code2,vss) + 2*v(code1,vss) + v(code0,vss))/{vdd}
++                         + 4*v(code2,vss) + 2*v(code1,vss) + v(code0,vss)
++                         + v(fine7,vss) + v(fine6,vss) + v(fine5,vss) + v(fine4,vss)
++                         + v(fine3,vss) + v(fine2,vss) + v(fine1,vss) + v(fine0,vss))/{vdd}
 Bsink   iout    vss  I = {fit_idac_c0} + v(code)/2047*({fit_idac_c2047} - {fit_idac_c0})
 .ends idac
 

@@ -55,6 +55,8 @@ TRANSISTOR_PHASE_ERROR  = 100e-12
 TRANSISTOR_CORNERS      = ("tt",)
 PRESET_GEAR             = 16        # finest gear, where the integral path sits after acquisition
 FRACTION_BITS           = 10
+FINE_UNITS              = 8
+FINE_CENTRE             = 4         # count of fine units that the logic holds outside lock
 R_PROP                  = 5e3       # pump resistor to vbp, times rscale
 MODEL_STEP_AT           = 0.6e-6
 BALANCE_REF_DELAY       = 2e-9
@@ -132,16 +134,40 @@ def bits(prefix, count):
 
 
 LOGIC_INPUTS  = "refb rstsrc fb early pfd_early"
-LOGIC_OUTPUTS = (f"{bits('code', 11)} {bits('band', 4)} {bits('icp', 5)} {bits('m', 3)} "
+LOGIC_OUTPUTS = (f"{bits('code', 11)} {bits('fine', FINE_UNITS)} {bits('band', 4)} {bits('icp', 5)} {bits('m', 3)} "
                  "cp_en force_up force_dn en lock bias_pd fast_start")
 
 
-def output_levels(band, code, icp):
+def split_code(code, coarse=None):
+    """Coarse code and count of fine units of a nominal DAC value.
+
+    Without coarse the split is the logic's outside lock and after reset: the count at 4,
+    or the whole value below code 4. With coarse the count carries the rest, as in lock.
+    """
+    if coarse is None:
+        coarse = max(code - FINE_CENTRE, 0)
+    count = code - coarse
+    if not 0 <= count <= FINE_UNITS:
+        sys.exit(f"loop: code {code} needs {count} fine units over coarse code {coarse}")
+    return coarse, count
+
+
+def output_levels(band, code, icp, coarse=None):
     """Each logic output's level while the logic is held in reset (its override values)."""
-    levels = {}
-    for name, value, width in (("code", code, 11), ("band", band, 4), ("icp", icp, 5), ("m", M_VALUE - 1, 3)):
+    coarse, count = split_code(code, coarse)
+    levels = {f"fine{index}": int(index < count) for index in range(FINE_UNITS)}
+    for name, value, width in (("code", coarse, 11), ("band", band, 4), ("icp", icp, 5), ("m", M_VALUE - 1, 3)):
         levels |= {f"{name}{index}": (value >> index) & 1 for index in range(width)}
     return levels | {"cp_en": 0, "force_up": 0, "force_dn": 0, "en": 1, "lock": 0, "bias_pd": 0, "fast_start": 0}
+
+
+def nominal_codes(wave, ref_times, vdd):
+    """The DAC's nominal value in each cycle, coarse code plus the count of fine units."""
+    codes = rows.dac_codes(wave, ref_times, vdd, T_REF)
+    instants = np.asarray(ref_times, dtype=float) + rows.SIGN_SAMPLE * T_REF
+    for index in range(FINE_UNITS):
+        codes = codes + rows.sample_levels(wave.time, wave[f"v(fine{index})"], instants, vdd)
+    return codes
 
 
 def held_outputs(levels):
@@ -159,7 +185,8 @@ def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial,
         reset_line = "Vrst      rstsrc  0  0"
     else:
         reset_line = f"Vrst      rstsrc  0  pwl(0 0 {reset_release:.9e} 0 {reset_release + 20e-12:.9e} {{vdd}})"
-    controls = f"bias_pd fast_start en cp_en force_up force_dn {bits('icp', 5)} {bits('band', 4)} {bits('code', 11)} {bits('m', 3)}"
+    controls = (f"bias_pd fast_start en cp_en force_up force_dn {bits('icp', 5)} {bits('band', 4)} {bits('code', 11)} "
+                f"{bits('fine', FINE_UNITS)} {bits('m', 3)}")
     return f"""* nukcoreclock closed loop
 .include {header}
 {open_divider(open_fb) if open_fb is not None else ""}
@@ -463,12 +490,12 @@ echo "vbp_shift_v = $&vbp_shift"
     return charge, vbp
 
 
-def balance_run(folder, setup, initial, band, code, icp, delay):
+def balance_run(folder, setup, initial, band, code, icp, delay, coarse):
     """One open-loop run: (code, fb skew at the detector pins, ring frequency, early level)."""
     vdd = setup[3]
     stop = BALANCE_REF_DELAY + BALANCE_CYCLES * T_REF
     text = deck(setup, None, BALANCE_REF_DELAY, None, stop, ["v(refb)", "v(fb)", "v(early)", "v(xcore.xring.ctl)"],
-                output_levels(band, code, icp) | {"cp_en": 1}, initial, open_fb=delay)
+                output_levels(band, code, icp, coarse) | {"cp_en": 1}, initial, open_fb=delay)
     wave = simulate(folder, text, 20)
     try:
         refb = edges.rising_edges(wave.time, wave["v(refb)"], vdd / 2)
@@ -491,7 +518,9 @@ def balance(folder, setup, initial, band, code, icp, ref_path, flip):
 
     Open-loop runs put fb BALANCE_SPAN either side of the BBPD's flip skew at the
     detector pins, and a third one runs the next code, since the DAC's step at a code
-    differs from its mean slope by up to 10 %. Each gives the skew it reached and the
+    differs from its mean slope by up to 10 %. The coarse code is the one that the logic
+    holds in lock, code less 4, so the next code switches one more fine unit, the step that
+    the delta-sigma takes in lock. Each gives the skew it reached and the
     ring's mean frequency over its last two cycles, read from the stand-in's control
     node (1 GHz a volt). The pump, bias, DAC and detectors stay on transistors, so vprop
     carries its real mean and ripple.
@@ -499,12 +528,14 @@ def balance(folder, setup, initial, band, code, icp, ref_path, flip):
     def delay(target, stage):
         return BALANCE_REF_DELAY + REF_EDGE / 2 + ref_path + target - stage - 5e-12
 
-    first = balance_run(folder / "balance0", setup, initial, band, code, icp, delay(flip - BALANCE_SPAN, FB_STAGE_DELAY))
+    coarse = split_code(code)[0]
+    first = balance_run(folder / "balance0", setup, initial, band, code, icp, delay(flip - BALANCE_SPAN, FB_STAGE_DELAY),
+                        coarse)
     # the later runs place fb by the output cells' delay that the first one showed
     stage = FB_STAGE_DELAY + first[1] - (flip - BALANCE_SPAN)
     with ThreadPoolExecutor(max_workers=2) as pool:
         later = [pool.submit(balance_run, folder / f"balance{index}", setup, initial, band, code + index - 1, icp,
-                             delay(flip + BALANCE_SPAN, stage)) for index in (1, 2)]
+                             delay(flip + BALANCE_SPAN, stage), coarse) for index in (1, 2)]
         return [first] + [run.result() for run in later]
 
 
@@ -623,7 +654,8 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     main_folder = folder / "main"
     library = build_logic(main_folder, band, start_code, fraction, icp)
     saved = ["v(refb)", "v(fb)", "v(clk_out)", "i(vdd)", "v(xcore.vprop)", "v(xcore.osc)", "v(lock)", "v(cp_en)",
-             "v(early)", "v(pfd_early)"] + [f"v(code{index})" for index in range(11)]
+             "v(early)", "v(pfd_early)"] + [f"v(code{index})" for index in range(11)] + \
+            [f"v(fine{index})" for index in range(FINE_UNITS)]
     text = deck(setup, library, ref_delay, reset_release, stop, saved, output_levels(band, start_code, icp), initial)
     wave = simulate(main_folder, text, minutes)
     cpu = sum(float(path.read_text()) for path in folder.rglob("cpu_s.txt"))
@@ -720,7 +752,7 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     try:
         transistors = edges.correction(wave, ref="v(refb)", fb="v(fb)", out="v(clk_out)", supply="i(vdd)", vdd=vdd,
                                        fref=F_REF, start=start, cycles=TRANSISTOR_CYCLES)
-        codes = rows.dac_codes(wave, transistors["ref_times"], vdd, T_REF)
+        codes = nominal_codes(wave, transistors["ref_times"], vdd)
     except edges.MeasureError as error:
         sys.exit(f"loop: transistor run: {error}")
     print_figures(figures, PRESET_FIGURES + ["pump_shift_mhz"], "_transistors")

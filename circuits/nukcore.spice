@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 
 .subckt nukcore vdd vss ref_clk pd fast_start en cp_en force_up force_dn icp4 icp3 icp2 icp1 icp0
-+ band3 band2 band1 band0 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 m2 m1
-+ m0 clk_out fb refb early pfd_early
++ band3 band2 band1 band0 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 m2 m1 m0 clk_out fb refb early pfd_early
 
 * ---- control drivers ----------------------------------------------------------
 * Every control bit from the logic reaches its block through a kit buffer.
@@ -34,6 +34,14 @@ Xdrv_code3      vss vdd code3      code3_d      BUFx2_ASAP7_75t_R
 Xdrv_code2      vss vdd code2      code2_d      BUFx2_ASAP7_75t_R
 Xdrv_code1      vss vdd code1      code1_d      BUFx2_ASAP7_75t_R
 Xdrv_code0      vss vdd code0      code0_d      BUFx2_ASAP7_75t_R
+Xdrv_fine7      vss vdd fine7      fine7_d      BUFx2_ASAP7_75t_R
+Xdrv_fine6      vss vdd fine6      fine6_d      BUFx2_ASAP7_75t_R
+Xdrv_fine5      vss vdd fine5      fine5_d      BUFx2_ASAP7_75t_R
+Xdrv_fine4      vss vdd fine4      fine4_d      BUFx2_ASAP7_75t_R
+Xdrv_fine3      vss vdd fine3      fine3_d      BUFx2_ASAP7_75t_R
+Xdrv_fine2      vss vdd fine2      fine2_d      BUFx2_ASAP7_75t_R
+Xdrv_fine1      vss vdd fine1      fine1_d      BUFx2_ASAP7_75t_R
+Xdrv_fine0      vss vdd fine0      fine0_d      BUFx2_ASAP7_75t_R
 Xdrv_m2         vss vdd m2         m2_d         BUFx2_ASAP7_75t_R
 Xdrv_m1         vss vdd m1         m1_d         BUFx2_ASAP7_75t_R
 Xdrv_m0         vss vdd m0         m0_d         BUFx2_ASAP7_75t_R
@@ -52,7 +60,7 @@ Xcp         vdd vss up upb dn dnb force_up_d force_dn_d cp_en_d icp4_d icp3_d ic
 * ---- integral path detector ---------------------------------------------------
 Xbbpd       vdd vss refb fb dn early pfd_early bbpd
 Xidac       vdd vss nring code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d
-+ code1_d code0_d idac idac
++ code1_d code0_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d idac idac
 
 * ---- oscillator and output ----------------------------------------------------
 Xring       vdd vss pd_d nring band3_d band2_d band1_d band0_d idac vprop osc ring
@@ -107,6 +115,14 @@ Cw_code3_d      code3_d      vss {1f*wscale}
 Cw_code2_d      code2_d      vss {1f*wscale}
 Cw_code1_d      code1_d      vss {1f*wscale}
 Cw_code0_d      code0_d      vss {1f*wscale}
+Cw_fine7_d      fine7_d      vss {1f*wscale}
+Cw_fine6_d      fine6_d      vss {1f*wscale}
+Cw_fine5_d      fine5_d      vss {1f*wscale}
+Cw_fine4_d      fine4_d      vss {1f*wscale}
+Cw_fine3_d      fine3_d      vss {1f*wscale}
+Cw_fine2_d      fine2_d      vss {1f*wscale}
+Cw_fine1_d      fine1_d      vss {1f*wscale}
+Cw_fine0_d      fine0_d      vss {1f*wscale}
 Cw_m2_d         m2_d         vss {1f*wscale}
 Cw_m1_d         m1_d         vss {1f*wscale}
 Cw_m0_d         m0_d         vss {1f*wscale}

@@ -176,7 +176,8 @@ def mirror_deck(with_idac, vnring=None):
              "Nnr2      nr2     nr2     0       0     nmos_lvt L=40n nfin=20"]
     controls = []
     if with_idac:
-        # Kit inverters drive the code pins: vss in gives code 2047, vdd gives code 0.
+        # Kit inverters drive the code pins: vss in gives code 2047, vdd gives code 0. The
+        # fine units stay off, so the end points are those of the binary part alone.
         lines += ["", "* ---- DAC at codes 0 and 2047 ----------------------------------------------------",
                   "Vlow      lowin   0       0",
                   "Vhigh     highin  0       {vdd}",
@@ -188,7 +189,7 @@ def mirror_deck(with_idac, vnring=None):
                 lines.append(f"Xinv_{pin:<8} 0 vdd {source} {pin} INVx1_ASAP7_75t_R")
                 lines.append(f"Cl_{pin:<11} {pin} 0 {{1f*wscale}}")
                 pins.append(pin)
-            lines.append(f"Xdac_{count}  vdd 0 dacgate {' '.join(pins)} out_{count} idac")
+            lines.append(f"Xdac_{count}  vdd 0 dacgate {' '.join(pins)} {' '.join(['0'] * 8)} out_{count} idac")
             lines.append(f"Vout_{count} vdd out_{count} {VSUM_DROP}")
             lines.append(f"Cl_out_{count} out_{count} 0 {{1f*wscale}}")
         controls = ["let idac_c0 = 1e6*i(vout_c0)", "let idac_c2047 = 1e6*i(vout_c2047)",

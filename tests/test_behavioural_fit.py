@@ -280,3 +280,23 @@ def test_bench_defaults_give_way_to_the_corner():
     assert ".param rload=5k" in text
     assert f".include {fit.ROOT}/circuits/cp.spice" in text
     assert text.startswith("cp bench\n")
+
+
+def subckt_ports(text, name):
+    """Port names of .subckt name, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", joined)
+    assert found, f"no .subckt {name}"
+    return found[1].split()
+
+
+def test_dac_instances_match_the_dac_ports():
+    ports = subckt_ports((ROOT / "circuits/idac.spice").read_text(), "idac")
+    assert ports[-9:-1] == [f"fine{index}" for index in range(7, -1, -1)]
+    deck = fit.mirror_deck(True)
+    for count in ("c0", "c2047"):
+        line = next(line for line in deck.split("\n") if line.startswith(f"Xdac_{count}"))
+        assert len(line.split()) == len(ports) + 2
+        assert line.split()[-10:-2] == ["0"] * 8
+    stand_in = subckt_ports((ROOT / "benches/behavioural.spice").read_text(), "idac")
+    assert stand_in == ports
