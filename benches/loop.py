@@ -134,7 +134,8 @@ def bits(prefix, count):
 
 
 LOGIC_INPUTS  = "refb rstsrc fb early pfd_early"
-LOGIC_OUTPUTS = (f"{bits('code', 11)} {bits('fine', FINE_UNITS)} {bits('band', 4)} {bits('icp', 5)} {bits('m', 3)} "
+# The library lists the fine units' vector ahead of the others (rtl/nukcore_cosim.sv).
+LOGIC_OUTPUTS = (f"{bits('fine', FINE_UNITS)} {bits('code', 11)} {bits('band', 4)} {bits('icp', 5)} {bits('m', 3)} "
                  "cp_en force_up force_dn en lock bias_pd fast_start")
 
 

@@ -3,9 +3,12 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// vlnggen reorders the ports of the top module, so every pin goes through
-// exactly one input and one output vector, each listed MSB first in the
-// d_cosim instance. The presets are fixed when the library is built.
+// vlnggen lists the ports of the top module in Verilator's order, by width
+// class, so every pin goes through one input vector and two output vectors,
+// each listed MSB first in the d_cosim instance. Its shim reads an output bit
+// with an int shift, so no vector may be wider than 32 bits, and the fine
+// units have their own. The library lists fine_out ahead of digital_out, which
+// rtl.mk checks. The presets are fixed when the library is built.
 // Automatic relock is off, so a bench run never leaves the closed loop.
 module nukcore_cosim #(
     parameter int PRESET_BAND     = 8,
@@ -17,7 +20,8 @@ module nukcore_cosim #(
     parameter int PRESET_EN       = 1
 ) (
     input  logic [4:0]  digital_in,
-    output logic [37:0] digital_out
+    output logic [29:0] digital_out,
+    output logic [7:0]  fine_out
 );
 
     localparam logic [7:0] CONTROL = {3'b000, PRESET_EN != 0, 4'b1001};
@@ -69,7 +73,8 @@ module nukcore_cosim #(
         .fast_start (fast_start)
     );
 
-    assign digital_out = {code, fine, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start};
+    assign digital_out = {code, band, icp, m, cp_en, force_up, force_dn, en, lock, bias_pd, fast_start};
+    assign fine_out    = fine;
 
     // The register port is tied off, so its read data is not needed.
     logic unused;

@@ -65,11 +65,14 @@ cosim: $(COSIM_PATH)/nukcore_cosim.so
 
 # vlnggen names its library after the first .v file, so with .sv sources it
 # writes ".so" and the rule renames it. It can quit with status 0 on an error,
-# so the rule checks that the library exists.
+# so the rule checks that the library exists, and that it lists the wrapper's
+# two output vectors in the order that the decks expect.
 $(COSIM_PATH)/nukcore_cosim.so: $(RTL_SOURCES) $(RTL_COSIM) $(COSIM_PATH)/nukcore_cosim.presets
 	rm -rf $(COSIM_PATH)/_obj_dir $(COSIM_PATH)/.so $@
 	cd $(COSIM_PATH) && $(NGSPICE) vlnggen -- $(COSIM_FLAGS) $(RTL_SOURCES) $(RTL_COSIM) >vlnggen.log 2>&1
 	@test -f $(COSIM_PATH)/.so || { echo "rtl.mk: vlnggen failed, see $(COSIM_PATH)/vlnggen.log"; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' $(COSIM_PATH)/_obj_dir/outputs.h | tr '\n' ' ')" = \
+	    "fine_out digital_out " || { echo "rtl.mk: the library lists its outputs in another order"; exit 1; }
 	mv $(COSIM_PATH)/.so $@
 
 # Rewritten only when the presets change, so the library is rebuilt only then

@@ -86,7 +86,8 @@ module nukcore_logic_tb;
 
     // Co-simulation wrapper with its own presets
     logic        cosim_rst_n = 1'b0;
-    logic [37:0] cosim_out;
+    logic [29:0] cosim_out;
+    logic [7:0]  cosim_fine;
 
     nukcore_cosim #(
         .PRESET_BAND     (5),
@@ -98,10 +99,11 @@ module nukcore_logic_tb;
         .PRESET_EN       (1)
     ) cosim (
         .digital_in  ({ref_clk, cosim_rst_n, fb, early, pfd_early}),
-        .digital_out (cosim_out)
+        .digital_out (cosim_out),
+        .fine_out    (cosim_fine)
     );
 
-    wire [10:0] cosim_code       = cosim_out[37:27] + 11'($countones(cosim_out[26:19]));
+    wire [10:0] cosim_code       = cosim_out[29:19] + 11'($countones(cosim_fine));
     wire [3:0]  cosim_band       = cosim_out[18:15];
     wire [4:0]  cosim_icp        = cosim_out[14:10];
     wire [2:0]  cosim_m          = cosim_out[9:7];
