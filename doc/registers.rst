@@ -80,7 +80,8 @@ read-write pairs at 0x3 to 0x9 it is the reset value of the override register.
      - rw
      - RESET_CODE[10:8] (4)
      - [2:0] read: accumulator bits 20 to 18 (code bits 10 to 8). Write:
-       override code bits 10 to 8.
+       override code bits 10 to 8. [7:4] read only: count of fine units on
+       (0 to 8), section 6
    * - 0x6
      - CODE_LOW
      - rw
@@ -146,8 +147,8 @@ separately from the values that they read back. A written override value is used
 at the next start with CONTROL.override set, so a write does not disturb a running
 loop.
 
-The accumulator and gear read-back is held while reg_addr points at any address
-from 0x5 to 0x9. Reading 0x5 to 0x9 in consecutive cycles therefore returns one
+The accumulator, count and gear read-back is held while reg_addr points at any
+address from 0x5 to 0x9. Reading 0x5 to 0x9 in consecutive cycles therefore returns one
 consistent set, taken one cycle before the first of those addresses was applied.
 
 3. CONTROL
@@ -368,3 +369,21 @@ approximation absorbs, and changes the step of a raise by the same fraction.
 
 Note that a write of LOCK_RANGE sets both fields, so software that changes the
 tolerance must write the DAC LSB with it.
+
+6. DAC code and fine count
+==========================
+
+The DAC is driven as a coarse binary code (code[10:0]) and a fine segment of
+eight equal units of one LSB (fine[7:0], thermometer coded), and its nominal
+value is the coarse code plus the count of units on. The code registers hold
+the nominal value throughout. CODE_HIGH, CODE_LOW and the fraction registers
+read the integral accumulator, whose integer part the delta-sigma turns into
+the nominal value, and an override written there loads the accumulator. The
+split of the nominal value into coarse code and count is the logic's own, so no
+register sets it.
+
+CODE_HIGH[7:4] reads the count. Outside lock it is 4, or the nominal value
+itself below code 4. In lock it moves from 0 to 8 with the delta-sigma, and the
+coarse code is the modulator's code less the count. The count is held with the
+accumulator (section 2), but the modulator's carry can make the nominal value
+one more than the accumulator's integer part in the cycle that was held.

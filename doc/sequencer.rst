@@ -245,6 +245,25 @@ The rules below apply in LOCKED.
    the flag stays set and the raise is counted in GEAR[7:5] (register map,
    section 4).
 
+The DAC's nominal value is its coarse code plus the count of fine units on, and
+it equals the delta-sigma's output in every cycle. Outside lock the count is held
+at 4 and the coarse code carries the rest (below code 4 the coarse code is 0 and
+the count is the code). The coarse code is held in LOCKED and in the finest gear
+of ACQUIRE, and the delta-sigma then moves only the count. When the count would
+leave 0 to 8, the coarse code is re-centred on the same edge, so that the count
+returns to 4 and the nominal value is unchanged. A band step in lock moves the
+nominal value by BAND_STEP x 4 LSB and re-centres in the same way. Gear raises
+in LOCKED keep the hold, since their steps are still a small fraction of an LSB.
+
+The finest gear of ACQUIRE is included because there the code moves by one step
+around a level that changes by 1/1024 LSB a cycle, exactly as in LOCKED. An
+override start (the loop bench's settling run) is in that gear from its first
+cycle, and the lock detector's window then sees the code as lock will hold it.
+Every coarser gear of ACQUIRE, the held gear 10 after the approximation,
+RELOCK_DIVIDE and PREDICT keep the count at 4, since the coarse part is meant to
+move in acquisition. The split changes between the two ways without moving the
+nominal value, because both are taken from the modulator's next code.
+
 A loss of lock sets the sticky bit in STATUS. With automatic relock the band search
 restarts at once with en low, followed by the trim and the hand-over. Without it
 the loop stays closed in ACQUIRE with en unchanged.
@@ -367,6 +386,7 @@ its 32 cycles, because the bias would otherwise settle through its nring filter
 in milliseconds. The pump is not boosted in an override start. After reset this load falls on the third rising ref_clk edge after rst_n
 rises, and the first integral step on the fourth. While rst_n is low the outputs
 show the reset values of the override registers with cp_en, force_up, force_dn,
-bias_pd and fast_start low. en follows CONTROL.override_en until the first lock.
+bias_pd and fast_start low, the reset code split as outside lock (coarse code
+RESET_CODE - 4 and four fine units). en follows CONTROL.override_en until the first lock.
 The search, the trim and their error states are never entered from an override
 start, unless automatic relock is on and the loop loses lock or does not lock.

@@ -12,7 +12,7 @@ Timing blocks are XSPICE digital models behind `adc_bridge` inputs (threshold vd
 | pfd | two `d_dff` with an AND reset that rises after 30 ps | none |
 | cp | current of code times unit, steered by (up or force_up) minus (dn or force_dn) and gated by en, into 5 kOhm·rscale to vbp and 0.8 pF·cscale | unit current |
 | bbpd | `d_dff` samplers of fb and of dn on the ref edge, answering 100 ps after it | none |
-| idac | sink from iout, linear in the code between the two end points | currents at codes 0 and 2047 |
+| idac | sink from iout, linear in the nominal value (coarse code plus the fine units on) between the two end points | currents at codes 0 and 2047 |
 | ring | `d_osc` whose frequency is the band's line between codes 0 and 2047, set by the current drawn from the summing node, plus Kp·(vprop − vbp). The summing node is held at a fixed drop below vdd | 16 band lines, Kp |
 | div2 | `d_fdiv` by 2 | none |
 | divcnt | one `d_fdiv` for each M from 4 to 8, the output picked by m[2:0], high for floor(M/2) input cycles, then divcnt's own output stage on kit cells (an INVx1 for the retiming flip-flop's QN and the NAND2x1) | none |
@@ -24,7 +24,7 @@ The kit cells of the top level (BUFx2 control drivers, the BUFx4 reference buffe
 
 ## 2. Fit
 
-`python3 benches/behavioural_fit.py --corner tt` writes `benches/behavioural_fit_tt.spice`, whose first line names the runs that it comes from. It runs the benches below at the corner through `spicerun`, and a small deck of its own with the reference diodes at 1.0 and 1.1 times their current and the DAC at codes 0 and 2047 (iout held 0.30 V below vdd, code pins driven by kit inverters). A block whose circuit or bench does not exist keeps the architecture's target, which the file marks as such beside the value. `--figures BENCH=FILE` reads a bench's printed figures instead of running it.
+`python3 benches/behavioural_fit.py --corner tt` writes `benches/behavioural_fit_tt.spice`, whose first line names the runs that it comes from. It runs the benches below at the corner through `spicerun`, and a small deck of its own with the reference diodes at 1.0 and 1.1 times their current and the DAC at codes 0 and 2047 (iout held 0.30 V below vdd, code pins driven by kit inverters, fine units off). A block whose circuit or bench does not exist keeps the architecture's target, which the file marks as such beside the value. `--figures BENCH=FILE` reads a bench's printed figures instead of running it.
 
 The parameters and their sources are given in the following table.
 

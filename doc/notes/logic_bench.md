@@ -22,10 +22,11 @@ The cases are listed below. N is the divide ratio (N = 2M), and the target is N 
 | Trim at corner gains (R5) | trim_ss_nN, trim_ff_nN, lock_ss_nN, lock_ff_nN | Kp × 0.7 with R and C × 1.2 (ss), Kp × 1.35 with R and C × 0.8 (ff), at N = 8 and 16 | crossover within ±25 % of 4 MHz, lock within 3 µs |
 | Calibration errors | calibration_error_state, calibration_error_outputs, trim_error_state, trim_error_outputs | ring table × 0.6 (no band reaches 4.0 GHz), and Kp × 0.1 (trim code above 31) | FAILED within 3 µs with the error bit in STATUS, then 2 µs with lock, en and cp_en low and no clk_out edge |
 | Targets out of reach | reach_072_n16_state, reach_072_n16_outputs, reach_top_n16_state, reach_top_n16_outputs, reach_bottom_n8_state, reach_bottom_n8_outputs | ring table × 0.72 at N = 16, ring table scaled so that band 15 at code 2047 runs 1 % below 4.0 GHz (N = 16), and so that band 0 at code 0 runs 1 % above 2.0 GHz (N = 8) | FAILED within 40 µs of the start with the error bit in STATUS, then 2 µs with lock, en and cp_en low and no clk_out edge |
-| Flag held | lock_quiet_n16, frequency_quiet_n16, flag_held_n16, lock_quiet_n8, frequency_quiet_n8, flag_held_n8 | full start at N = 16 and at N = 8 without the ring jitter | lock within 3 µs with the right output count, then the lock flag high and the state LOCKED in every cycle for 10 µs |
+| Flag held | lock_quiet_n16, frequency_quiet_n16, flag_held_n16, fine_hold_n16, lock_quiet_n8, frequency_quiet_n8, flag_held_n8, fine_hold_n8 | full start at N = 16 and at N = 8 without the ring jitter | lock within 3 µs with the right output count, then the lock flag high and the state LOCKED in every cycle for 10 µs (2500 cycles), and the coarse code moved exactly on the cycles that needed a re-centre |
 | Divide change (S6) | divide_same_ratio, divide_relock_n12, lock_divide_n12, divide_miss_mask, divide_miss_lost, lock_divide_miss_n8 | DIVIDE written with the present ratio in lock at N = 16, N = 16 to 12 from lock, and N = 16 to 8 with bands 0 to 7 running 20 % slower than the prediction takes them | the same-ratio write leaves lock, en and LOCKED set in every cycle and 255 to 257 clk_out edges in each of 16 windows of 16 cycles, relock without a search and with en high throughout, or a full search after exactly 384 masked cycles with the lost bit set and en low, then lock at the new N |
 | Slips (R6, S4) | single_slip_no_loss, slip_flags_loss, lock_relock_after_slip, relock_enable_low, register_status_clear | one missed reference edge, and from a new lock four missed reference edges, automatic relock on | no loss after one edge, loss and a new search after four, en low in every search and trim cycle of the relock, lock again, lost bit cleared by writing 1 |
-| Locked with jitter (R6) | locked_100us_no_loss | 100 µs in lock with the budgeted ring jitter | no loss, no search, no exit from LOCKED, en high |
+| Locked with jitter (R6) | locked_100us_no_loss, fine_locked_100us | 100 µs in lock with the budgeted ring jitter | no loss, no search, no exit from LOCKED, en high, and the coarse code moved exactly on the cycles that needed a re-centre |
+| Drift (F8, G4) | fine_drift | from lock at N = 16, the model's temperature term ramped so that the ring drifts by 16 LSB in 96 µs (about 0.17 LSB/µs, two thirds of the finest gear's 0.24 LSB/µs) | lock flag and LOCKED in every cycle, at least two re-centres, the coarse code moved exactly on those cycles, no step of the nominal value above 2 LSB from cycle to cycle |
 | Power-down | power_down_pin_outputs, power_down_pin_state, lock_power_down_pin_back, power_down_bit, lock_power_down_bit_back | pd pin and then CONTROL.power_down from lock, with 0xB5 written to LOCK_RANGE before | five edges after the pin rises, bias_pd high and pump, forces, fast_start, en and lock low, no clk_out edge, LOCK_RANGE kept, state OFF, full start and lock after each |
 | Registers | register_*, lock_override_restart | every register read in lock, the lock-detector registers written, the read-only registers written, the override registers written and a restart from them | reads agree with the outputs and the logic's own counts, writes read back, read-only registers unchanged, override writes leave the running loop alone and load exactly on the restart, RESTART reads 0 |
 
@@ -36,6 +37,8 @@ Three monitors run through every case and are checked once at the end. They are 
 | no_unknown_outputs | no output of the logic and no clk_out bit unknown at any falling reference edge after the first release |
 | enable_low_in_calibration | en low in every cycle of BIAS, SEARCH, NEXT, TRIM_UP, TRIM_DN, SOLVE, FAILED and OFF (R7, S4) |
 | clock_held_without_enable | no clk_out edge later than one reference cycle after en fell |
+| fine_nominal | after the hand-over from the reset code, coarse code plus count equal to the modulator's code, and fine a thermometer of 0 to 8, at every falling reference edge |
+| fine_recentre_only | in every cycle that the logic holds the coarse code (LOCKED and the finest gear of ACQUIRE), the coarse code moves exactly when the count would have left 0 to 8, and the count is then 4 (or the code below code 4) |
 
 ## 3. Reset test
 
@@ -84,6 +87,20 @@ In the release before, which added the power-down change of the logic, the bench
 | lock_power_down_pin_back, lock_power_down_bit_back | the case wrote 0x05 to LOCK_RANGE to show that power-down keeps the registers, which also set the DAC LSB field to 0 (160 kHz against about 330 kHz at tt). The prediction after power-down then lay twice its offset from mid code, and the approximation ran its full 120 cycles and ended at code 1511 against about 1318, out of the reach of its steps. The power-down and the starts themselves were right | bench. The case writes 0xB5 and restores 0xB4 |
 | clock_held_without_enable | bias_pd rose on the edge on which en fell, so the ring stopped before outbuf's retiming flip-flops had taken the low en. The next bias start passed two ring pulses to clk_out with en low | logic. OFF drops en at once and raises bias_pd two cycles later, so power_down_pin_outputs now looks five edges after the pin instead of three |
 
+### 5.3 Fine segment
+
+With the fine segment in the logic (commit e1fef72 and after) one run of `benches/logic.py --dir build/logic` gave failures 0 on both simulators and unknown_outputs 0, with 162 checks on each, in 120 s of wall time and 171 s of CPU (`/usr/bin/time`: 167 s user and 4 s system), on a machine shared with other simulations. The run before the drift case was lengthened from 10 LSB in 64 µs to 16 LSB in 96 µs took 102 s of wall time and 141 s of CPU, and there Verilator's drift re-centred once, because the count starts anywhere in 0 to 8 and a drift of 10 LSB needs at most two (Section 7). The figures of the fine segment are listed below, all from the model.
+
+| Check | Verilator | Icarus |
+|---|---|---|
+| fine_hold_n16, fine_hold_n8 | 0 re-centres in 2500 cycles each | 0 re-centres in 2500 cycles each |
+| fine_locked_100us | 0 re-centres in 25000 cycles | 0 re-centres in 25000 cycles |
+| fine_drift | code 1318 to 1303, 3 re-centres, largest step 1 LSB | code 1319 to 1303, 3 re-centres, largest step 1 LSB |
+| fine_nominal | 0 errors in 101759 cycles | 0 errors in 101290 cycles |
+| fine_recentre_only | 4 coarse moves for 4 re-centres | 4 coarse moves for 4 re-centres |
+
+Two deliberate bugs were each applied to a copy of `nukcore_segment.sv` and the drift group run on Icarus (`+only=drift`). With the coarse code never held, fine_drift (12299 coarse moves for 0 re-centres) and fine_recentre_only failed. With the count one unit high, fine_nominal (every cycle), fine_drift and fine_recentre_only failed. The bench with the drift group alone took 28 s on Icarus.
+
 ### 5.1 Lock-time margin
 
 The CI runs of commits 831be6d and 69ab1ee each failed one check, lock_search_b11_80 under Verilator, whose start did not lock within 3 µs while Icarus locked it at 2853 ns. Every start of the bench then took 2.7 to 2.86 µs, so one extra lock window (256 ns) was enough to fail. The cause and the change of the logic (the approximation ends at 1/4 LSB and hands over in gear 10, held until LOCKED) are in the logic note, sections 7 and 8.2. After the change one `make logic` run on this tree gave failures 0 on both simulators and unknown_outputs 0, with every full start locked 2.47 to 2.71 µs after its start on both simulators. The loop bench under Verilator with `+seed=1` to 16 gave no failure in 736 starts, the latest at 2.725 µs. With the held lock flag, whose pump returns to its trimmed code at the hand-over, the same sweep gave no failure in 736 starts, but 4 of them locked after 2.8 µs and the latest at 2.917 µs (logic note, section 8.3).
@@ -120,4 +137,5 @@ The items below were met while building the bench, with their cause and fix.
 | Every downstream case failed on the acquisition | the cases waited for a lock from the full start | they start from an override lock after the logic's own search and trim |
 | Override start without a running ring | an override start gives no fast_start, so the model's bias never settles after power-down | the override start follows a full start, and the power-down case clears the override bit first |
 | Every trim check failed on Verilator and passed on Icarus | a monitor on the falling ref_clk edge took the pump code on entering LOCKED, and the check ran on the same edge, before the monitor on Verilator and after it on Icarus | the check task waits for LOCKED and reads the pump code itself |
+| fine_drift failed on Verilator and passed on Icarus with one re-centre for a drift of 10 LSB | the count starts anywhere in 0 to 8, so the first re-centre can need up to 9 LSB and the second 5 more, and the two simulators started the drift with counts 4 and 3 | the drift is 16 LSB over 96 µs, which needs at least two re-centres from any start |
 | Check details missing from the Icarus log | Icarus passes an empty string to a task when the argument is chosen by `?:` | the detail is chosen with if and else |

@@ -2,7 +2,7 @@
 
 ## 1. Design of the runs
 
-The loop bench (`benches/loop.py`) runs the nine leaves through `circuits/nukcore.spice` with the whole logic in `d_cosim` (Verilator), started in its override mode from a converged state. The logic takes five inputs (refb, rst_n, fb, early, pfd_early) and drives 30 outputs, bias_pd and fast_start among them, so the bench has no start-up source of its own. The bias alone is solved for its operating point and every loop run starts from that state with every other node at 0 V (`uic`).
+The loop bench (`benches/loop.py`) runs the nine leaves through `circuits/nukcore.spice` with the whole logic in `d_cosim` (Verilator), started in its override mode from a converged state. The logic takes five inputs (refb, rst_n, fb, early, pfd_early) and drives 38 outputs (the coarse code, the eight fine units, band, pump code, modulus and the control lines), bias_pd and fast_start among them, so the bench has no start-up source of its own. The bias alone is solved for its operating point and every loop run starts from that state with every other node at 0 V (`uic`).
 
 The converged state is found at the corner by short runs before each loop run:
 
@@ -15,11 +15,17 @@ The pump code is the trimmed one from `benches/loop_presets.toml` and the integr
 
 ### 1.1 Balance runs
 
-The settling run's core is the one of the main run, with divcnt's counter replaced by a clean source at the reference rate behind divcnt's own output cells and the logic's outputs fixed at the preset code with the pump enabled. The pump, PFD, BBPD, bias, DAC and reference path stay on transistors, so vprop carries its real mean and ripple, and the stand-in ring's control node (1 GHz a volt) gives the ring's mean frequency over the last two of eight cycles. Two runs put fb 2 ps either side of the flip skew at the preset code, the second placed by the output cells' delay that the first one measured, and a third runs the next code at the second run's skew. The frequency is a plane in code and skew through the three, and the level at which it meets 4.0 GHz at the flip skew is the start code with its 10-bit fraction. The third run is needed because the DAC's step at a code differs from its mean slope (0.370 MHz from code 1322 to 1323 at tt, against 0.340 MHz over 63 codes), and a tenth of a step moves the loop's rest by about 0.35 ps.
+The settling run's core is the one of the main run, with divcnt's counter replaced by a clean source at the reference rate behind divcnt's own output cells and the logic's outputs fixed at the preset code with the pump enabled. The pump, PFD, BBPD, bias, DAC and reference path stay on transistors, so vprop carries its real mean and ripple, and the stand-in ring's control node (1 GHz a volt) gives the ring's mean frequency over the last two of eight cycles. Two runs put fb 2 ps either side of the flip skew at the preset code, the second placed by the output cells' delay that the first one measured, and a third runs the next code at the second run's skew. All three hold the coarse code that the logic holds in lock, the preset code less 4, so the preset code has four fine units on and the next code five, and the step measured is one fine unit, the step that the delta-sigma takes in lock. The frequency is a plane in code and skew through the three, and the level at which it meets 4.0 GHz at the flip skew is the start code with its 10-bit fraction. The third run is needed because the DAC's step at a code differs from its mean slope (0.370 MHz from code 1322 to 1323 at tt, against 0.340 MHz over 63 codes), and a tenth of a step moves the loop's rest by about 0.35 ps.
+
+### 1.2 Fine segment
+
+The DAC takes the coarse code and eight fine units of one LSB (thermometer coded), and the logic drives both (logic note, Section 1.1). The presets in `benches/loop_presets.toml` are nominal values, coarse code plus units, applied through the override registers, and the logic splits them: after reset and outside lock the coarse code is the nominal value less 4 with four units on, and in the finest gear of ACQUIRE, where every run of this bench starts, and in LOCKED the coarse code is held and the delta-sigma moves the units. The held levels of the logic's outputs, the fixed controls of the balance runs and the free runs follow the same split. The transistor run's DAC codes, which its decay fit removes, are read from the pins as the coarse code plus the units on.
+
+The top level drives the eight units through eight more BUFx2 control drivers, each with its 1 fF wire load. In the transistor run they add 48 BSIM-CMG devices (six a buffer) to the loop deck. In the settling run the drivers are linear followers (Section 5, item 10), so they add eight stand-ins and no BSIM-CMG device. The DAC's own fine segment (its commit 34507b7: 95 device lines before, 167 after) is on transistors in both runs.
 
 ## 2. The two-run form
 
-The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path (the bench's INVx2 and INVx4 and the core's BUFx4) and divcnt's output stage on transistors. The ring with its output buffer, div2 and the counter of divcnt are fitted stand-ins (`benches/behavioural.spice`, fitted by `nukmeasure/behavioural_fit.py`), and so are the 29 BUFx2 control drivers (Section 5, item 10). It runs a fixed number of reference cycles from a 100 ps phase error, because ngspice cannot stop on a criterion: 80 at tt, where the BBPD gave both signs from about cycle 65 in the hand runs, 48 at ss and 20 at ff. At ss and ff the present stand-in ring keeps the run from the detector's flip (Section 5, item 14), and ff stalls at the 2.5 ps step limit and runs at 1.25 ps, at twice the CPU a cycle. The CI run of commit c4c2e4f ran 80 cycles at ss and 40 at ff and took 370 CPU minutes on a slower day for this machine than the run before it (291 minutes on the same simulations), so the runs that cannot settle were cut to keep CI within 300 CPU minutes (`cycles` in `benches/loop_presets.toml`). It is locked when every reference window from the start edge holds one fb edge, the offset of the last 16 cycles stays within ±1 ps of its mean, and the BBPD gives both signs within those 16 cycles. The logic's lock flag is printed with the reference edge on which it rose, or a note says that it has not risen.
+The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path (the bench's INVx2 and INVx4 and the core's BUFx4) and divcnt's output stage on transistors. The ring with its output buffer, div2 and the counter of divcnt are fitted stand-ins (`benches/behavioural.spice`, fitted by `nukmeasure/behavioural_fit.py`), and so are the 37 BUFx2 control drivers (Section 5, item 10). It runs a fixed number of reference cycles from a 100 ps phase error, because ngspice cannot stop on a criterion: 80 at tt, where the BBPD gave both signs from about cycle 65 in the hand runs, 48 at ss and 20 at ff. At ss and ff the present stand-in ring keeps the run from the detector's flip (Section 5, item 14), and ff stalls at the 2.5 ps step limit and runs at 1.25 ps, at twice the CPU a cycle. The CI run of commit c4c2e4f ran 80 cycles at ss and 40 at ff and took 370 CPU minutes on a slower day for this machine than the run before it (291 minutes on the same simulations), so the runs that cannot settle were cut to keep CI within 300 CPU minutes (`cycles` in `benches/loop_presets.toml`). It is locked when every reference window from the start edge holds one fb edge, the offset of the last 16 cycles stays within ±1 ps of its mean, and the BBPD gives both signs within those 16 cycles. The logic's lock flag is printed with the reference edge on which it rose, or a note says that it has not risen.
 
 The transistor run starts every block on transistors from its own converged state 100 ps from lock and runs ten reference cycles. It must show one feedback edge for every reference edge and an offset that shrinks to less than 0.8 of its first value. The reference spur and power come from its last five cycles. CI makes it at tt alone, because it takes about 30 minutes of CPU there and twice that at ff; `loop.py --all-corners` makes it at every corner.
 
@@ -97,7 +103,7 @@ Over cycles 1 to 9 neither run is a single decay. The correction a cycle grows o
 
 1. The operating point of the whole loop did not converge (gmin, source stepping and the transient fallback all failed). The kit's flip-flops and the dividers' dynamic nodes leave the matrix singular. A shunt of 1 GOhm on every node rescued one version, but it loads the 10 MOhm nring filter by about 1 % and failed again after the blocks changed. Fix: only the bias is solved, and the runs start from its state with `uic`. The ring, dividers and logic settle within a few nanoseconds.
 2. `d_cosim` drives every output low through the operating point, so the blocks started at code 0, band 0 and a modulus of 1 (m = 0). Fix: each logic output passes an XSPICE gate that gives its reset level for the first 10 ps.
-3. Idle BSIM-CMG devices (the 29 kit buffers that drive the controls) failed ngspice's 1 pA current test for many Newton iterations a step. Fix: `abstol=1e-11`, which cut the iterations from about 7 to 2 a step with feedback edges unchanged within 10 fs.
+3. Idle BSIM-CMG devices (the kit buffers that drive the controls, 29 at the time) failed ngspice's 1 pA current test for many Newton iterations a step. Fix: `abstol=1e-11`, which cut the iterations from about 7 to 2 a step with feedback edges unchanged within 10 fs.
 4. With a 5 ps step limit the run aborted at a reference edge (time step too small), in trap and in gear. The aborting node was not recorded; removing the BBPD removed the abort. Fix: a 2.5 ps limit (100 steps a cycle at 4 GHz), which ran clean at tt, and a 2 kOhm, 10 fF source impedance on every stimulus that reaches a kit cell. At ff the run still stalled at the first reference edge with 2.5 ps, so a run that stalls is repeated with half the step limit, twice at most, and the limit used is printed (`step_ps`).
 5. The first phase-error setting placed the reference source 100 ps after a feedback edge, which put about 125 ps between them at the detectors. Fix: the free run measures the delay from the source to `refb`, and the main run subtracts it.
 6. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt with a 2.5 ps step limit (12 ns test runs and the ten-cycle transistor run), 1.5 to 2 hours a corner for 400 ns, and twice that at ff, where the run needs a 1.25 ps limit. This is over the 30 minutes that the specification allows a corner, so the bench runs the two-run form, and the whole transistor loop is the make target `loop-whole`.

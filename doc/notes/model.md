@@ -8,7 +8,7 @@ The blocks and the equations that stand for them are listed below.
 
 | Module | Block | Model |
 |---|---|---|
-| nukcore_model_ring | ring and idac | f = (F(band, code) + Kp·x)·(1 + a_T·ΔT + a_V·ΔV). a_T and a_V are the drift keys, and ΔT and ΔV the moves set by plusargs. F is linear in code between the measured codes 0, 1024 and 2047 of each band. x follows vprop − vbp through the first-order pole kp_pole_hz and is solved exactly over each exponential segment of vprop. |
+| nukcore_model_ring | ring and idac | f = (F(band, code) + Kp·x)·(1 + a_T·ΔT + a_V·ΔV). a_T and a_V are the drift keys, and ΔT and ΔV the moves set by plusargs. F is linear in code between the measured codes 0, 1024 and 2047 of each band. The code is the DAC's nominal value, the logic's coarse code plus its count of fine units, and the DAC is linear with no mismatch, so a fine unit and a binary LSB are the same step and re-centres do not show. x follows vprop − vbp through the first-order pole kp_pole_hz and is solved exactly over each exponential segment of vprop. |
 | nukcore_model_cp | pump, R to vbp, ripple C | i = icp·I_up while only up is high, −icp·I_dn while only dn is high, 0 while both are. force_up and force_dn override the PFD. cp_en low gives cp_leak_a. vprop moves exactly as vbp + i·R + (v0 − vbp − i·R)·exp(−t/RC) between events, and cp_charge_c/C is added at the start of every PFD reset. |
 | nukcore_model_pfd | PFD | Tri-state. up and dn rise pfd_delay_s after the ref and fb edges and both fall pfd_reset_s after the second one rose. Edges during the reset pulse are lost. |
 | nukcore_model_bbpd | BBPD and PFD sign sampler | early is the level of fb at ref + bbpd_offset_s, drawn at random when an fb edge lies within half of bbpd_window_s of that point. pfd_early is the level of dn at ref + pfd_early_offset_s + pfd_delay_s, so it flips at an fb-minus-ref skew of pfd_early_offset_s. |
@@ -85,7 +85,7 @@ The trace file starts with a `#` line that names the columns, and then holds one
 | time_ns | ns | time of the reference edge |
 | ring_mhz | MHz | ring frequency at that moment, proportional path and drift included and jitter excluded, 0 while the ring is stopped |
 | band | | band in use |
-| code | LSB | DAC code in use, after the delta-sigma |
+| code | LSB | DAC code in use, after the delta-sigma (nominal value, coarse code plus fine units) |
 | level | LSB | integral accumulator, code with its fraction (fraction/1024) |
 | state | | sequencer state, as in STATUS[7:4] |
 | icp | | pump code |

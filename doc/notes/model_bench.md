@@ -27,6 +27,8 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 | pfd_early | BBPD | the same bisection on dn's edge, read at pfd_early | `pfd_early_offset_s` with the detector run |
 | bias | bias with DAC, ring (held in power-down) and disabled pump as loads | pd falls with fast_start high, 110 ns | `bias_start_s` |
 
+The DAC's fine units are driven by a kit inverter each, as the code bits are. Every code of an oscillator deck is a nominal value, driven as the logic drives it outside lock: the coarse code 4 below it and four units on (below code 4 the coarse code 0 and the code in units). The table's codes 0, 1024 and 2047 are therefore 0 + 0, 1020 + 4 and 2043 + 4, and the lock code is a nominal value too, so the model's DAC LSB and lock point are those of the value that the model's DAC takes. The bias deck holds the units off.
+
 The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. The operating points of the oscillator, detector and bias decks go straight to gmin stepping (`noopiter`), because plain Newton failed after its 500 iterations in every one of them. The operating point is the same to the printed digits at tt (0 V of difference in the oscillator decks, 0.28 mV on one node of the detector deck), and each deck saves about 500 Newton iterations. A run that stops on a time step too small is run again at half its step limit, twice at most. The retry starts from the stalled attempt's operating point, given as `.nodeset` with plain Newton, because its deck differs only in the step limit. At ff that took the nominal run's retry from 92 to 64 s of CPU, with the divider delay unchanged to 0.00001 ps and the frequency to 0.1 ppm. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
 
 The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The ring's own step testbench (`benches/ring_step.sp`) gives the same figures from a cold start 48 ns before its step, at 370 to 440 s of CPU a run. This bench starts from the operating point and steps at 3.2 ns instead, and its Kp agrees with that testbench within 0.2 % and its pole within 7 % at every corner (Ring oscillator and integral DAC, Section 5.2). The divider delay is the median, over the fb edges of the nominal run from 0.3 ns on, of the time from the ring edge that clocked div2 to the fb edge that it caused. The run lasts one fb period and its delay past that, so it holds one such edge. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
@@ -156,6 +158,26 @@ At ss and ff the divide changes of the logic after still fail, so the overshoot 
 These are faults of the logic's divide change at the slow and fast corners: the ceiling and the prediction do not hold there, and gear 10 cannot close the remaining error within the change's time-out of 256 cycles. They are left to the logic.
 
 The trace of a full start at N = 16 with noise, seed 1, at tt (`make model-verilator CFG=4g0 MODEL_ARGS="+trace=build/trace_n16.txt +noise=1 +seed=1 +stop_us=6"`, merged logic, committed parameter file) locked at 2.654 µs and holds 1500 lines.
+
+### 4.3 With the DAC's fine segment
+
+The bench was run once at tt after the logic gained the fine segment and the DAC its first fine segment of eight units (the DAC's commit 34507b7 merged), on the old ring and bias: `build/venv/bin/python benches/model.py --corner tt --dir build/model/tt`, at commit e8b756c with the notes of this section uncommitted. It took 381 s of CPU and 240 s of wall time (characterisation 313 s and 194 s), on a machine shared with other simulations. Its figures against the run mb2_tt of Section 4.2 are listed below. The characterisation figures come from the schematic, the rows from the model.
+
+| Figure | mb2_tt | fine segment |
+|---|---|---|
+| lock point (band, code) | 10, 1320 | 10, 1315 |
+| DAC LSB in the lock band (MHz) | 0.3265 | 0.3264 |
+| Kp at the lock code (GHz/V) | 2.006 | 2.003 |
+| lock_time_us (at most 3) | 2.842 | 2.722 (M = 8, ring started 2000 ps after the bias start, seed s1) |
+| bandwidth_mhz (3 to 8) | 4.115 | 4.099 |
+| peaking_db (at most 1.5) | 0.136 | 0.128 |
+| relock_ns (stretch, at most 500) | 784 | 752 |
+| lock_drops (at most 0) | 0 | 0 (363 runs) |
+| divide_overshoot_pct (at most 1) | 0.777 (M 4 to 6) | 0.782 (M 4 to 8) |
+| lock_losses | 1 | 1 (the falling temperature ramp, F7) |
+| trim error at N = 8 and 16 (%) | | 3.36, -6.97 |
+
+The lock code moved by 5 LSB (about 1.6 MHz at the lock band). The table's codes 1024 and 2047 are now driven as 1020 + 4 and 2043 + 4 through the new DAC, so a fine unit's weight against the binary part's LSB enters the table there. The move was not traced further. The noise-free starts locked between 2.622 and 2.686 µs for every M, and every divide change relocked in 684 to 812 ns with 0 drops and 0 losses. The row figures stay within the spread of the earlier runs, so the fine segment leaves the model's loop as it was, as a linear DAC should. The committed `model/params/tt.params` was not regenerated here.
 
 ## 5. Failures met
 

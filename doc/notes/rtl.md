@@ -4,10 +4,11 @@ The loop logic in `rtl/` is synthesisable SystemVerilog clocked by ref_clk at 25
 
 | Module | Contents |
 |---|---|
-| nukcore_logic | top: reset and pd synchronisers, registers and read-back, output enable, code mux |
+| nukcore_logic | top: reset and pd synchronisers, registers and read-back, output enable, code and fine mux |
 | nukcore_sequencer | state machine, search and trim counts, trim and divide arithmetic, lock supervision |
 | nukcore_integral | 11.10-bit accumulator with clamp, gears and sign selection, load, hold and set |
 | nukcore_deltasigma | first-order error-feedback modulator from the accumulator to the DAC code |
+| nukcore_segment | split of the modulator's code into the coarse code and the count of fine units |
 | nukcore_lockdet | lock detector on the DAC code and the BBPD signs, window and tolerance from registers |
 | nukcore_fbcount | 4-bit Gray counter on fb, two-flop synchroniser and difference per ref_clk cycle |
 | nukcore_divider | 20-bit restoring divider shared by the trim and the divide change |
@@ -45,13 +46,19 @@ A start-up or a divide change does not shift gears before lock. The sequencer fi
 | HANDOVER_GEAR | 10 | gear loaded by the last decision and held until LOCKED |
 | RAIL_END | 2 | an approximation that ends this close to a rail of band 0 or 15 fails |
 
+### 1.1 Fine segment
+
+The DAC takes a coarse binary code and a fine segment of eight equal units of one LSB, and its nominal value is the coarse code plus the count of units on. nukcore_segment registers both from the modulator's next code on the modulator's own edge, so the nominal value equals the modulator's code in every cycle and the split never shows a value that the modulator did not. The count is held at 4 outside lock, with the coarse code 4 below the modulator's code (below code 4 the coarse code is 0 and the count is the code). In LOCKED and in the finest gear of ACQUIRE the coarse code is held and the count follows the modulator. When the count would leave 0 to 8 the coarse code is re-centred on the same edge, so that the count returns to 4 (or the code itself below code 4). A band step in lock moves the modulator's code by 760 LSB and re-centres in the same way. The finest gear of ACQUIRE is included because the code there moves exactly as in LOCKED, one step around a level that moves 1/1024 LSB a cycle, and because an override start is in that gear from its first cycle, so the settling run of the loop bench and the lock detector's window see the DAC as lock holds it. The coarser gears, the held gear 10 after the approximation, PREDICT and RELOCK_DIVIDE keep the count at 4. The lock detector and the rail and band-step tests keep reading the modulator's code and the level, which are the nominal value. The count is read in CODE_HIGH[7:4] (register map, section 6).
+
+In the finest gear the count moves by one unit from cycle to cycle, so a locked loop without drift re-centres only when its level wanders by more than 4 LSB. With the budgeted ring jitter in the model it did not re-centre in 25000 locked cycles (logic bench, Section 9 of the logic bench note). A drift re-centres once every 5 LSB.
+
 ## 2. Lock detector
 
 The detector runs only while the loop is closed, and only in the finest gear or in the gear that the sequencer holds after its approximation. A window of LOCK_WINDOWS × 8 cycles (64 by default) takes the DAC code of its first cycle as reference, and any code more than LOCK_RANGE LSB (4 by default) from it restarts the window. A cycle whose fb count differs from one also restarts it, so a loop that slips cycles cannot lock on its BBPD signs alone. A window that completes with both values of early seen sets lock. Lock clears when the gear leaves 16 outside the held acquisition and on every load of the integral path. The detector only moves the sequencer from ACQUIRE or RELOCK_DIVIDE to LOCKED. The lock flag at the logic's port is set in every cycle of LOCKED, and also in ACQUIRE while the detector asserts in the finest gear. After the approximation it therefore rises on the edge into LOCKED, 65 cycles after the hand-over, and after an override start with alternating signs in the finest gear it rises 64 cycles after that gear is entered, one edge ahead of LOCKED. In LOCKED the flag no longer follows the detector, so a gear raise leaves it set. Each exit from the finest gear in LOCKED is counted in a 3-bit saturating field that GEAR[7:5] reads, cleared whenever the state is not LOCKED.
 
 ## 3. Reset, override and ports
 
-rst_n asserts asynchronously and is released through two flip-flops. pd passes through two flip-flops that leave reset with rst_n itself, two edges ahead of the sequencer, so a pin held high through reset is seen at the first start. Every register and output flip-flop resets to the value of its RESET_* parameter, so the outputs show those values while rst_n is low, with cp_en, force_up, force_dn, bias_pd and fast_start low. The first start falls on the third rising edge after rst_n rises. With the override bit in RESET_CONTROL, the pump is enabled and the integral path loaded from RESET_CODE, RESET_FRACTION and RESET_GEAR on that edge, and the first integral step is taken on the next. The code output shows RESET_CODE until one cycle after the first load, when both inputs of its mux carry the same value, so the hand-over cannot glitch the DAC code. The ports are listed below.
+rst_n asserts asynchronously and is released through two flip-flops. pd passes through two flip-flops that leave reset with rst_n itself, two edges ahead of the sequencer, so a pin held high through reset is seen at the first start. Every register and output flip-flop resets to the value of its RESET_* parameter, so the outputs show those values while rst_n is low, with cp_en, force_up, force_dn, bias_pd and fast_start low. The first start falls on the third rising edge after rst_n rises. With the override bit in RESET_CONTROL, the pump is enabled and the integral path loaded from RESET_CODE, RESET_FRACTION and RESET_GEAR on that edge, and the first integral step is taken on the next. The code and fine outputs show RESET_CODE, split as outside lock (coarse code RESET_CODE − 4 and four units), until one cycle after the first load, when both inputs of their mux carry the same value, so the hand-over cannot glitch the DAC. The ports are listed below.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -62,7 +69,8 @@ rst_n asserts asynchronously and is released through two flip-flops. pd passes t
 | early, pfd_early | in | BBPD and sampled-PFD signs, 1 when fb leads |
 | reg_addr[3:0], reg_wdata[7:0], reg_we | in | register port |
 | reg_rdata[7:0] | out | register read data, registered |
-| code[10:0] | out | DAC code after the delta-sigma |
+| code[10:0] | out | coarse DAC code |
+| fine[7:0] | out | fine units of one LSB, thermometer coded, fine[k] high for k below the count |
 | band[3:0], icp[4:0], m[2:0] | out | band, pump code and modulus (m = M - 1) |
 | cp_en, force_up, force_dn | out | pump enable and trim forces |
 | en | out | output-buffer enable |
@@ -89,13 +97,13 @@ The parameters are listed below.
 
 The counter on fb is a 4-bit binary count with a registered Gray copy, reset through its own two-flop synchroniser clocked by fb, so a reset released near an fb edge cannot upset it. The Gray value is read through two synchronisers of two flip-flops each, one on the rising and one on the falling edge of ref_clk. Each read is decoded and subtracted from the previous one on the rising edge. Only one Gray bit moves at a time, so a read returns the count either before or after an edge that falls near the sampling edge. Search and trim use the rising-edge read. While the loop is closed the falling-edge read is used, because in lock fb rises with ref_clk and a rising-edge read would take an fb edge in one cycle or the next. Half a period away from every locked fb edge the count is exact, so the slip since lock reads 0 and a slip of two real edges is flagged whatever the phase of lock. The rising-edge read is kept in the open loop so that the search and trim counts are unchanged. The path from the falling-edge synchroniser to the difference register has half a period. fb stays below 8 times ref_clk, so the 4-bit difference never wraps. The sequencer sums the differences over its windows and, in lock, subtracts one a cycle to track the slip against the reference.
 
-Generic Yosys synthesis (`read_slang`, `synth`) gives 545 flip-flops, 9117 cells in all and no latch. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops. The gear held after the approximation added one flip-flop and about 40 cells. The held lock flag with its raise count, the divide prediction from the DAC LSB field with its band walk and pump divider, the climb and ceiling of a raise, the scaled search tolerance and the two new error causes added 14 flip-flops and about 750 cells, and the running mean that LOCKED is loaded from 25 flip-flops and about 300 cells. The divide prediction from the lock position added 15 flip-flops and about 1700 cells, most of them in the product of the position, 4096/M and M' − M. The position is registered a cycle ahead, and the product is worked out combinationally and registered in the first cycle of PREDICT. That path, from the position register through the multiplier to the predicted code, has not been timed, and the flow should report it.
+Generic Yosys synthesis (`read_slang`, `synth`) gives 564 flip-flops, 9236 cells in all and no latch. The fine segment added 19 flip-flops (coarse code, count and the count's read-back copy) and 119 cells to the 545 flip-flops and 9117 cells before it, counted by the same Yosys script on both versions. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops. The gear held after the approximation added one flip-flop and about 40 cells. The held lock flag with its raise count, the divide prediction from the DAC LSB field with its band walk and pump divider, the climb and ceiling of a raise, the scaled search tolerance and the two new error causes added 14 flip-flops and about 750 cells, and the running mean that LOCKED is loaded from 25 flip-flops and about 300 cells. The divide prediction from the lock position added 15 flip-flops and about 1700 cells, most of them in the product of the position, 4096/M and M' − M. The position is registered a cycle ahead, and the product is worked out combinationally and registered in the first cycle of PREDICT. That path, from the position register through the multiplier to the predicted code, has not been timed, and the flow should report it.
 
 A one-off timing check was run before any flow exists, and before the acquisition was reworked. It has not been repeated. Yosys mapped the logic to the ASAP7 RVT SS libraries of the installed flow platform (`dfflibmap`, `abc -D 4000`), giving 3992 cells and 465 µm², and OpenSTA checked it with ref_clk at 4 ns, fb at 1.3 ns in an asynchronous group, and 0.8 ns of input and output delay, with no wire load. The worst ref_clk path (from reg_addr through the write decode and the next-state logic) arrives at 2.80 ns, a slack of 1.16 ns, and the worst fb path has a slack of 1.03 ns. The flow will need fb declared as its own clock of at most 1.35 ns (the fastest ring at ff over N = 8), asynchronous to ref_clk.
 
 ## 5. Verification
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 163 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 178 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
 
 The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed, and during the approximation, fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
@@ -105,6 +113,7 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Sign | early high lowers and low raises the accumulator by the gear's exact step, pfd_early likewise in gear 0 and ignored from gear 1 |
 | Gears | one reversal one gear finer down to 16, 255 equal signs keep 16 and 256 leave it, 15 keep gear 15 and 16 move it, gear 0 holds, override gear 31 loads as 16 |
 | Clamp | accumulator never above 2047.0 or below 0 and the code never wraps, from gear 0 and from gear 16 at both ends |
+| Fine segment | outside lock codes 1000, 2047, 4, 3 and 0 split as 996 + 4, 2043 + 4, 0 + 4, 0 + 3 and 0 + 0, in lock the count rises to 8 and falls to 0 with the coarse code held and code 1005 and 1000 re-centre it to a count of 4, a step of 190 re-centres in one cycle, near code 0 the count takes the rest, a random walk of 3000 cycles with a drift of one code in 64 keeps coarse code plus count equal to the input and moves the coarse code exactly on the cycles that need a re-centre, the modulator's code is its next code of the cycle before, the coarse code held over 600 locked cycles, the device's nominal value equal to the modulator's code with a thermometer of 0 to 8 in every cycle after the hand-over of the whole testbench, CODE_HIGH[7:4] reads the count |
 | Delta-sigma | code sum over 1024 cycles exact for fractions 0, 1, 341, 512, 700 and 1023/1024, no wrap at 2046 + 1023/1024 and 2047.0, average code within 1/1024 LSB of the moving accumulator's average in the loop |
 | Lock | asserted 64 cycles into the finest gear with alternating signs, en low before it, lock held through 255 equal signs with GEAR[7:5] at 0, held at 256 with the state LOCKED and one raise counted, 16 more equal signs move one gear coarser without a second count, lock and en held while reversals bring the gear back to 16, no lock with a constant sign, with the code moving 5 LSB or with one sign per window, lock with the code moving 4 LSB, override enable bit, no lock with two fb edges a cycle or with a missed and an extra edge in every window, one fb count error restarts the window, no lock with fb at twice the reference and lock once it follows the reference again |
 | Acquisition | from code 900 in gear 0 toward 1300.37, accumulator and gear equal a reference model every cycle for 3000 cycles, lock within 400 cycles |
@@ -177,12 +186,13 @@ ngspice runs the logic in d_cosim through a library that `ngspice vlnggen` build
 | COSIM_GEAR | PRESET_GEAR | 16 |
 | COSIM_EN | PRESET_EN | 1 |
 
-The wrapper's ports are `digital_in[4:0]` = {ref_clk, rst_n, fb, early, pfd_early} and `digital_out[29:0]` = {code[10:0], band[3:0], icp[4:0], m[2:0], cp_en, force_up, force_dn, en, lock, bias_pd, fast_start}. The first node of each d_cosim vector is the MSB, so a deck lists them in that order. A deck uses the lines below (node names are free).
+The wrapper's ports are `digital_in[4:0]` = {ref_clk, rst_n, fb, early, pfd_early}, `fine_out[7:0]` = fine[7:0] and `digital_out[29:0]` = {code[10:0], band[3:0], icp[4:0], m[2:0], cp_en, force_up, force_dn, en, lock, bias_pd, fast_start}. The library lists fine_out ahead of digital_out (Verilator declares its 8-bit ports first), and rtl.mk fails the build if its `outputs.h` shows another order. PRESET_CODE is the nominal value, and the logic splits it. The first node of each d_cosim vector is the MSB, so a deck lists the outputs as fine[7:0] and then digital_out. A deck uses the lines below (node names are free).
 
 ```
 .model nukcore_cosim d_cosim simulation="./nukcore_cosim.so" delay=1p
 Alogic [dref drstn dfb dearly dpfd_early]
-+      [dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
++      [dfine7 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0
++       dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 +       dband3 dband2 dband1 dband0 dicp4 dicp3 dicp2 dicp1 dicp0 dm2 dm1 dm0
 +       dcp_en dforce_up dforce_dn den dlock dbias_pd dfast_start] nukcore_cosim
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -191,18 +201,21 @@ Alogic [dref drstn dfb dearly dpfd_early]
 
 The library path is relative to the folder in which ngspice runs, which is the run folder under `benches/spicerun.py`. The bridges and d_cosim default to 1 ns delays, so the delays above must be given. A dac_bridge output is an ideal source, so in the transistor loop each code input of an analog block is driven from it through a kit inverter (an output listed as `~dcode10` in the instance gives the complement for that inverter). fb must be connected, because in lock the logic counts it against the reference and flags a slip of 2 edges. With fb held still, loss of lock is flagged two cycles after each lock. No output changes in the wrapper, because relock is off, but the sequencer then waits in ACQUIRE, where no band step is made.
 
-The deck `benches/cosim_demo.sp` still lists the earlier vectors of 4 and 28 bits and needs the fb node and the two outputs added. A copy with those three changes and fb driven 1 ns after each ref_clk edge was run at tt against the library built with the default presets. It printed the figures below, the same as the earlier wrapper gave. The figures do not depend on the corner, because the deck holds no transistor.
+The deck `benches/cosim_demo.sp` runs the library built with the default presets over 200 reference cycles, with fb driven 1 ns after each ref_clk edge. With the fine segment it reads the nominal value as the coarse code plus the units. The figures below come from one run at tt (`ngspice -b ../../benches/cosim_demo.sp` in the library's folder, commit 515fc1c, 0.9 s). They do not depend on the corner, because the deck holds no transistor.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| code_reset | 1024 | reset code during reset |
-| code_final | 1024 | code at 807 ns |
-| code_average | 1023.973 | mean code from 504 to 804 ns (75 cycles) |
-| lock_time | 282 ns | lock rising edge |
+| code_reset | 1024 | nominal value during reset |
+| coarse_reset, coarse_low | 1020, 1020 | coarse code during reset and at 500 ns, held in the finest gear |
+| code_final | 1024 | nominal value at 807 ns |
+| code_average | 1023.973 | mean nominal value from 504 to 804 ns (75 cycles) |
+| lock_time | 294 ns | lock rising edge |
 | en_start | 1 | en over vdd during reset, forced by the preset |
-| lock_cycle | 64.0 | lock edge in cycles after the load edge at 26 ns |
+| lock_cycle | 67.0 | lock edge in cycles after the load edge at 26 ns |
 | code_low_cycles | 2.0 | cycles at code 1023 in the average, while the accumulator falls from 1024 in 1/1024 steps |
-| cosim_agrees | 1 | all of the above as expected |
+| cosim_agrees | 0 | the deck expects lock_cycle 64 |
+
+The deck's own check fails on lock_cycle alone. The library built from the logic before the fine segment (commit 96431f9, with that commit's deck) gave the same 294 ns, lock_cycle 67.0 and cosim_agrees 0, so the expected 64 cycles predate this change, and the deck's comment on the Icarus timing has not been checked again.
 
 The earlier wrapper's demo took 0.6 to 0.9 s of CPU at a 10 ps step, and under callgrind the co-simulation added about 1.3e6 instructions a reference cycle. The cost was not measured again with the larger logic.
 
@@ -222,6 +235,7 @@ The items below were met while building and checking the logic.
 | `$isunknown` on a concatenation | Icarus 13 returns 1 for a concatenation of known signals | the testbench tests a net that holds the concatenation |
 | No final block after `$fatal` | Verilator stops at `$fatal` without running final blocks | under Verilator the final block prints the summary and sets the exit status, under Icarus `$fatal` does and the final block prints the summary |
 | Output vector of 32 bits | the agreed wrapper lists 30 bits of fields in a 32-bit vector | the vector is `digital_out[29:0]`, exactly the listed fields |
+| Coarse code wrong in ngspice only | with the fine units the output vector grew to 38 bits, and the vlnggen shim reads each output bit as `name & (1 << i)` with an int, so bits 32 to 37 read bits 0 to 5 again. The demo deck read code 288 for 1024 (coarse 284 for 1020), while Icarus and Verilator, which run the wrapper without the shim, passed every wrapper check | the units have their own 8-bit vector `fine_out`, every vector stays within 32 bits, and rtl.mk checks the order in which the library lists them |
 | Load a cycle late | a registered load from the sequencer put the override load on the 4th edge after release | loads and band steps are decoded from the next state and act on the edge that changes the state |
 | Stale lock after a divide change | the lock detector still held its flag for one cycle after the load, so RELOCK_DIVIDE returned to LOCKED at once | a load clears the lock detector on the same edge |
 | Rail reached after lock | a band-step hold-off of 256 cycles from lock entry let a drifting code reach 2047 before any step | no hold-off at lock entry, only after a band step |
