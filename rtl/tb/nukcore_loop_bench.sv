@@ -878,8 +878,8 @@ module nukcore_loop_bench;
         real  rate;
 
         restore_parameters();
-        power_up(8);
-        setup_lock("drift", 8, locked);
+        power_up(4);
+        setup_lock("drift", 4, locked);
         if (!locked)
             return;
         cycles(64);

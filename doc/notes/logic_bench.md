@@ -26,7 +26,7 @@ The cases are listed below. N is the divide ratio (N = 2M), and the target is N 
 | Divide change (S6) | divide_same_ratio, divide_relock_n12, lock_divide_n12, divide_miss_mask, divide_miss_lost, lock_divide_miss_n8 | DIVIDE written with the present ratio in lock at N = 16, N = 16 to 12 from lock, and N = 16 to 8 with bands 0 to 7 running 20 % slower than the prediction takes them | the same-ratio write leaves lock, en and LOCKED set in every cycle and 255 to 257 clk_out edges in each of 16 windows of 16 cycles, relock without a search and with en high throughout, or a full search after exactly 384 masked cycles with the lost bit set and en low, then lock at the new N |
 | Slips (R6, S4) | single_slip_no_loss, slip_flags_loss, lock_relock_after_slip, relock_enable_low, register_status_clear | one missed reference edge, and from a new lock four missed reference edges, automatic relock on | no loss after one edge, loss and a new search after four, en low in every search and trim cycle of the relock, lock again, lost bit cleared by writing 1 |
 | Locked with jitter (R6) | locked_100us_no_loss, fine_locked_100us | 100 µs in lock with the budgeted ring jitter | no loss, no search, no exit from LOCKED, en high, and the coarse code moved exactly on the cycles that needed a re-centre |
-| Drift (F8, G4) | fine_drift | from lock at N = 16, the model's temperature term ramped so that the ring drifts by 16 LSB in 96 µs (about 0.17 LSB/µs, two thirds of the finest gear's 0.24 LSB/µs) | lock flag and LOCKED in every cycle, at least two re-centres, the coarse code moved exactly on those cycles, no step of the nominal value above 2 LSB from cycle to cycle |
+| Drift (F8, G4) | fine_drift | from lock at N = 8, the model's temperature term ramped so that the ring drifts by 16 LSB in 96 µs (about 0.17 LSB/µs, two thirds of the finest gear's 0.24 LSB/µs) | lock flag and LOCKED in every cycle, at least two re-centres, the coarse code moved exactly on those cycles, no step of the nominal value above 2 LSB from cycle to cycle |
 | Power-down | power_down_pin_outputs, power_down_pin_state, lock_power_down_pin_back, power_down_bit, lock_power_down_bit_back | pd pin and then CONTROL.power_down from lock, with 0xB5 written to LOCK_RANGE before | five edges after the pin rises, bias_pd high and pump, forces, fast_start, en and lock low, no clk_out edge, LOCK_RANGE kept, state OFF, full start and lock after each |
 | Registers | register_*, lock_override_restart | every register read in lock, the lock-detector registers written, the read-only registers written, the override registers written and a restart from them | reads agree with the outputs and the logic's own counts, writes read back, read-only registers unchanged, override writes leave the running loop alone and load exactly on the restart, RESTART reads 0 |
 
@@ -89,17 +89,19 @@ In the release before, which added the power-down change of the logic, the bench
 
 ### 5.3 Fine segment
 
-With the fine segment in the logic (commit e1fef72 and after) one run of `benches/logic.py --dir build/logic` gave failures 0 on both simulators and unknown_outputs 0, with 162 checks on each, in 120 s of wall time and 171 s of CPU (`/usr/bin/time`: 167 s user and 4 s system), on a machine shared with other simulations. The run before the drift case was lengthened from 10 LSB in 64 µs to 16 LSB in 96 µs took 102 s of wall time and 141 s of CPU, and there Verilator's drift re-centred once, because the count starts anywhere in 0 to 8 and a drift of 10 LSB needs at most two (Section 7). The figures of the fine segment are listed below, all from the model.
+With the fine segment in the logic, one run of `benches/logic.py --dir build/logic` at commit 2016dc9 with the drift case moved to N = 8 (committed after it) gave failures 0 on both simulators and unknown_outputs 0, with 162 checks on each, in 85 s of wall time and 120 s of CPU (`/usr/bin/time`: 117 s user and 3 s system), on a machine shared with other simulations. The figures of the fine segment are listed below, all from the model.
 
 | Check | Verilator | Icarus |
 |---|---|---|
 | fine_hold_n16, fine_hold_n8 | 0 re-centres in 2500 cycles each | 0 re-centres in 2500 cycles each |
 | fine_locked_100us | 0 re-centres in 25000 cycles | 0 re-centres in 25000 cycles |
-| fine_drift | code 1318 to 1303, 3 re-centres, largest step 1 LSB | code 1319 to 1303, 3 re-centres, largest step 1 LSB |
-| fine_nominal | 0 errors in 101759 cycles | 0 errors in 101290 cycles |
+| fine_drift | code 1350 to 1334, 3 re-centres, largest step 1 LSB | code 1351 to 1334, 3 re-centres, largest step 1 LSB |
+| fine_nominal | 0 errors in 101701 cycles | 0 errors in 101313 cycles |
 | fine_recentre_only | 4 coarse moves for 4 re-centres | 4 coarse moves for 4 re-centres |
 
-Two deliberate bugs were each applied to a copy of `nukcore_segment.sv` and the drift group run on Icarus (`+only=drift`). With the coarse code never held, fine_drift (12299 coarse moves for 0 re-centres) and fine_recentre_only failed. With the count one unit high, fine_nominal (every cycle), fine_drift and fine_recentre_only failed. The bench with the drift group alone took 28 s on Icarus.
+The CPU of the bench's parts was measured one at a time on the same machine, before (commit 96431f9) and after (the drift at N = 16, before the move to N = 8). The Icarus run took 72.2 s before and 93.6 s after, the Verilator build 31.7 s and 32.2 s, and the Verilator run 2.4 s and 2.8 s. With the drift case at N = 8 the drift group alone (`+only=drift`, which runs the first lock case too) took 15.2 s on Icarus, against 28.5 s at N = 16, so the bench costs about 10 s of CPU more than before it, nearly all in Icarus.
+
+Two deliberate bugs were each applied to a copy of `nukcore_segment.sv` and the drift group run on Icarus (`+only=drift`, drift at N = 16). With the coarse code never held, fine_drift (12299 coarse moves for 0 re-centres) and fine_recentre_only failed. With the count one unit high, fine_nominal (every cycle), fine_drift and fine_recentre_only failed.
 
 ### 5.1 Lock-time margin
 

@@ -99,6 +99,23 @@ The settling run is locked by its criterion, so the static phase error is printe
 
 Over cycles 1 to 9 neither run is a single decay. The correction a cycle grows over the first three cycles (6.7, 8.3, 8.3 ps on transistors, 6.5, 8.6, 8.8 ps in the model) before it falls, so the fitted rate is that of the window and the fitted rest lies beyond the loop's own. The model shows the size of this. Its offset before the step was 114.6 ps (clk_out), and the fit puts the rest at 134.1 ps. In a longer hand run of the model with the same parameters (Icarus, stopped at 1.0 µs), a fit of cycles 10 to 40 gave a rate of 0.114 a cycle with the rest within 0.1 ps of that run's level before the step, while its cycles 1 to 9 gave 0.084 and a rest 19.7 ps beyond it. Both runs of the row are fitted over the same cycles, and the transistors show the same growing correction, so the row compares like with like. The ss and ff rows have no transistor run in CI.
 
+### 4.2 The settling run with the fine segment
+
+The settling run was made once at tt after the logic gained the fine segment and the DAC its first fine segment (the DAC's commit 34507b7 merged), on the old ring and bias: `build/venv/bin/python benches/loop.py --corner tt --dir build/loop/tt --settling-only --workers 2 --seeds 0`, at commit 515fc1c (schematic with estimated wire loads, stand-in ring, buffer, dividers and control drivers). The detector seeds were left out (`--seeds 0`) to hold the run to two processes, so it gives no static phase error. It took 1318 s of CPU (free run 56 s, balance runs 99, 95 and 91 s, main run 978 s, the nominal detector 12 s besides) and 1196 s of wall time, on a machine shared with other simulations. Its figures against the settling run of the CI run of commit 25ac42c (README, Section 2.1) are listed below.
+
+| Figure | CI run of commit 25ac42c | fine segment |
+|---|---|---|
+| start code and fraction | 1322 + 566/1024 | 1322 + 458/1024 |
+| DAC step at the code (MHz) | 0.370 (binary, 1322 to 1323, run of Section 4.1) | 0.338 (one fine unit over coarse code 1318) |
+| balance runs' skews (ps) | -5.01, -0.21 (run of Section 4.1) | -5.01, -0.21 |
+| offset and spread over the last 16 cycles (ps) | -2.61, 1.20 (flip -2.22) | -2.62, 1.22 (flip -2.22) |
+| BBPD signs, early share | both, 0.75 | both, 0.94 |
+| slips | 0 | 0 |
+| locked, lock flag | 1, risen on cycle 67 | 1, risen on cycle 67 |
+| CPU of the settling run (s) | 2201 | 1318 |
+
+The loop still locks at tt with the fine segment, at the same offset from the detector's flip. The balance runs now measure one fine unit, 0.338 MHz, where the binary step from 1322 to 1323 measured 0.370 MHz, because that step is no longer the one that the delta-sigma takes. The lower CPU is the machine's load, since the deck holds no more BSIM-CMG devices than before besides the DAC's own (Section 1.2). The transistor run and the model comparison were not run.
+
 ## 5. Design failures met
 
 1. The operating point of the whole loop did not converge (gmin, source stepping and the transient fallback all failed). The kit's flip-flops and the dividers' dynamic nodes leave the matrix singular. A shunt of 1 GOhm on every node rescued one version, but it loads the 10 MOhm nring filter by about 1 % and failed again after the blocks changed. Fix: only the bias is solved, and the runs start from its state with `uic`. The ring, dividers and logic settle within a few nanoseconds.
@@ -115,3 +132,4 @@ Over cycles 1 to 9 neither run is a single decay. The correction a cycle grows o
 12. The loop settled at -7.8 ps (tt) and -22.9 ps (ss), while the code was placed for a balance at the detector's flip (-2.2 and -3.4 ps). The estimate took the pump's charge with vprop held at vbp, while in the loop vprop swings by R·Icp during each pulse, and it took the DAC's mean step over 60 codes. Fix: the balance is measured with the pump working into its own R at the flip skew and with the DAC's step at the code itself (Section 1.1). A first form of it, with two runs at a code three steps from the level and the mean step, left the loop 0.46 ps late of the flip at tt.
 13. The stand-in dividers see the ring stand-in's edges through an `adc_bridge`, which places each edge on the next time step after its crossing, so fb moved in steps of up to 1.7 ps at a 2.5 ps limit (the offsets of the earlier form's run at tt took values such as -7.25, -7.93 and -8.90 ps, and the delay from the ring's edge to fb varied from 40.9 to 43.4 ps). Fix: the ring and div2 stand-ins drive their outputs with 1 ps ramps, the bridge's shortest, so each crossing falls within 0.5 ps of a breakpoint. In run tt1 the delay from the ring's edge to fb then stayed within 35.64 to 35.99 ps over the last 60 cycles.
 14. XSPICE's `d_osc` integrates its control with errors at fast steps of it: a 100 ps step of 0.4 GHz every 4 ns left it 0.45 ps a pulse behind the integral of its control in a test deck, and at ff (1.25 ps step limit) single periods came out 4 to 8 ps short about once a reference cycle, which held run ff1 about 42 ps early of the flip. The same error, smaller, is the likely cause of the 1.3 ps steps of the offset at ss. A stand-in that integrates the phase on a capacitor against a 4.0 GHz carrier, with the dividers dividing that phase, placed the feedback edges within 0.02 ps in a test deck, but in the loop its free runs took more than five times the CPU and stalled at 2.5 ps at tt and ff, and the cause was not found. The `d_osc` stand-in stays, and ff and the spread at ss are open.
+15. The first settling run with the fine segment was stopped by hand: the wrapper's output vector had grown to 38 bits, and the `vlnggen` shim reads output bits with an int shift, so the DAC saw a wrong coarse code in ngspice while the Verilog simulators passed (logic note, Section 7). Fix: the fine units have their own output vector, listed first in the deck, and rtl.mk checks the library's order.
