@@ -4,218 +4,255 @@
 .subckt idac vdd vss nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 iout
 
-* ---- reference, 20 uA from nring ----------------------------------------------
-Nsource1     pref    nring   vss   vss  nmos_lvt  L=40n nfin=1   $ 10 uA a fin from nring
-Nsource2     pref    nring   vss   vss  nmos_lvt  L=40n nfin=1   $ 10 uA a fin from nring
-Npref1       pref    pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 1.25 uA a fin
-Npref2       pref    pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 1.25 uA a fin
-Npref3       pref    pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 1.25 uA a fin
-Npref4       pref    pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 1.25 uA a fin
-Npref5       pref    pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 1.25 uA a fin
-Npref6       pref    pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 1.25 uA a fin
-Npref7       pref    pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 1.25 uA a fin
-Npref8       pref    pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 1.25 uA a fin
+* Each 40 nm device of the first cut is a stack of two 20 nm gates, and each
+* binary group keeps the first cut's number of gates and so its mismatch.
 
-* ---- segment references -------------------------------------------------------
+* ---- reference, 20 uA from nring ---------------------------------------------
+Nsource1a    xsrc1     nring   vss       vss  nmos_lvt  L=20n nfin=1           $ 10 uA, as the ring's nring mirror
+Nsource1b    pref      nring   xsrc1     vss  nmos_lvt  L=20n nfin=1
+Nsource2a    xsrc2     nring   vss       vss  nmos_lvt  L=20n nfin=1
+Nsource2b    pref      nring   xsrc2     vss  nmos_lvt  L=20n nfin=1
+* The PMOS mirrors run at 5 uA a fin, four times the first cut's density, which
+* lowers their gm/Id and so the share of their offsets in the DAC's gain.
+Npref1a      xpref1    pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 5 uA
+Npref1b      pref      pref    xpref1    vdd  pmos_lvt  L=20n nfin=1
+Npref2a      xpref2    pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Npref2b      pref      pref    xpref2    vdd  pmos_lvt  L=20n nfin=1
+Npref3a      xpref3    pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Npref3b      pref      pref    xpref3    vdd  pmos_lvt  L=20n nfin=1
+Npref4a      xpref4    pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Npref4b      pref      pref    xpref4    vdd  pmos_lvt  L=20n nfin=1
+
+* ---- segment references ------------------------------------------------------
 * Each segment gate gets 20 uA. The upper units come out near 126 LSB and the
 * middle units near 7.9 LSB instead of 128 and 8, so mismatch at a carry gives
 * overlap rather than a gap.
-Nphi1        nhi     pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 20 uA in all
-Nphi2        nhi     pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 20 uA in all
-Nphi3        nhi     pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 20 uA in all
-Nphi4        nhi     pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 20 uA in all
-Nphi5        nhi     pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 20 uA in all
-Nphi6        nhi     pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 20 uA in all
-Nphi7        nhi     pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 20 uA in all
-Nphi8        nhi     pref    vdd   vdd  pmos_lvt  L=40n nfin=2   $ one of 8, 20 uA in all
-Npmid1       nmid    pref    vdd   vdd  pmos_lvt  L=40n nfin=4   $ one of 4, 20 uA in all
-Npmid2       nmid    pref    vdd   vdd  pmos_lvt  L=40n nfin=4   $ one of 4, 20 uA in all
-Npmid3       nmid    pref    vdd   vdd  pmos_lvt  L=40n nfin=4   $ one of 4, 20 uA in all
-Npmid4       nmid    pref    vdd   vdd  pmos_lvt  L=40n nfin=4   $ one of 4, 20 uA in all
-Nplo1        nlo     pref    vdd   vdd  pmos_lvt  L=40n nfin=4   $ one of 4, 20 uA in all
-Nplo2        nlo     pref    vdd   vdd  pmos_lvt  L=40n nfin=4   $ one of 4, 20 uA in all
-Nplo3        nlo     pref    vdd   vdd  pmos_lvt  L=40n nfin=4   $ one of 4, 20 uA in all
-Nplo4        nlo     pref    vdd   vdd  pmos_lvt  L=40n nfin=4   $ one of 4, 20 uA in all
-Nnhi1        nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi2        nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi3        nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi4        nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi5        nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi6        nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi7        nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi8        nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi9        nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi10       nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi11       nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi12       nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnhi13       nhi     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ one of 13, 1.538 uA a fin
-Nnmid1       nmid    nmid    vss   vss  nmos_lvt  L=40n nfin=52  $ one of 4, 96.2 nA a fin
-Nnmid2       nmid    nmid    vss   vss  nmos_lvt  L=40n nfin=52  $ one of 4, 96.2 nA a fin
-Nnmid3       nmid    nmid    vss   vss  nmos_lvt  L=40n nfin=52  $ one of 4, 96.2 nA a fin
-Nnmid4       nmid    nmid    vss   vss  nmos_lvt  L=40n nfin=52  $ one of 4, 96.2 nA a fin
-Nnlo1        nlo     nlo     vss   vss  nmos_lvt  L=40n nfin=408 $ one of 4, 12.25 nA a fin
-Nnlo2        nlo     nlo     vss   vss  nmos_lvt  L=40n nfin=408 $ one of 4, 12.25 nA a fin
-Nnlo3        nlo     nlo     vss   vss  nmos_lvt  L=40n nfin=408 $ one of 4, 12.25 nA a fin
-Nnlo4        nlo     nlo     vss   vss  nmos_lvt  L=40n nfin=408 $ one of 4, 12.25 nA a fin
+Nphi1a       xhi1      pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 20 uA in all
+Nphi1b       nhi       pref    xhi1      vdd  pmos_lvt  L=20n nfin=1
+Nphi2a       xhi2      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Nphi2b       nhi       pref    xhi2      vdd  pmos_lvt  L=20n nfin=1
+Nphi3a       xhi3      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Nphi3b       nhi       pref    xhi3      vdd  pmos_lvt  L=20n nfin=1
+Nphi4a       xhi4      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Nphi4b       nhi       pref    xhi4      vdd  pmos_lvt  L=20n nfin=1
+Npmid1a      xmid1     pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 20 uA in all
+Npmid1b      nmid      pref    xmid1     vdd  pmos_lvt  L=20n nfin=1
+Npmid2a      xmid2     pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Npmid2b      nmid      pref    xmid2     vdd  pmos_lvt  L=20n nfin=1
+Npmid3a      xmid3     pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Npmid3b      nmid      pref    xmid3     vdd  pmos_lvt  L=20n nfin=1
+Npmid4a      xmid4     pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Npmid4b      nmid      pref    xmid4     vdd  pmos_lvt  L=20n nfin=1
+Nplo1a       xlo1      pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 20 uA in all
+Nplo1b       nlo       pref    xlo1      vdd  pmos_lvt  L=20n nfin=1
+Nplo2a       xlo2      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Nplo2b       nlo       pref    xlo2      vdd  pmos_lvt  L=20n nfin=1
+Nplo3a       xlo3      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Nplo3b       nlo       pref    xlo3      vdd  pmos_lvt  L=20n nfin=1
+Nplo4a       xlo4      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
+Nplo4b       nlo       pref    xlo4      vdd  pmos_lvt  L=20n nfin=1
+Nnhi1a       xnhi1     nhi     vss       vss  nmos_lvt  L=20n nfin=2           $ 13 fins in all, 1.538 uA a fin
+Nnhi1b       nhi       nhi     xnhi1     vss  nmos_lvt  L=20n nfin=2
+Nnhi2a       xnhi2     nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nnhi2b       nhi       nhi     xnhi2     vss  nmos_lvt  L=20n nfin=2
+Nnhi3a       xnhi3     nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nnhi3b       nhi       nhi     xnhi3     vss  nmos_lvt  L=20n nfin=2
+Nnhi4a       xnhi4     nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nnhi4b       nhi       nhi     xnhi4     vss  nmos_lvt  L=20n nfin=2
+Nnhi5a       xnhi5     nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nnhi5b       nhi       nhi     xnhi5     vss  nmos_lvt  L=20n nfin=2
+Nnhi6a       xnhi6     nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nnhi6b       nhi       nhi     xnhi6     vss  nmos_lvt  L=20n nfin=2
+Nnhi7a       xnhi7     nhi     vss       vss  nmos_lvt  L=20n nfin=1
+Nnhi7b       nhi       nhi     xnhi7     vss  nmos_lvt  L=20n nfin=1
+Nnmid1a      xnmid1    nmid    vss       vss  nmos_lvt  L=20n nfin=104         $ one of 2, 96.2 nA a fin
+Nnmid1b      nmid      nmid    xnmid1    vss  nmos_lvt  L=20n nfin=104
+Nnmid2a      xnmid2    nmid    vss       vss  nmos_lvt  L=20n nfin=104
+Nnmid2b      nmid      nmid    xnmid2    vss  nmos_lvt  L=20n nfin=104
+* The lower gate also drives the fine units, whose current its offset scales, so
+* its diode is eight stacks.
+Nnlo1a       xnlo1     nlo     vss       vss  nmos_lvt  L=20n nfin=204         $ one of 8, 12.25 nA a fin
+Nnlo1b       nlo       nlo     xnlo1     vss  nmos_lvt  L=20n nfin=204
+Nnlo2a       xnlo2     nlo     vss       vss  nmos_lvt  L=20n nfin=204
+Nnlo2b       nlo       nlo     xnlo2     vss  nmos_lvt  L=20n nfin=204
+Nnlo3a       xnlo3     nlo     vss       vss  nmos_lvt  L=20n nfin=204
+Nnlo3b       nlo       nlo     xnlo3     vss  nmos_lvt  L=20n nfin=204
+Nnlo4a       xnlo4     nlo     vss       vss  nmos_lvt  L=20n nfin=204
+Nnlo4b       nlo       nlo     xnlo4     vss  nmos_lvt  L=20n nfin=204
+Nnlo5a       xnlo5     nlo     vss       vss  nmos_lvt  L=20n nfin=204
+Nnlo5b       nlo       nlo     xnlo5     vss  nmos_lvt  L=20n nfin=204
+Nnlo6a       xnlo6     nlo     vss       vss  nmos_lvt  L=20n nfin=204
+Nnlo6b       nlo       nlo     xnlo6     vss  nmos_lvt  L=20n nfin=204
+Nnlo7a       xnlo7     nlo     vss       vss  nmos_lvt  L=20n nfin=204
+Nnlo7b       nlo       nlo     xnlo7     vss  nmos_lvt  L=20n nfin=204
+Nnlo8a       xnlo8     nlo     vss       vss  nmos_lvt  L=20n nfin=204
+Nnlo8b       nlo       nlo     xnlo8     vss  nmos_lvt  L=20n nfin=204
 
-* ---- bit 10 ------------------------------------------------------------------
-Nbit10_1     d10     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 8, upper segment
-Nbit10_2     d10     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 2 of 8, upper segment
-Nbit10_3     d10     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 3 of 8, upper segment
-Nbit10_4     d10     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 4 of 8, upper segment
-Nbit10_5     d10     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 5 of 8, upper segment
-Nbit10_6     d10     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 6 of 8, upper segment
-Nbit10_7     d10     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 7 of 8, upper segment
-Nbit10_8     d10     nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 8 of 8, upper segment
-Nsw10        iout    code10  d10   vss  nmos_lvt  L=20n nfin=4   $ about 50 mV drop at the bit current
-* ---- bit 9 ------------------------------------------------------------------
-Nbit9_1      d9      nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 4, upper segment
-Nbit9_2      d9      nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 2 of 4, upper segment
-Nbit9_3      d9      nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 3 of 4, upper segment
-Nbit9_4      d9      nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 4 of 4, upper segment
-Nsw9         iout    code9   d9    vss  nmos_lvt  L=20n nfin=2   $ about 50 mV drop at the bit current
-* ---- bit 8 ------------------------------------------------------------------
-Nbit8_1      d8      nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 2, upper segment
-Nbit8_2      d8      nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 2 of 2, upper segment
-Nsw8         iout    code8   d8    vss  nmos_lvt  L=20n nfin=1   $ about 50 mV drop at the bit current
-* ---- bit 7 ------------------------------------------------------------------
-Nbit7_1      d7      nhi     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 1, upper segment
-Nsw7         iout    code7   d7    vss  nmos_lvt  L=20n nfin=1   $ about 50 mV drop at the bit current
-* ---- bit 6 ------------------------------------------------------------------
-Nbit6_1      d6      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 8, middle segment
-Nbit6_2      d6      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 2 of 8, middle segment
-Nbit6_3      d6      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 3 of 8, middle segment
-Nbit6_4      d6      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 4 of 8, middle segment
-Nbit6_5      d6      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 5 of 8, middle segment
-Nbit6_6      d6      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 6 of 8, middle segment
-Nbit6_7      d6      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 7 of 8, middle segment
-Nbit6_8      d6      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 8 of 8, middle segment
-Nsw6         iout    code6   d6    vss  nmos_rvt  L=40n nfin=1   $ rvt, 0.01 LSB of leakage at 125 C
-* ---- bit 5 ------------------------------------------------------------------
-Nbit5_1      d5      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 4, middle segment
-Nbit5_2      d5      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 2 of 4, middle segment
-Nbit5_3      d5      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 3 of 4, middle segment
-Nbit5_4      d5      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 4 of 4, middle segment
-Nsw5         iout    code5   d5    vss  nmos_rvt  L=40n nfin=1   $ rvt, 0.01 LSB of leakage at 125 C
-* ---- bit 4 ------------------------------------------------------------------
-Nbit4_1      d4      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 2, middle segment
-Nbit4_2      d4      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 2 of 2, middle segment
-Nsw4         iout    code4   d4    vss  nmos_rvt  L=40n nfin=1   $ rvt, 0.01 LSB of leakage at 125 C
-* ---- bit 3 ------------------------------------------------------------------
-Nbit3_1      d3      nmid    vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 1, middle segment
-Nsw3         iout    code3   d3    vss  nmos_rvt  L=40n nfin=1   $ rvt, 0.01 LSB of leakage at 125 C
-* ---- bit 2 ------------------------------------------------------------------
-Nbit2_1      d2      nlo     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 4, lower segment
-Nbit2_2      d2      nlo     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 2 of 4, lower segment
-Nbit2_3      d2      nlo     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 3 of 4, lower segment
-Nbit2_4      d2      nlo     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 4 of 4, lower segment
-Nsw2         iout    code2   d2    vss  nmos_rvt  L=40n nfin=1   $ rvt, 0.01 LSB of leakage at 125 C
-* ---- bit 1 ------------------------------------------------------------------
-Nbit1_1      d1      nlo     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 2, lower segment
-Nbit1_2      d1      nlo     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 2 of 2, lower segment
-Nsw1         iout    code1   d1    vss  nmos_rvt  L=40n nfin=1   $ rvt, 0.01 LSB of leakage at 125 C
-* ---- bit 0 ------------------------------------------------------------------
-Nbit0_1      d0      nlo     vss   vss  nmos_lvt  L=40n nfin=1   $ unit 1 of 1, lower segment
-Nsw0         iout    code0   d0    vss  nmos_rvt  L=40n nfin=1   $ rvt, 0.01 LSB of leakage at 125 C
+* ---- binary units ------------------------------------------------------------
+* A unit stack of two fins stands for two first-cut units. The upper switches are
+* lvt for their drop at the bit current, the others single rvt gates for leakage.
+* ---- bit 10 ----------------------------------------------------------------
+Nbit10_1a    xb10_1    nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nbit10_1b    d10       nhi     xb10_1    vss  nmos_lvt  L=20n nfin=2
+Nbit10_2a    xb10_2    nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nbit10_2b    d10       nhi     xb10_2    vss  nmos_lvt  L=20n nfin=2
+Nbit10_3a    xb10_3    nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nbit10_3b    d10       nhi     xb10_3    vss  nmos_lvt  L=20n nfin=2
+Nbit10_4a    xb10_4    nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nbit10_4b    d10       nhi     xb10_4    vss  nmos_lvt  L=20n nfin=2
+Nsw10        iout      code10  d10       vss  nmos_lvt  L=20n nfin=4
+* ---- bit 9 -----------------------------------------------------------------
+Nbit9_1a     xb9_1     nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nbit9_1b     d9        nhi     xb9_1     vss  nmos_lvt  L=20n nfin=2
+Nbit9_2a     xb9_2     nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nbit9_2b     d9        nhi     xb9_2     vss  nmos_lvt  L=20n nfin=2
+Nsw9         iout      code9   d9        vss  nmos_lvt  L=20n nfin=2
+* ---- bit 8 -----------------------------------------------------------------
+Nbit8_1a     xb8_1     nhi     vss       vss  nmos_lvt  L=20n nfin=2
+Nbit8_1b     d8        nhi     xb8_1     vss  nmos_lvt  L=20n nfin=2
+Nsw8         iout      code8   d8        vss  nmos_lvt  L=20n nfin=1
+* ---- bit 7 -----------------------------------------------------------------
+Nbit7_1a     xb7_1     nhi     vss       vss  nmos_lvt  L=20n nfin=1
+Nbit7_1b     d7        nhi     xb7_1     vss  nmos_lvt  L=20n nfin=1
+Nsw7         iout      code7   d7        vss  nmos_lvt  L=20n nfin=1
+* ---- bit 6 -----------------------------------------------------------------
+Nbit6_1a     xb6_1     nmid    vss       vss  nmos_lvt  L=20n nfin=2
+Nbit6_1b     d6        nmid    xb6_1     vss  nmos_lvt  L=20n nfin=2
+Nbit6_2a     xb6_2     nmid    vss       vss  nmos_lvt  L=20n nfin=2
+Nbit6_2b     d6        nmid    xb6_2     vss  nmos_lvt  L=20n nfin=2
+Nbit6_3a     xb6_3     nmid    vss       vss  nmos_lvt  L=20n nfin=2
+Nbit6_3b     d6        nmid    xb6_3     vss  nmos_lvt  L=20n nfin=2
+Nbit6_4a     xb6_4     nmid    vss       vss  nmos_lvt  L=20n nfin=2
+Nbit6_4b     d6        nmid    xb6_4     vss  nmos_lvt  L=20n nfin=2
+Nsw6         iout      code6   d6        vss  nmos_rvt  L=20n nfin=1
+* ---- bit 5 -----------------------------------------------------------------
+Nbit5_1a     xb5_1     nmid    vss       vss  nmos_lvt  L=20n nfin=2
+Nbit5_1b     d5        nmid    xb5_1     vss  nmos_lvt  L=20n nfin=2
+Nbit5_2a     xb5_2     nmid    vss       vss  nmos_lvt  L=20n nfin=2
+Nbit5_2b     d5        nmid    xb5_2     vss  nmos_lvt  L=20n nfin=2
+Nsw5         iout      code5   d5        vss  nmos_rvt  L=20n nfin=1
+* ---- bit 4 -----------------------------------------------------------------
+Nbit4_1a     xb4_1     nmid    vss       vss  nmos_lvt  L=20n nfin=2
+Nbit4_1b     d4        nmid    xb4_1     vss  nmos_lvt  L=20n nfin=2
+Nsw4         iout      code4   d4        vss  nmos_rvt  L=20n nfin=1
+* ---- bit 3 -----------------------------------------------------------------
+Nbit3_1a     xb3_1     nmid    vss       vss  nmos_lvt  L=20n nfin=1
+Nbit3_1b     d3        nmid    xb3_1     vss  nmos_lvt  L=20n nfin=1
+Nsw3         iout      code3   d3        vss  nmos_rvt  L=20n nfin=1
+* ---- bit 2 -----------------------------------------------------------------
+Nbit2_1a     xb2_1     nlo     vss       vss  nmos_lvt  L=20n nfin=2
+Nbit2_1b     d2        nlo     xb2_1     vss  nmos_lvt  L=20n nfin=2
+Nbit2_2a     xb2_2     nlo     vss       vss  nmos_lvt  L=20n nfin=2
+Nbit2_2b     d2        nlo     xb2_2     vss  nmos_lvt  L=20n nfin=2
+Nsw2         iout      code2   d2        vss  nmos_rvt  L=20n nfin=1
+* ---- bit 1 -----------------------------------------------------------------
+Nbit1_1a     xb1_1     nlo     vss       vss  nmos_lvt  L=20n nfin=2
+Nbit1_1b     d1        nlo     xb1_1     vss  nmos_lvt  L=20n nfin=2
+Nsw1         iout      code1   d1        vss  nmos_rvt  L=20n nfin=1
+* ---- bit 0 -----------------------------------------------------------------
+Nbit0_1a     xb0_1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nbit0_1b     d0        nlo     xb0_1     vss  nmos_lvt  L=20n nfin=1
+Nsw0         iout      code0   d0        vss  nmos_rvt  L=20n nfin=1
 
 * ---- fine segment ------------------------------------------------------------
-* Each unit is two branches of four 20 nm gates on nlo, about one bit-0 device of
-* 40 nm, so eight gates share the unit's mismatch.
-Nfine7a1     f7a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine7a2     f7a1    nlo     f7a0    vss  nmos_lvt  L=20n nfin=1
-Nfine7a3     f7a2    nlo     f7a1    vss  nmos_lvt  L=20n nfin=1
-Nfine7a4     df7     nlo     f7a2    vss  nmos_lvt  L=20n nfin=1
-Nfine7b1     f7b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine7b2     f7b1    nlo     f7b0    vss  nmos_lvt  L=20n nfin=1
-Nfine7b3     f7b2    nlo     f7b1    vss  nmos_lvt  L=20n nfin=1
-Nfine7b4     df7     nlo     f7b2    vss  nmos_lvt  L=20n nfin=1
-Nswf7        iout    fine7   df7    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
-Nfine6a1     f6a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine6a2     f6a1    nlo     f6a0    vss  nmos_lvt  L=20n nfin=1
-Nfine6a3     f6a2    nlo     f6a1    vss  nmos_lvt  L=20n nfin=1
-Nfine6a4     df6     nlo     f6a2    vss  nmos_lvt  L=20n nfin=1
-Nfine6b1     f6b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine6b2     f6b1    nlo     f6b0    vss  nmos_lvt  L=20n nfin=1
-Nfine6b3     f6b2    nlo     f6b1    vss  nmos_lvt  L=20n nfin=1
-Nfine6b4     df6     nlo     f6b2    vss  nmos_lvt  L=20n nfin=1
-Nswf6        iout    fine6   df6    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
-Nfine5a1     f5a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine5a2     f5a1    nlo     f5a0    vss  nmos_lvt  L=20n nfin=1
-Nfine5a3     f5a2    nlo     f5a1    vss  nmos_lvt  L=20n nfin=1
-Nfine5a4     df5     nlo     f5a2    vss  nmos_lvt  L=20n nfin=1
-Nfine5b1     f5b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine5b2     f5b1    nlo     f5b0    vss  nmos_lvt  L=20n nfin=1
-Nfine5b3     f5b2    nlo     f5b1    vss  nmos_lvt  L=20n nfin=1
-Nfine5b4     df5     nlo     f5b2    vss  nmos_lvt  L=20n nfin=1
-Nswf5        iout    fine5   df5    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
-Nfine4a1     f4a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine4a2     f4a1    nlo     f4a0    vss  nmos_lvt  L=20n nfin=1
-Nfine4a3     f4a2    nlo     f4a1    vss  nmos_lvt  L=20n nfin=1
-Nfine4a4     df4     nlo     f4a2    vss  nmos_lvt  L=20n nfin=1
-Nfine4b1     f4b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine4b2     f4b1    nlo     f4b0    vss  nmos_lvt  L=20n nfin=1
-Nfine4b3     f4b2    nlo     f4b1    vss  nmos_lvt  L=20n nfin=1
-Nfine4b4     df4     nlo     f4b2    vss  nmos_lvt  L=20n nfin=1
-Nswf4        iout    fine4   df4    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
-Nfine3a1     f3a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine3a2     f3a1    nlo     f3a0    vss  nmos_lvt  L=20n nfin=1
-Nfine3a3     f3a2    nlo     f3a1    vss  nmos_lvt  L=20n nfin=1
-Nfine3a4     df3     nlo     f3a2    vss  nmos_lvt  L=20n nfin=1
-Nfine3b1     f3b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine3b2     f3b1    nlo     f3b0    vss  nmos_lvt  L=20n nfin=1
-Nfine3b3     f3b2    nlo     f3b1    vss  nmos_lvt  L=20n nfin=1
-Nfine3b4     df3     nlo     f3b2    vss  nmos_lvt  L=20n nfin=1
-Nswf3        iout    fine3   df3    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
-Nfine2a1     f2a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine2a2     f2a1    nlo     f2a0    vss  nmos_lvt  L=20n nfin=1
-Nfine2a3     f2a2    nlo     f2a1    vss  nmos_lvt  L=20n nfin=1
-Nfine2a4     df2     nlo     f2a2    vss  nmos_lvt  L=20n nfin=1
-Nfine2b1     f2b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine2b2     f2b1    nlo     f2b0    vss  nmos_lvt  L=20n nfin=1
-Nfine2b3     f2b2    nlo     f2b1    vss  nmos_lvt  L=20n nfin=1
-Nfine2b4     df2     nlo     f2b2    vss  nmos_lvt  L=20n nfin=1
-Nswf2        iout    fine2   df2    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
-Nfine1a1     f1a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine1a2     f1a1    nlo     f1a0    vss  nmos_lvt  L=20n nfin=1
-Nfine1a3     f1a2    nlo     f1a1    vss  nmos_lvt  L=20n nfin=1
-Nfine1a4     df1     nlo     f1a2    vss  nmos_lvt  L=20n nfin=1
-Nfine1b1     f1b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine1b2     f1b1    nlo     f1b0    vss  nmos_lvt  L=20n nfin=1
-Nfine1b3     f1b2    nlo     f1b1    vss  nmos_lvt  L=20n nfin=1
-Nfine1b4     df1     nlo     f1b2    vss  nmos_lvt  L=20n nfin=1
-Nswf1        iout    fine1   df1    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
-Nfine0a1     f0a0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine0a2     f0a1    nlo     f0a0    vss  nmos_lvt  L=20n nfin=1
-Nfine0a3     f0a2    nlo     f0a1    vss  nmos_lvt  L=20n nfin=1
-Nfine0a4     df0     nlo     f0a2    vss  nmos_lvt  L=20n nfin=1
-Nfine0b1     f0b0    nlo     vss     vss  nmos_lvt  L=20n nfin=1
-Nfine0b2     f0b1    nlo     f0b0    vss  nmos_lvt  L=20n nfin=1
-Nfine0b3     f0b2    nlo     f0b1    vss  nmos_lvt  L=20n nfin=1
-Nfine0b4     df0     nlo     f0b2    vss  nmos_lvt  L=20n nfin=1
-Nswf0        iout    fine0   df0    vss  nmos_rvt  L=40n nfin=1   $ rvt, as the lower bits
+* Eight equal units of one bit-0 weight, unit k on while fine[k] is high. A unit
+* is two branches of four gates on nlo, so its current is that of bit 0 and its
+* offset the mean of eight gates.
+Nfine7aa     xf7a1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine7ab     xf7a2     nlo     xf7a1     vss  nmos_lvt  L=20n nfin=1
+Nfine7ac     xf7a3     nlo     xf7a2     vss  nmos_lvt  L=20n nfin=1
+Nfine7ad     df7       nlo     xf7a3     vss  nmos_lvt  L=20n nfin=1
+Nfine7ba     xf7b1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine7bb     xf7b2     nlo     xf7b1     vss  nmos_lvt  L=20n nfin=1
+Nfine7bc     xf7b3     nlo     xf7b2     vss  nmos_lvt  L=20n nfin=1
+Nfine7bd     df7       nlo     xf7b3     vss  nmos_lvt  L=20n nfin=1
+Nswf7        iout      fine7   df7       vss  nmos_rvt  L=20n nfin=1
+Nfine6aa     xf6a1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine6ab     xf6a2     nlo     xf6a1     vss  nmos_lvt  L=20n nfin=1
+Nfine6ac     xf6a3     nlo     xf6a2     vss  nmos_lvt  L=20n nfin=1
+Nfine6ad     df6       nlo     xf6a3     vss  nmos_lvt  L=20n nfin=1
+Nfine6ba     xf6b1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine6bb     xf6b2     nlo     xf6b1     vss  nmos_lvt  L=20n nfin=1
+Nfine6bc     xf6b3     nlo     xf6b2     vss  nmos_lvt  L=20n nfin=1
+Nfine6bd     df6       nlo     xf6b3     vss  nmos_lvt  L=20n nfin=1
+Nswf6        iout      fine6   df6       vss  nmos_rvt  L=20n nfin=1
+Nfine5aa     xf5a1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine5ab     xf5a2     nlo     xf5a1     vss  nmos_lvt  L=20n nfin=1
+Nfine5ac     xf5a3     nlo     xf5a2     vss  nmos_lvt  L=20n nfin=1
+Nfine5ad     df5       nlo     xf5a3     vss  nmos_lvt  L=20n nfin=1
+Nfine5ba     xf5b1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine5bb     xf5b2     nlo     xf5b1     vss  nmos_lvt  L=20n nfin=1
+Nfine5bc     xf5b3     nlo     xf5b2     vss  nmos_lvt  L=20n nfin=1
+Nfine5bd     df5       nlo     xf5b3     vss  nmos_lvt  L=20n nfin=1
+Nswf5        iout      fine5   df5       vss  nmos_rvt  L=20n nfin=1
+Nfine4aa     xf4a1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine4ab     xf4a2     nlo     xf4a1     vss  nmos_lvt  L=20n nfin=1
+Nfine4ac     xf4a3     nlo     xf4a2     vss  nmos_lvt  L=20n nfin=1
+Nfine4ad     df4       nlo     xf4a3     vss  nmos_lvt  L=20n nfin=1
+Nfine4ba     xf4b1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine4bb     xf4b2     nlo     xf4b1     vss  nmos_lvt  L=20n nfin=1
+Nfine4bc     xf4b3     nlo     xf4b2     vss  nmos_lvt  L=20n nfin=1
+Nfine4bd     df4       nlo     xf4b3     vss  nmos_lvt  L=20n nfin=1
+Nswf4        iout      fine4   df4       vss  nmos_rvt  L=20n nfin=1
+Nfine3aa     xf3a1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine3ab     xf3a2     nlo     xf3a1     vss  nmos_lvt  L=20n nfin=1
+Nfine3ac     xf3a3     nlo     xf3a2     vss  nmos_lvt  L=20n nfin=1
+Nfine3ad     df3       nlo     xf3a3     vss  nmos_lvt  L=20n nfin=1
+Nfine3ba     xf3b1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine3bb     xf3b2     nlo     xf3b1     vss  nmos_lvt  L=20n nfin=1
+Nfine3bc     xf3b3     nlo     xf3b2     vss  nmos_lvt  L=20n nfin=1
+Nfine3bd     df3       nlo     xf3b3     vss  nmos_lvt  L=20n nfin=1
+Nswf3        iout      fine3   df3       vss  nmos_rvt  L=20n nfin=1
+Nfine2aa     xf2a1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine2ab     xf2a2     nlo     xf2a1     vss  nmos_lvt  L=20n nfin=1
+Nfine2ac     xf2a3     nlo     xf2a2     vss  nmos_lvt  L=20n nfin=1
+Nfine2ad     df2       nlo     xf2a3     vss  nmos_lvt  L=20n nfin=1
+Nfine2ba     xf2b1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine2bb     xf2b2     nlo     xf2b1     vss  nmos_lvt  L=20n nfin=1
+Nfine2bc     xf2b3     nlo     xf2b2     vss  nmos_lvt  L=20n nfin=1
+Nfine2bd     df2       nlo     xf2b3     vss  nmos_lvt  L=20n nfin=1
+Nswf2        iout      fine2   df2       vss  nmos_rvt  L=20n nfin=1
+Nfine1aa     xf1a1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine1ab     xf1a2     nlo     xf1a1     vss  nmos_lvt  L=20n nfin=1
+Nfine1ac     xf1a3     nlo     xf1a2     vss  nmos_lvt  L=20n nfin=1
+Nfine1ad     df1       nlo     xf1a3     vss  nmos_lvt  L=20n nfin=1
+Nfine1ba     xf1b1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine1bb     xf1b2     nlo     xf1b1     vss  nmos_lvt  L=20n nfin=1
+Nfine1bc     xf1b3     nlo     xf1b2     vss  nmos_lvt  L=20n nfin=1
+Nfine1bd     df1       nlo     xf1b3     vss  nmos_lvt  L=20n nfin=1
+Nswf1        iout      fine1   df1       vss  nmos_rvt  L=20n nfin=1
+Nfine0aa     xf0a1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine0ab     xf0a2     nlo     xf0a1     vss  nmos_lvt  L=20n nfin=1
+Nfine0ac     xf0a3     nlo     xf0a2     vss  nmos_lvt  L=20n nfin=1
+Nfine0ad     df0       nlo     xf0a3     vss  nmos_lvt  L=20n nfin=1
+Nfine0ba     xf0b1     nlo     vss       vss  nmos_lvt  L=20n nfin=1
+Nfine0bb     xf0b2     nlo     xf0b1     vss  nmos_lvt  L=20n nfin=1
+Nfine0bc     xf0b3     nlo     xf0b2     vss  nmos_lvt  L=20n nfin=1
+Nfine0bd     df0       nlo     xf0b3     vss  nmos_lvt  L=20n nfin=1
+Nswf0        iout      fine0   df0       vss  nmos_rvt  L=20n nfin=1
 
-* ---- wire loads ----------------------------------------------------------------
-Cw_pref      pref    vss   {0.15f*wscale}
-Cw_nhi       nhi     vss   {0.15f*wscale}
-Cw_nmid      nmid    vss   {0.15f*wscale}
-Cw_nlo       nlo     vss   {0.15f*wscale}
-Cw_d10       d10     vss   {0.15f*wscale}
-Cw_d9        d9      vss   {0.15f*wscale}
-Cw_d8        d8      vss   {0.15f*wscale}
-Cw_d7        d7      vss   {0.15f*wscale}
-Cw_d6        d6      vss   {0.15f*wscale}
-Cw_d5        d5      vss   {0.15f*wscale}
-Cw_d4        d4      vss   {0.15f*wscale}
-Cw_d3        d3      vss   {0.15f*wscale}
-Cw_d2        d2      vss   {0.15f*wscale}
-Cw_d1        d1      vss   {0.15f*wscale}
-Cw_d0        d0      vss   {0.15f*wscale}
-Cw_df7       df7     vss   {0.15f*wscale}
-Cw_df6       df6     vss   {0.15f*wscale}
-Cw_df5       df5     vss   {0.15f*wscale}
-Cw_df4       df4     vss   {0.15f*wscale}
-Cw_df3       df3     vss   {0.15f*wscale}
-Cw_df2       df2     vss   {0.15f*wscale}
-Cw_df1       df1     vss   {0.15f*wscale}
-Cw_df0       df0     vss   {0.15f*wscale}
+* ---- wire loads --------------------------------------------------------------
+Cw_pref      pref      vss  {0.15f*wscale}
+Cw_nhi       nhi       vss  {0.15f*wscale}
+Cw_nmid      nmid      vss  {0.15f*wscale}
+Cw_nlo       nlo       vss  {0.15f*wscale}
+Cw_d10       d10       vss  {0.15f*wscale}
+Cw_d9        d9        vss  {0.15f*wscale}
+Cw_d8        d8        vss  {0.15f*wscale}
+Cw_d7        d7        vss  {0.15f*wscale}
+Cw_d6        d6        vss  {0.15f*wscale}
+Cw_d5        d5        vss  {0.15f*wscale}
+Cw_d4        d4        vss  {0.15f*wscale}
+Cw_d3        d3        vss  {0.15f*wscale}
+Cw_d2        d2        vss  {0.15f*wscale}
+Cw_d1        d1        vss  {0.15f*wscale}
+Cw_d0        d0        vss  {0.15f*wscale}
+Cw_df7       df7       vss  {0.15f*wscale}
+Cw_df6       df6       vss  {0.15f*wscale}
+Cw_df5       df5       vss  {0.15f*wscale}
+Cw_df4       df4       vss  {0.15f*wscale}
+Cw_df3       df3       vss  {0.15f*wscale}
+Cw_df2       df2       vss  {0.15f*wscale}
+Cw_df1       df1       vss  {0.15f*wscale}
+Cw_df0       df0       vss  {0.15f*wscale}
 .ends idac
