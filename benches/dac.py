@@ -268,6 +268,8 @@ def main(argv=None):
     print(f"lsb_na = {unit * 1e9:.4f}")
     print(f"fine_unit_ratio = {fine[0].mean() / unit:.4f}")
     print(f"mean_lsb_ratio = {full_scale / unit:.4f}")
+    print(f"full_scale_ua = {dacsteps.current(found, 2039, 8)[0] * 1e6:.3f}")
+    print(f"zero_code_lsb = {dacsteps.current(found, 0, 0)[0] / unit:.4f}")
     print(f"nominal_fine_step_error_lsb = {errors[0].max():.4f}")
     for index, name in enumerate(SEEDS):
         print(f"note: {name} worst fine step {fine[index + 1].ravel()[np.argmax(errors[index + 1])] / unit:.3f} LSB,"

@@ -5,16 +5,16 @@
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 iout
 
 * Each 40 nm device of the first cut is a stack of two 20 nm gates, and each
-* binary group keeps the first cut's number of gates and so its mismatch.
+* group of binary units keeps the first cut's number of gates and so its mismatch.
 
-* ---- reference, 20 uA from nring ---------------------------------------------
-Nsource1a    xsrc1     nring   vss       vss  nmos_lvt  L=20n nfin=1           $ 10 uA, as the ring's nring mirror
+* ---- reference, 24 uA from nring at tt -----------------------------------------
+Nsource1a    xsrc1     nring   vss       vss  nmos_lvt  L=20n nfin=1           $ 12 uA at tt, as the ring's base units
 Nsource1b    pref      nring   xsrc1     vss  nmos_lvt  L=20n nfin=1
 Nsource2a    xsrc2     nring   vss       vss  nmos_lvt  L=20n nfin=1
 Nsource2b    pref      nring   xsrc2     vss  nmos_lvt  L=20n nfin=1
-* The PMOS mirrors run at 5 uA a fin, four times the first cut's density, which
+* The PMOS mirrors run at 6 uA a fin, four times the first cut's density, which
 * lowers their gm/Id and so the share of their offsets in the DAC's gain.
-Npref1a      xpref1    pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 5 uA
+Npref1a      xpref1    pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 6 uA at tt
 Npref1b      pref      pref    xpref1    vdd  pmos_lvt  L=20n nfin=1
 Npref2a      xpref2    pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Npref2b      pref      pref    xpref2    vdd  pmos_lvt  L=20n nfin=1
@@ -24,10 +24,11 @@ Npref4a      xpref4    pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Npref4b      pref      pref    xpref4    vdd  pmos_lvt  L=20n nfin=1
 
 * ---- segment references ------------------------------------------------------
-* Each segment gate gets 20 uA. The upper units come out near 126 LSB and the
-* middle units near 7.9 LSB instead of 128 and 8, so mismatch at a carry gives
-* overlap rather than a gap.
-Nphi1a       xhi1      pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 20 uA in all
+* Each segment diode gets 24 uA at tt. Its fins are 8 % fewer than the first
+* cut's, so that full scale stays near 2.5 ring units. The upper units come out
+* near 125 LSB and the middle units near 7.8 LSB instead of 128 and 8, so
+* mismatch at a carry gives overlap rather than a gap.
+Nphi1a       xhi1      pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 24 uA in all at tt
 Nphi1b       nhi       pref    xhi1      vdd  pmos_lvt  L=20n nfin=1
 Nphi2a       xhi2      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Nphi2b       nhi       pref    xhi2      vdd  pmos_lvt  L=20n nfin=1
@@ -35,7 +36,7 @@ Nphi3a       xhi3      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Nphi3b       nhi       pref    xhi3      vdd  pmos_lvt  L=20n nfin=1
 Nphi4a       xhi4      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Nphi4b       nhi       pref    xhi4      vdd  pmos_lvt  L=20n nfin=1
-Npmid1a      xmid1     pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 20 uA in all
+Npmid1a      xmid1     pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 24 uA in all at tt
 Npmid1b      nmid      pref    xmid1     vdd  pmos_lvt  L=20n nfin=1
 Npmid2a      xmid2     pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Npmid2b      nmid      pref    xmid2     vdd  pmos_lvt  L=20n nfin=1
@@ -43,7 +44,7 @@ Npmid3a      xmid3     pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Npmid3b      nmid      pref    xmid3     vdd  pmos_lvt  L=20n nfin=1
 Npmid4a      xmid4     pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Npmid4b      nmid      pref    xmid4     vdd  pmos_lvt  L=20n nfin=1
-Nplo1a       xlo1      pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 20 uA in all
+Nplo1a       xlo1      pref    vdd       vdd  pmos_lvt  L=20n nfin=1           $ one of 4, 24 uA in all at tt
 Nplo1b       nlo       pref    xlo1      vdd  pmos_lvt  L=20n nfin=1
 Nplo2a       xlo2      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Nplo2b       nlo       pref    xlo2      vdd  pmos_lvt  L=20n nfin=1
@@ -51,7 +52,7 @@ Nplo3a       xlo3      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Nplo3b       nlo       pref    xlo3      vdd  pmos_lvt  L=20n nfin=1
 Nplo4a       xlo4      pref    vdd       vdd  pmos_lvt  L=20n nfin=1
 Nplo4b       nlo       pref    xlo4      vdd  pmos_lvt  L=20n nfin=1
-Nnhi1a       xnhi1     nhi     vss       vss  nmos_lvt  L=20n nfin=2           $ 13 fins in all, 1.538 uA a fin
+Nnhi1a       xnhi1     nhi     vss       vss  nmos_lvt  L=20n nfin=2           $ one of 6, 1.667 uA a fin
 Nnhi1b       nhi       nhi     xnhi1     vss  nmos_lvt  L=20n nfin=2
 Nnhi2a       xnhi2     nhi     vss       vss  nmos_lvt  L=20n nfin=2
 Nnhi2b       nhi       nhi     xnhi2     vss  nmos_lvt  L=20n nfin=2
@@ -63,30 +64,28 @@ Nnhi5a       xnhi5     nhi     vss       vss  nmos_lvt  L=20n nfin=2
 Nnhi5b       nhi       nhi     xnhi5     vss  nmos_lvt  L=20n nfin=2
 Nnhi6a       xnhi6     nhi     vss       vss  nmos_lvt  L=20n nfin=2
 Nnhi6b       nhi       nhi     xnhi6     vss  nmos_lvt  L=20n nfin=2
-Nnhi7a       xnhi7     nhi     vss       vss  nmos_lvt  L=20n nfin=1
-Nnhi7b       nhi       nhi     xnhi7     vss  nmos_lvt  L=20n nfin=1
-Nnmid1a      xnmid1    nmid    vss       vss  nmos_lvt  L=20n nfin=104         $ one of 2, 96.2 nA a fin
-Nnmid1b      nmid      nmid    xnmid1    vss  nmos_lvt  L=20n nfin=104
-Nnmid2a      xnmid2    nmid    vss       vss  nmos_lvt  L=20n nfin=104
-Nnmid2b      nmid      nmid    xnmid2    vss  nmos_lvt  L=20n nfin=104
+Nnmid1a      xnmid1    nmid    vss       vss  nmos_lvt  L=20n nfin=96          $ one of 2, 104 nA a fin
+Nnmid1b      nmid      nmid    xnmid1    vss  nmos_lvt  L=20n nfin=96
+Nnmid2a      xnmid2    nmid    vss       vss  nmos_lvt  L=20n nfin=96
+Nnmid2b      nmid      nmid    xnmid2    vss  nmos_lvt  L=20n nfin=96
 * The lower gate also drives the fine units, whose current its offset scales, so
 * its diode is eight stacks.
-Nnlo1a       xnlo1     nlo     vss       vss  nmos_lvt  L=20n nfin=204         $ one of 8, 12.25 nA a fin
-Nnlo1b       nlo       nlo     xnlo1     vss  nmos_lvt  L=20n nfin=204
-Nnlo2a       xnlo2     nlo     vss       vss  nmos_lvt  L=20n nfin=204
-Nnlo2b       nlo       nlo     xnlo2     vss  nmos_lvt  L=20n nfin=204
-Nnlo3a       xnlo3     nlo     vss       vss  nmos_lvt  L=20n nfin=204
-Nnlo3b       nlo       nlo     xnlo3     vss  nmos_lvt  L=20n nfin=204
-Nnlo4a       xnlo4     nlo     vss       vss  nmos_lvt  L=20n nfin=204
-Nnlo4b       nlo       nlo     xnlo4     vss  nmos_lvt  L=20n nfin=204
-Nnlo5a       xnlo5     nlo     vss       vss  nmos_lvt  L=20n nfin=204
-Nnlo5b       nlo       nlo     xnlo5     vss  nmos_lvt  L=20n nfin=204
-Nnlo6a       xnlo6     nlo     vss       vss  nmos_lvt  L=20n nfin=204
-Nnlo6b       nlo       nlo     xnlo6     vss  nmos_lvt  L=20n nfin=204
-Nnlo7a       xnlo7     nlo     vss       vss  nmos_lvt  L=20n nfin=204
-Nnlo7b       nlo       nlo     xnlo7     vss  nmos_lvt  L=20n nfin=204
-Nnlo8a       xnlo8     nlo     vss       vss  nmos_lvt  L=20n nfin=204
-Nnlo8b       nlo       nlo     xnlo8     vss  nmos_lvt  L=20n nfin=204
+Nnlo1a       xnlo1     nlo     vss       vss  nmos_lvt  L=20n nfin=188         $ one of 8, 13.3 nA a fin
+Nnlo1b       nlo       nlo     xnlo1     vss  nmos_lvt  L=20n nfin=188
+Nnlo2a       xnlo2     nlo     vss       vss  nmos_lvt  L=20n nfin=188
+Nnlo2b       nlo       nlo     xnlo2     vss  nmos_lvt  L=20n nfin=188
+Nnlo3a       xnlo3     nlo     vss       vss  nmos_lvt  L=20n nfin=188
+Nnlo3b       nlo       nlo     xnlo3     vss  nmos_lvt  L=20n nfin=188
+Nnlo4a       xnlo4     nlo     vss       vss  nmos_lvt  L=20n nfin=188
+Nnlo4b       nlo       nlo     xnlo4     vss  nmos_lvt  L=20n nfin=188
+Nnlo5a       xnlo5     nlo     vss       vss  nmos_lvt  L=20n nfin=188
+Nnlo5b       nlo       nlo     xnlo5     vss  nmos_lvt  L=20n nfin=188
+Nnlo6a       xnlo6     nlo     vss       vss  nmos_lvt  L=20n nfin=188
+Nnlo6b       nlo       nlo     xnlo6     vss  nmos_lvt  L=20n nfin=188
+Nnlo7a       xnlo7     nlo     vss       vss  nmos_lvt  L=20n nfin=188
+Nnlo7b       nlo       nlo     xnlo7     vss  nmos_lvt  L=20n nfin=188
+Nnlo8a       xnlo8     nlo     vss       vss  nmos_lvt  L=20n nfin=188
+Nnlo8b       nlo       nlo     xnlo8     vss  nmos_lvt  L=20n nfin=188
 
 * ---- binary units ------------------------------------------------------------
 * A unit stack of two fins stands for two first-cut units. The upper switches are
