@@ -1,0 +1,105 @@
+# idac: integral DAC with a fine segment
+
+## 1. Design
+
+The DAC sinks its current from the ring's summing node. It has an 11-bit binary part (code10 to code0) in three segments and a fine segment of eight equal units (fine7 to fine0), each of one bit-0 weight. The fine segment is thermometer coded: unit k conducts while fine[k] is high, and the logic drives fine[k] high for k below its count (0 to 8). The DAC's nominal value is code + count. In lock the delta-sigma moves only the count, so every step that it dithers across is one unit. The coarse code changes in acquisition and when the logic re-centres the count, and the binary part's error at a carry then appears once per re-centre, not in the dither.
+
+A reference of two stacks on nring (24 µA at tt, the ring's base units) feeds a PMOS diode of four stacks. Three PMOS mirrors of four stacks each give 24 µA at tt to the three segment diodes. The segments are listed below, with currents at tt.
+
+| Bits | Segment | Units per bit (MSB first) | Unit | Diode |
+|---|---|---|---|---|
+| code10..code7 | upper | 8, 4, 2, 1 | 2.0 µA, about 125 LSB | 6 stacks × 2 fins |
+| code6..code3 | middle | 8, 4, 2, 1 | 0.125 µA, about 7.8 LSB | 2 stacks × 96 fins |
+| code2..code0 | lower | 4, 2, 1 | 1 LSB | 8 stacks × 188 fins |
+| fine7..fine0 | fine | 1 each | 1 LSB | lower diode |
+
+Every device is 20 nm long. A 40 nm device of the first cut became a series stack of two 20 nm gates on one gate net, and a group of two first-cut units became one stack of two fins, so every group of binary units keeps the first cut's number of gates and therefore its mismatch. The PMOS mirrors run at 6 µA a fin (four times the first cut's density), which lowers their gm/Id and their share of the DAC's gain error. The segment diodes have 8 % fewer fins than the first cut's, so that full scale stays near 2.5 of the ring's 12 µA units on the new nring (29.7 µA at tt).
+
+A fine unit is two parallel branches of four 20 nm gates (nfin = 1) on the lower segment's gate nlo. Its current is therefore close to that of bit 0 (one stack of two gates), and its offset is the mean of eight gates. The units run deep in weak inversion (gm/Id about 35 V⁻¹ at 25 °C), where 20 mV on one gate changes its current by about 60 %, so only the number of gates averages the mismatch. The lower diode's offset scales all eight units together, so that diode has eight stacks (16 gates) where the first cut had four devices. The fine switches and the switches of code6 to code0 are single rvt gates of one fin. Such a switch leaks 0.27 nA at ss and 0.64 nA at ff with 0.4 V across it at 125 °C (0.02 to 0.03 LSB), against 0.12 and 0.28 nA for a stack of two. The upper switches are lvt, sized for their drop at the bit current, and are unchanged.
+
+The device counts are listed below.
+
+| | First cut | Second cut |
+|---|---|---|
+| Transistors | 95 (91 at 40 nm, 4 at 20 nm) | 191 (all 20 nm) |
+| Reference and segment diodes and mirrors | 47 | 68 |
+| Binary units | 37 | 40 |
+| Binary switches | 11 | 11 |
+| Fine units and switches | 0 | 72 |
+| Wire loads | 15 | 23 |
+
+The fine segment adds 72 devices and the stacks and larger diodes 24, so every transistor loop run carries 96 more BSIM-CMG instances.
+
+## 2. Ports
+
+The ports are listed below in the order of the subcircuit.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 0.70 V |
+| nring | in | ring bias gate, two stacks of 20 nm gates (nfin = 1), gates only |
+| code10..code0 | in | coarse code, a 1 adds the bit's weight |
+| fine7..fine0 | in | fine count, thermometer coded, fine[k] high turns unit k on |
+| iout | out | current sunk from the ring's summing node |
+
+## 3. Fine steps under mismatch
+
+The DAC testbench (Section 6) gives the figures below at the signoff corners, from runs of commit 5942f05 on the schematic on 2026-12-21 (tt by `signoff sim signoff/nukcoreclock.toml dac --corner tt`, ss and ff by `benches/dac.py --corner ss` and `--corner ff`), with the summing node held at vdd - 0.3 V. `lsb_na` is the nominal bit-0 weight, and every step is measured against it. `fine_step_error_worst_lsb` is the largest |step - 1 LSB| over the eight unit steps at codes 3, 1020, 1350 and 2039 and over 30 named seeds, and the project's row `dac_fine_step` holds it to at most 2 LSB.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lsb_na | 16.72 | 13.15 | 21.80 |
+| fine_unit_ratio (fine unit / bit 0, nominal) | 0.939 | 0.957 | 0.919 |
+| mean_lsb_ratio (full-scale step / bit 0, nominal) | 0.869 | 0.826 | 0.876 |
+| full_scale_ua (code 2039, count 8) | 29.75 | 22.25 | 39.08 |
+| zero_code_lsb (current at code 0, count 0) | 0.059 | 1.436 | 0.004 |
+| nominal_fine_step_error_lsb | 0.073 | 0.046 | 0.084 |
+| fine_step_error_worst_lsb (30 seeds) | 0.772 | 0.642 | 1.088 |
+| recentre_error_worst_lsb (30 seeds) | 460 | 372 | 522 |
+| CPU time | 43 s | 40 s | 48 s |
+
+At tt and at 125 °C the worst step is a small unit (0.23 LSB at tt), and at -40 °C a large one (2.09 LSB at ff). The spread is widest when cold, because gm/Id rises as kT/q falls. With the summing node fixed, the steps at the four codes differ by less than 0.01 LSB for every seed, so the coarse code does not move them. The current at code 0 at 125 °C is the leakage of the upper lvt switches, which are unchanged from the first cut. It is a fixed offset that the loop absorbs.
+
+The re-centre error is the distance from 1 LSB of the step at a re-centre (code ±5 with the count back at 4), at codes 1020 and 1350, of which 1020 + 5 crosses the major carry. It is the binary part's carry error, several hundred LSB in the worst seeds, and it is printed for the logic and the loop without a limit. A re-centre across such a carry therefore moves the ring by up to that step once.
+
+The first cut's lock steps were the binary part's own steps. A hand run at tt on the first cut's idac (commit 96431f9) with the second cut's bias, made with this testbench's deck functions and the same 30 seed names, measured the step c to c + 1 at each of the 43 carries into code3 and above between 1000 and 1350. The largest |step - 1 LSB| was 9.4 LSB nominally (at 1279 to 1280) and 250 LSB over the seeds, with a median of 147 LSB over the seeds' worst carries. The figures before and after at tt are listed below. Both cuts were run on the second cut's bias, which gives the first cut's 40 nm reference devices more current than its own bias did.
+
+| Figure at tt | First cut (hand run) | Second cut (DAC testbench) |
+|---|---|---|
+| steps used in lock | binary steps, 43 carries from 1000 to 1350 | 8 fine units at 4 coarse codes |
+| worst step error, nominal | 9.4 LSB | 0.073 LSB |
+| worst step error, 30 seeds | 250 LSB | 0.772 LSB |
+| LSB | 23.8 nA | 16.7 nA |
+| transistors | 95 | 191 |
+
+## 4. Crossings
+
+The DAC testbench was run once at each crossing that the specification's ranges allow, by hand with `benches/dac.py` on commit 5942f05 on 2026-12-21 (schematic). The target is the project's row, at most 2 LSB.
+
+| Block | Bench | Crossing | Figure | Limit | Result | Run |
+|---|---|---|---|---|---|---|
+| idac | dac | ss, 0.665 V, -40 °C | fine_step_error_worst_lsb | 2 LSB | met, 1.143 LSB (LSB 11.96 nA), 52 s of CPU | `benches/dac.py --corner ss --temp -40` |
+| idac | dac | ff, 0.665 V, 125 °C | fine_step_error_worst_lsb | 2 LSB | met, 0.648 LSB (LSB 21.11 nA), 46 s of CPU | `benches/dac.py --corner ff --vdd 0.665 --temp 125` |
+| idac | dac | ss, rscale = cscale = 0.8, 0.70 V, 125 °C | fine_step_error_worst_lsb | 2 LSB | met, 0.642 LSB (LSB 16.04 nA), 40 s of CPU | `benches/dac.py --corner ss --vdd 0.7 --param rscale=0.8 --param cscale=0.8` |
+| idac | dac | ff, rscale = cscale = 1.2, 0.70 V, -40 °C | fine_step_error_worst_lsb | 2 LSB | met, 1.111 LSB (LSB 14.38 nA), 45 s of CPU | `benches/dac.py --corner ff --vdd 0.7 --param rscale=1.2 --param cscale=1.2` |
+
+The two cold crossings give the largest errors, as ff does at -40 °C, and both keep at least 0.85 LSB of margin. The crossings at 125 °C carry 1.2 to 2.1 LSB of current at code 0 (zero_code_lsb) from the upper switches' leakage, with no effect on the steps.
+
+## 5. Requirements on the rest of the design
+
+- The logic drives fine[k] high for k below the count, holds the count at 4 outside lock and re-centres by ±5 on the coarse code when the count would leave 0 to 8, so that code + count is kept.
+- The fine unit is 0.92 to 0.96 of bit 0 nominally, so a re-centre of the nominal DAC steps about 4 × (1 - 0.94) = 0.25 LSB off, before the binary part's own carry error.
+- nring must be the ring's interface of 12 µA at tt on a stack of two 20 nm gates (nfin = 1). The DAC's full scale follows it.
+
+## 6. Testbench
+
+`benches/dac.py` is a command bench (`cell = ["bias", "idac"]`). It builds one deck for the nominal DAC with the bias, and one deck for each of 30 named seeds (`dac_s00` to `dac_s29`). A seed's deck holds a copy of idac in which every transistor carries its own delvtrand, drawn with 20 mV sigma from a generator seeded by the seed's name, and takes nring from a fixed source at the nominal deck's nring, since the bias carries no mismatch and nring feeds gates only. iout sinks into a source at vdd - 0.3 V, the ring's summing node near 4.0 GHz (0.38 to 0.44 V over the bands at tt in the first cut). One DC sweep of a point index visits the points (code, count): codes 0 and 1 at count 0 for the LSB, counts 0 to 8 at codes 3, 1020, 1350 and 2039, and count 4 at 1015, 1025, 1345 and 1355 for the re-centres. Each code and count line is a function of the index that changes over the interval before its point in ten sub-steps, and only the whole-index rows are read. The run fails on any ngspice error, a missing table, a row that does not parse, a value that is not a number, or a point that is missing or repeated. The measurement code is `nukmeasure/dacsteps.py`, with known-answer tests in `tests/test_dacsteps.py`.
+
+A corner takes 40 to 48 s of CPU and about the same wall time on one thread. The bench's time-out is 6 minutes.
+
+## 7. Design failures met
+
+1. The first fine segment (units of 2 × 4 gates on the first cut's lower gate, four 40 nm diode devices) gave a worst step error of 1.54 LSB at tt over the 30 seeds. Most of it was common to the eight units of a seed (σ of ln of their mean 0.45), from the lower diode of four devices in weak inversion and the PMOS mirrors at 1.25 µA a fin. Fix: a lower diode of eight stacks and PMOS mirrors at four times the density, which brought the common part to 0.18 at tt (0.24 at ff), against 0.29 for the spread of the units within a seed.
+2. The stacked DAC on the second cut's bias came out with an LSB of 15.4 nA and a full scale of 2.3 ring units at tt, because nring now carries 12 µA a stack and the stacks have less drain-voltage gain than the 40 nm devices. Fix: segment diodes of 8 % fewer fins, for 2.48 ring units.
+3. Operating points of the DAC took 150 to 250 Newton iterations each, with gmin stepping after every code step, and one deck of 31 copies took 596 s at tt. A gate that steps by a whole supply in one DC point does not converge from the previous solution with these models. Fix: one deck a copy, and code lines that ramp over ten sweep sub-steps, 42 s at tt with the same figures to 0.001 LSB.
+4. Mismatched series stacks carry less current on average than the nominal stack, because the weakest gate sets the current. The seeds' units sit 11 to 22 % below the nominal unit on average, so that small units set the worst error at tt and at 125 °C.
