@@ -113,6 +113,21 @@ def test_table_reads_back():
     assert np.allclose(found[(1350, 4)], points[(1350, 4)])
 
 
+def test_sub_steps_between_points_are_passed_over():
+    order = dac.points()
+    points = synthetic([EXACT, [1, 1, 3, 1, 1, 1, 1, 1]], dac.COARSE)
+    lines = [" v-sweep  sunk0  sunk1"]
+    for index, key in enumerate(order):
+        lines.append(f" {index:.10e} " + " ".join(f"{value:.10e}" for value in points[key]))
+        if index < len(order) - 1:
+            for step in range(1, 10):
+                lines.append(f" {index + step / 10:.10e} 9.9e-06 9.9e-06")
+    found = dacsteps.read_points("\n".join(lines) + "\n", order, 2)
+    assert np.allclose(found[(1020, 3)], points[(1020, 3)])
+    errors = dacsteps.step_errors(found, dac.COARSE, dacsteps.lsb(found))
+    assert dacsteps.worst(errors[1]) == pytest.approx(2.0, rel=1e-6)
+
+
 def test_committed_case_reads():
     order = [(0, 0), (1, 0)] + [(3, count) for count in dacsteps.COUNTS]
     found = dacsteps.read_points((CASES / "dac_points.txt").read_text(), order, 2)
