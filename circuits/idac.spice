@@ -89,7 +89,9 @@ Nnlo8b       nlo       nlo     xnlo8     vss  nmos_lvt  L=20n nfin=188
 
 * ---- binary units ------------------------------------------------------------
 * A unit stack of two fins stands for two first-cut units. The upper switches are
-* lvt for their drop at the bit current, the others single rvt gates for leakage.
+* lvt for their drop at the bit current. The others are single rvt gates, which
+* leak 0.02 to 0.03 LSB at 125 C. A switch sits in triode, so it needs no length
+* for output resistance or flicker noise.
 * ---- bit 10 ----------------------------------------------------------------
 Nbit10_1a    xb10_1    nhi     vss       vss  nmos_lvt  L=20n nfin=2
 Nbit10_1b    d10       nhi     xb10_1    vss  nmos_lvt  L=20n nfin=2

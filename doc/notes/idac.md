@@ -15,7 +15,7 @@ A reference of two stacks on nring (24 µA at tt, the ring's base units) feeds a
 
 Every device is 20 nm long. A 40 nm device of the first cut became a series stack of two 20 nm gates on one gate net, and a group of two first-cut units became one stack of two fins, so every group of binary units keeps the first cut's number of gates and therefore its mismatch. The PMOS mirrors run at 6 µA a fin (four times the first cut's density), which lowers their gm/Id and their share of the DAC's gain error. The segment diodes have 8 % fewer fins than the first cut's, so that full scale stays near 2.5 of the ring's 12 µA units on the new nring (29.7 µA at tt).
 
-A fine unit is two parallel branches of four 20 nm gates (nfin = 1) on the lower segment's gate nlo. Its current is therefore close to that of bit 0 (one stack of two gates), and its offset is the mean of eight gates. The units run deep in weak inversion (gm/Id about 35 V⁻¹ at 25 °C), where 20 mV on one gate changes its current by about 60 %, so only the number of gates averages the mismatch. The lower diode's offset scales all eight units together, so that diode has eight stacks (16 gates) where the first cut had four devices. The fine switches and the switches of code6 to code0 are single rvt gates of one fin. Such a switch leaks 0.27 nA at ss and 0.64 nA at ff with 0.4 V across it at 125 °C (0.02 to 0.03 LSB), against 0.12 and 0.28 nA for a stack of two. The upper switches are lvt, sized for their drop at the bit current, and are unchanged.
+A fine unit is two parallel branches of four 20 nm gates (nfin = 1) on the lower segment's gate nlo. Its current is therefore close to that of bit 0 (one stack of two gates), and its offset is the mean of eight gates. The units run deep in weak inversion. In a hand run of single 20 nm stacks at tt and 25 °C, gm/Id was about 35 V⁻¹ and 20 mV of delvtrand on one gate moved its current by about 60 % (σ of ln I over 60 draws), so only the number of gates averages the mismatch. The lower diode's offset scales all eight units together, so that diode has eight stacks (16 gates) where the first cut had four devices. The fine switches and the switches of code6 to code0 are single rvt gates of one fin. In a hand run of single switches at 125 °C with 0.4 V across them, such a switch leaked 0.27 nA at ss and 0.64 nA at ff (0.02 to 0.03 LSB), against 0.12 and 0.28 nA for a stack of two. A switch sits in triode, so it needs no length for output resistance or flicker noise. The upper switches are lvt, sized for their drop at the bit current, and are unchanged.
 
 The device counts are listed below.
 
