@@ -103,3 +103,10 @@ A corner takes 40 to 48 s of CPU and about the same wall time on one thread. The
 2. The stacked DAC on the second cut's bias came out with an LSB of 15.4 nA and a full scale of 2.3 ring units at tt, because nring now carries 12 µA a stack and the stacks have less drain-voltage gain than the 40 nm devices. Fix: segment diodes of 8 % fewer fins, for 2.48 ring units.
 3. Operating points of the DAC took 150 to 250 Newton iterations each, with gmin stepping after every code step, and one deck of 31 copies took 596 s at tt. A gate that steps by a whole supply in one DC point does not converge from the previous solution with these models. Fix: one deck a copy, and code lines that ramp over ten sweep sub-steps, 42 s at tt with the same figures to 0.001 LSB.
 4. Mismatched series stacks carry less current on average than the nominal stack, because the weakest gate sets the current. The seeds' units sit 11 to 22 % below the nominal unit on average, so that small units set the worst error at tt and at 125 °C.
+
+## 8. Not covered
+
+- The summing node of the second-cut ring was not measured here. The testbench holds it at vdd - 0.3 V at every corner, and the steps do not depend on the coarse code at a fixed node voltage.
+- The DAC's own supply sensitivity was measured once, by hand at ss and -40 °C with nring and iout held: full scale rose 4.2 % from 0.665 to 0.70 V, with pref (the reference stacks' drain) rising from 0.211 to 0.242 V. No row covers it.
+- The charge that a fine switch injects into the summing node when the count changes was not simulated. No transient of the DAC was run.
+- The DAC was not run with the ring in this work. The ring testbenches instantiate the DAC and must drive fine7 to fine0 (count 4 outside lock).
