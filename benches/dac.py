@@ -4,10 +4,9 @@
 # ----------------------------------------------------------------------------
 """Fine-segment steps of idac, nominal and over 30 named delvtrand seeds.
 
-One deck holds the bias and 31 copies of idac, the nominal one first, each
-sinking into its own source at the summing node's operating voltage. Every
-copy sees the same code and count, and the control block walks the points
-by DC operating points.
+Each copy of idac runs in its own deck, the nominal one with the bias and
+every seed with the nominal deck's nring, sinking into a source at the
+summing node's operating voltage. One DC sweep walks the points (code, count).
 
 Under signoff the corner comes from $SIGNOFF_HEADER, the blocks from
 $SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR.

@@ -95,7 +95,7 @@ The two cold crossings give the largest errors, as ff does at -40 °C, and both 
 
 `benches/dac.py` is a command bench (`cell = ["bias", "idac"]`). It builds one deck for the nominal DAC with the bias, and one deck for each of 30 named seeds (`dac_s00` to `dac_s29`). A seed's deck holds a copy of idac in which every transistor carries its own delvtrand, drawn with 20 mV sigma from a generator seeded by the seed's name, and takes nring from a fixed source at the nominal deck's nring, since the bias carries no mismatch and nring feeds gates only. iout sinks into a source at vdd - 0.3 V, the ring's summing node near 4.0 GHz (0.38 to 0.44 V over the bands at tt in the first cut). One DC sweep of a point index visits the points (code, count): codes 0 and 1 at count 0 for the LSB, counts 0 to 8 at codes 3, 1020, 1350 and 2039, and count 4 at 1015, 1025, 1345 and 1355 for the re-centres. Each code and count line is a function of the index that changes over the interval before its point in ten sub-steps, and only the whole-index rows are read. The run fails on any ngspice error, a missing table, a row that does not parse, a value that is not a number, or a point that is missing or repeated. The measurement code is `nukmeasure/dacsteps.py`, with known-answer tests in `tests/test_dacsteps.py`.
 
-A corner takes 40 to 48 s of CPU and about the same wall time on one thread. The bench's time-out is 6 minutes.
+A corner takes 40 to 52 s of CPU and about the same wall time on one thread (40 to 48 s at the signoff corners). The bench's time-out is 6 minutes.
 
 ## 7. Design failures met
 
