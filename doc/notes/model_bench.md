@@ -179,6 +179,19 @@ The bench was run once at tt after the logic gained the fine segment and the DAC
 
 The lock code moved by 5 LSB (about 1.6 MHz at the lock band). The table's codes 1024 and 2047 are now driven as 1020 + 4 and 2043 + 4 through the new DAC, so a fine unit's weight against the binary part's LSB enters the table there. The move was not traced further. The noise-free starts locked between 2.622 and 2.686 µs for every M, and every divide change relocked in 684 to 812 ns with 0 drops and 0 losses. The row figures stay within the spread of the earlier runs, so the fine segment leaves the model's loop as it was, as a linear DAC should. The committed `model/params/tt.params` was not regenerated here.
 
+### 4.4 Crossings
+
+The model bench was run once at each crossing that the specification's ranges allow, outside CI, on the same tree as Section 4.3 (old ring and bias, the DAC's commit 34507b7, logic with the fine segment). Each run set `SIGNOFF_HEADER` to a header of its own (the process's model file, `.temp`, `vdd`, rscale and cscale), `SIGNOFF_NETLIST` to the netlist of the tt run, `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`, `SIGNOFF_RSCALE`, `SIGNOFF_CSCALE` and `SIGNOFF_DIR`, and ran `benches/model.py --corner CORNER` with CORNER the process corner. Crossing (a) ran with the bench's two processes cut to one, beside the loop bench, the others with two. (a) and (b) keep the corner's passives. Every run was made on 21 December 2026. The figures come from the schematic (characterisation) and the model (rows).
+
+| Block | Bench | Crossing | Figure | Limit or design target | Result | Run |
+|---|---|---|---|---|---|---|
+| model (all blocks, logic) | model | (a) ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | no figure: band 0 at code 0 gave 2 ring edges in its window, the ring below 0.8 GHz or stopped | ring table of every band, lock_time at most 3 µs | fail, the bench stopped in the lower sweep | `build/cross/a_ss_0v665_m40`, 213 s of CPU |
+| model | model | (b) ff, 0.665 V, 125 °C, rscale = cscale = 0.8 | no figure: the nominal run's operating point failed (time step too small in the transient operating point at 1.5, 0.75 and 0.375 ps) | as above | fail, the bench stopped after the sweeps | `build/cross/b_ff_0v665_125`, 388 s of CPU, 220 s of wall time |
+| model | model | (c) ss, 0.70 V, 125 °C, rscale = cscale = 0.8 | ring 1.744 to 7.874 GHz, lock point band 5 code 692, DAC LSB 0.539 MHz; 66 of the 200 starts never locked (15 at M = 4, all 40 at M = 5, 11 at M = 8), so lock_time has no figure, and M = 6 and 7 locked by 2.702 µs; divide_overshoot_pct 75.95 (M 4 to 6); relock 756 ns; lock_drops 0 over 363 runs | lock_time at most 3 µs, divide_overshoot_pct at most 1, lock_drops 0 | fail (lock_time, divide_overshoot_pct), lock_drops met | `build/cross/c1_ss_rc0v8`, 400 s of CPU, 240 s of wall time |
+| model | model | (c) ff, 0.70 V, -40 °C, rscale = cscale = 1.2 | no figure: band 0 at code 0 gave 2 ring edges in its window | as above | fail, the bench stopped in the lower sweep | `build/cross/c2_ff_rc1v2`, 256 s of CPU, 141 s of wall time |
+
+At (a) and at ff with the passives 1.2 times high, the old ring at band 0, code 0 runs below the 0.8 GHz that the lower sweep's windows are sized for, so the bench stops there. At ss with the passives 0.8 times low the bias gives more current, the ring spans 1.74 to 7.87 GHz and its DAC LSB is 0.539 MHz, 60 % above the 0.336 MHz that the logic's DAC LSB field assumes at reset. Starts at M = 4, 5 and 8 then fail to lock within the run, and the raises from M = 4 overshoot by up to 76 %. These runs were not made with the logic before the fine segment, so whether the fine segment has a share in them is not known, although the model's DAC is linear and sees only the nominal value. They fall on the ring, bias and the logic's DAC LSB assumption, and were not mended here. The loop bench (the only bench of the top level's drivers) was not run at any crossing, because one settling run costs about 22 CPU minutes.
+
 ## 5. Failures met
 
 1. A ring started from zero node voltages with the bias preset by `.ic` ran 4 % slow at first and was still rising by 0.4 % a nanosecond after 8 ns (3.65 to 3.80 GHz against 3.903 GHz settled), because charge sharing left nring 5 mV low and the bias had to refill its 8 pF filter. The oscillator decks now start from the operating point with osc held low.

@@ -50,7 +50,7 @@ A start-up or a divide change does not shift gears before lock. The sequencer fi
 
 The DAC takes a coarse binary code and a fine segment of eight equal units of one LSB, and its nominal value is the coarse code plus the count of units on. nukcore_segment registers both from the modulator's next code on the modulator's own edge, so the nominal value equals the modulator's code in every cycle and the split never shows a value that the modulator did not. The count is held at 4 outside lock, with the coarse code 4 below the modulator's code (below code 4 the coarse code is 0 and the count is the code). In LOCKED and in the finest gear of ACQUIRE the coarse code is held and the count follows the modulator. When the count would leave 0 to 8 the coarse code is re-centred on the same edge, so that the count returns to 4 (or the code itself below code 4). A band step in lock moves the modulator's code by 760 LSB and re-centres in the same way. The finest gear of ACQUIRE is included because the code there moves exactly as in LOCKED, one step around a level that moves 1/1024 LSB a cycle, and because an override start is in that gear from its first cycle, so the settling run of the loop bench and the lock detector's window see the DAC as lock holds it. The coarser gears, the held gear 10 after the approximation, PREDICT and RELOCK_DIVIDE keep the count at 4. The lock detector and the rail and band-step tests keep reading the modulator's code and the level, which are the nominal value. The count is read in CODE_HIGH[7:4] (register map, section 6).
 
-In the finest gear the count moves by one unit from cycle to cycle, so a locked loop without drift re-centres only when its level wanders by more than 4 LSB. With the budgeted ring jitter in the model it did not re-centre in 25000 locked cycles (logic bench, Section 9 of the logic bench note). A drift re-centres once every 5 LSB.
+In the finest gear the count moves by one unit from cycle to cycle, so a locked loop without drift re-centres only when its level wanders by more than 4 LSB. With the budgeted ring jitter in the model it did not re-centre in 25000 locked cycles (logic bench note, Section 5.3). A drift re-centres once every 5 LSB.
 
 ## 2. Lock detector
 
