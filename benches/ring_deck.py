@@ -94,13 +94,82 @@ def measure_lines(windows, prefix, names):
     return lines
 
 
-def deck(slow=1.0):
+def control(slow=1.0):
+    """The analyses and figures, which read v(osc), v(vdd) and v(vprop) only."""
     windows = schedule(slow)
     stop = windows[-1][4]
     cold = [window for window in windows if window[1] in COLD_BANDS and window[0].startswith("b")]
     cold_stop = cold[-1][4]
-    kp_step_at = windows[-1][3] - SETTLE
     sweep = [name for name, *_ in windows if name.startswith("b")]
+    out = []
+    w = out.append
+    w(".control")
+    w("set num_threads=1")
+    w(f"tran 1p {stop:.5e} 0 {MAX_STEP:.0e}")
+    w("let half = v(vdd)[length(v(vdd)) - 1]/2")
+    out.extend(measure_lines(windows, "", set(sweep) | {"kpmid", "kpup"}))
+    for name in sweep:
+        w(f"let f_{name}_ghz = 1e-9/period_{name}")
+        w(f"echo \"f_{name}_ghz = $&f_{name}_ghz\"")
+    w("let fmin_ghz = f_b0_c0_ghz")
+    w("let fmax_ghz = f_b15_c2047_ghz")
+    w("echo \"fmin_ghz = $&fmin_ghz\"")
+    w("echo \"fmax_ghz = $&fmax_ghz\"")
+    w("")
+    w("* overlap of each pair as a share of the wider band")
+    w("let overlap_pct = 1e3")
+    for band in range(BANDS - 1):
+        upper = band + 1
+        w(f"let width = max(f_b{band}_c2047_ghz - f_b{band}_c0_ghz, f_b{upper}_c2047_ghz - f_b{upper}_c0_ghz)")
+        w(f"let share = 100*(f_b{band}_c2047_ghz - f_b{upper}_c0_ghz)/width")
+        w("if share < overlap_pct")
+        w("  let overlap_pct = share")
+        w("end")
+    w("echo \"overlap_pct = $&overlap_pct\"")
+    w("")
+    w(f"* Kp at band {KP_BAND}, code {KP_CODE}, from the measured vprop step")
+    kpmid = [window for window in windows if window[0] == "kpmid"][0]
+    kpup = [window for window in windows if window[0] == "kpup"][0]
+    w(f"meas tran vprop_kpmid avg v(vprop) from={kpmid[3]:.5e} to={kpmid[4]:.5e}")
+    w(f"meas tran vprop_kpup avg v(vprop) from={kpup[3]:.5e} to={kpup[4]:.5e}")
+    w("let kp_ghz_per_v = 1e-9*(1/period_kpup - 1/period_kpmid)/(vprop_kpup - vprop_kpmid)")
+    w("echo \"kp_ghz_per_v = $&kp_ghz_per_v\"")
+    w("")
+    w(f"* The same deck again at {COLD_VDD} V and {COLD_TEMP} C over the upper bands. The")
+    w("* best band is the one that holds 4.0 GHz farthest from both ends of its DAC")
+    w("* span, and cold_margin_mhz is that least distance (negative where no band")
+    w("* holds 4.0 GHz).")
+    w(f"option temp={COLD_TEMP}")
+    w(f"alter vdd dc={COLD_VDD}")
+    w(f"alter vstim dc={COLD_VDD}")
+    w(f"tran 1p {cold_stop:.5e} 0 {MAX_STEP:.0e}")
+    w("let half = v(vdd)[length(v(vdd)) - 1]/2")
+    cold_names = [window[0] for window in cold]
+    out.extend(measure_lines(cold, "cold_", set(cold_names)))
+    w("let cold_margin_mhz = -1e6")
+    w("let cold_band = -1")
+    for band in COLD_BANDS:
+        w(f"let low = 1e-6/cold_period_b{band}_c0")
+        w(f"let high = 1e-6/cold_period_b{band}_c2047")
+        w("let margin = min(4000 - low, high - 4000)")
+        w("if margin > cold_margin_mhz")
+        w("  let cold_margin_mhz = margin")
+        w(f"  let cold_band = {band}")
+        w("end")
+    w(f"let fmax_cold_ghz = 1e-9/cold_period_b{BANDS - 1}_c2047")
+    w("echo \"fmax_cold_ghz = $&fmax_cold_ghz\"")
+    w("echo \"cold_margin_mhz = $&cold_margin_mhz\"")
+    w("echo \"cold_band = $&cold_band\"")
+    w("quit")
+    w(".endc")
+    w(".end")
+    return out
+
+
+def deck(slow=1.0):
+    windows = schedule(slow)
+    stop = windows[-1][4]
+    kp_step_at = windows[-1][3] - SETTLE
     out = []
     w = out.append
     w("ring bench: every band at DAC codes 0 and 2047, Kp, and the reach at 0.665 V and -40 C")
@@ -163,66 +232,7 @@ def deck(slow=1.0):
     w("* The windows are sized for the ring's lowest frequencies over the signoff")
     w("* corners, and a window that ends before its third edge fails the run. The time")
     w(f"* step is at most {MAX_STEP * 1e12:g} ps.")
-    w(".control")
-    w("set num_threads=1")
-    w(f"tran 1p {stop:.5e} 0 {MAX_STEP:.0e}")
-    w("let half = v(vdd)[length(v(vdd)) - 1]/2")
-    out.extend(measure_lines(windows, "", set(sweep) | {"kpmid", "kpup"}))
-    for name in sweep:
-        w(f"let f_{name}_ghz = 1e-9/period_{name}")
-        w(f"echo \"f_{name}_ghz = $&f_{name}_ghz\"")
-    w("let fmin_ghz = f_b0_c0_ghz")
-    w("let fmax_ghz = f_b15_c2047_ghz")
-    w("echo \"fmin_ghz = $&fmin_ghz\"")
-    w("echo \"fmax_ghz = $&fmax_ghz\"")
-    w("")
-    w("* overlap of each pair as a share of the wider band")
-    w("let overlap_pct = 1e3")
-    for band in range(BANDS - 1):
-        upper = band + 1
-        w(f"let width = max(f_b{band}_c2047_ghz - f_b{band}_c0_ghz, f_b{upper}_c2047_ghz - f_b{upper}_c0_ghz)")
-        w(f"let share = 100*(f_b{band}_c2047_ghz - f_b{upper}_c0_ghz)/width")
-        w("if share < overlap_pct")
-        w("  let overlap_pct = share")
-        w("end")
-    w("echo \"overlap_pct = $&overlap_pct\"")
-    w("")
-    w(f"* Kp at band {KP_BAND}, code {KP_CODE}, from the measured vprop step")
-    kpmid = [window for window in windows if window[0] == "kpmid"][0]
-    kpup = [window for window in windows if window[0] == "kpup"][0]
-    w(f"meas tran vprop_kpmid avg v(vprop) from={kpmid[3]:.5e} to={kpmid[4]:.5e}")
-    w(f"meas tran vprop_kpup avg v(vprop) from={kpup[3]:.5e} to={kpup[4]:.5e}")
-    w("let kp_ghz_per_v = 1e-9*(1/period_kpup - 1/period_kpmid)/(vprop_kpup - vprop_kpmid)")
-    w("echo \"kp_ghz_per_v = $&kp_ghz_per_v\"")
-    w("")
-    w(f"* The same deck again at {COLD_VDD} V and {COLD_TEMP} C over the upper bands. The")
-    w("* best band is the one that holds 4.0 GHz farthest from both ends of its DAC")
-    w("* span, and cold_margin_mhz is that least distance (negative where no band")
-    w("* holds 4.0 GHz).")
-    w(f"option temp={COLD_TEMP}")
-    w(f"alter vdd dc={COLD_VDD}")
-    w(f"alter vstim dc={COLD_VDD}")
-    w(f"tran 1p {cold_stop:.5e} 0 {MAX_STEP:.0e}")
-    w("let half = v(vdd)[length(v(vdd)) - 1]/2")
-    cold_names = [window[0] for window in cold]
-    out.extend(measure_lines(cold, "cold_", set(cold_names)))
-    w("let cold_margin_mhz = -1e6")
-    w("let cold_band = -1")
-    for band in COLD_BANDS:
-        w(f"let low = 1e-6/cold_period_b{band}_c0")
-        w(f"let high = 1e-6/cold_period_b{band}_c2047")
-        w("let margin = min(4000 - low, high - 4000)")
-        w("if margin > cold_margin_mhz")
-        w("  let cold_margin_mhz = margin")
-        w(f"  let cold_band = {band}")
-        w("end")
-    w(f"let fmax_cold_ghz = 1e-9/cold_period_b{BANDS - 1}_c2047")
-    w("echo \"fmax_cold_ghz = $&fmax_cold_ghz\"")
-    w("echo \"cold_margin_mhz = $&cold_margin_mhz\"")
-    w("echo \"cold_band = $&cold_band\"")
-    w("quit")
-    w(".endc")
-    w(".end")
+    out.extend(control(slow))
     return "\n".join(out) + "\n"
 
 
