@@ -10,19 +10,21 @@ Vdd       vdd     0       {vdd}
 Vcpsup    vdd     vddcp   0
 
 * ---- bias stand-in ------------------------------------------------------------
-* Diode references at the shared 10 uA unit, and vbp from a source through a
-* small resistor, until the pump runs against the real bias.
+* Diode references at the shared 10 uA unit, each a stack of two 20 nm gates as
+* the bias's interface devices, and vbp from a source through a small resistor.
 Inbias    vdd     nbias   10u
-Nnbias    nbias   nbias   0       0     nmos_lvt   L=40n nfin=1
+Nnbiasa   nbias   nbias   nbiasx  0     nmos_lvt   L=20n nfin=1
+Nnbiasb   nbiasx  nbias   0       0     nmos_lvt   L=20n nfin=1
 Ipbias    pbias   0       10u
-Npbias    pbias   pbias   vdd     vdd   pmos_lvt   L=40n nfin=1
+Npbiasa   pbias   pbias   pbiasx  vdd   pmos_lvt   L=20n nfin=1
+Npbiasb   pbiasx  pbias   vdd     vdd   pmos_lvt   L=20n nfin=1
 Vvbp      vbpsrc  0       {vdd/2}
 Rvbp      vbpsrc  vbp     {100*rscale}
 
 * ---- control drivers ------------------------------------------------------------
 * Each source sets the complement of its pin, because a kit inverter drives every pin.
-Vup_in    up_in   0       {vdd}
-Vdn_in    dn_in   0       {vdd}
+Vup_in    up_in   0       dc {vdd} pulse({vdd} {vdd} 0 20p 20p 1n 4n)
+Vdn_in    dn_in   0       dc {vdd} pulse({vdd} {vdd} 0 20p 20p 1n 4n)
 Vfu_in    fu_in   0       {vdd}
 Vfd_in    fd_in   0       {vdd}
 Ven_in    en_in   0       0
@@ -46,7 +48,8 @@ Xc0       0 vdd   c0_in   icp0    INVx1_ASAP7_75t_R
 
 * ---- pump under test ---------------------------------------------------------------
 Xcp       vddcp 0 up upb dn dnb fup fdn en icp4 icp3 icp2 icp1 icp0 nbias pbias vbp vprop cp
-Vhold     vprop   vbp     0
+Vhold     vprop   vhold   0
+Rhold     vhold   vbp     1m
 
 * Off self-cascode stacks leave mid nodes set by leakage alone, and the
 * operating point with the pump disabled fails at ff cold without a shunt.
@@ -74,6 +77,11 @@ Cl_vprop  vprop   0 {1f*wscale}
 .csparam rprop={5k*rscale}
 
 .control
+* made before the first analysis, so that they live in the const plot across runs
+let leak_up_mv = 0
+let leak_dn_mv = 0
+let leak_peak_mv = 0
+
 * pump current is the hold source's current plus the current of the 5k resistor
 dc Vhold -0.15 0.15 0.15
 let iidle = i(Vhold) + v(vprop,vbp)/rprop
@@ -123,5 +131,36 @@ echo "mismatch_pct = $&mismatch_pct"
 echo "idle_ua = $&idle_ua"
 echo "off_ua = $&off_ua"
 echo "static_uw = $&static_uw"
+
+* ---- vprop with the pump disabled over the band search ----------------------------
+* BIAS, SEARCH and NEXT hold en low for 232 reference cycles (928 ns) while the PFD
+* keeps switching. Its pulses are taken as wide as the search can make them, up for
+* the first half and dn for the second, so each leakage path is met with its switch on.
+alter Ven_in dc = $&supply
+alter Vfu_in dc = $&supply
+alter Vfd_in dc = $&supply
+alter Rhold = 1e12
+alter @Vup_in[pulse] = [ $&supply 0 0.1n 20p 20p 3.5n 4n ]
+alter @Vdn_in[pulse] = [ $&supply 0 0.1n 20p 20p 0.11n 4n ]
+tran 10p 464n 0 50p
+let drift = v(vprop) - v(vbp)
+meas tran drift_up_avg avg drift from=400n to=464n
+meas tran drift_up_max max drift
+meas tran drift_up_min min drift
+let leak_up_mv = 1e3*drift_up_avg
+let leak_peak_mv = 1e3*max(abs(drift_up_max), abs(drift_up_min))
+alter @Vup_in[pulse] = [ $&supply 0 0.1n 20p 20p 0.11n 4n ]
+alter @Vdn_in[pulse] = [ $&supply 0 0.1n 20p 20p 3.5n 4n ]
+tran 10p 464n 0 50p
+let drift = v(vprop) - v(vbp)
+meas tran drift_dn_avg avg drift from=400n to=464n
+meas tran drift_dn_max max drift
+meas tran drift_dn_min min drift
+let leak_dn_mv = 1e3*drift_dn_avg
+let leak_peak_mv = max(leak_peak_mv, 1e3*max(abs(drift_dn_max), abs(drift_dn_min)))
+echo "leak_up_mv = $&leak_up_mv"
+echo "leak_dn_mv = $&leak_dn_mv"
+echo "leak_peak_mv = $&leak_peak_mv"
+rusage totaltime
 .endc
 .end

@@ -11,8 +11,11 @@ outbuf testbench: 4 GHz ring-like clock into 150 fF with enable toggles
 .param fclk=4g edge=20p trim=2.1p
 
 * ---- supplies, the buffer alone on vdd ------------------------------------------
-Vdd    vdd   0  {vdd}
-Vaux   vaux  0  {vdd}
+* Both supplies rise from 0 V with the clock already running and en low, as at a
+* power-up with the ring started, so out must stay idle until en rises.
+.param tpower=0.3n
+Vdd    vdd   0  pwl(0 0 {tpower} {vdd})
+Vaux   vaux  0  pwl(0 0 {tpower} {vdd})
 
 * ---- ring-like clock, div2 as the other load on the node --------------------------
 Vclk   src   0  pulse(0 {vdd} 20p {edge} {edge} {0.5/fclk-edge-trim} {1/fclk})
@@ -24,9 +27,9 @@ Cw_q   q     0  {1f*wscale}
 Cw_qb  qb    0  {1f*wscale}
 
 * ---- enable from the logic, edges at unrelated phases ---------------------------------
-* The 4.848 ns edge lands where the first synchroniser flop samples.
-Ven    ensrc 0  pwl(0 {vdd} 0.61n {vdd} 0.625n 0 3.187n 0 3.202n {vdd}
-+                   4.848n {vdd} 4.863n 0 7.349n 0 7.364n {vdd})
+* The 6.348 ns edge lands where the first synchroniser flop samples.
+Ven    ensrc 0  pwl(0 {vdd} 2.11n {vdd} 2.125n 0 4.687n 0 4.702n {vdd}
++                   6.348n {vdd} 6.363n 0 8.849n 0 8.864n {vdd})
 Xen    0 vaux ensrc en  INVx1_ASAP7_75t_R
 Cw_en  en    0  {1f*wscale}
 
@@ -36,36 +39,36 @@ Cw_out out   0  {1f*wscale}
 Cspine out   0  150f
 
 .option method=trap klu rshunt=1e9
-.tran 1p 8.5n
+.tran 1p 10n
 
 .control
 run
-let vh = 0.5*v(vdd)[0]
+let vh = 0.5*v(vdd)[length(v(vdd))-1]
 
 * steady enabled window, six cycles
-meas tran tin   when v(in)=$&vh  rise=1 td=1.5n
-meas tran tr1   when v(out)=$&vh rise=1 td=1.5n
+meas tran tin   when v(in)=$&vh  rise=1 td=3.0n
+meas tran tr1   when v(out)=$&vh rise=1 td=3.0n
 meas tran tf1   when v(out)=$&vh fall=1 td=$&tr1
-meas tran tr7   when v(out)=$&vh rise=7 td=1.5n
+meas tran tr7   when v(out)=$&vh rise=7 td=3.0n
 meas tran tf7   when v(out)=$&vh fall=6 td=$&tr1
 let duty_pct = 100*(tf7-tr1-5*(tr7-tr1)/6)/((tr7-tr1)/6)
 let delay_ps = 1e12*(tr1-tin)
 meas tran tinf  when v(in)=$&vh  fall=1 td=$&tin
-meas tran tin7  when v(in)=$&vh  rise=7 td=1.5n
+meas tran tin7  when v(in)=$&vh  rise=7 td=3.0n
 let in_duty_pct = 100*(tinf-tin)/((tin7-tin)/6)
 let fall_delay_ps = 1e12*(tf1-tinf)
-let vlo = 0.2*v(vdd)[0]
-let vhi = 0.8*v(vdd)[0]
-meas tran te1 when v(out)=$&vlo rise=1 td=1.5n
-meas tran te2 when v(out)=$&vhi rise=1 td=1.5n
+let vlo = 0.4*vh
+let vhi = 1.6*vh
+meas tran te1 when v(out)=$&vlo rise=1 td=3.0n
+meas tran te2 when v(out)=$&vhi rise=1 td=3.0n
 let rise_ps = 1e12*(te2-te1)
 meas tran iavg  avg i(vdd) from=$&tr1 to=$&tr7
-let power_uw = -1e6*iavg*v(vdd)[0]
+let power_uw = -2e6*iavg*vh
 
 * input capacitance from the charge through the pin
 let iin = abs(i(vsin))
 meas tran qin   integ iin from=$&tr1 to=$&tr7
-let cin_ff = 1e15*qin/(2*6*v(vdd)[0])
+let cin_ff = 1e15*qin/(2*6*2*vh)
 
 * every pulse on out, first and last included
 let above = v(out) gt vh
@@ -88,19 +91,19 @@ while k le nrise
 end
 let min_pulse_ps = 1e12*min(min_high, min_low)
 
-* idle spine, no pulse below the threshold either
-* The synchroniser starts enabled from the operating point, so the first window opens at
-* 0.5 ns, after the flops have taken the low en in.
-meas tran idle1 max v(out) from=0.5n to=1.1n
-meas tran idle2 max v(out) from=4.0n to=5.2n
-meas tran idle3 max v(out) from=8.0n to=8.5n
+* idle spine, no pulse below the threshold either, the power-up included
+meas tran idle1 max v(out) from=0 to=2.6n
+meas tran idle2 max v(out) from=5.5n to=6.7n
+meas tran idle3 max v(out) from=9.5n to=10n
 let idle_max_mv = 1e3*max(idle1, max(idle2, idle3))
+let power_up_max_mv = 1e3*idle1
 
 echo "duty_pct = $&duty_pct"
 echo "min_pulse_ps = $&min_pulse_ps"
 echo "pulses = $&nrise"
 echo "falls = $&nfall"
 echo "idle_max_mv = $&idle_max_mv"
+echo "power_up_max_mv = $&power_up_max_mv"
 echo "power_uw = $&power_uw"
 echo "delay_ps = $&delay_ps"
 echo "fall_delay_ps = $&fall_delay_ps"

@@ -42,8 +42,20 @@ Nin16n  n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as abov
 * long before in rises again. The NOR below is then only opened or closed while in is
 * low, which keeps every pulse on out full width.
 Xeni   vss vdd en  enn   INVx1_ASAP7_75t_R
-Xsync1 vss vdd n1  enn  ens1   DFFHQNx1_ASAP7_75t_R
-Xsync2 vss vdd n1  ens1 gaten  DFFHQNx1_ASAP7_75t_R
+Xsync1 vss vdd n1  enn  vdd  clrn ens1   DFFASRHQNx1_ASAP7_75t_R
+Xsync2 vss vdd n1  ens1 clrn vdd  gaten  DFFASRHQNx1_ASAP7_75t_R
+
+* ---- clear after en has been low for a while ---------------------------------------
+* The flops are cleared (clrn low) once en is low and held is low. held rises at once
+* with en and falls about 2 ns after en falls, when the synchroniser has long since
+* closed the gate, so the clear never races an edge of in. At power-up held starts
+* low, and a power-up with en low passes no ring pulse.
+Nhldp  held  enn  vdd  vdd  pmos_lvt L=20n nfin=2   $ charges held within one gate delay
+Nhldn  hdis  enn  vss  vss  nmos_lvt L=20n nfin=1   $ discharge only while en is low, no static current
+Rhold  held  hdis {90k*rscale}                      $ with Chold, about 2 ns to half supply
+Chold  held  vss  {50f*cscale}
+Xhldi  vss vdd held heldn  INVx1_ASAP7_75t_R
+Xclr   vss vdd enn heldn clrn  NAND2xp5_ASAP7_75t_R
 
 * ---- gate, g = in and enable ------------------------------------------------------
 Ngp1   gp  gaten vdd vdd  pmos_lvt L=20n nfin=16   $ series pair, rise matched to the fall of Ngn1
@@ -62,6 +74,9 @@ Cw_n1    n1    vss {0.15f*wscale} $ local wire estimate
 Cw_enn   enn   vss {0.15f*wscale} $ local wire estimate
 Cw_ens1  ens1  vss {0.15f*wscale} $ local wire estimate
 Cw_gaten gaten vss {0.15f*wscale} $ local wire estimate
+Cw_clrn  clrn  vss {0.15f*wscale} $ local wire estimate
+Cw_heldn heldn vss {0.15f*wscale} $ local wire estimate
+Cw_hdis  hdis  vss {0.15f*wscale} $ local wire estimate
 Cw_gp    gp    vss {0.15f*wscale} $ local wire estimate
 Cw_g     g     vss {0.15f*wscale} $ local wire estimate
 Cw_h     h     vss {0.15f*wscale} $ local wire estimate
