@@ -98,6 +98,11 @@ meas tran idle3 max v(out) from=9.5n to=10n
 let idle_max_mv = 1e3*max(idle1, max(idle2, idle3))
 let power_up_max_mv = 1e3*idle1
 
+* clear of the synchroniser after en falls, which must come after the gate has closed
+meas tran tenf  when v(en)=$&vh fall=1 td=3.0n
+meas tran tclr  when v(xbuf.clrn)=$&vh fall=1 td=$&tenf
+let clear_ns = 1e9*(tclr-tenf)
+
 echo "duty_pct = $&duty_pct"
 echo "min_pulse_ps = $&min_pulse_ps"
 echo "pulses = $&nrise"
@@ -105,6 +110,7 @@ echo "falls = $&nfall"
 echo "idle_max_mv = $&idle_max_mv"
 echo "power_up_max_mv = $&power_up_max_mv"
 echo "power_uw = $&power_uw"
+echo "clear_ns = $&clear_ns"
 echo "delay_ps = $&delay_ps"
 echo "fall_delay_ps = $&fall_delay_ps"
 echo "in_duty_pct = $&in_duty_pct"
