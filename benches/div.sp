@@ -56,7 +56,8 @@ Cw_m0  m0    0  {1f*wscale}
 
 * The runs start from zero node voltages (uic), like a power-up. The operating point of
 * the kit flops with the TSPC nodes needs gmin stepping and costs as much as 10 ns of run.
-* Steps of 5 ps abort at ff with a timestep too small in the clock driver, hence 4 ps.
+* Steps of 4 ps abort at ff with a time step too small (12 to 25 ns into the 4 GHz run),
+* in whichever gate the clock edge meets first, so the 4 GHz run steps by 2 ps.
 .option method=trap klu
 
 .control
@@ -64,7 +65,7 @@ Cw_m0  m0    0  {1f*wscale}
 let fc = 4e9
 let tstop = 204/fc
 save fb q vdd vdd#branch vsclk#branch
-tran 4p $&tstop uic
+tran 2p $&tstop uic
 let vh = 0.5*v(vdd)[0]
 
 let tseg = vector(5)
@@ -178,13 +179,14 @@ foreach fg 5.5e9 7e9 8e9
 end
 echo "fmax_ok_ghz = $fmax"
 
-* ================= slow end, div2 dynamic nodes =====================================
-* Only div2 holds charge on dynamic nodes, so its output alone is checked at 1.5 GHz.
-let fc = 1.5e9
-alterparam fclk=1.5e9
+* ================= slow end, below the ring's lowest frequency ========================
+* div2 holds charge on dynamic nodes, which leak longest at the slow end, so both
+* dividers are checked at 0.8 GHz with M = 5.
+let fc = 0.8e9
+alterparam fclk=0.8e9
 reset
-let tstop = 14/fc
-save q vdd
+let tstop = 36/fc
+save fb q vdd
 tran 5p $&tstop uic
 let vh = 0.5*v(vdd)[0]
 meas tran qa when v(q)=$&vh rise=2
@@ -192,9 +194,17 @@ meas tran qb when v(q)=$&vh rise=6
 meas tran qf when v(q)=$&vh fall=1 td=$&qa
 let q_cycles = (qb - qa)*fc/4
 let q_duty = 100*(qf - qa)/((qb - qa)/4)
+meas tran ta when v(fb)=$&vh rise=2
+meas tran tb when v(fb)=$&vh rise=3
+meas tran tf when v(fb)=$&vh fall=1 td=$&ta
+let fb_cycles = (tb - ta)*fc
+let duty = 100*(tf-ta)/(tb-ta)
 let ok = (abs(q_cycles - 2) lt 0.01) and (abs(q_duty - 50) lt 5)
-echo "div2_ok_1500 = $&ok"
-echo "div2_duty_pct_1500 = $&q_duty"
+let okc = (abs(fb_cycles - 10) lt 0.05) and (abs(duty - 50) lt 5)
+echo "div2_ok_800 = $&ok"
+echo "div2_duty_pct_800 = $&q_duty"
+echo "divcnt_ok_800 = $&okc"
+echo "fb_duty_pct_800 = $&duty"
 rusage totaltime
 .endc
 .end

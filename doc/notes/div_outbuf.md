@@ -20,6 +20,8 @@ The input stage is 16 single-fin inverters in parallel, written as separate devi
 
 The pull-up of the last stage is 106 fins against 96 for the pull-down, which levels the rise and fall delays of the chain over the corners.
 
+The synchroniser flip-flops (DFFASRHQNx1) are cleared while en is low, the first one by its set and the second by its reset, both from clrn. clrn falls only once en is low and the node held has fallen. held is charged within a gate delay by a PMOS while en is high, and after en falls it discharges through 90 kΩ·rscale into 50 fF·cscale, crossing the inverter's threshold about 2 to 3 ns later. By then the synchroniser has closed the gate on its own, two falling edges of in at most (0.5 ns at 4 GHz, 2.2 ns at the ring's lowest frequency of 0.91 GHz), so the clear never meets an edge of in and never cuts a pulse. At power-up held starts at 0 V, so the flops are cleared as the supply rises and no ring pulse reaches out while en is low. A clear taken from en alone, or from en gated by in being low, was tried first and cut pulses (Section 6).
+
 ## 2. Ports
 
 The ports of the three blocks are listed below.
@@ -108,7 +110,7 @@ The ring node carries the input capacitance of div2 and outbuf together, 2.2 fF 
 
 The operating point of the kit flip-flops together with the floating TSPC nodes fails in the first Newton iteration with KLU. The outbuf testbench solves it with `.option rshunt=1e9`, which adds 0.7 nA a node and does not disturb the dynamic nodes at 1.5 GHz. The div testbench starts from zero node voltages (uic) instead, because the operating point with gmin stepping costs as much as 10 ns of transient.
 
-The state of the synchronizer is not defined at power-up. When the ring first runs, out can carry up to two full pulses before the flops have taken en in. An outbuf whose in stops high while enabled holds out high, because a glitch-free gate cannot end a pulse that is in progress. en must therefore fall at least three ring cycles before the ring is stopped.
+The synchroniser is cleared at power-up while en is low (Section 1.3). An outbuf whose in stops high while enabled holds out high until the clear, about 2 ns after en falls, because a glitch-free gate cannot end a pulse that is in progress. en should therefore fall at least three ring cycles before the ring is stopped.
 
 ## 6. Design failures
 

@@ -4,9 +4,9 @@
 
 The PFD is a tri-state detector built of two kit flip-flops with asynchronous reset (DFFASRHQNx1) clocked by ref and fb with D tied high. Each QN is buffered by an INVx2 to an internal true output. A NAND2 of the two internal outputs, delayed by two INVx1, drives RESETN of both flops, so both outputs stay high for about 110 ps at zero phase error and there is no dead zone. Each output pair is made by a transistor inverter (complement) and an always-on pass gate (true output) of matched delay, so up/upb and dn/dnb cross within 5 to 7 ps of each other.
 
-The pump steers two current sources. Each source is a 5-bit binary array of self-cascode units (pmos_slvt over pmos_lvt on one gate for up, the NMOS mirror image for dn, both L=40n) at 4 µA a unit. The unit is held at a low current density (24 plus 16 fins for 4 µA), because the sources have only about 0.17 V of headroom at the ends of the vprop swing at ss. A single device loses 8 to 12 % there, the self-cascode about 2.5 %. A code bit switches its unit's gate between the gate line and the rail through a pass gate, so there is no code switch in series with the output. When up (or dn) is low the current flows through a matched dump switch into vbp, so the source's drain stays near vprop and the current is never interrupted. force_up and force_dn add a parallel switch to vprop, open the dump path of their own side and turn the other side's sources off, so PFD pulses cannot disturb a forced current. en = 0 cuts the reference and pulls every gate to its rail.
+The pump steers two current sources. Each source is a 5-bit binary array of self-cascode units (pmos_slvt over pmos_lvt on one gate for up, the NMOS mirror image for dn) at 4 µA a unit. Every device of the sources, the diodes and the nbias copy is a stack of two 20 nm gates on one gate net, which stands for the first cut's single 40 nm device (Section 4). The unit is held at a low current density (24 plus 16 fins for 4 µA), because the sources have only about 0.17 V of headroom at the ends of the vprop swing at ss. A single device loses 8 to 12 % there, the self-cascode about 2.5 %. A code bit switches its unit's gate between the gate line and the rail through a pass gate, so there is no code switch in series with the output. When up (or dn) is low the current flows through a matched dump switch into vbp, so the source's drain stays near vprop and the current is never interrupted. force_up and force_dn add a parallel switch to vprop, open the dump path of their own side and turn the other side's sources off, so PFD pulses cannot disturb a forced current. en = 0 cuts the reference and pulls every gate to its rail.
 
-Both sides are referenced to nbias alone. An nmos_lvt L=40n nfin=1 copy of nbias (10 µA) feeds the up side's self-cascode diode (2.5 units), and a self-cascode copy of that diode feeds the dn side's diode. Up and dn then match within about 1 % without depending on how well nbias and pbias agree, and the single-device copy is the only stage with a Vds error. The port pbias is not used inside the pump.
+Both sides are referenced to nbias alone. A copy of nbias (10 µA, nmos_lvt nfin=1, two 20 nm gates as the bias's interface device) feeds the up side's self-cascode diode (2.5 units), and a self-cascode copy of that diode feeds the dn side's diode. Up and dn then match within about 1 % without depending on how well nbias and pbias agree, and the single-device copy is the only stage with a Vds error. The port pbias is not used inside the pump.
 
 The proportional resistor 5 kΩ·rscale from vprop to vbp and the ripple capacitor 0.8 pF·cscale from vprop to vss are inside the pump.
 
@@ -25,7 +25,7 @@ The ports of the two subcircuits are listed below in their order.
 | cp | force_up, force_dn | in | up or dn current into vprop continuously, the other side off |
 | cp | en | in | 0 turns every source off |
 | cp | icp4 ... icp0 | in | pump code, 4 µA a step |
-| cp | nbias | in | shared NMOS mirror gate, 10 µA a fin of nmos_lvt L=40n |
+| cp | nbias | in | shared NMOS mirror gate, 10 µA a fin of a two-gate nmos_lvt stack |
 | cp | pbias | in | not used |
 | cp | vbp | in/out | receives the dump currents and the resistor current |
 | cp | vprop | out | proportional control node |
