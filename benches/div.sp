@@ -57,7 +57,8 @@ Cw_m0  m0    0  {1f*wscale}
 * The runs start from zero node voltages (uic), like a power-up. The operating point of
 * the kit flops with the TSPC nodes needs gmin stepping and costs as much as 10 ns of run.
 * Steps of 4 ps abort at ff with a time step too small (12 to 25 ns into the 4 GHz run),
-* in whichever gate the clock edge meets first, so the 4 GHz run steps by 2 ps.
+* in whichever gate the clock edge meets first, and 5 ps at tt in the 0.8 GHz run, so
+* both runs step by 2 ps.
 .option method=trap klu
 
 .control
@@ -185,9 +186,9 @@ echo "fmax_ok_ghz = $fmax"
 let fc = 0.8e9
 alterparam fclk=0.8e9
 reset
-let tstop = 36/fc
+let tstop = 32/fc
 save fb q vdd
-tran 5p $&tstop uic
+tran 2p $&tstop uic
 let vh = 0.5*v(vdd)[0]
 meas tran qa when v(q)=$&vh rise=2
 meas tran qb when v(q)=$&vh rise=6

@@ -39,7 +39,7 @@ Cw_out out   0  {1f*wscale}
 Cspine out   0  150f
 
 .option method=trap klu rshunt=1e9
-.tran 1p 10n
+.tran 1p 16n
 
 .control
 run
@@ -94,12 +94,12 @@ let min_pulse_ps = 1e12*min(min_high, min_low)
 * idle spine, no pulse below the threshold either, the power-up included
 meas tran idle1 max v(out) from=0 to=2.6n
 meas tran idle2 max v(out) from=5.5n to=6.7n
-meas tran idle3 max v(out) from=9.5n to=10n
+meas tran idle3 max v(out) from=9.5n to=16n
 let idle_max_mv = 1e3*max(idle1, max(idle2, idle3))
 let power_up_max_mv = 1e3*idle1
 
-* clear of the synchroniser after en falls, which must come after the gate has closed
-meas tran tenf  when v(en)=$&vh fall=1 td=3.0n
+* clear of the synchroniser after the last fall of en, long after the gate has closed
+meas tran tenf  when v(en)=$&vh fall=1 td=8.8n
 meas tran tclr  when v(xbuf.clrn)=$&vh fall=1 td=$&tenf
 let clear_ns = 1e9*(tclr-tenf)
 

@@ -44,10 +44,14 @@ Xpfdlock  vddlock 0 refpin fbpin upl upbl dnl dnbl pfd
 Xpfdskew  vdd 0 refs fbs ups upbs dns dnbs pfd
 
 * ---- bias stand-in ------------------------------------------------------------------
+* Diodes at the shared 10 uA unit, each a stack of two 20 nm gates as the bias's
+* interface devices.
 Inbias    vdd     nbias   10u
-Nnbias    nbias   nbias   0       0     nmos_lvt   L=40n nfin=1
+Nnbiasa   nbias   nbias   nbiasx  0     nmos_lvt   L=20n nfin=1
+Nnbiasb   nbiasx  nbias   0       0     nmos_lvt   L=20n nfin=1
 Ipbias    pbias   0       10u
-Npbias    pbias   pbias   vdd     vdd   pmos_lvt   L=40n nfin=1
+Npbiasa   pbias   pbias   pbiasx  vdd   pmos_lvt   L=20n nfin=1
+Npbiasb   pbiasx  pbias   vdd     vdd   pmos_lvt   L=20n nfin=1
 Vvbp      vbpsrc  0       {vdd/2}
 Rvbp      vbpsrc  vbp     {100*rscale}
 Cl_nbias  nbias   0 {1f*wscale}

@@ -48,7 +48,9 @@ The device counts are listed below.
 |---|---|---|
 | div2 | 19 | none |
 | divcnt | 312 (in kit cells) | 29: 7 DFFHQNx1, 1 DFFLQNx1, 6 AOI22xp5, 3 AO21x1, 1 AND3x1, 1 NAND3xp33, 1 XOR2xp5, 1 NOR2xp33, 1 NAND2x1, 7 INVx1 |
-| outbuf | 40, plus 50 in kit cells | 3: 2 DFFHQNx1, 1 INVx1 |
+| outbuf | 42, plus 74 in kit cells, one resistor and one capacitor | 5: 2 DFFASRHQNx1, 2 INVx1, 1 NAND2xp5 |
+
+The clear of outbuf's synchroniser added 26 transistors (40 and 50 in kit cells before): the two flip-flops became DFFASRHQNx1 (9 more each), and the clear adds two transistors, an INVx1 and a NAND2xp5. div2 and divcnt are unchanged in this round. No device in the three blocks is longer than 20 nm.
 
 ## 4. Results
 
@@ -117,5 +119,7 @@ The synchroniser is cleared at power-up while en is low (Section 1.3). An outbuf
 1. The TSPC toggled twice a cycle (q at the clock frequency) when the ring node had slow edges, 175 ps at ss and 1.5 GHz. The clocked devices of one stage conducted together during the edge. A two-inverter clock buffer was added, which also lowered the input capacitance from 0.26 fF to 0.19 fF. With the buffer the same drive (INVxp33 into 6 fF) divides correctly.
 2. The operating point of divcnt and div2 failed with NaN node voltages in the first iteration at tt, and the div2 operating point failed at ff with single-fin devices. The testbenches use `rshunt=1e9` or uic, see Section 5.
 3. The first outbuf had a duty of 48.2 % at tt with a 49.2 % input, because the pull-up side of the chain was slow. The last stage was given more pull-up fins than pull-down fins, 106 against 96.
-4. The div testbench aborted with "timestep too small" in the clock driver for steps of 10 ps and above and for a step of 1/(50 · 5.5 GHz). The testbench uses 4 ps at 4 GHz, 2.5 ps for the top-speed runs and 5 ps at 1.5 GHz. At ff the 4 GHz run still aborts (1.01 ns at 5 ps, 12 to 16 ns at 4 ps). A larger iteration limit, trtol=1, xmu=0.4, rshunt, a 2 kOhm source resistance and a sine source instead of the pulse did not remove it. This is open.
+4. The div testbench aborted with "timestep too small" in the clock driver for steps of 10 ps and above and for a step of 1/(50 · 5.5 GHz), and at ff the 4 GHz run aborted at 4 ps too (1.01 ns at 5 ps, 12 to 16 ns at 4 ps). A larger iteration limit, trtol=1, xmu=0.4, rshunt, a 2 kOhm source resistance and a sine source did not remove it. In this round five further clock sources were tried at ff with 4 ps: two kit INVx2 ahead of the driver (the abort moved to them, 14.3 ns), two inverters of the project's own transistors ahead of it (abort at their output, 25.3 ns), a tanh-shaped sine source (abort at 0.48 ns in the driver), the pulse through 1 kΩ into 4 fF (abort at that node, 2.5 ns), and the kit pre-drivers with gear integration (abort at 12.3 ns). The abort follows the first gate that the edge meets, whatever drives that gate, so the ideal edge is not its cause. The 4 GHz run now steps by 2 ps at every corner, which finished every modulus at ff, and the clock source is the pulse through one kit inverter as before.
 5. The pulse count of out was taken as a mean times a length, which is not an exact integer, so the measurement loop ran one pulse too far. The count is now rounded.
+6. The first clear of outbuf's synchroniser set the first flip-flop from en and reset the second whenever en was low and in was low. At tt the last pulse before a disable was cut to 61 ps, because en fell late in the low phase of in and the reset reached gaten just as in rose. The clear now waits until en has been low for about 3 ns (Section 1.3).
+7. The outbuf testbench's first power-up run was made on the first cut's outbuf. With the supply rising while the clock ran and en was low, out passed one full pulse (706 mV, 21 pulses against 20 with the clear).

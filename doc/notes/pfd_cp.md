@@ -32,16 +32,45 @@ The ports of the two subcircuits are listed below in their order.
 
 ## 3. Results
 
-The pump bench holds vprop at vbp and vbp ± 0.15 V with a source, forces up and then dn at code 10 and prints the currents. The figures below were measured with the corner's vdd, rscale and cscale in effect (see Section 4, item 6).
+The pump bench holds vprop at vbp and vbp ± 0.15 V with a source, forces up and then dn at code 10 and prints the currents. The bench's nbias and pbias stand-ins are diodes of two 20 nm gates at 10 µA, as the bias's interface devices. The figures below come from `make bench BENCH=cp CORNER=...` on the second cut (schematic, 21 December 2026).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| iup at vbp - 0.15, vbp, vbp + 0.15 (µA) | 40.14, 40.00, 39.70 | 40.26, 40.05, 39.02 | 40.53, 40.42, 40.25 |
-| idn at vbp - 0.15, vbp, vbp + 0.15 (µA) | 39.99, 40.27, 40.38 | 39.69, 40.46, 40.64 | 40.46, 40.61, 40.69 |
-| icp_error_pct | 0.76 | 2.57 | 0.41 |
-| mismatch_pct (up against dn at vbp) | -0.66 | -1.03 | -0.47 |
-| Current into vprop with en = 0 and force_up (µA) | 0.018 | 0.91 | 0.001 |
-| Static supply power of the pump (µW) | 42.0 | 39.8 | 44.6 |
+| iup at vbp - 0.15, vbp, vbp + 0.15 (µA) | 39.93, 39.74, 39.41 | 40.03, 39.78, 38.62 | 40.21, 40.06, 39.85 |
+| idn at vbp - 0.15, vbp, vbp + 0.15 (µA) | 39.81, 40.04, 40.15 | 39.44, 40.18, 40.35 | 40.15, 40.28, 40.36 |
+| icp_error_pct | 0.85 | 2.91 | 0.52 |
+| mismatch_pct (up against dn at vbp) | -0.73 | -1.00 | -0.53 |
+| Current into vprop with en = 0 and force_up (µA) | 0.017 | 0.88 | 0.001 |
+| Static supply power of the pump (µW) | 41.7 | 39.6 | 44.2 |
+| CPU time of the bench, the disabled run included (s) | 47 | 52 | 49 |
+
+The first cut's figures at tt, from the same bench with the first cut's single 40 nm devices in the pump and in the stand-ins, are listed below beside the second cut's.
+
+| Figure at tt | First cut, 40 nm devices | Second cut, two 20 nm gates |
+|---|---|---|
+| iup at vbp - 0.15, vbp, vbp + 0.15 (µA) | 40.14, 40.00, 39.70 | 39.93, 39.74, 39.41 |
+| idn at vbp - 0.15, vbp, vbp + 0.15 (µA) | 39.99, 40.27, 40.38 | 39.81, 40.04, 40.15 |
+| icp_error_pct | 0.76 | 0.85 |
+| mismatch_pct | -0.66 | -0.73 |
+| Current into vprop with en = 0 and force_up (µA) | 0.018 | 0.017 |
+| Static supply power (µW) | 42.0 | 41.7 |
+| Transistors | 99 | 126 |
+
+The stacks lower the current at vbp by 0.26 µA (0.65 %) and raise the error over the swing by 0.09 %. Every device that was 40 nm long became a stack of two 20 nm gates on one gate net, because these are the current sources, their diodes and the nbias copy, where flicker noise and output resistance set the length. The inner nodes are static and carry no wire capacitor. The change adds 27 transistors to the pump, and so to every loop deck that holds it.
+
+The copy gives 10 µA only while the bias's nbias interface device (nmos_lvt nfin=2, 10 µA a fin) is a stack of the same two 20 nm gates. Against the first cut's single 40 nm diode in the stand-in, the second cut's pump gave 28.66 µA instead of 40 µA at tt.
+
+vprop with the pump disabled. The band search holds en low for BIAS, SEARCH and NEXT, 232 reference cycles (928 ns), while the PFD keeps switching and the loop is open (sequencer description, Section 1). The bench runs the disabled pump with vprop free on its 5 kΩ to vbp for half that time with up pulses of 3.5 ns a cycle and dn pulses of 110 ps, and for the other half with the widths swapped, so that each side's leakage meets its steering switch on. vprop settles within about 20 ns (4 ns time constant), so the mean over the last 64 ns of each half is the drift that the search's counting windows see. The search counts the ring, so an offset of vprop moves its count by Kp times the offset. A quarter of the DAC's reach (about 150 MHz) at Kp of about 2 GHz/V is 75 mV.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Mean vprop - vbp, up pulses wide (mV) | -0.43 | +3.85 | -0.42 |
+| Mean vprop - vbp, dn pulses wide (mV) | -0.58 | -2.12 | -0.42 |
+| Largest excursion, switching spikes included (mV) | 3.73 | 5.20 | 4.01 |
+| Move of the search at 2 GHz/V, worst mean (MHz) | 1.2 | 7.7 | 0.8 |
+| Limit, a quarter of the DAC's reach (MHz) | 150 | 150 | 150 |
+
+The disabled pump moves the band search by at most 7.7 MHz (10.4 MHz on the largest spike), a twentieth of the limit at every corner, so the pump needed no change for its leakage. The worst case is ss at 125 °C, where the off up sources leak 0.88 µA into vprop through the on switch.
 
 At ss the error grows at the ends of the code range. At code 31 the steering switch drops more at 124 µA, and iup at vbp + 0.15 V is 5.9 % low. At code 1 the off units of the up side leak about 0.5 µA at 125 °C, so up is 10 % above dn (4.82 against 4.35 µA). Codes 5 and 10, where the trim runs, stay within 2.2 % and 2.6 % with a mismatch of 0.4 % and 1.0 %. These three codes were run at ss only, by editing the code sources of the bench.
 
