@@ -77,9 +77,24 @@ python3 benches/bbpd_offset.py --header HEADER.spice --netlist CELLS.spice [--ne
     --seeds 30 --sigma 0.02 [--seed-base 1]
 ```
 
-Seed k uses `numpy.random.default_rng(seed_base + k)`, one draw a transistor in netlist order. One ngspice process a seed first runs one reference edge at zero source skew and centres the search on the skew that the two paths give at the pins. It then runs a bisection over ±10 ps about that centre, 10 short runs of one reference edge each, and the flip is taken at the pins between the last probe reading 1 and the first reading 0 (within 0.1 ps). Each run must reach its stop time of 0.30 ns and leave early within 20 % of a rail there. The window was ±20 ps with 11 runs of 0.45 ns until the CI run of commit c4c2e4f; on seeds 1 to 8 at ss and tt and seeds 1 to 8 at ff the narrower, shorter runs gave the same flips to 1 fs, at 60 to 70 % of the CPU. The model bench's pfd_early threshold reuses the same deck on dn's edge and keeps ±20 ps, 9 halvings and 0.45 ns, because pfd_early comes through the PFD and was still unresolved at 0.30 ns at ss (CI run of commit 12395a5). It prints `offset_ps` for each seed and `offset_worst_ps`, and exits non-zero on a missing input, a failed run or a flip not found. A seed took 16 to 92 s of CPU at tt on a loaded machine (17 s without mismatch), and a seed run again with the default solver (Section 5) about twice its first run.
+Seed k uses `numpy.random.default_rng(seed_base + k)`, one draw a transistor in netlist order. One ngspice process a seed first runs one reference edge at zero source skew and centres the search on the skew that the two paths give at the pins. It then runs a bisection over ±10 ps about that centre, 10 short runs of one reference edge each, and the flip is taken at the pins between the last probe reading 1 and the first reading 0 (within 0.1 ps). Each run must reach its stop time of 0.30 ns and leave early within 20 % of a rail there. The window was ±20 ps with 11 runs of 0.45 ns until the CI run of commit c4c2e4f; on seeds 1 to 8 at ss and tt and seeds 1 to 8 at ff the narrower, shorter runs gave the same flips to 1 fs, at 60 to 70 % of the CPU. The model bench's pfd_early threshold reuses the same deck on dn's edge and keeps ±20 ps, 9 halvings and 0.45 ns, because pfd_early comes through the PFD and was still unresolved at 0.30 ns at ss (CI run of commit 12395a5). It prints `offset_ps` for each seed and `offset_worst_ps`, and exits non-zero on a missing input, a failed run or a flip not found. A seed took 16 to 92 s of CPU at tt on a loaded machine (17 s without mismatch), and a seed run again with the default solver (Section 6) about twice its first run.
 
-## 5. Design failures
+## 5. Second cut and crossings
+
+The detector was not changed in the second cut. Every device of the block is 20 nm long already, so its 64 transistors and the figures of Section 3 stand.
+
+The block testbench was run once at the crossings that the specification's ranges allow: ss at 0.665 V and -40 °C (a), ff at 0.665 V and 125 °C (b), ss with rscale = cscale = 0.8 (c, ss) and ff with rscale = cscale = 1.2 (c, ff), each at the corner's own supply and temperature unless named. The runs were made by hand on 21 December 2026 (schematic) as `build/venv/bin/python -m nukmeasure.spicerun benches/bbpd.sp --corner CORNER --param vdd=0.665` (or `--param rscale=0.8 --param cscale=0.8`), with the header's `.temp` line set to the crossing's temperature, because the runner takes the temperature from the corner. The results are listed below.
+
+| Block | Bench | Crossing | Figure | Limit or design target | Result |
+|---|---|---|---|---|---|
+| bbpd | bbpd.sp | a | early_errors 0, pfd_early_errors 0, resolve_ps 63.3, pfd_early_threshold_ps -2.78 | no error, resolved within 1 ns | met |
+| bbpd | bbpd.sp | b | early_errors 0, pfd_early_errors 0, resolve_ps 51.9, pfd_early_threshold_ps -2.74 | no error, resolved within 1 ns | met |
+| bbpd | bbpd.sp | c, ss | early_errors 0, pfd_early_errors 0, resolve_ps 72.9, pfd_early_threshold_ps -2.88 | no error, resolved within 1 ns | met |
+| bbpd | bbpd.sp | c, ff | early_errors 0, pfd_early_errors 0, resolve_ps 40.0, pfd_early_threshold_ps -2.96 | no error, resolved within 1 ns | met |
+
+Each run took 54 to 58 s of CPU. The offset over mismatch seeds (`benches/bbpd_offset.py`) was not run at the crossings.
+
+## 6. Design failures
 
 The following faults were met during design and fixed.
 

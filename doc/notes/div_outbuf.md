@@ -20,7 +20,7 @@ The input stage is 16 single-fin inverters in parallel, written as separate devi
 
 The pull-up of the last stage is 106 fins against 96 for the pull-down, which levels the rise and fall delays of the chain over the corners.
 
-The synchroniser flip-flops (DFFASRHQNx1) are cleared while en is low, the first one by its set and the second by its reset, both from clrn. clrn falls only once en is low and the node held has fallen. held is charged within a gate delay by a PMOS while en is high, and after en falls it discharges through 90 kΩ·rscale into 50 fF·cscale, crossing the inverter's threshold about 2 to 3 ns later. By then the synchroniser has closed the gate on its own, two falling edges of in at most (0.5 ns at 4 GHz, 2.2 ns at the ring's lowest frequency of 0.91 GHz), so the clear never meets an edge of in and never cuts a pulse. At power-up held starts at 0 V, so the flops are cleared as the supply rises and no ring pulse reaches out while en is low. A clear taken from en alone, or from en gated by in being low, was tried first and cut pulses (Section 6).
+The synchroniser flip-flops (DFFASRHQNx1) are cleared while en is low, the first one by its set and the second by its reset, both from clrn. clrn falls only once en is low and the node held has fallen. held is charged within a gate delay by a PMOS while en is high, and after en falls it discharges through 90 kΩ·rscale into 50 fF·cscale, crossing the inverter's threshold 2.4 to 5.0 ns later (ff to ss, Section 4.3). By then the synchroniser has closed the gate on its own, two falling edges of in at most (0.5 ns at 4 GHz, 2.2 ns at the ring's lowest frequency of 0.91 GHz), so the clear never meets an edge of in and never cuts a pulse. At power-up held starts at 0 V, so the flops are cleared as the supply rises and no ring pulse reaches out while en is low. A clear from en gated by in being low was tried first and cut a pulse (Section 6).
 
 ## 2. Ports
 
@@ -58,7 +58,7 @@ The clear of outbuf's synchroniser added 26 transistors (40 and 50 in kit cells 
 
 The div testbench drives the ring node through a kit inverter from a pulse source with 20 ps edges. The node also carries the real outbuf with en high into 150 fF. The m bits come from kit inverters, fb is loaded by two flip-flop clock pins and 1 fF for the BBPD, and every port carries 1 fF of wire. The runs start from zero node voltages (uic). At 4 GHz the modulus steps through M = 5, 8, 6, 4 and 7 at fractional clock counts, and each figure is taken over the second full fb period after a change, which always runs at the new modulus. The top speed is tested at 5.5, 7 and 8 GHz with M = 5, and div2 alone is checked at 1.5 GHz, where its dynamic nodes leak longest. The input capacitance is the charge through the clk pin over one fb period, divided by twice the swing and the number of edges.
 
-The outbuf testbench drives in at 4 GHz through a kit inverter, with div2 as the other load on the node, and toggles en at four unrelated phases. One rising edge of en lands where the first synchronizer flop samples. min_pulse_ps is the narrowest high or low pulse of every pulse on out, the first one after power-up included, and idle_max_mv is the highest level of out where it must be idle. The source pulse is trimmed by 2.1 ps so that in has a 50 % duty at tt. in_duty_pct shows the input at every corner.
+The outbuf testbench drives in at 4 GHz through a kit inverter, with div2 as the other load on the node. Both supplies rise from 0 V over 0.3 ns with the clock running and en low, as at a power-up with the ring started, and en is then toggled at four unrelated phases. One rising edge of en lands where the first synchronizer flop samples. min_pulse_ps is the narrowest high or low pulse of every pulse on out, the first one after power-up included, and idle_max_mv is the highest level of out where it must be idle, the power-up included (power_up_max_mv). clear_ns is the time from the last fall of en to the fall of clrn. The source pulse is trimmed by 2.1 ps so that in has a 50 % duty at tt. in_duty_pct shows the input at every corner.
 
 ### 4.2 Dividers
 
@@ -88,23 +88,24 @@ At tt the ring cycles between fb rising edges run 10, 10, 10, 10 (M = 5), then 1
 
 ### 4.3 Output buffer
 
-The figures of the outbuf testbench at each corner are listed below.
+The figures of the outbuf testbench at each corner are listed below, from `make bench BENCH=outbuf CORNER=...` on the second cut (schematic, 21 December 2026).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | duty_pct | 50.27 | 48.85 | 50.98 |
 | in_duty_pct | 49.97 | 49.35 | 50.32 |
 | min_pulse_ps | 124.3 | 122.1 | 122.6 |
-| pulses on out | 21 | 21 | 21 |
-| idle_max_mv | 0.03 | 0.07 | 0.04 |
-| power_uw (150 fF included) | 358.6 | 320.2 | 403.4 |
-| delay_ps, rising | 35.0 | 49.2 | 25.9 |
-| fall_delay_ps | 35.8 | 47.9 | 27.5 |
+| pulses on out | 20 | 20 | 20 |
+| idle_max_mv, the power-up included | 8.8 | 11.0 | 7.3 |
+| clear_ns, last fall of en to the clear | 3.57 | 4.97 | 2.35 |
+| power_uw (150 fF included) | 359.6 | 323.0 | 404.4 |
+| delay_ps, rising | 35.0 | 49.1 | 25.8 |
+| fall_delay_ps | 35.8 | 47.8 | 27.5 |
 | rise_ps, 20 to 80 % | 22.4 | 33.9 | 15.3 |
-| cin_ff | 1.98 | 1.71 | 2.32 |
-| CPU time of the testbench | 28 s | 27 s | 29 s |
+| cin_ff | 1.98 | 1.71 | 2.34 |
+| CPU time of the testbench | 38 s | 37 s | 37 s |
 
-The chain moves the duty by +0.31 % at tt, -0.50 % at ss and +0.65 % at ff. No mismatch run has been made on this testbench.
+The idle level at power-up is the supply's own ramp seen through the off driver (under 2 % of vdd), and no pulse reaches out until en rises. The first cut's outbuf on the same testbench at tt passed one full pulse at power-up with en low (power_up_max_mv 706.5, 21 pulses); its other figures were the same to within 0.1 % (duty 50.27 %, min_pulse_ps 124.3, 358.6 µW). The chain moves the duty by +0.31 % at tt, -0.50 % at ss and +0.65 % at ff. Mismatch on the ring and outbuf together is measured by the buffer bench (buffer bench note).
 
 ## 5. Integration
 
@@ -112,7 +113,7 @@ The ring node carries the input capacitance of div2 and outbuf together, 2.2 fF 
 
 The operating point of the kit flip-flops together with the floating TSPC nodes fails in the first Newton iteration with KLU. The outbuf testbench solves it with `.option rshunt=1e9`, which adds 0.7 nA a node and does not disturb the dynamic nodes at 1.5 GHz. The div testbench starts from zero node voltages (uic) instead, because the operating point with gmin stepping costs as much as 10 ns of transient.
 
-The synchroniser is cleared at power-up while en is low (Section 1.3). An outbuf whose in stops high while enabled holds out high until the clear, about 2 ns after en falls, because a glitch-free gate cannot end a pulse that is in progress. en should therefore fall at least three ring cycles before the ring is stopped.
+The synchroniser is cleared at power-up while en is low (Section 1.3). An outbuf whose in stops high while enabled holds out high until the clear, 2.4 to 5.0 ns after en falls, because a glitch-free gate cannot end a pulse that is in progress. en should therefore fall at least three ring cycles before the ring is stopped.
 
 ## 6. Design failures
 

@@ -4,7 +4,7 @@
 
 The PFD is a tri-state detector built of two kit flip-flops with asynchronous reset (DFFASRHQNx1) clocked by ref and fb with D tied high. Each QN is buffered by an INVx2 to an internal true output. A NAND2 of the two internal outputs, delayed by two INVx1, drives RESETN of both flops, so both outputs stay high for about 110 ps at zero phase error and there is no dead zone. Each output pair is made by a transistor inverter (complement) and an always-on pass gate (true output) of matched delay, so up/upb and dn/dnb cross within 5 to 7 ps of each other.
 
-The pump steers two current sources. Each source is a 5-bit binary array of self-cascode units (pmos_slvt over pmos_lvt on one gate for up, the NMOS mirror image for dn) at 4 µA a unit. Every device of the sources, the diodes and the nbias copy is a stack of two 20 nm gates on one gate net, which stands for the first cut's single 40 nm device (Section 4). The unit is held at a low current density (24 plus 16 fins for 4 µA), because the sources have only about 0.17 V of headroom at the ends of the vprop swing at ss. A single device loses 8 to 12 % there, the self-cascode about 2.5 %. A code bit switches its unit's gate between the gate line and the rail through a pass gate, so there is no code switch in series with the output. When up (or dn) is low the current flows through a matched dump switch into vbp, so the source's drain stays near vprop and the current is never interrupted. force_up and force_dn add a parallel switch to vprop, open the dump path of their own side and turn the other side's sources off, so PFD pulses cannot disturb a forced current. en = 0 cuts the reference and pulls every gate to its rail.
+The pump steers two current sources. Each source is a 5-bit binary array of self-cascode units (pmos_slvt over pmos_lvt on one gate for up, the NMOS mirror image for dn) at 4 µA a unit. Every device of the sources, the diodes and the nbias copy is a stack of two 20 nm gates on one gate net, which stands for the first cut's single 40 nm device (Section 3). The unit is held at a low current density (24 plus 16 fins for 4 µA), because the sources have only about 0.17 V of headroom at the ends of the vprop swing at ss. A single device loses 8 to 12 % there, the self-cascode about 2.5 %. A code bit switches its unit's gate between the gate line and the rail through a pass gate, so there is no code switch in series with the output. When up (or dn) is low the current flows through a matched dump switch into vbp, so the source's drain stays near vprop and the current is never interrupted. force_up and force_dn add a parallel switch to vprop, open the dump path of their own side and turn the other side's sources off, so PFD pulses cannot disturb a forced current. en = 0 cuts the reference and pulls every gate to its rail.
 
 Both sides are referenced to nbias alone. A copy of nbias (10 µA, nmos_lvt nfin=1, two 20 nm gates as the bias's interface device) feeds the up side's self-cascode diode (2.5 units), and a self-cascode copy of that diode feeds the dn side's diode. Up and dn then match within about 1 % without depending on how well nbias and pbias agree, and the single-device copy is the only stage with a Vds error. The port pbias is not used inside the pump.
 
@@ -95,7 +95,25 @@ At zero skew dn rises about 3 ps before up, because the two outputs drive differ
 
 The device count is 90 transistors for the PFD (two flip-flops of 33, two INVx2, one NAND2, two INVx1 and eight drivers) and 99 transistors, one resistor and one capacitor for the pump.
 
-## 4. Design failures met
+## 4. Crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at 0.665 V and -40 °C (a), ff at 0.665 V and 125 °C (b), ss with rscale = cscale = 0.8 (c, ss) and ff with rscale = cscale = 1.2 (c, ff), each at the corner's own supply and temperature unless named. The runs were made by hand on 21 December 2026 (schematic) as `build/venv/bin/python -m nukmeasure.spicerun benches/BENCH.sp --corner CORNER --param vdd=0.665` (or `--param rscale=0.8 --param cscale=0.8`), with the header's `.temp` line set to the crossing's temperature, because the runner takes the temperature from the corner. The results are listed below.
+
+| Block | Bench | Crossing | Figure | Limit or design target | Result |
+|---|---|---|---|---|---|
+| cp | cp.sp | a | icp_error_pct 0.59, mismatch -0.22 %, iup 38.83 µA | error at most 3 % (design target) | met |
+| cp | cp.sp | a | vprop drift, disabled, worst mean -0.51 mV (peak 3.01) | 75 mV | met |
+| cp | cp.sp | b | icp_error_pct 2.12, mismatch -1.55 %, iup 41.13 µA | error at most 3 % | met |
+| cp | cp.sp | b | vprop drift, disabled, worst mean +4.03 mV (peak 5.71), off current 1.35 µA | 75 mV | met |
+| cp | cp.sp | c, ss | icp_error_pct 2.82, mismatch -1.00 %, iup 39.78 µA | error at most 3 % | met |
+| cp | cp.sp | c, ss | vprop drift, disabled, worst mean +2.60 mV (peak 3.67) | 75 mV | met |
+| cp | cp.sp | c, ff | icp_error_pct 0.53, mismatch -0.53 %, iup 40.06 µA | error at most 3 % | met |
+| cp | cp.sp | c, ff | vprop drift, disabled, worst mean -0.62 mV (peak 5.66) | 75 mV | met |
+PFD_ROWS
+
+Each cp run took 44 to 52 s of CPU.
+
+## 5. Design failures met
 
 1. Single-device current sources (nmos_lvt or pmos_lvt, L from 40 to 120 nm) lost 8 to 12 % at the low-headroom end of vprop ± 0.15 V at ss. A longer L did not help. The sources became slvt-over-lvt self-cascodes at about 0.1 µA a fin.
 2. With the dn side fed by a pbias copy, dn was 9.5 % below up at ss. The single L=40n copy sat about 0.2 V below its diode's Vds and the PMOS enable switch in series dropped 90 mV. The dn reference is now a self-cascode copy of the up side's own gate line.
