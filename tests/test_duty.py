@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_duty.py   known-answer tests of the duty measurement
 # ----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import buffer
 from nukmeasure import duty
 from nukmeasure.duty import DutyError
 
@@ -127,3 +129,71 @@ def test_short_line_fails():
 def test_window_after_the_data_fails():
     with pytest.raises(DutyError, match="before the window"):
         duty.wrdata_duty(CASES / "wrdata_sample.txt", VDD / 2, start=1e-6, column=3)
+
+
+# ---- buffer bench helpers ----------------------------------------------------------
+
+NETLIST = """.subckt INVx1_ASAP7_75t_R VSS VDD A Y
+NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3 $X=0.071 $Y=0.027
+NM1 Y A VDD VDD pmos_rvt L=2e-08 nfin=3 $X=0.071 $Y=0.162
+.ends
+.subckt outbuf vdd vss en in out
+Nin1p n1 in vdd vdd pmos_lvt L=20n nfin=1 $ input
+Nin1n n1 in vss vss nmos_lvt L=20n nfin=1
+Xa vss vdd en enn INVx1_ASAP7_75t_R
+Xb vss vdd enn out INVx1_ASAP7_75t_R
+.ends outbuf
+"""
+
+RAW = """Title: test
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(osc)\tvoltage
+\t2\tv(out)\tvoltage
+\t3\tv(n.xring.na#di)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t0.0
+\t0.1
+\t0.2
+\t0.3
+\t-1e-3
+ 1\t1e-12
+\t0.4
+\t0.5
+\t0.6
+\t-2e-3
+"""
+
+
+def test_every_kit_cell_instance_gets_its_own_copy():
+    text, copies = buffer.private_kit_cells(NETLIST, "outbuf")
+    assert copies == ["INVx1_ASAP7_75t_R_outbuf_xa", "INVx1_ASAP7_75t_R_outbuf_xb"]
+    assert "Xa vss vdd en enn INVx1_ASAP7_75t_R_outbuf_xa" in text
+    mismatched, count = buffer.apply_mismatch(text, 3, 0.02, ["outbuf"] + copies)
+    values = [float(value) for value in re.findall(r"delvtrand=(\S+)", mismatched)]
+    assert count == 6 and len(values) == 6 and len(set(values)) == 6
+    assert "$X=0.071" in mismatched
+
+
+def test_mismatch_repeats_by_seed():
+    text, copies = buffer.private_kit_cells(NETLIST, "outbuf")
+    first, _ = buffer.apply_mismatch(text, 5, 0.02, ["outbuf"] + copies)
+    again, _ = buffer.apply_mismatch(first, 5, 0.02, ["outbuf"] + copies)
+    other, _ = buffer.apply_mismatch(text, 6, 0.02, ["outbuf"] + copies)
+    assert first == again and first != other
+
+
+def test_state_is_the_last_point(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    assert buffer.read_state(path) == {"osc": 0.4, "out": 0.5}
+
+
+def test_partial_state_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW.rsplit("\t", 1)[0])
+    with pytest.raises(buffer.BufferError):
+        buffer.read_state(path)
