@@ -4,9 +4,9 @@
 
 The PFD is a tri-state detector built of two kit flip-flops with asynchronous reset (DFFASRHQNx1) clocked by ref and fb with D tied high. Each QN is buffered by an INVx2 to an internal true output. A NAND2 of the two internal outputs, delayed by two INVx1, drives RESETN of both flops, so both outputs stay high for about 110 ps at zero phase error and there is no dead zone. Each output pair is made by a transistor inverter (complement) and an always-on pass gate (true output) of matched delay, so up/upb and dn/dnb cross within 5 to 7 ps of each other.
 
-The pump steers two current sources. Each source is a 5-bit binary array of self-cascode units (pmos_slvt over pmos_lvt on one gate for up, the NMOS mirror image for dn, both L=40n) at 4 µA a unit. The unit is held at a low current density (24 plus 16 fins for 4 µA), because the sources have only about 0.17 V of headroom at the ends of the vprop swing at ss. A single device loses 8 to 12 % there, the self-cascode about 2.5 %. A code bit switches its unit's gate between the gate line and the rail through a pass gate, so there is no code switch in series with the output. When up (or dn) is low the current flows through a matched dump switch into vbp, so the source's drain stays near vprop and the current is never interrupted. force_up and force_dn add a parallel switch to vprop, open the dump path of their own side and turn the other side's sources off, so PFD pulses cannot disturb a forced current. en = 0 cuts the reference and pulls every gate to its rail.
+The pump steers two current sources. Each source is a 5-bit binary array of self-cascode units (pmos_slvt over pmos_lvt on one gate for up, the NMOS mirror image for dn) at 4 µA a unit. Every device of the sources, the diodes and the nbias copy is a stack of two 20 nm gates on one gate net, which stands for the first cut's single 40 nm device (Section 3). The unit is held at a low current density (24 plus 16 fins for 4 µA), because the sources have only about 0.17 V of headroom at the ends of the vprop swing at ss. A single device loses 8 to 12 % there, the self-cascode about 2.5 %. A code bit switches its unit's gate between the gate line and the rail through a pass gate, so there is no code switch in series with the output. When up (or dn) is low the current flows through a matched dump switch into vbp, so the source's drain stays near vprop and the current is never interrupted. force_up and force_dn add a parallel switch to vprop, open the dump path of their own side and turn the other side's sources off, so PFD pulses cannot disturb a forced current. en = 0 cuts the reference and pulls every gate to its rail.
 
-Both sides are referenced to nbias alone. An nmos_lvt L=40n nfin=1 copy of nbias (10 µA) feeds the up side's self-cascode diode (2.5 units), and a self-cascode copy of that diode feeds the dn side's diode. Up and dn then match within about 1 % without depending on how well nbias and pbias agree, and the single-device copy is the only stage with a Vds error. The port pbias is not used inside the pump.
+Both sides are referenced to nbias alone. A copy of nbias (10 µA, nmos_lvt nfin=1, two 20 nm gates as the bias's interface device) feeds the up side's self-cascode diode (2.5 units), and a self-cascode copy of that diode feeds the dn side's diode. Up and dn then match within about 1 % without depending on how well nbias and pbias agree, and the single-device copy is the only stage with a Vds error. The port pbias is not used inside the pump.
 
 The proportional resistor 5 kΩ·rscale from vprop to vbp and the ripple capacitor 0.8 pF·cscale from vprop to vss are inside the pump.
 
@@ -25,23 +25,52 @@ The ports of the two subcircuits are listed below in their order.
 | cp | force_up, force_dn | in | up or dn current into vprop continuously, the other side off |
 | cp | en | in | 0 turns every source off |
 | cp | icp4 ... icp0 | in | pump code, 4 µA a step |
-| cp | nbias | in | shared NMOS mirror gate, 10 µA a fin of nmos_lvt L=40n |
+| cp | nbias | in | shared NMOS mirror gate, 10 µA a fin of a two-gate nmos_lvt stack |
 | cp | pbias | in | not used |
 | cp | vbp | in/out | receives the dump currents and the resistor current |
 | cp | vprop | out | proportional control node |
 
 ## 3. Results
 
-The pump bench holds vprop at vbp and vbp ± 0.15 V with a source, forces up and then dn at code 10 and prints the currents. The figures below were measured with the corner's vdd, rscale and cscale in effect (see Section 4, item 6).
+The pump bench holds vprop at vbp and vbp ± 0.15 V with a source, forces up and then dn at code 10 and prints the currents. The bench's nbias and pbias stand-ins are diodes of two 20 nm gates at 10 µA, as the bias's interface devices. The figures below come from `make bench BENCH=cp CORNER=...` on the second cut (schematic, 21 December 2026).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| iup at vbp - 0.15, vbp, vbp + 0.15 (µA) | 40.14, 40.00, 39.70 | 40.26, 40.05, 39.02 | 40.53, 40.42, 40.25 |
-| idn at vbp - 0.15, vbp, vbp + 0.15 (µA) | 39.99, 40.27, 40.38 | 39.69, 40.46, 40.64 | 40.46, 40.61, 40.69 |
-| icp_error_pct | 0.76 | 2.57 | 0.41 |
-| mismatch_pct (up against dn at vbp) | -0.66 | -1.03 | -0.47 |
-| Current into vprop with en = 0 and force_up (µA) | 0.018 | 0.91 | 0.001 |
-| Static supply power of the pump (µW) | 42.0 | 39.8 | 44.6 |
+| iup at vbp - 0.15, vbp, vbp + 0.15 (µA) | 39.93, 39.74, 39.41 | 40.03, 39.78, 38.62 | 40.21, 40.06, 39.85 |
+| idn at vbp - 0.15, vbp, vbp + 0.15 (µA) | 39.81, 40.04, 40.15 | 39.44, 40.18, 40.35 | 40.15, 40.28, 40.36 |
+| icp_error_pct | 0.85 | 2.91 | 0.52 |
+| mismatch_pct (up against dn at vbp) | -0.73 | -1.00 | -0.53 |
+| Current into vprop with en = 0 and force_up (µA) | 0.017 | 0.88 | 0.001 |
+| Static supply power of the pump (µW) | 41.7 | 39.6 | 44.2 |
+| CPU time of the bench, the disabled run included (s) | 47 | 52 | 49 |
+
+The first cut's figures at tt, from the same bench with the first cut's single 40 nm devices in the pump and in the stand-ins, are listed below beside the second cut's.
+
+| Figure at tt | First cut, 40 nm devices | Second cut, two 20 nm gates |
+|---|---|---|
+| iup at vbp - 0.15, vbp, vbp + 0.15 (µA) | 40.14, 40.00, 39.70 | 39.93, 39.74, 39.41 |
+| idn at vbp - 0.15, vbp, vbp + 0.15 (µA) | 39.99, 40.27, 40.38 | 39.81, 40.04, 40.15 |
+| icp_error_pct | 0.76 | 0.85 |
+| mismatch_pct | -0.66 | -0.73 |
+| Current into vprop with en = 0 and force_up (µA) | 0.018 | 0.017 |
+| Static supply power (µW) | 42.0 | 41.7 |
+| Transistors | 99 | 126 |
+
+The stacks lower the current at vbp by 0.26 µA (0.65 %) and raise the error over the swing by 0.09 %. Every device that was 40 nm long became a stack of two 20 nm gates on one gate net, because these are the current sources, their diodes and the nbias copy, where flicker noise and output resistance set the length. The inner nodes are static and carry no wire capacitor. The change adds 27 transistors to the pump, and so to every loop deck that holds it.
+
+The copy gives 10 µA only while the bias's nbias interface device (nmos_lvt nfin=2, 10 µA a fin) is a stack of the same two 20 nm gates. Against the first cut's single 40 nm diode in the stand-in, the second cut's pump gave 28.66 µA instead of 40 µA at tt.
+
+vprop with the pump disabled. The band search holds en low for BIAS, SEARCH and NEXT, 232 reference cycles (928 ns), while the PFD keeps switching and the loop is open (sequencer description, Section 1). The bench runs the disabled pump with vprop free on its 5 kΩ to vbp for half that time with up pulses of 3.5 ns a cycle and dn pulses of 110 ps, and for the other half with the widths swapped, so that each side's leakage meets its steering switch on. vprop settles within about 20 ns (4 ns time constant), so the mean over the last 64 ns of each half is the drift that the search's counting windows see. The search counts the ring, so an offset of vprop moves its count by Kp times the offset. A quarter of the DAC's reach (about 150 MHz) at Kp of about 2 GHz/V is 75 mV.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Mean vprop - vbp, up pulses wide (mV) | -0.43 | +3.85 | -0.42 |
+| Mean vprop - vbp, dn pulses wide (mV) | -0.58 | -2.12 | -0.42 |
+| Largest excursion, switching spikes included (mV) | 3.73 | 5.20 | 4.01 |
+| Move of the search at 2 GHz/V, worst mean (MHz) | 1.2 | 7.7 | 0.8 |
+| Limit, a quarter of the DAC's reach (MHz) | 150 | 150 | 150 |
+
+The disabled pump moves the band search by at most 7.7 MHz (10.4 MHz on the largest spike), a twentieth of the limit at every corner, so the pump needed no change for its leakage. The worst case is ss at 125 °C, where the off up sources leak 0.88 µA into vprop through the on switch.
 
 At ss the error grows at the ends of the code range. At code 31 the steering switch drops more at 124 µA, and iup at vbp + 0.15 V is 5.9 % low. At code 1 the off units of the up side leak about 0.5 µA at 125 °C, so up is 10 % above dn (4.82 against 4.35 µA). Codes 5 and 10, where the trim runs, stay within 2.2 % and 2.6 % with a mismatch of 0.4 % and 1.0 %. These three codes were run at ss only, by editing the code sources of the bench.
 
@@ -66,7 +95,25 @@ At zero skew dn rises about 3 ps before up, because the two outputs drive differ
 
 The device count is 90 transistors for the PFD (two flip-flops of 33, two INVx2, one NAND2, two INVx1 and eight drivers) and 99 transistors, one resistor and one capacitor for the pump.
 
-## 4. Design failures met
+## 4. Crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at 0.665 V and -40 °C (a), ff at 0.665 V and 125 °C (b), ss with rscale = cscale = 0.8 (c, ss) and ff with rscale = cscale = 1.2 (c, ff), each at the corner's own supply and temperature unless named. The runs were made by hand on 21 December 2026 (schematic) as `build/venv/bin/python -m nukmeasure.spicerun benches/BENCH.sp --corner CORNER --param vdd=0.665` (or `--param rscale=0.8 --param cscale=0.8`), with the header's `.temp` line set to the crossing's temperature, because the runner takes the temperature from the corner. The results are listed below.
+
+| Block | Bench | Crossing | Figure | Limit or design target | Result |
+|---|---|---|---|---|---|
+| cp | cp.sp | a | icp_error_pct 0.59, mismatch -0.22 %, iup 38.83 µA | error at most 3 % (design target) | met |
+| cp | cp.sp | a | vprop drift, disabled, worst mean -0.51 mV (peak 3.01) | 75 mV | met |
+| cp | cp.sp | b | icp_error_pct 2.12, mismatch -1.55 %, iup 41.13 µA | error at most 3 % | met |
+| cp | cp.sp | b | vprop drift, disabled, worst mean +4.03 mV (peak 5.71), off current 1.35 µA | 75 mV | met |
+| cp | cp.sp | c, ss | icp_error_pct 2.82, mismatch -1.00 %, iup 39.78 µA | error at most 3 % | met |
+| cp | cp.sp | c, ss | vprop drift, disabled, worst mean +2.60 mV (peak 3.67) | 75 mV | met |
+| cp | cp.sp | c, ff | icp_error_pct 0.53, mismatch -0.53 %, iup 40.06 µA | error at most 3 % | met |
+| cp | cp.sp | c, ff | vprop drift, disabled, worst mean -0.62 mV (peak 5.66) | 75 mV | met |
+PFD_ROWS
+
+Each cp run took 44 to 52 s of CPU.
+
+## 5. Design failures met
 
 1. Single-device current sources (nmos_lvt or pmos_lvt, L from 40 to 120 nm) lost 8 to 12 % at the low-headroom end of vprop ± 0.15 V at ss. A longer L did not help. The sources became slvt-over-lvt self-cascodes at about 0.1 µA a fin.
 2. With the dn side fed by a pbias copy, dn was 9.5 % below up at ss. The single L=40n copy sat about 0.2 V below its diode's Vds and the PMOS enable switch in series dropped 90 mV. The dn reference is now a self-cascode copy of the up side's own gate line.
