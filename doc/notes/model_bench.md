@@ -179,6 +179,8 @@ The bench was run once at tt after the logic gained the fine segment and the DAC
 
 The lock code moved by 5 LSB (about 1.6 MHz at the lock band). The table's codes 1024 and 2047 are now driven as 1020 + 4 and 2043 + 4 through the new DAC, so a fine unit's weight against the binary part's LSB enters the table there. The move was not traced further. The noise-free starts locked between 2.622 and 2.686 µs for every M, and every divide change relocked in 684 to 812 ns with 0 drops and 0 losses. The row figures stay within the spread of the earlier runs, so the fine segment leaves the model's loop as it was, as a linear DAC should. The committed `model/params/tt.params` was not regenerated here.
 
+After the DAC's later commits were merged (its branch up to dc8ff75, which carries the second cut of the ring and bias), the bench was run once more at tt on the merged tree, commit dfedd5d, `build/venv/bin/python benches/model.py --corner tt --dir build/model/tt_merged`. It passed, in 540 s of CPU and 328 s of wall time (characterisation 461 s and 273 s). Lock point band 9, code 712, DAC LSB 0.387 MHz, ring 1.226 to 6.102 GHz, drift -181 ppm/K, pump unit 6.25 µA up and 6.29 µA down. lock_time_us 2.710, bandwidth_mhz 4.202, peaking_db 0.199, relock_ns 764, divide_overshoot_pct 0.742 (M 4 to 6), lock_drops 0 over 363 runs and lock_losses 0. These figures belong to the new ring and bias, which the loop bench's presets do not yet follow.
+
 ### 4.4 Crossings
 
 The model bench was run once at each crossing that the specification's ranges allow, outside CI, on the same tree as Section 4.3 (old ring and bias, the DAC's commit 34507b7, logic with the fine segment). Each run set `SIGNOFF_HEADER` to a header of its own (the process's model file, `.temp`, `vdd`, rscale and cscale), `SIGNOFF_NETLIST` to the netlist of the tt run, `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`, `SIGNOFF_RSCALE`, `SIGNOFF_CSCALE` and `SIGNOFF_DIR`, and ran `benches/model.py --corner CORNER` with CORNER the process corner. Crossing (a) ran with the bench's two processes cut to one, beside the loop bench, the others with two. (a) and (b) keep the corner's passives. Every run was made on 21 December 2026. The figures come from the schematic (characterisation) and the model (rows).
