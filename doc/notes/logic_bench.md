@@ -99,7 +99,7 @@ With the fine segment in the logic, one run of `benches/logic.py --dir build/log
 | fine_nominal | 0 errors in 101701 cycles | 0 errors in 101313 cycles |
 | fine_recentre_only | 4 coarse moves for 4 re-centres | 4 coarse moves for 4 re-centres |
 
-The CPU of the bench's parts was measured one at a time on the same machine, before (commit 96431f9) and after (the drift at N = 16, before the move to N = 8). The Icarus run took 72.2 s before and 93.6 s after, the Verilator build 31.7 s and 32.2 s, and the Verilator run 2.4 s and 2.8 s. With the drift case at N = 8 the drift group alone (`+only=drift`, which runs the first lock case too) took 15.2 s on Icarus, against 28.5 s at N = 16, so the bench costs about 10 s of CPU more than before it, nearly all in Icarus.
+The CPU of the bench's parts was measured one at a time on the same machine, before (commit 96431f9) and after (the drift at N = 16, before the move to N = 8). The Icarus run took 72.2 s before and 93.6 s after, the Verilator build 31.7 s and 32.2 s, and the Verilator run 2.4 s and 2.8 s. With the drift case at N = 8 the drift group alone (`+only=drift`, which runs the first lock case too) took 15.2 s on Icarus, against 28.5 s at N = 16. The whole bench was then run back to back on the same machine, on the final tree (commit 247d0be) and on commit 96431f9 before the fine segment: 124.3 s of CPU and 87.0 s of wall time after, 103.1 s and 71.4 s before, so the fine segment's checks cost 21 s of CPU a run, nearly all in Icarus.
 
 Two deliberate bugs were each applied to a copy of `nukcore_segment.sv` and the drift group run on Icarus (`+only=drift`, drift at N = 16). With the coarse code never held, fine_drift (12299 coarse moves for 0 re-centres) and fine_recentre_only failed. With the count one unit high, fine_nominal (every cycle), fine_drift and fine_recentre_only failed.
 
