@@ -114,7 +114,7 @@ The settling run was made once at tt after the logic gained the fine segment and
 | locked, lock flag | 1, risen on cycle 67 | 1, risen on cycle 67 |
 | CPU of the settling run (s) | 2201 | 1318 |
 
-The loop still locks at tt with the fine segment, at the same offset from the detector's flip. The balance runs now measure one fine unit, 0.338 MHz, where the binary step from 1322 to 1323 measured 0.370 MHz, because that step is no longer the one that the delta-sigma takes. The lower CPU is the machine's load, since the deck holds no more BSIM-CMG devices than before besides the DAC's own (Section 1.2). The transistor run and the model comparison were not run.
+The loop still locks at tt with the fine segment, at the same offset from the detector's flip. The balance runs now measure one fine unit, 0.338 MHz, where the binary step from 1322 to 1323 measured 0.370 MHz, because that step is no longer the one that the delta-sigma takes. The deck holds 72 more BSIM-CMG devices than before (the DAC's own, Section 1.2), so the lower CPU is most likely the machine's lighter load. It was not measured against the earlier deck in the same hour. The transistor run and the model comparison were not run.
 
 ## 5. Design failures met
 
