@@ -63,7 +63,7 @@ Nctloada  cload cload xcl   vdd  pmos_lvt  L=20n nfin=2      $ mirror load
 Nctloadb  xcl   cload vdd   vdd  pmos_lvt  L=20n nfin=2
 Nctlouta  og    cload xco   vdd  pmos_lvt  L=20n nfin=2      $ mirror load
 Nctloutb  xco   cload vdd   vdd  pmos_lvt  L=20n nfin=2
-Cctamp    og    vdd   {0.2p*cscale}                          $ dominant pole of the loop
+Cctamp    og    vdd   {0.05p*cscale}                         $ dominant pole of the loop
 Nctouta   vc    og    xcv   vdd  pmos_lvt  L=20n nfin=2      $ 17 uA into Rctat at tt
 Nctoutb   xcv   og    vdd   vdd  pmos_lvt  L=20n nfin=2
 Rctat     vc    vss   {15.5k*rscale}
