@@ -11,7 +11,7 @@ The ring's branch nring mixes two currents into its diode (22 fins, about 12 µA
 - a copy of the core current (110-fin PMOS mirror of gp, about 150 µA at tt), which rises with temperature,
 - a copy of a threshold-referenced current (19-fin PMOS mirror of og, about 120 µA at tt), which falls with temperature.
 
-The threshold-referenced current is made by an amplifier (slvt input pair at 10 µA, PMOS mirror load) that holds vc, the top of Rctat (15.5 kOhm·rscale), at the gate voltage vgs of a 30-fin diode stack. The diode carries a copy of the Rctat current, so Rctat carries Vgs/R at about 0.6 µA a fin. A bleed of about 1.4 µA from gp into the diode starts the branch. The mix is set by the ring, which at a fixed current runs slower when hot (Section 4), so nring must rise by about 200 to 500 ppm/K. Section 4 gives the measurements that chose it.
+The threshold-referenced current is made by an amplifier (slvt input pair at 10 µA, PMOS mirror load, 0.05 pF on its output) that holds vc, the top of Rctat (15.5 kOhm·rscale), at the gate voltage vgs of a 30-fin diode stack. The diode carries a copy of the Rctat current, so Rctat carries Vgs/R at about 0.6 µA a fin. A bleed of about 1.4 µA from gp into the diode starts the branch. The mix is set by the ring, which at a fixed current runs slower when hot (Section 4), so nring must rise by about 200 to 500 ppm/K. Section 4 gives the measurements that chose it.
 
 nring follows rdio through Rring (10 MOhm·rscale) into Cring (8 pF·cscale), a 2.0 kHz corner at tt. While fast_start is high, a 64-fin PMOS and a 16-fin NMOS bypass Rring. The vbp loop, the power-down switches and the filters are as in the first cut. In power-down og is pulled to vdd as well, which turns the threshold-referenced branch off.
 
@@ -42,7 +42,7 @@ The ports are listed below in the order of the subcircuit. The interface devices
 
 ## 3. Results at the signoff corners
 
-The testbench (Section 6) gave the figures below on the second cut (schematic, hand runs of `benches/bias.sp` through `nukmeasure.spicerun` at each corner, 21 December 2026). Currents are read on test mirrors with their drains at vdd/2, and iring on a 20-fin test mirror, so the branch itself carries 22/20 of it. start_ns and vbp_start_ns count from the end of the 1 ns supply ramp to within 1 % of the settled value, with fast_start high. The first cut's figures at tt are given for comparison.
+The testbench (Section 6) gave the figures below on the second cut (schematic, hand runs of `benches/bias.sp` through `nukmeasure.spicerun` at each corner on the committed block, 21 December 2026; the start times at tt and ff come from a rerun after the last change of the amplifier's compensation, which moved no DC figure). Currents are read on test mirrors with their drains at vdd/2, and iring on a 20-fin test mirror, so the branch itself carries 22/20 of it. start_ns and vbp_start_ns count from the end of the 1 ns supply ramp to within 1 % of the settled value, with fast_start high. The first cut's figures at tt are given for comparison.
 
 | Figure | tt, first cut | tt | ss | ff |
 |---|---|---|---|---|
@@ -53,15 +53,15 @@ The testbench (Section 6) gave the figures below on the second cut (schematic, h
 | vbp_shift_mv (60 µA, worse sign) | 2.04 | 2.75 | 8.49 | 1.60 |
 | vbp_settle_ns (to 0.5 mV after a 60 µA step) | 9.1 | 10.6 | 30.0 | 4.6 |
 | vbp_pulse_mv (124 µA for 1 ns) | 0.86 | 1.16 | 1.36 | 1.15 |
-| start_ns (nring) | 36.8 | 65.0 | 84.9 | 43.6 |
+| start_ns (nring) | 36.8 | 38.1 | 49.5 | 25.8 |
 | vbp_start_ns | 54.0 | 51.8 | 76.7 | 32.5 |
-| restart_ns (nring after pd falls) | 37.6 | 65.7 | 85.8 | 44.2 |
+| restart_ns (nring after pd falls) | 37.6 | 38.7 | 50.1 | 26.4 |
 | nring_step_mv (fast_start falling) | 0.12 | 0.11 | 0.09 | 0.15 |
 | power_uw | 248.8 | 324.6 | 252.1 | 420.5 |
 | pd_current_ua | 0.016 | 0.018 | 0.56 | 0.0025 |
-| CPU time | 7 to 14 s | 14.7 s | 14.7 s | 14.6 s |
+| CPU time | 7 to 14 s | about 15 s | about 15 s | about 15 s |
 
-The branch carries 266 µA at tt, 208 µA at ss and 336 µA at ff, at least 200 µA at every signoff corner. Power at tt is 325 µW, over the 0.25 mW of the block's budget, because the ring's branch grew by 64 µA to give ss its reach (ring note, Section 4). ipbias at ss is 19 % low because the 16-fin NMOS that feeds the pbias diode leaves saturation there, as in the first cut (10 % low then). vbp moves 8.5 mV for 60 µA at ss, against 6.2 mV in the first cut, because the stacked amplifier has less gain when hot. The start takes longer, since Cring now charges to a current that the slower threshold-referenced loop sets.
+The branch carries 266 µA at tt, 208 µA at ss and 336 µA at ff, at least 200 µA at every signoff corner. Power at tt is 325 µW, over the 0.25 mW of the block's budget, because the ring's branch grew by 64 µA to give ss its reach (ring note, Section 4). ipbias at ss is 19 % low because the 16-fin NMOS that feeds the pbias diode leaves saturation there, as in the first cut (10 % low then). vbp moves 8.5 mV for 60 µA at ss, against 6.2 mV in the first cut, because the stacked amplifier has less gain when hot.
 
 ## 4. nring against temperature
 
@@ -111,12 +111,12 @@ The testbench was run once at each crossing below (schematic, hand runs on 21 De
 
 | Block | Bench | Crossing | Figure | Target | Result | Run |
 |---|---|---|---|---|---|---|
-| bias | bias | ss, 0.665 V, -40 °C (rscale 1.2) | iring_ua, start_ns, vbp_shift_mv | starts, holds, within the sequencer's 128 ns start | 183.4 µA (branch 202 µA), 100.3 ns, 3.12 mV, 222 µW | `--corner ss --param vdd=0.665`, .temp -40 |
-| bias | bias | ff, 0.665 V, 125 °C (rscale 0.8) | same | same | 290.4 µA, 37.3 ns, 4.56 mV, 390 µW | `--corner ff --param vdd=0.665`, .temp 125 |
-| bias | bias | ss, 125 °C, 0.70 V, rscale = cscale = 0.8 | same | same | 241.9 µA, 42.4 ns, 6.68 mV, 353 µW | `--corner ss --param vdd=0.70 --param rscale=0.8 --param cscale=0.8` |
-| bias | bias | ff, -40 °C, 0.70 V, rscale = cscale = 1.2 | same | same | 197.9 µA, 84.1 ns, 1.76 mV, 260 µW | `--corner ff --param vdd=0.70 --param rscale=1.2 --param cscale=1.2`, .temp -40 |
+| bias | bias | ss, 0.665 V, -40 °C (rscale 1.2) | iring_ua, start_ns, vbp_shift_mv | starts, holds, within the sequencer's 128 ns start | 183.4 µA (branch 202 µA), 100.3 ns (58.3 ns), 3.12 mV, 222 µW | `--corner ss --param vdd=0.665`, .temp -40 |
+| bias | bias | ff, 0.665 V, 125 °C (rscale 0.8) | same | same | 290.4 µA, 37.3 ns (21.9 ns), 4.56 mV, 390 µW | `--corner ff --param vdd=0.665`, .temp 125 |
+| bias | bias | ss, 125 °C, 0.70 V, rscale = cscale = 0.8 | same | same | 241.9 µA, 42.4 ns (23.4 ns), 6.68 mV, 353 µW | `--corner ss --param vdd=0.70 --param rscale=0.8 --param cscale=0.8` |
+| bias | bias | ff, -40 °C, 0.70 V, rscale = cscale = 1.2 | same | same | 197.9 µA, 84.1 ns (50.6 ns), 1.76 mV, 260 µW | `--corner ff --param vdd=0.70 --param rscale=1.2 --param cscale=1.2`, .temp -40 |
 
-The slowest start is ss at -40 °C, 100 ns for nring, which the sequencer's 128 ns start still covers.
+The crossings of this table were run before the amplifier's compensation was cut from 0.2 to 0.05 pF, which changed no DC figure and shortened the start, and were then run again on the committed block. The starts of the second runs are given in brackets. The slowest start is ss at -40 °C, 58 ns for nring, which the sequencer's 128 ns start covers.
 
 ## 6. Noise
 
@@ -141,7 +141,7 @@ Above the filter's corner the bias part falls as 1/f and comes from Rring, as in
 
 ## 8. Requirements on the rest of the design
 
-fast_start must be high whenever the bias starts (after the supply comes up and after pd falls) for at least 100 ns. The slowest case is ss at -40 °C and 0.665 V for nring (100 ns) and ss at 125 °C for vbp (77 ns). The sequencer's 128 ns start covers both. With fast_start low, nring settles with the filter's time constant of 80 µs.
+fast_start must be high whenever the bias starts (after the supply comes up and after pd falls) for at least 65 ns, and for 85 ns if vbp must also settle. The slowest cases are ss at -40 °C and 0.665 V for nring (58 ns) and ss at 125 °C for vbp (77 ns). The sequencer's 128 ns start covers both. With fast_start low, nring settles with the filter's time constant of 80 µs.
 
 nring must see gates only. Each nA of leakage on nring moves it by 10 mV·rscale. With the 60-fin load of the testbench the shift is 0.3 mV at ss.
 
@@ -164,6 +164,7 @@ The failures below were met during the design and fixed as described.
 | Timestep failures in the kit inverter driving pd at the crossings | a NOR with a stacked PMOS that bypassed the filter in power-down | a separate NMOS switch gated by pd |
 | vbp noise of 18 to 25 nV/√Hz at 10 MHz | the amplifier's own noise at an 8 µA tail | 32 µA tail with 4 times the input and load fins |
 | Timestep too small in the kit inverter that drives pd, when pd falls, at ss and then at tt | the start-up pull-up made a stack of four 20 nm gates (for the first cut's 80 nm), whose inner nodes the solver could not settle; wire loads on the inner nodes mended ss only | a single 20 nm pull-up of one fin |
+| nring took 65 ns to start at tt and 85 ns at ss, against 37 and 52 ns in the first cut | 0.2 pF of compensation on the threshold-referenced amplifier's output slowed the branch's start | 0.05 pF, which gives 38 and 49 ns |
 | nring at ss 146 µA against 188 µA at tt, with a branch referred to the core's gn | gn is Vgs at the rising core current and moves only -180 ppm/K, so the branch was nearly flat and followed 1/rscale | the branch refers to its own diode at 0.6 µA a fin, the mix holds about half of each current, and the branch and its diode were scaled to 266 µA |
 
 ## 10. Not covered
