@@ -42,7 +42,7 @@ The ports are listed below in the order of the subcircuit. The interface devices
 
 ## 3. Results at the signoff corners
 
-The testbench (Section 6) gave the figures below on the second cut (schematic, hand runs of `benches/bias.sp` through `nukmeasure.spicerun` at each corner on the committed block, 21 December 2026; the start times at tt and ff come from a rerun after the last change of the amplifier's compensation, which moved no DC figure). Currents are read on test mirrors with their drains at vdd/2, and iring on a 20-fin test mirror, so the branch itself carries 22/20 of it. start_ns and vbp_start_ns count from the end of the 1 ns supply ramp to within 1 % of the settled value, with fast_start high. The first cut's figures at tt are given for comparison.
+The testbench (Section 6) gave the figures below on the second cut (schematic, hand runs of `benches/bias.sp` through `nukmeasure.spicerun` at each corner on the committed block, 21 December 2026; the start and restart times come from runs after the last change of the amplifier's compensation, which moved no other figure). Currents are read on test mirrors with their drains at vdd/2, and iring on a 20-fin test mirror, so the branch itself carries 22/20 of it. start_ns and vbp_start_ns count from the end of the 1 ns supply ramp to within 1 % of the settled value, with fast_start high. The first cut's figures at tt are given for comparison.
 
 | Figure | tt, first cut | tt | ss | ff |
 |---|---|---|---|---|
