@@ -227,7 +227,7 @@ The ring's frequency at its 4.0 GHz lock code was measured at -40, 25 and 125 °
 | ss | ideal 242 µA | 15, 839 | 4.6830 GHz | 4.5042 GHz | 4.3474 GHz | -452 ppm/K | -611 ppm/K | -348 ppm/K |
 | ff | ideal 317 µA | 5, 908 | 4.0379 GHz | 3.9232 GHz | 3.7995 GHz | -368 ppm/K | not printed | not printed |
 
-With the bias the ring moves less than 600 ppm/K over -40 to 125 °C at every corner, against +1775 to +3152 ppm/K in the first cut. The model bench at tt (unchanged script, second cut as committed) printed drift_temp_ppm_per_k = -111.1 at band 8, code 1004 (4.0444 GHz at -40 °C, 3.9709 GHz at 125 °C), and its 165 K ramp while locked ended with lock_losses = 0. Each run of the testbench takes about 60 s of CPU time.
+With the bias the ring moves less than 600 ppm/K over -40 to 125 °C at every corner, against +1775 to +3152 ppm/K in the first cut. The model bench at tt (the project's script unchanged, second cut as committed before the bias' last change of compensation) printed drift_temp_ppm_per_k = -111.1 at band 8, code 1004 (4.0444 GHz at -40 °C, 3.9709 GHz at 125 °C), and its 165 K ramp while locked ended with lock_losses = 0. At ss the script stops in its band sweep (Section 9, item 13). A copy of it in the run folder with the sweep's window estimate lowered from 0.8 to 0.6 of its formula, and nothing else changed, ran at ss on the committed blocks: it printed drift_temp_ppm_per_k = -228.8 at band 14, code 1091 (4.1572 GHz at -40 °C, 4.0059 GHz at 125 °C), lock_losses = 0 over the supply and temperature runs, and a lock time of 2.734 µs, but 29 of its runs failed (Section 10). Each run of the temperature testbench takes about 60 s of CPU time.
 
 ## 8. Crossings
 
@@ -266,4 +266,6 @@ Every crossing meets the range rows and the cold rows. The highest frequency, 8.
 
 ## 10. Not covered
 
-Mismatch, power-down and supply rejection were not simulated on the second cut, and neither were the step testbench (`benches/ring_step.sp`, whose defaults are still the first cut's lock code) nor the noise of the new mirrors. The model bench's sweep windows do not fit the ring at ss (Section 9, item 13), so the model bench has no figures at ss on this cut. At tt its lock runs at M = 5 and 6 locked in about 3.7 µs, over the 3 µs of the lock-time row, with the first cut's DAC at 1.6 times its weight against the stacked ring diode. That pairing ends with the DAC's second cut, and the loop's presets (band and code of loop_presets.toml) must be set again from the merged ring.
+Mismatch, power-down and supply rejection were not simulated on the second cut, and neither were the step testbench (`benches/ring_step.sp`, whose defaults are still the first cut's lock code) nor the noise of the new mirrors.
+
+The loop was not closed on this cut beyond the model bench, whose results are open. At tt (the script unchanged) the lock runs at M = 5 and 6 locked in about 3.7 µs, over the 3 µs of the lock-time row. At ss (the copy with the wider sweep windows) four divide changes to a higher ratio (M = 4 to 5, 4 to 6, 4 to 8 and 7 to 8) lost lock and relocked in about 4.2 µs, the sixteen transfer runs after a change lost lock, and the largest divide overshoot was 7.5 %. These runs pair the first cut's DAC, at 1.6 times its weight against the stacked ring diode, with a ring whose 4.0 GHz point at ss lies in band 14, two bands below the top of its range. Which of the two causes the losses was not found. The pairing ends with the DAC's second cut, and the loop's presets (band and code at each corner) must be set again from the merged ring.
