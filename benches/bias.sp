@@ -35,20 +35,20 @@ Cw_vbp    vbp        0  {1f*wscale}
 
 * ---- mirror test devices and consumer loads -----------------------------------
 Vnbias    dnbias vhalf  0
-Nnbiasa dnbias nbias xnbias 0 nmos_lvt L=20n nfin=1
-Nnbiasb xnbias nbias 0 0 nmos_lvt L=20n nfin=1
-Nnloada vhalf nbias xnload 0 nmos_lvt L=20n nfin=39
-Nnloadb xnload nbias 0 0 nmos_lvt L=20n nfin=39
+Nnbiasa   dnbias  nbias  xnbias  0    nmos_lvt L=20n nfin=1
+Nnbiasb   xnbias  nbias  0       0    nmos_lvt L=20n nfin=1
+Nnloada   vhalf   nbias  xnload  0    nmos_lvt L=20n nfin=39
+Nnloadb   xnload  nbias  0       0    nmos_lvt L=20n nfin=39
 Vpbias    dpbias vhalf  0
-Npbiasa dpbias pbias xpbias vmir pmos_lvt L=20n nfin=1
-Npbiasb xpbias pbias vmir vmir pmos_lvt L=20n nfin=1
-Nploada vhalf pbias xpload vmir pmos_lvt L=20n nfin=39
-Nploadb xpload pbias vmir vmir pmos_lvt L=20n nfin=39
+Npbiasa   dpbias  pbias  xpbias  vmir pmos_lvt L=20n nfin=1
+Npbiasb   xpbias  pbias  vmir    vmir pmos_lvt L=20n nfin=1
+Nploada   vhalf   pbias  xpload  vmir pmos_lvt L=20n nfin=39
+Nploadb   xpload  pbias  vmir    vmir pmos_lvt L=20n nfin=39
 Vnring    dnring vhalf  0
-Nnringa dnring nring xnring 0 nmos_lvt L=20n nfin=20
-Nnringb xnring nring 0 0 nmos_lvt L=20n nfin=20
-Nrloada vhalf nring xrload 0 nmos_lvt L=20n nfin=40
-Nrloadb xrload nring 0 0 nmos_lvt L=20n nfin=40
+Nnringa   dnring  nring  xnring  0    nmos_lvt L=20n nfin=20
+Nnringb   xnring  nring  0       0    nmos_lvt L=20n nfin=20
+Nrloada   vhalf   nring  xrload  0    nmos_lvt L=20n nfin=40
+Nrloadb   xrload  nring  0       0    nmos_lvt L=20n nfin=40
 
 * ---- pump return into vbp ----------------------------------------------------
 * A current source stands in for the pump and drives vbp through the
@@ -64,8 +64,8 @@ Ipump     0      vprop  PWL(0 0 400n 0 400.1n 60u 700n 60u 700.1n -60u 1000n -60
 Hnring    inoise 0      Vnring 1
 Vgideal   gideal 0      DC 0.4
 Vnideal   dideal vhalf  0
-Nnideala dideal gideal xnideal 0 nmos_lvt L=20n nfin=20
-Nnidealb xnideal gideal 0 0 nmos_lvt L=20n nfin=20
+Nnideala  dideal  gideal xnideal 0    nmos_lvt L=20n nfin=20
+Nnidealb  xnideal gideal 0       0    nmos_lvt L=20n nfin=20
 Hnideal   iideal 0      Vnideal 1
 
 .control

@@ -7,7 +7,7 @@ ring temperature bench: the ring at its lock code at -40, 25 and 125 C
 
 * band and code of the 4.0 GHz lock at tt. With iring above zero an ideal
 * current into a ring diode drives nring in place of the bias' own branch.
-.param band=10 code=1322 iring=0
+.param band=8 code=1002 iring=0
 
 .include ../circuits/bias.spice
 .include ../circuits/idac.spice
