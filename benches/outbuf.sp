@@ -29,7 +29,7 @@ Cw_qb  qb    0  {1f*wscale}
 * ---- enable from the logic, edges at unrelated phases ---------------------------------
 * The 6.348 ns edge lands where the first synchroniser flop samples.
 Ven    ensrc 0  pwl(0 {vdd} 2.11n {vdd} 2.125n 0 4.687n 0 4.702n {vdd}
-+                   6.348n {vdd} 6.363n 0 8.849n 0 8.864n {vdd})
++                   6.348n {vdd} 6.363n 0 7.599n 0 7.614n {vdd})
 Xen    0 vaux ensrc en  INVx1_ASAP7_75t_R
 Cw_en  en    0  {1f*wscale}
 
@@ -39,7 +39,7 @@ Cw_out out   0  {1f*wscale}
 Cspine out   0  150f
 
 .option method=trap klu rshunt=1e9
-.tran 1p 16n
+.tran 1p 13.5n
 
 .control
 run
@@ -94,12 +94,12 @@ let min_pulse_ps = 1e12*min(min_high, min_low)
 * idle spine, no pulse below the threshold either, the power-up included
 meas tran idle1 max v(out) from=0 to=2.6n
 meas tran idle2 max v(out) from=5.5n to=6.7n
-meas tran idle3 max v(out) from=9.5n to=16n
+meas tran idle3 max v(out) from=8.6n to=13.5n
 let idle_max_mv = 1e3*max(idle1, max(idle2, idle3))
 let power_up_max_mv = 1e3*idle1
 
 * clear of the synchroniser after the last fall of en, long after the gate has closed
-meas tran tenf  when v(en)=$&vh fall=1 td=8.8n
+meas tran tenf  when v(en)=$&vh fall=1 td=7.4n
 meas tran tclr  when v(xbuf.clrn)=$&vh fall=1 td=$&tenf
 let clear_ns = 1e9*(tclr-tenf)
 

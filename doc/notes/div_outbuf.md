@@ -20,7 +20,7 @@ The input stage is 16 single-fin inverters in parallel, written as separate devi
 
 The pull-up of the last stage is 106 fins against 96 for the pull-down, which levels the rise and fall delays of the chain over the corners.
 
-The synchroniser flip-flops (DFFASRHQNx1) are cleared while en is low, the first one by its set and the second by its reset, both from clrn. clrn falls only once en is low and the node held has fallen. held is charged within a gate delay by a PMOS while en is high, and after en falls it discharges through 90 kΩ·rscale into 50 fF·cscale, crossing the inverter's threshold 2.4 to 5.0 ns later (ff to ss, Section 4.3). By then the synchroniser has closed the gate on its own, two falling edges of in at most (0.5 ns at 4 GHz, 2.2 ns at the ring's lowest frequency of 0.91 GHz), so the clear never meets an edge of in and never cuts a pulse. At power-up held starts at 0 V, so the flops are cleared as the supply rises and no ring pulse reaches out while en is low. A clear from en gated by in being low was tried first and cut a pulse (Section 6).
+The synchroniser flip-flops (DFFASRHQNx1) are cleared while en is low, the first one by its set and the second by its reset, both from clrn. clrn falls only once en is low and the node held has fallen. held is charged within a gate delay by a PMOS while en is high, and after en falls it discharges through 90 kΩ·rscale into 50 fF·cscale, crossing the inverter's threshold 2.3 to 5.2 ns later (over the corners and crossings, Sections 4.3 and 5). By then the synchroniser has closed the gate on its own, two falling edges of in at most (0.5 ns at 4 GHz, 2.2 ns at the ring's lowest frequency of 0.91 GHz), so the clear never meets an edge of in and never cuts a pulse. At power-up held starts at 0 V, so the flops are cleared as the supply rises and no ring pulse reaches out while en is low. A clear from en gated by in being low was tried first and cut a pulse (Section 7).
 
 ## 2. Ports
 
@@ -56,33 +56,34 @@ The clear of outbuf's synchroniser added 26 transistors (40 and 50 in kit cells 
 
 ### 4.1 Testbenches
 
-The div testbench drives the ring node through a kit inverter from a pulse source with 20 ps edges. The node also carries the real outbuf with en high into 150 fF. The m bits come from kit inverters, fb is loaded by two flip-flop clock pins and 1 fF for the BBPD, and every port carries 1 fF of wire. The runs start from zero node voltages (uic). At 4 GHz the modulus steps through M = 5, 8, 6, 4 and 7 at fractional clock counts, and each figure is taken over the second full fb period after a change, which always runs at the new modulus. The top speed is tested at 5.5, 7 and 8 GHz with M = 5, and div2 alone is checked at 1.5 GHz, where its dynamic nodes leak longest. The input capacitance is the charge through the clk pin over one fb period, divided by twice the swing and the number of edges.
+The div testbench drives the ring node through a kit inverter from a pulse source with 20 ps edges. The node also carries the real outbuf with en high into 150 fF. The m bits come from kit inverters, fb is loaded by two flip-flop clock pins and 1 fF for the BBPD, and every port carries 1 fF of wire. The runs start from zero node voltages (uic). At 4 GHz the modulus steps through M = 5, 8, 6, 4 and 7 at fractional clock counts, and each figure is taken over the second full fb period after a change, which always runs at the new modulus. The top speed is tested at 5.5, 7 and 8 GHz with M = 5. Both dividers are checked at 0.8 GHz with M = 5, below the ring's lowest frequency (0.91 GHz at ss), where div2's dynamic nodes leak longest. The 4 GHz and 0.8 GHz runs step by 2 ps and the top-speed runs by 2.5 ps (Section 7, item 4). The input capacitance is the charge through the clk pin over one fb period, divided by twice the swing and the number of edges.
 
 The outbuf testbench drives in at 4 GHz through a kit inverter, with div2 as the other load on the node. Both supplies rise from 0 V over 0.3 ns with the clock running and en low, as at a power-up with the ring started, and en is then toggled at four unrelated phases. One rising edge of en lands where the first synchronizer flop samples. min_pulse_ps is the narrowest high or low pulse of every pulse on out, the first one after power-up included, and idle_max_mv is the highest level of out where it must be idle, the power-up included (power_up_max_mv). clear_ns is the time from the last fall of en to the fall of clrn. The source pulse is trimmed by 2.1 ps so that in has a 50 % duty at tt. in_duty_pct shows the input at every corner.
 
 ### 4.2 Dividers
 
-The figures of the div testbench at each corner are listed below.
+The figures of the div testbench at each corner are listed below, from `make bench BENCH=div CORNER=...` (schematic, 21 December 2026). The ff run was made on the testbench of commit 38ba55f, whose 0.8 GHz run stepped by 5 ps over 36 cycles; tt and ss ran the present testbench (2 ps, 32 cycles).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fb_ghz_m4 (expect 0.5) | 0.5 | 0.5 | not reached |
-| fb_ghz_m5 (0.4) | 0.4 | 0.4 | 0.4 |
-| fb_ghz_m6 (0.3333) | 0.3333 | 0.3333 | not reached |
-| fb_ghz_m7 (0.2857) | 0.2857 | 0.2857 | not reached |
-| fb_ghz_m8 (0.25) | 0.25 | 0.25 | not reached |
-| fb_duty_pct_m4 | 49.72 | 49.47 | not reached |
-| fb_duty_pct_m5 | 49.19 | 48.71 | 49.48 |
-| fb_duty_pct_m6 | 49.81 | 49.65 | not reached |
-| fb_duty_pct_m7 | 49.42 | 49.08 | not reached |
-| fb_duty_pct_m8 | 49.86 | 49.74 | not reached |
-| fmax_ok_ghz (5.5, 7, 8 tested) | 8 | 7 | 8 |
-| div2_ok_1500 | 1 | 1 | 1 |
-| power_uw, div2 and divcnt, 4 GHz, M = 8 | 39.3 | 34.8 | not reached |
-| cin_clk_ff | 0.185 | 0.116 | not reached |
-| CPU time of the testbench | 10.6 min | 10.3 min | 7.1 min, aborted |
+| fb_ghz_m4 (expect 0.5) | 0.5 | SS_M4 | 0.5 |
+| fb_ghz_m5 (0.4) | 0.4 | SS_M5 | 0.4 |
+| fb_ghz_m6 (0.3333) | 0.3333 | SS_M6 | 0.3333 |
+| fb_ghz_m7 (0.2857) | 0.2857 | SS_M7 | 0.2857 |
+| fb_ghz_m8 (0.25) | 0.25 | SS_M8 | 0.25 |
+| fb_duty_pct_m4 | 49.71 | SS_D4 | 49.84 |
+| fb_duty_pct_m5 | 49.20 | SS_D5 | 49.48 |
+| fb_duty_pct_m6 | 49.81 | SS_D6 | 49.89 |
+| fb_duty_pct_m7 | 49.43 | SS_D7 | 49.63 |
+| fb_duty_pct_m8 | 49.86 | SS_D8 | 49.92 |
+| fmax_ok_ghz (5.5, 7, 8 tested) | 8 | SS_FMAX | 8 |
+| div2_ok_800, divcnt_ok_800 | 1, 1 | SS_OK800 | 1, 1 |
+| div2 and fb duty at 0.8 GHz (%) | 49.62, 49.84 | SS_DUTY800 | 49.72, 49.89 |
+| power_uw, div2 and divcnt, 4 GHz, M = 8 | 39.3 | SS_POWER | 45.6 |
+| cin_clk_ff | 0.152 | SS_CIN | 0.188 |
+| CPU time of the testbench | 14.8 min | SS_CPU | 9.6 min |
 
-At ff the 4 GHz run aborts at 16.0 ns with "timestep too small" in the kit inverter that drives the clock, see Section 6. The M = 5 segment, the top-speed runs and the 1.5 GHz run completed at ff. At ss the 8 GHz run does not divide right, which is above the ring's highest frequency at ss (5.5 GHz).
+Every modulus divides right at 4 GHz at every corner, both dividers divide right at 0.8 GHz, and the top speed that divides right is at least 7 GHz, above the ring's highest frequency at every corner (4.88 GHz at ss, 5.91 GHz at ff) with margin for the new ring. At ss the 8 GHz run does not divide right. The first cut's testbench gave no ff figures for M = 4, 6, 7 and 8, because its 4 GHz run aborted at 16.0 ns.
 
 At tt the ring cycles between fb rising edges run 10, 10, 10, 10 (M = 5), then 16, 16, 16, then 12, 12, 12, then 8 five times, then 14, 14. The modulus was changed from 8 to 6 at 21.18 ns. The fb period that began at 20.56 ns still ran 16 cycles, and the next one began at 24.56 ns with 12 cycles. The first period after power-up runs 8 cycles, because the counter starts from an arbitrary state.
 
@@ -95,17 +96,17 @@ The figures of the outbuf testbench at each corner are listed below, from `make 
 | duty_pct | 50.27 | 48.85 | 50.98 |
 | in_duty_pct | 49.97 | 49.35 | 50.32 |
 | min_pulse_ps | 124.3 | 122.1 | 122.6 |
-| pulses on out | 20 | 20 | 20 |
+| pulses on out | 15 | 15 | 15 |
 | idle_max_mv, the power-up included | 8.8 | 11.0 | 7.3 |
-| clear_ns, last fall of en to the clear | 3.57 | 4.97 | 2.35 |
+| clear_ns, last fall of en to the clear | 3.56 | 4.93 | 2.35 |
 | power_uw (150 fF included) | 359.6 | 323.0 | 404.4 |
 | delay_ps, rising | 35.0 | 49.1 | 25.8 |
 | fall_delay_ps | 35.8 | 47.8 | 27.5 |
 | rise_ps, 20 to 80 % | 22.4 | 33.9 | 15.3 |
 | cin_ff | 1.98 | 1.71 | 2.34 |
-| CPU time of the testbench | 38 s | 37 s | 37 s |
+| CPU time of the testbench | 32 s | 32 s | 33 s |
 
-The idle level at power-up is the supply's own ramp seen through the off driver (under 2 % of vdd), and no pulse reaches out until en rises. The first cut's outbuf on the same testbench at tt passed one full pulse at power-up with en low (power_up_max_mv 706.5, 21 pulses); its other figures were the same to within 0.1 % (duty 50.27 %, min_pulse_ps 124.3, 358.6 µW). The chain moves the duty by +0.31 % at tt, -0.50 % at ss and +0.65 % at ff. Mismatch on the ring and outbuf together is measured by the buffer bench (buffer bench note).
+The idle level at power-up is the supply's own ramp seen through the off driver (under 2 % of vdd), and no pulse reaches out until en rises. The first cut's outbuf on the same testbench at tt passed one full pulse at power-up with en low (power_up_max_mv 706.5, one pulse more than the cleared outbuf on the same schedule); its other figures were the same to within 0.1 % (duty 50.27 %, min_pulse_ps 124.3, 358.6 µW). The chain moves the duty by +0.31 % at tt, -0.50 % at ss and +0.65 % at ff. Mismatch on the ring and outbuf together is measured by the buffer bench (buffer bench note).
 
 ## 5. Integration
 
@@ -113,9 +114,23 @@ The ring node carries the input capacitance of div2 and outbuf together, 2.2 fF 
 
 The operating point of the kit flip-flops together with the floating TSPC nodes fails in the first Newton iteration with KLU. The outbuf testbench solves it with `.option rshunt=1e9`, which adds 0.7 nA a node and does not disturb the dynamic nodes at 1.5 GHz. The div testbench starts from zero node voltages (uic) instead, because the operating point with gmin stepping costs as much as 10 ns of transient.
 
-The synchroniser is cleared at power-up while en is low (Section 1.3). An outbuf whose in stops high while enabled holds out high until the clear, 2.4 to 5.0 ns after en falls, because a glitch-free gate cannot end a pulse that is in progress. en should therefore fall at least three ring cycles before the ring is stopped.
+The synchroniser is cleared at power-up while en is low (Section 1.3). An outbuf whose in stops high while enabled holds out high until the clear, 2.3 to 5.2 ns after en falls, because a glitch-free gate cannot end a pulse that is in progress. en should therefore fall at least three ring cycles before the ring is stopped.
 
-## 6. Design failures
+## 5. Crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at 0.665 V and -40 °C (a), ff at 0.665 V and 125 °C (b), ss with rscale = cscale = 0.8 (c, ss) and ff with rscale = cscale = 1.2 (c, ff), each at the corner's own supply and temperature unless named. The div testbench serves div2 and divcnt together. The runs were made by hand on 21 December 2026 (schematic) as `build/venv/bin/python -m nukmeasure.spicerun benches/BENCH.sp --corner CORNER --param vdd=0.665` (or `--param rscale=0.8 --param cscale=0.8`), with the header's `.temp` line set to the crossing's temperature, because the runner takes the temperature from the corner. The results are listed below. The outbuf testbench's targets are the first cut's (duty 50 ± 1.5 % from a 50 % input, no pulse shorter than 110 ps, idle below 70 mV).
+
+| Block | Bench | Crossing | Figure | Limit or design target | Result |
+|---|---|---|---|---|---|
+| outbuf | outbuf.sp | a | duty 50.17 %, min_pulse 124.6 ps, idle and power-up 7.1 mV, clear 5.16 ns | design targets | met |
+| outbuf | outbuf.sp | b | duty 50.30 %, min_pulse 124.2 ps, idle and power-up 11.1 mV, clear 2.32 ns | design targets | met |
+| outbuf | outbuf.sp | c, ss | duty 48.85 %, min_pulse 122.1 ps, idle and power-up 11.0 mV, clear 2.37 ns | design targets | met |
+| outbuf | outbuf.sp | c, ff | duty 50.98 %, min_pulse 122.6 ps, idle and power-up 7.3 mV, clear 5.04 ns | design targets | met |
+DIV_ROWS
+
+An outbuf run took 32 to 34 s of CPU. The first outbuf run at b, on the 16 ns schedule, aborted at 14.6 ns with a time step too small in the kit inverter that drives the clock (Section 7, item 8).
+
+## 7. Design failures
 
 1. The TSPC toggled twice a cycle (q at the clock frequency) when the ring node had slow edges, 175 ps at ss and 1.5 GHz. The clocked devices of one stage conducted together during the edge. A two-inverter clock buffer was added, which also lowered the input capacitance from 0.26 fF to 0.19 fF. With the buffer the same drive (INVxp33 into 6 fF) divides correctly.
 2. The operating point of divcnt and div2 failed with NaN node voltages in the first iteration at tt, and the div2 operating point failed at ff with single-fin devices. The testbenches use `rshunt=1e9` or uic, see Section 5.
@@ -124,3 +139,4 @@ The synchroniser is cleared at power-up while en is low (Section 1.3). An outbuf
 5. The pulse count of out was taken as a mean times a length, which is not an exact integer, so the measurement loop ran one pulse too far. The count is now rounded.
 6. The first clear of outbuf's synchroniser set the first flip-flop from en and reset the second whenever en was low and in was low. At tt the last pulse before a disable was cut to 61 ps, because en fell late in the low phase of in and the reset reached gaten just as in rose. The clear now waits until en has been low for about 3 ns (Section 1.3).
 7. The outbuf testbench's first power-up run was made on the first cut's outbuf. With the supply rising while the clock ran and en was low, out passed one full pulse (706 mV, 21 pulses against 20 with the clear).
+8. The outbuf testbench ran 16 ns so that the clear after the last fall of en (up to 5.2 ns at ss and -40 °C) fell inside the run. At ff, 0.665 V and 125 °C it aborted at 14.6 ns with a time step too small in the kit inverter that drives the clock, at a step of 1 ps. The last enabled window was shortened by 1.25 ns and the run by 2.5 ns (13.5 ns), and the same crossing then finished.

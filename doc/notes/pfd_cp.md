@@ -89,11 +89,11 @@ The PFD bench drives ref and fb through kit inverters at 250 MHz, loads each out
 | PFD power (µW) | 3.8 | 3.4 | 4.4 |
 | Pump power while pumping (µW) | 42.0 | 39.8 | 44.6 |
 
-The PFD bench takes about 2 minutes of CPU a corner (106 s at ss).
+The PFD bench took 72 to 82 s of CPU a corner in the second cut's runs.
 
 At zero skew dn rises about 3 ps before up, because the two outputs drive different switch gates. The 20 ps skew therefore widens up by 17.8 ps rather than 20 ps. The offset is static and is taken up by the integral path.
 
-The device count is 90 transistors for the PFD (two flip-flops of 33, two INVx2, one NAND2, two INVx1 and eight drivers) and 99 transistors, one resistor and one capacitor for the pump.
+The device count is 90 transistors for the PFD (two flip-flops of 33, two INVx2, one NAND2, two INVx1 and eight drivers) and 126 transistors (99 in the first cut), one resistor and one capacitor for the pump.
 
 ## 4. Crossings
 
@@ -109,9 +109,12 @@ Each block's shortest bench was run once at the crossings that the specification
 | cp | cp.sp | c, ss | vprop drift, disabled, worst mean +2.60 mV (peak 3.67) | 75 mV | met |
 | cp | cp.sp | c, ff | icp_error_pct 0.53, mismatch -0.53 %, iup 40.06 µA | error at most 3 % | met |
 | cp | cp.sp | c, ff | vprop drift, disabled, worst mean -0.62 mV (peak 5.66) | 75 mV | met |
-PFD_ROWS
+| pfd | pfd.sp | a | up 158.4 ps, dn 139.9 ps at 20 ps skew (gain 0.92), reset 140.9 ps, net charge 0.38 fC | no dead zone: gain at least 0.8 at 20 ps | met |
+| pfd | pfd.sp | b | up 121.7 ps, dn 104.9 ps (gain 0.84), reset 103.8 ps, net charge 0.21 fC | gain at least 0.8 | met |
+| pfd | pfd.sp | c, ss | up 171.8 ps, dn 155.3 ps (gain 0.82), reset 154.7 ps, net charge 0.43 fC | gain at least 0.8 | met |
+| pfd | pfd.sp | c, ff | up 98.2 ps, dn 79.8 ps (gain 0.92), reset 79.4 ps, net charge 0.12 fC | gain at least 0.8 | met |
 
-Each cp run took 44 to 52 s of CPU.
+Each cp run took 44 to 52 s of CPU and each PFD run 70 to 80 s. The PFD runs at a and b were first made with the first cut's single 40 nm diodes in the PFD bench's bias stand-in, which ran its pumps at about 29 µA. They were run again after the stand-in was made of two 20 nm gates, and the table holds the second runs. The PFD's figures at tt, ss and ff on the second cut's pump are those of Section 3 to within 0.1 ps (up 128.4, 171.8, 98.2 ps).
 
 ## 5. Design failures met
 
