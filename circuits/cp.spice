@@ -38,6 +38,8 @@ Nc0p      icp0_b  icp0      vdd     vdd   pmos_lvt   L=20n nfin=1    $ static lo
 * ---- up side reference ----------------------------------------------------------
 * The sources are self-cascodes (slvt over lvt on one gate), because a single
 * device loses 8 to 12 % at the low end of vprop at ss; the stack keeps it near 2.5 %.
+* Every source, diode and copy device is two 20 nm gates in series (a and b), which
+* keeps the output resistance and flicker noise that set its length.
 Nucopya   uref    nbias     ucopyx  vss   nmos_lvt   L=20n nfin=1    $ 10 uA from the shared nbias unit
 Nucopyb   ucopyx  nbias     vss     vss   nmos_lvt   L=20n nfin=1
 Nuensw    pgate   en        uref    vss   nmos_slvt  L=20n nfin=4    $ drain side, a few mV off the copy
