@@ -18,6 +18,7 @@ BANDS = 16
 CODES = (2047, 0)
 KP_BAND, KP_CODE = 8, 1024
 KP_STEP = 0.05
+FINE_UNITS, FINE_HELD = 8, 4
 COLD_BANDS = range(BANDS - 1, 2, -1)
 COLD_TEMP, COLD_VDD = -40, 0.665
 
@@ -25,6 +26,12 @@ START = 1.0e-9                 # the ring starts from its operating point
 SETTLE = 0.3e-9                # after a band or code step
 EDGE = 20e-12
 MAX_STEP = 4e-12
+
+
+def dac_split(code):
+    """(coarse code, fine count) of a nominal DAC value, as the logic drives it outside lock."""
+    count = min(code, FINE_HELD)
+    return code - count, count
 
 
 def low_estimate(band, code):
@@ -205,7 +212,8 @@ def deck(slow=1.0):
     w("* bias, DAC, ring and their loads")
     w("* ----------------------------------------------------------------------------")
     w("Xbias     vdd 0 0 vdd nbias pbias nring vbp bias")
-    w("Xdac      vdd 0 nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac idac")
+    fine = " ".join(f"fine{index}" for index in range(FINE_UNITS - 1, -1, -1))
+    w(f"Xdac      vdd 0 nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 {fine} idac idac")
     w("Xring     vdd 0 0 nring band3 band2 band1 band0 idac vprop osc ring")
     w("Xdiv      vdd 0 osc q qb div2")
     w("Xbuf      vdd 0 vdd osc out outbuf")
@@ -224,7 +232,10 @@ def deck(slow=1.0):
     w("* ----------------------------------------------------------------------------")
     w("* Unit waveforms scaled by the driver supply, which the cold run lowers.")
     out.extend(bit_lines([(n, b, c, s, e) for n, b, c, s, e in windows], "band", 4, 1))
-    out.extend(bit_lines([(n, b, c, s, e) for n, b, c, s, e in windows], "code", 11, 2))
+    w("* The codes are nominal DAC values: the coarse code and the fine units' count")
+    w("* that the logic drives outside lock.")
+    out.extend(bit_lines([(n, b, dac_split(c)[0], s, e) for n, b, c, s, e in windows], "code", 11, 2))
+    out.extend(bit_lines([(n, b, (1 << dac_split(c)[1]) - 1, s, e) for n, b, c, s, e in windows], "fine", FINE_UNITS, 2))
     w("")
     w("* ----------------------------------------------------------------------------")
     w("* runs and figures")
@@ -249,6 +260,7 @@ def self_test():
     shape = unit_pwl(windows, level).split()
     assert len(shape) == 10 and shape[:2] == ["0", "1"] and shape[-1] == "1", "band3 falls at band 7, rises for Kp"
     assert abs(float(shape[2]) - (windows[16][3] - SETTLE)) < 1e-12, "band3 steps at band 7's window"
+    assert [dac_split(code) for code in (0, 3, 1024, 2047)] == [(0, 0), (0, 3), (1020, 4), (2043, 4)], "DAC split"
     text = deck()
     assert text.count("f_b") >= 64 and "cold_margin_mhz" in text and "kp_ghz_per_v" in text
     print("ring_deck: self-test passed")

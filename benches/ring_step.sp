@@ -39,7 +39,9 @@ Xfast     0 vdd fastb   fast  INVx1_ASAP7_75t_R
 * bias, DAC, ring and their loads
 * ----------------------------------------------------------------------------
 Xbias     vdd 0 biaspd fast nbias pbias nring vbp bias
-Xdac      vdd 0 nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac idac
+* The fine units sit at the count of 4 that the logic holds outside lock, so the
+* nominal DAC value is code + 4.
+Xdac      vdd 0 nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 0 0 0 0 vdd vdd vdd vdd idac idac
 Xring     vdd 0 ringpd nring band3 band2 band1 band0 idac vprop osc ring
 Xdiv      vdd 0 osc q qb div2
 Xbuf      vdd 0 en osc out outbuf

@@ -39,7 +39,9 @@ Ntestb    xtest     nring     0         0  nmos_lvt  L=20n nfin=20
 
 * ---- DAC, ring and loads ---------------------------------------------------------
 * vprop sits at an ideal vdd/2, where vbp holds it, so only nring moves the ring.
-Xdac      vdd 0 nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac idac
+* The fine units sit at the count of 4 that the logic holds outside lock, so the
+* nominal DAC value is code + 4.
+Xdac      vdd 0 nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 0 0 0 0 vdd vdd vdd vdd idac idac
 Xring     vdd 0 0 nring band3 band2 band1 band0 idac vhalf osc ring
 Xdiv      vdd 0 osc q qb div2
 Xbuf      vdd 0 vdd osc out outbuf
