@@ -66,22 +66,22 @@ The figures of the div testbench at each corner are listed below, from `make ben
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fb_ghz_m4 (expect 0.5) | 0.5 | SS_M4 | 0.5 |
-| fb_ghz_m5 (0.4) | 0.4 | SS_M5 | 0.4 |
-| fb_ghz_m6 (0.3333) | 0.3333 | SS_M6 | 0.3333 |
-| fb_ghz_m7 (0.2857) | 0.2857 | SS_M7 | 0.2857 |
-| fb_ghz_m8 (0.25) | 0.25 | SS_M8 | 0.25 |
-| fb_duty_pct_m4 | 49.71 | SS_D4 | 49.84 |
-| fb_duty_pct_m5 | 49.20 | SS_D5 | 49.48 |
-| fb_duty_pct_m6 | 49.81 | SS_D6 | 49.89 |
-| fb_duty_pct_m7 | 49.43 | SS_D7 | 49.63 |
-| fb_duty_pct_m8 | 49.86 | SS_D8 | 49.92 |
-| fmax_ok_ghz (5.5, 7, 8 tested) | 8 | SS_FMAX | 8 |
-| div2_ok_800, divcnt_ok_800 | 1, 1 | SS_OK800 | 1, 1 |
-| div2 and fb duty at 0.8 GHz (%) | 49.62, 49.84 | SS_DUTY800 | 49.72, 49.89 |
-| power_uw, div2 and divcnt, 4 GHz, M = 8 | 39.3 | SS_POWER | 45.6 |
-| cin_clk_ff | 0.152 | SS_CIN | 0.188 |
-| CPU time of the testbench | 14.8 min | SS_CPU | 9.6 min |
+| fb_ghz_m4 (expect 0.5) | 0.5 | 0.5 | 0.5 |
+| fb_ghz_m5 (0.4) | 0.4 | 0.4 | 0.4 |
+| fb_ghz_m6 (0.3333) | 0.3333 | 0.3333 | 0.3333 |
+| fb_ghz_m7 (0.2857) | 0.2857 | 0.2857 | 0.2857 |
+| fb_ghz_m8 (0.25) | 0.25 | 0.25 | 0.25 |
+| fb_duty_pct_m4 | 49.71 | 49.47 | 49.84 |
+| fb_duty_pct_m5 | 49.20 | 48.72 | 49.48 |
+| fb_duty_pct_m6 | 49.81 | 49.65 | 49.89 |
+| fb_duty_pct_m7 | 49.43 | 49.08 | 49.63 |
+| fb_duty_pct_m8 | 49.86 | 49.74 | 49.92 |
+| fmax_ok_ghz (5.5, 7, 8 tested) | 8 | 7 | 8 |
+| div2_ok_800, divcnt_ok_800 | 1, 1 | 1, 1 | 1, 1 |
+| div2 and fb duty at 0.8 GHz (%) | 49.62, 49.84 | 49.45, 49.74 | 49.72, 49.89 |
+| power_uw, div2 and divcnt, 4 GHz, M = 8 | 39.3 | 34.8 | 45.6 |
+| cin_clk_ff | 0.152 | 0.109 | 0.188 |
+| CPU time of the testbench | 14.8 min | 13.7 min | 9.6 min |
 
 Every modulus divides right at 4 GHz at every corner, both dividers divide right at 0.8 GHz, and the top speed that divides right is at least 7 GHz, above the ring's highest frequency at every corner (4.88 GHz at ss, 5.91 GHz at ff) with margin for the new ring. At ss the 8 GHz run does not divide right. The first cut's testbench gave no ff figures for M = 4, 6, 7 and 8, because its 4 GHz run aborted at 16.0 ns.
 
