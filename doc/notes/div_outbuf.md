@@ -126,9 +126,12 @@ Each block's shortest bench was run once at the crossings that the specification
 | outbuf | outbuf.sp | b | duty 50.30 %, min_pulse 124.2 ps, idle and power-up 11.1 mV, clear 2.32 ns | design targets | met |
 | outbuf | outbuf.sp | c, ss | duty 48.85 %, min_pulse 122.1 ps, idle and power-up 11.0 mV, clear 2.37 ns | design targets | met |
 | outbuf | outbuf.sp | c, ff | duty 50.98 %, min_pulse 122.6 ps, idle and power-up 7.3 mV, clear 5.04 ns | design targets | met |
-DIV_ROWS
+| div2, divcnt | div.sp | a | every M right at 4 GHz (fb duty 49.05 to 49.85 %), top speed 8 GHz, right at 0.8 GHz | divide right from below the ring's lowest to above its highest frequency | met |
+| div2, divcnt | div.sp | b | every M right at 4 GHz (fb duty 49.22 to 49.85 %), top speed 8 GHz, right at 0.8 GHz | as above | met |
+| div2, divcnt | div.sp | c, ss | every M right at 4 GHz (fb duty 48.72 to 49.74 %), top speed 7 GHz, right at 0.8 GHz | as above | met |
+| div2, divcnt | div.sp | c, ff | every M right at 4 GHz (fb duty 49.48 to 49.92 %), top speed 8 GHz, right at 0.8 GHz | as above | met |
 
-An outbuf run took 32 to 34 s of CPU. The first outbuf run at b, on the 16 ns schedule, aborted at 14.6 ns with a time step too small in the kit inverter that drives the clock (Section 7, item 8).
+An outbuf run took 32 to 34 s of CPU and a div run 763 to 797 s. The first outbuf run at b, on the 16 ns schedule, aborted at 14.6 ns with a time step too small in the kit inverter that drives the clock (Section 7, item 8).
 
 ## 7. Design failures
 
