@@ -15,7 +15,7 @@ The bench runs in the following steps at each corner:
 5. A seed first runs 1.2 ns at the nominal current. The nominal frequency curve, scaled by the seed's frequency, gives the current for 4.0 GHz, and the seed then runs 2.9 ns at that current. When that run misses 4.0 GHz by more than 2 %, a secant step sets the current again (at most three runs), as the loop would hold the seed's ring at the target.
 6. The duty is measured at clk_out at half the supply over every whole period after the first 0.4 ns, at least seven and usually nine, by `nukmeasure/duty.py`. The waveform is noise-free and the periods repeat within 0.01 ps after the first period, so these periods give the same figure as a longer window.
 
-The duty measurement interpolates the crossings linearly between samples, takes the high time over whole periods from one rising crossing to the next, and fails on fewer than the required periods, on crossings that do not alternate, on a period more than 10 % from the median (a lost or extra pulse), on a value that is not a number, on time that does not increase, and on a missing, empty or garbled file. Its tests (`tests/test_duty.py`) check a 40, 50 and 53 % clock to 0.01 %, the inverted clock (60 %), a clock at twice the period, the window's start, the ngspice sample of `tests/cases/wrdata_sample.txt` (40 % at 1 GHz), and every failure above. The same file tests the bench's private copies of kit cells (one a instance, each transistor its own value, the same values for the same seed) and its reading of the saved state (the last point, and a partial point failing).
+The duty measurement interpolates the crossings linearly between samples, takes the high time over whole periods from one rising crossing to the next, and fails on fewer than the required periods, on crossings that do not alternate, on a period more than 10 % from the median (a lost or extra pulse), on a value that is not a number, on time that does not increase, and on a missing, empty or garbled file. Its tests (`tests/test_duty.py`) check a 40, 50 and 53 % clock to 0.01 %, the inverted clock (60 %), a clock at twice the period, the window's start, the ngspice sample of `tests/cases/wrdata_sample.txt` (40 % at 1 GHz), and every failure above. The same file tests the bench's private copies of kit cells (a copy for each instance, each transistor its own value, the same values for the same seed) and its reading of the saved state (the last point, and a partial point failing).
 
 ## 2. Results
 
