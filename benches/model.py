@@ -278,21 +278,27 @@ SWEEP_STEPS = {"low": 8e-12, "high": 4e-12}
 STALLED_STEPS = {"ff": {"sweep_low": 4e-12, "nominal": 1.5e-12}}
 
 
-def low_estimate(band, code):
-    """A frequency that the ring exceeds at any corner, which sizes each window."""
-    return 0.8 * (1.0e9 + 0.27e9 * (band + 2.5 * code / CODES[-1]))
+# Lowest frequency and band step below the ring bench's figures at each corner and its
+# crossings, since the ring's current follows 1/rscale and its band step grows from ss to ff
+LOW_RING = {"ss": (0.80e9, 0.16e9), "tt": (1.00e9, 0.22e9), "ff": (1.30e9, 0.30e9)}
 
 
-def schedule(points):
+def low_estimate(band, code, corner="ss"):
+    """A frequency that the ring exceeds at the corner, which sizes each window."""
+    bottom, step = LOW_RING.get(corner, LOW_RING["ss"])
+    return bottom + step * (band + 2.5 * code / CODES[-1])
+
+
+def schedule(points, corner="ss"):
     windows, start = [], 0.0
     for index, (band, code) in enumerate(points):
         windows.append((start, band, code))
         settle = START_SETTLE if index == 0 else SETTLE
-        start += settle + (PERIODS + 1) / low_estimate(band, code)
+        start += settle + (PERIODS + 1) / low_estimate(band, code, corner)
     return windows, start
 
 
-def window_frequencies(rising, windows, stop):
+def window_frequencies(rising, windows, stop, corner="ss"):
     """Mean frequency over the whole periods inside each window, after its settling time."""
     found = {}
     for index, (start, band, code) in enumerate(windows):
@@ -301,7 +307,7 @@ def window_frequencies(rising, windows, stop):
         inside = rising[(rising >= begin) & (rising < end)]
         if inside.size < PERIODS + 1:
             sys.exit(f"model: band {band} code {code} gave {inside.size} ring edges in its window; "
-                     f"the ring runs below {low_estimate(band, code) / 1e9:.2f} GHz or stopped")
+                     f"the ring runs below {low_estimate(band, code, corner) / 1e9:.2f} GHz or stopped")
         found[(band, code)] = (inside.size - 1) / float(inside[-1] - inside[0])
     return found
 
@@ -309,12 +315,12 @@ def window_frequencies(rising, windows, stop):
 def sweep(setup, half):
     """Ring frequency at every band of one half and every table code, vprop at vbp."""
     bands = range(0, BANDS // 2) if half == "low" else range(BANDS // 2, BANDS)
-    windows, stop = schedule([(band, code) for band in bands for code in CODES])
+    windows, stop = schedule([(band, code) for band in bands for code in CODES], setup.corner)
     folder = setup.folder / f"sweep_{half}"
     step = STALLED_STEPS.get(setup.corner, {}).get(folder.name, SWEEP_STEPS[half])
     wave = run_wave(oscillator_deck(setup.header, setup, windows, stop, step), folder)
     rising = edges.rising_edges(wave.time, wave["v(osc)"], setup.vdd / 2)
-    return window_frequencies(rising, windows, stop)
+    return window_frequencies(rising, windows, stop, setup.corner)
 
 
 def lock_point(table, target=TARGET_HZ):
@@ -688,7 +694,9 @@ Xidac     vdd 0 nring code_high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 idac idac
 Xring     vdd 0 ringpd nring 0 0 0 0 idac vbp osc ring
 Xcp       vdd 0 0 vdd 0 vdd 0 0 cp_en 0 0 0 0 0 nbias pbias vbp vbp cp
 Vsense    sense   half 0
-Nsense    sense   nring 0 0 nmos_lvt L=40n nfin=20
+* sense copy of the ring's interface stack
+Nsensea   sense   nring xsense 0 nmos_lvt L=20n nfin=20
+Nsenseb   xsense  nring 0 0 nmos_lvt L=20n nfin=20
 {chr(10).join(f"Cw_{name:<9} {name} 0 {{1f*wscale}}" for name in
               ("pd", "fast_start", "ringpd", "cp_en", "code_high", "nbias", "pbias", "nring", "vbp", "idac", "osc"))}
 

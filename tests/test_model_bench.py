@@ -425,3 +425,11 @@ def test_operating_point_missing_or_garbled():
     garbled = OP_LOG.replace("4.56254e-07", "4.56x")
     assert model.operating_point(garbled) == {"vdd": 0.7, "osc": 0.0}
     assert model.seeded(DECK, {}) == DECK
+
+
+def test_windows_sized_for_the_corner():
+    # ss has the slowest ring, so its windows are the longest, ff's the shortest
+    stops = {corner: model.schedule([(0, 0), (15, 2047)], corner)[1] for corner in ("ff", "tt", "ss")}
+    assert stops["ff"] < stops["tt"] < stops["ss"]
+    assert model.schedule([(7, 0)], "sf")[1] == model.schedule([(7, 0)], "ss")[1]
+    assert model.low_estimate(7, 0, "ss") < 2.24e9 * 0.9
