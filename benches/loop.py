@@ -891,7 +891,7 @@ def main():
     parser.add_argument("--form", choices=("two-run", "whole"), default="two-run",
                         help="two-run: behavioural settling run and a short transistor run; whole: all transistors")
     parser.add_argument("--cycles", type=int, help="reference cycles of the settling run (default: the corner's preset)")
-    parser.add_argument("--seeds", type=int, default=30, help="named mismatch seeds of the detector")
+    parser.add_argument("--seeds", type=int, help="named mismatch seeds of the detector (default: the corner's preset)")
     parser.add_argument("--minutes", type=float, default=85)
     parser.add_argument("--workers", type=int, default=4, help="runs at once")
     parser.add_argument("--all-corners", action="store_true", help="make the short transistor run at ss and ff too")
@@ -904,6 +904,11 @@ def main():
     corner, vdd, header, netlist, kit = corner_setup(args, folder)
     if args.cycles is None:
         args.cycles = presets(corner)["cycles"]
+    if args.seeds is None:
+        args.seeds = presets(corner).get("detector_seeds", 30)
+    if args.seeds == 0:
+        print("note: no detector seeds at this corner, because its settling run cannot lock with the present "
+              "stand-in ring, so no static phase error could be printed from them")
     setup = (header, netlist, kit, vdd)
     began = time.time()
 

@@ -82,15 +82,15 @@ reference cycles.
    * - settling of the proportional path (SOLVE and APPROACH)
      - 28
      - 112 ns
-   * - approximation, 13 further steps of at most 7 cycles
-     - 91
-     - 364 ns
+   * - approximation, 15 further steps of at most 7 cycles
+     - 105
+     - 420 ns
    * - lock detection in gear 10, and the lock flag on entering LOCKED
      - 65
      - 260 ns
    * - total (limit 3 µs)
-     - 691.5
-     - 2.766 µs
+     - 705.5
+     - 2.822 µs
 
 Every reversal of the approximation that ends its wait early shortens the total
 by up to 4 cycles. At M = 4 and 5 the approximation takes one step fewer.
@@ -192,7 +192,10 @@ edge that hands over to ACQUIRE.
 The approximation takes its first decision 28 cycles after SOLVE is entered.
 Each decision moves the accumulator by the present step, down when early is 1 and
 up when it is 0, and the next step is s - s/4 - s/16 - s/64, about s/1.49. The
-first step is 8 M LSB. The next decision is taken 7 cycles after a step, or
+first step is 16 M LSB, so that the steps reach about 3 times that in all and
+cover the prediction's error when the DAC LSB is up to 1.5 times the field's value,
+as it is at ff (0.52 MHz against the reset field's 0.336 MHz). The next decision
+is taken 7 cycles after a step, or
 earlier, from the third cycle on, as soon as early shows the sign that calls for
 a step back (1 after a step up, 0 after a step down). The phase lags a step, so
 a sign against the step's direction cannot come from the lag and is final, while
@@ -318,7 +321,7 @@ integral path in gear 10, held until LOCKED as in section 4, and returns the pum
 to its predicted code. Loss of lock is masked in RELOCK_DIVIDE. When the lock
 detector asserts, the state returns to LOCKED with en held high throughout and
 the integral path loaded in the finest gear at the running mean of section 4.
-When 384 cycles (DIVIDE_MASK) pass without lock, the sticky loss bit is set, en
+When 512 cycles (DIVIDE_MASK) pass without lock, the sticky loss bit is set, en
 goes low and the full search runs, whatever the relock bit.
 
 A change to a lower ratio takes a first step of 128 LSB, and its lock flag rises

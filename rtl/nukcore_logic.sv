@@ -19,7 +19,7 @@ module nukcore_logic #(
     parameter int          LOCK_TOLERANCE   = 4,
     parameter int          SEARCH_REACH     = 2048,
     parameter int          ACQUIRE_LIMIT    = 4096,
-    parameter int          DIVIDE_MASK      = 384
+    parameter int          DIVIDE_MASK      = 512
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

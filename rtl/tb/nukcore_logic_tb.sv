@@ -1049,7 +1049,7 @@ module nukcore_logic_tb;
               real'(expected) > target_level() - 100.0 * 1024.0 && real'(expected) < target_level() + 100.0 * 1024.0);
         check($sformatf("pump on at six times the trim code while the code is worked out (icp %0d)", solve_icp),
               solve_icp == 30 && cp_en && !force_up && !force_dn && gear == 5'd0);
-        step        = 64 * 1024;
+        step        = 128 * 1024;
         steps       = 0;
         spacing     = 0;
         steps_ok    = 1'b1;
@@ -1082,9 +1082,9 @@ module nukcore_logic_tb;
             end
             previous_acc = int'(accumulator);
         end
-        check($sformatf("first step of 64 LSB 28 cycles into SOLVE, then %0d steps shrinking by 1.49, 7 cycles apart or 3 to 7 on a reversal (%0d)",
+        check($sformatf("first step of 128 LSB 28 cycles into SOLVE, then %0d steps shrinking by 1.49, 7 cycles apart or 3 to 7 on a reversal (%0d)",
                         steps - 1, reversals),
-              steps_ok && spacing == 28 && steps == 14 && reversals > 0 && gear == 5'd10 && state == ACQUIRE);
+              steps_ok && spacing == 28 && steps == 16 && reversals > 0 && gear == 5'd10 && state == ACQUIRE);
         check($sformatf("pump at its trimmed code %0d on entering ACQUIRE, before the lock window (icp %0d)",
                         rounded_code(5, int'(dut.sequencer.trim_difference)), icp),
               state == ACQUIRE && int'(icp) == rounded_code(5, int'(dut.sequencer.trim_difference)));
@@ -1538,10 +1538,10 @@ module nukcore_logic_tb;
         write(DIVIDE, 8'd3);
         ring_scale = 0.8;
         wait_state(RELOCK_DIVIDE, 100, cycles);
-        wait_state(SEARCH, 450, cycles);
-        check($sformatf("prediction 20 %% wrong: mask ends after 384 cycles, full search with enable low (%0d)",
+        wait_state(SEARCH, 600, cycles);
+        check($sformatf("prediction 20 %% wrong: mask ends after 512 cycles, full search with enable low (%0d)",
                         cycles),
-              cycles == 384 && !en && losses == 1);
+              cycles == 512 && !en && losses == 1);
         wait_lock(1000, cycles);
         cycle(2);
         check($sformatf("lock after the search (%0d cycles, band %0d)", cycles, band),

@@ -762,7 +762,7 @@ module nukcore_loop_bench;
         write_register(DIVIDE, 8'd3);
         wait_state(SEARCH, 2000.0, reached);
         read_register(STATUS, status);
-        check("divide_miss_mask", reached && divide_mask_cycles == 384,
+        check("divide_miss_mask", reached && divide_mask_cycles == 512,
               $sformatf("full search after %0d cycles of masked relock", divide_mask_cycles));
         check("divide_miss_lost", status[1] === 1'b1 && en === 1'b0, $sformatf("STATUS %02h", status));
         start_time = $realtime;

@@ -38,7 +38,7 @@ A start-up or a divide change does not shift gears before lock. The sequencer fi
 | APPROACH_SETTLE | 28 | cycles from entering SOLVE or RELOCK_DIVIDE to the first decision |
 | APPROACH_WAIT, DIVIDE_WAIT | 7, 7 | full wait after a step at start-up and in a divide change |
 | APPROACH_MIN | 2 | a sign against the last step ends the wait from cycle APPROACH_MIN + 1 |
-| APPROACH_START | 64 | first step in LSB at M = 8, scaled by M/8 |
+| APPROACH_START | 128 | first step in LSB at M = 8, scaled by M/8 |
 | DIVIDE_START | 128 | first step in LSB in a change to a lower ratio |
 | RAISE_STEP | 240 | step of a raise in 1/1024 LSB for each half LSB of k (about 7.3 MHz) |
 | DIVIDE_ORIGIN | 3300 | origin of the ring's position below band 0 in LSB, from which a divide change scales the lock point |
@@ -91,7 +91,7 @@ The parameters are listed below.
 | LOCK_WINDOW, LOCK_TOLERANCE | 64, 4 | lock-detector registers at reset |
 | SEARCH_REACH | 2048 | largest product of the kept band's count distance, k and M (the DAC's half span in half LSB) |
 | ACQUIRE_LIMIT | 4096 | cycles in ACQUIRE before automatic relock searches again, or fails at the second time-out |
-| DIVIDE_MASK | 384 | cycles of masked relock after a divide change |
+| DIVIDE_MASK | 512 | cycles of masked relock after a divide change |
 
 ## 4. Feedback counter
 
@@ -121,14 +121,14 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Registers | write and read-back of BAND_STEP, LOCK_WINDOWS, LOCK_RANGE, CONTROL (restart reads 0), STATUS and DIVIDE, level and gear read in a row give one snapshot while the accumulator moves, override code and fraction load together |
 | Wrapper | nukcore_cosim with its own presets (band 5, code 1500 + 512/1024, icp 7, m 5) shows them in its output vector during reset, then loads and locks with the mean code 1500.5 |
 | Start-up | bias start on leaving power-down, fast_start exactly 32 cycles, search of exactly 200 cycles keeps band 10 at 4.0 GHz, trim at code 5 with a difference of 13 giving code 10, lock within 750 cycles of the end of power-down (654), pump off and code 1024 in every search cycle, en low in every search and trim cycle |
-| Approximation | pump at 30 (six times the trim code) in SOLVE, code on the first SOLVE cycle equal to the prediction from the trim sum and within 100 LSB of the target, first step of 64 LSB 28 cycles into SOLVE, 13 more steps each s − s/4 − s/16 − s/64, exactly 7 cycles apart in the same direction and 3 to 7 cycles apart on a reversal, pump at three times the trimmed code in APPROACH, pump at its trimmed code on the first ACQUIRE cycle, result within 1 LSB of the target in gear 10, LOCKED loaded with the running mean of gear 10's level while the signs run five up and five down, gear 10 held until the lock flag, the lock flag 65 cycles after the hand-over in gear 16 and the trimmed code on entering LOCKED, DAC LSB field 0 predicts with 195 half LSB a count |
+| Approximation | pump at 30 (six times the trim code) in SOLVE, code on the first SOLVE cycle equal to the prediction from the trim sum and within 100 LSB of the target, first step of 128 LSB 28 cycles into SOLVE, 15 more steps each s − s/4 − s/16 − s/64, exactly 7 cycles apart in the same direction and 3 to 7 cycles apart on a reversal, pump at three times the trimmed code in APPROACH, pump at its trimmed code on the first ACQUIRE cycle, result within 1 LSB of the target in gear 10, LOCKED loaded with the running mean of gear 10's level while the signs run five up and five down, gear 10 held until the lock flag, the lock flag 65 cycles after the hand-over in gear 16 and the trimmed code on entering LOCKED, DAC LSB field 0 predicts with 195 half LSB a count |
 | Trim | Kp × 1.35 and × 0.7 at N = 16 and Kp × 1 at N = 8 (trim codes 5, 5, 3) give a pump code within 25 % of the ideal 7.4, 14.3 and 5.0 (8, 14, 5) |
 | Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks, band 15 three or four counts slow at N = 16 fails in the search, the same band with a DAC LSB field of 400 kHz passes the search at 3 counts, a ring slowed (scale 0.70) or sped up (1.9) between search and trim ends the approximation at the rail of band 15 or band 0 and fails, a constant sign in ACQUIRE searches again after exactly 4096 cycles and fails after the second 4096 |
 | Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same, an override start from power-down runs the bias start with fast_start for exactly 32 cycles and then loads the override band and pump code, en low on entering OFF and bias_pd high exactly two cycles later from lock by the pin and by the bit and from FAILED, en low in the two cycles before every rise of bias_pd over the whole testbench (18 rises) |
 | Supervision | 25000 locked cycles (100 µs) with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
 | Slip count | fb placed −1.5, −0.5, −0.05, 0.05, 0.5 and 1.5 ns from the rising ref_clk edge with ±0.1 ns of fixed-seed jitter: SLIP reads 0 over 400 locked cycles, one extra or missed edge reads +1 or −1 with no loss, a second one flags loss |
-| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 with the DAC LSB field written to 0 enters RELOCK_DIVIDE 22 cycles after the write, halves the pump code to 5 (boosted to 15) and predicts band 2 and code 1198, exactly code + (band × 760 + code + 3300) × (−4) × 512/4096 + 760 per band moved down, and less than 100 LSB above the testbench ring's balance, whose origin lies 3409 LSB below band 0, relock within 384 cycles with en held and the pump back at 5, a write of the present ratio leaves lock, en, LOCKED, the gear, the modulus and the pump code alone for 300 cycles, 8 to 12 with the ring made 3 % faster descends in at least 8 steps of exactly 93 × 240/1024 LSB before its first step up and relocks inside the mask, and back to 8, 8 to 16 with the ring made 6 % slower is loaded 780 LSB below a ceiling at the prediction plus 760 LSB, climbs in steps of exactly 93 × 240/1024 LSB and none larger, stops at the ceiling, and after the mask locks through the full search, a ring 20 % slower than predicted ends the mask after exactly 384 cycles and runs the full search with en low, then locks in band 4 |
+| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 with the DAC LSB field written to 0 enters RELOCK_DIVIDE 22 cycles after the write, halves the pump code to 5 (boosted to 15) and predicts band 2 and code 1198, exactly code + (band × 760 + code + 3300) × (−4) × 512/4096 + 760 per band moved down, and less than 100 LSB above the testbench ring's balance, whose origin lies 3409 LSB below band 0, relock within 384 cycles with en held and the pump back at 5, a write of the present ratio leaves lock, en, LOCKED, the gear, the modulus and the pump code alone for 300 cycles, 8 to 12 with the ring made 3 % faster descends in at least 8 steps of exactly 93 × 240/1024 LSB before its first step up and relocks inside the mask, and back to 8, 8 to 16 with the ring made 6 % slower is loaded 780 LSB below a ceiling at the prediction plus 760 LSB, climbs in steps of exactly 93 × 240/1024 LSB and none larger, stops at the ceiling, and after the mask locks through the full search, a ring 20 % slower than predicted ends the mask after exactly 512 cycles and runs the full search with en low, then locks in band 4 |
 
 For every check added in this release a one-line change was applied by hand to a copy of the design, and the whole testbench was run on it under Icarus. Each change failed the checks listed below and no other.
 
@@ -272,6 +272,8 @@ The items below were met while building and checking the logic.
 | Raise of 780 LSB in the unit testbench outlasts the mask | 18 climbing steps and the approximation that follows take more than 256 cycles | the check expects the full search after the mask, which also shows that the loss bit is set |
 | Raise loaded above its balance stranded (model) | with the origin at 3300 LSB the prediction of 8 to 16 at tt lies about 40 MHz above the balance, and with steps of k × 240/1024 LSB that shrank from the first step down the descent reached only about 66 LSB, so gear 10 could not close the rest inside the mask and the full search ran | the steps keep their size in either direction until the first reversal |
 | Overshoot on the first step of a raise (model) | at ff the load from the position lay 20 to 60 MHz below the balance, whose ripple ran single periods about 0.6 % fast, and the first step of k × 480/1024 LSB (about 15 MHz) added up to 0.6 % more before the loop took it back (1.16 % from 8 to 10) | steps of k × 240/1024 LSB, and a mask of 384 cycles for the longer climb at ss |
+| Approximation short of its target at ff on the second-cut ring (model bench at ff, 21 December) | the flat ring current leaves the DAC LSB at 0.52 MHz at ff against the reset field's 0.336 MHz, so the prediction from the trim sum lay about 150 LSB past the target at M = 4, and the approximation's steps from 8 M LSB reach only about 3 × 8 M; every start at M = 4 and 7 stayed in ACQUIRE's gear 10 and never locked | the first step is 16 M LSB (APPROACH_START 128); all 40 starts at M = 4 to 8 then locked at ff, ss and tt in hand runs of the model, and the next model bench runs locked every start |
+| Raise out of the mask at ss on the second-cut ring (model bench at ss, 21 December) | 7 to 8 and 4 to 8 at ss stopped at the raise's ceiling about 12 LSB under the balance, and gear 10 closed it about 50 cycles after the 384-cycle mask had ended, so the full search ran and a loss of lock was flagged | DIVIDE_MASK 512; both changes relocked inside the mask in 1.79 and 1.66 µs in hand runs of the model |
 
 ## 8. Lock time in the model
 
