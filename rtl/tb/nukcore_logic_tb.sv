@@ -1526,12 +1526,12 @@ module nukcore_logic_tb;
         check($sformatf("the raise stops at its ceiling (accumulator %.2f, ceiling %.2f)",
                         real'(accumulator) / 1024.0, real'(target) / 1024.0),
               ok && int'(accumulator) >= target - 1024);
-        // The climb of 780 LSB outlasts the mask, so the full search follows.
+        // The climb of 780 LSB ends inside the mask of 512 cycles, and gear 10 locks there.
         ring_scale = 4000.0 / ((real'(band) + ORIGIN) * BAND_MHZ + real'(accumulator) / 1024.0 * LSB_MHZ);
         wait_lock(1200, cycles);
         cycle(2);
-        check($sformatf("lock at N = 16 after the mask and the full search (%0d cycles, losses %0d)", cycles, losses),
-              cycles > 0 && losses == 1 && state == LOCKED && m == 3'd7);
+        check($sformatf("lock at N = 16 inside the mask after the climb (%0d cycles, losses %0d)", cycles, losses),
+              cycles > 0 && losses == 0 && state == LOCKED && m == 3'd7);
         losses = 0;
 
         // Divide change with a prediction 20 % wrong

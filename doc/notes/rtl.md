@@ -128,9 +128,9 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same, an override start from power-down runs the bias start with fast_start for exactly 32 cycles and then loads the override band and pump code, en low on entering OFF and bias_pd high exactly two cycles later from lock by the pin and by the bit and from FAILED, en low in the two cycles before every rise of bias_pd over the whole testbench (18 rises) |
 | Supervision | 25000 locked cycles (100 µs) with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
 | Slip count | fb placed −1.5, −0.5, −0.05, 0.05, 0.5 and 1.5 ns from the rising ref_clk edge with ±0.1 ns of fixed-seed jitter: SLIP reads 0 over 400 locked cycles, one extra or missed edge reads +1 or −1 with no loss, a second one flags loss |
-| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 with the DAC LSB field written to 0 enters RELOCK_DIVIDE 22 cycles after the write, halves the pump code to 5 (boosted to 15) and predicts band 2 and code 1198, exactly code + (band × 760 + code + 3300) × (−4) × 512/4096 + 760 per band moved down, and less than 100 LSB above the testbench ring's balance, whose origin lies 3409 LSB below band 0, relock within 384 cycles with en held and the pump back at 5, a write of the present ratio leaves lock, en, LOCKED, the gear, the modulus and the pump code alone for 300 cycles, 8 to 12 with the ring made 3 % faster descends in at least 8 steps of exactly 93 × 240/1024 LSB before its first step up and relocks inside the mask, and back to 8, 8 to 16 with the ring made 6 % slower is loaded 780 LSB below a ceiling at the prediction plus 760 LSB, climbs in steps of exactly 93 × 240/1024 LSB and none larger, stops at the ceiling, and after the mask locks through the full search, a ring 20 % slower than predicted ends the mask after exactly 512 cycles and runs the full search with en low, then locks in band 4 |
+| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 with the DAC LSB field written to 0 enters RELOCK_DIVIDE 22 cycles after the write, halves the pump code to 5 (boosted to 15) and predicts band 2 and code 1198, exactly code + (band × 760 + code + 3300) × (−4) × 512/4096 + 760 per band moved down, and less than 100 LSB above the testbench ring's balance, whose origin lies 3409 LSB below band 0, relock within 384 cycles with en held and the pump back at 5, a write of the present ratio leaves lock, en, LOCKED, the gear, the modulus and the pump code alone for 300 cycles, 8 to 12 with the ring made 3 % faster descends in at least 8 steps of exactly 93 × 240/1024 LSB before its first step up and relocks inside the mask, and back to 8, 8 to 16 with the ring made 6 % slower is loaded 780 LSB below a ceiling at the prediction plus 760 LSB, climbs in steps of exactly 93 × 240/1024 LSB and none larger, stops at the ceiling, and locks inside the mask, a ring 20 % slower than predicted ends the mask after exactly 512 cycles and runs the full search with en low, then locks in band 4 |
 
-For every check added in this release a one-line change was applied by hand to a copy of the design, and the whole testbench was run on it under Icarus. Each change failed the checks listed below and no other.
+For every check added in this release a one-line change was applied by hand to a copy of the design, and the whole testbench was run on it under Icarus. Each change failed the checks listed below and no other. These runs were made with the divide mask of 384 cycles and the approximation's first step of 8 M LSB, and were not repeated after both grew.
 
 | Change | Checks that failed |
 |---|---|
@@ -153,7 +153,7 @@ For every check added in this release a one-line change was applied by hand to a
 | no load on entering LOCKED | LOCKED from the running mean |
 | running mean never updated | LOCKED from the running mean |
 
-The divide prediction from the lock position, the held steps of a raise and the longer mask were checked the same way, each change on a copy of the present design under Icarus. Every change failed the checks listed below and no other. A prediction that misses by far also fails the checks that follow it, because the change then runs out of its mask.
+The divide prediction from the lock position, the held steps of a raise and the longer mask were checked the same way, each change on a copy of the present design under Icarus. Every change failed the checks listed below and no other. A prediction that misses by far also fails the checks that follow it, because the change then runs out of its mask. The table was made with the mask of 384 cycles, and its check names are those of that time; it was not repeated with the mask of 512.
 
 | Change | Checks that failed |
 |---|---|
