@@ -278,37 +278,48 @@ below lists each finding and what now covers it.
        ring's current noise at ss.
      - high (jitter)
      - Mirror gates straight on the filtered nring, power-down in the drains.
-     - Not covered yet: second cut of the ring and the noise bench, pending.
+     - Second cut of the ring: the band and base mirror gates sit on nring,
+       power-down switches sit in the drains (ring note). The noise bench that
+       measures the result is not built yet, pending (``jitter``).
    * - F7
      - At ss, -40 C, 0.665 V the ring reaches only 3.49 GHz, and 27 to 46 K of
        die heating after lock rail the DAC.
      - high
      - A ring current flat in temperature, or bands reaching 4.0 GHz at ss
        cold; band steps in lock.
-     - Model bench supply and temperature cases at every corner: the ring
-       moves 1800 to 3200 ppm/K at its lock code, and the 165 K ramp ends in
-       a loss of lock at every corner. The ring is not changed yet
-       (pending, ``temperature_drift``); band steps in lock are built and
+     - Second cut of the bias: nring mixes the core current with a
+       threshold-referenced one, and the ring at its lock code moves -148,
+       -246 and +12 ppm/K at tt, ss and ff over -40 to 125 °C (bias note).
+       Model bench temperature ramp of 165 K while locked ends with no loss
+       of lock at every corner. The ring bench's cold run prints the reach at
+       0.665 V and -40 °C at every corner (rows ``ring_cold_reach`` and
+       ``ring_cold_margin``). Band steps in lock stay as the backstop,
        covered by the logic testbench.
    * - F8
      - Single-fin upper DAC units give major-carry gaps of about 245 LSB sigma
        under mismatch.
      - high
      - In lock the delta-sigma moves only a fine segment of equal units.
-     - Not covered yet: DAC segmentation and the 30-seed run, pending
-       (``dac_carry_mismatch``).
+     - Second cut of the DAC: eight equal units of one LSB beside the binary
+       part, moved alone in lock and re-centred by the logic. DAC bench over
+       30 named seeds at every corner, row ``dac_fine_step`` (at most 2 LSB);
+       logic testbench checks of the fine segment. A re-centre still moves
+       the binary part once, with its carry error (idac note).
    * - F9
      - The ring's nmos-to-pmos starving ratio gives 3 to 5 % duty error at the
        worst of 30 seeds before the buffer.
      - medium
      - More instances in the ratio-setting mirrors or duty correction; the
        buffer bench on the real ring.
-     - Not covered yet: buffer bench, pending (``duty_cycle``).
+     - Ratio mirrors of 16 stacked instances, and outbuf's input stage
+       self-biased at the ring node's mean. Buffer bench over 30 named seeds
+       at every corner, row ``duty_cycle`` (buffer note).
    * - F10
      - 303 device lines use L = 40 nm, which ASAP7 cannot draw.
      - medium
      - Every longer device becomes a series stack of 20 nm gates.
-     - Not covered yet: second cut of every block, pending.
+     - Second cut of every block: no device in ``circuits/`` is longer than
+       20 nm, and every block bench and the loop bench run on the stacks.
    * - F11
      - ``make loop-whole`` had never finished and area from device sizes was
        neither built nor listed.
@@ -501,8 +512,9 @@ lists each finding and what now covers it.
        lock code.
      - high
      - A threshold-referenced current mixed into nring.
-     - Not covered yet: second cut of the bias, pending
-       (``temperature_drift``).
+     - As F7: the ring's coefficient at its lock code is within 600 ppm/K at
+       every corner (ring temperature deck), and the model bench's ramp holds
+       lock at every corner.
    * - H10
      - The plotted lock transient was of an older bench, and no plot showed
        a cold start.
