@@ -58,7 +58,7 @@ Cw_m0  m0    0  {1f*wscale}
 * the kit flops with the TSPC nodes needs gmin stepping and costs as much as 10 ns of run.
 * Steps of 4 ps abort at ff with a time step too small (12 to 25 ns into the 4 GHz run),
 * in whichever gate the clock edge meets first, and 5 ps at tt in the 0.8 GHz run, so
-* both runs step by 2 ps.
+* every run steps by 2 ps, which is also 50 steps a cycle at 10 GHz.
 .option method=trap klu
 
 .control
@@ -136,46 +136,54 @@ let tchange_ns = 1e9*tseg[2]
 echo "m_change_8_to_6_ns = $&tchange_ns"
 
 * ================= top speed at M = 5 ============================================
-* A speed counts only when every lower one tested also divided right. Vectors live in
-* their own plot, so the running result is kept in shell variables.
+* The speeds are the highest ring frequency of ss, tt and ff with 10 % margin. A speed
+* counts only when every lower one also divided right, and after a failure the higher
+* speeds are not run, to save time. Vectors live in their own plot, so the running
+* result is kept in shell variables, and every vector is made after the run that uses it.
 set fmax = 0
 set allok = 1
-foreach fg 5.5e9 7e9 8e9
+foreach fg 5e9 7e9 9.3e9
   let fc = $fg
-  alterparam fclk=$fg
-  reset
-  let tstop = 44/fc
-  save fb q vdd
-  tran 2.5p $&tstop uic
-  let vh = 0.5*v(vdd)[0]
-  let above = v(fb) gt vh
-  let n = length(above)
-  let steps = above[1,n-1] - above[0,n-2]
-  let nfb = floor(mean(steps gt 0)*(n-1) + 0.5)
-  let aq = v(q) gt vh
-  let stepq = aq[1,n-1] - aq[0,n-2]
-  let nq = floor(mean(stepq gt 0)*(n-1) + 0.5)
-  let ok = 0
-  if (nfb ge 3) and (nq ge 12)
-    meas tran qa when v(q)=$&vh rise=4
-    meas tran qb when v(q)=$&vh rise=12
-    meas tran ta when v(fb)=$&vh rise=2
-    meas tran tb when v(fb)=$&vh rise=3
-    meas tran tf when v(fb)=$&vh fall=1 td=$&ta
-    let q_cycles = (qb - qa)*fc/8
-    let fb_cycles = (tb - ta)*fc
-    let duty = 100*(tf-ta)/(tb-ta)
-    if (abs(q_cycles - 2) lt 0.01) and (abs(fb_cycles - 10) lt 0.05) and (abs(duty - 50) lt 5)
-      let ok = 1
+  if $allok eq 1
+    alterparam fclk=$fg
+    reset
+    let tstop = 44/fc
+    save fb q vdd
+    tran 2p $&tstop uic
+    let fm = fc/1e6
+    let fg_ghz = fc/1e9
+    let vh = 0.5*v(vdd)[0]
+    let above = v(fb) gt vh
+    let n = length(above)
+    let steps = above[1,n-1] - above[0,n-2]
+    let nfb = floor(mean(steps gt 0)*(n-1) + 0.5)
+    let aq = v(q) gt vh
+    let stepq = aq[1,n-1] - aq[0,n-2]
+    let nq = floor(mean(stepq gt 0)*(n-1) + 0.5)
+    let ok = 0
+    if (nfb ge 3) and (nq ge 12)
+      meas tran qa when v(q)=$&vh rise=4
+      meas tran qb when v(q)=$&vh rise=12
+      meas tran ta when v(fb)=$&vh rise=2
+      meas tran tb when v(fb)=$&vh rise=3
+      meas tran tf when v(fb)=$&vh fall=1 td=$&ta
+      let q_cycles = (qb - qa)*fc/8
+      let fb_cycles = (tb - ta)*fc
+      let duty = 100*(tf-ta)/(tb-ta)
+      echo "fb_duty_pct_$&fm = $&duty"
+      if (abs(q_cycles - 2) lt 0.01) and (abs(fb_cycles - 10) lt 0.05) and (abs(duty - 50) lt 5)
+        let ok = 1
+      end
     end
-  end
-  let fm = fc/1e6
-  let fg_ghz = fc/1e9
-  echo "div_ok_$&fm = $&ok"
-  if (ok eq 1) and ($allok eq 1)
-    set fmax = $&fg_ghz
+    echo "div_ok_$&fm = $&ok"
+    if ok eq 1
+      set fmax = $&fg_ghz
+    else
+      set allok = 0
+    end
   else
-    set allok = 0
+    let fm = fc/1e6
+    echo "top speed $&fm MHz not run, a lower speed failed"
   end
 end
 echo "fmax_ok_ghz = $fmax"
