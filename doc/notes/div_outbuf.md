@@ -56,13 +56,13 @@ The clear of outbuf's synchroniser added 26 transistors (40 and 50 in kit cells 
 
 ### 4.1 Testbenches
 
-The div testbench drives the ring node through a kit inverter from a pulse source with 20 ps edges. The node also carries the real outbuf with en high into 150 fF. The m bits come from kit inverters, fb is loaded by two flip-flop clock pins and 1 fF for the BBPD, and every port carries 1 fF of wire. The runs start from zero node voltages (uic). At 4 GHz the modulus steps through M = 5, 8, 6, 4 and 7 at fractional clock counts, and each figure is taken over the second full fb period after a change, which always runs at the new modulus. The top speed is tested at 5.5, 7 and 8 GHz with M = 5. Both dividers are checked at 0.8 GHz with M = 5, below the ring's lowest frequency (0.91 GHz at ss), where div2's dynamic nodes leak longest. The 4 GHz and 0.8 GHz runs step by 2 ps and the top-speed runs by 2.5 ps (Section 7, item 4). The input capacitance is the charge through the clk pin over one fb period, divided by twice the swing and the number of edges.
+The div testbench drives the ring node through a kit inverter from a pulse source with 20 ps edges. The node also carries the real outbuf with en high into 150 fF. The m bits come from kit inverters, fb is loaded by two flip-flop clock pins and 1 fF for the BBPD, and every port carries 1 fF of wire. The runs start from zero node voltages (uic). At 4 GHz the modulus steps through M = 5, 8, 6, 4 and 7 at fractional clock counts, and each figure is taken over the second full fb period after a change, which always runs at the new modulus. The top speed is tested with M = 5 at 5.0, 7.0 and 9.3 GHz, about 10 % above the highest frequency of the second-cut ring at ss, tt and ff (4.34, 6.12 and 8.37 GHz with the DAC at full scale, ring note, Section 4), and a speed is run only when every lower one divided right. Both dividers are checked at 0.8 GHz with M = 5, below the ring's lowest frequency (0.91 GHz at ss), where div2's dynamic nodes leak longest. Every run steps by 2 ps (Section 7, item 4), which is 50 steps a cycle at 10 GHz. The input capacitance is the charge through the clk pin over one fb period, divided by twice the swing and the number of edges.
 
 The outbuf testbench drives in at 4 GHz through a kit inverter, with div2 as the other load on the node. Both supplies rise from 0 V over 0.3 ns with the clock running and en low, as at a power-up with the ring started, and en is then toggled at four unrelated phases. One rising edge of en lands where the first synchronizer flop samples. min_pulse_ps is the narrowest high or low pulse of every pulse on out, the first one after power-up included, and idle_max_mv is the highest level of out where it must be idle, the power-up included (power_up_max_mv). clear_ns is the time from the last fall of en to the fall of clrn. The source pulse is trimmed by 2.1 ps so that in has a 50 % duty at tt. in_duty_pct shows the input at every corner.
 
 ### 4.2 Dividers
 
-The figures of the div testbench at each corner are listed below, from `make bench BENCH=div CORNER=...` (schematic, 21 December 2026). The ff run was made on the testbench of commit 38ba55f, whose 0.8 GHz run stepped by 5 ps over 36 cycles; tt and ss ran the present testbench (2 ps, 32 cycles).
+The figures of the div testbench at each corner are listed below, from `make bench BENCH=div CORNER=...` (schematic, 21 December 2026). The ff column comes from the present testbench, run as `build/venv/bin/python -m nukmeasure.spicerun benches/div.sp --corner ff --dir build/div/ff`. The tt and ss columns come from the testbench of commit ede9528, whose top speed was tested at 5.5, 7 and 8 GHz with a 2.5 ps step, except the top-speed row, which comes from the runs of Section 4.2.1.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -76,16 +76,28 @@ The figures of the div testbench at each corner are listed below, from `make ben
 | fb_duty_pct_m6 | 49.81 | 49.65 | 49.89 |
 | fb_duty_pct_m7 | 49.43 | 49.08 | 49.63 |
 | fb_duty_pct_m8 | 49.86 | 49.74 | 49.92 |
-| fmax_ok_ghz (5.5, 7, 8 tested) | 8 | 7 | 8 |
+| fmax_ok_ghz (5.0, 7.0, 9.3 tested) | 9.3 | 7 | 9.3 |
 | div2_ok_800, divcnt_ok_800 | 1, 1 | 1, 1 | 1, 1 |
-| div2 and fb duty at 0.8 GHz (%) | 49.62, 49.84 | 49.45, 49.74 | 49.72, 49.89 |
+| div2 and fb duty at 0.8 GHz (%) | 49.62, 49.84 | 49.45, 49.74 | 49.73, 49.90 |
 | power_uw, div2 and divcnt, 4 GHz, M = 8 | 39.3 | 34.8 | 45.6 |
 | cin_clk_ff | 0.152 | 0.109 | 0.188 |
-| CPU time of the testbench | 14.8 min | 13.7 min | 9.6 min |
+| CPU time of the testbench | 14.8 min | 13.7 min | 12.2 min |
 
-Every modulus divides right at 4 GHz at every corner, both dividers divide right at 0.8 GHz, and the top speed that divides right is at least 7 GHz, above the ring's highest frequency at every corner (4.88 GHz at ss, 5.91 GHz at ff) with margin for the new ring. At ss the 8 GHz run does not divide right. The first cut's testbench gave no ff figures for M = 4, 6, 7 and 8, because its 4 GHz run aborted at 16.0 ns.
+Every modulus divides right at 4 GHz at every corner, and both dividers divide right at 0.8 GHz. The top speed that divides right is at least the corner's target of Section 4.2.1 at every corner, so div2 and divcnt need no change for the second-cut ring. The first cut's testbench gave no ff figures for M = 4, 6, 7 and 8, because its 4 GHz run aborted at 16.0 ns.
 
 At tt the ring cycles between fb rising edges run 10, 10, 10, 10 (M = 5), then 16, 16, 16, then 12, 12, 12, then 8 five times, then 14, 14. The modulus was changed from 8 to 6 at 21.18 ns. The fb period that began at 20.56 ns still ran 16 cycles, and the next one began at 24.56 ns with 12 cycles. The first period after power-up runs 8 cycles, because the counter starts from an arbitrary state.
+
+#### 4.2.1 Top speed
+
+The top speed was run on the present testbench on 21 December 2026 (schematic), at ff as part of the whole testbench above and at tt, ss and two crossings of ff as its top-speed part alone. That part is the testbench's own text without the 4 GHz and 0.8 GHz runs, written to a run folder and run with `nukmeasure.spicerun` at the corner, because the whole testbench costs 12 to 15 CPU minutes a corner. The target of each corner is about 10 % above the ring's highest frequency there, and 9.3 GHz at ff is also 5 % above the 8.84 GHz of the ring with the first cut's DAC. The results are listed below. The fb duty is that of the second full fb period at M = 5.
+
+| Corner | Target | fb duty at 5.0, 7.0 and 9.3 GHz (%) | fmax_ok_ghz | CPU time | Result |
+|---|---|---|---|---|---|
+| ff | 9.3 GHz | 49.36, 49.10, 48.80 | 9.3 | 734 s (whole testbench) | met |
+| tt | 7.0 GHz | 49.00, 48.61, 48.10 | 9.3 | 190 s | met |
+| ss | 5.0 GHz | 48.40, 47.72, 67.01 (9.3 GHz not right) | 7 | 206 s | met |
+
+At ss the 9.3 GHz run does not divide right, and 7 GHz is 61 % above the ring's 4.34 GHz there. Every speed at ff and tt divided right, so no higher speed was tested there and the margin beyond 9.3 GHz is not known. The ring reaches 6.76 GHz at ss, 0.70 V and 125 °C with rscale = cscale = 0.8 (ring note, Section 8), which is only 3 % below the 7 GHz that divided right at ss and 0.665 V. The dividers were not run at that crossing.
 
 ### 4.3 Output buffer
 
@@ -143,3 +155,4 @@ An outbuf run took 32 to 34 s of CPU and a div run 763 to 797 s. The first outbu
 6. The first clear of outbuf's synchroniser set the first flip-flop from en and reset the second whenever en was low and in was low. At tt the last pulse before a disable was cut to 61 ps, because en fell late in the low phase of in and the reset reached gaten just as in rose. The clear now waits until en has been low for about 3 ns (Section 1.3).
 7. The outbuf testbench's first power-up run was made on the first cut's outbuf. With the supply rising while the clock ran and en was low, out passed one full pulse (706 mV, 21 pulses against 20 with the clear).
 8. The outbuf testbench ran 16 ns so that the clear after the last fall of en (up to 5.2 ns at ss and -40 °C) fell inside the run. At ff, 0.665 V and 125 °C it aborted at 14.6 ns with a time step too small in the kit inverter that drives the clock, at a step of 1 ps. The last enabled window was shortened by 1.25 ns and the run by 2.5 ns (13.5 ns), and the same crossing then finished.
+9. The first run of the present div testbench at ff printed `div_ok_` without its speed and `fmax_ok_ghz = 0`, although every speed divided right. The speed's vectors were made before the run of that speed, so they stayed in the plot of the run before and the new plot did not see them. They are now made after each run. The run was stopped in its 0.8 GHz part and repeated.
