@@ -89,13 +89,14 @@ At tt the ring cycles between fb rising edges run 10, 10, 10, 10 (M = 5), then 1
 
 #### 4.2.1 Top speed
 
-The top speed was run on the present testbench on 21 December 2026 (schematic), at ff as part of the whole testbench above and at tt, ss and two crossings of ff as its top-speed part alone. That part is the testbench's own text without the 4 GHz and 0.8 GHz runs, written to a run folder and run with `nukmeasure.spicerun` at the corner, because the whole testbench costs 12 to 15 CPU minutes a corner. The target of each corner is about 10 % above the ring's highest frequency there, and 9.3 GHz at ff is also 5 % above the 8.84 GHz of the ring with the first cut's DAC. The results are listed below. The fb duty is that of the second full fb period at M = 5.
+The top speed was run on the present testbench on 21 December 2026 (schematic), at ff as part of the whole testbench above and at tt, ss and two crossings of ff as its top-speed part alone. That part is the testbench's own text without the 4 GHz and 0.8 GHz runs, written to a run folder and run with `nukmeasure.spicerun` at the corner, because the whole testbench costs 12 to 15 CPU minutes a corner. The crossings take `--param vdd=0.665` or `--param rscale=1.2 --param cscale=1.2`, and (b) has the header's `.temp` set to 125 as in Section 5. The target of each corner is about 10 % above the ring's highest frequency there. At the crossing (b) the ring reaches 8.20 GHz (ring note, Section 8), and 9.3 GHz at ff is also 5 % above the 8.84 GHz of the ring with the first cut's DAC. The results are listed below. The fb duty is that of the second full fb period at M = 5.
 
 | Corner | Target | fb duty at 5.0, 7.0 and 9.3 GHz (%) | fmax_ok_ghz | CPU time | Result |
 |---|---|---|---|---|---|
 | ff | 9.3 GHz | 49.36, 49.10, 48.80 | 9.3 | 734 s (whole testbench) | met |
 | tt | 7.0 GHz | 49.00, 48.61, 48.10 | 9.3 | 190 s | met |
 | ss | 5.0 GHz | 48.40, 47.72, 67.01 (9.3 GHz not right) | 7 | 206 s | met |
+| ff, 0.665 V, 125 °C (b) | 9.3 GHz | 49.03, 48.64, 48.16 | 9.3 | 249 s | met |
 
 At ss the 9.3 GHz run does not divide right, and 7 GHz is 61 % above the ring's 4.34 GHz there. Every speed at ff and tt divided right, so no higher speed was tested there and the margin beyond 9.3 GHz is not known. The ring reaches 6.76 GHz at ss, 0.70 V and 125 °C with rscale = cscale = 0.8 (ring note, Section 8), which is only 3 % below the 7 GHz that divided right at ss and 0.665 V. The dividers were not run at that crossing.
 
