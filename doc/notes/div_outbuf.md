@@ -145,7 +145,7 @@ Each block's shortest bench was run once at the crossings that the specification
 | div2, divcnt | div.sp | c, ss | every M right at 4 GHz (fb duty 48.72 to 49.74 %), top speed 7 GHz, right at 0.8 GHz | as above | met |
 | div2, divcnt | div.sp | c, ff | every M right at 4 GHz (fb duty 49.48 to 49.92 %), top speed 8 GHz, right at 0.8 GHz | as above | met |
 
-An outbuf run took 32 to 34 s of CPU and a div run 763 to 797 s. The first outbuf run at b, on the 16 ns schedule, aborted at 14.6 ns with a time step too small in the kit inverter that drives the clock (Section 7, item 8).
+The div rows come from the testbench of commit ede9528, whose top speed was tested up to 8 GHz. The top speed of the present testbench at b and at c, ff is listed in Section 4.2.1. An outbuf run took 32 to 34 s of CPU and a div run 763 to 797 s. The first outbuf run at b, on the 16 ns schedule, aborted at 14.6 ns with a time step too small in the kit inverter that drives the clock (Section 7, item 8).
 
 ## 7. Design failures
 
