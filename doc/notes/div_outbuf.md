@@ -99,7 +99,7 @@ The top speed was run on the present testbench on 21 December 2026 (schematic), 
 | ff, 0.665 V, 125 °C (b) | 9.3 GHz | 49.03, 48.64, 48.16 | 9.3 | 249 s | met |
 | ff, rscale = cscale = 1.2 (c) | 9.3 GHz | 49.36, 49.10, 48.80 | 9.3 | 215 s | met |
 
-The crossing (c) gives the figures of ff itself, because div2 and divcnt hold no resistor or capacitor that rscale or cscale scales. At ss the 9.3 GHz run does not divide right, and 7 GHz is 61 % above the ring's 4.34 GHz there. Every speed at ff and tt divided right, so no higher speed was tested there and the margin beyond 9.3 GHz is not known. The ring reaches 6.76 GHz at ss, 0.70 V and 125 °C with rscale = cscale = 0.8 (ring note, Section 8), which is only 3 % below the 7 GHz that divided right at ss and 0.665 V. The dividers were not run at that crossing.
+The crossing (c) gives the figures of ff itself, because div2 and divcnt hold no resistor or capacitor that rscale or cscale scales. At ss the 9.3 GHz run does not divide right, and 7 GHz is 61 % above the ring's 4.34 GHz there. Every speed at ff and tt divided right, so no higher speed was tested there and the margin beyond 9.3 GHz is not known. The ring reaches 6.76 GHz at ss, 0.70 V and 125 °C with rscale = cscale = 0.8 (ring note, Section 8), and the top-speed part run at that crossing (`--corner ss --param vdd=0.70 --param rscale=0.8 --param cscale=0.8`, 179 s) divided right at 5.0 and 7.0 GHz (fb duty 48.52 and 47.89 %) and not at 9.3 GHz. 7 GHz is only 3.6 % above the ring there, and no speed between 7.0 and 9.3 GHz was tested.
 
 ### 4.3 Output buffer
 
