@@ -146,7 +146,9 @@ the architecture.
    * - div2, divcnt
      - divider bench
      - a, b, c-ss, c-ff
-     - every M = 4 to 8 right at 4 GHz and 0.8 GHz, top speed 8, 8, 7 and 8 GHz
+     - every M = 4 to 8 right at 4 GHz and 0.8 GHz (a, c-ss, c-ff; earlier bench with a top test of
+       8 GHz). With the top test at 5.0, 7.0 and 9.3 GHz: 9.3 GHz right at b and c-ff (ring's top 8.2
+       GHz at b), 7.0 GHz right and 9.3 GHz wrong at c-ss (ring's top 6.76 GHz there, 3.6 % margin)
      - met
    * - outbuf
      - output buffer bench
