@@ -34,13 +34,16 @@ DELVT       = re.compile(r"\s+delvtrand\s*=\s*\S+", re.I)
 TARGET_HZ   = 4.0e9
 TOLERANCE   = 0.002     # of the target, for the nominal setting
 SEARCH_RUNS = 7
-BAND        = 8         # band3 alone; the ideal DAC current sets the frequency within it
+# The ideal DAC current sets the frequency within the band. ff needs a lower band,
+# because band 8 alone runs the ring above 4.0 GHz there.
+BANDS       = {"tt": 8, "ss": 8, "ff": 4}
 SEARCH_STOP = 3.0e-9
 SEARCH_FROM = 1.0e-9
 STATE_SPAN  = 5e-12     # the nominal run keeps only its last points, whose final one is the seeds' start
-SETTLE      = 0.4e-9    # after the start from the nominal state
-WINDOW      = 2.5e-9    # nine whole periods at 4 GHz
-PROBE       = 0.8e-9
+SETTLE      = 1.0e-9    # after the start from the nominal state, for outbuf's self-bias
+WINDOW      = 1.3e-9    # four whole periods at 4 GHz
+PROBE_SETTLE = 0.2e-9
+PROBE       = 0.7e-9
 SEED_TOLERANCE = 0.02   # of the target, for each seed
 STEP        = 2.5e-12
 SIGMA       = 0.02
@@ -108,8 +111,13 @@ def private_kit_cells(text, parent):
     return "\n".join(lines + copies), names
 
 
-def apply_mismatch(text, seed, sigma, subcircuits):
-    """Text with delvtrand on every transistor of the named subcircuits, from one seeded generator."""
+def apply_mismatch(text, seed, sigma, subcircuits, devices=None):
+    """Text with delvtrand on every transistor of the named subcircuits, from one seeded generator.
+
+    With devices (a regular expression on the instance name), the same values are drawn
+    but only the matching transistors keep theirs, so a group's offsets equal its share
+    of the full seed. Returns (text, count of transistors given an offset).
+    """
     lines = text.split("\n")
     statements = []
     for name in subcircuits:
@@ -122,9 +130,15 @@ def apply_mismatch(text, seed, sigma, subcircuits):
         for index in range(start, end + 1):
             lines[index] = DELVT.sub("", lines[index])
     values = np.random.default_rng(seed).normal(0.0, sigma, len(statements))
+    given = 0
     for (start, end), value in zip(statements, values):
+        if devices and not re.fullmatch(devices, lines[start].split()[0], re.I):
+            continue
         lines[end] = set_delvt(lines[end], float(value))
-    return "\n".join(lines), len(statements)
+        given += 1
+    if given == 0:
+        raise BufferError(f"no transistor matches {devices}")
+    return "\n".join(lines), given
 
 
 # ----------------------------------------------------------------------------
@@ -150,13 +164,13 @@ print v(nring) v(vbp)
 """
 
 
-def ring_deck(header, netlist_path, nring, vbp, idac, stop, ic_lines=(), state=False):
+def ring_deck(header, netlist_path, nring, vbp, idac, stop, band, ic_lines=(), state=False):
     """Ring, div2 and outbuf into the spine, with the bias outputs held at their operating point.
 
     nring and vbp are filtered nodes that move by nothing over a few nanoseconds, so
     sources at the bias's own values stand in for it. The DAC is an ideal sink.
     """
-    bands = ["vdd" if (BAND >> bit) & 1 else "0" for bit in (3, 2, 1, 0)]
+    bands = ["vdd" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0)]
     supply, start = "pwl(0 0 50p {vdd})", "uic"
     if ic_lines:
         supply, start = "{vdd}", ""
@@ -241,13 +255,13 @@ def frequency(folder, vdd, start, periods=8):
     return 1 / period, out_duty, osc_duty
 
 
-def search(header, netlist_path, folder, vdd, nring, vbp, minutes):
+def search(header, netlist_path, folder, vdd, nring, vbp, band, minutes):
     """Ideal DAC current that puts the nominal ring within TOLERANCE of the target, by secant steps."""
     tried = []
     current = 0.0
     for step in range(SEARCH_RUNS):
         place = folder / f"search{step}"
-        run(ring_deck(header, netlist_path, nring, vbp, current, SEARCH_STOP), place, minutes)
+        run(ring_deck(header, netlist_path, nring, vbp, current, SEARCH_STOP, band), place, minutes)
         hertz, duty, _ = frequency(place, vdd, SEARCH_FROM, periods=3)
         tried.append((current, hertz))
         print(f"note: search run {step}: DAC current {current * 1e6:.2f} uA, ring {hertz / 1e9:.4f} GHz, "
@@ -262,7 +276,7 @@ def search(header, netlist_path, folder, vdd, nring, vbp, minutes):
             raise BufferError("the ring's frequency did not move with the DAC current")
         current = i1 + (TARGET_HZ - f1) * (i1 - i0) / (f1 - f0)
         if current < 0:
-            raise BufferError(f"the target needs a negative DAC current in band {BAND}")
+            raise BufferError(f"the target needs a negative DAC current in band {band}")
     raise BufferError(f"no DAC current within {100 * TOLERANCE:g} % of the target in {SEARCH_RUNS} runs")
 
 
@@ -314,6 +328,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default build/buffer/CORNER, or $SIGNOFF_DIR)")
     parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--sigma", type=float, default=SIGMA, help="delvtrand sigma in volts")
+    parser.add_argument("--devices", help="mismatch only the transistors whose instance name matches this")
+    parser.add_argument("--first", type=int, default=0, help="first seed")
     parser.add_argument("--minutes", type=float, default=10, help="limit of each ngspice run")
     args = parser.parse_args(argv)
 
@@ -322,6 +338,8 @@ def main(argv=None):
     if not 1 <= args.seeds <= 100 or not args.sigma >= 0:
         sys.exit("buffer: seeds must be 1 to 100 and sigma not negative")
     corner, vdd, header, netlist = corner_setup(args.corner, folder)
+    if corner not in BANDS:
+        sys.exit(f"buffer: no band is set for corner {corner}")
     nominal = folder / "nominal.spice"
     nominal.write_text(netlist)
     start_cpu = child_cpu()
@@ -329,9 +347,11 @@ def main(argv=None):
     try:
         # ---- nominal setting and state ----------------------------------------------------
         nring, vbp = bias_point(header, nominal, folder / "bias", vdd, args.minutes)
-        print(f"note: corner {corner}, bias nring {nring:.4f} V, vbp {vbp:.4f} V, band {BAND}")
-        current, hertz, nominal_duty, curve = search(header, nominal, folder, vdd, nring, vbp, args.minutes)
-        run(ring_deck(header, nominal, nring, vbp, current, SEARCH_STOP, state=True), folder / "state", args.minutes)
+        band = BANDS[corner]
+        print(f"note: corner {corner}, bias nring {nring:.4f} V, vbp {vbp:.4f} V, band {band}")
+        current, hertz, nominal_duty, curve = search(header, nominal, folder, vdd, nring, vbp, band, args.minutes)
+        run(ring_deck(header, nominal, nring, vbp, current, SEARCH_STOP, band, state=True), folder / "state",
+            args.minutes)
         state = read_state(folder / "state/state.raw")
         ic_lines = [f".ic v({node})={value:.9g}" for node, value in sorted(state.items())]
         print(f"note: nominal ring {hertz / 1e9:.4f} GHz at an ideal DAC current of {current * 1e6:.2f} uA, "
@@ -343,25 +363,27 @@ def main(argv=None):
         private, copies = private_kit_cells(netlist, "outbuf")
         mismatched = MISMATCHED + copies
         duties = []
-        for index in range(args.seeds):
+        for index in range(args.first, args.first + args.seeds):
             name = f"buf_s{index:02d}"
             place = folder / name
             place.mkdir(parents=True, exist_ok=True)
-            text, devices = apply_mismatch(private, index, args.sigma, mismatched)
+            text, devices = apply_mismatch(private, index, args.sigma, mismatched, args.devices)
             (place / "cells.spice").write_text(text)
             seed_cpu = child_cpu()
             # The loop would hold the seed's ring at the target. A short run at the nominal
             # current gives the seed's frequency, the nominal curve scaled by it gives the
             # current for the target, and a secant step follows if that run misses it.
-            run(ring_deck(header, place / "cells.spice", nring, vbp, current, SETTLE + PROBE, ic_lines),
+            run(ring_deck(header, place / "cells.spice", nring, vbp, current, PROBE_SETTLE + PROBE, band, ic_lines),
                 place / "probe", args.minutes)
-            probe_hz, _, _ = frequency(place / "probe", vdd, SETTLE, periods=1)
+            # Only osc counts here, because outbuf's self-bias is still moving at the probe.
+            _, probe_period, _ = wrdata_duty(place / "probe" / "wave.txt", vdd / 2, PROBE_SETTLE, 1, column=2)
+            probe_hz = 1 / probe_period
             seed_current = current_for(curve, TARGET_HZ * hertz / probe_hz)
             tried = [(current, probe_hz)]
             for attempt in range(3):
-                run(ring_deck(header, place / "cells.spice", nring, vbp, seed_current, SETTLE + WINDOW, ic_lines),
+                run(ring_deck(header, place / "cells.spice", nring, vbp, seed_current, SETTLE + WINDOW, band, ic_lines),
                     place, args.minutes)
-                seed_hz, seed_duty, osc_duty = frequency(place, vdd, SETTLE, periods=7)
+                seed_hz, seed_duty, osc_duty = frequency(place, vdd, SETTLE, periods=4)
                 tried.append((seed_current, seed_hz))
                 if abs(seed_hz / TARGET_HZ - 1) < SEED_TOLERANCE:
                     break
@@ -378,8 +400,9 @@ def main(argv=None):
         sys.exit(f"buffer: {error}")
 
     spread = np.array(duties) - 50
-    print(f"note: sigma {args.sigma * 1e3:g} mV on every transistor of {', '.join(MISMATCHED)} "
-          f"and of outbuf's kit cells, seeds 0 to {args.seeds - 1}")
+    where = f"the transistors matching {args.devices}" if args.devices else "every transistor"
+    print(f"note: sigma {args.sigma * 1e3:g} mV on {where} of {', '.join(MISMATCHED)} "
+          f"and of outbuf's kit cells, seeds {args.first} to {args.first + args.seeds - 1}")
     print(f"duty_mean_pct = {np.mean(duties):.3f}")
     print(f"duty_sigma_pct = {np.std(duties, ddof=1) if len(duties) > 1 else 0.0:.3f}")
     print(f"duty_worst_pct = {50 + spread[np.argmax(np.abs(spread))]:.3f}")

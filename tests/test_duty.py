@@ -197,3 +197,19 @@ def test_partial_state_fails(tmp_path):
     path.write_text(RAW.rsplit("\t", 1)[0])
     with pytest.raises(buffer.BufferError):
         buffer.read_state(path)
+
+
+def test_device_group_keeps_its_share_of_the_seed():
+    text, copies = buffer.private_kit_cells(NETLIST, "outbuf")
+    every, _ = buffer.apply_mismatch(text, 4, 0.02, ["outbuf"] + copies)
+    group, count = buffer.apply_mismatch(text, 4, 0.02, ["outbuf"] + copies, r"Nin1[pn]")
+    assert count == 2
+    full = dict(re.findall(r"^(Nin1[pn]) .*delvtrand=(\S+)", every, re.M))
+    part = dict(re.findall(r"^(\S+) .*delvtrand=(\S+)", group, re.M))
+    assert part == full and set(part) == {"Nin1p", "Nin1n"}
+
+
+def test_device_group_without_a_match_fails():
+    text, copies = buffer.private_kit_cells(NETLIST, "outbuf")
+    with pytest.raises(buffer.BufferError, match="no transistor"):
+        buffer.apply_mismatch(text, 4, 0.02, ["outbuf"] + copies, r"Ncore\d")
