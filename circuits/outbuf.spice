@@ -6,10 +6,12 @@
 * ---- input stage, 16 repeated inverters, self-biased ------------------------------
 * in is AC-coupled and Rself returns n1 to the gates, so the mean of sl equals the
 * mean of n1. The input is then sliced near its own mean, which takes out most of the
-* ring's duty error (its edges fill about 80 % of the period) and the stage's own
-* threshold offset. Rself with Cself settles in about two periods.
+* ring's duty error, because the ring's edges fill about 80 % of its period.
+* Rself and Cself (about 1.2 ns) must stay long against the ring's longest half
+* period, or sl relaxes back through the threshold and cuts the pulse. 40k did so
+* near 2 GHz with rscale = cscale = 0.8.
 Cself   in  sl   {10f*cscale}
-Rself   n1  sl   {40k*rscale}
+Rself   n1  sl   {100k*rscale}
 Nin1p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin1n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
 Nin2p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
