@@ -39,6 +39,7 @@ SEARCH_RUNS = 7
 BANDS       = {"tt": 8, "ss": 8, "ff": 4}
 SEARCH_STOP = 3.0e-9
 SEARCH_FROM = 1.0e-9
+STATE_STOP  = 8.0e-9    # outbuf's self-bias settles from the cold start
 STATE_SPAN  = 5e-12     # the nominal run keeps only its last points, whose final one is the seeds' start
 SETTLE      = 2.4e-9    # after the start from the nominal state, for outbuf's self-bias
 WINDOW      = 1.3e-9    # four whole periods at 4 GHz
@@ -246,6 +247,11 @@ def bias_point(header, netlist_path, folder, vdd, minutes):
     return values["nring"], values["vbp"]
 
 
+def osc_frequency(folder, vdd, start, periods):
+    _, period, _ = wrdata_duty(folder / "wave.txt", vdd / 2, start, periods, column=2)
+    return 1 / period
+
+
 def frequency(folder, vdd, start, periods=8):
     """(Hz, duty at out in %, duty at osc in %) of a ring run."""
     osc_duty, period, _ = wrdata_duty(folder / "wave.txt", vdd / 2, start, periods, column=2)
@@ -262,12 +268,12 @@ def search(header, netlist_path, folder, vdd, nring, vbp, band, minutes):
     for step in range(SEARCH_RUNS):
         place = folder / f"search{step}"
         run(ring_deck(header, netlist_path, nring, vbp, current, SEARCH_STOP, band), place, minutes)
-        hertz, duty, _ = frequency(place, vdd, SEARCH_FROM, periods=3)
+        # out is left out here, because outbuf's self-bias is still settling.
+        hertz = osc_frequency(place, vdd, SEARCH_FROM, 3)
         tried.append((current, hertz))
-        print(f"note: search run {step}: DAC current {current * 1e6:.2f} uA, ring {hertz / 1e9:.4f} GHz, "
-              f"out duty {duty:.2f} %", flush=True)
+        print(f"note: search run {step}: DAC current {current * 1e6:.2f} uA, ring {hertz / 1e9:.4f} GHz", flush=True)
         if abs(hertz / TARGET_HZ - 1) < TOLERANCE and len(tried) > 1:
-            return current, hertz, duty, sorted(tried)
+            return current, hertz, sorted(tried)
         if len(tried) == 1:
             current = 40e-6
             continue
@@ -349,13 +355,19 @@ def main(argv=None):
         nring, vbp = bias_point(header, nominal, folder / "bias", vdd, args.minutes)
         band = BANDS[corner]
         print(f"note: corner {corner}, bias nring {nring:.4f} V, vbp {vbp:.4f} V, band {band}")
-        current, hertz, nominal_duty, curve = search(header, nominal, folder, vdd, nring, vbp, band, args.minutes)
-        run(ring_deck(header, nominal, nring, vbp, current, SEARCH_STOP, band, state=True), folder / "state",
+        current, hertz, curve = search(header, nominal, folder, vdd, nring, vbp, band, args.minutes)
+        run(ring_deck(header, nominal, nring, vbp, current, STATE_STOP, band, state=True), folder / "state",
             args.minutes)
         state = read_state(folder / "state/state.raw")
         ic_lines = [f".ic v({node})={value:.9g}" for node, value in sorted(state.items())]
+
+        # the nominal duty, measured as a seed's
+        run(ring_deck(header, nominal, nring, vbp, current, SETTLE + WINDOW, band, ic_lines), folder / "settled",
+            args.minutes)
+        settled_hz, nominal_duty, nominal_osc = frequency(folder / "settled", vdd, SETTLE, periods=4)
         print(f"note: nominal ring {hertz / 1e9:.4f} GHz at an ideal DAC current of {current * 1e6:.2f} uA, "
-              f"out duty {nominal_duty:.2f} %, state of {len(ic_lines)} nodes at {SEARCH_STOP * 1e9:g} ns")
+              f"state of {len(ic_lines)} nodes at {STATE_STOP * 1e9:g} ns, then {settled_hz / 1e9:.4f} GHz, "
+              f"osc duty {nominal_osc:.2f} %")
         print(f"duty_nominal_pct = {nominal_duty:.3f}")
         print(f"note: {child_cpu() - start_cpu:.1f} s of CPU for the bias, search and state runs", flush=True)
 

@@ -7,24 +7,23 @@
 * in is AC-coupled and Rself returns n1 to the gates, so the mean of sl equals the
 * mean of n1. The input is then sliced near its own mean, which takes out most of the
 * ring's duty error, because the ring's edges fill about 80 % of its period.
-* Rself and Cself (about 1.2 ns) must stay long against the ring's longest half
-* period, or sl relaxes back through the threshold and cuts the pulse. 40k did so
-* near 2 GHz with rscale = cscale = 0.8.
+* Rself with Cself (about 1.2 ns) must stay long against the ring's longest half
+* period, or sl relaxes back through the threshold and cuts the pulse.
 Cself   in  sl   {10f*cscale}
 Rself   n1  sl   {100k*rscale}
-Nin1p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin1p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, two of 2 fins center out
 Nin1n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
 Nin2p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin2n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin3p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin3p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin3n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
 Nin4p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin4n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin5p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin5p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin5n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
 Nin6p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin6n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin7p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin7p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin7n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
 Nin8p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin8n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
@@ -32,15 +31,15 @@ Nin9p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, 20 mV a
 Nin9n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
 Nin10p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin10n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin11p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin11p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin11n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
 Nin12p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin12n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin13p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin13p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin13n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
 Nin14p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin14n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin15p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin15p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin15n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
 Nin16p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
 Nin16n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above

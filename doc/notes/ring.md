@@ -266,6 +266,25 @@ Every crossing meets the range rows and the cold rows. The highest frequency, 8.
 
 ## 10. Not covered
 
-Mismatch, power-down and supply rejection were not simulated on the second cut, and neither were the step testbench (`benches/ring_step.sp`, whose defaults are still the first cut's lock code) nor the noise of the new mirrors.
+Power-down and supply rejection were not simulated on the second cut, mismatch only for the duty (Section 11), and neither were the step testbench (`benches/ring_step.sp`, whose defaults are still the first cut's lock code) nor the noise of the new mirrors.
 
 The loop was not closed on this cut beyond the model bench, whose results are open. At tt (the script unchanged) the lock runs at M = 5 and 6 locked in about 3.7 µs, over the 3 µs of the lock-time row. At ss (the copy with the wider sweep windows) four divide changes to a higher ratio (M = 4 to 5, 4 to 6, 4 to 8 and 7 to 8) lost lock and relocked in about 4.2 µs, the sixteen transfer runs after a change lost lock, and the largest divide overshoot was 7.5 %. These runs pair the first cut's DAC, at 1.6 times its weight against the stacked ring diode, with a ring whose 4.0 GHz point at ss lies in band 14, two bands below the top of its range. Which of the two causes the losses was not found. The pairing ends with the DAC's second cut, and the loop's presets (band and code at each corner) must be set again from the merged ring.
+
+## 11. Duty under mismatch
+
+The duty at clk_out under threshold mismatch (row `duty_cycle`, every seed within 47 to 53 %) is measured by the buffer bench (buffer bench note). On this cut the bench gave a mean of 51.16 %, a standard deviation of 2.08 % and a worst seed of 55.42 % at tt (`signoff sim signoff/nukcoreclock.toml buffer --corner tt`, 433 s of CPU), against 3.73 % on the first cut.
+
+The spread was split by device group with the bench's `--devices` option, which draws the same offsets as the full seed but keeps only those of the instances whose names match. The runs were made at tt on seeds 0 to 5 with this ring and the outbuf before its self-biased input stage, as hand runs of `build/venv/bin/python benches/buffer.py --corner tt --seeds 6 --devices PATTERN` (schematic, 21 December 2026, 111 to 119 s of CPU each). The nominal duty at out was 51.185 %. The deviations of each seed from it are listed below with their rms and each group's share of the summed mean squares.
+
+| Group | Instances | Seeds 0 to 5 (%) | rms (%) | Share |
+|---|---|---|---|---|
+| core inverters (224 and 160 fins, one instance each) | 6 | +3.37, +1.44, +1.47, -0.96, -1.71, +1.22 | 1.87 | 50 % |
+| PMOS starvers | 96 | -1.01, +0.31, -1.82, +1.79, +0.42, -1.85 | 1.37 | 27 % |
+| NMOS starvers | 96 | +0.66, -0.10, -1.19, +0.52, +1.70, +0.38 | 0.92 | 12 % |
+| ratio mirrors (PMOS mirror and NMOS diode) | 64 | -1.15, -0.20, -0.15, -1.23, +0.55, +0.89 | 0.82 | 10 % |
+| outbuf input stage | 32 | -0.04, +0.29, +0.52, +0.20, +0.03, -0.03 | 0.26 | 1 % |
+| summing diode | 16 | +0.00 to +0.01 | 0.00 | 0 % |
+
+The six core devices carry half of the variance, because delvtrand is drawn once an instance whatever its fin count. The starvers and the ratio mirrors carry most of the rest although each has 16 instances of two gates. They run near weak inversion, so the 3.5 mV that remains of 20 mV over 32 gates still moves their current by several percent. The summing diode moves both starvers together and does not move the duty, as designed.
+
+Splitting each core device into 16 instances with the same total fins would add 90 transistors and leave an rms near 0.5 % from the cores, but the starvers and mirrors would still give about 1.8 % (an estimate from the table, not simulated), and halving their spread would take four times their 256 instances. The duty is therefore corrected in outbuf, whose input stage now slices the ring node near its own mean (output buffer note, Section 1.3). The ring's netlist is unchanged. outbuf's input now loads osc through 10 fF·cscale in series with its gates, which raises the ring's frequency at a given current by about 0.2 % at tt (3.4146 to 3.4224 GHz at no DAC current and 4.4792 to 4.4886 GHz at 40 µA in band 8, the buffer bench's nominal runs before and after), so the ideal current for 4.0 GHz falls from 22.00 to 21.67 µA. Kp and the band step scale with the same load.
