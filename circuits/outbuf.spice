@@ -3,46 +3,39 @@
 * ----------------------------------------------------------------------------
 .subckt outbuf vdd vss en in out
 
-* ---- input stage, 16 repeated inverters, self-biased ------------------------------
-* in is AC-coupled and Rself returns n1 to the gates, so the mean of sl equals the
-* mean of n1. The input is then sliced near its own mean, which takes out most of the
-* ring's duty error, because the ring's edges fill about 80 % of its period.
-* Rself with Cself (about 1.2 ns) must stay long against the ring's longest half
-* period, or sl relaxes back through the threshold and cuts the pulse.
-Cself   in  sl   {10f*cscale}
-Rself   n1  sl   {100k*rscale}
-Nin1p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, two of 2 fins center out
-Nin1n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin2p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin2n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin3p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin3n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin4p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin4n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin5p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin5n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin6p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin6n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin7p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin7n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin8p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin8n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin9p   n1  sl   vdd  vdd  pmos_lvt L=20n nfin=2    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin9n   n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin10p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin10n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin11p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin11n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin12p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin12n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin13p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin13n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin14p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin14n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin15p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin15n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
-Nin16p  n1  sl   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
-Nin16n  n1  sl   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+* ---- input stage, 16 repeated inverters ---------------------------------------
+Nin1p   n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin1n   n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin2p   n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin2n   n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin3p   n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin3n   n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin4p   n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin4n   n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin5p   n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin5n   n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin6p   n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin6n   n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin7p   n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin7n   n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin8p   n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin8n   n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin9p   n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin9n   n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin10p  n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin10n  n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin11p  n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin11n  n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin12p  n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin12n  n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin13p  n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin13n  n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin14p  n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin14n  n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin15p  n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin15n  n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
+Nin16p  n1  in   vdd  vdd  pmos_lvt L=20n nfin=1    $ one of 16 repeats, 20 mV averages to 5 mV
+Nin16n  n1  in   vss  vss  nmos_lvt L=20n nfin=1    $ one of 16 repeats, as above
 
 * ---- enable synchroniser on the falling edge of in ---------------------------------
 * Both flops are clocked by n1, so gaten changes just after in falls and is settled
@@ -78,7 +71,6 @@ Nd3n   out h     vss vss  nmos_lvt L=20n nfin=96   $ about 20 ps edges (20-80 %)
 
 * ---- wire loads ----------------------------------------------------------------
 Cw_n1    n1    vss {0.15f*wscale} $ local wire estimate
-Cw_sl    sl    vss {0.15f*wscale} $ local wire estimate
 Cw_enn   enn   vss {0.15f*wscale} $ local wire estimate
 Cw_ens1  ens1  vss {0.15f*wscale} $ local wire estimate
 Cw_gaten gaten vss {0.15f*wscale} $ local wire estimate

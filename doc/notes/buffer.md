@@ -24,7 +24,7 @@ The duty measurement interpolates the crossings linearly between samples, takes 
 
 ### 2.1 Third attempt
 
-The third attempt keeps the ring's second cut and gives outbuf a self-biased input stage that slices the ring node near its own mean (output buffer note, Section 1.3). The figures of the bench on it are listed below (schematic, 18 PMOS fins in the input stage). Each corner is one run of `build/venv/bin/python benches/buffer.py --corner CORNER --dir build/buffer/CORNER` by hand on 21 December 2026 with the three corners running side by side on a shared machine. The CPU time is that of every ngspice run, summed by the bench (`cpu_s`), and the wall time is that of the whole bench.
+The third attempt keeps the ring's second cut and gives outbuf a self-biased input stage that slices the ring node near its own mean (commit 539e2ea, output buffer note, Section 1.3). That stage is not in the netlist, because the ring testbench's operating point failed with it (output buffer note, Section 7, item 11). The netlist holds the plain stage, on which the present bench was not run, so the second attempt's figures (Section 2.3) stand for it. The figures of the bench on it are listed below (schematic, 18 PMOS fins in the input stage). Each corner is one run of `build/venv/bin/python benches/buffer.py --corner CORNER --dir build/buffer/CORNER` by hand on 21 December 2026 with the three corners running side by side on a shared machine. The CPU time is that of every ngspice run, summed by the bench (`cpu_s`), and the wall time is that of the whole bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -44,7 +44,7 @@ The third attempt keeps the ring's second cut and gives outbuf a self-biased inp
 | Wall time (min:s) | 9:20 | 8:26 | 10:15 |
 | Limit of the row duty_cycle, each seed (%) | 47 to 53 | 47 to 53 | 47 to 53 |
 
-Every seed lies within 47 to 53 % at tt, ss and ff, so the row `duty_cycle` is met on the schematic at the three corners, with 0.45 % to spare at ss (buf_s10, 47.45 %) and at ff (52.55 %). The spread at osc is still 1.8 to 2.2 %, and the input stage takes out most of it, which the negative correlation of out less osc shows. The corner moves the nominal duty from 49.81 % (ss) to 51.22 % (ff), because the stage's threshold now sets the mean of n1, and that range uses most of the margin. These runs were not made through signoff.
+Every seed lies within 47 to 53 % at tt, ss and ff, so the row `duty_cycle` is met on the schematic at the three corners with that stage, with 0.45 % to spare at ss (buf_s10, 47.45 %) and at ff (52.55 %). The spread at osc is still 1.8 to 2.2 %, and the input stage takes out most of it, which the negative correlation of out less osc shows. The corner moves the nominal duty from 49.81 % (ss) to 51.22 % (ff), because the stage's threshold now sets the mean of n1, and that range uses most of the margin. These runs were not made through signoff.
 
 The duty at out and at osc of every seed is listed below (out first, then osc, in %).
 

@@ -16,13 +16,11 @@ The modulus inputs are sampled at the load edge, one q period before fb rises. I
 
 ### 1.3 outbuf
 
-The input stage is 16 inverters in parallel, written as separate devices, so that the threshold mismatch of 20 mV a device averages to 5 mV. Its input sl is coupled to in through 10 fF·cscale, and 100 kΩ·rscale returns its output n1 to sl. No DC current flows in that resistor once the clock runs, so the mean of sl equals the mean of n1, and the stage slices in near its own mean instead of at a fixed threshold. The ring's edges fill about 80 % of its period at 4 GHz (10 to 90 % in 80 ps rising and 75 ps falling), so this slice removes most of the ring node's duty error under mismatch, and most of the stage's own threshold offset with it (Section 4.4). Every fourth PMOS device has 2 fins (20 PMOS fins against 16 NMOS fins), which places the mean of n1, and with it the duty at out, between the ss and ff corners (Section 4.4).
-
-The time constant of the coupling, about 1.2 ns at tt, must stay long against the ring's longest half period, because sl relaxes towards the threshold while in holds its level and a pulse would be cut once it crossed. At 0.9 GHz, ss and rscale = cscale = 0.8, sl still swings from 0.17 to 0.49 V. The bias follows a change of the ring's duty within about 2.4 ns.
-
-n1 clocks two synchronizer flip-flops on the falling edge of in, and the second one drives gaten, which is low while enabled. A NOR of n1 and gaten gives in AND enable, and two inverters of 28 and 96 to 106 fins drive the spine. Because gaten only changes just after in falls, and n1 holds the NOR output low until in rises, the gate is opened and closed only while in is low. The first pulse after en rises and the last pulse before out stops are therefore full width. The first pulse on out follows en by two to three ring cycles, and out stops one to two ring cycles after en falls.
+The input stage is 16 single-fin inverters in parallel, written as separate devices, so that the threshold mismatch of 20 mV a device averages to 5 mV. Its output n1 clocks two synchronizer flip-flops on the falling edge of in, and the second one drives gaten, which is low while enabled. A NOR of n1 and gaten gives in AND enable, and two inverters of 28 and 96 to 106 fins drive the spine. Because gaten only changes just after in falls, and n1 holds the NOR output low until in rises, the gate is opened and closed only while in is low. The first pulse after en rises and the last pulse before out stops are therefore full width. The first pulse on out follows en by two to three ring cycles, and out stops one to two ring cycles after en falls.
 
 The pull-up of the last stage is 106 fins against 96 for the pull-down, which levels the rise and fall delays of the chain over the corners.
+
+A self-biased input stage was built and measured (commit 539e2ea), and it is not in the netlist. Its input sl was coupled to in through 10 fF·cscale, and 100 kΩ·rscale returned n1 to sl, so that the mean of sl equals the mean of n1 and the stage slices in near its own mean. The ring's edges fill about 80 % of its period at 4 GHz (10 to 90 % in 80 ps rising and 75 ps falling), so this slice removes most of the ring node's duty error under mismatch. Two of its 16 PMOS devices had 2 fins (18 PMOS fins against 16 NMOS fins). It met the duty row at tt, ss and ff (Section 4.4), but the ring testbench's operating point failed with it (Section 7, item 11), so it was taken out again.
 
 The synchroniser flip-flops (DFFASRHQNx1) are cleared while en is low, the first one by its set and the second by its reset, both from clrn. clrn falls only once en is low and the node held has fallen. held is charged within a gate delay by a PMOS while en is high, and after en falls it discharges through 90 kΩ·rscale into 50 fF·cscale, crossing the inverter's threshold 2.3 to 5.2 ns later (over the corners and crossings, Sections 4.3 and 5). By then the synchroniser has closed the gate on its own, two falling edges of in at most (0.5 ns at 4 GHz, 2.2 ns at the ring's lowest frequency of 0.91 GHz), so the clear never meets an edge of in and never cuts a pulse. At power-up held starts at 0 V, so the flops are cleared as the supply rises and no ring pulse reaches out while en is low. A clear from en gated by in being low was tried first and cut a pulse (Section 7).
 
@@ -52,9 +50,9 @@ The device counts are listed below.
 |---|---|---|
 | div2 | 19 | none |
 | divcnt | 312 (in kit cells) | 29: 7 DFFHQNx1, 1 DFFLQNx1, 6 AOI22xp5, 3 AO21x1, 1 AND3x1, 1 NAND3xp33, 1 XOR2xp5, 1 NOR2xp33, 1 NAND2x1, 7 INVx1 |
-| outbuf | 42, plus 74 in kit cells, two resistors and two capacitors | 5: 2 DFFASRHQNx1, 2 INVx1, 1 NAND2xp5 |
+| outbuf | 42, plus 74 in kit cells, one resistor and one capacitor | 5: 2 DFFASRHQNx1, 2 INVx1, 1 NAND2xp5 |
 
-The clear of outbuf's synchroniser added 26 transistors (40 and 50 in kit cells before): the two flip-flops became DFFASRHQNx1 (9 more each), and the clear adds two transistors, an INVx1 and a NAND2xp5. The self-biased input stage added one resistor and one capacitor and no transistor, so the buffer bench's 455 mismatched transistors (ring and outbuf) are unchanged. div2 and divcnt are unchanged in this round. No device in the three blocks is longer than 20 nm.
+The clear of outbuf's synchroniser added 26 transistors (40 and 50 in kit cells before): the two flip-flops became DFFASRHQNx1 (9 more each), and the clear adds two transistors, an INVx1 and a NAND2xp5. The self-biased input stage of commit 539e2ea added one resistor and one capacitor and no transistor. div2 and divcnt are unchanged in this round. No device in the three blocks is longer than 20 nm.
 
 ## 4. Results
 
@@ -93,7 +91,7 @@ At tt the ring cycles between fb rising edges run 10, 10, 10, 10 (M = 5), then 1
 
 ### 4.3 Output buffer
 
-The figures of the outbuf testbench at each corner are listed below, from `build/venv/bin/python -m nukmeasure.spicerun benches/outbuf.sp --corner CORNER` on the self-biased input stage with 18 PMOS fins (schematic, 21 December 2026), with the second cut's plain input stage in parentheses.
+The figures of the outbuf testbench at each corner are listed below, from `build/venv/bin/python -m nukmeasure.spicerun benches/outbuf.sp --corner CORNER` on the self-biased input stage of commit 539e2ea (schematic, 21 December 2026), with the plain input stage that the netlist holds in parentheses.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -110,13 +108,13 @@ The figures of the outbuf testbench at each corner are listed below, from `build
 | cin_ff | 2.49 (1.98) | 2.20 (1.71) | 2.81 (2.34) |
 | CPU time of the testbench | 32 s | 32 s | 31 s |
 
-The enable stays glitch-free and the power-up stays clear: the pulse count, the narrowest pulse and the idle levels are those of the plain stage within 1.3 mV and 0.8 ps. This testbench's 50 % input leaves little for the self-bias to correct, and its duty reading starts 2.7 ns after the supply ramp, where the bias may not have fully settled. cin_ff is the charge through the pin over the edges and now includes the current that charges Cself.
+With the self-biased stage the enable stays glitch-free and the power-up stays clear: the pulse count, the narrowest pulse and the idle levels are those of the plain stage within 1.3 mV and 0.8 ps. This testbench's 50 % input leaves little for the self-bias to correct, and its duty reading starts 2.7 ns after the supply ramp, where the bias may not have fully settled. cin_ff is the charge through the pin over the edges and now includes the current that charges Cself.
 
 The idle level at power-up is the supply's own ramp seen through the off driver (under 2 % of vdd), and no pulse reaches out until en rises. The first cut's outbuf on the same testbench at tt passed one full pulse at power-up with en low (power_up_max_mv 706.5, one pulse more than the cleared outbuf on the same schedule); its other figures were the same to within 0.1 % (duty 50.27 %, min_pulse_ps 124.3, 358.6 µW). The chain moves the duty by +0.31 % at tt, -0.50 % at ss and +0.65 % at ff. Mismatch on the ring and outbuf together is measured by the buffer bench (buffer bench note).
 
 ### 4.4 Duty under mismatch and at low frequency
 
-The self-biased input stage was made for the duty row under mismatch, which the buffer bench measures with the ring (buffer bench note, Section 2). With the plain stage the bench gave a standard deviation of 2.08 % at tt on the ring's second cut. With the self-biased stage every one of 30 seeds lies within 47 to 53 % at tt, ss and ff (standard deviations 0.73, 0.96 and 0.68 %, worst seeds 51.78, 47.45 and 52.55 %), while the ring node itself still spreads by 1.8 to 2.2 %. The stage adds no transistor.
+The self-biased input stage of commit 539e2ea was made for the duty row under mismatch, which the buffer bench measures with the ring (buffer bench note, Section 2). With the plain stage the bench gave a standard deviation of 2.08 % at tt on the ring's second cut. With the self-biased stage every one of 30 seeds lies within 47 to 53 % at tt, ss and ff (standard deviations 0.73, 0.96 and 0.68 %, worst seeds 51.78, 47.45 and 52.55 %), while the ring node itself still spreads by 1.8 to 2.2 %. The stage adds no transistor.
 
 The coupling was checked at low clock frequencies by hand runs of outbuf alone (schematic, 21 December 2026), driven by a kit inverter into 30 fF so that its edges are as slow as the ring's, with en high, div2 on the node and 150 fF on out, 14 ns from a supply ramp, with rscale = cscale = 0.8, the shortest time constant. The results are listed below, from 6 ns on.
 
@@ -126,7 +124,7 @@ The coupling was checked at low clock frequencies by hand runs of outbuf alone (
 | tt, 1 GHz | 47.59 % | 49.93 % | 50.02 % | 0.13 to 0.56 V | one a cycle |
 | ss, 0.9 GHz | 42.08 % | 50.10 % | 49.32 % | 0.17 to 0.49 V | one a cycle |
 
-No pulse was cut or doubled, and out stays within 0.7 % of 50 % from an input of 41 to 48 %. These runs were made with 24 PMOS fins in the input stage, before its last change to 18 fins, which moves the duty by about half a percent but not the swing of sl.
+No pulse was cut or doubled, and out stays within 0.7 % of 50 % from an input of 41 to 48 %. These runs were made with 24 PMOS fins in the stage, before its change to 18 fins, which moves the duty by about half a percent but not the swing of sl. The coupling's time constant, about 1.2 ns at tt, must stay long against the ring's longest half period, because sl relaxes towards the threshold while in holds its level.
 
 ## 5. Integration
 
@@ -165,4 +163,4 @@ An outbuf run took 32 to 34 s of CPU and a div run 763 to 797 s. The first outbu
 8. The outbuf testbench ran 16 ns so that the clear after the last fall of en (up to 5.2 ns at ss and -40 °C) fell inside the run. At ff, 0.665 V and 125 °C it aborted at 14.6 ns with a time step too small in the kit inverter that drives the clock, at a step of 1 ps. The last enabled window was shortened by 1.25 ns and the run by 2.5 ns (13.5 ns), and the same crossing then finished.
 9. Under mismatch the duty at clk_out spread by 2.08 % at tt with the plain input stage and the ring's second cut, and the ring node carried most of it (ring note, Section 11). The input stage was made self-biased (Section 1.3). Its first resistor of 40 kΩ·rscale settled within a nanosecond, but by a hand estimate sl would relax back through the threshold about 0.3 ns after an edge with rscale = cscale = 0.8, inside the half period near 2 GHz. It was raised to 100 kΩ·rscale before any low-frequency run, and only the 4 GHz buffer bench ran with 40 kΩ.
 10. The self-biased stage with 24 and then 20 PMOS fins left out at 49.72 % and 50.32 % nominally at tt, but at 48.67 % and 49.39 % at ss, because the stage's threshold now sets the mean of n1 and moves with the corner. With 20 fins one seed of 30 at ss read 46.97 %. The PMOS fins were cut to 18, which moved every corner up by 0.3 to 0.4 %, and the ss seed to 47.45 %.
-11. The ring testbench (`benches/ring.sp`) failed at tt with the self-biased stage ("Transient op failed, timestep too small", trouble with node xbias.pdb), where the same testbench on the plain stage solves its operating point. At DC the self-bias holds sl and n1 at the stage's threshold (0.342 V at tt with in low), which leaves the synchroniser's clock at mid-supply, and it draws 93 µA at tt (78 µA at ss, 130 µA at ff) while the ring is stopped. The cause of the failed operating point was not found.
+11. The ring testbench (`benches/ring.sp`) failed at tt with the self-biased stage ("Transient op failed, timestep too small", trouble with node xbias.pdb), where the same testbench on the plain stage solves its operating point. At DC the self-bias holds sl and n1 at the stage's threshold (0.342 V at tt with in low), which leaves the synchroniser's clock at mid-supply, and it draws 93 µA at tt (78 µA at ss, 130 µA at ff) while the ring is stopped. The cause of the failed operating point was not found, so the netlist went back to the plain stage.
