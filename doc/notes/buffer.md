@@ -87,7 +87,7 @@ The same bench with 20 PMOS fins in the input stage instead of 18 (every fourth 
 
 The self-bias follows a seed's offsets with a time constant of 0.44 to 0.84 ns (a fit to the first eight periods of each seed in the runs with 20 PMOS fins), so each seed's last run settles 2.4 ns before its window. In those runs the duty of the window's first four periods and of its last two differed by at most 0.028 % at tt, 0.049 % at ss and 0.009 % at ff, always towards the seed's own settled value. A seed therefore reads at most a few hundredths of a percent closer to the nominal duty than its settled value. The window of 1.3 ns (four or five periods) gives the same duty as the earlier 2.5 ns within 0.005 %, checked on the waveforms of the device-group runs (ring note, Section 11).
 
-The bench takes 454 to 539 s of CPU a corner, over the aim of 6 minutes (the second attempt took 433 s at tt). The shorter window and the probe of 0.9 ns instead of 1.2 ns save about 1.6 ns a seed, but the 2.4 ns of settling and the 8 ns state run cost more. Starting each seed's last run from the end state of its probe, whose bias has already moved towards the seed's, is the next saving to try.
+The bench took 454 to 610 s of CPU a corner in the runs of Section 2.1, over the aim of 6 minutes (the second attempt took 433 s at tt). The shorter window and the probe of 0.9 ns instead of 1.2 ns save about 1.6 ns a seed, but the 2.4 ns of settling and the 8 ns state run cost more. Starting each seed's last run from the end state of its probe, whose bias has already moved towards the seed's, is the next saving to try.
 
 ### 2.3 Earlier attempts
 
