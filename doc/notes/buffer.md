@@ -24,7 +24,16 @@ The duty measurement interpolates the crossings linearly between samples, takes 
 
 ### 2.1 Third attempt
 
-The third attempt keeps the ring's second cut and gives outbuf a self-biased input stage that slices the ring node near its own mean (commit 539e2ea, output buffer note, Section 1.3). That stage is not in the netlist, because the ring testbench's operating point failed with it (output buffer note, Section 7, item 11). The netlist holds the plain stage, on which the present bench was not run, so the second attempt's figures (Section 2.3) stand for it. The figures of the bench on it are listed below (schematic, 18 PMOS fins in the input stage). Each corner is one run of `build/venv/bin/python benches/buffer.py --corner CORNER --dir build/buffer/CORNER` by hand on 21 December 2026 with the three corners running side by side on a shared machine. The CPU time is that of every ngspice run, summed by the bench (`cpu_s`), and the wall time is that of the whole bench.
+The third attempt keeps the ring's second cut and gives outbuf a self-biased input stage that slices the ring node near its own mean (commit 539e2ea, output buffer note, Section 1.3). That stage is not in the netlist, because the ring testbench's operating point failed with it (output buffer note, Section 7, item 11). The netlist holds the plain stage, on which the present bench gave the figures below (hand runs of `build/venv/bin/python benches/buffer.py --corner CORNER --dir build/plain/CORNER`, schematic, 21 and 22 December 2026). At tt they repeat the second attempt's within 0.01 %, so the shorter window and the longer settling do not move the figure. The row misses at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| duty_mean_pct and duty_sigma_pct (%) | 51.16, 2.08 | 50.74, 2.16 | 51.32, 2.31 |
+| duty_worst_pct (%) | 55.42 | 54.73 | 56.31 |
+| Seeds outside 47 to 53 % | 7 | 6 | 7 |
+| CPU time of the bench, cpu_s (s) | 502 | 476 | 561 |
+
+The figures of the self-biased stage are listed below. The figures of the bench on it are listed below (schematic, 18 PMOS fins in the input stage). Each corner is one run of `build/venv/bin/python benches/buffer.py --corner CORNER --dir build/buffer/CORNER` by hand on 21 December 2026 with the three corners running side by side on a shared machine. The CPU time is that of every ngspice run, summed by the bench (`cpu_s`), and the wall time is that of the whole bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
