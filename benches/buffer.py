@@ -39,9 +39,9 @@ SEARCH_RUNS = 7
 BANDS       = {"tt": 8, "ss": 8, "ff": 4}
 SEARCH_STOP = 3.0e-9
 SEARCH_FROM = 1.0e-9
-STATE_STOP  = 8.0e-9    # outbuf's self-bias settles from the cold start
+STATE_STOP  = 3.0e-9
 STATE_SPAN  = 5e-12     # the nominal run keeps only its last points, whose final one is the seeds' start
-SETTLE      = 2.4e-9    # after the start from the nominal state, for outbuf's self-bias
+SETTLE      = 0.4e-9    # after the start from the nominal state
 WINDOW      = 1.3e-9    # four whole periods at 4 GHz
 PROBE_SETTLE = 0.2e-9
 PROBE       = 0.7e-9
@@ -268,7 +268,6 @@ def search(header, netlist_path, folder, vdd, nring, vbp, band, minutes):
     for step in range(SEARCH_RUNS):
         place = folder / f"search{step}"
         run(ring_deck(header, netlist_path, nring, vbp, current, SEARCH_STOP, band), place, minutes)
-        # out is left out here, because outbuf's self-bias is still settling.
         hertz = osc_frequency(place, vdd, SEARCH_FROM, 3)
         tried.append((current, hertz))
         print(f"note: search run {step}: DAC current {current * 1e6:.2f} uA, ring {hertz / 1e9:.4f} GHz", flush=True)
@@ -387,7 +386,7 @@ def main(argv=None):
             # current for the target, and a secant step follows if that run misses it.
             run(ring_deck(header, place / "cells.spice", nring, vbp, current, PROBE_SETTLE + PROBE, band, ic_lines),
                 place / "probe", args.minutes)
-            # Only osc counts here, because outbuf's self-bias is still moving at the probe.
+            # Only the ring's frequency is read from the probe.
             _, probe_period, _ = wrdata_duty(place / "probe" / "wave.txt", vdd / 2, PROBE_SETTLE, 1, column=2)
             probe_hz = 1 / probe_period
             seed_current = current_for(curve, TARGET_HZ * hertz / probe_hz)
