@@ -311,9 +311,10 @@ below lists each finding and what now covers it.
      - medium
      - More instances in the ratio-setting mirrors or duty correction; the
        buffer bench on the real ring.
-     - Ratio mirrors of 16 stacked instances, and outbuf's input stage
-       self-biased at the ring node's mean. Buffer bench over 30 named seeds
-       at every corner, row ``duty_cycle`` (buffer note).
+     - Ratio mirrors of 16 stacked instances. Buffer bench on the real ring
+       over 30 named seeds at every corner, row ``duty_cycle``: still missed
+       after three recorded attempts, the core inverters carrying half of the
+       variance (buffer note), pending.
    * - F10
      - 303 device lines use L = 40 nm, which ASAP7 cannot draw.
      - medium
@@ -468,7 +469,7 @@ lists each finding and what now covers it.
      - The search's tolerance is scaled to the DAC's reach at each N; an
        approximation that ends at a rail in band 0 or 15, or a second ACQUIRE
        time-out, enters FAILED.
-     - Logic bench (``reach_072_n16``, and a target just beyond the reach
+     - Logic bench (``reach_098_n16``, and a target just beyond the reach
        at each end of the range, ``reach_top_n16`` and ``reach_bottom_n8``, each in FAILED within 40 µs); logic
        testbench (each cause of FAILED).
    * - H5

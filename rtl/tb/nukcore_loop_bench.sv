@@ -635,9 +635,11 @@ module nukcore_loop_bench;
     // Targets just beyond the DAC's reach end in the error state instead
     // of searching again for ever.
     task automatic reach_cases();
+        // Every band scaled so that the top of band 15 falls 2 % short of the target,
+        // whatever ring table the parameters carry.
         restore_parameters();
-        scale_ring(0.72, 0, BANDS - 1);
-        failing_case("reach_072_n16", 8, ERROR_LIMIT_NS);
+        scale_ring(0.98 * 4.0e9 / base_ring[BANDS - 1][2], 0, BANDS - 1);
+        failing_case("reach_098_n16", 8, ERROR_LIMIT_NS);
 
         restore_parameters();
         scale_ring(0.99 * 4.0e9 / base_ring[BANDS - 1][2], 0, BANDS - 1);
@@ -760,7 +762,8 @@ module nukcore_loop_bench;
         cycles(64);
         searches = search_entries;
         write_register(DIVIDE, 8'd3);
-        wait_state(SEARCH, 2000.0, reached);
+        // The mask lasts 512 cycles (2048 ns) from the write.
+        wait_state(SEARCH, 3000.0, reached);
         read_register(STATUS, status);
         check("divide_miss_mask", reached && divide_mask_cycles == 512,
               $sformatf("full search after %0d cycles of masked relock", divide_mask_cycles));

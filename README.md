@@ -1,6 +1,6 @@
 # nukcoreclock
 
-nukcoreclock is a 2.0 to 4.0 GHz hybrid ring PLL for the core clock spine of a many-core accelerator, on ASAP7 at 0.70 V ±5 % from -40 to 125 °C. A 250 MHz reference is multiplied by an even ratio N = 2M (M = 4 to 8). The loop is a hybrid: a tri-state PFD drives a proportional charge pump into a resistor returned to a bias voltage, and a bang-bang detector steps a digital integral accumulator whose binary-weighted current DAC replaces the loop-filter capacitor. It is a pre-layout design on the kit's predictive models, simulated as hand-written SPICE with estimated wire loads.
+nukcoreclock is a 2.0 to 4.0 GHz hybrid ring PLL for the core clock spine of a many-core accelerator, on ASAP7 at 0.70 V ±5 % from -40 to 125 °C. A 250 MHz reference is multiplied by an even ratio N = 2M (M = 4 to 8). The loop is a hybrid: a tri-state PFD drives a proportional charge pump into a resistor returned to a bias voltage, and a bang-bang detector steps a digital integral accumulator whose current DAC (a binary-weighted coarse part and a fine segment of eight equal units, the only part that moves in lock) replaces the loop-filter capacitor. It is a pre-layout design on the kit's predictive models, simulated as hand-written SPICE with estimated wire loads.
 
 ## 1. Block diagram
 
@@ -15,7 +15,7 @@ The blocks are connected as shown below. Every analog block is one subcircuit in
                   | dn             | vprop   ^  ^                       | delta-sigma, lock |
                   +----------------|---------+  fb                      +---------+---------+
    +------+   nbias, pbias         v                                      code[10:0], band[3:0],
-   | bias |-------------------->+------+<---- idac <---------------------- icp[4:0], m[2:0], en
+   | bias |-------------------->+------+<---- idac <---------------------- fine[7:0], icp[4:0], m[2:0], en
    |      |-- nring, vbp ------>| ring |<---- band[3:0]
    +------+                     +------+--> outbuf (en) --> clk_out, 150 fF spine
                                    | osc
@@ -50,7 +50,7 @@ The loop, ring, model and logic figures come from one whole CI run of commit 25a
 | Reset test (no unknown output) | 0 | | | Icarus reset test | met |
 | Jitter, duty cycle, flow slack and violations | | | | benches not built | open |
 
-2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path and divcnt's output cells on transistors with the whole logic co-simulated in Verilator (started from its override registers), and replaces the ring with its output buffer, div2, divcnt's counter and the 29 control drivers by stand-ins fitted at the corner. It starts in the finest gear, with the trimmed pump code, 100 ps from lock, at the DAC level that three open-loop balance runs measure at the corner: the pump working into its own resistor with fb at the detector's flip skew, and the DAC's step at the code itself. It runs 80 reference cycles at tt, 48 at ss and 20 at ff, where the present stand-in ring keeps it from the balance and ff needs half the step limit. `locked` needs one fb edge a reference edge, the offset within ±1 ps of its mean over the last 16 cycles and both BBPD signs in those cycles, and the logic's lock flag is printed with the cycle on which it rose. The transistor run starts every block on transistors 100 ps from lock and runs ten reference cycles, at tt only in CI. Its free run is at its own preset code, where the ring on transistors runs within half a step of 4.0 GHz, and it takes the pump's move from the balance runs and places its reference for the drift of its code before the pump comes on. The model then runs the same 100 ps step from its own rest with the corner's parameters. The offsets of each run over cycles 1 to 9 after the step are fitted as r + A·a^k, with the loop's response to the DAC codes of each cycle removed, so the rest r is a fitted term of each run, and `model_error_pct` compares the two decay rates 1 - a as a share of the transistors' own. The static phase error is printed only from a settling run that has locked, and a note says why otherwise. The design of the runs, the hand runs and the failures met are in `doc/notes/loop.md`.
+2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path and divcnt's output cells on transistors with the whole logic co-simulated in Verilator (started from its override registers), and replaces the ring with its output buffer, div2, divcnt's counter and the 37 control drivers by stand-ins fitted at the corner. It starts in the finest gear, with the trimmed pump code, 100 ps from lock, at the DAC level that three open-loop balance runs measure at the corner: the pump working into its own resistor with fb at the detector's flip skew, and the DAC's step at the code itself. It runs 80 reference cycles at tt, 48 at ss and 20 at ff, where the present stand-in ring keeps it from the balance and ff needs half the step limit. `locked` needs one fb edge a reference edge, the offset within ±1 ps of its mean over the last 16 cycles and both BBPD signs in those cycles, and the logic's lock flag is printed with the cycle on which it rose. The transistor run starts every block on transistors 100 ps from lock and runs ten reference cycles, at tt only in CI. Its free run is at its own preset code, where the ring on transistors runs within half a step of 4.0 GHz, and it takes the pump's move from the balance runs and places its reference for the drift of its code before the pump comes on. The model then runs the same 100 ps step from its own rest with the corner's parameters. The offsets of each run over cycles 1 to 9 after the step are fitted as r + A·a^k, with the loop's response to the DAC codes of each cycle removed, so the rest r is a fitted term of each run, and `model_error_pct` compares the two decay rates 1 - a as a share of the transistors' own. The static phase error is printed only from a settling run that has locked, and a note says why otherwise. The design of the runs, the hand runs and the failures met are in `doc/notes/loop.md`.
 
 The loop figures of the CI run are listed below.
 
@@ -79,14 +79,16 @@ At tt the settling run reached the BBPD's balance (offset -2.61 ps against the d
 
 | Block | Figure at tt |
 |---|---|
-| bias | 202 uA in the nring mirror, vbp 0.350 V, 249 uW |
-| cp | 40.0 uA at code 10, 0.76 % over vbp +-0.15 V (2.57 % at ss, 0.665 V) |
+| bias | 242 uA in the ring's 20-fin test mirror (266 uA in its branch, 188.9 uA at ss, 305 uA at ff), +361 ppm/K over -40 to 125 °C (+189 at ss, +479 at ff), vbp 0.350 V, start 38.1 ns, 325 uW (over the plan's 0.25 mW) |
+| cp | 39.7 uA at code 10, 0.85 % over vbp +-0.15 V (2.91 % at ss); vprop's drift with the pump disabled over the band search at most 7.7 MHz of ring frequency at any corner |
 | pfd | reset pulse 110 ps, fb to dn 81 ps |
-| ring and idac | Kp 2.0 GHz/V, band step 237 to 265 MHz, DAC LSB 0.33 MHz |
-| ring proportional path | pole 2.41 GHz (2.11 at ss, 2.67 at ff), 0.984 of the DC gain within one reference cycle (0.975 to 0.985 over the corners), forced trim swing 100 mV (147 mV at ss), ring step bench |
-| div2, divcnt | divide right up to 8 GHz, fb duty 49.2 to 49.9 % |
-| outbuf | duty 50.3 % into 150 fF, 359 uW, shortest pulse at the enable edges 124 ps |
-| logic | unit testbench 163 passed, 0 failed (Icarus and Verilator); 545 flip-flops and 9117 cells in generic Yosys synthesis |
+| ring and idac | Kp 2.03 GHz/V, band step 265 to 285 MHz, DAC LSB 0.39 MHz (0.26 at ss, 0.52 at ff), 4.0 GHz at band 9, code 711 (model bench at tt); -148 ppm/K at the lock code over -40 to 125 °C (-246 at ss, +12 at ff, ring temperature deck) |
+| idac | LSB 16.7 nA, fine units 0.939 of the binary LSB, worst fine step 0.772 LSB from nominal over 30 named seeds (1.088 at ff), DAC bench |
+| div2, divcnt | divide right from 0.8 to 9.3 GHz at tt and ff and to 7.0 GHz at ss, fb duty 48.1 to 49.9 % |
+| outbuf | duty 50.27 % into 150 fF, 360 uW, shortest pulse at the enable edges 124.3 ps, no pulse at clk_out from power-on with en low |
+| logic | unit testbench 178 passed, 0 failed (Icarus and Verilator); 564 flip-flops and 9236 cells in generic Yosys synthesis |
+
+The block figures above come from hand runs of each block's bench on 21 December 2026 on the second cut (Section 2.6), except the ring's, which come from the model bench at tt of that day. The loop's own figures come from the CI run.
 
 `make plots` draws the PNGs in `doc/` from the folder of one whole signoff run, and each title names the run. The present ones come from the CI run above: the tuning curves in `doc/ring_tuning_tt.png` (ring bench at tt, schematic), the lock transient of the settling run at tt in `doc/lock_transient_tt.png` (schematic with the stand-in ring and dividers), and a start from reset release through band search, trim, approximation and lock at N = 16 at tt in `doc/model_start_tt.png` (model, on the parameters that run characterised).
 
@@ -123,6 +125,23 @@ The runs of the third and fourth forms are listed below, all in the finest gear 
 | ff1 | third | 1195 + 432/1024 | -42.48 ps (flip -1.45 ps) | 5.72 ps | early = 1 only | not risen | 3533 s (1.25 ps step) |
 
 The fourth form reaches the BBPD's balance at tt. At ss it comes within 1.1 ps of the flip with both signs, but its offset steps by about 1.3 ps from cycle to cycle, over the ±1 ps criterion. At ff the stand-in ring (XSPICE's `d_osc`) gives single periods 4 to 8 ps short about once a reference cycle at the 1.25 ps step limit, which holds the loop about 40 ps early. A stand-in that integrates the ring's phase on a capacitor fixed that in a test deck but ran more than five times slower in the loop and stalled, so it was not kept (`doc/notes/loop.md`, Section 5).
+
+2.6. The second cut of the blocks. Every device in `circuits/` is now drawable: every gate is 20 nm long, and a device that was longer became a series stack of 20 nm gates on one gate net (or a single 20 nm gate where the length was not needed, with the reason beside it). The transistor counts of the blocks, all of which the transistor loop run simulates, are listed below.
+
+| Block | First cut | Second cut | Change |
+|---|---|---|---|
+| bias | 40 | 78 | threshold-referenced branch mixed into nring, stacks |
+| ring | 163 | 339 | mirror gates on the filtered nring, power-down in the drains, 16-instance stacked ratio mirrors, slvt starvers |
+| idac | 95 | 191 | fine segment of eight equal units, stacks |
+| cp | 99 | 126 | stacks |
+| outbuf (with its kit cells) | 90 | 116 | synchroniser cleared while en is low |
+| control drivers (29 and 37 BUFx2) | 174 | 222 | eight drivers for the fine units |
+
+The ring's current is nearly flat in temperature, so the ring moves less than 600 ppm/K at its lock code at every corner and the model bench's 165 K ramp holds lock. Because the specification's corners pair the slow process with heat and the fast one with cold, the flat current no longer offsets the process, and the ring's band step grows from about 190 MHz at ss to 375 MHz at ff, with the DAC LSB from 0.26 to 0.52 MHz. The logic's approximation therefore starts with a first step of 16 M LSB, which reaches its target with the LSB 1.5 times the reset field's value, and the divide mask grew to 512 cycles for the raises that stop at their ceiling at ss (logic note, Section 7). In lock the delta-sigma moves only the eight fine units, each of one LSB, and the logic re-centres them (coarse code and count together) when the count would leave 0 to 8, so the binary part's carries are met only on a re-centre. The DAC bench runs the 30 named seeds at every corner and prints the worst fine step as the project's own row `dac_fine_step` (at most 2 LSB).
+
+The output's duty under mismatch still misses. The buffer bench runs the ring at 4.0 GHz into outbuf and the spine under 30 named seeds at every corner, starting each seed from the nominal ring's node voltages, and three attempts are recorded (buffer note). On the first cut's ring, with ratio mirrors of 8 instances, 10, 8 and 12 seeds of 30 fell outside 47 to 53 % at tt, ss and ff. With the second cut's 16-instance ratio mirrors the standard deviation fell from 3.7 to 2.1 % at tt and 7, 6 and 7 seeds stay outside (worst 55.4, 54.7 and 56.3 %). Mismatch of one device group at a time puts half of the variance on the ring's single-instance core inverters and most of the rest on the starvers (ring note). A self-biased outbuf input stage that slices the ring node at its mean met the row at every corner (standard deviation 0.7 to 1.0 %, no seed outside), but the ring bench's operating point failed with it, so it is not in the netlist.
+
+Each block's shortest bench was also run once at the crossings that the specification's ranges allow (slow and cold, fast and hot at 0.665 V, and the passives against the transistors). Every block met its figures there, and the ring's reach at 0.665 V and -40 °C is kept as two rows of the project's own configuration (`ring_cold_reach`, `ring_cold_margin`), printed by the ring bench at every corner. The results are in `doc/crossings.rst`.
 
 ## 3. Tools
 

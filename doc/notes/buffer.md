@@ -10,11 +10,11 @@ The bench runs in the following steps at each corner:
 
 1. The bias's operating point gives nring and vbp, and the bench stops if the bias has not started.
 2. The nominal ring (no mismatch) starts from zero with the supply ramped over 50 ps and vprop preset to vbp, and runs 3 ns. The frequency of osc is measured from 1 ns on. Secant steps on the ideal current, starting from 0 and 40 µA, stop within 0.2 % of 4.0 GHz (at most seven runs).
-3. The nominal ring runs 8 ns at that current, which settles outbuf's self-bias, keeping only its last 5 ps, and the node voltages of its last point are written as `.ic` lines (1419 nodes at tt). Every later run starts from that state.
+3. The nominal ring runs 3 ns at that current, keeping only its last 5 ps, and the node voltages of its last point are written as `.ic` lines (1419 nodes at tt). Every later run starts from that state.
 4. The nominal netlist runs from that state exactly as a seed's final run does (step 6), and gives `duty_nominal_pct`.
 5. Each seed `buf_s00` to `buf_s29` (generator seeds 0 to 29) gives every transistor of the ring and of outbuf, the transistors inside outbuf's kit cells included, its own delvtrand from `numpy.random.default_rng(seed)` with a sigma of 20 mV, in netlist order. Each kit cell instance of outbuf gets a private copy of its cell for this. div2 and the bias get no mismatch, and neither do the resistors and capacitors.
-6. A seed first runs 0.9 ns at the nominal current, and the period of osc after 0.2 ns gives its frequency. The nominal frequency curve, scaled by that frequency, gives the current for 4.0 GHz, and the seed then runs 3.7 ns at that current. When that run misses 4.0 GHz by more than 2 %, a secant step sets the current again (at most three runs), as the loop would hold the seed's ring at the target.
-7. The duty is measured at clk_out at half the supply over every whole period after the first 2.4 ns, at least four and usually five, by `nukmeasure/duty.py`. The 2.4 ns let outbuf's self-bias follow the seed's offsets (Section 2.3).
+6. A seed first runs 0.9 ns at the nominal current, and the period of osc after 0.2 ns gives its frequency. The nominal frequency curve, scaled by that frequency, gives the current for 4.0 GHz, and the seed then runs 1.7 ns at that current. When that run misses 4.0 GHz by more than 2 %, a secant step sets the current again (at most three runs), as the loop would hold the seed's ring at the target.
+7. The duty is measured at clk_out at half the supply over every whole period after the first 0.4 ns, at least four and usually five, by `nukmeasure/duty.py`. The self-biased stage of the third attempt needed 8 ns in step 3 and 2.4 ns of settling here (Section 2.2); the plain stage of the netlist needs neither.
 
 With `--devices PATTERN` the same offsets are drawn, but only the transistors whose instance names match the regular expression keep theirs, so a device group's share of a seed can be measured (ring note, Section 11). `--first` sets the first seed.
 
@@ -96,7 +96,7 @@ The same bench with 20 PMOS fins in the input stage instead of 18 (every fourth 
 
 The self-bias follows a seed's offsets with a time constant of 0.44 to 0.84 ns (a fit to the first eight periods of each seed in the runs with 20 PMOS fins), so each seed's last run settles 2.4 ns before its window. In those runs the duty of the window's first four periods and of its last two differed by at most 0.028 % at tt, 0.049 % at ss and 0.009 % at ff, always towards the seed's own settled value. A seed therefore reads at most a few hundredths of a percent closer to the nominal duty than its settled value. The window of 1.3 ns (four or five periods) gives the same duty as the earlier 2.5 ns within 0.005 %, checked on the waveforms of the device-group runs (ring note, Section 11).
 
-The bench took 454 to 610 s of CPU a corner in the runs of Section 2.1, over the aim of 6 minutes (the second attempt took 433 s at tt). The shorter window and the probe of 0.9 ns instead of 1.2 ns save about 1.6 ns a seed, but the 2.4 ns of settling and the 8 ns state run cost more. Starting each seed's last run from the end state of its probe, whose bias has already moved towards the seed's, is the next saving to try.
+The bench took 454 to 610 s of CPU a corner in the runs of Section 2.1, over the aim of 6 minutes (the second attempt took 433 s at tt), because of the 2.4 ns of settling and the 8 ns state run that the self-bias needed. With the plain stage the state run went back to 3 ns and the settling to 0.4 ns, keeping the shorter window and probe. On that bench `signoff sim signoff/nukcoreclock.toml buffer --corner ff` (22 December 2026, schematic) took 335 s of CPU and gave a mean, standard deviation and worst seed of 51.32, 2.31 and 56.31 % with 7 seeds outside, the figures of the longer run of Section 2.1 at ff. The CI run's figures and CPU are in the README.
 
 ### 2.3 Earlier attempts
 

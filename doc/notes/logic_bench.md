@@ -21,7 +21,7 @@ The cases are listed below. N is the divide ratio (N = 2M), and the target is N 
 | Fast fb (R2) | gray_counter_4g0_n8, lock_twice_target_n8, frequency_twice_target_n8 | ring table scaled so that band 8 runs at 4.0 GHz with N = 8 | 63 to 65 fb edges in the first 32-cycle window, lock within 3 µs at the right output count |
 | Trim at corner gains (R5) | trim_ss_nN, trim_ff_nN, lock_ss_nN, lock_ff_nN | Kp × 0.7 with R and C × 1.2 (ss), Kp × 1.35 with R and C × 0.8 (ff), at N = 8 and 16 | crossover within ±25 % of 4 MHz, lock within 3 µs |
 | Calibration errors | calibration_error_state, calibration_error_outputs, trim_error_state, trim_error_outputs | ring table × 0.6 (no band reaches 4.0 GHz), and Kp × 0.1 (trim code above 31) | FAILED within 3 µs with the error bit in STATUS, then 2 µs with lock, en and cp_en low and no clk_out edge |
-| Targets out of reach | reach_072_n16_state, reach_072_n16_outputs, reach_top_n16_state, reach_top_n16_outputs, reach_bottom_n8_state, reach_bottom_n8_outputs | ring table × 0.72 at N = 16, ring table scaled so that band 15 at code 2047 runs 1 % below 4.0 GHz (N = 16), and so that band 0 at code 0 runs 1 % above 2.0 GHz (N = 8) | FAILED within 40 µs of the start with the error bit in STATUS, then 2 µs with lock, en and cp_en low and no clk_out edge |
+| Targets out of reach | reach_098_n16_state, reach_098_n16_outputs, reach_top_n16_state, reach_top_n16_outputs, reach_bottom_n8_state, reach_bottom_n8_outputs | ring table scaled so that band 15 at code 2047 runs 2 % below 4.0 GHz (N = 16), ring table scaled so that band 15 at code 2047 runs 1 % below 4.0 GHz (N = 16), and so that band 0 at code 0 runs 1 % above 2.0 GHz (N = 8) | FAILED within 40 µs of the start with the error bit in STATUS, then 2 µs with lock, en and cp_en low and no clk_out edge |
 | Flag held | lock_quiet_n16, frequency_quiet_n16, flag_held_n16, fine_hold_n16, lock_quiet_n8, frequency_quiet_n8, flag_held_n8, fine_hold_n8 | full start at N = 16 and at N = 8 without the ring jitter | lock within 3 µs with the right output count, then the lock flag high and the state LOCKED in every cycle for 10 µs (2500 cycles), and the coarse code moved exactly on the cycles that needed a re-centre |
 | Divide change (S6) | divide_same_ratio, divide_relock_n12, lock_divide_n12, divide_miss_mask, divide_miss_lost, lock_divide_miss_n8 | DIVIDE written with the present ratio in lock at N = 16, N = 16 to 12 from lock, and N = 16 to 8 with bands 0 to 7 running 20 % slower than the prediction takes them | the same-ratio write leaves lock, en and LOCKED set in every cycle and 255 to 257 clk_out edges in each of 16 windows of 16 cycles, relock without a search and with en high throughout, or a full search after exactly 384 masked cycles with the lost bit set and en low, then lock at the new N |
 | Slips (R6, S4) | single_slip_no_loss, slip_flags_loss, lock_relock_after_slip, relock_enable_low, register_status_clear | one missed reference edge, and from a new lock four missed reference edges, automatic relock on | no loss after one edge, loss and a new search after four, en low in every search and trim cycle of the relock, lock again, lost bit cleared by writing 1 |
@@ -141,3 +141,7 @@ The items below were met while building the bench, with their cause and fix.
 | Every trim check failed on Verilator and passed on Icarus | a monitor on the falling ref_clk edge took the pump code on entering LOCKED, and the check ran on the same edge, before the monitor on Verilator and after it on Icarus | the check task waits for LOCKED and reads the pump code itself |
 | fine_drift failed on Verilator and passed on Icarus with one re-centre for a drift of 10 LSB | the count starts anywhere in 0 to 8, so the first re-centre can need up to 9 LSB and the second 5 more, and the two simulators started the drift with counts 4 and 3 | the drift is 16 LSB over 96 µs, which needs at least two re-centres from any start |
 | Check details missing from the Icarus log | Icarus passes an empty string to a task when the argument is chosen by `?:` | the detail is chosen with if and else |
+
+## Failures met on the second cut
+
+The CI run of commit 3cb34e3 failed four checks of this bench, two cases on both simulators, because the cases still carried figures of the first cut. The ring table × 0.72 of the first `reach` case had put band 15 at code 2047 at 3.92 GHz, but on the regenerated typical parameters it reaches 4.39 GHz, so the loop locked in band 14 where the case expected FAILED. The case now scales the table so that the top of band 15 runs 2 % below 4.0 GHz, whatever table the parameters carry (`reach_098_n16`). The `divide_miss` case waited 2000 ns for the full search, shorter than the divide mask of 512 cycles (2048 ns), so it read the state inside the mask; it now waits 3000 ns. Both were rerun with `benches/logic.py` (22 December 2026, failures 0 on Icarus and Verilator, 131.6 s of CPU).

@@ -35,30 +35,7 @@ The ring adds 176 transistors to every deck that holds it, which is about 15 % m
 
 ## 2. Integral DAC
 
-The DAC below is the first cut's, which its own second cut replaces (its own note). Its 40 nm devices now mirror a ring diode of stacked 20 nm gates, so the committed pair runs the DAC at about 1.6 times its design weight against a band unit (Section 4).
-
-The DAC has 11 binary-weighted bits in three segments. Each segment has its own gate, made by an NMOS diode that receives 20 µA from a PMOS reference, which in turn is mirrored from nring (2 units, 20 µA). The segments are listed below.
-
-| Bits | Unit | Units per bit (MSB first) | Unit current | Diode |
-|---|---|---|---|---|
-| code10..code7 | upper | 8, 4, 2, 1 | 1.538 µA (125.6 LSB) | 13 × 1 fin |
-| code6..code3 | middle | 8, 4, 2, 1 | 96.2 nA (7.85 LSB) | 4 × 52 fins |
-| code2..code0 | lower | 4, 2, 1 | 12.25 nA (1 LSB) | 4 × 408 fins |
-
-Every unit is one nmos_lvt instance of 1 fin at L = 40 nm, switched by one NMOS per bit whose gate is the code bit. The upper and middle units are 1.9 % below their binary weight, so that the carries of code7 and code3 step slightly low, and mismatch tends to give overlap rather than a gap. Bits code6 to code0 use rvt switches (L = 40 nm), which leak about 0.01 LSB at ss and 125 °C against about 0.2 LSB for a minimum lvt switch.
-
-The DC transfer was checked at tt with iout held at 0.40 V and nring from an ideal 200 µA diode. The results are listed below. The LSB comes out above the 12.25 nA of the diode ratio because the outputs sit at a higher drain voltage than their diodes.
-
-| Figure | Value |
-|---|---|
-| current at code 0 (leakage) | 1.0 nA |
-| LSB, codes 0 to 8 | 14.1 nA, 0.33 MHz of ring frequency at band 0, 0.31 MHz at band 15 |
-| step at the code7 carry (127 to 128) | -80 nA (-5.7 LSB) |
-| step at the major carry (1023 to 1024) | -99 nA (-7.0 LSB) |
-| full scale (code 2047) | 25.5 µA, 2.55 band units |
-
-
-The units run near weak inversion (about 1.5 µA a fin in the upper segment), where gm/Id is about 25 V⁻¹ and 20 mV of threshold offset changes a unit's current by about 50 %. The major carry (1023 to 1024) therefore has an estimated standard deviation near 2 upper units (about 240 LSB, 75 MHz) under mismatch. This is a hand estimate, and no mismatch run of the DAC was made. The loop must tolerate such a step near mid code, which stays within the proportional path's reach of about ±200 MHz.
+The DAC has its own note (idac note). Its second cut has an 11-bit binary coarse part and a fine segment of eight equal units of one LSB, mirrored from nring, and only the fine units move in lock. Into the ring its LSB is 0.39 MHz at tt, 0.26 MHz at ss and 0.52 MHz at ff (model bench, hand runs of 21 December 2026, schematic). The ring figures of Sections 4 and 7 that name the first cut's DAC were made before the DAC's second cut, which ran its units at about 1.6 times their weight on the stacked ring diode; the ring bench of CI runs on the second cut of both.
 
 ## 3. Ports
 
