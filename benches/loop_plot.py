@@ -6,7 +6,7 @@
 
 Generates the lock transient PNG in doc/ from the wave.dat that benches/loop.py
 leaves in a run's main folder: the fb-to-ref offset of every reference cycle,
-vprop, and the DAC code read back from the code pins.
+vprop, and the DAC's nominal value read back from the code and fine pins.
 
     python3 benches/loop_plot.py build/loop/tt/settling/main/wave.dat doc/lock_transient_tt.png --title "..."
 """
@@ -26,7 +26,9 @@ def series(wave, vdd):
     ref = edges.rising_edges(wave.time, wave["v(refb)"], vdd / 2)
     fb = edges.rising_edges(wave.time, wave["v(fb)"], vdd / 2)
     times, counts, offsets = edges.pair_edges(ref, fb, ref[0], wave.time[-1])
+    # nominal DAC value: the coarse code plus the fine units that are on
     code = sum(2 ** index * (wave[f"v(code{index})"] > vdd / 2) for index in range(11))
+    code = code + sum(wave[f"v(fine{index})"] > vdd / 2 for index in range(8))
     return times, offsets, counts, code
 
 
@@ -57,7 +59,7 @@ def main():
     # the logic drives code 0 at the first time point, before its outputs reach the presets
     shown = wave.time > 1e-9
     axes[2].plot(wave.time[shown] * 1e9, code[shown], linewidth=0.6)
-    axes[2].set_ylabel("DAC code")
+    axes[2].set_ylabel("DAC value (code + units)")
     axes[2].set_xlabel("time (ns)")
     for axis in axes:
         axis.grid(True, linewidth=0.3)

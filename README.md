@@ -94,7 +94,7 @@ At tt the settling run stopped at the 2.5 ps step and reran at 1.25 ps. It settl
 
 The block figures above come from hand runs of each block's bench on 21 December 2026 on the second cut (Section 2.6), except the ring's, which come from the model bench at tt of that day. The loop's own figures come from the CI run.
 
-`make plots` draws the PNGs in `doc/` from the folder of one whole signoff run, and each title names the run. The present ones come from the CI run above: the tuning curves in `doc/ring_tuning_tt.png` (ring bench at tt, schematic), the lock transient of the settling run at tt in `doc/lock_transient_tt.png` (schematic with the stand-in ring and dividers), and a start from reset release through band search, trim, approximation and lock at N = 16 at tt in `doc/model_start_tt.png` (model, on the parameters that run characterised).
+`make plots` draws the PNGs in `doc/` from the folder of one whole signoff run, and each title names the run. The present ones come from the CI run of commit 3cb34e3 on the second cut (the lock transient's DAC panel shows the coarse code plus the fine units): the tuning curves in `doc/ring_tuning_tt.png` (ring bench at tt, schematic), the lock transient of the settling run at tt in `doc/lock_transient_tt.png` (schematic with the stand-in ring and dividers), and a start from reset release through band search, trim, approximation and lock at N = 16 at tt in `doc/model_start_tt.png` (model, on the parameters that run characterised).
 
 2.4. CI time. The CI run of commit 3cb34e3 on the second cut took 3496 s (58 minutes) of wall time on this 8-core machine and 14447 s (241 minutes) of CPU summed over everything that `.ci/run` ran, over both the 45 minutes of wall time and the 237 minutes of the CI run of commit 25ac42c on the first cut (2510 s of wall time). Its settling run at tt stopped with a time step too small at 24.28 ns at the 2.5 ps limit, at a reference edge where fine unit 4 switched off as the stand-in ring's edge fell (a hand rerun of the same deck gave the same stop), and the bench's retry at 1.25 ps costs about twice the CPU of that run; the cause inside the step was not found. The benches of that run are listed below with the CI run of commit 25ac42c beside them.
 
