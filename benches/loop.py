@@ -26,7 +26,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from nukmeasure import behavioural_fit, edges, modelparams, rows, spicerun  # noqa: E402
+from nukmeasure import behavioural_fit, edges, modelparams, rows, segment, spicerun  # noqa: E402
+from nukmeasure.segment import FINE_UNITS  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "pfd", "cp", "bbpd", "idac", "ring", "div2", "divcnt", "outbuf"]
@@ -55,8 +56,6 @@ TRANSISTOR_PHASE_ERROR  = 100e-12
 TRANSISTOR_CORNERS      = ("tt",)
 PRESET_GEAR             = 16        # finest gear, where the integral path sits after acquisition
 FRACTION_BITS           = 10
-FINE_UNITS              = 8
-FINE_CENTRE             = 4         # count of fine units that the logic holds outside lock
 R_PROP                  = 5e3       # pump resistor to vbp, times rscale
 MODEL_STEP_AT           = 0.6e-6
 BALANCE_REF_DELAY       = 2e-9
@@ -140,17 +139,11 @@ LOGIC_OUTPUTS = (f"{bits('fine', FINE_UNITS)} {bits('code', 11)} {bits('band', 4
 
 
 def split_code(code, coarse=None):
-    """Coarse code and count of fine units of a nominal DAC value.
-
-    Without coarse the split is the logic's outside lock and after reset: the count at 4,
-    or the whole value below code 4. With coarse the count carries the rest, as in lock.
-    """
-    if coarse is None:
-        coarse = max(code - FINE_CENTRE, 0)
-    count = code - coarse
-    if not 0 <= count <= FINE_UNITS:
-        sys.exit(f"loop: code {code} needs {count} fine units over coarse code {coarse}")
-    return coarse, count
+    """Coarse code and count of fine units of a nominal DAC value (nukmeasure.segment)."""
+    try:
+        return segment.split_code(code, coarse)
+    except ValueError as error:
+        sys.exit(f"loop: {error}")
 
 
 def output_levels(band, code, icp, coarse=None):

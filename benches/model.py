@@ -28,7 +28,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import bbpd_offset  # noqa: E402
 import loop  # noqa: E402
-from nukmeasure import edgephase, edges, modelparams, spicerun, stepfit  # noqa: E402
+from nukmeasure import edgephase, edges, modelparams, segment, spicerun, stepfit  # noqa: E402
+from nukmeasure.segment import FINE_UNITS  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -36,8 +37,6 @@ TARGET_HZ = 4.0e9
 BANDS = modelparams.BANDS
 CODES = modelparams.CODES
 CODE_BITS = 11
-FINE_UNITS = 8
-FINE_CENTRE = 4
 BAND_BITS = 4
 EDGE = 20e-12
 PROCESSES = 2
@@ -126,13 +125,9 @@ def bit_sources(windows, prefix, count, field):
 
 
 def split_code(code):
-    """Coarse code and fine units of a nominal DAC value, as the logic drives them outside lock.
-
-    The count is held at 4 and the coarse code carries the rest, so near code 0 the count
-    takes what the coarse code cannot. Returns (coarse code, thermometer of the units).
-    """
-    coarse = max(code - FINE_CENTRE, 0)
-    return coarse, (1 << (code - coarse)) - 1
+    """(coarse code, thermometer of the fine units) of a nominal DAC value outside lock."""
+    coarse, count = segment.split_code(code)
+    return coarse, segment.thermometer(count)
 
 
 def oscillator_deck(header, setup, windows, stop, max_step, counter=False, vprop_source="0", m_value=8,

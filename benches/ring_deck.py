@@ -14,11 +14,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from nukmeasure.segment import FINE_UNITS, split_code, thermometer  # noqa: E402
 BANDS = 16
 CODES = (2047, 0)
 KP_BAND, KP_CODE = 8, 1024
 KP_STEP = 0.05
-FINE_UNITS, FINE_HELD = 8, 4
 COLD_BANDS = range(BANDS - 1, 2, -1)
 COLD_TEMP, COLD_VDD = -40, 0.665
 
@@ -26,12 +27,6 @@ START = 1.0e-9                 # the ring starts from its operating point
 SETTLE = 0.3e-9                # after a band or code step
 EDGE = 20e-12
 MAX_STEP = 4e-12
-
-
-def dac_split(code):
-    """(coarse code, fine count) of a nominal DAC value, as the logic drives it outside lock."""
-    count = min(code, FINE_HELD)
-    return code - count, count
 
 
 def low_estimate(band, code):
@@ -234,8 +229,9 @@ def deck(slow=1.0):
     out.extend(bit_lines([(n, b, c, s, e) for n, b, c, s, e in windows], "band", 4, 1))
     w("* The codes are nominal DAC values: the coarse code and the fine units' count")
     w("* that the logic drives outside lock.")
-    out.extend(bit_lines([(n, b, dac_split(c)[0], s, e) for n, b, c, s, e in windows], "code", 11, 2))
-    out.extend(bit_lines([(n, b, (1 << dac_split(c)[1]) - 1, s, e) for n, b, c, s, e in windows], "fine", FINE_UNITS, 2))
+    out.extend(bit_lines([(n, b, split_code(c)[0], s, e) for n, b, c, s, e in windows], "code", 11, 2))
+    out.extend(bit_lines([(n, b, thermometer(split_code(c)[1]), s, e) for n, b, c, s, e in windows], "fine",
+                         FINE_UNITS, 2))
     w("")
     w("* ----------------------------------------------------------------------------")
     w("* runs and figures")
@@ -260,7 +256,7 @@ def self_test():
     shape = unit_pwl(windows, level).split()
     assert len(shape) == 10 and shape[:2] == ["0", "1"] and shape[-1] == "1", "band3 falls at band 7, rises for Kp"
     assert abs(float(shape[2]) - (windows[16][3] - SETTLE)) < 1e-12, "band3 steps at band 7's window"
-    assert [dac_split(code) for code in (0, 3, 1024, 2047)] == [(0, 0), (0, 3), (1020, 4), (2043, 4)], "DAC split"
+    assert [split_code(code) for code in (0, 3, 1024, 2047)] == [(0, 0), (0, 3), (1020, 4), (2043, 4)], "DAC split"
     text = deck()
     assert text.count("f_b") >= 64 and "cold_margin_mhz" in text and "kp_ghz_per_v" in text
     print("ring_deck: self-test passed")
