@@ -133,3 +133,4 @@ The loop still locks at tt with the fine segment, at the same offset from the de
 13. The stand-in dividers see the ring stand-in's edges through an `adc_bridge`, which places each edge on the next time step after its crossing, so fb moved in steps of up to 1.7 ps at a 2.5 ps limit (the offsets of the earlier form's run at tt took values such as -7.25, -7.93 and -8.90 ps, and the delay from the ring's edge to fb varied from 40.9 to 43.4 ps). Fix: the ring and div2 stand-ins drive their outputs with 1 ps ramps, the bridge's shortest, so each crossing falls within 0.5 ps of a breakpoint. In run tt1 the delay from the ring's edge to fb then stayed within 35.64 to 35.99 ps over the last 60 cycles.
 14. XSPICE's `d_osc` integrates its control with errors at fast steps of it: a 100 ps step of 0.4 GHz every 4 ns left it 0.45 ps a pulse behind the integral of its control in a test deck, and at ff (1.25 ps step limit) single periods came out 4 to 8 ps short about once a reference cycle, which held run ff1 about 42 ps early of the flip. The same error, smaller, is the likely cause of the 1.3 ps steps of the offset at ss. A stand-in that integrates the phase on a capacitor against a 4.0 GHz carrier, with the dividers dividing that phase, placed the feedback edges within 0.02 ps in a test deck, but in the loop its free runs took more than five times the CPU and stalled at 2.5 ps at tt and ff, and the cause was not found. The `d_osc` stand-in stays, and ff and the spread at ss are open.
 15. The first settling run with the fine segment was stopped by hand: the wrapper's output vector had grown to 38 bits, and the `vlnggen` shim reads output bits with an int shift, so the DAC saw a wrong coarse code in ngspice while the Verilog simulators passed (logic note, Section 7). Fix: the fine units have their own output vector, listed first in the deck, and rtl.mk checks the library's order.
+16. On the second cut the settling run at tt stopped with a time step too small at 24.28 ns at the 2.5 ps limit (CI run of commit 3cb34e3). The stop falls on a reference edge at which fine unit 4 switches off while the stand-in ring's edge falls, and a hand rerun of the same deck stopped at the same point. The bench's retry at 1.25 ps finished in 3085 s of CPU, ended 1.07 ps late of the detector's flip with late signs only, and so did not lock. A hand rerun of the deck with the stand-in control drivers' edge slowed from 5 to 20 ps ran past 24.28 ns to 32 ns without a stop, which points at the fine units' switching edge; that rerun was a test only, the cause inside the step was not found, and nothing was changed.
