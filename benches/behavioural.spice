@@ -15,11 +15,13 @@
 * in every Newton iteration.
 .model beh_adc     adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model beh_dac     dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
-* An adc_bridge sees a crossing only at the next time point, so the edges from the
-* ring to the counter are 1 ps ramps (the bridge's shortest), which end on a
-* breakpoint. With 10 ps ramps there the feedback edges moved by up to 2.5 ps from
-* cycle to cycle.
-.model beh_edge    dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1p t_fall=1p)
+* The oscillator stand-ins carry phase, not edges: the ring's node osc (and div2's
+* outputs) hold the ring's excess phase over the nominal 4.0 GHz in ring cycles, one
+* volt a cycle, and the counter's stand-in makes fb from the nominal plus excess
+* phase divided by N. No 4 GHz edge exists in a deck with these stand-ins.
+.param beh_f_nominal = 4e9
+* fb's edge from 10 to 90 % at the counter's stand-in
+.param beh_fb_edge = 10p
 .model beh_one     d_pullup
 .model beh_dff     d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model beh_inv     d_inverter(rise_delay=1e-12 fall_delay=1e-12)
@@ -102,7 +104,11 @@ Bsink   iout    vss  I = {fit_idac_c0} + v(code)/2047*({fit_idac_c2047} - {fit_i
 * ----------------------------------------------------------------------------
 * The summing node is held at the PMOS diode's drop below vdd, and the current
 * that the DAC draws from it moves the frequency along the fitted line of the
-* band. The control node is in GHz.
+* band. vprop moves it by Kp through the ring's measured pole. The control node
+* ctl is in GHz. Only the excess frequency, ctl less 4.0 GHz, is integrated, so
+* the phase node stays within a few cycles and its accuracy is set by vntol
+* (1 uV, 0.25 fs), not by reltol on a phase of thousands of cycles. XSPICE's
+* d_osc, which read ctl once a half period, is not used.
 .subckt ring vdd vss pd nring band3 band2 band1 band0 idac vprop osc
 Vsum    vdd     idac     {fit_vsum_drop}
 Bband   band    vss  V = (8*v(band3,vss) + 4*v(band2,vss) + 2*v(band1,vss) + v(band0,vss))/{vdd}
@@ -115,65 +121,58 @@ Bhigh   high    vss  V = pwl(v(band), 0, {fit_f_c2047_b0}, 1, {fit_f_c2047_b1}, 
 +                            7, {fit_f_c2047_b7}, 8, {fit_f_c2047_b8}, 9, {fit_f_c2047_b9}, 10, {fit_f_c2047_b10},
 +                            11, {fit_f_c2047_b11}, 12, {fit_f_c2047_b12}, 13, {fit_f_c2047_b13},
 +                            14, {fit_f_c2047_b14}, 15, {fit_f_c2047_b15})
+Bkp     kpin    vss  V = {fit_kp}*(v(vprop,vss) - {fit_vbp})
+Rkp     kpin    kp       1k                     $ with Ckp, the ring's pole on the proportional path
+Ckp     kp      vss      {1/(6.283185307179586*1e3*fit_kp_pole)}
 Bctl    ctl     vss  V = max(0.001, (1 - v(pd,vss)/{vdd})
 +                      * ( v(low) + (v(high) - v(low))*(i(Vsum) - {fit_idac_c0})/({fit_idac_c2047} - {fit_idac_c0})
-+                        + {fit_kp}*(v(vprop,vss) - {fit_vbp}) ))
-Aosc    ctl     osc_d    ring_osc
-Aout    [osc_d] [osc]    beh_edge
-* Flat below 1 MHz, then exactly 1 GHz per volt of ctl
-.model ring_osc d_osc(cntl_array=[-1 0.001 100] freq_array=[1e6 1e6 100e9] duty_cycle=0.5 init_phase=0
-+                     rise_delay=1e-12 fall_delay=1e-12)
++                        + v(kp) ))
+* 1 mA a GHz of excess into 1 pF: one volt a ring cycle
+Bexcess vss     phase I = (v(ctl) - {beh_f_nominal/1e9})*1e-3
+Cphase  phase   vss      1p
+Bosc    osc     vss  V = v(phase)
 .ends ring
 
 * ----------------------------------------------------------------------------
 * div2
 * ----------------------------------------------------------------------------
+* clk carries the ring stand-in's excess phase, which the counter's stand-in
+* divides by the whole N, so div2 passes it on.
 .subckt div2 vdd vss clk q qb
-Ain     [clk] [clk_d] beh_adc
-Adiv    clk_d q_d div2_half
-Ainv    q_d   qb_d beh_inv
-Aout    [q_d qb_d] [q qb] beh_edge
-.model div2_half d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+Bq      q       vss  V = v(clk,vss)
+Bqb     qb      vss  V = v(clk,vss)
 .ends div2
 
 * ----------------------------------------------------------------------------
 * divcnt
 * ----------------------------------------------------------------------------
-* One divider runs for each modulus and m[2:0] = M - 1 picks its output, so the
-* modulus follows the logic. fb is high for floor(M/2) input cycles.
+* clk carries the ring's excess phase in ring cycles. With m[2:0] = M - 1 and
+* N = 2M, u = (4.0 GHz * time + phase)/N counts fb periods; fb rises where u passes
+* a whole number and is high for floor(M/2) of div2's M cycles, the counter's duty.
+* The edge is a tanh of the distance to the crossing, 10 to 90 % in beh_fb_edge.
+* A change of M moves u at once, so these stand-ins serve runs at one modulus.
 .subckt divcnt vdd vss clk m2 m1 m0 fb
-Ain     [clk m2 m1 m0] [clk_d m2_d m1_d m0_d] beh_adc
-Adiv4   clk_d q4 divcnt_by4
-Adiv5   clk_d q5 divcnt_by5
-Adiv6   clk_d q6 divcnt_by6
-Adiv7   clk_d q7 divcnt_by7
-Adiv8   clk_d q8 divcnt_by8
-Apick4  [~m2_d m1_d m0_d q4]   s4 beh_and
-Apick5  [m2_d ~m1_d ~m0_d q5]  s5 beh_and
-Apick6  [m2_d ~m1_d m0_d q6]   s6 beh_and
-Apick7  [m2_d m1_d ~m0_d q7]   s7 beh_and
-Apick8  [m2_d m1_d m0_d q8]    s8 beh_and
-Aany    [s4 s5 s6 s7 s8] fb_d beh_or
-Aout    [fb_d] [fb_q] beh_dac
+Bmod    mod     vss  V = max(4, min(8, 1 + (4*v(m2,vss) + 2*v(m1,vss) + v(m0,vss))/{vdd}))
+Bduty   duty    vss  V = pwl(v(mod), 4, 0.5, 5, 0.4, 6, 0.5, 7, 0.428571428571, 8, 0.5)
+Bfbq    fb_q    vss  V = {vdd}/2*(1 + tanh(2.197/({beh_fb_edge}*6.283185307179586*sin(3.141592653589793*v(duty))
++                                        *{beh_f_nominal}/(2*v(mod)))
++                      * (cos(6.283185307179586*(({beh_f_nominal}*time + v(clk,vss))/(2*v(mod)) - v(duty)/2))
++                         - cos(3.141592653589793*v(duty)))))
 * The output stage stays on kit cells (an INVx1 for the retiming flip-flop's QN,
 * then divcnt's NAND2), so the detectors see the chip's own fb edge.
 Xfbff   vss vdd fb_q pn INVx1_ASAP7_75t_R
 Xfbout  vss vdd pn vdd fb NAND2x1_ASAP7_75t_R
 Cw_fb_q fb_q    vss      {0.15f*wscale}         $ local wire estimate
 Cw_pn   pn      vss      {0.15f*wscale}         $ local wire estimate
-.model divcnt_by4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-.model divcnt_by5 d_fdiv(div_factor=5 high_cycles=2 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-.model divcnt_by6 d_fdiv(div_factor=6 high_cycles=3 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-.model divcnt_by7 d_fdiv(div_factor=7 high_cycles=3 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-.model divcnt_by8 d_fdiv(div_factor=8 high_cycles=4 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 .ends divcnt
 
 * ----------------------------------------------------------------------------
 * outbuf
 * ----------------------------------------------------------------------------
+* With the ring's stand-in carrying phase there is no clock to buffer, so clk_out
+* is held low; a run with these stand-ins reads the loop at fb.
 .subckt outbuf vdd vss en in out
-Bdrive  drive   vss  V = v(en,vss)/{vdd}*v(in,vss)
-Rdrive  drive   out      {50*rscale}            $ about 16 ps edges into the 150 fF spine
+Rhold   out     vss      1k
 .ends outbuf
 
 * ----------------------------------------------------------------------------

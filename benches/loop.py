@@ -373,15 +373,23 @@ def free_run(folder, setup, initial, band, code, icp):
     """Free-running ring with the logic held in reset: (frequency, fb edges, reference path delay)."""
     vdd = setup[3]
     library = build_logic(folder, band, code, 0, icp)
+    # The ring's stand-in carries phase, not edges: its control node gives the frequency.
+    ring = "v(xcore.xring.ctl)" if setup[4] else "v(xcore.osc)"
     text = deck(setup, library, FREE_REF_DELAY, None, FREQUENCY_RUN,
-                ["v(refb)", "v(fb)", "v(xcore.osc)"], output_levels(band, code, icp), initial)
+                ["v(refb)", "v(fb)", ring], output_levels(band, code, icp), initial)
     wave = simulate(folder, text, 20)
     fb = edges.rising_edges(wave.time, wave["v(fb)"], vdd / 2)
-    osc = edges.rising_edges(wave.time, wave["v(xcore.osc)"], vdd / 2)
-    late = osc[osc > FREQUENCY_RUN - FREQUENCY_WINDOW]
-    if late.size < 16:
-        sys.exit(f"loop: the ring did not run at band {band} code {code} ({osc.size} ring edges) in {folder}")
-    frequency = (late.size - 1) / float(late[-1] - late[0])
+    if setup[4]:
+        try:
+            frequency = 1e9 * edges.window_mean(wave.time, wave[ring], FREQUENCY_RUN - FREQUENCY_WINDOW, wave.time[-1])
+        except edges.MeasureError as error:
+            sys.exit(f"loop: free run in {folder}: {error}")
+    else:
+        osc = edges.rising_edges(wave.time, wave[ring], vdd / 2)
+        late = osc[osc > FREQUENCY_RUN - FREQUENCY_WINDOW]
+        if late.size < 16:
+            sys.exit(f"loop: the ring did not run at band {band} code {code} ({osc.size} ring edges) in {folder}")
+        frequency = (late.size - 1) / float(late[-1] - late[0])
 
     # delay from the reference source's crossing to refb at the detectors
     # The buffer can give a spurious edge as it starts, so each source crossing is paired

@@ -9,6 +9,8 @@ deck of its own (mirror references and the DAC at codes 0 and 2047), and writes
 benches/behavioural_fit_tt.spice. A block whose circuit or bench does not exist
 yet keeps the architecture's targets, and the file marks every value as fitted or
 target. --figures BENCH=FILE reads a bench's printed figures instead of running it.
+--pole FILE takes the pole of the ring's proportional path from a model parameter
+file that the model bench wrote at the corner (its vprop step run).
 
 stand_ins(names, corner) returns the deck text that a loop includes ahead of the
 circuits: the corner's fitted values and the stand-ins of the named blocks.
@@ -21,7 +23,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from nukmeasure import spicerun
+from nukmeasure import modelparams, spicerun
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_INS = ROOT / "benches/behavioural.spice"
@@ -44,6 +46,7 @@ TARGETS = {
     "idac_c0":    0.0,
     "idac_c2047": 2047 * 150e-9,
     "kp":         2.0,
+    "kp_pole":    2.0e9,
     "vsum_drop":  VSUM_DROP,
 }
 for _band in range(BANDS):
@@ -250,10 +253,25 @@ def run_bench(name, corner, folder):
     return run_deck(deck.read_text(), corner, folder / name, f"{deck.name} at {corner}", 30)
 
 
+def fit_pole(text, source):
+    """The pole of vprop through the ring to frequency (Hz) from a model parameter file."""
+    try:
+        values = modelparams.parse(text, source)
+    except modelparams.ParamsError as error:
+        raise FitError(str(error)) from None
+    if "kp_pole_hz" not in values:
+        raise FitError(f"{source}: no kp_pole_hz")
+    pole = values["kp_pole_hz"]
+    if not 1e8 <= pole <= 1e11:
+        raise FitError(f"{source}: kp_pole_hz = {pole:g} is outside 1e8 to 1e11")
+    return {"kp_pole": pole}
+
+
 def fit_corner(corner, folder, given):
     """(parameters, source of each parameter) for a corner.
 
-    given maps a bench name to its printed output, read instead of running the bench.
+    given maps a bench name to its printed output, read instead of running the bench,
+    and "pole" to a model parameter file's text and source.
     """
     vdd = spicerun.corners()[corner]["vdd"]
     values = dict(TARGETS)
@@ -289,6 +307,9 @@ def fit_corner(corner, folder, given):
     take(mirrors, source)
     if "idac_c0_ua" in table or f"idac_c{CODE_TOP}_ua" in table:
         take(fit_idac(table, source), source)
+    if "pole" in given:
+        text, source = given["pole"]
+        take(fit_pole(text, source), source)
     return values, sources
 
 
@@ -296,11 +317,13 @@ def fit_corner(corner, folder, given):
 # Fitted file
 # ----------------------------------------------------------------------------
 
-UNITS = {"vbp": "V", "icp_unit": "A", "idac_c0": "A", "idac_c2047": "A", "kp": "GHz/V", "vsum_drop": "V",
+UNITS = {"vbp": "V", "icp_unit": "A", "idac_c0": "A", "idac_c2047": "A", "kp": "GHz/V", "kp_pole": "Hz",
+         "vsum_drop": "V",
          "vnbias": "V", "vsg_pbias": "V", "vnring": "V", "rnbias": "Ohm", "rpbias": "Ohm", "rnring": "Ohm"}
 
 
 GROUPS = [("ring band lines", re.compile(r"f_c\d+_b\d+$")), ("ring Kp", re.compile(r"kp$")),
+          ("ring pole", re.compile(r"kp_pole$")),
           ("DAC end points", re.compile(r"idac_c\d+$")), ("summing-node drop", re.compile(r"vsum_drop$")),
           ("pump unit", re.compile(r"icp_unit$")), ("vbp", re.compile(r"vbp$")),
           ("mirror references", re.compile(r"(v|vsg_|r)(n|p)(bias|ring)$"))]
@@ -429,6 +452,9 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default a temporary folder)")
     parser.add_argument("--figures", action="append", default=[], metavar="BENCH=FILE",
                         help="printed figures of a bench (ring, cp, bias, mirror) instead of a run")
+    parser.add_argument("--pole", metavar="FILE", help="model parameter file of the corner, for the ring's pole")
+    parser.add_argument("--pole-run", default="",
+                        help="the run that wrote the --pole file, named in the fitted file")
     parser.add_argument("--output", help="fitted file (default benches/behavioural_fit_CORNER.spice)")
     args = parser.parse_args(argv)
 
@@ -442,6 +468,14 @@ def main(argv=None):
         except OSError as error:
             print(f"behavioural_fit: {error}", file=sys.stderr)
             return 1
+    if args.pole:
+        try:
+            text = Path(args.pole).read_text()
+        except OSError as error:
+            print(f"behavioural_fit: {error}", file=sys.stderr)
+            return 1
+        run = f" of the {args.pole_run}" if args.pole_run else f" ({args.pole})"
+        given["pole"] = (text, f"model bench's vprop step run at {args.corner}{run}")
 
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(args.dir or scratch).resolve()
