@@ -36,7 +36,8 @@ KICK_COUNT    = 26
 FIRST_KICK    = 15.9e-9     # the kicks walk through the fb edge at 16 ns, 10 ps a kick
 TAIL          = 5e-9
 TOLERANCE     = 0.1e-12
-SAVED         = ["v(fb)", "v(xdivcnt.fb_q)", "v(osc)"]
+COLUMNS       = {"fb": "v(fb)", "fb_q": "v(xdivcnt.fb_q)"}
+SAVED         = [*COLUMNS.values(), "v(osc)"]
 
 
 # ----------------------------------------------------------------------------
@@ -116,8 +117,7 @@ def run(folder, corner, band, kick_count, step):
     vdd = spicerun.corners()[corner]["vdd"]
     exact = phasecheck.exact_edges(F_NOMINAL, RATIO, kicks, stop - T_FB / 2)
     figures = {}
-    for name in ("fb", "fb_q"):
-        column = "v(fb)" if name == "fb" else "v(xdivcnt.fb_q)"
+    for name, column in COLUMNS.items():
         measured = phasecheck.measured_edges(folder / "wave.dat", column, vdd / 2)
         errors, delay = phasecheck.fb_errors(measured, exact, FIRST_KICK, T_FB)
         figures[name] = (phasecheck.pair_edges(measured, exact, T_FB), errors, delay)
