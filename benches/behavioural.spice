@@ -149,12 +149,15 @@ Bqb     qb      vss  V = v(clk,vss)
 * clk carries the ring's excess phase in ring cycles. With m[2:0] = M - 1 and
 * N = 2M, u = (4.0 GHz * time + phase)/N counts fb periods; fb rises where u passes
 * a whole number and is high for floor(M/2) of div2's M cycles, the counter's duty.
-* The edge is a tanh of the distance to the crossing, 10 to 90 % in beh_fb_edge.
+* The edge is a tanh of the time to the crossing, 10 to 90 % in beh_fb_edge. It is
+* scaled by the ring's rate, since an edge that followed u would be 10 % faster
+* within a 0.4 GHz kick, and INVx1's delay would move with it by 0.24 ps.
 * A change of M moves u at once, so these stand-ins serve runs at one modulus.
 .subckt divcnt vdd vss clk m2 m1 m0 fb
 Bmod    mod     vss  V = max(4, min(8, 1 + (4*v(m2,vss) + 2*v(m1,vss) + v(m0,vss))/{vdd}))
 Bduty   duty    vss  V = pwl(v(mod), 4, 0.5, 5, 0.4, 6, 0.5, 7, 0.428571428571, 8, 0.5)
-Bfbq    fb_q    vss  V = {vdd}/2*(1 + tanh(2.197/({beh_fb_edge}*6.283185307179586*sin(3.141592653589793*v(duty))
+Brate   rate    vss  V = {beh_f_nominal}/({beh_f_nominal} + ddt(v(clk,vss)))
+Bfbq    fb_q    vss  V = {vdd}/2*(1 + tanh(v(rate)*2.197/({beh_fb_edge}*6.283185307179586*sin(3.141592653589793*v(duty))
 +                                        *{beh_f_nominal}/(2*v(mod)))
 +                      * (cos(6.283185307179586*(({beh_f_nominal}*time + v(clk,vss))/(2*v(mod)) - v(duty)/2))
 +                         - cos(3.141592653589793*v(duty)))))

@@ -48,9 +48,13 @@ START_EDGE              = 3         # first reference edge compared with the pum
 FREQUENCY_RUN           = 18.8e-9   # free run that measures the frequency
 FREQUENCY_WINDOW        = 4.5e-9    # the transistor ring is still settling from its start for about 12 ns
 ANCHOR_AFTER            = 14.6e-9
-FREE_REF_DELAY          = 2e-9
+# The stand-ins' fb edges fall on whole nanoseconds of the 4.0 GHz grid at the start, and
+# a reference source whose corner met one at 12 ns stopped the run (time step too small),
+# so the free runs' reference sits 1 ns off that grid.
+FREE_REF_DELAY          = 3e-9
 REF_EDGE                = 20e-12
 MAX_STEP                = 2.5e-12
+RETRY_STEPS             = [2.4e-12, 2.3e-12, 1.25e-12]
 TRANSISTOR_CYCLES       = 10
 TRANSISTOR_PHASE_ERROR  = 100e-12
 TRANSISTOR_CORNERS      = ("tt",)
@@ -181,6 +185,10 @@ def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial,
         reset_line = f"Vrst      rstsrc  0  pwl(0 0 {reset_release:.9e} 0 {reset_release + 20e-12:.9e} {{vdd}})"
     controls = (f"bias_pd fast_start en cp_en force_up force_dn {bits('icp', 5)} {bits('band', 4)} {bits('code', 11)} "
                 f"{bits('fine', FINE_UNITS)} {bits('m', 3)}")
+    # With the counter's stand-in making fb from the ring stand-in's phase, KLU took about
+    # 11 Newton iterations a time point against 2.2 with the sparse solver (5 ns of the
+    # free run at tt: 91 s against 28 s of CPU), so such decks use the sparse solver.
+    solver = "" if stand_ins and open_fb is None else "klu "
     return f"""* nukcoreclock closed loop
 .include {header}
 {open_divider(open_fb) if open_fb is not None else ""}
@@ -192,7 +200,7 @@ def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial,
 * With a 5 ps step limit the run aborts at a reference edge (time step too small, in trap
 * and in gear), so the limit is 2.5 ps, 100 steps a cycle at 4 GHz. reltol 2e-3 moves
 * the fb edges by less than 0.05 ps.
-.option klu abstol=1e-11 reltol=2e-3 method=trap
+.option {solver}abstol=1e-11 reltol=2e-3 method=trap
 
 * ---- supplies -------------------------------------------------------------------
 * The stimulus has its own supply, so power counts the IP alone.
@@ -338,18 +346,19 @@ write op.raw
 def simulate(folder, text, minutes):
     """Run one deck and return its waveform.
 
-    A run that stalls on a reference edge (time step too small) is run again with half
-    the step limit, twice at most; the fast corner needs a finer step than the others.
+    A run that stops with a time step too small is run again with the next step limit
+    of RETRY_STEPS. The stops met with the stand-ins fell on breakpoints that a limit
+    4 % away no longer meets, so the limits close to MAX_STEP come before half of it.
     """
     step = MAX_STEP
-    for attempt in range(3):
+    for retry in RETRY_STEPS + [None]:
         log, bad = spicerun.run(text, folder, minutes, stop_on_failure=False)
         if not bad:
             break
-        if attempt == 2 or not any("Timestep too small" in line for line in bad):
+        if retry is None or not any("Timestep too small" in line for line in bad):
             sys.exit(f"loop: ngspice failed in {folder}: {bad[:2]}")
-        text = text.replace(f" 0 {step:.3e} uic", f" 0 {step / 2:.3e} uic")
-        step /= 2
+        text = text.replace(f" 0 {step:.3e} uic", f" 0 {retry:.3e} uic")
+        step = retry
     (folder / "step.txt").write_text(f"{step:.4g}\n")
     if "d_cosim failed" in log or "cannot open" in log.lower():
         sys.exit(f"loop: the logic did not load in {folder}")

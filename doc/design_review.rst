@@ -488,8 +488,12 @@ lists each finding and what now covers it.
        holds the ff settling run about 42 ps early.
      - high
      - An excess-phase stand-in with no 4 GHz edges.
-     - Not covered yet: the stand-in comes with the transistor runs at ss
-       and ff (pending ``lock_transistors``, ``static_phase_error``).
+     - The settling run's ring, div2 and counter stand-ins integrate the
+       excess frequency and make fb from the phase, with no 4 GHz edge; their
+       test deck (``benches/standin.py``, run in ``make test`` at tt) holds fb
+       within 0.1 ps of the exact integral. The settling run at tt locks on
+       it; ss and ff do not lock yet (pending ``lock_transistors``,
+       ``static_phase_error``).
    * - H7
      - The agreement figure compared the change of offset toward a rest that
        the transistor run never measured, so 0.94 to 2.37 times the model's

@@ -72,3 +72,56 @@ def test_nominal_codes_without_the_fine_pins_fail():
     wave.names = [name for name in wave.names if not name.startswith("v(fine")]
     with pytest.raises(edges.MeasureError):
         loop.nominal_codes(wave, [0.0, loop.T_REF], VDD)
+
+
+# ----------------------------------------------------------------------------
+# Step limits of a run that stops
+# ----------------------------------------------------------------------------
+
+STALL = "doAnalyses: TRAN:  Timestep too small; time = 4.13e-09, timestep = 3.125e-24: cause unrecorded."
+DECK = "* test deck\n.tran 1p 1.000000e-09 0 2.500e-12 uic\n.end\n"
+
+
+def fake_runs(folder, failures):
+    """spicerun.run stand-in: the step limit of every call, failing with the given lines first."""
+    limits = []
+
+    def run(text, where, minutes, stop_on_failure=True):
+        limits.append(float(text.split(" 0 ")[1].split()[0]))
+        if len(limits) <= len(failures):
+            return "", [failures[len(limits) - 1]]
+        (folder / "wave.dat").write_text("time v(fb)\n0 0\n5e-10 0.7\n1e-9 0\n")
+        return "log", []
+    return run, limits
+
+
+def test_a_stalled_run_tries_close_limits_before_half(tmp_path, monkeypatch):
+    run, limits = fake_runs(tmp_path, [STALL, STALL])
+    monkeypatch.setattr(loop.spicerun, "run", run)
+    wave = loop.simulate(tmp_path, DECK, 1)
+    assert limits == [2.5e-12, 2.4e-12, 2.3e-12]
+    assert float((tmp_path / "step.txt").read_text()) == pytest.approx(2.3e-12)
+    assert wave.time[-1] == pytest.approx(1e-9)
+
+
+def test_half_the_limit_comes_last(tmp_path, monkeypatch):
+    run, limits = fake_runs(tmp_path, [STALL] * 3)
+    monkeypatch.setattr(loop.spicerun, "run", run)
+    loop.simulate(tmp_path, DECK, 1)
+    assert limits == [2.5e-12, 2.4e-12, 2.3e-12, 1.25e-12]
+
+
+def test_a_run_that_stalls_at_every_limit_fails(tmp_path, monkeypatch):
+    run, limits = fake_runs(tmp_path, [STALL] * 4)
+    monkeypatch.setattr(loop.spicerun, "run", run)
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        loop.simulate(tmp_path, DECK, 1)
+    assert len(limits) == 4
+
+
+def test_another_failure_is_not_retried(tmp_path, monkeypatch):
+    run, limits = fake_runs(tmp_path, ["Error: no such vector v(fb)"])
+    monkeypatch.setattr(loop.spicerun, "run", run)
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        loop.simulate(tmp_path, DECK, 1)
+    assert limits == [2.5e-12]

@@ -53,8 +53,6 @@ def test_counter_edge_follows_the_exact_integral(tt_run):
     assert abs(errors).max() <= standin.TOLERANCE
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the counter stand-in's fb_q edge is 10 % faster while a "
-                                       "kick is on, and the kit cells' delay follows it by about -0.24 ps")
 def test_fb_edge_follows_the_exact_integral(tt_run):
     figures, _ = tt_run
     assert abs(figures["fb"][1]).max() <= standin.TOLERANCE

@@ -13,24 +13,27 @@ Timing blocks are XSPICE digital models behind `adc_bridge` inputs (threshold vd
 | cp | current of code times unit, steered by (up or force_up) minus (dn or force_dn) and gated by en, into 5 kOhm·rscale to vbp and 0.8 pF·cscale | unit current |
 | bbpd | `d_dff` samplers of fb and of dn on the ref edge, answering 100 ps after it | none |
 | idac | sink from iout, linear in the nominal value (coarse code plus the fine units on) between the two end points | currents at codes 0 and 2047 |
-| ring | `d_osc` whose frequency is the band's line between codes 0 and 2047, set by the current drawn from the summing node, plus Kp·(vprop − vbp). The summing node is held at a fixed drop below vdd | 16 band lines, Kp |
-| div2 | `d_fdiv` by 2 | none |
-| divcnt | one `d_fdiv` for each M from 4 to 8, the output picked by m[2:0], high for floor(M/2) input cycles, then divcnt's own output stage on kit cells (an INVx1 for the retiming flip-flop's QN and the NAND2x1) | none |
-| outbuf | en times in, behind 50 Ohm into the spine | none |
+| ring | frequency (node ctl, in GHz) on the band's line between codes 0 and 2047, set by the current drawn from the summing node, plus Kp·(vprop − vbp) through the ring's pole. The summing node is held at a fixed drop below vdd. The excess over 4.0 GHz is integrated on 1 pF, one volt a ring cycle, and that excess phase is put on osc | 16 band lines, Kp, pole |
+| div2 | passes the excess phase on | none |
+| divcnt | fb_q from u = (4.0 GHz·t + excess phase)/2M with m[2:0] = M − 1, rising where u passes a whole number and high for floor(M/2) of M, through a tanh edge of 10 ps (10 to 90 %) in time, then divcnt's own output stage on kit cells (an INVx1 for the retiming flip-flop's QN and the NAND2x1) | none |
+| outbuf | clk_out held low, since no 4 GHz clock exists in a deck with these stand-ins | none |
 
 Note that the ring's band lines hold at vprop = vbp, the rest point of the ring bench, and that the stand-in is a straight line in DAC current between the two measured codes.
+
+The ring, div2 and divcnt stand-ins carry phase, not edges, and have no 4 GHz edge, so a run's step limit is set by the detectors' and pump's edges. Only the excess frequency is integrated, so the phase node stays within a few cycles and its accuracy is set by vntol (1 uV, 0.25 fs of a 4 GHz cycle), not by reltol on a phase of thousands of cycles. The edge of fb_q is scaled by the ring's rate (the time derivative of the excess phase over 4.0 GHz), because an edge that followed u alone was 10 % faster within a 0.4 GHz kick and moved INVx1's delay by 0.24 ps. A change of M moves u at once, so these stand-ins serve runs at one modulus. They replaced an XSPICE `d_osc`, which reads its control once a half period (finding H6 of the design review).
 
 The kit cells of the top level (BUFx2 control drivers, the BUFx4 reference buffer) and of the loop bench (INVx2, INVx4 on the reference and start nets) get linear stand-ins as well, a follower behind an RC of 5 ps. They are included when every block is behavioural, or when `kitcells` is named, but never for a cell that a block left on transistors still instantiates.
 
 ## 2. Fit
 
-`python3 benches/behavioural_fit.py --corner tt` writes `benches/behavioural_fit_tt.spice`, whose first line names the runs that it comes from. It runs the benches below at the corner through `spicerun`, and a small deck of its own with the reference diodes at 1.0 and 1.1 times their current and the DAC at codes 0 and 2047 (iout held 0.30 V below vdd, code pins driven by kit inverters, fine units off). A block whose circuit or bench does not exist keeps the architecture's target, which the file marks as such beside the value. `--figures BENCH=FILE` reads a bench's printed figures instead of running it.
+`python3 benches/behavioural_fit.py --corner tt` writes `benches/behavioural_fit_tt.spice`, whose first line names the runs that it comes from. It runs the benches below at the corner through `spicerun`, and a small deck of its own with the reference diodes at 1.0 and 1.1 times their current and the DAC at codes 0 and 2047 (iout held 0.30 V below vdd, code pins driven by kit inverters, fine units off). A block whose circuit or bench does not exist keeps the architecture's target, which the file marks as such beside the value. `--figures BENCH=FILE` reads a bench's printed figures instead of running it, and `--pole FILE` reads the pole of the ring's proportional path from a model parameter file that the model bench wrote at the corner. The committed files were written from the benches of commit 5f8923f's circuits and the model parameter files of the CI run of commit 3cb34e3 (pole 1.553, 1.334 and 1.720 GHz at tt, ss and ff).
 
 The parameters and their sources are given in the following table.
 
 | Parameter | Source | Figures read |
 |---|---|---|
 | fit_f_c0_b0 ... fit_f_c2047_b15 (GHz), fit_kp (GHz/V) | ring bench | f_b<band>_c0_ghz, f_b<band>_c2047_ghz, kp_ghz_per_v |
+| fit_kp_pole (Hz) | model bench's vprop step run at the corner, a model parameter file given with `--pole` | kp_pole_hz |
 | fit_icp_unit (A) | cp bench at code 10 | iup_ua, idn_ua (mean over 10) |
 | fit_vbp, fit_vnring (V) | bias bench | vbp_v, nring_final |
 | fit_idac_c0, fit_idac_c2047 (A) | own deck | idac_c0_ua, idac_c2047_ua |
@@ -83,7 +86,9 @@ Note that the stand-ins leave the ring node without the input load of the transi
 
 **abstol on transistor runs.** The same convergence failure slows every transistor run of the loop. The first pre-run of the loop with the pfd on transistors (26 ns) took 82357 iterations for 12088 points (141.6 s) at the default abstol, and 27065 iterations for 11993 points (55.6 s) with `.option abstol=1e-11`. The feedback edges of the two runs agree within 10 fs. The swap runs of Section 3 marked abstol 1e-11 used that option.
 
-**d_osc at the operating point.** A control of 0 at the operating point made `d_osc` report a frequency that is not positive. Its table is flat at 1 MHz below 1 mV of control, and exactly 1 GHz per volt above.
+**d_osc at the operating point.** A control of 0 at the operating point made `d_osc` report a frequency that is not positive. Its table was made flat at 1 MHz below 1 mV of control. The ring's control still stops at 1 MHz, so that a powered-down ring stand-in never runs backward.
+
+**KLU with the phase stand-ins.** The first free run with the excess-phase stand-ins took 91 s of CPU for 5 ns at tt, against 30 s with `d_osc`, at 10.9 Newton iterations a time point against 2.4. Holding the phase constant, holding the DAC's share of ctl constant, or cutting fb_q from the phase each brought it back to 2.2 a point, and so did the sparse solver in place of KLU with everything connected (28 s). Clamping the tanh's argument or putting an RC between the DAC current and ctl did not help. The cause inside KLU was not found. The loop bench uses the sparse solver for the decks in which the counter's stand-in makes fb from the phase, and KLU elsewhere.
 
 **Corner of the benches.** A bench carries its own default line `.param vdd=0.7 rscale=1 cscale=1 wscale=1`, and ngspice keeps the last value of a parameter, so that line placed after the corner's header sets every corner back to the tt supply and passives. The fit removes the default line before it runs a bench. The benches also include `../circuits/<block>.spice`, which ngspice resolves from the run folder, and the fit makes those includes absolute.
 

@@ -134,3 +134,9 @@ The loop still locks at tt with the fine segment, at the same offset from the de
 14. XSPICE's `d_osc` integrates its control with errors at fast steps of it: a 100 ps step of 0.4 GHz every 4 ns left it 0.45 ps a pulse behind the integral of its control in a test deck, and at ff (1.25 ps step limit) single periods came out 4 to 8 ps short about once a reference cycle, which held run ff1 about 42 ps early of the flip. The same error, smaller, is the likely cause of the 1.3 ps steps of the offset at ss. A stand-in that integrates the phase on a capacitor against a 4.0 GHz carrier, with the dividers dividing that phase, placed the feedback edges within 0.02 ps in a test deck, but in the loop its free runs took more than five times the CPU and stalled at 2.5 ps at tt and ff, and the cause was not found. The `d_osc` stand-in stays, and ff and the spread at ss are open.
 15. The first settling run with the fine segment was stopped by hand: the wrapper's output vector had grown to 38 bits, and the `vlnggen` shim reads output bits with an int shift, so the DAC saw a wrong coarse code in ngspice while the Verilog simulators passed (logic note, Section 7). Fix: the fine units have their own output vector, listed first in the deck, and rtl.mk checks the library's order.
 16. On the second cut the settling run at tt stopped with a time step too small at 24.28 ns at the 2.5 ps limit (CI run of commit 3cb34e3). The stop falls on a reference edge at which fine unit 4 switches off while the stand-in ring's edge falls, and a hand rerun of the same deck stopped at the same point. The bench's retry at 1.25 ps finished in 3085 s of CPU, ended 1.07 ps late of the detector's flip with late signs only, and so did not lock. A hand rerun of the deck with the stand-in control drivers' edge slowed from 5 to 20 ps ran past 24.28 ns to 32 ns without a stop, which points at the fine units' switching edge; that rerun was a test only, the cause inside the step was not found, and nothing was changed.
+17. The excess-phase stand-in of finding H6 replaced `d_osc` (behavioural note, Section 1). Its test deck (`benches/standin.py`, 26 kicks of 0.4 GHz for 100 ps every 4 ns) puts fb within 0.096 ps of the exact integral at tt and 0.041 ps at ss at the 2.5 ps limit, and 0.27 ps at ff, where the 2.5 ps steps alone move fb by up to 0.2 ps. Three faults were met on the way into the loop.
+    - The counter's edge first followed u, so it was 10 % faster within a kick and INVx1's delay moved by 0.24 ps. Fix: the edge is scaled by the ring's rate.
+    - With KLU the free run took 10.9 Newton iterations a time point (91 s of CPU for 5 ns at tt, against 30 s with `d_osc`). Fix: the sparse solver for decks in which fb comes from the phase (2.2 a point, 28 s). With the 29 control drivers on kit cells beside the new stand-in and the sparse solver, the same 5 ns took 2.2 iterations a point and 43 s, so the 33 iterations of item 10 do not return in this form.
+    - The free run at tt stopped with a time step too small at 12.0 ns, where the reference source's corner met an fb edge on the stand-in's 4.0 GHz grid, and the main run of a 12-cycle test at 18.06 ns, again on a corner of the source. The same free run ran through at 2.4 and at 2.6 ps, and a smooth reference source did not help (it stopped at 6.08 ns). Fix: the free runs' reference sits 1 ns off that grid, and a run that stops is repeated at 2.4 ps, then 2.3 ps, and only then at 1.25 ps. The cause inside the step was not found.
+
+    Hand runs of the settling run alone with this stand-in (schematic, 80 cycles, three corners side by side, before the CI run that follows) ended as follows. At tt the run locked with both signs at -2.20 ps against the flip at -2.22 ps (spread 0.76 ps), its lock flag rising on cycle 67, in 2023 s of CPU at the 2.5 ps limit (main run 1531 s). At ss it settled by cycle 40 at -3.97 ps against -3.39 ps (spread 0.61 ps) with early signs only, and did not move toward the flip over the next 40 cycles, in 2030 s. The 1.3 ps steps of the offset at ss with `d_osc` are gone. At ff the run stopped at 2.5, 2.4 and 2.3 ps at the first reference edge, as item 4 describes, and ran at 1.25 ps.
