@@ -177,7 +177,7 @@ def held_outputs(levels):
     return "\n".join(lines)
 
 
-def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial, open_fb=None):
+def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial, open_fb=None, step=MAX_STEP):
     header, netlist, kit, _, stand_ins = setup
     if reset_release is None:
         reset_line = "Vrst      rstsrc  0  0"
@@ -224,7 +224,7 @@ Cspine    clk_out 0  {{150f*cscale}}
 
 {fixed_controls(levels) if open_fb is not None else
  logic_section(library, levels, stop if reset_release is None else reset_release + T_REF)}
-{analysis(stop, saved, initial)}
+{analysis(stop, saved, initial, step)}
 .end
 """
 
@@ -278,11 +278,11 @@ def fixed_controls(levels):
         f"Vfix_{name:<9} {name:<9} 0  {{vdd*{levels[name]}}}" for name in LOGIC_OUTPUTS.split())
 
 
-def analysis(stop, saved, initial):
+def analysis(stop, saved, initial, step=MAX_STEP):
     # ngspice forces trtol to 1 when XSPICE devices exist; xtrtol puts back the default.
     return f""".include {initial}
 .save {' '.join(saved)}
-.tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
+.tran 1p {stop:.6e} 0 {step:.3e} uic
 .control
 set xtrtol=7
 run
@@ -350,8 +350,8 @@ def simulate(folder, text, minutes):
     of RETRY_STEPS. The stops met with the stand-ins fell on breakpoints that a limit
     4 % away no longer meets, so the limits close to MAX_STEP come before half of it.
     """
-    step = MAX_STEP
-    for retry in RETRY_STEPS + [None]:
+    step = float(re.search(r"^\.tran \S+ \S+ 0 (\S+) uic", text, re.M)[1])
+    for retry in [limit for limit in RETRY_STEPS if limit < step] + [None]:
         log, bad = spicerun.run(text, folder, minutes, stop_on_failure=False)
         if not bad:
             break
@@ -667,7 +667,10 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     saved = ["v(refb)", "v(fb)", "v(clk_out)", "i(vdd)", "v(xcore.vprop)", "v(xcore.osc)", "v(lock)", "v(cp_en)",
              "v(early)", "v(pfd_early)"] + [f"v(code{index})" for index in range(11)] + \
             [f"v(fine{index})" for index in range(FINE_UNITS)]
-    text = deck(setup, library, ref_delay, reset_release, stop, saved, output_levels(band, start_code, icp), initial)
+    # A corner whose settling run stalls at every limit near MAX_STEP starts at its own.
+    step = table.get("settling_step_ps", MAX_STEP * 1e12) * 1e-12 if behavioural else MAX_STEP
+    text = deck(setup, library, ref_delay, reset_release, stop, saved, output_levels(band, start_code, icp), initial,
+                step=step)
     wave = simulate(main_folder, text, minutes)
     cpu = sum(float(path.read_text()) for path in folder.rglob("cpu_s.txt"))
     figures = {"preset_band": band, "preset_code": start_code, "preset_fraction": fraction,
@@ -808,16 +811,23 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
 # ----------------------------------------------------------------------------
 
 def model_params(folder, corner, given_params):
-    """The model's parameter file of this corner, characterised by the model bench unless given."""
+    """The model's parameter file of this corner, characterised by the model bench unless given.
+
+    The decay of a phase step depends on the proportional path alone, so where the model's
+    committed parameter file of the corner exists, the model bench measures only that path
+    (pump, its passives, the ring's Kp and pole) and takes the rest from the file.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     params = Path(given_params).resolve() if given_params else folder / "model.params"
     if not given_params:
         # The model bench takes $SIGNOFF_DIR before --dir, and this bench's own decks lie in that
         # folder, so the characterisation gets its own folder through the same variable.
         env = dict(os.environ, SIGNOFF_DIR=str(folder / "bench"))
-        done = subprocess.run([sys.executable, str(ROOT / "benches/model.py"), "--corner", corner, "--dir",
-                               str(folder / "bench"), "--write-params", str(params)], capture_output=True, text=True,
-                              env=env)
+        base = ROOT / "model/params" / f"{corner}.params"
+        command = [sys.executable, str(ROOT / "benches/model.py"), "--corner", corner, "--dir", str(folder / "bench"),
+                   "--write-params", str(params)] + (["--proportional", str(base)] if base.is_file() else [])
+        done = subprocess.run(command, capture_output=True, text=True, env=env)
+        (folder / "characterisation.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0 or not params.is_file():
             sys.exit(f"loop: the model parameters were not written:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     elif not params.is_file():
@@ -882,8 +892,13 @@ def model_dac_step(values, band, code):
 # ----------------------------------------------------------------------------
 
 def detector_offsets(folder, header, netlist, kit, count, base, sigma):
-    """Offsets in ps at the detector's pins, one a seed."""
-    done = subprocess.run([sys.executable, str(ROOT / "benches/bbpd_offset.py"), "--header", str(header),
+    """Offsets in ps at the detector's pins, one a seed.
+
+    The mismatch seeds run beside the loop runs and finish long before them, so they yield
+    the cores; the nominal detector comes first and does not.
+    """
+    polite = ["nice", "-n", "5"] if count > 1 else []
+    done = subprocess.run(polite + [sys.executable, str(ROOT / "benches/bbpd_offset.py"), "--header", str(header),
                            "--netlist", str(netlist), "--netlist", str(kit), "--dir", str(folder),
                            "--seeds", str(count), "--sigma", str(sigma), "--seed-base", str(base)],
                           capture_output=True, text=True)
@@ -921,6 +936,9 @@ def main():
               "stand-in ring, so no static phase error could be printed from them")
     setup = (header, netlist, kit, vdd)
     began = time.time()
+    if args.form == "two-run" and corner not in TRANSISTOR_CORNERS and not args.all_corners:
+        # The transistor run at tt is CI's longest chain of runs, so a corner without one yields.
+        os.nice(5)
 
     # The nominal detector gives the skew at which the loop balances. The whole form
     # also takes the pump's charge there for its estimate of the converged code.

@@ -832,6 +832,32 @@ def characterise(setup):
     return values, extra
 
 
+PROPORTIONAL_KEYS = ("kp_hz_per_v", "kp_pole_hz", "vbp_v", "r_prop_ohm", "c_ripple_f", "icp_unit_up_a",
+                     "icp_unit_dn_a")
+
+
+def characterise_proportional(setup, base):
+    """The proportional path's figures (pump, its passives, the ring's Kp and pole), the rest from base.
+
+    A phase step's decay depends on the proportional path alone, so a comparison of decays
+    needs only these measured again; base is a parameter file of the same corner.
+    """
+    if abs(base["vdd_v"] - setup.vdd) > 1e-6 or abs(base["temp_c"] - setup.temp) > 1e-6:
+        sys.exit(f"model: the base parameters are for {base['vdd_v']:g} V and {base['temp_c']:g} C, "
+                 f"not for corner {setup.corner} ({setup.vdd:g} V, {setup.temp:g} C)")
+    table = {(band, code): base[modelparams.ring_key(band, code)] for band in range(BANDS) for code in CODES}
+    band, code = lock_point(table)
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        pump_run = pool.submit(pump, setup)
+        step_future = pool.submit(step_run, setup, band, code)
+        pumped, step = pump_run.result(), step_future.result()
+    resistor, capacitor = proportional_passives(setup)
+    measured = {"kp_hz_per_v": step["kp"], "kp_pole_hz": step["pole"], "vbp_v": pumped["vbp"],
+                "r_prop_ohm": resistor, "c_ripple_f": capacitor, "icp_unit_up_a": pumped["unit_up"],
+                "icp_unit_dn_a": pumped["unit_dn"]}
+    return dict(base) | measured, {"lock_band": band, "lock_code": code}
+
+
 def write_params(path, setup, values, extra):
     comments = [f"corner {setup.corner}: {setup.vdd:g} V, {setup.temp:g} C, schematic with estimated wire loads",
                 f"lock point {TARGET_HZ / 1e9:g} GHz at band {extra['lock_band']}, code {extra['lock_code']}",
@@ -1255,13 +1281,32 @@ def main():
     parser.add_argument("--dir", help="run folder (default build/model/CORNER, or $SIGNOFF_DIR)")
     parser.add_argument("--write-params", metavar="FILE", help="characterise, write FILE and stop")
     parser.add_argument("--params", metavar="FILE", help="run the model from FILE without characterising")
+    parser.add_argument("--proportional", metavar="BASE",
+                        help="with --write-params, measure the proportional path alone and take the rest from BASE")
     args = parser.parse_args()
+    if args.proportional and not args.write_params:
+        parser.error("--proportional needs --write-params")
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build/model" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     began = time.time()
 
     # block characterisation
+    if args.proportional:
+        try:
+            base = modelparams.read(args.proportional)
+        except modelparams.ParamsError as error:
+            sys.exit(f"model: {error}")
+        setup = corner_setup(args, folder)
+        values, extra = characterise_proportional(setup, base)
+        comments = [f"corner {setup.corner}: {setup.vdd:g} V, {setup.temp:g} C, schematic with estimated wire loads",
+                    f"{', '.join(PROPORTIONAL_KEYS)} measured here; every other value from {args.proportional}",
+                    f"Kp and its pole at band {extra['lock_band']}, code {extra['lock_code']}"]
+        modelparams.write(Path(args.write_params), values, f"benches/model.py at corner {setup.corner}", comments)
+        for key in PROPORTIONAL_KEYS:
+            print(f"{key} = {values[key]:.6g}")
+        print(f"characterisation_cpu_s = {own_cpu():.1f}")
+        return
     if args.params:
         params = Path(args.params).resolve()
         try:

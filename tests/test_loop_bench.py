@@ -125,3 +125,11 @@ def test_another_failure_is_not_retried(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="ngspice failed"):
         loop.simulate(tmp_path, DECK, 1)
     assert limits == [2.5e-12]
+
+
+def test_a_run_started_at_half_the_limit_is_not_retried(tmp_path, monkeypatch):
+    run, limits = fake_runs(tmp_path, [STALL])
+    monkeypatch.setattr(loop.spicerun, "run", run)
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        loop.simulate(tmp_path, DECK.replace("2.500e-12", "1.250e-12"), 1)
+    assert limits == [1.25e-12]

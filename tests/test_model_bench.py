@@ -433,3 +433,35 @@ def test_windows_sized_for_the_corner():
     assert stops["ff"] < stops["tt"] < stops["ss"]
     assert model.schedule([(7, 0)], "sf")[1] == model.schedule([(7, 0)], "ss")[1]
     assert model.low_estimate(7, 0, "ss") < 2.24e9 * 0.9
+
+
+# ----------------------------------------------------------------------------
+# Proportional path alone
+# ----------------------------------------------------------------------------
+
+def proportional_setup(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "pump", lambda setup: {"vbp": 0.351, "unit_up": 4.1e-6, "unit_dn": 4.3e-6})
+    monkeypatch.setattr(model, "step_run", lambda setup, band, code: {"kp": 2.2e9, "pole": 1.6e9, "band": band})
+    monkeypatch.setattr(model, "proportional_passives", lambda setup: (5.1e3, 0.79e-12))
+    base = modelparams.read(Path(model.ROOT) / "model/params/tt.params")
+    setup = model.Setup("tt", base["vdd_v"], base["temp_c"], tmp_path, tmp_path, tmp_path, tmp_path)
+    return setup, base
+
+
+def test_proportional_path_is_measured_and_the_rest_kept(tmp_path, monkeypatch):
+    setup, base = proportional_setup(tmp_path, monkeypatch)
+    values, extra = model.characterise_proportional(setup, base)
+    assert values["kp_hz_per_v"] == 2.2e9 and values["kp_pole_hz"] == 1.6e9
+    assert values["icp_unit_up_a"] == 4.1e-6 and values["icp_unit_dn_a"] == 4.3e-6
+    assert values["r_prop_ohm"] == 5.1e3 and values["c_ripple_f"] == 0.79e-12 and values["vbp_v"] == 0.351
+    kept = set(base) - set(model.PROPORTIONAL_KEYS)
+    assert kept and all(values[key] == base[key] for key in kept)
+    assert extra["lock_band"] == model.lock_point({(band, code): base[modelparams.ring_key(band, code)]
+                                                   for band in range(model.BANDS) for code in model.CODES})[0]
+
+
+def test_proportional_path_of_another_corner_fails(tmp_path, monkeypatch):
+    setup, base = proportional_setup(tmp_path, monkeypatch)
+    setup.vdd = 0.665
+    with pytest.raises(SystemExit, match="not for corner"):
+        model.characterise_proportional(setup, base)

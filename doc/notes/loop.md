@@ -7,7 +7,7 @@ The loop bench (`benches/loop.py`) runs the nine leaves through `circuits/nukcor
 The converged state is found at the corner by short runs before each loop run:
 
 1. The nominal detector, driven as in the core (Section 3), gives the fb-minus-refb skew at which early flips. The loop balances there.
-2. A free run with the logic held in reset (pump off) at the preset code gives the ring's frequency, the feedback edges on which the main run places its reference, and the delay from the reference source to refb. The transistor run starts at its own preset code (`transistor_code`, 19 codes above the settling run's at tt, where the ring on transistors ran within half a step of 4.0 GHz in CI). When its free run is off by half a DAC step or more, a second free run at the corrected code gives the DAC's mean step and the anchor; otherwise the preset's mean step serves.
+2. A free run with the logic held in reset (pump off) at the preset code gives the ring's frequency, the feedback edges on which the main run places its reference, and the delay from the reference source to refb. The transistor run starts at its own preset code (`transistor_code`, 9 codes above the settling run's at tt, where the ring on transistors ran within half a step of 4.0 GHz in CI). When its free run is off by half a DAC step or more, a second free run at the corrected code gives the DAC's mean step and the anchor; otherwise the preset's mean step serves.
 3. For the settling run, three open-loop runs measure the balance itself (Section 1.1). The transistor run has no stand-in ring to read, so it takes from them the ring's move when the pump comes on at the flip skew (the balance frequency less the free run's at the same code; pump, PFD, bias and DAC are the same transistors, and the stand-in's Kp is the ring bench's), and places its code with its fraction where its own free runs, moved by that shift, meet 4.0 GHz. The whole form, which has neither, takes the code for 4.0 GHz at vprop = vbp less Kp·(R·Q·f_ref + ΔV_bp) over the DAC step, with Q and ΔV_bp from a pump run that holds vprop at vbp at the flip skew.
 4. The main run's code differs from the free run's, so until the pump comes on its feedback edges drift from the free run's. The reference edge is placed on the free run's anchor edge scaled by that difference in frequency, which at tt moved it by about 5 ps in the transistor run.
 
@@ -29,7 +29,7 @@ The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path (the bench
 
 The transistor run starts every block on transistors from its own converged state 100 ps from lock and runs ten reference cycles. It must show one feedback edge for every reference edge and an offset that shrinks to less than 0.8 of its first value. The reference spur and power come from its last five cycles. CI makes it at tt alone, because it takes about 30 minutes of CPU there and twice that at ff; `loop.py --all-corners` makes it at every corner.
 
-The model is then run at its own converged code with the corner's parameters. It settles for 0.6 µs, the reference steps by the same 100 ps, and each run's offsets over cycles 1 to 9 after the step are fitted to a rest, an amplitude and a decay factor a a cycle, with the loop's response to the DAC codes of the run (the delta-sigma's dither) taken out. `model_error_pct` compares the model's decay rate 1 - a with the transistors' own. The rest is a fitted term of each run, so the comparison does not depend on where either loop comes to rest, and a model of half or twice the proportional gain misses by about 50 % or 100 % (Loop-run measurement, Sections 7.1 and 7.2). Without `--model-params FILE` the bench writes the parameters with `benches/model.py --write-params` first.
+The model is then run at its own converged code with the corner's parameters. Where the model's committed parameter file of the corner exists (tt), the model bench measures only the proportional path for it (pump currents, R, ripple C, the ring's Kp and pole, about 50 s of CPU) and takes every other value from that file, since the decay depends on that path alone; elsewhere it characterises every block (about 12 minutes of CPU). At tt the two forms gave the same file to the last digit in a hand run. It settles for 0.6 µs, the reference steps by the same 100 ps, and each run's offsets over cycles 1 to 9 after the step are fitted to a rest, an amplitude and a decay factor a a cycle, with the loop's response to the DAC codes of the run (the delta-sigma's dither) taken out. `model_error_pct` compares the model's decay rate 1 - a with the transistors' own. The rest is a fitted term of each run, so the comparison does not depend on where either loop comes to rest, and a model of half or twice the proportional gain misses by about 50 % or 100 % (Loop-run measurement, Sections 7.1 and 7.2). Without `--model-params FILE` the bench writes the parameters with `benches/model.py --write-params` first.
 
 The ten cycles do not settle either run. The proportional path takes out about a tenth of the step a cycle, so about 40 % of it is left at cycle 9, and the integral path, in its finest gear, moves by 1/1024 LSB a cycle, about 0.01 LSB over the run. The decay rate is the proportional path's alone, and it is what the row compares. The integral path of the transistor run stays at the level placed from the balance runs, and that of the model stays near its own converged code, which holds the model's loop about 2 ps late of its detector's flip before the step with early at 0 (tt).
 
@@ -139,4 +139,6 @@ The loop still locks at tt with the fine segment, at the same offset from the de
     - With KLU the free run took 10.9 Newton iterations a time point (91 s of CPU for 5 ns at tt, against 30 s with `d_osc`). Fix: the sparse solver for decks in which fb comes from the phase (2.2 a point, 28 s). With the 29 control drivers on kit cells beside the new stand-in and the sparse solver, the same 5 ns took 2.2 iterations a point and 43 s, so the 33 iterations of item 10 do not return in this form.
     - The free run at tt stopped with a time step too small at 12.0 ns, where the reference source's corner met an fb edge on the stand-in's 4.0 GHz grid, and the main run of a 12-cycle test at 18.06 ns, again on a corner of the source. The same free run ran through at 2.4 and at 2.6 ps, and a smooth reference source did not help (it stopped at 6.08 ns). Fix: the free runs' reference sits 1 ns off that grid, and a run that stops is repeated at 2.4 ps, then 2.3 ps, and only then at 1.25 ps. The cause inside the step was not found.
 
-    Hand runs of the settling run alone with this stand-in (schematic, 80 cycles, three corners side by side, before the CI run that follows) ended as follows. At tt the run locked with both signs at -2.20 ps against the flip at -2.22 ps (spread 0.76 ps), its lock flag rising on cycle 67, in 2023 s of CPU at the 2.5 ps limit (main run 1531 s). At ss it settled by cycle 40 at -3.97 ps against -3.39 ps (spread 0.61 ps) with early signs only, and did not move toward the flip over the next 40 cycles, in 2030 s. The 1.3 ps steps of the offset at ss with `d_osc` are gone. At ff the run stopped at 2.5, 2.4 and 2.3 ps at the first reference edge, as item 4 describes, and ran at 1.25 ps.
+    - The free runs' reference moved with the fix above, and the transistor run's free run at tt then read 1.97 MHz below 4.0 GHz at code 719, where the CI run of commit 3cb34e3 had read 0.38 MHz above it at code 720, so its reading depends on where the reference edges fall in its window by about 2 MHz. The cause was not looked into. Fix: `transistor_code` is 724 at tt, 0.01 MHz fast in the CI run of commit fb79f0c, so one free run serves again.
+
+    Hand runs of the settling run alone with this stand-in (schematic, 80 cycles, three corners side by side, before the CI run that follows) ended as follows. At tt the run locked with both signs at -2.20 ps against the flip at -2.22 ps (spread 0.76 ps), its lock flag rising on cycle 67, in 2023 s of CPU at the 2.5 ps limit (main run 1531 s). At ss it settled by cycle 40 at -3.97 ps against -3.39 ps (spread 0.61 ps) with early signs only, and did not move toward the flip over the next 40 cycles, in 2030 s. The 1.3 ps steps of the offset at ss with `d_osc` are gone. At ff the run stopped at 2.5, 2.4 and 2.3 ps at the first reference edge, as item 4 describes, and ran at 1.25 ps. It settled by cycle 60 at -2.76 ps against the flip at -1.45 ps (spread 0.83 ps), early signs only, in 3751 s of CPU, so the 42 ps that `d_osc` held it from the flip are gone. The settling run at ff now starts at 1.25 ps (`settling_step_ps` of its presets).
