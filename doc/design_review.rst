@@ -343,9 +343,9 @@ below lists each finding and what now covers it.
      - high (CI)
      - Every bench's time-out at least three times its wall time in a whole
        CI run.
-     - Time-outs of 45 (ring), 180 (loop), 60 (model) and 15 (logic)
-       minutes, each at least three times the bench's wall time in the CI
-       run recorded in the README.
+     - Time-outs of 60 (ring), 180 (loop), 75 (model), 40 (buffer), 6
+       (DAC) and 15 (logic) minutes, each at least three times the bench's
+       wall time in the CI run recorded in the README.
 
 4. Second reading of the changed plan
 =====================================
@@ -492,8 +492,9 @@ lists each finding and what now covers it.
        excess frequency and make fb from the phase, with no 4 GHz edge; their
        test deck (``benches/standin.py``, run in ``make test`` at tt) holds fb
        within 0.1 ps of the exact integral. The settling run at tt locks on
-       it; ss and ff do not lock yet (pending ``lock_transistors``,
-       ``static_phase_error``).
+       it at -2.20 ps against the flip at -2.22 ps in the CI run of commit
+       f6491cf; ss and ff settle 0.6 and 1.3 ps early of the flip without
+       reaching it (pending ``lock_transistors``, ``static_phase_error``).
    * - H7
      - The agreement figure compared the change of offset toward a rest that
        the transistor run never measured, so 0.94 to 2.37 times the model's
@@ -532,9 +533,13 @@ lists each finding and what now covers it.
      - CI took 241 to 254 CPU minutes, more than 120 minutes on 2 cores.
      - high (CI)
      - CPU under 200 minutes, every bench measured first.
-     - Not covered yet: CI took 237 CPU minutes and 42 minutes of wall time
-       in the run of commit 25ac42c, recorded in the README; the
-       200-minute budget and detector seed 28 at ff are open.
+     - Partly covered: CI took 188 CPU minutes and 27 minutes of wall time
+       in the run of commit f6491cf, recorded in the README with each bench's
+       CPU (excess-phase stand-in at 2.5 ps, one free run for the transistor
+       run, the model comparison measuring only the proportional path, the
+       benches off the longest chain at a lower priority). The transistor
+       runs at ss and ff, the 5 ps limit, the swept detector seeds and seed
+       28 at ff are open.
 
 6. Second reading of the changed plan
 =====================================
@@ -570,7 +575,11 @@ findings and what covers them are listed below.
      - The settling run stands in for the 29 control drivers.
      - high
      - The drivers back on kit cells with the excess-phase stand-in.
-     - Not covered yet (with H6).
+     - Not covered yet. With the excess-phase stand-in and the sparse solver
+       the drivers on kit cells took 2.2 Newton iterations a time point over
+       5 ns of the free run at tt (43 s of CPU against 28 s with followers),
+       measured by hand (loop note, Section 5, item 17); the settling run
+       still uses the followers.
    * - J4
      - The CPU budget does not add up to 200 minutes.
      - high (CI)

@@ -27,7 +27,7 @@ The blocks are connected as shown below. Every analog block is one subcircuit in
 
 The tables below list the figures of the runs made so far, against the specification's limits. Each figure names its run and says whether it comes from the schematic (transistors with estimated wire loads) or from the real-number model fed by block benches at the same corner. Nothing is extracted. Misses are shown as misses, and every unmet row stands in `signoff/pending`.
 
-The figures come from the whole CI run of commit 3cb34e3 on this machine (22 December 2026), made as CI runs it on the second cut of the blocks (Section 2.6). That run ended `SIGNOFF FAIL nukcoreclock (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, with 13 of 24 spec items passed. Two failures were not on the pending list then. The logic bench failed four checks, whose cases still carried first-cut figures; commit 17978c1 mended the cases, and the logic bench alone then passed. The settling run at tt did not lock (`lock_transistors_tt`), and that row now stands in `signoff/pending`. Only SIGNOFF PASS is signed off, and every row that is not met stands in `signoff/pending`. The loop bench runs the specification's two-run form.
+The figures come from the whole CI run of commit f6491cf on this machine (22 December 2026), made as CI runs it on the second cut of the blocks (Section 2.6) and the settling run's excess-phase stand-in. That run ended `SIGNOFF OPEN nukcoreclock (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, so everything that failed stands in `signoff/pending`. Only SIGNOFF PASS is signed off. The loop bench runs the specification's two-run form.
 
 | Row (limit) | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|
@@ -45,39 +45,35 @@ The figures come from the whole CI run of commit 3cb34e3 on this machine (22 Dec
 | Lock-flag drops after the first lock (none, the project's own row) | 0 | 0 | 0 | model bench, model, every one of 363 runs | met |
 | Divide overshoot (at most 1 %, the project's own row) | 0.74 % | 0.95 % | 0.51 % | model bench, model, 14 changes without noise | met |
 | Losses of lock in the 165 K ramp while locked | 0 | 0 | 0 | model bench, model | met |
-| Lock, typical corner (locked = 1) | 0 (settling run late only) | | | loop bench, settling and transistor runs, schematic | missed |
-| Lock, every corner (locked = 1) | 0 | no figure (settling run not locked) | no figure | loop bench, transistor run at tt only | open |
-| Model agreement (at most 20 %) | 3.57 % | no figure | no figure | loop bench, transistor run and model, decay rate after a 100 ps step | met at tt, open at ss and ff |
-| Reference spur (at most -30 dBc) | -49.90 dBc | no figure | no figure | loop bench, transistor run, schematic | met at tt, open at ss and ff |
-| Static phase error (at most 15 ps) | no figure (settling run not locked) | no figure | no figure | settling run offset plus detector offset over 30 seeds, schematic | open |
+| Lock, typical corner (locked = 1) | 1 | | | loop bench, settling and transistor runs, schematic | met |
+| Lock, every corner (locked = 1) | 1 | no figure (settling run not locked) | no figure | loop bench, transistor run at tt only | open |
+| Model agreement (at most 20 %) | 0.33 % | no figure | no figure | loop bench, transistor run and model, decay rate after a 100 ps step | met at tt, open at ss and ff |
+| Reference spur (at most -30 dBc) | -50.54 dBc | no figure | no figure | loop bench, transistor run, schematic | met at tt, open at ss and ff |
+| Static phase error (at most 15 ps) | 0.17 to 2.98 ps | no figure (settling run not locked) | no figure | settling run offset plus detector offset over 30 seeds, schematic | met at tt, open at ss and ff |
 | Power at 4.0 GHz (at most 12 mW, stretch 8 mW) | 1.58 mW | | | loop bench, transistor run, schematic | met |
-| Logic bench (no failure) | 4 failures (0 after commit 17978c1) | | | logic bench, model | missed in that run |
+| Logic bench (no failure) | 0 | | | logic bench, model | met |
 | Jitter, flow slack and violations | | | | benches not built | open |
 
 2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path and divcnt's output cells on transistors with the whole logic co-simulated in Verilator (started from its override registers), and replaces the ring with its output buffer, div2, divcnt's counter and the 37 control drivers by stand-ins fitted at the corner. The ring's stand-in integrates only its excess frequency over 4.0 GHz, through the ring's measured pole on the proportional path, and the counter's stand-in makes fb from that phase divided by N, so no 4 GHz edge is simulated (finding H6). Its test deck (`benches/standin.py`, in `make test` at tt) keeps fb within 0.1 ps of the exact integral of its control under 0.4 GHz kicks. It starts in the finest gear, with the trimmed pump code, 100 ps from lock, at the DAC level that three open-loop balance runs measure at the corner: the pump working into its own resistor with fb at the detector's flip skew, and the DAC's step at the code itself. It runs 80 reference cycles at tt, 48 at ss and 20 at ff, where it does not reach the detector's flip within CI's time and ff needs half the step limit. `locked` needs one fb edge a reference edge, the offset within ±1 ps of its mean over the last 16 cycles and both BBPD signs in those cycles, and the logic's lock flag is printed with the cycle on which it rose. The transistor run starts every block on transistors 100 ps from lock and runs ten reference cycles, at tt only in CI. Its free run is at its own preset code, where the ring on transistors runs within half a step of 4.0 GHz, and it takes the pump's move from the balance runs and places its reference for the drift of its code before the pump comes on. The model then runs the same 100 ps step from its own rest with the corner's parameters, for which the model bench measures only the proportional path again (pump currents, R, ripple C, the ring's Kp and pole) where the model's committed parameter file of the corner exists, and takes the rest from that file. The offsets of each run over cycles 1 to 9 after the step are fitted as r + A·a^k, with the loop's response to the DAC codes of each cycle removed, so the rest r is a fitted term of each run, and `model_error_pct` compares the two decay rates 1 - a as a share of the transistors' own. The static phase error is printed only from a settling run that has locked, and a note says why otherwise. The design of the runs, the hand runs and the failures met are in `doc/notes/loop.md`.
 
-The loop figures of the CI run of commit 3cb34e3 are listed below. The detector's seeds are not run at ss and ff, where the settling run cannot lock with the present stand-in ring.
+The loop figures of the CI run of commit f6491cf are listed below. The detector's seeds are not run at ss and ff, where the settling run does not reach the detector's flip.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Settling run start code | 710 + 377/1024 (band 9) | 900 + 490/1024 (band 15) | 904 + 892/1024 (band 5) |
-| Settling run cycles and step limit | 80, 1.25 ps (2.5 ps stopped at 24.28 ns) | 48, 2.5 ps | 20, 1.25 ps |
-| Offset and spread over the last 16 cycles | -1.15 ps, 0.50 ps (flip -2.22 ps) | -4.38 ps, 0.74 ps (flip -3.39 ps) | -40.17 ps, 70.77 ps |
-| BBPD signs in the last 16 cycles | late only (early share 0) | early only | early only |
-| Settling run locked, lock flag | 0, risen on cycle 67 | 0, not risen | 0, not risen |
-| Settling run CPU time | 3085 s | 1412 s | 1295 s |
-| Transistor run: count, offset first to last | right, -101.12 to -47.33 ps | no run | no run |
-| Transistor run CPU time | 2042 s | | |
-| Decay factor a and rate 1 - a, transistors | 0.9312, 0.0688 (rest +15.57 ps, residual 0.23 ps) | | |
+| Settling run start code | 710 + 382/1024 (band 9) | 900 + 484/1024 (band 15) | 904 + 898/1024 (band 5) |
+| Settling run cycles and step limit | 80, 2.5 ps | 48, 2.5 ps | 20, 1.25 ps |
+| Offset and spread over the last 16 cycles | -2.20 ps, 0.76 ps (flip -2.22 ps) | -4.13 ps, 0.68 ps (flip -3.39 ps) | -39.17 ps, 73.11 ps (not settled) |
+| BBPD signs in the last 16 cycles | both (early share 0.63) | early only | early only |
+| Settling run locked, lock flag | 1, risen on cycle 67 | 0, not risen | 0, not risen |
+| Settling run CPU time | 1697 s | 1269 s | 1107 s |
+| Transistor run: count, offset first to last | right, -99.68 to -49.20 ps | no run | no run |
+| Transistor run CPU time | 1454 s | | |
+| Decay factor a and rate 1 - a, transistors | 0.9289, 0.0711 (rest +12.95 ps, residual 0.22 ps) | | |
 | Decay factor a and rate 1 - a, model | 0.9287, 0.0713 (rest 135.9 ps on clk_out, residual 0.26 ps) | | |
-| model_error_pct | 3.57 % | | |
-| Detector seeds CPU time | 600 s | not run | not run |
+| model_error_pct | 0.33 % | | |
+| Detector seeds CPU time | 574 s | not run | not run |
 
-At tt the settling run stopped at the 2.5 ps step and reran at 1.25 ps. It settled 1.07 ps late of the detector's flip, with a spread of 0.50 ps and only late signs over its last 16 cycles, so `locked` is 0, although the logic's lock flag rose on cycle 67. On the first cut (CI run of commit 25ac42c) it reached the balance at -2.61 ps with both signs. The transistor run starts at 720 + 468/1024 in the finest gear, and over its ten cycles the proportional path corrects 51 % of the 100 ps step while the code dithers between 720 and 721. Neither run is a single decay over cycles 1 to 9 (the correction a cycle grows over the first three), so the fitted rate belongs to that window and the fitted rest lies beyond the loop's own, the same for both runs (measurement note, Section 7). At ss the run of 80 cycles in the CI run of commit c4c2e4f came within 1.3 ps of the flip (-3.39 ps; offset -4.69 ps), but the stand-in ring's `d_osc` moves the offset by about 1.3 ps a cycle and early stayed 1 over the last 16 cycles; cut to 48 cycles it ended at -6.20 ps on the first cut, and at -4.38 ps with a spread of 0.74 ps, still early only, on the second cut. At ff the same stand-in held the run of 40 cycles about 42 ps early, and 20 cycles do not settle at all (Section 2.5).
-
-`make loop-whole` (every block on transistors for 100 reference cycles) was run once at tt, outside CI. It was made on the first landing's bench and logic (commit 94cbcad: the integral path preset in its finest gear, the control and reference drivers on transistors, the old detector bench) and ran 100 reference cycles in 10494 s of CPU (175 minutes, wall 10595 s), its figures taken over the 75 cycles after the first 100 ns. By that bench's edge criterion the loop was locked (one fb edge a reference edge, offset -22.5 ps with a spread of 1.19 ps over the last 16 cycles), but the integral path had not reached the BBPD's balance and the lock flag had not risen, which is the finding that the converged start of the settling run answers. The same run gave a reference spur of -61.3 dBc, 1.51 mW and an output duty of 51.4 %, all from the schematic.
-
-2.2. The model. `make model CFG=4g0` runs the real-number model of the analog blocks with the real logic from reset release through lock, under Icarus and under Verilator, with its assertions. The model bench characterises every block at the corner through the signoff netlist, writes the model's parameters and runs the model cases: 200 starts from reset release (M = 4 to 8, the ring's start moved over one reference period in eight steps, each without noise and with the ring's jitter under four named seeds), the closed-loop transfer, 14 divide changes between adjacent ratios and between N = 8, 12 and 16 in both directions, supply and temperature drift, and 100 µs with the budgeted jitter. The ring's jitter in the model is the jitter budget's 3.9 ps put on the ring, an assumed figure until the noise bench exists, and the bench prints it as assumed. `lock_drops` counts every fall of the lock flag after its first rise over all 363 runs, and `divide_overshoot_pct` is the largest excess of a single clk_out period's frequency over the higher of the two frequencies of a change, without noise. Both are rows of the project's own configuration. In the CI run of commit 3cb34e3 the bench took 620, 680 and 685 s of CPU at tt, ss and ff, within the aim of 12 CPU minutes a corner. The committed typical parameter file `model/params/tt.params` is written by `make model-params`. The model's figures are listed in `doc/notes/model_bench.md`, and the logic's lock times over the corners in `doc/notes/rtl.md`.
+At tt the settling run locked at the detector's flip with both signs and a spread of 0.76 ps, and the logic's lock flag rose on cycle 67. The transistor run starts at 720 + 748/1024 in the finest gear, and over its ten cycles the proportional path corrects 53 % of the 100 ps step while the code dithers between 720 and 721. Neither run is a single decay over cycles 1 to 9 (the correction a cycle grows over the first three), so the fitted rate belongs to that window and the fitted rest lies beyond the loop's own, the same for both runs (measurement note, Section 7). Hand runs of 80 cycles on the same stand-in (loop note, Section 5, item 17) settled at ss 0.58 ps and at ff 1.31 ps early of the flip, with early signs only and no movement toward it over their last 40 cycles, so ss and ff do not lock, and CI runs 48 and 20 cycles there to keep within its time. The `d_osc` stand-in that it replaced had held ff about 42 ps early.
 
 2.3. The blocks. The block benches gave the figures below at tt (the notes in `doc/notes/` give every corner). They come from the schematic with estimated wire loads and no mismatch unless stated.
 
@@ -94,20 +90,20 @@ At tt the settling run stopped at the 2.5 ps step and reran at 1.25 ps. It settl
 
 The block figures above come from hand runs of each block's bench on 21 December 2026 on the second cut (Section 2.6), except the ring's, which come from the model bench at tt of that day. The loop's own figures come from the CI run.
 
-`make plots` draws the PNGs in `doc/` from the folder of one whole signoff run, and each title names the run. The present ones come from the CI run of commit 3cb34e3 on the second cut (the lock transient's DAC panel shows the coarse code plus the fine units): the tuning curves in `doc/ring_tuning_tt.png` (ring bench at tt, schematic), the lock transient of the settling run at tt in `doc/lock_transient_tt.png` (schematic with the stand-in ring and dividers), and a start from reset release through band search, trim, approximation and lock at N = 16 at tt in `doc/model_start_tt.png` (model, on the parameters that run characterised).
+`make plots` draws the PNGs in `doc/` from the folder of one whole signoff run, and each title names the run. The present ones come from the CI run of commit f6491cf on the second cut and the excess-phase stand-in (the lock transient's DAC panel shows the coarse code plus the fine units): the tuning curves in `doc/ring_tuning_tt.png` (ring bench at tt, schematic), the lock transient of the settling run at tt in `doc/lock_transient_tt.png` (schematic with the stand-in ring and dividers), and a start from reset release through band search, trim, approximation and lock at N = 16 at tt in `doc/model_start_tt.png` (model, on the parameters that run characterised).
 
-2.4. CI time. The CI run of commit 3cb34e3 on the second cut took 3496 s (58 minutes) of wall time on this 8-core machine and 14447 s (241 minutes) of CPU summed over everything that `.ci/run` ran, over both the 45 minutes of wall time and the 237 minutes of the CI run of commit 25ac42c on the first cut (2510 s of wall time). Its settling run at tt stopped with a time step too small at 24.28 ns at the 2.5 ps limit, at a reference edge where fine unit 4 switched off as the stand-in ring's edge fell (a hand rerun of the same deck gave the same stop), and the bench's retry at 1.25 ps costs about twice the CPU of that run; the cause inside the step was not found. The benches of that run are listed below with the CI run of commit 25ac42c beside them.
+2.4. CI time. The CI run of commit f6491cf took 1616 s (27 minutes) of wall time on this 8-core machine and 11254 s (188 minutes) of CPU summed over everything that `.ci/run` ran, within the 45 minutes of wall time and under the 200 CPU minutes that a 2-core machine needs to land within 120 minutes. The CI run of commit fb79f0c, one commit earlier, took 2956 s and 15482 s (258 minutes) on a machine loaded by a hand run beside it. The cuts between the two were these: the transistor run at tt starts at a code where one free run serves (about 440 s of CPU and 10 minutes on the longest chain), the loop's model comparison measures only the proportional path at tt (58 s against about 700 s), ff's settling run starts at 1.25 ps instead of stalling three times first, and the model, DAC and buffer benches, the loop bench at ss and ff and the detector's seeds run at a lower priority, so the transistor run at tt, the longest chain, keeps its cores. Against the CI run of commit 3cb34e3 (3496 s and 14447 s), the settling run at tt also runs at 2.5 ps again on the excess-phase stand-in (1697 s against 3085 s at 1.25 ps). The benches of the run of commit f6491cf are listed below with the CI run of commit 3cb34e3 beside them.
 
-| Bench | CPU in the run of commit 3cb34e3 | Wall time there | CPU in the run of commit 25ac42c | Time-out |
+| Bench | CPU in the run of commit f6491cf | Wall time there | CPU in the run of commit 3cb34e3 | Time-out |
 |---|---|---|---|---|
-| loop | 5127 s with 600 s of seeds (tt), settling runs 1412 s (ss) and 1295 s (ff) | 3428 s (tt), 1630 s (ss), 1149 s (ff) | 3883 s and 877 s of seeds (tt), 1643 s and 597 s (ss), 1452 s and the seeds (ff) | 180 minutes |
-| model | 620 s, 680 s, 685 s | 714 s, 767 s, 720 s | 639 s, 693 s, 745 s | 60 minutes |
-| ring | not printed by the new deck; 306 to 341 s a corner in hand runs | 946 s, 905 s, 1019 s, from its files' times under the run's load | 898 s, 834 s, 912 s | 60 minutes |
-| buffer | 366 s, 351 s, 375 s (over the aim of 360 s at tt and ff) | 490 s, 447 s, 438 s | new | 30 minutes |
-| dac | 43 s, 40 s, 48 s in hand runs | 63 s, 58 s, 61 s | new | 6 minutes |
-| logic | 157 s | | 167 s | 15 minutes |
+| loop | 3151 s of runs, 574 s of seeds, 58 s of model characterisation (tt); 1269 s (ss); 1107 s (ff) | 1540 s (tt), 1363 s (ss), 1003 s (ff) | 5127 s with 600 s of seeds (tt), settling runs 1412 s (ss) and 1295 s (ff) | 180 minutes |
+| model | 619 s, 686 s, 677 s | 1133 s, 1177 s, 1119 s (at low priority) | 620 s, 680 s, 685 s | 75 minutes |
+| ring | not printed by the deck | about 530 s a corner, from its files' times | not printed | 60 minutes |
+| buffer | 357 s, 350 s, 355 s | 691 s, 669 s, 398 s (at low priority) | 366 s, 351 s, 375 s | 40 minutes |
+| dac | 44 s, 42 s, 50 s | 58 s, 45 s, 52 s | 43 s, 40 s, 48 s in hand runs | 6 minutes |
+| logic | 133 s | 94 s | 157 s | 15 minutes |
 
-The time-outs follow the walls of that run: the ring bench's is 60 minutes for its 17 minutes a corner under the run's load, and the loop bench's stays at 180 minutes for its 57 minutes at tt, where the settling run ran at the 1.25 ps step. CI's CPU is still above the 200 minutes that a 2-core machine needs within 120 minutes of wall time. The record of earlier, slower days follows.
+The time-outs are at least three times the walls of that run. The model and buffer benches run longer at their low priority while the loop bench runs, so their time-outs were raised to 75 and 40 minutes, and the loop bench's stays at 180 minutes. The later benches (noise, flow) and the four faults are still to be paid for within the 200 minutes. The record of earlier, slower days follows.
 
 The machine's speed varied by more than two times over the day. Earlier the same day the CI run of commit c4c2e4f took 3870 s of wall time and 22236 s (371 minutes) of CPU, over both limits, with the ring bench taking 1088 s at tt on the same deck as above and the model bench 781 to 1018 s of CPU a corner (15 minutes is the model bench's aim; ff passed it). The simulations of that run were the same as in the run before it (commit 69ab1ee, 2944 s and 17488 s), so the machine, not the design, had slowed. To keep CI within its limits on such a day, the settling runs that the stand-in ring cannot settle were cut to 48 cycles at ss and 20 at ff, the transistor run got its own preset code so that it needs one free run, the two-run form no longer makes the pump run whose figures only the whole form uses, and the detector's bisection runs over ±10 ps in runs of 0.30 ns (the same flips to 1 fs on 24 seeds at three corners). The next run (commit 12395a5) took 3151 s and 17471 s (291 minutes) with the model bench failing at ss, which the next commit mended. The same decks ran 1.7 (loop) to 2.3 times (ring) slower in the slow run than in the run of commit b7f74c3, so on the slowest machine of the day the present CI would take about 290 to 390 minutes of CPU and 55 to 73 minutes of wall time, over the limits. The limits held in the run above, in the run of commit b7f74c3 and in the run of commit 69ab1ee (291 minutes, before the cuts), and the next bench must be paid for before it is added. The ring bench's time-out was raised from 45 to 60 minutes after these runs, because its 17 to 19 minutes a corner in the slow run need up to 57.
 
@@ -130,7 +126,7 @@ The runs of the third and fourth forms are listed below, all in the finest gear 
 | ss2 | fourth | 1027 + 164/1024 | -4.46 ps | 2.97 ps | both | not risen | 2530 s |
 | ff1 | third | 1195 + 432/1024 | -42.48 ps (flip -1.45 ps) | 5.72 ps | early = 1 only | not risen | 3533 s (1.25 ps step) |
 
-The fourth form reaches the BBPD's balance at tt. At ss it comes within 1.1 ps of the flip with both signs, but its offset steps by about 1.3 ps from cycle to cycle, over the ±1 ps criterion. At ff the stand-in ring (XSPICE's `d_osc`) gives single periods 4 to 8 ps short about once a reference cycle at the 1.25 ps step limit, which holds the loop about 40 ps early. A stand-in that integrates the ring's phase on a capacitor fixed that in a test deck but ran more than five times slower in the loop and stalled, so it was not kept (`doc/notes/loop.md`, Section 5).
+The fourth form reaches the BBPD's balance at tt. At ss it comes within 1.1 ps of the flip with both signs, but its offset steps by about 1.3 ps from cycle to cycle, over the ±1 ps criterion. At ff the stand-in ring (XSPICE's `d_osc`) gives single periods 4 to 8 ps short about once a reference cycle at the 1.25 ps step limit, which holds the loop about 40 ps early. A stand-in that integrates the ring's phase on a capacitor fixed that in a test deck but ran more than five times slower in the loop and stalled, so it was not kept then (`doc/notes/loop.md`, Section 5). The excess-phase stand-in that later replaced `d_osc` (Section 2.1) ran at the old cost once the decks with it used the sparse solver, and its settling runs settle within 0.6 ps (ss) and 1.3 ps (ff) of the flip without reaching it (loop note, Section 5, item 17).
 
 2.6. The second cut of the blocks. Every device in `circuits/` is now drawable: every gate is 20 nm long, and a device that was longer became a series stack of 20 nm gates on one gate net (or a single 20 nm gate where the length was not needed, with the reason beside it). The transistor counts of the blocks, all of which the transistor loop run simulates, are listed below.
 
