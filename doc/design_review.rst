@@ -343,7 +343,7 @@ below lists each finding and what now covers it.
      - high (CI)
      - Every bench's time-out at least three times its wall time in a whole
        CI run.
-     - Time-outs of 60 (ring), 180 (loop), 75 (model), 40 (buffer), 6
+     - Time-outs of 60 (ring), 180 (loop), 75 (model), 50 (buffer), 6
        (DAC) and 15 (logic) minutes, each at least three times the bench's
        wall time in the CI run recorded in the README.
 
