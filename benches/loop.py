@@ -185,10 +185,6 @@ def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial,
         reset_line = f"Vrst      rstsrc  0  pwl(0 0 {reset_release:.9e} 0 {reset_release + 20e-12:.9e} {{vdd}})"
     controls = (f"bias_pd fast_start en cp_en force_up force_dn {bits('icp', 5)} {bits('band', 4)} {bits('code', 11)} "
                 f"{bits('fine', FINE_UNITS)} {bits('m', 3)}")
-    # With the counter's stand-in making fb from the ring stand-in's phase, KLU took about
-    # 11 Newton iterations a time point against 2.2 with the sparse solver (5 ns of the
-    # free run at tt: 91 s against 28 s of CPU), so such decks use the sparse solver.
-    solver = "" if stand_ins and open_fb is None else "klu "
     return f"""* nukcoreclock closed loop
 .include {header}
 {open_divider(open_fb) if open_fb is not None else ""}
@@ -200,7 +196,7 @@ def deck(setup, library, ref_delay, reset_release, stop, saved, levels, initial,
 * With a 5 ps step limit the run aborts at a reference edge (time step too small, in trap
 * and in gear), so the limit is 2.5 ps, 100 steps a cycle at 4 GHz. reltol 2e-3 moves
 * the fb edges by less than 0.05 ps.
-.option {solver}abstol=1e-11 reltol=2e-3 method=trap
+{options(stand_ins is not None and open_fb is None)}
 
 * ---- supplies -------------------------------------------------------------------
 * The stimulus has its own supply, so power counts the IP alone.
@@ -278,10 +274,23 @@ def fixed_controls(levels):
         f"Vfix_{name:<9} {name:<9} 0  {{vdd*{levels[name]}}}" for name in LOGIC_OUTPUTS.split())
 
 
+def options(phase_fb):
+    """The simulator's options; phase_fb for a deck whose fb comes from the stand-ins' phase.
+
+    With the counter's stand-in making fb from the ring stand-in's phase, KLU took about
+    11 Newton iterations a time point against 2.2 with the sparse solver (5 ns of the free
+    run at tt: 91 s against 28 s of CPU), so such decks use the sparse solver.
+    """
+    return f".option {'' if phase_fb else 'klu '}abstol=1e-11 reltol=2e-3 method=trap"
+
+
 def analysis(stop, saved, initial, step=MAX_STEP):
+    return f".include {initial}\n{transient(stop, saved, step)}"
+
+
+def transient(stop, saved, step=MAX_STEP):
     # ngspice forces trtol to 1 when XSPICE devices exist; xtrtol puts back the default.
-    return f""".include {initial}
-.save {' '.join(saved)}
+    return f""".save {' '.join(saved)}
 .tran 1p {stop:.6e} 0 {step:.3e} uic
 .control
 set xtrtol=7

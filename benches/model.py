@@ -803,14 +803,8 @@ def characterise(setup):
     resistor, capacitor = proportional_passives(setup)
     values = {"vdd_v": setup.vdd, "temp_c": setup.temp}
     values |= {modelparams.ring_key(b, c): frequency for (b, c), frequency in table.items()}
+    values |= proportional_values(step, pumped, resistor, capacitor)
     values |= {
-        "kp_hz_per_v":        step["kp"],
-        "kp_pole_hz":         step["pole"],
-        "vbp_v":              pumped["vbp"],
-        "r_prop_ohm":         resistor,
-        "c_ripple_f":         capacitor,
-        "icp_unit_up_a":      pumped["unit_up"],
-        "icp_unit_dn_a":      pumped["unit_dn"],
         "cp_charge_c":        pfd["charge"],
         "cp_leak_a":          disabled["charge"] / T_REF,
         "pfd_reset_s":        pfd["reset"],
@@ -832,6 +826,19 @@ def characterise(setup):
     return values, extra
 
 
+def proportional_values(step, pumped, resistor, capacitor):
+    """Parameter-file values of the proportional path: the ring's Kp and pole, pump and passives."""
+    return {
+        "kp_hz_per_v":        step["kp"],
+        "kp_pole_hz":         step["pole"],
+        "vbp_v":              pumped["vbp"],
+        "r_prop_ohm":         resistor,
+        "c_ripple_f":         capacitor,
+        "icp_unit_up_a":      pumped["unit_up"],
+        "icp_unit_dn_a":      pumped["unit_dn"],
+    }
+
+
 PROPORTIONAL_KEYS = ("kp_hz_per_v", "kp_pole_hz", "vbp_v", "r_prop_ohm", "c_ripple_f", "icp_unit_up_a",
                      "icp_unit_dn_a")
 
@@ -851,10 +858,7 @@ def characterise_proportional(setup, base):
         pump_run = pool.submit(pump, setup)
         step_future = pool.submit(step_run, setup, band, code)
         pumped, step = pump_run.result(), step_future.result()
-    resistor, capacitor = proportional_passives(setup)
-    measured = {"kp_hz_per_v": step["kp"], "kp_pole_hz": step["pole"], "vbp_v": pumped["vbp"],
-                "r_prop_ohm": resistor, "c_ripple_f": capacitor, "icp_unit_up_a": pumped["unit_up"],
-                "icp_unit_dn_a": pumped["unit_dn"]}
+    measured = proportional_values(step, pumped, *proportional_passives(setup))
     return dict(base) | measured, {"lock_band": band, "lock_code": code}
 
 

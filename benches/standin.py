@@ -18,7 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop import MAX_STEP  # noqa: E402
+from loop import MAX_STEP, options, transient  # noqa: E402
 from nukmeasure import behavioural_fit, phasecheck, spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,7 +79,7 @@ def deck(folder, corner, band, kicks, stop, step):
 .include {header}
 .include {stand_ins}
 .include {spicerun.KIT_CELLS}
-.option klu abstol=1e-11 reltol=2e-3 method=trap
+{options(True)}
 
 Vdd       vdd     0  {{vdd}}
 Vprop     vprop   0  {{fit_vbp}}
@@ -88,15 +88,7 @@ Xring     vdd 0 0 0 {band_pins} idac vprop osc ring
 Xdiv2     vdd 0 osc q qb div2
 Xdivcnt   vdd 0 q {m_pins} fb divcnt
 
-.save {" ".join(SAVED)}
-.tran 1p {stop:.6e} 0 {step:.3e} uic
-.control
-set xtrtol=7
-run
-set wr_singlescale
-set wr_vecnames
-wrdata wave.dat {" ".join(SAVED)}
-.endc
+{transient(stop, SAVED, step)}
 .end
 """
 

@@ -465,3 +465,9 @@ def test_proportional_path_of_another_corner_fails(tmp_path, monkeypatch):
     setup.vdd = 0.665
     with pytest.raises(SystemExit, match="not for corner"):
         model.characterise_proportional(setup, base)
+
+
+def test_proportional_keys_are_those_of_the_values():
+    values = model.proportional_values({"kp": 1, "pole": 2}, {"vbp": 3, "unit_up": 4, "unit_dn": 5}, 6, 7)
+    assert tuple(values) == model.PROPORTIONAL_KEYS
+    assert [values[key] for key in model.PROPORTIONAL_KEYS] == [1, 2, 3, 6, 7, 4, 5]
