@@ -10,7 +10,14 @@ bias bench: start-up, filter bypass, vbp load, power-down and nring noise
 * ---- supplies ----------------------------------------------------------------
 * The block, its control drivers and the test mirrors have their own supplies,
 * so i(Vdd) is the block's current alone. The transient ramps them from 0 V.
-Vdd       vdd    0  PWL(0 0 1n {vdd}) AC 1
+* The ramp of Vdd is written in 50 ps pieces, because its corners are
+* breakpoints that keep the time step short while the control inverters
+* switch. With 100 ps steps across the ramp the solver stalled in the pd
+* driver near 0.6 ns at tt and ff at 0.665 V and -40 C.
+Vdd       vdd    0  PWL(0 0 50p {0.05*vdd} 100p {0.1*vdd} 150p {0.15*vdd} 200p {0.2*vdd} 250p {0.25*vdd}
++                   300p {0.3*vdd} 350p {0.35*vdd} 400p {0.4*vdd} 450p {0.45*vdd} 500p {0.5*vdd}
++                   550p {0.55*vdd} 600p {0.6*vdd} 650p {0.65*vdd} 700p {0.7*vdd} 750p {0.75*vdd}
++                   800p {0.8*vdd} 850p {0.85*vdd} 900p {0.9*vdd} 950p {0.95*vdd} 1n {vdd}) AC 1
 Vdriver   vdrive 0  PWL(0 0 1n {vdd})
 Vmirror   vmir   0  PWL(0 0 1n {vdd})
 Vdrain    vhalf  0  DC {vdd/2}

@@ -5,9 +5,10 @@ ring temperature bench: the ring at its lock code at -40, 25 and 125 C
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 wscale=1
 
-* band and code of the 4.0 GHz lock at tt. With iring above zero an ideal
+* Band and coarse code of the lock at tt, the preset less its four fine units.
+* benches/ring_temp.py sets each corner's own. With iring above zero an ideal
 * current into a ring diode drives nring in place of the bias' own branch.
-.param band=8 code=1002 iring=0
+.param band=9 code=711 iring=0
 
 .include ../circuits/bias.spice
 .include ../circuits/idac.spice

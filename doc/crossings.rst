@@ -29,6 +29,12 @@ are listed below.
    * - c-ff
      - passives against transistors
      - ff models at the corner's supply and temperature, rscale = cscale = 1.2
+   * - a-tt
+     - typical and cold at low supply
+     - tt models, 0.665 V, -40 °C, nominal passives (bias bench only)
+   * - a-ff
+     - fast and cold at low supply
+     - ff models, 0.665 V, -40 °C, rscale = cscale = 0.8 (bias bench only)
 
 Every run is a schematic simulation with the estimated wire loads, made by hand on
 21 December 2026 on the second cut of the blocks, through the block's bench with
@@ -36,6 +42,11 @@ the supply, temperature and passive scales set on the command line or in a copy 
 the corner's header. The ring and bias runs were made before the DAC's second cut
 and before the ring's core devices were last changed, so the ring's reach at the
 crossings is also carried by the ring bench's cold run in CI (Section 3).
+
+The bias rows were run again on 22 December 2026 with the bias bench's supply ramp
+written in 50 ps pieces (bias note, Section 9), which let the bench run at a-tt and
+a-ff, where it had stopped at 0.602 ns. The rows give the start of nring and, in
+brackets, of vbp, both from the end of the supply ramp with fast_start high.
 
 2. Results
 ==========
@@ -76,22 +87,32 @@ the architecture.
    * - bias
      - bias bench
      - a
-     - ring mirror 183.4 µA (branch 202 µA), start 58.3 ns, vbp shift 3.12 mV for 60 µA
+     - ring mirror 183.4 µA (branch 202 µA), start 58.3 ns (76.0 ns), vbp shift 3.12 mV for 60 µA
      - met
    * - bias
      - bias bench
      - b
-     - ring mirror 290.4 µA, start 21.9 ns, vbp shift 4.56 mV
+     - ring mirror 290.4 µA, start 21.9 ns (33.8 ns), vbp shift 4.56 mV
      - met
    * - bias
      - bias bench
      - c-ss
-     - ring mirror 241.9 µA, start 23.4 ns, vbp shift 6.68 mV
+     - ring mirror 241.9 µA, start 23.4 ns (35.6 ns), vbp shift 6.68 mV
      - met
    * - bias
      - bias bench
      - c-ff
-     - ring mirror 197.9 µA, start 50.6 ns, vbp shift 1.76 mV
+     - ring mirror 197.9 µA, start 50.6 ns (71.6 ns), vbp shift 1.76 mV
+     - met
+   * - bias
+     - bias bench
+     - a-tt
+     - ring mirror 222.2 µA, start 40.4 ns (52.3 ns), vbp shift 2.60 mV
+     - met
+   * - bias
+     - bias bench
+     - a-ff
+     - ring mirror 277.2 µA, start 26.0 ns (33.4 ns), vbp shift 2.21 mV
      - met
    * - idac
      - DAC bench

@@ -11,6 +11,7 @@ because ASAP7 can leave ngspice with exit code 0 after a time-step abort.
 """
 
 import argparse
+import math
 import os
 import re
 import signal
@@ -25,26 +26,33 @@ LIMITS = ROOT / "signoff/nukcoreclock.limits.toml"
 KIT_CELLS = ROOT / "build/kit/cells.spice"
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|^Undefined parameter|Unable to open input file|doAnalyses: .*failed", re.M)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$", re.I)
 
 
 def corners():
     return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
-def corner_values(name, extra=None):
+def known_corner(name, known=None):
+    """The corner's entry of the locked limits; any other name, or one outside known, ends the run with one line."""
     table = corners()
-    if name not in table:
-        sys.exit(f"spicerun: no corner {name}; there are {', '.join(table)}")
-    corner = table[name]
-    return corner, dict(corner.get("params", {})) | dict(extra or {})
+    names = [key for key in table if known is None or key in known]
+    if name not in names:
+        sys.exit(f"spicerun: no corner {name}; there are {', '.join(names)}")
+    return table[name]
 
 
-def header(name, extra=None):
-    """The lines that set a corner, as signoff's header does."""
+def corner_values(name, extra=None):
+    entry = known_corner(name)
+    return entry, dict(entry.get("params", {})) | dict(extra or {})
+
+
+def header(name, extra=None, temp=None):
+    """The lines that set a corner, as signoff's header does. temp replaces the corner's own."""
     corner, params = corner_values(name, extra)
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f".include {root}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
-             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+             f".temp {corner['temp'] if temp is None else temp}", f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -113,14 +121,40 @@ def absolute_includes(text, folder):
     return re.sub(r"""(?im)^(\s*\.inc\w*\s+['"]?)([^'"\s]+)""", resolve, text)
 
 
-def build_deck(path, corner, extra=None):
+def build_deck(path, corner, extra=None, temp=None):
     path = Path(path).resolve()
     text = path.read_text()
     title, _, body = text.partition("\n")
     body = absolute_includes(body.replace("$ROOT", str(ROOT)), path.parent)
     body = re.sub(r"(?im)^\s*\.end\s*$", "", strip_models(body))
     kit = f".include {KIT_CELLS}\n" if KIT_CELLS.exists() else ""
-    return f"{title}\n{header(corner, extra)}{kit}{body}\n{trailer(corner, extra)}.end\n"
+    return f"{title}\n{header(corner, extra, temp)}{kit}{body}\n{trailer(corner, extra)}.end\n"
+
+
+def figures(log, names=None):
+    """The "name = number" lines of a log as a dict; with names, every one must be there exactly once."""
+    found = {}
+    for line in log.split("\n"):
+        match = FIGURE.match(line)
+        if match and "bytes" not in line:
+            if names is not None and match.group(1) in found and match.group(1) in names:
+                raise ValueError(f"{match.group(1)} printed twice")
+            found[match.group(1)] = float(match.group(2))
+    if names is not None:
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise ValueError(f"no figure {', '.join(missing)} in the log")
+        bad = [name for name in names if not math.isfinite(found[name])]
+        if bad:
+            raise ValueError(f"figure {', '.join(bad)} is not finite")
+    return found
+
+
+def parameter(item):
+    name, equals, value = item.partition("=")
+    if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name) or not value:
+        raise argparse.ArgumentTypeError(f"{item!r} is not NAME=VALUE")
+    return name, value
 
 
 def main():
@@ -128,11 +162,14 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", required=True, help="run folder, one a worker")
-    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE after the corner's")
+    parser.add_argument("--param", action="append", default=[], type=parameter, help="NAME=VALUE after the corner's")
+    parser.add_argument("--temp", type=float, help="temperature in degrees C in place of the corner's")
     parser.add_argument("--minutes", type=float, default=30)
     args = parser.parse_args()
-    extra = dict(item.split("=", 1) for item in args.param)
-    log = run(build_deck(args.deck, args.corner, extra), args.dir, args.minutes)
+    known_corner(args.corner)
+    if not Path(args.deck).is_file():
+        sys.exit(f"spicerun: no deck {args.deck}")
+    log = run(build_deck(args.deck, args.corner, dict(args.param), args.temp), args.dir, args.minutes)
     for line in log.split("\n"):
         if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.]", line) and "bytes" not in line:
             print(line.strip())

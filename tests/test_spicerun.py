@@ -1,7 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_spicerun.py   run checks and corner decks of the bench runner
 # ----------------------------------------------------------------------------
+import argparse
+import subprocess
+import sys
 from pathlib import Path
+
+import pytest
 
 from nukmeasure import spicerun
 
@@ -43,3 +48,69 @@ def test_relative_include_is_taken_from_the_deck_folder(tmp_path):
     deck.write_text("* bench\n.include ../block.spice\n.end\n")
     text = spicerun.build_deck(deck, "tt")
     assert f".include {tmp_path / 'block.spice'}" in text
+
+
+def test_temperature_replaces_the_corner_one(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\nR1 a 0 1k\n.end\n")
+    text = spicerun.build_deck(deck, "ss", {"vdd": "0.665"}, -40)
+    assert ".temp -40" in text
+    assert ".temp 125" not in text
+    assert ".temp 125" in spicerun.build_deck(deck, "ss")
+
+
+def test_unknown_corner_exits_with_one_line():
+    with pytest.raises(SystemExit) as stop:
+        spicerun.known_corner("nokit")
+    message = str(stop.value)
+    assert "\n" not in message
+    assert "nokit" in message and "tt, ss, ff" in message
+
+
+def test_corner_outside_the_known_ones_exits():
+    assert spicerun.known_corner("ss")["temp"] == 125
+    with pytest.raises(SystemExit):
+        spicerun.known_corner("ss", {"tt": {}, "ff": {}})
+
+
+@pytest.mark.parametrize("command", [
+    ["-m", "nukmeasure.spicerun", "benches/bias.sp", "--corner", "nokit"],
+    ["benches/ring_temp.py", "--corner", "nokit"],
+])
+def test_command_with_unknown_corner_fails_in_one_line(tmp_path, command):
+    folder = tmp_path / "run"
+    result = subprocess.run([sys.executable, *command, "--dir", str(folder)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().split("\n")) == 1
+    assert "nokit" in result.stderr and "Traceback" not in result.stderr
+    assert not folder.exists()
+
+
+def test_garbled_parameter_is_refused():
+    assert spicerun.parameter("vdd=0.665") == ("vdd", "0.665")
+    for item in ("vdd", "vdd=", "=0.665", "v dd=1"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            spicerun.parameter(item)
+
+
+def test_figures_known_answer():
+    log = CLEAN + "f_m40_ghz = 4.0512\nf_25_ghz = 3.9978E+00\nt1 = 1.2e-09 at=3n\n"
+    found = spicerun.figures(log, ("f_m40_ghz", "f_25_ghz"))
+    assert found["f_m40_ghz"] == 4.0512
+    assert found["f_25_ghz"] == 3.9978
+    assert "t1" not in found
+
+
+@pytest.mark.parametrize("log", [
+    "f_m40_ghz = 4.0512\n",
+    "f_m40_ghz = 4.0512\nf_25_ghz = \n",
+    "f_m40_ghz = 4.0512\nf_25_ghz = 3.99.78\n",
+    "f_m40_ghz = 4.0512\nf_25_ghz = nan\n",
+    "f_m40_ghz = 4.0512\nf_25_ghz = 3.9978\nf_25_ghz = 3.9978\n",
+    "",
+])
+def test_figures_missing_or_garbled_fail(log):
+    with pytest.raises(ValueError):
+        spicerun.figures(log, ("f_m40_ghz", "f_25_ghz"))

@@ -42,7 +42,7 @@ The ports are listed below in the order of the subcircuit. The interface devices
 
 ## 3. Results at the signoff corners
 
-The testbench (Section 6) gave the figures below on the second cut (schematic, hand runs of `benches/bias.sp` through `nukmeasure.spicerun` at each corner on the committed block, 21 December 2026; the start and restart times come from runs after the last change of the amplifier's compensation, which moved no other figure). Currents are read on test mirrors with their drains at vdd/2, and iring on a 20-fin test mirror, so the branch itself carries 22/20 of it. start_ns and vbp_start_ns count from the end of the 1 ns supply ramp to within 1 % of the settled value, with fast_start high. The first cut's figures at tt are given for comparison.
+The testbench (Section 7) gave the figures below on the second cut (schematic, hand runs of `benches/bias.sp` through `nukmeasure.spicerun` at each corner on the committed block, 21 December 2026; the start and restart times come from runs after the last change of the amplifier's compensation, which moved no other figure). Currents are read on test mirrors with their drains at vdd/2, and iring on a 20-fin test mirror, so the branch itself carries 22/20 of it. start_ns and vbp_start_ns count from the end of the 1 ns supply ramp to within 1 % of the settled value, with fast_start high. The first cut's figures at tt are given for comparison.
 
 | Figure | tt, first cut | tt | ss | ff |
 |---|---|---|---|---|
@@ -60,6 +60,8 @@ The testbench (Section 6) gave the figures below on the second cut (schematic, h
 | power_uw | 248.8 | 324.6 | 252.1 | 420.5 |
 | pd_current_ua | 0.016 | 0.018 | 0.56 | 0.0025 |
 | CPU time | 7 to 14 s | about 15 s | about 15 s | about 15 s |
+
+The testbench's supply ramp was rewritten on 22 December 2026 (Section 9). The block was not changed, and hand runs of the amended testbench at tt, ss and ff on that day (`build/venv/bin/python -m nukmeasure.spicerun benches/bias.sp --corner CORNER --dir DIR`, 17 to 18 s of CPU each) gave every figure of the table above to the digits shown. The DC figures and the noise were equal to all printed digits, and the start times moved by 0.03 ns at most. The same testbench with the ss and ff models at 0.70 V and 25 °C (`--param vdd=0.70 --temp 25`) gave the same figures before and after the change (ss: inbias 9.058, ipbias 8.465, iring 199.65 µA, vbp 0.3501 V; ff: 13.743, 13.100, 302.32 µA, 0.3500 V).
 
 The branch carries 266 µA at tt, 208 µA at ss and 336 µA at ff, at least 200 µA at every signoff corner. Power at tt is 325 µW, over the 0.25 mW of the block's budget, because the ring's branch grew by 64 µA to give ss its reach (ring note, Section 4). ipbias at ss is 19 % low because the 16-fin NMOS that feeds the pbias diode leaves saturation there, as in the first cut (10 % low then). vbp moves 8.5 mV for 60 µA at ss, against 6.2 mV in the first cut, because the stacked amplifier has less gain when hot.
 
@@ -101,22 +103,24 @@ The table below gives the current of the 20-fin nring test mirror against temper
 | ss | second | 182.9 µA | 185.9 µA | 188.7 µA | +189 ppm/K |
 | ff | second | 304.0 µA | 316.2 µA | 329.0 µA | +479 ppm/K |
 
-With the bias, the ring at its lock code then moves by -148 ppm/K at tt, -246 ppm/K at ss and +12 ppm/K at ff over -40 to 125 °C (`benches/ring_temp.sp` with the bias, ring note, Section 6), within the 600 ppm/K target at every corner. The first cut's ring moved +1775 to +3152 ppm/K.
+With the bias, the ring at each corner's lock band and code moves by -179 ppm/K at tt, -272 ppm/K at ss and -42 ppm/K at ff over -40 to 125 °C, within the 600 ppm/K target at every corner (`benches/ring_temp.py`, schematic, hand run on 22 December 2026 on the netlists of commit dceca8a, ring note, Section 7). The first cut's ring moved +1775 to +3152 ppm/K.
 
 The price is the spread over corners. A Vgs/R current follows 1/rscale, where the core current's T/R cancels at the paired corners, so nring at the corners now spreads from 0.78 (ss, 125 °C) to 1.26 (ff, -40 °C) of tt, where the first cut held it within 3 %. With cscale in the ring's nodes as well, the ring's frequency at ss and ff spreads further (ring note, Section 4).
 
-## 5. Crossings
+## 5. Start at low supply and the crossings
 
-The testbench was run once at each crossing below (schematic, hand runs on 21 December 2026, `nukmeasure.spicerun benches/bias.sp` with the crossing's `--param` values and `.temp` added to a copy of the deck). Every crossing starts and holds its currents.
+The testbench was run at 0.665 V and -40 °C with the tt, ss and ff models, each with its corner's passives, and at the other crossings of nukcoreclock corner crossings, Section 1 (schematic, hand runs on 22 December 2026 with the amended testbench of Section 7, `build/venv/bin/python -m nukmeasure.spicerun benches/bias.sp` with the options in the last column). The run at ss is crossing a. The start times count from the end of the supply ramp with fast_start high, as in Section 3. The results are listed below.
 
-| Block | Bench | Crossing | Figure | Target | Result | Run |
-|---|---|---|---|---|---|---|
-| bias | bias | ss, 0.665 V, -40 °C (rscale 1.2) | iring_ua, start_ns, vbp_shift_mv | starts, holds, within the sequencer's 128 ns start | 183.4 µA (branch 202 µA), 100.3 ns (58.3 ns), 3.12 mV, 222 µW | `--corner ss --param vdd=0.665`, .temp -40 |
-| bias | bias | ff, 0.665 V, 125 °C (rscale 0.8) | same | same | 290.4 µA, 37.3 ns (21.9 ns), 4.56 mV, 390 µW | `--corner ff --param vdd=0.665`, .temp 125 |
-| bias | bias | ss, 125 °C, 0.70 V, rscale = cscale = 0.8 | same | same | 241.9 µA, 42.4 ns (23.4 ns), 6.68 mV, 353 µW | `--corner ss --param vdd=0.70 --param rscale=0.8 --param cscale=0.8` |
-| bias | bias | ff, -40 °C, 0.70 V, rscale = cscale = 1.2 | same | same | 197.9 µA, 84.1 ns (50.6 ns), 1.76 mV, 260 µW | `--corner ff --param vdd=0.70 --param rscale=1.2 --param cscale=1.2`, .temp -40 |
+| Models | Supply | Temperature | rscale, cscale | iring_ua | start_ns | vbp_start_ns | restart_ns | vbp_shift_mv | power_uw | Options | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.665 V | -40 °C | 1.0 | 222.2 | 40.4 | 52.3 | 41.0 | 2.60 | 270 | `--corner tt --param vdd=0.665 --temp -40` | 20 s |
+| ss | 0.665 V | -40 °C | 1.2 | 183.4 | 58.3 | 76.0 | 59.0 | 3.12 | 222 | `--corner ss --param vdd=0.665 --temp -40` | 20 s |
+| ff | 0.665 V | -40 °C | 0.8 | 277.2 | 26.0 | 33.4 | 26.5 | 2.21 | 338 | `--corner ff --param vdd=0.665 --temp -40` | 18 s |
+| ff | 0.665 V | 125 °C | 0.8 | 290.4 | 21.9 | 33.8 | 22.5 | 4.56 | 390 | `--corner ff --param vdd=0.665 --temp 125` | 17 s |
+| ss | 0.70 V | 125 °C | 0.8 | 241.9 | 23.4 | 35.6 | 24.0 | 6.68 | 353 | `--corner ss --param vdd=0.70 --param rscale=0.8 --param cscale=0.8` | 16 s |
+| ff | 0.70 V | -40 °C | 1.2 | 197.9 | 50.6 | 71.6 | 51.3 | 1.76 | 260 | `--corner ff --param vdd=0.70 --param rscale=1.2 --param cscale=1.2 --temp -40` | 17 s |
 
-The crossings of this table were run before the amplifier's compensation was cut from 0.2 to 0.05 pF, which changed no DC figure and shortened the start, and were then run again on the committed block. The starts of the second runs are given in brackets. The slowest start is ss at -40 °C, 58 ns for nring, which the sequencer's 128 ns start covers.
+Every run starts and holds its currents, and every start lies within the sequencer's 128 ns start. The slowest start is ss at 0.665 V and -40 °C, 58.3 ns for nring and 76.0 ns for vbp. Before the testbench's change the runs at tt and ff at 0.665 V and -40 °C stopped at 0.602 ns (Section 9), and the four crossings gave the same currents, starts, vbp shifts and power on 21 December 2026.
 
 ## 6. Noise
 
@@ -137,7 +141,7 @@ Above the filter's corner the bias part falls as 1/f and comes from Rring, as in
 
 ## 7. Testbench
 
-`benches/bias.sp` loads nbias and pbias with 40 fins each and nring with 60 fins (stacks of two 20 nm gates), all as mirrors with their drains at vdd/2, and puts 1 fF·wscale on every port. pd and fast_start come from kit inverters with 20 ps input edges. A current source stands in for the pump and feeds vbp through 5 kOhm·rscale with 0.8 pF·cscale on the resistor's far end. The transient (1.8 µs) ramps the supply in 1 ns with fast_start high, drops fast_start at 300 ns, and steps the pump current to +60 µA at 400 ns, to -60 µA at 700 ns and to 0 at 1000 ns. It then applies 124 µA for 1 ns at 1100 ns, holds pd high from 1200 to 1400 ns and raises fast_start again from 1400 to 1700 ns. The noise analyses follow, and the testbench fails if their operating point differs from the transient's (1 % on nring, 5 mV on vbp), because ngspice can return an unconverged operating point without an error with these models. One corner takes about 15 s of CPU time on one thread.
+`benches/bias.sp` loads nbias and pbias with 40 fins each and nring with 60 fins (stacks of two 20 nm gates), all as mirrors with their drains at vdd/2, and puts 1 fF·wscale on every port. pd and fast_start come from kit inverters with 20 ps input edges. A current source stands in for the pump and feeds vbp through 5 kOhm·rscale with 0.8 pF·cscale on the resistor's far end. The transient (1.8 µs) ramps the supply in 1 ns with fast_start high (the block's supply in 50 ps pieces, whose corners hold the time step short while the control inverters switch), drops fast_start at 300 ns, and steps the pump current to +60 µA at 400 ns, to -60 µA at 700 ns and to 0 at 1000 ns. It then applies 124 µA for 1 ns at 1100 ns, holds pd high from 1200 to 1400 ns and raises fast_start again from 1400 to 1700 ns. The noise analyses follow, and the testbench fails if their operating point differs from the transient's (1 % on nring, 5 mV on vbp), because ngspice can return an unconverged operating point without an error with these models. One corner takes 15 to 20 s of CPU time on one thread.
 
 ## 8. Requirements on the rest of the design
 
@@ -164,6 +168,7 @@ The failures below were met during the design and fixed as described.
 | Timestep failures in the kit inverter driving pd at the crossings | a NOR with a stacked PMOS that bypassed the filter in power-down | a separate NMOS switch gated by pd |
 | vbp noise of 18 to 25 nV/√Hz at 10 MHz | the amplifier's own noise at an 8 µA tail | 32 µA tail with 4 times the input and load fins |
 | Timestep too small in the kit inverter that drives pd, when pd falls, at ss and then at tt | the start-up pull-up made a stack of four 20 nm gates (for the first cut's 80 nm), whose inner nodes the solver could not settle; wire loads on the inner nodes mended ss only | a single 20 nm pull-up of one fin |
+| The testbench stopped with "timestep too small" at 0.602 ns in the kit inverter that drives pd, at tt and ff at 0.665 V and -40 °C | the transient crossed the 1 ns supply ramp in 100 ps steps, its largest, while the control inverters switched, and the solver could not go on from the point it reached; a sweep of the first 3 ns over the tt, ss and ff models, 0.63 to 0.77 V and -40 to 125 °C stopped in 28 of 120 cases (10 at tt, 7 at ss, 11 at ff), always at 0.502 or 0.602 ns | the block's supply ramp is written in 50 ps pieces, whose corners are breakpoints; the same sweep then ran all 120 cases, and the figures at tt, ss and ff did not change |
 | nring took 65 ns to start at tt and 85 ns at ss, against 37 and 52 ns in the first cut | 0.2 pF of compensation on the threshold-referenced amplifier's output slowed the branch's start | 0.05 pF, which gives 38 and 49 ns |
 | nring at ss 146 µA against 188 µA at tt, with a branch referred to the core's gn | gn is Vgs at the rising core current and moves only -180 ppm/K, so the branch was nearly flat and followed 1/rscale | the branch refers to its own diode at 0.6 µA a fin, the mix holds about half of each current, and the branch and its diode were scaled to 266 µA |
 

@@ -193,18 +193,18 @@ The windows are sized for the signoff corners. A slower case, such as the crossi
 
 ## 7. Temperature
 
-The ring's frequency at its 4.0 GHz lock code was measured at -40, 25 and 125 °C with `benches/ring_temp.sp`, each temperature from its own operating point, vprop at an ideal vdd/2 (schematic, hand runs on 21 December 2026 with the DAC's devices mechanically stacked as in Section 4). With `iring` set, an ideal current into a ring diode replaces nring's branch. The results are listed below.
+The ring's frequency at its 4.0 GHz lock point was measured at -40, 25 and 125 °C with `benches/ring_temp.sp`, each temperature from its own operating point, vprop at an ideal vdd/2, and the corner's supply and passives. With the bias, the rows below come from one hand run on 22 December 2026 of `build/venv/bin/python benches/ring_temp.py --jobs 2` (schematic), which runs the deck at tt, ss and ff at each corner's band and code of the loop presets. It ran on a copy of the deck with the netlists of commit dceca8a, before the changes to idac and outbuf then in progress, and must be run again on the netlists that are merged. The code column gives the DAC's coarse code, and four fine units are on, so the DAC's value is the preset's (715, 904 and 902). With `iring` set, an ideal current into a ring diode replaces nring's branch. Those rows are from hand runs on 21 December 2026 on the earlier netlists, with the DAC's devices mechanically stacked as in Section 4, and were not run again. The results are listed below.
 
 | Corner | nring from | Band, code | -40 °C | 25 °C | 125 °C | Over 165 K | -40 to 25 °C | 25 to 125 °C |
 |---|---|---|---|---|---|---|---|---|
-| tt | bias | 9, 700 | 4.0495 GHz | 4.0037 GHz | 3.9520 GHz | -148 ppm/K | -176 ppm/K | -129 ppm/K |
-| ss | bias | 15, 839 | 4.1712 GHz | 4.0831 GHz | 4.0051 GHz | -246 ppm/K | -332 ppm/K | -191 ppm/K |
-| ff | bias | 5, 908 | 3.9998 GHz | 4.0097 GHz | 4.0080 GHz | +12 ppm/K | +38 ppm/K | -4 ppm/K |
+| tt | bias | 9, 711 | 4.0555 GHz | 4.0022 GHz | 3.9371 GHz | -179 ppm/K | -205 ppm/K | -163 ppm/K |
+| ss | bias | 15, 900 | 4.1836 GHz | 4.0884 GHz | 4.0001 GHz | -272 ppm/K | -358 ppm/K | -216 ppm/K |
+| ff | bias | 5, 898 | 3.9989 GHz | 3.9971 GHz | 3.9709 GHz | -42 ppm/K | -7 ppm/K | -65 ppm/K |
 | tt | ideal 242 µA | 9, 700 | 4.0543 GHz | 3.9217 GHz | 3.7867 GHz | -414 ppm/K | -520 ppm/K | -344 ppm/K |
 | ss | ideal 242 µA | 15, 839 | 4.6830 GHz | 4.5042 GHz | 4.3474 GHz | -452 ppm/K | -611 ppm/K | -348 ppm/K |
 | ff | ideal 317 µA | 5, 908 | 4.0379 GHz | 3.9232 GHz | 3.7995 GHz | -368 ppm/K | not printed | not printed |
 
-With the bias the ring moves less than 600 ppm/K over -40 to 125 °C at every corner, against +1775 to +3152 ppm/K in the first cut. The model bench at tt (the project's script unchanged, second cut as committed before the bias' last change of compensation) printed drift_temp_ppm_per_k = -111.1 at band 8, code 1004 (4.0444 GHz at -40 °C, 3.9709 GHz at 125 °C), and its 165 K ramp while locked ended with lock_losses = 0. At ss the script stops in its band sweep (Section 9, item 13). A copy of it in the run folder with the sweep's window estimate lowered from 0.8 to 0.6 of its formula, and nothing else changed, ran at ss on the committed blocks: it printed drift_temp_ppm_per_k = -228.8 at band 14, code 1091 (4.1572 GHz at -40 °C, 4.0059 GHz at 125 °C), lock_losses = 0 over the supply and temperature runs, and a lock time of 2.734 µs, but 29 of its runs failed (Section 10). Each run of the temperature testbench takes about 60 s of CPU time.
+With the bias the ring moves less than 600 ppm/K over -40 to 125 °C at every corner, against +1775 to +3152 ppm/K in the first cut. The ring's current in the same runs rose by +356, +182 and +476 ppm/K at tt, ss and ff, and each corner took 68 to 75 s of CPU time. The earlier figures of -148, -246 and +12 ppm/K came from an earlier netlist at other codes. The model bench at tt (the project's script unchanged, second cut as committed before the bias' last change of compensation) printed drift_temp_ppm_per_k = -111.1 at band 8, code 1004 (4.0444 GHz at -40 °C, 3.9709 GHz at 125 °C), and its 165 K ramp while locked ended with lock_losses = 0. At ss the script stops in its band sweep (Section 9, item 13). A copy of it in the run folder with the sweep's window estimate lowered from 0.8 to 0.6 of its formula, and nothing else changed, ran at ss on the committed blocks: it printed drift_temp_ppm_per_k = -228.8 at band 14, code 1091 (4.1572 GHz at -40 °C, 4.0059 GHz at 125 °C), lock_losses = 0 over the supply and temperature runs, and a lock time of 2.734 µs, but 29 of its runs failed (Section 10).
 
 ## 8. Crossings
 
