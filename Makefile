@@ -5,7 +5,7 @@ CORNER ?= tt
 VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all kit venv test test-python loop loop-whole ring bench model-bench logic plots clean
+.PHONY: all kit venv test test-python loop loop-whole ring ring-temp bench model-bench logic plots clean
 
 all: kit venv
 
@@ -46,6 +46,9 @@ loop-whole: venv kit
 
 ring: venv kit
 	$(PYTHON) -m nukmeasure.spicerun benches/ring.sp --corner $(CORNER) --dir build/ring/$(CORNER)
+
+ring-temp: venv kit
+	$(PYTHON) benches/ring_temp.py --jobs 2
 
 bench: venv kit
 	$(PYTHON) -m nukmeasure.spicerun benches/$(BENCH).sp --corner $(CORNER) --dir build/$(BENCH)/$(CORNER)

@@ -77,7 +77,7 @@ Nctdiodeb xcd   vgs   vss   vss  nmos_lvt  L=20n nfin=30
 * ---- ring branch and filter --------------------------------------------------
 * nring's current is about half a copy of the core current and half copies of
 * the threshold-referenced one. That mix rises by about 360 ppm/K at tt, which
-* the ring at a fixed current needs to stay flat (ring note, Section 6).
+* the ring at a fixed current needs to stay flat (ring note, Section 7).
 Nrptata   rdio  gp    xrp   vdd  pmos_lvt  L=20n nfin=110    $ 13.75x Ncore4, 150 uA at tt
 Nrptatb   xrp   gp    vdd   vdd  pmos_lvt  L=20n nfin=110
 Nrctata   rdio  og    xrc   vdd  pmos_lvt  L=20n nfin=19     $ 9.5x Nctout, 120 uA at tt
