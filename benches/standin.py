@@ -118,13 +118,14 @@ def run(folder, corner, band, kick_count, step):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(BANDS))
+    parser.add_argument("--corner", default="tt")
     parser.add_argument("--band", type=int, help="ring band (default: the corner's band at 4.0 GHz)")
     parser.add_argument("--kicks", type=int, default=KICK_COUNT)
     parser.add_argument("--step", type=float, default=MAX_STEP * 1e12, help="step limit in ps")
     parser.add_argument("--compare", type=float, metavar="STEP", help="second run at this step limit in ps")
     parser.add_argument("--dir", help="run folder (default build/standin/CORNER)")
     args = parser.parse_args(argv)
+    spicerun.known_corner(args.corner, BANDS)
     band = BANDS[args.corner] if args.band is None else args.band
     folder = Path(args.dir or ROOT / "build/standin" / args.corner)
 

@@ -457,6 +457,7 @@ def main(argv=None):
                         help="the run that wrote the --pole file, named in the fitted file")
     parser.add_argument("--output", help="fitted file (default benches/behavioural_fit_CORNER.spice)")
     args = parser.parse_args(argv)
+    spicerun.known_corner(args.corner)
 
     given = {}
     for item in args.figures:

@@ -319,3 +319,9 @@ def test_pole_missing_or_out_of_range_fails(monkeypatch):
         fit.fit_pole("kp_pole_hz 1.55e3\n", "model.params")
     with pytest.raises(fit.FitError, match="not a number"):
         fit.fit_pole("kp_pole_hz fast\n", "model.params")
+
+
+def test_unknown_corner_ends_in_one_line():
+    with pytest.raises(SystemExit) as stop:
+        fit.main(["--corner", "nokit"])
+    assert stop.value.code == "spicerun: no corner nokit; there are tt, ss, ff"

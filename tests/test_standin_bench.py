@@ -56,3 +56,13 @@ def test_counter_edge_follows_the_exact_integral(tt_run):
 def test_fb_edge_follows_the_exact_integral(tt_run):
     figures, _ = tt_run
     assert abs(figures["fb"][1]).max() <= standin.TOLERANCE
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_unknown_corner_ends_in_one_line(capsys):
+    with pytest.raises(SystemExit) as stop:
+        standin.main(["--corner", "nokit"])
+    assert stop.value.code == "spicerun: no corner nokit; there are tt, ss, ff"
