@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PARAMS = ROOT / "model/params/tt.params"
+PARAMS_DIR = ROOT / "model/params"
 BENCH = ROOT / "rtl/tb/nukcore_loop_bench.sv"
 RESET_TEST = ROOT / "rtl/tb/nukcore_reset_test.sv"
 
@@ -28,6 +28,28 @@ RUN_TIMEOUT = 600
 
 class BenchError(Exception):
     """A build, a run or a log that gives no figure."""
+
+
+class Parser(argparse.ArgumentParser):
+    """Argument errors in one line, like every other refusal of the bench."""
+
+    def error(self, message):
+        sys.exit(f"logic: {message}")
+
+
+def known_corners():
+    """Corners with a committed model parameter file."""
+    return sorted(path.stem for path in PARAMS_DIR.glob("*.params"))
+
+
+def parameter_file(corner, given):
+    """The parameter file of a known corner, or the file given instead."""
+    if given:
+        return Path(given).resolve()
+    corners = known_corners()
+    if corner not in corners:
+        raise BenchError(f"unknown corner {corner!r}, known: {' '.join(corners) or 'none'}")
+    return PARAMS_DIR / f"{corner}.params"
 
 
 # ----------------------------------------------------------------------------
@@ -141,14 +163,18 @@ def reset_icarus(folder, rtl):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = Parser(description=__doc__)
     parser.add_argument("--dir", help="run folder (default build/logic, or $SIGNOFF_DIR)")
-    parser.add_argument("--params", default=str(PARAMS), help="model parameter file")
+    parser.add_argument("--corner", default="tt", help="corner of the committed model parameters (tt)")
+    parser.add_argument("--params", help="model parameter file instead of the corner's")
     args = parser.parse_args()
 
+    try:
+        params = parameter_file(args.corner, args.params)
+    except BenchError as error:
+        sys.exit(f"logic: {error}")
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build/logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    params = Path(args.params).resolve()
     began = time.time()
 
     try:

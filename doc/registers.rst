@@ -57,9 +57,11 @@ read-write pairs at 0x3 to 0x9 it is the reset value of the override register.
      - rw
      - RESET_M (7)
      - [2:0] m = M - 1. A write starts a divide change, except in LOCKED when
-       it equals the present value, where it is ignored. Values below 3 are
-       taken as 3. A read returns the modulus at the output, which changes
-       when the divide change applies it.
+       it equals the present value, and in PREDICT and RELOCK_DIVIDE when it
+       equals the ratio being moved to, where it is ignored (sequencer
+       description, section 6). Values below 3 are taken as 3. A read returns
+       the last value written, the ratio being moved to, which the modulus
+       output takes when the change applies it.
    * - 0x2
      - STATUS
      - r, w1c
@@ -209,8 +211,8 @@ The bits of STATUS are listed below.
    * - 1
      - lost
      - sticky loss of lock, set by a slip of 2 or more, the DAC code at a rail
-       in lock, or a divide change that did not relock within its mask.
-       Writing 1 clears it.
+       in lock, a run of gear raises in lock that reaches gear 4, or a divide
+       change that did not relock within its mask. Writing 1 clears it.
    * - 2
      - error
      - calibration failed, section 7 of the sequencer description
@@ -269,15 +271,18 @@ The sequencer states are listed below.
      - divide change applied, approximation and lock, loss of lock masked
    * - 12
      - APPROACH
-     - successive approximation of the DAC code after SOLVE
+     - successive approximation of the DAC code after SOLVE, or again after
+       ACQUIRE counted a difference of 2 between fb and the reference
    * - 15
      - FAILED
      - error state
 
 GEAR[7:5] counts the times that the integral path has left the finest gear in
 LOCKED since LOCKED was last entered, and saturates at 7. Such a raise follows
-256 equal BBPD signs. It is not a loss of lock, and the lock flag stays set. The
-field reads 0 outside LOCKED. GEAR[7:5] is read live, while GEAR[4:0] is part of
+256 equal BBPD signs. A raise alone is not a loss of lock, and the lock flag
+stays set. A run of raises that reaches gear 4 (a step of four LSB a cycle) is a
+loss of lock and sets STATUS.lost like a slip, and no status bit tells the two
+causes apart. The field reads 0 outside LOCKED. GEAR[7:5] is read live, while GEAR[4:0] is part of
 the snapshot of section 2.
 
 5. DAC LSB

@@ -223,7 +223,19 @@ path is loaded in the finest gear, and the lock flag and en are set. The level
 loaded is a running mean of the level in gear 10 with a time constant of 16
 cycles. Gear 10's bang-bang cycle can run for tens of cycles on one sign, and
 the finest step needs 256 cycles to cross a quarter of an LSB, so a level taken
-at a corner of that cycle would leave the finest gear soon after lock. Without a lock 4096 cycles into ACQUIRE, the search restarts if automatic
+at a corner of that cycle would leave the finest gear soon after lock.
+
+ACQUIRE after the approximation counts fb edges against reference cycles from
+its fifth cycle on, as lock does. A difference of 2 or more means that the
+approximation ended off the target, where the BBPD's sign can be wrong while the
+proportional path still holds the frequency. The state then returns to APPROACH
+with the pump boosted to three times its trimmed code and runs the
+approximation again from the present level, with the first step of a start
+(16 M LSB). Up to ACQUIRE_RERUNS (4) reruns are made before the next lock or
+search, and each one restarts the ACQUIRE timer. An override start is not
+rerun, because it has no approximation.
+
+Without a lock 4096 cycles into ACQUIRE, the search restarts if automatic
 relock is on. A second such time-out before the next lock ends in FAILED. An
 override start enters ACQUIRE in the override gear with the gears free, and the
 detector then runs only in the finest gear, where the lock flag rises with the
@@ -235,9 +247,13 @@ detector, one edge ahead of LOCKED.
 The rules below apply in LOCKED.
 
 1. Loss of lock is flagged only when the fb count and the reference count since
-   lock differ by 2 or more, or when the accumulator's code is at 0 or 2047. The
-   synchroniser reads an fb edge that falls close to the ref edge on either side,
-   so a locked loop shows a difference of at most 1.
+   lock differ by 2 or more, when the accumulator's code is at 0 or 2047, or when
+   a run of gear raises brings the integral path to gear 4 or coarser, a step of
+   four LSB a cycle or more (the parameter LOSS_GEAR). The synchroniser reads an
+   fb edge that falls close to the ref edge on either side, so a locked loop
+   shows a difference of at most 1. Gear 4 follows 256 equal signs in the
+   finest gear and 16 more in each of gears 15 to 5, about 430 cycles of one
+   sign, in which the integral path has moved about 64 LSB.
 2. The band is stepped when the accumulator's code is above 1983 or below 64 and
    a band remains on that side. On the same edge the band moves by one and the
    accumulator moves back by BAND_STEP x 4 LSB, so the DAC code and the band change
@@ -246,7 +262,7 @@ The rules below apply in LOCKED.
    left, which happens on a loss of lock, power-down, a restart or a divide
    change. When 256 equal signs move the integral path out of the finest gear,
    the flag stays set and the raise is counted in GEAR[7:5] (register map,
-   section 4).
+   section 4), until the run reaches gear 4 (rule 1).
 
 The DAC's nominal value is its coarse code plus the count of fine units on, and
 it equals the delta-sigma's output in every cycle. Outside lock the count is held
@@ -267,6 +283,16 @@ RELOCK_DIVIDE and PREDICT keep the count at 4, since the coarse part is meant to
 move in acquisition. The split changes between the two ways without moving the
 nominal value, because both are taken from the modulator's next code.
 
+A loss of lock from a gear run is handled exactly as a slip. In the model at tt
+a ring 128 LSB slow after a step is flagged about 1.7 µs after the step, and a
+step of 8 LSB raises the gear no further than 7. The 165 K ramp of the model
+bench raises it to 11 and 12, and the same ramp with the model's noise to 6 at
+most (7 of 18 runs) while the ring stays within 0.12 % of its target, so gear 4
+leaves two gears of margin over the fastest ramp with noise (logic bench note,
+section 5.5). A gear of 6 was tried first and flagged losses in those ramps. A
+band step whose DAC move misses the band by about 64 LSB or more will also reach
+gear 4 and count as a loss.
+
 A loss of lock sets the sticky bit in STATUS. With automatic relock the band search
 restarts at once with en low, followed by the trim and the hand-over. Without it
 the loop stays closed in ACQUIRE with en unchanged.
@@ -276,7 +302,8 @@ the loop stays closed in ACQUIRE with en unchanged.
 
 A write to DIVIDE in LOCKED with a new ratio starts a divide change. A write of
 the present ratio is ignored there, so the loop, the lock flag and clk_out are
-left alone. The lock flag falls on entering PREDICT, where the new pump code,
+left alone. DIVIDE reads the ratio being moved to from the write on. The lock
+flag falls on entering PREDICT, where the new pump code,
 band and DAC code are worked out while the loop stays locked at the old modulus.
 The ring's frequency is close to proportional to its position P = b S + c, the
 band b times the band step S (BAND_STEP) plus the code c, counted from an origin
@@ -346,9 +373,40 @@ still carry the lag of earlier steps. Each 7.3 MHz between the load and the
 balance adds one step of at most 7 cycles, so a prediction 100 MHz off adds
 about 100 cycles to the relock.
 
-A write to DIVIDE outside LOCKED sets the modulus at once. In OFF, START, BIAS and
-FAILED nothing else happens. In every other state the search restarts, because
-counts taken with the old modulus no longer hold.
+A write during a change never stops the loop or clk_out. The cases are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 32 46
+
+   * - State
+     - Ratio written
+     - Action
+   * - PREDICT
+     - the ratio being moved to
+     - ignored
+   * - PREDICT
+     - another new ratio
+     - PREDICT starts again for it, 22 cycles from that write
+   * - PREDICT
+     - the present ratio
+     - the change is dropped and LOCKED is entered again with the lock flag
+   * - RELOCK_DIVIDE
+     - the ratio being moved to
+     - ignored
+   * - RELOCK_DIVIDE
+     - another ratio
+     - kept, and on reaching LOCKED the state moves to PREDICT for it on the
+       next edge, with the lock flag held low in that LOCKED cycle
+
+A mask that ends without lock runs the full search at the last ratio written.
+
+A write to DIVIDE in any other state sets the modulus at once. In OFF, START,
+BIAS and FAILED nothing else happens. In every other state the search restarts,
+because counts taken with the old modulus no longer hold. Every start and
+every search runs at the last ratio written, so a power-down or restart during a
+change starts at the written ratio.
 
 7. Errors and power-down
 ========================
@@ -374,7 +432,8 @@ falling ring edge, and these have no reset, so the ring must run on until they
 have taken the low en. Otherwise the next start would pass their stale pulses to
 clk_out. bias_pd therefore rises on the fifth rising edge after the pd pin rises,
 or on the third edge after the write of the power-down bit. The registers, band,
-pump code, modulus and accumulator are kept. Leaving OFF runs the full start from
+pump code, modulus and accumulator are kept, and a ratio written during a divide
+change is the one the next start uses. Leaving OFF runs the full start from
 START. An override start that leaves OFF before bias_pd has risen skips BIAS,
 because the bias is still running.
 

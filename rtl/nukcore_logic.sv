@@ -19,7 +19,8 @@ module nukcore_logic #(
     parameter int          LOCK_TOLERANCE   = 4,
     parameter int          SEARCH_REACH     = 2048,
     parameter int          ACQUIRE_LIMIT    = 4096,
-    parameter int          DIVIDE_MASK      = 512
+    parameter int          DIVIDE_MASK      = 512,
+    parameter int          LOSS_GEAR        = 4
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -171,6 +172,8 @@ module nukcore_logic #(
     logic [11:0] searched;
     logic [12:0] trim_difference;
     logic [4:0]  slip;
+    logic [2:0]  m_target;
+    logic        divide_pending;
 
     nukcore_sequencer #(
         .RESET_BAND       (RESET_BAND),
@@ -179,7 +182,8 @@ module nukcore_logic #(
         .RESET_OVERRIDE   (RESET_CONTROL[CONTROL_OVERRIDE]),
         .SEARCH_REACH     (SEARCH_REACH),
         .ACQUIRE_LIMIT    (ACQUIRE_LIMIT),
-        .DIVIDE_MASK      (DIVIDE_MASK)
+        .DIVIDE_MASK      (DIVIDE_MASK),
+        .LOSS_GEAR        (LOSS_GEAR)
     ) sequencer (
         .clk                 (ref_clk),
         .rst_n               (reset_n),
@@ -198,6 +202,7 @@ module nukcore_logic #(
         .fb_delta            (fb_delta),
         .detector_lock       (detector_lock),
         .level               (level),
+        .gear                (gear),
         .early               (early),
         .integral_load       (integral_load),
         .integral_load_level (integral_load_level),
@@ -210,6 +215,8 @@ module nukcore_logic #(
         .band                (band),
         .icp                 (icp),
         .m                   (m),
+        .m_target            (m_target),
+        .divide_pending      (divide_pending),
         .cp_en               (cp_en),
         .force_up            (force_up),
         .force_dn            (force_dn),
@@ -331,10 +338,11 @@ module nukcore_logic #(
     assign code = driving ? coarse : RESET_COARSE;
     assign fine = thermometer(driving ? count : RESET_COUNT);
 
-    // The flag is held through LOCKED, whatever the gear does there. After an
-    // override start it rises with the detector in the finest gear, one edge
-    // ahead of LOCKED.
-    assign lock = state == LOCKED || (state == ACQUIRE && detector_lock && finest);
+    // The flag is held through LOCKED, whatever the gear does short of a loss.
+    // After an override start it rises with the detector in the finest gear,
+    // one edge ahead of LOCKED. A ratio written during a divide change keeps
+    // it low through the one LOCKED cycle before its own change.
+    assign lock = (state == LOCKED && !divide_pending) || (state == ACQUIRE && detector_lock && finest);
 
     // Gear raises in lock
     logic [2:0] raises;
@@ -382,7 +390,7 @@ module nukcore_logic #(
             end
             case (reg_addr)
                 CONTROL:       reg_rdata <= control;
-                DIVIDE:        reg_rdata <= {5'd0, m};
+                DIVIDE:        reg_rdata <= {5'd0, m_target};
                 STATUS:        reg_rdata <= {state, en, error, lost_sticky, lock};
                 BAND:          reg_rdata <= {4'd0, band};
                 ICP:           reg_rdata <= {3'd0, icp};

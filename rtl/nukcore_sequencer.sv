@@ -30,7 +30,9 @@ module nukcore_sequencer #(
     parameter int         HANDOVER_GEAR    = 10,
     parameter int         RAISE_STEP       = 240,
     parameter int         DIVIDE_ORIGIN    = 3300,
-    parameter int         RAIL_END         = 2
+    parameter int         RAIL_END         = 2,
+    parameter int         LOSS_GEAR        = 4,
+    parameter int         ACQUIRE_RERUNS   = 4
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -51,6 +53,7 @@ module nukcore_sequencer #(
     input  logic [3:0]  fb_delta,
     input  logic        detector_lock,
     input  logic [20:0] level,
+    input  logic [4:0]  gear,
     input  logic        early,
 
     output logic        integral_load,
@@ -65,6 +68,8 @@ module nukcore_sequencer #(
     output logic [3:0]  band,
     output logic [4:0]  icp,
     output logic [2:0]  m,
+    output logic [2:0]  m_target,
+    output logic        divide_pending,
     output logic        cp_en,
     output logic        force_up,
     output logic        force_dn,
@@ -91,11 +96,33 @@ module nukcore_sequencer #(
 
     logic [3:0] state_next;
     logic       entering;
-    logic       divide_request;
     logic       acquire_retry;
+    logic       fixed_gear;
 
-    // A write of the present ratio in lock is ignored.
-    assign divide_request = divide_write && !(state == LOCKED && divide_m == m);
+    // ------------------------------------------------------------------------
+    // Divide writes
+    // ------------------------------------------------------------------------
+    // m_target is the ratio being moved to, and DIVIDE reads it. In lock and
+    // during a change a write never stops the loop: the ratio being moved to
+    // is ignored, another one starts or restarts PREDICT, and one written in
+    // RELOCK_DIVIDE waits for the lock and then starts its own change. Every
+    // start and search runs at m_target, so a write survives power-down.
+    logic       changing;
+    logic       divide_outside;
+    logic       divide_move;
+    logic       divide_again;
+    logic       divide_cancel;
+    logic       divide_request;
+    logic [2:0] m_goal;
+
+    assign changing       = state == PREDICT || state == RELOCK_DIVIDE;
+    assign m_goal         = divide_write ? divide_m : m_target;
+    assign divide_outside = divide_write && state != LOCKED && !changing;
+    assign divide_move    = state == LOCKED && m_goal != m;
+    assign divide_again   = state == PREDICT && divide_write && divide_m != m_target && divide_m != m;
+    assign divide_cancel  = state == PREDICT && divide_write && divide_m == m;
+    assign divide_request = divide_outside || divide_move;
+    assign divide_pending = m_target != m;
 
     // ------------------------------------------------------------------------
     // Window timer and fb count
@@ -409,6 +436,7 @@ module nukcore_sequencer #(
     logic        slipped;
     logic [20:0] step_level;
     logic [21:0] raised_level;
+    logic        gear_lost;
     logic        lost;
 
     assign code_int     = level[20:10];
@@ -419,7 +447,24 @@ module nukcore_sequencer #(
     assign slipped      = $signed(slip_next) >= 5'sd2 || $signed(slip_next) <= -5'sd2;
     assign step_level   = {1'b0, band_step, 10'd0};
     assign raised_level = {1'b0, level} + {1'b0, step_level};
-    assign lost         = state == LOCKED && !power_down && !restart && !divide_request && (slipped || at_rail);
+    assign gear_lost    = gear <= 5'(LOSS_GEAR);
+    assign lost         = state == LOCKED && !power_down && !restart && !divide_request &&
+                          (slipped || at_rail || gear_lost);
+
+    // ACQUIRE after the approximation counts fb against the reference like
+    // lock does. A difference of 2 means the approximation ended off the
+    // target, so it runs again from the present level instead of waiting for
+    // the time-out. The first cycles are skipped, because the count switches
+    // to the falling-edge read on entering ACQUIRE.
+    logic [4:0] acquire_slip;
+    logic [4:0] acquire_slip_next;
+    logic [2:0] reruns;
+    logic       rerun;
+
+    assign acquire_slip_next = acquire_slip + {1'b0, fb_delta} - 5'd1;
+    assign rerun             = state == ACQUIRE && fixed_gear && timer >= 13'd4 && !detector_lock &&
+                               reruns != 3'(ACQUIRE_RERUNS) &&
+                               ($signed(acquire_slip_next) >= 5'sd2 || $signed(acquire_slip_next) <= -5'sd2);
 
     // Band steps keep the code away from the rails.
     logic step_up;
@@ -441,7 +486,7 @@ module nukcore_sequencer #(
             state_next = OFF;
         end else if (restart || state == OFF) begin
             state_next = START;
-        end else if (divide_request && state != LOCKED) begin
+        end else if (divide_outside) begin
             // A new modulus outside lock spoils every count in hand.
             if (state != START && state != BIAS && state != FAILED)
                 state_next = SEARCH;
@@ -463,11 +508,13 @@ module nukcore_sequencer #(
                                else if (phase == 3'd1 && !divider_busy) state_next = trim_saturated ? FAILED : APPROACH;
                 APPROACH:      if (approach_handover) state_next = rail_end ? FAILED : ACQUIRE;
                 ACQUIRE:       if (detector_lock) state_next = LOCKED;
+                               else if (rerun) state_next = APPROACH;
                                else if (timer == 13'(ACQUIRE_LIMIT - 1) && relock)
                                    state_next = acquire_retry ? FAILED : SEARCH;
-                LOCKED:        if (divide_request) state_next = PREDICT;
+                LOCKED:        if (divide_move) state_next = PREDICT;
                                else if (lost) state_next = relock ? SEARCH : ACQUIRE;
-                PREDICT:       if (predict_done) state_next = RELOCK_DIVIDE;
+                PREDICT:       if (divide_cancel) state_next = LOCKED;
+                               else if (predict_done && !divide_again) state_next = RELOCK_DIVIDE;
                 RELOCK_DIVIDE: if (detector_lock) state_next = LOCKED;
                                else if (timer == 13'(DIVIDE_MASK - 1)) state_next = SEARCH;
                 FAILED:        ;
@@ -476,8 +523,10 @@ module nukcore_sequencer #(
         end
     end
 
-    // A divide write during a search starts it again.
-    assign entering = state_next != state || (state_next == SEARCH && divide_request);
+    // A divide write during a search starts it again, and one during PREDICT
+    // starts the prediction again.
+    assign entering = state_next != state || (state_next == SEARCH && divide_outside) ||
+                      (state_next == PREDICT && divide_again);
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -503,6 +552,9 @@ module nukcore_sequencer #(
             band                <= RESET_BAND;
             icp                 <= RESET_ICP;
             m                   <= RESET_M;
+            m_target            <= RESET_M;
+            acquire_slip        <= '0;
+            reruns              <= '0;
             cp_en               <= 1'b0;
             force_up            <= 1'b0;
             force_dn            <= 1'b0;
@@ -525,11 +577,25 @@ module nukcore_sequencer #(
         end else begin
             state <= state_next;
 
-            if (divide_request && (state != LOCKED || power_down || restart))
+            if (divide_write)
+                m_target <= divide_m;
+            if (entering && (state_next == START || state_next == SEARCH))
+                m <= m_goal;
+            else if (divide_outside)
                 m <= divide_m;
 
+            // fb against the reference in ACQUIRE, and the reruns of a start
+            if (state == ACQUIRE && timer >= 13'd4)
+                acquire_slip <= acquire_slip_next;
+            else
+                acquire_slip <= '0;
+            if (entering && state_next == APPROACH && state == ACQUIRE)
+                reruns <= reruns + 3'd1;
+            else if (entering && (state_next == SOLVE || state_next == LOCKED || state_next == START))
+                reruns <= '0;
+
             // A second time-out in ACQUIRE ends the start in FAILED.
-            if (state == ACQUIRE && state_next == SEARCH && timer == 13'(ACQUIRE_LIMIT - 1) && !divide_request)
+            if (state == ACQUIRE && state_next == SEARCH && timer == 13'(ACQUIRE_LIMIT - 1) && !divide_outside)
                 acquire_retry <= 1'b1;
             else if (state_next == LOCKED || state_next == START || state_next == OFF)
                 acquire_retry <= 1'b0;
@@ -634,12 +700,13 @@ module nukcore_sequencer #(
                 icp     <= icp_target;
                 boosted <= 1'b0;
             end
-            if (entering && (state_next == SOLVE || state_next == RELOCK_DIVIDE)) begin
+            if (entering && (state_next == SOLVE || state_next == RELOCK_DIVIDE ||
+                             (state_next == APPROACH && state == ACQUIRE))) begin
                 boosted        <= 1'b1;
                 approaching    <= 1'b1;
                 approach_timer   <= 5'(APPROACH_SETTLE - 1);
                 approach_stepped <= 1'b0;
-                approach_step  <= state_next == SOLVE ? 18'(APPROACH_START * 128) * {14'd0, modulus} :
+                approach_step  <= state_next != RELOCK_DIVIDE ? 18'(APPROACH_START * 128) * {14'd0, modulus} :
                                   raise ? raise_step : 18'(DIVIDE_START * 1024);
                 climbing       <= state_next == RELOCK_DIVIDE && raise;
             end
@@ -718,9 +785,15 @@ module nukcore_sequencer #(
                         icp             <= boost({trim_code, 1'b0});
                     end
 
+                    // A rerun from ACQUIRE boosts the trimmed code in hand.
                     APPROACH: begin
-                        icp_target <= quotient[4:0];
-                        icp        <= boost({1'b0, quotient[4:0]});
+                        if (state == ACQUIRE) begin
+                            icp_target <= icp;
+                            icp        <= boost({1'b0, icp});
+                        end else begin
+                            icp_target <= quotient[4:0];
+                            icp        <= boost({1'b0, quotient[4:0]});
+                        end
                     end
 
                     ACQUIRE: begin
@@ -745,7 +818,7 @@ module nukcore_sequencer #(
 
                     PREDICT: begin
                         phase       <= '0;
-                        divide_next <= divide_m;
+                        divide_next <= m_goal;
                     end
 
                     RELOCK_DIVIDE: begin
@@ -779,7 +852,6 @@ module nukcore_sequencer #(
     // The approximation hands over in HANDOVER_GEAR, and the gear is held there
     // until LOCKED, so that the first lock window can still move the code by
     // about 4 LSB. Entering LOCKED moves it to the finest gear.
-    logic fixed_gear;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

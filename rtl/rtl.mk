@@ -54,6 +54,15 @@ COSIM_M        ?= 7
 COSIM_GEAR     ?= 16
 COSIM_EN       ?= 1
 
+# Each preset is checked against its range before a build, so a bad value
+# stops with one line instead of a library that loads the wrong state.
+define cosim_range
+	@case "$(COSIM_$(1))" in ''|*[!0-9]*) \
+	    echo "rtl.mk: COSIM_$(1) must be a whole number from $(2) to $(3), not '$(COSIM_$(1))'"; exit 1;; esac; \
+	test "$(COSIM_$(1))" -ge $(2) -a "$(COSIM_$(1))" -le $(3) || \
+	    { echo "rtl.mk: COSIM_$(1) must be a whole number from $(2) to $(3), not '$(COSIM_$(1))'"; exit 1; }
+endef
+
 COSIM_FLAGS = --top-module nukcore_cosim -GPRESET_BAND=$(COSIM_BAND) -GPRESET_CODE=$(COSIM_CODE) \
               -GPRESET_FRACTION=$(COSIM_FRACTION) -GPRESET_ICP=$(COSIM_ICP) -GPRESET_M=$(COSIM_M) \
               -GPRESET_GEAR=$(COSIM_GEAR) -GPRESET_EN=$(COSIM_EN)
@@ -77,6 +86,13 @@ $(COSIM_PATH)/nukcore_cosim.so: $(RTL_SOURCES) $(RTL_COSIM) $(COSIM_PATH)/nukcor
 
 # Rewritten only when the presets change, so the library is rebuilt only then
 $(COSIM_PATH)/nukcore_cosim.presets: rtl-force
+	$(call cosim_range,BAND,0,15)
+	$(call cosim_range,CODE,0,2047)
+	$(call cosim_range,FRACTION,0,1023)
+	$(call cosim_range,ICP,0,31)
+	$(call cosim_range,M,3,7)
+	$(call cosim_range,GEAR,0,16)
+	$(call cosim_range,EN,0,1)
 	@mkdir -p $(COSIM_PATH)
 	@echo "$(COSIM_FLAGS)" | cmp -s - $@ || echo "$(COSIM_FLAGS)" >$@
 else

@@ -98,3 +98,36 @@ def test_missing_parameter_file_exits_non_zero(tmp_path):
     assert done.returncode != 0
     assert "no model parameter file" in done.stderr
     assert "failures =" not in done.stdout
+
+
+def test_unknown_corner_exits_with_one_line(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), "--dir", str(tmp_path), "--corner", "nokit"],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert done.stderr.strip().splitlines() == ["logic: unknown corner 'nokit', known: tt"]
+    assert "failures =" not in done.stdout
+    assert not any(tmp_path.iterdir())
+
+
+def test_unknown_option_exits_with_one_line(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), "--dir", str(tmp_path), "--cornr", "tt"],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith("logic: ")
+
+
+def test_known_corner_names_its_file():
+    assert logic.parameter_file("tt", None) == ROOT / "model/params/tt.params"
+    with pytest.raises(logic.BenchError):
+        logic.parameter_file("nokit", None)
+
+
+@pytest.mark.parametrize("setting", ["COSIM_BAND=16", "COSIM_M=2", "COSIM_CODE=12x", "COSIM_GEAR="])
+def test_cosim_preset_out_of_range_is_refused(tmp_path, setting):
+    done = subprocess.run(["make", "-s", "-f", str(ROOT / "rtl/rtl.mk"), "cosim", f"COSIM_DIR={tmp_path}", setting],
+                          capture_output=True, text=True, timeout=60, cwd=ROOT)
+    assert done.returncode != 0
+    name = setting.split("=")[0]
+    assert f"rtl.mk: {name} must be a whole number" in done.stdout
+    assert not (tmp_path / "nukcore_cosim.presets").exists()

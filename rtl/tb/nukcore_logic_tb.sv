@@ -423,6 +423,19 @@ module nukcore_logic_tb;
         bias_pd_last = bias_pd;
     end
 
+    // en and searches while divide writes are watched
+    bit divide_watch    = 1'b0;
+    int divide_gaps     = 0;
+    int divide_searches = 0;
+
+    always @(negedge ref_clk)
+        if (divide_watch) begin
+            if (!en)
+                divide_gaps++;
+            if (state == SEARCH)
+                divide_searches++;
+        end
+
     always @(negedge ref_clk) begin
         if (state >= SEARCH && state <= SOLVE && en)
             en_in_search++;
@@ -819,6 +832,24 @@ module nukcore_logic_tb;
         end
         check($sformatf("lock and enable held while the gear returns to the finest (gear %0d)", gear),
               en && lock && gear == 5'd16);
+
+        // A run of raises to a step of 4 LSB a cycle (gear 4) is a loss of lock.
+        // Gear g is reached after 256 + 16 (15 - g) equal signs.
+        start(1024, 16, 1'b0);
+        for (int i = 0; i < 100; i++) begin
+            early = !early;
+            cycle(1);
+        end
+        losses = 0;
+        early  = 1'b1;
+        cycle(256 + 16 * 10 + 4);
+        check($sformatf("a run of raises to gear 5 keeps lock (gear %0d, state %0d, losses %0d)", gear, state, losses),
+              lock && en && gear == 5'd5 && state == LOCKED && losses == 0);
+        cycle(16);
+        read(STATUS, data[0]);
+        check($sformatf("the raise to gear 4 flags loss of lock like a slip (gear %0d, status %h, losses %0d)",
+                        gear, data[0], losses),
+              !lock && losses == 1 && data[0][1] && data[0][7:4] == ACQUIRE);
 
         // No lock with a constant sign
         start(1024, 16, 1'b0);
@@ -1250,6 +1281,27 @@ module nukcore_logic_tb;
         read(STATUS, data[0]);
         check($sformatf("second ACQUIRE time-out: error state (%0d cycles, status %h)", lock_cycles, data[0]),
               lock_cycles == 4096 && data[0] == {FAILED, 4'b0100} && !lock && !en && !cp_en);
+
+        // fb against the reference in ACQUIRE: one extra edge is let pass, and
+        // a second runs the approximation again from the present level.
+        power_up(8, 1.0, 1.0);
+        wait_state(ACQUIRE, 800, cycles);
+        icp_trim = int'(icp);
+        cycle(8);
+        extra_edges = 1;
+        cycle(20);
+        ok           = state == ACQUIRE && dut.sequencer.reruns == 3'd0;
+        extra_edges  = 1;
+        previous_acc = int'(accumulator);
+        wait_state(APPROACH, 20, cycles);
+        check($sformatf("two extra fb edges in ACQUIRE run the approximation again, one does not (%0d cycles, icp %0d from %0d)",
+                        cycles, icp, icp_trim),
+              ok && cycles > 0 && icp == 5'(icp_trim * 3 > 31 ? 31 : icp_trim * 3) && !lock && !en &&
+              int'(accumulator) >= previous_acc - 1024 && int'(accumulator) <= previous_acc + 1024);
+        wait_lock(400, lock_cycles);
+        cycle(2);
+        check($sformatf("then locks with the trimmed pump code (%0d cycles, icp %0d)", lock_cycles, icp),
+              lock_cycles > 0 && state == LOCKED && int'(icp) == icp_trim && en);
         calibrate(8, 1.0, 1.0, found_band, icp_trim, lock_cycles);
 
         // Power-down
@@ -1365,10 +1417,18 @@ module nukcore_logic_tb;
         wait_lock(1000, cycles);
         cycle(2);
 
-        // Band step near the top rail
+        // Band step near the top rail. The loop restarts above the step's
+        // threshold, because a drive across the code range would raise the
+        // gear to a loss of lock first.
         losses      = 0;
         band_before = int'(band);
-        ring_scale  = 4000.0 / ((real'(band_before) + ORIGIN) * BAND_MHZ + 2100.0 * LSB_MHZ);
+        write(CONTROL, ENABLE | RELOCK | OVERRIDE);
+        write(BAND, 8'(band_before));
+        write(CODE_HIGH, 8'd7);
+        write(CODE_LOW, 8'd198);
+        write(GEAR, 8'd16);
+        ring_scale  = 4000.0 / ((real'(band_before) + ORIGIN) * BAND_MHZ + 1992.5 * LSB_MHZ);
+        write(CONTROL, ENABLE | RELOCK | OVERRIDE | RESTART);
         ok = 1'b0;
         for (int i = 0; i < 6000 && !ok; i++) begin
             previous_acc = int'(accumulator);
@@ -1390,9 +1450,9 @@ module nukcore_logic_tb;
         write(CONTROL, ENABLE | OVERRIDE);
         write(BAND, 8'd15);
         write(CODE_HIGH, 8'd7);
-        write(CODE_LOW, 8'd180);
+        write(CODE_LOW, 8'd251);
         write(GEAR, 8'd16);
-        ring_scale = 4000.0 / ((15.0 + ORIGIN) * BAND_MHZ + 1974.5 * LSB_MHZ);
+        ring_scale = 4000.0 / ((15.0 + ORIGIN) * BAND_MHZ + 2045.5 * LSB_MHZ);
         write(CONTROL, ENABLE | OVERRIDE | RESTART);
         wait_lock(1000, cycles);
         cycle(2);
@@ -1488,6 +1548,100 @@ module nukcore_logic_tb;
         cycle(2);
         check($sformatf("and back to N = 8 with the ring restored (%0d cycles)", cycles),
               cycles > 0 && en && losses == 0 && state == LOCKED && m == 3'd3);
+
+        // Writes during a change. The ratio being moved to is ignored in
+        // PREDICT and RELOCK_DIVIDE and read back from DIVIDE.
+        divide_watch = 1'b1;
+        divide_gaps  = 0;
+        divide_searches = 0;
+        write(DIVIDE, 8'd5);
+        cycle(3);
+        ok = state == PREDICT;
+        read(DIVIDE, data[0]);
+        write(DIVIDE, 8'd5);
+        ok = ok && state == PREDICT && dut.sequencer.phase == 3'd1;
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        write(DIVIDE, 8'd5);
+        read(DIVIDE, data[1]);
+        check($sformatf("the ratio being moved to, written in PREDICT and RELOCK_DIVIDE, is ignored and read back (DIVIDE %h, %h, %0d cycles)",
+                        data[0], data[1], cycles),
+              ok && data[0] == 8'd5 && data[1] == 8'd5 && cycles > 0 && cycles < 22 && state == RELOCK_DIVIDE && m == 3'd5);
+        wait_lock(512, cycles);
+        cycle(2);
+        check($sformatf("then relocks at N = 12 with enable held and no search (%0d cycles, en low %0d, searches %0d)",
+                        cycles, divide_gaps, divide_searches),
+              cycles > 0 && state == LOCKED && m == 3'd5 && divide_gaps == 0 && divide_searches == 0 && losses == 0);
+
+        // Another ratio in PREDICT starts the prediction again for it.
+        code_before = int'(accumulator) / 1024;
+        band_before = int'(band);
+        write(DIVIDE, 8'd3);
+        cycle(3);
+        write(DIVIDE, 8'd4);
+        ok = state == PREDICT && dut.sequencer.phase == 3'd0 && dut.sequencer.divide_next == 3'd4;
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        target = code_before + divide_shift(band_before, code_before, 6, 5) + (band_before - int'(band)) * 760;
+        check($sformatf("a third ratio written in PREDICT predicts again for it (%0d cycles, code %0d, %0d expected)",
+                        cycles, int'(accumulator) / 1024, target),
+              ok && cycles == 22 && m == 3'd4 && int'(accumulator) / 1024 >= target - 1 &&
+              int'(accumulator) / 1024 <= target + 1);
+        wait_lock(512, cycles);
+        cycle(2);
+        check($sformatf("then relocks at N = 10 with enable held (%0d cycles, en low %0d, searches %0d)",
+                        cycles, divide_gaps, divide_searches),
+              cycles > 0 && state == LOCKED && m == 3'd4 && divide_gaps == 0 && divide_searches == 0 && losses == 0);
+
+        // Another ratio in RELOCK_DIVIDE waits for the lock and then moves on.
+        write(DIVIDE, 8'd5);
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        write(DIVIDE, 8'd3);
+        read(DIVIDE, data[0]);
+        ok = 1'b1;
+        lock_cycles = -1;
+        for (int i = 0; i < 1200 && lock_cycles < 0; i++) begin
+            cycle(1);
+            if (lock && m != 3'd3)
+                ok = 1'b0;
+            if (lock && m == 3'd3)
+                lock_cycles = i;
+        end
+        cycle(2);
+        check($sformatf("a ratio written in RELOCK_DIVIDE follows the lock without a flag in between (DIVIDE %h, %0d cycles, en low %0d, searches %0d)",
+                        data[0], lock_cycles, divide_gaps, divide_searches),
+              ok && data[0] == 8'd3 && lock_cycles > 0 && state == LOCKED && m == 3'd3 && divide_gaps == 0 &&
+              divide_searches == 0 && losses == 0);
+
+        // The old ratio written back in PREDICT cancels the change.
+        write(DIVIDE, 8'd5);
+        cycle(2);
+        write(DIVIDE, 8'd3);
+        cycle(1);
+        read(DIVIDE, data[0]);
+        check($sformatf("the present ratio written in PREDICT cancels the change (state %0d, m %0d, DIVIDE %h)",
+                        state, m, data[0]),
+              state == LOCKED && lock && m == 3'd3 && data[0] == 8'd3 && divide_gaps == 0 && divide_searches == 0);
+        divide_watch = 1'b0;
+
+        // Power-down in PREDICT restarts at the written ratio.
+        write(DIVIDE, 8'd5);
+        cycle(3);
+        write(CONTROL, ENABLE | RELOCK | POWER_DOWN);
+        cycle(8);
+        write(CONTROL, ENABLE | RELOCK);
+        wait_state(BIAS, 10, cycles);
+        ok = cycles > 0 && m == 3'd5;
+        wait_lock(1200, cycles);
+        cycle(2);
+        read(DIVIDE, data[0]);
+        check($sformatf("power-down in PREDICT restarts at the written ratio from the first BIAS cycle (m %0d, DIVIDE %h, %0d cycles, band %0d)",
+                        m, data[0], cycles, band),
+              ok && cycles > 0 && state == LOCKED && m == 3'd5 && data[0] == 8'd5 && band == 4'(nearest_band(6, 1.0)));
+        write(DIVIDE, 8'd3);
+        wait_state(RELOCK_DIVIDE, 100, cycles);
+        wait_lock(512, cycles);
+        cycle(2);
+        check($sformatf("and back to N = 8 (%0d cycles)", cycles), cycles > 0 && state == LOCKED && m == 3'd3);
+        losses = 0;
 
         // A raise is loaded 20 LSB below the prediction (5 LSB a step of M)
         // and climbs in capped steps to a ceiling 760 LSB above it. The ring

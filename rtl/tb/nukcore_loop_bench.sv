@@ -144,6 +144,7 @@ module nukcore_loop_bench;
     logic [3:0] last_state         = START;
     bit         watching           = 1'b0;
     int         watched_low        = 0;
+    int         acquire_reruns     = 0;
 
     function automatic bit calibrating(input logic [3:0] value);
         return value == BIAS || value == SEARCH || value == NEXT || value == TRIM_UP || value == TRIM_DN ||
@@ -174,6 +175,8 @@ module nukcore_loop_bench;
                 divide_mask_cycles = 0;
             divide_mask_cycles++;
         end
+        if (state == APPROACH && last_state == ACQUIRE)
+            acquire_reruns++;
         last_state = state;
     end
 
@@ -253,8 +256,28 @@ module nukcore_loop_bench;
         end
     end
 
+    // Longest time between clk_out edges while gap_watch is set
+    bit  gap_watch      = 1'b0;
+    real last_clk_edge  = -1.0;
+    real longest_gap_ns = 0.0;
+
+    task automatic gap_start();
+        longest_gap_ns = 0.0;
+        last_clk_edge  = $realtime;
+        gap_watch      = 1'b1;
+    endtask
+
+    task automatic gap_stop();
+        if ($realtime - last_clk_edge > longest_gap_ns)
+            longest_gap_ns = $realtime - last_clk_edge;
+        gap_watch = 1'b0;
+    endtask
+
     // clk_out may finish the pulses already inside the outbuf retiming flops.
     always @(posedge clk_out) begin
+        if (gap_watch && $realtime - last_clk_edge > longest_gap_ns)
+            longest_gap_ns = $realtime - last_clk_edge;
+        last_clk_edge = $realtime;
         clk_out_edges++;
         if (monitoring && en !== 1'b1 && $realtime - en_low_since > REF_PERIOD_NS) begin
             if (runt_edges == 0)
@@ -1057,6 +1080,216 @@ module nukcore_loop_bench;
         write_register(CONTROL, ENABLE | RELOCK);
     endtask
 
+    // K4: DIVIDE writes during a divide change. Each change is timed from its
+    // last write to LOCKED at the new ratio, against a plain change of the
+    // same pair, and clk_out must keep running throughout.
+    task automatic rewrite(input int first, input int delay, input int second, input bit in_relock,
+                           output real relock_ns, output int searches, output logic [7:0] readback);
+        int  wanted;
+        real began;
+        bit  reached;
+
+        wanted   = second >= 0 ? second : first;
+        searches = search_entries;
+        readback = 8'hff;
+        gap_start();
+        write_register(DIVIDE, 8'(first - 1));
+        began = $realtime;
+        if (delay > 0) begin
+            cycles(delay - 1);
+            read_register(DIVIDE, readback);
+            write_register(DIVIDE, 8'(wanted - 1));
+            if (second >= 0)
+                began = $realtime;
+        end
+        if (in_relock) begin
+            wait_state(RELOCK_DIVIDE, 200.0, reached);
+            write_register(DIVIDE, 8'(wanted - 1));
+        end
+        @(negedge ref_clk);
+        while (!(lock === 1'b1 && state == LOCKED && int'(m) == wanted - 1) && $realtime - began < LOCK_LIMIT_NS)
+            @(negedge ref_clk);
+        relock_ns = lock === 1'b1 && int'(m) == wanted - 1 ? $realtime - began : -1.0;
+        gap_stop();
+        searches = search_entries - searches;
+        cycles(64);
+    endtask
+
+    function automatic bit about(input real relock_ns, input real plain_ns);
+        return relock_ns > 0.0 && plain_ns > 0.0 && relock_ns <= 1.5 * plain_ns;
+    endfunction
+
+    task automatic divide_write_cases();
+        bit   locked;
+        real  plain_ns;
+        real  plain_back_ns;
+        real  relock_ns;
+        int   searches;
+        int   edges;
+        real  lock_ns;
+        logic [7:0] data;
+        logic [7:0] readback;
+
+        restore_parameters();
+        power_up(8);
+        setup_lock("rewrite", 8, locked);
+        if (!locked)
+            return;
+        cycles(64);
+
+        rewrite(6, 0, -1, 1'b0, plain_ns, searches, readback);
+        rewrite(8, 0, -1, 1'b0, plain_back_ns, searches, readback);
+
+        // The ratio being moved to, again four cycles into PREDICT and once more in RELOCK_DIVIDE
+        rewrite(6, 4, 6, 1'b1, relock_ns, searches, readback);
+        count_output(64, edges);
+        check("rewrite_same_ratio", about(relock_ns, plain_ns) && searches == 0 && longest_gap_ns < 1.0 &&
+              readback == 8'd5 && edges >= 128 * 6 - 1 && edges <= 128 * 6 + 1,
+              $sformatf("relock %0.0f ns against %0.0f ns plain, DIVIDE read %02h in PREDICT, %0d searches, longest clk_out gap %0.3f ns, %0d edges in 64 cycles",
+                        relock_ns, plain_ns, readback, searches, longest_gap_ns, edges));
+
+        // A third ratio four cycles into PREDICT
+        rewrite(8, 0, -1, 1'b0, relock_ns, searches, readback);
+        rewrite(4, 4, 6, 1'b0, relock_ns, searches, readback);
+        count_output(64, edges);
+        check("rewrite_third_ratio", about(relock_ns, plain_ns) && searches == 0 && longest_gap_ns < 1.0 &&
+              readback == 8'd3 && edges >= 128 * 6 - 1 && edges <= 128 * 6 + 1,
+              $sformatf("N = 16 to 8, then 12 four cycles into PREDICT: relock %0d ns after the second write against %0.0f ns plain, %0d searches, longest clk_out gap %0.3f ns, %0d edges in 64 cycles",
+                        int'(relock_ns), plain_ns, searches, longest_gap_ns, edges));
+
+        // Another ratio in RELOCK_DIVIDE, taken up after the lock
+        rewrite(8, 0, -1, 1'b0, relock_ns, searches, readback);
+        begin
+            bit  reached;
+            real began;
+
+            searches = search_entries;
+            gap_start();
+            write_register(DIVIDE, 8'd5);
+            began = $realtime;
+            wait_state(RELOCK_DIVIDE, 200.0, reached);
+            write_register(DIVIDE, 8'd3);
+            read_register(DIVIDE, readback);
+            @(negedge ref_clk);
+            while (!(lock === 1'b1 && state == LOCKED && m == 3'd3) && $realtime - began < 2.0 * LOCK_LIMIT_NS)
+                @(negedge ref_clk);
+            relock_ns = lock === 1'b1 && m == 3'd3 ? $realtime - began : -1.0;
+            gap_stop();
+            searches = search_entries - searches;
+            cycles(64);
+            count_output(64, edges);
+            check("rewrite_in_relock", relock_ns > 0.0 && relock_ns <= 3.0 * plain_ns && searches == 0 &&
+                  longest_gap_ns < 1.0 && readback == 8'd3 && edges >= 128 * 4 - 1 && edges <= 128 * 4 + 1,
+                  $sformatf("N = 16 to 12, then 8 in RELOCK_DIVIDE: lock at N = 8 %0.0f ns after the first write, DIVIDE read %02h, %0d searches, longest clk_out gap %0.3f ns, %0d edges in 64 cycles",
+                            relock_ns, readback, searches, longest_gap_ns, edges));
+        end
+
+        // Power-down three cycles into PREDICT restarts at the written ratio,
+        // with a full start because the override bit is cleared first.
+        rewrite(8, 0, -1, 1'b0, relock_ns, searches, readback);
+        write_register(CONTROL, ENABLE | RELOCK);
+        write_register(DIVIDE, 8'd5);
+        cycles(3);
+        pd = 1'b1;
+        cycles(10);
+        pd         = 1'b0;
+        start_time = $realtime;
+        wait_lock(LOCK_LIMIT_NS, lock_ns);
+        read_register(DIVIDE, data);
+        edges = 0;
+        if (lock_ns >= 0.0) begin
+            cycles(4);
+            count_output(64, edges);
+        end
+        check("rewrite_power_down", lock_ns >= 0.0 && m == 3'd5 && data == 8'd5 &&
+              edges >= 128 * 6 - 1 && edges <= 128 * 6 + 1,
+              $sformatf("lock %0.0f ns after the power-down, m %0d, DIVIDE %02h, %0d edges in 64 cycles",
+                        lock_ns, m, data, edges));
+    endtask
+
+    // K6: with every band 1.45 times as fast, the prediction at N = 8 lies
+    // beyond the approximation's reach; ACQUIRE sees the count part and
+    // runs it again. The search keeps band 0 at 37 counts and refuses it at
+    // 38 with the reset DAC LSB field, so the case also runs with the field
+    // at 400 kHz, which keeps band 0 at either count.
+    task automatic acquire_rerun_case(input string name, input logic [7:0] lock_range);
+        real lock_ns;
+        int  edges;
+        int  searches;
+        int  reruns;
+
+        restore_parameters();
+        scale_ring(1.45, 0, BANDS - 1);
+        searches = search_entries;
+        reruns   = acquire_reruns;
+        power_up(4);
+        write_register(LOCK_RANGE, lock_range);
+        @(negedge ref_clk);
+        while (lock !== 1'b1 && state != FAILED && $realtime - start_time < ERROR_LIMIT_NS)
+            @(negedge ref_clk);
+        lock_ns = lock === 1'b1 ? $realtime - start_time : -1.0;
+        reruns  = acquire_reruns - reruns;
+        edges   = 0;
+        if (lock_ns >= 0.0) begin
+            cycles(4);
+            count_output(64, edges);
+        end
+        check(name, lock_ns >= 0.0 && edges >= 128 * 4 - 1 && edges <= 128 * 4 + 1,
+              $sformatf("ring x 1.45, LOCK_RANGE %02h: lock %0.0f ns after the start, state %0d, band %0d code %0d, search count %0d, %0d reruns, %0d searches, %0d edges in 64 cycles",
+                        lock_range, lock_ns, state, band, code, search_count, reruns, search_entries - searches, edges));
+    endtask
+
+    // A ring step in lock that the integral path can follow only in gear 4
+    // or coarser is a loss of lock. A step it follows in finer gears is not.
+    task automatic gear_loss_cases();
+        bit   locked;
+        int   searches;
+        int   lowest;
+        int   drops;
+        real  began;
+        real  per_lsb;
+        real  lock_ns;
+        logic [7:0] status;
+
+        for (int size = 8; size <= 128; size += 120) begin
+            restore_parameters();
+            power_up(8);
+            setup_lock($sformatf("gear_step_%0d", size), 8, locked);
+            if (!locked)
+                return;
+            cycles(256);
+            write_register(STATUS, 8'h02);
+            per_lsb  = (ring_hz[band][1] - ring_hz[band][0]) / 1024.0 / ring_hz[band][1];
+            searches = search_entries;
+            lowest   = 16;
+            drops    = 0;
+            temperature_k = -real'(size) * per_lsb / drift_temp_per_k;
+            began = $realtime;
+            while ($realtime - began < 10000.0 && lost_sticky !== 1'b1) begin
+                @(negedge ref_clk);
+                if (state == LOCKED && int'(gear) < lowest)
+                    lowest = int'(gear);
+                if (lock !== 1'b1)
+                    drops++;
+            end
+            read_register(STATUS, status);
+            if (size == 8)
+                check("gear_step_8_held", lost_sticky === 1'b0 && drops == 0 && state == LOCKED && lowest > 4 &&
+                      search_entries == searches,
+                      $sformatf("ring 8 LSB slow in lock: lowest gear %0d, lost %b, flag low in %0d cycles, state %0d",
+                                lowest, lost_sticky, drops, state));
+            else begin
+                check("gear_step_128_lost", lost_sticky === 1'b1 && lowest == 4 && status[1] === 1'b1 &&
+                      status[0] === 1'b0 && $signed(model.logic_core.slip) <= 1 && $signed(model.logic_core.slip) >= -1,
+                      $sformatf("ring 128 LSB slow in lock: loss after %0.0f ns, lowest gear %0d, slip %0d, STATUS %02h",
+                                $realtime - began, lowest, $signed(model.logic_core.slip), status));
+                start_time = $realtime;
+                expect_lock("after_gear_loss", 8, 1'b0, locked);
+            end
+            temperature_k = 0.0;
+        end
+    endtask
+
     // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
@@ -1101,6 +1334,12 @@ module nukcore_loop_bench;
         if (only == "" || only == "reach")    reach_cases();
         if (only == "" || only == "hold")     hold_cases();
         if (only == "" || only == "divide")   divide_cases();
+        if (only == "" || only == "rewrite")  divide_write_cases();
+        if (only == "" || only == "acquire") begin
+            acquire_rerun_case("acquire_rerun_145_n8", 8'hb4);
+            acquire_rerun_case("acquire_rerun_145_n8_lsb400", 8'hf4);
+        end
+        if (only == "" || only == "gear")     gear_loss_cases();
         if (only == "" || only == "slip")     slip_cases();
         if (only == "" || only == "jitter")   jitter_case();
         if (only == "" || only == "drift")    drift_case();

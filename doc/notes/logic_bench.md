@@ -24,6 +24,9 @@ The cases are listed below. N is the divide ratio (N = 2M), and the target is N 
 | Targets out of reach | reach_098_n16_state, reach_098_n16_outputs, reach_top_n16_state, reach_top_n16_outputs, reach_bottom_n8_state, reach_bottom_n8_outputs | ring table scaled so that band 15 at code 2047 runs 2 % below 4.0 GHz (N = 16), ring table scaled so that band 15 at code 2047 runs 1 % below 4.0 GHz (N = 16), and so that band 0 at code 0 runs 1 % above 2.0 GHz (N = 8) | FAILED within 40 µs of the start with the error bit in STATUS, then 2 µs with lock, en and cp_en low and no clk_out edge |
 | Flag held | lock_quiet_n16, frequency_quiet_n16, flag_held_n16, fine_hold_n16, lock_quiet_n8, frequency_quiet_n8, flag_held_n8, fine_hold_n8 | full start at N = 16 and at N = 8 without the ring jitter | lock within 3 µs with the right output count, then the lock flag high and the state LOCKED in every cycle for 10 µs (2500 cycles), and the coarse code moved exactly on the cycles that needed a re-centre |
 | Divide change (S6) | divide_same_ratio, divide_relock_n12, lock_divide_n12, divide_miss_mask, divide_miss_lost, lock_divide_miss_n8 | DIVIDE written with the present ratio in lock at N = 16, N = 16 to 12 from lock, and N = 16 to 8 with bands 0 to 7 running 20 % slower than the prediction takes them | the same-ratio write leaves lock, en and LOCKED set in every cycle and 255 to 257 clk_out edges in each of 16 windows of 16 cycles, relock without a search and with en high throughout, or a full search after exactly 384 masked cycles with the lost bit set and en low, then lock at the new N |
+| Writes during a change (K4) | rewrite_same_ratio, rewrite_third_ratio, rewrite_in_relock, rewrite_power_down | from lock at N = 16: a plain change to N = 12 and back, as the yardstick; 12 written again four cycles into PREDICT and once more in RELOCK_DIVIDE; 8 written and then 12 four cycles into PREDICT; 12 written and then 8 in RELOCK_DIVIDE; 12 written and the pd pin raised three cycles into PREDICT, with the override bit cleared | relock (from the last write to LOCKED at the new ratio) within 1.5 times the plain change, or within 3 times for the change that follows a change, no search, no gap between clk_out edges of 1 ns or more, DIVIDE reading the ratio being moved to, the right output count at the new ratio; after the power-down a full start at the written ratio within 3 µs, with DIVIDE reading it |
+| Acquisition off target (K6) | acquire_rerun_145_n8, acquire_rerun_145_n8_lsb400 | ring table × 1.45 at N = 8 (target at code 402 of band 0), with the reset DAC LSB field and with the field at 400 kHz | lock within 40 µs of the start with the right output count; the reruns are printed |
+| Gear run in lock (K2) | gear_step_8_held, gear_step_128_lost, lock_after_gear_loss, frequency_after_gear_loss | from lock at N = 16, the model's temperature term stepped so that the ring runs 8 LSB slow, and from a new lock 128 LSB slow, automatic relock on | at 8 LSB the flag high and LOCKED in every cycle for 10 µs with the gear above 4 (7 at its lowest in the run of section 5); at 128 LSB the sticky loss bit set when the gear reaches 4, the lock flag low, the slip within ±1, and lock again after the search |
 | Slips (R6, S4) | single_slip_no_loss, slip_flags_loss, lock_relock_after_slip, relock_enable_low, register_status_clear | one missed reference edge, and from a new lock four missed reference edges, automatic relock on | no loss after one edge, loss and a new search after four, en low in every search and trim cycle of the relock, lock again, lost bit cleared by writing 1 |
 | Locked with jitter (R6) | locked_100us_no_loss, fine_locked_100us | 100 µs in lock with the budgeted ring jitter | no loss, no search, no exit from LOCKED, en high, and the coarse code moved exactly on the cycles that needed a re-centre |
 | Drift (F8, G4) | fine_drift | from lock at N = 8, the model's temperature term ramped so that the ring drifts by 16 LSB in 96 µs (about 0.17 LSB/µs, two thirds of the finest gear's 0.24 LSB/µs) | lock flag and LOCKED in every cycle, at least two re-centres, the coarse code moved exactly on those cycles, no step of the nominal value above 2 LSB from cycle to cycle |
@@ -46,7 +49,7 @@ The reset test `rtl/tb/nukcore_reset_test.sv` runs on Icarus only, because Veril
 
 ## 4. Command bench
 
-`benches/logic.py` builds and runs the loop bench on Verilator and on Icarus side by side, then the reset test on Icarus, in its run folder ($SIGNOFF_DIR, or `--dir`, by default `build/logic`). The source lists are read from `rtl/rtl.mk` and `model/model.mk`. It exits non-zero when a build or a run fails, when the parameter file is missing, or when a log lacks a figure line, repeats it, garbles it or disagrees with its own pass and FAIL lines. The failed checks are listed on stderr. The figures are listed below.
+`benches/logic.py` builds and runs the loop bench on Verilator and on Icarus side by side, then the reset test on Icarus, in its run folder ($SIGNOFF_DIR, or `--dir`, by default `build/logic`). The source lists are read from `rtl/rtl.mk` and `model/model.mk`. The parameters are those of the corner given by `--corner` (tt by default, and the only corner with a committed file in `model/params/`), or the file given by `--params`. Any other corner name, or an option it does not know, stops the bench before it builds, with one line that names the known corners or the option. It exits non-zero when a build or a run fails, when the parameter file is missing, or when a log lacks a figure line, repeats it, garbles it or disagrees with its own pass and FAIL lines. The failed checks are listed on stderr. The figures are listed below.
 
 | Figure | Meaning |
 |---|---|
@@ -111,6 +114,54 @@ The CI runs of commits 831be6d and 69ab1ee each failed one check, lock_search_b1
 
 With the divide change predicted from the lock position and the mask of 384 cycles (logic note, section 8.4), one run of `benches/logic.py --dir` in a scratch folder gave failures 0 on both simulators and unknown_outputs 0, in 115 s of wall time and 165 s of CPU. The change from N = 16 to 12 relocked 746 ns (Verilator) and 726 ns (Icarus) after the write with en high throughout, and the miss case's mask ended after exactly 384 cycles. The latest full starts locked at 2713 ns (Verilator) and 2901 ns (Icarus), as before, because the start-up is unchanged.
 
+### 5.4 Writes during a change, acquisition reruns and gear runs
+
+One run of `build/venv/bin/python benches/logic.py --dir build/logic/run` on 22 December 2026, on the working tree of this change (the logic of the sequencer description, sections 4 to 6, with the model sources as they stood in the working tree at that time, which carried uncommitted changes of the model's DAC), gave the figures below. All figures are from the model with `model/params/tt.params` (schematic, estimated wire loads). The run took 119.3 s of wall time and 157.2 s of CPU on a machine shared with other simulations. An earlier run of the same tree without the case acquire_rerun_145_n8_lsb400 took 136.7 s and 179.5 s, with 171 checks and no failure.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| failures_verilator | 0 |
+| failures_icarus | 0 |
+| unknown_outputs | 0 |
+| checks | 172 on each simulator |
+| cpu_s | 157.2 |
+| wall_s | 119.3 |
+
+The figures of the new cases are listed below.
+
+| Check | Verilator | Icarus |
+|---|---|---|
+| rewrite_same_ratio | relock 729 ns against 773 ns plain, DIVIDE read 05 in PREDICT, longest clk_out gap 0.340 ns | relock 725 ns against 737 ns plain, DIVIDE read 05, gap 0.340 ns |
+| rewrite_third_ratio | relock at N = 12 761 ns after the second write, gap 0.339 ns | 769 ns, gap 0.339 ns |
+| rewrite_in_relock | lock at N = 8 1477 ns after the first write, DIVIDE read 03, gap 0.514 ns | 1549 ns, gap 0.514 ns |
+| rewrite_power_down | lock at N = 12 2701 ns after the power-down, DIVIDE 05 | 2689 ns, DIVIDE 05 |
+| acquire_rerun_145_n8 | lock 18493 ns after the start at code 402, one rerun | lock 18465 ns, one rerun |
+| acquire_rerun_145_n8_lsb400 | lock 6565 ns after the start at code 402, no rerun | lock 4005 ns, no rerun |
+| gear_step_8_held | lowest gear 7, flag held | lowest gear 7, flag held |
+| gear_step_128_lost | loss 1728 ns after the step at gear 4, slip 0, STATUS 32 (Verilator, run with LOSS_GEAR = 4) | not run on Icarus alone; the whole bench passed on both |
+| lock_after_gear_loss | lock 2565 ns after the loss | 2569 ns |
+
+None of the searches in these cases ran, and no case met a gap of clk_out. In acquire_rerun_145_n8 the approximation ended at code 195, 207 LSB short of the balance, and in gear 10 the BBPD walked the code down to 84 while the proportional path still held the frequency. The counts parted only when the proportional path ran out of range, 7.3 µs after the hand-over. The rerun then ended at code 278 and gear 10 climbed the rest in 8 µs, so the case locks at 18.5 µs, well beyond 3 µs. It ended in FAILED after 37.65 µs before this change (design review, finding K6).
+
+The same bench was built with the logic of the last commit and the same model sources, on Verilator alone. It failed rewrite_same_ratio (relock 2749 ns with a search and a clk_out gap of 2748 ns, DIVIDE read 07 in PREDICT), rewrite_third_ratio, rewrite_in_relock, rewrite_power_down (lock at N = 16, DIVIDE 07) and the gear-run case, then a step of 64 LSB (no loss in 10 µs with the gear down to 4), and passed the other checks. acquire_rerun_145_n8 passed there too, because in that run the BBPD's signs in gear 10 walked the code up to the balance and locked at 14.3 µs. The K6 walk away from the balance depends on the ring's phase at the hand-over, so these cases show that the start locks, not that the rerun is needed. In runs of the acquisition group alone (`+only=acquire`, seeds 1 to 3), the search counted 38 in band 0 and acquire_rerun_145_n8 ended in FAILED from the search on both logics, because 6 counts at N = 8 lie beyond the reach of the reset DAC LSB field. The variant with the field at 400 kHz locked in 6565 ns there on both.
+
+### 5.5 Gear climb in normal lock
+
+Before the gear run was made a loss of lock, the committed logic and model were run at tt (`model/params/tt.params`, N = 16, Verilator build of `model/nukcore_model_tb.sv` with the plusargs of the model bench's runs) and the coarsest gear in LOCKED was read from the per-cycle trace. The finest gear is 16. The results are listed below.
+
+| Run | Runs | Coarsest gear in LOCKED |
+|---|---|---|
+| noise run of the model bench (100 µs locked, seed 7) | 1 | 16 |
+| 165 K ramp over 1 ms without noise, as the model bench runs it (seed 1), cooling and heating | 2 | 11 and 12 |
+| 165 K ramp over 1 ms with noise, seeds 1 to 9, both ways | 18 | 6 in 7 runs, 7 in 8, 8 in 3 |
+| 130 K ramp over 1 ms with noise, seeds 1 to 4, both ways | 8 | 7 to 8 |
+| 100 K ramp over 1 ms with noise, seeds 1 to 4, both ways | 8 | 8 to 12 |
+| 50 K and 16.5 K ramps over 1 ms with noise, seeds 1 to 4, both ways | 16 | 16 |
+| supply step of ±5 % over 1 µs, as the model bench runs it (seed 1) | 2 | 2 |
+
+With the loss at gear 6 (one LSB a cycle), as first built, the margin was 10 gears in the noise run and 5 gears in the ramp as the model bench runs it, but none in the 165 K ramp with noise. A ramp of 165 K in 1 ms needs about 300 LSB, more than the finest gear's 244 LSB a millisecond, so the gear leaves 16, and below 16 runs of 16 equal signs come often with noise. In the 7 runs that reached gear 6, the ring's frequency over each reference cycle stayed within 3995.3 to 4003.8 MHz, so the loop was still holding. With gear 6 the ramp with noise at seed 5 (cooling) flagged 2 losses of lock, so the loss was moved to gear 4 (four LSB a cycle, about 64 LSB of integrated step), two gears clear of every ramp above. The supply steps already held the gear at 2 and 3 for the last 3 µs of the run, with the code swinging 846 to 1055 and the ring 3962 to 4036 MHz under a high lock flag, which is the loss that design review finding K2 describes. Each supply run also reaches gear 4 and flags a loss of lock, so the model bench's supply runs report it in `lock_losses`. The coarse-gear limit cycle after a fast supply step is a defect of the integral path's gear control that this bench does not mend.
+
 ## 6. Faults found in the logic and the model
 
 The faults below were found by this bench. Each is now mended, and the checks that failed on it pass in the run of section 5.
@@ -141,6 +192,15 @@ The items below were met while building the bench, with their cause and fix.
 | Every trim check failed on Verilator and passed on Icarus | a monitor on the falling ref_clk edge took the pump code on entering LOCKED, and the check ran on the same edge, before the monitor on Verilator and after it on Icarus | the check task waits for LOCKED and reads the pump code itself |
 | fine_drift failed on Verilator and passed on Icarus with one re-centre for a drift of 10 LSB | the count starts anywhere in 0 to 8, so the first re-centre can need up to 9 LSB and the second 5 more, and the two simulators started the drift with counts 4 and 3 | the drift is 16 LSB over 96 µs, which needs at least two re-centres from any start |
 | Check details missing from the Icarus log | Icarus passes an empty string to a task when the argument is chosen by `?:` | the detail is chosen with if and else |
+
+## Failures met on the third cut
+
+The items below were met while adding the cases of Section 5.4, with their cause and fix.
+
+| Item | Cause | Fix |
+|---|---|---|
+| rewrite_power_down did not lock after the power-down | the lock to start from is an override start, so the start after the power-down was an override start at the old band and code with the new ratio | the case clears the override bit before the write |
+| acquire_rerun_145_n8 ended in FAILED from the search when run alone | band 0 runs 37.5 counts against 32 at mid code, and a count of 38 is beyond the reach of the reset DAC LSB field, so the outcome depends on the ring's phase at the search | the case stays as the review gave it, and a second case with the field at 400 kHz is added, which keeps band 0 at either count |
 
 ## Failures met on the second cut
 

@@ -45,6 +45,7 @@ A start-up or a divide change does not shift gears before lock. The sequencer fi
 | APPROACH_END | 256 | a decision whose next step would fall below 256/1024 LSB is the last |
 | HANDOVER_GEAR | 10 | gear loaded by the last decision and held until LOCKED |
 | RAIL_END | 2 | an approximation that ends this close to a rail of band 0 or 15 fails |
+| ACQUIRE_RERUNS | 4 | reruns of the approximation after ACQUIRE counts an fb difference of 2, before the next lock or search |
 
 ### 1.1 Fine segment
 
@@ -54,7 +55,7 @@ In the finest gear the count moves by one unit from cycle to cycle, so a locked 
 
 ## 2. Lock detector
 
-The detector runs only while the loop is closed, and only in the finest gear or in the gear that the sequencer holds after its approximation. A window of LOCK_WINDOWS × 8 cycles (64 by default) takes the DAC code of its first cycle as reference, and any code more than LOCK_RANGE LSB (4 by default) from it restarts the window. A cycle whose fb count differs from one also restarts it, so a loop that slips cycles cannot lock on its BBPD signs alone. A window that completes with both values of early seen sets lock. Lock clears when the gear leaves 16 outside the held acquisition and on every load of the integral path. The detector only moves the sequencer from ACQUIRE or RELOCK_DIVIDE to LOCKED. The lock flag at the logic's port is set in every cycle of LOCKED, and also in ACQUIRE while the detector asserts in the finest gear. After the approximation it therefore rises on the edge into LOCKED, 65 cycles after the hand-over, and after an override start with alternating signs in the finest gear it rises 64 cycles after that gear is entered, one edge ahead of LOCKED. In LOCKED the flag no longer follows the detector, so a gear raise leaves it set. Each exit from the finest gear in LOCKED is counted in a 3-bit saturating field that GEAR[7:5] reads, cleared whenever the state is not LOCKED.
+The detector runs only while the loop is closed, and only in the finest gear or in the gear that the sequencer holds after its approximation. A window of LOCK_WINDOWS × 8 cycles (64 by default) takes the DAC code of its first cycle as reference, and any code more than LOCK_RANGE LSB (4 by default) from it restarts the window. A cycle whose fb count differs from one also restarts it, so a loop that slips cycles cannot lock on its BBPD signs alone. A window that completes with both values of early seen sets lock. Lock clears when the gear leaves 16 outside the held acquisition and on every load of the integral path. The detector only moves the sequencer from ACQUIRE or RELOCK_DIVIDE to LOCKED. The lock flag at the logic's port is set in every cycle of LOCKED, and also in ACQUIRE while the detector asserts in the finest gear. After the approximation it therefore rises on the edge into LOCKED, 65 cycles after the hand-over, and after an override start with alternating signs in the finest gear it rises 64 cycles after that gear is entered, one edge ahead of LOCKED. In LOCKED the flag no longer follows the detector, so a gear raise leaves it set, until a run of raises reaches LOSS_GEAR (gear 4) and the sequencer flags a loss of lock. The flag is also low in the one LOCKED cycle that a ratio written during RELOCK_DIVIDE passes through on its way to PREDICT. Each exit from the finest gear in LOCKED is counted in a 3-bit saturating field that GEAR[7:5] reads, cleared whenever the state is not LOCKED.
 
 ## 3. Reset, override and ports
 
@@ -92,18 +93,19 @@ The parameters are listed below.
 | SEARCH_REACH | 2048 | largest product of the kept band's count distance, k and M (the DAC's half span in half LSB) |
 | ACQUIRE_LIMIT | 4096 | cycles in ACQUIRE before automatic relock searches again, or fails at the second time-out |
 | DIVIDE_MASK | 512 | cycles of masked relock after a divide change |
+| LOSS_GEAR | 6 | a gear this coarse or coarser in LOCKED is a loss of lock (step of one LSB a cycle) |
 
 ## 4. Feedback counter
 
 The counter on fb is a 4-bit binary count with a registered Gray copy, reset through its own two-flop synchroniser clocked by fb, so a reset released near an fb edge cannot upset it. The Gray value is read through two synchronisers of two flip-flops each, one on the rising and one on the falling edge of ref_clk. Each read is decoded and subtracted from the previous one on the rising edge. Only one Gray bit moves at a time, so a read returns the count either before or after an edge that falls near the sampling edge. Search and trim use the rising-edge read. While the loop is closed the falling-edge read is used, because in lock fb rises with ref_clk and a rising-edge read would take an fb edge in one cycle or the next. Half a period away from every locked fb edge the count is exact, so the slip since lock reads 0 and a slip of two real edges is flagged whatever the phase of lock. The rising-edge read is kept in the open loop so that the search and trim counts are unchanged. The path from the falling-edge synchroniser to the difference register has half a period. fb stays below 8 times ref_clk, so the 4-bit difference never wraps. The sequencer sums the differences over its windows and, in lock, subtracts one a cycle to track the slip against the reference.
 
-Generic Yosys synthesis (`read_slang`, `synth`) gives 564 flip-flops, 9236 cells in all and no latch. The fine segment added 19 flip-flops (coarse code, count and the count's read-back copy) and 119 cells to the 545 flip-flops and 9117 cells before it, counted by the same Yosys script on both versions. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops. The gear held after the approximation added one flip-flop and about 40 cells. The held lock flag with its raise count, the divide prediction from the DAC LSB field with its band walk and pump divider, the climb and ceiling of a raise, the scaled search tolerance and the two new error causes added 14 flip-flops and about 750 cells, and the running mean that LOCKED is loaded from 25 flip-flops and about 300 cells. The divide prediction from the lock position added 15 flip-flops and about 1700 cells, most of them in the product of the position, 4096/M and M' − M. The position is registered a cycle ahead, and the product is worked out combinationally and registered in the first cycle of PREDICT. That path, from the position register through the multiplier to the predicted code, has not been timed, and the flow should report it.
+Generic Yosys synthesis (`read_slang`, `synth`) gives 564 flip-flops, 9236 cells in all and no latch. The fine segment added 19 flip-flops (coarse code, count and the count's read-back copy) and 119 cells to the 545 flip-flops and 9117 cells before it, counted by the same Yosys script on both versions. Most of the growth over the integral path alone comes from the small multipliers of the trim, prediction and divide arithmetic and the 20-bit divider. The acquisition by prediction and approximation added 49 flip-flops and about 1500 cells, and the falling-edge read of the fb count 12 flip-flops. The gear held after the approximation added one flip-flop and about 40 cells. The held lock flag with its raise count, the divide prediction from the DAC LSB field with its band walk and pump divider, the climb and ceiling of a raise, the scaled search tolerance and the two new error causes added 14 flip-flops and about 750 cells, and the running mean that LOCKED is loaded from 25 flip-flops and about 300 cells. The divide prediction from the lock position added 15 flip-flops and about 1700 cells, most of them in the product of the position, 4096/M and M' − M. The position is registered a cycle ahead, and the product is worked out combinationally and registered in the first cycle of PREDICT. That path, from the position register through the multiplier to the predicted code, has not been timed, and the flow should report it. The divide writes, the ACQUIRE reruns and the gear loss added 11 flip-flops (the ratio being moved to, the ACQUIRE count and the rerun count) and 137 cells: a generic synthesis (`read_slang`, `synth`, `stat`) gave 575 flip-flops and 9398 cells, against 564 and 9261 for the last commit with the same Yosys on the same day.
 
 A one-off timing check was run before any flow exists, and before the acquisition was reworked. It has not been repeated. Yosys mapped the logic to the ASAP7 RVT SS libraries of the installed flow platform (`dfflibmap`, `abc -D 4000`), giving 3992 cells and 465 µm², and OpenSTA checked it with ref_clk at 4 ns, fb at 1.3 ns in an asynchronous group, and 0.8 ns of input and output delay, with no wire load. The worst ref_clk path (from reg_addr through the write decode and the next-state logic) arrives at 2.80 ns, a slack of 1.16 ns, and the worst fb path has a slack of 1.03 ns. The flow will need fb declared as its own clock of at most 1.35 ns (the fastest ring at ff over N = 8), asynchronous to ref_clk.
 
 ## 5. Verification
 
-`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 178 passed, 0 failed. The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
+`make rtl-test` runs the testbench `rtl/tb/nukcore_logic_tb.sv` on Icarus (`-g2012`) and on Verilator (`--binary --timing --no-sched-zero-delay`). It prints one line a check and ends with `N passed, M failed`, and it exits non-zero on any failure. Both simulators give 190 passed, 0 failed (`make rtl-test RTL_BUILD=build/logic/rtl`, 22 December 2026, on the working tree of the divide-write, rerun and gear-loss change). The testbench drives the top only through its pins and registers. Each integral-path case resets, writes the override registers and restarts from them, so it starts exactly as a reset with those presets would.
 
 The sequencer cases run against a behavioural fb source inside the testbench. Its ring runs at (band + 4.5) × 250 MHz + code × 0.33 MHz, times a scale factor, and a forced pump moves it by icp × 40 MHz times a gain factor (Icp·R·Kp at 4 µA, 5 kΩ and 2 GHz/V). fb is that frequency over N while the loop is open. While the loop is closed, and during the approximation, fb follows ref_clk, because the model has no proportional path to hold the phase. The signs then come from the accumulator against the level that puts the ring on N × 250 MHz, with fixed-seed noise of ±0.25 LSB on early. Lock times from this source are logic timings only and say nothing of the loop dynamics, which belong to the model bench. The checks are grouped below.
 
@@ -115,8 +117,8 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Clamp | accumulator never above 2047.0 or below 0 and the code never wraps, from gear 0 and from gear 16 at both ends |
 | Fine segment | outside lock codes 1000, 2047, 4, 3 and 0 split as 996 + 4, 2043 + 4, 0 + 4, 0 + 3 and 0 + 0, in lock the count rises to 8 and falls to 0 with the coarse code held and code 1005 and 1000 re-centre it to a count of 4, a step of 190 re-centres in one cycle, near code 0 the count takes the rest, a random walk of 3000 cycles with a drift of one code in 64 keeps coarse code plus count equal to the input and moves the coarse code exactly on the cycles that need a re-centre, the modulator's code is its next code of the cycle before, the coarse code held over 600 locked cycles, the device's nominal value equal to the modulator's code with a thermometer of 0 to 8 in every cycle after the hand-over of the whole testbench, CODE_HIGH[7:4] reads the count |
 | Delta-sigma | code sum over 1024 cycles exact for fractions 0, 1, 341, 512, 700 and 1023/1024, no wrap at 2046 + 1023/1024 and 2047.0, average code within 1/1024 LSB of the moving accumulator's average in the loop |
-| Lock | asserted 64 cycles into the finest gear with alternating signs, en low before it, lock held through 255 equal signs with GEAR[7:5] at 0, held at 256 with the state LOCKED and one raise counted, 16 more equal signs move one gear coarser without a second count, lock and en held while reversals bring the gear back to 16, no lock with a constant sign, with the code moving 5 LSB or with one sign per window, lock with the code moving 4 LSB, override enable bit, no lock with two fb edges a cycle or with a missed and an extra edge in every window, one fb count error restarts the window, no lock with fb at twice the reference and lock once it follows the reference again |
-| Acquisition | from code 900 in gear 0 toward 1300.37, accumulator and gear equal a reference model every cycle for 3000 cycles, lock within 400 cycles |
+| Lock | asserted 64 cycles into the finest gear with alternating signs, en low before it, lock held through 255 equal signs with GEAR[7:5] at 0, held at 256 with the state LOCKED and one raise counted, 16 more equal signs move one gear coarser without a second count, lock and en held while reversals bring the gear back to 16, lock held at gear 5 after 420 equal signs and a loss of lock with the sticky bit set when gear 4 is reached 16 signs later, no lock with a constant sign, with the code moving 5 LSB or with one sign per window, lock with the code moving 4 LSB, override enable bit, no lock with two fb edges a cycle or with a missed and an extra edge in every window, one fb count error restarts the window, no lock with fb at twice the reference and lock once it follows the reference again |
+| Acquisition | from code 900 in gear 0 toward 1300.37, accumulator and gear equal a reference model every cycle for 3000 cycles, lock within 400 cycles, one extra fb edge in ACQUIRE after the approximation leaves it there and a second runs the approximation again with the pump at three times its trimmed code, then lock with the trimmed code |
 | fb counter | edges counted over 256 cycles within one of the true count at 7.9, 1.0 and 0.37 times ref_clk, no difference above 8 |
 | Registers | write and read-back of BAND_STEP, LOCK_WINDOWS, LOCK_RANGE, CONTROL (restart reads 0), STATUS and DIVIDE, level and gear read in a row give one snapshot while the accumulator moves, override code and fraction load together |
 | Wrapper | nukcore_cosim with its own presets (band 5, code 1500 + 512/1024, icp 7, m 5) shows them in its output vector during reset, then loads and locks with the mean code 1500.5 |
@@ -126,9 +128,9 @@ The sequencer cases run against a behavioural fb source inside the testbench. It
 | Search | target 0.8 band steps above band 10 at N = 16 and 0.65 above band 2 at N = 8 take the band above, ring at twice the target at N = 8 (64 counts in the first window) searches down to band 1 |
 | Errors | ring at 0.6 of the model (no band reaches 4.0 GHz) and Kp × 0.1 (trim code above 31) end in FAILED with lock, en and cp_en low, a restart leaves FAILED and locks, band 15 three or four counts slow at N = 16 fails in the search, the same band with a DAC LSB field of 400 kHz passes the search at 3 counts, a ring slowed (scale 0.70) or sped up (1.9) between search and trim ends the approximation at the rail of band 15 or band 0 and fails, a constant sign in ACQUIRE searches again after exactly 4096 cycles and fails after the second 4096 |
 | Power-down | pd held high through reset keeps the logic in OFF from the first start, pd pin gives bias_pd high, pump off, en low and registers kept, leaving it runs the full start-up and locks, the power-down bit acts the same, an override start from power-down runs the bias start with fast_start for exactly 32 cycles and then loads the override band and pump code, en low on entering OFF and bias_pd high exactly two cycles later from lock by the pin and by the bit and from FAILED, en low in the two cycles before every rise of bias_pd over the whole testbench (18 rises) |
-| Supervision | 25000 locked cycles (100 µs) with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, code above 1983 steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
+| Supervision | 25000 locked cycles (100 µs) with noisy signs give no loss of lock, one extra or one missing fb edge gives none and a second one flags it, fb 1 % fast flags loss and restarts the search with en low, relock after it, sticky bit cleared by writing 1, an override start at code 1990 above the step threshold steps the band up and moves the accumulator back by 760 LSB on the same edge with no loss of lock, code at the rail in band 15 flags loss |
 | Slip count | fb placed −1.5, −0.5, −0.05, 0.05, 0.5 and 1.5 ns from the rising ref_clk edge with ±0.1 ns of fixed-seed jitter: SLIP reads 0 over 400 locked cycles, one extra or missed edge reads +1 or −1 with no loss, a second one flags loss |
-| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 with the DAC LSB field written to 0 enters RELOCK_DIVIDE 22 cycles after the write, halves the pump code to 5 (boosted to 15) and predicts band 2 and code 1198, exactly code + (band × 760 + code + 3300) × (−4) × 512/4096 + 760 per band moved down, and less than 100 LSB above the testbench ring's balance, whose origin lies 3409 LSB below band 0, relock within 384 cycles with en held and the pump back at 5, a write of the present ratio leaves lock, en, LOCKED, the gear, the modulus and the pump code alone for 300 cycles, 8 to 12 with the ring made 3 % faster descends in at least 8 steps of exactly 93 × 240/1024 LSB before its first step up and relocks inside the mask, and back to 8, 8 to 16 with the ring made 6 % slower is loaded 780 LSB below a ceiling at the prediction plus 760 LSB, climbs in steps of exactly 93 × 240/1024 LSB and none larger, stops at the ceiling, and locks inside the mask, a ring 20 % slower than predicted ends the mask after exactly 512 cycles and runs the full search with en low, then locks in band 4 |
+| Divide change | a write during the search starts it again at band 8 with the new modulus, 16 to 8 with the DAC LSB field written to 0 enters RELOCK_DIVIDE 22 cycles after the write, halves the pump code to 5 (boosted to 15) and predicts band 2 and code 1198, exactly code + (band × 760 + code + 3300) × (−4) × 512/4096 + 760 per band moved down, and less than 100 LSB above the testbench ring's balance, whose origin lies 3409 LSB below band 0, relock within 384 cycles with en held and the pump back at 5, a write of the present ratio leaves lock, en, LOCKED, the gear, the modulus and the pump code alone for 300 cycles, 8 to 12 with the ring made 3 % faster descends in at least 8 steps of exactly 93 × 240/1024 LSB before its first step up and relocks inside the mask, and back to 8, 8 to 16 with the ring made 6 % slower is loaded 780 LSB below a ceiling at the prediction plus 760 LSB, climbs in steps of exactly 93 × 240/1024 LSB and none larger, stops at the ceiling, and locks inside the mask, a ring 20 % slower than predicted ends the mask after exactly 512 cycles and runs the full search with en low, then locks in band 4, from lock at N = 8 the ratio being moved to written again in PREDICT and in RELOCK_DIVIDE is ignored and read back and the relock at N = 12 keeps en high without a search, a third ratio written in PREDICT predicts again for it and relocks at N = 10, a ratio written in RELOCK_DIVIDE is taken up after the lock with no lock flag in between, the present ratio written in PREDICT returns to LOCKED with the flag, and a power-down in PREDICT restarts at the written ratio from the first BIAS cycle |
 
 For every check added in this release a one-line change was applied by hand to a copy of the design, and the whole testbench was run on it under Icarus. Each change failed the checks listed below and no other. These runs were made with the divide mask of 384 cycles and the approximation's first step of 8 M LSB, and were not repeated after both grew.
 
@@ -170,21 +172,31 @@ The divide prediction from the lock position, the held steps of a raise and the 
 
 The changes below were each made to an earlier design for one run and each failed at least one check: trim constant doubled, nearer band not kept, Gray decode dropped, binary instead of Gray counter, search sign swapped, en kept high in the search, mask of 255 cycles, band step without the accumulator move, slip threshold 3 either way, no approach from below, pump code not scaled at a divide change, bias start of 31 cycles, lock detector not cleared by a load, rail check removed, trim code not scaled with M, and a divide write during the search ignored. For the acquisition the same was done with approximation steps halved instead of divided by 1.49, the sign of the approximation swapped, the sign of the prediction swapped, the early end of a wait taken on the wrong sign, no boost in SOLVE, the pump left boosted after lock, and an override start from power-down without the bias start. With bias_pd raised on entering OFF, as in the earlier logic, the four power-down timing checks failed and the other 143 passed. With the exact slip count and the lock detector's fb condition, the closed-loop count read on the rising edge failed 10 slip checks and the detector without its fb count condition failed 4. Eleven changes to the integral path were tried on the first version and are not repeated here.
 
+For the divide writes, the reruns and the gear loss a one-line change was applied by a script to a copy of the design (build/logic/mutants), and the whole testbench was run on it under Icarus. Each change failed the checks listed below and no other.
+
+| Change | Checks that failed |
+|---|---|
+| DIVIDE reads the modulus output, as before | ratio being moved to read back, ratio written in RELOCK_DIVIDE followed after the lock |
+| a write in PREDICT restarts the search, as before | the six checks of writes during a change |
+| a start takes the written ratio only at SEARCH | power-down in PREDICT restarts at the written ratio from the first BIAS cycle |
+| no gear loss | raise to gear 4 flags loss of lock |
+| no rerun | two extra fb edges in ACQUIRE run the approximation again |
+
 `make rtl-lint` runs Verilator `--lint-only -Wall` on the logic and on the wrapper, and Yosys `read_slang`, `synth -top nukcore_logic`, `check -assert` and a selection that fails on any latch cell. Verilator reports no warning and Yosys no problem.
 
 ## 6. Co-simulation
 
-ngspice runs the logic in d_cosim through a library that `ngspice vlnggen` builds with Verilator. `make -f rtl/rtl.mk cosim COSIM_DIR=<folder>` writes `<folder>/nukcore_cosim.so` and leaves Verilator's `_obj_dir` and `vlnggen.log` beside it. The wrapper starts the logic with the override bit set, automatic relock off (so a bench run never leaves the closed loop), the register port tied off and pd low. The presets are parameters of the wrapper fixed when the library is built, set by the make variables below, because the vlnggen shim sets input bits with an `int` shift, which limits a vector to 32 bits. The library is rebuilt only when a source or a preset changes.
+ngspice runs the logic in d_cosim through a library that `ngspice vlnggen` builds with Verilator. `make -f rtl/rtl.mk cosim COSIM_DIR=<folder>` writes `<folder>/nukcore_cosim.so` and leaves Verilator's `_obj_dir` and `vlnggen.log` beside it. The wrapper starts the logic with the override bit set, automatic relock off (so a bench run never leaves the closed loop), the register port tied off and pd low. The presets are parameters of the wrapper fixed when the library is built, set by the make variables below, because the vlnggen shim sets input bits with an `int` shift, which limits a vector to 32 bits. The library is rebuilt only when a source or a preset changes. Each preset is checked against the range in the table below before a build, and a value out of range or not a whole number stops the target with one line that names the variable and its range.
 
-| Make variable | Wrapper parameter | Default |
-|---|---|---|
-| COSIM_BAND | PRESET_BAND | 8 |
-| COSIM_CODE | PRESET_CODE | 1024 |
-| COSIM_FRACTION | PRESET_FRACTION | 0 |
-| COSIM_ICP | PRESET_ICP | 10 |
-| COSIM_M | PRESET_M | 7 |
-| COSIM_GEAR | PRESET_GEAR | 16 |
-| COSIM_EN | PRESET_EN | 1 |
+| Make variable | Wrapper parameter | Default | Range |
+|---|---|---|---|
+| COSIM_BAND | PRESET_BAND | 8 | 0 to 15 |
+| COSIM_CODE | PRESET_CODE | 1024 | 0 to 2047 |
+| COSIM_FRACTION | PRESET_FRACTION | 0 | 0 to 1023 |
+| COSIM_ICP | PRESET_ICP | 10 | 0 to 31 |
+| COSIM_M | PRESET_M | 7 | 3 to 7 |
+| COSIM_GEAR | PRESET_GEAR | 16 | 0 to 16 |
+| COSIM_EN | PRESET_EN | 1 | 0 to 1 |
 
 The wrapper's ports are `digital_in[4:0]` = {ref_clk, rst_n, fb, early, pfd_early}, `fine_out[7:0]` = fine[7:0] and `digital_out[29:0]` = {code[10:0], band[3:0], icp[4:0], m[2:0], cp_en, force_up, force_dn, en, lock, bias_pd, fast_start}. The library lists fine_out ahead of digital_out (Verilator declares its 8-bit ports first), and rtl.mk fails the build if its `outputs.h` shows another order. PRESET_CODE is the nominal value, and the logic splits it. The first node of each d_cosim vector is the MSB, so a deck lists the outputs as fine[7:0] and then digital_out. A deck uses the lines below (node names are free).
 
@@ -225,6 +237,10 @@ The items below were met while building and checking the logic.
 
 | Item | Cause | Fix or action |
 |---|---|---|
+| A DIVIDE write during a change stopped clk_out (design review, K4) | any write outside LOCKED, PREDICT included, restarted the search with en low, the read-back showed the old modulus, and a power-down in PREDICT kept the old one, so at tt a rewrite of the same ratio four cycles into PREDICT stopped clk_out for 2.55 µs | the sequencer keeps the ratio being moved to (m_target), which DIVIDE reads. In PREDICT and RELOCK_DIVIDE a write of it is ignored, another ratio restarts PREDICT or waits for the lock, and every start and search takes m_target |
+| ACQUIRE waited out its time-out off target (design review, K6) | with the ring table × 1.45 at N = 8 the approximation ended 200 LSB short, and in gear 10 the BBPD's sign was wrong while the proportional path held the frequency, so the start ended in FAILED after two time-outs | ACQUIRE counts fb against the reference and reruns the approximation at a difference of 2. The count parts only when the proportional path runs out of range, so the logic bench's case locked at 18.5 µs with one rerun (logic bench note, section 5.4) |
+| Gear runs in lock with the flag high (design review, K2) | the flag was held in LOCKED whatever the gear did, so a loop in a coarse-gear limit cycle (gear 2 and 3 with the ring swinging ±0.9 % after the model's ±5 % supply step) kept it high | a run of raises to gear 4 (four LSB a cycle) is a loss of lock. Gear 6 was tried first and also tripped in the model's 165 K ramp with noise, where the ring stays within 0.12 %; gear 4 is clear of it by two gears and still trips after the supply steps of the model bench (logic bench note, section 5.5) |
+| Band-step and rail checks of the unit testbench failed with the gear loss | the cases drove the code from mid range to near the top rail with a constant sign, which raises the gear to 6 and now flags a loss before the band step or the rail is reached | the cases restart from the override registers a few LSB from the step threshold and from the rail, and check the same band step, accumulator move and rail loss |
 | Library named `.so` | vlnggen takes its output name from the first `.v` argument and finds none among `.sv` files | rtl.mk renames it to `nukcore_cosim.so` |
 | Silent vlnggen failure | vlnggen quits with status 0 on a Verilator error or when an `inputs.h` lies in the folder | rtl.mk checks that the library exists |
 | Outputs 0 at the operating point | d_cosim evaluates the model first after the first accepted time step, so every output is 0 during the DC solution and takes its value one time step plus the d_cosim delay later | the loop bench must start from that transient or settle with the presets before its measurement |
