@@ -39,16 +39,18 @@ SEARCH_RUNS = 7
 BANDS       = {"tt": 8, "ss": 8, "ff": 4}
 SEARCH_STOP = 3.0e-9
 SEARCH_FROM = 1.0e-9
-STATE_STOP  = 3.0e-9
+ENABLE_AT   = 0.1e-9    # en rises after the supply ramp, as the logic raises it after reset
+STATE_STOP  = 6.0e-9
 STATE_SPAN  = 5e-12     # the nominal run keeps only its last points, whose final one is the seeds' start
 SETTLE      = 0.4e-9    # after the start from the nominal state
+SEED_SETTLE = 1.2e-9    # after the start from the seed's probe, 2.1 ns of self-bias in all
 WINDOW      = 1.3e-9    # four whole periods at 4 GHz
 PROBE_SETTLE = 0.2e-9
 PROBE       = 0.7e-9
 SEED_TOLERANCE = 0.02   # of the target, for each seed
 STEP        = 2.5e-12
 SIGMA       = 0.02
-HELD        = {"v(vdd)", "v(nring)", "v(vbp)", "vdd", "nring", "vbp"}
+HELD        = {"v(vdd)", "v(nring)", "v(vbp)", "v(ensrc)", "vdd", "nring", "vbp", "ensrc"}
 SEEDS       = 30
 
 
@@ -165,16 +167,20 @@ print v(nring) v(vbp)
 """
 
 
-def ring_deck(header, netlist_path, nring, vbp, idac, stop, band, ic_lines=(), state=False):
+def ring_deck(header, netlist_path, nring, vbp, idac, stop, band, ic_lines=(), state=False, probe_state=False):
     """Ring, div2 and outbuf into the spine, with the bias outputs held at their operating point.
 
     nring and vbp are filtered nodes that move by nothing over a few nanoseconds, so
-    sources at the bias's own values stand in for it. The DAC is an ideal sink.
+    sources at the bias's own values stand in for it. The DAC is an ideal sink. A run
+    from zero holds en low at its start and raises it at ENABLE_AT, and a run from a
+    saved state keeps en high, as it was saved. probe_state also writes the whole run, whose
+    last point the seed's own runs start from.
     """
     bands = ["vdd" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0)]
     supply, start = "pwl(0 0 50p {vdd})", "uic"
+    enable = f"pwl(0 {{vdd}} {ENABLE_AT:.4g} {{vdd}} {ENABLE_AT + 20e-12:.4g} 0)"
     if ic_lines:
-        supply, start = "{vdd}", ""
+        supply, start, enable = "{vdd}", "", "0"
     if state:
         analysis = f"""tran {STEP} {stop} {stop - STATE_SPAN} {STEP} {start}
 set filetype=ascii
@@ -184,6 +190,10 @@ write state.raw"""
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(out) v(osc)"""
+    if probe_state:
+        analysis += """
+set filetype=ascii
+write state.raw"""
     # A start from zero holds vprop at vbp, since vprop's own time constant is 4 ns.
     ic = "\n".join(ic_lines) if ic_lines else f".ic v(vprop)={vbp:.9g}"
     return f"""buffer bench: ring and outbuf at 4 GHz
@@ -202,8 +212,13 @@ Idac      idac    0 {idac:.9g}
 * ---- ring with its two loads, outbuf into the spine --------------------------------
 Xring     vdd 0 0 nring {" ".join(bands)} idac vprop osc ring
 Xdiv      vdd 0 osc q qb div2
-Xbuf      vdd 0 vdd osc out outbuf
+Xbuf      vdd 0 en osc out outbuf
 Cspine    out     0 150f
+
+* ---- enable through a kit inverter ------------------------------------------------
+Ven       ensrc   0 {enable}
+Xen       0 vdd ensrc en INVx1_ASAP7_75t_R
+Cw_en     en      0 {{1f*wscale}}
 
 * ---- wires between blocks ------------------------------------------------------
 Cw_nring  nring   0 {{1f*wscale}}
@@ -338,6 +353,8 @@ def main(argv=None):
     parser.add_argument("--minutes", type=float, default=10, help="limit of each ngspice run")
     args = parser.parse_args(argv)
 
+    if not os.environ.get("SIGNOFF_HEADER") and args.corner not in BANDS:
+        sys.exit(f"buffer: unknown corner {args.corner}; the bench knows {', '.join(BANDS)}")
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build/buffer" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if not 1 <= args.seeds <= 100 or not args.sigma >= 0:
@@ -384,17 +401,22 @@ def main(argv=None):
             # The loop would hold the seed's ring at the target. A short run at the nominal
             # current gives the seed's frequency, the nominal curve scaled by it gives the
             # current for the target, and a secant step follows if that run misses it.
-            run(ring_deck(header, place / "cells.spice", nring, vbp, current, PROBE_SETTLE + PROBE, band, ic_lines),
-                place / "probe", args.minutes)
+            # The seed's own runs start from the probe's last point, so the self-bias keeps
+            # settling through the probe and needs only SEED_SETTLE more.
+            run(ring_deck(header, place / "cells.spice", nring, vbp, current, PROBE_SETTLE + PROBE, band, ic_lines,
+                          probe_state=True), place / "probe", args.minutes)
             # Only the ring's frequency is read from the probe.
             _, probe_period, _ = wrdata_duty(place / "probe" / "wave.txt", vdd / 2, PROBE_SETTLE, 1, column=2)
             probe_hz = 1 / probe_period
+            seed_state = read_state(place / "probe" / "state.raw")
+            (place / "probe" / "state.raw").unlink()
+            seed_lines = [f".ic v({node})={value:.9g}" for node, value in sorted(seed_state.items())]
             seed_current = current_for(curve, TARGET_HZ * hertz / probe_hz)
             tried = [(current, probe_hz)]
             for attempt in range(3):
-                run(ring_deck(header, place / "cells.spice", nring, vbp, seed_current, SETTLE + WINDOW, band, ic_lines),
-                    place, args.minutes)
-                seed_hz, seed_duty, osc_duty = frequency(place, vdd, SETTLE, periods=4)
+                run(ring_deck(header, place / "cells.spice", nring, vbp, seed_current, SEED_SETTLE + WINDOW, band,
+                              seed_lines), place, args.minutes)
+                seed_hz, seed_duty, osc_duty = frequency(place, vdd, SEED_SETTLE, periods=4)
                 tried.append((seed_current, seed_hz))
                 if abs(seed_hz / TARGET_HZ - 1) < SEED_TOLERANCE:
                     break

@@ -37,6 +37,7 @@ BENCH_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "I
 # iterations a time point (the whole loop on transistors takes 3.5), so they stay linear
 # followers in the settling run.
 STAND_INS = ["ring", "outbuf", "div2", "divcnt", "BUFx2_ASAP7_75t_R"]
+FORMS = ("two-run", "whole")
 PRESETS = ROOT / "benches/loop_presets.toml"
 
 F_REF                   = 250e6
@@ -922,7 +923,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", help="run folder (default build/loop/CORNER, or $SIGNOFF_DIR)")
-    parser.add_argument("--form", choices=("two-run", "whole"), default="two-run",
+    parser.add_argument("--form", default="two-run",
                         help="two-run: behavioural settling run and a short transistor run; whole: all transistors")
     parser.add_argument("--cycles", type=int, help="reference cycles of the settling run (default: the corner's preset)")
     parser.add_argument("--seeds", type=int, help="named mismatch seeds of the detector (default: the corner's preset)")
@@ -932,6 +933,10 @@ def main():
     parser.add_argument("--settling-only", action="store_true", help="leave out the short transistor run")
     parser.add_argument("--model-params", help="model parameter file of this corner, in place of characterising")
     args = parser.parse_args()
+    if args.form not in FORMS:
+        sys.exit(f"loop: unknown form {args.form}; the bench knows {', '.join(FORMS)}")
+    if not os.environ.get("SIGNOFF_HEADER") and args.corner not in spicerun.corners():
+        sys.exit(f"loop: unknown corner {args.corner}; the bench knows {', '.join(spicerun.corners())}")
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build/loop" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)

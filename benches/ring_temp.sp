@@ -25,6 +25,13 @@ Vdd       vdd       0         {vdd}
 Vstim     vstim     0         {vdd}
 Vhalf     vhalf     0         {vdd/2}
 
+* en is low at the operating point, as the logic holds it at reset, and rises at
+* once, so the ring runs with outbuf's self-bias closed as in lock.
+Venshape  enshape   0         pwl(0 1 20p 1 40p 0)
+Benin     enin      0         V = v(vstim)*v(enshape)
+Xen       0 vstim enin en INVx1_ASAP7_75t_R
+Cw_en     en        0         {1f*wscale}
+
 * ---- nring from the bias or from an ideal current ----------------------------------
 Xbias     vdd 0 0 vdd nbias pbias nbranch vbp bias
 Iring     vdd       rdio      {max(iring, 1n)}
@@ -45,7 +52,7 @@ Ntestb    xtest     nring     0         0  nmos_lvt  L=20n nfin=20
 Xdac      vdd 0 nring code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 0 0 0 0 vdd vdd vdd vdd idac idac
 Xring     vdd 0 0 nring band3 band2 band1 band0 idac vhalf osc ring
 Xdiv      vdd 0 osc q qb div2
-Xbuf      vdd 0 vdd osc out outbuf
+Xbuf      vdd 0 en osc out outbuf
 Cspine    out       0         150f
 Cw_nbias  nbias     0         {1f*wscale}
 Cw_pbias  pbias     0         {1f*wscale}

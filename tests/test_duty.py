@@ -1,7 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_duty.py   known-answer tests of the duty measurement
 # ----------------------------------------------------------------------------
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -213,3 +216,55 @@ def test_device_group_without_a_match_fails():
     text, copies = buffer.private_kit_cells(NETLIST, "outbuf")
     with pytest.raises(buffer.BufferError, match="no transistor"):
         buffer.apply_mismatch(text, 4, 0.02, ["outbuf"] + copies, r"Ncore\d")
+
+
+# ---- enable in the ring decks --------------------------------------------------
+
+def test_fresh_run_starts_with_en_low_and_raises_it():
+    text = buffer.ring_deck("* header", Path("cells.spice"), 0.5, 0.35, 20e-6, 3e-9, 8)
+    source = re.search(r"^Ven\s+ensrc\s+0\s+pwl\((.*)\)$", text, re.M)
+    assert source, "no enable source"
+    values = source.group(1).split()
+    assert values[:2] == ["0", "{vdd}"] and values[-1] == "0"
+    assert float(values[2]) == pytest.approx(buffer.ENABLE_AT)
+    assert "Xen       0 vdd ensrc en INVx1_ASAP7_75t_R" in text
+    assert re.search(r"^Xbuf\s+vdd 0 en osc out outbuf$", text, re.M)
+    assert " uic" in text and "write state.raw" not in text
+
+
+def test_run_from_a_state_keeps_en_high():
+    text = buffer.ring_deck("* header", Path("cells.spice"), 0.5, 0.35, 20e-6, 3e-9, 8, [".ic v(osc)=0.1"])
+    assert re.search(r"^Ven\s+ensrc\s+0\s+0$", text, re.M)
+    assert " uic" not in text and ".ic v(osc)=0.1" in text
+
+
+def test_probe_writes_its_whole_state():
+    text = buffer.ring_deck("* header", Path("cells.spice"), 0.5, 0.35, 20e-6, 0.9e-9, 8, [".ic v(osc)=0.1"],
+                            probe_state=True)
+    assert "wrdata wave.txt v(out) v(osc)" in text and "write state.raw" in text
+    assert text.index("wrdata wave.txt") < text.index("write state.raw")
+
+
+def test_enable_source_is_not_a_state_node(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW.replace("v(n.xring.na#di)", "v(ensrc)"))
+    assert buffer.read_state(path) == {"osc": 0.4, "out": 0.5}
+
+
+# ---- unknown corner or form ----------------------------------------------------
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+@pytest.mark.parametrize("script, arguments, line", [
+    ("buffer.py", ["--corner", "nokit"], "buffer: unknown corner nokit; the bench knows tt, ss, ff"),
+    ("loop.py", ["--corner", "nokit"], "loop: unknown corner nokit; the bench knows tt, ss, ff"),
+    ("loop.py", ["--form", "nokit"], "loop: unknown form nokit; the bench knows two-run, whole"),
+])
+def test_unknown_name_fails_with_one_line(tmp_path, script, arguments, line):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(BENCHES / script), *arguments, "--dir", str(tmp_path)],
+                          capture_output=True, text=True, env=environment, timeout=60)
+    assert done.returncode != 0
+    assert done.stderr.strip().splitlines() == [line]
+    assert done.stdout == ""

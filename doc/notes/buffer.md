@@ -4,27 +4,53 @@
 
 The buffer bench measures the duty cycle at clk_out with the ring at 4.0 GHz driving outbuf into the 150 fF spine, under 30 named mismatch seeds at each corner. It is the command bench `buffer` (`benches/buffer.py`) with a time-out of 30 minutes, and signoff's row `duty_cycle` reads every `buffer.duty_pct` that it prints against 47 to 53 %. The bench exits non-zero when any run fails, when the bias has not started, when the nominal or a seed's frequency cannot be set, and when a waveform cannot give its duty.
 
-The deck holds the ring with both of its loads on the ring node (div2 and outbuf), outbuf into 150 fF, and 1 fF·wscale of wire on every net between blocks. An ideal current sink on the ring's summing node (idac) stands for the DAC, so the bench needs no DAC code search. The ring runs in band 8 (band3 alone) at tt and ss and in band 4 at ff, where band 8 alone already runs above 4.0 GHz. The summing current at 4.0 GHz is the same in any band, so the band only sets how much of it the ideal sink carries. The bias sets nring and vbp. Its operating point is found once at the corner, and the ring runs are then given sources at those two voltages, because both nodes are filtered below 50 kHz and move by nothing over a few nanoseconds. vprop is returned to vbp through 5 kΩ·rscale with 0.8 pF·cscale, as the pump leaves it at rest. The static pins (pd, band, en) are tied to the rails. The leaves used are bias, ring, div2 and outbuf, and all four are listed as the bench's cells.
+The deck holds the ring with both of its loads on the ring node (div2 and outbuf), outbuf into 150 fF, and 1 fF·wscale of wire on every net between blocks. An ideal current sink on the ring's summing node (idac) stands for the DAC, so the bench needs no DAC code search. The ring runs in band 8 (band3 alone) at tt and ss and in band 4 at ff, where band 8 alone already runs above 4.0 GHz. The summing current at 4.0 GHz is the same in any band, so the band only sets how much of it the ideal sink carries. The bias sets nring and vbp. Its operating point is found once at the corner, and the ring runs are then given sources at those two voltages, because both nodes are filtered below 50 kHz and move by nothing over a few nanoseconds. vprop is returned to vbp through 5 kΩ·rscale with 0.8 pF·cscale, as the pump leaves it at rest. The static pins (pd and band) are tied to the rails. en comes through a kit inverter. It is low at the start of every run from zero, as the logic holds it at reset, so outbuf's self-bias starts opened and pulled to vss, and it rises at 0.1 ns. Runs from a saved state keep it high, as it was saved. The leaves used are bias, ring, div2 and outbuf, and all four are listed as the bench's cells.
 
 The bench runs in the following steps at each corner:
 
 1. The bias's operating point gives nring and vbp, and the bench stops if the bias has not started.
-2. The nominal ring (no mismatch) starts from zero with the supply ramped over 50 ps and vprop preset to vbp, and runs 3 ns. The frequency of osc is measured from 1 ns on. Secant steps on the ideal current, starting from 0 and 40 µA, stop within 0.2 % of 4.0 GHz (at most seven runs).
-3. The nominal ring runs 3 ns at that current, keeping only its last 5 ps, and the node voltages of its last point are written as `.ic` lines (1419 nodes at tt). Every later run starts from that state.
+2. The nominal ring (no mismatch) starts from zero with the supply ramped over 50 ps, vprop preset to vbp and en low until 0.1 ns, and runs 3 ns. The frequency of osc is measured from 1 ns on. Secant steps on the ideal current, starting from 0 and 40 µA, stop within 0.2 % of 4.0 GHz (at most seven runs).
+3. The nominal ring runs 6 ns from zero at that current, keeping only its last 5 ps, and the node voltages of its last point are written as `.ic` lines (1497 nodes at tt). By then outbuf's enable delay has passed (3.2 ns at ss) and the self-bias has settled. Every later run starts from that state.
 4. The nominal netlist runs from that state exactly as a seed's final run does (step 6), and gives `duty_nominal_pct`.
 5. Each seed `buf_s00` to `buf_s29` (generator seeds 0 to 29) gives every transistor of the ring and of outbuf, the transistors inside outbuf's kit cells included, its own delvtrand from `numpy.random.default_rng(seed)` with a sigma of 20 mV, in netlist order. Each kit cell instance of outbuf gets a private copy of its cell for this. div2 and the bias get no mismatch, and neither do the resistors and capacitors.
-6. A seed first runs 0.9 ns at the nominal current, and the period of osc after 0.2 ns gives its frequency. The nominal frequency curve, scaled by that frequency, gives the current for 4.0 GHz, and the seed then runs 1.7 ns at that current. When that run misses 4.0 GHz by more than 2 %, a secant step sets the current again (at most three runs), as the loop would hold the seed's ring at the target.
-7. The duty is measured at clk_out at half the supply over every whole period after the first 0.4 ns, at least four and usually five, by `nukmeasure/duty.py`. The self-biased stage of the third attempt needed 8 ns in step 3 and 2.4 ns of settling here (Section 2.2); the plain stage of the netlist needs neither.
+6. A seed first runs 0.9 ns at the nominal current from the nominal state (the probe), and the period of osc after 0.2 ns gives its frequency. The probe writes its whole run, and its last point becomes the seed's own state. The nominal frequency curve, scaled by the probe's frequency, gives the current for 4.0 GHz, and the seed then runs 2.5 ns at that current from its own state. When that run misses 4.0 GHz by more than 2 %, a secant step sets the current again (at most three runs, each from the seed's state), as the loop would hold the seed's ring at the target.
+7. The duty is measured at clk_out at half the supply over every whole period after the first 1.2 ns, at least four and usually five, by `nukmeasure/duty.py`. The self-bias has then followed the seed's offsets for 2.1 ns, the probe included (Section 2.2).
 
 With `--devices PATTERN` the same offsets are drawn, but only the transistors whose instance names match the regular expression keep theirs, so a device group's share of a seed can be measured (ring note, Section 11). `--first` sets the first seed.
 
-The duty measurement interpolates the crossings linearly between samples, takes the high time over whole periods from one rising crossing to the next, and fails on fewer than the required periods, on crossings that do not alternate, on a period more than 10 % from the median (a lost or extra pulse), on a value that is not a number, on time that does not increase, and on a missing, empty or garbled file. Its tests (`tests/test_duty.py`) check a 40, 50 and 53 % clock to 0.01 %, the inverted clock (60 %), a clock at twice the period, the window's start, the ngspice sample of `tests/cases/wrdata_sample.txt` (40 % at 1 GHz), and every failure above. The same file tests the bench's private copies of kit cells (a copy for each instance, each transistor its own value, the same values for the same seed), its reading of the saved state (the last point, and a partial point failing), and its device groups (a group keeps exactly its values of the full seed, and a pattern that matches no transistor fails).
+The duty measurement interpolates the crossings linearly between samples, takes the high time over whole periods from one rising crossing to the next, and fails on fewer than the required periods, on crossings that do not alternate, on a period more than 10 % from the median (a lost or extra pulse), on a value that is not a number, on time that does not increase, and on a missing, empty or garbled file. Its tests (`tests/test_duty.py`) check a 40, 50 and 53 % clock to 0.01 %, the inverted clock (60 %), a clock at twice the period, the window's start, the ngspice sample of `tests/cases/wrdata_sample.txt` (40 % at 1 GHz), and every failure above. The same file tests the bench's private copies of kit cells (a copy for each instance, each transistor its own value, the same values for the same seed), its reading of the saved state (the last point, the enable source left out, and a partial point failing), its device groups (a group keeps exactly its values of the full seed, and a pattern that matches no transistor fails), the enable in its decks (low at the start of a run from zero and rising at 0.1 ns, high in a run from a state, the probe writing its whole run after its waveform), and the one-line failure of this bench and of the loop bench on an unknown corner or form (`nokit`).
 
 ## 2. Results
 
-### 2.1 Third attempt
+### 2.1 Fourth attempt
 
-The third attempt keeps the ring's second cut and gives outbuf a self-biased input stage that slices the ring node near its own mean (commit 539e2ea, output buffer note, Section 1.3). That stage is not in the netlist, because the ring testbench's operating point failed with it (output buffer note, Section 7, item 11). The netlist holds the plain stage, on which the present bench gave the figures below (hand runs of `build/venv/bin/python benches/buffer.py --corner CORNER --dir build/plain/CORNER`, schematic, 21 and 22 December 2026). At tt they repeat the second attempt's within 0.01 %, so the shorter window and the longer settling do not move the figure. The row misses at every corner.
+The fourth attempt puts the self-biased input stage back into outbuf with its self-bias opened and sl pulled to vss during the synchroniser's clear, and with the enable held back about 2 ns so that the bias settles before the gate opens (output buffer note, Section 1.3). Its stage has 16 PMOS and 17 NMOS fins. Each corner is one run of `signoff sim signoff/nukcoreclock.toml buffer --corner CORNER -j 1 --out build/outbuf/sig2_buffer_CORNER` (schematic, 22 December 2026), with the three corners running side by side on a shared machine. The results are listed below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band | 8 | 8 | 4 |
+| Ideal DAC current for 4.0 GHz, nominal (µA) | 21.64 | 61.82 | 31.96 |
+| duty_nominal_pct, no mismatch (%) | 50.89 | 49.99 | 51.50 |
+| Duty at osc, no mismatch (%) | 49.86 | 50.51 | 49.31 |
+| Seeds' ring frequency at the nominal current (GHz) | 3.24 to 4.66 | 3.50 to 4.43 | 2.90 to 4.98 |
+| Seeds' ring frequency as measured (GHz) | 3.999 to 4.060 | 3.998 to 4.045 | 3.994 to 4.071 |
+| duty_pct over the 30 seeds, lowest and highest (%) | 49.50, 52.05 | 47.84, 51.82 | 50.41, 52.49 |
+| duty_mean_pct and duty_sigma_pct (%) | 50.81, 0.65 | 49.86, 0.94 | 51.47, 0.59 |
+| duty_worst_pct (%) | 52.05 | 47.84 | 52.49 |
+| Seeds outside 47 to 53 % | 0 | 0 | 0 |
+| Margin of the worst seed to the limit (%) | 0.95 | 0.84 | 0.51 |
+| Duty at osc, standard deviation over the seeds (%) | 1.85 | 1.79 | 2.19 |
+| Duty at out less duty at osc, mean and standard deviation (%) | 1.01, 1.77 | -0.47, 1.82 | 2.09, 1.96 |
+| CPU time of the bench, cpu_s (s) | 474 | 446 | 514 |
+| Limit of the row duty_cycle, each seed (%) | 47 to 53 | 47 to 53 | 47 to 53 |
+
+Every seed lies within 47 to 53 % at tt, ss and ff, so the row `duty_cycle` is met on the schematic at the three corners, with at least 0.51 % to spare on either side (ff, buf_s24, 52.49 %). buf_s26 is the lowest seed at every corner. The nominal duty still moves with the corner, from 49.99 % at ss to 51.50 % at ff, because the self-bias only halves the error of the stage's threshold against half the supply, and the fins were chosen to share the remaining margin between ss and ff. signoff's summary at ff reports 29 values, because buf_s15 and buf_s18 both print 51.921 %. The bench still prints 30 values.
+
+The same runs with 18 PMOS and 16 NMOS fins (`--out build/outbuf/sig_buffer_CORNER`, 22 December 2026) gave a nominal duty of 50.31, 49.29 and 50.97 % and seeds from 48.88 to 51.55, 47.08 to 51.23 and 49.84 to 51.93 % at tt, ss and ff (standard deviations 0.66, 0.94 and 0.60 %, 456, 432 and 493 s of CPU), which left only 0.08 % at ss. The fins moved every corner up by 0.5 to 0.7 %. The offsets of a named seed differ from those of the third attempt, because the new devices of outbuf take their own values from the same generator and shift the values of every device after them.
+
+### 2.2 Third attempt
+
+The third attempt keeps the ring's second cut and gives outbuf a self-biased input stage that slices the ring node near its own mean (commit 539e2ea, output buffer note, Section 1.3). That stage was taken out again, because the ring testbench's operating point failed with it (output buffer note, Section 7, item 12), and the fourth attempt (Section 2.1) puts it back with an enable-gated self-bias. Until then the netlist held the plain stage, on which the bench of that time gave the figures below (hand runs of `build/venv/bin/python benches/buffer.py --corner CORNER --dir build/plain/CORNER`, schematic, 21 and 22 December 2026). At tt they repeat the second attempt's within 0.01 %, so the shorter window and the longer settling do not move the figure. The row misses at every corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -92,13 +118,13 @@ The duty at out and at osc of every seed is listed below (out first, then osc, i
 
 The same bench with 20 PMOS fins in the input stage instead of 18 (every fourth device of 2 fins, otherwise the same) gave a mean, standard deviation and worst seed of 50.30, 0.72 and 48.52 % at tt (484 s), 49.35, 0.96 and 46.97 % at ss (454 s, buf_s10 outside), and 50.93, 0.67 and 52.18 % at ff (539 s). Two fins fewer moved every corner up by 0.3 to 0.4 %.
 
-### 2.2 Settling and run length
+### 2.3 Settling and run length
 
-The self-bias follows a seed's offsets with a time constant of 0.44 to 0.84 ns (a fit to the first eight periods of each seed in the runs with 20 PMOS fins), so each seed's last run settles 2.4 ns before its window. In those runs the duty of the window's first four periods and of its last two differed by at most 0.028 % at tt, 0.049 % at ss and 0.009 % at ff, always towards the seed's own settled value. A seed therefore reads at most a few hundredths of a percent closer to the nominal duty than its settled value. The window of 1.3 ns (four or five periods) gives the same duty as the earlier 2.5 ns within 0.005 %, checked on the waveforms of the device-group runs (ring note, Section 11).
+The self-bias follows a seed's offsets with a time constant of 0.44 to 0.84 ns (a fit to the first eight periods of each seed in the third attempt's runs with 20 PMOS fins). The third attempt started each seed's last run from the nominal state and let it settle 2.4 ns before its window, which took 454 to 610 s of CPU a corner with an 8 ns state run. The fourth attempt starts the seed's runs from the last point of its own probe instead, so the bias follows the seed's offsets through the probe's 0.9 ns and then for 1.2 ns more before the window, 2.1 ns in all, and the state run lasts 6 ns from a start with en low. In the runs of Section 2.1 the duty of the window's last two periods differed from that of its first two by at most 0.076 % at tt, 0.095 % at ss and 0.040 % at ff, with a mean over the seeds within 0.002 %, so a seed's reading lies within about 0.1 % of its settled value. The window of 1.3 ns (four or five periods) gives the same duty as the earlier 2.5 ns within 0.005 %, checked on the waveforms of the device-group runs (ring note, Section 11).
 
-The bench took 454 to 610 s of CPU a corner in the runs of Section 2.1, over the aim of 6 minutes (the second attempt took 433 s at tt), because of the 2.4 ns of settling and the 8 ns state run that the self-bias needed. With the plain stage the state run went back to 3 ns and the settling to 0.4 ns, keeping the shorter window and probe. On that bench `signoff sim signoff/nukcoreclock.toml buffer --corner ff` (22 December 2026, schematic) took 335 s of CPU and gave a mean, standard deviation and worst seed of 51.32, 2.31 and 56.31 % with 7 seeds outside, the figures of the longer run of Section 2.1 at ff. The CI run's figures and CPU are in the README.
+The bench took 446 to 514 s of CPU a corner in the runs of Section 2.1, with three corners side by side on a shared machine. A hand run of two seeds at tt on the same bench took 11.3 s a seed and 52 s for the bias, search and state runs, which gives about 390 s for 30 seeds. The plain stage's bench took 335 s at ff through `signoff sim` (22 December 2026, schematic), so the bench costs 100 to 180 s a corner more than the aim of 350 to 360 s. Each seed now simulates 3.4 ns against 2.6 ns on the plain stage, the 0.8 ns that the self-bias needs beyond the plain stage's 0.4 ns of settling. The CI run's figures and CPU are in the README.
 
-### 2.3 Earlier attempts
+### 2.4 Earlier attempts
 
 The first attempt ran the first-cut ring (ratio mirrors of 8 instances) and the outbuf with a plain input stage, as hand runs of `build/venv/bin/python benches/buffer.py --corner CORNER` on 21 December 2026 (the tt run also through `signoff sim signoff/nukcoreclock.toml buffer --corner tt`, which read all 30 values and reported the row as missed). Its summary is listed below.
 
@@ -128,3 +154,5 @@ The second attempt ran the ring's second cut (ratio mirrors of 16 instances) wit
 3. With outbuf's self-biased input, the seed's probe failed ("out and osc periods differ"), because out still moved with the settling bias during its one period. The probe now reads osc alone.
 4. At ff the second-cut ring runs at 4.65 GHz in band 8 with no DAC current, so the search asked for a negative current. ff now runs in band 4.
 5. With 100 kΩ in outbuf's self-bias, the search's 3 ns runs from a cold start failed the same check, because the bias takes several nanoseconds to settle from the start. The search now reads osc alone, the state run lasts 8 ns, and the nominal duty comes from a run from that state like a seed's.
+6. With 18 PMOS and 16 NMOS fins in the fourth attempt's stage, buf_s26 read 47.08 % at ss, 0.08 % inside the limit, because the nominal duty runs from 49.29 % at ss to 50.97 % at ff. The stage went to 16 PMOS and 17 NMOS fins, which leaves at least 0.51 % at every corner (Section 2.1).
+7. The self-bias made each seed settle 2.4 ns from the nominal state, which raised the bench's CPU from about 350 s to 454 to 610 s a corner. Each seed now starts its runs from its own probe's last point, so the probe counts as settling, and the state run went from 8 to 6 ns with en low at its start. The bench still takes 446 to 514 s a corner with three corners side by side (Section 2.3).
