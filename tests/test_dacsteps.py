@@ -18,7 +18,8 @@ CASES  = Path(__file__).resolve().parent / "cases"
 def synthetic(units_by_copy, codes, carry=None):
     """Points of ideal binary copies with the given fine units in LSB; carry adds an error above a code."""
     points = {}
-    for code in sorted(set(codes) | {0, 1} | {c + m for c in codes for m in (-5, 5) if c + m >= 0}):
+    powers = {1 << bit for bit in range(11)} | {dac.TOP[0]}
+    for code in sorted(set(codes) | {0, 1} | powers | {c + m for c in codes for m in (-5, 5) if c + m >= 0}):
         for count in dacsteps.COUNTS:
             values = []
             for units in units_by_copy:
@@ -110,7 +111,7 @@ def test_table_reads_back():
     points = synthetic([EXACT, [1, 1, 1, 2, 1, 1, 1, 1]], dac.COARSE)
     found = dacsteps.read_points(table(points, order), order, 2)
     assert set(found) == set(order)
-    assert np.allclose(found[(1350, 4)], points[(1350, 4)])
+    assert np.allclose(found[(1020, 4)], points[(1020, 4)])
 
 
 def test_sub_steps_between_points_are_passed_over():
@@ -182,6 +183,7 @@ def test_points_cover_lock_codes_both_rails_and_recentres():
     codes = {code for code, _ in order}
     assert min(codes) == 0 and max(code for code, count in order if count == 8) > 2000
     assert any(1000 <= code <= 1350 for code in dac.COARSE)
+    assert set(dacsteps.weight_points()) <= set(order)
     assert (1020 + 5, 4) in order and (1020 - 5, 4) in order
     assert len(order) == len(set(order))
 
