@@ -2,41 +2,37 @@
 
 ## 1. Design
 
-The DAC sinks its current from the ring's summing node. It has an 11-bit binary part (code10 to code0) and a fine segment of eight equal units (fine7 to fine0). The fine segment is thermometer coded: unit k conducts while fine[k] is high, and the logic drives fine[k] high for k below its count (0 to 8). The DAC's nominal value is code + count. In lock the delta-sigma moves only the count, and the logic re-centres the count to 4 by moving the coarse code by about 5 whenever the modulator's code would leave it, so a re-centre can cross every binary carry of the lock range.
+The DAC sinks its current from the ring's summing node. It has an 11-bit binary part (code10 to code0) in three segments and a fine segment of eight equal units (fine7 to fine0), each of one bit-0 weight. The fine segment is thermometer coded: unit k conducts while fine[k] is high, and the logic drives fine[k] high for k below its count (0 to 8). The DAC's nominal value is code + count. In lock the delta-sigma moves only the count, so every step that it dithers across is one unit. The coarse code changes in acquisition and when the logic re-centres the count, and the binary part's error at a carry then appears once per re-centre, not in the dither.
 
-The binary part is an R-2R ladder with a voltage-to-current stage. A reference of two stacks on nring (24 µA at tt) feeds a PMOS diode of four stacks, and one mirror puts 12 µA into Rref (16.67 kΩ), so that vref sits near 0.18 V at tt. Nfollow repeats the gate-source drop of Nrep at the same current and drives the ladder from vref. Each of the eleven legs (2 MΩ) goes to vref while its code bit is high and to vss otherwise, so the ladder's output vdac is vref × code / 2048 behind 1 MΩ. A two-stage amplifier holds vs, the source of Nout, at vdac, and the current through Rs is the binary part's output. Every step of the binary part is therefore a ratio of resistors, which carry no mismatch. A transistor's offset moves vref (a gain error common to every code) or the amplifier's offset (a current common to every code), and neither changes a step beyond its own few per cent.
+A reference of two stacks on nring (24 µA at tt, the ring's base units) feeds a PMOS diode of four stacks. Three PMOS mirrors of four stacks each give 24 µA at tt to the three segment diodes. The segments are listed below, with currents at tt.
 
-The parts are listed below, with values at tt.
+| Bits | Segment | Units per bit (MSB first) | Unit | Diode |
+|---|---|---|---|---|
+| code10..code7 | upper | 8, 4, 2, 1 | 2.0 µA, about 125 LSB | 6 stacks × 2 fins |
+| code6..code3 | middle | 8, 4, 2, 1 | 0.125 µA, about 7.8 LSB | 2 stacks × 96 fins |
+| code2..code0 | lower | 4, 2, 1 | 1 LSB | 8 stacks × 188 fins |
+| fine7..fine0 | fine | 1 each | 1 LSB | lower diode |
 
-| Part | Devices | Value at tt |
+Every device is 20 nm long. A 40 nm device of the first cut became a series stack of two 20 nm gates on one gate net, and a group of two first-cut units became one stack of two fins, so every group of binary units keeps the first cut's number of gates and therefore its mismatch. The PMOS mirrors run at 6 µA a fin (four times the first cut's density), which lowers their gm/Id and their share of the DAC's gain error. The segment diodes have 8 % fewer fins than the first cut's, so that full scale stays near 2.5 of the ring's 12 µA units on the new nring (29.7 µA at tt).
+
+A fine unit is two parallel branches of four 20 nm gates (nfin = 1) on the lower segment's gate nlo. Its current is therefore close to that of bit 0 (one stack of two gates), and its offset is the mean of eight gates. The units run deep in weak inversion. In a hand run of single 20 nm stacks at tt and 25 °C, gm/Id was about 35 V⁻¹ and 20 mV of delvtrand on one gate moved its current by about 60 % (σ of ln I over 60 draws), so only the number of gates averages the mismatch. The lower diode's offset scales all eight units together, so that diode has eight stacks (16 gates) where the first cut had four devices. The fine switches and the switches of code6 to code0 are single rvt gates of one fin. In a hand run of single switches at 125 °C with 0.4 V across them, such a switch leaked 0.27 nA at ss and 0.64 nA at ff (0.02 to 0.03 LSB), against 0.12 and 0.28 nA for a stack of two. A switch sits in triode, so it needs no length for output resistance or flicker noise. The upper switches are lvt, sized for their drop at the bit current, and are unchanged.
+
+The device counts are listed below.
+
+| | First cut | Second cut |
 |---|---|---|
-| reference | 2 NMOS stacks on nring, PMOS diode of 4 stacks | 24 µA |
-| ladder reference | 2 PMOS stacks, Nrep and Nfollow (4 × 2 fins each), Rref = Rfollow = 16.67 kΩ | vref 0.18 V |
-| ladder | 11 legs of 2 MΩ, 10 series resistors of 1 MΩ, termination 2 MΩ, capacitors of 7 fF and 14 fF across them | vdac = vref × code / 2048 |
-| offset resistor | Rx = 10 MΩ from vref to vdac | 3.0 µA at code 0 |
-| leg switches | Nhigh and Nlow (2 fins) and an inverter per bit | |
-| amplifier | rvt input pair of 32 stacks a side, slvt load of 32 stacks a side, slvt second stage of 64 stacks, Miller capacitor 50 fF with 1 kΩ | tail 12 µA, second stage 12 µA |
-| output | Nout (4 × 4 fins), Rs = 5.39 kΩ | 14.5 nA a code |
-| fine segment | PMOS mirror of 4 stacks, diode of 8 stacks × 231 fins, 8 units of 2 × 4 gates | one unit about 1.1 bit-0 steps |
+| Transistors | 95 (91 at 40 nm, 4 at 20 nm) | 191 (all 20 nm) |
+| Reference and segment diodes and mirrors | 47 | 68 |
+| Binary units | 37 | 40 |
+| Binary switches | 11 | 11 |
+| Fine units and switches | 0 | 72 |
+| Wire loads | 15 | 23 |
 
-The capacitors across the ladder's resistors repeat the resistor ratios (7 fF across each 2 MΩ, 14 fF across each 1 MΩ), so the inner nodes follow a carry at once instead of through their own time constants. Rx lifts vdac by about 16 mV at tt, so the amplifier still regulates at code 0 in a seed whose offset is negative (the most negative of the 30 seeds was about -12 mV at ss). The input pair is rvt and the load slvt, so that the pair keeps its drop with vdac near vss at 0.665 V. The second stage runs at the load's current density, which leaves the amplifier no built-in offset.
-
-Identical parallel devices carry `m=` on the kit transistor, and the DAC testbench expands each into its instances, each with its own offset. The counts are listed below.
-
-| | Second cut | This cut |
-|---|---|---|
-| Transistor statements | 191 | 112 |
-| Transistor instances | 191 | 561 |
-| of which reference and ladder reference | 68 | 24 |
-| of which amplifier and output | 0 | 396 |
-| of which leg switches and inverters | 51 | 45 |
-| of which fine segment | 72 | 96 |
-| Resistors and capacitors (not wire loads) | 0 | 50 |
-| Wire loads | 23 | 53 |
+The fine segment adds 72 devices and the stacks and larger diodes 24, so every transistor loop run carries 96 more BSIM-CMG instances.
 
 ## 2. Ports
 
-The ports are listed below in the order of the subcircuit. They are unchanged.
+The ports are listed below in the order of the subcircuit.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -48,95 +44,108 @@ The ports are listed below in the order of the subcircuit. They are unchanged.
 
 ## 3. Steps under mismatch
 
-The DAC testbench (Section 7) gives the figures below, from runs on the schematic on 22 December 2026 by `build/venv/bin/python benches/dac.py --corner CORNER` on the working tree of this note (tt and ss with ten sweep sub-steps a point, ff with forty, and tt with the weight points first in the sweep), with the summing node held at vdd - 0.3 V. `lsb_na` is the nominal bit-0 step, against which every figure in LSB is measured, and the mean step is the nominal full-scale span over 2047 codes. The signoff command `signoff sim signoff/nukcoreclock.toml dac --corner tt` was started and stopped, because the bench now runs longer than its 6-minute time-out.
+The DAC testbench (Section 6) gives the figures below at the signoff corners, from runs of commit 5942f05 on the schematic on 2026-12-21 (tt by `signoff sim signoff/nukcoreclock.toml dac --corner tt`, ss and ff by `benches/dac.py --corner ss` and `--corner ff`), with the summing node held at vdd - 0.3 V. `lsb_na` is the nominal bit-0 weight, and every step is measured against it. `fine_step_error_worst_lsb` is the largest |step - 1 LSB| over the eight unit steps at codes 3, 1020, 1350 and 2039 and over 30 named seeds, and the project's row `dac_fine_step` holds it to at most 2 LSB.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lsb_na (bit-0 step) | 11.60 | 8.03 | 15.90 |
-| mean step (nA a code) | 14.56 | 10.89 | 19.17 |
-| fine_unit_ratio (fine unit / bit 0, nominal) | 1.106 | 1.290 | 1.029 |
-| full_scale_ua (code 2039, count 8) | 32.79 | 24.52 | 43.18 |
-| zero_code_lsb (current at code 0, count 0) | 258 | 278 | 248 |
-| nominal_fine_step_error_lsb | 0.111 | 0.293 | 0.032 |
-| fine_step_error_worst_lsb (30 seeds, limit 2) | 1.455 | 1.412 | 1.715 (28 seeds) |
-| recentre_measured_worst_lsb (30 seeds, 1020 up and down) | 4.995 | 4.771 | 5.193 (28 seeds) |
-| measured re-centre from 1020 + 8 to 1025 + 4, nominal and seeds | -0.33, -2.75 to +1.80 | -0.94, -2.85 to +1.12 | -0.16, -2.85 to +2.36 |
-| measured re-centre from 1020 + 0 to 1015 + 4, nominal and seeds | +2.20, +0.15 to +4.99 | +2.46, +0.17 to +4.77 | +2.02, -0.36 to +5.19 |
-| superposition_miss_lsb | 3.21 | 52.9 | 1.44 |
-| worst re-centre over every carry from the weights (estimate), nominal and seeds | +2.92, -6.09 | +6.91, -49.5 | +2.29, -5.62 |
-| amplifier offset over the seeds, codes of bit 0 at code 0 | 61 to 501 | 46 to 576 | 72 to 466 |
-| gain over the seeds (bit 10 against nominal) | 0.76 to 1.17 | 0.81 to 1.15 | 0.72 to 1.19 |
-| CPU time | 438 s | 328 s | 535 s, failed at dac_s28 |
+| lsb_na | 16.72 | 13.15 | 21.80 |
+| fine_unit_ratio (fine unit / bit 0, nominal) | 0.939 | 0.957 | 0.919 |
+| mean_lsb_ratio (full-scale step / bit 0, nominal) | 0.869 | 0.826 | 0.876 |
+| full_scale_ua (code 2039, count 8) | 29.75 | 22.25 | 39.08 |
+| zero_code_lsb (current at code 0, count 0) | 0.059 | 1.436 | 0.004 |
+| nominal_fine_step_error_lsb | 0.073 | 0.046 | 0.084 |
+| fine_step_error_worst_lsb (30 seeds) | 0.772 | 0.642 | 1.088 |
+| recentre_error_worst_lsb (30 seeds) | 460 | 372 | 522 |
+| CPU time | 43 s | 40 s | 48 s |
 
-At ff the run failed: dac_s28 lost convergence between codes 1015 and 1025 (ngspice names node xsrc1, the reference stack) even with forty sub-steps a point, so the bench exited with its error and dac_s29 was not run. The ff column holds the nominal copy and seeds dac_s00 to dac_s27, read from that run's tables with the bench's own functions. The bench therefore does not pass at ff on this netlist.
+The same netlist under the present bench (Section 6), which measures every bit and unit of each copy, gave the same fine-step figures to 0.001 LSB (`signoff sim signoff/nukcoreclock.toml dac --corner tt,ss,ff`, 22 December 2026, schematic, 78 to 80 s of CPU a corner). Its re-centre error at every carry is listed below as the nominal DAC's and the worst seed's, in LSB. A carry into bit k is a re-centre whose highest changing coarse bit is k.
 
-The second cut gave re-centre errors of 460, 372 and 522 LSB in the worst of the same 30 seeds at tt, ss and ff, against a bit-0 step of 16.72, 13.15 and 21.80 nA. In units of the mean step the measured re-centres of this cut stay within 3.8 codes at tt and 3.3 at ss, and the worst is 5.2 bit-0 steps at ff (28 seeds).
-
-The weights add up to the measured points within 3.2 LSB at tt, so the per-carry lines there are estimates at that level, and every carry's estimate at tt stays within 6.1 LSB. At ss one seed (dac_s19) falls 53 LSB short at code 2039 against its weights, and the weights of that seed then misstate every upper carry. A current that falls short only at the top of the range suggests that the amplifier or Nout runs out of range there at 0.665 V, but this was not examined. The measured re-centres, which do not use the sum, are the figures to hold against the aim. A bit-0 step below the mean step (Section 9) puts the fine units at 1.1 to 1.3 bit-0 steps, which raises `fine_step_error_worst_lsb` from the second cut's 0.77, 0.64 and 1.09 LSB to 1.46, 1.41 and 1.72 LSB (ff over 28 seeds), still within the row's 2 LSB but with less margin.
-
-## 4. Current against the second cut
-
-The nominal current at DAC values 600 to 1100 (coarse code 4 below, four fine units on) is listed below for the second cut and for this cut, from the nominal copies of the runs of Section 3 (the second cut's by `seed_weights` on its netlist, commit dceca8a, the same day). The current at code 0 from Rx moves the whole curve up, and the mean step is kept.
-
-| Value | tt, second cut (µA) | tt, this cut (µA) | ss, second cut (µA) | ss, this cut (µA) | ff, second cut (µA) | ff, this cut (µA) |
+| Carry into bit | tt nominal | tt worst seed | ss nominal | ss worst seed | ff nominal | ff worst seed |
 |---|---|---|---|---|---|---|
-| 600 | 8.774 | 11.717 | 6.591 | 8.747 | 11.519 | 15.432 |
-| 650 | 9.426 | 12.445 | 7.057 | 9.290 | 12.385 | 16.392 |
-| 700 | 10.199 | 13.171 | 7.643 | 9.829 | 13.397 | 17.349 |
-| 750 | 10.975 | 13.897 | 8.236 | 10.368 | 14.410 | 18.306 |
-| 800 | 11.608 | 14.627 | 8.689 | 10.919 | 15.251 | 19.267 |
-| 850 | 12.383 | 15.353 | 9.283 | 11.458 | 16.263 | 20.224 |
-| 900 | 13.026 | 16.090 | 9.737 | 12.010 | 17.118 | 21.194 |
-| 950 | 13.808 | 16.810 | 10.334 | 12.543 | 18.141 | 22.144 |
-| 1000 | 14.584 | 17.539 | 10.928 | 13.085 | 19.153 | 23.105 |
-| 1050 | 15.217 | 18.274 | 11.381 | 13.660 | 19.995 | 24.067 |
-| 1100 | 15.984 | 19.006 | 11.963 | 14.205 | 20.997 | 25.031 |
+| 0 | 0.00 | -1.06 | 0.00 | -0.74 | 0.00 | -1.42 |
+| 1 | -0.12 | -3.13 | -0.11 | -2.25 | -0.16 | -4.32 |
+| 2 | +0.24 | -7.58 | -0.25 | -5.19 | +0.32 | -11.0 |
+| 3 | +0.27 | +13.7 | -0.64 | +9.03 | +0.15 | +18.2 |
+| 4 | +0.30 | +32.1 | -0.64 | +22.9 | +0.19 | +40.7 |
+| 5 | +0.39 | +38.7 | -0.69 | +27.5 | +0.32 | +51.6 |
+| 6 | +0.69 | -46.3 | -0.91 | -34.9 | +0.66 | -61.3 |
+| 7 | +8.07 | +106 | -10.7 | +79.1 | +7.36 | +131 |
+| 8 | +9.30 | -167 | -11.7 | -130 | +8.64 | -203 |
+| 9 | +9.30 | -303 | -11.7 | -241 | +8.64 | -357 |
+| 10 | +9.30 | -460 | -11.7 | -372 | +8.64 | -522 |
 
-The loop's preset values give the same nominal current at the values below. Note that the presets' `lsb_mhz` was a mean step near the old preset, and the new mean step near the new value is listed with it.
+The weights add up to every measured point within 0.007 LSB, so the lines above follow from the measured points. The middle segment's carries reach 35 to 61 LSB and the upper segment's 79 to 522 LSB in the worst seed, and the nominal DAC steps 8 to 12 LSB at every upper carry because its upper units are about 125 LSB. The model bench puts the worst seed's weights into the model and runs the locks beside each upper carry (model bench note), where the loop loses lock at every upper carry.
 
-| Corner | Preset (second cut) | Current | Value on this cut | Step near it, second cut | Step near it, this cut |
-|---|---|---|---|---|---|
-| tt | 715 | 10.435 µA | 513 | 15.47 nA | 14.76 nA |
-| tt | 724 | 10.568 µA | 521 | 15.42 nA | 14.69 nA |
-| ss | 904 | 9.790 µA | 697 | 8.61 nA | 10.77 nA |
-| ff | 902 | 17.162 µA | 691 | 16.53 nA | 19.28 nA |
+At tt and at 125 °C the worst step is a small unit (0.23 LSB at tt), and at -40 °C a large one (2.09 LSB at ff). The spread is widest when cold, because gm/Id rises as kT/q falls. With the summing node fixed, the steps at the four codes differ by less than 0.01 LSB for every seed, so the coarse code does not move them. The current at code 0 at 125 °C is the leakage of the upper lvt switches, which are unchanged from the first cut. It is a fixed offset that the loop absorbs.
 
-## 5. Transient at a major carry
+The re-centre error is the distance from 1 LSB of the step at a re-centre (code ±5 with the count back at 4), at codes 1020 and 1350, of which 1020 + 5 crosses the major carry. It is the binary part's carry error, several hundred LSB in the worst seeds, and it is printed for the logic and the loop without a limit. A re-centre across such a carry therefore moves the ring by up to that step once.
 
-A hand transient at tt (on this netlist with the fine diode at 203 fins, which moves only the fine units) stepped the DAC from code 1019 at count 8 to code 1024 at count 4 in 20 ps, with iout held at vdd - 0.3 V. The current undershot by up to 0.8 µA for about 0.5 ns and then settled from above to within one code by about 10 ns. Taken against an ideal step, the charge was -30 codes × ns over the first nanosecond and +23 codes × ns after it, -2.3 codes × ns in all. The second cut's idac under the same step settled within 0.1 ns, with +4.9 codes × ns in the first 50 ps and +4.1 in all. A code here is 14.5 nA. At 0.39 MHz a code at tt, the excursion is about 3 ps of phase at 4.0 GHz and the net about 0.2 ps. The transient was not run at ss or ff.
+The first cut's lock steps were the binary part's own steps. A hand run at tt on the first cut's idac (commit 96431f9) with the second cut's bias, made with this testbench's deck functions and the same 30 seed names, measured the step c to c + 1 at each of the 43 carries into code3 and above between 1000 and 1350. The largest |step - 1 LSB| was 9.4 LSB nominally (at 1279 to 1280) and 250 LSB over the seeds, with a median of 147 LSB over the seeds' worst carries. The figures before and after at tt are listed below. Both cuts were run on the second cut's bias, which gives the first cut's 40 nm reference devices more current than its own bias did.
 
-## 6. Requirements on the rest of the design
+| Figure at tt | First cut (hand run) | Second cut (DAC testbench) |
+|---|---|---|
+| steps used in lock | binary steps, 43 carries from 1000 to 1350 | 8 fine units at 4 coarse codes |
+| worst step error, nominal | 9.4 LSB | 0.073 LSB |
+| worst step error, 30 seeds | 250 LSB | 0.772 LSB |
+| LSB | 23.8 nA | 16.7 nA |
+| transistors | 95 | 191 |
+
+## 4. Crossings
+
+The DAC testbench was run once at each crossing that the specification's ranges allow, by hand with `benches/dac.py` on commit 5942f05 on 2026-12-21 (schematic). The target is the project's row, at most 2 LSB.
+
+| Block | Bench | Crossing | Figure | Limit | Result | Run |
+|---|---|---|---|---|---|---|
+| idac | dac | ss, 0.665 V, -40 °C | fine_step_error_worst_lsb | 2 LSB | met, 1.143 LSB (LSB 11.96 nA), 52 s of CPU | `benches/dac.py --corner ss --temp -40` |
+| idac | dac | ff, 0.665 V, 125 °C | fine_step_error_worst_lsb | 2 LSB | met, 0.648 LSB (LSB 21.11 nA), 46 s of CPU | `benches/dac.py --corner ff --vdd 0.665 --temp 125` |
+| idac | dac | ss, rscale = cscale = 0.8, 0.70 V, 125 °C | fine_step_error_worst_lsb | 2 LSB | met, 0.642 LSB (LSB 16.04 nA), 40 s of CPU | `benches/dac.py --corner ss --vdd 0.7 --param rscale=0.8 --param cscale=0.8` |
+| idac | dac | ff, rscale = cscale = 1.2, 0.70 V, -40 °C | fine_step_error_worst_lsb | 2 LSB | met, 1.111 LSB (LSB 14.38 nA), 45 s of CPU | `benches/dac.py --corner ff --vdd 0.7 --param rscale=1.2 --param cscale=1.2` |
+
+The two cold crossings give the largest errors, as ff does at -40 °C, and both keep at least 0.85 LSB of margin. The crossings at 125 °C carry 1.2 to 2.1 LSB of current at code 0 (zero_code_lsb) from the upper switches' leakage, with no effect on the steps.
+
+## 5. Requirements on the rest of the design
 
 - The logic drives fine[k] high for k below the count, holds the count at 4 outside lock and re-centres by ±5 on the coarse code when the count would leave 0 to 8, so that code + count is kept.
-- The DAC now carries current at code 0 (3.0 µA at tt, 2.2 µA at ss, 3.9 µA at ff), and its mean step is the second cut's mean step (14.5 nA at tt). The loop presets and any code that was chosen for a current move as listed in Section 4.
+- The fine unit is 0.92 to 0.96 of bit 0 nominally, so a re-centre of the nominal DAC steps about 4 × (1 - 0.94) = 0.25 LSB off, before the binary part's own carry error.
 - nring must be the ring's interface of 12 µA at tt on a stack of two 20 nm gates (nfin = 1). The DAC's full scale follows it.
 
-## 7. Testbench
+## 6. Testbench
 
-`benches/dac.py` is a command bench (`cell = ["bias", "idac"]`). It builds one deck for the nominal DAC with the bias, and one deck for each of 30 named seeds (`dac_s00` to `dac_s29`). A seed's deck holds a copy of idac in which every transistor instance carries its own delvtrand, drawn with 20 mV sigma from a generator seeded by the seed's name, a device with `m=N` becoming N devices, and takes nring from a fixed source at the nominal deck's nring. iout sinks into a source at vdd - 0.3 V. One DC sweep of a point index visits 32 points (code, count): counts 0 to 8 at code 1020, count 4 at 1015 and 1025, code 2039 at count 8, and the weight points (all off, each bit alone, counts 1 to 8 at code 0). The sweep starts at code 1020, because one seed at ff found no operating point at code 0. Each code and count line ramps over ten sweep sub-steps before its point, and only the whole-index rows are read. The run fails on any ngspice error, a missing table, a row that does not parse, a value that is not a number, or a point that is missing or repeated, and exits with one line on a corner it does not know.
+`benches/dac.py` is a command bench (`cell = ["bias", "idac"]`). It builds one deck for the nominal DAC with the bias, and one deck for each of 30 named seeds (`dac_s00` to `dac_s29`). A seed's deck holds a copy of idac in which every transistor carries its own delvtrand, drawn with 20 mV sigma from a generator seeded by the seed's name, and takes nring from a fixed source at the nominal deck's nring, since the bias carries no mismatch and nring feeds gates only. iout sinks into a source at vdd - 0.3 V, the ring's summing node near 4.0 GHz (0.38 to 0.44 V over the bands at tt in the first cut). A transistor with `m=N` becomes N instances, each with its own offset. One DC sweep of a point index visits the points (code, count): counts 0 to 8 at code 1020, count 4 at 1015 and 1025, code 2039 at count 8, and the weight points (all off, each bit alone, counts 1 to 8 at code 0). Each code and count line ramps over forty sweep sub-steps before its point, and only the whole-index rows are read. The run fails on any ngspice error, a missing table, a row that does not parse, a value that is not a number, or a point that is missing or repeated, and exits with one line on a corner it does not know.
 
-From the weight points every copy gets an offset, eleven bit weights and eight unit weights in the nominal LSB (`nukmeasure/dacsteps.py`). Every re-centre that the segment logic can make, at every coarse code, follows from them, and the bench prints the worst per carry bit, nominal and over the seeds. The weights are checked against every measured point, and `superposition_miss_lsb` is the largest difference. Above 0.1 LSB the carry lines are printed as estimates and `recentre_error_worst_lsb` is not given. `recentre_measured_worst_lsb` comes from the measured points alone: the rising re-centre from 1020 to 1025 (across the carry into bit 10) and the falling one from 1020 to 1015. `fine_step_error_worst_lsb`, the figure of the project's row `dac_fine_step`, is the largest |step - 1 LSB| of the eight unit steps at codes 0 and 1020 over the 30 seeds, against the nominal bit-0 step.
+From the weight points every copy gets an offset, eleven bit weights and eight unit weights in the nominal LSB. Every re-centre that the segment logic can make, at every coarse code, follows from them, and the bench prints the worst per carry bit, nominal and over the seeds, and `recentre_error_worst_lsb`. The weights are checked against every measured point (`superposition_miss_lsb`), and above 0.1 LSB the carry lines are printed as estimates only. `recentre_measured_worst_lsb` comes from the measured re-centres at 1020 alone. `fine_step_error_worst_lsb`, the figure of the row `dac_fine_step`, is the largest |step - 1 LSB| of the unit steps at codes 0 and 1020 over the 30 seeds. `seed_weights(header_text, netlist_path, vdd, folder, seeds)` in the same script gives the weights of named seeds to the model bench, with one DC run a copy. The measurement code is `nukmeasure/dacsteps.py`, with known-answer tests in `tests/test_dacsteps.py` and `tests/test_dacweights.py`.
 
-`seed_weights(header_text, netlist_path, vdd, folder, seeds)` in the same script gives the weights of named seeds for the model bench, with one DC run of 21 points a copy.
+A corner takes 78 to 80 s of CPU and about the same wall time on one thread. The bench's time-out is 10 minutes.
 
-A corner took 328 to 438 s of CPU at tt and ss, and ff had used 535 s when it failed, on one thread on a loaded machine (Section 3), against 40 to 52 s for the second cut, because every seed copy now holds 561 instances against 191 and most seeds need dynamic gmin stepping at 15 to 25 of the sweep's steps. The bench's 6-minute time-out in the signoff configuration is therefore too short. At ff, dac_s13 found no operating point at code 0 and dac_s07 lost convergence between 1025 and 2039 with ten sub-steps a point. With the sweep starting at code 1020 and forty sub-steps a point both converged, but dac_s28 then failed between 1015 and 1025 (Section 3). The ff bench is an open failure of this netlist. `seed_weights` on the second cut took 22.8 s for the nominal copy and 30 seeds at tt.
-
-## 8. Design failures met
+## 7. Design failures met
 
 1. The first fine segment (units of 2 × 4 gates on the first cut's lower gate, four 40 nm diode devices) gave a worst step error of 1.54 LSB at tt over the 30 seeds. Most of it was common to the eight units of a seed (σ of ln of their mean 0.45), from the lower diode of four devices in weak inversion and the PMOS mirrors at 1.25 µA a fin. Fix: a lower diode of eight stacks and PMOS mirrors at four times the density, which brought the common part to 0.18 at tt (0.24 at ff), against 0.29 for the spread of the units within a seed.
 2. The stacked DAC on the second cut's bias came out with an LSB of 15.4 nA and a full scale of 2.3 ring units at tt, because nring now carries 12 µA a stack and the stacks have less drain-voltage gain than the 40 nm devices. Fix: segment diodes of 8 % fewer fins, for 2.48 ring units.
-3. Operating points of the DAC took 150 to 250 Newton iterations each, with gmin stepping after every code step, and one deck of 31 copies took 596 s at tt. A gate that steps by a whole supply in one DC point does not converge from the previous solution with these models. Fix: one deck a copy, and code lines that ramp over ten sweep sub-steps.
-4. The second cut's binary part was three segments of current-source units in weak inversion (gm/Id near 35 V⁻¹), where 20 mV moves a unit by about 60 %. Its re-centre errors were 460, 372 and 522 LSB in the worst of 30 seeds at tt, ss and ff, and the nominal DAC stepped 8 to 12 LSB short at every multiple of 128 because its upper units were 125 LSB. More gates per unit could not close the gap: with 20 mV on every instance and 0.2 V of degeneration, a unit still moves by about 9 % an instance, and the carry into bit 10 would need about 5000 instances for a few LSB. Fix: the R-2R ladder with the voltage-to-current stage, whose steps are resistor ratios.
-5. The first amplifier (a PMOS pair on an NMOS mirror with 0.1 V of source degeneration) left the pair no drop at code 0, and vs stood 47 mV above vdac. Without degeneration its output could not rise above the pair's tail, 0.25 V at ss, while Nout needed 0.4 V at full scale. Fix: a second stage, and an rvt pair on an slvt load for the drop at code 0.
-6. With a second stage at four times the load's current density the amplifier had 4 mV of built-in offset that moved with the code, and the nominal re-centre at 1024 was 35 LSB off. Fix: the second stage at the load's density.
-7. A seed whose amplifier offset was negative clipped vs at vss near code 0, so the bit weights taken from code 0 no longer added up and the bench read a 948 LSB re-centre that the DAC did not make. Fix: Rx, which lifts vdac by about 16 mV.
-8. Without capacitors across the ladder a carry from 1019 + 8 to 1024 + 4 overshot by 1.5 µA for about 3 ns (129 codes × ns of excess charge at tt), because the leg at vdac switched at once and the inner legs through their own 1 MΩ time constants. With 20 fF legs it undershot (-80 codes × ns). Fix: 7 fF across each leg and 14 fF across each series resistor.
-9. The bench's sweep started at code 0, where one seed at ff found no operating point, and another seed lost convergence between 1025 and 2039. Fix: the sweep starts at code 1020 with forty sub-steps a point. A third seed (dac_s28) still fails at ff, which is not fixed.
-10. Mismatched series stacks carry less current on average than the nominal stack, because the weakest gate sets the current. This still holds for the fine units.
+3. Operating points of the DAC took 150 to 250 Newton iterations each, with gmin stepping after every code step, and one deck of 31 copies took 596 s at tt. A gate that steps by a whole supply in one DC point does not converge from the previous solution with these models. Fix: one deck a copy, and code lines that ramp over ten sweep sub-steps, 42 s at tt with the same figures to 0.001 LSB.
+4. Mismatched series stacks carry less current on average than the nominal stack, because the weakest gate sets the current. The seeds' units sit 11 to 22 % below the nominal unit on average, so that small units set the worst error at tt and at 125 °C.
+5. The binary part's carries under mismatch swing the locked loop (Section 3). Not mended in the netlist, see Section 8.
+
+## 8. Carry errors: attempts
+
+The upper and middle segments run in weak inversion (gm/Id near 35 V⁻¹), where 20 mV on an instance moves it by about 60 %, and the kit gives every instance its own offset whatever its fins. More instances a unit cannot close the gap: with 0.2 V of source degeneration a unit still moves by about 9 % an instance, and the carry into bit 10 would need about 5000 instances for a few LSB. The aim is every re-centre within about 16 LSB at the worst of the 30 seeds, because the logic flags a loss of lock when the integral path's gear reaches four LSB a cycle (about 64 LSB of step integrated), and a clk_out period must stay within 1 % (about 100 LSB at tt and 77 LSB at ff).
+
+Attempt 1 replaced the binary part by an R-2R ladder of 2 MΩ and 1 MΩ (`{..*rscale}`) driven from a reference of 0.18 V, with a two-stage amplifier that copies the ladder's output onto a source resistor under an output device, so that every step is a resistor ratio and a transistor offset moves only the gain or the offset common to every code (commit 29c8de6, whose note gives the design). On the schematic its measured re-centres stayed within 5.0, 4.8 and 5.2 LSB at tt, ss and ff (ff over 28 seeds), against 460, 372 and 522 LSB. It is not in the netlist, for the reasons below.
+
+| Problem | Figure |
+|---|---|
+| DAC bench at ff | dac_s28 lost convergence between codes 1015 and 1025, so the bench fails |
+| CPU of the DAC bench | 328 to 535 s a corner against 78 to 80 s, and 347 s for the model bench's 31 copies against 25 s |
+| bit weights against the measured points | off by 3.2, 52.9 and 1.4 LSB at tt, ss and ff, so the model's weights misstate dac_s19 at ss |
+| gain over the seeds | 0.72 to 1.19 of nominal, which moves the integral path's gain with the seed |
+| current at code 0 | 3.0, 2.2 and 3.9 µA, added so that the amplifier regulates in seeds with a negative offset |
+| fine_step_error_worst_lsb | 1.46, 1.41 and 1.72 LSB, against 0.77, 0.64 and 1.09 |
+| settling after a carry at 1024 | within one code after about 10 ns, against 0.1 ns |
+
+Each of these needs work before the ladder can go into the loop, and the ring, model, loop presets and stand-in fits would then move with the new DAC (a preset code of 715 becomes 513 at tt). The row figures of the present netlist stand in the pending list until a second attempt is measured.
 
 ## 9. Not covered
 
-- Each switched-on leg weighs about 2.9 nA (about 0.25 of the bit-0 step at tt) less than its binary share, at tt and at ss alike, so bit 0 is about 20 % below the mean step and the nominal re-centre across 1024 is about 1 to 2 codes off. The cause was not found in the time.
-- The crossings of the second cut (ss at -40 °C, ff at 0.665 V and 125 °C, and the passive corners) were not rerun on this netlist.
-- The DAC was not run with the ring, and the ring, model and loop benches were not rerun on this netlist. The summing node is held at vdd - 0.3 V, and the output's resistance now depends on Nout and the amplifier.
-- The charge that a fine switch injects into the summing node when the count changes was not simulated apart from the one carry transient of Section 5.
+- The summing node of the second-cut ring was not measured here. The testbench holds it at vdd - 0.3 V at every corner, and the steps do not depend on the coarse code at a fixed node voltage.
+- The DAC's own supply sensitivity was measured once, by hand at ss and -40 °C with nring and iout held: full scale rose 4.2 % from 0.665 to 0.70 V, with pref (the reference stacks' drain) rising from 0.211 to 0.242 V. No row covers it.
+- The charge that a fine switch injects into the summing node when the count changes was not simulated.
+- The DAC was not run with the ring in this work. The ring testbenches instantiate the DAC and must drive fine7 to fine0 (count 4 outside lock).
