@@ -127,7 +127,7 @@ A corner takes 78 to 80 s of CPU and about the same wall time on one thread. The
 
 ## 8. Carry errors: attempts
 
-The upper and middle segments run in weak inversion (gm/Id near 35 V⁻¹), where 20 mV on an instance moves it by about 60 %, and the kit gives every instance its own offset whatever its fins. More instances a unit cannot close the gap: with 0.2 V of source degeneration a unit still moves by about 9 % an instance, and the carry into bit 10 would need about 5000 instances for a few LSB. The aim is every re-centre within about 16 LSB at the worst of the 30 seeds, because the logic flags a loss of lock when the integral path's gear reaches four LSB a cycle (about 64 LSB of step integrated), and a clk_out period must stay within 1 % (about 100 LSB at tt and 77 LSB at ff).
+The upper and middle segments run in weak inversion (gm/Id near 35 V⁻¹), where 20 mV on an instance moves it by about 60 %, and the kit gives every instance its own offset whatever its fins. More instances a unit cannot close the gap: with 0.2 V of source degeneration a unit still moves by about 9 % an instance, and the carry into bit 10 would need about 5000 instances for a few LSB. A re-centre's error is a frequency step that the loop passes to clk_out at once and then integrates away. The aim is every re-centre well within the 64 LSB of integrated step at which the integral path's gear reaches four LSB a cycle, where the logic flags a loss of lock, and within the 1 % that a clk_out period may deviate (about 100 LSB at tt and 77 LSB at ff), at the worst of the 30 seeds.
 
 Attempt 1 replaced the binary part by an R-2R ladder of 2 MΩ and 1 MΩ (`{..*rscale}`) driven from a reference of 0.18 V, with a two-stage amplifier that copies the ladder's output onto a source resistor under an output device, so that every step is a resistor ratio and a transistor offset moves only the gain or the offset common to every code (commit 29c8de6, whose note gives the design). On the schematic its measured re-centres stayed within 5.0, 4.8 and 5.2 LSB at tt, ss and ff (ff over 28 seeds), against 460, 372 and 522 LSB. It is not in the netlist, for the reasons below.
 
