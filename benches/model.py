@@ -27,6 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import bbpd_offset  # noqa: E402
+import dac  # noqa: E402
 import loop  # noqa: E402
 from nukmeasure import edgephase, edges, modelparams, segment, spicerun, stepfit  # noqa: E402
 from nukmeasure.segment import FINE_UNITS  # noqa: E402
@@ -136,7 +137,7 @@ def oscillator_deck(header, setup, windows, stop, max_step, counter=False, vprop
     split = [(start, band, *split_code(code)) for start, band, code in windows]
     # static controls tied to the rails; a kit driver on a pin that never moves only
     # adds a node on which ASAP7 can stall the time step
-    statics = {"pd": "0", "fast_start": "vdd", "en": "vdd"}
+    statics = {"pd": "0", "fast_start": "vdd", "en": "en"}
     statics |= {f"m{index}": "vdd" if ((m_value - 1) >> index) & 1 else "0" for index in (2, 1, 0)}
     return f"""model bench: oscillator path at set bands and codes
 .include {header}
@@ -156,6 +157,11 @@ def oscillator_deck(header, setup, windows, stop, max_step, counter=False, vprop
 * ---- supplies ---------------------------------------------------------------
 Vdd       vdd     0  {{vdd}}
 Vstim     vstim   0  {{vdd}}
+
+* en is low at the operating point, as the logic holds it at reset, and rises at
+* once, so outbuf's self-bias closes while the ring starts. A kit driver here
+* failed the operating point at 0.665 V, so a source drives the pin.
+Ven       en      0  pwl(0 0 20p 0 40p {{vdd}})
 
 * ---- band and code schedule -------------------------------------------------
 {bit_sources(split, "band", BAND_BITS, 1)}
@@ -337,7 +343,10 @@ def lock_point(table, target=TARGET_HZ):
 # Proportional gain, its pole, the divider delay and the drift
 # ----------------------------------------------------------------------------
 
-STEP_AT = 3.2e-9              # eight ring cycles after the start settles, as the fit needs
+# outbuf's self-bias settles for about 3 ns after en rises and moves the ring's load,
+# so the step run's fit starts after it.
+STEP_SETTLE = 3.0e-9
+STEP_AT = STEP_SETTLE + 2.4e-9   # eight ring cycles after the start settles, as the fit needs
 STEP_RUN = 4.2e-9             # one reference cycle and more after the step
 STEP_VOLTS = 0.02
 STEP_RISE = 10e-12
@@ -376,7 +385,7 @@ def step_run(setup, band, code):
     wave = run_wave(text, setup.folder / "step")
     rising = edges.rising_edges(wave.time, wave["v(osc)"], setup.vdd / 2)
     try:
-        fit = stepfit.fit_step(rising, STEP_AT + STEP_RISE / 2, STEP_VOLTS, before=STEP_AT - START_SETTLE)
+        fit = stepfit.fit_step(rising, STEP_AT + STEP_RISE / 2, STEP_VOLTS, before=STEP_AT - STEP_SETTLE)
     except edges.MeasureError as error:
         sys.exit(f"model: vprop step run: {error}")
     return {"kp": fit.kp, "pole": fit.pole, "cycle_ratio": fit.cycle_ratio, "lock_hz": fit.f0}
@@ -1095,8 +1104,11 @@ def divide_excess(result, run):
     return edgephase.period_excess_pct(times, 2 * max(first, final) * F_REF, written * 1e-6)
 
 
-def model_figures(binary, params, folder):
-    """Run every case of the model, side by side, and return the row figures and the failures."""
+def model_figures(binary, params, folder, carry_params):
+    """Run every case of the model, side by side, and return the row figures and the failures.
+
+    carry_params is the parameter file with the worst DAC seed's weights, for the carry runs.
+    """
     locks = lock_runs()
     values = modelparams.read(params)
     modulated_runs = [(case, modulation) + modulation_runs(case, modulation, values)
@@ -1111,11 +1123,16 @@ def model_figures(binary, params, folder):
                                              "stop_us": LOCKED_AFTER_US + TEMP_RAMP_US + 5.0, "seed": 1})
             for sign, factor in (("up", 1), ("down", -1))]
     noise = ModelRun("noise", {"m": 8, "noise": 1, "stop_us": LOCKED_AFTER_US + NOISE_US, "seed": 7})
+    try:
+        carries = ramp_runs() + carry_runs(modelparams.read(carry_params))
+    except (TraceError, modelparams.ParamsError) as error:
+        sys.exit(f"model: carry runs: {error}")
 
     # long runs first, so that the pool ends on short ones
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         submit = lambda run: pool.submit(run_model, binary, params, folder, run)
         futures = {run.name: submit(run) for run in heat + [noise] + changes + locks + supply}
+        futures |= {run.name: pool.submit(run_model, binary, carry_params, folder, run) for run in carries}
         modulated = [(case, modulation, start, stop, [submit(run) for run in runs])
                      for case, modulation, runs, start, stop in modulated_runs]
         results = {name: future.result() for name, future in futures.items()}
@@ -1125,16 +1142,20 @@ def model_figures(binary, params, folder):
     # loss of lock in a supply or temperature run by lock_losses. Any other failed assertion
     # stops the bench.
     carried = {name: {"lock_time"} for name in results}
-    carried |= {run.name: {"lock_time", "lock_lost"} for run in supply + heat}
+    carried |= {run.name: {"lock_time", "lock_lost"} for run in supply + heat + carries}
     problems = [f"run {name} failed the assertion {failed}"
                 for name, result in results.items() for failed in failed_assertions(result[0])
                 if failed not in carried[name]]
     problems += [f"run {name} counted {int(result[1]['assert_failures'])} failed assertions but named "
                  f"{len(failed_assertions(result[0]))}" for name, result in results.items()
                  if len(failed_assertions(result[0])) != result[1]["assert_failures"]]
-    notes = [f"run {name} failed the assertion {failed}, carried by its figures"
-             for name, result in results.items() for failed in failed_assertions(result[0])
-             if failed in carried[name]]
+    notes = []
+    for name, result in results.items():
+        failures = failed_assertions(result[0])
+        for failed in sorted(set(failures) & carried[name]):
+            count = failures.count(failed)
+            notes.append(f"run {name} failed the assertion {failed}" + (f" {count} times" if count > 1 else "")
+                         + ", carried by its figures")
     lock_times = {run.name: figure_of(results[run.name], "lock_time_us", run.name) for run in locks}
     figures = {"lock_times": lock_times, "lock_time_us": edgephase.worst_highest(lock_times.values()),
                "bands": {}, "transfers": {}, "transfer_gear_raises": {}}
@@ -1202,8 +1223,245 @@ def model_figures(binary, params, folder):
     figures["gear_raises"] = figures["events"]["noise"]["gear_raises"]
     figures["lock_drops"] = sum(figures["drops"].values())
     figures["ring_jitter_s"] = values["ring_jitter_s"]
+
+    # the worst DAC seed beside its carries and through the 165 K ramps
+    figures["carries"], carry_problems = carry_figures(results, carries)
+    problems += carry_problems
+    if len(figures["carries"]) == len(carries):
+        figures["carry_lock_losses"] = sum(row["losses"] for row in figures["carries"].values())
+        figures["carry_period_excess_pct"] = max(row["excess_pct"] for row in figures["carries"].values())
     figures["notes"] = notes
     return figures, problems
+
+
+# ----------------------------------------------------------------------------
+# DAC under mismatch and the carry runs
+# ----------------------------------------------------------------------------
+
+LOCKED_STATE = 9              # STATUS[7:4] in LOCKED
+LOSS_GEAR = 4                 # four LSB a cycle, as the logic flags it, and every coarser gear
+CARRY_BIT = 7                 # upper carries, at every multiple of 128
+CARRY_STEP = 1 << CARRY_BIT
+CARRY_COARSE_BELOW = 7        # coarse code at the lock, below the carry
+CARRY_SWING_LSB = 14          # drift of the lock code each way, two re-centres and a margin
+CARRY_SETTLE_US = LOCKED_AFTER_US   # from the preset start to the drift, as the other event runs
+CARRY_TAIL_US = 2.0
+# The drift stays within what the finest gear follows (1/1024 LSB a cycle, 0.244 LSB/us),
+# so that a gear run in these locks comes from a carry and not from the drift.
+CARRY_RATE_LSB_PER_US = 0.2
+TRACE_COLUMNS = ("time_ns", "state", "gear", "lock", "coarse", "period_ps")
+
+
+class TraceError(Exception):
+    pass
+
+
+def read_trace(path, columns=TRACE_COLUMNS):
+    """{column: array} of a model trace; a missing file, column or field, or a garbled value fails."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except (OSError, UnicodeDecodeError) as error:
+        raise TraceError(f"{path}: cannot read ({error})") from None
+    if not lines or not lines[0].startswith("#"):
+        raise TraceError(f"{path}: no header line")
+    names = lines[0].lstrip("#").split()
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise TraceError(f"{path}: no column {missing[0]}")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows:
+        raise TraceError(f"{path}: no reference cycle")
+    short = next((number for number, row in enumerate(rows, start=2) if len(row) != len(names)), None)
+    if short is not None:
+        raise TraceError(f"{path}:{short}: {len(rows[short - 2])} fields, {len(names)} expected")
+    picked = [names.index(name) for name in columns]
+    try:
+        table = np.array([[float(row[index]) for index in picked] for row in rows])
+    except ValueError as error:
+        raise TraceError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise TraceError(f"{path}: a value is not finite")
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
+def gear_runs(trace, gear=LOSS_GEAR):
+    """Entries into gear `gear` or coarser while LOCKED, each counted once."""
+    coarse = (trace["state"] == LOCKED_STATE) & (trace["gear"] <= gear)
+    return int(np.count_nonzero(coarse[1:] & ~coarse[:-1]) + int(coarse[0]))
+
+
+def period_excess_after_lock(trace, nominal_hz):
+    """Excess in percent of the shortest clk_out period's frequency over nominal_hz, from the first lock on."""
+    if not nominal_hz > 0:
+        raise TraceError(f"nominal frequency {nominal_hz} is not positive")
+    locked = np.flatnonzero(trace["lock"] > 0)
+    if locked.size == 0:
+        raise TraceError("the lock flag never rose")
+    periods = trace["period_ps"][locked[0]:]
+    periods = periods[periods > 0]
+    if periods.size == 0:
+        raise TraceError("no clk_out period after the first lock")
+    return 100.0 * (1e12 / (float(np.min(periods)) * nominal_hz) - 1.0)
+
+
+def carries_crossed(trace, step=CARRY_STEP):
+    """{(carry, +1 or -1)} of every multiple of step that the coarse code crossed in LOCKED."""
+    coarse, state = trace["coarse"].astype(int), trace["state"]
+    moves = np.flatnonzero((coarse[1:] != coarse[:-1]) & (state[1:] == LOCKED_STATE) & (state[:-1] == LOCKED_STATE))
+    crossed = set()
+    for index in moves:
+        before, after = coarse[index], coarse[index + 1]
+        for carry in range(step * (min(before, after) // step + 1), max(before, after) + 1, step):
+            crossed.add((carry, 1 if after > before else -1))
+    return crossed
+
+
+def dac_values(weights, nominal):
+    """Parameter-file keys of one DAC copy in the model's LSB, its offset against the nominal zero code.
+
+    The model's LSB is the nominal copy's mean step from (0, 0) to the top table point,
+    because the ring table's codes were driven through that copy. Bit 0 alone would
+    stretch the table, since the nominal copy's upper bits fall short of 2^k.
+    """
+    for copy in (weights, nominal):
+        if len(copy.bits_lsb) != modelparams.DAC_BITS or len(copy.units_lsb) != modelparams.DAC_UNITS:
+            raise TraceError(f"weights hold {len(copy.bits_lsb)} bits and {len(copy.units_lsb)} units")
+    top, top_count = segment.split_code(CODES[-1])
+    mean = (nominal.current_lsb(top, top_count) - nominal.current_lsb(0, 0)) / CODES[-1]
+    if not mean > 0:
+        raise TraceError(f"the nominal DAC's mean step is {mean:g} LSB")
+    values = {modelparams.DAC_OFFSET_KEY: (weights.offset_lsb - nominal.offset_lsb) / mean}
+    values |= {modelparams.bit_key(bit): weight / mean for bit, weight in enumerate(weights.bits_lsb)}
+    values |= {modelparams.unit_key(unit): weight / mean for unit, weight in enumerate(weights.units_lsb)}
+    return values
+
+
+def worst_carry_seed(table, recentre_errors, carry_bit):
+    """(seed, (coarse, direction, error)) of the largest |error| of a re-centre across an upper carry.
+
+    table maps seed names to weights and may hold the nominal copy under None, which
+    takes no part. A seed with no finite error fails.
+    """
+    worst = None
+    for name, weights in table.items():
+        if name is None:
+            continue
+        moves = [move for move in recentre_errors(weights) if carry_bit(move[0], move[1]) >= CARRY_BIT]
+        if not moves or not all(math.isfinite(move[2]) for move in moves):
+            raise TraceError(f"seed {name} gives no finite re-centre error at an upper carry")
+        move = max(moves, key=lambda item: abs(item[2]))
+        if worst is None or abs(move[2]) > abs(worst[1][2]):
+            worst = (name, move)
+    if worst is None:
+        raise TraceError("no DAC seed to pick from")
+    return worst
+
+
+def table_frequency(values, band, level):
+    """Ring frequency at a DAC level, linear between the table codes as the model takes it."""
+    low, middle, high = (values[modelparams.ring_key(band, code)] for code in CODES)
+    if level <= CODES[1]:
+        return low + (middle - low) * level / CODES[1]
+    return middle + (high - middle) * (level - CODES[1]) / (CODES[2] - CODES[1])
+
+
+def carry_runs(values, stop_margin_us=CARRY_TAIL_US):
+    """One preset lock beside each upper carry in reach, with a drift across it and back.
+
+    The lock is placed by scaling the ring table, so that the DAC level of the coarse
+    code CARRY_COARSE_BELOW below the carry with four units gives the target at the
+    modulus and band that need the least scale. A temperature ramp then moves the
+    lock code CARRY_SWING_LSB up and back at CARRY_RATE_LSB_PER_US.
+    """
+    held = values["kp_hz_per_v"] * values["cp_charge_c"] * values["r_prop_ohm"] * F_REF
+    drift = values["drift_temp_per_k"]
+    if drift == 0:
+        raise TraceError("drift_temp_per_k is zero, so no temperature ramp moves the lock code")
+    runs = []
+    for carry in range(CARRY_STEP, 1 << CODE_BITS, CARRY_STEP):
+        coarse = carry - CARRY_COARSE_BELOW
+        level = modelparams.dac_level(values, coarse, FINE_UNITS // 2)
+        choices = []
+        for divide in DIVIDES:
+            for band in range(BANDS):
+                scale = (2 * divide * F_REF - held) / table_frequency(values, band, level)
+                choices.append((abs(math.log(scale)), divide, band, scale))
+        _, divide, band, scale = min(choices)
+        slope = (table_frequency(values, band, level + 1) - table_frequency(values, band, level)) * scale
+        kelvin = -CARRY_SWING_LSB * slope / (2 * divide * F_REF * drift)
+        ramp_us = CARRY_SWING_LSB / CARRY_RATE_LSB_PER_US
+        if abs(kelvin) > TEMP_RAMP_K:
+            raise TraceError(f"carry {carry} needs {kelvin:.0f} K to move the code {CARRY_SWING_LSB} LSB")
+        icp = min(31, max(1, round(CROSSOVER_TARGET / crossover(1, values, divide))))
+        plusargs = {"m": divide, "preset": 1, "band": band, "code": coarse + FINE_UNITS // 2, "fraction": 0,
+                    "icp": icp, "gear": PRESET_GEAR, "ring_scale": f"{scale:.9f}",
+                    "temp_ramp_k": f"{kelvin:.6g}", "temp_ramp_us": f"{ramp_us:.4f}", "temp_back": 1,
+                    "temp_at_us": CARRY_SETTLE_US, "seed": 1, "trace": "trace.txt",
+                    "stop_us": f"{CARRY_SETTLE_US + 2 * ramp_us + stop_margin_us:.4f}"}
+        runs.append(ModelRun(f"carry_{carry}", plusargs))
+    return runs
+
+
+def ramp_runs():
+    """The 165 K ramps of the temperature runs, on the worst seed's DAC."""
+    return [ModelRun(f"carry_temperature_{sign}", {"m": 8, "temp_ramp_k": f"{factor * TEMP_RAMP_K:g}",
+                                                   "temp_ramp_us": TEMP_RAMP_US, "temp_at_us": LOCKED_AFTER_US,
+                                                   "stop_us": LOCKED_AFTER_US + TEMP_RAMP_US + 5.0, "seed": 1,
+                                                   "trace": "trace.txt"})
+            for sign, factor in (("up", 1), ("down", -1))]
+
+
+def measure_dac(setup):
+    """{seed: weights} of the nominal DAC (None) and the named seeds, on transistors at the corner."""
+    try:
+        return dac.seed_weights(setup.header.read_text(), setup.netlist, setup.vdd, setup.folder / "dac",
+                                (None,) + tuple(dac.SEEDS))
+    except dac.StepError as error:
+        sys.exit(f"model: DAC seeds: {error}")
+
+
+def write_carry_params(path, values, table, source, corner):
+    """The parameter file with the worst seed's DAC; returns (seed, its worst upper re-centre)."""
+    try:
+        seed, move = worst_carry_seed(table, dac.recentre_errors, dac.dacsteps.carry_bit)
+        weights = values | dac_values(table[seed], table[None])
+    except (TraceError, dac.StepError) as error:
+        sys.exit(f"model: DAC seeds: {error}")
+    comments = [f"{source} with the DAC weights of seed {seed}, the worst of {len(table) - 1} at an upper carry",
+                f"DAC weights from the schematic at corner {corner}, in the nominal DAC's mean step"]
+    modelparams.write(path, weights, "benches/model.py", comments)
+    return seed, move
+
+
+def carry_figures(results, runs):
+    """Per run (carry, losses, gear raises, worst period) and the problems of runs that show nothing."""
+    rows, problems = {}, []
+    for run in runs:
+        folder, _ = results[run.name]
+        losses = (figure_of(results[run.name], "lock_losses", run.name)
+                  + figure_of(results[run.name], "lock_drops", run.name))
+        locked = figure_of(results[run.name], "lock_time_us", run.name)
+        event = float(run.plusargs["temp_at_us"])
+        try:
+            trace = read_trace(folder / "trace.txt")
+            runs_in_lock = gear_runs(trace)
+            excess = period_excess_after_lock(trace, 2 * run.plusargs["m"] * F_REF)
+            crossed = carries_crossed(trace)
+        except TraceError as error:
+            problems.append(f"carry run {run.name}: {error}")
+            continue
+        carry = int(run.name.split("_")[1]) if run.name.split("_")[1].isdigit() else None
+        rows[run.name] = {"carry": carry, "losses": losses + runs_in_lock, "gear_runs": runs_in_lock,
+                          "gear_raises": figure_of(results[run.name], "gear_raises", run.name),
+                          "excess_pct": excess, "crossed": crossed}
+        if not 0 <= locked <= event:
+            problems.append(f"run {run.name} was not in lock when its ramp began at {event:g} us "
+                            f"(lock_time_us = {locked:g})")
+        elif carry is not None and rows[run.name]["losses"] == 0 and not {(carry, 1), (carry, -1)} <= crossed:
+            problems.append(f"run {run.name} did not cross code {carry} both ways in lock "
+                            f"(crossed {sorted(crossed)})")
+    return rows, problems
 
 
 # ----------------------------------------------------------------------------
@@ -1279,6 +1537,25 @@ def print_model(figures):
     print(f"lock_drops = {figures['lock_drops']:g} (model, {len(figures['drops'])} runs)")
 
 
+def print_dac(seed, move, count):
+    coarse, direction, error = move
+    print(f"note: DAC weights of the nominal copy and {count} named delvtrand seeds, schematic at this corner")
+    print(f"note: worst seed {seed}: re-centre from coarse code {coarse} {'up' if direction > 0 else 'down'} "
+          f"across carry bit {dac.dacsteps.carry_bit(coarse, direction)}, {error:+.2f} LSB")
+    print(f"carry_error_worst_lsb = {abs(error):.3f} (schematic, {seed})")
+
+
+def print_carries(figures, seed):
+    for name, row in figures["carries"].items():
+        where = f"carry {row['carry']}" if row["carry"] is not None else "165 K ramp"
+        print(f"note: {name} ({seed}, {where}): losses {row['losses']:g} ({row['gear_runs']} gear runs in LOCKED), "
+              f"gear raises {row['gear_raises']:g}, worst period {row['excess_pct']:+.4f} %")
+    runs = len(figures["carries"])
+    if "carry_lock_losses" in figures:
+        print(f"carry_lock_losses = {figures['carry_lock_losses']:g} (model, {seed}, {runs} runs)")
+        print(f"carry_period_excess_pct = {figures['carry_period_excess_pct']:.4f} (model, {seed}, {runs} runs)")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -1290,6 +1567,10 @@ def main():
     args = parser.parse_args()
     if args.proportional and not args.write_params:
         parser.error("--proportional needs --write-params")
+    known = spicerun.corners()
+    for corner in (args.corner, os.environ.get("SIGNOFF_CORNER")):
+        if corner is not None and corner not in known:
+            sys.exit(f"model: no corner {corner}; the corners are {', '.join(known)}")
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build/model" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -1314,7 +1595,7 @@ def main():
     if args.params:
         params = Path(args.params).resolve()
         try:
-            modelparams.read(params)
+            given = modelparams.read(params)
         except modelparams.ParamsError as error:
             sys.exit(f"model: {error}")
         print(f"note: no characterisation; the model runs from {args.params}")
@@ -1330,9 +1611,22 @@ def main():
         if args.write_params:
             return
 
+    # DAC seeds, unless the file brings its own weights
+    carry_params, seed = folder / "model_carry.params", "file"
+    if args.params and modelparams.DAC_OFFSET_KEY in given:
+        carry_params = params
+        print(f"note: the carry runs take the DAC weights of {args.params}")
+    else:
+        if args.params:
+            setup = corner_setup(args, folder)
+        table = measure_dac(setup)
+        seed, move = write_carry_params(carry_params, modelparams.read(params), table, params.name, setup.corner)
+        print_dac(seed, move, len(table) - 1)
+
     # model runs
-    figures, problems = model_figures(build_model(folder), params, folder / "runs")
+    figures, problems = model_figures(build_model(folder), params, folder / "runs", carry_params)
     print_model(figures)
+    print_carries(figures, seed)
     print(f"wall_s = {time.time() - began:.1f}")
     print(f"cpu_s = {own_cpu():.1f}")
     for note in figures["notes"]:

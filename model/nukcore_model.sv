@@ -28,8 +28,8 @@ module nukcore_model (
     input  int          seed
 );
 
-    // Logic outputs. The DAC is linear, so it sees only the nominal value,
-    // the coarse code plus the count of fine units.
+    // Logic outputs. code is the nominal value, the coarse code plus the count
+    // of fine units, and the DAC takes the coarse bits and units apart.
     logic [10:0] coarse;
     logic [7:0]  fine;
     logic [10:0] code;
@@ -122,7 +122,8 @@ module nukcore_model (
     nukcore_model_ring ring (
         .running       (settled && bias_pd === 1'b0),
         .band          (preset_hold ? preset_band : band),
-        .code          (preset_hold ? preset_code : code),
+        .code          (preset_hold ? preset_code : coarse),
+        .fine          (preset_hold ? 8'd0 : fine),
         .vprop         (vprop),
         .vprop_target  (vprop_target),
         .segment_s     (segment_s),

@@ -5,9 +5,13 @@
 
 package nukcore_model_params;
 
-    localparam int SCALARS = 21;
-    localparam int BANDS   = 16;
-    localparam int KEYS    = SCALARS + 3 * BANDS;
+    localparam int SCALARS   = 21;
+    localparam int BANDS     = 16;
+    localparam int DAC_BITS  = 11;
+    localparam int DAC_UNITS = 8;
+    localparam int RING_KEYS = SCALARS + 3 * BANDS;
+    localparam int DAC_KEYS  = 1 + DAC_BITS + DAC_UNITS;
+    localparam int KEYS      = RING_KEYS + DAC_KEYS;
 
     // ------------------------------------------------------------------------
     // Values in SI units
@@ -37,11 +41,21 @@ package nukcore_model_params;
     // Ring frequency at codes 0, 1024 and 2047 of each band
     real ring_hz [BANDS][3];
 
+    // DAC weights in LSB of the nominal DAC, the offset against its zero code.
+    // The keys are optional as a group, and without them the DAC is ideal.
+    real dac_offset_lsb;
+    real dac_bit_lsb  [DAC_BITS];
+    real dac_unit_lsb [DAC_UNITS];
+
     bit loaded = 1'b0;
 
     // Ring start after the bias has settled, set by the testbench and not a
     // block figure. It moves the ring's first edge against the reference.
     real ring_start_delay_s = 0.0;
+
+    // Scale of every ring frequency in the table, set by the testbench. It
+    // moves the lock code without a file of its own.
+    real ring_table_scale = 1.0;
 
     // Callers pass $realtime (ns), because Verilator 5 rounds $realtime to
     // whole units when it is scaled in place.
@@ -126,6 +140,23 @@ package nukcore_model_params;
         return character >= "0" && character <= "9";
     endfunction
 
+    function automatic string dac_key(input int index);
+        if (index == RING_KEYS)
+            return "dac_offset_lsb";
+        if (index <= RING_KEYS + DAC_BITS)
+            return $sformatf("dac_bit_lsb_%02d", index - RING_KEYS - 1);
+        return $sformatf("dac_unit_lsb_%0d", index - RING_KEYS - 1 - DAC_BITS);
+    endfunction
+
+    function automatic void set_dac(input int index, input real value);
+        if (index == RING_KEYS)
+            dac_offset_lsb = value;
+        else if (index <= RING_KEYS + DAC_BITS)
+            dac_bit_lsb[index - RING_KEYS - 1] = value;
+        else
+            dac_unit_lsb[index - RING_KEYS - 1 - DAC_BITS] = value;
+    endfunction
+
     // Index 0 .. KEYS-1 of a key, or -1 when it is not a key of the file
     function automatic int key_index(input string key);
         int band;
@@ -133,6 +164,9 @@ package nukcore_model_params;
 
         for (int index = 0; index < SCALARS; index++)
             if (key == scalar_key(index))
+                return index;
+        for (int index = RING_KEYS; index < KEYS; index++)
+            if (key == dac_key(index))
                 return index;
 
         if (key.len() != 17 || key.substr(0, 8) != "ring_hz_b" || key.substr(11, 12) != "_c")
@@ -151,6 +185,8 @@ package nukcore_model_params;
 
         if (index < SCALARS)
             return scalar_key(index);
+        if (index >= RING_KEYS)
+            return dac_key(index);
         band = (index - SCALARS) / 3;
         return $sformatf("ring_hz_b%02d_c%s", band, code_digits((index - SCALARS) % 3));
     endfunction
@@ -243,10 +279,18 @@ package nukcore_model_params;
         string value;
         string rest;
         bit    seen [KEYS];
+        int    dac_given;
 
         errors = 0;
         for (int i = 0; i < KEYS; i++)
             seen[i] = 1'b0;
+
+        // ideal DAC unless the file gives its weights
+        dac_offset_lsb = 0.0;
+        for (int bit_index = 0; bit_index < DAC_BITS; bit_index++)
+            dac_bit_lsb[bit_index] = real'(1 << bit_index);
+        for (int unit = 0; unit < DAC_UNITS; unit++)
+            dac_unit_lsb[unit] = 1.0;
 
         handle = $fopen(file, "r");
         if (handle == 0) begin
@@ -274,14 +318,19 @@ package nukcore_model_params;
                 seen[index] = 1'b1;
                 if (index < SCALARS)
                     set_scalar(index, value.atoreal());
-                else
+                else if (index < RING_KEYS)
                     ring_hz[(index - SCALARS) / 3][(index - SCALARS) % 3] = value.atoreal();
+                else
+                    set_dac(index, value.atoreal());
             end
         end
         $fclose(handle);
 
+        dac_given = 0;
+        for (int i = RING_KEYS; i < KEYS; i++)
+            dac_given += int'(seen[i]);
         for (int i = 0; i < KEYS; i++)
-            if (!seen[i]) begin
+            if (!seen[i] && (i < RING_KEYS || dac_given > 0)) begin
                 $display("params: %s: missing key %s", file, key_name(i));
                 errors++;
             end
@@ -319,6 +368,10 @@ package nukcore_model_params;
         errors += require(file, div_delay_s >= 0.0,   "div_delay_s",   "zero or more");
         errors += require(file, bias_start_s >= 0.0,  "bias_start_s",  "zero or more");
         errors += require(file, ring_jitter_s >= 0.0, "ring_jitter_s", "zero or more");
+        for (int bit_index = 0; bit_index < DAC_BITS; bit_index++)
+            errors += require(file, dac_bit_lsb[bit_index] > 0.0, dac_key(RING_KEYS + 1 + bit_index), "positive");
+        for (int unit = 0; unit < DAC_UNITS; unit++)
+            errors += require(file, dac_unit_lsb[unit] > 0.0, dac_key(RING_KEYS + 1 + DAC_BITS + unit), "positive");
         return errors;
     endfunction
 

@@ -7,6 +7,7 @@ module nukcore_model_ring (
     input  logic        running,
     input  logic [3:0]  band,
     input  logic [10:0] code,
+    input  logic [7:0]  fine,
     input  real         vprop,
     input  real         vprop_target,
     input  real         segment_s,
@@ -70,8 +71,23 @@ module nukcore_model_ring (
         return settled + coupled * $exp(-pump_rate * elapsed) + (pole_state - settled - coupled) * decay;
     endfunction
 
-    // Linear in code between the measured codes 0, 1024 and 2047
-    function automatic real dac_frequency(input int band_index, input int code_value);
+    // DAC current in LSB of the nominal DAC, taken again on every change of the
+    // coarse code or the units. The default weights are whole numbers, so an
+    // ideal DAC gives exactly the coarse code plus the units.
+    real level = 0.0;
+
+    always @(code, fine, loaded) begin
+        level = dac_offset_lsb;
+        for (int bit_index = 0; bit_index < DAC_BITS; bit_index++)
+            if (code[bit_index] === 1'b1)
+                level = level + dac_bit_lsb[bit_index];
+        for (int unit = 0; unit < DAC_UNITS; unit++)
+            if (fine[unit] === 1'b1)
+                level = level + dac_unit_lsb[unit];
+    end
+
+    // Linear in the DAC level between the measured codes 0, 1024 and 2047
+    function automatic real dac_frequency(input int band_index, input real code_value);
         if (code_value <= 1024)
             return ring_hz[band_index][0]
                  + (ring_hz[band_index][1] - ring_hz[band_index][0]) * code_value / 1024.0;
@@ -84,7 +100,7 @@ module nukcore_model_ring (
         real total;
 
         drift = 1.0 + drift_temp_per_k * temperature_k + drift_vdd_per_v * supply_v;
-        total = (dac_frequency(int'(band), int'(code)) + kp_hz_per_v * pole_output(time_s)) * drift;
+        total = (ring_table_scale * dac_frequency(int'(band), level) + kp_hz_per_v * pole_output(time_s)) * drift;
         return total > LOWEST_HZ ? total : LOWEST_HZ;
     endfunction
 
@@ -104,7 +120,7 @@ module nukcore_model_ring (
         if (loaded)
             take_segment();
 
-    assign oscillating = running === 1'b1 && !$isunknown({band, code});
+    assign oscillating = running === 1'b1 && !$isunknown({band, code, fine});
 
     // ------------------------------------------------------------------------
     // Edges

@@ -44,6 +44,8 @@ module nukcore_model_tb;
     real   temp_ramp_k     = 0.0;
     real   temp_ramp_us    = 0.0;
     real   temp_at_us      = -1.0;
+    int    temp_back       = 0;
+    real   ring_scale      = 1.0;
     int    plusarg_errors  = 0;
     bit    params_ready    = 1'b0;
 
@@ -125,6 +127,8 @@ module nukcore_model_tb;
         real_arg("temp_ramp_k",     temp_ramp_k);
         real_arg("temp_ramp_us",    temp_ramp_us);
         real_arg("temp_at_us",      temp_at_us);
+        int_arg("temp_back",    temp_back,       0, 1);
+        real_arg("ring_scale",      ring_scale);
 
         if (stop_us <= 0.0) begin
             $display("plusarg: +stop_us must be positive");
@@ -132,6 +136,10 @@ module nukcore_model_tb;
         end
         if (ring_phase_ps < 0.0 || ring_phase_ps >= REF_PERIOD_PS) begin
             $display("plusarg: +ring_phase_ps must lie within one reference period");
+            plusarg_errors++;
+        end
+        if (ring_scale < 0.5 || ring_scale > 2.0) begin
+            $display("plusarg: +ring_scale must lie from 0.5 to 2");
             plusarg_errors++;
         end
         if (vdd_ramp_us < 0.0 || temp_ramp_us < 0.0) begin
@@ -329,11 +337,18 @@ module nukcore_model_tb;
     int  out_edges        = 0;
     real window_start     = 0.0;
 
+    // Shortest clk_out period that ended in each reference cycle, for the trace
+    real last_out_edge   = -1.0;
+    real shortest_period = 0.0;
+
     always @(posedge clk_out) begin
         if (edges_handle != 0)
             $fwrite(edges_handle, "%.15e\n", seconds($realtime));
         if ($realtime >= window_start)
             out_edges++;
+        if (last_out_edge >= 0.0 && (shortest_period == 0.0 || $realtime - last_out_edge < shortest_period))
+            shortest_period = $realtime - last_out_edge;
+        last_out_edge = $realtime;
     end
 
     always @(posedge ref_clk) begin
@@ -350,11 +365,12 @@ module nukcore_model_tb;
     always @(posedge ref_clk)
         if (trace_handle != 0) begin
             ring_mhz = model.ring.oscillating ? 1.0e-6 * model.ring.frequency(seconds($realtime)) : 0.0;
-            $fwrite(trace_handle, "%.3f %.4f %0d %0d %.4f %0d %0d %0d %b %b %b %b %b %.6f %.3f\n", $realtime,
-                    ring_mhz, model.band, model.code, real'(model.logic_core.level) / 1024.0,
+            $fwrite(trace_handle, "%.3f %.4f %0d %0d %.4f %0d %0d %0d %b %b %b %b %b %.6f %.3f %0d %.4f\n",
+                    $realtime, ring_mhz, model.band, model.code, real'(model.logic_core.level) / 1024.0,
                     model.logic_core.state, model.icp, model.logic_core.gear, model.cp_en, model.early,
                     model.pfd_early, model.lock, model.en, model.ring.pump_voltage(seconds($realtime)),
-                    skew * 1.0e3);
+                    skew * 1.0e3, model.coarse, shortest_period * 1.0e3);
+            shortest_period = 0.0;
         end
 
     // fb minus ref at the detector pins, from the nearer reference edge
@@ -439,6 +455,14 @@ module nukcore_model_tb;
                 #(REF_PERIOD_S * 1.0e9);
             end
             temperature_k = temp_ramp_k;
+            if (temp_back != 0) begin
+                temperature_start = $realtime;
+                while ($realtime - temperature_start < temp_ramp_us * 1.0e3) begin
+                    temperature_k = temp_ramp_k * (1.0 - ($realtime - temperature_start) / (temp_ramp_us * 1.0e3));
+                    #(REF_PERIOD_S * 1.0e9);
+                end
+                temperature_k = 0.0;
+            end
         end
     end
 
@@ -460,6 +484,7 @@ module nukcore_model_tb;
         preset_hold        = preset != 0;
         noise_on           = noise != 0;
         ring_start_delay_s = ring_phase_ps * 1.0e-12;
+        ring_table_scale   = ring_scale;
         read_file(params_file, errors);
         if (errors != 0)
             $fatal(1, "bad parameter file %s", params_file);
@@ -476,7 +501,7 @@ module nukcore_model_tb;
             if (trace_handle == 0)
                 $fatal(1, "cannot write %s", trace_file);
             $fwrite(trace_handle, "%s%s\n", "# time_ns ring_mhz band code level state icp gear cp_en early",
-                    " pfd_early lock en vprop_v skew_ps");
+                    " pfd_early lock en vprop_v skew_ps coarse period_ps");
         end
 
         step_s          = step_ps * 1.0e-12;

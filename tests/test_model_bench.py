@@ -339,6 +339,8 @@ def test_fine_units_driven_as_a_thermometer():
     windows = [(0.0, 10, 1320), (1e-9, 10, 2)]
     text = model.oscillator_deck("header.spice", type("Setup", (), {"netlist": "n", "kit": "k"}), windows, 2e-9, 4e-12)
     assert text.count("INVx1_ASAP7_75t_R") == model.BAND_BITS + model.CODE_BITS + model.FINE_UNITS
+    # en low at the operating point, high from 40 ps
+    assert "Ven       en      0  pwl(0 0 20p 0 40p {vdd})" in text
     # the source is the complement: units 0 to 3 on, then units 0 and 1 alone
     assert "Vfine3      finein3 0 pwl(0 {0*vdd} 1.000000e-09 {0*vdd} " in text
     assert "Vfine1      finein1 0 pwl(0 {0*vdd})" in text
@@ -471,3 +473,230 @@ def test_proportional_keys_are_those_of_the_values():
     values = model.proportional_values({"kp": 1, "pole": 2}, {"vbp": 3, "unit_up": 4, "unit_dn": 5}, 6, 7)
     assert tuple(values) == model.PROPORTIONAL_KEYS
     assert [values[key] for key in model.PROPORTIONAL_KEYS] == [1, 2, 3, 6, 7, 4, 5]
+
+
+# ----------------------------------------------------------------------------
+# Carry runs: trace, gear runs, periods and crossings
+# ----------------------------------------------------------------------------
+
+TRACE_HEADER = ("# time_ns ring_mhz band code level state icp gear cp_en early pfd_early lock en vprop_v skew_ps"
+                " coarse period_ps")
+
+
+def trace_text(rows):
+    """rows of (state, gear, lock, coarse, period_ps), one a reference cycle from 4 ns."""
+    lines = [TRACE_HEADER]
+    for index, (state, gear, lock, coarse, period) in enumerate(rows):
+        lines.append(f"{4 * (index + 1):.3f} 4000.0 9 {coarse + 4} {coarse + 4:.4f} {state} 8 {gear} 1 0 0 "
+                     f"{lock} 1 0.350000 -2.000 {coarse} {period:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def trace_of(tmp_path, rows, name="trace.txt"):
+    path = tmp_path / name
+    path.write_text(trace_text(rows))
+    return model.read_trace(path)
+
+
+LOCKED = model.LOCKED_STATE
+ACQUIRE = 8
+
+
+def test_period_excess_after_lock_known_answer_both_orders(tmp_path):
+    # 247.5 ps at 4.0 GHz is +1.0101 %; the 240 ps period before the lock does not count
+    early = [(ACQUIRE, 0, 0, 700, 240.0)] + [(LOCKED, 16, 1, 700, 250.0)] * 3
+    first = trace_of(tmp_path, early + [(LOCKED, 16, 1, 700, 247.5), (LOCKED, 16, 1, 700, 249.0)], "a.txt")
+    last = trace_of(tmp_path, early + [(LOCKED, 16, 1, 700, 249.0), (LOCKED, 16, 1, 700, 247.5)], "b.txt")
+    for trace in (first, last):
+        assert model.period_excess_after_lock(trace, 4e9) == pytest.approx(1.0101, abs=1e-4)
+    # against 2.0 GHz the same periods are about twice as fast
+    assert model.period_excess_after_lock(first, 2e9) == pytest.approx(102.02, abs=0.01)
+
+
+def test_period_excess_skips_cycles_without_an_edge(tmp_path):
+    trace = trace_of(tmp_path, [(LOCKED, 16, 1, 700, 0.0), (LOCKED, 16, 1, 700, 251.0)])
+    assert model.period_excess_after_lock(trace, 4e9) == pytest.approx(100 * (250 / 251 - 1), abs=1e-6)
+
+
+def test_period_excess_without_lock_fails(tmp_path):
+    trace = trace_of(tmp_path, [(ACQUIRE, 4, 0, 700, 249.0)] * 3)
+    with pytest.raises(model.TraceError, match="never rose"):
+        model.period_excess_after_lock(trace, 4e9)
+
+
+def test_gear_runs_count_each_run_in_locked_once(tmp_path):
+    fine = (LOCKED, 16, 1, 700, 250.0)
+    run = [(LOCKED, 5, 1, 700, 250.0), (LOCKED, 4, 1, 700, 250.0), (LOCKED, 3, 1, 700, 250.0),
+           (LOCKED, 4, 1, 700, 250.0)]
+    assert model.gear_runs(trace_of(tmp_path, [fine] * 3 + run + [fine] * 2 + run[1:3] + [fine], "a.txt")) == 2
+    assert model.gear_runs(trace_of(tmp_path, run + [fine], "b.txt")) == 1
+    # gear 5 alone, and gear 2 outside LOCKED, are no loss
+    assert model.gear_runs(trace_of(tmp_path, [fine, (LOCKED, 5, 1, 700, 250.0), fine], "c.txt")) == 0
+    assert model.gear_runs(trace_of(tmp_path, [(ACQUIRE, 2, 0, 700, 250.0), fine], "d.txt")) == 0
+
+
+def test_carries_crossed_in_locked_both_ways(tmp_path):
+    coarse = [1015, 1015, 1020, 1025, 1030, 1025, 1020]
+    trace = trace_of(tmp_path, [(LOCKED, 16, 1, code, 250.0) for code in coarse])
+    assert model.carries_crossed(trace) == {(1024, 1), (1024, -1)}
+    # a re-centre onto the carry crosses it, and one outside LOCKED does not count
+    trace = trace_of(tmp_path, [(LOCKED, 16, 1, 123, 250.0), (LOCKED, 16, 1, 128, 250.0),
+                                (ACQUIRE, 16, 1, 250, 250.0), (ACQUIRE, 16, 1, 260, 250.0)], "b.txt")
+    assert model.carries_crossed(trace) == {(128, 1)}
+
+
+def test_trace_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(model.TraceError, match="cannot read"):
+        model.read_trace(tmp_path / "none.txt")
+    text = trace_text([(LOCKED, 16, 1, 700, 250.0)] * 3)
+    cases = {"no_header.txt": text.split("\n", 1)[1],
+             "no_column.txt": text.replace(" period_ps", "", 1),
+             "short.txt": text.rstrip("\n").rsplit(" ", 1)[0] + "\n",
+             "garbled.txt": text.replace("250.0000", "25O.0000", 1),
+             "empty.txt": TRACE_HEADER + "\n",
+             "nan.txt": text.replace("250.0000", "nan", 1)}
+    for name, body in cases.items():
+        (tmp_path / name).write_text(body)
+        with pytest.raises(model.TraceError):
+            model.read_trace(tmp_path / name)
+
+
+# ----------------------------------------------------------------------------
+# DAC weights of the worst seed
+# ----------------------------------------------------------------------------
+
+def weights(bits=None, units=None, offset=0.05, lsb=1.6e-8):
+    from nukmeasure.dacsteps import Weights
+    bits = [float(2 ** bit) for bit in range(11)] if bits is None else bits
+    units = [1.0] * 8 if units is None else units
+    return Weights(lsb_a=lsb, offset_lsb=offset, bits_lsb=tuple(bits), units_lsb=tuple(units))
+
+
+def with_bit(bit, error):
+    bits = [float(2 ** index) for index in range(11)]
+    bits[bit] += error
+    return weights(bits)
+
+
+def test_worst_carry_seed_picks_the_largest_upper_carry_either_order():
+    from nukmeasure.dacsteps import carry_bit, recentre_errors
+    # bit 9 forty LSB heavy beats bit 7 thirty and bit 8 thirty-five light
+    seeds = {None: weights(), "dac_s00": with_bit(7, -30.0), "dac_s01": with_bit(9, 40.0),
+             "dac_s02": with_bit(8, -35.0)}
+    for order in (list(seeds), list(reversed(seeds))):
+        name, (coarse, direction, error) = model.worst_carry_seed({key: seeds[key] for key in order},
+                                                                  recentre_errors, carry_bit)
+        assert name == "dac_s01" and abs(error) == pytest.approx(40.0)
+        assert carry_bit(coarse, direction) == 9
+    with pytest.raises(model.TraceError, match="no DAC seed"):
+        model.worst_carry_seed({None: weights()}, recentre_errors, carry_bit)
+
+
+def test_dac_values_in_the_nominal_mean_step():
+    # a nominal copy whose every weight is 0.9 LSB of bit 0's unit maps to the ideal DAC
+    nominal = weights([0.9 * 2 ** bit for bit in range(11)], [0.9] * 8, offset=0.05)
+    ideal = model.dac_values(nominal, nominal)
+    assert ideal[modelparams.DAC_OFFSET_KEY] == pytest.approx(0.0, abs=1e-12)
+    for key, value in modelparams.ideal_dac().items():
+        assert ideal[key] == pytest.approx(value, rel=1e-12), key
+    seed = model.dac_values(weights([0.9 * 2 ** bit + (9.0 if bit == 10 else 0.0) for bit in range(11)],
+                                    [0.9] * 8, offset=0.95), nominal)
+    assert seed[modelparams.bit_key(10)] == pytest.approx(1034.0)
+    assert seed[modelparams.DAC_OFFSET_KEY] == pytest.approx(1.0)
+    with pytest.raises(model.TraceError):
+        model.dac_values(weights(units=[1.0] * 7), nominal)
+
+
+def carry_params(drift=-180e-6, dac=None):
+    values = params() | {"cp_charge_c": 0.3e-15, "drift_temp_per_k": drift}
+    return values | (dac or {})
+
+
+def test_carry_runs_lock_beside_every_upper_carry():
+    values = carry_params()
+    runs = model.carry_runs(values)
+    assert [run.name for run in runs] == [f"carry_{128 * k}" for k in range(1, 16)]
+    held = values["kp_hz_per_v"] * values["cp_charge_c"] * values["r_prop_ohm"] * model.F_REF
+    for run, carry in zip(runs, range(128, 2048, 128)):
+        args = run.plusargs
+        assert args["code"] == carry - model.CARRY_COARSE_BELOW + 4 and args["preset"] == 1
+        level = modelparams.dac_level(values, carry - model.CARRY_COARSE_BELOW, 4)
+        placed = float(args["ring_scale"]) * model.table_frequency(values, args["band"], level) + held
+        assert placed == pytest.approx(2 * args["m"] * model.F_REF, rel=1e-8)
+        assert 0.9 < float(args["ring_scale"]) < 1.1
+        # the ring slows as it warms here, so a rising code needs a rising temperature
+        assert float(args["temp_ramp_k"]) > 0 and args["temp_back"] == 1
+        assert float(args["stop_us"]) > model.CARRY_SETTLE_US + 2 * float(args["temp_ramp_us"])
+        # 14 LSB at 0.2 LSB/us, and the ring's relative LSB over the drift gives the kelvin
+        assert float(args["temp_ramp_us"]) == pytest.approx(70.0)
+        relative = (model.table_frequency(values, args["band"], level + 1)
+                    - model.table_frequency(values, args["band"], level)) * float(args["ring_scale"]) / placed
+        assert float(args["temp_ramp_k"]) == pytest.approx(14 * relative / 180e-6, rel=1e-4)
+    assert all(float(run.plusargs["temp_ramp_k"]) < 0 for run in model.carry_runs(carry_params(drift=+2e-3)))
+
+
+def test_carry_runs_follow_the_seed_dac():
+    # a heavy bit 10 moves the level of every code above 1024, so the lock needs another scale
+    dac = modelparams.ideal_dac() | {modelparams.bit_key(10): 1124.0}
+    ideal, heavy = model.carry_runs(carry_params()), model.carry_runs(carry_params(dac=dac))
+    assert ideal[7].plusargs == heavy[7].plusargs
+    assert ideal[8].plusargs["ring_scale"] != heavy[8].plusargs["ring_scale"]
+
+
+def test_carry_runs_without_drift_fail():
+    with pytest.raises(model.TraceError, match="zero"):
+        model.carry_runs(carry_params(drift=0.0))
+    with pytest.raises(model.TraceError, match="needs"):
+        model.carry_runs(carry_params(drift=-1e-6))
+
+
+def test_carry_figures_count_losses_gear_runs_and_drops(tmp_path):
+    fine = (LOCKED, 16, 1, 1020, 333.0)
+    rows = [(ACQUIRE, 16, 0, 1017, 340.0), fine, (LOCKED, 16, 1, 1026, 333.0), (LOCKED, 3, 1, 1031, 330.0),
+            (LOCKED, 16, 1, 1021, 333.0)]
+    folder = tmp_path / "carry_1024"
+    folder.mkdir()
+    (folder / "trace.txt").write_text(trace_text(rows))
+    run = model.ModelRun("carry_1024", {"m": 6, "temp_at_us": 2.0})
+    result = (folder, {"lock_losses": 1.0, "lock_drops": 2.0, "lock_time_us": 0.4, "gear_raises": 11.0})
+    figures, problems = model.carry_figures({"carry_1024": result}, [run])
+    row = figures["carry_1024"]
+    assert (row["carry"], row["losses"], row["gear_runs"], row["gear_raises"]) == (1024, 4, 1, 11)
+    assert row["excess_pct"] == pytest.approx(100 * (1e12 / (330.0 * 3e9) - 1))
+    assert problems == []
+
+
+def test_carry_run_that_misses_its_carry_or_trace_fails(tmp_path):
+    folder = tmp_path / "carry_1024"
+    folder.mkdir()
+    (folder / "trace.txt").write_text(trace_text([(LOCKED, 16, 1, 1017, 333.0)] * 4))
+    run = model.ModelRun("carry_1024", {"m": 6, "temp_at_us": 2.0})
+    result = (folder, {"lock_losses": 0.0, "lock_drops": 0.0, "lock_time_us": 0.4, "gear_raises": 0.0})
+    _, problems = model.carry_figures({"carry_1024": result}, [run])
+    assert len(problems) == 1 and "did not cross" in problems[0]
+    (folder / "trace.txt").unlink()
+    figures, problems = model.carry_figures({"carry_1024": result}, [run])
+    assert figures == {} and len(problems) == 1 and "cannot read" in problems[0]
+
+
+# ----------------------------------------------------------------------------
+# Unknown corner and configuration
+# ----------------------------------------------------------------------------
+
+def test_unknown_corner_exits_with_one_line():
+    import subprocess
+    import sys
+    root = Path(__file__).resolve().parent.parent
+    done = subprocess.run([sys.executable, str(root / "benches/model.py"), "--corner", "nokit"], cwd=root,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert done.stderr.strip() == "model: no corner nokit; the corners are tt, ss, ff"
+
+
+def test_unknown_configuration_exits_with_one_line():
+    import subprocess
+    root = Path(__file__).resolve().parent.parent
+    done = subprocess.run(["make", "-s", "model", "CFG=nokit"], cwd=root, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode != 0
+    assert "model.mk: CFG must be one of 2g0 2g5 3g0 3g5 4g0" in done.stdout + done.stderr

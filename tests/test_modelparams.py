@@ -134,3 +134,36 @@ def test_converged_code_follows_the_sign_of_the_charge():
 def test_converged_code_out_of_reach_fails():
     with pytest.raises(modelparams.ParamsError):
         modelparams.converged_code(sample(), 2, 4.0e9, 250e6)
+
+
+# ----------------------------------------------------------------------------
+# DAC weights
+# ----------------------------------------------------------------------------
+
+def test_ideal_dac_level_is_the_code_plus_its_units():
+    assert modelparams.dac_level(sample(), 1020, 4) == 1024.0
+    assert modelparams.dac_level(sample() | modelparams.ideal_dac(), 2043, 4) == 2047.0
+    heavy = sample() | modelparams.ideal_dac() | {modelparams.bit_key(10): 1030.0, modelparams.unit_key(0): 1.5}
+    assert modelparams.dac_level(heavy, 1024, 1) == pytest.approx(1031.5)
+    assert modelparams.dac_level(heavy, 1023, 0) == pytest.approx(1023.0)
+
+
+def test_dac_keys_round_trip_and_go_together(tmp_path):
+    values = sample() | modelparams.ideal_dac() | {modelparams.bit_key(7): 121.5}
+    path = tmp_path / "seed.params"
+    modelparams.write(path, values, "tests")
+    assert modelparams.read(path)[modelparams.bit_key(7)] == pytest.approx(121.5)
+    partial = dict(values)
+    del partial[modelparams.unit_key(5)]
+    with pytest.raises(modelparams.ParamsError, match="missing"):
+        modelparams.check(partial)
+    with pytest.raises(modelparams.ParamsError, match="outside"):
+        modelparams.check(values | {modelparams.bit_key(3): -8.0})
+    assert modelparams.DAC_OFFSET_KEY not in modelparams.format_text(sample(), "tests")
+
+
+def test_measured_seed_file_reads():
+    values = modelparams.read(ROOT / "tests/cases/model_tt_dac_s05.params")
+    assert len(values) == 48 + 21 + 20
+    # that seed's bit 10 is far heavier than 1024 LSB, its bit 9 lighter than 512
+    assert values[modelparams.bit_key(10)] > 1300 and values[modelparams.bit_key(9)] < 420

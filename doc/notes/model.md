@@ -8,7 +8,7 @@ The blocks and the equations that stand for them are listed below.
 
 | Module | Block | Model |
 |---|---|---|
-| nukcore_model_ring | ring and idac | f = (F(band, code) + Kp·x)·(1 + a_T·ΔT + a_V·ΔV). a_T and a_V are the drift keys, and ΔT and ΔV the moves set by plusargs. F is linear in code between the measured codes 0, 1024 and 2047 of each band. The code is the DAC's nominal value, the logic's coarse code plus its count of fine units, and the DAC is linear with no mismatch, so a fine unit and a binary LSB are the same step and re-centres do not show. x follows vprop − vbp through the first-order pole kp_pole_hz and is solved exactly over each exponential segment of vprop. |
+| nukcore_model_ring | ring and idac | f = (s·F(band, L) + Kp·x)·(1 + a_T·ΔT + a_V·ΔV). a_T and a_V are the drift keys, ΔT and ΔV the moves set by plusargs, and s the table scale (`+ring_scale`, 1 by default). F is linear in the DAC level L between the measured codes 0, 1024 and 2047 of each band. x follows vprop − vbp through the first-order pole kp_pole_hz and is solved exactly over each exponential segment of vprop. |
 | nukcore_model_cp | pump, R to vbp, ripple C | i = icp·I_up while only up is high, −icp·I_dn while only dn is high, 0 while both are. force_up and force_dn override the PFD. cp_en low gives cp_leak_a. vprop moves exactly as vbp + i·R + (v0 − vbp − i·R)·exp(−t/RC) between events, and cp_charge_c/C is added at the start of every PFD reset. |
 | nukcore_model_pfd | PFD | Tri-state. up and dn rise pfd_delay_s after the ref and fb edges and both fall pfd_reset_s after the second one rose. Edges during the reset pulse are lost. |
 | nukcore_model_bbpd | BBPD and PFD sign sampler | early is the level of fb at ref + bbpd_offset_s, drawn at random when an fb edge lies within half of bbpd_window_s of that point. pfd_early is the level of dn at ref + pfd_early_offset_s + pfd_delay_s, so it flips at an fb-minus-ref skew of pfd_early_offset_s. |
@@ -16,6 +16,8 @@ The blocks and the equations that stand for them are listed below.
 | nukcore_model_bias | bias start-up | The ring runs once fast_start has been high for bias_start_s after leaving power-down, counted in whole nanoseconds, and then after the testbench's ring start delay. A start without fast_start never completes, because the nring filter takes milliseconds. |
 | nukcore_model_outbuf | output buffer | en passes two flip-flops on the falling ring edge, and clk_out is the ring node gated by the second. |
 | nukcore_model_ref | reference | 250 MHz with a start phase, a phase step, a frequency ramp and sinusoidal phase modulation. Testbench only. |
+
+The DAC level is taken from the logic's coarse code and its eight fine-unit enables separately, as L = offset + Σ bit_k·w_k + Σ unit_j·u_j, with the weights of the parameter file in LSB of the nominal DAC (Section 2). Without DAC keys the weights are 2^k and 1 and the offset 0, so L is exactly the coarse code plus the count of units and the model gives the figures that it gave with a linear DAC. With the weights of a mismatch seed, a re-centre of the coarse code across a binary carry steps the ring by the carry's error, as the transistor DAC does. The fine units are enabled as a thermometer from unit 0, so Σ unit_j·u_j is the sum of the first count weights.
 
 The ring takes each half period as 0.5/f, with f evaluated at the middle of the half period. Power-down, an unsettled bias or an unknown band or code stops it with osc low. With noise enabled, every half period receives a Gaussian draw of ring_jitter_s/√2, so a whole ring cycle has ring_jitter_s rms. The random draws come from a splitmix64 generator seeded from `+seed`, with its own stream for the ring and for the BBPD, so both simulators draw the same numbers.
 
@@ -43,8 +45,13 @@ The parameter file holds one `key value` pair a line in SI units. Lines that sta
 | bias_start_s | s | fast start until the ring current is settled |
 | drift_temp_per_k, drift_vdd_per_v | 1/K, 1/V | relative ring frequency change at the lock code |
 | ring_jitter_s | s | rms period jitter of one ring cycle |
+| dac_offset_lsb | LSB | DAC current at code 0 with no unit on, against the nominal DAC's (optional) |
+| dac_bit_lsb_00 to dac_bit_lsb_10 | LSB | weight of each coarse bit (optional) |
+| dac_unit_lsb_0 to dac_unit_lsb_7 | LSB | weight of each fine unit (optional) |
 
-Every ring frequency, vdd_v, kp_hz_per_v, kp_pole_hz, r_prop_ohm, c_ripple_f, both pump units and pfd_reset_s must be positive. pfd_delay_s, bbpd_window_s, div_delay_s, bias_start_s and ring_jitter_s must not be negative.
+The 20 DAC keys are given all together or not at all, and a file without them describes the ideal DAC. The LSB of these keys is the nominal DAC's mean step, the current from code 0 to the table's top point (2043 + 4) over 2047, because the ring table was driven through the nominal DAC. The model bench writes them only into the parameter file of its carry runs (Model bench, Section 3.1).
+
+Every ring frequency, vdd_v, kp_hz_per_v, kp_pole_hz, r_prop_ohm, c_ripple_f, both pump units, pfd_reset_s and every DAC weight must be positive. pfd_delay_s, bbpd_window_s, div_delay_s, bias_start_s and ring_jitter_s must not be negative.
 
 `make model-params` writes `model/params/tt.params` through the model bench (`benches/model.py --corner tt --write-params`).
 
@@ -76,6 +83,8 @@ The plusargs are listed below. Times in µs count from time 0.
 | +divide_m=M +divide_us=T | off | divide change by a DIVIDE write in lock after T |
 | +vdd_step=F +vdd_ramp_us=T +vdd_at_us=T0 | off | supply moved by F·vdd_v over T from T0, through drift_vdd_per_v |
 | +temp_ramp_k=K +temp_ramp_us=T +temp_at_us=T0 | off | temperature moved by K over T, from T0 or else from the first lock |
+| +temp_back=1 | 0 | the temperature ramp returns to its start over another T |
+| +ring_scale=S | 1 | every ring table frequency multiplied by S, 0.5 to 2 |
 | +preset=1 +band=B +code=C +fraction=F +icp=I +gear=G | 0, 10, 1024, 0, 10, 16 | preset start from these override values |
 
 The trace file starts with a `#` line that names the columns, and then holds one line a reference cycle, written at the rising reference edge with the values that held just before it. No waveform is dumped. The columns are listed below.
@@ -93,6 +102,8 @@ The trace file starts with a `#` line that names the columns, and then holds one
 | cp_en, early, pfd_early, lock, en | | pump enable, BBPD signs, lock flag and output enable |
 | vprop_v | V | pump node |
 | skew_ps | ps | last fb-minus-ref skew at the detector pins |
+| coarse | LSB | coarse code of the DAC |
+| period_ps | ps | shortest clk_out period that ended in the cycle, 0 if none |
 
 A trace of a full start at N = 16 with noise is made by
 
@@ -131,8 +142,10 @@ The targets are listed below. Build products go to `build/model/`.
 | Target | Action |
 |---|---|
 | `make model CFG=4g0` | builds and runs under Icarus, then under Verilator, from reset release at M = 4 to 8 for CFG 2g0, 2g5, 3g0, 3g5, 4g0. `PARAMS=FILE` replaces `model/params/tt.params`, and `MODEL_ARGS` adds plusargs |
-| `make model-check` | runs the Verilator build with a missing, a garbled, an unknown and a repeated key, a missing file and two bad plusargs, each of which must be refused, and with the intact file, which must reach its figures |
+| `make model-check` | runs the Verilator build with a missing, a garbled, an unknown and a repeated key, a DAC group with one key missing, a negative DAC weight, a missing file and five bad plusargs, each of which must be refused, and with the intact file, which must reach its figures. The intact file with the ideal DAC keys added must then print the same figures as without them. |
 | `make model-params` | regenerates `model/params/tt.params` from the block benches at tt |
+
+Any CFG other than the five above stops `make model` with one line that names them. The Verilator build compiles at -O3 in place of Verilator's default -Os, which ran a 1 ms temperature ramp in 8.8 to 8.9 s of CPU against 10.3 to 11.8 s, with the same figures and trace to the last digit.
 
 ## 5. Results
 
@@ -177,6 +190,20 @@ The CPU times on this machine are listed below.
 | Preset start to 3 µs with noise, Icarus | 1.5 s |
 | 1 ms temperature ramp with noise, Verilator | 14.5 s |
 
+### 5.1 DAC weights
+
+The DAC weights were checked against the linear DAC on 22 December 2026 with the committed `model/params/tt.params` (model, Verilator). The runs below gave the same printed figures with the linear DAC (the model before the weights) and with the weighted one, and the 1 ms ramp also gave the same trace, line for line.
+
+| Run | Plusargs |
+|---|---|
+| falling 165 K ramp in lock | `+m=8 +temp_ramp_k=-165 +temp_ramp_us=1000 +temp_at_us=5 +stop_us=1010 +seed=1` |
+| full start with noise | `+m=6 +noise=1 +seed=23 +ring_phase_ps=1500 +stop_us=6` |
+| divide change | `+m=4 +divide_m=8 +divide_us=5 +stop_us=15 +seed=1` |
+| preset start with noise | `+m=8 +preset=1 +band=9 +code=712 +icp=8 +stop_us=4 +noise=1 +seed=1` |
+| supply step | `+m=8 +vdd_step=-0.05 +vdd_ramp_us=1 +vdd_at_us=5 +stop_us=10 +seed=1` |
+
+`make model-check` repeats the check on every build with the ideal DAC keys written out. A preset lock at band 5 beside carry 1024 (M = 6, table scale 0.9986, 14.4 K up and back over 87 µs each way) crossed code 1024 both ways in LOCKED with the linear DAC, with no loss, the gear no coarser than 11 and its shortest period 0.026 % fast. The same lock with bit 10 made 60 LSB light, bit 9 25 LSB heavy and unit 3 1.6 LSB (a hand-made file, not a measured seed) lost lock at the first upward re-centre across 1024: the gear ran to 4 in LOCKED four times and the code climbed to 1146, with periods 0.52 % fast. Icarus and Verilator gave the same figures for an 8 µs run of that lock, except for the last printed digit of phase_offset_ps (333.19 and 333.188).
+
 ## 6. Design failures and hazards
 
 The items below were met while building the model.
@@ -193,6 +220,7 @@ The items below were met while building the model.
 | A comment read as a directive | Verilator takes a comment that begins with its own name as a directive | no comment begins with it |
 | Output enable after power-down differed between simulators | en falls on the edge that stops the ring, and a ring stopped while osc is low leaves a pulse of zero width on osc, which clocked the outbuf flip-flops under Icarus and not under Verilator | outbuf ignores a pulse of zero width, as the transistor ring gives no edge there |
 | Every divide change counted as a lock drop | the merged logic drops the flag on the edge that takes the DIVIDE write, and the testbench marked the change only after its write | the change is marked before the write |
+| DAC level summed on every half period | the weighted DAC sum in the frequency function cost about 6 % of a 1 ms run | the level is summed again only when the coarse code, the units or the parameters change |
 
 The lock within 3 µs from reset release is missed at every CFG with the present logic, because the integral acquisition does not converge (Section 5). This is open, and the fix belongs to the logic.
 

@@ -8,7 +8,7 @@ The model bench (`benches/model.py`) is the command bench `model` of the sign-of
     build/venv/bin/python benches/model.py --corner tt --write-params model/params/tt.params
     build/venv/bin/python benches/model.py --params FILE --dir RUNDIR
 
-The second form stops after the parameter file (`make model-params` calls it). The third runs the model from a given file without characterising. Each characterisation figure comes from the schematic with estimated wire loads and no mismatch, and each row figure from the model. The bench prints a `note:` line before each group that says which, and a `note:` line with the CPU time of each characterisation run, every attempt of a retried run included.
+The second form stops after the parameter file (`make model-params` calls it). The third runs the model from a given file without characterising. The corner must be tt, ss or ff, here and in `$SIGNOFF_CORNER`, and any other name (`make model-bench CORNER=nokit`) stops the bench with one line that names them. Each characterisation figure comes from the schematic with estimated wire loads and no mismatch, and each row figure from the model. The bench prints a `note:` line before each group that says which, and a `note:` line with the CPU time of each characterisation run, every attempt of a retried run included.
 
 ## 2. Characterisation
 
@@ -16,7 +16,7 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 
 | Run | Blocks and loads | Stimulus | Parameters |
 |---|---|---|---|
-| sweep_low, sweep_high | bias, DAC, ring, div2, outbuf into 150 fF | bands 0 to 7 and 8 to 15, each at codes 0, 1024 and 2047, through kit inverters, vprop held at vbp | `ring_hz_bBB_cCCCC` |
+| sweep_low, sweep_high | bias, DAC, ring, div2, outbuf (disabled) into 150 fF | bands 0 to 7 and 8 to 15, each at codes 0, 1024 and 2047, through kit inverters, vprop held at vbp | `ring_hz_bBB_cCCCC` |
 | step | as the sweep | 20 mV step of vprop in 10 ps at the 4.0 GHz lock code | `kp_hz_per_v`, `kp_pole_hz` |
 | nominal | as the sweep with divcnt at M = 4 on div2 | lock code at the corner, 2.6 ns | `div_delay_s`, the frequency that the drift is taken against |
 | drift | as the sweep | lock code at -40 and 125 °C, and at 0.665 and 0.735 V | `drift_temp_per_k`, `drift_vdd_per_v` |
@@ -29,7 +29,7 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 
 The DAC's fine units are driven by a kit inverter each, as the code bits are. Every code of an oscillator deck is a nominal value, driven as the logic drives it outside lock: the coarse code 4 below it and four units on (below code 4 the coarse code 0 and the code in units). The table's codes 0, 1024 and 2047 are therefore 0 + 0, 1020 + 4 and 2043 + 4, and the lock code is a nominal value too, so the model's DAC LSB and lock point are those of the value that the model's DAC takes. The bias deck holds the units off.
 
-The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. The operating points of the oscillator, detector and bias decks go straight to gmin stepping (`noopiter`), because plain Newton failed after its 500 iterations in every one of them. The operating point is the same to the printed digits at tt (0 V of difference in the oscillator decks, 0.28 mV on one node of the detector deck), and each deck saves about 500 Newton iterations. A run that stops on a time step too small is run again at half its step limit, twice at most. The retry starts from the stalled attempt's operating point, given as `.nodeset` with plain Newton, because its deck differs only in the step limit. At ff that took the nominal run's retry from 92 to 64 s of CPU, with the divider delay unchanged to 0.00001 ps and the frequency to 0.1 ppm. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
+The lock point is the band and code that give 4.0 GHz nearest to mid code, linear between the table's codes. outbuf's en is held low in every oscillator deck, so its self-bias stays open and its input stage loads the ring without switching. With en tied high the oscillator decks stopped at tt (a singular matrix at outbuf's self-bias node, then a time step too small). With en low at the operating point and rising at 40 ps, the vprop step run failed its drift check at tt, because the self-bias closes over a few nanoseconds after en rises and moves the ring's load through the short windows. Every oscillator run starts from its operating point with osc held low, so the ring runs from the first picosecond with the bias, DAC and mirrors at their DC values. The operating points of the oscillator, detector and bias decks go straight to gmin stepping (`noopiter`), because plain Newton failed after its 500 iterations in every one of them. The operating point is the same to the printed digits at tt (0 V of difference in the oscillator decks, 0.28 mV on one node of the detector deck), and each deck saves about 500 Newton iterations. A run that stops on a time step too small is run again at half its step limit, twice at most. The retry starts from the stalled attempt's operating point, given as `.nodeset` with plain Newton, because its deck differs only in the step limit. At ff that took the nominal run's retry from 92 to 64 s of CPU, with the divider delay unchanged to 0.00001 ps and the frequency to 0.1 ppm. Frequencies are taken over the whole periods in each window, 0.3 ns after a band or code step (0.8 ns after the start). A window is sized for three periods at 0.8 times a generic estimate of the band's frequency, and a window with fewer than three edges fails the run.
 
 The step run is fitted by the shared step fit (`nukmeasure/stepfit.py`), which fits the ring's edges as phase through one pole. The ring's own step testbench (`benches/ring_step.sp`) gives the same figures from a cold start 48 ns before its step, at 370 to 440 s of CPU a run. This bench starts from the operating point and steps at 3.2 ns instead, and its Kp agrees with that testbench within 0.2 % and its pole within 7 % at every corner (Ring oscillator and integral DAC, Section 5.2). The divider delay is the median, over the fb edges of the nominal run from 0.3 ns on, of the time from the ring edge that clocked div2 to the fb edge that it caused. The run lasts one fb period and its delay past that, so it holds one such edge. The drift parameters are the frequency change over the whole range (165 K, 70 mV) divided by the corner's own frequency at the lock code.
 
@@ -48,7 +48,9 @@ The model is built with Verilator in the run folder, and its runs go two at a ti
 | Divide change | 14 | M 4 to 5, 5 to 6, 6 to 7, 7 to 8, 4 to 6, 6 to 8 and 4 to 8 and each back, written in lock at 5 µs, without noise, 10 µs after the write | `divide_overshoot_pct`, and `relock_ns` from M = 8 to 6 |
 | Supply and temperature (case 1) | 4 | ±5 % supply step with a 1 µs ramp at 5 µs, ±165 K over 1 ms from 5 µs | `lock_losses`, the sum |
 | Noise (case 2) | 1 | M = 8, `+noise=1`, 100 µs from 5 µs | `gear_raises` |
-| Every run | 363 | | `lock_drops`, the sum |
+| Carry ramps | 2 | the temperature runs on the worst DAC seed, traced | `carry_lock_losses`, `carry_period_excess_pct` |
+| Carry locks | 15 | a preset lock beside each upper carry 128·k (k = 1 to 15), drifted across it and back (Section 3.1) | `carry_lock_losses`, `carry_period_excess_pct` |
+| Every run | 380 | | `lock_drops`, the sum |
 
 The transfer runs keep the ring's budgeted jitter on (`+noise=1`). Without it the BBPD gives one sign for as long as the modulation holds the phase to one side, the gear rises (73 raises in one noiseless run at 1 MHz), and the measured peaking belongs to the raised gear instead of the trimmed loop. The modulation is 5 ps, about the size of that jitter, for the same reason. Each frequency is run twice with the same seed and opposite modulation. The two runs are identical up to the modulation's start, so their edges pair one for one, and half the difference of each pair is the response to the modulation with the jitter's own share removed. A single run at 20 ps gave gains that scattered by ±0.4 dB below 1 MHz, where the pair gives a smooth curve.
 
@@ -65,6 +67,21 @@ The lock runs start the ring against the reference over one whole reference peri
 The trim is judged from the pump code that the logic holds at the end of the lock runs at N = 16 and N = 8 without noise and with the ring started 0 ps after the bias start. `trim_error_n16_pct` and `trim_error_n8_pct` give the crossover Icp·R·Kp/(2π·N) of that code against the 4 MHz target, with the mean of the up and dn units and the DC gain Kp.
 
 The divide change, supply, temperature and noise runs must be in lock when their event begins at 5 µs. A run that is not counts as a failure, and its figures are printed with it.
+
+### 3.1 DAC seeds and carry runs
+
+Before the model runs the bench measures the DAC itself on transistors at the corner, through `seed_weights` of the DAC bench (`benches/dac.py`): the nominal copy with the bias and the 30 named seeds dac_s00 to dac_s29, each with delvtrand of 20 mV on every transistor, one DC run a copy at the weight points (all off, each bit alone, counts 1 to 8 at code 0). The DAC bench's own `recentre_errors` lists every re-centre that the segment logic can make with its error, and the worst seed is the one with the largest |error| of a re-centre that changes bit 7 or above, the upper carries that the carry locks cross both ways. The ramps cross the lower carries too, whose errors are smaller. The bench prints the seed, the re-centre and `carry_error_worst_lsb` (schematic). The seed's weights are written into `model_carry.params`, the corner's parameter file with the 20 DAC keys, in the nominal DAC's mean step (Real-number model, Section 2). With `--params FILE` and a file that holds DAC keys, the carry runs take those and no DAC is simulated.
+
+The carry locks start from the override state, so that the lock is placed where it is wanted. For carry c, the coarse code c − 7 with four units has a DAC level L under the seed's weights. Of every modulus and band, the pair whose table needs the least scale s to give 2·M·250 MHz at L, with the pump's net charge held by the proportional path as the loop holds it, is taken, and the run gets `+ring_scale=s`, the preset band, code c − 3, the pump code of the 4 MHz crossover and the finest gear. From 5 µs, as in every other event run, a temperature ramp moves the lock code 14 LSB up and back (`+temp_back=1`) at 0.2 LSB/µs, with its size and sign from drift_temp_per_k and the table's slope there (about 7 to 15 K at tt and 41 K at ff). That needs two upward re-centres to cross c, at codes c + 2 and c + 7, and takes 70 µs each way. The rate stays below the 0.244 LSB/µs that the finest gear follows (1/1024 LSB a cycle), so that a gear run in these locks comes from a carry and not from the drift, while the 165 K ramps show the faster drift. A carry that would need more than 165 K stops the bench. A run that locks, loses nothing and does not cross its carry both ways in LOCKED fails the bench, as does one that is not in lock when its ramp starts.
+
+Each carry run writes its trace. A run's losses are the logic's losses of lock, its unexplained drops of the flag and its gear runs in LOCKED, each entry into gear 4 or coarser (a step of four LSB a cycle) while the state is LOCKED, the gear at which the logic flags a loss of lock. The gear runs are counted from the trace whether the logic flags them or not, so that a logic that failed to flag one is still caught, and a run of gear raises that the logic also flags counts twice. The row is judged against zero, so the double count moves no verdict. The rows are listed below.
+
+| Row | Figure |
+|---|---|
+| `carry_lock_losses` | sum of the losses over the 17 carry runs, at most 0 |
+| `carry_period_excess_pct` | largest excess of a single clk_out period's frequency over 2·M·250 MHz after the first lock, over the 17 runs, at most 1 % |
+
+A line a run names the seed, the carry (or the ramp), the losses with the gear runs among them, the gear raises and the worst period.
 
 A model run that fails its own assertions keeps its figures. The bench prints every figure and then exits non-zero, with each failed run listed. Any other failure of a run or of a measurement stops the bench with a non-zero exit.
 
@@ -194,6 +211,40 @@ The model bench was run once at each crossing that the specification's ranges al
 
 At (a) and at ff with the passives 1.2 times high, the old ring at band 0, code 0 runs below the 0.8 GHz that the lower sweep's windows are sized for, so the bench stops there. At ss with the passives 0.8 times low the bias gives more current, the ring spans 1.74 to 7.87 GHz and its DAC LSB is 0.539 MHz, 60 % above the 0.336 MHz that the logic's DAC LSB field assumes at reset. Starts at M = 4, 5 and 8 then fail to lock within the run, and the raises from M = 4 overshoot by up to 76 %. These runs were not made with the logic before the fine segment, so whether the fine segment has a share in them is not known, although the model's DAC is linear and sees only the nominal value. They fall on the ring, bias and the logic's DAC LSB assumption, and were not mended here. The loop bench (the only bench of the top level's drivers) was not run at any crossing, because one settling run costs about 22 CPU minutes.
 
+### 4.5 DAC seeds and carry runs
+
+The bench with the DAC seeds and the carry runs was run on 22 December 2026 from 15:33 by `signoff sim -j 1 signoff/nukcoreclock.toml model --corner tt,ss,ff` (run sig_fin), on commit 88c96ce (the logic with the gear-run loss of lock) with this note's changes to the model and the bench and with the DAC bench's `seed_weights` as it stood uncommitted in the working tree. The circuits are those of the commit, because the working tree's outbuf (self-biased input stage) stopped the oscillator decks at their operating point (singular matrix at `xcore.xoutbuf.rb`, then a time step too small). The DAC weights come from the schematic, the rows from the model. The figures are listed below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst seed | dac_s05 | dac_s05 | dac_s05 |
+| its worst upper re-centre, from 1024 down across bit 10 (LSB of bit 0) | −460.45 | −372.33 | −521.87 |
+| carry_lock_losses (at most 0) | 5333 | 5661 | 1044 |
+| carry_period_excess_pct (at most 1) | 11.01 (carry 1024) | 10.63 (carry 1024) | 20.18 (falling ramp) |
+| losses in the rising and falling 165 K ramps | 997, 2840 | 1099, 2555 | 444, 438 |
+| worst period in those ramps (%) | +5.52, +0.87 | +3.34, +3.41 | +19.64, +20.18 |
+| carry locks with a loss | 15 of 15 | 15 of 15 | 15 of 15 |
+| lock_losses (supply and ideal-DAC temperature runs) | 2 | 2 | 2 |
+| lock_drops (at most 0) | 0 over 380 runs | 0 over 380 runs | 0 over 380 runs |
+| whole bench, CPU and wall (s) | 540.5, 339.3 | 537.2, 340.7 | 540.4, 321.0 |
+| characterisation, CPU (s) | 398.2 | 412.5 | 409.3 |
+
+Both rows miss by far with the worst seed at every corner. At ff the ramps give the worst periods (about 20 % fast), and carry 1024 gave 10.91 %. Almost every loss is a gear run in LOCKED, and several locks also lost lock as the logic flags it. In dac_s05 bit 10 weighs 1377 of the model's LSB and bit 9 401 (tt), so a re-centre across 1024 steps the ring by about 530 LSB (about 200 MHz at tt), which no fine count can take back. The other carries fail on the same seed's smaller errors of bits 7 to 9, and the ramps cross many of them. With the ideal DAC the same 15 locks lose nothing (Section 5, item 12). The rows will stay missed until every step that the loop takes in lock stays small under mismatch, which is a change of the DAC or of the re-centre, outside the model.
+
+The two losses of `lock_losses` are the ±5 % supply steps (1 µs ramps from 5 µs), which with the logic of commit 88c96ce flag a loss of lock at 6.73 µs at tt. Before that commit (runs sig_mix_tt, sig_mix_ss and sig_mix_ff, an earlier state of this bench) they lost nothing, so the new gear-run rule of the logic takes them as losses. That figure is not a row.
+
+A trial of the DAC seeds on the working tree's R-2R idac (not committed, not in sig_fin), with the bias of the commit at tt, gave dac_s19 as the worst seed with a re-centre error of −6.11 LSB of bit 0 (from 1028 down across bit 10), against −460.45 LSB on the committed idac. Its 31 DC runs took 347 s of CPU against 24.8 s on the committed idac, so on that DAC the seeds alone would add about 5.5 CPU minutes a corner to this bench. The carry rows were not run on it.
+
+The CPU against the same bench without the carry runs (sig_base_tt, 14:10, the commit before the logic change) is listed below at tt. The machine was shared with other benches throughout, so the characterisation, which did not change, moved by 91 s between the runs.
+
+| Part | sig_base_tt | sig_fin, tt |
+|---|---|---|
+| characterisation | 489.4 s | 398.2 s |
+| DAC seeds, Verilator build and model runs | 76.2 s | 142.3 s |
+| whole bench | 565.6 s | 540.5 s |
+
+The new part costs about 66 s a corner: the 31 DAC copies (24.8 s in a run of their own at tt), the two 1 ms ramps with their traces (about 12 s each) and the 15 carry locks (about 1.2 s each), less about 10 s that the -O3 build saves on every model run. No cut of simulated time elsewhere was found that keeps every figure, because the model runs that the bench had before take about 55 s of which the two 1 ms ideal-DAC ramps are 20 s, and every characterisation run already sits at the least time that its figure needs (Sections 2 and 5). The bench's CPU therefore grows by about 66 s a corner, about 12 % of its own, and CI's total CPU grows by that amount at each corner.
+
 ## 5. Failures met
 
 1. A ring started from zero node voltages with the bias preset by `.ic` ran 4 % slow at first and was still rising by 0.4 % a nanosecond after 8 ns (3.65 to 3.80 GHz against 3.903 GHz settled), because charge sharing left nring 5 mV low and the bias had to refill its 8 pF filter. The oscillator decks now start from the operating point with osc held low.
@@ -205,3 +256,6 @@ At (a) and at ff with the passives 1.2 times high, the old ring at band 0, code 
 7. A `.nodeset` from another run's operating point only helped at the same band, code and temperature (42 instead of about 2000 Newton iterations at tt). From another band or temperature it took 1660 to 6100 iterations, seeding the nominal run without its divcnt nodes took 147 s, and with `noopiter` a nodeset gives nothing, since gmin stepping starts afresh. A start with `uic` from the step run's operating point gave the nominal run a ring 6 % slow. None of these is used, and a nodeset serves only the retry of a stalled run, from that run's own operating point (item 6).
 8. A larger step limit in the sweeps moved the ring table: 5 ps in the upper sweep at tt changed every frequency by 300 to 900 ppm (1 to 3 DAC steps at 4 GHz), and 10 ps in the lower sweep stalled at 0.69 ns. Settling of 0.2 ns after a code step moved the lower sweep's frequencies by up to 0.08 %, because single periods scatter by about 100 ppm after a step. The steps and windows stay as they were.
 9. The merged logic drops the lock flag on the edge that takes the DIVIDE write, which the testbench marked as a divide change only after the write had finished, so every change counted as a drop (62 at tt). The testbench now marks the change before its write.
+10. The first carry locks began their drift 2 µs after the preset start, and with the worst seed's weights four of them (carries 128, 896, 1152 and 1920 at tt) locked only after 2.0 to 2.5 µs, so the bench stopped on them. The drift now begins at 5 µs, as every other event run's does.
+11. The seeds' weights are given by the DAC bench in the LSB of bit 0. The nominal copy's upper bits fall short of 2^k (bit 10 weighs 885 of them), so those weights put the table's point 1020 + 4 at a level of 894 and moved the lock point by about 130 LSB. The bench now divides every weight by the nominal copy's mean step from (0, 0) to 2043 + 4, which puts that point at 1029.4.
+12. The carry locks first drifted at the 165 K ramp's rate in kelvin. At ff the ring drifts only -44.6 ppm/K at its lock code, so 14 LSB took 41 K and 250 µs each way, and the ff bench took 728 s of CPU (run sig_mix_ff). The drift is now set in LSB (0.2 LSB/µs, 70 µs each way at every corner). With the ideal DAC the 15 locks at tt and at ff (parameter files of runs sig_mix_tt and sig_mix_ff) crossed every carry both ways with no loss and a worst period 0.035 % fast, so the locks lose nothing by themselves.
