@@ -288,8 +288,9 @@ below lists each finding and what now covers it.
      - A ring current flat in temperature, or bands reaching 4.0 GHz at ss
        cold; band steps in lock.
      - Second cut of the bias: nring mixes the core current with a
-       threshold-referenced one, and the ring at its lock code moves -148,
-       -246 and +12 ppm/K at tt, ss and ff over -40 to 125 °C (bias note).
+       threshold-referenced one, and the ring at its lock code moves -179,
+       -272 and -42 ppm/K at tt, ss and ff over -40 to 125 °C (``make
+       ring-temp`` on the netlist of 22 December, ring note).
        Model bench temperature ramp of 165 K while locked ends with no loss
        of lock at every corner. The ring bench's cold run prints the reach at
        0.665 V and -40 °C at every corner (rows ``ring_cold_reach`` and
@@ -585,3 +586,113 @@ findings and what covers them are listed below.
      - high (CI)
      - The budget is the measured sum, double work removed first.
      - Not covered yet (with H11).
+
+7. Findings on the second cut
+=============================
+
+One reviewer with no part in the design read the second cut of the blocks, one CI
+run, held-out model cases and the netlists. Its findings and what covers each are
+listed below. K3, K5 and K8 to K10 belong to the loop at every corner and are not
+covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The duty row missed although a self-biased input stage that met it
+       existed; with the ring stopped that stage drew 78 to 130 µA at its
+       threshold and the ring bench's operating point failed.
+     - high
+     - The self-biased stage is back in outbuf. Its bias is opened and its
+       node pulled to vss while the synchroniser is cleared (en low for a few
+       nanoseconds, and at power-up), and the gate stays closed about 2 ns
+       after en rises while the bias settles. Every ring deck holds en low at
+       its operating point; the model bench's oscillator decks keep outbuf
+       disabled.
+     - Buffer bench ``duty_pct`` over 30 seeds at every corner; outbuf bench
+       (shortest pulse at the enable edges, ``idle_ua`` of 0.55 to 1.35 µA
+       with en low); ring bench at every corner (output buffer note).
+   * - K2
+     - A re-centre across an upper DAC carry swings the locked loop by 5 to
+       7 % with the flag high; the model's DAC was ideal.
+     - high
+     - The model's DAC takes each bit's and unit's weight, measured by the
+       model bench on the 30 named DAC seeds; the worst seed runs the 165 K
+       ramps and a lock beside each upper carry. A run of gear raises to gear
+       4 (four LSB a cycle) in LOCKED is a loss of lock. The DAC bench prints
+       the re-centre error at every carry.
+     - Rows ``carry_lock_losses`` and ``carry_period_excess`` (model bench),
+       missed at every corner on the second cut's DAC and pending. The first
+       attempt at the DAC (an R-2R ladder, re-centres within 5.2 LSB over the
+       seeds) is recorded in the DAC note and is not in the netlist.
+   * - K3
+     - The settling run cannot reach the flip at ss and ff in its cycles.
+     - high
+     - Start where acquisition leaves the loop, a few gears coarser.
+     - Not covered yet.
+   * - K4
+     - A DIVIDE write during a change restarted the search and stopped
+       clk_out for 2.6 µs; DIVIDE read back the old ratio; a power-down in
+       PREDICT lost the write.
+     - high
+     - A write of the ratio being moved to is ignored in PREDICT and
+       RELOCK_DIVIDE, another ratio in PREDICT re-enters it, one written in
+       RELOCK_DIVIDE follows once lock is reached, DIVIDE reads the ratio
+       being moved to, and the written ratio is the one every start uses.
+     - Logic bench cases rewrite_same_ratio, rewrite_third_ratio,
+       rewrite_in_relock and rewrite_power_down (longest clk_out gap 0.34 to
+       0.51 ns), and the logic testbench.
+   * - K5
+     - The netlists repeat identical parallel devices one by one.
+     - medium (CI)
+     - ``m=`` on identical parallel devices, expanded by the mismatch benches.
+     - Not covered yet. The DAC bench already expands ``m=`` devices into
+       their instances.
+   * - K6
+     - ACQUIRE had no frequency check: with the ring table ×1.45 at N = 8 the
+       start ended in FAILED after 37.65 µs.
+     - medium
+     - An fb count difference of 2 in ACQUIRE reruns the approximation from
+       the present level, at most four times.
+     - Logic bench case acquire_rerun_145_n8, which locks at 18.5 µs after
+       one rerun (beyond the 3 µs of a normal start).
+   * - K7
+     - A bad corner name ended in a traceback.
+     - low
+     - Every bench and make target names the corners and configurations it
+       knows and exits with one line.
+     - Tests of the loop, buffer, DAC, model, logic, stand-in and fit scripts
+       and of ``nukmeasure.spicerun`` with the corner ``nokit``.
+   * - K8
+     - ``locked`` reads 1 from a run that the logic does not call locked, or
+       that still drifts.
+     - high
+     - The flag held to the end and the window's halves within 0.25 ps.
+     - Not covered yet.
+   * - K9
+     - The balance runs sit on another coarse code than the loop holds.
+     - medium
+     - Presets at the balanced coarse codes.
+     - Not covered yet.
+   * - K10
+     - The static phase error and the spur come from runs that do not show
+       them.
+     - medium
+     - Each figure names its run; a transistor run from zero error.
+     - Not covered yet.
+   * - K11
+     - The printed drift figures were stale, and the bias bench aborted at
+       0.6 ns at 0.665 V and -40 °C at tt and ff.
+     - medium
+     - The drift is redone on the committed netlist by ``make ring-temp``
+       (-179, -272 and -42 ppm/K at tt, ss and ff). The bias bench's supply
+       ramp is written in 50 ps pieces, whose corners keep the step short;
+       the circuit is unchanged.
+     - Ring note, Section 7; bias note, Section 5 (start-up at 0.665 V and
+       -40 °C in 40.4, 58.3 and 26.0 ns at tt, ss and ff).

@@ -142,3 +142,26 @@ The loop still locks at tt with the fine segment, at the same offset from the de
     - The free runs' reference moved with the fix above, and the transistor run's free run at tt then read 1.97 MHz below 4.0 GHz at code 719, where the CI run of commit 3cb34e3 had read 0.38 MHz above it at code 720, so its reading depends on where the reference edges fall in its window by about 2 MHz. The cause was not looked into. Fix: `transistor_code` is 724 at tt, 0.01 MHz fast in the CI run of commit fb79f0c, so one free run serves again.
 
     Hand runs of the settling run alone with this stand-in (schematic, 80 cycles, three corners side by side, before the CI run that follows) ended as follows. At tt the run locked with both signs at -2.20 ps against the flip at -2.22 ps (spread 0.76 ps), its lock flag rising on cycle 67, in 2023 s of CPU at the 2.5 ps limit (main run 1531 s). At ss it settled by cycle 40 at -3.97 ps against -3.39 ps (spread 0.61 ps) with early signs only, and did not move toward the flip over the next 40 cycles, in 2030 s. The 1.3 ps steps of the offset at ss with `d_osc` are gone. At ff the run stopped at 2.5, 2.4 and 2.3 ps at the first reference edge, as item 4 describes, and ran at 1.25 ps. It settled by cycle 60 at -2.76 ps against the flip at -1.45 ps (spread 0.83 ps), early signs only, in 3751 s of CPU, so the 42 ps that `d_osc` held it from the flip are gone. The settling run at ff now starts at 1.25 ps (`settling_step_ps` of its presets).
+
+## 6. Settling starts tried
+
+The settling run's start was tried in four forms, each run by hand (schematic, stand-in ring and dividers, on a loaded machine). The first landing preset the finest gear at a code corrected by free runs, which left the proportional path holding the leftover error (-10.0 ps at tt, -17.8 ps at ss, -6.3 ps at ff over 60 cycles). The second estimated the converged code from a pump run that held vprop at vbp, the free runs and the DAC's mean step. The third measured the balance with two open-loop runs at a code three steps away and used the mean step. The fourth, which the bench now runs, measures it with three open-loop runs at the preset code and the next one. The runs of the second form are listed first.
+
+| Run | Start | Cycles | Offset over the last 16 cycles | Spread | BBPD signs | CPU |
+|---|---|---|---|---|---|---|
+| tt, finest gear | code 1324 + 113/1024 | 72 | -7.84 ps (flip point -2.22 ps) | 2.32 ps | early only | 1372 s |
+| ss, finest gear | code 1031 + 311/1024 | 72 | -22.89 ps (flip point -3.39 ps) | 1.64 ps | early only | 1350 s |
+| tt, gear 12 | code 1324 + 113/1024 | 110 | -3.04 ps, still moving | 4.44 ps | both | 2433 s |
+| ss, gear 12 | code 1031 + 311/1024 | 110 | -2.91 ps, still moving | 7.99 ps | both | 2318 s |
+
+The runs of the third and fourth forms are listed below, all in the finest gear over 100 cycles.
+
+| Run | Form | Start | Offset over the last 16 cycles | Spread | BBPD signs | Lock flag | CPU |
+|---|---|---|---|---|---|---|---|
+| tt1 | third | 1322 + 349/1024 | -1.72 ps (flip -2.22 ps) | 0.57 ps | early = 0 only | cycle 67 | 2012 s |
+| tt2 | fourth | 1322 + 566/1024 | -2.60 ps | 1.20 ps | both, locked | cycle 67 | 2433 s |
+| ss1 | third | 1027 + 259/1024 | -5.93 ps (flip -3.39 ps) | 1.56 ps | early = 1 only | not risen | 2003 s |
+| ss2 | fourth | 1027 + 164/1024 | -4.46 ps | 2.97 ps | both | not risen | 2530 s |
+| ff1 | third | 1195 + 432/1024 | -42.48 ps (flip -1.45 ps) | 5.72 ps | early = 1 only | not risen | 3533 s (1.25 ps step) |
+
+The fourth form reaches the BBPD's balance at tt. At ss it comes within 1.1 ps of the flip with both signs, but its offset steps by about 1.3 ps from cycle to cycle, over the ±1 ps criterion. At ff the stand-in ring (XSPICE's `d_osc`) gives single periods 4 to 8 ps short about once a reference cycle at the 1.25 ps step limit, which holds the loop about 40 ps early. A stand-in that integrates the ring's phase on a capacitor fixed that in a test deck but ran more than five times slower in the loop and stalled, so it was not kept then (`doc/notes/loop.md`, Section 5). The excess-phase stand-in that later replaced `d_osc` (Section 2.1) ran at the old cost once the decks with it used the sparse solver, and its settling runs settle within 0.6 ps (ss) and 1.3 ps (ff) of the flip without reaching it (loop note, Section 5, item 17).
