@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from nukmeasure import mismatch  # noqa: E402
 from nukmeasure.spicerun import ERRORS, spiceinit  # noqa: E402
 
 SUBCKT = "bbpd"
@@ -30,9 +31,6 @@ WINDOW_PS = 10.0
 STEPS = 8
 STOP_NS = 0.30
 MAX_GAP_PS = 0.1
-DEVICE = re.compile(r"^\s*N\S*\s", re.I)
-COMMENT = re.compile(r"\s[$;]|\s//")
-DELVT = re.compile(r"\s+delvtrand\s*=\s*\S+", re.I)
 OPERATING_POINT_FAILED = "operating point could not be simulated"
 OPTIONS = ".option klu method=trap itl1=500 rshunt=1e10"
 FALLBACKS = [("klu", OPTIONS), ("sparse", ".option method=trap itl1=500 rshunt=1e10"),
@@ -46,57 +44,12 @@ class OffsetError(Exception):
 
 # ---- mismatch rewrite --------------------------------------------------------
 
-def subckt_span(lines, name=SUBCKT):
-    """First and last line index of .subckt name ... .ends."""
-    starts = [i for i, line in enumerate(lines) if re.match(rf"(?i)^\s*\.subckt\s+{re.escape(name)}\s", line)]
-    if len(starts) != 1:
-        raise OffsetError(f"expected one .subckt {name}, found {len(starts)}")
-    for end in range(starts[0] + 1, len(lines)):
-        if re.match(r"(?i)^\s*\.ends\b", lines[end]):
-            return starts[0], end
-        if re.match(r"(?i)^\s*\.subckt\s", lines[end]):
-            break
-    raise OffsetError(f".subckt {name} has no .ends")
-
-
-def device_statements(lines, first, last):
-    """(start, end) line indices of every transistor statement in the span, continuations included."""
-    statements = []
-    index = first + 1
-    while index < last:
-        if DEVICE.match(lines[index]):
-            end = index
-            while end + 1 < last and lines[end + 1].lstrip().startswith("+"):
-                end += 1
-            statements.append((index, end))
-            index = end + 1
-        else:
-            index += 1
-    return statements
-
-
-def set_delvt(line, value):
-    """Put delvtrand=value on a netlist line, ahead of any inline comment."""
-    match = COMMENT.search(line)
-    body, comment = (line[:match.start()], line[match.start():]) if match else (line, "")
-    body = DELVT.sub("", body.rstrip())
-    return f"{body} delvtrand={value:.6g}{comment}"
-
-
 def apply_mismatch(text, seed, sigma, name=SUBCKT):
     """Netlist text with a fresh delvtrand on every transistor of .subckt name; returns (text, values)."""
-    lines = text.split("\n")
-    first, last = subckt_span(lines, name)
-    statements = device_statements(lines, first, last)
-    if not statements:
-        raise OffsetError(f".subckt {name} holds no transistor")
-    for start, end in statements:
-        for index in range(start, end + 1):
-            lines[index] = DELVT.sub("", lines[index])
-    values = np.random.default_rng(seed).normal(0.0, sigma, len(statements))
-    for (start, end), value in zip(statements, values):
-        lines[end] = set_delvt(lines[end], float(value))
-    return "\n".join(lines), values
+    try:
+        return mismatch.apply_mismatch(text, [name], seed, sigma)
+    except mismatch.MismatchError as error:
+        raise OffsetError(str(error)) from error
 
 
 # ---- flip from probes ----------------------------------------------------------

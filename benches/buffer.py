@@ -21,15 +21,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-from nukmeasure import spicerun  # noqa: E402
+from nukmeasure import mismatch, spicerun  # noqa: E402
 from nukmeasure.duty import DutyError, wrdata_duty  # noqa: E402
-from bbpd_offset import OffsetError, device_statements, set_delvt, subckt_span  # noqa: E402
 
 BLOCKS      = ["bias", "ring", "div2", "outbuf"]
 MISMATCHED  = ["ring", "outbuf"]
 KIT_CELL    = re.compile(r"\b(\w+_ASAP7_75t_R)\b")
-DELVT       = re.compile(r"\s+delvtrand\s*=\s*\S+", re.I)
 
 TARGET_HZ   = 4.0e9
 TOLERANCE   = 0.002     # of the target, for the nominal setting
@@ -82,6 +79,13 @@ def corner_setup(corner, folder):
 # Mismatch
 # ----------------------------------------------------------------------------
 
+def subckt_span(lines, name):
+    try:
+        return mismatch.subckt_span(lines, name)
+    except mismatch.MismatchError as error:
+        raise BufferError(str(error)) from error
+
+
 def subcircuit_text(lines, name):
     first, last = subckt_span(lines, name)
     return lines[first:last + 1]
@@ -115,33 +119,31 @@ def private_kit_cells(text, parent):
 
 
 def apply_mismatch(text, seed, sigma, subcircuits, devices=None):
-    """Text with delvtrand on every transistor of the named subcircuits, from one seeded generator.
+    """Text with delvtrand on every transistor instance of the named subcircuits, from one seeded generator.
 
-    With devices (a regular expression on the instance name), the same values are drawn
-    but only the matching transistors keep theirs, so a group's offsets equal its share
-    of the full seed. Returns (text, count of transistors given an offset).
+    Every m=N device is written out as N instances with an offset each. With devices
+    (a regular expression on the instance name), the same values are drawn but only
+    the matching transistors keep theirs, so a group's offsets equal its share of the
+    full seed. Returns (text, count of transistors given an offset).
     """
-    lines = text.split("\n")
-    statements = []
-    for name in subcircuits:
-        first, last = subckt_span(lines, name)
-        found = device_statements(lines, first, last)
-        if not found:
-            raise BufferError(f".subckt {name} holds no transistor")
-        statements += found
-    for start, end in statements:
-        for index in range(start, end + 1):
-            lines[index] = DELVT.sub("", lines[index])
-    values = np.random.default_rng(seed).normal(0.0, sigma, len(statements))
-    given = 0
-    for (start, end), value in zip(statements, values):
-        if devices and not re.fullmatch(devices, lines[start].split()[0], re.I):
-            continue
-        lines[end] = set_delvt(lines[end], float(value))
-        given += 1
-    if given == 0:
-        raise BufferError(f"no transistor matches {devices}")
-    return "\n".join(lines), given
+    try:
+        text, values = mismatch.apply_mismatch(text, subcircuits, seed, sigma, devices)
+    except mismatch.MismatchError as error:
+        raise BufferError(str(error)) from error
+    return text, len(values)
+
+
+def seed_start(ic_lines, copies):
+    """The nominal state's .ic lines, with each merged stack midpoint set on every stack's own copy."""
+    lines = []
+    for line in ic_lines:
+        match = re.fullmatch(r"\.ic v\((.*\.)?([^.()]+)\)=(\S+)", line)
+        if match and match.group(2).lower() in copies:
+            path = match.group(1) or ""
+            lines += [f".ic v({path}{copy})={match.group(3)}" for copy in copies[match.group(2).lower()]]
+        else:
+            lines.append(line)
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -390,6 +392,12 @@ def main(argv=None):
         # ---- seeds ---------------------------------------------------------------------------
         private, copies = private_kit_cells(netlist, "outbuf")
         mismatched = MISMATCHED + copies
+        # The nominal state holds each merged stack's midpoint once, and a seed's netlist has
+        # one a stack, so the probe starts every copy from the merged node's voltage.
+        try:
+            probe_lines = seed_start(ic_lines, mismatch.node_copies(private, mismatched))
+        except mismatch.MismatchError as error:
+            raise BufferError(str(error)) from error
         duties = []
         for index in range(args.first, args.first + args.seeds):
             name = f"buf_s{index:02d}"
@@ -403,7 +411,7 @@ def main(argv=None):
             # current for the target, and a secant step follows if that run misses it.
             # The seed's own runs start from the probe's last point, so the self-bias keeps
             # settling through the probe and needs only SEED_SETTLE more.
-            run(ring_deck(header, place / "cells.spice", nring, vbp, current, PROBE_SETTLE + PROBE, band, ic_lines,
+            run(ring_deck(header, place / "cells.spice", nring, vbp, current, PROBE_SETTLE + PROBE, band, probe_lines,
                           probe_state=True), place / "probe", args.minutes)
             # Only the ring's frequency is read from the probe.
             _, probe_period, _ = wrdata_duty(place / "probe" / "wave.txt", vdd / 2, PROBE_SETTLE, 1, column=2)
@@ -429,7 +437,7 @@ def main(argv=None):
                   f"current, {seed_hz / 1e9:.4f} GHz at {seed_current * 1e6:.2f} uA, osc duty {osc_duty:.2f} %, "
                   f"{child_cpu() - seed_cpu:.1f} s of CPU", flush=True)
             print(f"duty_pct = {seed_duty:.3f}", flush=True)
-    except (BufferError, DutyError, OffsetError) as error:
+    except (BufferError, DutyError) as error:
         sys.exit(f"buffer: {error}")
 
     spread = np.array(duties) - 50

@@ -27,7 +27,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from nukmeasure import dacsteps, spicerun  # noqa: E402
+from nukmeasure import dacsteps, mismatch, spicerun  # noqa: E402
 from nukmeasure.dacsteps import StepError, Weights, recentre_errors  # noqa: E402,F401
 
 SUBCKT        = "idac"
@@ -42,10 +42,7 @@ START         = (1020, 4)  # first point of seed_weights, see points()
 SUBSTEPS      = 40         # sweep steps a point
 RAMP_EDGE     = 0.05       # a level holds this share of the interval at either end
 SUPERPOSITION = 0.1        # LSB, largest miss of the weights at a measured point
-DEVICE        = re.compile(r"^\s*N\S*\s", re.I)
-COMMENT       = re.compile(r"\s[$;]|\s//")
 DELVT         = re.compile(r"\s+delvtrand\s*=\s*\S+", re.I)
-MULTIPLIER    = re.compile(r"\s+m\s*=\s*(\S+)", re.I)
 
 
 # ----------------------------------------------------------------------------
@@ -55,61 +52,16 @@ MULTIPLIER    = re.compile(r"\s+m\s*=\s*(\S+)", re.I)
 def subckt_lines(text, name=SUBCKT):
     """Lines of .subckt name through its .ends."""
     lines = text.split("\n")
-    starts = [i for i, line in enumerate(lines) if re.match(rf"(?i)^\s*\.subckt\s+{re.escape(name)}\s", line)]
-    if len(starts) != 1:
-        raise StepError(f"expected one .subckt {name}, found {len(starts)}")
-    for end in range(starts[0] + 1, len(lines)):
-        if re.match(r"(?i)^\s*\.ends\b", lines[end]):
-            return lines[starts[0]:end + 1]
-        if re.match(r"(?i)^\s*\.subckt\s", lines[end]):
-            break
-    raise StepError(f".subckt {name} has no .ends")
+    try:
+        first, last = mismatch.subckt_span(lines, name)
+    except mismatch.MismatchError as error:
+        raise StepError(str(error)) from error
+    return lines[first:last + 1]
 
 
 def without_subckt(text, name=SUBCKT):
     body = "\n".join(subckt_lines(text, name))
     return text.replace(body, "")
-
-
-def device_ends(lines):
-    """Index of the last line of every transistor statement, continuations included."""
-    ends = []
-    for index, line in enumerate(lines):
-        if DEVICE.match(line):
-            end = index
-            while end + 1 < len(lines) and lines[end + 1].lstrip().startswith("+"):
-                end += 1
-            ends.append(end)
-    return ends
-
-
-def multiplier(statement):
-    """Instances in one transistor statement, from its m= (1 if none)."""
-    match = MULTIPLIER.search(statement)
-    if match is None:
-        return 1
-    if not re.fullmatch(r"[1-9][0-9]*", match.group(1)):
-        raise StepError(f"m={match.group(1)} is not a whole number in {statement.split()[0]}")
-    return int(match.group(1))
-
-
-def split_statement(lines, end):
-    """(first line, body, comment) of the transistor statement ending at line end, continuations joined."""
-    start = end
-    while start > 0 and lines[start].lstrip().startswith("+"):
-        start -= 1
-    joined = " ".join([lines[start].rstrip()] + [line.lstrip()[1:].strip() for line in lines[start + 1:end + 1]])
-    match = COMMENT.search(joined)
-    return (start, joined[:match.start()], joined[match.start():]) if match else (start, joined, "")
-
-
-def expanded(lines, end):
-    """A statement with m=N as N statements of one instance each, names suffixed _1 to _N."""
-    start, body, comment = split_statement(lines, end)
-    count = multiplier(body)
-    name, rest = body.split(None, 1)
-    rest = MULTIPLIER.sub("", " " + rest).strip()
-    return start, [f"{name}_{index} {rest}" + (comment if index == 1 else "") for index in range(1, count + 1)]
 
 
 def mismatched_copy(lines, copy_name, seed_name, sigma=SIGMA):
@@ -121,23 +73,17 @@ def mismatched_copy(lines, copy_name, seed_name, sigma=SIGMA):
     """
     lines = [DELVT.sub("", line) for line in lines]
     lines[0] = re.sub(rf"(?i)^(\s*\.subckt\s+){SUBCKT}\b", rf"\g<1>{copy_name}", lines[0])
-    ends = device_ends(lines)
-    if not ends:
-        raise StepError(f".subckt {SUBCKT} holds no transistor")
-    instances = sum(multiplier(split_statement(lines, end)[1]) for end in ends)
-    if seed_name is None:
-        return "\n".join(lines), instances
-    for end in reversed(ends):
-        if MULTIPLIER.search(split_statement(lines, end)[1]):
-            start, copies = expanded(lines, end)
-            lines[start:end + 1] = copies
-    ends = device_ends(lines)
-    values = np.random.default_rng(dacsteps.seed_key(seed_name)).normal(0.0, sigma, len(ends))
-    for end, value in zip(ends, values):
-        match = COMMENT.search(lines[end])
-        body, comment = (lines[end][:match.start()], lines[end][match.start():]) if match else (lines[end], "")
-        lines[end] = f"{body.rstrip()} delvtrand={value:.6g}{comment}"
-    return "\n".join(lines), len(ends)
+    text = "\n".join(lines)
+    try:
+        if seed_name is None:
+            instances = mismatch.instance_count(text, copy_name)
+            if instances == 0:
+                raise StepError(f".subckt {SUBCKT} holds no transistor")
+            return text, instances
+        text, values = mismatch.apply_mismatch(text, [copy_name], dacsteps.seed_key(seed_name), sigma)
+    except mismatch.MismatchError as error:
+        raise StepError(str(error)) from error
+    return text, len(values)
 
 
 # ----------------------------------------------------------------------------

@@ -218,6 +218,14 @@ def test_device_group_without_a_match_fails():
         buffer.apply_mismatch(text, 4, 0.02, ["outbuf"] + copies, r"Ncore\d")
 
 
+def test_seed_start_sets_every_copy_of_a_merged_midpoint():
+    lines = [".ic v(xring.xdiode)=0.61", ".ic v(xring.idac)=0.4", ".ic v(osc)=0.1"]
+    copies = {"xdiode": ["xdiode_1", "xdiode_2"]}
+    assert buffer.seed_start(lines, copies) == [".ic v(xring.xdiode_1)=0.61", ".ic v(xring.xdiode_2)=0.61",
+                                                ".ic v(xring.idac)=0.4", ".ic v(osc)=0.1"]
+    assert buffer.seed_start(lines, {}) == lines
+
+
 # ---- enable in the ring decks --------------------------------------------------
 
 def test_fresh_run_starts_with_en_low_and_raises_it():

@@ -10,15 +10,15 @@ The bench runs in the following steps at each corner:
 
 1. The bias's operating point gives nring and vbp, and the bench stops if the bias has not started.
 2. The nominal ring (no mismatch) starts from zero with the supply ramped over 50 ps, vprop preset to vbp and en low until 0.1 ns, and runs 3 ns. The frequency of osc is measured from 1 ns on. Secant steps on the ideal current, starting from 0 and 40 µA, stop within 0.2 % of 4.0 GHz (at most seven runs).
-3. The nominal ring runs 6 ns from zero at that current, keeping only its last 5 ps, and the node voltages of its last point are written as `.ic` lines (1497 nodes at tt). By then outbuf's enable delay has passed (3.2 ns at ss) and the self-bias has settled. Every later run starts from that state.
+3. The nominal ring runs 6 ns from zero at that current, keeping only its last 5 ps, and the node voltages of its last point are written as `.ic` lines (1354 nodes at tt). By then outbuf's enable delay has passed (3.2 ns at ss) and the self-bias has settled. Every later run starts from that state.
 4. The nominal netlist runs from that state exactly as a seed's final run does (step 6), and gives `duty_nominal_pct`.
-5. Each seed `buf_s00` to `buf_s29` (generator seeds 0 to 29) gives every transistor of the ring and of outbuf, the transistors inside outbuf's kit cells included, its own delvtrand from `numpy.random.default_rng(seed)` with a sigma of 20 mV, in netlist order. Each kit cell instance of outbuf gets a private copy of its cell for this. div2 and the bias get no mismatch, and neither do the resistors and capacitors.
+5. Each seed `buf_s00` to `buf_s29` (generator seeds 0 to 29) gives every transistor of the ring and of outbuf, the transistors inside outbuf's kit cells included, its own delvtrand from `numpy.random.default_rng(seed)` with a sigma of 20 mV, in netlist order. Each kit cell instance of outbuf gets a private copy of its cell for this. div2 and the bias get no mismatch, and neither do the resistors and capacitors. A transistor written with `m=N` is first written out as its N instances by `nukmeasure/mismatch.py`, each taking its own value. Consecutive statements with the same `m=` that are joined by a node used nowhere else are a merged stack, and they are written out stack by stack, each stack with its own copy of that node. This gives back the ring's netlist of repeated stacks in its order, so a seed draws the same offsets on the merged ring as on the repeated one.
 6. A seed first runs 0.9 ns at the nominal current from the nominal state (the probe), and the period of osc after 0.2 ns gives its frequency. The probe writes its whole run, and its last point becomes the seed's own state. The nominal frequency curve, scaled by the probe's frequency, gives the current for 4.0 GHz, and the seed then runs 2.5 ns at that current from its own state. When that run misses 4.0 GHz by more than 2 %, a secant step sets the current again (at most three runs, each from the seed's state), as the loop would hold the seed's ring at the target.
 7. The duty is measured at clk_out at half the supply over every whole period after the first 1.2 ns, at least four and usually five, by `nukmeasure/duty.py`. The self-bias has then followed the seed's offsets for 2.1 ns, the probe included (Section 2.2).
 
 With `--devices PATTERN` the same offsets are drawn, but only the transistors whose instance names match the regular expression keep theirs, so a device group's share of a seed can be measured (ring note, Section 11). `--first` sets the first seed.
 
-The duty measurement interpolates the crossings linearly between samples, takes the high time over whole periods from one rising crossing to the next, and fails on fewer than the required periods, on crossings that do not alternate, on a period more than 10 % from the median (a lost or extra pulse), on a value that is not a number, on time that does not increase, and on a missing, empty or garbled file. Its tests (`tests/test_duty.py`) check a 40, 50 and 53 % clock to 0.01 %, the inverted clock (60 %), a clock at twice the period, the window's start, the ngspice sample of `tests/cases/wrdata_sample.txt` (40 % at 1 GHz), and every failure above. The same file tests the bench's private copies of kit cells (a copy for each instance, each transistor its own value, the same values for the same seed), its reading of the saved state (the last point, the enable source left out, and a partial point failing), its device groups (a group keeps exactly its values of the full seed, and a pattern that matches no transistor fails), the enable in its decks (low at the start of a run from zero and rising at 0.1 ns, high in a run from a state, the probe writing its whole run after its waveform), and the one-line failure of this bench and of the loop bench on an unknown corner or form (`nokit`).
+The duty measurement interpolates the crossings linearly between samples, takes the high time over whole periods from one rising crossing to the next, and fails on fewer than the required periods, on crossings that do not alternate, on a period more than 10 % from the median (a lost or extra pulse), on a value that is not a number, on time that does not increase, and on a missing, empty or garbled file. Its tests (`tests/test_duty.py`) check a 40, 50 and 53 % clock to 0.01 %, the inverted clock (60 %), a clock at twice the period, the window's start, the ngspice sample of `tests/cases/wrdata_sample.txt` (40 % at 1 GHz), and every failure above. The same file tests the bench's private copies of kit cells (a copy for each instance, each transistor its own value, the same values for the same seed), its reading of the saved state (the last point, the enable source left out, and a partial point failing), its device groups (a group keeps exactly its values of the full seed, and a pattern that matches no transistor fails), the enable in its decks (low at the start of a run from zero and rising at 0.1 ns, high in a run from a state, the probe writing its whole run after its waveform), and the one-line failure of this bench and of the loop bench on an unknown corner or form (`nokit`). The expansion has its own tests (`tests/test_mismatch.py`): every instance is kept (the count of instances equals the sum of `m=`), stacks come back in the order and with the midpoints of the repeated netlist, a merged and a repeated netlist draw the same offsets, each instance gets its own value, the same seed gives the same values, and a garbled or repeated `m=`, a missing subcircuit and a subcircuit without a transistor fail.
 
 ## 2. Results
 
@@ -146,6 +146,23 @@ The first attempt ran the first-cut ring (ratio mirrors of 8 instances) and the 
 The ring node carried most of the spread (3.0 to 4.2 % at osc), and outbuf added 0.7 to 0.8 % of its own. The same seeds missed at every corner (seeds 0, 3, 4, 17 and 25 by more than 3.5 %), because each seed draws the same offsets at each corner.
 
 The second attempt ran the ring's second cut (ratio mirrors of 16 instances) with the same outbuf, through `signoff sim signoff/nukcoreclock.toml buffer --corner tt` only. It gave a mean of 51.16 %, a standard deviation of 2.08 % and a worst seed of 55.42 % at tt, in 433 s of CPU, so the row still missed. Its per-seed values are not repeated here, and ss and ff were not run on it.
+
+### 2.5 Merged ring netlist
+
+The ring's netlist writes its identical stacks with `m=` (ring note, Section 1). The bench's nominal runs use it as written, and every seed writes the stacks back out (Section 1, step 5), which gives the same 464 transistors as the repeated ring in the same order, so each seed draws the offsets of Section 2.1. The nominal state holds one midpoint for a merged stack, and the seed's probe sets each stack's own midpoint to its voltage. The bench was run at tt as `signoff sim signoff/nukcoreclock.toml buffer --corner tt --out build/merge/sim2_buffer_tt` (schematic, 22 December 2026). Its figures are listed below against those of Section 2.1.
+
+| Figure | Repeated ring (Section 2.1) | Merged ring |
+|---|---|---|
+| duty_nominal_pct (%) | 50.888 | 50.888 |
+| duty_pct over the 30 seeds, lowest and highest (%) | 49.495, 52.046 | 49.495, 52.046 |
+| Largest change of one seed's duty_pct (%) | | 0.001 |
+| duty_mean_pct and duty_sigma_pct (%) | 50.810, 0.654 | 50.810, 0.654 |
+| Nodes in the nominal state | 1497 | 1354 |
+| CPU of the bias, search and state runs (s) | 62.7 | 29.2 |
+| CPU of one seed, lowest, highest and mean (s) | 11.3, 22.8, 13.7 | 11.5, 29.0, 14.3 |
+| cpu_s (s) | 474.4 | 458.6 |
+
+The merge shortens only the nominal runs, because each seed must run every instance with its own offset. The bench saves about 35 s a corner, and the seeds' CPU moves with the machine's load (4 to 6 on 8 cores during these runs). A first run of the same bench left the stacks' midpoints out of the probe's start, and ngspice ignored the merged nodes' `.ic` lines and solved the midpoints at the operating point. Its seeds read within 0.007 % of Section 2.1 (`--out build/merge/sim_buffer_tt`, 702 s of CPU at a load of 5 to 6).
 
 ## 3. Failures met
 

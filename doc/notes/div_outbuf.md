@@ -56,6 +56,8 @@ The device counts are listed below.
 
 The clear of outbuf's synchroniser added 26 transistors (40 and 50 in kit cells before): the two flip-flops became DFFASRHQNx1 (9 more each), and the clear adds two transistors, an INVx1 and a NAND2xp5. The self-biased input stage adds Cself and Rself, and its opening during the clear adds five transistors (an inverter, the transmission gate and the pull-down). The delay of the enable adds two transistors, Rarm, Carm and an INVx1. div2 and divcnt are unchanged in this round. No device in the three blocks is longer than 20 nm.
 
+outbuf's input stage keeps its 16 inverters as 32 separate statements, so its 49 transistors are 49 statements. Written as one PMOS statement with `m=16`, the 2-fin NMOS and one NMOS statement with `m=15`, the stage would save 29 device evaluations of about 1200 in a loop deck. With the ring's stacks also merged, that form failed the ring bench's operating point at ss and 0.665 V (Section 7, item 15), and a mismatch seed would have drawn the stage's offsets in another order than on the repeated stage.
+
 ## 4. Results
 
 ### 4.1 Testbenches
@@ -200,3 +202,4 @@ The outbuf rows come from the present outbuf and testbench, run on 22 December 2
 12. The ring testbench (`benches/ring.sp`) failed at tt with the self-biased stage of commit 539e2ea ("Transient op failed, timestep too small", trouble with node xbias.pdb), where the same testbench on the plain stage solved its operating point. That testbench held en high. At DC the self-bias held sl and n1 at the stage's threshold (0.342 V at tt with in low), which left the synchroniser's clock at mid-supply and its latches half transparent, and the stage drew 93 µA at tt (78 µA at ss, 130 µA at ff) while the ring was stopped. The self-bias is now opened and sl pulled to vss through Rself during the clear (Section 1.3), and every testbench holds en low at its operating point, as the logic does at reset. The ring testbench then solves its operating point at tt, ss and ff (Section 5), and the stopped buffer draws 0.55 to 1.35 µA of leakage.
 13. With the self-bias opened during the clear, sl starts from 0 V whenever en rises after a clear, and the synchroniser, clocked by n1, would open the gate two falling edges later, while the bias is still settling. The enable is held back by armed (Section 1.3). The first attempt used the clear's own 90 kΩ·rscale with 50 fF·cscale, and armed reached only 0.28 V in the 2.6 ns for which the previous testbench held en high at tt, so no pulse passed. 60 kΩ·rscale gave 2.9 ns from en to the first pulse at tt and 4.5 ns at ss, which left three pulses in the testbench's second window at ss. 40 kΩ·rscale gives 2.4 ns at tt, and the first pulse is then within 1.1 ps of the settled width. The testbench's schedule was lengthened to 19 ns for the delay.
 14. With 18 PMOS and 16 NMOS fins, the input stage as built here gave the buffer bench's lowest seed 47.08 % at ss (buf_s26), 0.08 % inside the limit, and 51.93 % at ff, because the nominal duty moves from 49.29 % at ss to 50.97 % at ff. Taking the self-bias from h instead of n1, so that it also sees the gate and the first driver, moved the outbuf testbench's duty by less than 0.1 % at every corner and was not kept. The stage went to 16 PMOS and 17 NMOS fins, which moves every corner up by about half a percent (Section 4.4).
+15. With the ring's stacks and outbuf's input inverters both written with `m=`, the ring bench's second transient at ss (0.665 V, -40 °C) found no operating point. gmin and source stepping failed, and the transient operating point stopped with a time step too small at nodes of the synchroniser flip-flop xsync2. The first transient's figures agreed with the repeated netlists to 5 digits. With either block merged alone the operating point solved (fmax_cold_ghz 4.47648 with the ring merged, 4.47646 with outbuf merged, hand runs of the signoff deck at ss, schematic, 22 December 2026). outbuf keeps its repeated inverters. The operating point at this crossing depends on the form of the netlist, so another change in the deck can break it again.

@@ -10,6 +10,8 @@ Both sides are referenced to nbias alone. A copy of nbias (10 µA, nmos_lvt nfin
 
 The proportional resistor 5 kΩ·rscale from vprop to vbp and the ripple capacitor 0.8 pF·cscale from vprop to vss are inside the pump.
 
+The pump's netlist holds no identical parallel devices, because each binary source and diode is already one stack whose fins are its units (384 fins for the 16 units of bit 4). Its 126 transistors are 126 statements, and none carries `m=`. Note that a mismatch bench would give such a device one delvtrand offset for all of its units, where separate units would average theirs. No bench draws mismatch on the pump.
+
 ## 2. Ports
 
 The ports of the two subcircuits are listed below in their order.

@@ -33,6 +33,8 @@ The devices before and after the second cut are counted below.
 
 The ring adds 176 transistors to every deck that holds it, which is about 15 % more BSIM-CMG instances in the loop's transistor run (about 1200 before).
 
+The netlist writes each group of identical stacks in parallel as one stack whose two transistors carry `m=`, with the stacks' midpoints merged into one node (xpstarve1 for the 16 PMOS starvers of stage 1, for example). The 339 instances are thus 53 statements, 28 of them with `m=`, and ngspice evaluates each statement once. While the devices are identical the merged midpoint carries no current between stacks, so the circuit is the same. A mismatch bench writes every merged stack back out as its instances, each stack with its own midpoint and each transistor with its own offset, in the order of the repeated netlist (buffer bench note, Section 1). The ring bench's figures and CPU time on both forms are in Section 6.
+
 ## 2. Integral DAC
 
 The DAC has its own note (idac note). Its second cut has an 11-bit binary coarse part and a fine segment of eight equal units of one LSB, mirrored from nring, and only the fine units move in lock. Into the ring its LSB is 0.39 MHz at tt, 0.26 MHz at ss and 0.52 MHz at ff (model bench, hand runs of 21 December 2026, schematic). The ring figures of Sections 4 and 7 that name the first cut's DAC were made before the DAC's second cut, which ran its units at about 1.6 times their weight on the stacked ring diode; the ring bench of CI runs on the second cut of both.
@@ -188,6 +190,20 @@ The first cut ramped the supply from 0 V and waited 38 ns for the bias to settle
 | second cut, an earlier hand run with the cold run over bands 15 to 7 (load about 4.7) | 293 s | 272 s | 308 s |
 
 The time-out is 35 minutes, three times the wall time that a machine twice as slow as these runs would take.
+
+The merged netlist (Section 1) was run against the repeated one on 22 December 2026 (schematic). The merged runs are `signoff sim signoff/nukcoreclock.toml ring --corner CORNER --out build/merge/sim2_ring_CORNER` at tt and ff. At ss, and for the repeated netlist at every corner, the deck and cells that signoff wrote were run by ngspice directly, with the repeated ring and outbuf put back for the latter. Their figures are listed below, repeated first and merged second.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fmin_ghz | 1.22958, 1.22963 | 0.911818, 0.911835 | 1.64191, 1.64202 |
+| fmax_ghz | 6.11312, 6.11314 | 4.30210, 4.30213 | 8.39504, 8.39511 |
+| overlap_pct | 64.6593, 64.6591 | 65.4875, 65.4824 | 63.8696, 63.8764 |
+| kp_ghz_per_v | 2.05794, 2.05794 | 1.54098, 1.54098 | 2.85519, 2.86628 |
+| fmax_cold_ghz | 5.98879, 5.98883 | 4.47646, 4.47648 | 8.06617, 8.06621 |
+| cold_margin_mhz | 293.413, 293.413 | 230.121, 230.093 | 500.315, 500.315 |
+| CPU time (s) | 540, 333 | 450, 307 | 563, 351 |
+
+Every frequency agrees within 1 part in 10^4 and the overlap within 0.007 percentage points, and every row is met in both forms. kp_ghz_per_v at ff differs by 0.4 %, because it rests on two periods a window (output buffer note, Section 5), and two merged runs that differed only in outbuf's form gave 2.86355 and 2.86628 there. The CPU times come from a machine shared with other runs (load 4 to 6 on 8 cores). Only the ss pair ran side by side, and it gives 0.68 of the repeated netlist's CPU. The tt and ff pairs ran minutes apart and give 0.62. An earlier pair at tt on a quieter machine gave 247 s against 402 s (design review, review of the second cut, K5).
 
 The windows are sized for the signoff corners. A slower case, such as the crossing at ff with rscale = cscale = 1.2, needs longer windows, which `ring_deck.py --slow 1.6` gives in a copy of the deck.
 
