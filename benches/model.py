@@ -343,9 +343,9 @@ def lock_point(table, target=TARGET_HZ):
 # Proportional gain, its pole, the divider delay and the drift
 # ----------------------------------------------------------------------------
 
-# outbuf's self-bias settles for about 3 ns after en rises and moves the ring's load,
+# outbuf's self-bias settles for 3 to 5 ns after en rises (slowest at ss) and moves the ring's load,
 # so the step run's fit starts after it.
-STEP_SETTLE = 3.0e-9
+STEP_SETTLE = 5.0e-9
 STEP_AT = STEP_SETTLE + 2.4e-9   # eight ring cycles after the start settles, as the fit needs
 STEP_RUN = 4.2e-9             # one reference cycle and more after the step
 STEP_VOLTS = 0.02
@@ -1452,12 +1452,14 @@ def carry_figures(results, runs):
             problems.append(f"carry run {run.name}: {error}")
             continue
         carry = int(run.name.split("_")[1]) if run.name.split("_")[1].isdigit() else None
-        rows[run.name] = {"carry": carry, "losses": losses + runs_in_lock, "gear_runs": runs_in_lock,
+        rows[run.name] = {"carry": carry, "losses": losses + runs_in_lock, "gear_runs": runs_in_lock, "late": False,
                           "gear_raises": figure_of(results[run.name], "gear_raises", run.name),
                           "excess_pct": excess, "crossed": crossed}
+        # A lock that comes late or never beside a carry is the DAC's doing, so it counts
+        # as a loss of the run and leaves the other runs' figures standing.
         if not 0 <= locked <= event:
-            problems.append(f"run {run.name} was not in lock when its ramp began at {event:g} us "
-                            f"(lock_time_us = {locked:g})")
+            rows[run.name]["losses"] += 1
+            rows[run.name]["late"] = True
         elif carry is not None and rows[run.name]["losses"] == 0 and not {(carry, 1), (carry, -1)} <= crossed:
             problems.append(f"run {run.name} did not cross code {carry} both ways in lock "
                             f"(crossed {sorted(crossed)})")
@@ -1548,7 +1550,8 @@ def print_dac(seed, move, count):
 def print_carries(figures, seed):
     for name, row in figures["carries"].items():
         where = f"carry {row['carry']}" if row["carry"] is not None else "165 K ramp"
-        print(f"note: {name} ({seed}, {where}): losses {row['losses']:g} ({row['gear_runs']} gear runs in LOCKED), "
+        late = ", not in lock when its ramp began (one loss)" if row["late"] else ""
+        print(f"note: {name} ({seed}, {where}): losses {row['losses']:g} ({row['gear_runs']} gear runs in LOCKED{late}), "
               f"gear raises {row['gear_raises']:g}, worst period {row['excess_pct']:+.4f} %")
     runs = len(figures["carries"])
     if "carry_lock_losses" in figures:

@@ -679,6 +679,17 @@ def test_carry_run_that_misses_its_carry_or_trace_fails(tmp_path):
     assert figures == {} and len(problems) == 1 and "cannot read" in problems[0]
 
 
+def test_carry_run_late_to_lock_counts_one_loss(tmp_path):
+    folder = tmp_path / "carry_1024"
+    folder.mkdir()
+    (folder / "trace.txt").write_text(trace_text([(ACQUIRE, 10, 0, 1017, 333.0)] * 2 + [(LOCKED, 16, 1, 1017, 333.0)] * 2))
+    run = model.ModelRun("carry_1024", {"m": 6, "temp_at_us": 2.0})
+    for locked in (6.7, -1.0):
+        result = (folder, {"lock_losses": 0.0, "lock_drops": 0.0, "lock_time_us": locked, "gear_raises": 0.0})
+        figures, problems = model.carry_figures({"carry_1024": result}, [run])
+        assert problems == [] and figures["carry_1024"]["losses"] == 1 and figures["carry_1024"]["late"]
+
+
 # ----------------------------------------------------------------------------
 # Unknown corner and configuration
 # ----------------------------------------------------------------------------
