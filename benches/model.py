@@ -29,7 +29,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import bbpd_offset  # noqa: E402
 import dac  # noqa: E402
 import loop  # noqa: E402
-from nukmeasure import edgephase, edges, modelparams, segment, spicerun, stepfit  # noqa: E402
+from nukmeasure import edgephase, edges, modelparams, modeltrace, segment, spicerun, stepfit  # noqa: E402
+from nukmeasure.modeltrace import TraceError  # noqa: E402
 from nukmeasure.segment import FINE_UNITS  # noqa: E402
 
 F_REF = 250e6
@@ -1252,37 +1253,8 @@ CARRY_RATE_LSB_PER_US = 0.2
 TRACE_COLUMNS = ("time_ns", "state", "gear", "lock", "coarse", "period_ps")
 
 
-class TraceError(Exception):
-    pass
-
-
 def read_trace(path, columns=TRACE_COLUMNS):
-    """{column: array} of a model trace; a missing file, column or field, or a garbled value fails."""
-    path = Path(path)
-    try:
-        lines = path.read_text().split("\n")
-    except (OSError, UnicodeDecodeError) as error:
-        raise TraceError(f"{path}: cannot read ({error})") from None
-    if not lines or not lines[0].startswith("#"):
-        raise TraceError(f"{path}: no header line")
-    names = lines[0].lstrip("#").split()
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise TraceError(f"{path}: no column {missing[0]}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if not rows:
-        raise TraceError(f"{path}: no reference cycle")
-    short = next((number for number, row in enumerate(rows, start=2) if len(row) != len(names)), None)
-    if short is not None:
-        raise TraceError(f"{path}:{short}: {len(rows[short - 2])} fields, {len(names)} expected")
-    picked = [names.index(name) for name in columns]
-    try:
-        table = np.array([[float(row[index]) for index in picked] for row in rows])
-    except ValueError as error:
-        raise TraceError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(table)):
-        raise TraceError(f"{path}: a value is not finite")
-    return {name: table[:, index] for index, name in enumerate(columns)}
+    return modeltrace.read_trace(path, columns)
 
 
 def gear_runs(trace, gear=LOSS_GEAR):

@@ -12,10 +12,14 @@ names the columns.
 """
 
 import argparse
-import math
 import sys
 import textwrap
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from nukmeasure import modeltrace  # noqa: E402
+from nukmeasure.modeltrace import TraceError  # noqa: E402
 
 COLUMNS = ("time_ns", "ring_mhz", "band", "code", "level", "state", "lock", "en")
 
@@ -24,39 +28,12 @@ STEPS = (("bias", (2,)), ("search", (3, 4)), ("trim", (5, 6)), ("approximation",
          ("lock", (9,)))
 
 
-class TraceError(Exception):
-    pass
-
-
 def read_trace(path):
-    """Return {column: [values]} for the columns that the plot needs."""
-    path = Path(path)
-    if not path.is_file():
-        raise TraceError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("#"):
-        raise TraceError(f"{path}: no header line")
-    names = lines[0].lstrip("#").split()
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise TraceError(f"{path}: no column {missing[0]}")
-    data = {name: [] for name in COLUMNS}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise TraceError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
-        for name in COLUMNS:
-            text = fields[names.index(name)]
-            try:
-                value = float(text)
-            except ValueError:
-                raise TraceError(f"{path}:{number}: {name} {text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise TraceError(f"{path}:{number}: {name} is not finite")
-            data[name].append(value)
+    """{column: values} of the columns that the plot needs, at least two cycles."""
+    data = modeltrace.read_trace(path, COLUMNS)
     if len(data["time_ns"]) < 2:
         raise TraceError(f"{path}: fewer than two cycles")
-    return data
+    return {name: list(values) for name, values in data.items()}
 
 
 def step_spans(time_us, states):
