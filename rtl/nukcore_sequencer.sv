@@ -604,9 +604,9 @@ module nukcore_sequencer #(
             case (state)
                 BIAS, ACQUIRE, RELOCK_DIVIDE: timer <= timer + 13'd1;
 
-                // outbuf retimes en on falling ring edges with flip-flops that
-                // have no reset, so the ring must run on for a few edges after
-                // en falls, or the next start passes their stale pulses.
+                // outbuf closes its gate on falling ring edges and clears its
+                // synchroniser only some nanoseconds after en falls, so the ring
+                // must run on for a few edges after en falls.
                 OFF: if (timer != 13'(STOP_CYCLES)) begin
                          timer <= timer + 13'd1;
                          if (timer == 13'(STOP_CYCLES - 1))

@@ -20,7 +20,7 @@ The input stage is 16 inverters in parallel, written as separate devices, so tha
 
 n1 clocks two synchronizer flip-flops on the falling edge of in, and the second one drives gaten, which is low while enabled. A NOR of n1 and gaten gives in AND enable, and two inverters of 28 and 96 to 106 fins drive the spine. Because gaten only changes just after in falls, and n1 holds the NOR output low until in rises, the gate is opened and closed only while in is low. The first pulse after the gate opens and the last pulse before out stops are therefore full width. The pull-up of the last stage is 106 fins against 96 for the pull-down, which levels the rise and fall delays of the chain over the corners.
 
-The synchroniser flip-flops (DFFASRHQNx1) are cleared while en is low, the first one by its set and the second by its reset, both from clrn. clrn falls only once en is low and the node held has fallen. held is charged within a gate delay by a PMOS while en is high, and after en falls it discharges through 90 kΩ·rscale into 50 fF·cscale, crossing the inverter's threshold 2.3 to 5.2 ns later (over the corners and crossings, Sections 4.3 and 5). By then the synchroniser has closed the gate on its own, two falling edges of in at most (0.5 ns at 4 GHz, 2.2 ns at the ring's lowest frequency of 0.91 GHz), so the clear never meets an edge of in and never cuts a pulse. At power-up held starts at 0 V, so the flops are cleared as the supply rises and no ring pulse reaches out while en is low. A clear from en gated by in being low was tried first and cut a pulse (Section 7).
+The synchroniser flip-flops (DFFASRHQNx1) are cleared while en is low, the first one by its set and the second by its reset, both from clrn. clrn falls only once en is low and the node held has fallen. held is charged within a gate delay by a PMOS while en is high, and after en falls it discharges through 90 kΩ·rscale into 50 fF·cscale, crossing the inverter's threshold 2.3 to 5.2 ns later (over the corners and crossings, Sections 4.3 and 6). By then the synchroniser has closed the gate on its own, two falling edges of in at most (0.5 ns at 4 GHz, 2.2 ns at the ring's lowest frequency of 0.91 GHz), so the clear never meets an edge of in and never cuts a pulse. At power-up held starts at 0 V, so the flops are cleared as the supply rises and no ring pulse reaches out while en is low. A clear from en gated by in being low was tried first and cut a pulse (Section 7).
 
 The clear also opens the self-bias. A transmission gate at the n1 end of Rself opens and an NMOS pulls that end to vss, so sl settles at 0 V through Rself and n1 sits high. A stopped ring with en low then leaves every node of outbuf at a rail and the stage draws no current (idle_ua, Section 4.3), and the operating point of any testbench that holds en low is defined. The gate is opened and closed only by the synchroniser, so the self-bias never changes while the gate is open.
 
@@ -95,7 +95,7 @@ At tt the ring cycles between fb rising edges run 10, 10, 10, 10 (M = 5), then 1
 
 #### 4.2.1 Top speed
 
-The top speed was run on the present testbench on 21 December 2026 (schematic), at ff as part of the whole testbench above and at tt, ss and two crossings of ff as its top-speed part alone. That part is the testbench's own text without the 4 GHz and 0.8 GHz runs, written to a run folder and run with `nukmeasure.spicerun` at the corner, because the whole testbench costs 12 to 15 CPU minutes a corner. The crossings take `--param vdd=0.665` or `--param rscale=1.2 --param cscale=1.2`, and (b) has the header's `.temp` set to 125 as in Section 5. The target of each corner is about 10 % above the ring's highest frequency there. At the crossing (b) the ring reaches 8.20 GHz (ring note, Section 8), and 9.3 GHz at ff is also 5 % above the 8.84 GHz of the ring with the first cut's DAC. The results are listed below. The fb duty is that of the second full fb period at M = 5.
+The top speed was run on the present testbench on 21 December 2026 (schematic), at ff as part of the whole testbench above and at tt, ss and two crossings of ff as its top-speed part alone. That part is the testbench's own text without the 4 GHz and 0.8 GHz runs, written to a run folder and run with `nukmeasure.spicerun` at the corner, because the whole testbench costs 12 to 15 CPU minutes a corner. The crossings take `--param vdd=0.665` or `--param rscale=1.2 --param cscale=1.2`, and (b) has the header's `.temp` set to 125 as in Section 6. The target of each corner is about 10 % above the ring's highest frequency there. At the crossing (b) the ring reaches 8.20 GHz (ring note, Section 8), and 9.3 GHz at ff is also 5 % above the 8.84 GHz of the ring with the first cut's DAC. The results are listed below. The fb duty is that of the second full fb period at M = 5.
 
 | Corner | Target | fb duty at 5.0, 7.0 and 9.3 GHz (%) | fmax_ok_ghz | CPU time | Result |
 |---|---|---|---|---|---|
@@ -169,7 +169,7 @@ Every row of the ring bench is still met. At tt the previous deck on the plain s
 
 A testbench must hold en low at its operating point, as the logic does at reset, and raise it afterwards. With en high at DC and the ring stopped the self-bias is closed and sets sl and n1 at the stage's threshold (Section 7, item 12). The ring, buffer and outbuf testbenches hold en low at their operating points. The ring temperature testbench (`benches/ring_temp.sp`) and the model bench's oscillator decks still tie en high there. On the present outbuf the ring temperature testbench's operating point fails at tt in that form (trouble with node xbias.pdb) and solves with en low at its operating point, in hand runs of copies of that testbench (schematic, 22 December 2026). The model bench was not run. The loop bench computes no operating point of outbuf. Its runs start from zero node voltages (uic), where en is 0 V, and the logic's start-up levels drive en high within the first 10 ps, so its outbuf starts with sl at 0 V and the gate closed, and clk_out should start 2 to 3 ns after the start at tt. The loop bench was not run on the present outbuf. The first pulse on clk_out follows en by 1.7 to 3.2 ns over the corners, where the model's outbuf passes it after two falling ring edges.
 
-## 5. Crossings
+## 6. Crossings
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow: ss at 0.665 V and -40 °C (a), ff at 0.665 V and 125 °C (b), ss with rscale = cscale = 0.8 (c, ss) and ff with rscale = cscale = 1.2 (c, ff), each at the corner's own supply and temperature unless named. The div testbench serves div2 and divcnt together. The runs were made by hand on 21 December 2026 (schematic) as `build/venv/bin/python -m nukmeasure.spicerun benches/BENCH.sp --corner CORNER --param vdd=0.665` (or `--param rscale=0.8 --param cscale=0.8`), with the header's `.temp` line set to the crossing's temperature, because the runner takes the temperature from the corner. The results are listed below. The outbuf testbench's targets are the first cut's (duty 50 ± 1.5 % from a 50 % input, no pulse shorter than 110 ps, idle below 70 mV).
 

@@ -127,7 +127,7 @@ A corner takes 78 to 80 s of CPU and about the same wall time on one thread. The
 
 ## 8. Carry errors: attempts
 
-The upper and middle segments run in weak inversion (gm/Id near 35 V⁻¹), where 20 mV on an instance moves it by about 60 %, and the kit gives every instance its own offset whatever its fins. More instances a unit cannot close the gap: with 0.2 V of source degeneration a unit still moves by about 9 % an instance, and the carry into bit 10 would need about 5000 instances for a few LSB. A re-centre's error is a frequency step that the loop passes to clk_out at once and then integrates away. The aim is every re-centre well within the 64 LSB of integrated step at which the integral path's gear reaches four LSB a cycle, where the logic flags a loss of lock, and within the 1 % that a clk_out period may deviate (about 100 LSB at tt and 77 LSB at ff), at the worst of the 30 seeds.
+The upper and middle segments run in weak inversion (gm/Id near 35 V⁻¹), where 20 mV on an instance moves it by about 60 %, and the kit gives every instance its own offset whatever its fins. More instances alone cannot close the gap, since the offset of a unit falls only with the square root of its instances. In hand runs of a single unit stack of two 20 nm gates (nfin = 1, 2 µA, drain at 0.33 V, 20 mV on one gate at a time, summed over the gates), the current moved by 22 % (σ) at tt, and by 4.7 % with 0.2 V across a source resistor (6.1 % with 0.15 V, 2.7 % for a stack of four gates with 0.2 V, whose output falls 3 to 7 % short at ss). A re-centre's error is a frequency step that the loop passes to clk_out at once and then integrates away. The aim is every re-centre well within the 64 LSB of integrated step at which the integral path's gear reaches four LSB a cycle, where the logic flags a loss of lock, and within the 1 % that a clk_out period may deviate (about 100 LSB at tt and 77 LSB at ff), at the worst of the 30 seeds.
 
 Attempt 1 replaced the binary part by an R-2R ladder of 2 MΩ and 1 MΩ (`{..*rscale}`) driven from a reference of 0.18 V, with a two-stage amplifier that copies the ladder's output onto a source resistor under an output device, so that every step is a resistor ratio and a transistor offset moves only the gain or the offset common to every code (commit 29c8de6, whose note gives the design). On the schematic its measured re-centres stayed within 5.0, 4.8 and 5.2 LSB at tt, ss and ff (ff over 28 seeds), against 460, 372 and 522 LSB. It is not in the netlist, for the reasons below.
 
@@ -141,7 +141,37 @@ Attempt 1 replaced the binary part by an R-2R ladder of 2 MΩ and 1 MΩ (`{..*rs
 | fine_step_error_worst_lsb | 1.46, 1.41 and 1.72 LSB, against 0.77, 0.64 and 1.09 |
 | settling after a carry at 1024 | within one code after about 10 ns, against 0.1 ns |
 
-Each of these needs work before the ladder can go into the loop, and the ring, model, loop presets and stand-in fits would then move with the new DAC (a preset code of 715 becomes 513 at tt). The row figures of the present netlist stand in the pending list until a second attempt is measured.
+Each of these needs work before the ladder can go into the loop, and the ring, model, loop presets and stand-in fits would then move with the new DAC (a preset code of 715 becomes 513 at tt).
+
+Attempt 2 put every unit, bit and segment diode of the second cut on its own source resistor of about 0.2 V at tt (`{100k*rscale}` for a 2 µA upper unit, scaled by the units of each bit and diode, 1.6 MΩ for a middle unit and 12 MΩ for a lower or fine unit), and made each fine unit one stack of two gates on 12 MΩ. The binary grouping stayed, with the stacks of two fins that stand for two units. It was run on 22 December 2026 in a copy of commit 57bce6b with the DAC bench and the model bench (schematic DAC, model loop) at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| recentre_error_worst_lsb (carry into bit 10) | 115.1 | 108.5 | 121.9 |
+| carry into bit 7, 8, 9, worst seed | 23.9, 42.6, 62.2 | 27.1, 46.2, 68.7 | 21.0, 39.9, 57.0 |
+| carry into bit 6, worst seed | 7.0 | 7.3 | 6.9 |
+| fine_step_error_worst_lsb | 0.287 | 0.256 | 0.330 |
+| full_scale_ua (second cut) | 26.48 (29.75) | 19.44 (22.25) | 35.41 (39.08) |
+| carry_lock_losses (model bench) | 2 | 2 | 4 |
+| carry_period_excess_pct (model bench) | 1.49 | 1.46 | 28.79 |
+
+The middle segment's carries fell from 35 to 61 LSB to about 7 LSB, and the upper ones by four times, but the carry into bit 10 still gave a clk_out period 1.5 % fast in the lock beside code 1024, and a 165 K ramp lost lock at every corner. The full scale fell 9 to 13 % because the segment diodes' gates rose by the resistor's drop and left the PMOS mirrors about 0.22 V at tt, where they gave 20 µA instead of 24 µA. The locks beside codes 512 and 1536 did not cross back within their 14 LSB of drift, so the model bench failed those two runs.
+
+Attempt 3 made the upper four bits a thermometer segment of 15 equal degenerated units inside idac, with the ports unchanged, so that a carry into the upper code switches one unit and the lower bits. The decode was tried in two forms. With each unit's switch the NMOS network of the comparison (at most four in series, 49 switches), every operating point at a fixed code converged by hand, but the DAC bench's sweep failed at the step from code 1020 to 1024 at every corner ("timestep too small"). At tt it failed with all eight networks that mix series and parallel switches in place, and converged with the seven plain ones and any one or two of the mixed ones. With a static decoder of minimum gates (108 transistors) and one switch a unit, the operating point at code 1020 failed (NaN at every node with rvt gates, a singular matrix at the switches' internal nodes with lvt gates). Neither form reached a figure, so this attempt has none, and the decode was not taken into the logic, where it would change the ports of idac, the logic, the co-simulation and every ring deck.
+
+Attempt 4 (commit ee1c482) kept the binary ports and attempt 2's resistors, and made every upper unit its own stack of two gates at nfin = 3 (bit 10 eight stacks, bit 9 four, bit 8 two, bit 7 one, one resistor a bit), with the upper diode at six stacks of nfin = 6, so that the 15 units draw their offsets independently and the upper gate sits about 40 mV lower. It was run the same way in a copy of commit 57bce6b.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| recentre_error_worst_lsb (carry into bit 10) | 74.9 | 72.0 | 81.4 |
+| carry into bit 7, 8, 9, worst seed | 32.7, 38.9, 54.5 | 30.8, 40.6, 51.1 | 35.2, 38.5, 58.7 |
+| fine_step_error_worst_lsb | 0.292 | 0.264 | 0.330 |
+| full_scale_ua (second cut) | 27.67 (29.75) | 20.68 (22.25) | 36.44 (39.08) |
+| transistors | 157 (191) | | |
+| carry_lock_losses (model bench) | 0 | 4 | no figure |
+| carry_period_excess_pct (model bench) | 1.04 | 0.49 | no figure |
+
+At tt no lock was lost and the worst period came 1.04 % fast beside code 1024, at ss the ramp down and the lock beside code 1024 each lost lock once, and the locks beside 512 and 1536 again did not cross back. At ff the model bench's ring characterisation at the high band failed its operating point ("timestep too small" at node xband3.n_m0_d) with this DAC, so ff has no figure. The carry into bit 7, one unit against the middle and lower segments, is 31 to 35 LSB in the worst seed, about twice a single unit's own offset, which puts the rest on the PMOS mirrors that set each segment's current (eight gates a segment at about 6 µA a fin). Attempt 4 is not in the netlist because it misses both rows at ss, has no figure at ff and moves the full scale by 7 %, which would move the loop presets and stand-in fits with it. The carry errors that remain come from the segment mirrors and from the binary grouping of the upper units, so the next step is a thermometer upper segment decoded in the logic, with segment mirrors on their own resistors, and the locks beside a carry drifting by the seed's carry error as well as the 14 LSB.
 
 ## 9. Not covered
 

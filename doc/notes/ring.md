@@ -280,4 +280,4 @@ The spread was split by device group with the bench's `--devices` option, which 
 
 The six core devices carry half of the variance, because delvtrand is drawn once an instance whatever its fin count. The starvers and the ratio mirrors carry most of the rest although each has 16 instances of two gates. They run near weak inversion, so the 3.5 mV that remains of 20 mV over 32 gates still moves their current by several percent. The summing diode moves both starvers together and does not move the duty, as designed.
 
-Splitting each core device into 16 instances with the same total fins would add 90 transistors and leave an rms near 0.5 % from the cores, but the starvers and mirrors would still give about 1.8 % (an estimate from the table, not simulated), and halving their spread would take four times their 256 instances. The duty was therefore corrected in outbuf instead, by an input stage that slices the ring node near its own mean, and that stage met the row at tt, ss and ff (buffer bench note, Section 2.1). It loaded osc through 10 fF·cscale in series with its gates, which raised the ring's frequency at a given current by about 0.2 % at tt (3.4146 to 3.4224 GHz at no DAC current and 4.4792 to 4.4886 GHz at 40 µA in band 8, the buffer bench's nominal runs), and the ideal current for 4.0 GHz fell from 22.00 to 21.67 µA. The stage is held back because the ring testbench's operating point failed with it (output buffer note, Section 7, item 11). The ring's netlist is unchanged.
+Splitting each core device into 16 instances with the same total fins would add 90 transistors and leave an rms near 0.5 % from the cores, but the starvers and mirrors would still give about 1.8 % (an estimate from the table, not simulated), and halving their spread would take four times their 256 instances. The duty was therefore corrected in outbuf instead, by an input stage that slices the ring node near its own mean, and that stage met the row at tt, ss and ff (buffer bench note, Section 2.1). It loaded osc through 10 fF·cscale in series with its gates, which raised the ring's frequency at a given current by about 0.2 % at tt (3.4146 to 3.4224 GHz at no DAC current and 4.4792 to 4.4886 GHz at 40 µA in band 8, the buffer bench's nominal runs), and the ideal current for 4.0 GHz fell from 22.00 to 21.67 µA. The stage is held back because the ring testbench's operating point failed with it (output buffer note, Section 7, item 12). The ring's netlist is unchanged.
