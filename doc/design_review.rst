@@ -628,9 +628,12 @@ covered yet.
        4 (four LSB a cycle) in LOCKED is a loss of lock. The DAC bench prints
        the re-centre error at every carry.
      - Rows ``carry_lock_losses`` and ``carry_period_excess`` (model bench),
-       missed at every corner on the second cut's DAC and pending. The first
-       attempt at the DAC (an R-2R ladder, re-centres within 5.2 LSB over the
-       seeds) is recorded in the DAC note and is not in the netlist.
+       missed at every corner on the second cut's DAC (60, 33 and 816 losses
+       in the CI run of commit 83af4fd) and pending. Four attempts at the DAC
+       are recorded in the DAC note and none is in the netlist: an R-2R
+       ladder, units on source resistors, a thermometer upper segment that
+       did not converge, and units on resistors with independent upper
+       stacks (no loss at tt, 4 at ss, no figure at ff).
    * - K3
      - The settling run cannot reach the flip at ss and ff in its cycles.
      - high
@@ -652,8 +655,11 @@ covered yet.
      - The netlists repeat identical parallel devices one by one.
      - medium (CI)
      - ``m=`` on identical parallel devices, expanded by the mismatch benches.
-     - Not covered yet. The DAC bench already expands ``m=`` devices into
-       their instances.
+     - The ring's 339 transistors are 53 statements with ``m=`` (ring bench
+       at 0.62 to 0.68 of its CPU, figures within 5 digits); the buffer, DAC
+       and detector benches expand them into their instances. outbuf stays
+       repeated, because the ring bench's operating point at ss failed with
+       both merged.
    * - K6
      - ACQUIRE had no frequency check: with the ring table ×1.45 at N = 8 the
        start ended in FAILED after 37.65 µs.

@@ -19,6 +19,8 @@ The CI run of commit f6491cf took 1616 s (27 minutes) of wall time on this 8-cor
 
 A rerun on commit a0ad2bc, which changed only documents, plots and time-outs, gave the same figures in 1821 s (30 minutes) and 12600 s (210 minutes). Its model and buffer benches took 720 to 798 s and 396 to 458 s of CPU a corner, 12 to 28 % more than above, and its loop bench 3532 s of runs at tt, so CPU varies by more than 10 % from run to run on this machine, and the 200-minute budget is not held with margin. A third run, on commit 9689161 (the buffer bench's time-out raised), gave the same figures in 1886 s (31 minutes) and 12994 s (217 minutes). The last run, on commit 601d03f (the loop and stand-in decks sharing their transient and option lines, and a pending row), made from a fresh clone beside a copy of shared/ with an empty HOME, gave the same figures and `SIGNOFF OPEN` in 1708 s (28 minutes) and 11789 s (196 minutes), within 45 minutes and 200 CPU minutes. The time-outs are at least three times the walls of these runs. The model and buffer benches run longer at their low priority while the loop bench runs (up to 1320 s and 864 s in the rerun), so their time-outs were raised to 75 and 50 minutes, and the loop bench's stays at 180 minutes. The later benches (noise, flow) and the four faults are still to be paid for within the 200 minutes. The record of earlier, slower days follows.
 
+The CI run of commit 83af4fd, after the changes of the duty, carry and divide-write work, took 1468 s (24 minutes) and 9344 s (156 minutes), with the same last line, `SIGNOFF OPEN`. Its benches are listed in the README.
+
 ## 3. Earlier runs
 
 The machine's speed varied by more than two times over the day. Earlier the same day the CI run of commit c4c2e4f took 3870 s of wall time and 22236 s (371 minutes) of CPU, over both limits, with the ring bench taking 1088 s at tt on the same deck as above and the model bench 781 to 1018 s of CPU a corner (15 minutes is the model bench's aim; ff passed it). The simulations of that run were the same as in the run before it (commit 69ab1ee, 2944 s and 17488 s), so the machine, not the design, had slowed. To keep CI within its limits on such a day, the settling runs that the stand-in ring cannot settle were cut to 48 cycles at ss and 20 at ff, the transistor run got its own preset code so that it needs one free run, the two-run form no longer makes the pump run whose figures only the whole form uses, and the detector's bisection runs over ±10 ps in runs of 0.30 ns (the same flips to 1 fs on 24 seeds at three corners). The next run (commit 12395a5) took 3151 s and 17471 s (291 minutes) with the model bench failing at ss, which the next commit mended. The same decks ran 1.7 (loop) to 2.3 times (ring) slower in the slow run than in the run of commit b7f74c3, so on the slowest machine of the day the present CI would take about 290 to 390 minutes of CPU and 55 to 73 minutes of wall time, over the limits. The limits held in the run above, in the run of commit b7f74c3 and in the run of commit 69ab1ee (291 minutes, before the cuts), and the next bench must be paid for before it is added. The ring bench's time-out was raised from 45 to 60 minutes after these runs, because its 17 to 19 minutes a corner in the slow run need up to 57.

@@ -69,7 +69,7 @@ The settling runs below were made by hand with `benches/loop.py --settling-only 
 
 Run tt2 is locked by the criterion. The BBPD gave both signs from cycle 65 on, and the lock flag rose on cycle 67. Run tt1 settled 0.5 ps late of the flip, which the DAC's step at the code (0.370 MHz, against the mean 0.340 MHz) accounts for, and so gave early = 0 in every cycle after cycle 52. At ss the loop comes within 1 ps of the flip and gives both signs, but its offset steps by about 1.3 ps from cycle to cycle, so its spread stays over the ±1 ps criterion (Section 5, item 14). At ff the loop held about 42 ps early of the flip (Section 5, item 14).
 
-The earlier form of the bench, with the code estimated from a pump run that held vprop at vbp, settled at -7.8 ps at tt (flip -2.2 ps) and -22.9 ps at ss (flip -3.4 ps) with early = 1 in every cycle, in the finest gear over 72 cycles, and hunted about the flip with a period of about 60 cycles when started in gear 12 (README, Section 2.5).
+The earlier form of the bench, with the code estimated from a pump run that held vprop at vbp, settled at -7.8 ps at tt (flip -2.2 ps) and -22.9 ps at ss (flip -3.4 ps) with early = 1 in every cycle, in the finest gear over 72 cycles, and hunted about the flip with a period of about 60 cycles when started in gear 12 (Section 6).
 
 The model comparison of the earlier ten-cycle transistor runs with a 50 ps step is described in the model's notes, Section 6.
 
@@ -164,4 +164,4 @@ The runs of the third and fourth forms are listed below, all in the finest gear 
 | ss2 | fourth | 1027 + 164/1024 | -4.46 ps | 2.97 ps | both | not risen | 2530 s |
 | ff1 | third | 1195 + 432/1024 | -42.48 ps (flip -1.45 ps) | 5.72 ps | early = 1 only | not risen | 3533 s (1.25 ps step) |
 
-The fourth form reaches the BBPD's balance at tt. At ss it comes within 1.1 ps of the flip with both signs, but its offset steps by about 1.3 ps from cycle to cycle, over the ±1 ps criterion. At ff the stand-in ring (XSPICE's `d_osc`) gives single periods 4 to 8 ps short about once a reference cycle at the 1.25 ps step limit, which holds the loop about 40 ps early. A stand-in that integrates the ring's phase on a capacitor fixed that in a test deck but ran more than five times slower in the loop and stalled, so it was not kept then (`doc/notes/loop.md`, Section 5). The excess-phase stand-in that later replaced `d_osc` (Section 2.1) ran at the old cost once the decks with it used the sparse solver, and its settling runs settle within 0.6 ps (ss) and 1.3 ps (ff) of the flip without reaching it (loop note, Section 5, item 17).
+The fourth form reaches the BBPD's balance at tt. At ss it comes within 1.1 ps of the flip with both signs, but its offset steps by about 1.3 ps from cycle to cycle, over the ±1 ps criterion. At ff the stand-in ring (XSPICE's `d_osc`) gives single periods 4 to 8 ps short about once a reference cycle at the 1.25 ps step limit, which holds the loop about 40 ps early. A stand-in that integrates the ring's phase on a capacitor fixed that in a test deck but ran more than five times slower in the loop and stalled, so it was not kept then (Section 5). The excess-phase stand-in that later replaced `d_osc` (README, Section 2.1) ran at the old cost once the decks with it used the sparse solver, and its settling runs settle within 0.6 ps (ss) and 1.3 ps (ff) of the flip without reaching it (loop note, Section 5, item 17).
