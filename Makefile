@@ -5,7 +5,7 @@ CORNER ?= tt
 VENV   := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all kit venv test test-python loop loop-whole ring ring-temp bench model-bench logic plots clean
+.PHONY: all kit venv test test-python loop loop-two-run ring ring-temp bench model-bench logic plots clean
 
 all: kit venv
 
@@ -39,10 +39,10 @@ test-python: venv kit
 # Benches outside signoff
 # ----------------------------------------------------------------------------
 loop: venv kit
-	$(PYTHON) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --form whole --cycles 100 --minutes 600 --dir build/loop/$(CORNER)
 
-loop-whole: venv kit
-	$(PYTHON) benches/loop.py --corner $(CORNER) --form whole --cycles 100 --minutes 600 --dir build/loop-whole/$(CORNER)
+loop-two-run: venv kit
+	$(PYTHON) benches/loop.py --corner $(CORNER) --dir build/loop-two-run/$(CORNER)
 
 ring: venv kit
 	$(PYTHON) -m nukmeasure.spicerun benches/ring.sp --corner $(CORNER) --dir build/ring/$(CORNER)

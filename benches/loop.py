@@ -5,8 +5,8 @@
 """Run the closed loop at 4.0 GHz (N = 16) from its converged state with a phase error.
 
 Under signoff the corner comes from $SIGNOFF_HEADER, the blocks from $SIGNOFF_NETLIST
-and the run folder is $SIGNOFF_DIR. By hand (make loop CORNER=tt) the same deck is
-built from circuits/ and the locked corners.
+and the run folder is $SIGNOFF_DIR. By hand (make loop-two-run CORNER=tt, or make loop
+for the whole form) the same deck is built from circuits/ and the locked corners.
 
 The default form is the two-run form: a settling run with fitted behavioural ring,
 output buffer and dividers, and ten reference cycles on transistors alone. The whole
@@ -117,11 +117,11 @@ def header_parameter(header, name):
 # Logic
 # ----------------------------------------------------------------------------
 
-def build_logic(folder, band, code, fraction, icp):
+def build_logic(folder, band, code, fraction, icp, gear=PRESET_GEAR):
     folder.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(["make", "-s", "-f", str(ROOT / "rtl/rtl.mk"), "cosim", f"COSIM_DIR={folder}",
                            f"COSIM_BAND={band}", f"COSIM_CODE={code}", f"COSIM_FRACTION={fraction}",
-                           f"COSIM_ICP={icp}", f"COSIM_M={M_VALUE - 1}", f"COSIM_GEAR={PRESET_GEAR}", "COSIM_EN=1"],
+                           f"COSIM_ICP={icp}", f"COSIM_M={M_VALUE - 1}", f"COSIM_GEAR={gear}", "COSIM_EN=1"],
                           cwd=ROOT, capture_output=True, text=True)
     library = folder / "nukcore_cosim.so"
     if done.returncode != 0 or not library.is_file():
@@ -573,7 +573,8 @@ def converged_code(level):
 # One closed-loop run
 # ----------------------------------------------------------------------------
 
-def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, minutes, lock_point, pump_shift=None):
+def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, minutes, lock_point, pump_shift=None,
+                gear_override=None):
     """Operating point, free runs and the converged code, then the loop from the phase error.
 
     pump_shift is a Future of the ring's move in Hz when the pump comes on at the flip
@@ -598,7 +599,8 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     # stand-in ring the open-loop runs at the preset code go alongside.
     initial = operating_point(folder / "op", setup)
     with ThreadPoolExecutor(max_workers=1) as beside:
-        balancing = beside.submit(balance, folder, setup, initial, band, code, icp, REF_PATH_GUESS,
+        ref_path_guess = table.get("ref_path_ps", REF_PATH_GUESS * 1e12) * 1e-12
+        balancing = beside.submit(balance, folder, setup, initial, band, code, icp, ref_path_guess,
                                   lock_point[2]) if behavioural else None
         frequency, fb, ref_path = free_run(folder / "free0", setup, initial, band, code, icp)
         slope = lsb
@@ -673,7 +675,10 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
     stop = start + cycles * T_REF + 1e-9
 
     main_folder = folder / "main"
-    library = build_logic(main_folder, band, start_code, fraction, icp)
+    # The settling run starts where acquisition leaves the loop, a few gears coarser at
+    # the corners whose balance the finest gear cannot reach within the run.
+    gear = (gear_override or table.get("settling_gear", PRESET_GEAR)) if behavioural else PRESET_GEAR
+    library = build_logic(main_folder, band, start_code, fraction, icp, gear)
     saved = ["v(refb)", "v(fb)", "v(clk_out)", "i(vdd)", "v(xcore.vprop)", "v(xcore.osc)", "v(lock)", "v(cp_en)",
              "v(early)", "v(pfd_early)"] + [f"v(code{index})" for index in range(11)] + \
             [f"v(fine{index})" for index in range(FINE_UNITS)]
@@ -683,7 +688,7 @@ def closed_loop(folder, base_setup, corner, behavioural, cycles, phase_error, mi
                 step=step)
     wave = simulate(main_folder, text, minutes)
     cpu = sum(float(path.read_text()) for path in folder.rglob("cpu_s.txt"))
-    figures = {"preset_band": band, "preset_code": start_code, "preset_fraction": fraction,
+    figures = {"preset_band": band, "preset_code": start_code, "preset_fraction": fraction, "preset_gear": gear,
                "free_error_mhz": (frequency - F_TARGET) / 1e6, "dac_step_mhz": slope / 1e6,
                "ref_path_ps": ref_path * 1e12,
                "step_ps": float((main_folder / "step.txt").read_text()) * 1e12} | estimated | balanced
@@ -700,19 +705,21 @@ def print_figures(figures, names, suffix=""):
 
 BALANCE_FIGURES = ["balance_error_mhz", "pump_gain_mhz_per_ps", "balance_dac_step_mhz", "balance_skew_low_ps",
                    "balance_skew_high_ps", "balance_signs"]
-PRESET_FIGURES = ["preset_band", "preset_code", "preset_fraction", "free_error_mhz", "dac_step_mhz",
+PRESET_FIGURES = ["preset_band", "preset_code", "preset_fraction", "preset_gear", "free_error_mhz", "dac_step_mhz",
                   "ref_path_ps", "step_ps"]
 # only the whole form estimates the converged code from the pump run
 ESTIMATE_FIGURES = ["vprop_shift_mv", "charge_shift_lsb"]
 
 
 def print_settling(settling, suffix, run):
-    print_figures(settling, ["locked", "settled", "both_signs", "offset_ps", "offset_spread_ps", "slips",
-                             "early_share", "lock_flag"], suffix)
+    print_figures(settling, ["locked", "settled", "both_signs", "offset_ps", "offset_spread_ps", "offset_drift_ps",
+                             "slips", "early_share", "lock_flag", "lock_flag_held"], suffix)
     if settling["lock_flag_cycle"] is None:
         print(f"note: the logic's lock flag has not risen in the {run}")
     else:
         print(f"lock_flag_cycle{suffix} = {settling['lock_flag_cycle']}")
+    if not settling["locked"]:
+        print(f"note: the {run} is not locked ({rows.unlocked_reason(settling)})")
 
 
 # ----------------------------------------------------------------------------
@@ -733,7 +740,9 @@ def whole(folder, setup, corner, args, lock_point):
     print("loop_form = 1")
     print_figures(figures, PRESET_FIGURES + ESTIMATE_FIGURES)
     print_settling(settling, "", "whole run")
-    print_figures(outputs, ["ref_spur_dbc", "harmonic_spur_dbc", "divide_ratio", "power_mw", "out_duty_pct"])
+    print_figures(outputs, ["ref_spur_dbc"])
+    print("note: ref_spur_dbc comes from the whole run, every block on transistors")
+    print_figures(outputs, ["harmonic_spur_dbc", "divide_ratio", "power_mw", "out_duty_pct"])
     print(f"phase_error_start_ps = {PHASE_ERROR * 1e12:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     return settling
@@ -746,7 +755,7 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     # run 1: settling, with the ring, its output buffer and the dividers as fitted stand-ins
     pump_shift = Future()
     settling_run = pool.submit(closed_loop, folder / "settling", setup, corner, STAND_INS, args.cycles,
-                               PHASE_ERROR, args.minutes, lock_point, pump_shift)
+                               PHASE_ERROR, args.minutes, lock_point, pump_shift, args.gear)
     settling_run.add_done_callback(lambda run: pump_shift.done() or pump_shift.set_exception(
         RuntimeError("the settling run ended before its balance runs")))
 
@@ -788,6 +797,7 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     # figures of the rows, each from the run that can give it
     print(f"locked = {rows.loop_locked(settling, transistors)}")
     print(f"ref_spur_dbc = {transistors['ref_spur_dbc']:.2f}")
+    print(f"note: ref_spur_dbc comes from the {TRANSISTOR_CYCLES}-cycle transistor run")
     print(f"power_mw = {transistors['power_mw']:.4f}")
 
     # decay of the same step in the model and on transistors
@@ -796,10 +806,21 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     found, model_codes, model_step = model_offsets(folder / "model", parameters.result(), state)
     print("note: model offsets from clk_out (ps) " + " ".join(f"{value:.3f}" for value in found))
     print("note: model DAC codes " + " ".join(str(code) for code in model_codes))
+    # The transistor run starts PHASE_ERROR from the balanced lock, which sits at the
+    # detector's flip skew. The model steps from its own rest, read over the cycles before.
     try:
-        fits = {"transistors": rows.decay_fit(transistors["offsets_ps"] * 1e-12, codes, dac_step, T_REF, 2 * M_VALUE),
-                "model": rows.decay_fit(found * 1e-12, model_codes, model_step, T_REF, 2 * M_VALUE)}
+        model_edges = folder / "model" / "edges.txt"
+        rests = {"transistors": lock_point[2],
+                 "model": rows.rest_before_step(rows.read_edge_file(f"{model_edges}.ref"),
+                                                rows.read_edge_file(model_edges), MODEL_STEP_AT, found * 1e-12)}
+        runs = {"transistors": (transistors["offsets_ps"] * 1e-12, codes, dac_step),
+                "model": (found * 1e-12, model_codes, model_step)}
+        fits = {run: rows.decay_fit(offsets, run_codes, step, T_REF, 2 * M_VALUE)
+                for run, (offsets, run_codes, step) in runs.items()}
+        fixed = {run: rows.decay_fit(offsets, run_codes, step, T_REF, 2 * M_VALUE, rest=rests[run])
+                 for run, (offsets, run_codes, step) in runs.items()}
         error = rows.model_error_pct(fits["transistors"], fits["model"])
+        fixed_error = rows.model_error_pct(fixed["transistors"], fixed["model"])
     except edges.MeasureError as problem:
         sys.exit(f"loop: model agreement: {problem}")
     for run, step in (("transistors", dac_step), ("model", model_step)):
@@ -809,9 +830,15 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
         print(f"decay_rate_{run} = {fit['rate']:.4f}")
         print(f"decay_rest_{run}_ps = {fit['rest'] * 1e12:.3f}")
         print(f"decay_residual_{run}_ps = {fit['residual'] * 1e12:.4f}")
+        print(f"decay_rate_fixed_rest_{run} = {fixed[run]['rate']:.4f}")
+        print(f"decay_fixed_rest_{run}_ps = {rests[run] * 1e12:.3f}")
+        print(f"decay_residual_fixed_rest_{run}_ps = {fixed[run]['residual'] * 1e12:.4f}")
+    print(f"note: fixed rests: the transistor run at the detector's flip skew, the model at its mean offset over "
+          f"the {rows.REST_CYCLES} cycles before its step")
     print(f"correction_transistors_ps = {rows.phase_correction(transistors['offsets_ps']):.3f}")
     print(f"correction_model_ps = {rows.phase_correction(found):.3f}")
     print(f"model_error_pct = {error:.2f}")
+    print(f"model_error_fixed_rest_pct = {fixed_error:.2f}")
     print(f"cpu_s = {cpu_settling + cpu_transistors:.1f}")
     return settling
 
@@ -926,6 +953,8 @@ def main():
     parser.add_argument("--form", default="two-run",
                         help="two-run: behavioural settling run and a short transistor run; whole: all transistors")
     parser.add_argument("--cycles", type=int, help="reference cycles of the settling run (default: the corner's preset)")
+    parser.add_argument("--gear", type=int, choices=range(1, 17), metavar="1..16",
+                        help="start gear of the settling run (default: the corner's preset)")
     parser.add_argument("--seeds", type=int, help="named mismatch seeds of the detector (default: the corner's preset)")
     parser.add_argument("--minutes", type=float, default=85)
     parser.add_argument("--workers", type=int, default=4, help="runs at once")
@@ -991,6 +1020,10 @@ def main():
                 print(f"note: {note}")
             for value in errors or []:
                 print(f"static_phase_error_ps = {value:.3f}")
+            if errors:
+                source = ("whole run, every block on transistors" if args.form == "whole" else
+                          "settling run, with behavioural ring, output buffer and dividers")
+                print(f"note: static_phase_error_ps comes from the {source}, with the detector's offset at each seed")
     print(f"wall_s = {time.time() - began:.1f}")
 
 

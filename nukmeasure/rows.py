@@ -17,12 +17,14 @@ from nukmeasure.edges import MeasureError
 
 SETTLE_CYCLES        = 16
 SETTLE_TOLERANCE     = 1e-12
+DRIFT_TOLERANCE      = 0.25e-12 # between the means of the window's two halves
 SIGN_SAMPLE          = 0.75     # share of the reference period after an edge at which early is read
 DECAY_FIRST          = 1
 DECAY_LAST           = 9
 DECAY_LOWEST         = 0.005
 DECAY_HIGHEST        = 0.995
 DECAY_RESIDUAL_SHARE = 0.02
+REST_CYCLES          = 8        # cycles before the model's step that give its rest
 
 
 # ----------------------------------------------------------------------------
@@ -56,12 +58,16 @@ def early_signs(ref_times, time, early, vdd, period):
     return sample_levels(time, early, np.asarray(ref_times) + SIGN_SAMPLE * period, vdd)
 
 
-def settled_lock(offsets, counts, signs, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
-    """Lock of the settling run from its last cycles.
+def settled_lock(offsets, counts, signs, flag_held, cycles=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE,
+                 drift_tolerance=DRIFT_TOLERANCE):
+    """Lock of the settling run from its last cycles and the logic's lock flag.
 
     offsets, counts and signs hold one entry a reference edge. The run is locked
     when every edge holds one fb edge, every offset of the last cycles lies within
-    tolerance of their mean, and the BBPD gave both signs within them.
+    tolerance of their mean, the means of their first and second halves lie within
+    drift_tolerance of each other, the BBPD gave both signs within them, and the
+    logic's lock flag rose and stayed high to the end of the run (flag_held 1).
+    "settled" reads the spread alone.
     """
     offsets = np.asarray(offsets, dtype=float)
     counts = np.asarray(counts)
@@ -70,17 +76,30 @@ def settled_lock(offsets, counts, signs, cycles=SETTLE_CYCLES, tolerance=SETTLE_
         raise MeasureError(f"{offsets.size} offsets, {counts.size} counts and {signs.size} signs do not match")
     if offsets.size < cycles:
         raise MeasureError(f"{offsets.size} reference cycles, {cycles} needed")
+    if cycles < 2:
+        raise MeasureError(f"a window of {cycles} cycles has no two halves")
+    if not np.all(np.isfinite(offsets[-cycles:])):
+        raise MeasureError("an offset of the last cycles is not a finite number")
+    if isinstance(flag_held, bool) or flag_held not in (0, 1):
+        raise MeasureError(f"lock flag state {flag_held!r} is neither 0 nor 1")
     window = offsets[-cycles:]
     mean = float(window.mean())
     deviation = float(np.max(np.abs(window - mean)))
+    half = cycles // 2
+    drift = float(window[-half:].mean() - window[:half].mean())
     slips = int(np.count_nonzero(counts != 1))
     both = int(np.unique(signs[-cycles:]).size == 2)
+    settled = deviation <= tolerance
+    steady = abs(drift) <= drift_tolerance
     return {
-        "locked":      int(slips == 0 and deviation <= tolerance and both),
-        "settled":     int(deviation <= tolerance),
+        "locked":      int(slips == 0 and settled and steady and both and flag_held == 1),
+        "settled":     int(settled),
+        "steady":      int(steady),
         "both_signs":  both,
+        "flag_held":   int(flag_held),
         "offset":      mean,
         "deviation":   deviation,
+        "drift":       drift,
         "slips":       slips,
         "early_share": float(np.mean(signs[-cycles:])),
     }
@@ -95,6 +114,22 @@ def flag_cycle(ref_times, time, flag, vdd, first_edge, period):
     return int(risen[0]) if risen.size else None
 
 
+def lock_flag_held(ref_times, time, flag, vdd, first_edge, period):
+    """1 when flag rose after first_edge and did not fall again up to the run's last point.
+
+    A fall anywhere after the cycle in which the rise was read counts, not only one
+    seen at the once-a-cycle readings.
+    """
+    risen = flag_cycle(ref_times, time, flag, vdd, first_edge, period)
+    if risen is None:
+        return 0
+    ref_times = np.asarray(ref_times, dtype=float)
+    seen = ref_times[ref_times >= first_edge][risen] + SIGN_SAMPLE * period
+    falls = edges.falling_edges(time, flag, vdd / 2)
+    final = sample_levels(time, flag, [time[-1]], vdd)[0]
+    return int(not np.any(falls > seen) and final == 1)
+
+
 def settling_figures(wave, vdd, fref, start, settle, cycles=SETTLE_CYCLES, ref="v(refb)", fb="v(fb)",
                      early="v(early)", flag="v(lock)"):
     """Figures of the settling run: lock by its own criterion, offset, signs and the lock flag."""
@@ -105,18 +140,22 @@ def settling_figures(wave, vdd, fref, start, settle, cycles=SETTLE_CYCLES, ref="
     period = 1 / fref
     ref_times, counts, offsets = edges.pair_edges(ref_edges, fb_edges, settle, time[-1] - period)
     signs = early_signs(ref_times, time, wave[early], vdd, period)
-    found = settled_lock(offsets, counts, signs, cycles)
     risen = flag_cycle(ref_edges, time, wave[flag], vdd, start - period / 4, period)
+    held = lock_flag_held(ref_edges, time, wave[flag], vdd, start - period / 4, period)
+    found = settled_lock(offsets, counts, signs, held, cycles)
     return {
         "locked":           found["locked"],
         "settled":          found["settled"],
+        "steady":           found["steady"],
         "both_signs":       found["both_signs"],
         "offset_ps":        found["offset"] * 1e12,
         "offset_spread_ps": 2 * found["deviation"] * 1e12,
+        "offset_drift_ps":  found["drift"] * 1e12,
         "slips":            found["slips"],
         "early_share":      found["early_share"],
         "lock_flag":        int(risen is not None),
         "lock_flag_cycle":  risen,
+        "lock_flag_held":   found["flag_held"],
         "offsets_ps":       offsets * 1e12,
     }
 
@@ -183,8 +222,15 @@ def unlocked_reason(settling):
     if not settling["settled"]:
         reasons.append(f"offset spread {settling['offset_spread_ps']:.3f} ps over the last {SETTLE_CYCLES} cycles, "
                        f"beyond +-{SETTLE_TOLERANCE * 1e12:g} ps of their mean")
+    if not settling["steady"]:
+        reasons.append(f"offset drift {settling['offset_drift_ps']:.3f} ps between the halves of the last "
+                       f"{SETTLE_CYCLES} cycles, beyond +-{DRIFT_TOLERANCE * 1e12:g} ps")
     if not settling["both_signs"]:
         reasons.append(f"early read {int(round(settling['early_share']))} in each of the last {SETTLE_CYCLES} cycles")
+    if not settling["lock_flag"]:
+        reasons.append("the logic's lock flag did not rise")
+    elif not settling["lock_flag_held"]:
+        reasons.append(f"the logic's lock flag rose on cycle {settling['lock_flag_cycle']} and fell again")
     return "; ".join(reasons) if reasons else "locked"
 
 
@@ -224,28 +270,35 @@ def code_kicks(codes, lsb_hz, period, ratio):
     return -(codes - codes.mean()) * lsb_hz * period**2 / ratio
 
 
-def decay_residual(offsets, kicks, factor):
+def decay_residual(offsets, kicks, factor, rest=None):
     """Least squares of offsets = rest + amplitude * factor^k + the loop's response to the kicks.
 
     A kick in cycle k moves the offset of cycle k + 1 and then decays with the loop, so
-    its share of cycle k + n is kick * factor^(n - 1).
+    its share of cycle k + n is kick * factor^(n - 1). A given rest is held, and the
+    amplitude alone is fitted. Returns ((rest, amplitude), rms residual).
     """
     response = np.zeros(offsets.size)
     for index in range(1, offsets.size):
         response[index] = factor * response[index - 1] + kicks[index - 1]
-    columns = np.column_stack([np.ones(offsets.size), factor ** np.arange(offsets.size)])
-    solution, *_ = np.linalg.lstsq(columns, offsets - response, rcond=None)
-    residual = offsets - response - columns @ solution
-    return solution, float(np.sqrt(np.mean(residual**2)))
+    decay = factor ** np.arange(offsets.size)
+    if rest is None:
+        columns = np.column_stack([np.ones(offsets.size), decay])
+        solution, *_ = np.linalg.lstsq(columns, offsets - response, rcond=None)
+        rest, amplitude = solution
+    else:
+        amplitude = float(decay @ (offsets - response - rest) / (decay @ decay))
+    residual = offsets - response - rest - amplitude * decay
+    return (float(rest), float(amplitude)), float(np.sqrt(np.mean(residual**2)))
 
 
-def decay_fit(offsets, codes, lsb_hz, period, ratio, first=DECAY_FIRST, last=DECAY_LAST):
+def decay_fit(offsets, codes, lsb_hz, period, ratio, first=DECAY_FIRST, last=DECAY_LAST, rest=None):
     """Per-cycle factor a, rest and amplitude of a phase-step run, with its known code steps removed.
 
     offsets[k] is fb - ref at reference edge k of the run (k = 0 is the stepped edge) and
     codes[k] the DAC code held from edge k to edge k + 1. Cycles first to last are fitted
     to rest + amplitude * a^(k - first), the loop's response to the codes' steps taken
-    out, so the rest is a fitted term of each run.
+    out. The rest is a fitted term of each run unless given, in s, when it is held at
+    the run's own point before its step.
     """
     offsets = np.asarray(offsets, dtype=float)
     codes = np.asarray(codes, dtype=float)
@@ -253,11 +306,16 @@ def decay_fit(offsets, codes, lsb_hz, period, ratio, first=DECAY_FIRST, last=DEC
         raise MeasureError(f"{offsets.size} offsets and {codes.size} codes, {last + 1} and {last} needed")
     if not np.all(np.isfinite(offsets)):
         raise MeasureError("an offset is not a finite number")
+    if rest is not None and not (isinstance(rest, (int, float, np.floating)) and math.isfinite(rest)):
+        raise MeasureError(f"the fixed rest {rest!r} is not a finite number")
     window = offsets[first:last + 1]
     kicks = code_kicks(codes[first:last], lsb_hz, period, ratio)
 
+    def error(factor):
+        return decay_residual(window, kicks, factor, rest)[1]
+
     grid = np.linspace(DECAY_LOWEST, DECAY_HIGHEST, 199)
-    errors = [decay_residual(window, kicks, factor)[1] for factor in grid]
+    errors = [error(factor) for factor in grid]
     best = int(np.argmin(errors))
     if best in (0, grid.size - 1):
         raise MeasureError(f"the offsets decay by no factor from {DECAY_LOWEST} to {DECAY_HIGHEST} a cycle")
@@ -265,12 +323,12 @@ def decay_fit(offsets, codes, lsb_hz, period, ratio, first=DECAY_FIRST, last=DEC
     golden = (np.sqrt(5) - 1) / 2
     for _ in range(80):
         left, right = high - golden * (high - low), low + golden * (high - low)
-        if decay_residual(window, kicks, left)[1] < decay_residual(window, kicks, right)[1]:
+        if error(left) < error(right):
             high = right
         else:
             low = left
     factor = 0.5 * (low + high)
-    (rest, amplitude), residual = decay_residual(window, kicks, factor)
+    (rest, amplitude), residual = decay_residual(window, kicks, factor, rest)
 
     # a fit that one decay does not follow has no rate to compare
     if residual > DECAY_RESIDUAL_SHARE * abs(amplitude):
@@ -305,6 +363,39 @@ def edge_offsets(ref, out, cycles):
     index = np.clip(np.searchsorted(out, ref), 1, out.size - 1)
     nearest = np.where(ref - out[index - 1] <= out[index] - ref, out[index - 1], out[index])
     return np.unwrap((nearest - ref) / period * 2 * np.pi) * period / (2 * np.pi)
+
+
+def rest_before_step(ref, out, step_at, stepped_offsets, cycles=REST_CYCLES):
+    """Mean offset of the output edges over the cycles before step_at, in the frame of stepped_offsets.
+
+    stepped_offsets come from edge_offsets over the reference edges after step_at. The
+    offsets before and after the step are taken as one continuous run, whose part after
+    the step may differ from stepped_offsets by whole output periods, and that
+    difference is taken out. The cycles before the step must lie within
+    SETTLE_TOLERANCE of their mean, since a rest that still moves is no pre-step point.
+    """
+    ref = np.asarray(ref, dtype=float)
+    stepped_offsets = np.asarray(stepped_offsets, dtype=float)
+    before = ref[ref <= step_at]
+    after = ref[ref > step_at][:stepped_offsets.size]
+    if before.size < cycles:
+        raise MeasureError(f"{before.size} reference edges before the step, {cycles} needed")
+    if stepped_offsets.size == 0 or after.size < stepped_offsets.size:
+        raise MeasureError(f"{after.size} reference edges after the step for {stepped_offsets.size} offsets")
+    if not np.all(np.isfinite(stepped_offsets)):
+        raise MeasureError("an offset after the step is not a finite number")
+    joined = edge_offsets(np.r_[before[-cycles:], after], out, cycles + after.size)
+    period = float(np.median(np.diff(np.asarray(out, dtype=float))))
+    shift = joined[cycles:] - stepped_offsets
+    turns = shift / period
+    if np.ptp(shift) > 1e-15 or abs(turns[0] - round(turns[0])) > 1e-3:
+        raise MeasureError("the offsets after the step do not come from the same edges")
+    resting = joined[:cycles]
+    deviation = float(np.max(np.abs(resting - resting.mean())))
+    if deviation > SETTLE_TOLERANCE:
+        raise MeasureError(f"the offsets before the step lie up to {deviation * 1e12:.3f} ps from their mean, "
+                           f"beyond +-{SETTLE_TOLERANCE * 1e12:g} ps")
+    return float(resting.mean() - round(turns[0]) * period)
 
 
 def trace_codes(path, ref_times):

@@ -17,7 +17,7 @@ def alternating(count):
 
 
 def test_settled_run_with_both_signs_locks():
-    found = rows.settled_lock(np.full(20, -3e-12), np.ones(20), alternating(20))
+    found = rows.settled_lock(np.full(20, -3e-12), np.ones(20), alternating(20), 1)
     assert found["locked"] == 1
     assert found["offset"] == pytest.approx(-3e-12)
     assert found["early_share"] == pytest.approx(0.5)
@@ -25,7 +25,7 @@ def test_settled_run_with_both_signs_locks():
 
 @pytest.mark.parametrize("sign", [0, 1])
 def test_one_sign_does_not_lock(sign):
-    found = rows.settled_lock(np.full(20, -3e-12), np.ones(20), np.full(20, sign))
+    found = rows.settled_lock(np.full(20, -3e-12), np.ones(20), np.full(20, sign), 1)
     assert found["settled"] == 1
     assert found["both_signs"] == 0
     assert found["locked"] == 0
@@ -33,15 +33,15 @@ def test_one_sign_does_not_lock(sign):
 
 def test_early_share_of_the_last_cycles():
     signs = np.r_[np.ones(30), alternating(16)]
-    assert rows.settled_lock(np.zeros(46), np.ones(46), signs)["early_share"] == pytest.approx(0.5)
+    assert rows.settled_lock(np.zeros(46), np.ones(46), signs, 1)["early_share"] == pytest.approx(0.5)
 
 
 def test_signs_count_only_in_the_last_cycles():
     signs = np.zeros(20)
     signs[3] = 1
-    assert rows.settled_lock(np.zeros(20), np.ones(20), signs)["both_signs"] == 0
+    assert rows.settled_lock(np.zeros(20), np.ones(20), signs, 1)["both_signs"] == 0
     signs[-1] = 1
-    assert rows.settled_lock(np.zeros(20), np.ones(20), signs)["both_signs"] == 1
+    assert rows.settled_lock(np.zeros(20), np.ones(20), signs, 1)["both_signs"] == 1
 
 
 @pytest.mark.parametrize("position", [4, 19])
@@ -49,28 +49,28 @@ def test_signs_count_only_in_the_last_cycles():
 def test_offset_outside_one_picosecond_does_not_lock(position, step):
     offsets = np.full(20, 5e-12)
     offsets[position] += step
-    found = rows.settled_lock(offsets, np.ones(20), alternating(20))
+    found = rows.settled_lock(offsets, np.ones(20), alternating(20), 1)
     assert found["settled"] == 0 and found["locked"] == 0
 
 
 def test_offset_within_one_picosecond_locks():
     offsets = 5e-12 + 0.9e-12 * np.where(alternating(20), 1, -1)
-    assert rows.settled_lock(offsets, np.ones(20), alternating(20))["locked"] == 1
+    assert rows.settled_lock(offsets, np.ones(20), alternating(20), 1)["locked"] == 1
 
 
 @pytest.mark.parametrize("count", [0, 2])
 def test_slip_anywhere_does_not_lock(count):
     counts = np.ones(40)
     counts[2] = count
-    found = rows.settled_lock(np.zeros(40), counts, alternating(40))
+    found = rows.settled_lock(np.zeros(40), counts, alternating(40), 1)
     assert found["slips"] == 1 and found["locked"] == 0
 
 
 def test_settling_inputs_that_fail():
     with pytest.raises(edges.MeasureError):
-        rows.settled_lock(np.zeros(20), np.ones(19), alternating(20))
+        rows.settled_lock(np.zeros(20), np.ones(19), alternating(20), 1)
     with pytest.raises(edges.MeasureError):
-        rows.settled_lock(np.zeros(10), np.ones(10), alternating(10))
+        rows.settled_lock(np.zeros(10), np.ones(10), alternating(10), 1)
 
 
 def test_signs_and_flag_from_waveforms():
@@ -128,7 +128,11 @@ def test_early_is_read_late_in_the_cycle():
     assert list(rows.early_signs(ref, time, early, VDD, TREF)) == list(decisions)
 
 
-def settling_file(path, offsets, decisions, flag_edge):
+def settling_file(path, offsets, decisions, flag_edge, flag_falls=()):
+    """A settling run: fb at the offsets, early at the decisions, the lock flag rising after flag_edge.
+
+    flag_falls holds (fall, rise) instants of the flag after its first rise, rise None for a fall to the end.
+    """
     ref = START + np.arange(offsets.size) * TREF
     fb = ref + offsets
     before = np.r_[0, decisions[:-1]]
@@ -141,8 +145,9 @@ def settling_file(path, offsets, decisions, flag_edge):
         "v(fb)":      clock(fb, fb + TREF / 2),
         "v(clk_out)": clock(out, out + 0.5 / FOUT),
         "v(early)":   clock(rises, falls),
-        "v(lock)":    clock([ref[flag_edge] + 150e-12], []) if flag_edge is not None else (np.array([0, stop]),
-                                                                                              np.zeros(2)),
+        "v(lock)":    clock([ref[flag_edge] + 150e-12] + [rise for _, rise in flag_falls if rise is not None],
+                            [fall for fall, _ in flag_falls]) if flag_edge is not None else (np.array([0, stop]),
+                                                                                            np.zeros(2)),
         "i(vdd)":     (np.array([0.0, stop]), np.array([-1e-3, -1e-3])),
     }
     return edges.read_waveform(write_wrdata(path, stop, columns, digits=10))
@@ -180,7 +185,7 @@ def test_settling_edges_end_a_period_before_the_run(tmp_path):
 def test_run_ending_within_a_cycle_of_its_last_edge(tmp_path):
     # the run stops 0.6 of a period after its last reference edge, before early's reading of it
     cycles = 30
-    wave = settling_file(tmp_path / "run.txt", np.full(cycles, 6e-12), alternating(cycles), flag_edge=None)
+    wave = settling_file(tmp_path / "run.txt", np.full(cycles, 6e-12), alternating(cycles), flag_edge=5)
     stop = START + (cycles - 1 + 0.6) * TREF
     keep = wave.time <= stop
     short = edges.Waveform(wave.path, wave.names, wave.data[keep])
@@ -224,8 +229,9 @@ def test_static_phase_error_inputs_that_fail():
 
 
 def settling_result(**changes):
-    found = {"locked": 1, "settled": 1, "both_signs": 1, "slips": 0, "offset_ps": -2.6, "offset_spread_ps": 1.2,
-             "early_share": 0.75}
+    found = {"locked": 1, "settled": 1, "steady": 1, "both_signs": 1, "slips": 0, "offset_ps": -2.6,
+             "offset_spread_ps": 1.2, "offset_drift_ps": 0.1, "early_share": 0.75, "lock_flag": 1,
+             "lock_flag_cycle": 40, "lock_flag_held": 1}
     return found | changes
 
 
@@ -239,6 +245,9 @@ def test_static_phase_error_from_a_locked_settling_run():
     ({"both_signs": 0, "early_share": 1.0}, "early read 1"),
     ({"both_signs": 0, "early_share": 0.0}, "early read 0"),
     ({"slips": 2}, "2 reference windows"),
+    ({"steady": 0, "offset_drift_ps": -0.31}, "drift -0.310 ps"),
+    ({"lock_flag": 0, "lock_flag_cycle": None, "lock_flag_held": 0}, "did not rise"),
+    ({"lock_flag_held": 0}, "rose on cycle 40 and fell"),
 ])
 def test_no_static_phase_error_from_a_run_that_is_not_locked(changes, reason):
     values, note = rows.static_phase_row(settling_result(locked=0, **changes), [1.0, -2.0], -2.2)
@@ -283,8 +292,8 @@ def step_run(rate, rest, codes, noise=0.0, seed=None, lsb=LSB):
     return offsets
 
 
-def fit(offsets, codes, lsb=LSB):
-    return rows.decay_fit(offsets, codes, lsb, TREF, RATIO)
+def fit(offsets, codes, lsb=LSB, rest=None):
+    return rows.decay_fit(offsets, codes, lsb, TREF, RATIO, rest=rest)
 
 
 def test_code_kick_known_answer():
@@ -345,6 +354,60 @@ def test_right_model_agrees_with_different_rests(index):
 @pytest.mark.parametrize("ratio_of_gain, lowest", [(0.5, 40), (2.0, 80)])
 def test_half_or_twice_the_gain_fails(index, ratio_of_gain, lowest):
     assert pair(ratio_of_gain, index)[0] > lowest
+
+
+@pytest.mark.parametrize("factor, rest", [(0.9, -2.2e-12), (0.6, 114e-12)])
+def test_fixed_rest_fit_known_answer(factor, rest):
+    offsets = rest - 95e-12 * factor ** np.arange(10)
+    found = fit(offsets, np.full(10, 700), rest=rest)
+    assert found["factor"] == pytest.approx(factor, abs=1e-6)
+    assert found["rest"] == rest
+    assert found["amplitude"] == pytest.approx(-95e-12 * factor, rel=1e-5)
+    assert found["residual"] < 1e-17
+
+
+def test_fixed_rest_fit_with_the_codes_removed():
+    codes = delta_sigma(1341.45, 10)
+    found = fit(step_run(RATE, -22e-12, codes), codes, rest=-22e-12)
+    assert found["rate"] == pytest.approx(RATE, rel=1e-6)
+    assert found["residual"] < 1e-17
+
+
+@pytest.mark.parametrize("error", [-3e-12, 3e-12])
+def test_fixed_rest_that_is_off_reads_another_rate(error):
+    # the free fit finds the rest, and a fit held 3 ps away from it misses the rate
+    offsets = -2.2e-12 - 95e-12 * 0.9 ** np.arange(10)
+    codes = np.full(10, 700)
+    assert fit(offsets, codes)["rate"] == pytest.approx(0.1, rel=1e-5)
+    assert abs(fit(offsets, codes, rest=-2.2e-12 + error)["rate"] / 0.1 - 1) > 0.02
+
+
+def fixed_pair(ratio_of_gain, index):
+    transistor_codes = delta_sigma(1341.55, 10, residue=37 * index)
+    model_codes = delta_sigma(1320.3, 10, residue=101 * index)
+    transistors = fit(step_run(RATE, -22e-12, transistor_codes, 0.1e-12, seed=2 * index), transistor_codes,
+                      rest=-22e-12)
+    model = fit(step_run(ratio_of_gain * RATE, -4e-12, model_codes, 0.1e-12, seed=2 * index + 1), model_codes,
+                rest=-4e-12)
+    return rows.model_error_pct(transistors, model)
+
+
+@pytest.mark.parametrize("index", PAIRS)
+def test_right_model_agrees_with_fixed_rests(index):
+    assert fixed_pair(1.0, index) < 2
+
+
+@pytest.mark.parametrize("index", PAIRS)
+@pytest.mark.parametrize("ratio_of_gain, lowest", [(0.5, 45), (2.0, 90)])
+def test_half_or_twice_the_gain_fails_with_fixed_rests(index, ratio_of_gain, lowest):
+    assert fixed_pair(ratio_of_gain, index) > lowest
+
+
+@pytest.mark.parametrize("rest", [float("nan"), float("inf"), "-2.2", [1e-12]])
+def test_fixed_rest_that_is_not_a_number_fails(rest):
+    codes = delta_sigma(1341.45, 10)
+    with pytest.raises(edges.MeasureError, match="fixed rest"):
+        fit(step_run(RATE, -22e-12, codes), codes, rest=rest)
 
 
 def test_error_is_taken_against_the_transistors():

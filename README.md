@@ -116,9 +116,13 @@ The project needs the machine's `signoff` command, which judges the design again
 
 ## 4. Commands
 
-The main job sets up the Python environment and the kit cells, and runs the loop bench at one corner:
+The main job sets up the Python environment and the kit cells, and runs the whole loop on transistors at one corner, from preset codes with a 100 ps phase error, with the logic in `d_cosim`, for 100 reference cycles (one to four hours a corner):
 
     make loop            # CORNER=tt by default; CORNER=ss or ff for the others
+
+The two-run form that CI runs (Section 2.1) has its own target:
+
+    make loop-two-run    # CORNER as above
 
 The real-number model runs with the real logic from reset release through lock, under Icarus and Verilator, with:
 
@@ -138,7 +142,6 @@ Continuous integration runs `.ci/run`, which runs `make test`, then `signoff run
 | `make ring` | the ring bench (tuning range) at CORNER |
 | `make ring-temp` | the ring's frequency at its lock code at -40, 25 and 125 °C at tt, ss and ff |
 | `make bench BENCH=cp` | any block deck in `benches/` at CORNER |
-| `make loop-whole` | the whole loop on transistors for 100 reference cycles |
 | `make plots RUN_NAME=...` | the PNGs in `doc/`, drawn from a signoff run's folder (RUN, default `build/signoff/nukcoreclock/spec`) whose name goes in each title |
 
 ## 5. Layout of the project

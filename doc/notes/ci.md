@@ -4,6 +4,29 @@
 
 Continuous integration must land within 120 minutes on a machine that may have only 2 cores, so its total CPU time is held under 200 minutes and its wall time under 45 minutes on this 8-core machine. `.ci/run` prints both at its end, summed over everything that it ran. Every bench has a time-out of at least three times its wall time in a whole CI run. The present run's figures are in the README. The earlier runs are recorded below.
 
+The budget below is the measured CPU of each bench in the CI run of commit 83af4fd, with the parts still to be built at the figures that are known for them. The rest of the run (tests, logic builds, the nominal detectors and the set-up of each bench) took about 270 s.
+
+| Item | CPU | Source |
+|---|---|---|
+| loop bench, tt (settling run 1389 s, transistor run 1347 s, 30 detector seeds 512 s) | 3248 s | CI run |
+| loop bench, ss and ff (settling runs of 48 and 20 cycles) | 1924 s | CI run |
+| model bench, three corners | 1578 s | CI run |
+| buffer bench, three corners | 1116 s | CI run |
+| ring bench, three corners | about 840 s | CI run, wall time of a one-thread deck |
+| DAC bench, three corners | 232 s | CI run |
+| logic bench | 133 s | CI run |
+| rest of the run | about 270 s | CI run |
+| sum of the CI run | 9344 s (156 minutes) | CI run |
+| transistor runs at ss and ff, ten cycles at 2.5 ps | about 2700 s | the tt run's 1347 s a corner, ff not measured |
+| settling runs of 130 cycles at ss and ff instead of 48 and 20 | about 3800 s | 21 s a cycle at ss and 23 s a cycle at ff at 2.5 ps, from the CI run; ff runs at 1.25 ps today (46 s a cycle), which adds about 3000 s more |
+| detector seeds at ss and ff | about 1000 s | the tt seeds' 512 s a corner |
+| noise bench | at most 600 s | the bench's own limit of 10 CPU minutes |
+| logic through the OpenROAD flow | about 600 s | not measured |
+| four planted faults, one of them rerunning the model bench at every corner | about 2200 s | model bench 1578 s, the others a short bench each |
+| sum with every part built | about 20200 s (337 minutes) | |
+
+With every part built the CI run would take about 337 CPU minutes against 200, so the parts cannot all be added at today's costs. The levers that remain are the transistor runs at a 5 ps limit (about half their CPU, not yet measured against 2.5 ps), the detector seeds in one swept transient each, the model bench's characterisation cut from 6 to 7 minutes a corner toward 5, and the settling run's cost a cycle.
+
 ## 2. Runs on the second cut
 
 The CI run of commit f6491cf took 1616 s (27 minutes) of wall time on this 8-core machine and 11254 s (188 minutes) of CPU summed over everything that `.ci/run` ran, within the 45 minutes of wall time and under the 200 CPU minutes that a 2-core machine needs to land within 120 minutes. The CI run of commit fb79f0c, one commit earlier, took 2956 s and 15482 s (258 minutes) on a machine loaded by a hand run beside it. The cuts between the two were these: the transistor run at tt starts at a code where one free run serves (about 440 s of CPU and 10 minutes on the longest chain), the loop's model comparison measures only the proportional path at tt (58 s against about 700 s), ff's settling run starts at 1.25 ps instead of stalling three times first, and the model, DAC and buffer benches, the loop bench at ss and ff and the detector's seeds run at a lower priority, so the transistor run at tt, the longest chain, keeps its cores. Against the CI run of commit 3cb34e3 (3496 s and 14447 s), the settling run at tt also runs at 2.5 ps again on the excess-phase stand-in (1697 s against 3085 s at 1.25 ps). The benches of the run of commit f6491cf are listed below with the CI run of commit 3cb34e3 beside them.

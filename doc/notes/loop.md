@@ -123,7 +123,7 @@ The loop still locks at tt with the fine segment, at the same offset from the de
 3. Idle BSIM-CMG devices (the kit buffers that drive the controls, 29 at the time) failed ngspice's 1 pA current test for many Newton iterations a step. Fix: `abstol=1e-11`, which cut the iterations from about 7 to 2 a step with feedback edges unchanged within 10 fs.
 4. With a 5 ps step limit the run aborted at a reference edge (time step too small), in trap and in gear. The aborting node was not recorded; removing the BBPD removed the abort. Fix: a 2.5 ps limit (100 steps a cycle at 4 GHz), which ran clean at tt, and a 2 kOhm, 10 fF source impedance on every stimulus that reaches a kit cell. At ff the run still stalled at the first reference edge with 2.5 ps, so a run that stalls is repeated with half the step limit, twice at most, and the limit used is printed (`step_ps`).
 5. The first phase-error setting placed the reference source 100 ps after a feedback edge, which put about 125 ps between them at the detectors. Fix: the free run measures the delay from the source to `refb`, and the main run subtracts it.
-6. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt with a 2.5 ps step limit (12 ns test runs and the ten-cycle transistor run), 1.5 to 2 hours a corner for 400 ns, and twice that at ff, where the run needs a 1.25 ps limit. This is over the 30 minutes that the specification allows a corner, so the bench runs the two-run form, and the whole transistor loop is the make target `loop-whole`.
+6. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt with a 2.5 ps step limit (12 ns test runs and the ten-cycle transistor run), 1.5 to 2 hours a corner for 400 ns, and twice that at ff, where the run needs a 1.25 ps limit. This is over the 30 minutes that the specification allows a corner, so CI runs the two-run form (`make loop-two-run`), and the whole transistor loop is `make loop`.
 7. The ring starts from 0 V on its internal nodes and takes about 12 ns to settle after the start (3.905, 3.973, 4.0012 and 4.0016 GHz over successive 4 ns windows at tt). A frequency taken from 8 ns on read 1.9 MHz low, the corrected code left the ring 1.5 MHz fast, and the ten-cycle transistor run moved the offset from -20.6 ps to -29.8 ps. Fix: both free runs last 18.8 ns and the frequency is taken from their last 4.5 ns.
 8. The reference buffer gave a spurious edge as it started from 0 V, which put the measured reference delay one period off. Fix: each source crossing is paired with the first refb edge after it.
 9. The first settling run started the integral path in its finest gear from a code corrected to within 0.1 MHz, so over 60 cycles the DAC moved by less than 0.06 LSB and the offsets of -10.0 (tt), -17.8 (ss) and -6.3 ps (ff) were the proportional path holding the leftover error and the pump's charge. Fix: the code with its fraction is placed where the loop balances (Section 1), and lock requires both BBPD signs.

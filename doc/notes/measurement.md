@@ -124,14 +124,15 @@ The loop bench combines its runs into the figures of the rows with `nukmeasure/r
 
 | Figure | Run | Rule |
 |---|---|---|
-| locked_settling | settling | one fb edge in every reference window from the start edge on, every offset of the last 16 cycles within ±1 ps of their mean, and early read as both 1 and 0 within those 16 cycles |
+| locked_settling | settling | one fb edge in every reference window from the start edge on, every offset of the last 16 cycles within ±1 ps of their mean, the means of their first and last eight within 0.25 ps of each other (offset_drift_ps), early read as both 1 and 0 within those 16 cycles, and the logic's lock flag risen and held high to the end of the run (lock_flag_held) |
 | lock_flag_cycle_settling | settling | reference edge, counted from the start edge as 0, after which the logic's lock output is first high (a note says so when it has not risen) |
 | locked | both | locked_settling, and the ten-cycle transistor run has one fb edge a cycle and a correction of the right sign |
 | static_phase_error_ps | settling and detector | \|settling offset + seed offset − nominal offset\| for each of the 30 seeds, printed only when locked_settling is 1 |
 | ref_spur_dbc, power_mw | transistor | last five of the ten cycles (Section 1) |
-| model_error_pct | transistor and model | 100·\|(1 − a_model) − (1 − a_tr)\| / (1 − a_tr), with a the decay factor a cycle fitted to each run after the same 100 ps step (Section 7.1) |
+| model_error_pct | transistor and model | 100·\|(1 − a_model) − (1 − a_tr)\| / (1 − a_tr), with a the decay factor a cycle fitted to each run after the same 100 ps step, the rest of each run fitted (Section 7.1) |
+| model_error_fixed_rest_pct | transistor and model | the same with each run's rest held at its own pre-step point: the detector's flip skew for the transistor run, and the mean offset over the eight cycles before the step for the model |
 
-A reference edge of the settling run counts when its window ends at least one reference period before the end of the run. The decision of the BBPD is read from `early` at 0.75 of the reference period after each reference edge, because early is held for the whole cycle after the edge that decided it, and a decision that settles late in the cycle is still read right. A level between 20 % and 80 % of vdd there fails the measurement, and so does a reading instant outside the run. The spread printed is twice the largest deviation from the mean of the last 16 offsets, the width of the band that the ±1 ps criterion allows, and `early_share` is the share of those 16 cycles with early at 1. The settling run's own detector has no mismatch, so a seed moves the loop's offset by its offset less the nominal one. When the settling run is not locked the bench prints a note with the reason (spread, slips or one BBPD sign) and no static phase error, so the row is missing at that corner.
+A reference edge of the settling run counts when its window ends at least one reference period before the end of the run. The decision of the BBPD is read from `early` at 0.75 of the reference period after each reference edge, because early is held for the whole cycle after the edge that decided it, and a decision that settles late in the cycle is still read right. A level between 20 % and 80 % of vdd there fails the measurement, and so does a reading instant outside the run. The spread printed is twice the largest deviation from the mean of the last 16 offsets, the width of the band that the ±1 ps criterion allows, and `early_share` is the share of those 16 cycles with early at 1. The flag is read from its crossings, so a fall between two reference edges also counts, and it must read high at the run's last point. A note after the static phase error and after the spur names the run that gave each. The settling run's own detector has no mismatch, so a seed moves the loop's offset by its offset less the nominal one. When the settling run is not locked the bench prints a note with the reason (spread, drift, slips, one BBPD sign, or a lock flag that did not rise or fell again) and no static phase error, so the row is missing at that corner.
 
 ### 7.1 Decay of the phase step
 
