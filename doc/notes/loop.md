@@ -143,6 +143,16 @@ The loop still locks at tt with the fine segment, at the same offset from the de
 
     Hand runs of the settling run alone with this stand-in (schematic, 80 cycles, three corners side by side, before the CI run that follows) ended as follows. At tt the run locked with both signs at -2.20 ps against the flip at -2.22 ps (spread 0.76 ps), its lock flag rising on cycle 67, in 2023 s of CPU at the 2.5 ps limit (main run 1531 s). At ss it settled by cycle 40 at -3.97 ps against -3.39 ps (spread 0.61 ps) with early signs only, and did not move toward the flip over the next 40 cycles, in 2030 s. The 1.3 ps steps of the offset at ss with `d_osc` are gone. At ff the run stopped at 2.5, 2.4 and 2.3 ps at the first reference edge, as item 4 describes, and ran at 1.25 ps. It settled by cycle 60 at -2.76 ps against the flip at -1.45 ps (spread 0.83 ps), early signs only, in 3751 s of CPU, so the 42 ps that `d_osc` held it from the flip are gone. The settling run at ff now starts at 1.25 ps (`settling_step_ps` of its presets).
 
+18. The settling run in the finest gear cannot remove within its cycles the 0.6 to 1.3 ps that the balance runs leave at ss and ff (finding K3), so it was started in gear 13 with the gear free, for 130 cycles, in hand runs of the two-run form's settling run alone at tt, ss and ff (`benches/loop.py --corner CORNER --settling-only --seeds 0 --cycles 130`, with the gear and reference-path presets of commit 75348c2 and the codes below, schematic with the stand-in ring and dividers, 22 December 2026, three corners side by side on a loaded machine). ss started at its balanced code 900 (coarse 896 and four fine units) and ff at 905, and the first balance run was placed with each corner's measured reference path (82.5 ps at ss, 43.6 ps at ff) instead of the 60 ps guess. The figures are listed below, with `locked` by the rule of the measurement note, Section 7 (flag held, halves within 0.25 ps), computed from the runs' waveforms. None locked.
+
+| Corner | Balance skews (flip) | End offset, spread | Signs | Drift of the halves | Lock flag | CPU |
+|---|---|---|---|---|---|---|
+| tt | -5.01, -0.21 ps (-2.22) | -1.58 ps, 0.85 ps | early 0 only | +0.04 ps | not risen | 2143 s |
+| ss | -1.32, +3.11 ps (-3.39) | -3.82 ps, 0.51 ps | early 1 only | +0.02 ps | not risen | 2217 s |
+| ff (1.25 ps step) | -9.39, +0.50 ps (-1.45) | -0.97 ps, 1.74 ps | both | +0.66 ps | not risen | 3745 s |
+
+At tt the offsets passed the flip near cycle 50 (+0.11 ps), swung to -3.55 ps and back to -1.25 ps, a hunt with a period of about 60 cycles such as the earlier gear-12 start showed (Section 6), and the gear did not reach the finest in time for the flag's 64-cycle window. ff hunted about its flip in the same way with both signs. ss stayed 0.43 ps early of its flip with early signs only, against 0.74 ps after 48 cycles from the finest gear in the CI run of commit 83af4fd. The measured reference path put ff's two balance runs either side of the flip, where the guess had put both late (0.51 and 6.98 ps), but put both of ss's late, where the guess had straddled it (-19.39 and -1.33 ps), so the placement of the first run is not yet understood. No corner locks, so the presets keep the finest gear, ss keeps the guess, and ff takes its measured reference path. CI's settling runs stay at 80, 48 and 20 cycles, because 130 cycles at ss and ff would add about 3800 s of CPU (CI note, Section 1).
+
 ## 6. Settling starts tried
 
 The settling run's start was tried in four forms, each run by hand (schematic, stand-in ring and dividers, on a loaded machine). The first landing preset the finest gear at a code corrected by free runs, which left the proportional path holding the leftover error (-10.0 ps at tt, -17.8 ps at ss, -6.3 ps at ff over 60 cycles). The second estimated the converged code from a pump run that held vprop at vbp, the free runs and the DAC's mean step. The third measured the balance with two open-loop runs at a code three steps away and used the mean step. The fourth, which the bench now runs, measures it with three open-loop runs at the preset code and the next one. The runs of the second form are listed first.
