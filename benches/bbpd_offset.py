@@ -5,7 +5,10 @@
 """Offset of the BBPD's early output over named delvtrand seeds.
 
 The offset is the fb-minus-ref skew at the bbpd pins at which early flips, so a
-positive value means that fb may come that much late and still read as early.
+positive value means that fb may come that much late and still read as early. Each
+seed is found in one transient whose fb skew grows by a fixed step every reference
+cycle, and the flip is read between the last cycle that leaves early high and the
+first that leaves it low.
 """
 
 import argparse
@@ -14,27 +17,46 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from nukmeasure import mismatch  # noqa: E402
+from nukmeasure import edges, mismatch  # noqa: E402
 from nukmeasure.spicerun import ERRORS, spiceinit  # noqa: E402
 
 SUBCKT = "bbpd"
-# +-10 ps about the paths' skew holds every flip met so far (-0.0 to -4.7 ps at the
-# pins over 30 seeds at each corner), and 8 halvings close it to 0.08 ps. early has
-# settled by 0.30 ns at ss: the flips of 16 seeds at ss and tt matched those of the
-# earlier +-20 ps, 9-step, 0.45 ns runs to 1 fs, at about 60 % of their CPU.
+
+# ---- sweep ---------------------------------------------------------------------
+# fb's source skew runs from 10 ps ahead of the paths' skew to 1 ps behind it, 0.2 ps a
+# reference cycle of 150 ps. Past the first edge the pins see about -9 to +2 ps at tt
+# and ff and -8 to +3 ps at ss, because the reference path is slower at 150 ps cycles
+# than on a lone edge. This holds every flip met so far (-0.0 to -4.6 ps over 30 seeds
+# at each corner). Against 0.1 ps a cycle, 0.05 ps moved the flip of seed 1 by 0.02 ps
+# at tt and ss, 0.2 ps by 0.05 ps at tt, and a 300 ps period by 0.03 ps. The 1 ps step
+# limit is the bisection's: on 200 ps cycles 0.5 ps moved the flip by 0.04 ps, 2 ps by
+# 0.05 ps and 3 ps by 0.2 ps, and 5 ps aborts in the latch's regeneration. Every cycle
+# of the sweep gives one decision, so a seed costs more than a bisection of short runs.
+SWEEP_LOW_PS    = -10.0
+SWEEP_HIGH_PS   = 1.0
+SWEEP_STEP_PS   = 0.2
+SWEEP_PERIOD_PS = 150.0
+STEP_LIMIT_PS   = 1.0
+RAMP_PS         = 50.0
+FIRST_EDGE_PS   = 150.0
+ALIGN_STOP_PS   = 350.0
+TAIL_PS         = 200.0
+MIN_SIDE = 3
+LEVEL_HIGH, LEVEL_LOW = 0.8, 0.2
+
+# ---- bisection -------------------------------------------------------------------
+# The model bench's pfd_early threshold still bisects, one short run a probe from an
+# operating point. 8 halvings of +-10 ps close the bracket to 0.08 ps.
 WINDOW_PS = 10.0
 STEPS = 8
 STOP_NS = 0.30
 MAX_GAP_PS = 0.1
-OPERATING_POINT_FAILED = "operating point could not be simulated"
-OPTIONS = ".option klu method=trap itl1=500 rshunt=1e10"
-FALLBACKS = [("klu", OPTIONS), ("sparse", ".option method=trap itl1=500 rshunt=1e10"),
-             ("shunt", ".option klu method=trap itl1=500 rshunt=1e9")]
 PROBE = re.compile(r"^probe((?:\s+\S+){6})\s*$", re.M)
 
 
@@ -96,28 +118,80 @@ def parse_probes(log, stop_ns=STOP_NS):
     return rows
 
 
+# ---- flip from a sweep -----------------------------------------------------------
+
+def sweep_cycles(time, ref, fb, early, vdd):
+    """(skew_ps, early_volts) of every reference edge but the last, from a swept run.
+
+    The skew is fb's rising edge less ref's at vdd/2, and early is read at the next
+    reference edge, so the last edge only closes the cycle before it.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (time, ref, fb, early)]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
+        raise OffsetError("sweep waveforms differ in length or are empty")
+    if not all(np.isfinite(array).all() for array in arrays) or not (np.isfinite(vdd) and vdd > 0):
+        raise OffsetError("sweep waveform holds a value that is not a number")
+    time, ref, fb, early = arrays
+    if np.any(np.diff(time) < 0):
+        raise OffsetError("sweep time runs backwards")
+
+    ref_edges = edges.rising_edges(time, ref, vdd / 2)
+    fb_edges = edges.rising_edges(time, fb, vdd / 2)
+    if ref_edges.size < 2:
+        raise OffsetError(f"{ref_edges.size} reference edges in the sweep")
+    period = np.median(np.diff(ref_edges))
+    cycles = []
+    for index, ref_time in enumerate(ref_edges[:-1]):
+        near = fb_edges[np.abs(fb_edges - ref_time) < period / 2]
+        if near.size != 1:
+            raise OffsetError(f"{near.size} fb edges within half a cycle of ref at {ref_time * 1e9:.4f} ns")
+        level = float(np.interp(ref_edges[index + 1], time, early))
+        cycles.append(((near[0] - ref_time) * 1e12, level))
+    return cycles
+
+
+def sweep_flip(cycles, vdd, max_gap_ps=1.5 * SWEEP_STEP_PS, min_side=MIN_SIDE):
+    """Skew in ps where early flips, from the (skew_ps, early_volts) cycles of one sweep.
+
+    The skew must move one way over the sweep and early must change exactly once, from
+    high to low when the skew grows (fb falls behind) or from low to high when it shrinks.
+    """
+    if len(cycles) < 2 * min_side:
+        raise OffsetError(f"{len(cycles)} cycles in the sweep, fewer than {2 * min_side}")
+    skews = np.array([skew for skew, _ in cycles], dtype=float)
+    levels = np.array([level for _, level in cycles], dtype=float)
+    if not (np.isfinite(skews).all() and np.isfinite(levels).all()):
+        raise OffsetError("sweep cycle that is not a number")
+    unresolved = np.flatnonzero((levels <= LEVEL_HIGH * vdd) & (levels >= LEVEL_LOW * vdd))
+    if unresolved.size:
+        index = unresolved[0]
+        raise OffsetError(f"early unresolved ({levels[index]:.3f} V) at skew {skews[index]:.3f} ps")
+
+    steps = np.diff(skews)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise OffsetError("skew does not move one way over the sweep")
+    rising = steps[0] > 0
+    high = levels > LEVEL_HIGH * vdd
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if changes.size == 0:
+        raise OffsetError(f"early never flipped over the sweep ({skews[0]:.3f} to {skews[-1]:.3f} ps)")
+    if changes.size > 1:
+        raise OffsetError(f"early flipped {changes.size} times over the sweep, first at {skews[changes[0]]:.3f} ps")
+
+    index = changes[0]
+    before, after = skews[index], skews[index + 1]
+    if high[index] != rising:
+        raise OffsetError(f"early high with fb behind ref (flip at {before:.3f} to {after:.3f} ps)")
+    if index + 1 < min_side or len(cycles) - index - 1 < min_side:
+        raise OffsetError(f"flip at {before:.3f} ps lies within {min_side} cycles of the sweep's end")
+    if abs(after - before) > max_gap_ps:
+        raise OffsetError(f"flip bracket {before:.3f} to {after:.3f} ps is wider than {max_gap_ps} ps")
+    return 0.5 * (before + after)
+
+
 # ---- deck ----------------------------------------------------------------------
 
-def deck(header_text, netlist_path, window_ps=WINDOW_PS, steps=STEPS, stop_ns=STOP_NS):
-    """One ngspice deck whose control block aligns the pins and then bisects the fb edge.
-
-    The model bench's pfd_early threshold reuses it with its own window, steps and stop.
-    """
-    return f"""bbpd offset probe
-{header_text.rstrip()}
-.include {netlist_path}
-.param skew=0
-* The kit flip-flop's operating point at -40 C converges only with more
-* iterations and a 10 GOhm shunt on every node.
-.option klu method=trap itl1=500 rshunt=1e10
-
-* ---- supply and sources -------------------------------------------------------
-Vdd      vdd    0 {{vdd}}
-Vrefsrc  refpulse 0 pulse(0 {{vdd}} 50p 15p 15p 1.985n 4n)
-Vfbsrc   fbpulse  0 pulse(0 {{vdd}} {{50p+skew}} 15p 15p 1.985n 4n)
-Vdnsrc   dnsrc  0 {{vdd}}
-
-* ---- reference path as in the loop: input inverters, then the core's BUFx4 ------
+CIRCUIT = """* ---- reference path as in the loop: input inverters, then the core's BUFx4 ------
 Rref     refpulse refsrc 2k
 Cref     refsrc 0 10f
 Xrefin1  0 vdd refsrc refn    INVx2_ASAP7_75t_R
@@ -140,12 +214,34 @@ Cpfd_fb  fb        0 0.46f
 Xdndrv   0 vdd dnsrc dn       INVx1_ASAP7_75t_R
 Xearly   0 vdd early     early_b INVx1_ASAP7_75t_R
 Xpfdout  0 vdd pfd_early pfd_b   INVx1_ASAP7_75t_R
-Cw_refb  refb      0 {{1f*wscale}}
-Cw_fb    fb        0 {{1f*wscale}}
-Cw_dn    dn        0 {{1f*wscale}}
-Cw_early early     0 {{1f*wscale}}
-Cw_pfd   pfd_early 0 {{1f*wscale}}
+Cw_refb  refb      0 {1f*wscale}
+Cw_fb    fb        0 {1f*wscale}
+Cw_dn    dn        0 {1f*wscale}
+Cw_early early     0 {1f*wscale}
+Cw_pfd   pfd_early 0 {1f*wscale}
+"""
 
+
+def deck(header_text, netlist_path, window_ps=WINDOW_PS, steps=STEPS, stop_ns=STOP_NS):
+    """One ngspice deck whose control block aligns the pins and then bisects the fb edge.
+
+    The model bench's pfd_early threshold bisects with it, with its own window, steps and stop.
+    """
+    return f"""bbpd offset probe
+{header_text.rstrip()}
+.include {netlist_path}
+.param skew=0
+* The kit flip-flop's operating point at -40 C converges only with more
+* iterations and a 10 GOhm shunt on every node.
+.option klu method=trap itl1=500 rshunt=1e10
+
+* ---- supply and sources -------------------------------------------------------
+Vdd      vdd    0 {{vdd}}
+Vrefsrc  refpulse 0 pulse(0 {{vdd}} 50p 15p 15p 1.985n 4n)
+Vfbsrc   fbpulse  0 pulse(0 {{vdd}} {{50p+skew}} 15p 15p 1.985n 4n)
+Vdnsrc   dnsrc  0 {{vdd}}
+
+{CIRCUIT}
 * Control vectors are made before the first analysis so that they live in the
 * const plot and survive each reset. The first run at zero source skew finds the
 * skew of the two paths, and the window is centred on it.
@@ -202,39 +298,112 @@ end
 """
 
 
+@dataclass(frozen=True)
+class Sweep:
+    """Source skew span about the paths' skew, skew step a cycle and reference period."""
+
+    low_ps: float = SWEEP_LOW_PS
+    high_ps: float = SWEEP_HIGH_PS
+    step_ps: float = SWEEP_STEP_PS
+    period_ps: float = SWEEP_PERIOD_PS
+
+    def edges(self):
+        """Reference edges: one a skew step, and one more that closes the last cycle."""
+        return int(round((self.high_ps - self.low_ps) / self.step_ps)) + 2
+
+    def stop_ps(self):
+        return FIRST_EDGE_PS + (self.edges() - 1) * self.period_ps + TAIL_PS
+
+
+def sweep_deck(header_text, netlist_path, sweep=Sweep()):
+    """One ngspice deck that aligns the pins on one edge and then sweeps fb's skew through the flip."""
+    low_ps, step_ps, period_ps = sweep.low_ps, sweep.step_ps, sweep.period_ps
+    width_ps = period_ps / 2 - 15
+    stop_ps = sweep.stop_ps()
+    return f"""bbpd offset sweep
+{header_text.rstrip()}
+.include {netlist_path}
+.param start=0 step=0
+.option klu method=trap rshunt=1e10
+
+* ---- supply and sources -------------------------------------------------------
+* Both runs start from a supply ramp under uic, because some seeds at ff have no
+* operating point under any solver. fb's period is longer than ref's by the skew
+* step, so its skew grows by one step every cycle.
+Vdd      vdd    0 pwl(0 0 {RAMP_PS:g}p {{vdd}})
+Vrefsrc  refpulse 0 pulse(0 {{vdd}} {FIRST_EDGE_PS:g}p 15p 15p {width_ps:g}p {period_ps:g}p)
+Vfbsrc   fbpulse  0 pulse(0 {{vdd}} {{{FIRST_EDGE_PS:g}p+start}} 15p 15p {width_ps:g}p {{{period_ps:g}p+step}})
+Vdnsrc   dnsrc  0 {{vdd}}
+
+{CIRCUIT}
+* Control vectors are made before the first analysis so that they live in the
+* const plot and survive the reset. The first edge at zero source skew finds the
+* skew of the two paths, and the sweep starts {-low_ps:g} ps ahead of it.
+.control
+set wr_singlescale
+set wr_vecnames
+let half = 0
+let begin = 0
+tran 1p {ALIGN_STOP_PS:g}p uic
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran talign_ref when v(refb)=$&half rise=1 td={FIRST_EDGE_PS:g}p > /dev/null
+meas tran talign_fb when v(fb)=$&half rise=1 td={FIRST_EDGE_PS:g}p > /dev/null
+let begin = talign_ref - talign_fb + ({low_ps:g}e-12)
+echo sweep start $&begin
+alterparam start = $&begin
+alterparam step = {step_ps:g}e-12
+reset
+tran 1p {stop_ps:g}p 0 {STEP_LIMIT_PS:g}p uic
+wrdata wave.txt v(refb) v(fb) v(early) v(vdd)
+.endc
+.end
+"""
+
+
 # ---- runs ------------------------------------------------------------------------
 
-def run_seed(header_text, netlist_text, folder, seed, sigma):
+def run_seed(header_text, netlist_text, folder, seed, sigma, sweep=Sweep()):
     """Offset in ps of one seed at the pins."""
     folder.mkdir(parents=True, exist_ok=True)
     mismatched, _ = apply_mismatch(netlist_text, seed, sigma)
     netlist_path = folder / "cells.spice"
     netlist_path.write_text(mismatched)
     spiceinit(folder)
-    # KLU finds the operating point at ff cold but misses it for some seeds at tt, so such
-    # a seed is run again with the default solver (twice the CPU), then with a 1 GOhm shunt.
-    for solver, options in FALLBACKS:
-        text = deck(header_text, netlist_path.resolve()).replace(OPTIONS, options, 1)
-        (folder / "deck.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env={**os.environ, "SPICE_USERINIT_DIR": str(folder),
-                                   "OPENBLAS_NUM_THREADS": "1"})
-        log = done.stdout + done.stderr
-        (folder / f"run_{solver}.log").write_text(log)
-        if OPERATING_POINT_FAILED not in log:
-            break
+    (folder / "deck.sp").write_text(sweep_deck(header_text, netlist_path.resolve(), sweep))
+    wave_path = folder / "wave.txt"
+    wave_path.unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     bad = [match.group(0).strip() for match in ERRORS.finditer(log)]
     if done.returncode != 0 or bad:
         raise OffsetError(f"ngspice failed in {folder} (exit {done.returncode}): {bad[:2]}")
     if "failed!" in log:
         raise OffsetError(f"a measure failed in {folder}")
-    rows = parse_probes(log)
-    if len(rows) != STEPS + 2:
-        raise OffsetError(f"{len(rows)} probes in {folder}, expected {STEPS + 2}")
-    vdd = rows[0][4]
-    pairs = [((fb_time - ref_time) * 1e12, level) for _, level, ref_time, fb_time, _, _ in rows]
-    return find_flip(pairs, vdd)
+    return read_sweep(wave_path, sweep)
+
+
+def read_sweep(path, sweep=Sweep()):
+    """Offset in ps from the waveform file of one sweep deck."""
+    try:
+        wave = edges.read_waveform(path)
+        columns = [wave[name] for name in ("v(refb)", "v(fb)", "v(early)", "v(vdd)")]
+    except edges.MeasureError as error:
+        raise OffsetError(str(error)) from error
+    time = wave.time
+    stop = sweep.stop_ps() * 1e-12
+    if time[-1] < stop * (1 - 1e-6):
+        raise OffsetError(f"sweep stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+
+    # the supply ramp and the settling before the first edge are left out
+    kept = time >= FIRST_EDGE_PS * 1e-12
+    ref, fb, early, supply = (column[kept] for column in columns)
+    vdd = supply[-1]
+    count = edges.rising_edges(time[kept], ref, vdd / 2).size
+    if count != sweep.edges():
+        raise OffsetError(f"{count} reference edges in {path}, expected {sweep.edges()}")
+    return sweep_flip(sweep_cycles(time[kept], ref, fb, early, vdd), vdd, 1.5 * sweep.step_ps)
 
 
 def child_cpu():
@@ -251,13 +420,15 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--sigma", type=float, default=0.02, help="delvtrand sigma in volts")
     parser.add_argument("--seed-base", type=int, default=1)
+    parser.add_argument("--step-ps", type=float, default=SWEEP_STEP_PS, help="skew step a reference cycle")
     args = parser.parse_args(argv)
 
     for path in (args.header, *args.netlist):
         if not Path(path).is_file():
             sys.exit(f"bbpd_offset: no file {path}")
-    if args.seeds < 1 or not args.sigma >= 0:
-        sys.exit("bbpd_offset: seeds must be at least 1 and sigma not negative")
+    if args.seeds < 1 or not args.sigma >= 0 or not 0 < args.step_ps <= 1:
+        sys.exit("bbpd_offset: seeds must be at least 1, sigma not negative and the step within 0 to 1 ps")
+    sweep = Sweep(step_ps=args.step_ps)
     header_text = Path(args.header).read_text()
     netlist_text = "\n".join(Path(path).read_text() for path in args.netlist)
     try:
@@ -272,7 +443,7 @@ def main(argv=None):
         seed = args.seed_base + index
         start = child_cpu()
         try:
-            offset = run_seed(header_text, netlist_text, Path(args.dir) / f"seed{seed:03d}", seed, args.sigma)
+            offset = run_seed(header_text, netlist_text, Path(args.dir) / f"seed{seed:03d}", seed, args.sigma, sweep)
         except OffsetError as error:
             print(f"note: seed {seed} failed: {error}")
             failures += 1

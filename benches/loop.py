@@ -931,8 +931,8 @@ def model_dac_step(values, band, code):
 def detector_offsets(folder, header, netlist, kit, count, base, sigma):
     """Offsets in ps at the detector's pins, one a seed.
 
-    The mismatch seeds run beside the loop runs and finish long before them, so they yield
-    the cores; the nominal detector comes first and does not.
+    The mismatch seeds run beside the loop runs and finish before them (about 25 s of CPU
+    a seed), so they yield the cores; the nominal detector comes first and does not.
     """
     polite = ["nice", "-n", "5"] if count > 1 else []
     done = subprocess.run(polite + [sys.executable, str(ROOT / "benches/bbpd_offset.py"), "--header", str(header),

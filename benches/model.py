@@ -650,15 +650,19 @@ def pfd_early_threshold(setup):
         sys.exit(f"model: pfd_early threshold: {error}")
 
 
+# the bisection's last bracket of earlier runs, kept as the model's detector window
+EARLY_SWEEP = bbpd_offset.Sweep(step_ps=2 * bbpd_offset.WINDOW_PS / 2 ** bbpd_offset.STEPS)
+
+
 def early_offset(setup):
-    """(offset, last bisection bracket) of early at the pins, in seconds, without mismatch."""
+    """(offset, skew step of the sweep) of early at the pins, in seconds, without mismatch."""
     try:
         offset = bbpd_offset.run_seed(setup.header.read_text(),
                                       setup.netlist.read_text() + "\n" + setup.kit.read_text(),
-                                      setup.folder / "early", 0, 0.0)
+                                      setup.folder / "early", 0, 0.0, EARLY_SWEEP)
     except bbpd_offset.OffsetError as error:
         sys.exit(f"model: early offset: {error}")
-    return offset * 1e-12, 2 * bbpd_offset.WINDOW_PS / 2 ** bbpd_offset.STEPS * 1e-12
+    return offset * 1e-12, EARLY_SWEEP.step_ps * 1e-12
 
 
 # ----------------------------------------------------------------------------

@@ -81,7 +81,7 @@ def test_rewrite_rejects_bad_netlists(text):
         offset.apply_mismatch(text, 1, 0.02)
 
 
-# ---- flip search -------------------------------------------------------------------
+# ---- bisection --------------------------------------------------------------------
 
 def bisect(flip_ps, window=offset.WINDOW_PS, steps=offset.STEPS):
     """Probes that the deck's bisection would print for a detector flipping at flip_ps."""
@@ -138,44 +138,177 @@ def test_stopped_transient_fails():
         offset.parse_probes("probe 1.0 0.7 3.19e-10 3.2e-10 0.7 1.24e-10\n")
 
 
+# ---- flip from a sweep ---------------------------------------------------------------
+
+RAMP = 10e-12
+PERIOD = 150e-12
+
+
+def pulse_corners(starts, width=60e-12):
+    times, values = [0.0], [0.0]
+    for start in starts:
+        times += [start, start + RAMP, start + RAMP + width, start + 2 * RAMP + width]
+        values += [0.0, VDD, VDD, 0.0]
+    return times, values
+
+
+def sweep_waves(flip_ps, low_ps=-8.0, step_ps=0.1, count=91, pin_extra_ps=0.0, decide=None, first=150e-12):
+    """Piecewise-linear ref, fb and early of a swept run, exact at every corner.
+
+    Cycle k has fb's edge low_ps + k * step_ps behind ref's at the source and
+    pin_extra_ps more at the pins. early takes each cycle's decision 50 ps after ref.
+    """
+    refs = [first + index * PERIOD for index in range(count + 1)]
+    skews = [(low_ps + index * step_ps + pin_extra_ps) * 1e-12 for index in range(count)]
+    fbs = [ref + skew for ref, skew in zip(refs, skews)]
+    decide = decide or (lambda skew_ps: skew_ps < flip_ps)
+    early_times, early_values, level = [0.0], [0.0], 0.0
+    for ref, skew in zip(refs, skews):
+        new = VDD if decide(skew * 1e12) else 0.0
+        early_times += [ref + 50e-12, ref + 50e-12 + RAMP]
+        early_values += [level, new]
+        level = new
+    stop = refs[-1] + 100e-12
+    waves = [pulse_corners(refs), pulse_corners(fbs), (early_times + [stop], early_values + [level])]
+    time = np.unique(np.concatenate([corners[0] for corners in waves] + [[stop]]))
+    time = time[time <= stop]
+    return (time, *(np.interp(time, *corners) for corners in waves))
+
+
+@pytest.mark.parametrize("flip", [-2.35, 0.65, -7.05])
+def test_sweep_known_answer(flip):
+    cycles = offset.sweep_cycles(*sweep_waves(flip), VDD)
+    assert len(cycles) == 91
+    assert offset.sweep_flip(cycles, VDD) == pytest.approx(flip, abs=1e-3)
+
+
+def test_sweep_skew_is_taken_at_the_pins():
+    cycles = offset.sweep_cycles(*sweep_waves(-2.35 + 0.5, pin_extra_ps=0.5), VDD)
+    assert offset.sweep_flip(cycles, VDD) == pytest.approx(-1.85, abs=1e-3)
+
+
+def test_sweep_in_the_other_direction():
+    cycles = offset.sweep_cycles(*sweep_waves(-2.35, low_ps=1.0, step_ps=-0.1), VDD)
+    assert cycles[0][0] > cycles[-1][0]
+    assert offset.sweep_flip(cycles, VDD) == pytest.approx(-2.35, abs=1e-3)
+
+
+@pytest.mark.parametrize("flip", [-12.5, 12.5])
+def test_sweep_that_never_flips_fails(flip):
+    with pytest.raises(offset.OffsetError, match="never flipped"):
+        offset.sweep_flip(offset.sweep_cycles(*sweep_waves(flip), VDD), VDD)
+
+
+def test_sweep_that_flips_twice_fails():
+    waves = sweep_waves(0.0, decide=lambda skew: skew < -3.05 or -1.05 < skew < -0.55)
+    with pytest.raises(offset.OffsetError, match="flipped 3 times"):
+        offset.sweep_flip(offset.sweep_cycles(*waves, VDD), VDD)
+    waves = sweep_waves(0.0, decide=lambda skew: skew < -3.05 or skew > -1.05)
+    with pytest.raises(offset.OffsetError, match="flipped 2 times"):
+        offset.sweep_flip(offset.sweep_cycles(*waves, VDD), VDD)
+
+
+def test_sweep_sign_is_fb_minus_ref():
+    waves = sweep_waves(0.0, decide=lambda skew: skew > -2.35)
+    with pytest.raises(offset.OffsetError, match="fb behind ref"):
+        offset.sweep_flip(offset.sweep_cycles(*waves, VDD), VDD)
+
+
+def test_sweep_flip_at_its_end_fails():
+    with pytest.raises(offset.OffsetError, match="end"):
+        offset.sweep_flip(offset.sweep_cycles(*sweep_waves(-7.85), VDD), VDD)
+
+
+def test_sweep_too_fast_fails():
+    cycles = offset.sweep_cycles(*sweep_waves(-2.25, step_ps=0.5, count=20), VDD)
+    with pytest.raises(offset.OffsetError, match="wider"):
+        offset.sweep_flip(cycles, VDD)
+
+
+def test_sweep_unresolved_early_fails():
+    time, ref, fb, early = sweep_waves(-2.35)
+    early = np.where(time > 1.5e-9, np.minimum(early, 0.5 * VDD), early)
+    with pytest.raises(offset.OffsetError, match="unresolved"):
+        offset.sweep_flip(offset.sweep_cycles(time, ref, fb, early, VDD), VDD)
+
+
+def test_sweep_garbled_waves_fail():
+    time, ref, fb, early = sweep_waves(-2.35)
+    with pytest.raises(offset.OffsetError, match="not a number"):
+        offset.sweep_cycles(time, ref, np.where(time > 2e-9, np.nan, fb), early, VDD)
+    with pytest.raises(offset.OffsetError, match="length"):
+        offset.sweep_cycles(time, ref, fb[:-3], early, VDD)
+    with pytest.raises(offset.OffsetError, match="fb edges"):
+        offset.sweep_cycles(time, ref, np.where(time > 2e-9, 0.0, fb), early, VDD)
+    with pytest.raises(offset.OffsetError, match="not a number"):
+        offset.sweep_flip([(-1.0, VDD)] * 3 + [(float("nan"), 0.0)] * 3, VDD)
+
+
 # ---- one seed with a stand-in simulator ----------------------------------------------
 
-def fake_log(flip_source_ps, pin_extra_ps, corrupt="", finish=offset.STOP_NS * 1e-9):
-    """The log the deck prints when the pins see the source skew plus pin_extra_ps."""
-    lines = []
-    for skew, level in bisect(flip_source_ps):
-        ref_time = 319.1e-12
-        fb_time = ref_time + (skew + pin_extra_ps) * 1e-12
-        lines.append(f"probe {skew:g} {level:g} {ref_time:g} {fb_time:.12g} {VDD:g} {finish:g}")
-    return "\n".join(lines) + "\n" + corrupt
+def wave_text(flip_ps, pin_extra_ps, stop=None, columns="time v(refb) v(fb) v(early) v(vdd)", missing=0,
+              sweep=offset.Sweep()):
+    """The wave file that the sweep deck writes when the pins see the source skew plus pin_extra_ps."""
+    count = sweep.edges() - 1 - missing
+    time, ref, fb, early = sweep_waves(flip_ps, sweep.low_ps, sweep.step_ps, count, pin_extra_ps,
+                                       first=offset.FIRST_EDGE_PS * 1e-12 + 70e-12)
+    stop = sweep.stop_ps() * 1e-12 if stop is None else stop
+    time, ref, fb, early = (np.append(values, values[-1]) for values in (time, ref, fb, early))
+    time[-1] = max(stop, time[-2])
+    kept = time <= stop
+    rows = np.column_stack([time, ref, fb, early, np.full(time.size, VDD)])[kept]
+    return columns + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n"
 
 
 @pytest.fixture
 def fake_ngspice(monkeypatch):
-    def install(log, code=0):
-        def run(*args, **kwargs):
+    def install(wave, log="", code=0):
+        def run(args, cwd, **kwargs):
+            if wave is not None:
+                (Path(cwd) / "wave.txt").write_text(wave)
             return subprocess.CompletedProcess(args, code, stdout=log, stderr="")
         monkeypatch.setattr(offset.subprocess, "run", run)
     return install
 
 
 def test_seed_offset_is_taken_at_the_pins(tmp_path, fake_ngspice):
-    fake_ngspice(fake_log(2.0, 0.5))
+    fake_ngspice(wave_text(-2.4, 0.5))
     result = offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02)
-    assert result == pytest.approx(2.5, abs=0.05)
+    assert result == pytest.approx(-2.4, abs=1e-3)
     assert "delvtrand=" in (tmp_path / "seed" / "cells.spice").read_text()
 
 
-@pytest.mark.parametrize("log, code", [
-    (fake_log(2.0, 0.0, "Error: no such vector\n"), 0),
-    (fake_log(2.0, 0.0, " meas tran tfb when v(fb)=0.35 rise=1 failed!\n"), 0),
-    (fake_log(2.0, 0.0), 1),
-    ("\n".join(fake_log(2.0, 0.0).split("\n")[:5]), 0),
-    (fake_log(2.0, 0.0, finish=1.24e-10), 0),
+def test_seed_takes_the_sweep_rate(tmp_path, fake_ngspice):
+    slow = offset.Sweep(step_ps=0.05)
+    fake_ngspice(wave_text(-2.325, 0.5, sweep=slow))
+    assert offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02, slow) == pytest.approx(-2.325, abs=1e-3)
+    assert "alterparam step = 0.05e-12" in (tmp_path / "seed" / "deck.sp").read_text()
+    with pytest.raises(offset.OffsetError, match="reference edges"):
+        offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02)
+
+
+def test_seed_rejects_a_stale_wave_file(tmp_path, fake_ngspice):
+    (tmp_path / "seed").mkdir()
+    (tmp_path / "seed" / "wave.txt").write_text(wave_text(-2.35, 0.0))
+    fake_ngspice(None)
+    with pytest.raises(offset.OffsetError, match="no such file"):
+        offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02)
+
+
+@pytest.mark.parametrize("wave, log, code, reason", [
+    (wave_text(-2.35, 0.0), "Error: no such vector\n", 0, "ngspice failed"),
+    (wave_text(-2.35, 0.0), " meas tran talign_fb when v(fb)=0.35 rise=1 td=150p failed!\n", 0, "measure"),
+    (wave_text(-2.35, 0.0), "", 1, "ngspice failed"),
+    (wave_text(-2.35, 0.0, stop=5e-9), "", 0, "stopped"),
+    (wave_text(-2.35, 0.0, columns="time v(refb) v(fb) v(pfd_early) v(vdd)"), "", 0, "no column"),
+    (wave_text(-2.35, 0.0).replace("e-", "x-", 1), "", 0, "not a number"),
+    ("\n".join(wave_text(-2.35, 0.0).split("\n")[:-40]) + "\n1e-9 0.7\n", "", 0, "fields"),
+    (wave_text(-30.0, 0.0), "", 0, "never flipped"),
+    (wave_text(-2.35, 0.0, missing=5), "", 0, "reference edges"),
 ])
-def test_seed_failures(tmp_path, fake_ngspice, log, code):
-    fake_ngspice(log, code)
-    with pytest.raises(offset.OffsetError):
+def test_seed_failures(tmp_path, fake_ngspice, wave, log, code, reason):
+    fake_ngspice(wave, log, code)
+    with pytest.raises(offset.OffsetError, match=reason):
         offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02)
 
 
@@ -189,6 +322,17 @@ def test_missing_inputs_fail(tmp_path):
     assert stop.value.code not in (0, None)
     with pytest.raises(SystemExit) as stop:
         offset.main(["--header", str(tmp_path / "none.spice"), "--netlist", str(header), "--dir", str(tmp_path)])
+    assert stop.value.code not in (0, None)
+
+
+@pytest.mark.parametrize("step", ["0", "-0.1", "2"])
+def test_bad_sweep_step_fails(tmp_path, step):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    with pytest.raises(SystemExit) as stop:
+        offset.main(["--header", str(header), "--netlist", str(netlist), "--dir", str(tmp_path), "--step-ps", step])
     assert stop.value.code not in (0, None)
 
 
@@ -207,7 +351,7 @@ def test_failed_seed_exits_non_zero(tmp_path, fake_ngspice, capsys):
     header.write_text(".temp 25\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
-    fake_ngspice("nothing useful\n")
+    fake_ngspice(None, "nothing useful\n")
     with pytest.raises(SystemExit) as stop:
         offset.main(["--header", str(header), "--netlist", str(netlist), "--dir", str(tmp_path / "runs"),
                      "--seeds", "2"])
@@ -240,11 +384,11 @@ def driver_of(text, net):
     return None
 
 
-def test_deck_drives_the_pins_as_the_core_does():
-    text = offset.deck(".temp 25\n", Path("/cells.spice"))
+@pytest.mark.parametrize("build", [offset.deck, offset.sweep_deck])
+def test_deck_drives_the_pins_as_the_core_does(build):
+    text = build(".temp 25\n", Path("/cells.spice"))
     assert driver_of(text, "refb") == "BUFx4_ASAP7_75t_R"
     assert driver_of(text, "fb") == "NAND2x1_ASAP7_75t_R"
-    assert "echo align" in text
 
 
 def test_netlists_are_read_together(tmp_path, monkeypatch, capsys):
@@ -260,33 +404,18 @@ def test_netlists_are_read_together(tmp_path, monkeypatch, capsys):
     assert ".subckt bbpd " in seen[0] and "BUFx4_ASAP7_75t_R" in seen[0]
 
 
-def test_operating_point_failure_runs_the_default_solver(tmp_path, monkeypatch):
-    decks = []
-
-    def run(args, cwd, **kwargs):
-        decks.append((Path(cwd) / "deck.sp").read_text())
-        log = ("Error: The operating point could not be simulated successfully.\n" if len(decks) == 1
-               else fake_log(2.0, 0.5))
-        return subprocess.CompletedProcess(args, 1 if len(decks) == 1 else 0, stdout=log, stderr="")
-    monkeypatch.setattr(offset.subprocess, "run", run)
-    assert offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02) == pytest.approx(2.5, abs=0.05)
-    assert ".option klu " in decks[0] and ".option klu " not in decks[1]
+def test_sweep_starts_from_a_supply_ramp():
+    text = offset.sweep_deck(".temp 25\n", Path("/cells.spice"))
+    runs = re.findall(r"^tran .*$", text, re.M)
+    assert len(runs) == 2 and all(run.endswith(" uic") for run in runs)
+    assert re.search(r"^Vdd\s+vdd\s+0\s+pwl\(0 0 \S+ \{vdd\}\)$", text, re.M)
+    assert f" 0 {offset.STEP_LIMIT_PS:g}p uic" in runs[1]
 
 
-def test_operating_point_failure_tries_a_shunt_last(tmp_path, monkeypatch):
-    decks = []
-
-    def run(args, cwd, **kwargs):
-        decks.append((Path(cwd) / "deck.sp").read_text())
-        log = ("Error: The operating point could not be simulated successfully.\n" if len(decks) < 3
-               else fake_log(2.0, 0.5))
-        return subprocess.CompletedProcess(args, 1 if len(decks) < 3 else 0, stdout=log, stderr="")
-    monkeypatch.setattr(offset.subprocess, "run", run)
-    assert offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02) == pytest.approx(2.5, abs=0.05)
-    assert "rshunt=1e9" in decks[2] and "rshunt=1e9" not in decks[0] + decks[1]
-
-
-def test_operating_point_failure_of_every_solver_fails(tmp_path, fake_ngspice):
-    fake_ngspice("Error: The operating point could not be simulated successfully.\n", 1)
-    with pytest.raises(offset.OffsetError):
-        offset.run_seed(".temp 25\n", NETLIST, tmp_path / "seed", 1, 0.02)
+def test_sweep_deck_steps_fb_every_cycle():
+    text = offset.sweep_deck(".temp 25\n", Path("/cells.spice"), offset.Sweep(step_ps=0.05, period_ps=200.0))
+    ref = re.search(r"^Vrefsrc .*pulse\((.*)\)$", text, re.M).group(1).split()
+    fb = re.search(r"^Vfbsrc .*pulse\((.*)\)$", text, re.M).group(1).split()
+    assert ref[-1] == "200p" and fb[-1] == "{200p+step}" and ref[4] == fb[4]
+    assert "alterparam step = 0.05e-12" in text
+    assert offset.Sweep(-8.0, 1.0, 0.05).edges() == 182

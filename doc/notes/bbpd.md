@@ -77,7 +77,9 @@ python3 benches/bbpd_offset.py --header HEADER.spice --netlist CELLS.spice [--ne
     --seeds 30 --sigma 0.02 [--seed-base 1]
 ```
 
-Seed k uses `numpy.random.default_rng(seed_base + k)`, one draw a transistor in netlist order. One ngspice process a seed first runs one reference edge at zero source skew and centres the search on the skew that the two paths give at the pins. It then runs a bisection over ±10 ps about that centre, 10 short runs of one reference edge each, and the flip is taken at the pins between the last probe reading 1 and the first reading 0 (within 0.1 ps). Each run must reach its stop time of 0.30 ns and leave early within 20 % of a rail there. The window was ±20 ps with 11 runs of 0.45 ns until the CI run of commit c4c2e4f; on seeds 1 to 8 at ss and tt and seeds 1 to 8 at ff the narrower, shorter runs gave the same flips to 1 fs, at 60 to 70 % of the CPU. The model bench's pfd_early threshold reuses the same deck on dn's edge and keeps ±20 ps, 9 halvings and 0.45 ns, because pfd_early comes through the PFD and was still unresolved at 0.30 ns at ss (CI run of commit 12395a5). It prints `offset_ps` for each seed and `offset_worst_ps`, and exits non-zero on a missing input, a failed run or a flip not found. A seed took 16 to 92 s of CPU at tt on a loaded machine (17 s without mismatch), and a seed run again with the default solver (Section 6) about twice its first run.
+Seed k uses `numpy.random.default_rng(seed_base + k)`, one draw a transistor in netlist order. One ngspice process a seed starts from a supply ramp of 50 ps with `uic`, with no operating point, runs one reference edge at zero source skew to find the skew that the two paths give at the pins, and then runs one transient in which fb's source skew sweeps from 10 ps ahead of that skew to 1 ps behind it by 0.2 ps a reference cycle of 150 ps (`--step-ps`), at a 1 ps step limit. Each fb edge is paired with its reference edge at the pins, early is read at the next reference edge, and the flip is the midpoint of the single change of early from 1 to 0. The run fails on no change or more than one, a change within three cycles of either end, an unresolved level, a bracket wider than 1.5 steps, or a missing or garbled wave. The bench prints `offset_ps` for each seed and `offset_worst_ps`, and exits non-zero on a missing input, a failed run or a flip not found.
+
+The sweep replaced a bisection of ten short runs of one reference edge each over ±10 ps, each from an operating point, under which seed 28 at ff failed in ngspice (NaN at the operating point under all three solvers). On the same seeds the two gave flips within 0.09 ps of each other at 0.1 ps a cycle (tt seeds 1 to 4 and 18, ss seeds 1, 2 and 18, ff seeds 1 and 2), and at 0.1 ps a cycle halving the rate moved seed 1's flip by 0.02 ps at tt and ss, doubling it by 0.05 ps at tt, and doubling the period by 0.03 ps. At 0.2 ps a cycle seed 1 and 2 at tt read -2.241 and -0.642 ps (-2.381 and -0.742 ps by bisection), seed 7 at ss -4.656 ps and seed 28 at ff -0.893 ps. A seed takes 22 to 26 s of CPU at 0.2 ps a cycle and about 31 s at 0.1 ps, against 8 to 18 s for the bisection, because every cycle of the sweep gives one decision (hand runs on a machine at a load of about 6 on 8 cores, 22 December 2026, schematic). The model bench's early offset sweeps at 0.078 ps a cycle, the last bracket of the bisection, which it keeps as the detector's window. The model bench's pfd_early threshold still bisects dn's edge over ±20 ps in 9 halvings of 0.45 ns runs, because pfd_early comes through the PFD and was still unresolved at 0.30 ns at ss (CI run of commit 12395a5).
 
 ## 5. Second cut and crossings
 
@@ -105,3 +107,4 @@ The following faults were met during design and fixed.
 5. With 2 ps time steps, some transients at ff aborted on the input edge and stopped with early at its initial value. The step is now held to 1 ps, and besides the abort message in the log, the offset script rejects any run that did not reach its stop time.
 6. With the core's drivers, 5 of the 30 seeds at tt failed their operating point under KLU (transient operating point, time step too small), and one of them (seed 6) also under the default solver. The singular nodes were internal nodes of the sampler's precharge and tail devices. A seed whose operating point fails is run again with the default solver and then with KLU and `rshunt=1e9`, which solved seed 6. A shunt of 1 GOhm on a node of a few fF is a time constant of microseconds, far beyond the 0.30 ns run.
 7. The PFD loading refb and fb as kit flip-flops made a seed cost 73 s of CPU at tt against 17 s with its pins as capacitors, and moved the nominal flip by 0.08 ps (-2.15 against -2.22 ps). The pins are loaded by the PFD's measured input capacitance.
+8. Seed 28 at ff failed its operating point in the offset testbench under KLU, the default solver and a shunt alike (NaN), so the loop bench printed nothing at ff after its settling figures. Every seed now starts from a supply ramp with `uic` and finds its flip in one swept transient (Section 4), and seed 28 reads -0.893 ps at ff.

@@ -23,8 +23,8 @@ At most two ngspice processes run at once, each on one thread. The runs are list
 | pump | bias and pump at DC, vprop held at vbp | codes 5, 10 and 20 forced up and down, then cp_en low | `icp_unit_up_a`, `icp_unit_dn_a`, `vbp_v` |
 | detector | bias, PFD into the pump at code 10, BBPD on dn | ref and fb at zero skew through kit inverters | `pfd_reset_s`, `pfd_delay_s`, `cp_charge_c` |
 | detector_off | as the detector run with cp_en low | as the detector run | `cp_leak_a` |
-| early | BBPD (the BBPD offset bench without mismatch) | bisection of fb's edge, 11 runs | `bbpd_offset_s`, `bbpd_window_s` |
-| pfd_early | BBPD | the same bisection on dn's edge, read at pfd_early | `pfd_early_offset_s` with the detector run |
+| early | BBPD (the BBPD offset bench without mismatch) | one transient sweeping fb's skew by 0.078 ps a cycle | `bbpd_offset_s`, `bbpd_window_s` |
+| pfd_early | BBPD | a bisection on dn's edge, read at pfd_early | `pfd_early_offset_s` with the detector run |
 | bias | bias with DAC, ring (held in power-down) and disabled pump as loads | pd falls with fast_start high, 110 ns | `bias_start_s` |
 
 The DAC's fine units are driven by a kit inverter each, as the code bits are. Every code of an oscillator deck is a nominal value, driven as the logic drives it outside lock: the coarse code 4 below it and four units on (below code 4 the coarse code 0 and the code in units). The table's codes 0, 1024 and 2047 are therefore 0 + 0, 1020 + 4 and 2043 + 4, and the lock code is a nominal value too, so the model's DAC LSB and lock point are those of the value that the model's DAC takes. The bias deck holds the units off.
@@ -115,7 +115,7 @@ The characterisation gave the figures below (schematic, no mismatch). Each colum
 | drift_temp_per_k (ppm/K) | +2436 | +1775 | +3152 |
 | drift_vdd_per_v (%/V) | -37.9 | +39.5 | -72.0 |
 
-The early bisection's last bracket is 0.078 ps at every corner, which is the value of `bbpd_window_s`, and `ring_jitter_s` is 0.437 ps (assumed) at every corner.
+The early sweep's step is 0.078 ps at every corner, which is the value of `bbpd_window_s`, and `ring_jitter_s` is 0.437 ps (assumed) at every corner.
 
 The ring runs about 0.5 % faster here than in the ring bench at tt (3.983 GHz at band 10, code 1336 there), because the ring bench starts from zero and its bias is still settling when the lower bands are measured. The pump reads 3.5 % above the pump bench, which feeds the pump from ideal 10 µA diodes, where this bench uses the real bias. At tt and ff the ring slows as the supply rises, because its current is set by the bias while its swing follows the supply, and at ss it speeds up. Over the full temperature range the ring moves by 29 to 52 % at a fixed code (F7), which is far beyond the DAC's span of 2.5 band steps, so the model's temperature ramp needs band steps in lock. pfd_early and early flip 57 to 118 ps apart, which is the distance that the hand-over from the PFD's sign to the BBPD must cross.
 
