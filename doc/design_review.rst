@@ -539,8 +539,10 @@ lists each finding and what now covers it.
        CPU (excess-phase stand-in at 2.5 ps, one free run for the transistor
        run, the model comparison measuring only the proportional path, the
        benches off the longest chain at a lower priority). The transistor
-       runs at ss and ff, the 5 ps limit, the swept detector seeds and seed
-       28 at ff are open.
+       runs at ss and ff and the 5 ps limit are open. The detector seeds
+       now sweep their skew in one transient from a supply ramp, and seed 28
+       at ff reads -0.89 ps (detector note, Section 6, item 8), at about
+       25 s of CPU a seed against 8 to 18 s for the bisection.
 
 6. Second reading of the changed plan
 =====================================
@@ -585,15 +587,17 @@ findings and what covers them are listed below.
      - The CPU budget does not add up to 200 minutes.
      - high (CI)
      - The budget is the measured sum, double work removed first.
-     - Not covered yet (with H11).
+     - Partly covered: the CI note, Section 1, gives the measured sum of the
+       CI run of commit 83af4fd (156 minutes) and about 337 minutes with
+       every part built at today's costs, so the parts cannot all be added
+       yet.
 
 7. Findings on the second cut
 =============================
 
 One reviewer with no part in the design read the second cut of the blocks, one CI
 run, held-out model cases and the netlists. Its findings and what covers each are
-listed below. K3, K5 and K8 to K10 belong to the loop at every corner and are not
-covered yet.
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +642,11 @@ covered yet.
      - The settling run cannot reach the flip at ss and ff in its cycles.
      - high
      - Start where acquisition leaves the loop, a few gears coarser.
-     - Not covered yet.
+     - Not covered. Starts in gear 13 with the gear free over 130 cycles
+       (loop note, Section 5, item 18) hunted about the flip at tt and ff
+       and stayed 0.43 ps early at ss, and no lock flag rose, so the presets
+       keep the finest gear; ``settling_gear`` can be set a corner.
+       ``lock_transistors`` at ss and ff stays pending.
    * - K4
      - A DIVIDE write during a change restarted the search and stopped
        clk_out for 2.6 µs; DIVIDE read back the old ratio; a power-down in
@@ -680,18 +688,31 @@ covered yet.
        that still drifts.
      - high
      - The flag held to the end and the window's halves within 0.25 ps.
-     - Not covered yet.
+     - ``locked`` needs both, and prints ``offset_drift_ps`` and
+       ``lock_flag_held``; known-answer tests in ``make test`` (a run
+       drifting 0.13 ps a cycle through the flip reads 0). The settling
+       runs of the CI run of commit 83af4fd read the same under the new
+       rule (1 at tt, 0 at ss and ff).
    * - K9
      - The balance runs sit on another coarse code than the loop holds.
      - medium
      - Presets at the balanced coarse codes.
-     - Not covered yet.
+     - Partly covered: the first balance run can be placed by a corner's
+       measured reference path (``ref_path_ps``), which put ff's two runs
+       either side of the flip where the guess put both late; at ss it put
+       both late, so ss keeps the guess. Balanced codes at ss and ff were
+       tried in the gear-13 runs and not kept, since those runs did not
+       lock.
    * - K10
      - The static phase error and the spur come from runs that do not show
        them.
      - medium
      - Each figure names its run; a transistor run from zero error.
-     - Not covered yet.
+     - Partly covered: a note names the run of the static phase error and
+       of the spur, and ``model_error_fixed_rest_pct`` is printed beside the
+       free-rest figure (2.2 % at tt, recomputed from the CI run of commit
+       83af4fd, against 7.97 % free). The transistor run from zero error is
+       not built.
    * - K11
      - The printed drift figures were stale, and the bias bench aborted at
        0.6 ns at 0.665 V and -40 °C at tt and ff.
