@@ -57,7 +57,7 @@ The figures come from the whole CI run of commit 83af4fd on this machine (22 Dec
 | Logic bench (no failure) and reset test (no unknown output) | 0, 0 | | | logic bench, model; Icarus | met |
 | Jitter, flow slack and violations | | | | benches not built | open |
 
-2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path and divcnt's output cells on transistors with the whole logic co-simulated in Verilator (started from its override registers), and replaces the ring with its output buffer, div2, divcnt's counter and the 37 control drivers by stand-ins fitted at the corner. The ring's stand-in integrates only its excess frequency over 4.0 GHz, through the ring's measured pole on the proportional path, and the counter's stand-in makes fb from that phase divided by N, so no 4 GHz edge is simulated (finding H6). Its test deck (`benches/standin.py`, in `make test` at tt) keeps fb within 0.1 ps of the exact integral of its control under 0.4 GHz kicks. It starts in the finest gear, with the trimmed pump code, 100 ps from lock, at the DAC level that three open-loop balance runs measure at the corner: the pump working into its own resistor with fb at the detector's flip skew, and the DAC's step at the code itself. It runs 80 reference cycles at tt, 48 at ss and 20 at ff, where it does not reach the detector's flip within CI's time and ff needs half the step limit. `locked` needs one fb edge a reference edge, the offset within ±1 ps of its mean over the last 16 cycles and both BBPD signs in those cycles, and the logic's lock flag is printed with the cycle on which it rose. The transistor run starts every block on transistors 100 ps from lock and runs ten reference cycles, at tt only in CI. Its free run is at its own preset code, where the ring on transistors runs within half a step of 4.0 GHz, and it takes the pump's move from the balance runs and places its reference for the drift of its code before the pump comes on. The model then runs the same 100 ps step from its own rest with the corner's parameters, for which the model bench measures only the proportional path again (pump currents, R, ripple C, the ring's Kp and pole) where the model's committed parameter file of the corner exists, and takes the rest from that file. The offsets of each run over cycles 1 to 9 after the step are fitted as r + A·a^k, with the loop's response to the DAC codes of each cycle removed, so the rest r is a fitted term of each run, and `model_error_pct` compares the two decay rates 1 - a as a share of the transistors' own. The static phase error is printed only from a settling run that has locked, and a note says why otherwise. The design of the runs, the hand runs and the failures met are in `doc/notes/loop.md`.
+2.1. The loop bench. The whole loop on transistors costs 13 to 19 s of CPU a nanosecond at tt, 1.5 to 2 hours for a 400 ns run, so the bench runs the specification's two-run form. The settling run keeps bias, PFD, pump, BBPD, DAC, the reference path and divcnt's output cells on transistors with the whole logic co-simulated in Verilator (started from its override registers), and replaces the ring with its output buffer, div2, divcnt's counter and the 37 control drivers by stand-ins fitted at the corner. The ring's stand-in integrates only its excess frequency over 4.0 GHz, through the ring's measured pole on the proportional path, and the counter's stand-in makes fb from that phase divided by N, so no 4 GHz edge is simulated (finding H6). Its test deck (`benches/standin.py`, in `make test` at tt) keeps fb within 0.1 ps of the exact integral of its control under 0.4 GHz kicks. It starts in the finest gear, with the trimmed pump code, 100 ps from lock, at the DAC level that three open-loop balance runs measure at the corner: the pump working into its own resistor with fb at the detector's flip skew, and the DAC's step at the code itself. It runs 80 reference cycles at tt, 48 at ss and 20 at ff, where it does not reach the detector's flip within CI's time and ff needs half the step limit. `locked` needs one fb edge a reference edge, the offset within ±1 ps of its mean over the last 16 cycles, the means of their two halves within 0.25 ps, both BBPD signs in those cycles, and the logic's lock flag risen and held high to the end, and the flag is printed with the cycle on which it rose. The transistor run starts every block on transistors 100 ps from lock and runs ten reference cycles, at tt only in CI. Its free run is at its own preset code, where the ring on transistors runs within half a step of 4.0 GHz, and it takes the pump's move from the balance runs and places its reference for the drift of its code before the pump comes on. The model then runs the same 100 ps step from its own rest with the corner's parameters, for which the model bench measures only the proportional path again (pump currents, R, ripple C, the ring's Kp and pole) where the model's committed parameter file of the corner exists, and takes the rest from that file. The offsets of each run over cycles 1 to 9 after the step are fitted as r + A·a^k, with the loop's response to the DAC codes of each cycle removed, so the rest r is a fitted term of each run, and `model_error_pct` compares the two decay rates 1 - a as a share of the transistors' own. `model_error_fixed_rest_pct` compares them again with each run's rest held at its own pre-step point (the detector's flip for the transistor run, the mean of the eight cycles before the step for the model). The static phase error is printed only from a settling run that has locked, and a note says why otherwise. The design of the runs, the hand runs and the failures met are in `doc/notes/loop.md`.
 
 The loop figures of the CI run of commit 83af4fd are listed below. The detector's seeds are not run at ss and ff, where the settling run does not reach the detector's flip.
 
