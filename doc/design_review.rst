@@ -710,8 +710,8 @@ listed below.
      - Each figure names its run; a transistor run from zero error.
      - Partly covered: a note names the run of the static phase error and
        of the spur, and ``model_error_fixed_rest_pct`` is printed beside the
-       free-rest figure (2.2 % at tt, recomputed from the CI run of commit
-       83af4fd, against 7.97 % free). The transistor run from zero error is
+       free-rest figure (1.85 % at tt in the CI run of commit 32609ab,
+       against 7.52 % free). The transistor run from zero error is
        not built.
    * - K11
      - The printed drift figures were stale, and the bias bench aborted at

@@ -42,7 +42,7 @@ The CI run of commit f6491cf took 1616 s (27 minutes) of wall time on this 8-cor
 
 A rerun on commit a0ad2bc, which changed only documents, plots and time-outs, gave the same figures in 1821 s (30 minutes) and 12600 s (210 minutes). Its model and buffer benches took 720 to 798 s and 396 to 458 s of CPU a corner, 12 to 28 % more than above, and its loop bench 3532 s of runs at tt, so CPU varies by more than 10 % from run to run on this machine, and the 200-minute budget is not held with margin. A third run, on commit 9689161 (the buffer bench's time-out raised), gave the same figures in 1886 s (31 minutes) and 12994 s (217 minutes). The last run, on commit 601d03f (the loop and stand-in decks sharing their transient and option lines, and a pending row), made from a fresh clone beside a copy of shared/ with an empty HOME, gave the same figures and `SIGNOFF OPEN` in 1708 s (28 minutes) and 11789 s (196 minutes), within 45 minutes and 200 CPU minutes. The time-outs are at least three times the walls of these runs. The model and buffer benches run longer at their low priority while the loop bench runs (up to 1320 s and 864 s in the rerun), so their time-outs were raised to 75 and 50 minutes, and the loop bench's stays at 180 minutes. The later benches (noise, flow) and the four faults are still to be paid for within the 200 minutes. The record of earlier, slower days follows.
 
-The CI run of commit 83af4fd, after the changes of the duty, carry and divide-write work, took 1468 s (24 minutes) and 9344 s (156 minutes), with the same last line, `SIGNOFF OPEN`. Its benches are listed in the README.
+The CI run of commit 83af4fd, after the changes of the duty, carry and divide-write work, took 1468 s (24 minutes) and 9344 s (156 minutes), with the same last line, `SIGNOFF OPEN`. The run of commit 32609ab, after the swept detector seeds, took 1824 s (30 minutes) and 11356 s (189 minutes) with the same last line, beside a hand run of the whole loop on one core for its first 26 minutes. Its benches are listed in the README.
 
 ## 3. Earlier runs
 
