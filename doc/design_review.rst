@@ -323,12 +323,13 @@ below lists each finding and what now covers it.
      - Second cut of every block: no device in ``circuits/`` is longer than
        20 nm, and every block bench and the loop bench run on the stacks.
    * - F11
-     - ``make loop-whole`` had never finished and area from device sizes was
+     - The whole loop's make target had never finished and area from device sizes was
        neither built nor listed.
      - medium
      - Record or list both.
-     - ``make loop-whole`` run once at tt, result in the README; area
-       from device sizes listed as pending (``area``).
+     - ``make loop`` (the whole loop, once ``make loop-whole``) run once at
+       tt, ss and ff on 22 December 2026, none locked, results in the
+       README; area from device sizes listed as pending (``area``).
    * - F12
      - CI spent about two CPU hours, and the transistor run at ss and ff adds
        1.5 hours; a 2-core machine would pass the 120-minute limit.
