@@ -139,15 +139,17 @@ def sweep_cycles(time, ref, fb, early, vdd):
     fb_edges = edges.rising_edges(time, fb, vdd / 2)
     if ref_edges.size < 2:
         raise OffsetError(f"{ref_edges.size} reference edges in the sweep")
-    period = np.median(np.diff(ref_edges))
-    cycles = []
-    for index, ref_time in enumerate(ref_edges[:-1]):
-        near = fb_edges[np.abs(fb_edges - ref_time) < period / 2]
-        if near.size != 1:
-            raise OffsetError(f"{near.size} fb edges within half a cycle of ref at {ref_time * 1e9:.4f} ns")
-        level = float(np.interp(ref_edges[index + 1], time, early))
-        cycles.append(((near[0] - ref_time) * 1e12, level))
-    return cycles
+    try:
+        paired, counts, skews = edges.pair_edges(ref_edges, fb_edges, ref_edges[0], ref_edges[-1])
+    except edges.MeasureError as error:
+        raise OffsetError(str(error)) from error
+    if paired.size != ref_edges.size - 1:
+        raise OffsetError(f"{paired.size} of {ref_edges.size - 1} reference cycles paired in the sweep")
+    if np.any(counts != 1):
+        index = int(np.flatnonzero(counts != 1)[0])
+        raise OffsetError(f"{counts[index]} fb edges within half a cycle of ref at {paired[index] * 1e9:.4f} ns")
+    levels = np.interp(ref_edges[1:], time, early)
+    return [(float(skew) * 1e12, float(level)) for skew, level in zip(skews, levels)]
 
 
 def sweep_flip(cycles, vdd, max_gap_ps=1.5 * SWEEP_STEP_PS, min_side=MIN_SIDE):

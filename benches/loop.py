@@ -803,16 +803,15 @@ def two_runs(folder, setup, corner, args, pool, lock_point):
     # decay of the same step in the model and on transistors
     # The transistor run's DAC step is the one that the balance runs measured at this corner.
     state = figures | {"preset_icp": presets(corner)["icp"]}
-    found, model_codes, model_step = model_offsets(folder / "model", parameters.result(), state)
+    found, model_codes, model_step, (model_ref, model_out) = model_offsets(folder / "model", parameters.result(),
+                                                                           state)
     print("note: model offsets from clk_out (ps) " + " ".join(f"{value:.3f}" for value in found))
     print("note: model DAC codes " + " ".join(str(code) for code in model_codes))
     # The transistor run starts PHASE_ERROR from the balanced lock, which sits at the
     # detector's flip skew. The model steps from its own rest, read over the cycles before.
     try:
-        model_edges = folder / "model" / "edges.txt"
         rests = {"transistors": lock_point[2],
-                 "model": rows.rest_before_step(rows.read_edge_file(f"{model_edges}.ref"),
-                                                rows.read_edge_file(model_edges), MODEL_STEP_AT, found * 1e-12)}
+                 "model": rows.rest_before_step(model_ref, model_out, MODEL_STEP_AT, found * 1e-12)}
         runs = {"transistors": (transistors["offsets_ps"] * 1e-12, codes, dac_step),
                 "model": (found * 1e-12, model_codes, model_step)}
         fits = {run: rows.decay_fit(offsets, run_codes, step, T_REF, 2 * M_VALUE)
@@ -877,7 +876,8 @@ def model_offsets(folder, params, state):
 
     The model starts from the transistor run's converged state and is left to settle
     before the reference steps, so the step meets a loop at rest, as in the short run.
-    Returns (offsets in ps, the code of each cycle, the DAC step in Hz at the code).
+    Returns (offsets in ps, the code of each cycle, the DAC step in Hz at the code,
+    (reference edges, clk_out edges) of the whole run in s).
     """
     # The model rests at its own lock code, which differs from the transistor ring's by the
     # ring table's error (18 LSB at tt), so the step meets the model's loop at rest too.
@@ -909,7 +909,7 @@ def model_offsets(folder, params, state):
         ref = rows.read_edge_file(f"{edges_file}.ref")
         stepped = ref[ref > MODEL_STEP_AT][:TRANSISTOR_CYCLES]
         offsets = rows.edge_offsets(stepped, out, TRANSISTOR_CYCLES) * 1e12
-        return offsets, rows.trace_codes(trace_file, stepped), step
+        return offsets, rows.trace_codes(trace_file, stepped), step, (ref, out)
     except edges.MeasureError as error:
         sys.exit(f"loop: model run: {error}")
 

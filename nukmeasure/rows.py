@@ -114,13 +114,12 @@ def flag_cycle(ref_times, time, flag, vdd, first_edge, period):
     return int(risen[0]) if risen.size else None
 
 
-def lock_flag_held(ref_times, time, flag, vdd, first_edge, period):
+def lock_flag_held(ref_times, time, flag, vdd, first_edge, period, risen):
     """1 when flag rose after first_edge and did not fall again up to the run's last point.
 
-    A fall anywhere after the cycle in which the rise was read counts, not only one
-    seen at the once-a-cycle readings.
+    risen is flag_cycle's answer for the same inputs. A fall anywhere after the cycle in
+    which the rise was read counts, not only one seen at the once-a-cycle readings.
     """
-    risen = flag_cycle(ref_times, time, flag, vdd, first_edge, period)
     if risen is None:
         return 0
     ref_times = np.asarray(ref_times, dtype=float)
@@ -141,7 +140,7 @@ def settling_figures(wave, vdd, fref, start, settle, cycles=SETTLE_CYCLES, ref="
     ref_times, counts, offsets = edges.pair_edges(ref_edges, fb_edges, settle, time[-1] - period)
     signs = early_signs(ref_times, time, wave[early], vdd, period)
     risen = flag_cycle(ref_edges, time, wave[flag], vdd, start - period / 4, period)
-    held = lock_flag_held(ref_edges, time, wave[flag], vdd, start - period / 4, period)
+    held = lock_flag_held(ref_edges, time, wave[flag], vdd, start - period / 4, period, risen)
     found = settled_lock(offsets, counts, signs, held, cycles)
     return {
         "locked":           found["locked"],
