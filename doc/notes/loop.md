@@ -153,6 +153,8 @@ The loop still locks at tt with the fine segment, at the same offset from the de
 
 At tt the offsets passed the flip near cycle 50 (+0.11 ps), swung to -3.55 ps and back to -1.25 ps, a hunt with a period of about 60 cycles such as the earlier gear-12 start showed (Section 6), and the gear did not reach the finest in time for the flag's 64-cycle window. ff hunted about its flip in the same way with both signs. ss stayed 0.43 ps early of its flip with early signs only, against 0.74 ps after 48 cycles from the finest gear in the CI run of commit 83af4fd. The measured reference path put ff's two balance runs either side of the flip, where the guess had put both late (0.51 and 6.98 ps), but put both of ss's late, where the guess had straddled it (-19.39 and -1.33 ps), so the placement of the first run is not yet understood. No corner locks, so the presets keep the finest gear, ss keeps the guess, and ff takes its measured reference path. CI's settling runs stay at 80, 48 and 20 cycles, because 130 cycles at ss and ff would add about 3800 s of CPU (CI note, Section 1).
 
+19. The whole form at ff stopped before its main run with a DAC step of -0.04 MHz against 0.52 MHz (hand run, 22 December 2026). Its free runs sat at the preset 902 and at the corrected 895, either side of the upper carry at 896, whose nominal step of about 8 LSB at ff cancelled the seven codes between them. Fix for that run: a transistor preset of 888, below the carry, from which the run went through (README, Section 2.1). The presets are not changed for it, since CI makes no transistor run at ff.
+
 ## 6. Settling starts tried
 
 The settling run's start was tried in four forms, each run by hand (schematic, stand-in ring and dividers, on a loaded machine). The first landing preset the finest gear at a code corrected by free runs, which left the proportional path holding the leftover error (-10.0 ps at tt, -17.8 ps at ss, -6.3 ps at ff over 60 cycles). The second estimated the converged code from a pump run that held vprop at vbp, the free runs and the DAC's mean step. The third measured the balance with two open-loop runs at a code three steps away and used the mean step. The fourth, which the bench now runs, measures it with three open-loop runs at the preset code and the next one. The runs of the second form are listed first.
